@@ -1,0 +1,122 @@
+* ----------------------------------------------------------------------------
+* bias.spice  --  beta-multiplier bias and varactor reference
+* ----------------------------------------------------------------------------
+
+.subckt bias vdd vss en ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var
+
+* ============================================================================
+* Enable
+* ============================================================================
+XMinvp    enb    en     vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ minimum inverter
+XMinvn    enb    en     vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum inverter
+
+* Every gate of the cell is parked when en is low, so the core, the
+* outputs and the buffer draw no current and vb_var is held at vss.
+XMoffpg   pg     en     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum switch, pulls the mirror gate to vdd
+XMoffng   ng     enb    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum switch, grounds the core NMOS gate
+XMoffnc   nc     enb    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum switch, grounds the cascode gate
+XMoffnb   nb     enb    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum switch, grounds the buffer bias
+XMoffo1   o1     en     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum switch, turns the pass device off
+XMoffvb   vb_var enb    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum switch, discharges vb_var and its bypass
+
+* ============================================================================
+* Beta multiplier
+* ============================================================================
+* The NMOS pair runs near weak inversion, so the core current is close to
+* n*Vt*ln(8)/R1 and rises with temperature. Both NMOS are cascoded, which
+* holds the drain of Mn2 near 0.2 V and removes its DIBL, the dominant
+* supply term of an uncascoded weak-inversion core. Mn1 is diode-connected
+* through its cascode. The PMOS diode takes 1.3 V, so the cascode gate nc
+* comes from its own low-voltage branch (Mcb on Rcb) and not a diode stack.
+XMp3      ng     pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ mirror unit, 10 uA, L 2 for output resistance
+XMp4      pg     pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ mirror unit, diode
+XMc1      ng     nc     nd1    vss    sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4   $ lvt for headroom under the PMOS diode
+XMn1      nd1    ng     vss    vss    sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4   $ 0.5 uA/um, gm/ID 19, near weak inversion
+XMc2      pg     nc     nd2    vss    sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4   $ matches Mc1
+XMn2      nd2    ng     nr     vss    sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=32  $ K = 8
+XR1       nr     vss    vss    sky130_fd_pr__res_high_po w=0.69 l=15.15  $ 7.67 kohm, sets 10 uA at tt
+
+* cascode bias
+XMpcb     nc     pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ mirror unit, 10 uA
+XMcb      nc     nc     ncs    vss    sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4   $ replica of Mc1 and Mc2
+XRcb      ncs    vss    vss    sky130_fd_pr__res_high_po w=0.69 l=41.5   $ 20 kohm, 0.2 V for Mn1 and Mn2 drains
+
+* start-up
+* s rises through the weak pull-up while ng is low and Msu then pulls the
+* mirror gate down. Once the core runs, Msd (a quarter of Mn1 at the same
+* gate voltage) sinks about 2.5 uA and holds s near vss. Msu is kept weak,
+* because a kick of over 100 uA overshoots every output current by up to 4x.
+XMsup     s      enb    vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak pull-up, 0.5 to 1 uA
+XMsd      s      ng     vss    vss    sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ quarter of Mn1
+XMsc      s      enb    vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ clears s when en is low
+XMsu      pg     s      vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ start-up kick, 27 to 79 uA
+
+* ============================================================================
+* Output mirrors
+* ============================================================================
+XMovco    ib_vco pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10   $ 10 units, 100 uA
+XModq     ib_dq  pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5    $ 5 units, 50 uA
+XMod2     ib_d2  pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10   $ 10 units, 100 uA for div_cml2 and its dummy in parallel
+XMopb0    ib_pb0 pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5    $ 5 units, 50 uA
+XMopb1    ib_pb1 pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5    $ 5 units, 50 uA
+XMopb2    ib_pb2 pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5    $ 5 units, 50 uA
+XMopb3    ib_pb3 pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5    $ 5 units, 50 uA
+XMocp     ib_cp  pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2    $ 2 units, 20 uA
+
+* ============================================================================
+* Varactor reference
+* ============================================================================
+* vref = Vbe*Rb/(Ra+Rb) + I*(R2 + Ra||Rb) is 1.00 V and the buffer has a
+* gain of 1.2. The core current is somewhat less than PTAT because the pair
+* is only near weak inversion, so the base-emitter term is scaled by 0.80
+* to flatten vb_var over temperature. Every resistor is the high-poly width
+* of R1, so the sheet corner cancels. Holding vref at 1.0 V and not 1.2 V
+* leaves Mpref 0.7 V of drain headroom at 1.71 V, which halves its share of
+* the supply sensitivity.
+XMpref    vref   pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ unit at L 4 for output resistance
+XR2       vref   vt     vss    sky130_fd_pr__res_high_po w=0.69 l=29.86  $ 14.6 kohm, sets vb_var 1.20 V at tt
+XRa       vt     ve     vss    sky130_fd_pr__res_high_po w=0.69 l=86     $ 41.1 kohm, with Rb sets the Vbe weight
+XRb       vt     vss    vss    sky130_fd_pr__res_high_po w=0.69 l=340    $ 160.9 kohm, I*Rb well above Vbe at -40 C to keep Q1 on
+XQ1       vss    vss    ve     sky130_fd_pr__pnp_05v5_W3p40L3p40   $ about 3.7 uA
+
+* buffer bias
+XMpnb     nb     pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ mirror unit, 10 uA
+XMnb      nb     nb     vss    vss    sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ strong inversion for mirror accuracy
+
+* ============================================================================
+* vb_var buffer
+* ============================================================================
+* Two-stage Miller amplifier with a gain of 1.2 set by a divider of six
+* equal resistors. The PMOS pass device sources the ladder current, and the
+* divider and an NMOS bleed keep it conducting, so the loop gain stays high
+* with any ladder of 120 kohm or more.
+XMtail    tail   nb     vss    vss    sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ copy of Mnb, 10 uA, slew 5 V/us on Cc
+XMina     da     fb     tail   vss    sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lvt for tail headroom at 1.0 V input, gm/ID 13
+XMinb     o1     vref   tail   vss    sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches Mina
+XMlda     da     da     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt leaves the input pair 0.7 V of drain-source voltage, 1.25 uA/um like the pass
+XMldb     o1     da     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches Mlda
+XMpass    vb_var o1     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3   $ 28 uA for bleed, divider and ladder at the density of the load
+XMbleed   vb_var nb     vss    vss    sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA bleed, with the divider sets gm of the pass for p2
+
+* feedback divider, 6 x 25.05 kohm, 8 uA
+XRf1      vb_var fb     vss    sky130_fd_pr__res_high_po w=0.69 l=52   $ equal segments, so the gain is exactly 6/5
+XRf2      fb     f1     vss    sky130_fd_pr__res_high_po w=0.69 l=52   $ equal segments, so the gain is exactly 6/5
+XRf3      f1     f2     vss    sky130_fd_pr__res_high_po w=0.69 l=52   $ equal segments, so the gain is exactly 6/5
+XRf4      f2     f3     vss    sky130_fd_pr__res_high_po w=0.69 l=52   $ equal segments, so the gain is exactly 6/5
+XRf5      f3     f4     vss    sky130_fd_pr__res_high_po w=0.69 l=52   $ equal segments, so the gain is exactly 6/5
+XRf6      f4     vss    vss    sky130_fd_pr__res_high_po w=0.69 l=52   $ equal segments, so the gain is exactly 6/5
+
+* compensation
+XRz       o1     cz     vss    sky130_fd_pr__res_high_po w=0.69 l=15   $ 7.6 kohm, moves the zero into the left half plane
+XCc       cz     vb_var sky130_fd_pr__cap_mim_m3_1 w=32 l=32   $ 2.1 pF, phase margin 67 degrees at tt, at least 63 at the corners
+XCb       vb_var vss    sky130_fd_pr__cap_mim_m3_1 w=44 l=44   $ about 4 pF bypass for the varactor taps
+
+* ============================================================================
+* Wiring
+* ============================================================================
+Cw_pg     pg     vss    30f   $ mirror gate line, estimated 200 um met2 to eight outputs
+Cw_ng     ng     vss    5f    $ core, estimated 30 um met1
+Cw_vref   vref   vss    5f    $ estimated 30 um met1
+Cw_vb     vb_var vss    10f   $ estimated 60 um met2 to the cell edge
+
+.ends bias

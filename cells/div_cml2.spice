@@ -1,0 +1,77 @@
+* ----------------------------------------------------------------------------
+* div_cml2.spice  --  CML divide-by-2 with CMOS output
+* ----------------------------------------------------------------------------
+* The clock is AC-coupled onto the clock pairs and rebiased one lvt V_GS
+* below vdd. At the incoming CML level the clock pairs under the latch
+* pairs would have no drain headroom.
+
+.subckt div_cml2 vdd vss ib_d2 clkp clkn out
+
+* ============================================================================
+* Bias
+* ============================================================================
+XMB     ib_d2  ib_d2  vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58        $ 50 uA diode, gm/ID 8.9, V_GS 0.83 V
+
+* ============================================================================
+* Clock coupling
+* ============================================================================
+XMR     vdd    vdd    vbck   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ replica of one V_GS below the CML high level
+XMRS    vbck   ib_d2  vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58        $ 25 uA
+XCP     clkp   ckp           sky130_fd_pr__cap_mim_m3_1  w=5.5  l=5.5                                                  $ 60 fF, 3x the clock gate side
+XCN     clkn   ckn           sky130_fd_pr__cap_mim_m3_1  w=5.5  l=5.5
+XRP     vbck   ckp    vss    sky130_fd_pr__res_high_po   w=0.35 l=40                                                   $ 41 kohm, corner near 60 MHz
+XRN     vbck   ckn    vss    sky130_fd_pr__res_high_po   w=0.35 l=40
+
+* ============================================================================
+* Master latch, tracks while clkp is high
+* ============================================================================
+XRM1    vdd    mp     vss    sky130_fd_pr__res_high_po   w=0.35 l=1.3                                                  $ 2.25 kohm, 0.45 V at 200 uA
+XRM2    vdd    mn     vss    sky130_fd_pr__res_high_po   w=0.35 l=1.3
+XMM1    mn     sn     mtrk   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ gm/ID 7.7 at 100 uA a side
+XMM2    mp     sp     mtrk   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMM3    mn     mp     mhld   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ loop gain gm R 1.7
+XMM4    mp     mn     mhld   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMM5    mtrk   ckp    mtail  vss    sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58        $ gm/ID 13 at balance, steers with 0.2 V
+XMM6    mhld   ckn    mtail  vss    sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+XMM7    mtail  ib_d2  vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=4   $ 4x mirror, 200 uA
+
+* ============================================================================
+* Slave latch, tracks while clkn is high
+* ============================================================================
+XRS1    vdd    sp     vss    sky130_fd_pr__res_high_po   w=0.35 l=1.3
+XRS2    vdd    sn     vss    sky130_fd_pr__res_high_po   w=0.35 l=1.3
+XMS1    sn     mp     strk   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMS2    sp     mn     strk   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMS3    sn     sp     shld   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMS4    sp     sn     shld   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMS5    strk   ckn    stail  vss    sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+XMS6    shld   ckp    stail  vss    sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+XMS7    stail  ib_d2  vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=4
+
+* ============================================================================
+* CML to CMOS
+* ============================================================================
+XMC1    cm     sp     ctail  vss    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ gm/ID 7.7 at 50 uA a side
+XMC2    co     sn     ctail  vss    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMC3    cm     cm     vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ mirror load, V_SG 1.1 V at 50 uA
+XMC4    co     cm     vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMC5    ctail  ib_d2  vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2   $ 2x mirror, 100 uA
+
+* output inverters
+XMI1P   ob     co     vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ trip point near the balanced co level
+XMI1N   ob     co     vss    vss    sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88
+XMI2P   out    ob     vdd    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58        $ 2x, drives about 10 fF
+XMI2N   out    ob     vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* ============================================================================
+* Wiring
+* ============================================================================
+Cw_ckp  ckp    vss    6f     $ estimated 15 um met1 to two clock pairs and the MIM bottom plate
+Cw_ckn  ckn    vss    6f     $ estimated 15 um met1 to two clock pairs and the MIM bottom plate
+Cw_mp   mp     vss    2f     $ estimated 10 um met1
+Cw_mn   mn     vss    2f     $ estimated 10 um met1
+Cw_sp   sp     vss    3f     $ estimated 15 um met1 with the converter tap
+Cw_sn   sn     vss    3f     $ estimated 15 um met1 with the converter tap
+Cw_out  out    vss    2f     $ estimated 10 um met1 to the pin
+
+.ends div_cml2

@@ -1,0 +1,151 @@
+=====================
+SWARQ design failures
+=====================
+
+1 Failures met in design
+========================
+
+Each design failure met while the blocks were built is kept below with its
+cause and its fix. The runs named are schematic (transistor) runs unless a
+note says otherwise.
+
+1.1 Quadrature divider did not start at slow with a small clock
+---------------------------------------------------------------
+
+With a 10 um clock pair, an 8 um latch pair and 150 fF coupling, div_quad
+never divided at the slow corner with 0.25 V per side (0.03 V of swing). The
+latch loop gain was below one at half current, so the balanced state was
+stable. The latch pair was made 12 um against the 8 um track pair, so the
+divider self-oscillates without a clock, and the clock pair and coupling were
+resized to 12 um and 167 fF.
+
+1.2 Multi-finger devices simulate wrongly
+-----------------------------------------
+
+nfet_01v8_lvt at l = 0.15 with nf = 2 or 4 gave a non-positive Pclm at the
+fast corner, almost no current, or about half the current per um. pfet_01v8
+with nf = 2 gave about 40 % of the current of the same width in single
+fingers at the fast corner. The model bin appears to be chosen by total width
+while the card is evaluated per finger. Wide devices are split into single
+fingers repeated with m= on the kit device.
+
+1.3 Kit parasitic diodes stall the transient
+--------------------------------------------
+
+The deep n-well junction diodes (pw2dn and ps2dn) carry a series resistance
+of about a nano-ohm, and with them the oscillator took 16 Newton iterations a
+time step instead of 3. The junctions are reverse biased by at least 1.3 V in
+every mode, so they are modelled as their capacitance at that bias.
+
+1.4 Reset pulse too long in the detector
+----------------------------------------
+
+The reset pulse was 340 to 400 ps because the output buffers and two
+L = 0.3 inverters sat inside the reset loop. The reset NOR now taps the flop
+nodes through a single inverter, which gives 221 ps at typical.
+
+1.5 Phase flag saw the dead-zone pulses
+---------------------------------------
+
+wide flagged offsets of 100 ps because its sampling chain counted from the
+buffered input, 0.62 ns, while up rises 0.27 ns after the pin. Six L = 0.45
+inverters set the sample at 0.81 ns.
+
+1.6 Pump gave no current after enable
+-------------------------------------
+
+The pump gave no down current for about 60 ns after en rose, because its
+reference was off while en was low and the 2.8 pF PMOS gate line settled
+slowly. The reference and its divider now run whenever en or preset is high,
+and the top level enables the pump ahead of the detector.
+
+1.7 Preset settled too slowly
+-----------------------------
+
+Preset through the 40 kohm ladder tap took 5.6 us to settle. A 2 x 4 kohm
+divider of its own, on only during preset, gives 0.85 us.
+
+1.8 Bias buffer input pair in triode
+------------------------------------
+
+pfet_01v8 has a threshold of about 1.0 V, so an NMOS-input buffer with
+pfet_01v8 loads had its input pair in triode and a 35 mV offset. The loads
+and the pass device are pfet_01v8_lvt.
+
+1.9 vb_var followed the supply
+------------------------------
+
+The output conductance of the reference device with vdd - 1.2 V across it
+gave 0.0205 V/V at slow. The reference was moved to 1.0 V with a buffer gain
+of 1.2, which gives 0.0144 V/V.
+
+1.10 vb_var drifted with temperature
+------------------------------------
+
+A plain base-emitter voltage plus I R drifted -44 mV from -40 to 125 C,
+because the core current rises less than proportionally with temperature.
+The base-emitter voltage is scaled to 0.80 by a divider, which leaves a
+3.6 mV span.
+
+1.11 Bias mirror overshoot at start-up
+--------------------------------------
+
+L = 4 output units put about 20 pF on the mirror gate, and the kick device
+overshot by up to four times with a 0.4 us tail. The units are W/L 8/2 and
+the kick device W/L 0.42/1.
+
+1.12 Glitch on fb from the retiming flop
+----------------------------------------
+
+The plain TSPC output stage of the retiming flop pulled its node low on every
+clock edge while D was held, which put a 0.28 V bump on fb in each low half.
+A third series NMOS gated by the delayed input removes it (below 1 mV).
+
+1.13 Band map read before the varactor bias settled
+---------------------------------------------------
+
+A first loop bench stepped the band code and the control voltage inside one
+transient. The varactor gates are biased through 40 kohm, about 16 ns with
+their capacitance, and the off bank nodes through 100 kohm, so the map read
+K_VCO as 48 MHz/V instead of about 190 MHz/V and the bands 20 MHz high. Each
+map point now starts from its own operating point, in one ngspice process.
+
+1.14 Behavioural detector started with DN set
+---------------------------------------------
+
+In the behavioural loop the detector flops started with DN high, and the
+ideal pump drove vctrl to -2.5 V before the first reference edge, so the loop
+slipped cycles. The detector is held in reset until just before the first
+reference edge, as the transistor loop bench does with en_pfd.
+
+1.15 Second divider did not toggle
+----------------------------------
+
+Source followers ahead of the clock pairs of div_cml2 cost a low-threshold
+V_GS with body effect twice and left the tails at 0.23 to 0.29 V, so the latch
+swing was 70 mV. The clock is AC-coupled through 60 fF MIM capacitors and
+rebiased one low-threshold V_GS below vdd from a replica.
+
+1.16 Phase buffer duty cycle drifted over corners
+-------------------------------------------------
+
+A mirror-load converter DC-coupled into an inverter set the duty cycle by the
+inverter's trip point (47.3, 50.4 and 53.0 % at slow, typical and fast). A
+resistor-loaded pair now drives the first inverter through a coupling
+capacitor, and that inverter is biased at its own trip point.
+
+1.17 Phase buffer output inverted
+---------------------------------
+
+The converter pair's gates were swapped, so the edge of the opposite half
+cycle was measured and a 534 ps delay was misread. The gates were swapped
+back, and the delay is now followed through the internal nodes.
+
+1.18 Phase buffer delay spread under mismatch
+---------------------------------------------
+
+With the kit's mismatch on, the delay of one phase_buffer spreads by about
+4.6 ps sigma (3.3 degrees at 2 GHz for a pair), set by the tail current
+(0.35 ps per 1 % of ib) and the trip point of the first inverter (0.25 ps per
+mV). Doubling the first inverter and lengthening the mirror gave 4.2 ps. This
+is open and stands in signoff/pending with the quadrature row.

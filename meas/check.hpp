@@ -1,0 +1,23 @@
+// ============================================================================
+// check.hpp  small test harness for swarq-meas
+// ============================================================================
+#pragma once
+
+#include <functional>
+#include <string>
+
+namespace check {
+
+void that(bool condition, const std::string& what);
+void near(double actual, double expected, double tolerance, const std::string& what);
+void fails(const std::function<void()>& action, const std::string& what);
+
+// Writes text to a file in the test's own scratch folder and returns its path
+std::string scratch_file(const std::string& name, const std::string& text);
+
+}  // namespace check
+
+void wave_tests();
+void crossing_tests();
+void band_tests();
+void cli_tests();

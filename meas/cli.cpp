@@ -1,0 +1,242 @@
+// ============================================================================
+// cli.cpp  swarq-meas command line
+// ============================================================================
+#include "cli.hpp"
+
+#include "bands.hpp"
+#include "crossing.hpp"
+#include "wave.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <limits>
+#include <map>
+#include <set>
+#include <stdexcept>
+
+namespace {
+
+// ----------------------------------------------------------------------------
+// Options
+// ----------------------------------------------------------------------------
+using Options = std::map<std::string, std::string>;
+
+struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+const double unbounded = std::numeric_limits<double>::infinity();
+
+Options parse_options(const std::vector<std::string>& args, const std::set<std::string>& allowed)
+{
+    Options options;
+    for (std::size_t i = 1; i < args.size(); i += 2) {
+        const std::string& flag = args[i];
+        std::string key = flag.compare(0, 2, "--") == 0 ? flag.substr(2) : "";
+        if (!allowed.count(key))
+            throw UsageError("unknown option " + flag);
+        if (i + 1 >= args.size())
+            throw UsageError(flag + " needs a value");
+        if (!options.emplace(key, args[i + 1]).second)
+            throw UsageError(flag + " given twice");
+    }
+    return options;
+}
+
+std::string text(const Options& options, const std::string& key)
+{
+    auto found = options.find(key);
+    if (found == options.end())
+        throw UsageError("--" + key + " is required");
+    return found->second;
+}
+
+double number(const Options& options, const std::string& key)
+{
+    std::string field = text(options, key);
+    char* end = nullptr;
+    double value = std::strtod(field.c_str(), &end);
+    if (field.empty() || *end != '\0' || !std::isfinite(value))
+        throw UsageError("--" + key + " is not a number: " + field);
+    return value;
+}
+
+double number(const Options& options, const std::string& key, double fallback)
+{
+    return options.count(key) ? number(options, key) : fallback;
+}
+
+int count(const Options& options, const std::string& key)
+{
+    double value = number(options, key);
+    if (value < 1 || value != std::floor(value) || value > 1e6)
+        throw UsageError("--" + key + " must be a positive whole number");
+    return static_cast<int>(value);
+}
+
+Edge edge_option(const Options& options)
+{
+    std::string edge = text(options, "edge");
+    if (edge == "rise")
+        return Edge::rise;
+    if (edge == "fall")
+        return Edge::fall;
+    throw UsageError("--edge must be rise or fall");
+}
+
+Window window_option(const Options& options)
+{
+    Window window{number(options, "vlo"), number(options, "vhi")};
+    if (!(window.low < window.high))
+        throw UsageError("--vlo must be below --vhi");
+    return window;
+}
+
+// ----------------------------------------------------------------------------
+// Output
+// ----------------------------------------------------------------------------
+void print_figure(std::ostream& out, const char* name, double value)
+{
+    char line[96];
+    std::snprintf(line, sizeof line, "%s = %.12g\n", name, value);
+    out << line;
+}
+
+void print_time(std::ostream& out, double seconds)
+{
+    char line[48];
+    std::snprintf(line, sizeof line, "%.12e\n", seconds);
+    out << line;
+}
+
+// ----------------------------------------------------------------------------
+// Waveform commands
+// ----------------------------------------------------------------------------
+struct Trace {
+    std::vector<double> time;
+    std::vector<double> value;
+};
+
+Trace read_signal(const Options& options)
+{
+    std::string file   = text(options, "file");
+    std::string signal = text(options, "signal");
+    if (!options.count("minus")) {
+        Waveform wave = read_waveform(file, {signal});
+        return {wave.time, wave.columns[0]};
+    }
+    Waveform wave = read_waveform(file, {signal, text(options, "minus")});
+    return {wave.time, difference(wave.columns[0], wave.columns[1])};
+}
+
+void edges_command(const Options& options, std::ostream& out)
+{
+    Edge   edge  = edge_option(options);
+    double level = number(options, "level");
+    double from  = number(options, "from", -unbounded);
+    double to    = number(options, "to", unbounded);
+    Trace  trace = read_signal(options);
+
+    std::vector<double> edges = crossings(trace.time, trace.value, level, edge, from, to);
+    if (edges.empty())
+        throw std::runtime_error("no edges found");
+    for (double t : edges)
+        print_time(out, t);
+}
+
+void freq_command(const Options& options, std::ostream& out)
+{
+    double level = number(options, "level");
+    double from  = number(options, "from");
+    double to    = number(options, "to");
+    Trace  trace = read_signal(options);
+
+    double hertz = frequency(crossings(trace.time, trace.value, level, Edge::rise, from, to));
+    print_figure(out, "frequency_hz", hertz);
+}
+
+void phase_command(const Options& options, std::ostream& out)
+{
+    double level = number(options, "level");
+    int    last  = count(options, "last");
+    Waveform wave = read_waveform(text(options, "file"), {text(options, "ref"), text(options, "fb")});
+
+    std::vector<double> reference = crossings(wave.time, wave.columns[0], level, Edge::rise);
+    std::vector<double> feedback  = crossings(wave.time, wave.columns[1], level, Edge::rise);
+    PhaseError error = phase_error(reference, feedback, last);
+    print_figure(out, "start_error_ps", error.start * 1e12);
+    print_figure(out, "lock_error_ps",  error.lock * 1e12);
+    print_figure(out, "mean_error_ps",  error.mean * 1e12);
+}
+
+// ----------------------------------------------------------------------------
+// Band table commands
+// ----------------------------------------------------------------------------
+void bandmap_command(const Options& options, std::ostream& out)
+{
+    Window  window = window_option(options);
+    BandMap map    = band_map(read_band_table(text(options, "file")), window);
+
+    print_figure(out, "fmin_ghz", map.fmin * 1e-9);
+    print_figure(out, "fmax_ghz", map.fmax * 1e-9);
+    if (map.has_pairs)
+        print_figure(out, "overlap_min_pct", map.overlap_min_pct);
+    print_figure(out, "kvco_min_mhz_per_v", map.kvco_min * 1e-6);
+    print_figure(out, "kvco_flatness_pct",  map.kvco_flatness_pct);
+}
+
+void pushing_command(const Options& options, std::ostream& out)
+{
+    print_figure(out, "pushing_mhz_per_v", pushing(read_band_table(text(options, "file"))) * 1e-6);
+}
+
+void pickband_command(const Options& options, std::ostream& out)
+{
+    double   target = number(options, "target");
+    Window   window = window_option(options);
+    BandPick pick   = pick_band(read_band_table(text(options, "file")), target, window);
+
+    print_figure(out, "band", pick.band);
+    print_figure(out, "vtune_v", pick.vtune);
+    print_figure(out, "kvco_mhz_per_v", pick.kvco * 1e-6);
+}
+
+// ----------------------------------------------------------------------------
+// Command table
+// ----------------------------------------------------------------------------
+struct Command {
+    std::set<std::string> options;
+    void (*action)(const Options&, std::ostream&);
+};
+
+const std::map<std::string, Command> commands = {
+    {"edges",    {{"file", "signal", "minus", "level", "edge", "from", "to"}, edges_command}},
+    {"freq",     {{"file", "signal", "minus", "level", "from", "to"},         freq_command}},
+    {"phase",    {{"file", "ref", "fb", "level", "last"},                     phase_command}},
+    {"bandmap",  {{"file", "vlo", "vhi"},                                     bandmap_command}},
+    {"pushing",  {{"file"},                                                   pushing_command}},
+    {"pickband", {{"file", "target", "vlo", "vhi"},                           pickband_command}},
+};
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Entry
+// ----------------------------------------------------------------------------
+int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    try {
+        auto command = args.empty() ? commands.end() : commands.find(args[0]);
+        if (command == commands.end())
+            throw UsageError("usage: swarq-meas edges|freq|phase|bandmap|pushing|pickband --option value ...");
+        command->second.action(parse_options(args, command->second.options), out);
+        return 0;
+    } catch (const UsageError& error) {
+        err << "swarq-meas: " << error.what() << "\n";
+        return 2;
+    } catch (const std::exception& error) {
+        err << "swarq-meas: " << error.what() << "\n";
+        return 1;
+    }
+}
