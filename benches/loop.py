@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import vco_lib
+
 ROOT = Path.cwd()
 MEAS = ROOT / "build" / "bin" / "swarq-meas"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -135,8 +137,10 @@ def write_deck(folder, title, *, vdd, codes, vctrl, ref_delay, saves, analyses, 
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
-              "option method=trap klu",
-              f"save {' '.join(saves)} i(vvdd)"]
+              "option method=trap klu"]
+    # deep n-well junctions: a nano-ohm series resistance stalls the solver, zero drops the node
+    lines += [f"altermod xpll.{model} rs = 0" for model in vco_lib.junction_models(netlist)]
+    lines += [f"save {' '.join(saves)} i(vvdd)"]
     lines += list(analyses)
     lines += ["rusage totiter traniter tranpoints trantime", "quit", ".endc", ".end", ""]
     deck = folder / "deck.sp"
@@ -255,7 +259,9 @@ def main():
     vctrl = pick["vtune_v"]
     kvco = pick["kvco_mhz_per_v"] * 1e6
     trim = trim_for(kvco)
-    print(f"# band {band}, trim {trim}, vctrl preset {vctrl:.4f} V, K_VCO {kvco / 1e6:.1f} MHz/V", file=sys.stderr)
+    note = f"band {band}, trim {trim}, vctrl preset {vctrl:.4f} V, K_VCO {kvco / 1e6:.1f} MHz/V"
+    (work / "pick.txt").write_text(note + "\n")
+    print(f"# {note}", file=sys.stderr)
 
     # open loop: time fb and trim the preset on its frequency
     pre = work / "open_loop"

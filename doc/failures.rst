@@ -33,9 +33,12 @@ fingers repeated with m= on the kit device.
 --------------------------------------------
 
 The deep n-well junction diodes (pw2dn and ps2dn) carry a series resistance
-of about a nano-ohm, and with them the oscillator took 16 Newton iterations a
-time step instead of 3. The junctions are reverse biased by at least 1.3 V in
-every mode, so they are modelled as their capacitance at that bias.
+of about 1e-9 ohm per unit area, which leaves the matrix near singular. With
+them the oscillator took 16 Newton iterations a time step instead of 3, and
+some transients stopped with timestep-too-small. The deep n-well now has its
+own node behind an estimated 200 ohm tap resistance, and the vco and loop
+benches set the two diode models' rs to zero with altermod, which removes the
+internal node and nothing else.
 
 1.4 Reset pulse too long in the detector
 ----------------------------------------
@@ -149,3 +152,20 @@ With the kit's mismatch on, the delay of one phase_buffer spreads by about
 (0.35 ps per 1 % of ib) and the trip point of the first inverter (0.25 ps per
 mV). Doubling the first inverter and lengthening the mirror gave 4.2 ps. This
 is open and stands in signoff/pending with the quadrature row.
+
+1.19 Tank kick by initial condition
+-----------------------------------
+
+An .ic of 100 mV across the tank forced about 40 mA through the coil in the
+operating point, and some vco bench points stopped with timestep-too-small.
+The vco bench starts the tank with a 0.2 pC current pulse instead. The loop
+bench keeps a 50 mV .ic on each side, which ran cleanly in every loop run.
+
+1.20 Varactor taps 0.25 V apart inverted the lowest pair
+--------------------------------------------------------
+
+With vb_var at 1.2 V and a tank swing of 0.5 V, taps at 1.20, 0.95 and 0.70 V
+put the lowest pair into inversion at the top of the window (-1.2 V gate to
+well at typical). The taps are at 1.20, 1.07 and 0.94 V, and the share of the
+swing that reaches each gate is 90, 70 and 45 %. The cost is K_VCO flatness,
+which is open (see signoff/pending).
