@@ -15,7 +15,7 @@ MEAS_HDRS  := $(wildcard meas/*.hpp)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all meas test tables signoff ci loop-typical behavioural clean
+.PHONY: all meas test tables signoff ci loop-typical behavioural plots clean
 
 all: meas
 
@@ -50,6 +50,10 @@ tables:
 behavioural: meas
 	bash benches/behavioural/run.sh build/behavioural $(KVCO) $(C3)
 
+# Plots for the docs from the last sign-off run (needs matplotlib)
+plots:
+	$(PYTHON) doc/plots/plots.py build/signoff/swarq/spec doc/plots
+
 # Transistor loop at the typical corner, printing its lock figures
 loop-typical: meas
 	$(SIGNOFF) sim signoff/swarq.toml loop --corner typical
@@ -64,7 +68,7 @@ signoff: meas
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-ci: meas test signoff
+ci: meas test tables signoff
 
 clean:
 	rm -rf build

@@ -22,12 +22,13 @@ F_REF       = 125e6
 N_DIV       = 32
 F_TARGET    = F_REF * N_DIV
 WINDOW_LOW  = 0.45
-STEP        = "5p"
+STEP        = "5p"                 # band map, 50 steps a cycle at 4 GHz
+LOOP_STEP   = "7p"                 # open and closed loop, timed at the detector inputs
 LOOP_GAIN   = 140e6 * 470e-6       # K_VCO * I_CP of the filter design, Hz/V * A
 MAP_STOP    = 4.5e-9               # each band-map point from its own operating point
 MAP_FROM    = 2.5e-9               # after the oscillator has started
 PRE_STOP    = 40e-9                # open-loop run that times fb
-START_LEAD  = 0.65e-9              # reference leads fb by this at the first compared edge
+START_LEAD  = 0.70e-9              # reference leads fb by this at the first compared edge
 SETTLE      = 0.50e-6              # from the first compared edge to the end of the run
 LAST_CYCLES = 20
 
@@ -137,7 +138,8 @@ def write_deck(folder, title, *, vdd, codes, vctrl, ref_delay, saves, analyses, 
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
-              "option method=trap klu"]
+              # 1 Gohm on every node: without it the operating point fails at the fast corner
+              "option method=trap klu rshunt=1e9"]
     # deep n-well junctions: a nano-ohm series resistance stalls the solver, zero drops the node
     lines += [f"altermod xpll.{model} rs = 0" for model in vco_lib.junction_models(netlist)]
     lines += [f"save {' '.join(saves)} i(vvdd)"]
@@ -268,14 +270,15 @@ def main():
     pre.mkdir(exist_ok=True)
     write_deck(pre, "SWARQ open loop, detector held", vdd=vdd, codes=codes_for(band, trim), vctrl=vctrl,
                ref_delay=2e-9, saves=["v(fb)", "v(ref)"],
-               analyses=[f"tran {STEP} {PRE_STOP:.6e} 0 {STEP}", "wrdata wave.dat v(fb) v(ref)"])
+               analyses=[f"tran {LOOP_STEP} {PRE_STOP:.6e} 0 {LOOP_STEP}", "wrdata wave.dat v(fb) v(ref)"])
     ngspice(pre)
     edges = [t for t in fb_edges(pre, vdd) if t > 12e-9]
     if len(edges) < 3:
         raise BenchError("fb does not run in the open-loop run")
     f_open = N_DIV * (len(edges) - 1) / (edges[-1] - edges[0])
     vctrl += (F_TARGET - f_open) / kvco
-    first_fb = edges[1]
+    # the corrected preset runs at the target from the start, so fb comes earlier by that share
+    first_fb = edges[1] * f_open / F_TARGET
 
     # closed loop: the reference leads the first compared fb edge
     first_ref = first_fb - START_LEAD
@@ -288,7 +291,7 @@ def main():
     write_deck(loop, "SWARQ closed loop on transistors", vdd=vdd,
                codes=codes_for(band, trim, en_pfd=[(0, 0), (detector_on, 1)]), vctrl=vctrl,
                ref_delay=ref_delay, saves=["v(fb)", "v(ref)", "v(vctrl)"],
-               analyses=[f"tran {STEP} {tstop:.6e} {first_ref - 2e-9:.6e} {STEP}",
+               analyses=[f"tran {LOOP_STEP} {tstop:.6e} {first_ref - 2e-9:.6e} {LOOP_STEP}",
                          "wrdata wave.dat v(fb) v(ref) v(vctrl)",
                          f"meas tran supply_current avg i(vvdd) from={last_from:.6e} to={tstop:.6e}"])
     log = ngspice(loop)

@@ -169,3 +169,14 @@ put the lowest pair into inversion at the top of the window (-1.2 V gate to
 well at typical). The taps are at 1.20, 1.07 and 0.94 V, and the share of the
 swing that reaches each gate is 90, 70 and 45 %. The cost is K_VCO flatness,
 which is open (see signoff/pending).
+
+1.21 Loop operating point failed at the fast corner
+---------------------------------------------------
+
+At ff, 1.89 V and -40 C the operating point of the whole loop deck failed
+gmin and source stepping and fell back to a transient operating point, which
+took minutes for some band codes and did not finish for one within 30 minutes.
+The oscillator bench alone converged. A shunt of 1 Gohm on every node
+(rshunt) lets the operating point converge in about 500 iterations. Its
+leakage is below 2 nA, which moves the filter by about 20 uV over a run and a
+dynamic node by a few mV over a reference cycle.
