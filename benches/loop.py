@@ -29,7 +29,7 @@ MAP_STOP    = 4.5e-9               # each band-map point from its own operating 
 MAP_FROM    = 2.5e-9               # after the oscillator has started
 PRE_STOP    = 40e-9                # open-loop run that times fb
 START_LEAD  = 0.70e-9              # reference leads fb by this at the first compared edge
-SETTLE      = 0.50e-6              # from the first compared edge to the end of the run
+SETTLE      = 0.54e-6              # from the first compared edge to the end of the run
 LAST_CYCLES = 20
 
 
