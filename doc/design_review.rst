@@ -5,8 +5,8 @@ SWARQ design review
 1 Review of the plan
 ====================
 
-The plan was reviewed before design work against the specification and its
-locked rows. The table below keeps every finding with its failing case, its
+A review of the plan against the specification and its locked rows preceded
+the design work. The table below keeps every finding with its failing case, its
 severity, the fix taken into the plan, and the test or run that covers it.
 Where that test belongs to a part that is not built yet, the entry says so and
 the part stands in signoff/pending.

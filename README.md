@@ -22,7 +22,13 @@ Every block is one hand-written SPICE subcircuit in cells/, and cells/pll.spice 
 
 The table below gives the figures measured so far. Each names the run that made it and whether it comes from the schematic (transistors), the model or an extracted layout. Nothing is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
 
-{{RESULTS}}
+The oscillator figures come from the vco bench, the loop figures from the loop bench and the flags from the pfdwide bench, all on the schematic (transistors with junction areas and estimated wire loads) in the `signoff run` of CI at each corner of the locked limits. The loop bench measures the band map at its corner, picks the band and trim, and runs the whole transistor loop for about 0.6 us from preset codes, with the reference leading the first compared fb edge by about 0.7 ns.
+
+| Figure | Limit | typical | slow | fast | Source |
+|---|---|---|---|---|---|
+{{TABLE}}
+
+The lock transient at the typical corner and the tuning curves are shown in doc/plots (lock_typical.png and tuning_typical.png, made by `make plots` from a sign-off run).
 
 The rows of the specification that are not met or not built yet, and every part still to be built, are listed in signoff/pending, which CI prints.
 
