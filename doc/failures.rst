@@ -180,3 +180,13 @@ The oscillator bench alone converged. A shunt of 1 Gohm on every node
 (rshunt) lets the operating point converge in about 500 iterations. Its
 leakage is below 2 nA, which moves the filter by about 20 uV over a run and a
 dynamic node by a few mV over a reference cycle.
+
+1.22 Loop bench close to its time limit at the fast corner
+----------------------------------------------------------
+
+With a 7 ps maximum step the loop bench took 42.5 of its 45 minutes at the
+fast corner in CI, where the three corners run side by side. The open and
+closed loop runs now use 8 ps, about 30 steps a cycle at 4 GHz, which the
+loop tolerates because its figures are edge times at 125 MHz and the preset
+is trimmed on the frequency of the open-loop run at the same step. The band
+map keeps 5 ps, 50 steps a cycle, for its frequencies.

@@ -20,15 +20,28 @@ Every block is one hand-written SPICE subcircuit in cells/, and cells/pll.spice 
 
 ## 2 Results
 
-The table below gives the figures measured so far. Each names the run that made it and whether it comes from the schematic (transistors), the model or an extracted layout. Nothing is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
-
-The oscillator figures come from the vco bench, the loop figures from the loop bench and the flags from the pfdwide bench, all on the schematic (transistors with junction areas and estimated wire loads) in the `signoff run` of CI at each corner of the locked limits. The loop bench measures the band map at its corner, picks the band and trim, and runs the whole transistor loop for about 0.6 us from preset codes, with the reference leading the first compared fb edge by about 0.7 ns.
+The following table gives the figures of the `signoff run` that CI made on a clean clone of this revision (`bash .ci/run` with an empty HOME), at the three corners of the locked limits (typical: tt, 1.80 V, 27 C; slow: ss, 1.71 V, 125 C, high R and C; fast: ff, 1.89 V, -40 C, low R and C). Every figure comes from the schematic, that is transistors with junction areas and estimated wire loads. Nothing is drawn yet and the model is not built, so no figure comes from an extracted layout or from the model. The loop bench measures the band map at its corner, picks the band and trim that lock 4.0 GHz nearest mid control, and runs the whole transistor loop for about 0.56 us from those codes with vctrl preset, the reference leading the first compared fb edge by about 0.7 ns.
 
 | Figure | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|
-{{TABLE}}
+| Lowest frequency, all bands, window ends (GHz) | at most 3.90 | 3.629 | 3.422 | 3.858 | vco bench, schematic |
+| Highest frequency, all bands, window ends (GHz) | at least 4.10 | 4.448 | 4.232 | 4.676 | vco bench, schematic |
+| Least adjacent-band overlap (%) | at least 30 | 60.6 | 54.3 | 62.9 | vco bench, schematic |
+| Supply pushing, bands 0, 8, 15 (MHz/V) | at most 60 | 16.4 | 15.1 | 4.6 | vco bench, schematic |
+| Peak voltage across an oscillator device (V) | at most 1.95 (stretch) | 2.15 | 1.98 | 2.31 | vco bench, schematic |
+| Least K_VCO, middle 80 % of the window (MHz/V) | none | 65 | 72 | 24 | vco bench, schematic |
+| K_VCO spread, middle 80 % of the window (%) | none (plan 10) | 53 | 51 | 78 | vco bench, schematic |
+| vtune input capacitance at 0.45 V (pF) | none (plan 0.25 to 0.55) | 0.82 | 0.82 | 0.80 | vco bench, schematic |
+| vtune input capacitance at vdd - 0.45 V (pF) | none (plan 0.25 to 0.55) | 0.47 | 0.49 | 0.46 | vco bench, schematic |
+| Largest ref-to-fb offset, last 20 cycles (ps) | at most 50 | 17.4 | 28.3 | 10.5 | loop bench, schematic |
+| Phase error at the start of the run (ps) | at least 500 | 649 | 649 | 646 | loop bench, schematic |
+| Supply power of the locked loop (mW) | at most 36 (typical) | 20.8 | 19.7 | 22.9 | loop bench, schematic |
+| Band and trim picked for 4.0 GHz | none | 7 and 0 | 3 and 0 | 12 and 1 | loop bench, schematic |
+| Phase flag, fb 2 ns early | 1 | 1 | 1 | 1 | pfdwide bench, schematic |
+| Phase flag, fb 1 ns late | 1 | 1 | 1 | 1 | pfdwide bench, schematic |
+| Phase flag, aligned inputs | 0 | 0 | 0 | 0 | pfdwide bench, schematic |
 
-The lock transient at the typical corner and the tuning curves are shown in doc/plots (lock_typical.png and tuning_typical.png, made by `make plots` from a sign-off run).
+The lock transient at the typical corner and the tuning curves are shown in doc/plots (lock_typical.png and tuning_typical.png, made by `make plots` from the same run). The development runs of `make behavioural` give 2.2 ps over the last 20 cycles for the behavioural loop and 16.7 ps with the detector, pump, filter and bias on transistors around a behavioural oscillator (typical corner, not part of CI).
 
 The rows of the specification that are not met or not built yet, and every part still to be built, are listed in signoff/pending, which CI prints.
 
@@ -59,6 +72,7 @@ Other make targets are listed in the following table.
 | `make tables` | writes the gm/ID, inverter delay and CML tables of the kit to build/tables |
 | `make behavioural` | runs the behavioural loop, then the loop with transistor detector, pump and filter, and prints their lock figures |
 | `make loop-typical` | runs the loop bench at the typical corner |
+| `make plots` | redraws doc/plots from the last sign-off run (needs matplotlib) |
 
 ## 4 Tree
 
@@ -69,4 +83,4 @@ Other make targets are listed in the following table.
 | meas/ | C++ measurement code and its unit tests |
 | signoff/ | swarq.toml, the copy of the locked limits, and the pending list |
 | tests/cases/ | test inputs written by the project |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures, and plots with their generator |
