@@ -185,8 +185,8 @@ dynamic node by a few mV over a reference cycle.
 ----------------------------------------------------------
 
 With a 7 ps maximum step the loop bench took 42.5 of its 45 minutes at the
-fast corner in CI, where the three corners run side by side. The open and
-closed loop runs now use 8 ps, about 30 steps a cycle at 4 GHz, which the
-loop tolerates because its figures are edge times at 125 MHz and the preset
-is trimmed on the frequency of the open-loop run at the same step. The band
-map keeps 5 ps, 50 steps a cycle, for its frequencies.
+fast corner in CI, where the three corners run side by side. An 8 ps step in
+the open and closed loop runs was tried and stopped at every corner with
+timestep-too-small at about 67 ns (on the branch of a static code's source),
+so the loop runs keep 7 ps. The margin on the bench limit is open and stands
+in signoff/pending.
