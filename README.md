@@ -55,7 +55,7 @@ The test command, which CI runs through `.ci/run`, is:
 make ci
 ```
 
-It builds the measurement code from source, runs its unit tests, generates the sizing tables, and then runs `signoff run` whole on each configuration in signoff/. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and SIGNOFF FAIL means that something failed that is not on that list. CI's wall time for this revision was 2,541 s (42 minutes) on this 8-core machine, against the aim of 30 minutes. The three loop bench runs take 30 to 43 minutes each and run side by side, so they set it.
+It builds the measurement code from source, runs its unit tests, generates the sizing tables, and then runs `signoff run` whole on each configuration in signoff/. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and SIGNOFF FAIL means that something failed that is not on that list. CI's wall time for this revision was 2,122 s (35 minutes) in its last run on this 8-core machine, and 2,541 s in an earlier run of the same benches, against the aim of 30 minutes. The three loop bench runs take 30 to 43 minutes each and run side by side, so they set it.
 
 The main job, the whole transistor loop at the typical corner with its lock figures, runs on a fresh machine with:
 
