@@ -1,0 +1,471 @@
+// ---------------------------------------------------------------------------
+// pll_ctrl.sv   SWARQ sequencer, band search, trim and lock detect
+// ---------------------------------------------------------------------------
+
+module pll_ctrl (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       fbc,
+  input  logic       wide,
+  input  logic       psel,
+  input  logic       penable,
+  input  logic       pwrite,
+  input  logic [5:0] paddr,
+  input  logic [7:0] pwdata,
+  output logic [7:0] prdata,
+  output logic       pready,
+  output logic       en_bias,
+  output logic       en_vco,
+  output logic       en_pfd,
+  output logic       en_cp,
+  output logic       preset,
+  output logic [3:0] band,
+  output logic [3:0] trim,
+  output logic       locked,
+  output logic       fail
+);
+
+  // ---------------------------------------------------------------------------
+  // Constants
+  // ---------------------------------------------------------------------------
+
+  typedef enum logic [3:0] {
+    ST_OFF       = 4'd0,
+    ST_BIAS      = 4'd1,
+    ST_PRESET    = 4'd2,
+    ST_SETTLE    = 4'd3,
+    ST_COUNT     = 4'd4,
+    ST_HANDSHAKE = 4'd5,
+    ST_DECIDE    = 4'd6,
+    ST_ACQUIRE   = 4'd7,
+    ST_LOCKED    = 4'd8,
+    ST_FAIL      = 4'd9
+  } state_t;
+
+  localparam logic [7:0] BIAS_CYCLES      = 8'd32;
+  localparam logic [7:0] OSC_START_CYCLES = 8'd20;
+  localparam logic [7:0] SETTLE_CYCLES    = 8'd8;
+  localparam logic [7:0] HANDSHAKE_CYCLES = 8'd16;
+  localparam logic [3:0] BAND_START       = 4'd8;
+  localparam logic [3:0] TRIM_START       = 4'd8;
+  localparam logic [9:0] COUNT_MARGIN     = 10'd4;
+  localparam logic [2:0] FAIL_NONE        = 3'd0;
+  localparam logic [2:0] FAIL_COUNT       = 3'd1;
+  localparam logic [2:0] FAIL_HANDSHAKE   = 3'd2;
+
+  function automatic logic [9:0] distance(input logic [9:0] a, input logic [9:0] b);
+    return (a > b) ? a - b : b - a;
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Reset release
+  // ---------------------------------------------------------------------------
+
+  logic reset_meta;
+  logic reset_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reset_meta <= 1'b0;
+      reset_n    <= 1'b0;
+    end else begin
+      reset_meta <= 1'b1;
+      reset_n    <= reset_meta;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Registers
+  // ---------------------------------------------------------------------------
+
+  state_t           state;
+  logic             lost_q;
+  logic             fail_q;
+  logic [2:0]       fail_code;
+  logic [3:0]       band_q;
+  logic [3:0]       trim_q;
+  logic [9:0]       count_q;
+  logic [8:0]       count_reg;
+
+  logic             start;
+  logic             auto_relock;
+  logic             manual;
+  logic             restart;
+  logic [3:0]       manual_band;
+  logic [3:0]       manual_trim;
+  logic [7:0]       search_window;
+  logic [7:0]       lock_window;
+  logic [8:0]       target;
+  logic [15:0][3:0] trim_table;
+  logic [15:0][7:0] typical_count;
+
+  assign count_reg = count_q[9] ? 9'h1FF : count_q[8:0];
+
+  // The register block is released by rst_n directly, because none of its
+  // flops changes without an APB write and software may then write at once.
+  apb_regs u_regs (
+    .clk           (clk),
+    .rst_n         (rst_n),
+    .psel          (psel),
+    .penable       (penable),
+    .pwrite        (pwrite),
+    .paddr         (paddr),
+    .pwdata        (pwdata),
+    .prdata        (prdata),
+    .pready        (pready),
+    .locked        (locked),
+    .lost          (lost_q),
+    .fail          (fail_q),
+    .fail_code     (fail_code),
+    .state         (state),
+    .band          (band_q),
+    .trim          (trim_q),
+    .count         (count_reg),
+    .start         (start),
+    .auto_relock   (auto_relock),
+    .manual        (manual),
+    .restart       (restart),
+    .manual_band   (manual_band),
+    .manual_trim   (manual_trim),
+    .search_window (search_window),
+    .lock_window   (lock_window),
+    .target        (target),
+    .trim_table    (trim_table),
+    .typical_count (typical_count)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Half-counts of fbc
+  // ---------------------------------------------------------------------------
+
+  logic       window_en;
+  logic [8:0] count_rise;
+  logic [8:0] count_fall;
+  logic       toggle_rise;
+  logic       toggle_fall;
+  logic       toggle_rise_sync;
+  logic       toggle_fall_sync;
+  logic       seen_rise;
+  logic       seen_fall;
+  logic       returned;
+  logic [9:0] count_sum;
+
+  fbc_counter #(.FALLING(1'b0)) u_count_rise (
+    .fbc       (fbc),
+    .rst_n     (rst_n),
+    .window_en (window_en),
+    .count     (count_rise),
+    .toggle    (toggle_rise)
+  );
+
+  fbc_counter #(.FALLING(1'b1)) u_count_fall (
+    .fbc       (fbc),
+    .rst_n     (rst_n),
+    .window_en (window_en),
+    .count     (count_fall),
+    .toggle    (toggle_fall)
+  );
+
+  sync2 u_toggle_rise_sync (
+    .clk   (clk),
+    .rst_n (reset_n),
+    .d     (toggle_rise),
+    .q     (toggle_rise_sync)
+  );
+
+  sync2 u_toggle_fall_sync (
+    .clk   (clk),
+    .rst_n (reset_n),
+    .d     (toggle_fall),
+    .q     (toggle_fall_sync)
+  );
+
+  // The counts are read directly once both toggles are back, because each
+  // counter stopped at least one fbc edge before its toggle moved.
+  assign returned  = (toggle_rise_sync != seen_rise) && (toggle_fall_sync != seen_fall);
+  assign count_sum = {1'b0, count_rise} + {1'b0, count_fall};
+
+  // ---------------------------------------------------------------------------
+  // Lock detect
+  // ---------------------------------------------------------------------------
+
+  logic clean;
+  logic slip;
+
+  lock_detect u_lock (
+    .clk         (clk),
+    .rst_n       (reset_n),
+    .wide        (wide),
+    .active      (state == ST_ACQUIRE || state == ST_LOCKED),
+    .locked      (state == ST_LOCKED),
+    .lock_window (lock_window),
+    .clean       (clean),
+    .slip        (slip)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Band search choices
+  // ---------------------------------------------------------------------------
+
+  logic [2:0] step;
+  logic [3:0] first_band;
+  logic [9:0] first_count;
+  logic [9:0] target_count;
+  logic       fast;
+  logic [3:0] next_band;
+  logic       keep_first;
+  logic [9:0] kept_count;
+
+  assign target_count = {1'b0, target};
+  assign fast         = count_q > target_count;
+
+  // Next band of the binary search, or the neighbour across the target
+  always_comb begin
+    case (step)
+      3'd0:    next_band = {fast, 3'b100};
+      3'd1:    next_band = (band_q & 4'b1000) | {1'b0, fast, 2'b10};
+      3'd2:    next_band = (band_q & 4'b1100) | {2'b00, fast, 1'b1};
+      default: next_band = fast ? band_q + 4'd1 : band_q - 4'd1;
+    endcase
+  end
+
+  // Nearer of the last search band and its neighbour, ties to the lower code
+  always_comb begin
+    logic [9:0] first_distance;
+    logic [9:0] last_distance;
+
+    first_distance = distance(first_count, target_count);
+    last_distance  = distance(count_q, target_count);
+    keep_first     = (first_distance < last_distance) ||
+                     (first_distance == last_distance && first_band < band_q);
+    kept_count     = keep_first ? first_count : count_q;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Trim choice
+  // ---------------------------------------------------------------------------
+
+  // The table scan runs during the first count window, so it costs no time.
+  logic       trim_scan;
+  logic       trim_scan_start;
+  logic [3:0] trim_index;
+  logic [3:0] best_index;
+  logic [9:0] best_distance;
+  logic [9:0] trim_distance;
+  logic       trim_better;
+
+  assign trim_distance = distance({2'b01, typical_count[trim_index]}, target_count);
+  assign trim_better   = trim_distance < best_distance;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      trim_scan     <= 1'b0;
+      trim_index    <= 4'd0;
+      best_index    <= 4'd0;
+      best_distance <= 10'h3FF;
+    end else if (trim_scan_start) begin
+      trim_scan     <= 1'b1;
+      trim_index    <= 4'd0;
+      best_index    <= 4'd0;
+      best_distance <= 10'h3FF;
+    end else if (trim_scan) begin
+      if (trim_better) begin
+        best_index    <= trim_index;
+        best_distance <= trim_distance;
+      end
+      trim_scan  <= trim_index != 4'd15;
+      trim_index <= trim_index + 4'd1;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Sequencer
+  // ---------------------------------------------------------------------------
+
+  logic [7:0] timer;
+
+  assign trim_scan_start = state == ST_PRESET && timer == 8'd0 && start && !restart && !manual;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      state         <= ST_BIAS;
+      timer         <= BIAS_CYCLES - 8'd1;
+      step          <= 3'd0;
+      band_q        <= BAND_START;
+      trim_q        <= TRIM_START;
+      count_q       <= 10'd0;
+      first_band    <= 4'd0;
+      first_count   <= 10'd0;
+      window_en     <= 1'b0;
+      seen_rise     <= 1'b0;
+      seen_fall     <= 1'b0;
+      lost_q        <= 1'b0;
+      fail_q        <= 1'b0;
+      fail_code     <= FAIL_NONE;
+    end else if (!start) begin
+      state     <= ST_OFF;
+      window_en <= 1'b0;
+    end else if (restart || state == ST_OFF) begin
+      state     <= ST_BIAS;
+      timer     <= BIAS_CYCLES - 8'd1;
+      band_q    <= BAND_START;
+      trim_q    <= TRIM_START;
+      window_en <= 1'b0;
+      lost_q    <= 1'b0;
+      fail_q    <= 1'b0;
+      fail_code <= FAIL_NONE;
+    end else begin
+      case (state)
+
+        // Bias start-up
+        ST_BIAS: begin
+          if (timer == 8'd0) begin
+            state  <= ST_PRESET;
+            timer  <= OSC_START_CYCLES - 8'd1;
+            band_q <= BAND_START;
+          end else begin
+            timer <= timer - 8'd1;
+          end
+        end
+
+        // Oscillator start-up with vctrl preset
+        ST_PRESET: begin
+          if (timer != 8'd0) begin
+            timer <= timer - 8'd1;
+          end else if (manual) begin
+            state  <= ST_ACQUIRE;
+            band_q <= manual_band;
+            trim_q <= manual_trim;
+          end else begin
+            state  <= ST_SETTLE;
+            timer  <= SETTLE_CYCLES - 8'd1;
+            step   <= 3'd0;
+            band_q <= BAND_START;
+          end
+        end
+
+        // Count window
+        ST_SETTLE: begin
+          if (timer == 8'd0) begin
+            state     <= ST_COUNT;
+            timer     <= search_window - 8'd1;
+            window_en <= 1'b1;
+            seen_rise <= toggle_rise_sync;
+            seen_fall <= toggle_fall_sync;
+          end else begin
+            timer <= timer - 8'd1;
+          end
+        end
+
+        ST_COUNT: begin
+          if (timer == 8'd0) begin
+            state     <= ST_HANDSHAKE;
+            timer     <= HANDSHAKE_CYCLES - 8'd1;
+            window_en <= 1'b0;
+          end else begin
+            timer <= timer - 8'd1;
+          end
+        end
+
+        ST_HANDSHAKE: begin
+          if (returned) begin
+            state     <= ST_DECIDE;
+            count_q   <= count_sum;
+            seen_rise <= toggle_rise_sync;
+            seen_fall <= toggle_fall_sync;
+          end else if (timer == 8'd0) begin
+            state     <= ST_FAIL;
+            fail_q    <= 1'b1;
+            fail_code <= FAIL_HANDSHAKE;
+          end else begin
+            timer <= timer - 8'd1;
+          end
+        end
+
+        // Search step, neighbour window and verdict
+        // Band 15 above the target has no slower neighbour, so it is judged
+        // on its own count without a fifth window.
+        ST_DECIDE: begin
+          if (step < 3'd3 || (step == 3'd3 && !(fast && band_q == 4'd15))) begin
+            state  <= ST_SETTLE;
+            timer  <= SETTLE_CYCLES - 8'd1;
+            step   <= step + 3'd1;
+            band_q <= next_band;
+            if (step == 3'd3) begin
+              first_band  <= band_q;
+              first_count <= count_q;
+            end
+          end else begin
+            if (step == 3'd4 && keep_first)
+              band_q <= first_band;
+
+            if (distance(step == 3'd4 ? kept_count : count_q, target_count) > COUNT_MARGIN) begin
+              state     <= ST_FAIL;
+              fail_q    <= 1'b1;
+              fail_code <= FAIL_COUNT;
+            end else begin
+              state  <= ST_ACQUIRE;
+              trim_q <= trim_table[best_index];
+            end
+          end
+        end
+
+        // Lock and loss of lock
+        ST_ACQUIRE: begin
+          if (clean)
+            state <= ST_LOCKED;
+        end
+
+        ST_LOCKED: begin
+          if (slip) begin
+            lost_q <= 1'b1;
+            if (auto_relock) begin
+              state  <= ST_PRESET;
+              timer  <= OSC_START_CYCLES - 8'd1;
+              band_q <= BAND_START;
+            end else begin
+              state <= ST_ACQUIRE;
+            end
+          end
+        end
+
+        // Held until restart
+        ST_FAIL: begin
+        end
+
+        default: begin
+          state <= ST_OFF;
+        end
+
+      endcase
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Outputs
+  // ---------------------------------------------------------------------------
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      en_bias <= 1'b0;
+      en_vco  <= 1'b0;
+      en_pfd  <= 1'b0;
+      en_cp   <= 1'b0;
+      preset  <= 1'b0;
+      locked  <= 1'b0;
+    end else begin
+      en_bias <= state != ST_OFF;
+      en_vco  <= state != ST_OFF && state != ST_BIAS;
+      en_pfd  <= state == ST_ACQUIRE || state == ST_LOCKED;
+      en_cp   <= state == ST_ACQUIRE || state == ST_LOCKED;
+      preset  <= state != ST_OFF && state != ST_BIAS &&
+                 state != ST_ACQUIRE && state != ST_LOCKED;
+      locked  <= state == ST_LOCKED;
+    end
+  end
+
+  assign band = band_q;
+  assign trim = trim_q;
+  assign fail = fail_q;
+
+endmodule

@@ -1,0 +1,295 @@
+// ---------------------------------------------------------------------------
+// pll_ctrl_search_tb.sv   Band search, trim and lock of pll_ctrl
+// ---------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module pll_ctrl_search_tb;
+
+  // ---------------------------------------------------------------------------
+  // Oscillator at mid control, typical band map
+  // ---------------------------------------------------------------------------
+
+  real band_ghz [16] = '{4.3713, 4.3167, 4.2614, 4.2102, 4.1561, 4.1081, 4.0598, 4.0144,
+                         3.9645, 3.9214, 3.8780, 3.8370, 3.7942, 3.7551, 3.7158, 3.6788};
+
+  real  clk_period_ns;
+  real  frequency_scale;
+  logic fbc_enable;
+  real  fbc_phase_ns;
+
+  logic       clk;
+  logic       rst_n;
+  logic       fbc;
+  logic       wide;
+  logic       psel;
+  logic       penable;
+  logic       pwrite;
+  logic [5:0] paddr;
+  logic [7:0] pwdata;
+  logic [7:0] prdata;
+  logic       pready;
+  logic       en_bias;
+  logic       en_vco;
+  logic       en_pfd;
+  logic       en_cp;
+  logic       preset;
+  logic [3:0] band;
+  logic [3:0] trim;
+  logic       locked;
+  logic       fail;
+
+  pll_ctrl u_dut (
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .fbc     (fbc),
+    .wide    (wide),
+    .psel    (psel),
+    .penable (penable),
+    .pwrite  (pwrite),
+    .paddr   (paddr),
+    .pwdata  (pwdata),
+    .prdata  (prdata),
+    .pready  (pready),
+    .en_bias (en_bias),
+    .en_vco  (en_vco),
+    .en_pfd  (en_pfd),
+    .en_cp   (en_cp),
+    .preset  (preset),
+    .band    (band),
+    .trim    (trim),
+    .locked  (locked),
+    .fail    (fail)
+  );
+
+  initial begin
+    clk = 1'b0;
+    forever #(clk_period_ns / 2.0) clk = !clk;
+  end
+
+  // fbc = f / 64, from the band in use
+  initial begin
+    fbc = 1'b0;
+    #(fbc_phase_ns);
+    forever begin
+      if (fbc_enable && en_vco) begin
+        #(32.0 / (band_ghz[band] * frequency_scale));
+        fbc = !fbc;
+      end else begin
+        #(1.0);
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Checks and APB
+  // ---------------------------------------------------------------------------
+
+  int passed = 0;
+  int failed = 0;
+
+  task automatic expect_equal(input string name, input int value, input int expected);
+    if (value == expected) begin
+      $display("PASS %s = %0d", name, value);
+      passed++;
+    end else begin
+      $display("FAIL %s = %0d, expected %0d", name, value, expected);
+      failed++;
+    end
+  endtask
+
+  task automatic apb_write(input logic [5:0] address, input logic [7:0] data);
+    @(negedge clk);
+    psel   = 1'b1;
+    pwrite = 1'b1;
+    paddr  = address;
+    pwdata = data;
+    @(negedge clk);
+    penable = 1'b1;
+    @(negedge clk);
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [5:0] address, output logic [7:0] data);
+    @(negedge clk);
+    psel   = 1'b1;
+    pwrite = 1'b0;
+    paddr  = address;
+    @(negedge clk);
+    penable = 1'b1;
+    data    = prdata;
+    @(negedge clk);
+    psel    = 1'b0;
+    penable = 1'b0;
+  endtask
+
+  task automatic start_from_reset(input real clk_ns, input real scale);
+    clk_period_ns   = clk_ns;
+    frequency_scale = scale;
+    fbc_enable      = 1'b1;
+    wide            = 1'b0;
+    rst_n           = 1'b0;
+    #(100.0);
+    rst_n = 1'b1;
+  endtask
+
+  // Waits for locked or fail, at most the given clk cycles
+  task automatic wait_for_end(input int cycles);
+    int count;
+    count = 0;
+    while (!locked && !fail && count < cycles) begin
+      @(posedge clk);
+      count++;
+    end
+  endtask
+
+  task automatic read_count(output int count);
+    logic [7:0] low;
+    logic [7:0] high;
+    apb_read(6'h09, low);
+    apb_read(6'h0A, high);
+    count = {high[0], low};
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Cases
+  // ---------------------------------------------------------------------------
+
+  logic [7:0] data;
+  int         count;
+  int         odd_totals;
+  time        lock_time;
+
+  // Sequencer timing in clk cycles
+  time bias_rise;
+  time vco_rise;
+  time window_rise;
+
+  initial begin
+    @(posedge en_bias) bias_rise = $time;
+    @(posedge en_vco) vco_rise = $time;
+    @(posedge u_dut.window_en) window_rise = $time;
+  end
+
+  initial begin
+    psel            = 1'b0;
+    penable         = 1'b0;
+    pwrite          = 1'b0;
+    paddr           = 6'd0;
+    pwdata          = 8'd0;
+    clk_period_ns   = 16.0;
+    frequency_scale = 1.0;
+    fbc_enable      = 1'b1;
+    fbc_phase_ns    = 0.0;
+    wide            = 1'b0;
+
+    // Cold start at 4.0 GHz, trim entry k holds k
+    start_from_reset(16.0, 1.0);
+    for (int k = 0; k < 8; k++)
+      apb_write(6'h10 + 6'(k), {4'(2 * k + 1), 4'(2 * k)});
+    wait_for_end(3000);
+    lock_time = $time;
+    expect_equal("cold start locked", locked, 1);
+    expect_equal("cold start band", band, 7);
+    expect_equal("cold start trim", trim, 7);
+    expect_equal("cold start en_pfd", en_pfd, 1);
+    expect_equal("cold start preset", preset, 0);
+    read_count(count);
+    expect_equal("last count, band 8, within 2 of 317", (count >= 315 && count <= 319), 1);
+    $display("cold start lock at %0.2f us", (lock_time - 100) / 1000.0);
+    expect_equal("cold start lock within 16 us", lock_time < 16100, 1);
+
+    expect_equal("en_bias to en_vco, cycles", int'((vco_rise - bias_rise) / 16), 32);
+    // The enable pins are registered and follow the state by one cycle
+    expect_equal("en_vco to first window, cycles", int'((window_rise - vco_rise) / 16), 27);
+
+    // Loss of lock and relock
+    repeat (4) begin
+      @(negedge clk) wide = 1'b1;
+      @(negedge clk) wide = 1'b0;
+      @(negedge clk);
+    end
+    repeat (4) @(negedge clk);
+    expect_equal("slip drops locked", locked, 0);
+    apb_read(6'h01, data);
+    expect_equal("STATUS lost", data[1], 1);
+    wait_for_end(3000);
+    expect_equal("relocked", locked, 1);
+    apb_read(6'h01, data);
+    expect_equal("lost stays set", data[1], 1);
+    apb_write(6'h00, 8'h0B);
+    repeat (3) @(negedge clk);
+    apb_read(6'h01, data);
+    expect_equal("restart clears lost", data[1], 0);
+
+    // Three wide samples in 16 cycles keep lock
+    wait_for_end(3000);
+    repeat (3) begin
+      @(negedge clk) wide = 1'b1;
+      @(negedge clk) wide = 1'b0;
+      repeat (2) @(negedge clk);
+    end
+    repeat (20) @(negedge clk);
+    expect_equal("three wide samples keep lock", locked, 1);
+
+    // Reference of 100 MHz cannot be reached
+    start_from_reset(20.0, 1.0);
+    wait_for_end(3000);
+    expect_equal("100 MHz reference fails", fail, 1);
+    apb_read(6'h01, data);
+    expect_equal("100 MHz fail code", data[6:4], 1);
+    expect_equal("100 MHz band", band, 15);
+
+    // fbc stops in the middle of the second window
+    start_from_reset(16.0, 1.0);
+    repeat (52 + 180 + 80) @(posedge clk);
+    fbc_enable = 1'b0;
+    wait_for_end(400);
+    expect_equal("fbc stopped fails", fail, 1);
+    apb_read(6'h01, data);
+    expect_equal("fbc stopped fail code", data[6:4], 2);
+
+    // A restart with fbc back searches again
+    fbc_enable = 1'b1;
+    apb_write(6'h00, 8'h0B);
+    repeat (3) @(negedge clk);
+    expect_equal("restart clears fail", fail, 0);
+    wait_for_end(3000);
+    expect_equal("locked after restart", locked, 1);
+
+    // Manual codes
+    start_from_reset(16.0, 1.0);
+    apb_write(6'h03, 8'h5C);
+    apb_write(6'h00, 8'h07);
+    apb_write(6'h00, 8'h0F);
+    wait_for_end(3000);
+    expect_equal("manual band", band, 12);
+    expect_equal("manual trim", trim, 5);
+
+    // Oscillator 1 % fast at every band
+    start_from_reset(16.0, 1.01);
+    wait_for_end(3000);
+    expect_equal("fast oscillator locked", locked, 1);
+    expect_equal("fast oscillator band", band, 8);
+
+    // Both edges counted, so odd totals occur over fbc phases
+    odd_totals = 0;
+    for (int k = 0; k < 8; k++) begin
+      fbc_phase_ns = 2.0 * k + 0.3;
+      start_from_reset(16.0, 1.0 + 0.0007 * k);
+      wait_for_end(3000);
+      read_count(count);
+      if (count % 2 == 1)
+        odd_totals++;
+    end
+    expect_equal("odd totals seen", odd_totals > 0, 1);
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0)
+      $fatal(1, "pll_ctrl search test failed");
+    $finish;
+  end
+
+endmodule
