@@ -44,6 +44,101 @@ tables:
 	$(PYTHON) benches/sizing/tables.py --out build/tables
 
 # ---------------------------------------------------------------------------
+# Logic lint and Icarus testbenches
+# ---------------------------------------------------------------------------
+
+PLL_CTRL_RTL := $(wildcard rtl/*.sv)
+PLL_CTRL_INC := $(wildcard rtl/*.svh)
+
+.PHONY: lint tb-reset tb-search
+
+lint:
+	verilator --lint-only -Wall -Irtl --top-module pll_ctrl $(PLL_CTRL_RTL)
+
+build/tb/%.vvp: tb/%.sv $(PLL_CTRL_RTL) $(PLL_CTRL_INC)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Irtl -o $@ $< $(PLL_CTRL_RTL)
+
+# The closing line is required as well, so a testbench that stops early fails
+tb-reset tb-search: tb-%: build/tb/pll_ctrl_%_tb.vvp
+	@vvp -n $< > build/tb/pll_ctrl_$*_tb.log; status=$$?; \
+	  cat build/tb/pll_ctrl_$*_tb.log; \
+	  test $$status -eq 0 && grep -q '^[0-9]* passed, 0 failed$$' build/tb/pll_ctrl_$*_tb.log
+
+# ---------------------------------------------------------------------------
+# Loop model and logic cases
+# ---------------------------------------------------------------------------
+
+VERILATOR   ?= verilator
+MODEL_RTL   ?= rtl
+MODEL_LIB   := $(filter-out model/main.cpp model/logic_cases.cpp model/test_%.cpp,$(wildcard model/*.cpp))
+MODEL_TESTS := $(wildcard model/test_*.cpp)
+MODEL_HDRS  := $(wildcard model/*.hpp)
+MODEL_OBJ   := build/model
+MODEL_OBJS  := $(patsubst model/%.cpp,$(MODEL_OBJ)/%.o,$(MODEL_LIB))
+VERILATED   := $(MODEL_OBJ)/verilated
+VL_ROOT      = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+VL_FLAGS     = -std=c++17 -O2 -w -I$(VERILATED) -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd
+MODEL_FLAGS  = $(CXXFLAGS) -Imodel -isystem $(VERILATED) -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd
+
+.PHONY: model model-test model-speed
+
+model: build/bin/loopsim build/bin/logic-cases
+
+# Verilated code is compiled without -Werror because its warnings are not ours
+$(MODEL_OBJ)/libpll_ctrl.a: $(wildcard $(MODEL_RTL)/*.sv $(MODEL_RTL)/*.svh)
+	@test -f $(MODEL_RTL)/pll_ctrl.sv || { echo "no $(MODEL_RTL)/pll_ctrl.sv"; exit 1; }
+	rm -rf $(VERILATED) && mkdir -p $(VERILATED)
+	$(VERILATOR) --cc -Wno-fatal --top-module pll_ctrl -I$(MODEL_RTL) -Mdir $(VERILATED) $(wildcard $(MODEL_RTL)/*.sv)
+	set -e; for source in $(VERILATED)/*.cpp $(VL_ROOT)/include/verilated.cpp $(VL_ROOT)/include/verilated_threads.cpp; do \
+	  $(CXX) $(VL_FLAGS) -c $$source -o $(VERILATED)/$$(basename $$source .cpp).o; \
+	done
+	rm -f $@ && ar rcs $@ $(VERILATED)/*.o
+
+# Outputs are written aside and renamed, because benches may call make at once
+$(MODEL_OBJ)/%.o: model/%.cpp $(MODEL_HDRS) $(MODEL_OBJ)/libpll_ctrl.a
+	$(CXX) $(MODEL_FLAGS) -c $< -o $@.$$$$ && mv -f $@.$$$$ $@
+
+build/bin/loopsim: $(MODEL_OBJ)/main.o $(MODEL_OBJS) $(MODEL_OBJ)/libpll_ctrl.a
+	@mkdir -p $(@D)
+	$(CXX) $(MODEL_FLAGS) -o $@.$$$$ $^ -pthread && mv -f $@.$$$$ $@
+
+build/bin/logic-cases: $(MODEL_OBJ)/logic_cases.o $(MODEL_OBJS) $(MODEL_OBJ)/libpll_ctrl.a
+	@mkdir -p $(@D)
+	$(CXX) $(MODEL_FLAGS) -o $@.$$$$ $^ -pthread && mv -f $@.$$$$ $@
+
+build/bin/model-tests: $(patsubst model/%.cpp,$(MODEL_OBJ)/%.o,$(MODEL_TESTS)) $(MODEL_OBJS) $(MODEL_OBJ)/libpll_ctrl.a
+	@mkdir -p $(@D)
+	$(CXX) $(MODEL_FLAGS) -o $@.$$$$ $^ -pthread && mv -f $@.$$$$ $@
+
+model-test: build/bin/model-tests build/bin/loopsim
+	build/bin/model-tests
+
+# Simulated time a wall second of cold starts, on any parameter file
+MODEL_PARAMS ?= tests/cases/model/synthetic.txt
+
+model-speed: build/bin/loopsim
+	build/bin/loopsim speed --params $(MODEL_PARAMS) --runs 20
+
+# ---------------------------------------------------------------------------
+# Loop bench fits
+# ---------------------------------------------------------------------------
+
+.PHONY: loop-test
+
+loop-test:
+	cd benches && $(PYTHON) loop_lib_test.py
+
+# ---------------------------------------------------------------------------
+# Model bench measurements
+# ---------------------------------------------------------------------------
+
+.PHONY: model-bench-test
+
+model-bench-test:
+	$(PYTHON) benches/model_lib.py test
+
+# ---------------------------------------------------------------------------
 # Development runs (not in CI)
 # ---------------------------------------------------------------------------
 

@@ -1,0 +1,267 @@
+// ============================================================================
+// cli.cpp  loopsim commands
+// ============================================================================
+#include "cli.hpp"
+
+#include "analysis.hpp"
+#include "logic.hpp"
+#include "params.hpp"
+#include "runs.hpp"
+#include "trace.hpp"
+#include "vtune_load.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <fstream>
+#include <functional>
+#include <iomanip>
+#include <limits>
+
+namespace loopsim {
+
+// ----------------------------------------------------------------------------
+// Options
+// ----------------------------------------------------------------------------
+std::string Options::text(const std::string& name) const
+{
+    auto found = values.find(name);
+    if (found == values.end())
+        throw UsageError("missing --" + name);
+    return found->second;
+}
+
+double Options::number(const std::string& name) const
+{
+    std::string value = text(name);
+    size_t used = 0;
+    double result = 0;
+    try {
+        result = std::stod(value, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used == 0 || used != value.size() || !std::isfinite(result))
+        throw UsageError("--" + name + " takes a number, not '" + value + "'");
+    return result;
+}
+
+double Options::number(const std::string& name, double fallback) const
+{
+    return has(name) ? number(name) : fallback;
+}
+
+int Options::integer(const std::string& name) const
+{
+    double value = number(name);
+    if (value != std::floor(value) || std::abs(value) > 1e9)
+        throw UsageError("--" + name + " takes an integer, not '" + text(name) + "'");
+    return static_cast<int>(value);
+}
+
+Options parse_options(const std::vector<std::string>& words, const std::vector<std::string>& allowed)
+{
+    Options options;
+    for (size_t i = 0; i < words.size(); i += 2) {
+        const std::string& word = words[i];
+        if (word.rfind("--", 0) != 0)
+            throw UsageError("expected an option, found '" + word + "'");
+        std::string name = word.substr(2);
+        if (std::find(allowed.begin(), allowed.end(), name) == allowed.end())
+            throw UsageError("unknown option " + word);
+        if (i + 1 >= words.size())
+            throw UsageError(word + " needs a value");
+        if (options.has(name))
+            throw UsageError(word + " given twice");
+        options.values[name] = words[i + 1];
+    }
+    return options;
+}
+
+namespace {
+
+void figure(std::ostream& out, const std::string& name, double value, int digits)
+{
+    out << name << " = " << std::fixed << std::setprecision(digits) << value << "\n";
+    out << std::defaultfloat;
+}
+
+// ----------------------------------------------------------------------------
+// analyse
+// ----------------------------------------------------------------------------
+int analyse_command(const Options& options, std::ostream& out)
+{
+    Params params = read_params(options.text("params"));
+    Logic logic;
+    LogicTables tables = read_tables(logic);
+    Analysis analysis = analyse(params, tables);
+    if (analysis.points.empty())
+        throw std::runtime_error("no point was judged");
+
+    const double huge = std::numeric_limits<double>::infinity();
+    double bw_min = huge, bw_max = -huge, pm_min = huge, closed_min = huge, closed_max = -huge;
+    for (const auto& point : analysis.points) {
+        bw_min = std::min(bw_min, point.figures.unity_hz);
+        bw_max = std::max(bw_max, point.figures.unity_hz);
+        pm_min = std::min(pm_min, point.figures.margin_deg);
+        closed_min = std::min(closed_min, point.figures.closed_3db_hz);
+        closed_max = std::max(closed_max, point.figures.closed_3db_hz);
+    }
+
+    if (options.has("report")) {
+        std::ofstream report(options.text("report"));
+        if (!report)
+            throw std::runtime_error("cannot write " + options.text("report"));
+        report << "# loopsim analyse, corner " << params.corner << ", detector delay "
+               << analysis.delay * 1e9 << " ns, search window " << tables.search_window << " clk\n";
+        for (const auto& set : admittance_sets(params)) {
+            VtuneLoad load = fit_vtune_load(set);
+            report << "# vtune load at " << load.vtune << " V: C_a " << load.ca * 1e12 << " pF, R_b "
+                   << load.rb * 1e-3 << " kohm, C_b " << load.cb * 1e12 << " pF, rms misfit "
+                   << load.rms_error * 100 << " %\n";
+        }
+        for (const auto& point : analysis.points)
+            report << describe(point) << "\n";
+        if (!report)
+            throw std::runtime_error("cannot write " + options.text("report"));
+    }
+
+    figure(out, "bw_min_mhz", bw_min * 1e-6, 3);
+    figure(out, "bw_max_mhz", bw_max * 1e-6, 3);
+    figure(out, "pm_min_deg", pm_min, 2);
+    figure(out, "bw3db_min_mhz", closed_min * 1e-6, 3);
+    figure(out, "bw3db_max_mhz", closed_max * 1e-6, 3);
+    return 0;
+}
+
+// ----------------------------------------------------------------------------
+// coldstart
+// ----------------------------------------------------------------------------
+int coldstart_command(const Options& options, std::ostream& out)
+{
+    Params params = read_params(options.text("params"));
+    double max_us = options.number("max-us", 40);
+    if (!(max_us > 0))
+        throw UsageError("--max-us must be positive");
+
+    std::ofstream trace;
+    if (options.has("trace")) {
+        trace.open(options.text("trace"));
+        if (!trace)
+            throw std::runtime_error("cannot write " + options.text("trace"));
+    }
+    ColdStart run = run_coldstart(params, max_us * 1e-6, options.has("trace") ? &trace : nullptr);
+
+    if (run.failed)
+        throw std::runtime_error("fail rose at band " + std::to_string(run.band) + ", no lock");
+    if (!run.locked)
+        throw std::runtime_error("no lock within " + std::to_string(max_us) + " us");
+    if (!(run.worst <= lock_error_limit))
+        throw std::runtime_error("locked rose at " + std::to_string(run.lock_time * 1e6)
+                                 + " us but the phase error reached "
+                                 + std::to_string(run.worst * 1e12) + " ps in the "
+                                 + std::to_string(lock_clean_cycles) + " cycles before");
+
+    figure(out, "lock_time_us", run.lock_time * 1e6, 3);
+    out << "band = " << run.band << "\n";
+    out << "trim = " << run.trim << "\n";
+    figure(out, "vctrl_v", run.vctrl, 4);
+    return 0;
+}
+
+// ----------------------------------------------------------------------------
+// step and compare
+// ----------------------------------------------------------------------------
+int step_command(const Options& options, std::ostream& out)
+{
+    Params params = read_params(options.text("params"));
+    StepRun run{options.integer("band"), options.integer("trim"), options.number("vctrl"),
+                options.number("lead"), options.integer("cycles")};
+    if (run.band < 0 || run.band > 15 || run.trim < 0 || run.trim > 15)
+        throw UsageError("--band and --trim run from 0 to 15");
+    if (run.cycles < 2)
+        throw UsageError("--cycles must be at least 2");
+    if (std::abs(run.lead) >= 0.5 * params.ref_period())
+        throw UsageError("--lead must stay within half a reference period");
+
+    Trace trace = run_step(params, run);
+    write_trace(options.text("out"), trace);
+    figure(out, "first_error_ps", trace.begin()->second.error * 1e12, 3);
+    figure(out, "last_error_ps", trace.rbegin()->second.error * 1e12, 3);
+    return 0;
+}
+
+int compare_command(const Options& options, std::ostream& out)
+{
+    Trace transistor = read_trace(options.text("transistor"));
+    Trace model = read_trace(options.text("model"));
+    long cycles = options.has("cycles") ? options.integer("cycles") : 0;
+    if (options.has("cycles") && cycles < 2)
+        throw UsageError("--cycles must be at least 2");
+    figure(out, "model_error_pct", model_error_pct(transistor, model, cycles), 2);
+    return 0;
+}
+
+// ----------------------------------------------------------------------------
+// speed
+// ----------------------------------------------------------------------------
+int speed_command(const Options& options, std::ostream& out)
+{
+    Params params = read_params(options.text("params"));
+    int runs = options.has("runs") ? options.integer("runs") : 10;
+    if (runs < 1)
+        throw UsageError("--runs must be at least 1");
+
+    double simulated = 0;
+    auto start = std::chrono::steady_clock::now();
+    for (int i = 0; i < runs; ++i)
+        simulated += run_coldstart(params, 40e-6, nullptr).simulated;
+    std::chrono::duration<double> wall = std::chrono::steady_clock::now() - start;
+
+    figure(out, "coldstart_runs", runs, 0);
+    figure(out, "simulated_us", simulated * 1e6, 1);
+    figure(out, "wall_s", wall.count(), 3);
+    figure(out, "simulated_us_per_wall_s", simulated * 1e6 / wall.count(), 0);
+    return 0;
+}
+
+struct Command {
+    std::vector<std::string> options;
+    std::function<int(const Options&, std::ostream&)> run;
+};
+
+const std::map<std::string, Command>& commands()
+{
+    static const std::map<std::string, Command> table = {
+        {"analyse",   {{"params", "report"}, analyse_command}},
+        {"coldstart", {{"params", "trace", "max-us"}, coldstart_command}},
+        {"step",      {{"params", "band", "trim", "vctrl", "lead", "cycles", "out"}, step_command}},
+        {"compare",   {{"transistor", "model", "cycles"}, compare_command}},
+        {"speed",     {{"params", "runs"}, speed_command}},
+    };
+    return table;
+}
+
+}  // namespace
+
+int run_command(const std::vector<std::string>& words, std::ostream& out, std::ostream& err)
+{
+    try {
+        if (words.empty())
+            throw UsageError("no command");
+        auto found = commands().find(words[0]);
+        if (found == commands().end())
+            throw UsageError("unknown command '" + words[0] + "'");
+        Options options = parse_options({words.begin() + 1, words.end()}, found->second.options);
+        return found->second.run(options, out);
+    } catch (const UsageError& error) {
+        err << "loopsim: " << error.what() << "\n"
+            << "usage: loopsim analyse|coldstart|step|compare|speed --option value ...\n";
+        return 2;
+    } catch (const std::exception& error) {
+        err << "loopsim: " << error.what() << "\n";
+        return 1;
+    }
+}
+
+}  // namespace loopsim

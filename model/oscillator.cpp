@@ -1,0 +1,64 @@
+// ============================================================================
+// oscillator.cpp  band tuning curves and phase integration
+// ============================================================================
+#include "oscillator.hpp"
+
+#include <cmath>
+
+namespace loopsim {
+
+namespace {
+
+const double longest_piece = 0.5e-9;
+
+// Four-point Gauss-Legendre on [-1, 1]
+const double gauss_node[4]   = {-0.8611363115940526, -0.3399810435848563,
+                                0.3399810435848563,  0.8611363115940526};
+const double gauss_weight[4] = {0.3478548451374538, 0.6521451548625461,
+                                0.6521451548625461, 0.3478548451374538};
+
+}  // namespace
+
+Oscillator::Oscillator(const Params& params)
+{
+    for (int band = 0; band < 16; ++band) {
+        std::vector<double> volts;
+        std::vector<double> freqs;
+        for (const auto& point : params.tuning[band]) {
+            volts.push_back(point.vtune);
+            freqs.push_back(point.freq);
+        }
+        curves_[band] = MonotoneCubic(volts, freqs);
+    }
+}
+
+double Oscillator::frequency(int band, double vtune) const
+{
+    return curves_.at(band).value(vtune);
+}
+
+double Oscillator::gain(int band, double vtune) const
+{
+    return curves_.at(band).slope(vtune);
+}
+
+double Oscillator::cycles(int band, const std::function<double(double)>& vtune, double start,
+                          double span) const
+{
+    if (span <= 0)
+        return 0.0;
+
+    int pieces = static_cast<int>(std::ceil(span / longest_piece));
+    double width = span / pieces;
+    double total = 0;
+    for (int piece = 0; piece < pieces; ++piece) {
+        double centre = start + (piece + 0.5) * width;
+        double sum = 0;
+        for (int i = 0; i < 4; ++i)
+            sum += gauss_weight[i] * frequency(band, vtune(centre + 0.5 * width * gauss_node[i]));
+        total += 0.5 * width * sum;
+    }
+    return total;
+}
+
+}  // namespace loopsim

@@ -1,0 +1,30 @@
+// ============================================================================
+// oscillator.hpp  band tuning curves and phase integration
+// ============================================================================
+#pragma once
+
+#include "interpolate.hpp"
+#include "params.hpp"
+
+#include <array>
+#include <functional>
+
+namespace loopsim {
+
+class Oscillator {
+public:
+    explicit Oscillator(const Params& params);
+
+    double frequency(int band, double vtune) const;
+    double gain(int band, double vtune) const;   // Hz/V
+    double low(int band) const { return curves_.at(band).low(); }
+    double high(int band) const { return curves_.at(band).high(); }
+
+    // Cycles run from start to start + span while vtune follows the given curve
+    double cycles(int band, const std::function<double(double)>& vtune, double start, double span) const;
+
+private:
+    std::array<MonotoneCubic, 16> curves_;
+};
+
+}  // namespace loopsim

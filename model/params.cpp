@@ -1,0 +1,253 @@
+// ============================================================================
+// params.cpp  parameter file reader
+// ============================================================================
+#include "params.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+
+namespace loopsim {
+
+namespace {
+
+const double voltage_tolerance  = 2e-3;
+const int    least_points       = 3;
+const double admittance_low_hz  = 100e3;
+const double admittance_high_hz = 100e6;
+
+struct Line {
+    std::string              source;
+    int                      number;
+    std::vector<std::string> fields;
+
+    [[noreturn]] void fail(const std::string& why) const
+    {
+        throw ParamsError(source + ":" + std::to_string(number) + ": " + why);
+    }
+
+    double number_at(size_t index) const
+    {
+        const std::string& text = fields.at(index);
+        size_t used = 0;
+        double value = 0;
+        try {
+            value = std::stod(text, &used);
+        } catch (const std::exception&) {
+            fail("'" + text + "' is not a number");
+        }
+        if (used != text.size() || !std::isfinite(value))
+            fail("'" + text + "' is not a number");
+        return value;
+    }
+
+    int integer_at(size_t index, int low, int high) const
+    {
+        double value = number_at(index);
+        if (value != std::floor(value) || value < low || value > high)
+            fail("'" + fields[index] + "' is not an integer from " + std::to_string(low) + " to "
+                 + std::to_string(high));
+        return static_cast<int>(value);
+    }
+
+    void expect(size_t count) const
+    {
+        if (fields.size() != count + 1)
+            fail(fields[0] + " takes " + std::to_string(count) + " values, found "
+                 + std::to_string(fields.size() - 1));
+    }
+};
+
+template <typename Point>
+void sort_by_voltage(std::vector<Point>& points, double Point::*voltage)
+{
+    std::sort(points.begin(), points.end(),
+              [voltage](const Point& a, const Point& b) { return a.*voltage < b.*voltage; });
+}
+
+template <typename Point>
+void check_span(const std::vector<Point>& points, double Point::*voltage, const Params& params,
+                const std::string& what, const std::string& source)
+{
+    if (points.size() < static_cast<size_t>(least_points))
+        throw ParamsError(source + ": " + what + " has " + std::to_string(points.size())
+                          + " points, needs at least " + std::to_string(least_points));
+    for (size_t i = 1; i < points.size(); ++i)
+        if (points[i].*voltage - points[i - 1].*voltage < 1e-6)
+            throw ParamsError(source + ": " + what + " repeats a control voltage");
+    if (points.front().*voltage > params.window_low + voltage_tolerance
+        || points.back().*voltage < params.window_high - voltage_tolerance)
+        throw ParamsError(source + ": " + what + " does not span the control window");
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Parsing
+// ----------------------------------------------------------------------------
+Params parse_params(const std::string& text, const std::string& source)
+{
+    Params params;
+    std::set<std::string> seen;
+    std::istringstream stream(text);
+    std::string raw;
+    int number = 0;
+
+    while (std::getline(stream, raw)) {
+        ++number;
+        std::string body = raw.substr(0, raw.find('#'));
+        std::istringstream words(body);
+        Line line{source, number, {}};
+        for (std::string word; words >> word;)
+            line.fields.push_back(word);
+        if (line.fields.empty())
+            continue;
+
+        const std::string& key = line.fields[0];
+        bool table = key == "tuning" || key == "admittance" || key == "pump" || key == "pump_charge";
+        if (!table && seen.count(key))
+            line.fail("'" + key + "' given twice");
+        seen.insert(key);
+
+        if (key == "corner") {
+            line.expect(1);
+            params.corner = line.fields[1];
+        } else if (key == "vdd") {
+            line.expect(1);
+            params.vdd = line.number_at(1);
+        } else if (key == "temp") {
+            line.expect(1);
+            params.temp = line.number_at(1);
+        } else if (key == "f_ref") {
+            line.expect(1);
+            params.f_ref = line.number_at(1);
+        } else if (key == "n_div") {
+            line.expect(1);
+            params.n_div = line.integer_at(1, 2, 1024);
+        } else if (key == "window") {
+            line.expect(2);
+            params.window_low  = line.number_at(1);
+            params.window_high = line.number_at(2);
+        } else if (key == "tuning") {
+            line.expect(3);
+            int band = line.integer_at(1, 0, 15);
+            params.tuning[band].push_back({line.number_at(2), line.number_at(3)});
+        } else if (key == "admittance") {
+            line.expect(4);
+            params.admittance.push_back(
+                {line.number_at(1), line.number_at(2), line.number_at(3), line.number_at(4)});
+        } else if (key == "pump") {
+            line.expect(4);
+            int trim = line.integer_at(1, 0, 15);
+            params.pump[trim].push_back({line.number_at(2), line.number_at(3), line.number_at(4)});
+        } else if (key == "pump_charge") {
+            line.expect(2);
+            params.pump_charge.push_back({line.number_at(1), line.number_at(2)});
+        } else if (key == "filter") {
+            line.expect(4);
+            params.filter = {line.number_at(1), line.number_at(2), line.number_at(3), line.number_at(4)};
+        } else if (key == "pfd_reset_s") {
+            line.expect(1);
+            params.pfd_reset = line.number_at(1);
+        } else if (key == "pfd_delay_s") {
+            line.expect(1);
+            params.pfd_delay = line.number_at(1);
+        } else if (key == "wide_sample_s") {
+            line.expect(1);
+            params.wide_sample = line.number_at(1);
+        } else {
+            line.fail("unknown key '" + key + "'");
+        }
+    }
+
+    // Required keys
+    for (const char* key : {"corner", "vdd", "temp", "f_ref", "n_div", "window", "tuning", "admittance",
+                            "pump", "pump_charge", "filter", "pfd_reset_s", "pfd_delay_s",
+                            "wide_sample_s"})
+        if (!seen.count(key))
+            throw ParamsError(source + ": missing '" + key + "'");
+
+    // Ranges
+    auto positive = [&](double value, const std::string& what) {
+        if (!(value > 0))
+            throw ParamsError(source + ": " + what + " must be positive");
+    };
+    positive(params.vdd, "vdd");
+    positive(params.f_ref, "f_ref");
+    positive(params.pfd_reset, "pfd_reset_s");
+    positive(params.pfd_delay, "pfd_delay_s");
+    positive(params.wide_sample, "wide_sample_s");
+    positive(params.filter.r1, "R1");
+    positive(params.filter.c1, "C1");
+    positive(params.filter.c2, "C2");
+    positive(params.filter.r3, "R3");
+    if (!(params.window_low > 0 && params.window_high > params.window_low
+          && params.window_high < params.vdd))
+        throw ParamsError(source + ": window must lie inside 0 to vdd");
+
+    // Tables
+    for (int band = 0; band < 16; ++band) {
+        auto& points = params.tuning[band];
+        sort_by_voltage(points, &TuningPoint::vtune);
+        check_span(points, &TuningPoint::vtune, params, "tuning of band " + std::to_string(band), source);
+        for (const auto& point : points)
+            positive(point.freq, "tuning frequency");
+    }
+    for (int trim = 0; trim < 16; ++trim) {
+        auto& points = params.pump[trim];
+        sort_by_voltage(points, &PumpPoint::vctrl);
+        check_span(points, &PumpPoint::vctrl, params, "pump at trim " + std::to_string(trim), source);
+        for (const auto& point : points)
+            if (point.up < 0 || point.down < 0)
+                throw ParamsError(source + ": pump currents are given as positive magnitudes");
+    }
+    sort_by_voltage(params.pump_charge, &ChargePoint::vctrl);
+    check_span(params.pump_charge, &ChargePoint::vctrl, params, "pump_charge", source);
+
+    auto sets = admittance_sets(params);
+    if (sets.size() < 3)
+        throw ParamsError(source + ": admittance needs 3 control voltages, found "
+                          + std::to_string(sets.size()));
+    for (const auto& set : sets) {
+        if (set.size() < static_cast<size_t>(least_points))
+            throw ParamsError(source + ": admittance at " + std::to_string(set.front().vtune)
+                              + " V has too few frequencies");
+        for (const auto& point : set)
+            if (!(point.freq > 0) || point.capacitance < 0)
+                throw ParamsError(source + ": admittance point with a bad frequency or capacitance");
+        if (set.front().freq > 1.01 * admittance_low_hz || set.back().freq < 0.99 * admittance_high_hz)
+            throw ParamsError(source + ": admittance at " + std::to_string(set.front().vtune)
+                              + " V does not span 100 kHz to 100 MHz");
+    }
+    return params;
+}
+
+Params read_params(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw ParamsError("cannot read parameter file " + path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return parse_params(text.str(), path);
+}
+
+std::vector<std::vector<AdmittancePoint>> admittance_sets(const Params& params)
+{
+    std::map<long, std::vector<AdmittancePoint>> grouped;
+    for (const auto& point : params.admittance)
+        grouped[std::lround(point.vtune / voltage_tolerance)].push_back(point);
+
+    std::vector<std::vector<AdmittancePoint>> sets;
+    for (auto& [key, points] : grouped) {
+        std::sort(points.begin(), points.end(),
+                  [](const AdmittancePoint& a, const AdmittancePoint& b) { return a.freq < b.freq; });
+        sets.push_back(points);
+    }
+    return sets;
+}
+
+}  // namespace loopsim

@@ -1,0 +1,75 @@
+// ============================================================================
+// params.hpp  corner parameter file of the loop model
+// ============================================================================
+#pragma once
+
+#include <array>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace loopsim {
+
+struct ParamsError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct TuningPoint {
+    double vtune;
+    double freq;
+};
+
+struct AdmittancePoint {
+    double vtune;
+    double freq;
+    double conductance;
+    double capacitance;
+};
+
+struct PumpPoint {
+    double vctrl;
+    double up;
+    double down;
+};
+
+struct ChargePoint {
+    double vctrl;
+    double charge;
+};
+
+struct FilterValues {
+    double r1;
+    double c1;
+    double c2;
+    double r3;
+};
+
+struct Params {
+    std::string corner;
+    double vdd          = 0;
+    double temp         = 0;
+    double f_ref        = 0;
+    int    n_div        = 0;
+    double window_low   = 0;
+    double window_high  = 0;
+    double pfd_reset    = 0;
+    double pfd_delay    = 0;
+    double wide_sample  = 0;
+    FilterValues filter = {};
+
+    std::array<std::vector<TuningPoint>, 16> tuning;
+    std::array<std::vector<PumpPoint>, 16>   pump;
+    std::vector<AdmittancePoint>             admittance;
+    std::vector<ChargePoint>                 pump_charge;
+
+    double ref_period() const { return 1.0 / f_ref; }
+    double mid_control() const { return 0.5 * (window_low + window_high); }
+};
+
+Params read_params(const std::string& path);
+Params parse_params(const std::string& text, const std::string& source);
+
+// Admittance points grouped by control voltage, lowest first
+std::vector<std::vector<AdmittancePoint>> admittance_sets(const Params& params);
+
+}  // namespace loopsim

@@ -1,0 +1,130 @@
+// ============================================================================
+// test_analysis.cpp  tests of the linearised loop figures
+// ============================================================================
+#include "analysis.hpp"
+#include "check.hpp"
+#include "cli.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <regex>
+#include <sstream>
+
+using namespace loopsim;
+
+namespace {
+
+const double pi = 3.14159265358979323846;
+
+// Type-II second-order loop, L = wn^2 (1 + 2 zeta s / wn) / s^2
+void second_order(double natural_hz, double damping)
+{
+    double wn = 2 * pi * natural_hz;
+    LoopFigures figures = loop_figures([&](double f) {
+        std::complex<double> s(0, 2 * pi * f);
+        return wn * wn * (1.0 + 2 * damping * s / wn) / (s * s);
+    });
+
+    double z2 = damping * damping;
+    double unity = natural_hz * std::sqrt(2 * z2 + std::sqrt(4 * z2 * z2 + 1));
+    double margin = std::atan(2 * damping * unity / natural_hz) * 180 / pi;
+    double closed = natural_hz * std::sqrt(1 + 2 * z2 + std::sqrt(std::pow(1 + 2 * z2, 2) + 1));
+    std::string name = " at zeta " + std::to_string(damping);
+    check::near(figures.unity_hz, unity, 1e-6 * unity, "unity-gain frequency" + name);
+    check::near(figures.margin_deg, margin, 1e-4, "phase margin" + name);
+    check::near(figures.closed_3db_hz, closed, 1e-6 * closed, "closed-loop -3 dB" + name);
+}
+
+std::map<std::string, double> figures_of(const std::string& text)
+{
+    std::map<std::string, double> figures;
+    std::istringstream in(text);
+    std::string name, equals;
+    double value;
+    while (in >> name >> equals >> value)
+        figures[name] = value;
+    return figures;
+}
+
+// Band gain scaled by factor, then analysed through the command line
+std::map<std::string, double> analysed_with_gain(int band, double factor, const std::string& report)
+{
+    std::string text = check::read_file(check::synthetic);
+    std::istringstream in(text);
+    std::ostringstream out;
+    for (std::string line; std::getline(in, line);) {
+        std::istringstream words(line);
+        std::string key;
+        int at_band;
+        double volts, freq;
+        if (words >> key >> at_band >> volts >> freq && key == "tuning" && at_band == band) {
+            double mid = 4.0e9 * (1 + 0.0107 * (7.5 - band));
+            char edited[120];
+            std::snprintf(edited, sizeof edited, "tuning %d %.3f %.6e", band, volts,
+                          mid + factor * 140e6 * (volts - 0.9));
+            out << edited << "\n";
+        } else {
+            out << line << "\n";
+        }
+    }
+    std::string path = check::scratch_file("gain.txt", out.str());
+    std::ostringstream printed, err;
+    if (run_command({"analyse", "--params", path, "--report", report}, printed, err) != 0)
+        throw std::runtime_error("analyse failed: " + err.str());
+    return figures_of(printed.str());
+}
+
+}  // namespace
+
+void analysis_tests()
+{
+    second_order(1e6, 0.7);
+    second_order(0.5e6, 1.5);
+    second_order(2e6, 0.4);
+
+    // Gain and bandwidth with a doubled pump must be about twice
+    auto twice = loop_figures([](double f) {
+        std::complex<double> s(0, 2 * pi * f);
+        return 2.0 * 4e13 * (1.0 + s / 2e6) / (s * s * (1.0 + s / 1e8));
+    });
+    auto once = loop_figures([](double f) {
+        std::complex<double> s(0, 2 * pi * f);
+        return 4e13 * (1.0 + s / 2e6) / (s * s * (1.0 + s / 1e8));
+    });
+    check::that(twice.unity_hz > 1.6 * once.unity_hz, "doubled gain moves the crossover up");
+
+    // Half-count and band pick
+    Params params = read_params(check::synthetic);
+    check::that(half_count(params, 160, 4.0e9) == 320, "4.0 GHz holds 320 half-counts in 160 clk");
+    check::that(half_count(params, 160, 2.0e9) == 160, "2.0 GHz holds 160 half-counts");
+    LogicTables tables;
+    for (int band = 0; band < 16; ++band)
+        tables.typical_count[band] = 350 - 4 * band;
+    check::that(table_band(tables, 340) == 2 || table_band(tables, 340) == 3, "nearest typical count");
+    check::that(table_band(tables, 340) == 2, "a tie goes to the lower band");
+    check::that(table_band(tables, 339) == 3, "nearer band above the tie");
+
+    // Synthetic corner by hand: 140 MHz/V and 470 uA give about 2.9 MHz
+    std::string report = check::scratch_file("report.txt", "");
+    auto plain = analysed_with_gain(7, 1.0, report);
+    check::near(plain["bw_min_mhz"], 2.913, 0.01, "synthetic corner bandwidth");
+    check::near(plain["bw_min_mhz"], plain["bw_max_mhz"], 1e-3, "equal bands give equal bandwidths");
+    check::that(plain["pm_min_deg"] > 50 && plain["pm_min_deg"] < 62, "synthetic corner phase margin");
+    check::that(plain["bw3db_min_mhz"] > 1.4 * plain["bw_min_mhz"], "closed-loop -3 dB above the crossover");
+    std::istringstream lines(check::read_file(report));
+    int judged = 0;
+    for (std::string line; std::getline(lines, line);)
+        judged += line.rfind("band ", 0) == 0;
+    check::that(judged == 16 + 4, "report holds 16 mid points and 4 lock-window points");
+
+    // The worst is found wherever the odd band sits
+    for (int band : {2, 12}) {
+        auto fast = analysed_with_gain(band, 1.6, report);
+        auto slow = analysed_with_gain(band, 0.6, report);
+        std::string name = " with band " + std::to_string(band) + " changed";
+        check::that(fast["bw_max_mhz"] > 1.3 * plain["bw_max_mhz"], "bw_max finds the steep band" + name);
+        check::near(fast["bw_min_mhz"], plain["bw_min_mhz"], 1e-3, "bw_min keeps the others" + name);
+        check::that(slow["bw_min_mhz"] < 0.8 * plain["bw_min_mhz"], "bw_min finds the shallow band" + name);
+        check::that(fast["pm_min_deg"] != plain["pm_min_deg"], "pm_min follows the changed band" + name);
+    }
+}

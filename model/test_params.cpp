@@ -1,0 +1,93 @@
+// ============================================================================
+// test_params.cpp  tests of the parameter reader and command line
+// ============================================================================
+#include "check.hpp"
+#include "cli.hpp"
+#include "interpolate.hpp"
+#include "params.hpp"
+
+#include <regex>
+#include <sstream>
+
+using namespace loopsim;
+
+namespace {
+
+int run(const std::vector<std::string>& words, std::string* printed = nullptr)
+{
+    std::ostringstream out;
+    std::ostringstream err;
+    int status = run_command(words, out, err);
+    if (printed)
+        *printed = out.str();
+    return status;
+}
+
+// The synthetic file with one line changed
+std::string edited(const std::string& pattern, const std::string& replacement)
+{
+    std::string text = check::read_file(check::synthetic);
+    return std::regex_replace(text, std::regex(pattern), replacement, std::regex_constants::format_first_only);
+}
+
+}  // namespace
+
+void params_tests()
+{
+    // Good file
+    Params params = read_params(check::synthetic);
+    check::that(params.corner == "synthetic", "corner name read");
+    check::near(params.f_ref, 125e6, 0, "f_ref read");
+    check::that(params.n_div == 32, "n_div read");
+    check::that(params.tuning[15].size() == 5, "band 15 has its 5 points");
+    check::near(params.pump[8][2].up, 470e-6, 1e-12, "trim 8 pump current read");
+    check::that(admittance_sets(params).size() == 3, "admittance grouped by 3 control voltages");
+
+    // Missing and garbled files
+    check::fails([] { read_params("tests/cases/model/no-such-file.txt"); }, "missing file fails");
+    check::fails([] { parse_params(edited("vdd           1.80", "vdd           1.8O"), "garbled"); },
+                 "garbled number fails");
+    check::fails([] { parse_params(edited("pfd_delay_s   2.7e-10\n", ""), "cut"); }, "missing key fails");
+    check::fails([] { parse_params(edited("temp          27", "tempo         27"), "unknown"); },
+                 "unknown key fails");
+    check::fails(
+        [] {
+            std::string text = check::read_file(check::synthetic);
+            text = std::regex_replace(text, std::regex("tuning         3 (0\\.675|0\\.900|1\\.125) \\S+\n"), "");
+            parse_params(text, "few");
+        },
+        "band with 2 tuning points fails");
+    check::fails([] { parse_params(edited("pump          11 1.350 \\S+ \\S+\n", ""), "span"); },
+                 "pump table short of the window fails");
+    check::fails([] { parse_params(edited("admittance    0.90 1.0e\\+08 0 0.5e-12\n", ""), "narrow"); },
+                 "admittance short of 100 MHz fails");
+    check::fails([] { parse_params(edited("n_div         32", "n_div         32 33"), "extra"); },
+                 "extra field fails");
+    check::fails([] { parse_params("", "empty"); }, "empty file fails");
+
+    // Command line
+    std::string printed;
+    check::that(run({"analyse", "--params", "tests/cases/model/no-such-file.txt"}) != 0,
+                "analyse exits non-zero without its parameter file");
+    std::string garbled = check::scratch_file("garbled.txt", edited("f_ref         125e6", "f_ref         fast"));
+    check::that(run({"analyse", "--params", garbled}) != 0, "analyse exits non-zero on a garbled file");
+    check::that(run({"coldstart", "--params", garbled}) != 0, "coldstart exits non-zero on a garbled file");
+    check::that(run({"analyse"}) != 0, "analyse without --params fails");
+    check::that(run({"analyse", "--params", check::synthetic, "--bogus", "1"}) != 0, "unknown option fails");
+    check::that(run({"fly"}) != 0, "unknown command fails");
+    check::that(run({"analyse", "--params", check::synthetic}, &printed) == 0
+                    && printed.find("bw_min_mhz = ") != std::string::npos
+                    && printed.find("pm_min_deg = ") != std::string::npos,
+                "analyse prints its figures");
+
+    // Monotone cubic
+    MonotoneCubic curve({0, 1, 2, 3}, {0, 1, 1.1, 5});
+    check::near(curve.value(2), 1.1, 1e-15, "cubic passes through its points");
+    bool monotone = true;
+    for (double x = 0; x < 3; x += 0.01)
+        monotone = monotone && curve.value(x + 0.01) >= curve.value(x);
+    check::that(monotone, "cubic stays monotone across a flat step");
+    check::near(curve.value(-1), 0, 0, "cubic held flat below its points");
+    MonotoneCubic straight({0, 1, 2}, {1, 3, 5});
+    check::near(straight.slope(0.7), 2, 1e-12, "cubic slope of a straight line");
+}
