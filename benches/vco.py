@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# vco.py  --  oscillator band map, pushing and stress testbench
+# vco.py  --  oscillator band map, gain, pushing and stress testbench
 # ----------------------------------------------------------------------------
 """Sign-off testbench of the oscillator (command bench vco)."""
 
+import math
 import os
 import sys
 import time
@@ -15,10 +16,11 @@ import vco_lib  # noqa: E402
 TARGET_HZ = 4.0e9
 WINDOW_MARGIN = 0.45
 STEP = 0.05
+LOCK_SPAN = 0.25
 PUSH_BANDS = (0, 8, 15)
 PUSH_DELTA = 0.05
 STRESS_BANDS = (0, 15)
-CAP_BAND = 8
+ADMITTANCE_HZ = [m * 10 ** e for e in range(5, 8) for m in (1, 2, 5)] + [1e8]
 
 
 def log(message):
@@ -40,22 +42,21 @@ def main():
     pairs = vco_lib.stress_pairs(netlist)
 
     # ========================================================================
-    # Coarse map, pushing, stress and vtune capacitance
+    # Coarse map, pushing, stress and inversion
     # ========================================================================
+    # The least gate-to-well voltage comes at the top of the window, where
+    # every band is checked because the swing differs from band to band.
     points = []
     for band in range(16):
         for vtune in (vlo, vmid, vhi):
             stress = band in STRESS_BANDS and vtune != vmid
-            points.append({"band": band, "vtune": vtune, "stress": stress})
+            points.append({"band": band, "vtune": vtune, "stress": stress,
+                           "inversion": vtune == vhi})
     for band in PUSH_BANDS:
         for delta in (-PUSH_DELTA, PUSH_DELTA):
             points.append({"band": band, "vtune": vmid, "vdd": round(vdd + delta, 4)})
-    # The vtune capacitance is taken by .ac at the operating point, with the
-    # tank at rest, at both ends of the window.
-    cap_points = [{"band": CAP_BAND, "vtune": vlo}, {"band": CAP_BAND, "vtune": vhi}]
 
-    coarse = vco_lib.run_points(run_dir, "coarse", header, netlist, vdd, points,
-                                pairs=list(pairs), cap_points=cap_points)
+    coarse = vco_lib.run_points(run_dir, "coarse", header, netlist, vdd, points, pairs=list(pairs))
     log(f"coarse map done in {time.time() - start:.0f} s")
 
     table = {}
@@ -77,10 +78,10 @@ def main():
     if not reaching:
         raise vco_lib.BenchError("no band reaches 4.0 GHz")
 
-    grid = []
-    count = int((vhi - vlo) / STEP + 1e-6)
-    for k in range(count + 1):
-        grid.append(round(vlo + k * STEP, 4))
+    # The grid is centred on mid control, so the lock region falls on it at
+    # every supply.
+    count = int((vmid - vlo) / STEP + 1e-6)
+    grid = sorted({round(vmid + k * STEP, 4) for k in range(-count, count + 1)})
     fine_points = [{"band": band, "vtune": v} for band in reaching for v in grid
                    if (band, v) not in table]
     fine = vco_lib.run_points(run_dir, "fine", header, netlist, vdd, fine_points)
@@ -104,15 +105,47 @@ def main():
 
     figures = vco_lib.swarq_meas(["bandmap", "--file", bandmap_path,
                                   "--vlo", f"{vlo:g}", "--vhi", f"{vhi:g}"])
+    figures.pop("kvco_flatness_pct", None)
     figures.update(vco_lib.swarq_meas(["pushing", "--file", pushing_path]))
+    pick = vco_lib.swarq_meas(["pickband", "--file", bandmap_path, "--target", f"{TARGET_HZ:g}",
+                               "--vlo", f"{vlo:g}", "--vhi", f"{vhi:g}"])
+    lock_band = int(pick["band"])
+    figures["kvco_4ghz_mhz_per_v"] = pick["kvco_mhz_per_v"]
+
+    region = vco_lib.lock_region(vmid, LOCK_SPAN, STEP)
+    ratios = {band: vco_lib.gain_ratio(vco_lib.local_gains(table, band, region))
+              for band in reaching}
+    worst_band = max(ratios, key=ratios.get)
+    figures["kvco_ratio"] = ratios[worst_band]
+    lock_gains = vco_lib.local_gains(table, lock_band, region)
+    figures["kvco_mean_mhz_per_v"] = sum(lock_gains) / len(lock_gains) * 1e-6
 
     pair_list = list(pairs)
     worst = max(coarse["stress"].items(), key=lambda item: item[1])
     (index, k), stress = worst
     a, b = pair_list[k]
     figures["stress_v"] = stress
-    figures["vtune_cap_low_pf"] = coarse["cap"][0] * 1e12
-    figures["vtune_cap_high_pf"] = coarse["cap"][1] * 1e12
+
+    margins = {key: coarse["gate"][key] + abs(coarse["vth"][key]) for key in coarse["gate"]}
+    figures["inversion_margin_v"] = vco_lib.inversion_margin(coarse["gate"], coarse["vth"])
+    tightest = min(margins, key=margins.get)
+
+    # ========================================================================
+    # Control input admittance
+    # ========================================================================
+    rows = vco_lib.vtune_admittance(run_dir, header, netlist, vdd, [vlo, vmid, vhi],
+                                    ADMITTANCE_HZ, band=lock_band)
+    with open(os.path.join(run_dir, "admittance.txt"), "w") as out:
+        out.write(f"# vtune_v freq_hz g_s c_f  band {lock_band}, tank at rest\n")
+        for vtune, freq, conductance, capacitance in rows:
+            out.write(f"{vtune:.4f} {freq:.6e} {conductance:.6e} {capacitance:.6e}\n")
+    capacitance = {(vtune, freq): c for vtune, freq, _, c in rows}
+    # The low and high figures are 10 MHz readings, above the corners of the
+    # gate bias networks, so they miss the slow part of the load.
+    figures["vtune_cap_low_pf"] = capacitance[(vlo, 1e7)] * 1e12
+    figures["vtune_cap_high_pf"] = capacitance[(vhi, 1e7)] * 1e12
+    figures["vtune_cap_1mhz_pf"] = capacitance[(vmid, 1e6)] * 1e12
+    log(f"admittance done in {time.time() - start:.0f} s")
 
     # ========================================================================
     # Report
@@ -123,7 +156,18 @@ def main():
         for band in range(16):
             out.write(f"{band:4d}  {table[(band, vlo)] / 1e9:8.4f}  {table[(band, vmid)] / 1e9:9.4f}"
                       f"  {table[(band, vhi)] / 1e9:8.4f}\n")
-        out.write(f"bands reaching 4.0 GHz: {reaching}\n")
+        out.write(f"bands reaching 4.0 GHz: {reaching}, 4.0 GHz in band {lock_band}"
+                  f" at {pick['vtune_v']:.3f} V\n")
+        out.write(f"K_VCO over {region[0]:.3f} to {region[-1]:.3f} V, MHz/V\n")
+        for band in reaching:
+            gains = vco_lib.local_gains(table, band, region)
+            out.write(f"  band {band:2d} ratio {ratios[band]:.3f} "
+                      + " ".join(f"{k * 1e-6:.1f}" for k in gains) + "\n")
+        point, device = tightest
+        name = coarse["varactors"][device]["name"]
+        out.write(f"least inversion margin {margins[tightest]:.3f} V at {name}, band"
+                  f" {points[point]['band']}, gate-to-well {coarse['gate'][tightest]:.3f} V,"
+                  f" threshold {abs(coarse['vth'][tightest]):.3f} V\n")
         out.write(f"worst stress {stress:.3f} V across {a} and {b} ({pairs[(a, b)]}),"
                   f" point {points[index]}\n")
         by_device = {}
@@ -135,13 +179,17 @@ def main():
         out.write(f"runtime {time.time() - start:.0f} s\n")
 
     names = ("fmin_ghz", "fmax_ghz", "overlap_min_pct", "pushing_mhz_per_v", "stress_v",
-             "kvco_min_mhz_per_v", "kvco_flatness_pct", "vtune_cap_low_pf", "vtune_cap_high_pf")
+             "kvco_ratio", "inversion_margin_v", "kvco_min_mhz_per_v", "kvco_mean_mhz_per_v",
+             "kvco_4ghz_mhz_per_v", "vtune_cap_low_pf", "vtune_cap_high_pf", "vtune_cap_1mhz_pf")
     for name in names:
         if name not in figures:
             raise vco_lib.BenchError("no figure " + name)
     for name in names:
         print(f"{name} = {figures[name]:.4g}")
     log(f"runtime {time.time() - start:.0f} s")
+    for name in names:
+        if not math.isfinite(figures[name]):
+            raise vco_lib.BenchError(f"{name} is not finite")
     return 0
 
 

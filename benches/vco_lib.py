@@ -8,11 +8,12 @@ div_quad with its real loads. Every operating point is one transient in a
 single ngspice process, so the PDK is parsed once per run.
 """
 
+import math
 import os
 import re
 import subprocess
 
-STDCELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+STDCELLS = ("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 STDCELL_NAMES = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkinv_8")
 MEAS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "bin", "swarq-meas")
 
@@ -34,10 +35,21 @@ class BenchError(RuntimeError):
 # ============================================================================
 # Deck
 # ============================================================================
+def kit_file(parts):
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    path = os.path.join(root, *parts)
+    if not os.path.isfile(path):
+        raise BenchError("missing " + path)
+    return path
+
+
 def stdcell_text():
     """The two standard cells the deck uses, cut from the library."""
+    library_path = kit_file(STDCELLS)
     keep, out = False, []
-    with open(STDCELLS) as library:
+    with open(library_path) as library:
         for line in library:
             words = line.split()
             if words[:1] == [".subckt"] and words[1] in STDCELL_NAMES:
@@ -48,7 +60,7 @@ def stdcell_text():
                 keep = False
                 out.append("")
     if sum(1 for line in out if line.startswith(".subckt")) != len(STDCELL_NAMES):
-        raise BenchError("standard cells missing from " + STDCELLS)
+        raise BenchError("standard cells missing from " + library_path)
     return "\n".join(out)
 
 
@@ -171,8 +183,8 @@ DEVICE_PORTS = {
 }
 
 
-def vco_ports_and_devices(netlist):
-    """Ports of the vco subcircuit and the terminal nets of its devices."""
+def vco_devices(netlist):
+    """Ports of the vco subcircuit and its kit devices as (name, nets, model)."""
     text = open(netlist).read()
     text = re.sub(r"\n\+", " ", text)
     match = re.search(r"^\.subckt\s+vco\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
@@ -188,30 +200,49 @@ def vco_ports_and_devices(netlist):
             if model in words:
                 index = words.index(model)
                 if index == count + 1:
-                    devices.append((words[0], words[1:index]))
+                    devices.append((words[0], words[1:index], model))
     if not devices:
         raise BenchError("no oscillator devices found in " + netlist)
     return ports, devices
 
 
+def vco_ports_and_devices(netlist):
+    """Ports of the vco subcircuit and the terminal nets of its devices."""
+    ports, devices = vco_devices(netlist)
+    return ports, [(name, nets) for name, nets, _ in devices]
+
+
+def top_net(net, ports):
+    """A vco net as the testbench names it."""
+    if net in ports:
+        return "0" if net == "vss" else net
+    return "xvco." + net
+
+
 def stress_pairs(netlist):
     """Unique net pairs across any two terminals of an oscillator device."""
     ports, devices = vco_ports_and_devices(netlist)
-
-    def top(net):
-        if net in ports:
-            return "0" if net == "vss" else net
-        return "xvco." + net
-
     pairs = {}
     for name, nets in devices:
-        nets = [top(n) for n in nets]
+        nets = [top_net(n, ports) for n in nets]
         for i in range(len(nets)):
             for j in range(i + 1, len(nets)):
                 a, b = sorted((nets[i], nets[j]))
                 if a != b:
                     pairs.setdefault((a, b), name)
     return pairs
+
+
+def varactors(netlist):
+    """Gate-varactor pfets of the vco as dicts of name, gate, well and vth vector."""
+    ports, devices = vco_devices(netlist)
+    found = []
+    for name, (drain, gate, source, body), model in (
+            (n, nets, m) for n, nets, m in devices if m == "sky130_fd_pr__pfet_01v8"):
+        if drain == source == body and gate != body:
+            found.append({"name": name, "gate": top_net(gate, ports), "well": top_net(body, ports),
+                          "vth": f"@m.xvco.{name.lower()}.m{model}[vth]"})
+    return found
 
 
 def junction_models(netlist):
@@ -282,35 +313,73 @@ def swarq_meas(args):
     return figures
 
 
-def frequency(wave):
+def frequency(wave, t_from=T_FROM, t_stop=T_STOP):
     figures = swarq_meas(["freq", "--file", wave, "--signal", "v(outp)", "--minus", "v(outn)",
-                          "--level", "0", "--from", f"{T_FROM:g}", "--to", f"{T_STOP:g}"])
+                          "--level", "0", "--from", f"{t_from:g}", "--to", f"{t_stop:g}"])
     if "frequency_hz" not in figures:
         raise BenchError("no frequency from " + wave)
     return figures["frequency_hz"]
 
 
-def run_points(run_dir, name, header, netlist, vdd, points, pairs=None, cap_points=(), lanes="caps"):
-    """Run every point in one ngspice process and return their results.
-
-    Each point is a dict with band, vtune and optionally vdd and stress. The
-    result holds the frequency of every point, the worst stress over the
-    points that ask for it, and the vtune capacitance at cap_points.
-    """
+def write_deck(run_dir, name, header, netlist, vdd, control, lanes="caps"):
+    """Testbench circuit plus control lines in run_dir/name.cir; ngspice is run on it."""
     run_dir = os.path.abspath(run_dir)
+    os.makedirs(run_dir, exist_ok=True)
     stdcells = os.path.join(run_dir, "stdcells.spice")
     if not os.path.exists(stdcells):
         with open(stdcells, "w") as out:
             out.write(stdcell_text())
     deck = circuit(os.path.abspath(header), os.path.abspath(netlist), stdcells, vdd, lanes)
 
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               "option numdgt=7"]
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "option numdgt=7"]
     # The deep n-well junction models carry a series resistance of 9e-10 ohm
     # per unit area, which leaves the matrix near singular and stops the
     # transient at random steps. Zero removes the internal node and nothing else.
     for model in junction_models(netlist):
-        control.append(f"altermod {model} rs = 0")
+        lines.append(f"altermod {model} rs = 0")
+    lines += control + ["quit", ".endc", ".end"]
+
+    deck_path = os.path.join(run_dir, name + ".cir")
+    with open(deck_path, "w") as out:
+        out.write(deck + "\n" + "\n".join(lines) + "\n")
+    return run_ngspice(deck_path, os.path.join(run_dir, name + ".log"))
+
+
+def read_echo(log, tag, count, keys=2, fields=1):
+    """Values echoed as 'TAG key... value...'; every one must be there and be a number."""
+    found = {}
+    for match in re.finditer(rf"^{tag} (.*)$", log, re.M):
+        words = match.group(1).split()
+        if len(words) != keys + fields:
+            raise BenchError(f"garbled {tag} line: {match.group(0)}")
+        try:
+            key = tuple(int(w) for w in words[:keys])
+            values = [float(w) for w in words[keys:]]
+        except ValueError:
+            raise BenchError(f"{tag} measure failed: {match.group(0)}")
+        found[key if keys > 1 else key[0]] = values if fields > 1 else values[0]
+    if len(found) != count:
+        raise BenchError(f"{len(found)} of {count} {tag} measures found")
+    return found
+
+
+def run_points(run_dir, name, header, netlist, vdd, points, pairs=None, cap_points=(), lanes="caps",
+               t_from=T_FROM, t_stop=T_STOP):
+    """Run every point in one ngspice process and return their results.
+
+    Each point is a dict with band, vtune and optionally vdd, stress and
+    inversion. The result holds the frequency of every point, the peak
+    stress of each pair, the least gate-to-well voltage of each varactor and
+    its threshold (inversion points), and the vtune capacitance at cap_points.
+    Waves are kept from t_from on.
+    """
+    run_dir = os.path.abspath(run_dir)
+    gates = varactors(netlist) if any(p.get("inversion") for p in points) else []
+    if any(p.get("inversion") for p in points) and not gates:
+        raise BenchError("no varactors found in " + netlist)
+
+    control = []
     waves = []
     for index, point in enumerate(points):
         wave = os.path.join(run_dir, f"{name}_{index:03d}.txt")
@@ -318,13 +387,23 @@ def run_points(run_dir, name, header, netlist, vdd, points, pairs=None, cap_poin
         control += [f"* point {index}: band {point['band']} vtune {point['vtune']:.3f}"
                     f" vdd {point.get('vdd', vdd):.3f}"]
         control += set_point(point, vdd)
-        control += [f"tran {T_STEP:g} {T_STOP:g} 0 {T_STEP:g}",
+        if point.get("inversion"):
+            control += ["op"]
+            for k, device in enumerate(gates):
+                control += [f"let vth_{k} = {device['vth']}", f"echo \"VTH {index} {k} $&vth_{k}\""]
+            control += ["destroy all"]
+        control += [f"tran {T_STEP:g} {t_stop:g} {t_from - 0.1e-9:g} {T_STEP:g}",
                     f"wrdata {wave} v(outp) v(outn)"]
         if point.get("stress") and pairs:
             for k, (a, b) in enumerate(pairs):
                 control += [f"let stress_d = abs({voltage(a)} - {voltage(b)})",
-                            f"meas tran stress_{k} max stress_d from={T_FROM:g} to={T_STOP:g}",
+                            f"meas tran stress_{k} max stress_d from={t_from:g} to={t_stop:g}",
                             f"echo \"STRESS {index} {k} $&stress_{k}\""]
+        if point.get("inversion"):
+            for k, device in enumerate(gates):
+                control += [f"let gate_well = {voltage(device['gate'])} - {voltage(device['well'])}",
+                            f"meas tran gate_{k} min gate_well from={t_from:g} to={t_stop:g}",
+                            f"echo \"GATE {index} {k} $&gate_{k}\""]
         control += ["destroy all"]
     for index, point in enumerate(cap_points):
         control += [f"* vtune capacitance {index}: band {point['band']} vtune {point['vtune']:.3f}"]
@@ -332,33 +411,202 @@ def run_points(run_dir, name, header, netlist, vdd, points, pairs=None, cap_poin
         control += ["ac lin 1 10meg 10meg",
                     "let vtune_cap = imag(-i(vtune) / v(vtune)) / (2 * 3.14159265 * 1e7)",
                     f"echo \"VTUNECAP {index} $&vtune_cap\"", "destroy all"]
-    control += ["quit", ".endc", ".end"]
+    log = write_deck(run_dir, name, header, netlist, vdd, control, lanes)
 
-    deck_path = os.path.join(run_dir, name + ".cir")
-    with open(deck_path, "w") as out:
-        out.write(deck + "\n" + "\n".join(control) + "\n")
-    log = run_ngspice(deck_path, os.path.join(run_dir, name + ".log"))
-
-    result = {"freq": [], "stress": {}, "cap": {}}
+    result = {"freq": [], "stress": {}, "cap": {}, "gate": {}, "vth": {}, "varactors": gates}
     for wave in waves:
-        check_wave(wave, T_STOP)
-        result["freq"].append(frequency(wave))
+        check_wave(wave, t_stop)
+        result["freq"].append(frequency(wave, t_from, t_stop))
 
-    for match in re.finditer(r"^STRESS (\d+) (\d+) (\S+)\s*$", log, re.M):
-        index, k, value = int(match.group(1)), int(match.group(2)), match.group(3)
-        try:
-            result["stress"][(index, k)] = float(value)
-        except ValueError:
-            raise BenchError(f"stress measure {k} of point {index} failed")
-    expected = sum(len(pairs) for p in points if p.get("stress")) if pairs else 0
-    if len(result["stress"]) != expected:
-        raise BenchError(f"{len(result['stress'])} of {expected} stress measures found")
-
-    for match in re.finditer(r"^VTUNECAP (\d+) (\S+)\s*$", log, re.M):
-        try:
-            result["cap"][int(match.group(1))] = float(match.group(2))
-        except ValueError:
-            raise BenchError("vtune capacitance measure failed")
-    if len(result["cap"]) != len(cap_points):
-        raise BenchError("vtune capacitance measures missing")
+    stress_count = sum(len(pairs) for p in points if p.get("stress")) if pairs else 0
+    result["stress"] = read_echo(log, "STRESS", stress_count)
+    inversion_count = sum(len(gates) for p in points if p.get("inversion"))
+    result["gate"] = read_echo(log, "GATE", inversion_count)
+    result["vth"] = read_echo(log, "VTH", inversion_count)
+    result["cap"] = read_echo(log, "VTUNECAP", len(cap_points), keys=1)
     return result
+
+
+# ============================================================================
+# Functions for the model testbench
+# ============================================================================
+def tuning_map(run_dir, header, netlist, vdd, points):
+    """Frequency of every point (dicts of band and vtune), one ngspice process."""
+    points = [{"band": p["band"], "vtune": p["vtune"]} for p in points]
+    return run_points(run_dir, "tuning", header, netlist, vdd, points)["freq"]
+
+
+def vtune_admittance(run_dir, header, netlist, vdd, vtunes, freqs, band=8):
+    """Small-signal admittance into vtune as (vtune, f, G, C), Y = G + j 2 pi f C.
+
+    Taken by .ac at the operating point, so the tank is at rest and the
+    varactors see their bias without the swing.
+    """
+    control = []
+    for i, vtune in enumerate(vtunes):
+        control += set_point({"band": band, "vtune": vtune}, vdd)
+        for j, freq in enumerate(freqs):
+            control += [f"ac lin 1 {freq:g} {freq:g}",
+                        "let admittance = -i(vtune) / v(vtune)",
+                        "let conductance = real(admittance)",
+                        f"let capacitance = imag(admittance) / (2 * 3.14159265358979 * {freq:g})",
+                        f"echo \"ADMITTANCE {i} {j} $&conductance $&capacitance\"", "destroy all"]
+    log = write_deck(run_dir, "admittance", header, netlist, vdd, control)
+    found = read_echo(log, "ADMITTANCE", len(vtunes) * len(freqs), fields=2)
+    rows = []
+    for i, vtune in enumerate(vtunes):
+        for j, freq in enumerate(freqs):
+            conductance, capacitance = found[(i, j)]
+            rows.append((vtune, freq, conductance, capacitance))
+    return rows
+
+
+def settled_frequency(run_dir, header, netlist, vdd, band, vtune, t_stop=200e-9):
+    """Frequency over the last 20 ns of one long transient."""
+    point = {"band": band, "vtune": vtune}
+    result = run_points(run_dir, f"settled_b{band}", header, netlist, vdd, [point],
+                        t_from=t_stop - 20e-9, t_stop=t_stop)
+    return result["freq"][0]
+
+
+# ============================================================================
+# Tuning gain and inversion margin
+# ============================================================================
+def lock_region(vmid, span=0.25, step=0.05):
+    """Control voltages from vmid - span to vmid + span in equal steps."""
+    count = int(round(2 * span / step))
+    return [round(vmid - span + k * step, 4) for k in range(count + 1)]
+
+
+def local_gains(table, band, vtunes):
+    """Slopes in Hz/V between adjacent control voltages of one band."""
+    gains = []
+    for low, high in zip(vtunes, vtunes[1:]):
+        if (band, low) not in table or (band, high) not in table:
+            raise BenchError(f"band {band} has no point at {low:g} or {high:g} V")
+        gains.append((table[(band, high)] - table[(band, low)]) / (high - low))
+    return gains
+
+
+def gain_ratio(gains):
+    """Largest over least local gain; infinite when the gain folds or changes sign."""
+    if not gains:
+        raise BenchError("no tuning gains")
+    least, most = min(gains), max(gains)
+    if least <= 0 or most <= 0:
+        return float("inf")
+    return most / least
+
+
+def inversion_margin(gate_minimum, thresholds):
+    """Least distance of the gate-to-well voltage above the pfet inversion threshold.
+
+    Both are dicts keyed alike. The threshold is taken as a magnitude, because
+    the kit reports it positive for the pfet.
+    """
+    if not gate_minimum or set(gate_minimum) != set(thresholds):
+        raise BenchError("gate minima and thresholds do not match")
+    return min(gate_minimum[key] + abs(thresholds[key]) for key in gate_minimum)
+
+
+# ============================================================================
+# Self-test
+# ============================================================================
+def self_test():
+    failures = []
+
+    def expect(condition, text):
+        if not condition:
+            failures.append(text)
+
+    # lock region centred on the middle, both ends included
+    region = lock_region(0.855)
+    expect(len(region) == 11 and region[0] == 0.605 and region[-1] == 1.105, "lock_region ends")
+
+    # a straight band of 100 MHz/V and a bent one
+    vtunes = [0.8, 0.85, 0.9, 0.95]
+    table = {(3, v): 4e9 + 1e8 * v for v in vtunes}
+    table.update({(4, 0.8): 4.0e9, (4, 0.85): 4.005e9, (4, 0.9): 4.015e9, (4, 0.95): 4.020e9})
+    straight = local_gains(table, 3, vtunes)
+    expect(all(abs(k - 1e8) < 1 for k in straight), "local_gains of a straight band")
+    expect(abs(gain_ratio(straight) - 1) < 1e-9, "gain_ratio of a straight band")
+    bent = local_gains(table, 4, vtunes)
+    expect(abs(gain_ratio(bent) - 2) < 1e-9, "gain_ratio of 100 and 200 MHz/V")
+    expect(abs(gain_ratio(list(reversed(bent))) - 2) < 1e-9, "gain_ratio in the other order")
+    expect(gain_ratio([1e8, -1e8]) == float("inf"), "gain_ratio of a fold")
+    expect(gain_ratio([-1e8, -2e8]) == float("inf"), "gain_ratio of a falling band")
+    try:
+        local_gains(table, 5, vtunes)
+        failures.append("local_gains without points")
+    except BenchError:
+        pass
+
+    # margin above a threshold reported positive, worst device in both orders
+    margin = inversion_margin({(0, 0): -0.5, (0, 1): -0.7}, {(0, 0): 0.98, (0, 1): 0.98})
+    expect(abs(margin - 0.28) < 1e-9, "inversion_margin picks the lower gate")
+    margin = inversion_margin({(0, 0): -0.7, (0, 1): -0.5}, {(0, 0): 0.98, (0, 1): -0.98})
+    expect(abs(margin - 0.28) < 1e-9, "inversion_margin in the other order and sign")
+    for gate, vth in (({}, {}), ({(0, 0): -0.5}, {(0, 1): 0.9})):
+        try:
+            inversion_margin(gate, vth)
+            failures.append("inversion_margin with missing values")
+        except BenchError:
+            pass
+
+    # echoed values, garbled and missing ones
+    expect(read_echo("GATE 0 1 -0.5\nGATE 1 0 -0.25\n", "GATE", 2) == {(0, 1): -0.5, (1, 0): -0.25},
+           "read_echo values")
+    for log in ("GATE 0 1 $&gate_1\n", "GATE 0 1 -0.5\n", "GATE 0 -0.5\nGATE 1 0 -0.2\n"):
+        try:
+            read_echo(log, "GATE", 2)
+            failures.append("read_echo accepted " + log.strip())
+        except BenchError:
+            pass
+
+    # kit path without PDK_ROOT and with a kit that is not there
+    saved = os.environ.pop("PDK_ROOT", None)
+    for root, parts in ((None, STDCELLS), ("/", ("nokit", "libs.ref", "cells.spice"))):
+        if root:
+            os.environ["PDK_ROOT"] = root
+        try:
+            kit_file(parts)
+            failures.append(f"kit_file found {parts} under {root}")
+        except BenchError:
+            pass
+    os.environ.pop("PDK_ROOT", None)
+    if saved is not None:
+        os.environ["PDK_ROOT"] = saved
+
+    # missing and cut-short waves
+    path = os.path.join(os.environ.get("TMPDIR", "/tmp"), f"vco_lib_short_{os.getpid()}.txt")
+    with open(path, "w") as out:
+        out.write("time v(outp) v(outn)\n0 0 0\n1e-9 0.1 -0.1\n")
+    for wave in (path, path + ".none"):
+        try:
+            check_wave(wave, T_STOP)
+            failures.append("check_wave accepted " + wave)
+        except BenchError:
+            pass
+    os.remove(path)
+
+    # frequency of a known sine, by the same measure the bench uses
+    for hertz in (4.0e9, 3.7e9):
+        path = os.path.join(os.environ.get("TMPDIR", "/tmp"), f"vco_lib_sine_{os.getpid()}.txt")
+        with open(path, "w") as out:
+            out.write("time v(outp) v(outn)\n")
+            for k in range(int(T_STOP / 1e-12) + 1):
+                t = k * 1e-12
+                value = 0.3 * math.sin(2 * math.pi * hertz * t)
+                out.write(f"{t:.6e} {value:.6e} {-value:.6e}\n")
+        measured = frequency(path)
+        os.remove(path)
+        expect(abs(measured / hertz - 1) < 1e-4, f"frequency of a {hertz:g} Hz sine")
+
+    for text in failures:
+        print("FAIL " + text)
+    print(f"vco_lib self-test: {len(failures)} failures")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(self_test())
