@@ -7,23 +7,26 @@
 * ============================================================================
 
 .subckt cp_inv a y vdd vss
-XMn     y   a   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMp     y   a   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMn     y   a   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, static codes only
+XMp     y   a   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ 2x the NMOS for equal edges
 .ends cp_inv
 
 .subckt cp_nand2 a b y vdd vss
-XMn1    y   a   x   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMn2    x   b   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMp1    y   a   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMp2    y   b   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMn1    y   a   x   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ 2x min, two in series
+XMn2    x   b   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ matches Mn1
+XMp1    y   a   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ same as the inverter's PMOS
+XMp2    y   b   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ matches Mp1
 .ends cp_nand2
 
 * ============================================================================
 * Pump
 * ============================================================================
-* One unit is 25 uA. Every current source carries its own series switch at
-* the source, and the diodes carry an always-on copy of it, so that the
-* switch drop cancels in the mirror ratio.
+* One unit is 21.4 uA at tt, set by Rref. The base is 14 units (300 uA) and
+* trim adds 1, 2, 4 and 8 units, so I_CP runs from about 300 to 620 uA in 16
+* linear steps, with about 470 uA at trim 8. To move the range, change Rref
+* for the unit and the base count for the floor. Every current source carries
+* its own series switch at the source, and the diodes carry an always-on copy
+* of it, so that the switch drop cancels in the mirror ratio.
 
 .subckt charge_pump vdd vss en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl
 
@@ -59,12 +62,12 @@ XMbpd   pbias   pbias   vdd     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=
 * mirrors have settled when preset falls and the legs are switched in.
 XMdv    dtop    divonb  vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ 11 uA, 8 mV drop taken up in Rref
 XRd1    dtop    d3      vss     sky130_fd_pr__res_high_po w=0.69 l=85                                               $ 40 kohm, only the ratio matters
-XRd2    d3      d2      vss     sky130_fd_pr__res_high_po w=0.69 l=85
-XRd3    d2      d1      vss     sky130_fd_pr__res_high_po w=0.69 l=85
-XRd4    d1      vss     vss     sky130_fd_pr__res_high_po w=0.69 l=85
+XRd2    d3      d2      vss     sky130_fd_pr__res_high_po w=0.69 l=85                                               $ matches Rd1
+XRd3    d2      d1      vss     sky130_fd_pr__res_high_po w=0.69 l=85                                               $ matches Rd1
+XRd4    d1      vss     vss     sky130_fd_pr__res_high_po w=0.69 l=85                                               $ matches Rd1
 
 * ----------------------------------------------------------------------------
-* Reference, vdd/4 across Rref gives about 50 uA
+* Reference, vdd/4 across Rref gives 43 uA
 * ----------------------------------------------------------------------------
 * The input pair sits in its own well tied to the common source, because
 * with the body at vdd its source would leave the tail too little headroom
@@ -76,7 +79,7 @@ XMr3    ra      ra      vss     vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0
 XMr4    rg      ra      vss     vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58                 $ matches Mr3
 XCrc    rg      vss     sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                                                    $ 0.5 pF, sets the loop's dominant pole
 XMrp    pd      rg      vr      vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.90 as=2.90 pd=20.58 ps=20.58        $ LVT gm/ID 12, keeps rg within the OTA output range
-XRref   vr      vss     vss     sky130_fd_pr__res_high_po w=1.41 l=36.62                                            $ 8.71 kohm at tt, same width as R1, set for 475 uA at trim 5
+XRref   vr      vss     vss     sky130_fd_pr__res_high_po w=1.41 l=42.86                                            $ 10.15 kohm at tt, same width as R1, sets the 21.4 uA unit
 XMro    rg      divonb  vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42           $ reference runs while en or preset is high
 
 * ----------------------------------------------------------------------------
@@ -96,64 +99,76 @@ XMno    nd      divonb  vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 * ----------------------------------------------------------------------------
 * Up sources, 14 units plus binary trim
 * ----------------------------------------------------------------------------
-XMub    xp      pd      ubx     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=14 ad=4.64 as=4.64 pd=32.58 ps=32.58        $ 350 uA base, L 1 for rout
+XMub    xp      pd      ubx     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=14 ad=4.64 as=4.64 pd=32.58 ps=32.58        $ 300 uA base, L 1 for rout
 XMubs   ubx     runb    vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ unit switch
-XMu0    xp      pd      u0x     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=1 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ trim0, 25 uA
-XMu0s   u0x     selb0   vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMu1    xp      pd      u1x     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ trim1, 50 uA
-XMu1s   u1x     selb1   vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMu2    xp      pd      u2x     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ trim2, 100 uA
-XMu2s   u2x     selb2   vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMu3    xp      pd      u3x     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ trim3, 200 uA
-XMu3s   u3x     selb3   vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMu0    xp      pd      u0x     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=1 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ trim0, 1 unit, 21.4 uA
+XMu0s   u0x     selb0   vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ unit switch, one per source
+XMu1    xp      pd      u1x     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ trim1, 2 units, 42.8 uA
+XMu1s   u1x     selb1   vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ unit switch, one per source
+XMu2    xp      pd      u2x     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ trim2, 4 units, 85.6 uA
+XMu2s   u2x     selb2   vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ unit switch, one per source
+XMu3    xp      pd      u3x     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ trim3, 8 units, 171 uA
+XMu3s   u3x     selb3   vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ unit switch, one per source
 
 * ----------------------------------------------------------------------------
 * Down sinks, 14 units plus binary trim
 * ----------------------------------------------------------------------------
-XMdb    xn      nd      dbx     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 350 uA base, L 1 for rout
+XMdb    xn      nd      dbx     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 300 uA base, L 1 for rout
 XMdbs   dbx     run     vss     vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=14 ad=0.44 as=0.44 pd=3.58 ps=3.58       $ unit switch
-XMd0    xn      nd      d0x     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=1 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ trim0, 25 uA
-XMd0s   d0x     sel0    vss     vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMd1    xn      nd      d1x     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ trim1, 50 uA
-XMd1s   d1x     sel1    vss     vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=2 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMd2    xn      nd      d2x     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ trim2, 100 uA
-XMd2s   d2x     sel2    vss     vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=4 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMd3    xn      nd      d3x     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ trim3, 200 uA
-XMd3s   d3x     sel3    vss     vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=8 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMd0    xn      nd      d0x     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=1 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ trim0, 1 unit, 21.4 uA
+XMd0s   d0x     sel0    vss     vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=1 ad=0.44 as=0.44 pd=3.58 ps=3.58       $ unit switch, one per sink
+XMd1    xn      nd      d1x     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ trim1, 2 units, 42.8 uA
+XMd1s   d1x     sel1    vss     vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=2 ad=0.44 as=0.44 pd=3.58 ps=3.58       $ unit switch, one per sink
+XMd2    xn      nd      d2x     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ trim2, 4 units, 85.6 uA
+XMd2s   d2x     sel2    vss     vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=4 ad=0.44 as=0.44 pd=3.58 ps=3.58       $ unit switch, one per sink
+XMd3    xn      nd      d3x     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ trim3, 8 units, 171 uA
+XMd3s   d3x     sel3    vss     vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=8 ad=0.44 as=0.44 pd=3.58 ps=3.58       $ unit switch, one per sink
 
 * ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
-XMsu    vctrl   upb     xp      vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58          $ 30 uA/um at 725 uA, cascodes the source at low vctrl
-XMsud   dummy   up      xp      vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58          $ matches Msu
-XMsd    vctrl   dn      xn      vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58           $ 90 uA/um at 725 uA, cascodes the sink at high vctrl
+XMsu    vctrl   upb     xp      vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.90 as=2.90 pd=20.58 ps=20.58          $ sized against Msd for near-zero net charge in lock
+XMsud   dummy   up      xp      vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.90 as=2.90 pd=20.58 ps=20.58          $ matches Msu
+XMsd    vctrl   dn      xn      vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58           $ 78 uA/um at 621 uA, cascodes the sink at high vctrl
 XMsdd   dummy   dnb     xn      vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58           $ matches Msd
 
 * ----------------------------------------------------------------------------
-* Dummy buffer, two unity-gain OTAs in parallel
+* Dummy buffer, rail-to-rail input and a Miller output stage
 * ----------------------------------------------------------------------------
-* The PMOS-input half follows vctrl near the bottom of the control window
-* and the LVT NMOS half near the top. Each output is a current, so the two
-* simply add on the dummy node.
-XMbt    bs      pbias   vdd     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ 40 uA tail
-XMb1    ba      vctrl   bs      bs  sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.80 as=5.80 pd=40.58 ps=40.58           $ gm/ID 13, own well for headroom
-XMb2    dummy   dummy   bs      bs  sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.80 as=5.80 pd=40.58 ps=40.58           $ matches Mb1
-XMb3    ba      ba      vss     vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58               $ 20 uA load
-XMb4    dummy   ba      vss     vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58               $ matches Mb3
-XMct    cs      ib_cp   vss     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58           $ 40 uA tail
-XMc1    ca      vctrl   cs      vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.90 as=2.90 pd=20.58 ps=20.58       $ gm/ID 17, LVT for headroom
-XMc2    dummy   dummy   cs      vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.90 as=2.90 pd=20.58 ps=20.58       $ matches Mc1
-XMc3    ca      ca      vdd     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58             $ 20 uA load
-XMc4    dummy   ca      vdd     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58             $ matches Mc3
+* The PMOS pair follows vctrl in the lower part of the window and the LVT
+* NMOS pair in the upper part. Both turn their difference into a current on
+* x, the NMOS pair through a second mirror so that none of its devices sees
+* x on its drain. Mo then drives the dummy node. The extra gain stage keeps
+* the pump's own output conductance from pulling the dummy node away from
+* vctrl at the ends of the window, which a single stage could not.
+XMbt    bs      pbias   vdd     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58          $ 80 uA tail, 4 units of pbias
+XMb1    ba      dummy   bs      bs  sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=2 ad=5.80 as=5.80 pd=40.58 ps=40.58    $ LVT gm/ID 11, own well, works up to 1.0 V
+XMb2    x       vctrl   bs      bs  sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=2 ad=5.80 as=5.80 pd=40.58 ps=40.58    $ matches Mb1
+XMb3    ba      ba      vss     vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58       $ 40 uA, LVT so ba sits near x
+XMb4    x       ba      vss     vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58       $ matches Mb3
+XMct    cs      ib_cp   vss     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58           $ 80 uA tail, 4 units of ib_cp
+XMc1    ca      dummy   cs      vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=2 ad=2.90 as=2.90 pd=20.58 ps=20.58    $ LVT gm/ID 18, works down to 0.7 V
+XMc2    cb      vctrl   cs      vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=2 ad=2.90 as=2.90 pd=20.58 ps=20.58    $ matches Mc1
+XMc3    ca      ca      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ 40 uA diode, LVT leaves Mc1 0.36 V at the top
+XMc4    x       ca      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ matches Mc3
+XMc5    cb      cb      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ matches Mc3
+XMc6    cm      cb      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ matches Mc3
+XMc7    cm      cm      vss     vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58       $ matches Mb3
+XMc8    x       cm      vss     vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58       $ matches Mb3
+XMo     dummy   x       vss     vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ 200 uA, density of Mb3 so x sits at ba
+XMol    dummy   pbias   vdd     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=10 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ 200 uA, puts the output pole above the crossover
+XRz     x       xz      vss     sky130_fd_pr__res_high_po w=1.41 l=3.1                                              $ 1 kohm, about 2/gm of Mo, moves the Miller zero left
+XCc     xz      dummy   sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47                                                  $ 2 pF Miller capacitor, under 10 % overshoot at fast
 XCdm    dummy   vss     sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47                                                  $ 2 pF, holds the dummy node through a pulse
 
 * ----------------------------------------------------------------------------
 * Preset to vdd/2
 * ----------------------------------------------------------------------------
 * A low-resistance divider of its own, on only while preset is high, drives
-* the gate. C1 charges through R1 in any case, and a 2 kohm source keeps the
-* time constant near R1 * C1 so that vctrl settles within the bias and
-* oscillator start-up.
+* the gate. C1 charges through R1 in any case, so from 0.45 V vctrl takes
+* about 0.85 us to come within 10 mV of vdd/2, longer than the 0.3 us
+* oscillator start-up. It is still about 50 mV low when the search starts,
+* which moves the first 2.56 us count window by well under one half-count.
 XMpt    ptop    prb     vdd     vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58           $ 220 ohm, matches Mpb so the tap sits at vdd/2
 XRp1    ptop    pmid    vss     sky130_fd_pr__res_high_po w=1.41 l=16.16                                            $ 4 kohm
 XRp2    pmid    pbot    vss     sky130_fd_pr__res_high_po w=1.41 l=16.16                                            $ 4 kohm
@@ -166,6 +181,7 @@ XMtp    vctrl   prb     pmid    vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 a
 * ----------------------------------------------------------------------------
 Cw_vc   vctrl   vss     20f     $ estimated 100 um met2 to the filter
 Cw_dm   dummy   vss     10f     $ estimated 50 um met1
+Cw_x    x       vss     5f      $ estimated 30 um met1 in the buffer
 Cw_xp   xp      vss     15f     $ estimated 80 um met1 across the source array
 Cw_xn   xn      vss     10f     $ estimated 50 um met1 across the sink array
 Cw_pd   pd      vss     15f     $ estimated 80 um met1 gate line

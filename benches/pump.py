@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# pump.py  --  charge pump window sweep testbench
+# ----------------------------------------------------------------------------
+"""Sign-off testbench of the charge pump (command bench pump)."""
+
+import os
+import sys
+import time
+
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pump_lib  # noqa: E402
+
+WINDOW_MARGIN = 0.45
+POINTS        = 7
+TRIM_MID      = 8      # 471 uA at tt, the typical 4.0 GHz trim
+TRIMS         = range(16)
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def window(vdd):
+    low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
+    return [round(low + k * (high - low) / (POINTS - 1), 4) for k in range(POINTS)]
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    run_dir = os.path.abspath(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    os.makedirs(run_dir, exist_ok=True)
+    start = time.time()
+
+    pump_lib.self_test(os.path.join(run_dir, "selftest"))
+    vctrls = window(vdd)
+    vmid = vctrls[POINTS // 2]
+
+    # ========================================================================
+    # Currents, every trim over the window
+    # ========================================================================
+    currents = pump_lib.pump_currents(os.path.join(run_dir, "currents"), header, netlist,
+                                      vdd, vctrls, TRIMS)
+    with open(os.path.join(run_dir, "pump_currents.txt"), "w") as table:
+        table.write("# trim vctrl_v i_up_a i_dn_a\n")
+        for (trim, vctrl), (i_up, i_dn) in sorted(currents.items()):
+            table.write(f"{trim:2d} {vctrl:.4f} {i_up:.4e} {i_dn:.4e}\n")
+    for trim in TRIMS:
+        i_up, i_dn = currents[(trim, vmid)]
+        log(f"trim {trim:2d}  up {i_up * 1e6:6.1f} uA  down {i_dn * 1e6:6.1f} uA at {vmid} V")
+    log(f"currents done in {time.time() - start:.0f} s")
+
+    # ========================================================================
+    # Locked cycle, net charge and dummy error
+    # ========================================================================
+    dummy = {}
+    charge = pump_lib.net_charge(os.path.join(run_dir, "charge"), header, netlist,
+                                 vdd, vctrls, TRIM_MID, dummy)
+    for vctrl in vctrls:
+        log(f"vctrl {vctrl:.3f} V  charge {charge[vctrl] * 1e15:6.2f} fC  dummy error "
+            f"{dummy[vctrl]['static_v'] * 1e3:5.1f} mV static, "
+            f"{dummy[vctrl]['locked_v'] * 1e3:5.1f} mV locked")
+    log(f"locked cycles done in {time.time() - start:.0f} s")
+
+    # ========================================================================
+    # Figures
+    # ========================================================================
+    dummy_error = pump_lib.largest_magnitude(
+        [d["static_v"] for d in dummy.values()] + [d["locked_v"] for d in dummy.values()])
+    worst_charge = pump_lib.largest_magnitude(charge.values())
+    print(f"dummy_error_mv = {dummy_error * 1e3:.2f}")
+    print(f"net_charge_fc = {worst_charge * 1e15:.2f}")
+    print(f"icp_mid_ua = {currents[(TRIM_MID, vmid)][0] * 1e6:.1f}")
+    print(f"icp_min_ua = {currents[(TRIMS[0], vmid)][0] * 1e6:.1f}")
+    print(f"icp_max_ua = {currents[(TRIMS[-1], vmid)][0] * 1e6:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (pump_lib.PumpError, AssertionError, KeyError, ValueError, OSError) as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

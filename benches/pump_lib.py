@@ -1,0 +1,551 @@
+# ----------------------------------------------------------------------------
+# pump_lib.py  --  charge pump and detector measurements
+# ----------------------------------------------------------------------------
+"""Pump and detector measurements on transistor decks (raise PumpError)."""
+
+import math
+import os
+import subprocess
+import sys
+
+STDCELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+STDCELL_NAMES = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1")
+SIM_OPTIONS = "method=gear"
+
+# ============================================================================
+# Locked-cycle timing
+# ============================================================================
+F_REF       = 125e6
+T_REF       = 1.0 / F_REF
+T_EDGE      = 100e-12        # source edges, 10 to 90 % about 80 ps
+R_SOURCE    = 50.0           # clock pin source impedance
+T_FIRST     = 2e-9           # first reference edge
+CYCLES      = 5              # the last one is measured
+T_STEP      = 5e-12
+T_MAX       = 10e-12
+C3_SIDE     = 14.0           # 0.4 pF MIM square, stands for the vtune input
+R_HOLD      = 1e4            # sets vctrl at DC, 240 ns with C1
+HOLD_TOL    = 2e-3           # vctrl at the first edge against its set point
+
+# ============================================================================
+# Current sweep timing
+# ============================================================================
+T_CODE      = 1e-9           # code edges
+T_SETTLE    = 200e-9         # mirrors settle after a code change
+T_RAMP      = 4e-6           # vctrl ramp each way, 1 us reads 1 % low at the top
+T_SEGMENT   = T_SETTLE + 2 * T_RAMP
+T_MAX_RAMP  = 10e-9
+SPAN_MARGIN = 0.01           # ramp beyond the outer vctrl points
+
+
+class PumpError(RuntimeError):
+    pass
+
+
+# ============================================================================
+# Deck pieces
+# ============================================================================
+def stdcell_text():
+    """The kit cells the decks use, cut from the library."""
+    keep, out = False, []
+    with open(STDCELLS) as library:
+        for line in library:
+            words = line.split()
+            if words[:1] == [".subckt"] and words[1] in STDCELL_NAMES:
+                keep = True
+            if keep:
+                out.append(line.rstrip("\n"))
+            if keep and words[:1] == [".ends"]:
+                keep = False
+                out.append("")
+    if sum(1 for line in out if line.startswith(".subckt")) != len(STDCELL_NAMES):
+        raise PumpError("standard cells missing from " + STDCELLS)
+    return "\n".join(out) + "\n"
+
+
+def trim_bits(trim):
+    if not isinstance(trim, int) or not 0 <= trim <= 15:
+        raise PumpError(f"trim {trim!r} is not a code 0..15")
+    return [(trim >> bit) & 1 for bit in range(4)]
+
+
+def head(title, header, netlist, run_dir):
+    stdcells = os.path.join(run_dir, "stdcells.spice")
+    with open(stdcells, "w") as out:
+        out.write(stdcell_text())
+    return (f"* {title}\n"
+            f".include {os.path.abspath(header)}\n"
+            f".include {os.path.abspath(netlist)}\n"
+            f".include {stdcells}\n"
+            f".option {SIM_OPTIONS}\n\n")
+
+
+def codes(vdd, trim):
+    """Static codes through kit buffers, en high and preset low."""
+    text = ("* static codes through kit buffers\n"
+            f"Ven      en_s     0        {vdd}\n"
+            "Vpr      pr_s     0        0\n"
+            "Xb_en    en_s  0 0 vdd_tb vdd_tb en     sky130_fd_sc_hd__buf_2\n"
+            "Xb_pr    pr_s  0 0 vdd_tb vdd_tb preset sky130_fd_sc_hd__buf_2\n")
+    for bit, value in enumerate(trim_bits(trim)):
+        text += (f"Vt{bit}      t{bit}_s     0        {vdd * value}\n"
+                 f"Xb_t{bit}    t{bit}_s  0 0 vdd_tb vdd_tb trim{bit}  sky130_fd_sc_hd__buf_2\n")
+    return text + "\n"
+
+
+def bias_block(tag):
+    """The bias cell with its other outputs loaded like their consumers."""
+    return (f"Xbias{tag} vdd 0 en ib_vco{tag} ib_dq{tag} ib_d2{tag} ib_pb0{tag} ib_pb1{tag} "
+            f"ib_pb2{tag} ib_pb3{tag} ib_cp{tag} vb_var{tag} bias\n"
+            f"XLv{tag} ib_vco{tag} ib_vco{tag} 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58\n"
+            f"XLq{tag} ib_dq{tag} ib_dq{tag} 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58\n"
+            f"XLd{tag} ib_d2{tag} ib_d2{tag} 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58\n"
+            + "".join(f"XLb{k}{tag} ib_pb{k}{tag} ib_pb{k}{tag} 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 "
+                      f"ad=1.45 as=1.45 pd=10.58 ps=10.58\n" for k in range(4))
+            + f"XLr{tag} vb_var{tag} 0 0 sky130_fd_pr__res_high_po w=0.35 l=150\n"
+            f"Cw_ib{tag} ib_cp{tag} 0 20f\n")
+
+
+# ============================================================================
+# Runner and readers
+# ============================================================================
+def run_ngspice(deck_path):
+    """Run one deck in its own folder and return its log."""
+    log_path = deck_path[:-4] + ".log"
+    error_path = deck_path[:-4] + ".err"
+    with open(log_path, "w") as log, open(error_path, "w") as errors:
+        result = subprocess.run(["ngspice", "-b", os.path.abspath(deck_path)], stdout=log,
+                                stderr=errors, cwd=os.path.dirname(os.path.abspath(deck_path)))
+    text = open(log_path, errors="replace").read()
+    both = text + open(error_path, errors="replace").read()
+    if result.returncode != 0:
+        raise PumpError(f"ngspice exit {result.returncode}, see {log_path}")
+    for bad in ("Timestep too small", "simulation(s) aborted", "doAnalyses:", "no such vector",
+                "Error:", "ERROR", "singular matrix", "op failed"):
+        if bad in both:
+            raise PumpError(f"'{bad}' in {log_path} or {error_path}")
+    return text
+
+
+def read_columns(path, count):
+    """A wrdata file of count vectors, as (x, [y1 .. ycount]) lists."""
+    if not os.path.isfile(path):
+        raise PumpError("missing " + path)
+    xs, ys = [], [[] for _ in range(count)]
+    with open(path) as data:
+        for number, line in enumerate(data, 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise PumpError(f"{path}:{number}: not a number row") from None
+            if len(values) != 2 * count or not all(math.isfinite(v) for v in values):
+                raise PumpError(f"{path}:{number}: {len(values)} columns, {2 * count} expected")
+            xs.append(values[0])
+            for k in range(count):
+                ys[k].append(values[2 * k + 1])
+    if len(xs) < 3:
+        raise PumpError(f"{path}: {len(xs)} rows")
+    # A transient can repeat a time point at a breakpoint, never go back.
+    if any(b < a for a, b in zip(xs, xs[1:])) or xs[-1] <= xs[0]:
+        raise PumpError(f"{path}: sweep not increasing")
+    return xs, ys
+
+
+def interpolate(xs, ys, x):
+    if not xs[0] - 1e-9 <= x <= xs[-1] + 1e-9:
+        raise PumpError(f"{x} outside {xs[0]}..{xs[-1]}")
+    for k in range(1, len(xs)):
+        if x <= xs[k] or k == len(xs) - 1:
+            if xs[k] == xs[k - 1]:
+                return ys[k]
+            a = (x - xs[k - 1]) / (xs[k] - xs[k - 1])
+            return ys[k - 1] + a * (ys[k] - ys[k - 1])
+    raise PumpError("interpolation fell through")
+
+
+def integral(ts, ys, start, stop):
+    """Trapezoid integral of a sampled waveform from start to stop."""
+    if not (ts[0] <= start < stop <= ts[-1]):
+        raise PumpError(f"integral {start}..{stop} outside {ts[0]}..{ts[-1]}")
+    points = [(start, interpolate(ts, ys, start))]
+    points += [(t, y) for t, y in zip(ts, ys) if start < t < stop]
+    points.append((stop, interpolate(ts, ys, stop)))
+    return sum((t1 - t0) * (y0 + y1) / 2 for (t0, y0), (t1, y1) in zip(points, points[1:]))
+
+
+def crossings(ts, ys, level, rising):
+    """Times at which the waveform crosses level in one direction."""
+    out = []
+    for k in range(1, len(ts)):
+        a, b = ys[k - 1] - level, ys[k] - level
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            out.append(ts[k - 1] + (ts[k] - ts[k - 1]) * a / (a - b))
+    return out
+
+
+def first_after(times, start, name):
+    for t in times:
+        if t >= start:
+            return t
+    raise PumpError(f"no {name} edge after {start:.3e} s")
+
+
+def largest_magnitude(values):
+    """The largest absolute value of a non-empty list."""
+    values = list(values)
+    if not values or not all(math.isfinite(v) for v in values):
+        raise PumpError(f"no usable values in {values!r}")
+    return max(abs(v) for v in values)
+
+
+# ============================================================================
+# Pump currents with the outputs held
+# ============================================================================
+def pwl(points):
+    """A PWL source value from (time, value) pairs, four pairs a line."""
+    pairs = [f"{t:.6e} {v:.4f}" for t, v in points]
+    lines = ["  ".join(pairs[k:k + 4]) for k in range(0, len(pairs), 4)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def ramp_times(k, fraction):
+    """Times at which segment k's ramp up and ramp down pass a fraction of the span."""
+    t0 = k * T_SEGMENT
+    return (t0 + T_SETTLE + fraction * T_RAMP,
+            t0 + T_SETTLE + (2.0 - fraction) * T_RAMP)
+
+
+def pump_currents(run_dir, header, netlist, vdd, vctrls, trims):
+    """Up and down current at every trim and held vctrl, both positive.
+
+    The pump is enabled with preset low and its switches are driven by
+    inverters of the detector's output size. One transient holds every trim
+    with up on, then with dn on, for one segment each. In each segment vctrl
+    ramps up across the span and back, and the two currents at the same
+    vctrl are averaged, which cancels the ramp's capacitive current.
+    Returns {(trim, vctrl): (i_up_a, i_dn_a)}.
+    """
+    # A .dc sweep is not used. Under ngbehavior=hsa the bias cell needs gmin
+    # stepping at every sweep point, and one sweep took about a minute.
+    os.makedirs(run_dir, exist_ok=True)
+    vctrls, trims = list(vctrls), list(trims)
+    if not vctrls or not trims:
+        raise PumpError("no vctrl or no trim to sweep")
+    low, high = min(vctrls) - SPAN_MARGIN, max(vctrls) + SPAN_MARGIN
+    if low < 0 or high > vdd:
+        raise PumpError(f"vctrl {min(vctrls)}..{max(vctrls)} outside the supply")
+    segments = [(trim, side) for trim in trims for side in ("up", "dn")]
+    t_stop = len(segments) * T_SEGMENT
+
+    # sources, one segment after another
+    bits = [[(0.0, vdd * trim_bits(trims[0])[bit])] for bit in range(4)]
+    drive = {"up": [(0.0, vdd if segments[0][1] == "up" else 0.0)],
+             "dn": [(0.0, vdd if segments[0][1] == "dn" else 0.0)]}
+    hold = []
+    for k, (trim, side) in enumerate(segments):
+        t0 = k * T_SEGMENT
+        for bit, value in enumerate(trim_bits(trim)):
+            bits[bit] += [(t0, bits[bit][-1][1]), (t0 + T_CODE, vdd * value)]
+        for name in drive:
+            drive[name] += [(t0, drive[name][-1][1]), (t0 + T_CODE, vdd if side == name else 0.0)]
+        hold += [(t0, low), (t0 + T_SETTLE, low), (t0 + T_SETTLE + T_RAMP, high),
+                 (t0 + T_SEGMENT, low)]
+
+    deck = head("pump currents with the outputs held", header, netlist, run_dir)
+    deck += f"""* supplies, the bench buffers run from vdd_tb
+Vdd      vdd      0        {vdd}
+Vtb      vdd_tb   0        {vdd}
+
+* static codes through kit buffers, en high and preset low
+Ven      en_s     0        {vdd}
+Vpr      pr_s     0        0
+Xb_en    en_s  0 0 vdd_tb vdd_tb en     sky130_fd_sc_hd__buf_2
+Xb_pr    pr_s  0 0 vdd_tb vdd_tb preset sky130_fd_sc_hd__buf_2
+"""
+    for bit in range(4):
+        deck += (f"Vt{bit}      t{bit}_s     0        {pwl(bits[bit])}\n"
+                 f"Xb_t{bit}    t{bit}_s  0 0 vdd_tb vdd_tb trim{bit}  sky130_fd_sc_hd__buf_2\n")
+    deck += f"""
+* switch drivers of the detector's output size
+Vup      up_s     0        {pwl(drive["up"])}
+Vdn      dn_s     0        {pwl(drive["dn"])}
+Xb_up    up_s  0 0 vdd_tb vdd_tb up_a  sky130_fd_sc_hd__buf_2
+Xb_dn    dn_s  0 0 vdd_tb vdd_tb dn_a  sky130_fd_sc_hd__buf_2
+Xi_up1   up_a   up_m   vdd 0 pfd_inv wn=1.68 wp=3.36
+Xi_up2   up_m   up     vdd 0 pfd_inv wn=2.0 wp=4.0
+Xi_upb   up_a   upb    vdd 0 pfd_inv wn=2.0 wp=4.0
+Xi_dn1   dn_a   dn_m   vdd 0 pfd_inv wn=1.68 wp=3.36
+Xi_dn2   dn_m   dn     vdd 0 pfd_inv wn=2.0 wp=4.0
+Xi_dnb   dn_a   dnb    vdd 0 pfd_inv wn=2.0 wp=4.0
+Xi_upd   upb    up_x   vdd 0 pfd_inv wn=2.0 wp=4.0
+Xi_dnd   dnb    dn_x   vdd 0 pfd_inv wn=2.0 wp=4.0
+
+* pump with vctrl held
+{bias_block("")}Xcp      vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl charge_pump
+Vhold    vctrl    0        {pwl(hold)}
+"""
+    path = os.path.join(run_dir, "currents.txt")
+    deck += f"""
+.control
+set num_threads=1
+tran {T_CODE} {t_stop} 0 {T_MAX_RAMP}
+wrdata {path} i(vhold)
+.endc
+.end
+"""
+    deck_path = os.path.join(run_dir, "currents.cir")
+    with open(deck_path, "w") as out:
+        out.write(deck)
+    if os.path.exists(path):
+        os.remove(path)
+    run_ngspice(deck_path)
+    times, (current,) = read_columns(path, 1)
+    if times[-1] < t_stop * (1 - 1e-6):
+        raise PumpError(f"{path} ends at {times[-1]:.3e} s")
+
+    result = {}
+    for k, (trim, side) in enumerate(segments):
+        sign = 1.0 if side == "up" else -1.0
+        for vctrl in vctrls:
+            rising, falling = ramp_times(k, (vctrl - low) / (high - low))
+            value = sign * (interpolate(times, current, rising) + interpolate(times, current, falling)) / 2
+            up, down = result.get((trim, vctrl), (None, None))
+            result[(trim, vctrl)] = (value, down) if side == "up" else (up, value)
+    return result
+
+
+# ============================================================================
+# Detector, pump and filter with aligned clocks
+# ============================================================================
+def clock_sources(vdd):
+    period = T_REF
+    high = period / 2 - T_EDGE
+    return (f"Vref     ref_s    0        pulse(0 {vdd} {T_FIRST} {T_EDGE} {T_EDGE} {high} {period})\n"
+            f"Vfb      fb_s     0        pulse(0 {vdd} {T_FIRST} {T_EDGE} {T_EDGE} {high} {period})\n")
+
+
+def locked_copy(tag, vctrl):
+    """Detector, pump and filter, vctrl set through 10 kohm, clocks through 50 ohm."""
+    return f"""
+* copy {tag}, vctrl {vctrl:.4f} V
+Rref{tag}   ref_s    ref{tag}   {R_SOURCE}
+Rfb{tag}    fb_s     fb{tag}    {R_SOURCE}
+{bias_block(tag)}Xpfd{tag}   vdd 0 en ref{tag} fb{tag} up{tag} upb{tag} dn{tag} dnb{tag} wide{tag} pfd
+Xcp{tag}    vdd 0 en preset trim0 trim1 trim2 trim3 up{tag} upb{tag} dn{tag} dnb{tag} ib_cp{tag} pump{tag} charge_pump
+Vm{tag}     pump{tag}  vctrl{tag}  0
+Xlf{tag}    vctrl{tag} vtune{tag} 0 loop_filter
+XC3{tag}    vtune{tag} 0 sky130_fd_pr__cap_mim_m3_1 w={C3_SIDE} l={C3_SIDE}
+Xwl{tag}    wide{tag} 0 0 vdd_tb vdd_tb wide_l{tag} sky130_fd_sc_hd__inv_1
+Vhold{tag}  hold{tag}  0 {vctrl}
+Rhold{tag}  hold{tag}  vctrl{tag} {R_HOLD}
+"""
+
+
+def locked_run(run_dir, name, header, netlist, vdd, vctrl, trim, vectors):
+    """One transient of the locked copy. Returns (times, {vector: samples})."""
+    os.makedirs(run_dir, exist_ok=True)
+    t_stop = T_FIRST + CYCLES * T_REF
+    deck = head("detector, pump and filter with aligned clocks", header, netlist, run_dir)
+    deck += f"""* supplies, the bench buffers run from vdd_tb
+Vdd      vdd      0        {vdd}
+Vtb      vdd_tb   0        {vdd}
+
+{codes(vdd, trim)}* clocks through {R_SOURCE:.0f} ohm, {T_EDGE * 1e12:.0f} ps edges
+{clock_sources(vdd)}{locked_copy(0, vctrl)}"""
+    path = os.path.join(run_dir, name + ".txt")
+    deck += f"""
+.control
+set num_threads=1
+tran {T_STEP} {t_stop} 0 {T_MAX}
+wrdata {path} {' '.join(vectors)}
+.endc
+.end
+"""
+    deck_path = os.path.join(run_dir, name + ".cir")
+    with open(deck_path, "w") as out:
+        out.write(deck)
+    if os.path.exists(path):
+        os.remove(path)
+    run_ngspice(deck_path)
+    times, columns = read_columns(path, len(vectors))
+    if times[-1] < t_stop * (1 - 1e-6):
+        raise PumpError(f"{path} ends at {times[-1]:.3e} s")
+    return times, dict(zip(vectors, columns))
+
+
+def net_charge(run_dir, header, netlist, vdd, vctrls, trim, report=None):
+    """Net pump charge into vctrl over the last reference cycle, signed.
+
+    Each vctrl is one transient of detector, pump, filter and bias, held by
+    C1 and set at DC through 10 kohm. Returns {vctrl: q_c}.
+    When report is a dict it also gets, for every vctrl, the largest
+    |dummy - vctrl| before the first edge ("static_v") and over the last
+    cycle ("locked_v").
+    """
+    vctrls = list(vctrls)
+    if not vctrls:
+        raise PumpError("no vctrl to run")
+    vectors = ["i(vm0)", "v(xcp0.dummy)", "v(vctrl0)"]
+
+    # last cycle, opened half a period after the previous edge
+    start = T_FIRST + (CYCLES - 1.5) * T_REF
+    stop = start + T_REF
+    result = {}
+    for k, vctrl in enumerate(vctrls):
+        times, waves = locked_run(run_dir, f"charge_{k}", header, netlist, vdd, vctrl, trim, vectors)
+        held = interpolate(times, waves["v(vctrl0)"], T_FIRST)
+        if abs(held - vctrl) > HOLD_TOL:
+            raise PumpError(f"vctrl {held:.4f} V at the first edge, {vctrl:.4f} V set")
+        result[vctrl] = integral(times, waves["i(vm0)"], start, stop)
+        if report is not None:
+            error = [abs(d - v) for d, v in zip(waves["v(xcp0.dummy)"], waves["v(vctrl0)"])]
+            static = [e for t, e in zip(times, error) if t < T_FIRST]
+            locked = [e for t, e in zip(times, error) if start <= t <= stop]
+            if not static or not locked:
+                raise PumpError("no samples for the dummy error")
+            report[vctrl] = {"static_v": max(static), "locked_v": max(locked)}
+    return result
+
+
+# ============================================================================
+# Detector timing
+# ============================================================================
+def detector_timing(run_dir, header, netlist, vdd, trim=8):
+    """Reset pulse, pin-to-output delay and flag sampling delay of pfd.
+
+    pfd_reset_s is the overlap of up and dn with aligned inputs.
+    pfd_delay_s is the mean of ref pin to up and fb pin to dn, rising.
+    wide_sample_s is the flag flop's sampling edge (its master gate closing)
+    after the up edge, the mean of the reference and feedback sides.
+    All at vdd/2 crossings, averaged over the last three cycles.
+    """
+    vctrl = round(vdd / 2, 4)
+    vectors = ["v(ref0)", "v(fb0)", "v(up0)", "v(dn0)", "v(xpfd0.xwr.ckb)", "v(xpfd0.xwf.ckb)"]
+    times, waves = locked_run(run_dir, "timing", header, netlist, vdd, vctrl, trim, vectors)
+    level = vdd / 2
+
+    def edges(vector, rising):
+        return crossings(times, waves[vector], level, rising)
+
+    ref_up, fb_up = edges("v(ref0)", True), edges("v(fb0)", True)
+    up_up, up_down = edges("v(up0)", True), edges("v(up0)", False)
+    dn_up, dn_down = edges("v(dn0)", True), edges("v(dn0)", False)
+    ref_sample = edges("v(xpfd0.xwr.ckb)", False)
+    fb_sample = edges("v(xpfd0.xwf.ckb)", False)
+
+    resets, delays, samples = [], [], []
+    for cycle in range(CYCLES - 3, CYCLES):
+        edge = T_FIRST + cycle * T_REF - T_EDGE
+        t_ref = first_after(ref_up, edge, "ref")
+        t_fb = first_after(fb_up, edge, "fb")
+        t_up = first_after(up_up, t_ref, "up rising")
+        t_dn = first_after(dn_up, t_fb, "dn rising")
+        t_up_end = first_after(up_down, t_up, "up falling")
+        t_dn_end = first_after(dn_down, t_dn, "dn falling")
+        overlap = min(t_up_end, t_dn_end) - max(t_up, t_dn)
+        if overlap <= 0:
+            raise PumpError(f"up and dn do not overlap in cycle {cycle}")
+        resets.append(overlap)
+        delays += [t_up - t_ref, t_dn - t_fb]
+        samples += [first_after(ref_sample, t_ref, "flag sample") - t_up,
+                    first_after(fb_sample, t_fb, "flag sample") - t_dn]
+    for name, values in (("delay", delays), ("sample", samples)):
+        if min(values) <= 0 or max(values) > T_REF / 2:
+            raise PumpError(f"{name} {min(values):.3e}..{max(values):.3e} s out of range")
+    return {"pfd_reset_s": sum(resets) / len(resets),
+            "pfd_delay_s": sum(delays) / len(delays),
+            "wide_sample_s": sum(samples) / len(samples)}
+
+
+# ============================================================================
+# Self-tests
+# ============================================================================
+def _expect_error(function, *args):
+    try:
+        function(*args)
+    except PumpError:
+        return
+    raise AssertionError(f"{function.__name__}{args!r} did not fail")
+
+
+def self_test(scratch):
+    """Known-answer checks of the readers and the waveform arithmetic."""
+    os.makedirs(scratch, exist_ok=True)
+
+    # integral of a 1 mA pulse 1 ns long, and of its negative
+    ts = [0.0, 1e-9, 1.001e-9, 2.0e-9, 2.001e-9, 4e-9]
+    pulse = [0.0, 0.0, 1e-3, 1e-3, 0.0, 0.0]
+    q = integral(ts, pulse, 0.5e-9, 3.5e-9)
+    assert abs(q - 1.0e-12) < 0.002e-12, q
+    q = integral(ts, [-y for y in pulse], 0.5e-9, 3.5e-9)
+    assert abs(q + 1.0e-12) < 0.002e-12, q
+    assert abs(integral(ts, pulse, 1.5e-9, 3.5e-9) - 0.5e-12) < 0.002e-12
+    _expect_error(integral, ts, pulse, 3e-9, 5e-9)
+
+    # crossings of a ramp up then down, each direction on its own
+    ts = [0.0, 1.0, 2.0, 3.0]
+    ys = [0.0, 1.0, 0.0, 0.0]
+    assert crossings(ts, ys, 0.25, True) == [0.25]
+    assert crossings(ts, ys, 0.25, False) == [1.75]
+    assert first_after([1.0, 3.0], 2.0, "x") == 3.0
+    _expect_error(first_after, [1.0], 2.0, "x")
+
+    # interpolation inside and outside the sweep
+    assert abs(interpolate([0.4, 0.5], [1.0, 3.0], 0.45) - 2.0) < 1e-12
+    _expect_error(interpolate, [0.4, 0.5], [1.0, 3.0], 0.6)
+
+    # wrdata files: good, garbled, short, missing
+    good = os.path.join(scratch, "good.txt")
+    with open(good, "w") as out:
+        out.write(" 0.0 1.0 0.0 2.0\n 1.0 1.5 1.0 2.5\n 2.0 1.0 2.0 3.0\n")
+    xs, (first, second) = read_columns(good, 2)
+    assert xs == [0.0, 1.0, 2.0] and first[1] == 1.5 and second[2] == 3.0
+    garbled = os.path.join(scratch, "garbled.txt")
+    with open(garbled, "w") as out:
+        out.write(" 0.0 1.0\n 1.0 nan\n 2.0 1.0\n")
+    _expect_error(read_columns, garbled, 1)
+    with open(garbled, "w") as out:
+        out.write(" 0.0 1.0\n 1.0 x\n 2.0 1.0\n")
+    _expect_error(read_columns, garbled, 1)
+    _expect_error(read_columns, good, 1)
+    repeated = os.path.join(scratch, "repeated.txt")
+    with open(repeated, "w") as out:
+        out.write(" 0.0 1.0\n 1.0 2.0\n 1.0 4.0\n 2.0 4.0\n")
+    xs, (values,) = read_columns(repeated, 1)
+    assert interpolate(xs, values, 0.5) == 1.5 and interpolate(xs, values, 1.5) == 4.0
+    assert abs(integral(xs, values, 0.0, 2.0) - 5.5) < 1e-12
+    with open(repeated, "w") as out:
+        out.write(" 0.0 1.0\n 2.0 2.0\n 1.0 4.0\n")
+    _expect_error(read_columns, repeated, 1)
+    _expect_error(read_columns, os.path.join(scratch, "absent.txt"), 1)
+
+    # worst of unequal values in both orders, and of a negative one
+    assert largest_magnitude([1.0, -3.0, 2.0]) == 3.0
+    assert largest_magnitude([2.0, -3.0, 1.0][::-1]) == 3.0
+    assert largest_magnitude([4.0, 3.0]) == largest_magnitude([3.0, 4.0]) == 4.0
+    _expect_error(largest_magnitude, [])
+    _expect_error(largest_magnitude, [1.0, float("nan")])
+
+    # ramp sample times, segment 2 at a quarter of the span
+    rising, falling = ramp_times(2, 0.25)
+    assert abs(rising - (2 * T_SEGMENT + T_SETTLE + 0.25 * T_RAMP)) < 1e-15
+    assert abs(falling - (3 * T_SEGMENT - 0.25 * T_RAMP)) < 1e-15
+    assert pwl([(0.0, 0.0), (1e-9, 1.8)]) == "pwl(0.000000e+00 0.0000  1.000000e-09 1.8000)"
+
+    # codes
+    assert trim_bits(5) == [1, 0, 1, 0] and trim_bits(8) == [0, 0, 0, 1]
+    _expect_error(trim_bits, 16)
+
+    # a deck that fails to simulate
+    bad = os.path.join(scratch, "bad.cir")
+    with open(bad, "w") as out:
+        out.write("* bad\nR1 a 0 1k\nXnone a 0 nokit_cell\n.control\nop\n.endc\n.end\n")
+    _expect_error(run_ngspice, bad)
+
+
+if __name__ == "__main__":
+    self_test(sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "pump_selftest"))
+    print("pump_lib self-test passed")
