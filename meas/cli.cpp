@@ -10,6 +10,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <limits>
 #include <map>
 #include <set>
@@ -156,6 +157,20 @@ void freq_command(const Options& options, std::ostream& out)
     print_figure(out, "frequency_hz", hertz);
 }
 
+void write_trace(const std::string& path, const std::vector<CycleError>& cycles)
+{
+    std::ofstream trace(path);
+    if (!trace)
+        throw std::runtime_error("cannot write " + path);
+    char line[96];
+    for (std::size_t k = 0; k < cycles.size(); ++k) {
+        std::snprintf(line, sizeof line, "%zu %.12e %.6e\n", k, cycles[k].reference, cycles[k].error);
+        trace << line;
+    }
+    if (!trace.flush())
+        throw std::runtime_error("cannot write " + path);
+}
+
 void phase_command(const Options& options, std::ostream& out)
 {
     double level = number(options, "level");
@@ -165,9 +180,75 @@ void phase_command(const Options& options, std::ostream& out)
     std::vector<double> reference = crossings(wave.time, wave.columns[0], level, Edge::rise);
     std::vector<double> feedback  = crossings(wave.time, wave.columns[1], level, Edge::rise);
     PhaseError error = phase_error(reference, feedback, last);
+    if (options.count("trace"))
+        write_trace(text(options, "trace"), cycle_errors(reference, feedback));
     print_figure(out, "start_error_ps", error.start * 1e12);
     print_figure(out, "lock_error_ps",  error.lock * 1e12);
     print_figure(out, "mean_error_ps",  error.mean * 1e12);
+    print_figure(out, "drift_ps",       error.drift * 1e12);
+}
+
+// Every reference edge in the window has its own feedback edge, and every
+// feedback period holds exactly --divide rising clock edges.
+void count_command(const Options& options, std::ostream& out)
+{
+    double level  = number(options, "level");
+    double from   = number(options, "from");
+    double to     = number(options, "to");
+    int    divide = count(options, "divide");
+    std::vector<std::string> signals = {text(options, "ref"), text(options, "fb"), text(options, "clock")};
+    if (options.count("minus"))
+        signals.push_back(text(options, "minus"));
+    Waveform wave = read_waveform(text(options, "file"), signals);
+
+    std::vector<double> clock_wave = options.count("minus") ? difference(wave.columns[2], wave.columns[3])
+                                                            : wave.columns[2];
+    std::vector<double> reference = crossings(wave.time, wave.columns[0], level, Edge::rise, from, to);
+    std::vector<double> feedback  = crossings(wave.time, wave.columns[1], level, Edge::rise, from, to);
+    std::vector<double> clock     = crossings(wave.time, clock_wave, number(options, "clock-level"), Edge::rise);
+    DivideCount cycles = divide_count(clock, feedback);
+
+    bool paired = reference.size() == feedback.size() && cycle_errors(reference, feedback).size() == reference.size();
+    bool ok     = paired && cycles.fewest == divide && cycles.most == divide;
+    print_figure(out, "ref_edges",  static_cast<double>(reference.size()));
+    print_figure(out, "fb_edges",   static_cast<double>(feedback.size()));
+    print_figure(out, "cycles_min", cycles.fewest);
+    print_figure(out, "cycles_max", cycles.most);
+    print_figure(out, "count_ok",   ok ? 1 : 0);
+}
+
+// The control is read before the first compared edge and over the last whole
+// reference period. A lagging feedback edge must move it the way that raises
+// the oscillator frequency (--gain is the sign of df/dV), and the offset must
+// shrink.
+void correction_command(const Options& options, std::ostream& out)
+{
+    double level = number(options, "level");
+    double gain  = number(options, "gain");
+    if (gain != 1 && gain != -1)
+        throw UsageError("--gain must be 1 or -1");
+    Waveform wave = read_waveform(text(options, "file"),
+                                  {text(options, "ref"), text(options, "fb"), text(options, "control")});
+
+    std::vector<double> reference = crossings(wave.time, wave.columns[0], level, Edge::rise);
+    std::vector<double> feedback  = crossings(wave.time, wave.columns[1], level, Edge::rise);
+    std::vector<CycleError> cycles = cycle_errors(reference, feedback);
+    if (cycles.size() < 3)
+        throw std::runtime_error(std::to_string(cycles.size()) + " paired reference edges, 3 needed");
+
+    double period = (reference.back() - reference.front()) / (reference.size() - 1);
+    double first  = std::min(cycles.front().reference, cycles.front().reference + cycles.front().error);
+    double before = average(wave.time, wave.columns[2], first - period / 4, first - period / 8);
+    double after  = average(wave.time, wave.columns[2], reference[reference.size() - 2], reference.back());
+    double move   = after - before;
+    double error_first = cycles.front().error;
+    double error_last  = cycles.back().error;
+
+    bool ok = error_first != 0 && move * gain * error_first > 0 && std::fabs(error_last) < std::fabs(error_first);
+    print_figure(out, "first_error_ps",  error_first * 1e12);
+    print_figure(out, "last_error_ps",   error_last * 1e12);
+    print_figure(out, "control_move_mv", move * 1e3);
+    print_figure(out, "correction_ok",   ok ? 1 : 0);
 }
 
 // ----------------------------------------------------------------------------
@@ -213,7 +294,10 @@ struct Command {
 const std::map<std::string, Command> commands = {
     {"edges",    {{"file", "signal", "minus", "level", "edge", "from", "to"}, edges_command}},
     {"freq",     {{"file", "signal", "minus", "level", "from", "to"},         freq_command}},
-    {"phase",    {{"file", "ref", "fb", "level", "last"},                     phase_command}},
+    {"phase",    {{"file", "ref", "fb", "level", "last", "trace"},            phase_command}},
+    {"count",    {{"file", "ref", "fb", "level", "clock", "minus", "clock-level", "divide", "from", "to"},
+                  count_command}},
+    {"correction", {{"file", "ref", "fb", "level", "control", "gain"},        correction_command}},
     {"bandmap",  {{"file", "vlo", "vhi"},                                     bandmap_command}},
     {"pushing",  {{"file"},                                                   pushing_command}},
     {"pickband", {{"file", "target", "vlo", "vhi"},                           pickband_command}},
@@ -229,7 +313,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
     try {
         auto command = args.empty() ? commands.end() : commands.find(args[0]);
         if (command == commands.end())
-            throw UsageError("usage: swarq-meas edges|freq|phase|bandmap|pushing|pickband --option value ...");
+            throw UsageError("usage: swarq-meas edges|freq|phase|count|correction|bandmap|pushing|pickband --option value ...");
         command->second.action(parse_options(args, command->second.options), out);
         return 0;
     } catch (const UsageError& error) {

@@ -109,4 +109,39 @@ void crossing_tests()
                 "phase: last edge cut off is not paired");
     check::fails([&] { phase_error(reference, short_feedback, 9); }, "phase: too few pairs fail");
     check::fails([&] { phase_error(reference, {}, 1); }, "phase: no feedback fails");
+
+    // Per-cycle offsets and their drift over the lock window
+    std::vector<double> ringing = {700e-12, 300e-12, -40e-12, 12e-12, -3e-12, 5e-12, -2e-12, 4e-12, 1e-12, 2e-12};
+    std::vector<CycleError> cycles = cycle_errors(reference, lagging(reference, ringing));
+    check::that(cycles.size() == 10, "cycles: every reference edge paired");
+    check::near(cycles[3].reference, 24e-9, 1e-18, "cycles: reference time of cycle 3");
+    check::near(cycles[2].error * 1e12, -40.0, 1e-6, "cycles: leading feedback is negative");
+    check::near(phase_error(reference, lagging(reference, ringing), 6).drift * 1e12, 8.0, 1e-6,
+                "phase: drift 8 ps over the last 6");
+    check::near(phase_error(reference, lagging(reference, ringing), 8).drift * 1e12, 52.0, 1e-6,
+                "phase: drift 52 ps over the last 8");
+    std::vector<double> high_first = {0, 0, 0, 0, 0, 0, 20e-12, -10e-12, 5e-12, -30e-12};
+    std::vector<double> low_first  = {0, 0, 0, 0, 0, 0, -30e-12, 5e-12, -10e-12, 20e-12};
+    check::near(phase_error(reference, lagging(reference, high_first), 4).drift * 1e12, 50.0, 1e-6,
+                "phase: drift with the highest offset first");
+    check::near(phase_error(reference, lagging(reference, low_first), 4).drift * 1e12, 50.0, 1e-6,
+                "phase: drift with the lowest offset first");
+
+    // Clock edges in each feedback period
+    std::vector<double> clock = edges_at(0.1e-9, 0.25e-9, 200);
+    DivideCount by32 = divide_count(clock, edges_at(1e-9, 8e-9, 5));
+    check::that(by32.periods == 4 && by32.fewest == 32 && by32.most == 32, "count: 32 clock edges a period");
+    std::vector<double> slipped = {1e-9, 9e-9, 16.75e-9, 25e-9};
+    DivideCount uneven = divide_count(clock, slipped);
+    check::that(uneven.fewest == 31 && uneven.most == 33, "count: 31 and 33 after a slipped edge");
+    check::fails([&] { divide_count(clock, {1e-9}); }, "count: one feedback edge fails");
+
+    // Mean of a ramp and of a step
+    std::vector<double> ramp_time  = {0, 1, 2, 3};
+    std::vector<double> ramp_value = {0, 1, 2, 3};
+    check::near(average(ramp_time, ramp_value, 0.5, 2.5), 1.5, 1e-12, "average: ramp");
+    check::near(average(ramp_time, {0, 0, 1, 1}, 0, 3), 0.5, 1e-12, "average: step");
+    check::fails([&] { average(ramp_time, ramp_value, 2, 4); }, "average: window past the record fails");
+    check::fails([&] { average(ramp_time, ramp_value, 2, 1); }, "average: inverted window fails");
 }
+

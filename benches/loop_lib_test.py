@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# loop_lib_test.py   Tests of the loop bench fits
+# ---------------------------------------------------------------------------
+import math
+import sys
+
+import tempfile
+from pathlib import Path
+
+from loop_lib import BenchError, dynamics_at, read_records, tuning_fit, tuning_voltage, vtune_network
+
+passed = 0
+failed = 0
+
+
+def check(condition, what):
+    global passed, failed
+    if condition:
+        passed += 1
+    else:
+        failed += 1
+        print(f"FAIL {what}")
+
+
+def near(actual, expected, tolerance, what):
+    check(abs(actual - expected) <= tolerance, f"{what} (got {actual:.9g}, expected {expected:.9g})")
+
+
+def fails(action, what):
+    try:
+        action()
+    except BenchError:
+        check(True, what)
+        return
+    check(False, f"{what} (did not fail)")
+
+
+# ---------------------------------------------------------------------------
+# Oscillator fit
+# ---------------------------------------------------------------------------
+def curve(v):
+    return 4.0e9 + 2.0e8 * (v - 0.9) - 6.0e7 * (v - 0.9) ** 2
+
+
+centre, (a0, a1, a2) = tuning_fit([(1.0, curve(1.0)), (0.8, curve(0.8)), (0.9, curve(0.9))])
+near(centre, 0.9, 1e-12, "fit: centre is the middle point")
+near(a0, 4.0e9, 1e-3, "fit: frequency at the centre")
+near(a1, 2.0e8, 1e-3, "fit: slope")
+near(a2, -6.0e7, 1e-2, "fit: curvature")
+
+shifted = tuning_fit([(0.85, curve(0.85)), (0.95, curve(0.95)), (1.05, curve(1.05))])
+near(shifted[1][1], 2.0e8 - 2 * 6.0e7 * 0.05, 1e-3, "fit: slope away from 0.9 V")
+
+fails(lambda: tuning_fit([(0.8, 4.0e9), (0.9, 4.1e9)]), "fit: two points fail")
+fails(lambda: tuning_fit([(0.8, 4.0e9), (0.8, 4.1e9), (0.9, 4.2e9)]), "fit: repeated voltage fails")
+
+# Target voltage, rising and falling tuning curves
+target = curve(0.93)
+near(tuning_voltage(centre, (a0, a1, a2), target), 0.93, 1e-9, "target: rising curve")
+near(tuning_voltage(centre, (a0, -a1, a2), a0 - 2.0e8 * 0.04 - 6.0e7 * 0.04 ** 2), 0.94, 1e-9,
+     "target: falling curve")
+near(tuning_voltage(centre, (a0, a1, 0.0), a0 + 1.0e7), 0.95, 1e-12, "target: straight line")
+fails(lambda: tuning_voltage(centre, (a0, a1, -6.0e9), 5.0e9), "target: out of reach fails")
+fails(lambda: tuning_voltage(centre, (a0, 0.0, 0.0), 5.0e9), "target: flat curve fails")
+
+
+# ---------------------------------------------------------------------------
+# vtune network
+# ---------------------------------------------------------------------------
+def admittance(vtune, c_a, r_b, c_b, freqs=(1e5, 3e5, 1e6, 3e6, 1e7, 3e7, 1e8)):
+    rows = []
+    for freq in freqs:
+        s = 2j * math.pi * freq
+        y = s * c_a + 1 / (r_b + 1 / (s * c_b))
+        rows.append((vtune, freq, y.real, y.imag / (2 * math.pi * freq)))
+    return rows
+
+
+rows = admittance(0.45, 0.5e-12, 70e3, 0.6e-12) + admittance(0.9, 0.6e-12, 20e3, 0.3e-12)
+low = vtune_network(rows, 0.45)
+mid = vtune_network(rows, 0.9)
+near(low["c_a"], 0.5e-12, 0.01e-12, "load: C_a at 0.45 V")
+near(low["c_b"], 0.6e-12, 0.01e-12, "load: C_b at 0.45 V")
+near(low["r_b"], 70e3, 2e3, "load: R_b at 0.45 V")
+near(mid["c_a"], 0.6e-12, 0.01e-12, "load: C_a at 0.9 V")
+near(mid["r_b"], 20e3, 1e3, "load: R_b at 0.9 V")
+
+flat = vtune_network(admittance(0.9, 0.6e-12, 1e3, 1e-18), 0.9)
+check(flat["r_b"] is None and abs(flat["c_a"] - 0.6e-12) < 1e-15, "load: flat admittance is one capacitor")
+fails(lambda: vtune_network(rows, 1.35), "load: voltage not measured fails")
+fails(lambda: vtune_network([(0.9, f, 0, -1e-13) for f in (1e5, 1e6, 1e7)], 0.9), "load: inductive fails")
+
+
+# ---------------------------------------------------------------------------
+# Parameter file records
+# ---------------------------------------------------------------------------
+PARAMS = """# test file
+corner        typical
+tuning         7 0.8500 4.0018e9
+tuning         7 0.9000 4.0128e9   # mid
+admittance    0.9000 1.0e5 1.0e-9 1.1e-12
+tuning_dynamics 0.65 0.70 4.0e-8
+tuning_dynamics 1.15 0.80 2.0e-8
+filter        9.5e3 24e-12 1e-12 4e3
+"""
+
+with tempfile.TemporaryDirectory() as folder:
+    def params(text, name="params.txt"):
+        path = Path(folder) / name
+        path.write_text(text)
+        return path
+
+    records = read_records(params(PARAMS))
+    check(records["tuning"] == [(7.0, 0.85, 4.0018e9), (7.0, 0.9, 4.0128e9)], "records: two tuning rows")
+    check(records["admittance"] == [(0.9, 1.0e5, 1.0e-9, 1.1e-12)], "records: admittance row")
+    check(len(records["tuning_dynamics"]) == 2, "records: two dynamics rows")
+    fails(lambda: read_records(params(PARAMS.replace("4.0128e9", "4.01x8e9"), "bad.txt")), "records: garbled number")
+    fails(lambda: read_records(params(PARAMS.replace(" 2.0e-8", ""), "short.txt")), "records: short row")
+    fails(lambda: read_records(params(PARAMS.replace("tuning_dynamics", "# none"), "none.txt")),
+          "records: no dynamics record")
+    fails(lambda: read_records(params(PARAMS.replace("1.1e-12", "nan"), "nan.txt")), "records: not finite")
+    fails(lambda: read_records(Path(folder) / "absent.txt"), "records: missing file")
+
+rows = [(1.15, 0.80, 20e-9), (0.65, 0.70, 40e-9)]
+a, tau = dynamics_at(rows, 0.9)
+near(a, 0.75, 1e-12, "dynamics: a half way")
+near(tau, 30e-9, 1e-18, "dynamics: tau half way")
+near(dynamics_at(rows, 0.7)[0], 0.71, 1e-12, "dynamics: a near the low record")
+near(dynamics_at(rows, 1.4)[1], 20e-9, 1e-18, "dynamics: held above the last record")
+near(dynamics_at(rows, 0.3)[1], 40e-9, 1e-18, "dynamics: held below the first record")
+
+print(f"{passed} passed, {failed} failed")
+sys.exit(1 if failed else 0)
