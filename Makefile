@@ -35,6 +35,7 @@ build/bin/meas-tests: $(MEAS_TESTS) $(MEAS_LIB) $(MEAS_HDRS)
 
 test: build/bin/meas-tests
 	build/bin/meas-tests
+	$(MAKE) --no-print-directory lint tb-reset tb-search model-test loop-test model-bench-test vco-test pump-test
 
 # ---------------------------------------------------------------------------
 # Sizing tables
@@ -139,6 +140,24 @@ model-bench-test:
 	$(PYTHON) benches/model_lib.py test
 
 # ---------------------------------------------------------------------------
+# Oscillator bench measurements
+# ---------------------------------------------------------------------------
+
+.PHONY: vco-test
+
+vco-test: meas
+	$(PYTHON) benches/vco_lib.py
+
+# ---------------------------------------------------------------------------
+# Pump bench measurements
+# ---------------------------------------------------------------------------
+
+.PHONY: pump-test
+
+pump-test:
+	$(PYTHON) benches/pump_lib.py build/pump_selftest
+
+# ---------------------------------------------------------------------------
 # Development runs (not in CI)
 # ---------------------------------------------------------------------------
 
@@ -157,13 +176,13 @@ loop-typical: meas
 # Sign-off
 # ---------------------------------------------------------------------------
 
-signoff: meas
+signoff: meas model
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-ci: meas test tables signoff
+ci: meas model test tables signoff
 
 clean:
 	rm -rf build

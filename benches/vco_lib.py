@@ -510,6 +510,210 @@ def inversion_margin(gate_minimum, thresholds):
 
 
 # ============================================================================
+# Tuning step response
+# ============================================================================
+STEP_EDGE    = 100e-12
+STEP_FROM    = 30e-9                   # waves kept from here, after the kick
+STEP_MISFIT  = 0.05                    # rms residual over the frequency step
+
+
+def step_source(vtune, step, t_settle):
+    """The vtune source line of the circuit, stepped by a real edge."""
+    return (f"Vtune    vtune_src 0       PULSE({vtune:.4f} {vtune + step:.4f} {t_settle:g} "
+            f"{STEP_EDGE:g} {STEP_EDGE:g} 1 2)")
+
+
+def read_columns(path, names):
+    """Columns of a wrdata file by name; each must be there and every value a number."""
+    if not os.path.isfile(path):
+        raise BenchError("missing " + path)
+    with open(path) as wave:
+        heading = wave.readline().split()
+        missing = [name for name in names if name not in heading]
+        if missing:
+            raise BenchError(f"{path} has no column {' '.join(missing)}")
+        index = [heading.index(name) for name in names]
+        columns = [[] for _ in names]
+        for count, line in enumerate(wave, 2):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                values = [float(words[i]) for i in index]
+            except (ValueError, IndexError):
+                raise BenchError(f"{path}:{count}: garbled line")
+            if not all(math.isfinite(v) for v in values):
+                raise BenchError(f"{path}:{count}: value not finite")
+            for column, value in zip(columns, values):
+                column.append(value)
+    if len(columns[0]) < 2:
+        raise BenchError(f"{path} holds no waveform")
+    return columns
+
+
+def period_frequencies(times, signal):
+    """Frequency of every whole period between rising zero crossings, at the period's middle."""
+    crossings = []
+    for k in range(1, len(times)):
+        if signal[k - 1] < 0 <= signal[k]:
+            share = -signal[k - 1] / (signal[k] - signal[k - 1])
+            crossings.append(times[k - 1] + share * (times[k] - times[k - 1]))
+    if len(crossings) < 3:
+        raise BenchError("fewer than two periods in the waveform")
+    return ([0.5 * (a + b) for a, b in zip(crossings, crossings[1:])],
+            [1.0 / (b - a) for a, b in zip(crossings, crossings[1:])])
+
+
+def resample(times, values, at):
+    """Linear interpolation of a rising time series at rising times."""
+    out, k = [], 0
+    for t in at:
+        while k + 2 < len(times) and times[k + 1] < t:
+            k += 1
+        span = times[k + 1] - times[k]
+        share = (t - times[k]) / span if span > 0 else 0.0
+        out.append(values[k] + share * (values[k + 1] - values[k]))
+    return out
+
+
+def lagged(times, values, tau):
+    """values through a first-order lag of time constant tau, exact for piecewise-linear input."""
+    out = [values[0]]
+    for k in range(1, len(times)):
+        h = times[k] - times[k - 1]
+        decay = math.exp(-h / tau)
+        ramp = 1 - tau / h * (1 - decay) if h > 0 else 0.0
+        out.append(out[-1] * decay + values[k - 1] * (1 - decay) + (values[k] - values[k - 1]) * ramp)
+    return out
+
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting on a small dense system."""
+    n = len(vector)
+    rows = [list(matrix[i]) + [vector[i]] for i in range(n)]
+    for col in range(n):
+        pivot = max(range(col, n), key=lambda r: abs(rows[r][col]))
+        if abs(rows[pivot][col]) < 1e-300:
+            raise BenchError("singular fit")
+        rows[col], rows[pivot] = rows[pivot], rows[col]
+        for r in range(n):
+            if r != col:
+                factor = rows[r][col] / rows[col][col]
+                rows[r] = [x - factor * y for x, y in zip(rows[r], rows[col])]
+    return [rows[i][n] / rows[i][i] for i in range(n)]
+
+
+def least_squares(basis, target):
+    """Coefficients and residual sum of squares of target over the basis columns."""
+    n = len(basis)
+    normal = [[sum(x * y for x, y in zip(basis[i], basis[j])) for j in range(n)] for i in range(n)]
+    right = [sum(x * y for x, y in zip(basis[i], target)) for i in range(n)]
+    # Columns are scaled to unit length first, because they differ by many decades
+    scale = [math.sqrt(normal[i][i]) or 1.0 for i in range(n)]
+    normal = [[normal[i][j] / (scale[i] * scale[j]) for j in range(n)] for i in range(n)]
+    right = [right[i] / scale[i] for i in range(n)]
+    coefficients = [c / s for c, s in zip(solve(normal, right), scale)]
+    residual = [y - sum(c * b[k] for c, b in zip(coefficients, basis)) for k, y in enumerate(target)]
+    return coefficients, sum(r * r for r in residual)
+
+
+def fit_step(times, freqs, vtune_times, vtune, t_step, tau_low=1e-9, tau_high=300e-9):
+    """Fit f = f0 + c e^(-t/tau) + k_dc (a u + (1 - a) lag(u)) to per-period frequencies.
+
+    u is the measured vtune less its level before the step, and the term in c
+    takes up the gate drift left from start-up, which settles through the same
+    bias resistors. Returns k_dc in Hz/V, a, tau_s
+    and misfit, the rms residual over the frequency step.
+    """
+    if len(times) != len(freqs) or len(times) < 20:
+        raise BenchError("too few frequency points to fit")
+    before = [v for t, v in zip(vtune_times, vtune) if t < t_step]
+    if not before or vtune_times[-1] < times[-1]:
+        raise BenchError("vtune does not cover the frequency record")
+    level = before[-1]
+    u = resample(vtune_times, [v - level for v in vtune], times)
+    step = max(u, key=abs)
+    if abs(step) < 1e-4:
+        raise BenchError("vtune did not step")
+
+    def fit(tau):
+        w = lagged(times, u, tau)
+        drift = [math.exp(-(t - times[0]) / tau) for t in times]
+        return least_squares([[1.0] * len(times), drift, u, w], freqs)
+
+    # Golden section on log tau
+    ratio = (math.sqrt(5) - 1) / 2
+    low, high = math.log(tau_low), math.log(tau_high)
+    inner = [high - ratio * (high - low), low + ratio * (high - low)]
+    cost = [fit(math.exp(x))[1] for x in inner]
+    for _ in range(60):
+        if cost[0] < cost[1]:
+            high = inner[1]
+            inner = [high - ratio * (high - low), inner[0]]
+            cost = [fit(math.exp(inner[0]))[1], cost[0]]
+        else:
+            low = inner[0]
+            inner = [inner[1], low + ratio * (high - low)]
+            cost = [cost[1], fit(math.exp(inner[1]))[1]]
+    tau = math.exp(0.5 * (low + high))
+    if tau < 1.01 * tau_low or tau > 0.99 * tau_high:
+        raise BenchError(f"time constant {tau:.3g} s at the end of the search range")
+    (_, _, fast, slow), residual = fit(tau)
+    k_dc = fast + slow
+    if k_dc == 0:
+        raise BenchError("no frequency step")
+    return {"k_dc": k_dc, "a": fast / k_dc, "tau_s": tau,
+            "misfit": math.sqrt(residual / len(times)) / abs(k_dc * step)}
+
+
+def tuning_step(run_dir, header, netlist, vdd, band, vtune, step=0.02, t_settle=80e-9, t_after=100e-9):
+    """Tuning gain of one band against time after a step of vtune, one transient.
+
+    Returns k_dc in Hz/V, a (gain just after the step over k_dc), tau_s and
+    the fit's misfit.
+    """
+    run_dir = os.path.abspath(run_dir)
+    os.makedirs(run_dir, exist_ok=True)
+    name = f"step_b{band}_{vtune:.3f}"
+    stdcells = os.path.join(run_dir, "stdcells.spice")
+    if not os.path.exists(stdcells):
+        with open(stdcells, "w") as out:
+            out.write(stdcell_text())
+    deck = circuit(os.path.abspath(header), os.path.abspath(netlist), stdcells, vdd)
+    source = "Vtune    vtune_src 0       dc 0.9 ac 1"
+    if deck.count(source) != 1:
+        raise BenchError("vtune source not found in the testbench circuit")
+    deck = deck.replace(source, step_source(vtune, step, t_settle))
+
+    t_stop = t_settle + t_after
+    wave = os.path.join(run_dir, name + ".txt")
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    for model in junction_models(netlist):
+        lines.append(f"altermod {model} rs = 0")
+    lines += [line for line in set_point({"band": band, "vtune": vtune}, vdd) if "vtune" not in line]
+    lines += [f"tran {T_STEP:g} {t_stop:g} {STEP_FROM:g} {T_STEP:g}",
+              f"wrdata {wave} v(outp) v(outn) v(vtune)", "quit", ".endc", ".end"]
+    deck_path = os.path.join(run_dir, name + ".cir")
+    with open(deck_path, "w") as out:
+        out.write(deck + "\n" + "\n".join(lines) + "\n")
+    run_ngspice(deck_path, os.path.join(run_dir, name + ".log"))
+
+    check_wave(wave, t_stop)
+    result = step_result(wave, t_settle)
+    if result["misfit"] > STEP_MISFIT:
+        raise BenchError(f"step response of band {band} at {vtune} V does not fit one time constant "
+                         f"(misfit {result['misfit']:.3f})")
+    return result
+
+
+def step_result(wave, t_settle):
+    """Fit of one step wave written with v(outp), v(outn) and v(vtune)."""
+    times, outp, outn, vtune = read_columns(wave, ["time", "v(outp)", "v(outn)", "v(vtune)"])
+    mids, freqs = period_frequencies(times, [p - n for p, n in zip(outp, outn)])
+    return fit_step(mids, freqs, times, vtune, t_settle)
+
+
+# ============================================================================
 # Self-test
 # ============================================================================
 def self_test():
@@ -601,6 +805,68 @@ def self_test():
         measured = frequency(path)
         os.remove(path)
         expect(abs(measured / hertz - 1) < 1e-4, f"frequency of a {hertz:g} Hz sine")
+
+    # step fit on a known response, both shares and two time constants
+    def step_record(a, tau, spacing=0.25e-9, t_end=330e-9):
+        vtune_times = [30e-9 + k * 0.1e-9 for k in range(int((t_end - 30e-9) / 0.1e-9) + 1)]
+        vtune = [0.9 + (0.02 * -math.expm1(-(t - 80e-9) / 4e-9) if t > 80e-9 else 0.0) for t in vtune_times]
+        lag = lagged(vtune_times, [v - 0.9 for v in vtune], tau)
+        times = [30e-9 + k * spacing for k in range(int((t_end - 30e-9) / spacing))]
+        rise = resample(vtune_times, [v - 0.9 for v in vtune], times)
+        slow = resample(vtune_times, lag, times)
+        freqs = [4e9 - 2e6 * math.exp(-(t - 30e-9) / tau) + 140e6 * (a * x + (1 - a) * y)
+                 for t, x, y in zip(times, rise, slow)]
+        return times, freqs, vtune_times, vtune
+
+    for a, tau in ((0.7, 20e-9), (0.3, 20e-9), (0.7, 40e-9)):
+        fit = fit_step(*step_record(a, tau), 80e-9)
+        name = f"step fit at a {a} tau {tau * 1e9:.0f} ns"
+        expect(abs(fit["a"] - a) < 0.005, f"{name}: a {fit['a']:.4f}")
+        expect(abs(fit["tau_s"] / tau - 1) < 0.01, f"{name}: tau {fit['tau_s']:.4g}")
+        expect(abs(fit["k_dc"] / 140e6 - 1) < 0.005, f"{name}: k_dc {fit['k_dc']:.4g}")
+        expect(fit["misfit"] < 1e-3, f"{name}: misfit {fit['misfit']:.3g}")
+    times, freqs, vtune_times, vtune = step_record(0.7, 20e-9)
+    try:
+        fit_step(times, freqs, vtune_times, [0.9] * len(vtune), 80e-9)
+        failures.append("step fit without a step")
+    except BenchError:
+        pass
+
+    # the same response as a waveform of outp - outn
+    path = os.path.join(os.environ.get("TMPDIR", "/tmp"), f"vco_lib_step_{os.getpid()}.txt")
+    times, freqs, vtune_times, vtune = step_record(0.6, 30e-9, spacing=5e-12, t_end=250e-9)
+    with open(path, "w") as out:
+        out.write("time v(outp) v(outn) v(vtune)\n")
+        phase, k = 0.0, 0
+        for index, t in enumerate(times):
+            if index:
+                phase += 0.5 * (freqs[index] + freqs[index - 1]) * (t - times[index - 1])
+            while k + 1 < len(vtune_times) and vtune_times[k + 1] <= t:
+                k += 1
+            value = 0.3 * math.sin(2 * math.pi * phase)
+            out.write(f"{t:.9e} {value:.6e} {-value:.6e} {vtune[k]:.6e}\n")
+    fit = step_result(path, 80e-9)
+    expect(abs(fit["a"] - 0.6) < 0.01 and abs(fit["tau_s"] / 30e-9 - 1) < 0.03
+           and abs(fit["k_dc"] / 140e6 - 1) < 0.01,
+           f"step fit from a waveform: a {fit['a']:.4f} tau {fit['tau_s']:.4g} k_dc {fit['k_dc']:.4g}")
+    with open(path) as source:
+        lines = source.readlines()
+    for name, text in (("garbled", lines[0] + "".join(lines[1:5000]) + "3e-8 0.1 x 0.9\n" + "".join(lines[5000:])),
+                       ("no vtune", "time v(outp) v(outn)\n" + "".join(" ".join(l.split()[:3]) + "\n" for l in lines[1:])),
+                       ("empty", lines[0])):
+        with open(path, "w") as out:
+            out.write(text)
+        try:
+            step_result(path, 80e-9)
+            failures.append(f"step_result accepted a {name} waveform")
+        except BenchError:
+            pass
+    os.remove(path)
+    try:
+        step_result(path, 80e-9)
+        failures.append("step_result accepted a missing waveform")
+    except BenchError:
+        pass
 
     for text in failures:
         print("FAIL " + text)

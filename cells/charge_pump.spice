@@ -21,12 +21,16 @@ XMp2    y   b   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 * ============================================================================
 * Pump
 * ============================================================================
-* One unit is 21.4 uA at tt, set by Rref. The base is 14 units (300 uA) and
-* trim adds 1, 2, 4 and 8 units, so I_CP runs from about 300 to 620 uA in 16
-* linear steps, with about 470 uA at trim 8. To move the range, change Rref
-* for the unit and the base count for the floor. Every current source carries
-* its own series switch at the source, and the diodes carry an always-on copy
-* of it, so that the switch drop cancels in the mirror ratio.
+* One unit is 32.1 uA at tt, set by Rref. The base is 14 units (450 uA) and
+* trim adds 1, 2, 4 and 8 units, so I_CP runs from about 450 to 930 uA in 16
+* linear steps, with about 700 uA at trim 8. The current is set this high
+* because the oscillator's vtune load (2 to 4 pF) sits across the filter,
+* and the filter's phase margin needs R1 small against it. The unit devices
+* keep the diodes' width so that the ratios hold in the kit's width bins.
+* To move the range, change Rref for the unit and the base count for the
+* floor. Every current source carries its own series switch at the source,
+* and the diodes carry an always-on copy of it, so that the switch drop
+* cancels in the mirror ratio.
 
 .subckt charge_pump vdd vss en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl
 
@@ -79,17 +83,17 @@ XMr3    ra      ra      vss     vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0
 XMr4    rg      ra      vss     vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58                 $ matches Mr3
 XCrc    rg      vss     sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                                                    $ 0.5 pF, sets the loop's dominant pole
 XMrp    pd      rg      vr      vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.90 as=2.90 pd=20.58 ps=20.58        $ LVT gm/ID 12, keeps rg within the OTA output range
-XRref   vr      vss     vss     sky130_fd_pr__res_high_po w=1.41 l=42.86                                            $ 10.15 kohm at tt, same width as R1, sets the 21.4 uA unit
+XRref   vr      vss     vss     sky130_fd_pr__res_high_po w=1.41 l=28.57                                            $ 6.86 kohm at tt, same width as R1, sets the 32.1 uA unit
 XMro    rg      divonb  vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42           $ reference runs while en or preset is high
 
 * ----------------------------------------------------------------------------
 * Mirror diodes
 * ----------------------------------------------------------------------------
-XMpd    pd      pd      pdx     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ 2 units, gm/ID 9 at L 1
+XMpd    pd      pd      pdx     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ 2 units, gm/ID 7.5 at L 1 and 32 uA a unit
 XMpds   pdx     vss     vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ copy of the leg switch
 XMpc    nd      pd      pcx     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ 2 units to the NMOS diode
 XMpcs   pcx     vss     vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ copy of the leg switch
-XMnd    nd      nd      ndx     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ 2 units, gm/ID 9 at L 1
+XMnd    nd      nd      ndx     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ 2 units, gm/ID 7.5 at L 1 and 32 uA a unit
 XMnds   ndx     vdd     vss     vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=2 ad=0.44 as=0.44 pd=3.58 ps=3.58        $ copy of the leg switch
 XCpd    pd      vdd     sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47                                                  $ 2 pF, holds the gate line against drain steps
 XCnd    nd      vss     sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47                                                  $ 2 pF, holds the gate line against drain steps
@@ -99,38 +103,38 @@ XMno    nd      divonb  vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 * ----------------------------------------------------------------------------
 * Up sources, 14 units plus binary trim
 * ----------------------------------------------------------------------------
-XMub    xp      pd      ubx     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=14 ad=4.64 as=4.64 pd=32.58 ps=32.58        $ 300 uA base, L 1 for rout
+XMub    xp      pd      ubx     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=14 ad=4.64 as=4.64 pd=32.58 ps=32.58        $ 450 uA base, L 1 for rout
 XMubs   ubx     runb    vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ unit switch
-XMu0    xp      pd      u0x     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=1 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ trim0, 1 unit, 21.4 uA
+XMu0    xp      pd      u0x     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=1 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ trim0, 1 unit, 32.1 uA
 XMu0s   u0x     selb0   vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ unit switch, one per source
-XMu1    xp      pd      u1x     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ trim1, 2 units, 42.8 uA
+XMu1    xp      pd      u1x     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ trim1, 2 units, 64.2 uA
 XMu1s   u1x     selb1   vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ unit switch, one per source
-XMu2    xp      pd      u2x     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ trim2, 4 units, 85.6 uA
+XMu2    xp      pd      u2x     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ trim2, 4 units, 128 uA
 XMu2s   u2x     selb2   vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ unit switch, one per source
-XMu3    xp      pd      u3x     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ trim3, 8 units, 171 uA
+XMu3    xp      pd      u3x     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ trim3, 8 units, 257 uA
 XMu3s   u3x     selb3   vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ unit switch, one per source
 
 * ----------------------------------------------------------------------------
 * Down sinks, 14 units plus binary trim
 * ----------------------------------------------------------------------------
-XMdb    xn      nd      dbx     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 300 uA base, L 1 for rout
+XMdb    xn      nd      dbx     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 450 uA base, L 1 for rout
 XMdbs   dbx     run     vss     vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=14 ad=0.44 as=0.44 pd=3.58 ps=3.58       $ unit switch
-XMd0    xn      nd      d0x     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=1 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ trim0, 1 unit, 21.4 uA
+XMd0    xn      nd      d0x     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=1 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ trim0, 1 unit, 32.1 uA
 XMd0s   d0x     sel0    vss     vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=1 ad=0.44 as=0.44 pd=3.58 ps=3.58       $ unit switch, one per sink
-XMd1    xn      nd      d1x     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ trim1, 2 units, 42.8 uA
+XMd1    xn      nd      d1x     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ trim1, 2 units, 64.2 uA
 XMd1s   d1x     sel1    vss     vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=2 ad=0.44 as=0.44 pd=3.58 ps=3.58       $ unit switch, one per sink
-XMd2    xn      nd      d2x     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ trim2, 4 units, 85.6 uA
+XMd2    xn      nd      d2x     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ trim2, 4 units, 128 uA
 XMd2s   d2x     sel2    vss     vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=4 ad=0.44 as=0.44 pd=3.58 ps=3.58       $ unit switch, one per sink
-XMd3    xn      nd      d3x     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ trim3, 8 units, 171 uA
+XMd3    xn      nd      d3x     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ trim3, 8 units, 257 uA
 XMd3s   d3x     sel3    vss     vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=8 ad=0.44 as=0.44 pd=3.58 ps=3.58       $ unit switch, one per sink
 
 * ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
-XMsu    vctrl   upb     xp      vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.90 as=2.90 pd=20.58 ps=20.58          $ sized against Msd for near-zero net charge in lock
-XMsud   dummy   up      xp      vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.90 as=2.90 pd=20.58 ps=20.58          $ matches Msu
-XMsd    vctrl   dn      xn      vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58           $ 78 uA/um at 621 uA, cascodes the sink at high vctrl
-XMsdd   dummy   dnb     xn      vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58           $ matches Msd
+XMsu    vctrl   upb     xp      vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58          $ 1.5 x the 10 um that left the least net charge at 621 uA
+XMsud   dummy   up      xp      vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58          $ matches Msu
+XMsd    vctrl   dn      xn      vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58           $ 78 uA/um at 932 uA, cascodes the sink at high vctrl
+XMsdd   dummy   dnb     xn      vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58           $ matches Msd
 
 * ----------------------------------------------------------------------------
 * Dummy buffer, rail-to-rail input and a Miller output stage
@@ -165,10 +169,11 @@ XCdm    dummy   vss     sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47              
 * Preset to vdd/2
 * ----------------------------------------------------------------------------
 * A low-resistance divider of its own, on only while preset is high, drives
-* the gate. C1 charges through R1 in any case, so from 0.45 V vctrl takes
-* about 0.85 us to come within 10 mV of vdd/2, longer than the 0.3 us
-* oscillator start-up. It is still about 50 mV low when the search starts,
-* which moves the first 2.56 us count window by well under one half-count.
+* the gate. C1 (60 pF) charges through R1 and the 2 kohm tap with a time
+* constant of about 0.5 us, so from 0 V vctrl is still about 45 mV low when
+* the search starts 0.3 us after the oscillator, and settles within the first
+* 2.56 us count window. That moves the first count by well under one
+* half-count.
 XMpt    ptop    prb     vdd     vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58           $ 220 ohm, matches Mpb so the tap sits at vdd/2
 XRp1    ptop    pmid    vss     sky130_fd_pr__res_high_po w=1.41 l=16.16                                            $ 4 kohm
 XRp2    pmid    pbot    vss     sky130_fd_pr__res_high_po w=1.41 l=16.16                                            $ 4 kohm

@@ -1,21 +1,24 @@
 * ----------------------------------------------------------------------------
 * loop_filter.spice  --  third-order passive loop filter
 * ----------------------------------------------------------------------------
-* C3 is the oscillator's own vtune input and is not placed here. The MIM
-* bottom plate (c1) goes on vss. The high-poly resistors use w = 1.41, the
-* same width as the pump's reference resistor, so that I_CP * R1 tracks.
+* C3 is the oscillator's own vtune input and is not placed here. It is 2 to
+* 4 pF, larger than any ripple capacitor the margin allows, so C2 is small and
+* R3 only separates the two. The values were solved with loopsim on the
+* measured tuning, vtune admittance and pump at the three corners. The MIM
+* bottom plate (c1) goes on vss. R1 uses w = 1.41, the same width as the
+* pump's reference resistor, so that I_CP * R1 tracks.
 
 .subckt loop_filter vctrl vtune vss
 
 * zero resistor and integrating capacitor
-XR1     vctrl  nz     vss    sky130_fd_pr__res_high_po w=1.41 l=40.04      $ 9.50 kohm at tt, 230.3 ohm/um
-XC1     nz     vss           sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=12 $ 12 x 2.00 pF = 24.0 pF
+XR1     vctrl  nz     vss    sky130_fd_pr__res_high_po w=1.41 l=27.02      $ 6.50 kohm at tt, 230.3 ohm/um and 278 ohm of heads
+XC1     nz     vss           sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=30 $ 30 x 2.00 pF = 60.0 pF, about 20 x the vtune load
 
 * ripple capacitor
-XC2     vctrl  vss           sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21    $ 1.00 pF
+XC2     vctrl  vss           sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1      $ 0.25 pF, the vtune load does the rest
 
 * third pole resistor
-XR3     vctrl  vtune  vss    sky130_fd_pr__res_high_po w=1.41 l=16.16      $ 4.00 kohm at tt
+XR3     vctrl  vtune  vss    sky130_fd_pr__res_high_po w=5.73 l=3.2        $ 250 ohm at tt, wide so that its heads stay small
 
 * wiring
 Cw_nz   nz     vss    10f    $ estimated 60 um met3 across the C1 array

@@ -93,14 +93,14 @@ Xrt1     vdd    vt1    vss    sky130_fd_pr__res_high_po w=0.35 l=50.8    $ 51.4 
 Xrt2     vt1    vb_var vss    sky130_fd_pr__res_high_po w=0.35 l=98.1    $ 98.6 kohm, vt1 at 0.66 of the way from vb_var to vdd
 Xrl3     vb_var vt3    vss    sky130_fd_pr__res_high_po w=0.35 l=47.8    $ 48.4 kohm
 Xrl4     vt3    vss    vss    sky130_fd_pr__res_high_po w=0.35 l=101.1   $ 101.6 kohm, vt3 at 0.68 of vb_var (0.81 V)
-Xcdt1    vt1    vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ tap decoupling
-Xcdt3    vt3    vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ tap decoupling
+Xcdt1    vt1    vss    sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=5   $ 10 pF, 20 x pair 1's varactors, holds vt1 against vtune
+Xcdt3    vt3    vss    sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=20  $ 40 pF, 10 x pair 3's varactors, holds vt3 against vtune
 
 * ============================================================================
 * Varactor pairs
 * ============================================================================
 * Wells, sources and drains are on vtune. The gates are coupled to the tank
-* and biased from their taps through 40 kohm, and the share of the swing at
+* and biased from their taps through 2 to 10 kohm, and the share of the swing at
 * each gate is set by its coupling against its varactor. The swing widens
 * each C-V step, and the three widened steps add to a flat K_VCO over mid
 * control +-0.25 V. The low tap gets the smallest share, so its
@@ -109,29 +109,29 @@ Xcdt3    vt3    vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ tap decoupling
 * pair 1, tap vt1
 Xccp1    outp   gp1    sky130_fd_pr__cap_mim_m3_1 w=9.58 l=9.58   $ 189 fF coupling
 Cbpp1    gp1    vss    7.6f   $ bottom plate, about 4 % of the MIM
-Xrgp1    vt1    gp1    vss    sky130_fd_pr__res_high_po w=0.35 l=39.2   $ 40 kohm bias
+Xrgp1    vt1    gp1    vss    sky130_fd_pr__res_high_po w=0.35 l=4.9   $ 5 kohm bias, gate settles in about 2 ns, loads the tank with about 30 kohm
 XMvp1     vtune  gp1    vtune  vtune  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16   $ 64 um, about 65 % of the swing at the gate, carries the top of the lock region
 Xccn1    outn   gn1    sky130_fd_pr__cap_mim_m3_1 w=9.58 l=9.58   $ 189 fF coupling
 Cbpn1    gn1    vss    7.6f   $ bottom plate, about 4 % of the MIM
-Xrgn1    vt1    gn1    vss    sky130_fd_pr__res_high_po w=0.35 l=39.2   $ 40 kohm bias
+Xrgn1    vt1    gn1    vss    sky130_fd_pr__res_high_po w=0.35 l=4.9   $ 5 kohm bias, gate settles in about 2 ns, loads the tank with about 30 kohm
 XMvn1     vtune  gn1    vtune  vtune  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16   $ matches XMvp1
 * pair 2, tap vb_var
 Xccp2    outp   gp2    sky130_fd_pr__cap_mim_m3_1 w=13.93 l=13.93   $ 400 fF coupling, large against the varactor
 Cbpp2    gp2    vss    16f    $ bottom plate, about 4 % of the MIM
-Xrgp2    vb_var gp2    vss    sky130_fd_pr__res_high_po w=0.35 l=39.2   $ 40 kohm bias
+Xrgp2    vb_var gp2    vss    sky130_fd_pr__res_high_po w=0.35 l=9.8   $ 10 kohm bias, gate settles in about 5 ns, loads the tank with about 16 kohm
 XMvp2     vtune  gp2    vtune  vtune  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6   $ 24 um, nearly the whole swing at the gate for the widest step
 Xccn2    outn   gn2    sky130_fd_pr__cap_mim_m3_1 w=13.93 l=13.93   $ 400 fF coupling, large against the varactor
 Cbpn2    gn2    vss    16f    $ bottom plate, about 4 % of the MIM
-Xrgn2    vb_var gn2    vss    sky130_fd_pr__res_high_po w=0.35 l=39.2   $ 40 kohm bias
+Xrgn2    vb_var gn2    vss    sky130_fd_pr__res_high_po w=0.35 l=9.8   $ 10 kohm bias, gate settles in about 5 ns, loads the tank with about 16 kohm
 XMvn2     vtune  gn2    vtune  vtune  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6   $ matches XMvp2
 * pair 3, tap vt3
 Xccp3    outp   gp3    sky130_fd_pr__cap_mim_m3_1 w=10.24 l=10.24   $ 216 fF coupling
 Cbpp3    gp3    vss    8.6f   $ bottom plate, about 4 % of the MIM
-Xrgp3    vt3    gp3    vss    sky130_fd_pr__res_high_po w=0.35 l=39.2   $ 40 kohm bias
+Xrgp3    vt3    gp3    vss    sky130_fd_pr__res_high_po w=0.35 l=1.96   $ 2 kohm bias, gate settles in about 4 ns against its 2 pF varactor, loads the tank with about 200 kohm
 XMvp3     vtune  gp3    vtune  vtune  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=115   $ 460 um, large against its coupling for about 30 % of the swing, keeps the low tap out of inversion
 Xccn3    outn   gn3    sky130_fd_pr__cap_mim_m3_1 w=10.24 l=10.24   $ 216 fF coupling
 Cbpn3    gn3    vss    8.6f   $ bottom plate, about 4 % of the MIM
-Xrgn3    vt3    gn3    vss    sky130_fd_pr__res_high_po w=0.35 l=39.2   $ 40 kohm bias
+Xrgn3    vt3    gn3    vss    sky130_fd_pr__res_high_po w=0.35 l=1.96   $ 2 kohm bias, gate settles in about 4 ns against its 2 pF varactor, loads the tank with about 200 kohm
 XMvn3     vtune  gn3    vtune  vtune  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=115   $ matches XMvp3
 Cnw      vtune  vss    200f   $ varactor n-well to substrate, about 2000 um^2, estimated
 Cw_vtune vtune  vss    10f    $ control wiring, estimated 50 um met2

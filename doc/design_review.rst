@@ -28,33 +28,36 @@ the part stands in signoff/pending.
      - Both fbc edges are counted (12.5 MHz a half-count), the unmeasured
        neighbour is counted in a fifth window, the nearer band is kept and
        fail is judged on that band's own count.
-     - Not built yet: the logic cases at 0.2 and 0.8 of a count on both sides
-       of a band edge, and the model's lock_time row at every corner.
+     - The logic bench's cases at 0.2 and 0.8 of a count on both sides of a
+       band edge with the typical, slow and fast band maps, and the model's
+       lock_time row at every corner.
    * - 2
      - 32 +- 1 counts in 32 cycles accept any frequency within 125 MHz, so a
        railed or pump-disabled loop reports lock.
      - high
      - Lock by phase from the detector's wide flag, lock after 64 clean clk
        cycles, loss after 4 wide pulses in 16.
-     - The wide flag is built in pfd. Not built yet: the logic cases with the
-       pump disabled, with slipping cycles and with auto_relock.
+     - The wide flag is built in pfd. The logic bench's cases with the pump
+       disabled (no lock), with a saturated, fast oscillator (no lock), and
+       with loss of lock and relock under auto_relock.
    * - 3
      - A trim indexed by band code sets the wrong loop gain at slow and fast,
        because a locked band always runs at 4.0 GHz.
      - high
      - The trim entry of the band that runs at the target frequency at the
        typical corner is used.
-     - The loop bench picks the trim from the locking band's measured K_VCO.
-       Not built yet: the model's bandwidth rows at every corner and the
-       logic case on the slow and fast band maps.
+     - The model's bandwidth rows at every corner, the logic case that checks
+       the entry chosen on the slow and fast band maps, and the loop bench,
+       which runs on the band and trim that loopsim's cold start around
+       pll_ctrl picks.
    * - 4
      - The oscillator's vtune input (0.25 to 0.55 pF) against C2 = 0.5 pF
        gave 54 degrees and below 50 at slow with the detector delay.
      - high
      - Lower-impedance filter (470 uA, 24 pF, 9.5 kohm, 1.0 pF, 4 kohm) solved
        with the load and the 4 ns delay.
-     - The vco bench prints the vtune input capacitance at both ends of the
-       window. Not built yet: the model's use of the measured impedance.
+     - The vco and model benches measure the vtune admittance from 100 kHz
+       to 100 MHz at three control voltages, and loopsim uses it (see 13).
    * - 5
      - Pushing scales as f cubed, so band 0 at the fast corner reaches
        87 MHz/V against 60.
@@ -68,16 +71,17 @@ the part stands in signoff/pending.
      - medium
      - Bias taps and coupled swing placed so that the gate-to-well voltage
        stays 0.2 V short of the threshold over the window.
-     - The vco bench prints kvco_min_mhz_per_v and kvco_flatness_pct from
-       50 mV steps. Not run yet: the crossing runs at -40 and 125 C.
+     - The vco bench's inversion_margin row at every corner (at least
+       0.2 V, from each varactor's threshold at its corner). Not run yet: the
+       crossing runs.
    * - 7
      - Without fbc edges the count handshake never returns, and the search
        waits with neither lock nor fail.
      - medium
      - Asynchronous reset on every fbc-domain flop and a clk-domain time-out
        with its own fail code.
-     - Not built yet: the Icarus reset test with fbc stopped and the logic
-       cases with fbc stopped from reset and mid-window.
+     - The Icarus reset test with fbc stopped and running, and the logic
+       cases with fbc stopped from reset and mid-window (fail code 2).
    * - 8
      - Three ngspice processes a script put 18 processes on 8 cores, and a
        15-minute loop would pass the 30-minute bench limit.
@@ -97,8 +101,9 @@ the part stands in signoff/pending.
      - Bandwidth is the open-loop unity-gain frequency, where the phase
        margin is taken. The datasheet gives the closed-loop -3 dB figure
        beside it.
-     - Not built yet: the model prints both, and the loop bench's step
-       response is fitted against the closed-loop figure.
+     - The model bench prints both (bw_min_mhz and bw_max_mhz, and
+       bw3db_min_mhz and bw3db_max_mhz). Not built yet: a fit of the
+       transistor step response against the closed-loop figure.
 
 2 Second review of the plan
 ===========================
@@ -124,8 +129,8 @@ Nothing was simulated for them at the time.
      - pfd also samples DN about 0.5 ns after each feedback edge, and the
        two samples are combined into wide.
      - The pfdwide bench (pfd on transistors, every corner) with feedback
-       2 ns early and with aligned inputs. Not built yet: the logic case with
-       a saturated, fast oscillator.
+       2 ns early and with aligned inputs, and the logic case with a
+       saturated, fast oscillator, which must not lock.
    * - 2.2
      - A band chosen at -40 C with the target 37 MHz above mid control
        leaves the flat part of the band after an 8 MHz drift and the pump
@@ -143,5 +148,87 @@ Nothing was simulated for them at the time.
      - medium
      - The falling-edge counter gets its own two-flop synchroniser, clocked
        on falling edges and fed from the clk-domain enable.
-     - Not built yet: the logic bench checks that odd totals occur and sweeps
-       the fbc phase.
+     - The logic bench sweeps the fbc phase and requires odd totals.
+
+3 Review of the first loop on transistors
+=========================================
+
+The first loop on transistors was read against its netlists, its bench
+folders at the three corners and the documents, with one timing run of the
+closed-loop deck. The table below keeps each finding with the fix and the
+bench or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - The pump's dummy buffer had pfet_01v8 diode loads, so it stopped
+       following vctrl above about 1.0 V, and the pump lost about 18 fC a
+       cycle at 1.35 V.
+     - high
+     - A two-stage buffer with low-threshold input pairs and loads on both
+       halves, Miller compensated, and 10 um up switches.
+     - The pump bench at every corner sweeps the window and holds
+       dummy_error_mv (at most 20 mV) and net_charge_fc (at most 7 fC), rows
+       of the project's own. The model bench takes the pump's up and down
+       currents at every trim from the same kind of sweep.
+   * - 12
+     - K_VCO peaked inside a band (kmax/kmin 3.3, 3.1 and 8.1), and the pump
+       sat at its 350 uA floor, so no trim could hold the bandwidth.
+     - high
+     - Three varactor pairs on taps 0.8 V apart, the top one divided from
+       vdd, with the smallest share of the swing on the lowest tap. I_CP
+       runs from 300 to 613 uA in 16 steps of 21.4 uA, and the trim table is
+       generated from the typical run of the model bench.
+     - The vco bench at every corner holds kvco_ratio (at most 1.22) and
+       inversion_margin_v (at least 0.2 V), rows of the project's own. The
+       model bench's bandwidth and phase-margin rows judge every band.
+   * - 13
+     - The vtune load is an RC network, about 1.3 pF at 3 MHz, not the
+       0.82 pF read at 10 MHz. The varactor gates also lagged vtune through
+       their 40 kohm bias, which cut the phase margin by about 20 degrees
+       (doc/failures.rst 1.30).
+     - medium
+     - The vco bench writes the vtune admittance from 100 kHz to 100 MHz at
+       three control voltages. loopsim fits it as a network and takes the
+       tuning step response as a pole-zero pair. The gate bias resistors are
+       2 to 10 kohm with large tap decoupling.
+     - The model bench measures both at its corner (vtune_admittance,
+       tuning_step) and its rows use them. The loop bench compares the
+       model with the transistors on a phase step (model_error_pct).
+   * - 14
+     - The band map read K_VCO 1.5 to 6 ns after the operating point, before
+       the varactor gates had settled.
+     - medium
+     - The model's map takes 50 mV steps over mid control +- 0.25 V for every
+       band, and the gate bias now settles in a few ns.
+     - The model bench runs one point at each corner for 200 ns and prints
+       the difference (map_settle_mhz).
+   * - 15
+     - One lane buffer spreads 4.6 ps sigma under mismatch, 4.7 degrees for a
+       pair, about four times what the quadrature row allows.
+     - high
+     - Not fixed yet. An offset-cancelling conversion comes with the
+       quadrature bench.
+     - Not built yet, listed in signoff/pending (phase_buffer_mismatch).
+   * - 16
+     - The whole transistor loop took 30 to 43 minutes a corner, over the
+       30 minutes after which the two-run form applies.
+     - medium
+     - The loop bench runs the two-run form, with the lane pins as
+       capacitances in the transistor phase-step run and the real lane cells
+       in the short locked run that gives the power.
+     - Each corner's loop bench time in CI's log, recorded in the README.
+   * - 17
+     - The transistor loop had not settled when its run ended, so its last
+       offset moved 10 to 19 ps over the last 20 cycles.
+     - medium
+     - The settling run lasts until the loop has settled.
+     - loop.drift_ps at every corner, at most 5 ps, a row of the project's
+       own.

@@ -190,3 +190,87 @@ the open and closed loop runs was tried and stopped at every corner with
 timestep-too-small at about 67 ns (on the branch of a static code's source),
 so the loop runs keep 7 ps. The margin on the bench limit is open and stands
 in signoff/pending.
+
+1.23 Staggered taps at or below vb_var could not hold K_VCO flat
+----------------------------------------------------------------
+
+A C-V model of the pfet_01v8 varactor, built from single-pair runs at each
+corner, placed three to six pairs on taps at or below vb_var. The best
+worst-corner ratio of largest to least local K_VCO over mid control +- 0.25 V
+was 1.54 to 1.59 against 1.22. The C-V step of the varactor moves with its
+threshold (0.98 V typical, 0.83 V slow, 1.08 V fast), so at the slow corner
+no pair supported the top of the lock region. The top tap is now divided
+between vdd and vb_var (1.59 V at typical), and the bottom tap sits at 0.81 V
+with 29 % of the swing at its gates, which keeps it 0.2 V out of inversion.
+
+1.24 First three-tap stagger was too flat at the fast corner only
+------------------------------------------------------------------
+
+The first design with the vdd-referred top tap (pair 3 of 400 um with 188 fF
+coupling) met every row, but the fast corner gave a ratio of 1.179 in bands 12
+and 13 and a mean K_VCO of 118.9 MHz/V. More fingers on the same coupling
+lowered the fast gain further (113.8 MHz/V), because the gate then took a
+smaller share of the swing. Pair 3 is now 460 um with 216 fF, which gives 1.125
+and 125.3 MHz/V at fast (vco bench).
+
+1.25 Dummy buffer stopped following at the top of the window
+-------------------------------------------------------------
+
+The first dummy buffer had pfet_01v8 diode loads on its NMOS half, so its
+input pair left saturation above about 1.0 V. At trim 8 the dummy node was
+148 mV off and the net charge -18.2 fC a cycle at 1.35 V at typical, and
+213 mV and -23 fC at 1.44 V at fast (pump_lib net_charge on the old cell).
+Low-threshold loads and input pairs made both halves follow, but the error
+still ran from +12 mV to -15 mV across the window, because the pump's output
+conductance on the dummy node (about 24 uS) worked against 1 mS of buffer gm.
+A second gain stage brings the static error below 1.3 mV.
+
+1.26 Two-stage dummy buffer rang at the fast corner
+---------------------------------------------------
+
+With a 1 pF Miller capacitor the dummy node rang with a period of about 8 ns
+at mid window at fast, where both input pairs conduct, and the error in a
+locked cycle reached 33 mV. Cc is 2 pF in series with 1 kohm, which gives
+9.8 mV. A 100 uA output stage or 160 uA first-stage tails brought the ringing
+back.
+
+1.27 Net pump charge set by the up switch
+-----------------------------------------
+
+With the dummy node exact, the 24 um up switch still left +9 fC a cycle at
+mid control from its turn-off charge, and 12 um gave 6.4 fC at fast. The up
+switches are 10 um (5.1 fC at fast). A half-size cancelling device made it
+worse (7.6 fC). The cost is headroom: at trim 15 the up current is 8.8 %
+below the down current at 1.35 V at typical and 9.7 % at 1.44 V at fast.
+
+1.28 Pump bench lost its initial condition at the fast corner
+-------------------------------------------------------------
+
+Newton failed at the fast operating point, and ngspice's fallback dropped the
+.ic, so vctrl started at 0.34 V instead of 0.45 V. vctrl is now set through
+10 kohm from a source, and the bench fails if vctrl at the first edge is more
+than 2 mV off its point.
+
+1.29 Pump current sweep too slow under gmin stepping
+----------------------------------------------------
+
+The first pump bench was stopped at its 10-minute limit, because every .dc
+point with the bias cell in the deck needed gmin stepping (about 45 s a
+sweep). The currents are now read from slow transient ramps up and back,
+averaged to cancel the capacitive current. A 1 us ramp read 1 % low at the top
+of the window, and a 4 us ramp matches the .dc result.
+
+1.30 Varactor gates lagged vtune at the loop's crossover
+--------------------------------------------------------
+
+Each varactor gate was biased from its tap through 40 kohm, and the two
+ladder taps had 0.2 pF of decoupling. A 20 mV step of vtune (vco_lib
+tuning_step) showed the frequency jumping to 0.44 to 0.68 of its final step
+and settling with a time constant of 53 to 105 ns, because the gates and the
+taps followed vtune through the varactors' own capacitance. The loop model
+put the resulting lag at 2.3 to 3.6 MHz, and the least phase margin at typical
+fell from 49.6 to 28.8 degrees. The gate resistors are now 5, 10 and 2 kohm
+and the taps carry 10 and 40 pF, which brings the time constant to 3.5 to
+3.9 ns at typical (band 7 at 0.65 and 0.90 V), so the lag at 3 MHz is below
+3 degrees. The gate resistors load the tank with about 6 kohm a side in all,
+against the tank's 250 ohm. The DC band map does not change.

@@ -8,6 +8,7 @@
 #include "pump.hpp"
 #include "vtune_load.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <stdexcept>
@@ -21,6 +22,7 @@ const double scan_low_hz   = 1e3;
 const double scan_high_hz  = 1e10;
 const int    scan_per_dec  = 200;
 const double lock_offset_v = 0.25;
+const double gain_span_v   = 0.05;
 const double target_hz     = 4.0e9;
 
 // Bisection in log frequency for the point where level(f) crosses zero
@@ -125,6 +127,19 @@ int table_band(const LogicTables& tables, int count)
 // ----------------------------------------------------------------------------
 // Judged points
 // ----------------------------------------------------------------------------
+// K_VCO is the secant over 50 mV around the point, kept inside the lock
+// region. At its edges the interpolant's own slope would lean on the window
+// end 0.25 V further out, which the loop never reaches from there.
+double lock_region_gain(const Oscillator& oscillator, const Params& params, int band, double vtune)
+{
+    double mid = params.mid_control();
+    double low = std::max(vtune - 0.5 * gain_span_v, mid - lock_offset_v);
+    double high = std::min(vtune + 0.5 * gain_span_v, mid + lock_offset_v);
+    if (high - low < 0.25 * gain_span_v)
+        throw std::runtime_error("judged point outside the lock region");
+    return (oscillator.frequency(band, high) - oscillator.frequency(band, low)) / (high - low);
+}
+
 Analysis analyse(const Params& params, const LogicTables& tables)
 {
     Oscillator oscillator(params);
@@ -143,7 +158,7 @@ Analysis analyse(const Params& params, const LogicTables& tables)
         point.count = half_count(params, tables.search_window, point.freq);
         point.table_band = table_band(tables, point.count);
         point.trim = tables.trim_entry[point.table_band];
-        point.kvco = oscillator.gain(band, vtune);
+        point.kvco = lock_region_gain(oscillator, params, band, vtune);
         PumpCurrents currents = pump.currents(point.trim, vtune);
         point.icp = 0.5 * (currents.up + currents.down);
 
@@ -151,9 +166,10 @@ Analysis analyse(const Params& params, const LogicTables& tables)
         double n = params.n_div;
         double delay = result.delay;
         double gain = point.kvco * point.icp;
+        TuningLag lag = tuning_lag_at(params, vtune);
         point.figures = loop_figures([&](double f) {
             std::complex<double> s(0, 2 * pi * f);
-            return gain * filter.transimpedance(s) / (n * s) * std::exp(-s * delay);
+            return gain * lag_factor(lag, s) * filter.transimpedance(s) / (n * s) * std::exp(-s * delay);
         });
         result.points.push_back(point);
     };

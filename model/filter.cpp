@@ -198,10 +198,13 @@ void Filter::set_preset(bool on)
 void Filter::set_all(double volts)
 {
     load_voltages(std::vector<double>(size_, volts));
+    lagged_ = volts;
 }
 
 void Filter::advance(double span, double current)
 {
+    if (lag_tau_ > 0)
+        lagged_ = lagged_after(span, current);
     std::vector<double> next(size_);
     for (size_t j = 0; j < size_; ++j)
         next[j] = modal_after(j, span, current);
@@ -214,6 +217,47 @@ double Filter::vtune_after(double span, double current) const
     double volts = 0;
     for (size_t j = 0; j < size_; ++j)
         volts += modes.vectors[tune][j] * modal_after(j, span, current);
+    return volts;
+}
+
+// ----------------------------------------------------------------------------
+// Lag of vtune
+// ----------------------------------------------------------------------------
+void Filter::set_lag(double tau)
+{
+    lagged_ = vtune();
+    lag_tau_ = tau;
+}
+
+// Each mode is a decaying exponential plus a constant (or a ramp when its rate
+// is zero) over the span, and each of those passes through the lag in closed form.
+double Filter::lagged_after(double span, double current) const
+{
+    if (!(lag_tau_ > 0))
+        return vtune_after(span, current);
+
+    const Modes& modes = preset_ ? held_ : free_;
+    double tau = lag_tau_;
+    double kept = std::exp(-span / tau);
+    double rise = -std::expm1(-span / tau);
+    double volts = lagged_ * kept;
+    for (size_t j = 0; j < size_; ++j) {
+        double rate = modes.rate[j];
+        double input = modes.drive[j] * (current + (preset_ ? preset_conductance_ * preset_level_ : 0.0));
+        double response;
+        if (rate == 0) {
+            response = modal_[j] * rise + input * (span - tau * rise);
+        } else {
+            // (exp(-rate t) - exp(-t / tau)) / (1 / tau - rate), led by the slower exponential
+            double settled = input / rate;
+            double gap = 1 / tau - rate;
+            double slower = gap >= 0 ? std::exp(-rate * span) : kept;
+            double width = std::abs(gap);
+            double through = width == 0 ? span : -std::expm1(-width * span) / width;
+            response = (modal_[j] - settled) * slower * through / tau + settled * rise;
+        }
+        volts += modes.vectors[tune][j] * response;
+    }
     return volts;
 }
 

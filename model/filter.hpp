@@ -34,6 +34,12 @@ public:
     double node(size_t index) const;
     double vtune_after(double span, double current) const;
 
+    // First-order lag of vtune, advanced in closed form with the network.
+    // Without a time constant it is vtune itself.
+    void   set_lag(double tau);
+    double lagged() const { return lag_tau_ > 0 ? lagged_ : vtune(); }
+    double lagged_after(double span, double current) const;
+
     static const size_t ctrl = 1;
     static const size_t tune = 2;
 
@@ -59,6 +65,8 @@ private:
     Modes        held_;
     bool         preset_ = false;
     std::vector<double> modal_;
+    double       lag_tau_ = 0;
+    double       lagged_  = 0;
 };
 
 }  // namespace loopsim

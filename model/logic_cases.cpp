@@ -83,7 +83,7 @@ Params with_map(const std::string& map_text, const std::string& source)
     std::istringstream base(slurp(base_params));
     std::ostringstream text;
     for (std::string line; std::getline(base, line);) {
-        if (line.rfind("tuning", 0) == 0)
+        if (line.rfind("tuning ", 0) == 0)
             continue;
         if (line.rfind("vdd ", 0) == 0)
             text << "vdd " << high + window_margin << "\n";

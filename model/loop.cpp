@@ -21,11 +21,13 @@ double load_voltage(const Params& params, const LoopSetup& setup)
 }  // namespace
 
 Loop::Loop(const Params& params, const LoopSetup& setup)
-    : params_(params), setup_(setup), oscillator_(params), pump_(params),
+    : params_(params), setup_(setup), lag_(tuning_lag_at(params, load_voltage(params, setup))),
+      oscillator_(params), pump_(params),
       filter_(params.filter, vtune_load_at(params, load_voltage(params, setup)),
               setup.preset_resistance, 0.5 * params.vdd),
       band_(setup.band), trim_(setup.trim)
 {
+    filter_.set_lag(lag_.tau);
     schedule(ref_time(0), Event::ref);
     if (setup_.with_logic) {
         logic_ = std::make_unique<Logic>();
@@ -88,7 +90,10 @@ bool Loop::advance_to(double end)
     double current = pump_current();
 
     if (running_) {
-        auto vtune = [&](double at) { return filter_.vtune_after(at - time_, current); };
+        auto vtune = [&](double at) {
+            double span = at - time_;
+            return effective_vtune(lag_, filter_.vtune_after(span, current), filter_.lagged_after(span, current));
+        };
         double target = params_.n_div;
         int pieces = static_cast<int>(std::ceil(span / longest_piece));
         double width = span / pieces;

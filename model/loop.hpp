@@ -78,6 +78,7 @@ private:
 
     const Params&          params_;
     LoopSetup              setup_;
+    TuningLag              lag_;
     Oscillator             oscillator_;
     Pump                   pump_;
     Filter                 filter_;

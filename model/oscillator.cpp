@@ -61,4 +61,14 @@ double Oscillator::cycles(int band, const std::function<double(double)>& vtune, 
     return total;
 }
 
+double effective_vtune(const TuningLag& lag, double vtune, double lagged)
+{
+    return lag.a * vtune + (1 - lag.a) * lagged;
+}
+
+std::complex<double> lag_factor(const TuningLag& lag, std::complex<double> s)
+{
+    return (1.0 + s * lag.a * lag.tau) / (1.0 + s * lag.tau);
+}
+
 }  // namespace loopsim

@@ -7,6 +7,7 @@
 #include "params.hpp"
 
 #include <array>
+#include <complex>
 #include <functional>
 
 namespace loopsim {
@@ -26,5 +27,11 @@ public:
 private:
     std::array<MonotoneCubic, 16> curves_;
 };
+
+// Control voltage the tank sees, from vtune and its lag
+double effective_vtune(const TuningLag& lag, double vtune, double lagged);
+
+// Tuning gain from vtune over its DC value, (1 + s a tau) / (1 + s tau)
+std::complex<double> lag_factor(const TuningLag& lag, std::complex<double> s);
 
 }  // namespace loopsim

@@ -18,6 +18,7 @@ const double voltage_tolerance  = 2e-3;
 const int    least_points       = 3;
 const double admittance_low_hz  = 100e3;
 const double admittance_high_hz = 100e6;
+const double max_lag_share      = 1.5;
 
 struct Line {
     std::string              source;
@@ -107,7 +108,8 @@ Params parse_params(const std::string& text, const std::string& source)
             continue;
 
         const std::string& key = line.fields[0];
-        bool table = key == "tuning" || key == "admittance" || key == "pump" || key == "pump_charge";
+        bool table = key == "tuning" || key == "admittance" || key == "pump" || key == "pump_charge"
+                  || key == "tuning_dynamics";
         if (!table && seen.count(key))
             line.fail("'" + key + "' given twice");
         seen.insert(key);
@@ -146,6 +148,9 @@ Params parse_params(const std::string& text, const std::string& source)
         } else if (key == "pump_charge") {
             line.expect(2);
             params.pump_charge.push_back({line.number_at(1), line.number_at(2)});
+        } else if (key == "tuning_dynamics") {
+            line.expect(3);
+            params.dynamics.push_back({line.number_at(1), line.number_at(2), line.number_at(3)});
         } else if (key == "filter") {
             line.expect(4);
             params.filter = {line.number_at(1), line.number_at(2), line.number_at(3), line.number_at(4)};
@@ -166,7 +171,7 @@ Params parse_params(const std::string& text, const std::string& source)
     // Required keys
     for (const char* key : {"corner", "vdd", "temp", "f_ref", "n_div", "window", "tuning", "admittance",
                             "pump", "pump_charge", "filter", "pfd_reset_s", "pfd_delay_s",
-                            "wide_sample_s"})
+                            "wide_sample_s", "tuning_dynamics"})
         if (!seen.count(key))
             throw ParamsError(source + ": missing '" + key + "'");
 
@@ -207,6 +212,17 @@ Params parse_params(const std::string& text, const std::string& source)
     sort_by_voltage(params.pump_charge, &ChargePoint::vctrl);
     check_span(params.pump_charge, &ChargePoint::vctrl, params, "pump_charge", source);
 
+    sort_by_voltage(params.dynamics, &DynamicsPoint::vtune);
+    for (size_t i = 0; i < params.dynamics.size(); ++i) {
+        const auto& point = params.dynamics[i];
+        if (!(point.a > 0 && point.a <= max_lag_share))
+            throw ParamsError(source + ": tuning_dynamics share a must lie above 0 and at most "
+                              + std::to_string(max_lag_share));
+        positive(point.tau, "tuning_dynamics time constant");
+        if (i > 0 && point.vtune - params.dynamics[i - 1].vtune < 1e-6)
+            throw ParamsError(source + ": tuning_dynamics repeats a control voltage");
+    }
+
     auto sets = admittance_sets(params);
     if (sets.size() < 3)
         throw ParamsError(source + ": admittance needs 3 control voltages, found "
@@ -233,6 +249,24 @@ Params read_params(const std::string& path)
     std::ostringstream text;
     text << file.rdbuf();
     return parse_params(text.str(), path);
+}
+
+TuningLag tuning_lag_at(const Params& params, double vtune)
+{
+    const auto& points = params.dynamics;
+    if (points.empty())
+        return {};
+    if (vtune <= points.front().vtune)
+        return {points.front().a, points.front().tau};
+    if (vtune >= points.back().vtune)
+        return {points.back().a, points.back().tau};
+    size_t k = 1;
+    while (points[k].vtune < vtune)
+        ++k;
+    const auto& low = points[k - 1];
+    const auto& high = points[k];
+    double share = (vtune - low.vtune) / (high.vtune - low.vtune);
+    return {low.a + share * (high.a - low.a), low.tau + share * (high.tau - low.tau)};
 }
 
 std::vector<std::vector<AdmittancePoint>> admittance_sets(const Params& params)

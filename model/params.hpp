@@ -37,6 +37,18 @@ struct ChargePoint {
     double charge;
 };
 
+// Frequency follows a*vtune + (1 - a)*w, where w lags vtune by tau
+struct DynamicsPoint {
+    double vtune;
+    double a;
+    double tau;
+};
+
+struct TuningLag {
+    double a   = 1;
+    double tau = 0;
+};
+
 struct FilterValues {
     double r1;
     double c1;
@@ -61,6 +73,7 @@ struct Params {
     std::array<std::vector<PumpPoint>, 16>   pump;
     std::vector<AdmittancePoint>             admittance;
     std::vector<ChargePoint>                 pump_charge;
+    std::vector<DynamicsPoint>               dynamics;
 
     double ref_period() const { return 1.0 / f_ref; }
     double mid_control() const { return 0.5 * (window_low + window_high); }
@@ -68,6 +81,9 @@ struct Params {
 
 Params read_params(const std::string& path);
 Params parse_params(const std::string& text, const std::string& source);
+
+// Tuning dynamics at vtune, linear between the points and held at the ends
+TuningLag tuning_lag_at(const Params& params, double vtune);
 
 // Admittance points grouped by control voltage, lowest first
 std::vector<std::vector<AdmittancePoint>> admittance_sets(const Params& params);

@@ -4,6 +4,7 @@
 #include "analysis.hpp"
 #include "check.hpp"
 #include "cli.hpp"
+#include "oscillator.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -93,6 +94,25 @@ void analysis_tests()
     });
     check::that(twice.unity_hz > 1.6 * once.unity_hz, "doubled gain moves the crossover up");
 
+    // Lag factor: phase dip of asin((1 - a) / (1 + a)) at 1 / (2 pi tau sqrt(a))
+    for (double a : {0.3, 0.7}) {
+        TuningLag lag{a, 40e-9};
+        double deepest = 0;
+        double at = 0;
+        for (double f = 1e4; f < 1e9; f *= 1.0005) {
+            double phase = std::arg(lag_factor(lag, std::complex<double>(0, 2 * pi * f)));
+            if (phase < deepest) {
+                deepest = phase;
+                at = f;
+            }
+        }
+        std::string name = " at a " + std::to_string(a);
+        check::near(-deepest, std::asin((1 - a) / (1 + a)), 1e-6, "lag factor's deepest phase" + name);
+        check::near(at, 1 / (2 * pi * lag.tau * std::sqrt(a)), 1e-3 * at, "lag factor's dip frequency" + name);
+        check::near(std::abs(lag_factor(lag, std::complex<double>(0, 2 * pi * 1e3))), 1, 1e-6, "lag factor at DC" + name);
+        check::near(std::abs(lag_factor(lag, std::complex<double>(0, 2 * pi * 1e11))), a, 1e-3, "lag factor at HF" + name);
+    }
+
     // Half-count and band pick
     Params params = read_params(check::synthetic);
     check::that(half_count(params, 160, 4.0e9) == 320, "4.0 GHz holds 320 half-counts in 160 clk");
@@ -116,6 +136,25 @@ void analysis_tests()
     for (std::string line; std::getline(lines, line);)
         judged += line.rfind("band ", 0) == 0;
     check::that(judged == 16 + 4, "report holds 16 mid points and 4 lock-window points");
+
+    // Tuning that lags vtune lowers the crossover and the margin
+    Params lagging = read_params(check::synthetic);
+    LogicTables flat;
+    flat.search_window = 160;
+    for (int band = 0; band < 16; ++band)
+        flat.typical_count[band] = half_count(lagging, 160, lagging.tuning[band][2].freq);
+    flat.trim_entry.fill(8);
+    Analysis steady = analyse(lagging, flat);
+    lagging.dynamics.clear();
+    lagging.dynamics.push_back({0.9, 0.7, 50e-9});
+    Analysis lagged = analyse(lagging, flat);
+    const JudgedPoint& before = steady.points.front();
+    const JudgedPoint& after = lagged.points.front();
+    double dip = std::asin(0.3 / 1.7) * 180 / pi;
+    double drop = before.figures.margin_deg - after.figures.margin_deg;
+    check::that(drop > 0.5 * dip && drop < dip, "margin falls by less than the lag's deepest phase");
+    double ratio = after.figures.unity_hz / before.figures.unity_hz;
+    check::that(ratio > 0.7 && ratio < 0.97, "crossover falls with the high-frequency gain");
 
     // The worst is found wherever the odd band sits
     for (int band : {2, 12}) {

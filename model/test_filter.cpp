@@ -3,6 +3,7 @@
 // ============================================================================
 #include "check.hpp"
 #include "filter.hpp"
+#include "oscillator.hpp"
 #include "vtune_load.hpp"
 
 #include <cmath>
@@ -69,6 +70,55 @@ void filter_tests()
     check::near(held.node(0), 0.9, 1e-6, "preset settles C1 at vdd/2");
     held.set_preset(false);
     check::near(held.vctrl(), 0.9, 1e-6, "preset release keeps the voltages");
+
+    // Lag of vtune against a fine integration of dw/dt = (vtune - w) / tau
+    for (double tau : {5e-9, 60e-9}) {
+        Filter lagging(real, load, 2.2e3, 0.9);
+        lagging.set_all(0.9);
+        lagging.set_lag(tau);
+        lagging.advance(3e-9, current);
+        double w = lagging.lagged();
+        const int steps = 20000;
+        const double span = 40e-9;
+        const double h = span / steps;
+        for (int k = 0; k < steps; ++k) {
+            double v0 = lagging.vtune_after(k * h, current);
+            double v1 = lagging.vtune_after((k + 0.5) * h, current);
+            double v2 = lagging.vtune_after((k + 1) * h, current);
+            double k1 = (v0 - w) / tau;
+            double k2 = (v1 - (w + 0.5 * h * k1)) / tau;
+            double k3 = (v1 - (w + 0.5 * h * k2)) / tau;
+            double k4 = (v2 - (w + h * k3)) / tau;
+            w += h / 6 * (k1 + 2 * k2 + 2 * k3 + k4);
+        }
+        std::string name = " at tau " + std::to_string(tau * 1e9) + " ns";
+        double rise = lagging.vtune_after(span, current) - 0.9;
+        check::that(std::abs(lagging.lagged_after(span, current) - lagging.vtune_after(span, current)) > 0.02 * rise,
+                    "lag trails vtune" + name);
+        check::near(lagging.lagged_after(span, current), w, 1e-6 * rise, "lag in closed form" + name);
+        Filter stepped = lagging;
+        for (int k = 0; k < 400; ++k)
+            stepped.advance(span / 400, current);
+        check::near(stepped.lagged(), w, 1e-6 * rise, "lag advanced in 400 steps" + name);
+    }
+
+    // A vtune step through the lag gives f0 + K step (1 - (1 - a) exp(-t / tau))
+    FilterValues quick{1.0, 1e-15, 1e-15, 1.0};
+    VtuneLoad small;
+    small.ca = 1e-15;
+    Filter stepped(quick, small, 1.0, 0.92);
+    stepped.set_all(0.9);
+    TuningLag lag{0.7, 30e-9};
+    stepped.set_lag(lag.tau);
+    stepped.set_preset(true);
+    const double gain = 140e6;
+    for (double t : {10e-9, 30e-9, 90e-9}) {
+        double vtune = stepped.vtune_after(t, 0);
+        double freq = 4.0e9 + gain * (effective_vtune(lag, vtune, stepped.lagged_after(t, 0)) - 0.9);
+        double expected = 4.0e9 + gain * 0.02 * (1 - (1 - lag.a) * std::exp(-t / lag.tau));
+        check::near(freq, expected, 1.0, "frequency step response at " + std::to_string(t * 1e9) + " ns");
+    }
+    check::near(stepped.lagged_after(0, 0), 0.9, 1e-12, "lag starts from the old level");
 
     // Small-signal view at low frequency is the total capacitance
     std::complex<double> s(0, 2 * pi * 1e3);

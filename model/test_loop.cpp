@@ -115,6 +115,26 @@ void step_signs()
     }
 }
 
+void lagging_step()
+{
+    Params params = read_params(check::synthetic);
+    Trace plain = run_step(params, {7, 8, lock_vctrl, 200e-12, 60});
+    params.dynamics.clear();
+    params.dynamics.push_back({0.9, 0.5, 100e-9});
+    Trace lagged = run_step(params, {7, 8, lock_vctrl, 200e-12, 60});
+
+    double plain_under = 0;
+    double lagged_under = 0;
+    for (long k = 0; k < 60; ++k) {
+        plain_under = std::min(plain_under, plain.at(k).error);
+        lagged_under = std::min(lagged_under, lagged.at(k).error);
+    }
+    check::near(lagged.at(0).error, 200e-12, 1e-15, "lagging tuning starts from the same lead");
+    check::that(model_error_pct(plain, lagged, 0) > 5, "lagging tuning changes the step response");
+    check::that(lagged_under < 1.2 * plain_under, "lagging tuning overshoots further");
+    check::that(std::abs(lagged.at(59).error) < 0.1 * 200e-12, "lagging step settles");
+}
+
 void comparison()
 {
     Params params = read_params(check::synthetic);
@@ -212,6 +232,7 @@ void loop_tests()
     natural_frequency_and_damping();
     counts();
     step_signs();
+    lagging_step();
     comparison();
     monitor_worst();
     compare_orders();

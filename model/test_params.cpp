@@ -23,6 +23,12 @@ int run(const std::vector<std::string>& words, std::string* printed = nullptr)
     return status;
 }
 
+// The synthetic file without its tuning dynamics
+std::string without_dynamics()
+{
+    return std::regex_replace(check::read_file(check::synthetic), std::regex("tuning_dynamics[^\n]*\n"), "");
+}
+
 // The synthetic file with one line changed
 std::string edited(const std::string& pattern, const std::string& replacement)
 {
@@ -64,6 +70,21 @@ void params_tests()
     check::fails([] { parse_params(edited("n_div         32", "n_div         32 33"), "extra"); },
                  "extra field fails");
     check::fails([] { parse_params("", "empty"); }, "empty file fails");
+
+    // Tuning dynamics
+    std::string lag_line = "tuning_dynamics 0.675 0.6 20e-9\ntuning_dynamics 1.125 0.8 60e-9\n";
+    Params lagging = parse_params(without_dynamics() + lag_line, "lagging");
+    check::near(tuning_lag_at(lagging, 0.9).a, 0.7, 1e-12, "lag share blended between points");
+    check::near(tuning_lag_at(lagging, 0.9).tau, 40e-9, 1e-20, "lag time constant blended between points");
+    check::near(tuning_lag_at(lagging, 0.5).tau, 20e-9, 1e-20, "lag held below the first point");
+    check::near(tuning_lag_at(lagging, 1.3).a, 0.8, 1e-12, "lag held above the last point");
+    check::fails([] { parse_params(without_dynamics(), "no lag"); }, "missing tuning_dynamics fails");
+    for (const char* bad : {"tuning_dynamics 0.9 0 20e-9\n", "tuning_dynamics 0.9 1.6 20e-9\n",
+                            "tuning_dynamics 0.9 0.7 -1e-9\n", "tuning_dynamics 0.9 0.7\n",
+                            "tuning_dynamics 0.9 0.7 2O-9\n",
+                            "tuning_dynamics 0.9 0.7 20e-9\ntuning_dynamics 0.9 0.6 30e-9\n"})
+        check::fails([&] { parse_params(without_dynamics() + bad, "bad lag"); },
+                     std::string("bad tuning_dynamics record fails: ") + bad);
 
     // Command line
     std::string printed;

@@ -4,7 +4,10 @@
 # ----------------------------------------------------------------------------
 """Writes synthetic.txt, a parameter file with round numbers whose loop
 figures can be worked by hand: straight tuning lines of 140 MHz/V, a pump of
-350 uA plus 15 uA a trim step with no mismatch, and a pure 0.5 pF vtune load."""
+470 uA at every trim with no mismatch, and a pure 0.5 pF vtune load. The pump
+does not follow the trim, so the figures do not hang on the trim table that
+the logic holds after reset.
+The tuning follows vtune at once (a = 1), so the time constant has no effect."""
 
 import sys
 from pathlib import Path
@@ -31,11 +34,12 @@ def lines():
         for freq in (1e5, 1e6, 1e7, 1e8):
             yield f"admittance    {volts:.2f} {freq:.1e} 0 0.5e-12"
     for trim in range(16):
-        current = 350e-6 + 15e-6 * trim
+        current = 470e-6
         for volts in VOLTS:
             yield f"pump          {trim:2d} {volts:.3f} {current:.4e} {current:.4e}"
     for volts in VOLTS:
         yield f"pump_charge   {volts:.3f} 0"
+    yield "tuning_dynamics 0.900 1 50e-9"
     yield "filter        9.5e3 24e-12 1.0e-12 4.0e3"
     yield "pfd_reset_s   2.2e-10"
     yield "pfd_delay_s   2.7e-10"

@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model.py  --  loop model testbench from block measurements
+# ----------------------------------------------------------------------------
+import os
+import sys
+import time
+
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_lib  # noqa: E402
+
+ANALYSE_FIGURES   = ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "bw3db_min_mhz", "bw3db_max_mhz")
+COLDSTART_FIGURES = ("lock_time_us",)
+MAX_US            = 40
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise model_lib.BenchError(f"{name} is not set")
+    return value
+
+
+def main():
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    run_dir = os.path.abspath(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    temp = float(env("SIGNOFF_TEMP"))
+    corner = env("SIGNOFF_CORNER")
+    os.makedirs(run_dir, exist_ok=True)
+    start = time.time()
+
+    # ========================================================================
+    # Block measurements
+    # ========================================================================
+    params = model_lib.write_params(run_dir, header, netlist, vdd, corner, temp)
+    log(f"parameter file {params} written in {time.time() - start:.0f} s")
+
+    # ========================================================================
+    # Map settling at the band nearest the target
+    # ========================================================================
+    tuning = model_lib.read_params(params)["tuning"]
+    _, mid, _ = model_lib.window(vdd)
+    band = model_lib.nearest_band(tuning, mid)
+    settle = model_lib.map_settling(run_dir, header, netlist, vdd, band, mid, tuning[(band, mid)])
+    log(f"band {band} at {mid} V settled in {time.time() - start:.0f} s")
+
+    # ========================================================================
+    # Loop model
+    # ========================================================================
+    report = os.path.join(run_dir, "analyse.txt")
+    figures = model_lib.loopsim("analyse", params, ANALYSE_FIGURES, "--report", report)
+    if not os.path.isfile(report) or os.path.getsize(report) == 0:
+        raise model_lib.BenchError(f"loopsim analyse wrote no report {report}")
+    figures["map_settle_mhz"] = settle
+
+    coldstart_error = None
+    try:
+        figures.update(model_lib.loopsim("coldstart", params, COLDSTART_FIGURES,
+                                         "--trace", os.path.join(run_dir, "coldstart.txt"),
+                                         "--max-us", str(MAX_US)))
+    except model_lib.BenchError as error:
+        coldstart_error = error
+    log(f"loopsim done in {time.time() - start:.0f} s")
+
+    # ========================================================================
+    # Figures
+    # ========================================================================
+    for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_time_us",
+                 "bw3db_min_mhz", "bw3db_max_mhz", "map_settle_mhz"):
+        if name in figures:
+            print(f"{name} = {figures[name]:.4g}")
+    if coldstart_error:
+        raise coldstart_error
+    log(f"runtime {time.time() - start:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as error:
+        print(f"model bench: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,605 @@
+# ----------------------------------------------------------------------------
+# model_lib.py  --  block measurements and parameter file for loopsim
+# ----------------------------------------------------------------------------
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pump_lib  # noqa: E402
+import vco_lib  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LOOPSIM = os.path.join(ROOT, "build", "bin", "loopsim")
+
+# ============================================================================
+# Plan of the measurements
+# ============================================================================
+F_REF           = 125e6
+N_DIV           = 32
+TARGET_HZ       = F_REF * N_DIV
+WINDOW_MARGIN   = 0.45                 # pump compliance at each rail
+MAP_STEP        = 0.05
+MAP_SPAN        = 0.25                 # either side of mid control
+ADMITTANCE_HZ   = (1e5, 2e5, 5e5, 1e6, 2e6, 5e6, 1e7, 2e7, 5e7, 1e8)
+PUMP_POINTS     = 9
+TRIMS           = tuple(range(16))
+CHARGE_TRIM     = 8
+FILTER_HZ       = 3e6                  # design crossover
+SETTLE_STOP     = 200e-9
+
+BANDS           = tuple(range(16))
+DETECTOR_KEYS   = ("pfd_reset_s", "pfd_delay_s", "wide_sample_s")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ============================================================================
+# Control window and sweep points
+# ============================================================================
+def window(vdd):
+    """Low end, mid control and high end of the pump's window."""
+    low = WINDOW_MARGIN
+    high = round(vdd - WINDOW_MARGIN, 4)
+    return low, round((low + high) / 2, 4), high
+
+
+def map_points(vdd, bands=None):
+    """Every band at both window ends and mid control, the chosen bands also at
+    50 mV steps over mid control +- 0.25 V."""
+    low, mid, high = window(vdd)
+    fine = set(BANDS if bands is None else bands)
+    if not fine or not fine <= set(BANDS):
+        raise BenchError(f"bands must be a list out of 0..15, not {bands}")
+    steps = int(round(MAP_SPAN / MAP_STEP))
+    points = []
+    for band in BANDS:
+        vtunes = {low, mid, high}
+        if band in fine:
+            vtunes |= {round(mid + k * MAP_STEP, 4) for k in range(-steps, steps + 1)}
+        points += [{"band": band, "vtune": vtune} for vtune in sorted(vtunes)]
+    return points
+
+
+def pump_points(vdd):
+    low, _, high = window(vdd)
+    return [round(low + (high - low) * k / (PUMP_POINTS - 1), 4) for k in range(PUMP_POINTS)]
+
+
+def nearest_band(tuning, vtune):
+    """Band whose frequency at vtune is nearest the target, ties to the lower band."""
+    readings = [(abs(freq - TARGET_HZ), band) for (band, point), freq in tuning.items()
+                if abs(point - vtune) < 1e-6]
+    if not readings:
+        raise BenchError(f"no band measured at {vtune} V")
+    return min(readings)[1]
+
+
+def lookup(table, value, what):
+    """Entry of a table keyed by control voltage, matched within 0.1 mV."""
+    for key, entry in table.items():
+        if abs(key - value) < 1e-4:
+            return entry
+    raise BenchError(f"no {what} at {value} V")
+
+
+def step(what, action):
+    """Run one measurement, log its wall time and give its errors this file's type."""
+    start = time.time()
+    try:
+        result = action()
+    except (vco_lib.BenchError, pump_lib.PumpError) as error:
+        raise BenchError(f"{what}: {error}") from error
+    print(f"{what}: {time.time() - start:.0f} s", file=sys.stderr, flush=True)
+    return result
+
+
+def subfolder(run_dir, name):
+    folder = os.path.join(os.path.abspath(run_dir), name)
+    os.makedirs(folder, exist_ok=True)
+    return folder
+
+
+# ============================================================================
+# Loop filter values
+# ============================================================================
+def filter_deck(header, netlist, bias):
+    """The cell alone with its output held, driven at vctrl."""
+    return f"""* loop_filter values
+.include {header}
+.include {netlist}
+
+Vctrl    vctrl    0        dc {bias:.4f} ac 1
+Vtune    vtune    0        dc {bias:.4f}
+Xfilter  vctrl    vtune    0        loop_filter
+
+.control
+set num_threads=1
+ac lin 1 {FILTER_HZ:g} {FILTER_HZ:g}
+let in_re   = real(-i(vctrl))
+let in_im   = imag(-i(vctrl))
+let out_re  = real(i(vtune))
+let out_im  = imag(i(vtune))
+let node_re = real(v(xfilter.nz))
+let node_im = imag(v(xfilter.nz))
+echo "FILTER $&in_re $&in_im $&out_re $&out_im $&node_re $&node_im"
+quit
+.endc
+.end
+"""
+
+
+def filter_values(freq, y_in, y_out, node):
+    """R1, C1, C2 and R3 from the drive admittance y_in at vctrl, the current
+    y_out into the held vtune and the zero node's voltage, all per volt at vctrl.
+
+    R3 carries y_out, R1 carries (1 - node) / R1 into C1, and C2 takes the rest
+    of the drive current.
+    """
+    omega = 2 * math.pi * freq
+    if node == 0 or y_out.real <= 0:
+        raise BenchError(f"filter response is not a loop filter: y_out {y_out}, node {node}")
+    r3 = 1 / y_out.real
+    across = 1 - node
+    conductance = y_in.real - y_out.real
+    if conductance <= 0:
+        raise BenchError(f"filter drive conductance {y_in.real:.4g} S is below the R3 path")
+    r1 = across.real / conductance
+    c1 = (1 / node).imag / omega / r1
+    c2 = (y_in.imag - across.imag / r1) / omega
+    values = (r1, c1, c2, r3)
+    if not all(math.isfinite(v) and v > 0 for v in values):
+        raise BenchError(f"filter values out of range: R1 {r1:.4g} C1 {c1:.4g} C2 {c2:.4g} R3 {r3:.4g}")
+    return values
+
+
+def parse_filter(log):
+    match = re.search(r"^FILTER((?:\s+\S+){6})\s*$", log, re.M)
+    if not match:
+        raise BenchError("filter measure missing")
+    try:
+        numbers = [float(word) for word in match.group(1).split()]
+    except ValueError:
+        raise BenchError("filter measure failed: " + match.group(1).strip())
+    return complex(numbers[0], numbers[1]), complex(numbers[2], numbers[3]), complex(numbers[4], numbers[5])
+
+
+def measure_filter(run_dir, header, netlist, vdd):
+    """R1, C1, C2 and R3 of the loop_filter cell at this corner, biased at mid control."""
+    folder = subfolder(run_dir, "filter")
+    _, mid, _ = window(vdd)
+    deck = os.path.join(folder, "filter.cir")
+    with open(deck, "w") as out:
+        out.write(filter_deck(os.path.abspath(header), os.path.abspath(netlist), mid))
+    log = step("filter deck", lambda: vco_lib.run_ngspice(deck, os.path.join(folder, "filter.log")))
+    return filter_values(FILTER_HZ, *parse_filter(log))
+
+
+# ============================================================================
+# Oscillator and pump
+# ============================================================================
+def measure_tuning(run_dir, header, netlist, vdd, bands=None):
+    """{(band, vtune): freq_hz} over the map points, one ngspice process."""
+    points = map_points(vdd, bands)
+    freqs = step(f"tuning map, {len(points)} points",
+                 lambda: vco_lib.tuning_map(subfolder(run_dir, "map"), header, netlist, vdd, points))
+    if len(freqs) != len(points):
+        raise BenchError(f"{len(freqs)} frequencies for {len(points)} map points")
+    return {(p["band"], p["vtune"]): f for p, f in zip(points, freqs)}
+
+
+def measure_admittance(run_dir, header, netlist, vdd, band):
+    """[(vtune, freq, G, C)] into vtune at both window ends and mid control."""
+    vtunes = list(window(vdd))
+    rows = step(f"vtune admittance, band {band}",
+                lambda: vco_lib.vtune_admittance(subfolder(run_dir, "admittance"), header, netlist, vdd,
+                                                 vtunes, list(ADMITTANCE_HZ), band=band))
+    if len(rows) != len(vtunes) * len(ADMITTANCE_HZ):
+        raise BenchError(f"{len(rows)} admittance points, {len(vtunes) * len(ADMITTANCE_HZ)} asked")
+    return [tuple(row) for row in rows]
+
+
+def measure_pump(run_dir, header, netlist, vdd):
+    """Pump currents at every trim, net charge at the mid trim and detector timing."""
+    vctrls = pump_points(vdd)
+    currents = step("pump currents",
+                    lambda: pump_lib.pump_currents(subfolder(run_dir, "pump"), header, netlist, vdd,
+                                                   vctrls, list(TRIMS)))
+    pump = {}
+    for trim in TRIMS:
+        row = {vctrl: up_down for (t, vctrl), up_down in currents.items() if t == trim}
+        for vctrl in vctrls:
+            pump[(trim, vctrl)] = lookup(row, vctrl, f"pump current at trim {trim}")
+    charge_table = step("net charge",
+                        lambda: pump_lib.net_charge(subfolder(run_dir, "charge"), header, netlist, vdd,
+                                                    vctrls, CHARGE_TRIM))
+    charge = {vctrl: lookup(charge_table, vctrl, "net charge") for vctrl in vctrls}
+    detector = step("detector timing",
+                    lambda: pump_lib.detector_timing(subfolder(run_dir, "detector"), header, netlist, vdd))
+    missing = [key for key in DETECTOR_KEYS if key not in detector]
+    if missing:
+        raise BenchError("detector timing lacks " + " ".join(missing))
+    return pump, charge, {key: detector[key] for key in DETECTOR_KEYS}
+
+
+def measure_dynamics(run_dir, header, netlist, vdd, band):
+    """[(vtune, a, tau_s)] of the tuning gain after a small vtune step, at mid
+    control and mid control +- 0.25 V."""
+    _, mid, _ = window(vdd)
+    rows = []
+    for vtune in (round(mid - MAP_SPAN, 4), mid, round(mid + MAP_SPAN, 4)):
+        lag = step(f"tuning step, band {band} at {vtune} V",
+                   lambda: vco_lib.tuning_step(subfolder(run_dir, "step"), header, netlist, vdd, band, vtune))
+        rows.append((vtune, lag["a"], lag["tau_s"]))
+    return rows
+
+
+def settled_difference(settled_hz, map_hz):
+    """Settled minus mapped frequency, MHz."""
+    if not (settled_hz > 0 and map_hz > 0):
+        raise BenchError(f"frequency reading missing: settled {settled_hz}, map {map_hz}")
+    return (settled_hz - map_hz) / 1e6
+
+
+def map_settling(run_dir, header, netlist, vdd, band, vtune, map_freq):
+    """A long run of one map point against its short reading, MHz."""
+    settled = step(f"settled frequency, band {band} at {vtune} V",
+                   lambda: vco_lib.settled_frequency(subfolder(run_dir, "settling"), header, netlist, vdd,
+                                                     band, vtune, t_stop=SETTLE_STOP))
+    return settled_difference(settled, map_freq)
+
+
+# ============================================================================
+# Parameter file
+# ============================================================================
+def number(value, what):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise BenchError(f"{what} is not a number: {value!r}")
+    if not math.isfinite(value):
+        raise BenchError(f"{what} is not finite")
+    return value
+
+
+def format_params(corner, vdd, temp, tuning, admittance, pump, charge, filter_rc, detector,
+                  locking, dynamics):
+    """Text of the parameter file, checked for completeness."""
+    low, _, high = window(vdd)
+    for band in BANDS:
+        count = sum(1 for b, _ in tuning if b == band)
+        if count < 3:
+            raise BenchError(f"band {band} has {count} tuning points")
+    for trim in TRIMS:
+        count = sum(1 for t, _ in pump if t == trim)
+        if count < 7:
+            raise BenchError(f"trim {trim} has {count} pump points")
+    if len({round(v, 4) for v, *_ in admittance}) < 3:
+        raise BenchError("admittance needs three control voltages")
+    if len(charge) < 7:
+        raise BenchError(f"net charge has {len(charge)} points")
+    missing = [key for key in DETECTOR_KEYS if key not in detector]
+    if missing:
+        raise BenchError("detector timing lacks " + " ".join(missing))
+    if not dynamics:
+        raise BenchError("no tuning dynamics")
+
+    lines = ["# Generated by benches/model_lib.py (write_params); do not edit.",
+             f"# Block measurements at the {corner} corner for loopsim.",
+             f"corner        {corner}",
+             f"vdd           {number(vdd, 'vdd'):.4f}",
+             f"temp          {number(temp, 'temp'):g}",
+             f"f_ref         {F_REF:.6e}",
+             f"n_div         {N_DIV}",
+             f"window        {low:.4f} {high:.4f}",
+             "",
+             "# band vtune_v freq_hz"]
+    for (band, vtune) in sorted(tuning):
+        freq = number(tuning[(band, vtune)], f"frequency of band {band} at {vtune} V")
+        if freq <= 0:
+            raise BenchError(f"band {band} at {vtune} V has no frequency")
+        lines.append(f"tuning        {band:2d} {vtune:.4f} {freq:.7e}")
+    lines += ["", f"# vtune_v freq_hz g_s c_f, oscillator in band {locking}"]
+    for vtune, freq, g, c in sorted(admittance):
+        lines.append(f"admittance    {number(vtune, 'admittance vtune'):.4f} "
+                     f"{number(freq, 'admittance frequency'):.4e} "
+                     f"{number(g, 'admittance G'):.6e} {number(c, 'admittance C'):.6e}")
+    lines += ["", "# trim vctrl_v i_up_a i_dn_a"]
+    for (trim, vctrl) in sorted(pump):
+        up, down = pump[(trim, vctrl)]
+        up, down = number(up, "up current"), number(down, "down current")
+        if up <= 0 or down <= 0:
+            raise BenchError(f"pump current not positive at trim {trim}, {vctrl} V: {up} {down}")
+        lines.append(f"pump          {trim:2d} {vctrl:.4f} {up:.6e} {down:.6e}")
+    lines += ["", f"# vctrl_v q_c, trim {CHARGE_TRIM}, + into vctrl"]
+    for vctrl in sorted(charge):
+        lines.append(f"pump_charge   {vctrl:.4f} {number(charge[vctrl], 'net charge'):.6e}")
+    r1, c1, c2, r3 = (number(v, "filter value") for v in filter_rc)
+    lines += ["", "# r1_ohm c1_f c2_f r3_ohm",
+              f"filter        {r1:.6e} {c1:.6e} {c2:.6e} {r3:.6e}", ""]
+    for key in DETECTOR_KEYS:
+        value = number(detector[key], key)
+        if value <= 0:
+            raise BenchError(f"{key} is {value}")
+        lines.append(f"{key:<13} {value:.6e}")
+    lines += ["", f"# vtune_v a tau_s, band {locking} after a 20 mV step"]
+    for vtune, share, tau in sorted(dynamics):
+        share, tau = number(share, "tuning step a"), number(tau, "tuning step tau")
+        if not (0 < share <= 1 and tau > 0):
+            raise BenchError(f"tuning step at {vtune} V gives a = {share}, tau = {tau} s")
+        lines.append(f"tuning_dynamics {vtune:.4f} {share:.6f} {tau:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def read_params(path):
+    """The records of a parameter file, as written by format_params."""
+    params = {"tuning": {}, "admittance": [], "pump": {}, "pump_charge": {}, "tuning_dynamics": []}
+    sizes = {"corner": 1, "vdd": 1, "temp": 1, "f_ref": 1, "n_div": 1, "window": 2,
+             "tuning": 3, "admittance": 4, "pump": 4, "pump_charge": 2, "filter": 4,
+             "pfd_reset_s": 1, "pfd_delay_s": 1, "wide_sample_s": 1, "tuning_dynamics": 3}
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} is missing")
+    with open(path) as source:
+        for count, line in enumerate(source, 1):
+            words = line.split("#")[0].split()
+            if not words:
+                continue
+            key, fields = words[0], words[1:]
+            if key not in sizes or len(fields) != sizes[key]:
+                raise BenchError(f"{path}:{count}: bad record '{line.strip()}'")
+            if key == "corner":
+                params[key] = fields[0]
+                continue
+            values = [number(field, f"{path}:{count}") for field in fields]
+            if key == "tuning":
+                params[key][(int(values[0]), values[1])] = values[2]
+            elif key in ("admittance", "tuning_dynamics"):
+                params[key].append(tuple(values))
+            elif key == "pump":
+                params[key][(int(values[0]), values[1])] = (values[2], values[3])
+            elif key == "pump_charge":
+                params[key][values[0]] = values[1]
+            else:
+                params[key] = values[0] if len(values) == 1 else tuple(values)
+    missing = [key for key in sizes if key not in params or params[key] in ({}, [])]
+    if missing:
+        raise BenchError(f"{path} lacks " + " ".join(missing))
+    return params
+
+
+def write_params(run_dir, header, netlist, vdd, corner, temp, bands=None):
+    """Measure every block loopsim takes at this corner and write params.txt.
+
+    bands selects the bands mapped at 50 mV steps (default all); the others get
+    both window ends and mid control only.
+    """
+    run_dir = os.path.abspath(run_dir)
+    os.makedirs(run_dir, exist_ok=True)
+    _, mid, _ = window(vdd)
+
+    tuning = measure_tuning(run_dir, header, netlist, vdd, bands)
+    locking = nearest_band(tuning, mid)
+    admittance = measure_admittance(run_dir, header, netlist, vdd, locking)
+    pump, charge, detector = measure_pump(run_dir, header, netlist, vdd)
+    filter_rc = measure_filter(run_dir, header, netlist, vdd)
+    dynamics = measure_dynamics(run_dir, header, netlist, vdd, locking)
+
+    text = format_params(corner, vdd, temp, tuning, admittance, pump, charge, filter_rc,
+                         detector, locking, dynamics)
+    path = os.path.join(run_dir, "params.txt")
+    with open(path, "w") as out:
+        out.write(text)
+    return path
+
+
+# ============================================================================
+# loopsim
+# ============================================================================
+def parse_figures(text, names):
+    """'name = value' lines; every name asked for must be there and numeric."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            figures[match.group(1)] = match.group(2)
+    out = {}
+    for name in names:
+        if name not in figures:
+            raise BenchError(f"no figure {name}")
+        out[name] = number(figures[name], name)
+    return out
+
+
+def loopsim(command, params, names, *options):
+    """Run one loopsim command and return the figures named."""
+    if not os.path.isfile(LOOPSIM):
+        raise BenchError(f"{LOOPSIM} is missing; run make model")
+    args = [LOOPSIM, command, "--params", params, *options]
+    result = subprocess.run(args, capture_output=True, text=True)
+    if result.returncode != 0:
+        reason = (result.stderr.strip() or result.stdout.strip()).splitlines()
+        raise BenchError(f"loopsim {command} exit {result.returncode}: "
+                         + (reason[-1] if reason else "no message"))
+    return parse_figures(result.stdout, names)
+
+
+# ============================================================================
+# Self-test
+# ============================================================================
+def ideal_filter_response(freq, r1, c1, c2, r3):
+    """y_in, y_out and node of an ideal network, for the self-test."""
+    s = 2j * math.pi * freq
+    node = 1 / (1 + s * r1 * c1)
+    y_out = 1 / r3
+    y_in = y_out + s * c2 + (1 - node) / r1
+    return y_in, complex(y_out), node
+
+
+def self_test():
+    """Known answers for the measurements this file makes."""
+    import tempfile
+    failures = []
+
+    def check(condition, what):
+        if not condition:
+            failures.append(what)
+
+    def raises(action, what):
+        try:
+            action()
+        except BenchError:
+            return
+        failures.append(what + " did not fail")
+
+    def near(actual, expected, what, tolerance=1e-3):
+        check(abs(actual - expected) <= tolerance * abs(expected), f"{what}: {actual:.6g} against {expected:.6g}")
+
+    # filter values from an ideal network, and with C1 doubled
+    design = (9.5e3, 24e-12, 1.0e-12, 4.0e3)
+    for values in (design, (9.5e3, 48e-12, 1.0e-12, 4.0e3), (4.75e3, 24e-12, 2.0e-12, 8.0e3)):
+        got = filter_values(FILTER_HZ, *ideal_filter_response(FILTER_HZ, *values))
+        for name, a, b in zip(("R1", "C1", "C2", "R3"), got, values):
+            near(a, b, f"filter {name}")
+    y_in, y_out, node = ideal_filter_response(FILTER_HZ, *design)
+    raises(lambda: filter_values(FILTER_HZ, -y_in, -y_out, node), "filter with swapped current sign")
+    raises(lambda: parse_filter("FILTER 1 2 3 4 5\n"), "filter line with five fields")
+    raises(lambda: parse_filter("FILTER 1 2 3 4 5 $&node_im\n"), "filter line with a failed measure")
+    raises(lambda: parse_filter(""), "missing filter line")
+
+    # the filter deck through ngspice on an ideal network of known values
+    with tempfile.TemporaryDirectory() as folder:
+        header = os.path.join(folder, "header.spice")
+        netlist = os.path.join(folder, "cells.spice")
+        with open(header, "w") as out:
+            out.write("* empty header\n")
+        with open(netlist, "w") as out:
+            out.write(".subckt loop_filter vctrl vtune vss\nR1 vctrl nz 9.5k\nC1 nz vss 24p\n"
+                      "C2 vctrl vss 1.5p\nR3 vctrl vtune 4k\n.ends\n")
+        got = measure_filter(folder, header, netlist, 1.8)
+        for name, a, b in zip(("R1", "C1", "C2", "R3"), got, (9.5e3, 24e-12, 1.5e-12, 4.0e3)):
+            near(a, b, f"ngspice filter {name}", 1e-3)
+        with open(netlist, "w") as out:
+            out.write(".subckt loop_filter vctrl vtune vss\nR1 vctrl nx 9.5k\nC1 nx vss 24p\n.ends\n")
+        raises(lambda: measure_filter(folder, header, netlist, 1.8), "filter cell without its zero node")
+
+    # band nearest the target, unequal values in both orders
+    check(nearest_band({(7, 0.9): 4.03e9, (8, 0.9): 3.98e9}, 0.9) == 8, "nearest band, lower above")
+    check(nearest_band({(7, 0.9): 3.98e9, (8, 0.9): 4.03e9}, 0.9) == 7, "nearest band, lower below")
+    check(nearest_band({(7, 0.9): 4.01e9, (8, 0.9): 3.99e9}, 0.9) == 7, "nearest band tie")
+    check(nearest_band({(7, 0.9): 4.5e9, (7, 0.65): 4.0e9, (8, 0.9): 3.7e9}, 0.9) == 8,
+          "nearest band reads mid control only")
+    raises(lambda: nearest_band({(7, 0.45): 4.0e9}, 0.9), "nearest band with no mid point")
+
+    # map points and window
+    points = map_points(1.8)
+    check(len(points) == 16 * 13, f"full map has {len(points)} points")
+    check({p["vtune"] for p in points if p["band"] == 3} ==
+          {0.45, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0, 1.05, 1.1, 1.15, 1.35}, "map grid")
+    points = map_points(1.71, [7])
+    check(len(points) == 15 * 3 + 13, "map with one fine band")
+    check(window(1.71) == (0.45, 0.855, 1.26), "window at 1.71 V")
+    raises(lambda: map_points(1.8, [16]), "band 16")
+    raises(lambda: map_points(1.8, []), "no band")
+
+    # settling difference keeps its sign
+    near(settled_difference(4.012e9, 4.0e9), 12.0, "settled above map")
+    near(settled_difference(3.988e9, 4.0e9), -12.0, "settled below map")
+    raises(lambda: settled_difference(0.0, 4.0e9), "no settled frequency")
+
+    # parameter file round trip
+    tuning = {(b, v): 4.4e9 - b * 5e7 + (v - 0.9) * 1.4e8 for b in BANDS for v in window(1.8)}
+    vctrls = pump_points(1.8)
+    pump = {(t, v): (350e-6 + t * 25e-6, 352e-6 + t * 25e-6) for t in TRIMS for v in vctrls}
+    charge = {v: (v - 0.9) * 1e-15 for v in vctrls}
+    admittance = [(v, f, 1e-6 * f / 1e8, 0.8e-12) for v in window(1.8) for f in ADMITTANCE_HZ]
+    detector = {"pfd_reset_s": 2.2e-10, "pfd_delay_s": 2.7e-10, "wide_sample_s": 5e-10}
+    dynamics = [(0.65, 0.72, 3.1e-8), (0.9, 0.78, 2.4e-8), (1.15, 0.85, 1.8e-8)]
+    args = ("typical", 1.8, 27, tuning, admittance, pump, charge, design, detector, 8, dynamics)
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "params.txt")
+        with open(path, "w") as out:
+            out.write(format_params(*args))
+        params = read_params(path)
+        check(params["corner"] == "typical", "corner read back")
+        check(params["window"] == (0.45, 1.35), "window read back")
+        near(params["tuning"][(15, 1.35)], tuning[(15, 1.35)], "tuning read back", 1e-7)
+        check(params["pump"][(3, 0.45)] == (425e-6, 427e-6), "pump order up then down")
+        near(params["filter"][1], 24e-12, "C1 read back", 1e-6)
+        near(params["pump_charge"][1.35], 0.45e-15, "charge sign", 1e-6)
+        check(params["tuning_dynamics"][0] == (0.65, 0.72, 3.1e-8), "dynamics order vtune, a, tau")
+        with open(path, "a") as out:
+            out.write("tuning 3 0.9\n")
+        raises(lambda: read_params(path), "short tuning record")
+        with open(path, "w") as out:
+            out.write(format_params(*args).replace("pfd_delay_s", "pfd_delay"))
+        raises(lambda: read_params(path), "unknown key")
+        with open(path, "w") as out:
+            out.write(format_params(*args).replace("2.700000e-10", "2.7e-1O"))
+        raises(lambda: read_params(path), "garbled number")
+        with open(path, "w") as out:
+            out.write("\n".join(line for line in format_params(*args).splitlines()
+                                if not line.startswith("filter")))
+        raises(lambda: read_params(path), "file without filter")
+        with open(path, "w") as out:
+            out.write("\n".join(line for line in format_params(*args).splitlines()
+                                if not line.startswith("tuning_dynamics")))
+        raises(lambda: read_params(path), "file without tuning dynamics")
+        raises(lambda: read_params(os.path.join(folder, "none.txt")), "missing file")
+    short = dict(tuning)
+    del short[(5, 0.45)]
+    raises(lambda: format_params("typical", 1.8, 27, short, *args[4:]), "band with two points")
+    raises(lambda: format_params("typical", 1.8, 27, tuning, admittance,
+                                 {k: v for k, v in pump.items() if k[0] != 4}, *args[6:]), "missing trim")
+    raises(lambda: format_params(*args[:5], {**pump, (2, 0.45): (-1e-4, 1e-4)}, *args[6:]),
+           "negative up current")
+    raises(lambda: format_params(*args[:8], {"pfd_reset_s": 2e-10, "pfd_delay_s": 3e-10}, 8, dynamics),
+           "missing wide sample")
+    raises(lambda: format_params(*args[:10], []), "no tuning dynamics")
+    raises(lambda: format_params(*args[:10], [(0.9, 1.3, 2.4e-8)]), "tuning step a above 1")
+    raises(lambda: format_params(*args[:10], [(0.9, 0.78, -2.4e-8)]), "negative tuning step tau")
+    raises(lambda: format_params(*args[:3], {**tuning, (2, 0.9): float("nan")}, *args[4:]),
+           "frequency not a number")
+
+    # loopsim figures
+    check(parse_figures("bw_min_mhz = 2.5\npm_min_deg = 55.1\n", ["pm_min_deg"]) == {"pm_min_deg": 55.1},
+          "figures read")
+    raises(lambda: parse_figures("bw_min_mhz = 2.5\n", ["bw_min_mhz", "bw_max_mhz"]), "missing figure")
+    raises(lambda: parse_figures("bw_min_mhz = nan\n", ["bw_min_mhz"]), "figure nan")
+    raises(lambda: parse_figures("bw_min_mhz = 2,5\n", ["bw_min_mhz"]), "garbled figure")
+
+    # loopsim runs through a stand-in program
+    global LOOPSIM
+    installed = LOOPSIM
+    with tempfile.TemporaryDirectory() as folder:
+        LOOPSIM = os.path.join(folder, "loopsim")
+        raises(lambda: loopsim("analyse", "p.txt", ["bw_min_mhz"]), "missing loopsim")
+        for body, works in (("echo lock_time_us = 12.5", True),
+                            ("echo 'no lock within 40 us' >&2; exit 1", False),
+                            ("echo band = 7", False)):
+            with open(LOOPSIM, "w") as out:
+                out.write("#!/bin/sh\n" + body + "\n")
+            os.chmod(LOOPSIM, 0o755)
+            if works:
+                check(loopsim("coldstart", "p.txt", ["lock_time_us"]) == {"lock_time_us": 12.5},
+                      "loopsim figure read")
+            else:
+                raises(lambda: loopsim("coldstart", "p.txt", ["lock_time_us"]), f"loopsim '{body}'")
+    LOOPSIM = installed
+
+    for what in failures:
+        print("FAIL " + what)
+    print(f"model_lib self-test: {len(failures)} failed")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] != ["test"]:
+        print("usage: model_lib.py test", file=sys.stderr)
+        sys.exit(2)
+    sys.exit(self_test())
