@@ -169,7 +169,7 @@ plots:
 	$(PYTHON) doc/plots/plots.py build/signoff/swarq/spec doc/plots
 
 # Transistor loop at the typical corner, printing its lock figures
-loop-typical: meas
+loop-typical: meas model
 	$(SIGNOFF) sim signoff/swarq.toml loop --corner typical
 
 # ---------------------------------------------------------------------------

@@ -161,9 +161,10 @@ def main():
     # block measurements at this corner, and the logic's band and trim
     bands = runs.run("premap", "16 bands at mid control, vco bench deck", 16 * vco_lib.T_STOP,
                      lambda: nearest_bands(work, header, netlist, vdd))
-    params = runs.run("params", f"parameter file, bands {bands} at 50 mV steps", 0,
+    # one tuning step at mid control keeps the bench short; the model bench takes three
+    params = runs.run("params", f"parameter file, bands {bands} at 50 mV steps, tuning step at mid control", 0,
                       lambda: model_lib.write_params(str(work / "model"), header, netlist, vdd, corner, temp,
-                                                     bands=bands))
+                                                     bands=bands, lag_points=1))
     pick = runs.run("coldstart", "loopsim cold start around the logic", 0,
                     lambda: model_lib.loopsim("coldstart", params, ["band", "trim", "vctrl_v", "lock_time_us"]))
     band, trim, model_vctrl = int(pick["band"]), int(pick["trim"]), pick["vctrl_v"]

@@ -228,12 +228,18 @@ def measure_pump(run_dir, header, netlist, vdd):
     return pump, charge, {key: detector[key] for key in DETECTOR_KEYS}
 
 
-def measure_dynamics(run_dir, header, netlist, vdd, band):
+def measure_dynamics(run_dir, header, netlist, vdd, band, points=3):
     """[(vtune, a, tau_s)] of the tuning gain after a small vtune step, at mid
-    control and mid control +- 0.25 V."""
+    control and mid control +- 0.25 V, or at mid control alone."""
     _, mid, _ = window(vdd)
+    if points == 3:
+        vtunes = (round(mid - MAP_SPAN, 4), mid, round(mid + MAP_SPAN, 4))
+    elif points == 1:
+        vtunes = (mid,)
+    else:
+        raise BenchError(f"tuning step at {points} points: 1 or 3 only")
     rows = []
-    for vtune in (round(mid - MAP_SPAN, 4), mid, round(mid + MAP_SPAN, 4)):
+    for vtune in vtunes:
         lag = step(f"tuning step, band {band} at {vtune} V",
                    lambda: vco_lib.tuning_step(subfolder(run_dir, "step"), header, netlist, vdd, band, vtune))
         rows.append((vtune, lag["a"], lag["tau_s"]))
@@ -373,11 +379,12 @@ def read_params(path):
     return params
 
 
-def write_params(run_dir, header, netlist, vdd, corner, temp, bands=None):
+def write_params(run_dir, header, netlist, vdd, corner, temp, bands=None, lag_points=3):
     """Measure every block loopsim takes at this corner and write params.txt.
 
     bands selects the bands mapped at 50 mV steps (default all); the others get
-    both window ends and mid control only.
+    both window ends and mid control only. lag_points is 3 for the tuning step
+    at mid control and mid control +- 0.25 V, or 1 for mid control alone.
     """
     run_dir = os.path.abspath(run_dir)
     os.makedirs(run_dir, exist_ok=True)
@@ -388,7 +395,7 @@ def write_params(run_dir, header, netlist, vdd, corner, temp, bands=None):
     admittance = measure_admittance(run_dir, header, netlist, vdd, locking)
     pump, charge, detector = measure_pump(run_dir, header, netlist, vdd)
     filter_rc = measure_filter(run_dir, header, netlist, vdd)
-    dynamics = measure_dynamics(run_dir, header, netlist, vdd, locking)
+    dynamics = measure_dynamics(run_dir, header, netlist, vdd, locking, lag_points)
 
     text = format_params(corner, vdd, temp, tuning, admittance, pump, charge, filter_rc,
                          detector, locking, dynamics)

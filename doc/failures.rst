@@ -274,3 +274,90 @@ and the taps carry 10 and 40 pF, which brings the time constant to 3.5 to
 3.9 ns at typical (band 7 at 0.65 and 0.90 V), so the lag at 3 MHz is below
 3 degrees. The gate resistors load the tank with about 6 kohm a side in all,
 against the tank's 250 ohm. The DC band map does not change.
+
+1.31 Filter could not reach 50 degrees with the vtune load at 470 uA
+--------------------------------------------------------------------
+
+With the varactor gates held stiffly, the vtune load is 2 to 4 pF (model
+bench, admittance fitted as 0.9 pF plus 2.1 kohm and 1.2 pF at mid control),
+more than the 1 pF C2. loopsim's analysis at the three corners, over every
+band and mid control +- 0.25 V, gave at best 49.6 degrees with bandwidths of
+2.29 to 2.99 MHz at 470 uA, and that needed C1 of 80 to 120 pF. The crossover
+sets R1, and the ratio of C1 to the load then limits the margin, so the pump
+was raised by half to 450 to 930 uA (700 uA at mid-code), and R1 is 6.5 kohm,
+C1 60 pF, C2 0.25 pF and R3 250 ohm. The same analysis gives 2.39 to 3.18 MHz
+and at least 53.8 degrees.
+
+1.32 Wider pump units broke the mirror ratio
+--------------------------------------------
+
+The first 1.5 times pump widened every output unit (pfet 16 to 24 um, nfet 5
+to 7.5 um) at the diodes' current density. The nfet units then gave 1.59
+times their diode's current instead of 1.5, because the two widths fall in
+different bins of the kit's model, and the down current ran 7.9 % above the
+up current at mid control (pump bench, typical). The output units keep the
+diodes' widths, and Rref is 6.86 kohm so that a unit carries 32.1 uA, which
+brings the difference to 1.3 %.
+
+1.33 Pump bench's dummy error follows the new vctrl ripple
+----------------------------------------------------------
+
+With C2 at 0.25 pF and 700 uA legs, the largest |dummy - vctrl| in a locked
+cycle rose from 13 mV to 37 mV at typical and 41 mV at fast, while the static
+error stays below 1.1 mV over the window. A 4 pF dummy capacitor changed it by
+2 mV only, so the excursion is the ripple of vctrl itself during the pump
+pulse, which the dummy node does not share. The dummy_error row of the project
+stands unmet in signoff/pending.
+
+1.34 Tuning dynamics missing from the loop model
+------------------------------------------------
+
+Before loopsim took the tuning step response, the transistor loop corrected
+about half as fast as the model in its first cycles (31 against 62 ps in the
+first cycle and a peak of -216 against -158 ps at typical, 19.5 % apart). The
+fitted oscillator of the settling run reproduced the transistor trace once
+it was given the same step response. loopsim and the settling run now both
+take the tuning_dynamics records that the model bench measures.
+
+1.35 Oscillator drifts after start-up
+-------------------------------------
+
+At fixed vctrl the oscillator's frequency falls by about 2 MHz over the first
+100 ns after start-up (240 ns open-loop run at typical, before the varactor
+bias was changed). Its cause has not been traced. It is part of the
+early-cycle difference between the model and the transistors, and it is not
+fixed.
+
+1.36 Loop bench lost the deep n-well diode prefix
+-------------------------------------------------
+
+When the deck code moved into loop_lib.py, the altermod lines lost their
+xpll. prefix and ngspice reported "no such device or model name
+xvco.xdpw:diodeint". The bench's log check stopped the run. The prefix is now
+put on the whole deck.
+
+1.37 APB writes lost just after reset
+-------------------------------------
+
+Writes in the first two clk cycles after rst_n rose were lost, because the
+register block used the synchronised reset, and the manual-mode case of the
+search testbench read band 8 instead of 12. The register block is released by
+rst_n directly, which is safe because none of its flops changes without a
+write.
+
+1.38 Lock counted before the detector ran
+-----------------------------------------
+
+Read from the RTL: wide samples taken before the detector was enabled counted
+as clean cycles toward lock. The clean count now starts three clk cycles
+after the pump is enabled (one for the registered enables, two for the
+synchroniser).
+
+1.39 Model of the phase flag let a stopped pump lock
+----------------------------------------------------
+
+loopsim first kept wide as one flag that the latest sample set, so the second
+sample of each cycle read clean, and a loop with the pump disabled reported
+lock at 15.9 us (logic case). wide is now modelled as the pfd cell builds it,
+a reference-side flop that samples up or dn and a feedback-side flop that
+samples dn, each held for a period and ORed.

@@ -16,38 +16,61 @@ SWARQ is a 4.0 GHz integer-N charge-pump PLL on SKY130. It multiplies a 125 MHz 
  ref ─┴──────► clk_div2 ──► clk 62.5M          bias ──► every block (currents, vb_var)
 ```
 
-Every block is one hand-written SPICE subcircuit in cells/, and cells/pll.spice instantiates them. The control logic (pll_ctrl) is not built yet, so the top level takes the band and trim codes, the enables and preset as ports.
+Every block is one hand-written SPICE subcircuit in cells/, and cells/pll.spice instantiates them. The control logic pll_ctrl (rtl/) drives the static ports of pll.spice (en_bias, en_vco, en_pfd, en_cp, preset, band[3:0], trim[3:0]) and runs on clk, the reference divided by 2.
+
+The varactor pairs are biased from taps 0.8 V apart (the top tap divided from vdd, the bottom one with the smallest share of the swing), so that K_VCO stays within about 6 % of its mean over mid control +- 0.25 V in every band that reaches 4.0 GHz, and every varactor stays at least 0.2 V out of inversion. The gates are held by 2 to 10 kohm and the taps by 10 and 40 pF, so the tuning follows vtune within about 4 ns. This puts 2 to 4 pF of vtune load across the filter, which is solved on the measured load (C1 60 pF, R1 6.5 kohm, C2 0.25 pF, R3 250 ohm) with a pump of 450 to 930 uA in 16 steps. pll_ctrl picks the band by counting both edges of fbc, and the trim entry of the band that runs at the target frequency at the typical corner, from a table generated from the model bench's typical run (rtl/make_defaults.py).
 
 ## 2 Results
 
-The following table gives the figures of the `signoff run` that CI made on a clean clone of this revision (`bash .ci/run` with an empty HOME), at the three corners of the locked limits (typical: tt, 1.80 V, 27 C; slow: ss, 1.71 V, 125 C, high R and C; fast: ff, 1.89 V, -40 C, low R and C). Every figure comes from the schematic, that is transistors with junction areas and estimated wire loads. Nothing is drawn yet and the model is not built, so no figure comes from an extracted layout or from the model. The loop bench measures the band map at its corner, picks the band and trim that lock 4.0 GHz nearest mid control, and runs the whole transistor loop for about 0.56 us from those codes with vctrl preset, the reference leading the first compared fb edge by about 0.7 ns.
+The following table gives the figures of the `signoff run` that CI made on a clean clone of this revision (`bash .ci/run` with an empty HOME), at the three corners of the locked limits (typical: tt, 1.80 V, 27 C; slow: ss, 1.71 V, 125 C, high R and C; fast: ff, 1.89 V, -40 C, low R and C). Schematic figures come from transistors with junction areas and estimated wire loads. Model figures come from loopsim, the event-driven loop model around the Verilated pll_ctrl, with every parameter measured by the model bench at that corner. Nothing is drawn yet, so no figure comes from an extracted layout.
 
-| Figure | Limit | typical | slow | fast | Source |
-|---|---|---|---|---|---|
-| Lowest frequency, all bands, window ends (GHz) | at most 3.90 | 3.629 | 3.422 | 3.858 | vco bench, schematic |
-| Highest frequency, all bands, window ends (GHz) | at least 4.10 | 4.448 | 4.232 | 4.676 | vco bench, schematic |
-| Least adjacent-band overlap (%) | at least 30 | 60.6 | 54.3 | 62.9 | vco bench, schematic |
-| Supply pushing, bands 0, 8, 15 (MHz/V) | at most 60 | 16.4 | 15.1 | 4.6 | vco bench, schematic |
-| Peak voltage across an oscillator device (V) | at most 1.95 (stretch) | 2.15 | 1.98 | 2.31 | vco bench, schematic |
-| Least K_VCO, middle 80 % of the window (MHz/V) | none | 65 | 72 | 24 | vco bench, schematic |
-| K_VCO spread, middle 80 % of the window (%) | none (plan 10) | 53 | 51 | 78 | vco bench, schematic |
-| vtune input capacitance at 0.45 V (pF) | none (plan 0.25 to 0.55) | 0.82 | 0.82 | 0.80 | vco bench, schematic |
-| vtune input capacitance at vdd - 0.45 V (pF) | none (plan 0.25 to 0.55) | 0.47 | 0.49 | 0.46 | vco bench, schematic |
-| Largest ref-to-fb offset, last 20 cycles (ps) | at most 50 | 17.4 | 28.3 | 10.5 | loop bench, schematic |
-| Phase error at the start of the run (ps) | at least 500 | 649 | 649 | 646 | loop bench, schematic |
-| Supply power of the locked loop (mW) | at most 36 (typical) | 20.8 | 19.7 | 22.9 | loop bench, schematic |
-| Band and trim picked for 4.0 GHz | none | 7 and 0 | 3 and 0 | 12 and 1 | loop bench, schematic |
-| Phase flag, fb 2 ns early | 1 | 1 | 1 | 1 | pfdwide bench, schematic |
-| Phase flag, fb 1 ns late | 1 | 1 | 1 | 1 | pfdwide bench, schematic |
-| Phase flag, aligned inputs | 0 | 0 | 0 | 0 | pfdwide bench, schematic |
+RESULTS_TABLE
 
-The lock transient at the typical corner and the tuning curves are shown in doc/plots (lock_typical.png and tuning_typical.png, made by `make plots` from the same run). The development runs of `make behavioural` give 2.2 ps over the last 20 cycles for the behavioural loop and 16.7 ps with the detector, pump, filter and bias on transistors around a behavioural oscillator (typical corner, not part of CI).
+The loop bench runs the two-run form of the specification, because one whole transistor run that settles to 5 ps would take about 1 us of simulated time, 20 to 29 minutes a corner in CI. Each of its figures names its run:
 
-The rows of the specification that are not met or not built yet, and every part still to be built, are listed in signoff/pending, which CI prints.
+| Run | What runs | Figures |
+|---|---|---|
+| settling | detector, pump, filter and bias on transistors, oscillator and divider fitted to the corner's measured tuning, vtune admittance and tuning step, 1.2 us from a 0.7 ns phase error | lock_error_ps, start_error_ps, drift_ps |
+| locked | every block on transistors with the real lane cells, 10 reference cycles from the locked preset with the reference 100 ps early | count_ok, correction_ok, power_mw |
+| step | every block on transistors with the lane pins as capacitances, 28 reference cycles after a 0.7 ns phase step, and loopsim's step from the same start | model_error_pct |
 
-## 3 Building and testing
+The band and trim of every loop run are the ones that loopsim's cold start around pll_ctrl picks at that corner, so the transistor runs test the logic's choice. The rows of the specification that are not met or not built yet, and every part still to be built, are listed in signoff/pending, which CI prints. The plots in doc/plots were drawn from an earlier revision (before the varactor, pump and filter repair) and are not redrawn yet.
 
-The project needs the tools of this machine image: ngspice 45, g++, GNU make, Python 3 and `signoff`, the project's sign-off command (see `signoff help`). The kit is read from `$PDK_ROOT/sky130A`.
+## 3 Register map
+
+The register block of pll_ctrl is APB with 6-bit addresses, 8-bit data and no wait states. After reset the sequencer starts by itself, so a cold start needs no access.
+
+| Addr | Name | Access | Reset | Bits |
+|---|---|---|---|---|
+| 0x00 | CONTROL | rw | 0x03 | 0 start, 1 auto_relock, 2 manual (MANUAL codes, no search), 3 restart (write 1, self-clearing, reads 0) |
+| 0x01 | STATUS | ro | 0x00 | 0 locked, 1 lost (sticky, cleared by restart or a new start), 2 fail, 6:4 fail code (0 none, 1 count out of range, 2 handshake time-out) |
+| 0x02 | STATE | ro | 0x01 | 3:0 sequencer state |
+| 0x03 | MANUAL | rw | 0x88 | 3:0 band, 7:4 trim |
+| 0x04 | CODES | ro | 0x88 | 3:0 band in use, 7:4 trim in use |
+| 0x05 | SEARCH_WINDOW | rw | 160 | clk cycles in a count window (0 gives 256) |
+| 0x06 | LOCK_WINDOW | rw | 64 | clean clk cycles before lock |
+| 0x07 | TARGET_LO | rw | 0x40 | target half-count, bits 7:0 |
+| 0x08 | TARGET_HI | rw | 0x01 | 0 target bit 8 |
+| 0x09 | COUNT_LO | ro | 0x00 | last count, bits 7:0 (half-counts of fbc) |
+| 0x0A | COUNT_HI | ro | 0x00 | 0 last count bit 8 |
+| 0x10-0x17 | TRIM_TABLE | rw | generated | entry 2k in 3:0, entry 2k+1 in 7:4 of 0x10+k |
+| 0x20-0x2F | TYPICAL_COUNT | rw | generated | typical half-count of band b minus 256, at 0x20+b |
+
+The STATE register reads the following values.
+
+| Value | State | Value | State |
+|---|---|---|---|
+| 0 | OFF (start low) | 5 | HANDSHAKE (16-cycle time-out) |
+| 1 | BIAS (32 cycles) | 6 | DECIDE |
+| 2 | PRESET (band 8, 20 cycles) | 7 | ACQUIRE (pump on) |
+| 3 | SETTLE (8 cycles) | 8 | LOCKED |
+| 4 | COUNT | 9 | FAIL (held until restart) |
+
+The phase flag wide is sampled on clk, so every second reference cycle's flag is seen. Lock is declared after LOCK_WINDOW clean clk cycles, and loss of lock after 4 wide samples in 16 cycles, which restarts the sequence from PRESET when auto_relock is set.
+
+## 4 Building and testing
+
+The project needs the tools of this machine image: ngspice 45, g++, GNU make, Python 3, Verilator 5, Icarus Verilog 13 and `signoff`, the project's sign-off command (see `signoff help`). The kit is read from `$PDK_ROOT/sky130A`.
 
 The test command, which CI runs through `.ci/run`, is:
 
@@ -55,32 +78,43 @@ The test command, which CI runs through `.ci/run`, is:
 make ci
 ```
 
-It builds the measurement code from source, runs its unit tests, generates the sizing tables, and then runs `signoff run` whole on each configuration in signoff/. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and SIGNOFF FAIL means that something failed that is not on that list. CI's wall time for this revision was 2,122 s (35 minutes) in its last run on this 8-core machine, and 2,541 s in an earlier run of the same benches, against the aim of 30 minutes. The three loop bench runs take 30 to 43 minutes each and run side by side, so they set it.
+It builds the measurement code and loopsim (with the Verilated pll_ctrl) from source, runs every unit test and the Icarus testbenches, generates the sizing tables, and then runs `signoff run` whole on each configuration in signoff/. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and SIGNOFF FAIL means that something failed that is not on that list. CI_TIME_TEXT
 
-The main job, the whole transistor loop at the typical corner with its lock figures, runs on a fresh machine with:
+The main job, the loop bench at the typical corner with its lock and model figures, runs on a fresh machine with:
 
 ```
-make meas loop-typical
+make meas model loop-typical
 ```
 
 Other make targets are listed in the following table.
 
 | Target | What it does |
 |---|---|
-| `make meas` | builds build/bin/swarq-meas (edges, frequency, phase error, band map, pushing, band pick) |
-| `make test` | builds and runs the unit tests of the measurement code |
+| `make meas` | builds build/bin/swarq-meas (edges, frequency, phase error and its per-cycle trace, count, correction, band map, pushing, band pick) |
+| `make model` | builds build/bin/loopsim and build/bin/logic-cases from source around the Verilated pll_ctrl |
+| `make test` | runs the unit tests of the measurement code and of loopsim, the lint, the Icarus reset and search testbenches, and the self-tests of the bench libraries |
+| `make tb-reset` | the Icarus reset test of pll_ctrl, which fails on any unknown output, with fbc stopped and running |
+| `make model-speed` | prints loopsim's simulated microseconds per wall second (500 to 1100 on this machine, against about 0.0015 for the whole transistor deck in the loop bench's step run) |
 | `make tables` | writes the gm/ID, inverter delay and CML tables of the kit to build/tables |
-| `make behavioural` | runs the behavioural loop, then the loop with transistor detector, pump and filter, and prints their lock figures |
+| `make behavioural` | runs the behavioural loop, then the loop with transistor detector, pump and filter (development decks) |
 | `make loop-typical` | runs the loop bench at the typical corner |
 | `make plots` | redraws doc/plots from the last sign-off run (needs matplotlib) |
 
-## 4 Tree
+The trim table and the typical counts that pll_ctrl holds after reset are generated by `python3 rtl/make_defaults.py tests/cases/model/params_typical.txt --gain 101.5e3`, where the parameter file is the one the model bench wrote at the typical corner and the gain is K_VCO * I_CP of the filter design in Hz*A/V.
+
+## 5 Tree
+
+The following table gives the folders of the project.
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a block, and pll.spice on top |
-| benches/ | sign-off benches (vco.py, loop.py, pfdwide.sp), development decks (dev/, behavioural/) and the sizing table generator (sizing/) |
+| rtl/ | pll_ctrl and its modules, the generated reset tables and their generator |
+| tb/ | Icarus testbenches of pll_ctrl |
+| model/ | loopsim, its unit tests and the logic cases |
+| benches/ | sign-off benches (vco, pump, model, loop, logic, pfdwide) with their libraries, development decks (dev/, behavioural/) and the sizing table generator (sizing/) |
 | meas/ | C++ measurement code and its unit tests |
 | signoff/ | swarq.toml, the copy of the locked limits, and the pending list |
-| tests/cases/ | test inputs written by the project |
+| tests/cases/ | test inputs written by the project (band maps, parameter files) with their generators |
+| tests/faults/ | planted faults, each a patch applied to a copy |
 | doc/ | design review table, design failures, and plots with their generator |
