@@ -184,8 +184,9 @@ bench or run that now covers it.
      - high
      - Three varactor pairs on taps 0.8 V apart, the top one divided from
        vdd, with the smallest share of the swing on the lowest tap. I_CP
-       runs from 300 to 613 uA in 16 steps of 21.4 uA, and the trim table is
-       generated from the typical run of the model bench.
+       runs from 450 to 930 uA in 16 steps of 32.1 uA, with the typical
+       4.0 GHz band at trim 8, and the trim table is generated from the
+       typical run of the model bench.
      - The vco bench at every corner holds kvco_ratio (at most 1.22) and
        inversion_margin_v (at least 0.2 V), rows of the project's own. The
        model bench's bandwidth and phase-margin rows judge every band.

@@ -148,7 +148,7 @@ back, and the delay is now followed through the internal nodes.
 ---------------------------------------------
 
 With the kit's mismatch on, the delay of one phase_buffer spreads by about
-4.6 ps sigma (3.3 degrees at 2 GHz for a pair), set by the tail current
+4.6 ps sigma (3.3 degrees at 2 GHz for one buffer, 4.7 degrees for a pair), set by the tail current
 (0.35 ps per 1 % of ib) and the trip point of the first inverter (0.25 ps per
 mV). Doubling the first inverter and lengthening the mirror gave 4.2 ps. This
 is open and stands in signoff/pending with the quadrature row.
@@ -188,8 +188,9 @@ With a 7 ps maximum step the loop bench took 42.5 of its 45 minutes at the
 fast corner in CI, where the three corners run side by side. An 8 ps step in
 the open and closed loop runs was tried and stopped at every corner with
 timestep-too-small at about 67 ns (on the branch of a static code's source),
-so the loop runs keep 7 ps. The margin on the bench limit is open and stands
-in signoff/pending.
+so the loop runs keep 7 ps. The loop bench now runs the two-run form of the
+specification instead, with a settling run on a fitted oscillator and two
+short transistor runs, about 16 minutes a corner on this machine.
 
 1.23 Staggered taps at or below vb_var could not hold K_VCO flat
 ----------------------------------------------------------------

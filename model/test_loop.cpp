@@ -108,7 +108,7 @@ void step_signs()
     for (double lead : {200e-12, -200e-12}) {
         Trace trace = run_step(params, {7, 8, lock_vctrl, lead, 60});
         std::string name = " with a lead of " + std::to_string(lead * 1e12) + " ps";
-        check::near(trace.at(0).error, lead, 1e-15, "first error equals the lead" + name);
+        check::near(trace.at(0).error, lead, 1e-15, "first error equals the start offset" + name);
         double next = trace.at(1).error;
         check::that(next * lead > 0 && std::abs(next) < std::abs(lead), "first correction toward zero" + name);
         check::that(std::abs(trace.at(59).error) < 0.1 * std::abs(lead), "step settles" + name);
