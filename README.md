@@ -12,8 +12,9 @@ SWARQ is a 4.0 GHz integer-N charge-pump PLL on SKY130. It multiplies a 125 MHz 
  ┌────┴─────┐ 1G ┌──────────┐ I 2G ┌──────────┐◄═══════════════════════════════════╝
  │ div_tspc │◄───┤ div_cml2 │◄─────┤ div_quad │── I,Q 2G ──► phase_buffer ×4 ──► 4 lanes each
  └────┬─────┘    └──────────┘      └──────────┘   (Q carries a dummy div_cml2 input)
-      │ fb ──► clk_div2 ──► fbc 62.5M
- ref ─┴──────► clk_div2 ──► clk 62.5M          bias ──► every block (currents, vb_var)
+      │ fb ──► clk_div2 ──► fbc 62.5M ─┐
+ ref ─┴──────► clk_div2 ──► clk 62.5M ─┴──► pll_ctrl (sequencer, band search, trim, lock detect, registers)
+                                            bias ──► every block (currents, vb_var)
 ```
 
 Every block is one hand-written SPICE subcircuit in cells/, and cells/pll.spice instantiates them. The control logic pll_ctrl (rtl/) drives the static ports of pll.spice (en_bias, en_vco, en_pfd, en_cp, preset, band[3:0], trim[3:0]) and runs on clk, the reference divided by 2.
@@ -24,7 +25,34 @@ The varactor pairs are biased from taps 0.8 V apart (the top tap divided from vd
 
 The following table gives the figures of the `signoff run` that CI made on a clean clone of this revision (`bash .ci/run` with an empty HOME), at the three corners of the locked limits (typical: tt, 1.80 V, 27 C; slow: ss, 1.71 V, 125 C, high R and C; fast: ff, 1.89 V, -40 C, low R and C). Schematic figures come from transistors with junction areas and estimated wire loads. Model figures come from loopsim, the event-driven loop model around the Verilated pll_ctrl, with every parameter measured by the model bench at that corner. Nothing is drawn yet, so no figure comes from an extracted layout.
 
-RESULTS_TABLE
+| Figure | Limit | typical | slow | fast | Bench and source |
+|---|---|---|---|---|---|
+| Lowest frequency, all bands, window ends (GHz) | at most 3.90 | 3.630 | 3.434 | 3.852 | vco bench, schematic |
+| Highest frequency, all bands, window ends (GHz) | at least 4.10 | 4.452 | 4.248 | 4.666 | vco bench, schematic |
+| Least adjacent-band overlap (%) | at least 30 | 57.4 | 51.9 | 58.3 | vco bench, schematic |
+| Supply pushing, bands 0, 8, 15 (MHz/V) | at most 60 | 2.9 | 15.6 | 6.9 | vco bench, schematic |
+| Peak voltage across an oscillator device (V) | at most 1.95 (stretch) | 2.14 | 1.98 | 2.30 | vco bench, schematic |
+| K_VCO largest over least, mid control +- 0.25 V | at most 1.22 (own) | 1.057 | 1.085 | 1.130 | vco bench, schematic |
+| Least varactor margin to inversion (V) | at least 0.2 (own) | 0.278 | 0.235 | 0.287 | vco bench, schematic |
+| K_VCO at 4.0 GHz (MHz/V) | none | 147.1 | 158.2 | 130.3 | vco bench, schematic |
+| vtune load at mid control, 1 MHz (pF) | none | 2.09 | 1.96 | 2.19 | vco bench, schematic |
+| Largest dummy-node error, window, locked cycle (mV) | at most 20 (own) | 37.3 | 36.3 | 41.5 | pump bench, schematic |
+| Largest net pump charge a locked cycle (fC) | at most 7 (own) | 5.88 | 5.29 | 8.51 | pump bench, schematic |
+| I_CP at mid control, trim 8 (uA) | none | 688 | 545 | 864 | pump bench, schematic |
+| Least loop bandwidth, every band (MHz) | at least 2.25 | 2.82 | 2.76 | 2.40 | model bench, model |
+| Greatest loop bandwidth, every band (MHz) | at most 3.75 | 3.17 | 3.18 | 3.13 | model bench, model |
+| Least phase margin, every band (deg) | at least 50 | 54.9 | 54.1 | 56.4 | model bench, model |
+| Closed-loop -3 dB bandwidth, least and greatest (MHz) | none | 4.71 and 5.39 | 4.53 and 5.45 | 4.07 and 5.27 | model bench, model |
+| Cold start to lock (us) | at most 20 | 16.83 | 16.26 | 16.69 | model bench, model |
+| Band map against a 200 ns run (MHz) | none | -0.50 | -0.53 | -0.13 | model bench, schematic |
+| Largest ref-to-fb offset, last 20 cycles (ps) | at most 50 | 14.9 | 18.0 | 9.7 | loop bench, settling run (fitted oscillator and divider, other blocks schematic) |
+| Phase error at the start of the run (ps) | at least 500 | 699 | 700 | 699 | loop bench, settling run (fitted oscillator and divider, other blocks schematic) |
+| Offset drift over the last 20 cycles (ps) | at most 5 (own) | 2.18 | 2.62 | 1.92 | loop bench, settling run (fitted oscillator and divider, other blocks schematic) |
+| Right count and correcting move | 1 and 1 (own) | 1 and 1 | 1 and 1 | 1 and 1 | loop bench, locked run, schematic |
+| Supply power of the locked loop (mW) | at most 36 (typical) | 22.1 | 20.9 | 24.4 | loop bench, locked run, schematic |
+| Model against transistors, phase step (%) | at most 20 | 3.2 | 2.5 | 4.4 | loop bench, step run and loopsim |
+| Phase flag: fb 2 ns early, 1 ns late, aligned | 1, 1, 0 (own) | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | pfdwide bench, schematic |
+| Failed cases and cases of the logic bench | 0 and at least 8 | 0 and 24 | | | logic bench, RTL in loopsim and Icarus |
 
 The loop bench runs the two-run form of the specification, because one whole transistor run that settles to 5 ps would take about 1 us of simulated time, 20 to 29 minutes a corner in CI. Each of its figures names its run:
 
@@ -78,7 +106,7 @@ The test command, which CI runs through `.ci/run`, is:
 make ci
 ```
 
-It builds the measurement code and loopsim (with the Verilated pll_ctrl) from source, runs every unit test and the Icarus testbenches, generates the sizing tables, and then runs `signoff run` whole on each configuration in signoff/. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and SIGNOFF FAIL means that something failed that is not on that list. CI_TIME_TEXT
+It builds the measurement code and loopsim (with the Verilated pll_ctrl) from source, runs every unit test and the Icarus testbenches, generates the sizing tables, and then runs `signoff run` whole on each configuration in signoff/. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and SIGNOFF FAIL means that something failed that is not on that list. CI's wall time for this revision was 1,941 s (32 minutes) on this 8-core machine, against the aim of 30 minutes. Its bench runs add up to about 138 core-minutes: 99 for the sign-off benches (the loop bench 14.5 to 14.6 minutes a corner, the model bench 12.5 to 13.7, the vco bench 3.6 to 4.0, the pump bench 1.7 to 2.1), 35 for the filter fault's three reruns of the model bench, and about 4 for the pfdwide and logic benches. The faults run after the benches, so the loop and model benches followed by the fault's model runs set the wall time.
 
 The main job, the loop bench at the typical corner with its lock and model figures, runs on a fresh machine with:
 
