@@ -8,7 +8,9 @@ import os
 import subprocess
 import sys
 
-STDCELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import vco_lib  # noqa: E402
+
 STDCELL_NAMES = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1")
 SIM_OPTIONS = "method=gear"
 
@@ -46,21 +48,11 @@ class PumpError(RuntimeError):
 # Deck pieces
 # ============================================================================
 def stdcell_text():
-    """The kit cells the decks use, cut from the library."""
-    keep, out = False, []
-    with open(STDCELLS) as library:
-        for line in library:
-            words = line.split()
-            if words[:1] == [".subckt"] and words[1] in STDCELL_NAMES:
-                keep = True
-            if keep:
-                out.append(line.rstrip("\n"))
-            if keep and words[:1] == [".ends"]:
-                keep = False
-                out.append("")
-    if sum(1 for line in out if line.startswith(".subckt")) != len(STDCELL_NAMES):
-        raise PumpError("standard cells missing from " + STDCELLS)
-    return "\n".join(out) + "\n"
+    """The kit cells the decks use, cut from the library of $PDK_ROOT."""
+    try:
+        return vco_lib.stdcell_text(STDCELL_NAMES) + "\n"
+    except vco_lib.BenchError as error:
+        raise PumpError(str(error)) from None
 
 
 def trim_bits(trim):

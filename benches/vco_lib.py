@@ -45,21 +45,21 @@ def kit_file(parts):
     return path
 
 
-def stdcell_text():
-    """The two standard cells the deck uses, cut from the library."""
+def stdcell_text(names=STDCELL_NAMES):
+    """The named standard cells, cut from the kit's library."""
     library_path = kit_file(STDCELLS)
     keep, out = False, []
     with open(library_path) as library:
         for line in library:
             words = line.split()
-            if words[:1] == [".subckt"] and words[1] in STDCELL_NAMES:
+            if words[:1] == [".subckt"] and words[1] in names:
                 keep = True
             if keep:
                 out.append(line.rstrip("\n"))
             if keep and words[:1] == [".ends"]:
                 keep = False
                 out.append("")
-    if sum(1 for line in out if line.startswith(".subckt")) != len(STDCELL_NAMES):
+    if sum(1 for line in out if line.startswith(".subckt")) != len(names):
         raise BenchError("standard cells missing from " + library_path)
     return "\n".join(out)
 

@@ -194,7 +194,7 @@ bench or run that now covers it.
      - The vtune load is an RC network, about 1.3 pF at 3 MHz, not the
        0.82 pF read at 10 MHz. The varactor gates also lagged vtune through
        their 40 kohm bias, which cut the phase margin by about 20 degrees
-       (doc/failures.rst 1.30).
+       (SWARQ design failures, section 1.30).
      - medium
      - The vco bench writes the vtune admittance from 100 kHz to 100 MHz at
        three control voltages. loopsim fits it as a network and takes the
