@@ -106,7 +106,7 @@ The test command, which CI runs through `.ci/run`, is:
 make ci
 ```
 
-It builds the measurement code and loopsim (with the Verilated pll_ctrl) from source, runs every unit test and the Icarus testbenches, generates the sizing tables, and then runs `signoff run` whole on each configuration in signoff/. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and SIGNOFF FAIL means that something failed that is not on that list. CI's wall time for this revision was 1,941 s (32 minutes) on this 8-core machine, against the aim of 30 minutes. Its bench runs add up to about 138 core-minutes: 99 for the sign-off benches (the loop bench 14.5 to 14.6 minutes a corner, the model bench 12.5 to 13.7, the vco bench 3.6 to 4.0, the pump bench 1.7 to 2.1), 35 for the filter fault's three reruns of the model bench, and about 4 for the pfdwide and logic benches. The faults run after the benches, so the loop and model benches followed by the fault's model runs set the wall time.
+It builds the measurement code and loopsim (with the Verilated pll_ctrl) from source, runs every unit test and the Icarus testbenches, generates the sizing tables, and then runs `signoff run` whole on each configuration in signoff/. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and SIGNOFF FAIL means that something failed that is not on that list. CI's wall time for this revision was 1,853 s (31 minutes) on this 8-core machine, against the aim of 30 minutes. Its bench runs add up to about 128 core-minutes: 88 for the sign-off benches (the loop bench 12.2 to 13.7 minutes a corner, the model bench 11.4 to 12.4, the vco bench 2.9 to 3.3, the pump bench 1.5 to 1.9), 37 for the filter fault's three reruns of the model bench, and about 3 for the pfdwide and logic benches. The faults run after the benches, so the loop and model benches followed by the fault's model runs set the wall time. An earlier clean-clone run of the same benches took 1,941 s.
 
 The main job, the loop bench at the typical corner with its lock and model figures, runs on a fresh machine with:
 
