@@ -18,50 +18,50 @@ XMB     ib_d2  ib_d2  vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad
 XMR     vdd    vdd    vbck   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ replica of one V_GS below the CML high level
 XMRS    vbck   ib_d2  vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58        $ 25 uA
 XCP     clkp   ckp           sky130_fd_pr__cap_mim_m3_1  w=5.5  l=5.5                                                  $ 60 fF, 3x the clock gate side
-XCN     clkn   ckn           sky130_fd_pr__cap_mim_m3_1  w=5.5  l=5.5
+XCN     clkn   ckn           sky130_fd_pr__cap_mim_m3_1  w=5.5  l=5.5   $ matches XCP
 XRP     vbck   ckp    vss    sky130_fd_pr__res_high_po   w=0.35 l=40                                                   $ 41 kohm, corner near 60 MHz
-XRN     vbck   ckn    vss    sky130_fd_pr__res_high_po   w=0.35 l=40
+XRN     vbck   ckn    vss    sky130_fd_pr__res_high_po   w=0.35 l=40   $ matches XRP
 
 * ============================================================================
 * Master latch, tracks while clkp is high
 * ============================================================================
 XRM1    vdd    mp     vss    sky130_fd_pr__res_high_po   w=0.35 l=1.3                                                  $ 2.25 kohm, 0.45 V at 200 uA
-XRM2    vdd    mn     vss    sky130_fd_pr__res_high_po   w=0.35 l=1.3
+XRM2    vdd    mn     vss    sky130_fd_pr__res_high_po   w=0.35 l=1.3   $ matches XRM1
 XMM1    mn     sn     mtrk   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ gm/ID 7.7 at 100 uA a side
-XMM2    mp     sp     mtrk   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMM2    mp     sp     mtrk   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ matches XMM1
 XMM3    mn     mp     mhld   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ loop gain gm R 1.7
-XMM4    mp     mn     mhld   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMM4    mp     mn     mhld   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ matches XMM3
 XMM5    mtrk   ckp    mtail  vss    sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58        $ gm/ID 13 at balance, steers with 0.2 V
-XMM6    mhld   ckn    mtail  vss    sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+XMM6    mhld   ckn    mtail  vss    sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58   $ matches XMM5
 XMM7    mtail  ib_d2  vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=4   $ 4x mirror, 200 uA
 
 * ============================================================================
 * Slave latch, tracks while clkn is high
 * ============================================================================
-XRS1    vdd    sp     vss    sky130_fd_pr__res_high_po   w=0.35 l=1.3
-XRS2    vdd    sn     vss    sky130_fd_pr__res_high_po   w=0.35 l=1.3
-XMS1    sn     mp     strk   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMS2    sp     mn     strk   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMS3    sn     sp     shld   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMS4    sp     sn     shld   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMS5    strk   ckn    stail  vss    sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
-XMS6    shld   ckp    stail  vss    sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
-XMS7    stail  ib_d2  vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=4
+XRS1    vdd    sp     vss    sky130_fd_pr__res_high_po   w=0.35 l=1.3   $ 2.25 kohm, as the master load
+XRS2    vdd    sn     vss    sky130_fd_pr__res_high_po   w=0.35 l=1.3   $ matches XRS1
+XMS1    sn     mp     strk   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ as the master track pair
+XMS2    sp     mn     strk   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ matches XMS1
+XMS3    sn     sp     shld   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ as the master hold pair
+XMS4    sp     sn     shld   vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ matches XMS3
+XMS5    strk   ckn    stail  vss    sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58   $ as the master clock pair
+XMS6    shld   ckp    stail  vss    sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58   $ matches XMS5
+XMS7    stail  ib_d2  vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=4   $ 4x mirror, 200 uA, as the master tail
 
 * ============================================================================
 * CML to CMOS
 * ============================================================================
 XMC1    cm     sp     ctail  vss    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ gm/ID 7.7 at 50 uA a side
-XMC2    co     sn     ctail  vss    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMC2    co     sn     ctail  vss    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ matches XMC1
 XMC3    cm     cm     vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ mirror load, V_SG 1.1 V at 50 uA
-XMC4    co     cm     vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMC4    co     cm     vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ matches XMC3
 XMC5    ctail  ib_d2  vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2   $ 2x mirror, 100 uA
 
 * output inverters
 XMI1P   ob     co     vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ trip point near the balanced co level
-XMI1N   ob     co     vss    vss    sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88
+XMI1N   ob     co     vss    vss    sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88   $ narrow, puts the trip near the balanced co level with XMI1P
 XMI2P   out    ob     vdd    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58        $ 2x, drives about 10 fF
-XMI2N   out    ob     vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMI2N   out    ob     vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ half the pfet, balanced edges into 10 fF
 
 * ============================================================================
 * Wiring
