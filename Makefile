@@ -2,12 +2,13 @@
 # Makefile   SWARQ build, tests and sign-off
 # ---------------------------------------------------------------------------
 
-CXX      ?= g++
-CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
-PYTHON   ?= python3
-SIGNOFF  ?= signoff
-KVCO     ?= 140e6
-C3       ?= 0.40p
+CXX        ?= g++
+CXXFLAGS   ?= -std=c++17 -O2 -Wall -Wextra -Werror
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+SIGNOFF    ?= signoff
+KVCO       ?= 140e6
+C3         ?= 0.40p
 
 MEAS_LIB   := $(filter-out meas/main.cpp meas/test_%.cpp,$(wildcard meas/*.cpp))
 MEAS_TESTS := $(wildcard meas/test_*.cpp)
@@ -171,6 +172,21 @@ plots:
 # Transistor loop at the typical corner, printing its lock figures
 loop-typical: meas model
 	$(SIGNOFF) sim signoff/swarq.toml loop --corner typical
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+.PHONY: layout layout-plot
+
+layout: build/gds/div_quad.gds
+
+build/gds/div_quad.gds: layout/div_quad.py
+	$(PYTHON) layout/div_quad.py $@
+
+# Needs the klayout module of $(PYTHON_EXE)
+layout-plot: build/gds/div_quad.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/plots/div_quad_layout.png
 
 # ---------------------------------------------------------------------------
 # Sign-off

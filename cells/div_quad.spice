@@ -65,17 +65,4 @@ xmsct     strack gclkn  stail  vss     sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad
 xmsch     shold  gclkp  stail  vss     sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 $ same as master
 xmstail   stail  vtail  vss    vss     sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=36 $ same as master
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-
-cwip      ip     vss  15f   $ 75 um met2, latch to latch and to the pin
-cwin      in     vss  15f   $ 75 um met2, latch to latch and to the pin
-cwqp      qp     vss  15f   $ 75 um met2, latch to latch and to the pin
-cwqn      qn     vss  15f   $ 75 um met2, latch to latch and to the pin
-cwgclkp   gclkp  vss  4f    $ 20 um met2 to both clock devices
-cwgclkn   gclkn  vss  4f    $ 20 um met2 to both clock devices
-cwclkp    clkp   vss  3f    $ MIM bottom plate to substrate
-cwclkn    clkn   vss  3f    $ MIM bottom plate to substrate
-
 .ends div_quad
