@@ -394,7 +394,7 @@ def draw():
 
     track, clock = master["track"], master["clock"]
 
-    # vdd rail over the top resistor heads, and the outer vdd tracks
+    # vdd rail over the top resistor heads
     y_vdd = master["inner_high"][1]
     rect("met1", X_IN - 2.6, y_vdd - 0.5, -X_VDD + 0.3, y_vdd + 0.5)
     label("met1", "vdd", 0.0, y_vdd)
@@ -486,10 +486,11 @@ def bias():
     x_last = mirror_row.column(4)
     rect("met1", x_last - 0.13, -4.3, x_last + 0.13, y_strip + 0.04)
 
-    # vdd down the slave's outer track to the pfet sources
-    wire("met3", -X_VDD, master_top_vdd(), -X_VDD, mirror_row.band("low"), TRACK)
+    # vdd from the rail down the slave's outer edge to the pfet sources
+    y_vdd = Y_RES + RES_L + 1.5 * HEAD
+    wire("met3", -X_VDD, y_vdd, -X_VDD, mirror_row.band("low"), TRACK)
     track_via(-X_VDD, mirror_row.band("low"))
-    stack(-X_VDD, master_top_vdd(), 1, 3)
+    stack(-X_VDD, y_vdd, 1, 3)
 
     # vsink from the sink drain, under the strip, to the pfet gates and diode drain
     wire("met3", -8.6, sink.band("high"), -8.6, -4.5, TRACK)
@@ -511,16 +512,14 @@ def bias():
     rect("met1", x_rep - 0.13, -6.24, x_rep + 0.13, -3.0 + 0.04)
 
     # centre resistors: tail bias, clock-gate bias and the replica's lift
-    length = {"rtail": 10.0, "rlift": 11.5, "rb": 19.0}
-    rtail_top, rtail_bottom = None, None
-    bottom, top = resistor(-2.4, y_head - length["rtail"] - 2 * HEAD, 0.35, length["rtail"])
-    rtail_bottom, rtail_top = bottom, top
-    bottom, top = resistor(2.4, y_head - length["rlift"] - 2 * HEAD, 0.35, length["rlift"])
-    rlift_bottom, rlift_top = bottom, top
-    y_rb = y_head - length["rb"] - 2 * HEAD
-    rbp_bottom, rbp_top = resistor(-0.8, y_rb, 0.35, length["rb"])
-    rbn_bottom, rbn_top = resistor(0.8, y_rb, 0.35, length["rb"])
-    rpm_group(-2.4 - 0.175, y_rb, 2.4 + 0.175, y_head)
+    def hanging(xc, length):
+        return resistor(xc, y_head - length - 2 * HEAD, 0.35, length)
+
+    rtail_bottom, rtail_top = hanging(-2.4, 10.0)
+    rlift_bottom, rlift_top = hanging(2.4, 11.5)
+    rbp_bottom, rbp_top = hanging(-0.8, 19.0)
+    rbn_bottom, rbn_top = hanging(0.8, 19.0)
+    rpm_group(-2.4 - 0.175, y_head - 19.0 - 2 * HEAD, 2.4 + 0.175, y_head)
 
     # ib_dq onto the top of rtail
     wire("met1", x_ib, rtail_top[1], rtail_top[0], rtail_top[1], 0.3)
@@ -529,7 +528,7 @@ def bias():
     wire("met1", x_rep, rlift_top[1], rlift_top[0], rlift_top[1], 0.3)
 
     # clock-gate bias resistors onto the trunks
-    for sign, head in ((-1, rbp_top), (1, rbn_top)):
+    for head in (rbp_top, rbn_top):
         stack(head[0], head[1], 1, 3)
 
     # vtail down to rtail and the tail decoupling capacitor
@@ -551,14 +550,14 @@ def bias():
 
     # capacitors: coupling pair below the strip, decoupling pair below them
     for sign, net in ((-1, "clkp"), (1, "clkn")):
-        mim_at(sign, -14.0, Y_CCOUPLE_TOP - 9.0, 9.0, 9.0)
-        label("met3", net, -sign * -9.5, Y_CCOUPLE_TOP - 4.5)
+        mim_at(sign, 5.0, Y_CCOUPLE_TOP - 9.0, 9.0, 9.0)
+        label("met3", net, sign * 9.5, Y_CCOUPLE_TOP - 4.5)
         box("via3", sign * TRUNK, Y_TRUNK_END, 0.2, 0.2)
         box("met4", sign * TRUNK, Y_TRUNK_END, 0.5, 0.5)
         wire("met4", sign * TRUNK, Y_TRUNK_END, sign * 5.5, Y_TRUNK_END, TRACK)
         wire("met4", sign * 5.5, Y_TRUNK_END, sign * 5.5, Y_CCOUPLE_TOP - 0.7, TRACK)
-        mim_at(sign, -19.0, Y_CDEC_TOP - 14.0, 14.0, 14.0)
-        rect("met3", -sign * -19.2, Y_CDEC_TOP, -sign * -4.8, Y_VSS_VIA + 0.4)
+        mim_at(sign, 5.0, Y_CDEC_TOP - 14.0, 14.0, 14.0)
+        rect("met3", sign * 19.2, Y_CDEC_TOP, sign * 4.8, Y_VSS_VIA + 0.4)
 
     # vss: plates of the decoupling pair joined under the centre, rlift to them
     rect("met3", -4.9, Y_CDEC_TOP - 14.2, 4.9, Y_CDEC_TOP - 13.4)
@@ -567,16 +566,9 @@ def bias():
     track_via(rlift_bottom[0], Y_CDEC_TOP - 13.8)
 
 
-def mim_at(sign, x0, y0, w, l):
-    """MIM whose x range is mirrored for sign > 0."""
-    if sign < 0:
-        mim(x0, y0, w, l)
-    else:
-        mim(-x0 - w, y0, w, l)
-
-
-def master_top_vdd():
-    return Y_RES + RES_L + 2 * HEAD - HEAD / 2
+def mim_at(sign, inset, y0, w, l):
+    """MIM starting inset from the centre line, on the side of sign."""
+    mim(inset if sign > 0 else -inset - w, y0, w, l)
 
 
 def main():
