@@ -34,7 +34,6 @@ LAYER = {
     "psdm":    (94, 20),
     "npc":     (95, 20),
     "lvtn":    (125, 44),
-    "boundary": (235, 4),
 }
 
 PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
@@ -284,7 +283,7 @@ def mim(x0, y0, w, l):
 GAP = 2.0          # half width of the centre channel
 DROP = 1.4         # centre-channel contact column
 TRUNK = 0.5        # clock trunks
-WIDTH_L = 2.0
+FINGER_W = 2.0     # every finger but the replica
 Y_TAIL = [1.5, 5.0, 8.5]
 Y_B, Y_C, Y_D = 13.5, 17.0, 20.5
 Y_RES = 24.0
@@ -302,10 +301,10 @@ def latch(n):
     tail_width = 12 * 0.83 + 0.29
 
     # finger rows
-    tails = [Row(-GAP - tail_width, y, WIDTH_L, 0.5, ["top"] * 12) for y in Y_TAIL]
-    clock = Row(-GAP - pair, Y_B, WIDTH_L, 0.15, ["top"] * 6 + ["bottom"] * 6, lvt=True)
-    track = Row(-GAP - track_pair, Y_C, WIDTH_L, 0.15, ["top"] * 4 + ["bottom"] * 4, lvt=True)
-    hold = Row(-GAP - pair, Y_D, WIDTH_L, 0.15, ["top"] * 6 + ["bottom"] * 6, lvt=True)
+    tails = [Row(-GAP - tail_width, y, FINGER_W, 0.5, ["top"] * 12) for y in Y_TAIL]
+    clock = Row(-GAP - pair, Y_B, FINGER_W, 0.15, ["top"] * 6 + ["bottom"] * 6, lvt=True)
+    track = Row(-GAP - track_pair, Y_C, FINGER_W, 0.15, ["top"] * 4 + ["bottom"] * 4, lvt=True)
+    hold = Row(-GAP - pair, Y_D, FINGER_W, 0.15, ["top"] * 6 + ["bottom"] * 6, lvt=True)
 
     # load resistors: outer one on the outer drains, inner one on the inner drains
     outer_low, outer_high = resistor(X_IN - 1.05, Y_RES, 2.85, RES_L)
@@ -464,7 +463,7 @@ def bias():
         track_via(sign * X_VSS, Y_VSS_VIA)
 
     # diode and sink: vsink | vss | ib_dq | vss, gates on ib_dq
-    sink = Row(-8.0, y_strip, WIDTH_L, 0.5, ["top"] * 3)
+    sink = Row(-8.0, y_strip, FINGER_W, 0.5, ["top"] * 3)
     sink.strap("low", [1, 3], x_from=X_VSS)
     track_via(X_VSS, sink.band("low"))
     sink.strap("high", [0], x_from=-8.6)
@@ -476,7 +475,7 @@ def bias():
     label("met1", "ib_dq", x_ib, -4.0)
 
     # pfet mirror: vdd | vclk | vdd | vsink | vdd, gates on vsink
-    mirror_row = Row(5.0, y_strip, WIDTH_L, 0.5, ["top"] * 4, kind="p")
+    mirror_row = Row(5.0, y_strip, FINGER_W, 0.5, ["top"] * 4, kind="p")
     mirror_row.strap("low", [0, 2, 4], x_to=-X_VDD)
     mirror_row.strap("high", [1], x_from=3.0)
     mirror_row.strap("high", [3], x_to=9.2)
