@@ -170,7 +170,7 @@ plots:
 	$(PYTHON) doc/plots/plots.py build/signoff/swarq/spec doc/plots
 
 # Transistor loop at the typical corner, printing its lock figures
-loop-typical: meas model
+loop-typical: meas model layout
 	$(SIGNOFF) sim signoff/swarq.toml loop --corner typical
 
 # ---------------------------------------------------------------------------
@@ -192,7 +192,7 @@ layout-plot: build/gds/div_quad.gds
 # Sign-off
 # ---------------------------------------------------------------------------
 
-signoff: meas model
+signoff: meas model layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
