@@ -362,3 +362,42 @@ sample of each cycle read clean, and a loop with the pump disabled reported
 lock at 15.9 us (logic case). wide is now modelled as the pfd cell builds it,
 a reference-side flop that samples up or dn and a feedback-side flop that
 samples dn, each held for a period and ORed.
+
+1.40 MIM capacitors too close to the bias routing
+-------------------------------------------------
+
+The first placement of div_quad's bias section ran the vsink, vss and vtail
+met3 within 0.8 um of the MIM capacitors, against 1.34 um from capm to
+unrelated met3 (capm.11) and 1.2 um for a bottom plate (capm.2b_a). The
+capacitors now sit 5 um from the centre line, and the routing that crosses
+them runs in met2 underneath.
+
+1.41 Contact cuts off the 5 nm grid
+-----------------------------------
+
+Snapping each edge of a cut on its own made some mcons 0.175 um wide (ct.1_b)
+and some rows 0.185 um apart (ct.2). The layout script now snaps cut centres
+and array origins to the grid first.
+
+1.42 pfet gate contact too close to p-diffusion
+-----------------------------------------------
+
+The gate bar's licon sat 0.2 um from the p-diffusion, against 0.235 um
+(licon.9 with psdm.5a). The pfet rows place their gate bar 0.05 um further
+out.
+
+1.43 via2 enclosure and met3 notches on narrow wires
+----------------------------------------------------
+
+A via2 at the end of a 0.3 um met2 wire had 0.05 um of enclosure (via2.4a),
+and 0.5 um pads on 0.4 um met3 stubs left 0.285 um notches (met3.2). Every
+via2 from a track sits on a 0.4 um met2 pad, and the stubs are drawn as wide
+as their pads.
+
+1.44 Stale GDS after a layout fault run by hand
+-----------------------------------------------
+
+The layout fault was once built in the working tree, and LVS then failed on
+the real design until the GDS was rebuilt. Faults are run only through
+signoff, which applies them to a copy, and the fault's build remakes the GDS
+with make -B.

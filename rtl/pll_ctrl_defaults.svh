@@ -6,39 +6,39 @@
 // half-count at mid control minus 256.
 
 localparam logic [63:0] TRIM_TABLE_RESET = {
-  4'd13,   // band 15  K_VCO  118.1 MHz/V, I_CP 847.7 uA
-  4'd13,   // band 14  K_VCO  120.6 MHz/V, I_CP 847.7 uA
-  4'd12,   // band 13  K_VCO  123.2 MHz/V, I_CP 816.8 uA
-  4'd12,   // band 12  K_VCO  125.6 MHz/V, I_CP 816.8 uA
-  4'd11,   // band 11  K_VCO  129.3 MHz/V, I_CP 785.8 uA
-  4'd10,   // band 10  K_VCO  131.8 MHz/V, I_CP 754.8 uA
-  4'd10,   // band 9   K_VCO  135.0 MHz/V, I_CP 754.8 uA
-  4'd9 ,   // band 8   K_VCO  137.7 MHz/V, I_CP 723.8 uA
-  4'd8 ,   // band 7   K_VCO  144.2 MHz/V, I_CP 692.7 uA
-  4'd8 ,   // band 6   K_VCO  147.5 MHz/V, I_CP 692.7 uA
-  4'd7 ,   // band 5   K_VCO  152.6 MHz/V, I_CP 661.6 uA
-  4'd7 ,   // band 4   K_VCO  156.9 MHz/V, I_CP 661.6 uA
-  4'd6 ,   // band 3   K_VCO  164.9 MHz/V, I_CP 630.4 uA
-  4'd5 ,   // band 2   K_VCO  170.8 MHz/V, I_CP 599.2 uA
-  4'd4 ,   // band 1   K_VCO  178.8 MHz/V, I_CP 568.0 uA
-  4'd3     // band 0   K_VCO  186.7 MHz/V, I_CP 536.7 uA
+  4'd14,   // band 15  K_VCO  117.3 MHz/V, I_CP 878.5 uA
+  4'd13,   // band 14  K_VCO  119.7 MHz/V, I_CP 847.7 uA
+  4'd12,   // band 13  K_VCO  122.3 MHz/V, I_CP 816.8 uA
+  4'd12,   // band 12  K_VCO  124.7 MHz/V, I_CP 816.8 uA
+  4'd11,   // band 11  K_VCO  128.4 MHz/V, I_CP 785.8 uA
+  4'd11,   // band 10  K_VCO  130.8 MHz/V, I_CP 785.8 uA
+  4'd10,   // band 9   K_VCO  134.1 MHz/V, I_CP 754.8 uA
+  4'd10,   // band 8   K_VCO  136.7 MHz/V, I_CP 754.8 uA
+  4'd9 ,   // band 7   K_VCO  143.3 MHz/V, I_CP 723.8 uA
+  4'd8 ,   // band 6   K_VCO  146.7 MHz/V, I_CP 692.7 uA
+  4'd7 ,   // band 5   K_VCO  151.7 MHz/V, I_CP 661.6 uA
+  4'd7 ,   // band 4   K_VCO  156.0 MHz/V, I_CP 661.6 uA
+  4'd6 ,   // band 3   K_VCO  164.0 MHz/V, I_CP 630.4 uA
+  4'd5 ,   // band 2   K_VCO  170.0 MHz/V, I_CP 599.2 uA
+  4'd4 ,   // band 1   K_VCO  178.0 MHz/V, I_CP 568.0 uA
+  4'd3     // band 0   K_VCO  186.0 MHz/V, I_CP 536.7 uA
 };
 
 localparam logic [127:0] TYPICAL_COUNT_RESET = {
-  8'd38 ,  // band 15  3.6763 GHz
-  8'd41 ,  // band 14  3.7127 GHz
-  8'd44 ,  // band 13  3.7512 GHz
-  8'd47 ,  // band 12  3.7892 GHz
-  8'd51 ,  // band 11  3.8316 GHz
-  8'd54 ,  // band 10  3.8714 GHz
-  8'd57 ,  // band 9   3.9139 GHz
-  8'd60 ,  // band 8   3.9553 GHz
-  8'd65 ,  // band 7   4.0075 GHz
-  8'd68 ,  // band 6   4.0515 GHz
-  8'd72 ,  // band 5   4.1000 GHz
-  8'd76 ,  // band 4   4.1465 GHz
-  8'd80 ,  // band 3   4.2043 GHz
-  8'd84 ,  // band 2   4.2550 GHz
-  8'd89 ,  // band 1   4.3131 GHz
-  8'd93    // band 0   4.3687 GHz
+  8'd37 ,  // band 15  3.6685 GHz
+  8'd40 ,  // band 14  3.7046 GHz
+  8'd43 ,  // band 13  3.7428 GHz
+  8'd46 ,  // band 12  3.7805 GHz
+  8'd50 ,  // band 11  3.8227 GHz
+  8'd53 ,  // band 10  3.8621 GHz
+  8'd56 ,  // band 9   3.9043 GHz
+  8'd60 ,  // band 8   3.9453 GHz
+  8'd64 ,  // band 7   3.9973 GHz
+  8'd67 ,  // band 6   4.0410 GHz
+  8'd71 ,  // band 5   4.0892 GHz
+  8'd75 ,  // band 4   4.1353 GHz
+  8'd79 ,  // band 3   4.1930 GHz
+  8'd83 ,  // band 2   4.2432 GHz
+  8'd88 ,  // band 1   4.3011 GHz
+  8'd93    // band 0   4.3564 GHz
 };
