@@ -5,8 +5,11 @@
 
 #include "bands.hpp"
 #include "crossing.hpp"
+#include "phases.hpp"
 #include "wave.hpp"
 
+#include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -14,6 +17,7 @@
 #include <limits>
 #include <map>
 #include <set>
+#include <sstream>
 #include <stdexcept>
 
 namespace {
@@ -284,7 +288,88 @@ void pickband_command(const Options& options, std::ostream& out)
 }
 
 // ----------------------------------------------------------------------------
+// Quadrature commands
+// ----------------------------------------------------------------------------
+std::vector<std::string> list_option(const Options& options, const std::string& key, std::size_t size)
+{
+    std::vector<std::string> items;
+    std::istringstream stream(text(options, key));
+    for (std::string item; std::getline(stream, item, ',');)
+        items.push_back(item);
+    if (items.size() != size || std::count(items.begin(), items.end(), std::string()) != 0)
+        throw UsageError("--" + key + " needs " + std::to_string(size) + " comma-separated names");
+    return items;
+}
+
+double positive(const Options& options, const std::string& key)
+{
+    double value = number(options, key);
+    if (!(value > 0))
+        throw UsageError("--" + key + " must be positive");
+    return value;
+}
+
+// Phases are I, Q, Ib, Qb in that order, each a column or a column less its
+// --minus partner, all timed on rising edges through --level.
+void phases_command(const Options& options, std::ostream& out)
+{
+    std::vector<std::string> names = list_option(options, "phases", 4);
+    std::vector<std::string> signals = names;
+    if (options.count("minus")) {
+        std::vector<std::string> minus = list_option(options, "minus", 4);
+        signals.insert(signals.end(), minus.begin(), minus.end());
+    }
+    double level  = number(options, "level");
+    double period = positive(options, "period");
+    double from   = number(options, "from");
+    double to     = number(options, "to", unbounded);
+    int    cycles = count(options, "cycles");
+    Waveform wave = read_waveform(text(options, "file"), signals);
+
+    std::array<std::vector<double>, 4> rising, falling;
+    for (int k = 0; k < 4; ++k) {
+        std::vector<double> value = options.count("minus") ? difference(wave.columns[k], wave.columns[k + 4])
+                                                           : wave.columns[k];
+        rising[k]  = crossings(wave.time, value, level, Edge::rise, from, to);
+        falling[k] = crossings(wave.time, value, level, Edge::fall, from, to);
+    }
+    QuadratureSpacing spacing = quadrature_spacing(rising, period, cycles);
+
+    const char* spacing_names[4] = {"spacing_iq_deg", "spacing_qib_deg", "spacing_ibqb_deg", "spacing_qbi_deg"};
+    const char* duty_names[4]    = {"duty_i_pct", "duty_q_pct", "duty_ib_pct", "duty_qb_pct"};
+    for (int k = 0; k < 4; ++k)
+        print_figure(out, spacing_names[k], spacing.spacing_deg[k]);
+    for (int k = 0; k < 4; ++k)
+        print_figure(out, duty_names[k], 100 * duty_cycle(rising[k], falling[k], period, cycles));
+    print_figure(out, "error_deg", spacing.error_deg);
+    print_figure(out, "cycles", spacing.cycles);
+}
+
+// Mean time from each --input edge to the next rising --output edge
+void delay_command(const Options& options, std::ostream& out)
+{
+    std::vector<std::string> signals = {text(options, "input"), text(options, "output")};
+    if (options.count("input-minus"))
+        signals.push_back(text(options, "input-minus"));
+    double period = positive(options, "period");
+    double from   = number(options, "from");
+    int    cycles = count(options, "cycles");
+    Edge   edge   = edge_option(options);
+    Waveform wave = read_waveform(text(options, "file"), signals);
+
+    std::vector<double> input = options.count("input-minus") ? difference(wave.columns[0], wave.columns[2])
+                                                             : wave.columns[0];
+    std::vector<double> first  = crossings(wave.time, input, number(options, "input-level"), edge, from);
+    std::vector<double> second = crossings(wave.time, wave.columns[1], number(options, "level"), Edge::rise, from);
+    Lag lag = mean_lag(first, second, period);
+    if (lag.count < cycles)
+        throw std::runtime_error(std::to_string(lag.count) + " edge pairs, " + std::to_string(cycles) + " needed");
+    print_figure(out, "delay_ps", lag.mean * 1e12);
+}
+
+// ----------------------------------------------------------------------------
 // Command table
+
 // ----------------------------------------------------------------------------
 struct Command {
     std::set<std::string> options;
@@ -301,6 +386,9 @@ const std::map<std::string, Command> commands = {
     {"bandmap",  {{"file", "vlo", "vhi"},                                     bandmap_command}},
     {"pushing",  {{"file"},                                                   pushing_command}},
     {"pickband", {{"file", "target", "vlo", "vhi"},                           pickband_command}},
+    {"phases",   {{"file", "phases", "minus", "level", "period", "from", "to", "cycles"}, phases_command}},
+    {"delay",    {{"file", "input", "input-minus", "input-level", "edge", "output", "level", "period",
+                   "from", "cycles"},                                          delay_command}},
 };
 
 }  // namespace
@@ -313,7 +401,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
     try {
         auto command = args.empty() ? commands.end() : commands.find(args[0]);
         if (command == commands.end())
-            throw UsageError("usage: swarq-meas edges|freq|phase|count|correction|bandmap|pushing|pickband --option value ...");
+            throw UsageError("usage: swarq-meas edges|freq|phase|count|correction|bandmap|pushing|pickband|phases|delay --option value ...");
         command->second.action(parse_options(args, command->second.options), out);
         return 0;
     } catch (const UsageError& error) {
