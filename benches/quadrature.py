@@ -2,16 +2,7 @@
 # ----------------------------------------------------------------------------
 # quadrature.py  --  quadrature phase spacing testbench
 # ----------------------------------------------------------------------------
-"""Sign-off testbench of the four 2.0 GHz phases (command benches quadrature and spacing).
-
-With no argument, div_quad is driven from a source with the tank's swing and
-impedance and loaded by div_cml2, its dummy and the four phase_buffers, each
-with its spine and four lane cells; the spacing is read at the lane inputs.
-With --divider the spacing is read at div_quad's own outputs, with the next
-stages as loads and no lane cells. With --tank the tank's swing and common
-mode are measured on the oscillator testbench, which is how TANK below was
-made.
-"""
+"""Sign-off testbench of the four 2.0 GHz phases (command benches quadrature and spacing)."""
 
 import math
 import os
@@ -33,9 +24,9 @@ ROOT = Path(__file__).resolve().parent.parent
 # its loads attached, interpolated to 4.0 GHz between the nearest bands at
 # mid control. Made by 'quadrature.py --tank' at each corner (schematic).
 TANK = {
-    "typical": {"amplitude": 0.911, "common": 1.797},
-    "slow":    {"amplitude": 0.936, "common": 1.706},
-    "fast":    {"amplitude": 0.909, "common": 1.887},
+    "typical": {"amplitude": 0.909, "common": 1.796},
+    "slow":    {"amplitude": 0.933, "common": 1.707},
+    "fast":    {"amplitude": 0.906, "common": 1.887},
 }
 F_CLOCK    = 4.0e9
 R_TANK     = 251.5          # half of R_p = Q w L = 503 ohm across the tank
@@ -142,7 +133,7 @@ def deck_text(title, header, netlist, kit, vdd, corner, lanes, wave):
               "* lane spines"]
     for phase in range(4):
         lines += loop_lib.spine(phase, lanes)
-    # A balanced latch pair has nothing to start it in a mismatch-free run.
+    # An imbalance on I starts the divider at once in a mismatch-free run.
     lines += ["", ".ic v(ip)=1.4 v(in)=1.6", ""]
 
     saves = ["v(outp)", "v(outn)", "v(ip)", "v(in)", "v(qp)", "v(qn)"]
@@ -298,6 +289,8 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     corner = env("SIGNOFF_CORNER")
     os.makedirs(run_dir, exist_ok=True)
+    # --divider reads the spacing at div_quad's own outputs, with the lane
+    # cells replaced by their pin capacitance to keep the run short.
     mode = sys.argv[1:]
     if mode == ["--tank"]:
         tank_mode(run_dir, vdd)
