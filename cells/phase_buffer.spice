@@ -12,9 +12,10 @@ XMB     ib     ib     vss    vss    sky130_fd_pr__nfet_01v8     w=8    l=1    ad
 * ============================================================================
 * Input pair
 * ============================================================================
-* The pair is fully switched by the divider's swing, and its loads are sized
-* for swing rather than gain, so each coupled inverter sees about 0.4 V.
-XRC1    vdd    cm     vss    sky130_fd_pr__res_high_po   w=0.69 l=11.5                                                 $ 3.8 kohm, 0.47 V swing at 125 uA
+* The pair is fully switched by the divider's swing and its loads are sized
+* for swing, not gain. At 2 GHz the load RC still cuts the swing to about
+* 0.3 V, and the coupled inverters see about 0.26 V.
+XRC1    vdd    cm     vss    sky130_fd_pr__res_high_po   w=0.69 l=11.5                                                 $ 3.8 kohm, 0.47 V static swing at 125 uA
 XRC2    vdd    co     vss    sky130_fd_pr__res_high_po   w=0.69 l=11.5   $ matches XRC1
 XMC1    cm     inp    ctail  vss    sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  m=2   $ 16 uA/um at balance, gm/ID 14, fully switched by 0.2 V
 XMC2    co     inn    ctail  vss    sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  m=2   $ matches XMC1
@@ -26,7 +27,7 @@ XMC5    ctail  ib     vss    vss    sky130_fd_pr__nfet_01v8     w=10    l=1    a
 * Each side is AC-coupled and held at its own trip point, so the duty cycle
 * tracks vdd over corners. A trip offset still moves that side's edges, so
 * the two sides are built alike and their edges averaged further on.
-XCA     co     ga            sky130_fd_pr__cap_mim_m3_1  w=5    l=5                                                    $ 50 fF, about 3x the inverter gate with its Miller part
+XCA     co     ga            sky130_fd_pr__cap_mim_m3_1  w=5    l=5                                                    $ 50 fF, about twice the inverter gate with its Miller part
 XCB     cm     gb            sky130_fd_pr__cap_mim_m3_1  w=5    l=5      $ matches XCA
 XRA     a1     ga     vss    sky130_fd_pr__res_high_po   w=0.35 l=50                                                   $ 51 kohm, high-pass near 10 MHz with the Miller gain
 XRB     b1     gb     vss    sky130_fd_pr__res_high_po   w=0.35 l=50     $ matches XRA
