@@ -215,9 +215,16 @@ bench or run that now covers it.
      - One lane buffer spreads 4.6 ps sigma under mismatch, 4.7 degrees for a
        pair, about four times what the quadrature row allows.
      - high
-     - Not fixed yet. An offset-cancelling conversion comes with the
-       quadrature bench.
-     - Not built yet, listed in signoff/pending (phase_buffer_mismatch).
+     - Both sides of the input pair are AC-coupled into self-biased
+       inverters, and a cross-coupled pair on the second inverters averages
+       the two edges, so no single trip point sets the edge. One buffer
+       spreads 2.0 ps sigma within a sample at typical (2.9 ps before), not
+       yet the 1.1 ps needed, and div_quad's own outputs reach 2.26 degrees
+       (SWARQ design failures, section 1.49).
+     - The quadrature bench, 20 mismatch samples at each corner on the
+       extracted divider, prints error_deg at the lane inputs and
+       divider_error_deg at div_quad's outputs. The row is still missed and
+       stands in signoff/pending with its figures.
    * - 16
      - The whole transistor loop took 30 to 43 minutes a corner, over the
        30 minutes after which the two-run form applies.

@@ -401,3 +401,55 @@ The layout fault was once built in the working tree, and LVS then failed on
 the real design until the GDS was rebuilt. Faults are run only through
 signoff, which applies them to a copy, and the fault's build remakes the GDS
 with make -B.
+
+1.45 Cross-coupled pair on the first inverters latched
+------------------------------------------------------
+
+In the first offset-cancelling phase_buffer, weak cross-coupled inverters on
+the outputs of the two self-biased inverters held their state for up to 2 ns,
+and the lane clock toggled once in several periods. Each self-biased inverter
+sees only about 0.3 V around its trip point and could not overturn even a
+quarter-strength pair. The pair was moved to the second inverters, whose
+inputs swing from rail to rail.
+
+1.46 Long-channel first inverters made the spread worse
+-------------------------------------------------------
+
+Self-biased inverters at L = 0.3 with four times the area cut the trip
+spread, but their slower edges lengthened the buffer delay from about 270 to
+380 ps, and the delay spread stayed near 3 ps. Wide inverters of the same
+area at L = 0.15 gave about 1.8 ps, since the spread of a stage scales with
+its delay.
+
+1.47 Phase buffer over its power budget
+---------------------------------------
+
+The first redesign drew 10.1 mW for the four buffers at typical against the
+9.0 mW budget, because each side's self-biased inverter draws about 80 uA at
+its trip point. The output stage was cut from 24 to 16 um and the input
+pair's tail from 150 to 125 uA. That gave 8.91 mW and raised the delay spread
+within a sample from about 1.7 to 2.0 ps.
+
+1.48 Input pair swing below its estimate
+----------------------------------------
+
+The phase_buffer input pair's loads were first taken as 3.2 kohm for
+res_high_po w = 0.69, l = 5.5, but they measured about 1.9 kohm and the swing
+was 0.29 V, not 0.47 V. They were resized from the measured drop (l = 11.5,
+3.8 kohm at 125 uA).
+
+1.49 Quadrature row missed, first attempt (2026-12-22)
+------------------------------------------------------
+
+The quadrature bench (20 mismatch samples a corner, all blocks from their
+schematics, div_quad with its estimated wire loads) gave a worst pair of 4.90
+degrees at typical, 6.27 at slow and 4.07 at fast against 3 degrees with the
+redesigned phase_buffer, against 8.77 degrees at typical with the old one. The
+change was an AC-coupled differential stage into self-biased inverters on both
+sides, averaged by a cross-coupled pair on the second inverters. One buffer's
+delay now spreads 2.0 ps sigma within a sample at typical (2.9 ps before),
+against about 1.1 ps needed. The bench also prints the spacing at div_quad's
+own outputs, whose worst pair reaches 2.26 degrees at typical, 2.60 at slow
+and 2.24 at fast, so the divider alone takes most of the 3 degrees. The next
+attempt must reduce the mismatch of div_quad's latch and clock pairs as well as
+the buffer's, within the tank's load and the power budget.
