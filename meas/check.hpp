@@ -21,3 +21,4 @@ void wave_tests();
 void crossing_tests();
 void band_tests();
 void cli_tests();
+void spur_tests();

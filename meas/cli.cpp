@@ -5,6 +5,7 @@
 
 #include "bands.hpp"
 #include "crossing.hpp"
+#include "spur.hpp"
 #include "wave.hpp"
 
 #include <cmath>
@@ -251,6 +252,25 @@ void correction_command(const Options& options, std::ostream& out)
     print_figure(out, "correction_ok",   ok ? 1 : 0);
 }
 
+// A whole number of reference periods from --from, resampled, with the drift
+// removed. The sideband needs --kvco.
+void spur_command(const Options& options, std::ostream& out)
+{
+    double fref    = number(options, "fref");
+    double from    = number(options, "from");
+    int    periods = count(options, "periods");
+    int    points  = options.count("points") ? count(options, "points") : 1024;
+    Waveform wave  = read_waveform(text(options, "file"), {text(options, "signal")});
+
+    Tone tone = reference_tone(wave.time, wave.columns[0], fref, from, periods, points);
+    print_figure(out, "amplitude_v", tone.amplitude);
+    print_figure(out, "drift_v_per_s", tone.drift);
+    if (options.count("kvco")) {
+        double kvco = number(options, "kvco");
+        print_figure(out, "spur_dbc", sideband_dbc(tone.amplitude, kvco, fref));
+    }
+}
+
 // ----------------------------------------------------------------------------
 // Band table commands
 // ----------------------------------------------------------------------------
@@ -298,6 +318,7 @@ const std::map<std::string, Command> commands = {
     {"count",    {{"file", "ref", "fb", "level", "clock", "minus", "clock-level", "divide", "from", "to"},
                   count_command}},
     {"correction", {{"file", "ref", "fb", "level", "control", "gain"},        correction_command}},
+    {"spur",     {{"file", "signal", "fref", "from", "periods", "points", "kvco"}, spur_command}},
     {"bandmap",  {{"file", "vlo", "vhi"},                                     bandmap_command}},
     {"pushing",  {{"file"},                                                   pushing_command}},
     {"pickband", {{"file", "target", "vlo", "vhi"},                           pickband_command}},
@@ -313,7 +334,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
     try {
         auto command = args.empty() ? commands.end() : commands.find(args[0]);
         if (command == commands.end())
-            throw UsageError("usage: swarq-meas edges|freq|phase|count|correction|bandmap|pushing|pickband --option value ...");
+            throw UsageError("usage: swarq-meas edges|freq|phase|count|correction|spur|bandmap|pushing|pickband --option value ...");
         command->second.action(parse_options(args, command->second.options), out);
         return 0;
     } catch (const UsageError& error) {
