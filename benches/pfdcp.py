@@ -1,0 +1,188 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# pfdcp.py  --  detector and pump testbench, static offset and spur
+# ----------------------------------------------------------------------------
+"""Sign-off testbench of the detector and pump (command bench pfdcp)."""
+
+import os
+import sys
+import time
+
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pfdcp_lib  # noqa: E402
+import vco_lib  # noqa: E402
+
+WINDOW_MARGIN = 0.45
+NAMES         = ("low", "mid", "high")
+MIN_SLOPE     = 100e-6       # C/s, the charge line's slope is I_CP
+MAX_SLOPE     = 3e-3
+GUESS_SLOPE   = 700e-6       # C/s, I_CP at trim 8 and typical
+Q_TOLERANCE   = 0.5e-15      # net charge a cycle of the last steady run, 0.7 ps at 700 uA
+MAX_STEADY    = 4
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def window(vdd):
+    low, high = WINDOW_MARGIN, round(vdd - WINDOW_MARGIN, 4)
+    return [low, round((low + high) / 2, 4), high]
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    run_dir = os.path.abspath(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    os.makedirs(run_dir, exist_ok=True)
+    start = time.time()
+    pfdcp_lib.self_test()
+    points = window(vdd)
+    notes = []
+
+    # ========================================================================
+    # Band, trim, K_VCO and vtune load
+    # ========================================================================
+    # The band is the one that runs nearest 4.0 GHz at mid control at this
+    # corner, where the band search leaves the loop. The trim is the reset
+    # table's entry that pll_ctrl applies, the one for the band whose typical
+    # count is nearest the target, so it is the same at every corner.
+    band, freqs = pfdcp_lib.locking_band(os.path.join(run_dir, "premap"), header, netlist, vdd, points[1])
+    with open(pfdcp_lib.DEFAULTS) as defaults, open(pfdcp_lib.REGISTERS) as registers:
+        entry, trim = pfdcp_lib.logic_trim(defaults.read(), registers.read())
+    notes.append(f"band {band} ({freqs[band] / 1e9:.4f} GHz at {points[1]} V), trim {trim} (entry {entry} "
+                 "of the reset table); bands at mid control " + ", ".join(
+                     f"{b} {f / 1e9:.4f}" for b, f in sorted(freqs.items())) + " GHz")
+    log(notes[-1] + f", {time.time() - start:.0f} s")
+
+    gains, networks, rows = pfdcp_lib.gain_and_load(os.path.join(run_dir, "oscillator"), header, netlist,
+                                                    vdd, band, points)
+    with open(os.path.join(run_dir, "admittance.txt"), "w") as table:
+        table.write("# vtune_v freq_hz conductance_s capacitance_f\n")
+        for row in rows:
+            table.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+    for name, vtune in zip(NAMES, points):
+        network = networks[vtune]
+        measured = [c for v, f, g, c in rows if v == vtune and f == pfdcp_lib.F_REF][0]
+        fitted = pfdcp_lib.network_capacitance(network, pfdcp_lib.F_REF)
+        notes.append(f"{name} {vtune} V: K_VCO {gains[vtune] / 1e6:.1f} MHz/V, vtune load C_a "
+                     f"{network['c_a']:.3e} F, R_b {network['r_b'] or 0:.3e} ohm, C_b {network['c_b'] or 0:.3e} F "
+                     f"({fitted / measured - 1:+.1%} against the .ac reading at f_ref)")
+        log(notes[-1])
+        if gains[vtune] <= 0:
+            raise pfdcp_lib.BenchError(f"K_VCO {gains[vtune]:.3e} Hz/V at {vtune} V")
+    log(f"oscillator done in {time.time() - start:.0f} s")
+
+    # ========================================================================
+    # Offset search
+    # ========================================================================
+    # One run holds each copy at a first offset for four edges and at a second
+    # for three; the last cycle of each gives a point of the charge line.
+    wave_names = [f"{kind}{tag})" for tag in range(len(points)) for kind in ("i(vm", "v(vtune", "v(ref", "v(fb")]
+    split, edges, step = pfdcp_lib.SEARCH_SPLIT, pfdcp_lib.SEARCH_EDGES, pfdcp_lib.SEARCH_STEP
+    search = [0.0] * split + [step] * (edges - split)
+    copies = [(vtune, search, networks[vtune]) for vtune in points]
+    wave, t_stop = pfdcp_lib.pump_run(os.path.join(run_dir, "pump"), "search", header, netlist, vdd, trim, copies)
+    times, waves = pfdcp_lib.read_wave(wave, wave_names, t_stop)
+    slopes, offsets, lines = {}, {}, {}
+    for tag, vtune in enumerate(points):
+        charges = {edge: pfdcp_lib.cycle_charge(times, waves[f"i(vm{tag})"], edge) for edge in range(1, edges)}
+        lines[vtune] = [(search[split - 1], charges[split - 1]), (search[-1], charges[edges - 1])]
+        slopes[vtune] = (lines[vtune][1][1] - lines[vtune][0][1]) / (lines[vtune][1][0] - lines[vtune][0][0])
+        # A large net charge moves vctrl within the run, and the slope is then
+        # replaced by a typical pump current for the first step.
+        if not MIN_SLOPE < slopes[vtune] < MAX_SLOPE:
+            log(f"search {vtune:.3f} V: slope {slopes[vtune]:.3e} C/s is not a pump current, "
+                f"{GUESS_SLOPE * 1e6:.0f} uA taken")
+            slopes[vtune] = GUESS_SLOPE
+            lines[vtune] = lines[vtune][:1]
+        offsets[vtune] = pfdcp_lib.next_offset(lines[vtune], slopes[vtune])
+        log(f"search {vtune:.3f} V: net charge " + " ".join(f"{q * 1e15:+.3f}" for q in charges.values())
+            + f" fC, slope {slopes[vtune] * 1e6:.1f} uA, next {offsets[vtune] * 1e12:+.3f} ps")
+    log(f"search done in {time.time() - start:.0f} s")
+
+    # ========================================================================
+    # Steady runs at the zero-charge offset
+    # ========================================================================
+    # Edge 0 stays aligned so that a large offset still leaves the first
+    # feedback edge inside the run; the charge is read over the last cycles.
+    final = None
+    last = range(pfdcp_lib.STEADY_EDGES - pfdcp_lib.STEADY_LAST, pfdcp_lib.STEADY_EDGES)
+    for run in range(MAX_STEADY):
+        copies = [(vtune, [0.0] + [offsets[vtune]] * (pfdcp_lib.STEADY_EDGES - 1), networks[vtune])
+                  for vtune in points]
+        wave, t_stop = pfdcp_lib.pump_run(os.path.join(run_dir, "pump"), f"steady_{run}", header, netlist,
+                                          vdd, trim, copies)
+        times, waves = pfdcp_lib.read_wave(wave, wave_names, t_stop)
+        result = {}
+        for tag, vtune in enumerate(points):
+            charges = [pfdcp_lib.cycle_charge(times, waves[f"i(vm{tag})"], edge) for edge in last]
+            pins = [pfdcp_lib.pin_offset(times, waves[f"v(ref{tag})"], waves[f"v(fb{tag})"], vdd / 2, edge)
+                    for edge in last]
+            charge = sum(charges) / len(charges)
+            pin = sum(pins) / len(pins)
+            result[vtune] = {"charge": charge, "pin": pin, "offset": pin - charge / slopes[vtune]}
+            lines[vtune].append((offsets[vtune], charge))
+            log(f"steady {run} {vtune:.3f} V: fb {offsets[vtune] * 1e12:+.3f} ps at the source, "
+                f"{pin * 1e12:+.3f} ps at the pins, net charge " + " ".join(f"{q * 1e15:+.3f}" for q in charges)
+                + " fC")
+        log(f"steady {run} done in {time.time() - start:.0f} s")
+        if all(abs(r["charge"]) < Q_TOLERANCE for r in result.values()):
+            final = (wave, result)
+            break
+        for vtune in points:
+            offsets[vtune] = pfdcp_lib.next_offset(lines[vtune], slopes[vtune])
+    if final is None:
+        raise pfdcp_lib.BenchError(f"net charge not within {Q_TOLERANCE * 1e15:.2f} fC after {MAX_STEADY} "
+                                   "steady runs")
+
+    # ========================================================================
+    # Ripple and reference sideband
+    # ========================================================================
+    # Narrowband FM from vtune's component at f_ref alone, harmonics left out:
+    # beta = K_VCO * A1 / f_ref, level 20 log10(beta / 2). K_VCO is the static
+    # slope, although the varactor gates follow vtune at f_ref only in part.
+    # A residual net charge adds a staircase to vtune whose f_ref part counts
+    # in A1, which is why the steady runs first bring it under Q_TOLERANCE.
+    wave, result = final
+    fft_start = pfdcp_lib.T_FIRST + (pfdcp_lib.STEADY_EDGES - 0.5 - pfdcp_lib.FFT_PERIODS) * pfdcp_lib.T_REF
+    figures = {}
+    for tag, (name, vtune) in enumerate(zip(NAMES, points)):
+        amplitude, level = pfdcp_lib.spur(wave, f"v(vtune{tag})", fft_start, pfdcp_lib.FFT_PERIODS, gains[vtune])
+        figures[name] = {"spur": level, "ripple": amplitude, "offset": result[vtune]["offset"],
+                         "charge": result[vtune]["charge"], "kvco": gains[vtune]}
+        notes.append(f"{name} {vtune} V: static offset {result[vtune]['offset'] * 1e12:+.2f} ps, net charge "
+                     f"{result[vtune]['charge'] * 1e15:+.3f} fC, vtune A1 {amplitude * 1e6:.2f} uV, "
+                     f"sideband {level:.1f} dBc")
+        log(notes[-1])
+    with open(os.path.join(run_dir, "summary.txt"), "w") as summary:
+        summary.write("\n".join(notes) + "\n")
+    log(f"done in {time.time() - start:.0f} s")
+
+    # ========================================================================
+    # Figures
+    # ========================================================================
+    spur = pfdcp_lib.highest(f["spur"] for f in figures.values())
+    offset = pfdcp_lib.pump_lib.largest_magnitude(f["offset"] for f in figures.values())
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"static_phase_error_ps = {offset * 1e12:.2f}")
+    for name, f in figures.items():
+        print(f"spur_{name}_dbc = {f['spur']:.2f}")
+        print(f"offset_{name}_ps = {f['offset'] * 1e12:.3f}")
+        print(f"ripple_{name}_uv = {f['ripple'] * 1e6:.3f}")
+        print(f"charge_{name}_fc = {f['charge'] * 1e15:.4f}")
+        print(f"kvco_{name}_mhz_per_v = {f['kvco'] / 1e6:.2f}")
+    print(f"band = {band}")
+    print(f"trim = {trim}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (pfdcp_lib.BenchError, pfdcp_lib.pump_lib.PumpError, vco_lib.BenchError, AssertionError, KeyError,
+            ValueError, OSError) as error:
+        print(f"pfdcp bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,493 @@
+# ----------------------------------------------------------------------------
+# pfdcp_lib.py  --  detector and pump testbench decks and measurements
+# ----------------------------------------------------------------------------
+"""Decks and measurements of the detector and pump testbench (raise BenchError)."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loop_lib  # noqa: E402
+import pump_lib  # noqa: E402
+import vco_lib  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MEAS = os.path.join(ROOT, "build", "bin", "swarq-meas")
+DEFAULTS = os.path.join(ROOT, "rtl", "pll_ctrl_defaults.svh")
+REGISTERS = os.path.join(ROOT, "rtl", "apb_regs.sv")
+
+F_REF       = 125e6
+T_REF       = 1.0 / F_REF
+F_TARGET    = 32 * F_REF
+COUNT_BASE  = 256            # TYPICAL_COUNT holds the half-count less this
+
+# ============================================================================
+# Oscillator runs
+# ============================================================================
+KVCO_STEP     = 0.05         # tuning points either side of each control point
+ADMITTANCE_HZ = (1e5, 1e6, 3e6, 1e7, 3e7, 1.25e8, 5e8)
+
+# ============================================================================
+# Detector and pump runs
+# ============================================================================
+# The charge a cycle is a small difference of two 0.15 pC pulses. Gear at a
+# 10 ps limit read it 12 % low and trap at 5 ps agreed with trap at 20 ps
+# under reltol 1e-4, so the runs use the latter.
+T_FIRST      = 2e-9          # first reference edge
+T_EDGE       = 100e-12       # source edges, 10 to 90 % about 80 ps
+R_SOURCE     = 50.0          # clock source impedance
+T_STEP       = 5e-12
+T_MAX        = 20e-12
+SIM_OPTIONS  = "method=trap reltol=1e-4"
+SEARCH_EDGES = 7             # reference edges of the search run
+SEARCH_SPLIT = 4             # edges at the first offset, the rest at the second
+SEARCH_STEP  = 10e-12        # second offset of the search run
+STEADY_EDGES = 9             # reference edges of a steady run
+STEADY_LAST  = 3             # cycles whose mean charge a steady run reports
+OFFSET_LIMIT = 0.45 * T_REF  # the detector is linear to half a period
+FFT_PERIODS  = 4             # the steady run's last whole periods
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ============================================================================
+# The logic's trim
+# ============================================================================
+def svh_table(text, name):
+    """Entries of a packed localparam table, highest band first, as ints (band 0 last)."""
+    match = re.search(rf"localparam\s+logic\s+\[\d+:0\]\s+{name}\s*=\s*\{{(.*?)\}};", text, re.S)
+    if not match:
+        raise BenchError(f"no {name} in the defaults")
+    body = re.sub(r"//[^\n]*", "", match.group(1))
+    values = [int(v) for v in re.findall(r"\d+'d(\d+)", body)]
+    if len(values) != 16 or len(re.findall(r"'", body)) != 16:
+        raise BenchError(f"{name} holds {len(values)} entries, 16 expected")
+    return list(reversed(values))
+
+
+def target_count(text):
+    match = re.search(r"TARGET_RESET\s*=\s*9'd(\d+)\s*;", text)
+    if not match:
+        raise BenchError("no TARGET_RESET in the register block")
+    return int(match.group(1))
+
+
+def logic_trim(defaults_text, registers_text):
+    """(entry, trim) the logic applies: the entry whose typical count is nearest the target.
+
+    pll_ctrl scans the table from entry 0 and keeps the first strictly
+    nearer entry, so the lower entry wins a tie.
+    """
+    trims = svh_table(defaults_text, "TRIM_TABLE_RESET")
+    counts = svh_table(defaults_text, "TYPICAL_COUNT_RESET")
+    target = target_count(registers_text)
+    entry = min(range(16), key=lambda k: (abs(COUNT_BASE + counts[k] - target), k))
+    return entry, trims[entry]
+
+
+def next_bands(freqs, target=F_TARGET):
+    """Bands still to measure at mid control, or [] once two adjacent ones straddle the target.
+
+    freqs maps band to frequency, which must fall as the code rises.
+    """
+    bands = sorted(freqs)
+    if any(freqs[b] >= freqs[a] for a, b in zip(bands, bands[1:])):
+        raise BenchError("the band map does not fall with the band code")
+    if freqs[bands[0]] < target:
+        if bands[0] == 0:
+            raise BenchError(f"band 0 runs below {target / 1e9:.3f} GHz at mid control")
+        return [bands[0] - 1]
+    if freqs[bands[-1]] > target:
+        if bands[-1] == 15:
+            raise BenchError(f"band 15 runs above {target / 1e9:.3f} GHz at mid control")
+        return [bands[-1] + 1]
+    low = max(b for b in bands if freqs[b] >= target)
+    high = min(b for b in bands if freqs[b] < target)
+    if high == low + 1:
+        return []
+    share = (freqs[low] - target) / (freqs[low] - freqs[high])
+    below = min(max(low + int(share * (high - low)), low), high - 1)
+    return [band for band in (below, below + 1) if band not in freqs]
+
+
+def nearest_band(freqs, target=F_TARGET):
+    """Band nearest the target of two adjacent bands that straddle it, the lower code on a tie."""
+    if next_bands(freqs, target):
+        raise BenchError("no two adjacent bands straddle the target")
+    return min(freqs, key=lambda band: (abs(freqs[band] - target), band))
+
+
+def locking_band(run_dir, header, netlist, vdd, vmid, first=(0, 8, 15), rounds=4):
+    """Band that runs nearest the target at mid control, from a few map points.
+
+    Returns (band, {band: frequency}) of every band measured.
+    """
+    freqs, batch = {}, list(first)
+    for count in range(rounds):
+        points = [{"band": band, "vtune": vmid} for band in batch]
+        try:
+            found = vco_lib.tuning_map(os.path.join(run_dir, f"premap_{count}"), header, netlist, vdd, points)
+        except vco_lib.BenchError as error:
+            raise BenchError(str(error)) from None
+        freqs.update(zip(batch, found))
+        batch = next_bands(freqs)
+        if not batch:
+            return nearest_band(freqs), freqs
+    raise BenchError(f"no two adjacent bands straddle the target after {rounds} map runs")
+
+
+# ============================================================================
+# Oscillator: locking band's gain and vtune load, one ngspice process
+# ============================================================================
+def gain_and_load(run_dir, header, netlist, vdd, band, vtunes):
+    """Local K_VCO at each vtune and the fitted vtune network there.
+
+    K_VCO is the slope between vtune - 25 mV and vtune + 25 mV, read as in the
+    oscillator testbench. The admittance is an .ac at each vtune.
+    Returns ({vtune: kvco_hz_per_v}, {vtune: network}, rows).
+    """
+    run_dir = os.path.abspath(run_dir)
+    points = [(v, round(v + side * KVCO_STEP / 2, 4)) for v in vtunes for side in (-1, 1)]
+    control, waves = [], []
+    for index, (_, vtune) in enumerate(points):
+        wave = os.path.join(run_dir, f"gain_{index:02d}.txt")
+        waves.append(wave)
+        control += [f"* gain point {index}: band {band} vtune {vtune:.4f}"]
+        control += vco_lib.set_point({"band": band, "vtune": vtune}, vdd)
+        control += [f"tran {vco_lib.T_STEP:g} {vco_lib.T_STOP:g} {vco_lib.T_FROM - 0.1e-9:g} {vco_lib.T_STEP:g}",
+                    f"wrdata {wave} v(outp) v(outn)", "destroy all"]
+    for i, vtune in enumerate(vtunes):
+        control += vco_lib.set_point({"band": band, "vtune": vtune}, vdd)
+        for j, freq in enumerate(ADMITTANCE_HZ):
+            control += [f"ac lin 1 {freq:g} {freq:g}",
+                        "let admittance = -i(vtune) / v(vtune)",
+                        "let conductance = real(admittance)",
+                        f"let capacitance = imag(admittance) / (2 * 3.14159265358979 * {freq:g})",
+                        f"echo \"ADMITTANCE {i} {j} $&conductance $&capacitance\"", "destroy all"]
+    try:
+        log = vco_lib.write_deck(run_dir, "gain_load", header, netlist, vdd, control)
+        freqs = []
+        for wave in waves:
+            vco_lib.check_wave(wave, vco_lib.T_STOP)
+            freqs.append(vco_lib.frequency(wave))
+        found = vco_lib.read_echo(log, "ADMITTANCE", len(vtunes) * len(ADMITTANCE_HZ), fields=2)
+    except vco_lib.BenchError as error:
+        raise BenchError(str(error)) from None
+
+    gains = {}
+    for k, vtune in enumerate(vtunes):
+        (_, low), (_, high) = points[2 * k], points[2 * k + 1]
+        gains[vtune] = (freqs[2 * k + 1] - freqs[2 * k]) / (high - low)
+    rows = [(vtune, freq) + tuple(found[(i, j)])
+            for i, vtune in enumerate(vtunes) for j, freq in enumerate(ADMITTANCE_HZ)]
+    networks = {}
+    for vtune in vtunes:
+        try:
+            networks[vtune] = loop_lib.vtune_network(rows, vtune)
+        except loop_lib.BenchError as error:
+            raise BenchError(str(error)) from None
+    return gains, networks, rows
+
+
+def network_capacitance(network, freq):
+    """Capacitance that the fitted network shows at freq (imaginary part of Y over 2 pi f)."""
+    c = network["c_a"]
+    if network["r_b"] is not None:
+        wrc = 2 * math.pi * freq * network["r_b"] * network["c_b"]
+        c += network["c_b"] / (1 + wrc * wrc)
+    return c
+
+
+# ============================================================================
+# Detector, pump and filter deck
+# ============================================================================
+def edge_source(name, node, vdd, offsets):
+    """Clock source whose edge k rises offsets[k] after the reference's edge k."""
+    points = [(0.0, 0.0)]
+    for k, offset in enumerate(offsets):
+        rise = T_FIRST + k * T_REF + offset
+        if rise <= points[-1][0]:
+            raise BenchError(f"offset {offset:.3e} s of edge {k} overlaps the edge before")
+        points += [(rise, 0.0), (rise + T_EDGE, vdd), (rise + T_REF / 2, vdd), (rise + T_REF / 2 + T_EDGE, 0.0)]
+    pairs = [f"{t:.9e} {v:.4f}" for t, v in points]
+    lines = ["  ".join(pairs[k:k + 4]) for k in range(0, len(pairs), 4)]
+    return f"{name} {node} 0 pwl(" + "\n+ ".join(lines) + ")\n"
+
+
+def copy_text(tag, vdd, vctrl, offsets, network):
+    """Detector, pump, filter and bias of one window point, loaded as in pll."""
+    text = f"""
+* ----------------------------------------------------------------------------
+* copy {tag}, vctrl {vctrl:.4f} V, fb {' '.join(f'{x * 1e12:+.3f}' for x in offsets)} ps after ref
+* ----------------------------------------------------------------------------
+Rref{tag}    ref_s       ref{tag}     {R_SOURCE}
+{edge_source(f"Vfb{tag}", f"fb_s{tag}", vdd, offsets)}Rfb{tag}     fb_s{tag}   fb{tag}      {R_SOURCE}
+{pump_lib.bias_block(tag)}Xpfd{tag}    vdd 0 en ref{tag} fb{tag} up{tag} upb{tag} dn{tag} dnb{tag} wide{tag} pfd
+Xcp{tag}     vdd 0 en preset trim0 trim1 trim2 trim3 up{tag} upb{tag} dn{tag} dnb{tag} ib_cp{tag} pump{tag} charge_pump
+Vm{tag}      pump{tag}   vctrl{tag}   0
+Xlf{tag}     vctrl{tag}  vtune{tag}   0 loop_filter
+Xclk{tag}    vdd 0 ref{tag} clk{tag} clk_div2
+Xfbc{tag}    vdd 0 fb{tag} fbc{tag} clk_div2
+Xwl{tag}     wide{tag} 0 0 vdd_tb vdd_tb wide_l{tag} sky130_fd_sc_hd__inv_1
+Cw_ref{tag}  ref{tag}    0 15f
+Cw_fb{tag}   fb{tag}     0 12f
+Cw_up{tag}   up{tag}     0 4f
+Cw_upb{tag}  upb{tag}    0 4f
+Cw_dn{tag}   dn{tag}     0 4f
+Cw_dnb{tag}  dnb{tag}    0 4f
+Cw_vc{tag}   vctrl{tag}  0 10f
+Cw_clk{tag}  clk{tag}    0 5f
+Cw_fbc{tag}  fbc{tag}    0 5f
+Cvt_a{tag}   vtune{tag}  0 {network['c_a']:.4e}
+"""
+    ics = [f"v(vctrl{tag})={vctrl:.4f}", f"v(vtune{tag})={vctrl:.4f}", f"v(xlf{tag}.nz)={vctrl:.4f}"]
+    if network["r_b"] is not None:
+        text += (f"Rvt_b{tag}   vtune{tag}  vt_b{tag}   {network['r_b']:.4e}\n"
+                 f"Cvt_b{tag}   vt_b{tag}   0 {network['c_b']:.4e}\n")
+        ics.append(f"v(vt_b{tag})={vctrl:.4f}")
+    return text + ".ic " + " ".join(ics) + "\n"
+
+
+def pump_run(run_dir, name, header, netlist, vdd, trim, copies):
+    """One transient of every copy from its preset control voltage.
+
+    copies is a list of (vctrl, offsets, network), one offset for each
+    reference edge. Returns the wave file, with time, i(vm<k>), v(vtune<k>),
+    v(ref<k>) and v(fb<k>) of every copy, and the stop time.
+    """
+    os.makedirs(run_dir, exist_ok=True)
+    edges = len(copies[0][1])
+    if edges < 2 or any(len(offsets) != edges for _, offsets, _ in copies):
+        raise BenchError("every copy needs the same number of edges, at least two")
+    t_stop = T_FIRST + (edges - 0.5) * T_REF
+    stdcells = os.path.join(run_dir, "stdcells.spice")
+    try:
+        with open(stdcells, "w") as out:
+            out.write(pump_lib.stdcell_text())
+    except pump_lib.PumpError as error:
+        raise BenchError(str(error)) from None
+    deck = f"""* detector, pump and filter at set feedback offsets
+.include {os.path.abspath(header)}
+.include {os.path.abspath(netlist)}
+.include {stdcells}
+.option {SIM_OPTIONS}
+
+* supplies, the bench buffers run from vdd_tb
+Vdd      vdd      0        {vdd}
+Vtb      vdd_tb   0        {vdd}
+
+{pump_lib.codes(vdd, trim)}* reference through {R_SOURCE:.0f} ohm, {T_EDGE * 1e12:.0f} ps edges
+{edge_source("Vref", "ref_s", vdd, [0.0] * edges)}"""
+    for tag, (vctrl, offsets, network) in enumerate(copies):
+        deck += copy_text(tag, vdd, vctrl, offsets, network)
+    vectors = []
+    for tag in range(len(copies)):
+        vectors += [f"i(vm{tag})", f"v(vtune{tag})", f"v(ref{tag})", f"v(fb{tag})"]
+    wave = os.path.join(run_dir, name + ".txt")
+    deck += f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran {T_STEP} {t_stop + 1e-12:.6e} 0 {T_MAX}
+wrdata {wave} {' '.join(vectors)}
+.endc
+.end
+"""
+    deck_path = os.path.join(run_dir, name + ".cir")
+    with open(deck_path, "w") as out:
+        out.write(deck)
+    if os.path.exists(wave):
+        os.remove(wave)
+    try:
+        pump_lib.run_ngspice(deck_path)
+    except pump_lib.PumpError as error:
+        raise BenchError(str(error)) from None
+    return wave, t_stop
+
+
+# ============================================================================
+# Waveform arithmetic
+# ============================================================================
+def read_wave(path, names, t_stop):
+    try:
+        columns = vco_lib.read_columns(path, ["time"] + list(names))
+    except vco_lib.BenchError as error:
+        raise BenchError(str(error)) from None
+    times = columns[0]
+    if times[-1] < t_stop * (1 - 1e-6):
+        raise BenchError(f"{path} ends at {times[-1]:.3e} s, {t_stop:.3e} s asked")
+    if any(b < a for a, b in zip(times, times[1:])):
+        raise BenchError(f"{path}: time goes back")
+    return times, dict(zip(names, columns[1:]))
+
+
+def cycle_charge(times, current, edge):
+    """Net charge of the reference cycle of an edge, window centred on the edge."""
+    start = T_FIRST + (edge - 0.5) * T_REF
+    try:
+        return pump_lib.integral(times, current, start, min(start + T_REF, times[-1]))
+    except pump_lib.PumpError as error:
+        raise BenchError(str(error)) from None
+
+
+def pin_offset(times, ref, fb, level, edge):
+    """fb minus ref rising crossing at the detector pins at one edge."""
+    mark = T_FIRST + edge * T_REF
+    near_ref = [t for t in pump_lib.crossings(times, ref, level, True) if abs(t - mark) < T_REF / 4]
+    near_fb = [t for t in pump_lib.crossings(times, fb, level, True) if abs(t - mark) < T_REF / 4]
+    if len(near_ref) != 1 or len(near_fb) != 1:
+        raise BenchError(f"{len(near_ref)} ref and {len(near_fb)} fb edges near {mark:.3e} s")
+    return near_fb[0] - near_ref[0]
+
+
+def next_offset(points, slope):
+    """Offset toward zero charge from (offset, charge) points, the newest last.
+
+    The secant through the two newest points is used where it is defined and
+    rising, else the newest point with the given slope; the result is held
+    within the detector's linear range.
+    """
+    if not points or not slope > 0:
+        raise BenchError("no point or no rising slope to search from")
+    x1, q1 = points[-1]
+    if len(points) > 1:
+        x0, q0 = points[-2]
+        if x1 != x0 and (q1 - q0) / (x1 - x0) > 0:
+            slope = (q1 - q0) / (x1 - x0)
+    return max(-OFFSET_LIMIT, min(OFFSET_LIMIT, x1 - q1 / slope))
+
+
+# ============================================================================
+# Spur measurement
+# ============================================================================
+def spur(wave, signal, start, periods, kvco):
+    """A1 (V) and the sideband (dBc) from swarq-meas spur."""
+    if not os.path.isfile(MEAS):
+        raise BenchError(f"{MEAS} is missing; run make meas")
+    result = subprocess.run([MEAS, "spur", "--file", wave, "--signal", signal, "--from", f"{start:.9e}",
+                             "--periods", f"{periods}", "--fref", f"{F_REF:g}", "--kvco", f"{kvco:.6e}"],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"swarq-meas spur: {result.stderr.strip()}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    for key in ("amplitude_v", "spur_dbc"):
+        if key not in figures or not math.isfinite(figures[key]):
+            raise BenchError(f"swarq-meas spur printed no {key}")
+    return figures["amplitude_v"], figures["spur_dbc"]
+
+
+def highest(values):
+    """The highest of a non-empty list of finite levels."""
+    values = list(values)
+    if not values or not all(math.isfinite(v) for v in values):
+        raise BenchError(f"no usable levels in {values!r}")
+    return max(values)
+
+
+# ============================================================================
+# Self-test
+# ============================================================================
+def _expect_error(function, *args):
+    try:
+        function(*args)
+    except BenchError:
+        return
+    raise AssertionError(f"{function.__name__} did not fail")
+
+
+def self_test():
+    """Known-answer checks of the table reader, the band choice and the waveform arithmetic."""
+    lines = ["localparam logic [63:0] TRIM_TABLE_RESET = {"]
+    lines += [f"  4'd{band if band != 9 else 2},   // band {band}" for band in range(15, -1, -1)]
+    lines += ["};", "localparam logic [127:0] TYPICAL_COUNT_RESET = {"]
+    lines += [f"  8'd{100 - 4 * band},  // band {band}" for band in range(15, -1, -1)]
+    lines += ["};"]
+    text = "\n".join(lines)
+    trims = svh_table(text, "TRIM_TABLE_RESET")
+    assert trims[0] == 0 and trims[15] == 15 and trims[9] == 2, trims
+    counts = svh_table(text, "TYPICAL_COUNT_RESET")
+    assert counts[0] == 100 and counts[15] == 40, counts
+
+    # target 320 is entry 9 (count 64) exactly, ties take the lower entry
+    registers = "localparam logic [8:0] TARGET_RESET        = 9'd320;"
+    assert target_count(registers) == 320
+    assert logic_trim(text, registers) == (9, 2)
+    assert logic_trim(text, registers.replace("320", "318")) == (9, 2)
+    assert logic_trim(text, registers.replace("320", "354")) == (0, 0)
+    assert logic_trim(text, registers.replace("320", "296")) == (15, 15)
+    _expect_error(target_count, "TARGET = 1;")
+    _expect_error(svh_table, text.replace("  4'd2,", ""), "TRIM_TABLE_RESET")
+    _expect_error(svh_table, text, "ABSENT_TABLE")
+
+    # bands to measure and the nearest band, on a map falling 50 MHz a code
+    line = {band: 4.42e9 - 0.05e9 * band for band in range(16)}
+    assert next_bands({b: line[b] for b in (0, 8, 15)}) == [9]
+    assert next_bands({b: line[b] for b in (0, 8, 9, 15)}) == []
+    assert nearest_band({b: line[b] for b in (0, 8, 9, 15)}) == 8
+    shifted = {band: f + 0.03e9 for band, f in line.items()}
+    assert next_bands({b: shifted[b] for b in (0, 8, 9, 15)}) == [10]
+    assert nearest_band({b: shifted[b] for b in (0, 8, 9, 10, 15)}) == 9
+    assert next_bands({b: line[b] for b in (0, 15)}) == [8, 9]
+    assert next_bands({b: line[b] for b in (9, 10)}) == [8]
+    assert next_bands({b: line[b] for b in (3, 4)}) == [5]
+    _expect_error(next_bands, {0: 4.2e9, 15: 4.1e9})
+    _expect_error(next_bands, {0: 3.9e9, 15: 3.6e9})
+    _expect_error(next_bands, {0: 4.2e9, 8: 4.3e9, 15: 3.8e9})
+    _expect_error(nearest_band, {b: line[b] for b in (0, 15)})
+
+    # charge windows and the pin offset on a made-up record
+    times = [k * 1e-12 for k in range(int((T_FIRST + 2.5 * T_REF) / 1e-12) + 1)]
+    current = [1e-3 if any(0 <= t - (T_FIRST + k * T_REF) < 1e-10 for k in range(3)) else 0.0 for t in times]
+    current = [-c if t > T_FIRST + 1.5 * T_REF else c for t, c in zip(times, current)]
+    assert abs(cycle_charge(times, current, 1) - 1e-13) < 2e-15
+    assert abs(cycle_charge(times, current, 2) + 1e-13) < 2e-15
+    ref = [1.0 if any(0 <= t - (T_FIRST + k * T_REF) < T_REF / 2 for k in range(3)) else 0.0 for t in times]
+    fb = [1.0 if any(0 <= t - (T_FIRST + k * T_REF + 20e-12) < T_REF / 2 for k in range(3)) else 0.0 for t in times]
+    assert abs(pin_offset(times, ref, fb, 0.5, 1) - 20e-12) < 1.5e-12
+    assert abs(pin_offset(times, fb, ref, 0.5, 2) + 20e-12) < 1.5e-12
+    _expect_error(pin_offset, times, ref, [0.0] * len(times), 0.5, 1)
+
+    # next offset on a line with a different slope either side of zero
+    charge = lambda x: (700e-6 if x > -3e-12 else 500e-6) * (x + 3e-12)  # noqa: E731
+    assert abs(next_offset([(0.0, charge(0.0))], 700e-6) + 3e-12) < 1e-18
+    step = next_offset([(0.0, charge(0.0)), (-1e-9, charge(-1e-9))], 700e-6)
+    assert abs(step - (-1e-9 - charge(-1e-9) * (1e-9 / (charge(0.0) - charge(-1e-9))))) < 1e-18
+    assert abs(next_offset([(-1e-9, charge(-1e-9)), (-2e-9, charge(-2e-9))], 700e-6) + 3e-12) < 1e-16
+    assert next_offset([(0.0, 1e-12)], 1e-4) == -OFFSET_LIMIT
+    assert next_offset([(0.0, -1e-12)], 1e-4) == OFFSET_LIMIT
+    assert next_offset([(0.0, 1e-15), (1e-12, 1e-15)], 500e-6) == 1e-12 - 2e-12
+    _expect_error(next_offset, [], 1e-3)
+    _expect_error(next_offset, [(0.0, 1e-15)], -1e-3)
+
+    # clock source edges, and an offset that runs into the edge before
+    text = edge_source("Vx", "x", 1.8, [0.0, 10e-12])
+    assert "2.000000000e-09 0.0000" in text and "1.001000000e-08 0.0000  1.011000000e-08 1.8000" in text, text
+    _expect_error(edge_source, "Vx", "x", 1.8, [0.0, -T_REF])
+
+    # worst level and largest offset, unequal values in both orders
+    assert highest([-92.0, -61.5, -80.0]) == -61.5 and highest([-80.0, -61.5, -92.0]) == -61.5
+    _expect_error(highest, [])
+    _expect_error(highest, [-60.0, float("-inf")])
+    assert pump_lib.largest_magnitude([-7.6e-12, 5.9e-12]) == 7.6e-12
+    assert pump_lib.largest_magnitude([5.9e-12, -7.6e-12]) == 7.6e-12
+
+    # network capacitance at both ends
+    network = {"c_a": 1e-12, "r_b": 1e4, "c_b": 2e-12}
+    assert abs(network_capacitance(network, 1.0) - 3e-12) < 1e-18
+    assert abs(network_capacitance(network, 1e12) - 1e-12) < 1e-15
+
+
+if __name__ == "__main__":
+    self_test()
+    print("pfdcp_lib self-test passed")
