@@ -35,7 +35,7 @@ build/bin/meas-tests: $(MEAS_TESTS) $(MEAS_LIB) $(MEAS_HDRS)
 
 test: build/bin/meas-tests
 	build/bin/meas-tests
-	$(MAKE) --no-print-directory lint tb-reset tb-search model-test loop-test model-bench-test vco-test pump-test
+	$(MAKE) --no-print-directory lint tb-reset tb-search model-test loop-test model-bench-test vco-test pump-test pfdcp-test
 
 # ---------------------------------------------------------------------------
 # Sizing tables
@@ -156,6 +156,15 @@ vco-test: meas
 
 pump-test:
 	$(PYTHON) benches/pump_lib.py build/pump_selftest
+
+# ---------------------------------------------------------------------------
+# Detector and pump bench measurements
+# ---------------------------------------------------------------------------
+
+.PHONY: pfdcp-test
+
+pfdcp-test:
+	$(PYTHON) benches/pfdcp_lib.py
 
 # ---------------------------------------------------------------------------
 # Development runs (not in CI)

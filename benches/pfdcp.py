@@ -15,10 +15,11 @@ import vco_lib  # noqa: E402
 
 WINDOW_MARGIN = 0.45
 NAMES         = ("low", "mid", "high")
-MIN_SLOPE     = 100e-6       # C/s, the charge line's slope is I_CP
-MAX_SLOPE     = 3e-3
+MIN_SLOPE     = 300e-6       # C/s, the charge line's slope is I_CP, 450 to 930 uA at tt
+MAX_SLOPE     = 1.5e-3
 GUESS_SLOPE   = 700e-6       # C/s, I_CP at trim 8 and typical
 Q_TOLERANCE   = 0.5e-15      # net charge a cycle of the last steady run, 0.7 ps at 700 uA
+Q_SHARE       = 0.01         # or this share of the charge with aligned edges, if more
 MAX_STEADY    = 4
 
 
@@ -78,7 +79,7 @@ def main():
     # ========================================================================
     # Offset search
     # ========================================================================
-    # One run holds each copy at a first offset for four edges and at a second
+    # One run holds each copy at a first offset for three edges and at a second
     # for three; the last cycle of each gives a point of the charge line.
     wave_names = [f"{kind}{tag})" for tag in range(len(points)) for kind in ("i(vm", "v(vtune", "v(ref", "v(fb")]
     split, edges, step = pfdcp_lib.SEARCH_SPLIT, pfdcp_lib.SEARCH_EDGES, pfdcp_lib.SEARCH_STEP
@@ -86,10 +87,17 @@ def main():
     copies = [(vtune, search, networks[vtune]) for vtune in points]
     wave, t_stop = pfdcp_lib.pump_run(os.path.join(run_dir, "pump"), "search", header, netlist, vdd, trim, copies)
     times, waves = pfdcp_lib.read_wave(wave, wave_names, t_stop)
-    slopes, offsets, lines = {}, {}, {}
+    slopes, offsets, lines, tolerance, staircase = {}, {}, {}, {}, {}
     for tag, vtune in enumerate(points):
         charges = {edge: pfdcp_lib.cycle_charge(times, waves[f"i(vm{tag})"], edge) for edge in range(1, edges)}
         lines[vtune] = [(search[split - 1], charges[split - 1]), (search[-1], charges[edges - 1])]
+        tolerance[vtune] = max(Q_TOLERANCE, Q_SHARE * abs(charges[split - 1]))
+
+        # vtune's f_ref part per unit of net charge, from the aligned edges
+        aligned = [charges[edge] for edge in range(1, split)]
+        amplitude, _ = pfdcp_lib.spur(wave, f"v(vtune{tag})", pfdcp_lib.T_FIRST + 0.5 * pfdcp_lib.T_REF,
+                                      split - 1, gains[vtune])
+        staircase[vtune] = amplitude / max(abs(sum(aligned) / len(aligned)), 1e-18)
         slopes[vtune] = (lines[vtune][1][1] - lines[vtune][0][1]) / (lines[vtune][1][0] - lines[vtune][0][0])
         # A large net charge moves vctrl within the run, and the slope is then
         # replaced by a typical pump current for the first step.
@@ -129,14 +137,13 @@ def main():
                 f"{pin * 1e12:+.3f} ps at the pins, net charge " + " ".join(f"{q * 1e15:+.3f}" for q in charges)
                 + " fC")
         log(f"steady {run} done in {time.time() - start:.0f} s")
-        if all(abs(r["charge"]) < Q_TOLERANCE for r in result.values()):
+        if all(abs(result[vtune]["charge"]) < tolerance[vtune] for vtune in points):
             final = (wave, result)
             break
         for vtune in points:
             offsets[vtune] = pfdcp_lib.next_offset(lines[vtune], slopes[vtune])
     if final is None:
-        raise pfdcp_lib.BenchError(f"net charge not within {Q_TOLERANCE * 1e15:.2f} fC after {MAX_STEADY} "
-                                   "steady runs")
+        raise pfdcp_lib.BenchError(f"net charge not within tolerance after {MAX_STEADY} steady runs")
 
     # ========================================================================
     # Ripple and reference sideband
@@ -145,17 +152,19 @@ def main():
     # beta = K_VCO * A1 / f_ref, level 20 log10(beta / 2). K_VCO is the static
     # slope, although the varactor gates follow vtune at f_ref only in part.
     # A residual net charge adds a staircase to vtune whose f_ref part counts
-    # in A1, which is why the steady runs first bring it under Q_TOLERANCE.
+    # in A1, which is why the steady runs first bring it under 0.5 fC, or
+    # under 1 % of the charge with aligned edges where a leak makes that large.
     wave, result = final
     fft_start = pfdcp_lib.T_FIRST + (pfdcp_lib.STEADY_EDGES - 0.5 - pfdcp_lib.FFT_PERIODS) * pfdcp_lib.T_REF
     figures = {}
     for tag, (name, vtune) in enumerate(zip(NAMES, points)):
         amplitude, level = pfdcp_lib.spur(wave, f"v(vtune{tag})", fft_start, pfdcp_lib.FFT_PERIODS, gains[vtune])
+        floor = staircase[vtune] * abs(result[vtune]["charge"])
         figures[name] = {"spur": level, "ripple": amplitude, "offset": result[vtune]["offset"],
-                         "charge": result[vtune]["charge"], "kvco": gains[vtune]}
+                         "charge": result[vtune]["charge"], "kvco": gains[vtune], "floor": floor}
         notes.append(f"{name} {vtune} V: static offset {result[vtune]['offset'] * 1e12:+.2f} ps, net charge "
-                     f"{result[vtune]['charge'] * 1e15:+.3f} fC, vtune A1 {amplitude * 1e6:.2f} uV, "
-                     f"sideband {level:.1f} dBc")
+                     f"{result[vtune]['charge'] * 1e15:+.3f} fC, vtune A1 {amplitude * 1e6:.2f} uV "
+                     f"(about {floor * 1e6:.2f} uV of it from the residual charge), sideband {level:.1f} dBc")
         log(notes[-1])
     with open(os.path.join(run_dir, "summary.txt"), "w") as summary:
         summary.write("\n".join(notes) + "\n")
@@ -172,6 +181,7 @@ def main():
         print(f"spur_{name}_dbc = {f['spur']:.2f}")
         print(f"offset_{name}_ps = {f['offset'] * 1e12:.3f}")
         print(f"ripple_{name}_uv = {f['ripple'] * 1e6:.3f}")
+        print(f"residual_ripple_{name}_uv = {f['floor'] * 1e6:.3f}")
         print(f"charge_{name}_fc = {f['charge'] * 1e15:.4f}")
         print(f"kvco_{name}_mhz_per_v = {f['kvco'] / 1e6:.2f}")
     print(f"band = {band}")

@@ -42,10 +42,10 @@ R_SOURCE     = 50.0          # clock source impedance
 T_STEP       = 5e-12
 T_MAX        = 20e-12
 SIM_OPTIONS  = "method=trap reltol=1e-4"
-SEARCH_EDGES = 7             # reference edges of the search run
-SEARCH_SPLIT = 4             # edges at the first offset, the rest at the second
+SEARCH_EDGES = 6             # reference edges of the search run
+SEARCH_SPLIT = 3             # edges at the first offset, the rest at the second
 SEARCH_STEP  = 10e-12        # second offset of the search run
-STEADY_EDGES = 9             # reference edges of a steady run
+STEADY_EDGES = 7             # reference edges of a steady run
 STEADY_LAST  = 3             # cycles whose mean charge a steady run reports
 OFFSET_LIMIT = 0.45 * T_REF  # the detector is linear to half a period
 FFT_PERIODS  = 4             # the steady run's last whole periods
