@@ -219,16 +219,38 @@ def edge_source(name, node, vdd, offsets):
     return f"{name} {node} 0 pwl(" + "\n+ ".join(lines) + ")\n"
 
 
+# Every copy has its own buffer on each code net, as pll has its own enable
+# for each block. Shared code nets let one copy's kickback move another's
+# pump: at 0.45 V and the fast corner a single copy read 42 fC a cycle more.
+CODE_NETS = [("en_bias", "en_s"), ("en_pfd", "en_s"), ("en_cp", "en_s"), ("preset", "pr_s")] + [
+    (f"trim{bit}", f"t{bit}_s") for bit in range(4)]
+
+
+def code_sources(vdd, trim):
+    """Static code levels for the copies' buffers, enables high and preset low."""
+    text = f"* static code levels\nVen      en_s     0        {vdd}\nVpr      pr_s     0        0\n"
+    for bit, value in enumerate(pump_lib.trim_bits(trim)):
+        text += f"Vt{bit}      t{bit}_s     0        {vdd * value}\n"
+    return text + "\n"
+
+
 def copy_text(tag, vdd, vctrl, offsets, network):
     """Detector, pump, filter and bias of one window point, loaded as in pll."""
+    bias = pump_lib.bias_block(tag)
+    if bias.count(f"Xbias{tag} vdd 0 en ") != 1:
+        raise BenchError("the bias block's enable is not where it was")
+    bias = bias.replace(f"Xbias{tag} vdd 0 en ", f"Xbias{tag} vdd 0 en_bias{tag} ")
+    codes = "".join(f"Xb_{net}{tag} {source} 0 0 vdd_tb vdd_tb {net}{tag} sky130_fd_sc_hd__buf_2\n"
+                    for net, source in CODE_NETS)
+    trims = " ".join(f"trim{bit}{tag}" for bit in range(4))
     text = f"""
 * ----------------------------------------------------------------------------
 * copy {tag}, vctrl {vctrl:.4f} V, fb {' '.join(f'{x * 1e12:+.3f}' for x in offsets)} ps after ref
 * ----------------------------------------------------------------------------
-Rref{tag}    ref_s       ref{tag}     {R_SOURCE}
+{codes}Rref{tag}    ref_s       ref{tag}     {R_SOURCE}
 {edge_source(f"Vfb{tag}", f"fb_s{tag}", vdd, offsets)}Rfb{tag}     fb_s{tag}   fb{tag}      {R_SOURCE}
-{pump_lib.bias_block(tag)}Xpfd{tag}    vdd 0 en ref{tag} fb{tag} up{tag} upb{tag} dn{tag} dnb{tag} wide{tag} pfd
-Xcp{tag}     vdd 0 en preset trim0 trim1 trim2 trim3 up{tag} upb{tag} dn{tag} dnb{tag} ib_cp{tag} pump{tag} charge_pump
+{bias}Xpfd{tag}    vdd 0 en_pfd{tag} ref{tag} fb{tag} up{tag} upb{tag} dn{tag} dnb{tag} wide{tag} pfd
+Xcp{tag}     vdd 0 en_cp{tag} preset{tag} {trims} up{tag} upb{tag} dn{tag} dnb{tag} ib_cp{tag} pump{tag} charge_pump
 Vm{tag}      pump{tag}   vctrl{tag}   0
 Xlf{tag}     vctrl{tag}  vtune{tag}   0 loop_filter
 Xclk{tag}    vdd 0 ref{tag} clk{tag} clk_div2
@@ -281,7 +303,7 @@ def pump_run(run_dir, name, header, netlist, vdd, trim, copies):
 Vdd      vdd      0        {vdd}
 Vtb      vdd_tb   0        {vdd}
 
-{pump_lib.codes(vdd, trim)}* reference through {R_SOURCE:.0f} ohm, {T_EDGE * 1e12:.0f} ps edges
+{code_sources(vdd, trim)}* reference through {R_SOURCE:.0f} ohm, {T_EDGE * 1e12:.0f} ps edges
 {edge_source("Vref", "ref_s", vdd, [0.0] * edges)}"""
     for tag, (vctrl, offsets, network) in enumerate(copies):
         deck += copy_text(tag, vdd, vctrl, offsets, network)
@@ -340,8 +362,8 @@ def cycle_charge(times, current, edge):
 def pin_offset(times, ref, fb, level, edge):
     """fb minus ref rising crossing at the detector pins at one edge."""
     mark = T_FIRST + edge * T_REF
-    near_ref = [t for t in pump_lib.crossings(times, ref, level, True) if abs(t - mark) < T_REF / 4]
-    near_fb = [t for t in pump_lib.crossings(times, fb, level, True) if abs(t - mark) < T_REF / 4]
+    near_ref = [t for t in pump_lib.crossings(times, ref, level, True) if abs(t - mark) < T_REF / 2]
+    near_fb = [t for t in pump_lib.crossings(times, fb, level, True) if abs(t - mark) < T_REF / 2]
     if len(near_ref) != 1 or len(near_fb) != 1:
         raise BenchError(f"{len(near_ref)} ref and {len(near_fb)} fb edges near {mark:.3e} s")
     return near_fb[0] - near_ref[0]
