@@ -35,7 +35,9 @@ ADMITTANCE_HZ = (1e5, 1e6, 3e6, 1e7, 3e7, 1.25e8, 5e8)
 # ============================================================================
 # The charge a cycle is a small difference of two 0.15 pC pulses. Gear at a
 # 10 ps limit read it 12 % low and trap at 5 ps agreed with trap at 20 ps
-# under reltol 1e-4, so the runs use the latter.
+# under reltol 1e-4, so the runs use the latter. At 0.45 V and the fast
+# corner the charge still moves with reltol (about -10 to +8 fC a cycle from
+# 1e-4 to 1e-7) and no step limit settles it.
 T_FIRST      = 2e-9          # first reference edge
 T_EDGE       = 100e-12       # source edges, 10 to 90 % about 80 ps
 R_SOURCE     = 50.0          # clock source impedance
@@ -220,8 +222,9 @@ def edge_source(name, node, vdd, offsets):
 
 
 # Every copy has its own buffer on each code net, as pll has its own enable
-# for each block. Shared code nets let one copy's kickback move another's
-# pump: at 0.45 V and the fast corner a single copy read 42 fC a cycle more.
+# for each block. With the detector and pump on one enable the reset gate's
+# kickback reached the pump's decode: at 0.45 V and the fast corner one copy
+# read -42 fC a cycle that way and -10 fC with buffers of its own.
 CODE_NETS = [("en_bias", "en_s"), ("en_pfd", "en_s"), ("en_cp", "en_s"), ("preset", "pr_s")] + [
     (f"trim{bit}", f"t{bit}_s") for bit in range(4)]
 
