@@ -21,6 +21,7 @@ GUESS_SLOPE   = 700e-6       # C/s, I_CP at trim 8 and typical
 Q_TOLERANCE   = 0.5e-15      # net charge a cycle of the last steady run, 0.7 ps at 700 uA
 Q_SHARE       = 0.01         # or this share of the charge with aligned edges, if more
 MAX_STEADY    = 4
+RAIL_MARGIN   = 0.1          # V, vtune this near a rail is not held
 
 
 def log(message):
@@ -131,6 +132,11 @@ def main():
                     for edge in last]
             charge = sum(charges) / len(charges)
             pin = sum(pins) / len(pins)
+            held = [v for t, v in zip(times, waves[f"v(vtune{tag})"]) if t >= pfdcp_lib.T_FIRST + (last[0] - 0.5) *
+                    pfdcp_lib.T_REF]
+            if min(held) < RAIL_MARGIN or max(held) > vdd - RAIL_MARGIN:
+                raise pfdcp_lib.BenchError(f"vtune set to {vtune} V ran to {min(held):.3f}..{max(held):.3f} V, "
+                                           "the pump does not hold it")
             result[vtune] = {"charge": charge, "pin": pin, "offset": pin - charge / slopes[vtune]}
             lines[vtune].append((offsets[vtune], charge))
             log(f"steady {run} {vtune:.3f} V: fb {offsets[vtune] * 1e12:+.3f} ps at the source, "
