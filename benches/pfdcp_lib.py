@@ -50,7 +50,7 @@ SEARCH_STEP  = 10e-12        # second offset of the search run
 STEADY_EDGES = 7             # reference edges of a steady run
 STEADY_LAST  = 3             # cycles whose mean charge a steady run reports
 OFFSET_LIMIT = 0.45 * T_REF  # the detector is linear to half a period
-FFT_PERIODS  = 4             # the steady run's last whole periods
+FFT_PERIODS  = 4             # even, as the charge alternates from cycle to cycle by about 0.15 fC
 
 
 class BenchError(RuntimeError):
