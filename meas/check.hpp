@@ -22,3 +22,4 @@ void crossing_tests();
 void band_tests();
 void cli_tests();
 void phase_tests();
+void spur_tests();
