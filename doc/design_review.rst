@@ -177,7 +177,11 @@ bench or run that now covers it.
      - The pump bench at every corner sweeps the window and holds
        dummy_error_mv (at most 20 mV) and net_charge_fc (at most 7 fC), rows
        of the project's own. The model bench takes the pump's up and down
-       currents at every trim from the same kind of sweep.
+       currents at every trim from the same kind of sweep. The pfdcp bench
+       finds the zero-charge offset and the reference sideband at 0.45 V, mid
+       control and vdd - 0.45 V at every corner (reference_spur and
+       static_phase_error), and the planted fault that swaps the dummy
+       buffer's input device must fail reference_spur.
    * - 12
      - K_VCO peaked inside a band (kmax/kmin 3.3, 3.1 and 8.1), and the pump
        sat at its 350 uA floor, so no trim could hold the bandwidth.

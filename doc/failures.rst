@@ -453,3 +453,52 @@ own outputs, whose worst pair reaches 2.26 degrees at typical, 2.60 at slow
 and 2.24 at fast, so the divider alone takes most of the 3 degrees. The next
 attempt must reduce the mismatch of div_quad's latch and clock pairs as well as
 the buffer's, within the tank's load and the power budget.
+
+1.50 Net pump charge read low with gear at 10 ps
+------------------------------------------------
+
+The net charge a reference cycle is the small difference of two pulses of
+about 0.15 pC. One copy of the detector and pump at mid control and typical
+read 5.3 fC with gear under a 10 ps step limit, and 5.9 to 6.0 fC with gear
+at 5 ps, trap at 5 ps and trap at 20 ps under reltol 1e-4. The pfdcp bench
+runs trap at 20 ps under reltol 1e-4. The pump bench still runs gear at
+10 ps, so its net_charge figures may read low (signoff/pending).
+
+1.51 A shared enable moved the pump's net charge
+------------------------------------------------
+
+The first pfdcp bench drove the enable, preset and trim bits of its three
+copies from one kit buffer each, and each copy's detector and pump shared one
+enable. At 0.45 V and the fast corner, with feedback 60 ps early, one copy
+read -42 fC a cycle on the shared enable and -10 fC with its own buffer on
+every code net, while the three copies together read about 0 fC. Kickback on
+the enable is the likely path, which was not traced. Each copy now has its
+own buffers, as pll has its own enable for each block.
+
+1.52 Net charge at the bottom of the window depends on reltol at fast
+---------------------------------------------------------------------
+
+At 0.45 V and the fast corner, one copy with feedback 60 ps early read -9.9,
+-7.4, -1.1 and +7.6 fC a cycle at reltol 1e-4, 1e-5, 1e-6 and 1e-7, and a
+5 ps step limit did not change it. At mid control and typical, 1e-4 and 1e-6
+agree within 0.3 fC. This is not resolved. The bench keeps 1e-4, and the fast
+static offset is quoted with the range it moves over.
+
+1.53 The planted pump fault moved vctrl inside a search run
+-----------------------------------------------------------
+
+With the pump buffer fault, about 600 fC a cycle leaves the filter, vctrl
+moves by tenths of a volt inside the search run, and the fitted charge slope
+read anywhere from -0.4 to 9 mA. The bench now replaces a slope outside 300 uA
+to 1.5 mA with 700 uA, accepts 1 % of the aligned-edge charge as its
+tolerance when that exceeds 0.5 fC, and stops with an error when vtune runs
+to a rail.
+
+1.54 Static phase error above 30 ps at the bottom of the window at fast
+-----------------------------------------------------------------------
+
+At 0.45 V and the fast corner the zero-charge offset is -59.6 ps (pfdcp
+bench, schematic), against 6 to 11 ps at every other point and corner. The
+net charge with aligned edges is +23 fC there, against +4 to +6 fC
+elsewhere. The cause is not isolated yet. The static_phase_error row is a
+stretch row and stands in signoff/pending with this figure.
