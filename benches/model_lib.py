@@ -33,6 +33,8 @@ FILTER_HZ       = 3e6                  # design crossover
 SETTLE_STOP     = 200e-9
 
 BANDS           = tuple(range(16))
+FINE_NEIGHBOURS = 1                    # bands either side of those reaching the target, also mapped finely
+GAIN_HALF_SPAN  = 0.025                # loopsim's K_VCO is the secant over 50 mV about the judged point
 DETECTOR_KEYS   = ("pfd_reset_s", "pfd_delay_s", "wide_sample_s")
 
 
@@ -65,6 +67,31 @@ def map_points(vdd, bands=None):
             vtunes |= {round(mid + k * MAP_STEP, 4) for k in range(-steps, steps + 1)}
         points += [{"band": band, "vtune": vtune} for vtune in sorted(vtunes)]
     return points
+
+
+def coarse_points(vdd):
+    """Every band at both window ends, mid control and 25 mV either side of
+    it, so that loopsim's secant K_VCO at mid control rests on measured points."""
+    low, mid, high = window(vdd)
+    vtunes = sorted({low, round(mid - GAIN_HALF_SPAN, 4), mid, round(mid + GAIN_HALF_SPAN, 4), high})
+    return [{"band": band, "vtune": vtune} for band in BANDS for vtune in vtunes]
+
+
+def reaching_bands(tuning, vdd, target=TARGET_HZ, neighbours=FINE_NEIGHBOURS):
+    """Bands whose frequencies at the window ends bracket the target, and the
+    given number of bands either side of each, from {(band, vtune): freq}."""
+    low, _, high = window(vdd)
+    reach = []
+    for band in BANDS:
+        if (band, low) not in tuning or (band, high) not in tuning:
+            raise BenchError(f"band {band} has no frequency at a window end")
+        ends = (tuning[(band, low)], tuning[(band, high)])
+        if min(ends) <= target <= max(ends):
+            reach.append(band)
+    if not reach:
+        raise BenchError(f"no band reaches {target / 1e9:.3f} GHz over the window")
+    chosen = {near for band in reach for near in range(band - neighbours, band + neighbours + 1)}
+    return sorted(band for band in chosen if band in BANDS)
 
 
 def pump_points(vdd):
@@ -184,14 +211,32 @@ def measure_filter(run_dir, header, netlist, vdd):
 # ============================================================================
 # Oscillator and pump
 # ============================================================================
-def measure_tuning(run_dir, header, netlist, vdd, bands=None):
-    """{(band, vtune): freq_hz} over the map points, one ngspice process."""
-    points = map_points(vdd, bands)
-    freqs = step(f"tuning map, {len(points)} points",
-                 lambda: vco_lib.tuning_map(subfolder(run_dir, "map"), header, netlist, vdd, points))
+def map_run(run_dir, name, header, netlist, vdd, points, what):
+    """{(band, vtune): freq_hz} of the given points, one ngspice process."""
+    freqs = step(f"{what}, {len(points)} points",
+                 lambda: vco_lib.tuning_map(subfolder(run_dir, name), header, netlist, vdd, points))
     if len(freqs) != len(points):
         raise BenchError(f"{len(freqs)} frequencies for {len(points)} map points")
     return {(p["band"], p["vtune"]): f for p, f in zip(points, freqs)}
+
+
+def measure_tuning(run_dir, header, netlist, vdd, bands=None):
+    """{(band, vtune): freq_hz} over the map points.
+
+    With a list of bands, one run maps those at 50 mV steps and the others at
+    both window ends and mid control. Without one, a first run maps every band
+    at the window ends, mid control and mid control +- 25 mV (the secant
+    that loopsim's bandwidth at mid control reads), and a second maps at 50 mV steps the bands that reach the target over the
+    window and one band either side of them.
+    """
+    if bands is not None:
+        return map_run(run_dir, "map", header, netlist, vdd, map_points(vdd, bands), "tuning map")
+    coarse = map_run(run_dir, "map", header, netlist, vdd, coarse_points(vdd), "tuning map, every band")
+    fine_bands = reaching_bands(coarse, vdd)
+    extra = [p for p in map_points(vdd, fine_bands)
+             if p["band"] in fine_bands and (p["band"], p["vtune"]) not in coarse]
+    fine = map_run(run_dir, "map_fine", header, netlist, vdd, extra, f"tuning map, bands {fine_bands}")
+    return {**coarse, **fine}
 
 
 def measure_admittance(run_dir, header, netlist, vdd, band):
@@ -382,8 +427,10 @@ def read_params(path):
 def write_params(run_dir, header, netlist, vdd, corner, temp, bands=None, lag_points=3):
     """Measure every block loopsim takes at this corner and write params.txt.
 
-    bands selects the bands mapped at 50 mV steps (default all); the others get
-    both window ends and mid control only. lag_points is 3 for the tuning step
+    bands selects the bands mapped at 50 mV steps, and the others get both
+    window ends and mid control only; by default the bands that reach the
+    target and their neighbours get the steps, and every band mid control
+    +- 25 mV as well (measure_tuning). lag_points is 3 for the tuning step
     at mid control and mid control +- 0.25 V, or 1 for mid control alone.
     """
     run_dir = os.path.abspath(run_dir)
@@ -511,6 +558,25 @@ def self_test():
     points = map_points(1.71, [7])
     check(len(points) == 15 * 3 + 13, "map with one fine band")
     check(window(1.71) == (0.45, 0.855, 1.26), "window at 1.71 V")
+    points = coarse_points(1.8)
+    check(len(points) == 16 * 5, f"coarse map has {len(points)} points")
+    check({p["vtune"] for p in points if p["band"] == 0} == {0.45, 0.875, 0.9, 0.925, 1.35}, "coarse grid")
+
+    # bands reaching 4.0 GHz: each band covers 100 MHz over the window and
+    # sits 40 MHz below the one before, so bands 9, 10 and 11 bracket it
+    def ramp(top, slope, vdd=1.8, rising=True):
+        low, _, high = window(vdd)
+        table = {}
+        for band in BANDS:
+            f_low, f_high = top - slope * band, top - slope * band + 100e6
+            table[(band, low)], table[(band, high)] = (f_low, f_high) if rising else (f_high, f_low)
+        return table
+    check(reaching_bands(ramp(4.35e9, 40e6), 1.8) == [8, 9, 10, 11, 12], "reaching bands and neighbours")
+    check(reaching_bands(ramp(4.35e9, 40e6, rising=False), 1.8) == [8, 9, 10, 11, 12], "falling tuning")
+    check(reaching_bands(ramp(4.35e9, 40e6), 1.8, neighbours=0) == [9, 10, 11], "no neighbours")
+    check(reaching_bands(ramp(3.95e9, 40e6), 1.8) == [0, 1, 2], "edge band keeps to 0..15")
+    raises(lambda: reaching_bands(ramp(3.8e9, 40e6), 1.8), "no band reaches the target")
+    raises(lambda: reaching_bands({(0, 0.45): 4.0e9}, 1.8), "band without a window end")
     raises(lambda: map_points(1.8, [16]), "band 16")
     raises(lambda: map_points(1.8, []), "no band")
 

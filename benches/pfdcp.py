@@ -88,6 +88,7 @@ def main():
     copies = [(vtune, search, networks[vtune]) for vtune in points]
     wave, t_stop = pfdcp_lib.pump_run(os.path.join(run_dir, "pump"), "search", header, netlist, vdd, trim, copies)
     times, waves = pfdcp_lib.read_wave(wave, wave_names, t_stop)
+    pfdcp_lib.check_start(points, [waves[f"v(vtune{tag})"][0] for tag in range(len(points))])
     slopes, offsets, lines, tolerance, staircase = {}, {}, {}, {}, {}
     for tag, vtune in enumerate(points):
         charges = {edge: pfdcp_lib.cycle_charge(times, waves[f"i(vm{tag})"], edge) for edge in range(1, edges)}
@@ -125,6 +126,7 @@ def main():
         wave, t_stop = pfdcp_lib.pump_run(os.path.join(run_dir, "pump"), f"steady_{run}", header, netlist,
                                           vdd, trim, copies)
         times, waves = pfdcp_lib.read_wave(wave, wave_names, t_stop)
+        pfdcp_lib.check_start(points, [waves[f"v(vtune{tag})"][0] for tag in range(len(points))])
         result = {}
         for tag, vtune in enumerate(points):
             charges = [pfdcp_lib.cycle_charge(times, waves[f"i(vm{tag})"], edge) for edge in last]

@@ -50,6 +50,7 @@ SEARCH_STEP  = 10e-12        # second offset of the search run
 STEADY_EDGES = 7             # reference edges of a steady run
 STEADY_LAST  = 3             # cycles whose mean charge a steady run reports
 OFFSET_LIMIT = 0.45 * T_REF  # the detector is linear to half a period
+START_TOLERANCE = 1e-3     # V, vtune at t = 0 against its set control voltage
 FFT_PERIODS  = 4             # even, as the charge alternates from cycle to cycle by about 0.15 fC
 
 
@@ -270,7 +271,13 @@ Cw_clk{tag}  clk{tag}    0 5f
 Cw_fbc{tag}  fbc{tag}    0 5f
 Cvt_a{tag}   vtune{tag}  0 {network['c_a']:.4e}
 """
-    ics = [f"v(vctrl{tag})={vctrl:.4f}", f"v(vtune{tag})={vctrl:.4f}", f"v(xlf{tag}.nz)={vctrl:.4f}"]
+    # The detector's flop outputs bu and bd are dynamic nodes with no DC path
+    # while ref and fb are low, so the operating point is held at the reset
+    # state (both high, no up and no dn). Without that, the operating point
+    # failed at the fast corner and ngspice's transient fallback dropped
+    # every .ic, so vctrl started near 0.3 V in all three copies.
+    ics = [f"v(vctrl{tag})={vctrl:.4f}", f"v(vtune{tag})={vctrl:.4f}", f"v(xlf{tag}.nz)={vctrl:.4f}",
+           f"v(xpfd{tag}.bu)={vdd:.4f}", f"v(xpfd{tag}.bd)={vdd:.4f}"]
     if network["r_b"] is not None:
         text += (f"Rvt_b{tag}   vtune{tag}  vt_b{tag}   {network['r_b']:.4e}\n"
                  f"Cvt_b{tag}   vt_b{tag}   0 {network['c_b']:.4e}\n")
@@ -351,6 +358,23 @@ def read_wave(path, names, t_stop):
     if any(b < a for a, b in zip(times, times[1:])):
         raise BenchError(f"{path}: time goes back")
     return times, dict(zip(names, columns[1:]))
+
+
+def check_start(vtunes, starts, tolerance=START_TOLERANCE):
+    """Fail unless every copy's vtune starts at its set control voltage.
+
+    vtunes are the set voltages and starts the first sample of each copy's
+    v(vtune). A run whose operating point fell back to a transient drops the
+    .ic lines and starts elsewhere, and its figures would belong to another
+    control voltage.
+    """
+    vtunes, starts = list(vtunes), list(starts)
+    if not vtunes or len(vtunes) != len(starts):
+        raise BenchError(f"{len(starts)} starting values for {len(vtunes)} copies")
+    for vtune, start in zip(vtunes, starts):
+        if not (math.isfinite(start) and abs(start - vtune) <= tolerance):
+            raise BenchError(f"vtune set to {vtune} V started at {start:.4f} V: the operating point "
+                             "did not hold the initial conditions")
 
 
 def cycle_charge(times, current, edge):
@@ -506,6 +530,14 @@ def self_test():
     _expect_error(highest, [-60.0, float("-inf")])
     assert pump_lib.largest_magnitude([-7.6e-12, 5.9e-12]) == 7.6e-12
     assert pump_lib.largest_magnitude([5.9e-12, -7.6e-12]) == 7.6e-12
+
+    # start check: held, off by 5 mV either way, missing or garbled
+    check_start([0.45, 0.9], [0.4502, 0.8999])
+    _expect_error(check_start, [0.45, 0.9], [0.4502, 0.905])
+    _expect_error(check_start, [0.45, 0.9], [0.445, 0.9])
+    _expect_error(check_start, [0.45, 0.9], [0.45])
+    _expect_error(check_start, [0.45], [float("nan")])
+    _expect_error(check_start, [], [])
 
     # network capacitance at both ends
     network = {"c_a": 1e-12, "r_b": 1e4, "c_b": 2e-12}

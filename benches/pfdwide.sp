@@ -103,7 +103,10 @@ Xd6 ib_pb2 ib_pb2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58
 Xd7 ib_pb3 ib_pb3 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xrl vb_var 0 0 sky130_fd_pr__res_high_po w=0.35 l=150
 
-.ic v(vctrl)=0.9 v(vtune)=0.9 v(xlf.nz)=0.9
+* The detector's flop outputs bu and bd have no DC path while ref and fb
+* are low, so the operating point holds them at the reset state (high).
+* Without that it failed and ngspice's transient fallback dropped the .ic.
+.ic v(vctrl)=0.9 v(vtune)=0.9 v(xlf.nz)=0.9 v(xpfd.bu)={vdd} v(xpfd.bd)={vdd}
 
 .control
 set num_threads=1

@@ -666,8 +666,12 @@ def fit_step(times, freqs, vtune_times, vtune, t_step, tau_low=1e-9, tau_high=30
             "misfit": math.sqrt(residual / len(times)) / abs(k_dc * step)}
 
 
-def tuning_step(run_dir, header, netlist, vdd, band, vtune, step=0.02, t_settle=80e-9, t_after=100e-9):
+def tuning_step(run_dir, header, netlist, vdd, band, vtune, step=0.02, t_settle=50e-9, t_after=60e-9):
     """Tuning gain of one band against time after a step of vtune, one transient.
+
+    50 ns before and 60 ns after the step (about 16 time constants) fit a and
+    tau within 2 % of 80 and 100 ns, at 0.65 and 0.9 V in band 7 at typical;
+    40 and 40 ns moved a by 7 % at 0.65 V.
 
     Returns k_dc in Hz/V, a (gain just after the step over k_dc), tau_s and
     the fit's misfit.

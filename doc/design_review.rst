@@ -180,8 +180,11 @@ bench or run that now covers it.
        currents at every trim from the same kind of sweep. The pfdcp bench
        finds the zero-charge offset and the reference sideband at 0.45 V, mid
        control and vdd - 0.45 V at every corner (reference_spur and
-       static_phase_error), and the planted fault that swaps the dummy
-       buffer's input device must fail reference_spur.
+       static_phase_error). The planted fault that wires trim bit 0's up
+       source straight to vctrl must fail reference_spur; a first planted
+       fault that swapped the dummy buffer's input device drove vctrl to
+       ground at fast and was not caught (SWARQ design failures, section
+       1.56).
    * - 12
      - K_VCO peaked inside a band (kmax/kmin 3.3, 3.1 and 8.1), and the pump
        sat at its 350 uA floor, so no trim could hold the bandwidth.

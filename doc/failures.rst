@@ -454,6 +454,11 @@ and 2.24 at fast, so the divider alone takes most of the 3 degrees. The next
 attempt must reduce the mismatch of div_quad's latch and clock pairs as well as
 the buffer's, within the tank's load and the power budget.
 
+The clean-clone CI run of the drawn divider (2026-12-22, extracted div_quad,
+the other blocks from their schematics) gave 6.16 degrees at typical, 6.66 at
+slow and 4.36 at fast (least sample 0.56, 1.01 and 0.62 degrees). That run
+is this first attempt's figure in signoff/pending.
+
 1.50 Net pump charge read low with gear at 10 ps
 ------------------------------------------------
 
@@ -482,7 +487,8 @@ At 0.45 V and the fast corner, one copy with feedback 60 ps early read -9.9,
 -7.4, -1.1 and +7.6 fC a cycle at reltol 1e-4, 1e-5, 1e-6 and 1e-7, and a
 5 ps step limit did not change it. At mid control and typical, 1e-4 and 1e-6
 agree within 0.3 fC. This is not resolved. The bench keeps 1e-4, and the fast
-static offset is quoted with the range it moves over.
+static offset is quoted with the range it moves over. These runs started
+from the wrong control voltage (section 1.55).
 
 1.53 The planted pump fault moved vctrl inside a search run
 -----------------------------------------------------------
@@ -501,4 +507,68 @@ At 0.45 V and the fast corner the zero-charge offset is -59.6 ps (pfdcp
 bench, schematic), against 6 to 11 ps at every other point and corner. The
 net charge with aligned edges is +23 fC there, against +4 to +6 fC
 elsewhere. The cause is not isolated yet. The static_phase_error row is a
-stretch row and stands in signoff/pending with this figure.
+stretch row and stands in signoff/pending with this figure. The cause was
+the start of section 1.55: with the detector's operating point fixed, the
+fast static offset is 9.70 ps.
+
+1.55 The pfdcp bench's operating point dropped its initial conditions at fast
+------------------------------------------------------------------------------
+
+At the fast corner the operating point of the pfdcp deck did not converge
+(dynamic and true gmin stepping and source stepping all failed), and
+ngspice's transient fallback found one that ignores every .ic line: vtune
+started near 0.16, 0.33 and 0.50 V in the three copies instead of 0.45,
+0.945 and 1.44 V, and each copy drifted through its run. The clean-clone CI
+figures of that revision at fast (static offset 40.84 ps, sideband -86.74
+dBc) and the figures of sections 1.52 and 1.54 came from such runs. The
+cause is the detector: while ref and fb are low, the TSPC flops' output
+nodes bu and bd have no DC path, and with the detector replaced by sources
+the operating point converged. The deck now sets bu and bd to vdd (the reset
+state) in its .ic lines, so the operating point converges by gmin stepping
+and holds vtune, and the bench fails unless every copy's vtune starts within
+1 mV of its set voltage. The fast run then gave a static offset of 9.70 ps
+and a sideband of -83.21 dBc (pfdcp bench, signoff sim at fast, schematic
+blocks and extracted div_quad), so the static_phase_error row is met there;
+the same bench gave 9.88 ps and -91.39 dBc at typical and 13.45 ps and
+-81.88 dBc at slow.
+The loop bench's settling, open-loop and locked decks were checked the same
+way at fast and hold their .ic lines.
+
+1.56 The first planted pump fault was not caught at fast
+--------------------------------------------------------
+
+The fault that swapped the drain and gate nets of the dummy buffer's NMOS
+input device gave a sideband of -23.9 dBc at typical and -22.5 dBc at slow,
+but at fast the bench stopped with vtune run to a rail, which signoff counts
+as an error and not as a catch. Part of that was the start of section 1.55,
+which put all three copies at the rail before the search. A fault that sinks
+or sources a share of a tail whose split depends on the dummy node is not a
+bounded leak either: a milder variant, XMc2's drain on its own gate, sank
+about 45 uA at typical and slow but almost nothing at fast. The planted fault
+is now trim bit 0's up source wired straight to vctrl, a one-unit (32 uA)
+leak whenever that bit is set, as in the reset table's trim 9 for the band
+that runs at 4.0 GHz. It gave -31.3 dBc at typical, -32.3 at slow (before
+the fix of section 1.55, whose operating point converged there) and -30.7 at
+fast (after it), against the row's -42 dBc.
+
+1.57 CI over its time budget after the divider was drawn
+--------------------------------------------------------
+
+With the extracted div_quad in every bench, the model bench took 19.5
+minutes at typical (signoff sim on this 8-core machine with up to seven other
+runs), against 11.4 to 12.4 minutes before: its tuning map of 208 points
+took 653 s. CI ran 83 minutes on a clean clone here and 67 minutes on the
+CI machine, and its bench runs added up to well over 200 core-minutes, since
+the filter fault runs the model bench three more times. The model bench now
+maps every band at the window ends, mid control and mid control +- 25 mV
+(the 50 mV secant that loopsim reads at mid control), and only the bands
+that reach 4.0 GHz and one band either side at 50 mV steps, in two runs
+(130 points in 449 s at typical), and the tuning step runs 50 ns before
+and 60 ns after its step instead of 80 and 100 ns, which moved a and tau by
+under 2 % at 0.65 and 0.9 V. The model bench then took 905 s at typical
+(signoff sim, alone on the machine) and gave the same figures within
+0.1 % (bw_max 3.205 against 3.207 MHz, phase margin 54.42 against 54.41
+degrees, bw_min, lock time and map settling unchanged). A first version
+with mid control +- 50 mV in place of 25 mV moved bw_max to 3.251 MHz,
+because the interpolant's slope at mid control then leaned on the window
+ends.
