@@ -33,7 +33,7 @@ FILTER_HZ       = 3e6                  # design crossover
 SETTLE_STOP     = 200e-9
 
 BANDS           = tuple(range(16))
-FINE_NEIGHBOURS = 1                    # bands either side of those reaching the target, also mapped finely
+FINE_NEIGHBOURS = 0                    # bands either side of those reaching the target, also mapped finely
 GAIN_HALF_SPAN  = 0.025                # loopsim's K_VCO is the secant over 50 mV about the judged point
 DETECTOR_KEYS   = ("pfd_reset_s", "pfd_delay_s", "wide_sample_s")
 
@@ -226,8 +226,9 @@ def measure_tuning(run_dir, header, netlist, vdd, bands=None):
     With a list of bands, one run maps those at 50 mV steps and the others at
     both window ends and mid control. Without one, a first run maps every band
     at the window ends, mid control and mid control +- 25 mV (the secant
-    that loopsim's bandwidth at mid control reads), and a second maps at 50 mV steps the bands that reach the target over the
-    window and one band either side of them.
+    that loopsim's bandwidth at mid control reads), and a second maps at
+    50 mV steps the bands that reach the target over the window, the only
+    ones that loopsim judges away from mid control.
     """
     if bands is not None:
         return map_run(run_dir, "map", header, netlist, vdd, map_points(vdd, bands), "tuning map")
@@ -429,7 +430,7 @@ def write_params(run_dir, header, netlist, vdd, corner, temp, bands=None, lag_po
 
     bands selects the bands mapped at 50 mV steps, and the others get both
     window ends and mid control only; by default the bands that reach the
-    target and their neighbours get the steps, and every band mid control
+    target get the steps, and every band mid control
     +- 25 mV as well (measure_tuning). lag_points is 3 for the tuning step
     at mid control and mid control +- 0.25 V, or 1 for mid control alone.
     """
@@ -571,10 +572,10 @@ def self_test():
             f_low, f_high = top - slope * band, top - slope * band + 100e6
             table[(band, low)], table[(band, high)] = (f_low, f_high) if rising else (f_high, f_low)
         return table
-    check(reaching_bands(ramp(4.35e9, 40e6), 1.8) == [8, 9, 10, 11, 12], "reaching bands and neighbours")
-    check(reaching_bands(ramp(4.35e9, 40e6, rising=False), 1.8) == [8, 9, 10, 11, 12], "falling tuning")
-    check(reaching_bands(ramp(4.35e9, 40e6), 1.8, neighbours=0) == [9, 10, 11], "no neighbours")
-    check(reaching_bands(ramp(3.95e9, 40e6), 1.8) == [0, 1, 2], "edge band keeps to 0..15")
+    check(reaching_bands(ramp(4.35e9, 40e6), 1.8, neighbours=1) == [8, 9, 10, 11, 12], "reaching bands and neighbours")
+    check(reaching_bands(ramp(4.35e9, 40e6, rising=False), 1.8) == [9, 10, 11], "falling tuning")
+    check(reaching_bands(ramp(4.35e9, 40e6), 1.8) == [9, 10, 11], "no neighbours by default")
+    check(reaching_bands(ramp(3.95e9, 40e6), 1.8, neighbours=1) == [0, 1, 2], "edge band keeps to 0..15")
     raises(lambda: reaching_bands(ramp(3.8e9, 40e6), 1.8), "no band reaches the target")
     raises(lambda: reaching_bands({(0, 0.45): 4.0e9}, 1.8), "band without a window end")
     raises(lambda: map_points(1.8, [16]), "band 16")

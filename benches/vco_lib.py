@@ -21,11 +21,13 @@ MEAS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
 # Transient timing
 # ============================================================================
 # The kick is a 0.2 pC current pulse across the tank. The count window
-# starts once the amplitude has settled (0.03 MHz from the final value at
-# 4 GHz) and holds about 18 cycles.
+# starts once the amplitude has settled and holds about 12 cycles. Against a
+# window to 6 ns it read within 0.6 MHz in bands 0, 7 and 15 at typical
+# (0.03 MHz at mid control in band 7) and takes a quarter less time; the
+# model bench compares one point with a 200 ns run at every corner.
 T_STEP = 5e-12
 T_FROM = 1.5e-9
-T_STOP = 6.0e-9
+T_STOP = 4.5e-9
 
 
 class BenchError(RuntimeError):

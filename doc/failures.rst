@@ -572,3 +572,20 @@ degrees, bw_min, lock time and map settling unchanged). A first version
 with mid control +- 50 mV in place of 25 mV moved bw_max to 3.251 MHz,
 because the interpolant's slope at mid control then leaned on the window
 ends.
+
+The clean-clone CI run of that revision took 3,960 s (66 minutes) on this
+8-core machine: 1,965 s for the benches and 1,860 s for the faults, and
+all three faults were caught. Its bench runs added up to about 238 core-minutes
+(run folders' times, eight runs at once): the loop bench 56, the model bench
+48 and 46 more under the filter fault, the quadrature bench 36 (60 runs of
+about 0.6 minutes, against 0.3 minutes alone), the vco bench 20, the pfdcp
+bench 10 and 14 more under the pump fault, the pump bench 5 and the pfdwide
+bench 3. The model bench now maps at 50 mV steps only the bands that reach
+4.0 GHz, which are the only ones that loopsim judges away from mid control,
+and every map point's count window ends at 4.5 ns instead of 6 ns, which
+read within 0.6 MHz of the longer window in bands 0, 7 and 15 at typical
+and takes a quarter less time. At typical the model bench then took 744 s
+(bw_max 3.221 MHz, phase margin 54.41 degrees, lock time 17.02 us, map
+against the 200 ns run -0.53 MHz) and the vco bench 297 s (K_VCO ratio
+1.053, pushing 3.13 MHz/V, least overlap 57.25 %, lowest frequency 3.622
+GHz), each run alone beside two others with signoff sim.
