@@ -588,4 +588,9 @@ and takes a quarter less time. At typical the model bench then took 744 s
 (bw_max 3.221 MHz, phase margin 54.41 degrees, lock time 17.02 us, map
 against the 200 ns run -0.53 MHz) and the vco bench 297 s (K_VCO ratio
 1.053, pushing 3.13 MHz/V, least overlap 57.25 %, lowest frequency 3.622
-GHz), each run alone beside two others with signoff sim.
+GHz), each run alone beside two others with signoff sim. The clean-clone
+CI run of that revision took 3,221 s (1,695 s of benches and 1,398 s of
+faults, all three caught), and its bench runs added up to about 197
+core-minutes: the loop bench 51, the model bench 39 and 35 more under the
+filter fault, the quadrature bench 27, the vco bench 16, the pfdcp bench 9
+and 13 more under the pump fault, the pump bench 5 and the pfdwide bench 3.

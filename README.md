@@ -23,34 +23,39 @@ The varactor pairs are biased from taps 0.8 V apart (the top tap divided from vd
 
 ## 2 Results
 
-The following table gives the figures of the `signoff run` that CI made on a clean clone of this revision (`bash .ci/run` with an empty HOME), at the three corners of the locked limits (typical: tt, 1.80 V, 27 C; slow: ss, 1.71 V, 125 C, high R and C; fast: ff, 1.89 V, -40 C, low R and C). div_quad is drawn by layout/div_quad.py, and every bench simulates its capacitance-only extraction from Magic. Figures marked extracted and schematic come from transistors with that extraction and the other blocks' schematics, which carry junction areas and estimated wire loads. Model figures come from loopsim, the event-driven loop model around the Verilated pll_ctrl, with every parameter measured by the model bench at that corner.
+The following table gives the figures of the `signoff run` that CI made on a clean clone of this revision (`bash .ci/run` with an empty HOME), at the three corners of the locked limits (typical: tt, 1.80 V, 27 C; slow: ss, 1.71 V, 125 C, high R and C; fast: ff, 1.89 V, -40 C, low R and C). div_quad is drawn by layout/div_quad.py (38.4 x 64.8 um, 2,487 um2, no DRC error in Magic and KLayout, an LVS match in netgen), and every bench that holds it simulates its capacitance-only extraction from Magic. Figures marked "with extracted div_quad" come from transistors with that extraction and the other blocks' schematics, which carry junction areas and estimated wire loads; figures marked schematic come from benches without div_quad. Model figures come from loopsim, the event-driven loop model around the Verilated pll_ctrl, with every parameter measured by the model bench at that corner.
 
 | Figure | Limit | typical | slow | fast | Bench and source |
 |---|---|---|---|---|---|
-| Lowest frequency, all bands, window ends (GHz) | at most 3.90 | 3.630 | 3.434 | 3.852 | vco bench, schematic |
-| Highest frequency, all bands, window ends (GHz) | at least 4.10 | 4.452 | 4.248 | 4.666 | vco bench, schematic |
-| Least adjacent-band overlap (%) | at least 30 | 57.4 | 51.9 | 58.3 | vco bench, schematic |
-| Supply pushing, bands 0, 8, 15 (MHz/V) | at most 60 | 2.9 | 15.6 | 6.9 | vco bench, schematic |
-| Peak voltage across an oscillator device (V) | at most 1.95 (stretch) | 2.14 | 1.98 | 2.30 | vco bench, schematic |
-| K_VCO largest over least, mid control +- 0.25 V | at most 1.22 (own) | 1.057 | 1.085 | 1.130 | vco bench, schematic |
-| Least varactor margin to inversion (V) | at least 0.2 (own) | 0.278 | 0.235 | 0.287 | vco bench, schematic |
-| K_VCO at 4.0 GHz (MHz/V) | none | 147.1 | 158.2 | 130.3 | vco bench, schematic |
-| vtune load at mid control, 1 MHz (pF) | none | 2.09 | 1.96 | 2.19 | vco bench, schematic |
+| Lowest frequency, all bands, window ends (GHz) | at most 3.90 | 3.622 | 3.427 | 3.843 | vco bench, schematic with extracted div_quad |
+| Highest frequency, all bands, window ends (GHz) | at least 4.10 | 4.440 | 4.238 | 4.652 | vco bench, schematic with extracted div_quad |
+| Least adjacent-band overlap (%) | at least 30 | 57.2 | 52.0 | 58.1 | vco bench, schematic with extracted div_quad |
+| Supply pushing, bands 0, 8, 15 (MHz/V) | at most 60 | 3.1 | 18.0 | 7.9 | vco bench, schematic with extracted div_quad |
+| Peak voltage across an oscillator device (V) | at most 1.95 (stretch) | 2.14 | 1.97 | 2.30 | vco bench, schematic with extracted div_quad |
+| K_VCO largest over least, mid control +- 0.25 V | at most 1.22 (own) | 1.053 | 1.078 | 1.138 | vco bench, schematic with extracted div_quad |
+| Least varactor margin to inversion (V) | at least 0.2 (own) | 0.279 | 0.236 | 0.287 | vco bench, schematic with extracted div_quad |
+| K_VCO at 4.0 GHz (MHz/V) | none | 144.2 | 157.8 | 130.8 | vco bench, schematic with extracted div_quad |
+| vtune load at mid control, 1 MHz (pF) | none | 2.09 | 1.96 | 2.19 | vco bench, schematic with extracted div_quad |
 | Largest dummy-node error, window, locked cycle (mV) | at most 20 (own) | 37.3 | 36.3 | 41.5 | pump bench, schematic |
 | Largest net pump charge a locked cycle (fC) | at most 7 (own) | 5.88 | 5.29 | 8.51 | pump bench, schematic |
 | I_CP at mid control, trim 8 (uA) | none | 688 | 545 | 864 | pump bench, schematic |
-| Least loop bandwidth, every band (MHz) | at least 2.25 | 2.82 | 2.76 | 2.40 | model bench, model |
-| Greatest loop bandwidth, every band (MHz) | at most 3.75 | 3.17 | 3.18 | 3.13 | model bench, model |
-| Least phase margin, every band (deg) | at least 50 | 54.9 | 54.1 | 56.4 | model bench, model |
-| Closed-loop -3 dB bandwidth, least and greatest (MHz) | none | 4.71 and 5.39 | 4.53 and 5.45 | 4.07 and 5.27 | model bench, model |
-| Cold start to lock (us) | at most 20 | 16.83 | 16.26 | 16.69 | model bench, model |
-| Band map against a 200 ns run (MHz) | none | -0.50 | -0.53 | -0.13 | model bench, schematic |
-| Largest ref-to-fb offset, last 20 cycles (ps) | at most 50 | 14.9 | 18.0 | 9.7 | loop bench, settling run (fitted oscillator and divider, other blocks schematic) |
+| Reference sideband, worst of 0.45 V, mid control and vdd - 0.45 V (dBc) | at most -42 | -91.3 | -81.9 | -83.2 | pfdcp bench, schematic detector, pump and filter; K_VCO and vtune load from the oscillator with extracted div_quad |
+| Static phase error, no offset trim, same points (ps) | at most 30 (stretch) | 9.9 | 13.4 | 9.7 | pfdcp bench, as above |
+| Worst adjacent-pair error of the four 2.0 GHz phases, 20 mismatch samples (deg) | at most 3 | 6.16 | 6.66 | 4.36 | quadrature bench, extracted div_quad, other blocks schematic |
+| Least sample of the same (deg) | none | 0.56 | 1.01 | 0.62 | quadrature bench, extracted div_quad, other blocks schematic |
+| div_quad's own I-to-Q spacing error, no mismatch (deg) | at most 0.5 (own) | 0.122 | 0.158 | 0.082 | signoff/div_quad.toml, extracted div_quad with its loads |
+| Least loop bandwidth, every band (MHz) | at least 2.25 | 2.80 | 2.85 | 2.48 | model bench, model |
+| Greatest loop bandwidth, every band (MHz) | at most 3.75 | 3.22 | 3.22 | 3.12 | model bench, model |
+| Least phase margin, every band (deg) | at least 50 | 54.4 | 53.4 | 56.1 | model bench, model |
+| Closed-loop -3 dB bandwidth, least and greatest (MHz) | none | 4.84 and 5.50 | 4.72 and 5.59 | 4.21 and 5.26 | model bench, model |
+| Cold start to lock (us) | at most 20 | 17.02 | 16.38 | 17.10 | model bench, model |
+| Band map against a 200 ns run (MHz) | none | -0.53 | -0.58 | -0.15 | model bench, schematic with extracted div_quad |
+| Largest ref-to-fb offset, last 20 cycles (ps) | at most 50 | 14.5 | 17.7 | 10.0 | loop bench, settling run (fitted oscillator and divider, other blocks schematic) |
 | Phase error at the start of the run (ps) | at least 500 | 699 | 700 | 699 | loop bench, settling run (fitted oscillator and divider, other blocks schematic) |
-| Offset drift over the last 20 cycles (ps) | at most 5 (own) | 2.18 | 2.62 | 1.92 | loop bench, settling run (fitted oscillator and divider, other blocks schematic) |
-| Right count and correcting move | 1 and 1 (own) | 1 and 1 | 1 and 1 | 1 and 1 | loop bench, locked run, schematic |
-| Supply power of the locked loop (mW) | at most 36 (typical) | 22.1 | 20.9 | 24.4 | loop bench, locked run, schematic |
-| Model against transistors, phase step (%) | at most 20 | 3.2 | 2.5 | 4.4 | loop bench, step run and loopsim |
+| Offset drift over the last 20 cycles (ps) | at most 5 (own) | 2.02 | 2.41 | 1.87 | loop bench, settling run (fitted oscillator and divider, other blocks schematic) |
+| Right count and correcting move | 1 and 1 (own) | 1 and 1 | 1 and 1 | 1 and 1 | loop bench, locked run, extracted div_quad, other blocks schematic |
+| Supply power of the locked loop (mW) | at most 36 (typical) | 22.4 | 20.9 | 25.0 | loop bench, locked run, extracted div_quad, other blocks schematic |
+| Model against transistors, phase step (%) | at most 20 | 1.7 | 3.0 | 2.7 | loop bench, step run (extracted div_quad, other blocks schematic) and loopsim |
 | Phase flag: fb 2 ns early, 1 ns late, aligned | 1, 1, 0 (own) | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | pfdwide bench, schematic |
 | Failed cases and cases of the logic bench | 0 and at least 8 | 0 and 24 | | | logic bench, RTL in loopsim and Icarus |
 
@@ -62,7 +67,7 @@ The loop bench runs the two-run form of the specification, because one whole tra
 | locked | every block on transistors with the real lane cells, 10 reference cycles from the locked preset with the reference 100 ps early | count_ok, correction_ok, power_mw |
 | step | every block on transistors with the lane pins as capacitances, 28 reference cycles after a 0.7 ns phase step, and loopsim's step from the same start | model_error_pct |
 
-The band and trim of every loop run are the ones that loopsim's cold start around pll_ctrl picks at that corner, so the transistor runs test the logic's choice. The rows of the specification that are not met or not built yet, and every part still to be built, are listed in signoff/pending, which CI prints. The plots in doc/plots were drawn from an earlier revision (before the varactor, pump and filter repair) and are not redrawn yet.
+The band and trim of every loop run are the ones that loopsim's cold start around pll_ctrl picks at that corner, so the transistor runs test the logic's choice. The rows of the specification that are not met or not built yet, and every part still to be built, are listed in signoff/pending, which CI prints. The plots in doc/plots were drawn from an earlier revision (before the varactor, pump and filter repair) and are not redrawn yet, except div_quad_layout.png, which `make layout-plot` draws from the GDS that layout/div_quad.py writes.
 
 ## 3 Register map
 
@@ -106,7 +111,7 @@ The test command, which CI runs through `.ci/run`, is:
 make ci
 ```
 
-It builds the measurement code and loopsim (with the Verilated pll_ctrl) from source, runs every unit test and the Icarus testbenches, generates the sizing tables, and then runs `signoff run` whole on each configuration in signoff/. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and SIGNOFF FAIL means that something failed that is not on that list. CI's wall time for this revision was 1,853 s (31 minutes) on this 8-core machine, against the aim of 30 minutes. Its bench runs add up to about 128 core-minutes: 88 for the sign-off benches (the loop bench 12.2 to 13.7 minutes a corner, the model bench 11.4 to 12.4, the vco bench 2.9 to 3.3, the pump bench 1.5 to 1.9), 37 for the filter fault's three reruns of the model bench, and about 3 for the pfdwide and logic benches. The faults run after the benches, so the loop and model benches followed by the fault's model runs set the wall time. An earlier clean-clone run of the same benches took 1,941 s.
+It builds the measurement code and loopsim (with the Verilated pll_ctrl) from source, runs every unit test and the Icarus testbenches, generates the sizing tables, and then runs `signoff run` whole on each configuration in signoff/. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and SIGNOFF FAIL means that something failed that is not on that list. CI's wall time for this revision was 3,221 s (54 minutes) on this 8-core machine, against the aim of 30 minutes: 1,695 s for the sign-off benches and 1,398 s for the faults, which run after them, the rest for the build, the tests and div_quad's DRC, LVS and extraction. Its bench runs add up to about 197 core-minutes (from the run folders' file times, with eight runs at once): 149 for the sign-off benches (the loop bench 16.1 to 18.0 minutes a corner, the model bench 12.0 to 13.9, the quadrature bench 27 for its 60 runs, the vco bench 4.8 to 5.9, the pfdcp bench 2.5 to 3.6, the pump bench 1.7 to 2.0 and the pfdwide bench under 1), 35 for the filter fault's three reruns of the model bench, 13 for the pump fault's three reruns of the pfdcp bench; the logic bench and its fault are not counted, as their run folders do not show their time. The loop bench sets the benches' wall time and the filter fault's model runs the faults'. The run before, with the model bench's full 208-point map and 6 ns map windows, took 3,960 s and about 238 core-minutes (SWARQ design failures, section 1.57).
 
 The main job, the loop bench at the typical corner with its lock and model figures, runs on a fresh machine with:
 
