@@ -16,7 +16,7 @@ MEAS_HDRS  := $(wildcard meas/*.hpp)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all meas test tables signoff ci loop-typical behavioural plots clean
+.PHONY: all meas test tables signoff ci loop-typical behavioural clean
 
 all: meas
 
@@ -36,7 +36,7 @@ build/bin/meas-tests: $(MEAS_TESTS) $(MEAS_LIB) $(MEAS_HDRS)
 
 test: build/bin/meas-tests
 	build/bin/meas-tests
-	$(MAKE) --no-print-directory lint tb-reset tb-search model-test loop-test model-bench-test vco-test pump-test pfdcp-test
+	$(MAKE) --no-print-directory lint tb-reset tb-search model-test loop-test model-bench-test vco-test pump-test pfdcp-test datasheet-test flow-test crossings-test
 
 # ---------------------------------------------------------------------------
 # Sizing tables
@@ -174,10 +174,6 @@ pfdcp-test:
 behavioural: meas
 	bash benches/behavioural/run.sh build/behavioural $(KVCO) $(C3)
 
-# Plots for the docs from the last sign-off run (needs matplotlib)
-plots:
-	$(PYTHON) doc/plots/plots.py build/signoff/swarq/spec doc/plots
-
 # Transistor loop at the typical corner, printing its lock figures
 loop-typical: meas model layout
 	$(SIGNOFF) sim signoff/swarq.toml loop --corner typical
@@ -196,6 +192,84 @@ build/gds/div_quad.gds: layout/div_quad.py
 # Needs the klayout module of $(PYTHON_EXE)
 layout-plot: build/gds/div_quad.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/plots/div_quad_layout.png
+
+# ---------------------------------------------------------------------------
+# Crossing corners (not in CI)
+# ---------------------------------------------------------------------------
+
+CROSSINGS_OUT ?= build/signoff/crossings
+CROSSINGS_J   ?= 2
+
+.PHONY: crossings
+
+# The summary is written when rows miss too, and the target then fails
+crossings: meas layout
+	@$(SIGNOFF) run signoff/crossings/crossings.toml --only spec -j $(CROSSINGS_J) --out $(CROSSINGS_OUT); \
+	  status=$$?; \
+	  $(PYTHON) signoff/crossings/summary.py $(CROSSINGS_OUT) doc/crossings.rst || exit 1; \
+	  exit $$status
+
+# Tuning tables of the held-band logic cases; make -j2 runs two corners at once
+TUNING_OUT     ?= build/tuning
+TUNING_CORNERS := cold hot low_supply high_supply
+
+.PHONY: tuning-tables tuning-budget crossings-test
+
+tuning-tables: $(TUNING_CORNERS:%=tuning-run-%)
+	$(PYTHON) tests/cases/logic/make_tuning.py write $(TUNING_OUT)
+
+tuning-run-%: meas layout
+	$(SIGNOFF) sim signoff/crossings/tuning.toml tuning --corner $* --out $(TUNING_OUT)/$*
+
+tuning-budget:
+	$(PYTHON) tests/cases/logic/make_tuning.py budget
+
+crossings-test:
+	$(PYTHON) signoff/crossings/summary.py test
+	$(PYTHON) tests/cases/logic/make_tuning.py test
+
+# ---------------------------------------------------------------------------
+# Datasheet
+# ---------------------------------------------------------------------------
+
+SIGNOFF_OUT ?= build/signoff
+RUN_NAME    ?=
+DRAFT       ?=
+PIP_INSTALL := $(PYTHON) -m pip install --quiet --root-user-action=ignore --disable-pip-version-check
+
+# RUN_NAME is written into every table and plot title, so it may not be left out
+NEED_RUN = @test -n "$(RUN_NAME)" || { echo 'name the run, e.g. RUN_NAME="clean-clone CI run of commit abc1234, 2026-12-22"' >&2; exit 1; }
+
+.PHONY: datasheet datasheet-test plots
+
+datasheet-test:
+	$(PYTHON) doc/datasheet_tables_test.py
+
+# The HTML is written only to check the markup of the whole datasheet
+datasheet:
+	$(NEED_RUN)
+	$(PYTHON) doc/datasheet_tables.py --signoff $(SIGNOFF_OUT) --run "$(RUN_NAME)" $(if $(DRAFT),--draft)
+	@$(PYTHON) -c "import docutils" 2>/dev/null || $(PIP_INSTALL) docutils
+	@mkdir -p build/doc
+	$(PYTHON) -m docutils --halt=warning doc/datasheet.rst build/doc/datasheet.html
+
+plots:
+	$(NEED_RUN)
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PIP_INSTALL) matplotlib
+	$(PYTHON) doc/plots/plots.py $(SIGNOFF_OUT)/swarq/spec doc/plots --run "$(RUN_NAME)" $(if $(DRAFT),--draft)
+
+# ---------------------------------------------------------------------------
+# Logic flow
+# ---------------------------------------------------------------------------
+
+.PHONY: flow flow-test
+
+# Stock ORFS run of pll_ctrl under build/flow, printing its routed figures
+flow:
+	$(PYTHON) flow/pll_ctrl_flow.py
+
+flow-test:
+	$(PYTHON) flow/test_pll_ctrl_flow.py
 
 # ---------------------------------------------------------------------------
 # Sign-off

@@ -10,9 +10,10 @@ from pathlib import Path
 
 import model_lib
 import vco_lib
-from loop_lib import (F_REF, F_TARGET, N_DIV, BenchError, Runs, codes_for, compare, dynamics_at, edges, env,
-                      figures, meas, measure_log, ngspice, read_records, tuning_fit, tuning_voltage, vtune_network,
-                      write_deck, write_settling_deck)
+from loop_lib import (F_REF, F_TARGET, N_DIV, BenchError, Runs, band_row, best_gain, codes_for, compare,
+                      dynamics_at, edges, env, figures, meas, measure_log, ngspice, read_records, read_trace,
+                      rms_error_pct, scale_pump, tuning_fit, tuning_voltage, vtune_network, write_deck,
+                      write_settling_deck)
 
 # ---------------------------------------------------------------------------
 # Plan of the runs
@@ -145,6 +146,36 @@ def step_run(work, vdd, band, trim, vctrl, first_fb):
     return trace, float(rows[0][2]), len(rows)
 
 
+def fitted_bandwidth(work, params, band, trim, vctrl, lead, cycles, transistor):
+    """Loop gain that makes loopsim's step best fit the transistor step, and the closed-loop bandwidths."""
+    folder = work / "fit"
+    folder.mkdir(exist_ok=True)
+    text = Path(params).read_text()
+    measured = read_trace(transistor)
+
+    def model_step(gain, name):
+        scaled = folder / f"{name}_params.txt"
+        scaled.write_text(scale_pump(text, gain))
+        trace = folder / f"{name}_trace.txt"
+        model_lib.loopsim("step", str(scaled), ["first_error_ps"], "--band", f"{band}", "--trim", f"{trim}",
+                          "--vctrl", f"{vctrl:.4f}", "--lead", f"{lead:.6e}", "--cycles", f"{cycles}",
+                          "--out", str(trace))
+        return scaled, trace
+
+    def misfit(gain):
+        _, trace = model_step(gain, "try")
+        return rms_error_pct(measured, read_trace(trace), cycles)
+
+    gain, residual = best_gain(misfit)
+    bandwidths = {}
+    for name, scale in (("model", 1.0), ("fitted", gain)):
+        scaled, _ = model_step(scale, name)
+        report = folder / f"{name}_analyse.txt"
+        model_lib.loopsim("analyse", str(scaled), ["bw_min_mhz"], "--report", str(report))
+        bandwidths[name] = band_row(report, band, vctrl)
+    return gain, residual, bandwidths
+
+
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
@@ -214,6 +245,14 @@ def main():
                       "--vctrl", f"{model_vctrl:.4f}", "--lead", f"{lead:.6e}", "--cycles", f"{cycles}",
                       "--out", str(model))
     agreement = figures(compare(transistor, model, cycles), "model_error_pct")
+    gain, residual, bandwidths = runs.run(
+        "fit", "loopsim steps with the pump scaled, fitted to the transistor step", 0,
+        lambda: fitted_bandwidth(work, params, band, trim, model_vctrl, lead, cycles, transistor))
+    fitted, modelled = bandwidths["fitted"], bandwidths["model"]
+    fit_error = (fitted["bw3db_mhz"] / modelled["bw3db_mhz"] - 1) * 100
+    print(f"# fit: loop gain {gain:.3f} of the model's, rms misfit {residual:.2f} %, band {band}: closed-loop "
+          f"-3 dB {fitted['bw3db_mhz']:.3f} MHz against the model's {modelled['bw3db_mhz']:.3f} MHz, "
+          f"open-loop {fitted['bw_mhz']:.3f} MHz against {modelled['bw_mhz']:.3f} MHz", file=sys.stderr)
 
     runs.figures("settling", ["lock_error_ps", "start_error_ps", "drift_ps"])
     print(f"lock_error_ps = {settle['lock_error_ps']:.2f}")
@@ -225,6 +264,14 @@ def main():
     print(f"correction_ok = {correction['correction_ok']:.0f}")
     runs.figures("step", ["model_error_pct (against loopsim step)"])
     print(f"model_error_pct = {agreement['model_error_pct']:.2f}")
+    runs.figures("fit", ["bw3db_fit_mhz, bw3db_model_mhz, bw_fit_mhz, bw_model_mhz, loop_gain_fit, "
+                         "bandwidth_fit_error_pct (step run against loopsim)"])
+    print(f"bw3db_fit_mhz = {fitted['bw3db_mhz']:.4g}")
+    print(f"bw3db_model_mhz = {modelled['bw3db_mhz']:.4g}")
+    print(f"bw_fit_mhz = {fitted['bw_mhz']:.4g}")
+    print(f"bw_model_mhz = {modelled['bw_mhz']:.4g}")
+    print(f"loop_gain_fit = {gain:.4g}")
+    print(f"bandwidth_fit_error_pct = {fit_error:.2f}")
 
 
 if __name__ == "__main__":

@@ -440,3 +440,116 @@ def edges(folder, signal, vdd):
     text = meas("edges", "--file", str(folder / "wave.dat"), "--signal", signal,
                 "--level", f"{vdd / 2}", "--edge", "rise")
     return [float(line) for line in text.split()]
+
+
+# ---------------------------------------------------------------------------
+# Loop gain fitted to the transistor step
+# ---------------------------------------------------------------------------
+GAIN_GRID      = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.25, 1.4, 1.6, 1.8, 2.0)
+GAIN_REFINE    = 24                # golden-section steps about the best grid point
+
+
+def read_trace(path):
+    """Cycle and error columns of a step trace; '#' lines are comments."""
+    rows = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"no trace {path}: {error}")
+    for line in lines:
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            cycle, error = int(fields[0]), float(fields[2])
+        except ValueError:
+            raise BenchError(f"{path}: unparsed trace line '{line}'")
+        if not math.isfinite(error):
+            raise BenchError(f"{path}: error is not finite in '{line}'")
+        rows[cycle] = error
+    if 0 not in rows:
+        raise BenchError(f"{path}: no cycle 0")
+    return rows
+
+
+def rms_error_pct(transistor, model, cycles):
+    """RMS difference of the two step errors over the shared cycles, in % of the transistor's first error."""
+    start = abs(transistor.get(0, 0.0))
+    if not start > 0:
+        raise BenchError("the transistor step starts at zero error, so nothing scales the fit")
+    shared = [cycle for cycle in transistor if 0 <= cycle < cycles and cycle in model]
+    if len(shared) < 4:
+        raise BenchError(f"the traces share {len(shared)} cycles, at least 4 needed")
+    total = sum((transistor[cycle] - model[cycle]) ** 2 for cycle in shared)
+    return math.sqrt(total / len(shared)) / start * 100
+
+
+def scale_pump(text, gain):
+    """Parameter file text with every pump current scaled by gain, the loop gain with it."""
+    if not gain > 0:
+        raise BenchError(f"pump scale {gain} is not positive")
+    lines, scaled = [], 0
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "pump":
+            if len(fields) != 5:
+                raise BenchError(f"unparsed pump line '{line}'")
+            try:
+                up, down = float(fields[3]) * gain, float(fields[4]) * gain
+            except ValueError:
+                raise BenchError(f"unparsed pump line '{line}'")
+            line = f"pump {fields[1]:>11} {fields[2]} {up:.6e} {down:.6e}"
+            scaled += 1
+        lines.append(line)
+    if not scaled:
+        raise BenchError("the parameter file has no pump line")
+    return "\n".join(lines) + "\n"
+
+
+def best_gain(misfit, grid=GAIN_GRID, refine=GAIN_REFINE):
+    """Gain of least misfit: the best grid point, then golden sections between its neighbours."""
+    values = [misfit(gain) for gain in grid]
+    best = min(range(len(grid)), key=values.__getitem__)
+    if best in (0, len(grid) - 1):
+        raise BenchError(f"the fitted loop gain lies at the grid's end ({grid[best]}), outside the fit")
+    low, high = math.log(grid[best - 1]), math.log(grid[best + 1])
+    ratio = (math.sqrt(5) - 1) / 2
+    inner_low, inner_high = high - ratio * (high - low), low + ratio * (high - low)
+    value_low, value_high = misfit(math.exp(inner_low)), misfit(math.exp(inner_high))
+    for _ in range(refine):
+        if value_low < value_high:
+            high, inner_high, value_high = inner_high, inner_low, value_low
+            inner_low = high - ratio * (high - low)
+            value_low = misfit(math.exp(inner_low))
+        else:
+            low, inner_low, value_low = inner_low, inner_high, value_high
+            inner_high = low + ratio * (high - low)
+            value_high = misfit(math.exp(inner_high))
+    gain = math.exp((low + high) / 2)
+    return gain, misfit(gain)
+
+
+def band_row(report, band, vctrl):
+    """Open-loop and closed-loop -3 dB bandwidths of the analyse report's row for band nearest vctrl."""
+    best = None
+    try:
+        lines = Path(report).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"no analyse report {report}: {error}")
+    for line in lines:
+        if line.startswith("#") or not line.strip():
+            continue
+        fields = line.split()
+        try:
+            values = dict(zip(fields[0::2], fields[1::2]))
+            row_band, vtune = int(values["band"]), float(values["vtune"])
+            bandwidths = {"bw_mhz": float(values["bw_mhz"]), "bw3db_mhz": float(values["bw3db_mhz"])}
+        except (KeyError, ValueError):
+            raise BenchError(f"{report}: unparsed line '{line}'")
+        if row_band == band and (best is None or abs(vtune - vctrl) < abs(best[0] - vctrl)):
+            best = (vtune, bandwidths)
+    if best is None:
+        raise BenchError(f"{report} has no row for band {band}")
+    return best[1]

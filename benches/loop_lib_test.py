@@ -8,7 +8,8 @@ import sys
 import tempfile
 from pathlib import Path
 
-from loop_lib import BenchError, dynamics_at, read_records, tuning_fit, tuning_voltage, vtune_network
+from loop_lib import (BenchError, band_row, best_gain, dynamics_at, read_records, read_trace, rms_error_pct,
+                      scale_pump, tuning_fit, tuning_voltage, vtune_network)
 
 passed = 0
 failed = 0
@@ -129,6 +130,55 @@ near(tau, 30e-9, 1e-18, "dynamics: tau half way")
 near(dynamics_at(rows, 0.7)[0], 0.71, 1e-12, "dynamics: a near the low record")
 near(dynamics_at(rows, 1.4)[1], 20e-9, 1e-18, "dynamics: held above the last record")
 near(dynamics_at(rows, 0.3)[1], 40e-9, 1e-18, "dynamics: held below the first record")
+
+
+# ---------------------------------------------------------------------------
+# Loop gain fit
+# ---------------------------------------------------------------------------
+transistor = {0: 700e-12, 1: 600e-12, 2: 500e-12, 3: 400e-12, 4: 300e-12}
+model = {0: 700e-12, 1: 600e-12, 2: 507e-12, 3: 393e-12, 4: 300e-12, 9: 1e-9}
+near(rms_error_pct(transistor, model, 5), 100 * math.sqrt(98e-24 / 5) / 700e-12, 1e-9, "fit: rms misfit")
+near(rms_error_pct(transistor, model, 4), 100 * math.sqrt(98e-24 / 4) / 700e-12, 1e-9,
+     "fit: cycles limit the misfit")
+fails(lambda: rms_error_pct({0: 0.0, 1: 1e-12, 2: 0, 3: 0}, model, 4), "fit: zero first error fails")
+fails(lambda: rms_error_pct(transistor, {0: 1e-12, 9: 1e-12}, 4), "fit: too few shared cycles fails")
+
+near(best_gain(lambda gain: (math.log(gain) - math.log(1.3)) ** 2)[0], 1.3, 1e-4, "fit: minimum above one")
+near(best_gain(lambda gain: (math.log(gain) - math.log(0.77)) ** 2)[0], 0.77, 1e-4, "fit: minimum below one")
+fails(lambda: best_gain(lambda gain: gain), "fit: minimum at the grid end fails")
+
+PUMP = "corner typical\npump           0 0.4500 4.000000e-04 5.000000e-04\nfilter 1 2 3 4\n"
+scaled = scale_pump(PUMP, 0.5).splitlines()
+check(scaled[1].split()[3:] == ["2.000000e-04", "2.500000e-04"], "pump scale: up and down halved")
+check(scaled[0] == "corner typical" and scaled[2] == "filter 1 2 3 4", "pump scale: other lines kept")
+fails(lambda: scale_pump("corner typical\n", 1.0), "pump scale: no pump line fails")
+fails(lambda: scale_pump(PUMP.replace("5.000000e-04", "5.0x0e-04"), 1.0), "pump scale: garbled fails")
+fails(lambda: scale_pump(PUMP, 0.0), "pump scale: zero scale fails")
+
+REPORT = """# loopsim analyse
+band  7  vtune 0.900  count 320  bw_mhz 3.100  pm_deg 60.0  bw3db_mhz 5.300
+band  7  vtune 0.650  count 317  bw_mhz 2.900  pm_deg 55.0  bw3db_mhz 5.000
+band  8  vtune 0.900  count 316  bw_mhz 3.000  pm_deg 59.0  bw3db_mhz 5.200
+"""
+with tempfile.TemporaryDirectory() as folder:
+    report = Path(folder) / "analyse.txt"
+    report.write_text(REPORT)
+    check(band_row(report, 7, 0.70) == {"bw_mhz": 2.9, "bw3db_mhz": 5.0}, "report: nearest row below mid")
+    check(band_row(report, 7, 0.85) == {"bw_mhz": 3.1, "bw3db_mhz": 5.3}, "report: nearest row at mid")
+    check(band_row(report, 8, 0.70)["bw3db_mhz"] == 5.2, "report: other band")
+    fails(lambda: band_row(report, 9, 0.9), "report: band absent fails")
+    report.write_text(REPORT.replace("bw3db_mhz 5.000", "bw3db_mhz x"))
+    fails(lambda: band_row(report, 7, 0.9), "report: garbled fails")
+    fails(lambda: band_row(Path(folder) / "absent.txt", 7, 0.9), "report: missing file fails")
+
+    trace = Path(folder) / "trace.txt"
+    trace.write_text("# cycle ref_time_s error_s\n0 2e-9 7e-10\n1 1e-8 6e-10\n")
+    check(read_trace(trace) == {0: 7e-10, 1: 6e-10}, "trace: two cycles")
+    trace.write_text("0 2e-9 7e-10\n1 1e-8\n")
+    fails(lambda: read_trace(trace), "trace: short line fails")
+    trace.write_text("1 1e-8 6e-10\n")
+    fails(lambda: read_trace(trace), "trace: no cycle 0 fails")
+    fails(lambda: read_trace(Path(folder) / "absent.txt"), "trace: missing file fails")
 
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)

@@ -11,7 +11,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model_lib  # noqa: E402
 
 ANALYSE_FIGURES   = ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "bw3db_min_mhz", "bw3db_max_mhz")
-COLDSTART_FIGURES = ("lock_time_us",)
+COLDSTART_FIGURES = ("lock_time_us", "band", "trim", "vctrl_v")
+JITTER_FIGURES    = ("jitter_ps", "jitter_vco_ps", "jitter_pump_ps", "jitter_filter_ps", "jitter_ref_ps",
+                     "jitter_loop_bw_mhz")
 MAX_US            = 40
 
 
@@ -70,10 +72,24 @@ def main():
     log(f"loopsim done in {time.time() - start:.0f} s")
 
     # ========================================================================
+    # Noise at the locking point and integrated jitter
+    # ========================================================================
+    if coldstart_error is None:
+        reset_s = model_lib.read_params(params)["pfd_reset_s"]
+        noise, oscillator = model_lib.measure_noise(run_dir, header, netlist, vdd, int(figures["band"]),
+                                                    figures["vctrl_v"], int(figures["trim"]), reset_s)
+        figures.update(oscillator)
+        figures.update(model_lib.loopsim("jitter", params, JITTER_FIGURES, "--noise", noise,
+                                         "--out", os.path.join(run_dir, "phase_noise.txt")))
+        log(f"jitter estimate done in {time.time() - start:.0f} s")
+
+    # ========================================================================
     # Figures
     # ========================================================================
     for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_time_us",
-                 "bw3db_min_mhz", "bw3db_max_mhz", "map_settle_mhz"):
+                 "bw3db_min_mhz", "bw3db_max_mhz", "map_settle_mhz") + JITTER_FIGURES + (
+                 "isf_rms", "isf_dc", "q_max_fc", "tank_white_pa2_per_hz", "vco_flicker_corner_khz",
+                 "vco_l1mhz_dbc"):
         if name in figures:
             print(f"{name} = {figures[name]:.4g}")
     if coldstart_error:

@@ -10,6 +10,7 @@ import time
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import noise_lib  # noqa: E402
 import pump_lib  # noqa: E402
 import vco_lib  # noqa: E402
 
@@ -121,7 +122,7 @@ def step(what, action):
     start = time.time()
     try:
         result = action()
-    except (vco_lib.BenchError, pump_lib.PumpError) as error:
+    except (vco_lib.BenchError, pump_lib.PumpError, noise_lib.NoiseError) as error:
         raise BenchError(f"{what}: {error}") from error
     print(f"{what}: {time.time() - start:.0f} s", file=sys.stderr, flush=True)
     return result
@@ -454,6 +455,28 @@ def write_params(run_dir, header, netlist, vdd, corner, temp, bands=None, lag_po
 
 
 # ============================================================================
+# Noise sources at the locking point
+# ============================================================================
+def measure_noise(run_dir, header, netlist, vdd, band, vtune, trim, reset_s):
+    """Oscillator, tank and pump noise at the point the loop locks at, written
+    to noise.txt for loopsim jitter. Returns its path and the oscillator's
+    own figures."""
+    folder = subfolder(run_dir, "noise")
+    vtune = round(vtune, 4)
+    summary = step(f"oscillator kicks, band {band} at {vtune} V",
+                   lambda: noise_lib.measure_isf(folder, header, netlist, vdd, band, vtune, TARGET_HZ))
+    densities = step("tank noise",
+                     lambda: noise_lib.measure_tank_noise(folder, header, netlist, vdd, band, vtune, summary))
+    pump = step(f"pump noise, trim {trim}",
+                lambda: noise_lib.measure_pump_noise(folder, header, netlist, vdd, trim, vtune))
+    oscillator = noise_lib.oscillator_noise(summary, densities)
+    path = os.path.join(run_dir, "noise.txt")
+    with open(path, "w") as out:
+        out.write(noise_lib.format_noise(band, vtune, trim, oscillator, reset_s * F_REF, pump))
+    return path, noise_lib.oscillator_figures(summary, densities, oscillator)
+
+
+# ============================================================================
 # loopsim
 # ============================================================================
 def parse_figures(text, names):
@@ -676,4 +699,4 @@ if __name__ == "__main__":
     if sys.argv[1:] != ["test"]:
         print("usage: model_lib.py test", file=sys.stderr)
         sys.exit(2)
-    sys.exit(self_test())
+    sys.exit(max(self_test(), noise_lib.self_test()))

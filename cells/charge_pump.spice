@@ -18,6 +18,16 @@ XMp1    y   a   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 XMp2    y   b   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ matches Mp1
 .ends cp_nand2
 
+.subckt cp_pmos_driver a y vdd vss
+XMn     y   a   vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ fast fall, turns the PMOS switch on early
+XMp     y   a   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ slower rise, turns it off late
+.ends cp_pmos_driver
+
+.subckt cp_nmos_driver a y vdd vss
+XMn     y   a   vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58   $ slow fall, turns the NMOS switch off late
+XMp     y   a   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ fast rise, turns it on early
+.ends cp_nmos_driver
+
 * ============================================================================
 * Pump
 * ============================================================================
@@ -131,10 +141,18 @@ XMd3s   d3x     sel3    vss     vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=8 ad=
 * ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
-XMsu    vctrl   upb     xp      vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58          $ 1.5 x the 10 um that left the least net charge at 621 uA
-XMsud   dummy   up      xp      vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58          $ matches Msu
-XMsd    vctrl   dn      xn      vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58           $ 78 uA/um at 932 uA, cascodes the sink at high vctrl
-XMsdd   dummy   dnb     xn      vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58           $ matches Msd
+* Every switch gate has its own inverter, so each detector output sees one
+* small gate. The inverters are skewed so that each pair turns its new side
+* on before its old side off. Otherwise xp and xn dip at the crossover and
+* refill from vctrl or the dummy node a few tens of picoseconds later.
+Xg_su   up      up_gate         vdd vss cp_pmos_driver
+Xg_sud  upb     up_dummy_gate   vdd vss cp_pmos_driver
+Xg_sd   dnb     down_gate       vdd vss cp_nmos_driver
+Xg_sdd  dn      down_dummy_gate vdd vss cp_nmos_driver
+XMsu    vctrl   up_gate         xp      vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.80 as=5.80 pd=40.58 ps=40.58    $ 20 um, less drop for the up current at the top of the window
+XMsud   dummy   up_dummy_gate   xp      vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.80 as=5.80 pd=40.58 ps=40.58    $ matches Msu
+XMsd    vctrl   down_gate       xn      vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ 78 uA/um at 932 uA, cascodes the sink at high vctrl
+XMsdd   dummy   down_dummy_gate xn      vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matches Msd
 
 * ----------------------------------------------------------------------------
 * Dummy buffer, rail-to-rail input and a Miller output stage
@@ -184,12 +202,16 @@ XMtp    vctrl   prb     pmid    vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 a
 * ----------------------------------------------------------------------------
 * Wiring
 * ----------------------------------------------------------------------------
-Cw_vc   vctrl   vss     20f     $ estimated 100 um met2 to the filter
-Cw_dm   dummy   vss     10f     $ estimated 50 um met1
-Cw_x    x       vss     5f      $ estimated 30 um met1 in the buffer
-Cw_xp   xp      vss     15f     $ estimated 80 um met1 across the source array
-Cw_xn   xn      vss     10f     $ estimated 50 um met1 across the sink array
-Cw_pd   pd      vss     15f     $ estimated 80 um met1 gate line
-Cw_nd   nd      vss     10f     $ estimated 50 um met1 gate line
+Cw_vc   vctrl           vss     20f     $ estimated 100 um met2 to the filter
+Cw_dm   dummy           vss     10f     $ estimated 50 um met1
+Cw_x    x               vss     5f      $ estimated 30 um met1 in the buffer
+Cw_xp   xp              vss     15f     $ estimated 80 um met1 across the source array
+Cw_xn   xn              vss     10f     $ estimated 50 um met1 across the sink array
+Cw_pd   pd              vss     15f     $ estimated 80 um met1 gate line
+Cw_nd   nd              vss     10f     $ estimated 50 um met1 gate line
+Cw_gu   up_gate         vss     4f      $ estimated 20 um met1, driver to switch
+Cw_gud  up_dummy_gate   vss     4f      $ estimated 20 um met1, driver to switch
+Cw_gd   down_gate       vss     4f      $ estimated 20 um met1, driver to switch
+Cw_gdd  down_dummy_gate vss     4f      $ estimated 20 um met1, driver to switch
 
 .ends charge_pump

@@ -91,9 +91,9 @@ Xfd     fbi    rst    bd     vdd vss pfd_tspc
 
 * outputs, the pass gate matches the inverter so that up and upb cross together
 Xou1    bu     upp    vdd vss pfd_pass wn=1.68 wp=3.36
-Xou2    upp    up     vdd vss pfd_inv wn=2.0 wp=4.0       $ drives one 24 um pump switch gate
+Xou2    upp    up     vdd vss pfd_inv wn=2.0 wp=4.0       $ drives one switch driver inverter in the pump
 Xob1    bu     upn    vdd vss pfd_inv wn=1.68 wp=3.36
-Xob2    upn    upb    vdd vss pfd_inv wn=2.0 wp=4.0       $ drives one 24 um pump switch gate
+Xob2    upn    upb    vdd vss pfd_inv wn=2.0 wp=4.0       $ drives one switch driver inverter in the pump
 Xod1    bd     dnp    vdd vss pfd_pass wn=1.68 wp=3.36
 Xod2    dnp    dn     vdd vss pfd_inv wn=2.0 wp=4.0       $ same as up for equal edges
 Xoe1    bd     dnn    vdd vss pfd_inv wn=1.68 wp=3.36

@@ -102,8 +102,10 @@ the part stands in signoff/pending.
        margin is taken. The datasheet gives the closed-loop -3 dB figure
        beside it.
      - The model bench prints both (bw_min_mhz and bw_max_mhz, and
-       bw3db_min_mhz and bw3db_max_mhz). Not built yet: a fit of the
-       transistor step response against the closed-loop figure.
+       bw3db_min_mhz and bw3db_max_mhz). The loop bench scales the pump
+       of loopsim's step until it fits the transistor phase step and sets
+       that closed-loop bandwidth against the model's for the locking band
+       (bandwidth_fit, a row of the project's own, within 20 %).
 
 2 Second review of the plan
 ===========================
@@ -139,8 +141,11 @@ Nothing was simulated for them at the time.
      - high
      - Budget a held band's drift over temperature and supply, bound
        vb_var's drift, and widen the flat range to cover the rest.
-     - Still open and listed: the runs that search at one temperature
-       extreme and hold lock at the other.
+     - Four logic bench cases search with the oscillator's tuning measured
+       at -40 C (or 125 C) and hold while it moves to that measured at the
+       other extreme over 20 and 80 us; lock holds in all four. The drift of
+       the held band over temperature and supply (make tuning-budget, typical
+       process only) is budgeted in the datasheet against the room left.
    * - 2.3
      - With one enable synchroniser both fbc counters read the same whole
        number of periods, so the sum is always even and a step is 25 MHz.

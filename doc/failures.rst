@@ -594,3 +594,208 @@ faults, all three caught), and its bench runs added up to about 197
 core-minutes: the loop bench 51, the model bench 39 and 35 more under the
 filter fault, the quadrature bench 27, the vco bench 16, the pfdcp bench 9
 and 13 more under the pump fault, the pump bench 5 and the pfdwide bench 3.
+
+1.58 Steering nodes moved at each switch crossover
+--------------------------------------------------
+
+The locked-cycle dummy error of section 1.33 was traced on 2026-12-22 at
+0.9 V at typical (pump bench locked-cycle deck, schematic). The detector's
+complementary outputs cross near mid-supply, where both switches of each
+pair are nearly off, so the common nodes move at every crossover: xn fell
+from 0.70 to 0.42 V and xp rose by 0.1 V. They refilled from vctrl or from
+the dummy node within about 100 ps, which put current lobes of 200 to
+360 uA into vctrl during the 210 ps pulse and a dip of 11 mV on the dummy
+node after it. In the second attempt on the dummy_error row, every switch
+gate was given its own inverter in the pump (NMOS 4 um, PMOS 8 um), with
+the switches unchanged. On the locked-cycle decks the error became 19.8,
+9.4 and 24.9 mV at 0.45, 0.9 and 1.35 V at typical (26.9, 32.5 and 37.3 mV
+before), with a net charge of 5.13, 1.35 and -5.25 fC. At fast it was 21.1,
+15.4 and 31.4 mV with 4.18, -0.69 and -6.12 fC at 0.45, 0.945 and 1.44 V.
+The error left is at the ends of the window.
+
+1.59 Skewed switch drivers and a wider up switch
+------------------------------------------------
+
+This is the third attempt on dummy_error (2026-12-22) and the first on
+net_charge since the pump moved to 700 uA. The inverters that drive the
+PMOS switches are NMOS 6 um and PMOS 8 um, and those that drive the NMOS
+switches are NMOS 1.5 um and PMOS 8 um, so each pair turns its new side on
+before its old side off. The up switches are 20 um instead of 15 um. That
+raises the up current at trim 8 and 1.35 V from 655.7 to 672.7 uA at
+typical, 3.8 % below the down current instead of 6.2 %. The pump bench
+(signoff sim, schematic) gave the following figures, with the earlier ones
+in parentheses.
+
+=========  ====================  ==================
+Corner     dummy_error (mV)      net_charge (fC)
+=========  ====================  ==================
+typical    24.23 (37.26)         4.44 (5.88)
+slow       23.26 (36.3)          5.50 (5.29)
+fast       27.14 (41.45)         1.77 (8.51)
+=========  ====================  ==================
+
+net_charge is met at every corner. The dummy error is at most 18.2 mV from
+0.6 to 1.2 V at typical and exceeds 20 mV only at the two ends of the
+window. The four inverters raise the mean supply current of a locked copy
+by about 29 uA at typical, and the idle current is unchanged. With this
+pump the pfdcp bench at typical gave a sideband of -77.35 dBc and a static
+offset of 6.38 ps, and with the planted trim-unit fault -31.27 dBc.
+
+1.60 Dummy error at the ends of the window is out of reach in the pump
+----------------------------------------------------------------------
+
+The dummy_error row has three recorded attempts (sections 1.33, 1.58 and
+1.59) and is still missed. Its best figures are 24.2 mV at typical, 23.3 mV
+at slow and 27.1 mV at fast. In 23 sizings of the switch drivers and
+switches on the locked-cycle decks at typical, the errors at 0.45 V and at
+1.35 V moved in opposite directions, and their sum never fell below 41 mV.
+Timing inside the pump therefore only shares the error between the two
+ends. What is left is charge moved into vctrl during the 210 ps in which UP
+and DN are both high. At 1.35 V the down current exceeds the up current by
+26 uA at typical, and at 0.45 V the up current exceeds the down current by
+14 uA. At both ends xp or xn also settles to a new level during the pulse.
+On C2 (0.25 pF) with the vtune load behind R3, a few femtocoulombs inside
+the pulse move vctrl by 10 to 20 mV. The dummy node, held by 2 pF and a
+buffer that recovers with a time constant of about 0.5 ns, cannot follow
+that. Meeting 20 mV at the ends needs the up and down currents matched to
+about 2 % there. That needs a pump output with more headroom (cascoded or
+regulated sources), a shorter reset pulse in the detector, or a larger C2,
+which the loop's phase margin does not allow.
+
+1.61 pll_ctrl APB port budgets too wide for the read path
+---------------------------------------------------------
+
+The first run of the flow script (2026-12-22) gave the APB inputs and prdata
+6.0 ns each. prdata is decoded from paddr in the same clk cycle, so the read
+mux had 3.8 ns at the slow corner and the routed design missed setup by
+0.25 ns at prdata. The budgets were set to 4.0 ns on each side, which leaves
+half of the 16 ns period for the mux. The routed setup slack is now
++0.598 ns (flow bench, signoff sim), set by an internal path.
+
+1.62 pll_ctrl power over its budget
+-----------------------------------
+
+The routed pll_ctrl draws 2.51 mW at tt_025C_1v80 (flow bench power report,
+2026-12-22) against the plan's 0.5 mW. The split is registers 1.06 mW, clock
+tree 0.87 mW and logic 0.59 mW, with clk and fbc running all the time and
+data inputs at activity 0.1. About 370 registers, among them the trim and
+typical-count tables that change only on APB writes, are clocked every
+cycle at 62.5 MHz. A clock tree of clkbuf_4 and clkbuf_8 instead of
+clkbuf_16 saved about 0.1 mW. The fix is clock gating of the register banks
+in the RTL, which is not built. The total stays within the specification's
+36 mW.
+
+1.63 Repeated kit devices shared one mismatch draw
+--------------------------------------------------
+
+The kit draws a device's threshold mismatch once per instance and divides it
+by sqrt(mult), not by m. A kit device repeated with m alone therefore had one
+draw for all its fingers, as if it were a single finger. An operating-point
+run of 60 instances of nfet_01v8 (w = 2, l = 0.15, near threshold) on
+2026-12-22 gave a current spread of 18.6 % with m = 2, 16.4 % for one finger
+and 13.1 % with m = 2 and mult = 2. Every repeated device in phase_buffer
+now carries mult equal to its m. The other cells (bias, charge_pump, vco,
+clk_div2, div_cml2, div_tspc, loop_filter and the schematic of div_quad)
+still use m alone, which overstates their mismatch. The extracted div_quad is
+not affected.
+
+1.64 Quadrature row missed, second attempt
+------------------------------------------
+
+The phase_buffer devices that set its delay spread were given more area
+(2026-12-22). The self-biased inverters went to 11 um of pfet and 5.5 um of
+nfet (from 5.5 and 2.75 um), and the second inverters and their
+cross-coupled pair to twice their width. The driver's first stage went from
+7.5 to 15 um of pfet, the bias diode and tail mirror to L = 2, and the
+coupling capacitors to 98 fF. The quadrature bench at typical (signoff sim,
+20 samples, div_quad extracted, the other blocks from their schematics) gave
+a worst pair of 4.09 degrees against 6.16 before (section 1.49), with 8
+samples above 3 degrees, and the four buffers drew 11.5 mW. The random delay
+spread of one buffer fell from 1.80 to 1.18 ps, but phases 2 and 3 came out
+about 2.4 ps later than phases 0 and 1 in every sample. With the larger
+capacitor, the 51 kohm feedback resistors left the inverters' bias still
+settling in the measured window. The step in the pair's mean output at
+start, opposite in sign for opposite phases, therefore reached the spacing.
+Slow and fast were not run.
+
+1.65 Quadrature row met, third attempt
+--------------------------------------
+
+Each buffer's delay was stepped by 10 mV on every gate and by 1 % on every
+resistor in the quadrature bench at typical with mismatch off (2026-12-22).
+Each step was weighed by the kit's mismatch for that device. The devices on
+the path of the lane's rising edge set the spread: the first nfet of the a
+side (0.10 to 0.13 ps per mV), the second pfet, the driver and the first pfet
+of the b side. Two changes were made on top of the second attempt. The
+feedback resistors went to 19 kohm (w = 0.69, l = 40), so the coupling node
+is within 2 mV of its final level 4.5 ns after start. The input pair's tail
+went to 250 uA with loads of half the resistance, which keeps the swing,
+halves the load RC and steepens the inverters' input edges. The quadrature
+bench (signoff sim) gave a worst pair of 2.48 degrees at typical, 2.62 at
+slow and 1.64 at fast, every sample within 3 degrees. The random delay spread
+of one buffer is 0.91 ps at typical and 1.12 ps at slow. Taken alone,
+div_quad's outputs reach 1.54, 1.70 and 1.37 degrees and the buffers 2.64,
+3.17 and 1.72 degrees. The four buffers draw 12.2 mW at typical (11.0 slow,
+14.6 fast) against the 9.0 mW budget, and the lane duty cycle is 48.4 to
+49.4 % at typical, 49.5 to 51.1 % at slow and 48.2 to 49.1 % at fast. Each
+ib_pb input of the buffers now carries about 1.6 pF of gate (0.23 pF before).
+
+1.66 The jitter rows had no figure
+----------------------------------
+
+Until 2026-12-22 the model bench printed no jitter, so the jitter and
+jitter_stretch rows could not be judged. The bench now measures, at the band
+and control voltage the model locks at, the oscillator's impulse sensitivity
+function from 20 kicks of 2 fC in one transient against an unkicked run
+(trap, 200 steps a cycle), the noise current into the held tank at 12 points
+of the cycle, and the pump's output noise with both sources on, scaled by
+the reset overlap over the 8 ns period. loopsim shapes these, the filter
+resistors and a crystal of -130 dBc/Hz at 10 kHz with a -150 dBc/Hz floor
+through the linearised loop, and integrates 10 kHz to 62.5 MHz. The estimate
+is 0.517 ps typical, 0.597 ps slow and 0.455 ps fast (model bench, signoff
+sim), of which the pump gives 0.48 to 0.57 ps, mostly the flicker noise of
+its NMOS reference diode carried by the mirrors. The noise runs add about
+1.5 minutes a corner.
+
+1.67 The held tank reads the coil's noise below 1 MHz
+-----------------------------------------------------
+
+With both tank nodes held for .noise, the coil's 5 ohm series resistance
+shorted the tank at low frequency, so the current into the holding sources
+from 1 kHz to 100 kHz held a flat 4kT/R term that never reaches the tank of
+the running oscillator (seen on 2026-12-22). The white density is therefore
+read at the carrier, where the coil appears as its parallel loss (about
+2e-22 A^2/Hz in all at typical), and the flicker coefficient is taken from
+the difference between 1 kHz and 100 kHz, which removes the flat term.
+
+1.68 Divider stopped in one mismatch sample at slow and cold
+------------------------------------------------------------
+
+In the crossing run at ss, 1.71 V and -40 C (make crossings, quadrature
+bench, 2026-12-22, div_quad extracted), sample 13 of 20 gave no phase edges
+in two runs. Its operating point had vb_var near 0 V and ib_dq at 0.62 to
+0.70 V against 0.87 V in the other samples, so div_quad's tail was off and
+its outputs sat at vdd. The bias cell appears to rest in its low-current
+state there. A bias start-up check at slow and cold under mismatch is
+needed before a fix, and none is built yet.
+
+1.69 Quadrature missed at slow and cold
+---------------------------------------
+
+At ss, 1.71 V and -40 C the worst pair over 19 samples was 9.19 deg against
+3 deg (make crossings, quadrature bench, 2026-12-22, the phase_buffer of
+section 1.65), while div_quad's own spacing error stayed within 1.69 deg.
+The other three crossings gave 1.70, 2.31 and 1.97 deg. The lane buffers add
+the error at cold, and whether they are unsettled or spread by mismatch is
+not yet known.
+
+1.70 K_VCO flatness and inversion margin at the temperature crossings
+---------------------------------------------------------------------
+
+The vco bench gave kvco_ratio 2.045 at ss, 1.71 V and -40 C against 1.22,
+with K_VCO falling to 75 MHz/V at 0.605 V in bands 6 and 7, and an inversion
+margin of 0.187 V at ff, 1.71 V and 125 C against 0.2 V (XMvn2, band 0,
+threshold 0.799 V) (make crossings, 2026-12-22, schematic with extracted
+div_quad). Both rows are met at the locked corners. The varactor taps need
+moving so that the lock region stays on the steep part of the curve when
+cold, with 0.2 V kept to inversion when hot.

@@ -140,15 +140,41 @@ double lock_region_gain(const Oscillator& oscillator, const Params& params, int 
     return (oscillator.frequency(band, high) - oscillator.frequency(band, low)) / (high - low);
 }
 
-Analysis analyse(const Params& params, const LogicTables& tables)
+// The detector acts on average half a reference period after the phase it
+// compares, and its own delay comes on top.
+double detector_delay(const Params& params)
+{
+    return 0.5 * params.ref_period() + params.pfd_delay;
+}
+
+LinearLoop linear_loop(const Params& params, int band, double vtune, int trim)
 {
     Oscillator oscillator(params);
     Pump pump(params);
+    PumpCurrents currents = pump.currents(trim, vtune);
+    VtuneLoad load = vtune_load_at(params, vtune);
+    return {lock_region_gain(oscillator, params, band, vtune), 0.5 * (currents.up + currents.down),
+            detector_delay(params), static_cast<double>(params.n_div), tuning_lag_at(params, vtune),
+            params.filter, load, Filter(params.filter, load, 1.0, 0.0)};
+}
 
-    // The detector acts on average half a reference period after the phase it
-    // compares, and its own delay comes on top.
+std::complex<double> LinearLoop::vtune_to_phase(std::complex<double> s) const
+{
+    return 2 * pi * kvco * lag_factor(lag, s) / s;
+}
+
+std::complex<double> LinearLoop::open_loop(double freq) const
+{
+    std::complex<double> s(0, 2 * pi * freq);
+    return icp / (2 * pi) * filter.transimpedance(s) * vtune_to_phase(s) / n * std::exp(-s * delay);
+}
+
+Analysis analyse(const Params& params, const LogicTables& tables)
+{
+    Oscillator oscillator(params);
+
     Analysis result;
-    result.delay = 0.5 * params.ref_period() + params.pfd_delay;
+    result.delay = detector_delay(params);
 
     auto judge = [&](int band, double vtune) {
         JudgedPoint point{};
@@ -158,19 +184,10 @@ Analysis analyse(const Params& params, const LogicTables& tables)
         point.count = half_count(params, tables.search_window, point.freq);
         point.table_band = table_band(tables, point.count);
         point.trim = tables.trim_entry[point.table_band];
-        point.kvco = lock_region_gain(oscillator, params, band, vtune);
-        PumpCurrents currents = pump.currents(point.trim, vtune);
-        point.icp = 0.5 * (currents.up + currents.down);
-
-        Filter filter(params.filter, vtune_load_at(params, vtune), 1.0, 0.0);
-        double n = params.n_div;
-        double delay = result.delay;
-        double gain = point.kvco * point.icp;
-        TuningLag lag = tuning_lag_at(params, vtune);
-        point.figures = loop_figures([&](double f) {
-            std::complex<double> s(0, 2 * pi * f);
-            return gain * lag_factor(lag, s) * filter.transimpedance(s) / (n * s) * std::exp(-s * delay);
-        });
+        LinearLoop loop = linear_loop(params, band, vtune, point.trim);
+        point.kvco = loop.kvco;
+        point.icp = loop.icp;
+        point.figures = loop_figures([&](double f) { return loop.open_loop(f); });
         result.points.push_back(point);
     };
 

@@ -3,8 +3,10 @@
 // ============================================================================
 #pragma once
 
+#include "filter.hpp"
 #include "logic.hpp"
 #include "params.hpp"
+#include "vtune_load.hpp"
 
 #include <array>
 #include <complex>
@@ -50,6 +52,24 @@ struct JudgedPoint {
     double icp;
     LoopFigures figures;
 };
+
+// Linearised loop at one band, control voltage and trim
+struct LinearLoop {
+    double       kvco;    // Hz/V
+    double       icp;
+    double       delay;
+    double       n;
+    TuningLag    lag;
+    FilterValues values;
+    VtuneLoad    load;
+    Filter       filter;
+
+    // Output phase per volt at vtune, 2 pi K_VCO times the lag over s
+    std::complex<double> vtune_to_phase(std::complex<double> s) const;
+    std::complex<double> open_loop(double freq) const;
+};
+
+LinearLoop linear_loop(const Params& params, int band, double vtune, int trim);
 
 struct Analysis {
     double delay;

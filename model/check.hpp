@@ -24,3 +24,5 @@ void params_tests();
 void filter_tests();
 void analysis_tests();
 void loop_tests();
+void noise_tests();
+void oscillator_tests();

@@ -5,6 +5,7 @@
 
 #include "analysis.hpp"
 #include "logic.hpp"
+#include "noise.hpp"
 #include "params.hpp"
 #include "runs.hpp"
 #include "trace.hpp"
@@ -13,6 +14,7 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
+#include <cstdio>
 #include <fstream>
 #include <functional>
 #include <iomanip>
@@ -225,6 +227,54 @@ int speed_command(const Options& options, std::ostream& out)
     return 0;
 }
 
+// ----------------------------------------------------------------------------
+// jitter
+// ----------------------------------------------------------------------------
+int jitter_command(const Options& options, std::ostream& out)
+{
+    Params params = read_params(options.text("params"));
+    NoiseInputs inputs = read_noise(options.text("noise"));
+    LoopNoise noise(params, inputs);
+    double carrier = params.f_ref * params.n_div;
+
+    auto share = [&](double NoiseShares::*source) {
+        return integrated_jitter([&](double f) { return noise.at(f).*source; },
+                                 jitter_low_hz, jitter_high_hz, carrier);
+    };
+    double total = integrated_jitter([&](double f) { return noise.at(f).total(); },
+                                     jitter_low_hz, jitter_high_hz, carrier);
+
+    // 20 rows a decade, the last at the top of the band
+    std::ofstream table(options.text("out"));
+    if (!table)
+        throw std::runtime_error("cannot write " + options.text("out"));
+    table << "# Estimate of the closed-loop single-sideband phase noise at the " << carrier * 1e-9
+          << " GHz output, dBc/Hz, written by loopsim jitter, corner " << params.corner << ", band "
+          << inputs.band << ", vtune " << inputs.vtune << " V, trim " << inputs.trim << "\n";
+    table << "freq_hz total vco pump filter reference\n";
+    int rows = static_cast<int>(std::ceil(std::log10(jitter_high_hz / jitter_low_hz) * 20));
+    for (int k = 0; k <= rows; ++k) {
+        double f = std::min(jitter_low_hz * std::pow(10.0, k / 20.0), jitter_high_hz);
+        NoiseShares at = noise.at(f);
+        char line[200];
+        std::snprintf(line, sizeof line, "%.6e %.2f %.2f %.2f %.2f %.2f\n", f, 10 * std::log10(at.total()),
+                      10 * std::log10(at.vco), 10 * std::log10(at.pump), 10 * std::log10(at.filter),
+                      10 * std::log10(at.reference));
+        table << line;
+    }
+    if (!table)
+        throw std::runtime_error("cannot write " + options.text("out"));
+
+    LoopFigures figures = loop_figures([&](double f) { return noise.loop().open_loop(f); });
+    figure(out, "jitter_ps", total * 1e12, 4);
+    figure(out, "jitter_vco_ps", share(&NoiseShares::vco) * 1e12, 4);
+    figure(out, "jitter_pump_ps", share(&NoiseShares::pump) * 1e12, 4);
+    figure(out, "jitter_filter_ps", share(&NoiseShares::filter) * 1e12, 4);
+    figure(out, "jitter_ref_ps", share(&NoiseShares::reference) * 1e12, 4);
+    figure(out, "jitter_loop_bw_mhz", figures.unity_hz * 1e-6, 3);
+    return 0;
+}
+
 struct Command {
     std::vector<std::string> options;
     std::function<int(const Options&, std::ostream&)> run;
@@ -238,6 +288,7 @@ const std::map<std::string, Command>& commands()
         {"step",      {{"params", "band", "trim", "vctrl", "lead", "cycles", "out"}, step_command}},
         {"compare",   {{"transistor", "model", "cycles"}, compare_command}},
         {"speed",     {{"params", "runs"}, speed_command}},
+        {"jitter",    {{"params", "noise", "out"}, jitter_command}},
     };
     return table;
 }
@@ -256,7 +307,7 @@ int run_command(const std::vector<std::string>& words, std::ostream& out, std::o
         return found->second.run(options, out);
     } catch (const UsageError& error) {
         err << "loopsim: " << error.what() << "\n"
-            << "usage: loopsim analyse|coldstart|step|compare|speed --option value ...\n";
+            << "usage: loopsim analyse|coldstart|step|compare|speed|jitter --option value ...\n";
         return 2;
     } catch (const std::exception& error) {
         err << "loopsim: " << error.what() << "\n";

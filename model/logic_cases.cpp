@@ -122,6 +122,15 @@ Params corner(const std::string& name)
     return with_map(slurp(path), path);
 }
 
+Params tuning_table(const std::string& name)
+{
+    std::string path = std::string(map_folder) + "tuning_" + name + ".txt";
+    std::ifstream probe(path);
+    if (!probe)
+        throw std::runtime_error("no " + name + " tuning table (" + path + "), run make tuning-tables");
+    return with_map(slurp(path), path);
+}
+
 Params typical()
 {
     return corner("typical");
@@ -385,6 +394,88 @@ Outcome odd_counts()
     return {odd > 0 && even > 0 && outside == 0, detail};
 }
 
+// ----------------------------------------------------------------------------
+// Held band over temperature
+// ----------------------------------------------------------------------------
+// Thermal drift takes milliseconds, and the loop settles in about a
+// microsecond, so a ramp of tens of microseconds is already quasi-static. The
+// tracking error grows with the rate while the end state does not move, so the
+// faster of the two ramps is the harder one.
+const double hold_settle = 2e-6;
+const double hold_after  = 10e-6;
+
+struct HoldWatch {
+    int    losses   = 0;
+    double lost_at  = -1;     // first loss
+    double relocked = -1;     // latest relock
+    double low      = 1e9;    // locked vctrl since the latest lock
+    double high     = -1e9;
+};
+
+Outcome held_band(const std::string& searched, const std::string& held, double ramp)
+{
+    Params start = tuning_table(searched);
+    Params end = tuning_table(held);
+    Loop loop(start, LoopSetup{});
+    PhaseMonitor monitor(loop);
+    loop.run_until(run_limit, [&]() { return loop.locked_at() >= 0 || loop.failed_at() >= 0; });
+    if (loop.locked_at() < 0)
+        return {false, "no lock on the " + searched + " table"};
+    int band = loop.band();
+    double locked_vctrl = loop.vctrl();
+
+    // Tuning ramp and lock watch
+    double begin = loop.time() + hold_settle;
+    loop.oscillator().drift_toward(end, [begin, ramp](double at) {
+        return std::clamp((at - begin) / ramp, 0.0, 1.0);
+    });
+    HoldWatch watch;
+    bool was_locked = true;
+    loop.on_ref = [&](long, double at) {
+        bool locked = loop.outputs().locked;
+        if (was_locked && !locked) {
+            ++watch.losses;
+            if (watch.lost_at < 0)
+                watch.lost_at = at;
+        }
+        if (!was_locked && locked) {
+            watch.relocked = at;
+            watch.low = 1e9;
+            watch.high = -1e9;
+        }
+        was_locked = locked;
+        if (locked) {
+            watch.low = std::min(watch.low, loop.vctrl());
+            watch.high = std::max(watch.high, loop.vctrl());
+        }
+    };
+
+    // A loss must be followed by a relock that lasts hold_after
+    double finish = begin + ramp + hold_after;
+    loop.run_until(finish);
+    if (!loop.outputs().locked)
+        loop.run_until(loop.time() + run_limit, [&]() { return loop.outputs().locked || loop.failed_at() >= 0; });
+    if (loop.outputs().locked && watch.relocked >= 0)
+        loop.run_until(std::max(finish, watch.relocked + hold_after));
+    bool lasting = loop.outputs().locked && (watch.losses == 0 || loop.time() - watch.relocked >= hold_after - 1e-9);
+
+    long last = monitor.last_complete(loop.time());
+    long first = watch.losses ? last - lock_clean_cycles + 1 : monitor.last_complete(begin);
+    double worst = monitor.worst(first, last);
+    bool inside = watch.low >= start.window_low - 1e-6 && watch.high <= start.window_high + 1e-6;
+    std::string detail = format("band %.0f locked at %.3f V", band, locked_vctrl)
+                       + format(", band %.0f at %.3f V at the end", loop.band(), loop.vctrl())
+                       + format(", vctrl %.3f to %.3f V in the last lock", watch.low, watch.high)
+                       + format(", worst error %.1f ps", worst * 1e12);
+    if (watch.losses == 0)
+        detail += ", lock held";
+    else
+        detail += format(", lost at %.2f us into the ramp, %.0f losses, ", (watch.lost_at - begin) * 1e6, watch.losses)
+                + (lasting ? format("last relock %.2f us after the first loss", (watch.relocked - watch.lost_at) * 1e6)
+                           : std::string(loop.failed_at() >= 0 ? "fail raised" : "no lasting relock"));
+    return {lasting && inside && worst <= lock_error_limit, detail};
+}
+
 Outcome registers()
 {
     Logic logic;
@@ -469,6 +560,10 @@ int main()
         {"fbc stopped mid-window raises fail code 2", [] { return fbc_stopped(2e-6); }},
         {"odd and even half-count totals over the fbc phase", odd_counts},
         {"APB registers read back, read-only ones ignore writes", registers},
+        {"band searched at -40 C held or relocked as the tuning moves to 125 C in 20 us", [] { return held_band("cold", "hot", 20e-6); }},
+        {"band searched at -40 C held or relocked as the tuning moves to 125 C in 80 us", [] { return held_band("cold", "hot", 80e-6); }},
+        {"band searched at 125 C held or relocked as the tuning moves to -40 C in 20 us", [] { return held_band("hot", "cold", 20e-6); }},
+        {"band searched at 125 C held or relocked as the tuning moves to -40 C in 80 us", [] { return held_band("hot", "cold", 80e-6); }},
     };
 
     int failures = 0;

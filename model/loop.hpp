@@ -52,6 +52,7 @@ public:
 
     Logic&       logic();
     Filter&      filter() { return filter_; }
+    Oscillator&  oscillator() { return oscillator_; }
     Pump&        pump() { return pump_; }
     const Params& params() const { return params_; }
 

@@ -4,6 +4,7 @@
 #include "oscillator.hpp"
 
 #include <cmath>
+#include <utility>
 
 namespace loopsim {
 
@@ -17,10 +18,9 @@ const double gauss_node[4]   = {-0.8611363115940526, -0.3399810435848563,
 const double gauss_weight[4] = {0.3478548451374538, 0.6521451548625461,
                                 0.6521451548625461, 0.3478548451374538};
 
-}  // namespace
-
-Oscillator::Oscillator(const Params& params)
+std::array<MonotoneCubic, 16> tuning_curves(const Params& params)
 {
+    std::array<MonotoneCubic, 16> curves;
     for (int band = 0; band < 16; ++band) {
         std::vector<double> volts;
         std::vector<double> freqs;
@@ -28,8 +28,30 @@ Oscillator::Oscillator(const Params& params)
             volts.push_back(point.vtune);
             freqs.push_back(point.freq);
         }
-        curves_[band] = MonotoneCubic(volts, freqs);
+        curves[band] = MonotoneCubic(volts, freqs);
     }
+    return curves;
+}
+
+}  // namespace
+
+Oscillator::Oscillator(const Params& params) : curves_(tuning_curves(params))
+{
+}
+
+void Oscillator::drift_toward(const Params& other, std::function<double(double)> weight)
+{
+    drifted_ = tuning_curves(other);
+    weight_ = std::move(weight);
+}
+
+double Oscillator::frequency_at(int band, double vtune, double time) const
+{
+    double freq = frequency(band, vtune);
+    if (!weight_)
+        return freq;
+    double share = weight_(time);
+    return share <= 0 ? freq : freq + share * (drifted_.at(band).value(vtune) - freq);
 }
 
 double Oscillator::frequency(int band, double vtune) const
@@ -54,8 +76,10 @@ double Oscillator::cycles(int band, const std::function<double(double)>& vtune, 
     for (int piece = 0; piece < pieces; ++piece) {
         double centre = start + (piece + 0.5) * width;
         double sum = 0;
-        for (int i = 0; i < 4; ++i)
-            sum += gauss_weight[i] * frequency(band, vtune(centre + 0.5 * width * gauss_node[i]));
+        for (int i = 0; i < 4; ++i) {
+            double at = centre + 0.5 * width * gauss_node[i];
+            sum += gauss_weight[i] * frequency_at(band, vtune(at), at);
+        }
         total += 0.5 * width * sum;
     }
     return total;

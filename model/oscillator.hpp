@@ -24,8 +24,14 @@ public:
     // Cycles run from start to start + span while vtune follows the given curve
     double cycles(int band, const std::function<double(double)>& vtune, double start, double span) const;
 
+    // Tuning that moves toward another table as weight(time) goes from 0 to 1
+    void drift_toward(const Params& other, std::function<double(double)> weight);
+    double frequency_at(int band, double vtune, double time) const;
+
 private:
     std::array<MonotoneCubic, 16> curves_;
+    std::array<MonotoneCubic, 16> drifted_;
+    std::function<double(double)> weight_;
 };
 
 // Control voltage the tank sees, from vtune and its lag

@@ -1,0 +1,311 @@
+===============
+SWARQ datasheet
+===============
+
+1 Description
+=============
+
+SWARQ is a 4.0 GHz integer-N charge-pump PLL on SKY130. It multiplies a
+125 MHz reference by 32 and divides the oscillator by 2 in quadrature, so
+four phases at 2.0 GHz (I, Q, Ibar and Qbar) reach the clock inputs of the
+four lanes of an on-chip serial link. The supply is 1.8 V +-5 % and the
+junction temperature range is -40 to 125 C.
+
+The loop is type II and third order, with a loop bandwidth (the unity-gain
+frequency of the open loop) of 3 MHz. The oscillator is a tail-biased NMOS
+cross-coupled LC oscillator with a 4-bit binary MIM bank switched by
+nfet_01v8_lvt devices. Its varactor is split into three pfet_01v8 gate
+varactor pairs, which are coupled to the tank by MIM capacitors and biased
+from staggered taps of a high-poly ladder. The sum of the three C-V curves
+flattens K_VCO over mid control +-0.25 V, and no varactor enters inversion
+over the control window. A pump-current trim chosen for the
+frequency each band runs at holds K_VCO * I_CP, and with it the bandwidth,
+over bands and corners.
+
+The control logic pll_ctrl is SystemVerilog and runs on clk, the reference
+divided by 2 (62.5 MHz). After reset it enables the bias, presets vctrl to
+vdd/2 with band 8, searches the band by counting both edges of fbc against
+the reference, picks the pump trim, and releases the loop. Lock is declared
+from the detector's phase flag wide. The analog blocks are hand-written SPICE
+subcircuits, and the quadrature divider div_quad is drawn, so every bench
+that holds it simulates its extraction.
+
+2 Block diagram
+===============
+
+The following diagram shows the blocks and the signals between them.
+
+::
+
+    ref 125M ──►┌─────┐ up,dn ┌─────────────┐ vctrl ┌─────────────┐ vtune ┌─────┐ outp,outn ┌──────┐
+                │ pfd ├──────►│ charge_pump ├──────►│ loop_filter ├──────►│ vco ├═══════════╡ coil │
+         ┌─────►└─────┘       └──────▲──────┘       └─────────────┘       └──▲──┘           └──────┘
+         │ fb 125M            trim[3:0], preset                           band[3:0]   ║ 4 GHz
+    ┌────┴─────┐ 1G ┌──────────┐ I 2G ┌──────────┐◄═══════════════════════════════════╝
+    │ div_tspc │◄───┤ div_cml2 │◄─────┤ div_quad │── I,Q 2G ──► phase_buffer x4 ──► 4 lanes each
+    └────┬─────┘    └──────────┘      └──────────┘   (Q carries a dummy div_cml2 input)
+         │ fb ──► clk_div2 ──► fbc 62.5M ─┐
+    ref ─┴──────► clk_div2 ──► clk 62.5M ─┴──► pll_ctrl (sequencer, band search, trim, lock detect, registers)
+                                               bias ──► every block (currents, vb_var)
+
+The coil is a pi model of 2.0 nH differential with a Q of 10 at 4 GHz and
+lies outside every drawn block. Each phase drives four
+sky130_fd_sc_hd__clkinv_8 lane inputs over an estimated 600 um met4 spine.
+
+3 Pins
+======
+
+The analog macro (the subcircuit pll) has the pins given in the following
+table. The static codes are driven by pll_ctrl.
+
+======================  =========  ==========================================================
+Pin                     Direction  Function
+======================  =========  ==========================================================
+vdd, vss                supply     1.8 V +-5 % and ground
+ref                     in         125 MHz reference
+en_bias                 in         enables the bias generator
+en_vco                  in         enables the oscillator
+en_pfd                  in         enables the phase-frequency detector
+en_cp                   in         enables the charge pump
+preset                  in         ties vctrl to vdd/2 through a transmission gate
+band0 to band3          in         MIM bank code, band 0 has the least capacitance
+trim0 to trim3          in         pump current trim, 16 steps
+ph0, ph1, ph2, ph3      out        I, Q, Ibar and Qbar at 2.0 GHz, each to four lane inputs
+fb                      out        feedback clock, the oscillator divided by 32
+fbc                     out        fb divided by 2, counted by the band search
+clk                     out        ref divided by 2, the clock of pll_ctrl
+wide                    out        phase flag of the detector, for lock detection
+vctrl                   analog     pump output and filter node, for observation
+======================  =========  ==========================================================
+
+pll_ctrl has the pins given in the following table.
+
+======================  =========  ==========================================================
+Pin                     Direction  Function
+======================  =========  ==========================================================
+clk                     in         62.5 MHz from the macro
+rst_n                   in         asynchronous reset, active low
+fbc                     in         counted clock from the macro
+wide                    in         phase flag from the macro
+psel, penable, pwrite   in         APB control
+paddr[5:0]              in         APB address
+pwdata[7:0]             in         APB write data
+prdata[7:0]             out        APB read data
+pready                  out        always high, no wait states
+en_bias to en_cp        out        enables of the macro
+preset                  out        vctrl preset
+band[3:0], trim[3:0]    out        band and pump trim in use
+locked, fail            out        status, also in STATUS
+======================  =========  ==========================================================
+
+4 Registers
+===========
+
+4.1 Register map
+----------------
+
+The register block is APB with 6-bit addresses, 8-bit data and no wait
+states. After reset the sequencer starts by itself, so a cold start needs no
+access. The registers are given in the following table.
+
+==========  =============  ======  =========  ================================================================
+Address     Name           Access  Reset      Bits
+==========  =============  ======  =========  ================================================================
+0x00        CONTROL        rw      0x03       0 start, 1 auto_relock, 2 manual (MANUAL codes, no search),
+                                              3 restart (write 1, self-clearing, reads 0)
+0x01        STATUS         ro      0x00       0 locked, 1 lost (sticky, cleared by restart or a new start),
+                                              2 fail, 6:4 fail code (0 none, 1 count out of range,
+                                              2 handshake time-out)
+0x02        STATE          ro      0x01       3:0 sequencer state
+0x03        MANUAL         rw      0x88       3:0 band, 7:4 trim
+0x04        CODES          ro      0x88       3:0 band in use, 7:4 trim in use
+0x05        SEARCH_WINDOW  rw      160        clk cycles in a count window (0 gives 256)
+0x06        LOCK_WINDOW    rw      64         clean clk cycles before lock
+0x07        TARGET_LO      rw      0x40       target half-count, bits 7:0
+0x08        TARGET_HI      rw      0x01       0 target bit 8
+0x09        COUNT_LO       ro      0x00       last count, bits 7:0 (half-counts of fbc)
+0x0A        COUNT_HI       ro      0x00       0 last count bit 8
+0x10-0x17   TRIM_TABLE     rw      generated  entry 2k in 3:0 and entry 2k+1 in 7:4 of 0x10+k
+0x20-0x2F   TYPICAL_COUNT  rw      generated  typical half-count of band b minus 256, at 0x20+b
+==========  =============  ======  =========  ================================================================
+
+The reset values of TRIM_TABLE and TYPICAL_COUNT are generated from the
+model bench's parameter file of the typical corner. The target of 320
+half-counts is 4.0 GHz in a window of 160 clk cycles, and one half-count is
+12.5 MHz.
+
+4.2 Sequencer states
+--------------------
+
+STATE reads the values given in the following table.
+
+=====  ===========================================
+Value  State
+=====  ===========================================
+0      OFF (start low)
+1      BIAS (32 cycles)
+2      PRESET (band 8, 20 cycles)
+3      SETTLE (8 cycles)
+4      COUNT
+5      HANDSHAKE (16-cycle time-out)
+6      DECIDE
+7      ACQUIRE (pump on)
+8      LOCKED
+9      FAIL (held until restart)
+=====  ===========================================
+
+The band search is binary from the MSB, and a fifth window counts the
+unmeasured neighbour of the last band, so the band whose count is nearer the
+target is kept. If that count misses the target by more than 4 half-counts,
+fail is raised with code 1. The phase flag is sampled on clk, so every second
+reference cycle's flag is seen. Lock is declared after LOCK_WINDOW clean clk
+cycles, and loss of lock after 4 flagged samples in 16 cycles, which restarts
+the sequence from PRESET when auto_relock is set.
+
+5 Results by corner
+===================
+
+5.1 Corners and sources
+-----------------------
+
+Every row is judged at the corners given in the following table unless the
+row names fewer.
+
+=======  =======  ======  ===========  ========================
+Corner   Process  vdd     Temperature  Resistors and capacitors
+=======  =======  ======  ===========  ========================
+typical  tt       1.80 V  27 C         typical
+slow     ss       1.71 V  125 C        high
+fast     ff       1.89 V  -40 C        low
+=======  =======  ======  ===========  ========================
+
+Each figure names its source. A schematic figure comes from the hand-written
+netlists, which carry junction areas and estimated wire loads. Where the
+bench holds div_quad, its capacitance-only extraction from Magic replaces
+the schematic. A model figure comes from loopsim with every parameter
+measured by the model bench at the same corner. The loop bench's settling
+run drives the transistor detector, pump, filter and bias with the
+oscillator and divider fitted to their measurements at that corner, and its
+locked and step runs are transistors throughout. Jitter figures are
+estimates and are marked so.
+
+5.2 Results
+-----------
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin results
+   :end-before: .. end results
+
+6 Band map
+==========
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin band-map
+   :end-before: .. end band-map
+
+.. figure:: plots/tuning_bands.png
+   :width: 100%
+
+   Tuning curves of the 16 bands at the three corners (vco bench, schematic
+   with div_quad extracted). The bands that reach 4.0 GHz are stepped
+   finely.
+
+7 Loop parameters
+=================
+
+The loop filter is given in the following table. It was solved on the
+measured vtune admittance of the oscillator, which takes the place of C3.
+
+=======  ============  =============================================
+Element  Value         Device
+=======  ============  =============================================
+R1       6.5 kohm      res_high_po, as wide as the pump's reference resistor
+C1       60 pF         30 x cap_mim_m3_1 of 2.0 pF
+C2       0.25 pF       cap_mim_m3_1
+R3       250 ohm       res_high_po
+C3       measured      the oscillator's vtune input (section 5.2)
+=======  ============  =============================================
+
+The pump current is a base plus 16 binary trim steps, and its reference is a
+fraction of vdd across a resistor of the same kind as R1, so I_CP * R1 moves
+only with vdd. The model includes the detector's sampling delay and the
+measured filter impedance.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin loop
+   :end-before: .. end loop
+
+.. figure:: plots/lock_step.png
+   :width: 100%
+
+   Response to a 0.7 ns phase step at the three corners, transistors (loop
+   bench step run, div_quad extracted) against loopsim from the same start
+   (model).
+
+8 Budgets
+=========
+
+The budgets below are those of the SWARQ architecture, section 5, set
+against the results of the run.
+
+8.1 Jitter
+----------
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin jitter-budget
+   :end-before: .. end jitter-budget
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin phase-noise
+   :end-before: .. end phase-noise
+
+8.2 Power
+---------
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin power-budget
+   :end-before: .. end power-budget
+
+8.3 Lock time
+-------------
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin lock-budget
+   :end-before: .. end lock-budget
+
+The plan's five count windows of 2.69 us and its 0.3 us of oscillator
+start-up are set against the search step together.
+
+9 Crossings
+===========
+
+The crossings are the corners that the specification's ranges allow beyond
+the three signed-off corners (slow and cold, fast and hot at low supply, and
+passives against transistors), each run once outside CI with the shortest
+bench of each block.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin crossings
+   :end-before: .. end crossings
+
+10 Layout
+=========
+
+div_quad is drawn by a gdstk script and measures 38.4 x 64.8 um. It is
+checked by Magic for DRC and extraction and by netgen for LVS.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin layout
+   :end-before: .. end layout
+
+.. figure:: plots/div_quad_layout.png
+   :width: 60%
+
+   div_quad as drawn, from the GDS that the layout script writes.
+
+11 Open items
+=============
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin unmet
+   :end-before: .. end unmet

@@ -1,0 +1,6 @@
+# ---------------------------------------------------------------------------
+# tie_padding.tcl   Site padding beside sky130hd tie cells
+# ---------------------------------------------------------------------------
+
+# conb_1 next to some cells breaks npc.2, so it keeps one free site each side
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

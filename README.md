@@ -23,41 +23,7 @@ The varactor pairs are biased from taps 0.8 V apart (the top tap divided from vd
 
 ## 2 Results
 
-The following table gives the figures of the `signoff run` that CI made on a clean clone of this revision (`bash .ci/run` with an empty HOME), at the three corners of the locked limits (typical: tt, 1.80 V, 27 C; slow: ss, 1.71 V, 125 C, high R and C; fast: ff, 1.89 V, -40 C, low R and C). div_quad is drawn by layout/div_quad.py (38.4 x 64.8 um, 2,487 um2, no DRC error in Magic and KLayout, an LVS match in netgen), and every bench that holds it simulates its capacitance-only extraction from Magic. Figures marked "with extracted div_quad" come from transistors with that extraction and the other blocks' schematics, which carry junction areas and estimated wire loads; figures marked schematic come from benches without div_quad. Model figures come from loopsim, the event-driven loop model around the Verilated pll_ctrl, with every parameter measured by the model bench at that corner.
-
-| Figure | Limit | typical | slow | fast | Bench and source |
-|---|---|---|---|---|---|
-| Lowest frequency, all bands, window ends (GHz) | at most 3.90 | 3.622 | 3.427 | 3.843 | vco bench, schematic with extracted div_quad |
-| Highest frequency, all bands, window ends (GHz) | at least 4.10 | 4.440 | 4.238 | 4.652 | vco bench, schematic with extracted div_quad |
-| Least adjacent-band overlap (%) | at least 30 | 57.2 | 52.0 | 58.1 | vco bench, schematic with extracted div_quad |
-| Supply pushing, bands 0, 8, 15 (MHz/V) | at most 60 | 3.1 | 18.0 | 7.9 | vco bench, schematic with extracted div_quad |
-| Peak voltage across an oscillator device (V) | at most 1.95 (stretch) | 2.14 | 1.97 | 2.30 | vco bench, schematic with extracted div_quad |
-| K_VCO largest over least, mid control +- 0.25 V | at most 1.22 (own) | 1.053 | 1.078 | 1.138 | vco bench, schematic with extracted div_quad |
-| Least varactor margin to inversion (V) | at least 0.2 (own) | 0.279 | 0.236 | 0.287 | vco bench, schematic with extracted div_quad |
-| K_VCO at 4.0 GHz (MHz/V) | none | 144.2 | 157.8 | 130.8 | vco bench, schematic with extracted div_quad |
-| vtune load at mid control, 1 MHz (pF) | none | 2.09 | 1.96 | 2.19 | vco bench, schematic with extracted div_quad |
-| Largest dummy-node error, window, locked cycle (mV) | at most 20 (own) | 37.3 | 36.3 | 41.5 | pump bench, schematic |
-| Largest net pump charge a locked cycle (fC) | at most 7 (own) | 5.88 | 5.29 | 8.51 | pump bench, schematic |
-| I_CP at mid control, trim 8 (uA) | none | 688 | 545 | 864 | pump bench, schematic |
-| Reference sideband, worst of 0.45 V, mid control and vdd - 0.45 V (dBc) | at most -42 | -91.3 | -81.9 | -83.2 | pfdcp bench, schematic detector, pump and filter; K_VCO and vtune load from the oscillator with extracted div_quad |
-| Static phase error, no offset trim, same points (ps) | at most 30 (stretch) | 9.9 | 13.4 | 9.7 | pfdcp bench, as above |
-| Worst adjacent-pair error of the four 2.0 GHz phases, 20 mismatch samples (deg) | at most 3 | 6.16 | 6.66 | 4.36 | quadrature bench, extracted div_quad, other blocks schematic |
-| Least sample of the same (deg) | none | 0.56 | 1.01 | 0.62 | quadrature bench, extracted div_quad, other blocks schematic |
-| div_quad's own I-to-Q spacing error, no mismatch (deg) | at most 0.5 (own) | 0.122 | 0.158 | 0.082 | signoff/div_quad.toml, extracted div_quad with its loads |
-| Least loop bandwidth, every band (MHz) | at least 2.25 | 2.80 | 2.85 | 2.48 | model bench, model |
-| Greatest loop bandwidth, every band (MHz) | at most 3.75 | 3.22 | 3.22 | 3.12 | model bench, model |
-| Least phase margin, every band (deg) | at least 50 | 54.4 | 53.4 | 56.1 | model bench, model |
-| Closed-loop -3 dB bandwidth, least and greatest (MHz) | none | 4.84 and 5.50 | 4.72 and 5.59 | 4.21 and 5.26 | model bench, model |
-| Cold start to lock (us) | at most 20 | 17.02 | 16.38 | 17.10 | model bench, model |
-| Band map against a 200 ns run (MHz) | none | -0.53 | -0.58 | -0.15 | model bench, schematic with extracted div_quad |
-| Largest ref-to-fb offset, last 20 cycles (ps) | at most 50 | 14.5 | 17.7 | 10.0 | loop bench, settling run (fitted oscillator and divider, other blocks schematic) |
-| Phase error at the start of the run (ps) | at least 500 | 699 | 700 | 699 | loop bench, settling run (fitted oscillator and divider, other blocks schematic) |
-| Offset drift over the last 20 cycles (ps) | at most 5 (own) | 2.02 | 2.41 | 1.87 | loop bench, settling run (fitted oscillator and divider, other blocks schematic) |
-| Right count and correcting move | 1 and 1 (own) | 1 and 1 | 1 and 1 | 1 and 1 | loop bench, locked run, extracted div_quad, other blocks schematic |
-| Supply power of the locked loop (mW) | at most 36 (typical) | 22.4 | 20.9 | 25.0 | loop bench, locked run, extracted div_quad, other blocks schematic |
-| Model against transistors, phase step (%) | at most 20 | 1.7 | 3.0 | 2.7 | loop bench, step run (extracted div_quad, other blocks schematic) and loopsim |
-| Phase flag: fb 2 ns early, 1 ns late, aligned | 1, 1, 0 (own) | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | pfdwide bench, schematic |
-| Failed cases and cases of the logic bench | 0 and at least 8 | 0 and 24 | | | logic bench, RTL in loopsim and Icarus |
+The per-corner figures of every row, with limit, margin and source (model, schematic, schematic with div_quad extracted, or extracted layout), the band map, the loop parameters, the budgets of the plan against the results, the crossings and the open items are in the SWARQ datasheet (doc/datasheet.rst). Its tables are generated by `make datasheet` from the `signoff run` that CI made on a clean clone, and they name that run. The corners are those of the locked limits (typical: tt, 1.80 V, 27 C; slow: ss, 1.71 V, 125 C, high R and C; fast: ff, 1.89 V, -40 C, low R and C). div_quad is drawn by layout/div_quad.py, and every bench that holds it simulates its capacitance-only extraction from Magic. Model figures come from loopsim, the event-driven loop model around the Verilated pll_ctrl, with every parameter measured by the model bench at that corner. Jitter is an estimate from .noise and the oscillator's impulse sensitivity function, because ngspice has no periodic noise analysis.
 
 The loop bench runs the two-run form of the specification, because one whole transistor run that settles to 5 ps would take about 1 us of simulated time, 20 to 29 minutes a corner in CI. Each of its figures names its run:
 
@@ -67,7 +33,7 @@ The loop bench runs the two-run form of the specification, because one whole tra
 | locked | every block on transistors with the real lane cells, 10 reference cycles from the locked preset with the reference 100 ps early | count_ok, correction_ok, power_mw |
 | step | every block on transistors with the lane pins as capacitances, 28 reference cycles after a 0.7 ns phase step, and loopsim's step from the same start | model_error_pct |
 
-The band and trim of every loop run are the ones that loopsim's cold start around pll_ctrl picks at that corner, so the transistor runs test the logic's choice. The rows of the specification that are not met or not built yet, and every part still to be built, are listed in signoff/pending, which CI prints. The plots in doc/plots were drawn from an earlier revision (before the varactor, pump and filter repair) and are not redrawn yet, except div_quad_layout.png, which `make layout-plot` draws from the GDS that layout/div_quad.py writes.
+The band and trim of every loop run are the ones that loopsim's cold start around pll_ctrl picks at that corner, so the transistor runs test the logic's choice. The loop bench also scales the pump of loopsim's step until it fits the transistor step, and sets that closed-loop bandwidth against the model's (bandwidth_fit_error_pct). The rows of the specification that are not met or not built yet, and every part still to be built, are listed in signoff/pending, which CI prints. doc/plots holds tuning_bands.png, lock_step.png and phase_noise.png, which `make plots` draws from the run named in their titles, and div_quad_layout.png, which `make layout-plot` draws.
 
 ## 3 Register map
 
@@ -103,7 +69,7 @@ The phase flag wide is sampled on clk, so every second reference cycle's flag is
 
 ## 4 Building and testing
 
-The project needs the tools of this machine image: ngspice 45, g++, GNU make, Python 3 with gdstk (installed from PyPI by .ci/run), Verilator 5, Icarus Verilog 13, Magic, netgen, KLayout and `signoff`, the project's sign-off command (see `signoff help`). The kit is read from `$PDK_ROOT/sky130A`.
+The project needs the tools of this machine image: ngspice 45, g++, GNU make, Python 3 with gdstk (installed from PyPI by .ci/run), Verilator 5, Icarus Verilog 13, Magic, netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts ($FLOW_HOME, by default /opt/orfs/flow) and `signoff`, the project's sign-off command (see `signoff help`). The kit is read from `$PDK_ROOT/sky130A`.
 
 The test command, which CI runs through `.ci/run`, is:
 
@@ -116,7 +82,7 @@ It builds the measurement code and loopsim (with the Verilated pll_ctrl) from so
 The main job, the loop bench at the typical corner with its lock and model figures, runs on a fresh machine with:
 
 ```
-make meas model loop-typical
+python3 -m pip install gdstk && make loop-typical
 ```
 
 Other make targets are listed in the following table.
@@ -133,7 +99,11 @@ Other make targets are listed in the following table.
 | `make loop-typical` | runs the loop bench at the typical corner |
 | `make layout` | writes build/gds/div_quad.gds from layout/div_quad.py |
 | `make layout-plot` | draws doc/plots/div_quad_layout.png from that GDS (needs the klayout module of $PYTHON_EXE) |
-| `make plots` | redraws doc/plots from the last sign-off run (needs matplotlib) |
+| `make flow` | runs the stock OpenROAD flow of pll_ctrl (sky130hd, slow and fast corners, 5 % derate) under build/flow and prints its routed slack, router violations and power, as the flow bench does |
+| `make datasheet RUN_NAME="..."` | writes doc/datasheet_results.rst from build/signoff (SIGNOFF_OUT) and checks the datasheet's markup; fails on a figure missing from the run unless DRAFT=1 |
+| `make plots RUN_NAME="..."` | draws the tuning, phase-step and phase-noise plots in doc/plots from the same run (installs matplotlib if needed) |
+| `make crossings` | runs the shortest bench of each block at the crossing corners (signoff/crossings/crossings.toml) and writes doc/crossings.rst; not part of CI |
+| `make tuning-tables` | measures the oscillator's tuning at -40 C, 125 C, 1.71 V and 1.89 V for the held-band logic cases and writes them under tests/cases/logic; not part of CI |
 
 The trim table and the typical counts that pll_ctrl holds after reset are generated by `python3 rtl/make_defaults.py tests/cases/model/params_typical.txt --gain 101.5e3`, where the parameter file is the one the model bench wrote at the typical corner and the gain is K_VCO * I_CP of the filter design in Hz*A/V.
 
@@ -147,10 +117,11 @@ The following table gives the folders of the project.
 | rtl/ | pll_ctrl and its modules, the generated reset tables and their generator |
 | tb/ | Icarus testbenches of pll_ctrl |
 | model/ | loopsim, its unit tests and the logic cases |
+| flow/ | the OpenROAD flow script of pll_ctrl, its configuration, constraints and tests |
 | benches/ | sign-off benches (vco, pump, pfdcp, quadrature, model, loop, logic, pfdwide) with their libraries, development decks (dev/, behavioural/) and the sizing table generator (sizing/) |
 | meas/ | C++ measurement code and its unit tests |
-| signoff/ | swarq.toml, div_quad.toml (the drawn divider's DRC, LVS, extraction and spacing row), the copy of the locked limits, and the pending list |
+| signoff/ | swarq.toml, div_quad.toml (the drawn divider's DRC, LVS, extraction and spacing row), the copy of the locked limits, the pending list, and crossings/ (the crossing corners, run by make and not by CI) |
 | layout/ | the layout script of div_quad and its plot script |
 | tests/cases/ | test inputs written by the project (band maps, parameter files) with their generators |
 | tests/faults/ | planted faults, each a patch applied to a copy |
-| doc/ | design review table, design failures, and plots with their generator |
+| doc/ | datasheet with its generated result tables, design review table, design failures, and plots with their generator |
