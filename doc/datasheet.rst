@@ -276,6 +276,33 @@ against the results of the run.
 The plan's five count windows of 2.69 us and its 0.3 us of oscillator
 start-up are set against the search step together.
 
+8.4 Held band over temperature and supply
+-----------------------------------------
+
+A band searched at one temperature extreme must hold lock at the other. The
+logic bench searches with the oscillator's tuning measured at -40 C (or
+125 C) and then holds while the tuning moves to that measured at the other
+extreme, over 20 us and over 80 us. The loop tracks in about 1 us, so both
+ramps are already quasi-static, and the faster one gives the larger error.
+In all four cases band 7 stays locked, the worst phase error is 2.3 ps, and
+loss of lock never fires (logic bench, model with the measured tuning
+tables).
+
+The drift of the held band at its lock voltage is set against the room left
+to the ends of the control window (0.45 V and vdd - 0.45 V) in the following
+table. The tuning tables were measured on 2026-12-22 at tt with the
+oscillator's schematic and div_quad extracted (make tuning-tables), and the
+table is printed by make tuning-budget. The slow and fast processes are not
+covered.
+
+=======  =======  ====  ======  ========  ==================  ===================  =======  ==========================
+Search   Hold     Band  Lock    K_VCO     Temperature drift   Supply drift         Total    Room left
+                        (V)     (MHz/V)   (MHz and V)         1.71 to 1.89 V       (V)      (V)
+=======  =======  ====  ======  ========  ==================  ===================  =======  ==========================
+-40 C    125 C    7     0.967   152.2     +11.7, -0.091       -0.1 MHz, 0.000 V    0.091    0.517 (to 0.45 V)
+125 C    -40 C    7     0.876   128.5     -13.7, +0.091       +0.3 MHz, 0.003 V    0.094    0.474 at 1.80 V, 0.384 at 1.71 V
+=======  =======  ====  ======  ========  ==================  ===================  =======  ==========================
+
 9 Crossings
 ===========
 
