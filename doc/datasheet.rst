@@ -251,6 +251,11 @@ against the results of the run.
 8.1 Jitter
 ----------
 
+The estimate covers the oscillator, the pump, the filter resistors and the
+reference. The detector and divider noise that the plan places in the
+second line of its budget are not in the estimate, so that line holds the
+pump and the filter resistors only.
+
 .. include:: datasheet_results.rst
    :start-after: .. begin jitter-budget
    :end-before: .. end jitter-budget
@@ -286,7 +291,7 @@ extreme, over 20 us and over 80 us. The loop tracks in about 1 us, so both
 ramps are already quasi-static, and the faster one gives the larger error.
 In all four cases band 7 stays locked, the worst phase error is 2.3 ps, and
 loss of lock never fires (logic bench, model with the measured tuning
-tables).
+tables and the logic bench's synthetic pump and filter).
 
 The drift of the held band at its lock voltage is set against the room left
 to the ends of the control window (0.45 V and vdd - 0.45 V) in the following

@@ -72,8 +72,9 @@ the part stands in signoff/pending.
      - Bias taps and coupled swing placed so that the gate-to-well voltage
        stays 0.2 V short of the threshold over the window.
      - The vco bench's inversion_margin row at every corner (at least
-       0.2 V, from each varactor's threshold at its corner). Not run yet: the
-       crossing runs.
+       0.2 V, from each varactor's threshold at its corner). The crossing
+       runs (make crossings) give 0.187 V at ff, 1.71 V and 125 C, a miss
+       listed under crossing_runs in signoff/pending.
    * - 7
      - Without fbc edges the count handshake never returns, and the search
        waits with neither lock nor fail.
@@ -230,13 +231,15 @@ bench or run that now covers it.
      - Both sides of the input pair are AC-coupled into self-biased
        inverters, and a cross-coupled pair on the second inverters averages
        the two edges, so no single trip point sets the edge. One buffer
-       spreads 2.0 ps sigma within a sample at typical (2.9 ps before), not
-       yet the 1.1 ps needed, and div_quad's own outputs reach 2.26 degrees
-       (SWARQ design failures, section 1.49).
+       spreads 0.91 ps sigma within a sample at typical after the third
+       attempt, which gave the buffers more area and a faster input stage
+       (SWARQ design failures, sections 1.49, 1.64 and 1.65).
      - The quadrature bench, 20 mismatch samples at each corner on the
        extracted divider, prints error_deg at the lane inputs and
-       divider_error_deg at div_quad's outputs. The row is still missed and
-       stands in signoff/pending with its figures.
+       divider_error_deg at div_quad's outputs. The row is met at every
+       corner (worst 2.62 degrees at slow, clean-clone CI run of commit
+       aed4ceb), and missed at ss, 1.71 V and -40 C in the crossing runs
+       (9.19 degrees, listed under crossing_runs in signoff/pending).
    * - 16
      - The whole transistor loop took 30 to 43 minutes a corner, over the
        30 minutes after which the two-run form applies.
