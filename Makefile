@@ -16,7 +16,7 @@ MEAS_HDRS  := $(wildcard meas/*.hpp)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all meas test tables signoff ci loop-typical behavioural clean
+.PHONY: all meas test tables signoff ci loop-typical behavioural dev-headers clean
 
 all: meas
 
@@ -173,6 +173,10 @@ pfdcp-test:
 
 behavioural: meas
 	bash benches/behavioural/run.sh build/behavioural $(KVCO) $(C3)
+
+# Kit headers that the decks in benches/dev include by relative paths
+dev-headers:
+	$(PYTHON) benches/dev/headers.py
 
 # Transistor loop at the typical corner, printing its lock figures
 loop-typical: meas model layout

@@ -13,7 +13,7 @@ import vco_lib
 
 ROOT = Path(__file__).resolve().parent.parent
 MEAS = ROOT / "build" / "bin" / "swarq-meas"
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELLS = ("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 KIT_CELL_NAMES = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkinv_8")
 
 F_REF      = 125e6
@@ -66,12 +66,15 @@ class Runs:
 # ---------------------------------------------------------------------------
 def kit_cells(folder):
     """Copy the two kit cells the bench needs into the run folder."""
-    text = KIT_CELLS.read_text()
+    source = Path(env("PDK_ROOT")).joinpath(*KIT_CELLS)
+    if not source.is_file():
+        raise BenchError(f"missing {source}")
+    text = source.read_text()
     out = []
     for name in KIT_CELL_NAMES:
         match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.S | re.M)
         if not match:
-            raise BenchError(f"{name} not found in {KIT_CELLS}")
+            raise BenchError(f"{name} not found in {source}")
         out.append(match.group(0))
     path = folder / "kit_cells.spice"
     path.write_text("\n".join(out) + "\n")

@@ -23,7 +23,7 @@ echo "# behavioural loop"
 
 # detector, pump, filter and bias on transistors at the typical corner
 header="$out/header_typical.spice"
-pdk=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined
+pdk=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined
 {
   echo "* typical"
   echo ".param MC_MM_SWITCH=0"

@@ -5,8 +5,8 @@
 * The header include is swapped for header_slow.spice or header_fast.spice
 * to run the other corners. Every result is printed by meas or print.
 
-.include /work/main/build/dev/header_typical.spice
-.include /work/main/cells/bias.spice
+.include ../../build/dev/header_typical.spice
+.include ../../cells/bias.spice
 
 * ============================================================================
 * Supply and enable

@@ -4,8 +4,8 @@
 * Runs at the typical corner as written. Replace the header include with
 * header_slow.spice or header_fast.spice for the other corners.
 
-.include /work/main/build/dev/header_typical.spice
-.include /work/main/cells/clk_div2.spice
+.include ../../build/dev/header_typical.spice
+.include ../../cells/clk_div2.spice
 .options method=trap
 
 .param fin   = 125e6

@@ -3,10 +3,10 @@
 * div_cml2.sp  --  divider at 2 GHz with its CMOS load
 * ----------------------------------------------------------------------------
 
-.include /work/main/build/dev/header_typical.spice
-.include /work/main/cells/div_cml2.spice
-.include /work/main/cells/div_tspc.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../build/dev/header_typical.spice
+.include ../../cells/div_cml2.spice
+.include ../../cells/div_tspc.spice
+.include ../../build/dev/stdcells.spice
 .options method=trap num_threads=1
 
 .param fin   = 2.0e9

@@ -3,8 +3,8 @@
 * div_quad.sp   div_quad driven from the tank, with its loads
 * ---------------------------------------------------------------------------
 
-.include /work/main/build/dev/header_typical.spice
-.include /work/main/cells/div_quad.spice
+.include ../../build/dev/header_typical.spice
+.include ../../cells/div_quad.spice
 .options method=trap
 
 .param fin=4.0g
@@ -47,7 +47,7 @@ xdut     vdd_dq  0  ib_dq  clkp  clkn  ip  in  qp  qn  div_quad
 * Loads
 * ---------------------------------------------------------------------------
 
-.include /work/main/cells/div_cml2.spice
+.include ../../cells/div_cml2.spice
 
 * ib_d2 for each div_cml2 from its own pfet_01v8 mirror leg
 xmpd2i   ib_d2i  pref    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
@@ -59,8 +59,8 @@ xd2q     vdd  0  ib_d2q  qp  qn  d2out_q  div_cml2
 cd2i     d2out_i  0  10f
 cd2q     d2out_q  0  10f
 
-.include /work/main/cells/phase_buffer.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../cells/phase_buffer.spice
+.include ../../build/dev/stdcells.spice
 
 * one met4 spine, 90 fF and 30 ohm in three pi sections, to four lane inputs
 .subckt lane_spine vss vdd_lane in

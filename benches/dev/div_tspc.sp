@@ -4,11 +4,11 @@
 * Runs at the typical corner as written. Replace the header include with
 * header_slow.spice or header_fast.spice for the other corners.
 
-.include /work/main/build/dev/header_typical.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/cells/div_tspc.spice
-.include /work/main/cells/clk_div2.spice
-.include /work/main/cells/pfd.spice
+.include ../../build/dev/header_typical.spice
+.include ../../build/dev/stdcells.spice
+.include ../../cells/div_tspc.spice
+.include ../../cells/clk_div2.spice
+.include ../../cells/pfd.spice
 .options method=trap
 
 .param fin   = 1.0e9

@@ -3,11 +3,11 @@
 * pfdcp.sp  --  detector, pump and filter against stepped phase
 * ----------------------------------------------------------------------------
 
-.include /work/main/build/dev/header_typical.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/cells/pfd.spice
-.include /work/main/cells/charge_pump.spice
-.include /work/main/cells/loop_filter.spice
+.include ../../build/dev/header_typical.spice
+.include ../../build/dev/stdcells.spice
+.include ../../cells/pfd.spice
+.include ../../cells/charge_pump.spice
+.include ../../cells/loop_filter.spice
 .options method=trap num_threads=1
 
 * ============================================================================

@@ -3,9 +3,9 @@
 * pfdcp_dc.sp  --  pump current, trim and compliance sweep
 * ----------------------------------------------------------------------------
 
-.include /work/main/build/dev/header_typical.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/cells/charge_pump.spice
+.include ../../build/dev/header_typical.spice
+.include ../../build/dev/stdcells.spice
+.include ../../cells/charge_pump.spice
 .options method=trap num_threads=1
 
 * ============================================================================

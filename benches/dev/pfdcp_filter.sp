@@ -3,8 +3,8 @@
 * pfdcp_filter.sp  --  loop filter resistor and capacitor check
 * ----------------------------------------------------------------------------
 
-.include /work/main/build/dev/header_typical.spice
-.include /work/main/cells/loop_filter.spice
+.include ../../build/dev/header_typical.spice
+.include ../../cells/loop_filter.spice
 .options method=trap num_threads=1
 
 * ============================================================================

@@ -3,9 +3,9 @@
 * phase_buffer.sp  --  one phase into the spine and four lanes
 * ----------------------------------------------------------------------------
 
-.include /work/main/build/dev/header_typical.spice
-.include /work/main/cells/phase_buffer.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../build/dev/header_typical.spice
+.include ../../cells/phase_buffer.spice
+.include ../../build/dev/stdcells.spice
 .options method=trap num_threads=1
 
 .param fin   = 2.0e9

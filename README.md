@@ -96,6 +96,7 @@ Other make targets are listed in the following table.
 | `make model-speed` | prints loopsim's simulated microseconds per wall second (500 to 1100 on this machine, against about 0.0015 for the whole transistor deck in the loop bench's step run) |
 | `make tables` | writes the gm/ID, inverter delay and CML tables of the kit to build/tables |
 | `make behavioural` | runs the behavioural loop, then the loop with transistor detector, pump and filter (development decks) |
+| `make dev-headers` | writes the kit headers that the decks in benches/dev include (build/dev), after which each deck runs with `ngspice -b` from any folder |
 | `make loop-typical` | runs the loop bench at the typical corner |
 | `make layout` | writes build/gds/div_quad.gds from layout/div_quad.py |
 | `make layout-plot` | draws doc/plots/div_quad_layout.png from that GDS (needs the klayout module of $PYTHON_EXE) |
