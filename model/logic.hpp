@@ -35,6 +35,7 @@ const int target_low     = 0x07;
 const int target_high    = 0x08;
 const int count_low      = 0x09;
 const int count_high     = 0x0A;
+const int acquire_window = 0x0B;
 const int trim_table     = 0x10;
 const int typical_count  = 0x20;
 }  // namespace reg

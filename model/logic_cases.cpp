@@ -30,6 +30,10 @@ const int         target        = 320;
 const double      window_margin = 0.45;
 const double      base_top      = 1.35;
 
+// Sequencer timing at the reset values, in clk cycles
+const int acquire_cycles   = 2048;
+const int discharge_cycles = 32;
+
 struct Outcome {
     bool        passed;
     std::string detail;
@@ -174,6 +178,57 @@ int fail_code(int status)
     return (status >> 4) & 7;
 }
 
+// Pump enables with their band and the vctrl they end at
+struct AcquireWatch {
+    std::vector<double> pump_on;
+    std::vector<double> pump_off;
+    std::vector<int>    bands;
+    std::vector<double> end_vctrl;
+
+    // The end vctrl is taken on the last reference edge with the pump on,
+    // because preset already pulls vctrl toward mid control by the next one.
+    void attach(Loop& loop)
+    {
+        bool   was_on = false;
+        double held   = 0;
+        loop.on_ref = [this, &loop, was_on, held](long, double at) mutable {
+            bool on = loop.outputs().en_cp;
+            if (on && !was_on) {
+                pump_on.push_back(at);
+                bands.push_back(loop.band());
+            }
+            if (!on && was_on) {
+                pump_off.push_back(at);
+                end_vctrl.push_back(held);
+            }
+            held = loop.vctrl();
+            was_on = on;
+        };
+    }
+
+    std::string acquisitions() const
+    {
+        std::string text;
+        for (std::size_t k = 0; k < pump_on.size(); ++k) {
+            text += (text.empty() ? "" : ", ") + format("band %.0f from %.2f us", bands[k], pump_on[k] * 1e6);
+            if (k < pump_off.size())
+                text += format(" for %.2f us to %.3f V", (pump_off[k] - pump_on[k]) * 1e6, end_vctrl[k]);
+        }
+        return text.empty() ? "pump never enabled" : text;
+    }
+};
+
+// One band's tuning squeezed toward its mid-control frequency
+Params collapsed_band(const Params& map, int band, double factor)
+{
+    Params params = map;
+    Oscillator oscillator(map);
+    double middle = oscillator.frequency(band, map.mid_control());
+    for (auto& point : params.tuning[band])
+        point.freq = middle + factor * (point.freq - middle);
+    return params;
+}
+
 // ----------------------------------------------------------------------------
 // Cases
 // ----------------------------------------------------------------------------
@@ -286,14 +341,31 @@ Outcome corner_edges(const std::string& name)
                            : detail};
 }
 
+// The first search ends near 14.9 us, and two time-outs of 32.8 us around a
+// second search of 14.3 us put fail at about 95 us
+const double pump_disabled_fail = 100e-6;
+
 Outcome pump_disabled()
 {
     Loop loop(corner("typical"), LoopSetup{});
     loop.pump_disabled = true;
-    loop.run_until(run_limit, [&]() { return loop.locked_at() >= 0; });
+    AcquireWatch watch;
+    watch.attach(loop);
+    loop.run_until(pump_disabled_fail, [&]() { return loop.locked_at() >= 0 || loop.failed_at() >= 0; });
     if (loop.locked_at() >= 0)
         return {false, format("locked at %.2f us with the pump off", loop.locked_at() * 1e6)};
-    return {true, "no lock in 40 us"};
+    if (loop.failed_at() < 0)
+        return {false, format("no lock and no fail in %.0f us; ", pump_disabled_fail * 1e6) + watch.acquisitions()};
+    int status = read_register(loop, reg::status);
+
+    // Each acquisition lasts the time-out, within the reference period of the watch
+    double timeout = acquire_cycles * 2 * loop.params().ref_period();
+    bool timed = watch.pump_on.size() == 2 && watch.pump_off.size() == 2;
+    for (std::size_t k = 0; timed && k < 2; ++k)
+        timed = std::abs(watch.pump_off[k] - watch.pump_on[k] - timeout) <= 1.5 * loop.params().ref_period();
+    return {fail_code(status) == 3 && timed,
+            format("no lock, fail at %.2f us with code %.0f; ", loop.failed_at() * 1e6, fail_code(status))
+                + watch.acquisitions()};
 }
 
 Outcome saturated_fast()
@@ -351,7 +423,7 @@ Outcome relock()
     int status = read_register(loop, reg::status);
     bool sticky = status & 2;
 
-    loop.run_until(lost + run_limit, [&]() { return loop.outputs().locked || loop.outputs().fail; });
+    loop.run_until(lost + pump_disabled_fail, [&]() { return loop.outputs().locked || loop.outputs().fail; });
     if (!loop.outputs().locked)
         return {false, "no relock after the loss"};
     return {sticky, format("lost %.2f us after the kick, lost bit %.0f, relocked after %.2f us",
@@ -392,6 +464,131 @@ Outcome odd_counts()
     }
     std::string detail = format("expected %.2f, counts", expected) + counts;
     return {odd > 0 && even > 0 && outside == 0, detail};
+}
+
+// ----------------------------------------------------------------------------
+// Acquisition time-out and bias restart
+// ----------------------------------------------------------------------------
+// The band kept by the search has its gain cut to a tenth with the target one
+// half-count above its mid count, so its vctrl rails and it never locks. Its
+// neighbours lie 2.5 half-counts or more from the target, so the second search
+// keeps it too, and either a lock elsewhere or fail code 3 is accepted.
+Outcome railed_band()
+{
+    Params map = typical();
+    int band = nearest_bands(map)[0];
+    Params params = collapsed_band(target_at(map, mid_count(map, band) + 1.0), band, 0.1);
+    Oscillator oscillator(params);
+    double reach = oscillator.frequency(band, params.vdd) / params.n_div * 320 / params.f_ref;
+
+    Loop loop(params, LoopSetup{});
+    AcquireWatch watch;
+    watch.attach(loop);
+    loop.run_until(pump_disabled_fail, [&]() { return loop.locked_at() >= 0 || loop.failed_at() >= 0; });
+    std::string detail = format("band %.0f reaches count %.2f at vdd; ", band, reach);
+    if (loop.locked_at() >= 0)
+        return {loop.band() != band, detail + watch.acquisitions() + format("; locked at %.2f us", loop.locked_at() * 1e6)
+                                         + format(" on band %.0f at %.3f V", loop.band(), loop.vctrl())};
+    if (loop.failed_at() < 0)
+        return {false, detail + watch.acquisitions() + "; no lock and no fail"};
+
+    // The status read runs the loop on, so the watch also sees the last pump edge
+    int status = read_register(loop, reg::status);
+    detail += watch.acquisitions();
+    bool railed = watch.end_vctrl.size() == 2;
+    for (double vctrl : watch.end_vctrl)
+        railed = railed && (vctrl > params.window_high || vctrl < params.window_low);
+    return {fail_code(status) == 3 && railed,
+            detail + format("; fail at %.2f us with code %.0f", loop.failed_at() * 1e6, fail_code(status))};
+}
+
+// After lock the tuning moves 3 % down in 5 us, further than the held band
+// can follow. Without auto_relock a slip returns to ACQUIRE, where vctrl
+// rails until the time-out searches again and finds a faster band.
+Outcome railed_by_drift()
+{
+    Params start = typical();
+    Params end = start;
+    for (auto& band : end.tuning)
+        for (auto& point : band)
+            point.freq *= 0.97;
+
+    Loop loop(start, LoopSetup{});
+    loop.run_until(0.1e-6);
+    loop.logic().write(reg::control, 0x01);     // start, no auto_relock
+    loop.run_until(run_limit, [&]() { return loop.locked_at() >= 0 || loop.failed_at() >= 0; });
+    if (loop.locked_at() < 0)
+        return {false, "no first lock"};
+    int held = loop.band();
+
+    double begin = loop.time();
+    loop.oscillator().drift_toward(end, [begin](double at) { return std::clamp((at - begin) / 5e-6, 0.0, 1.0); });
+    loop.run_until(begin + 10e-6, [&]() { return !loop.outputs().locked; });
+    if (loop.outputs().locked)
+        return {false, format("band %.0f still locked after the drift", held)};
+    double lost = loop.time();
+
+    AcquireWatch watch;
+    watch.attach(loop);
+    bool railed = false;
+    auto chained = loop.on_ref;
+    loop.on_ref = [&](long index, double at) {
+        chained(index, at);
+        railed = railed || loop.vctrl() < start.window_low || loop.vctrl() > start.window_high;
+    };
+    loop.run_until(lost + pump_disabled_fail, [&]() { return loop.outputs().locked || loop.outputs().fail; });
+    std::string detail = format("band %.0f lost at %.2f us, ", held, lost * 1e6)
+                       + std::string(railed ? "vctrl railed" : "vctrl never railed") + "; " + watch.acquisitions();
+    if (!loop.outputs().locked)
+        return {false, detail + (loop.outputs().fail ? "; fail raised" : "; no relock")};
+    return {loop.band() != held && railed,
+            detail + format("; relocked on band %.0f at %.3f V", loop.band(), loop.vctrl())
+                   + format(", %.2f us after the loss", (loop.time() - lost) * 1e6)};
+}
+
+// The bias stays in its zero-current state from the first start, so the
+// first window sees no fbc and the handshake fails. A restart, or start
+// dropped and raised, holds en_bias low long enough to kick it.
+Outcome bias_starts_off(bool by_restart)
+{
+    Params params = typical();
+    LoopSetup setup;
+    setup.bias_starts_off = true;
+    Loop loop(params, setup);
+    loop.run_until(run_limit, [&]() { return loop.locked_at() >= 0 || loop.failed_at() >= 0; });
+    if (loop.locked_at() >= 0)
+        return {false, "locked with the bias off"};
+    if (loop.failed_at() < 0)
+        return {false, "fail never rose with the bias off"};
+    int first = fail_code(read_register(loop, reg::status));
+
+    double bias_fell = -1, bias_rose = -1;
+    bool was_on = loop.outputs().en_bias;
+    loop.on_ref = [&](long, double at) {
+        bool on = loop.outputs().en_bias;
+        if (!on && was_on)
+            bias_fell = at;
+        if (on && !was_on)
+            bias_rose = at;
+        was_on = on;
+    };
+    double kicked = loop.time();
+    if (by_restart) {
+        loop.logic().write(reg::control, 0x0B);
+    } else {
+        loop.logic().write(reg::control, 0x02);
+        loop.logic().write(reg::control, 0x03);
+    }
+    loop.run_until(kicked + 2e-6, [&]() { return !loop.outputs().fail; });
+    loop.run_until(kicked + run_limit, [&]() { return loop.outputs().locked || loop.outputs().fail; });
+
+    double low = bias_rose > bias_fell && bias_fell >= 0 ? bias_rose - bias_fell : 0;
+    std::string detail = format("fail code %.0f at %.2f us, en_bias low for %.0f clk cycles", first,
+                                loop.failed_at() * 1e6, low / (2 * params.ref_period()));
+    if (!loop.outputs().locked)
+        return {false, detail + (loop.bias_on() ? ", bias on but no lock" : ", bias still off")};
+    return {first == 2 && loop.bias_on() && low >= discharge_cycles * 2 * params.ref_period() - 1e-9,
+            detail + format(", locked %.2f us after the restart", (loop.time() - kicked) * 1e6)};
 }
 
 // ----------------------------------------------------------------------------
@@ -493,6 +690,7 @@ Outcome registers()
         {reg::manual, 0xFF, {0x5A, 0xA5}},
         {reg::search_window, 0xFF, {0x5A, 0xA5}},
         {reg::lock_window, 0xFF, {0x5A, 0xA5}},
+        {reg::acquire_window, 0xFF, {0x5A, 0xA5}},
         {reg::target_low, 0xFF, {0x5A, 0xA5}},
         {reg::target_high, 0x01, {0x00, 0x01}},
     };
@@ -553,13 +751,17 @@ int main()
         {"band-edge targets on the fast band map", [] { return corner_edges("fast"); }},
         {"trim entry of the typical band on the slow band map", [] { return trim_entry("slow"); }},
         {"trim entry of the typical band on the fast band map", [] { return trim_entry("fast"); }},
-        {"pump disabled never locks", pump_disabled},
+        {"pump disabled never locks and raises fail code 3 within 100 us", pump_disabled},
         {"saturated fast oscillator never locks", saturated_fast},
         {"loss of lock relocks with auto_relock", relock},
         {"fbc stopped from reset raises fail code 2", [] { return fbc_stopped(0); }},
         {"fbc stopped mid-window raises fail code 2", [] { return fbc_stopped(2e-6); }},
         {"odd and even half-count totals over the fbc phase", odd_counts},
         {"APB registers read back, read-only ones ignore writes", registers},
+        {"band whose gain collapses to a tenth rails and raises fail code 3", railed_band},
+        {"band railed by drift without auto_relock relocks in another band after the time-out", railed_by_drift},
+        {"bias that starts off is kicked by a restart and locks", [] { return bias_starts_off(true); }},
+        {"bias that starts off is kicked by start dropped and raised and locks", [] { return bias_starts_off(false); }},
         {"band searched at -40 C held or relocked as the tuning moves to 125 C in 20 us", [] { return held_band("cold", "hot", 20e-6); }},
         {"band searched at -40 C held or relocked as the tuning moves to 125 C in 80 us", [] { return held_band("cold", "hot", 80e-6); }},
         {"band searched at 125 C held or relocked as the tuning moves to -40 C in 20 us", [] { return held_band("hot", "cold", 20e-6); }},

@@ -25,7 +25,7 @@ Loop::Loop(const Params& params, const LoopSetup& setup)
       oscillator_(params), pump_(params),
       filter_(params.filter, vtune_load_at(params, load_voltage(params, setup)),
               setup.preset_resistance, 0.5 * params.vdd),
-      band_(setup.band), trim_(setup.trim)
+      band_(setup.band), trim_(setup.trim), bias_on_(!setup.bias_starts_off)
 {
     filter_.set_lag(lag_.tau);
     schedule(ref_time(0), Event::ref);
@@ -137,7 +137,7 @@ bool Loop::advance_to(double end)
 
 double Loop::pump_current() const
 {
-    if (!outputs_.en_cp || pump_disabled || (!up_ && !down_))
+    if (!outputs_.en_cp || !bias_on_ || pump_disabled || (!up_ && !down_))
         return 0.0;
     PumpCurrents currents = pump_.currents(trim_, filter_.vctrl());
     return (up_ ? currents.up : 0.0) - (down_ ? currents.down : 0.0);
@@ -181,7 +181,7 @@ void Loop::handle(Event event)
 
     case Event::reset:
         up_ = down_ = false;
-        if (outputs_.en_cp && !pump_disabled)
+        if (outputs_.en_cp && bias_on_ && !pump_disabled)
             filter_.inject(pump_.residual_charge(filter_.vctrl()));
         break;
 
@@ -201,8 +201,10 @@ void Loop::handle(Event event)
         break;
 
     case Event::oscillator_start:
-        running_ = true;
-        phase_ = setup_.start_cycles;
+        if (bias_on_) {
+            running_ = true;
+            phase_ = setup_.start_cycles;
+        }
         break;
 
     case Event::reset_release:
@@ -256,6 +258,12 @@ void Loop::apply_outputs()
     band_ = outputs_.band;
     trim_ = outputs_.trim;
     filter_.set_preset(outputs_.preset);
+
+    // The first rise after reset is the start that left the bias off
+    if (!outputs_.en_bias && previous.en_bias)
+        bias_fell_at_ = time_;
+    if (outputs_.en_bias && !previous.en_bias && !bias_on_ && bias_fell_at_ >= 0)
+        bias_on_ = time_ - bias_fell_at_ >= setup_.bias_discharge;
 
     if (outputs_.en_vco && !previous.en_vco)
         schedule(time_ + setup_.start_delay, Event::oscillator_start);

@@ -25,6 +25,11 @@ struct LoopSetup {
     double start_delay       = 0.25e-6;  // oscillator output after en_vco
     double start_cycles      = 0;        // divider state when the oscillator starts, in its cycles
     double preset_resistance = 2.2e3;    // preset switch and divider tap to vdd/2
+
+    // A bias caught in its zero-current state gives no oscillator, divider or
+    // pump current until en_bias has been low for bias_discharge and rises again
+    bool   bias_starts_off   = false;
+    double bias_discharge    = 0.25e-6;
 };
 
 class Loop {
@@ -46,6 +51,7 @@ public:
     double vtune() const { return filter_.vtune(); }
     bool   wide() const { return wide_; }
     bool   running() const { return running_; }
+    bool   bias_on() const { return bias_on_; }
     LogicOutputs outputs() const { return outputs_; }
     double locked_at() const { return locked_at_; }
     double failed_at() const { return failed_at_; }
@@ -77,7 +83,8 @@ private:
     void   feedback_edge();
     void   apply_outputs();
 
-    const Params&          params_;
+    // Held by value, because cases build their corner as a temporary
+    const Params           params_;
     LoopSetup              setup_;
     TuningLag              lag_;
     Oscillator             oscillator_;
@@ -101,6 +108,8 @@ private:
     LogicOutputs outputs_;
     double locked_at_ = -1;
     double failed_at_ = -1;
+    bool   bias_on_;
+    double bias_fell_at_ = -1;
 };
 
 // Phase error of every reference cycle from the nearest fb edge

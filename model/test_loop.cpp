@@ -225,6 +225,34 @@ void cold_start()
     check::that(trace.str().size() > 1000, "cold start writes its trace");
 }
 
+// A bias that starts off runs nothing until en_bias has been low for its
+// discharge time; a restart holds en_bias low for 32 clk cycles (0.512 us)
+bool bias_after_restart(const Params& params, const LoopSetup& setup)
+{
+    Loop loop(params, setup);
+    loop.run_until(1e-6);
+    check::that(!loop.running(), "no oscillator before the restart");
+    loop.logic().write(reg::control, 0x0B);
+    loop.run_until(2.5e-6);
+    return loop.bias_on() && loop.running();
+}
+
+void bias_kick()
+{
+    Params params = read_params(check::synthetic);
+    LoopSetup healthy;
+    Loop loop(params, healthy);
+    loop.run_until(1e-6);
+    check::that(loop.bias_on() && loop.running(), "a healthy bias runs the oscillator 1 us after reset");
+
+    LoopSetup stuck;
+    stuck.bias_starts_off = true;
+    check::that(bias_after_restart(params, stuck), "a restart kicks a bias that started off");
+
+    stuck.bias_discharge = 0.6e-6;
+    check::that(!bias_after_restart(params, stuck), "a bias that needs 0.6 us of discharge stays off");
+}
+
 }  // namespace
 
 void loop_tests()
@@ -237,4 +265,5 @@ void loop_tests()
     monitor_worst();
     compare_orders();
     cold_start();
+    bias_kick();
 }

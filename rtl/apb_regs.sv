@@ -34,6 +34,7 @@ module apb_regs (
   output logic [3:0]       manual_trim,
   output logic [7:0]       search_window,
   output logic [7:0]       lock_window,
+  output logic [7:0]       acquire_window,
   output logic [8:0]       target,
   output logic [15:0][3:0] trim_table,
   output logic [15:0][7:0] typical_count
@@ -45,21 +46,26 @@ module apb_regs (
   // Addresses
   // ---------------------------------------------------------------------------
 
-  localparam logic [5:0] ADDR_CONTROL       = 6'h00;
-  localparam logic [5:0] ADDR_STATUS        = 6'h01;
-  localparam logic [5:0] ADDR_STATE         = 6'h02;
-  localparam logic [5:0] ADDR_MANUAL        = 6'h03;
-  localparam logic [5:0] ADDR_CODES         = 6'h04;
-  localparam logic [5:0] ADDR_SEARCH_WINDOW = 6'h05;
-  localparam logic [5:0] ADDR_LOCK_WINDOW   = 6'h06;
-  localparam logic [5:0] ADDR_TARGET_LO     = 6'h07;
-  localparam logic [5:0] ADDR_TARGET_HI     = 6'h08;
-  localparam logic [5:0] ADDR_COUNT_LO      = 6'h09;
-  localparam logic [5:0] ADDR_COUNT_HI      = 6'h0A;
+  localparam logic [5:0] ADDR_CONTROL        = 6'h00;
+  localparam logic [5:0] ADDR_STATUS         = 6'h01;
+  localparam logic [5:0] ADDR_STATE          = 6'h02;
+  localparam logic [5:0] ADDR_MANUAL         = 6'h03;
+  localparam logic [5:0] ADDR_CODES          = 6'h04;
+  localparam logic [5:0] ADDR_SEARCH_WINDOW  = 6'h05;
+  localparam logic [5:0] ADDR_LOCK_WINDOW    = 6'h06;
+  localparam logic [5:0] ADDR_TARGET_LO      = 6'h07;
+  localparam logic [5:0] ADDR_TARGET_HI      = 6'h08;
+  localparam logic [5:0] ADDR_COUNT_LO       = 6'h09;
+  localparam logic [5:0] ADDR_COUNT_HI       = 6'h0A;
+  localparam logic [5:0] ADDR_ACQUIRE_WINDOW = 6'h0B;
 
-  localparam logic [7:0] SEARCH_WINDOW_RESET = 8'd160;
-  localparam logic [7:0] LOCK_WINDOW_RESET   = 8'd64;
-  localparam logic [8:0] TARGET_RESET        = 9'd320;
+  localparam logic [7:0] SEARCH_WINDOW_RESET  = 8'd160;
+  localparam logic [7:0] LOCK_WINDOW_RESET    = 8'd64;
+  localparam logic [8:0] TARGET_RESET         = 9'd320;
+
+  // 2048 clk cycles (32.8 us) lie well above the 20 us cold-start lock time,
+  // so a loop that would lock is never cut off by the time-out.
+  localparam logic [7:0] ACQUIRE_WINDOW_RESET = 8'd128;
 
   // ---------------------------------------------------------------------------
   // Writes
@@ -72,17 +78,18 @@ module apb_regs (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      start         <= 1'b1;
-      auto_relock   <= 1'b1;
-      manual        <= 1'b0;
-      restart       <= 1'b0;
-      manual_band   <= 4'd8;
-      manual_trim   <= 4'd8;
-      search_window <= SEARCH_WINDOW_RESET;
-      lock_window   <= LOCK_WINDOW_RESET;
-      target        <= TARGET_RESET;
-      trim_table    <= TRIM_TABLE_RESET;
-      typical_count <= TYPICAL_COUNT_RESET;
+      start          <= 1'b1;
+      auto_relock    <= 1'b1;
+      manual         <= 1'b0;
+      restart        <= 1'b0;
+      manual_band    <= 4'd8;
+      manual_trim    <= 4'd8;
+      search_window  <= SEARCH_WINDOW_RESET;
+      lock_window    <= LOCK_WINDOW_RESET;
+      acquire_window <= ACQUIRE_WINDOW_RESET;
+      target         <= TARGET_RESET;
+      trim_table     <= TRIM_TABLE_RESET;
+      typical_count  <= TYPICAL_COUNT_RESET;
     end else begin
       restart <= 1'b0;
 
@@ -98,10 +105,11 @@ module apb_regs (
             manual_band <= pwdata[3:0];
             manual_trim <= pwdata[7:4];
           end
-          ADDR_SEARCH_WINDOW: search_window <= pwdata;
-          ADDR_LOCK_WINDOW:   lock_window   <= pwdata;
-          ADDR_TARGET_LO:     target[7:0]   <= pwdata;
-          ADDR_TARGET_HI:     target[8]     <= pwdata[0];
+          ADDR_SEARCH_WINDOW:  search_window  <= pwdata;
+          ADDR_LOCK_WINDOW:    lock_window    <= pwdata;
+          ADDR_ACQUIRE_WINDOW: acquire_window <= pwdata;
+          ADDR_TARGET_LO:      target[7:0]    <= pwdata;
+          ADDR_TARGET_HI:      target[8]      <= pwdata[0];
           default: begin
             if (paddr[5:3] == 3'b010) begin
               trim_table[{paddr[2:0], 1'b0}] <= pwdata[3:0];
@@ -142,17 +150,18 @@ module apb_regs (
 
   always_comb begin
     case (paddr)
-      ADDR_CONTROL:       read_data = {5'd0, manual, auto_relock, start};
-      ADDR_STATUS:        read_data = {1'b0, fail_code, 1'b0, fail, lost, locked};
-      ADDR_STATE:         read_data = {4'd0, state};
-      ADDR_MANUAL:        read_data = {manual_trim, manual_band};
-      ADDR_CODES:         read_data = {trim, band};
-      ADDR_SEARCH_WINDOW: read_data = search_window;
-      ADDR_LOCK_WINDOW:   read_data = lock_window;
-      ADDR_TARGET_LO:     read_data = target_lo;
-      ADDR_TARGET_HI:     read_data = target_hi;
-      ADDR_COUNT_LO:      read_data = count_lo;
-      ADDR_COUNT_HI:      read_data = count_hi;
+      ADDR_CONTROL:        read_data = {5'd0, manual, auto_relock, start};
+      ADDR_STATUS:         read_data = {1'b0, fail_code, 1'b0, fail, lost, locked};
+      ADDR_STATE:          read_data = {4'd0, state};
+      ADDR_MANUAL:         read_data = {manual_trim, manual_band};
+      ADDR_CODES:          read_data = {trim, band};
+      ADDR_SEARCH_WINDOW:  read_data = search_window;
+      ADDR_LOCK_WINDOW:    read_data = lock_window;
+      ADDR_TARGET_LO:      read_data = target_lo;
+      ADDR_TARGET_HI:      read_data = target_hi;
+      ADDR_COUNT_LO:       read_data = count_lo;
+      ADDR_COUNT_HI:       read_data = count_hi;
+      ADDR_ACQUIRE_WINDOW: read_data = acquire_window;
       default: begin
         if (trim_table_addr)
           read_data = trim_pair;

@@ -42,16 +42,18 @@ module pll_ctrl (
     ST_FAIL      = 4'd9
   } state_t;
 
-  localparam logic [7:0] BIAS_CYCLES      = 8'd32;
-  localparam logic [7:0] OSC_START_CYCLES = 8'd20;
-  localparam logic [7:0] SETTLE_CYCLES    = 8'd8;
-  localparam logic [7:0] HANDSHAKE_CYCLES = 8'd16;
-  localparam logic [3:0] BAND_START       = 4'd8;
-  localparam logic [3:0] TRIM_START       = 4'd8;
-  localparam logic [9:0] COUNT_MARGIN     = 10'd4;
-  localparam logic [2:0] FAIL_NONE        = 3'd0;
-  localparam logic [2:0] FAIL_COUNT       = 3'd1;
-  localparam logic [2:0] FAIL_HANDSHAKE   = 3'd2;
+  localparam logic [11:0] DISCHARGE_CYCLES = 12'd32;
+  localparam logic [11:0] BIAS_CYCLES      = 12'd32;
+  localparam logic [11:0] OSC_START_CYCLES = 12'd20;
+  localparam logic [11:0] SETTLE_CYCLES    = 12'd8;
+  localparam logic [11:0] HANDSHAKE_CYCLES = 12'd16;
+  localparam logic [3:0]  BAND_START       = 4'd8;
+  localparam logic [3:0]  TRIM_START       = 4'd8;
+  localparam logic [9:0]  COUNT_MARGIN     = 10'd4;
+  localparam logic [2:0]  FAIL_NONE        = 3'd0;
+  localparam logic [2:0]  FAIL_COUNT       = 3'd1;
+  localparam logic [2:0]  FAIL_HANDSHAKE   = 3'd2;
+  localparam logic [2:0]  FAIL_ACQUIRE     = 3'd3;
 
   function automatic logic [9:0] distance(input logic [9:0] a, input logic [9:0] b);
     return (a > b) ? a - b : b - a;
@@ -95,6 +97,7 @@ module pll_ctrl (
   logic [3:0]       manual_trim;
   logic [7:0]       search_window;
   logic [7:0]       lock_window;
+  logic [7:0]       acquire_window;
   logic [8:0]       target;
   logic [15:0][3:0] trim_table;
   logic [15:0][7:0] typical_count;
@@ -104,34 +107,35 @@ module pll_ctrl (
   // The register block is released by rst_n directly, because none of its
   // flops changes without an APB write and software may then write at once.
   apb_regs u_regs (
-    .clk           (clk),
-    .rst_n         (rst_n),
-    .psel          (psel),
-    .penable       (penable),
-    .pwrite        (pwrite),
-    .paddr         (paddr),
-    .pwdata        (pwdata),
-    .prdata        (prdata),
-    .pready        (pready),
-    .locked        (locked),
-    .lost          (lost_q),
-    .fail          (fail_q),
-    .fail_code     (fail_code),
-    .state         (state),
-    .band          (band_q),
-    .trim          (trim_q),
-    .count         (count_reg),
-    .start         (start),
-    .auto_relock   (auto_relock),
-    .manual        (manual),
-    .restart       (restart),
-    .manual_band   (manual_band),
-    .manual_trim   (manual_trim),
-    .search_window (search_window),
-    .lock_window   (lock_window),
-    .target        (target),
-    .trim_table    (trim_table),
-    .typical_count (typical_count)
+    .clk            (clk),
+    .rst_n          (rst_n),
+    .psel           (psel),
+    .penable        (penable),
+    .pwrite         (pwrite),
+    .paddr          (paddr),
+    .pwdata         (pwdata),
+    .prdata         (prdata),
+    .pready         (pready),
+    .locked         (locked),
+    .lost           (lost_q),
+    .fail           (fail_q),
+    .fail_code      (fail_code),
+    .state          (state),
+    .band           (band_q),
+    .trim           (trim_q),
+    .count          (count_reg),
+    .start          (start),
+    .auto_relock    (auto_relock),
+    .manual         (manual),
+    .restart        (restart),
+    .manual_band    (manual_band),
+    .manual_trim    (manual_trim),
+    .search_window  (search_window),
+    .lock_window    (lock_window),
+    .acquire_window (acquire_window),
+    .target         (target),
+    .trim_table     (trim_table),
+    .typical_count  (typical_count)
   );
 
   // ---------------------------------------------------------------------------
@@ -282,14 +286,20 @@ module pll_ctrl (
   // Sequencer
   // ---------------------------------------------------------------------------
 
-  logic [7:0] timer;
+  logic [11:0] timer;
+  logic        retried;
 
-  assign trim_scan_start = state == ST_PRESET && timer == 8'd0 && start && !restart && !manual;
+  assign trim_scan_start = state == ST_PRESET && timer == 12'd0 && start && !restart && !manual;
 
+  // A restart or a new start holds OFF for DISCHARGE_CYCLES (0.51 us) with
+  // en_bias low, so that a bias caught in its zero-current state is parked
+  // and starts again. Reset goes straight to BIAS, because en_bias is low for
+  // the whole reset.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       state         <= ST_BIAS;
-      timer         <= BIAS_CYCLES - 8'd1;
+      timer         <= BIAS_CYCLES - 12'd1;
+      retried       <= 1'b0;
       step          <= 3'd0;
       band_q        <= BAND_START;
       trim_q        <= TRIM_START;
@@ -302,43 +312,57 @@ module pll_ctrl (
       lost_q        <= 1'b0;
       fail_q        <= 1'b0;
       fail_code     <= FAIL_NONE;
-    end else if (!start) begin
+    end else if (!start || restart) begin
       state     <= ST_OFF;
+      timer     <= DISCHARGE_CYCLES - 12'd1;
       window_en <= 1'b0;
-    end else if (restart || state == ST_OFF) begin
-      state     <= ST_BIAS;
-      timer     <= BIAS_CYCLES - 8'd1;
-      band_q    <= BAND_START;
-      trim_q    <= TRIM_START;
-      window_en <= 1'b0;
-      lost_q    <= 1'b0;
-      fail_q    <= 1'b0;
-      fail_code <= FAIL_NONE;
+      if (restart) begin
+        lost_q    <= 1'b0;
+        fail_q    <= 1'b0;
+        fail_code <= FAIL_NONE;
+      end
     end else begin
       case (state)
 
+        // Bias discharge before a start
+        ST_OFF: begin
+          if (timer == 12'd0) begin
+            state     <= ST_BIAS;
+            timer     <= BIAS_CYCLES - 12'd1;
+            retried   <= 1'b0;
+            band_q    <= BAND_START;
+            trim_q    <= TRIM_START;
+            lost_q    <= 1'b0;
+            fail_q    <= 1'b0;
+            fail_code <= FAIL_NONE;
+          end else begin
+            timer <= timer - 12'd1;
+          end
+        end
+
         // Bias start-up
         ST_BIAS: begin
-          if (timer == 8'd0) begin
+          if (timer == 12'd0) begin
             state  <= ST_PRESET;
-            timer  <= OSC_START_CYCLES - 8'd1;
+            timer  <= OSC_START_CYCLES - 12'd1;
             band_q <= BAND_START;
           end else begin
-            timer <= timer - 8'd1;
+            timer <= timer - 12'd1;
           end
         end
 
         // Oscillator start-up with vctrl preset
         ST_PRESET: begin
-          if (timer != 8'd0) begin
-            timer <= timer - 8'd1;
+          if (timer != 12'd0) begin
+            timer <= timer - 12'd1;
           end else if (manual) begin
             state  <= ST_ACQUIRE;
+            timer  <= {acquire_window - 8'd1, 4'hF};
             band_q <= manual_band;
             trim_q <= manual_trim;
           end else begin
             state  <= ST_SETTLE;
-            timer  <= SETTLE_CYCLES - 8'd1;
+            timer  <= SETTLE_CYCLES - 12'd1;
             step   <= 3'd0;
             band_q <= BAND_START;
           end
@@ -346,24 +370,24 @@ module pll_ctrl (
 
         // Count window
         ST_SETTLE: begin
-          if (timer == 8'd0) begin
+          if (timer == 12'd0) begin
             state     <= ST_COUNT;
-            timer     <= search_window - 8'd1;
+            timer     <= {4'd0, search_window - 8'd1};
             window_en <= 1'b1;
             seen_rise <= toggle_rise_sync;
             seen_fall <= toggle_fall_sync;
           end else begin
-            timer <= timer - 8'd1;
+            timer <= timer - 12'd1;
           end
         end
 
         ST_COUNT: begin
-          if (timer == 8'd0) begin
+          if (timer == 12'd0) begin
             state     <= ST_HANDSHAKE;
-            timer     <= HANDSHAKE_CYCLES - 8'd1;
+            timer     <= HANDSHAKE_CYCLES - 12'd1;
             window_en <= 1'b0;
           end else begin
-            timer <= timer - 8'd1;
+            timer <= timer - 12'd1;
           end
         end
 
@@ -373,12 +397,12 @@ module pll_ctrl (
             count_q   <= count_sum;
             seen_rise <= toggle_rise_sync;
             seen_fall <= toggle_fall_sync;
-          end else if (timer == 8'd0) begin
+          end else if (timer == 12'd0) begin
             state     <= ST_FAIL;
             fail_q    <= 1'b1;
             fail_code <= FAIL_HANDSHAKE;
           end else begin
-            timer <= timer - 8'd1;
+            timer <= timer - 12'd1;
           end
         end
 
@@ -388,7 +412,7 @@ module pll_ctrl (
         ST_DECIDE: begin
           if (step < 3'd3 || (step == 3'd3 && !(fast && band_q == 4'd15))) begin
             state  <= ST_SETTLE;
-            timer  <= SETTLE_CYCLES - 8'd1;
+            timer  <= SETTLE_CYCLES - 12'd1;
             step   <= step + 3'd1;
             band_q <= next_band;
             if (step == 3'd3) begin
@@ -405,15 +429,31 @@ module pll_ctrl (
               fail_code <= FAIL_COUNT;
             end else begin
               state  <= ST_ACQUIRE;
+              timer  <= {acquire_window - 8'd1, 4'hF};
               trim_q <= trim_table[best_index];
             end
           end
         end
 
-        // Lock and loss of lock
+        // Lock, acquisition time-out and loss of lock
+        // A loop that has not locked within ACQUIRE_WINDOW searches once
+        // more from PRESET, and fails only if the second search times out too.
         ST_ACQUIRE: begin
-          if (clean)
-            state <= ST_LOCKED;
+          if (clean) begin
+            state   <= ST_LOCKED;
+            retried <= 1'b0;
+          end else if (timer != 12'd0) begin
+            timer <= timer - 12'd1;
+          end else if (!retried) begin
+            state   <= ST_PRESET;
+            timer   <= OSC_START_CYCLES - 12'd1;
+            band_q  <= BAND_START;
+            retried <= 1'b1;
+          end else begin
+            state     <= ST_FAIL;
+            fail_q    <= 1'b1;
+            fail_code <= FAIL_ACQUIRE;
+          end
         end
 
         ST_LOCKED: begin
@@ -421,10 +461,11 @@ module pll_ctrl (
             lost_q <= 1'b1;
             if (auto_relock) begin
               state  <= ST_PRESET;
-              timer  <= OSC_START_CYCLES - 8'd1;
+              timer  <= OSC_START_CYCLES - 12'd1;
               band_q <= BAND_START;
             end else begin
               state <= ST_ACQUIRE;
+              timer <= {acquire_window - 8'd1, 4'hF};
             end
           end
         end
@@ -435,6 +476,7 @@ module pll_ctrl (
 
         default: begin
           state <= ST_OFF;
+          timer <= DISCHARGE_CYCLES - 12'd1;
         end
 
       endcase

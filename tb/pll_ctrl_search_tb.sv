@@ -173,6 +173,25 @@ module pll_ctrl_search_tb;
     @(posedge u_dut.window_en) window_rise = $time;
   end
 
+  // Latest edges of the outputs
+  time bias_fall_last;
+  time bias_rise_last;
+  time vco_rise_last;
+  time cp_rise_last;
+  time cp_fall_last;
+  time locked_fall_last;
+
+  always @(negedge en_bias) bias_fall_last   = $time;
+  always @(posedge en_bias) bias_rise_last   = $time;
+  always @(posedge en_vco)  vco_rise_last    = $time;
+  always @(posedge en_cp)   cp_rise_last     = $time;
+  always @(negedge en_cp)   cp_fall_last     = $time;
+  always @(negedge locked)  locked_fall_last = $time;
+
+  function automatic int cycles_between(input time first, input time last);
+    return int'((last - first) / time'(clk_period_ns));
+  endfunction
+
   initial begin
     psel            = 1'b0;
     penable         = 1'b0;
@@ -285,6 +304,99 @@ module pll_ctrl_search_tb;
         odd_totals++;
     end
     expect_equal("odd totals seen", odd_totals > 0, 1);
+
+    // Restart drops en_bias for 32 cycles and runs the bias start-up again
+    start_from_reset(16.0, 1.0);
+    wait_for_end(3000);
+    apb_write(6'h00, 8'h0B);
+    @(posedge en_vco) #1;
+    expect_equal("restart holds en_bias low, cycles", cycles_between(bias_fall_last, bias_rise_last), 32);
+    expect_equal("en_bias to en_vco after restart, cycles", cycles_between(bias_rise_last, vco_rise_last), 32);
+    wait_for_end(3000);
+    expect_equal("locked after the bias restart", locked, 1);
+
+    // start low then high holds en_bias low for 32 cycles after start returns
+    apb_write(6'h00, 8'h02);
+    repeat (5) @(negedge clk);
+    apb_write(6'h00, 8'h03);
+    @(posedge en_bias) #1;
+    expect_equal("start low then high holds en_bias low over 32 cycles",
+                 cycles_between(bias_fall_last, bias_rise_last) > 32, 1);
+
+    // Acquisition time-out with wide held high: a second search, then fail code 3
+    start_from_reset(16.0, 1.0);
+    wide = 1'b1;
+    @(negedge en_cp) #1;
+    expect_equal("first acquisition times out after 2048 cycles", cycles_between(cp_rise_last, cp_fall_last), 2048);
+    @(negedge clk);
+    expect_equal("first time-out does not fail", fail, 0);
+    expect_equal("first time-out searches again with preset", preset, 1);
+    @(negedge en_cp) #1;
+    expect_equal("second acquisition times out after 2048 cycles", cycles_between(cp_rise_last, cp_fall_last), 2048);
+    repeat (2) @(negedge clk);
+    expect_equal("second time-out fails", fail, 1);
+    apb_read(6'h01, data);
+    expect_equal("acquisition time-out fail code", data[6:4], 3);
+    apb_read(6'h02, data);
+    expect_equal("acquisition time-out state FAIL", data[3:0], 9);
+
+    // Restart from that fail kicks the bias and locks once wide is quiet
+    wide = 1'b0;
+    apb_write(6'h00, 8'h0B);
+    @(posedge en_bias) #1;
+    expect_equal("restart from fail holds en_bias low, cycles", cycles_between(bias_fall_last, bias_rise_last), 32);
+    expect_equal("restart clears the time-out fail", fail, 0);
+    wait_for_end(3000);
+    expect_equal("locked after restart from the time-out", locked, 1);
+
+    // A loop that locks in its second search does not fail
+    start_from_reset(16.0, 1.0);
+    wide = 1'b1;
+    @(negedge en_cp) #1;
+    wide = 1'b0;
+    wait_for_end(4000);
+    expect_equal("lock in the second search", locked, 1);
+    apb_read(6'h01, data);
+    expect_equal("lock in the second search leaves STATUS without fail", data[6:2], 0);
+
+    // Lock clears the retry, so a later loss without auto_relock gets two searches
+    apb_write(6'h00, 8'h01);
+    wide = 1'b1;
+    @(negedge en_cp) #1;
+    expect_equal("loss without auto_relock times out after 2048 cycles in ACQUIRE",
+                 cycles_between(locked_fall_last, cp_fall_last), 2048);
+    @(negedge clk);
+    expect_equal("time-out after a lock searches again before failing", fail, 0);
+    wait_for_end(4000);
+    expect_equal("second search after the loss fails", fail, 1);
+    apb_read(6'h01, data);
+    expect_equal("second search after the loss fail code", data[6:4], 3);
+    wide = 1'b0;
+
+    // ACQUIRE_WINDOW sets the time-out in units of 16 cycles
+    start_from_reset(16.0, 1.0);
+    apb_read(6'h0B, data);
+    expect_equal("ACQUIRE_WINDOW reset value", data, 128);
+    apb_write(6'h0B, 8'd3);
+    wide = 1'b1;
+    @(negedge en_cp) #1;
+    expect_equal("ACQUIRE_WINDOW 3 times out after 48 cycles", cycles_between(cp_rise_last, cp_fall_last), 48);
+    apb_write(6'h0B, 8'd0);
+    @(negedge en_cp) #1;
+    expect_equal("ACQUIRE_WINDOW 0 times out after 4096 cycles", cycles_between(cp_rise_last, cp_fall_last), 4096);
+    wide = 1'b0;
+
+    // Manual codes that cannot lock time out as well
+    start_from_reset(16.0, 1.0);
+    apb_write(6'h03, 8'h80);
+    apb_write(6'h00, 8'h07);
+    wide = 1'b1;
+    wait_for_end(6000);
+    expect_equal("manual codes with wide high fail", fail, 1);
+    apb_read(6'h01, data);
+    expect_equal("manual codes with wide high fail code", data[6:4], 3);
+    expect_equal("manual band kept through the second attempt", band, 0);
+    wide = 1'b0;
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)

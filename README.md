@@ -41,8 +41,8 @@ The register block of pll_ctrl is APB with 6-bit addresses, 8-bit data and no wa
 
 | Addr | Name | Access | Reset | Bits |
 |---|---|---|---|---|
-| 0x00 | CONTROL | rw | 0x03 | 0 start, 1 auto_relock, 2 manual (MANUAL codes, no search), 3 restart (write 1, self-clearing, reads 0) |
-| 0x01 | STATUS | ro | 0x00 | 0 locked, 1 lost (sticky, cleared by restart or a new start), 2 fail, 6:4 fail code (0 none, 1 count out of range, 2 handshake time-out) |
+| 0x00 | CONTROL | rw | 0x03 | 0 start, 1 auto_relock, 2 manual (MANUAL codes, no search), 3 restart (write 1, self-clearing, reads 0, starts again from OFF) |
+| 0x01 | STATUS | ro | 0x00 | 0 locked, 1 lost (sticky, cleared by restart or a new start), 2 fail, 6:4 fail code (0 none, 1 count out of range, 2 handshake time-out, 3 acquisition time-out) |
 | 0x02 | STATE | ro | 0x01 | 3:0 sequencer state |
 | 0x03 | MANUAL | rw | 0x88 | 3:0 band, 7:4 trim |
 | 0x04 | CODES | ro | 0x88 | 3:0 band in use, 7:4 trim in use |
@@ -52,6 +52,7 @@ The register block of pll_ctrl is APB with 6-bit addresses, 8-bit data and no wa
 | 0x08 | TARGET_HI | rw | 0x01 | 0 target bit 8 |
 | 0x09 | COUNT_LO | ro | 0x00 | last count, bits 7:0 (half-counts of fbc) |
 | 0x0A | COUNT_HI | ro | 0x00 | 0 last count bit 8 |
+| 0x0B | ACQUIRE_WINDOW | rw | 0x80 | acquisition time-out in units of 16 clk cycles, 0x80 for 2,048 cycles (32.8 us), 0 for 4,096 |
 | 0x10-0x17 | TRIM_TABLE | rw | generated | entry 2k in 3:0, entry 2k+1 in 7:4 of 0x10+k |
 | 0x20-0x2F | TYPICAL_COUNT | rw | generated | typical half-count of band b minus 256, at 0x20+b |
 
@@ -59,13 +60,17 @@ The STATE register reads the following values.
 
 | Value | State | Value | State |
 |---|---|---|---|
-| 0 | OFF (start low) | 5 | HANDSHAKE (16-cycle time-out) |
+| 0 | OFF (start low, then 32 cycles) | 5 | HANDSHAKE (16-cycle time-out) |
 | 1 | BIAS (32 cycles) | 6 | DECIDE |
-| 2 | PRESET (band 8, 20 cycles) | 7 | ACQUIRE (pump on) |
+| 2 | PRESET (band 8, 20 cycles) | 7 | ACQUIRE (pump on, ACQUIRE_WINDOW time-out) |
 | 3 | SETTLE (8 cycles) | 8 | LOCKED |
 | 4 | COUNT | 9 | FAIL (held until restart) |
 
 The phase flag wide is sampled on clk, so every second reference cycle's flag is seen. Lock is declared after LOCK_WINDOW clean clk cycles, and loss of lock after 4 wide samples in 16 cycles, which restarts the sequence from PRESET when auto_relock is set.
+
+A loop that has not locked within ACQUIRE_WINDOW of entering ACQUIRE searches once more from PRESET, and if the second acquisition times out as well, fail is raised with code 3. This covers a loop whose vctrl rails and a slip without auto_relock, which returns to ACQUIRE. Lock clears the second attempt, so every loss of lock gets two. The reset value of 128 gives 2,048 clk cycles (32.8 us), well above the 20 us cold-start lock time, while the logic cases lock about 2 us after the pump is enabled. With a pump that never acts, fail rises 94.6 us after reset (logic cases, typical band map), after one search, two time-outs and a second search.
+
+A restart, and start raised after being low, hold the sequencer in OFF with en_bias low for 32 clk cycles (0.51 us) before BIAS, so that a bias that came up in its zero-current state is started again from its parked state. Reset goes straight to BIAS, because en_bias is low for the whole reset.
 
 ## 4 Building and testing
 
