@@ -292,9 +292,9 @@ module pll_ctrl (
   assign trim_scan_start = state == ST_PRESET && timer == 12'd0 && start && !restart && !manual;
 
   // A restart or a new start holds OFF for DISCHARGE_CYCLES (0.51 us) with
-  // en_bias low, so that a bias caught in its zero-current state is parked
-  // and starts again. Reset goes straight to BIAS, because en_bias is low for
-  // the whole reset.
+  // en_bias low, over six times the 77 ns the bias's parked gates take to
+  // settle, so that a bias caught in its zero-current state starts again.
+  // Reset goes straight to BIAS, because en_bias is low for the whole reset.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       state         <= ST_BIAS;
