@@ -164,7 +164,7 @@ pump-test:
 
 .PHONY: pfdcp-test
 
-pfdcp-test:
+pfdcp-test: meas
 	$(PYTHON) benches/pfdcp_lib.py
 
 # ---------------------------------------------------------------------------

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# pfdcp.py  --  detector and pump testbench, static offset and spur
+# pfdcp.py  --  detector and pump testbench, offset, spur and loop
 # ----------------------------------------------------------------------------
 """Sign-off testbench of the detector and pump (command bench pfdcp)."""
 
@@ -33,11 +33,42 @@ def window(vdd):
     return [low, round((low + high) / 2, 4), high]
 
 
+def closed_form(run_dir, header, netlist, vdd, temp, trim, located=None):
+    """Crossover and phase margin of the locking band at its 4.0 GHz point, at one temperature.
+
+    located is (band, freqs) where the band was already found at this
+    temperature with the corner's own header.
+    """
+    tag = pfdcp_lib.temperature_tag(temp)
+    folder = os.path.join(run_dir, f"loop_{tag}")
+    low, mid, high = window(vdd)
+    if located is None:
+        header = pfdcp_lib.temperature_header(folder, header, temp)
+        band, freqs = pfdcp_lib.locking_band(os.path.join(folder, "premap"), header, netlist, vdd, mid)
+    else:
+        band, freqs = located
+
+    vtune, kvco, _, rounds = pfdcp_lib.lock_gain(os.path.join(folder, "lock"), header, netlist, vdd, band, low, high)
+    table = pfdcp_lib.filter_impedance(os.path.join(folder, "filter"), header, netlist, vdd, band, vtune)
+    currents = pfdcp_lib.pump_lib.pump_currents(os.path.join(folder, "pump"), header, netlist, vdd, [vtune], [trim])
+    up, down = currents[(trim, vtune)]
+    timing = pfdcp_lib.pump_lib.detector_timing(os.path.join(folder, "detector"), header, netlist, vdd, trim)
+
+    # Detector delay as loopsim takes it: half a period of sampling and the pins to the pump
+    icp = (up + down) / 2
+    delay = pfdcp_lib.T_REF / 2 + timing["pfd_delay_s"]
+    crossover, margin = pfdcp_lib.loop_figures(table, kvco, icp, delay)
+    pfdcp_lib.check_temperature(folder, temp)
+    return {"tag": tag, "band": band, "freq": freqs[band], "vtune": vtune, "kvco": kvco, "up": up, "down": down,
+            "icp": icp, "delay": delay, "crossover": crossover, "margin": margin, "rounds": len(rounds)}
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     run_dir = os.path.abspath(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
     os.makedirs(run_dir, exist_ok=True)
     start = time.time()
     pfdcp_lib.self_test()
@@ -174,6 +205,24 @@ def main():
                      f"{result[vtune]['charge'] * 1e15:+.3f} fC, vtune A1 {amplitude * 1e6:.2f} uV "
                      f"(about {floor * 1e6:.2f} uV of it from the residual charge), sideband {level:.1f} dBc")
         log(notes[-1])
+
+    # ========================================================================
+    # Closed-form loop at both temperature ends and the corner's own
+    # ========================================================================
+    # Every temperature finds its own locking band and 4.0 GHz point, K_VCO
+    # there, the pump's DC current at the logic's trim, the detector's delay
+    # and the filter's transimpedance loaded by the oscillator's vtune input.
+    loops = []
+    for temp in sorted(set(pfdcp_lib.LOOP_TEMPS) | {corner_temp}):
+        located = (band, freqs) if temp == corner_temp else None
+        loop = closed_form(run_dir, header, netlist, vdd, temp, trim, located)
+        loops.append(loop)
+        notes.append(f"loop at {temp:g} C: band {loop['band']} ({loop['freq'] / 1e9:.4f} GHz at {points[1]} V), "
+                     f"4.0 GHz at {loop['vtune']:.4f} V, K_VCO {loop['kvco'] / 1e6:.1f} MHz/V, I_CP "
+                     f"{loop['icp'] * 1e6:.1f} uA (up {loop['up'] * 1e6:.1f}, down {loop['down'] * 1e6:.1f}), "
+                     f"delay {loop['delay'] * 1e9:.3f} ns, crossover {loop['crossover'] / 1e6:.3f} MHz, "
+                     f"phase margin {loop['margin']:.2f} deg")
+        log(notes[-1] + f", {time.time() - start:.0f} s")
     with open(os.path.join(run_dir, "summary.txt"), "w") as summary:
         summary.write("\n".join(notes) + "\n")
     log(f"done in {time.time() - start:.0f} s")
@@ -194,6 +243,20 @@ def main():
         print(f"kvco_{name}_mhz_per_v = {f['kvco'] / 1e6:.2f}")
     print(f"band = {band}")
     print(f"trim = {trim}")
+
+    # One crossover and one margin for each temperature, every one judged
+    for loop in loops:
+        print(f"crossover_mhz = {loop['crossover'] / 1e6:.4f}")
+        print(f"phase_margin_deg = {loop['margin']:.3f}")
+    for loop in loops:
+        tag = loop["tag"]
+        print(f"crossover_{tag}_mhz = {loop['crossover'] / 1e6:.4f}")
+        print(f"phase_margin_{tag}_deg = {loop['margin']:.3f}")
+        print(f"loop_band_{tag} = {loop['band']}")
+        print(f"lock_vtune_{tag}_v = {loop['vtune']:.4f}")
+        print(f"lock_kvco_{tag}_mhz_per_v = {loop['kvco'] / 1e6:.2f}")
+        print(f"lock_icp_{tag}_ua = {loop['icp'] * 1e6:.2f}")
+        print(f"loop_delay_{tag}_ns = {loop['delay'] * 1e9:.4f}")
     return 0
 
 

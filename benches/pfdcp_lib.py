@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop_lib  # noqa: E402
@@ -52,6 +53,17 @@ STEADY_LAST  = 3             # cycles whose mean charge a steady run reports
 OFFSET_LIMIT = 0.45 * T_REF  # the detector is linear to half a period
 START_TOLERANCE = 1e-3     # V, vtune at t = 0 against its set control voltage
 FFT_PERIODS  = 4             # even, as the charge alternates from cycle to cycle by about 0.15 fC
+
+# ============================================================================
+# Closed-form loop
+# ============================================================================
+N_DIV          = 32
+LOOP_TEMPS     = (-40.0, 125.0)  # every corner, beside its own temperature
+LOCK_TOLERANCE = 0.005           # V, last step of the lock-point search
+LOCK_ROUNDS    = 4
+AC_PER_DECADE  = 40
+AC_START       = 1e4
+AC_STOP        = 1e9
 
 
 class BenchError(RuntimeError):
@@ -204,6 +216,164 @@ def network_capacitance(network, freq):
         wrc = 2 * math.pi * freq * network["r_b"] * network["c_b"]
         c += network["c_b"] / (1 + wrc * wrc)
     return c
+
+
+# ============================================================================
+# Closed-form loop: temperature, lock point, loaded filter and loop gain
+# ============================================================================
+def temperature_tag(temp):
+    """Figure-name part for a temperature: -40 is m40c, 125 is 125c."""
+    if not math.isfinite(temp) or temp != round(temp):
+        raise BenchError(f"temperature {temp!r} is not a whole number of degrees")
+    return f"{'m' if temp < 0 else ''}{abs(int(round(temp)))}c"
+
+
+def temperature_header(run_dir, header, temp):
+    """A header that includes the corner's own and then sets another temperature.
+
+    ngspice takes the last .temp line, so every deck that includes this file
+    runs at temp with the corner's process, supply and models.
+    """
+    if not os.path.isfile(header):
+        raise BenchError(f"no header {header}")
+    os.makedirs(run_dir, exist_ok=True)
+    path = os.path.join(os.path.abspath(run_dir), f"header_{temperature_tag(temp)}.spice")
+    with open(path, "w") as out:
+        out.write(f"* corner header at {temp:g} C\n.include {os.path.abspath(header)}\n.temp {temp:g}\n")
+    return path
+
+
+def check_temperature(folder, temp):
+    """Fail unless every ngspice log under folder ran at temp, and at least one did."""
+    found = []
+    for root, _, names in os.walk(folder):
+        for name in names:
+            if name.endswith(".log"):
+                with open(os.path.join(root, name), errors="replace") as log:
+                    found += [float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", log.read())]
+    if not found:
+        raise BenchError(f"no analysis temperature in the logs under {folder}")
+    wrong = sorted({t for t in found if abs(t - temp) > 1e-6})
+    if wrong:
+        raise BenchError(f"analyses at {wrong} C under {folder}, {temp:g} C asked")
+
+
+def lock_point(measure, start, low, high, target=F_TARGET, tolerance=LOCK_TOLERANCE, rounds=LOCK_ROUNDS):
+    """(vtune, kvco, freq) where the band runs at the target, by secant steps.
+
+    measure(v_low, v_high) returns the frequencies at two control voltages.
+    Each round reads the slope over KVCO_STEP about the present guess, held
+    inside the window [low, high], and steps to the target along it. The
+    search ends when a step is within tolerance, and K_VCO is the slope of
+    that last round.
+    """
+    vtune = start
+    for _ in range(rounds):
+        vtune = round(vtune, 4)
+        v_low = round(max(low, vtune - KVCO_STEP / 2), 4)
+        v_high = round(min(high, vtune + KVCO_STEP / 2), 4)
+        f_low, f_high = measure(v_low, v_high)
+        if not (math.isfinite(f_low) and math.isfinite(f_high)):
+            raise BenchError(f"no frequency at {v_low} or {v_high} V")
+        kvco = (f_high - f_low) / (v_high - v_low)
+        if not kvco > 0:
+            raise BenchError(f"K_VCO {kvco:.3e} Hz/V between {v_low} and {v_high} V is not positive")
+        freq = f_low + kvco * (vtune - v_low)
+        step = (target - freq) / kvco
+        if not low <= vtune + step <= high:
+            raise BenchError(f"the band reaches {target / 1e9:.3f} GHz only near {vtune + step:.3f} V, "
+                             f"outside {low}..{high} V")
+        if abs(step) <= tolerance:
+            return round(vtune + step, 4), kvco, freq + kvco * step
+        vtune += step
+    raise BenchError(f"no lock point within {tolerance * 1e3:.0f} mV after {rounds} rounds")
+
+
+def lock_gain(run_dir, header, netlist, vdd, band, low, high):
+    """Lock point and K_VCO of a band from oscillator runs, one process a round."""
+    rounds = []
+
+    def measure(v_low, v_high):
+        folder = os.path.join(run_dir, f"round_{len(rounds)}")
+        points = [{"band": band, "vtune": v_low}, {"band": band, "vtune": v_high}]
+        try:
+            found = vco_lib.tuning_map(folder, header, netlist, vdd, points)
+        except vco_lib.BenchError as error:
+            raise BenchError(str(error)) from None
+        rounds.append((v_low, v_high, found))
+        return found[0], found[1]
+
+    vtune, kvco, freq = lock_point(measure, round((low + high) / 2, 4), low, high)
+    return vtune, kvco, freq, rounds
+
+
+# The oscillator's own vtune input loads the filter, so the control source
+# drives vctrl and the filter cell stands where the source resistance was.
+CONTROL_SOURCE = "Vtune    vtune_src 0       dc 0.9 ac 1\nRtune    vtune_src vtune   4k\n"
+FILTER_DRIVE   = "Vtune    vctrl    0        dc 0.9 ac 1\nXlf      vctrl    vtune    vss      loop_filter\n"
+
+
+def filter_impedance(run_dir, header, netlist, vdd, band, vtune):
+    """Table of v(vtune) / i(vctrl) of loop_filter loaded by the oscillator, by .ac.
+
+    Returns the path of a wrdata file with frequency, zr and zi.
+    """
+    run_dir = os.path.abspath(run_dir)
+    os.makedirs(run_dir, exist_ok=True)
+    try:
+        stdcells = os.path.join(run_dir, "stdcells.spice")
+        with open(stdcells, "w") as out:
+            out.write(vco_lib.stdcell_text())
+        circuit = vco_lib.circuit(os.path.abspath(header), os.path.abspath(netlist), stdcells, vdd)
+        junctions = vco_lib.junction_models(netlist)
+    except vco_lib.BenchError as error:
+        raise BenchError(str(error)) from None
+    if circuit.count(CONTROL_SOURCE) != 1:
+        raise BenchError("the oscillator deck's control source is not where it was")
+    circuit = circuit.replace(CONTROL_SOURCE, FILTER_DRIVE)
+
+    table = os.path.join(run_dir, "impedance.txt")
+    points = round(AC_PER_DECADE * math.log10(AC_STOP / AC_START)) + 1
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    lines += [f"altermod {model} rs = 0" for model in junctions]
+    lines += vco_lib.set_point({"band": band, "vtune": vtune}, vdd)
+    lines += [f"ac dec {AC_PER_DECADE} {AC_START:g} {AC_STOP:g}",
+              "let zr = real(v(vtune) / (-i(vtune)))",
+              "let zi = imag(v(vtune) / (-i(vtune)))",
+              f"wrdata {table} zr zi", "quit", ".endc", ".end"]
+    deck = os.path.join(run_dir, "impedance.cir")
+    with open(deck, "w") as out:
+        out.write(circuit + "\n" + "\n".join(lines) + "\n")
+    if os.path.exists(table):
+        os.remove(table)
+    try:
+        vco_lib.run_ngspice(deck, os.path.join(run_dir, "impedance.log"))
+        columns = vco_lib.read_columns(table, ["frequency", "zr", "zi"])
+    except vco_lib.BenchError as error:
+        raise BenchError(str(error)) from None
+    if len(columns[0]) != points:
+        raise BenchError(f"{table} holds {len(columns[0])} frequencies, {points} asked")
+    return table
+
+
+def loop_figures(table, kvco, icp, delay, divide=N_DIV):
+    """(crossover_hz, margin_deg) from swarq-meas loopgain."""
+    if not os.path.isfile(MEAS):
+        raise BenchError(f"{MEAS} is missing; run make meas")
+    result = subprocess.run([MEAS, "loopgain", "--file", table, "--real", "zr", "--imag", "zi",
+                             "--kvco", f"{kvco:.9e}", "--icp", f"{icp:.9e}", "--divide", f"{divide:g}",
+                             "--delay", f"{delay:.9e}"], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"swarq-meas loopgain: {result.stderr.strip()}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    for key in ("crossover_mhz", "phase_margin_deg"):
+        if key not in figures or not math.isfinite(figures[key]):
+            raise BenchError(f"swarq-meas loopgain printed no {key}")
+    return figures["crossover_mhz"] * 1e6, figures["phase_margin_deg"]
 
 
 # ============================================================================
@@ -543,6 +713,76 @@ def self_test():
     network = {"c_a": 1e-12, "r_b": 1e4, "c_b": 2e-12}
     assert abs(network_capacitance(network, 1.0) - 3e-12) < 1e-18
     assert abs(network_capacitance(network, 1e12) - 1e-12) < 1e-15
+
+    closed_form_test()
+
+
+def closed_form_test():
+    """Known answers and refusals of the closed-form loop's pieces."""
+    # temperature names, header and the log check
+    assert temperature_tag(-40.0) == "m40c" and temperature_tag(125) == "125c" and temperature_tag(27) == "27c"
+    _expect_error(temperature_tag, 27.5)
+    _expect_error(temperature_tag, float("nan"))
+    with tempfile.TemporaryDirectory() as scratch:
+        corner = os.path.join(scratch, "corner.spice")
+        with open(corner, "w") as out:
+            out.write(".temp 27\n")
+        path = temperature_header(scratch, corner, -40.0)
+        lines = open(path).read().splitlines()
+        assert lines[-2:] == [f".include {corner}", ".temp -40"], lines
+        _expect_error(temperature_header, scratch, os.path.join(scratch, "absent.spice"), 125.0)
+
+        runs = os.path.join(scratch, "runs")
+        os.makedirs(os.path.join(runs, "pump"))
+        _expect_error(check_temperature, runs, 125.0)
+        for name, temp in (("a.log", "125.000000"), ("pump/b.log", "125.000000")):
+            with open(os.path.join(runs, name), "w") as out:
+                out.write(f"Doing analysis at TEMP = {temp} and TNOM = 27.000000\n")
+        check_temperature(runs, 125.0)
+        _expect_error(check_temperature, runs, -40.0)
+        with open(os.path.join(runs, "pump", "c.log"), "w") as out:
+            out.write("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+        _expect_error(check_temperature, runs, 125.0)
+
+    # lock point on a curved band: 4.0 GHz at 0.93 V, where the slope is 140 MHz/V
+    band = lambda v: F_TARGET + 140e6 * (v - 0.93) + 100e6 * (v - 0.93) ** 2  # noqa: E731
+    vtune, kvco, freq = lock_point(lambda a, b: (band(a), band(b)), 0.9, 0.45, 1.35)
+    assert abs(vtune - 0.93) < 1e-3 and abs(kvco - 140e6) < 0.5e6 and abs(freq - F_TARGET) < 0.2e6, (vtune, kvco)
+    falling = lambda v: F_TARGET - 140e6 * (v - 0.93)  # noqa: E731
+    _expect_error(lock_point, lambda a, b: (falling(a), falling(b)), 0.9, 0.45, 1.35)
+    high = lambda v: F_TARGET + 200e6 + 140e6 * (v - 0.9)  # noqa: E731
+    _expect_error(lock_point, lambda a, b: (high(a), high(b)), 0.9, 0.45, 1.35)
+    _expect_error(lock_point, lambda a, b: (band(a), float("nan")), 0.9, 0.45, 1.35)
+    # the secant held inside the window at its lower end
+    edge = lambda v: F_TARGET + 100e6 * (v - 0.46)  # noqa: E731
+    vtune, kvco, _ = lock_point(lambda a, b: (edge(a), edge(b)), 0.6, 0.45, 1.35)
+    assert abs(vtune - 0.46) < 1e-3 and abs(kvco - 100e6) < 1e3, (vtune, kvco)
+
+    # the oscillator deck still has the control source the filter replaces
+    assert vco_lib.circuit("h.spice", "n.spice", "s.spice", 1.8).count(CONTROL_SOURCE) == 1
+
+    # loop figures on a second-order table: 3 MHz and atan(3) less 4.32 deg of delay
+    if not os.path.isfile(MEAS):
+        raise BenchError(f"{MEAS} is missing; run make meas")
+    r, wc, icp = 10e3, 2 * math.pi * 3e6, 500e-6
+    c = 3 / (wc * r)
+    gain = 3 * wc * N_DIV / (r * math.sqrt(10) * icp)
+    with tempfile.TemporaryDirectory() as scratch:
+        table = os.path.join(scratch, "impedance.txt")
+        rows = [" frequency zr zi"]
+        for k in range(201):
+            f = AC_START * 10 ** (k / AC_PER_DECADE)
+            rows.append(f" {f:.10e} {r:.10e} {-1 / (2 * math.pi * f * c):.10e}")
+        with open(table, "w") as out:
+            out.write("\n".join(rows) + "\n")
+        crossover, margin = loop_figures(table, gain, icp, 4e-9)
+        assert abs(crossover / 3e6 - 1) < 1e-3 and abs(margin - (math.degrees(math.atan(3)) - 4.32)) < 0.05, \
+            (crossover, margin)
+        _expect_error(loop_figures, table, gain, -icp, 4e-9)
+        _expect_error(loop_figures, os.path.join(scratch, "absent.txt"), gain, icp, 4e-9)
+        with open(table, "w") as out:
+            out.write("\n".join(rows[:50] + [" 1.x 2 3"] + rows[50:]) + "\n")
+        _expect_error(loop_figures, table, gain, icp, 4e-9)
 
 
 if __name__ == "__main__":

@@ -23,3 +23,4 @@ void band_tests();
 void cli_tests();
 void phase_tests();
 void spur_tests();
+void loopgain_tests();

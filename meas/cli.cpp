@@ -5,6 +5,7 @@
 
 #include "bands.hpp"
 #include "crossing.hpp"
+#include "loopgain.hpp"
 #include "phases.hpp"
 #include "spur.hpp"
 #include "wave.hpp"
@@ -12,6 +13,7 @@
 #include <algorithm>
 #include <array>
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
@@ -388,6 +390,25 @@ void delay_command(const Options& options, std::ostream& out)
 }
 
 // ----------------------------------------------------------------------------
+// Loop gain command
+// ----------------------------------------------------------------------------
+// The file holds the loaded filter's transimpedance against frequency, real
+// and imaginary parts in two columns.
+void loopgain_command(const Options& options, std::ostream& out)
+{
+    Waveform table = read_waveform(text(options, "file"), {text(options, "real"), text(options, "imag")});
+    std::vector<std::complex<double>> impedance;
+    for (std::size_t k = 0; k < table.time.size(); ++k)
+        impedance.emplace_back(table.columns[0][k], table.columns[1][k]);
+    LoopGain gain{positive(options, "kvco"), positive(options, "icp"), number(options, "divide"),
+                  number(options, "delay")};
+
+    Crossover result = crossover(table.time, impedance, gain);
+    print_figure(out, "crossover_mhz", result.frequency * 1e-6);
+    print_figure(out, "phase_margin_deg", result.margin_deg);
+}
+
+// ----------------------------------------------------------------------------
 // Command table
 
 // ----------------------------------------------------------------------------
@@ -410,6 +431,7 @@ const std::map<std::string, Command> commands = {
     {"phases",   {{"file", "phases", "minus", "level", "period", "from", "to", "cycles"}, phases_command}},
     {"delay",    {{"file", "input", "input-minus", "input-level", "edge", "output", "level", "period",
                    "from", "cycles"},                                          delay_command}},
+    {"loopgain", {{"file", "real", "imag", "kvco", "icp", "divide", "delay"},  loopgain_command}},
 };
 
 }  // namespace
@@ -422,7 +444,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
     try {
         auto command = args.empty() ? commands.end() : commands.find(args[0]);
         if (command == commands.end())
-            throw UsageError("usage: swarq-meas edges|freq|phase|count|correction|bandmap|pushing|pickband|phases|delay|spur --option value ...");
+            throw UsageError("usage: swarq-meas edges|freq|phase|count|correction|bandmap|pushing|pickband|phases|delay|spur|loopgain --option value ...");
         command->second.action(parse_options(args, command->second.options), out);
         return 0;
     } catch (const UsageError& error) {

@@ -72,7 +72,8 @@ std::string scratch_file(const std::string& name, const std::string& text)
 int main()
 {
     const std::pair<const char*, void (*)()> groups[] = {
-        {"wave", wave_tests}, {"crossing", crossing_tests}, {"bands", band_tests}, {"cli", cli_tests}, {"phases", phase_tests}, {"spur", spur_tests}};
+        {"wave", wave_tests}, {"crossing", crossing_tests}, {"bands", band_tests}, {"cli", cli_tests}, {"phases", phase_tests}, {"spur", spur_tests},
+        {"loopgain", loopgain_tests}};
 
     // A group that throws stops there and counts as one failure
     for (const auto& [name, group] : groups) {
