@@ -33,22 +33,28 @@ def window(vdd):
     return [low, round((low + high) / 2, 4), high]
 
 
-def closed_form(run_dir, header, netlist, vdd, temp, trim, located=None):
+def closed_form(run_dir, header, netlist, vdd, temp, trim, corner, own):
     """Crossover and phase margin of the locking band at its 4.0 GHz point, at one temperature.
 
-    located is (band, freqs) where the band was already found at this
-    temperature with the corner's own header.
+    corner holds the band, band frequencies and mid-control K_VCO found at
+    the corner's own temperature. own is true at that temperature, where
+    they are reused as measured, and elsewhere they only seed the searches.
     """
     tag = pfdcp_lib.temperature_tag(temp)
     folder = os.path.join(run_dir, f"loop_{tag}")
     low, mid, high = window(vdd)
-    if located is None:
-        header = pfdcp_lib.temperature_header(folder, header, temp)
-        band, freqs = pfdcp_lib.locking_band(os.path.join(folder, "premap"), header, netlist, vdd, mid)
+    if own:
+        band, freqs = corner["band"], corner["freqs"]
+        known = (mid, freqs[band], corner["kvco"])
     else:
-        band, freqs = located
+        header = pfdcp_lib.temperature_header(folder, header, temp)
+        near = [b for b in (corner["band"] - 1, corner["band"], corner["band"] + 1) if 0 <= b <= 15]
+        band, freqs = pfdcp_lib.locking_band(os.path.join(folder, "premap"), header, netlist, vdd, mid, near)
+        known = None
+    start = mid + (pfdcp_lib.F_TARGET - freqs[band]) / corner["kvco"]
 
-    vtune, kvco, _, rounds = pfdcp_lib.lock_gain(os.path.join(folder, "lock"), header, netlist, vdd, band, low, high)
+    vtune, kvco, _, rounds = pfdcp_lib.lock_gain(os.path.join(folder, "lock"), header, netlist, vdd, band,
+                                                 low, high, start, known)
     table = pfdcp_lib.filter_impedance(os.path.join(folder, "filter"), header, netlist, vdd, band, vtune)
     currents = pfdcp_lib.pump_lib.pump_currents(os.path.join(folder, "pump"), header, netlist, vdd, [vtune], [trim])
     up, down = currents[(trim, vtune)]
@@ -213,9 +219,9 @@ def main():
     # there, the pump's DC current at the logic's trim, the detector's delay
     # and the filter's transimpedance loaded by the oscillator's vtune input.
     loops = []
+    corner = {"band": band, "freqs": freqs, "kvco": gains[points[1]]}
     for temp in sorted(set(pfdcp_lib.LOOP_TEMPS) | {corner_temp}):
-        located = (band, freqs) if temp == corner_temp else None
-        loop = closed_form(run_dir, header, netlist, vdd, temp, trim, located)
+        loop = closed_form(run_dir, header, netlist, vdd, temp, trim, corner, temp == corner_temp)
         loops.append(loop)
         notes.append(f"loop at {temp:g} C: band {loop['band']} ({loop['freq'] / 1e9:.4f} GHz at {points[1]} V), "
                      f"4.0 GHz at {loop['vtune']:.4f} V, K_VCO {loop['kvco'] / 1e6:.1f} MHz/V, I_CP "

@@ -258,16 +258,35 @@ def check_temperature(folder, temp):
         raise BenchError(f"analyses at {wrong} C under {folder}, {temp:g} C asked")
 
 
-def lock_point(measure, start, low, high, target=F_TARGET, tolerance=LOCK_TOLERANCE, rounds=LOCK_ROUNDS):
+def lock_point(measure, start, low, high, known=None, target=F_TARGET, tolerance=LOCK_TOLERANCE,
+               rounds=LOCK_ROUNDS):
     """(vtune, kvco, freq) where the band runs at the target, by secant steps.
 
     measure(v_low, v_high) returns the frequencies at two control voltages.
     Each round reads the slope over KVCO_STEP about the present guess, held
     inside the window [low, high], and steps to the target along it. The
     search ends when a step is within tolerance, and K_VCO is the slope of
-    that last round.
+    that last round. known is (vtune, freq, kvco) already measured at this
+    temperature, which stands for the first round; without it the search
+    starts at start.
     """
-    vtune = start
+    def stepped(vtune, freq, kvco):
+        step = (target - freq) / kvco
+        if not low <= vtune + step <= high:
+            raise BenchError(f"the band reaches {target / 1e9:.3f} GHz only near {vtune + step:.3f} V, "
+                             f"outside {low}..{high} V")
+        return step
+
+    vtune = min(max(start, low), high)
+    if known is not None:
+        vtune, freq, kvco = known
+        if not (math.isfinite(freq) and math.isfinite(kvco) and kvco > 0):
+            raise BenchError(f"known point {known} holds no positive K_VCO")
+        step = stepped(vtune, freq, kvco)
+        if abs(step) <= tolerance:
+            return round(vtune + step, 4), kvco, freq + kvco * step
+        vtune += step
+
     for _ in range(rounds):
         vtune = round(vtune, 4)
         v_low = round(max(low, vtune - KVCO_STEP / 2), 4)
@@ -279,17 +298,14 @@ def lock_point(measure, start, low, high, target=F_TARGET, tolerance=LOCK_TOLERA
         if not kvco > 0:
             raise BenchError(f"K_VCO {kvco:.3e} Hz/V between {v_low} and {v_high} V is not positive")
         freq = f_low + kvco * (vtune - v_low)
-        step = (target - freq) / kvco
-        if not low <= vtune + step <= high:
-            raise BenchError(f"the band reaches {target / 1e9:.3f} GHz only near {vtune + step:.3f} V, "
-                             f"outside {low}..{high} V")
+        step = stepped(vtune, freq, kvco)
         if abs(step) <= tolerance:
             return round(vtune + step, 4), kvco, freq + kvco * step
         vtune += step
     raise BenchError(f"no lock point within {tolerance * 1e3:.0f} mV after {rounds} rounds")
 
 
-def lock_gain(run_dir, header, netlist, vdd, band, low, high):
+def lock_gain(run_dir, header, netlist, vdd, band, low, high, start, known=None):
     """Lock point and K_VCO of a band from oscillator runs, one process a round."""
     rounds = []
 
@@ -303,7 +319,7 @@ def lock_gain(run_dir, header, netlist, vdd, band, low, high):
         rounds.append((v_low, v_high, found))
         return found[0], found[1]
 
-    vtune, kvco, freq = lock_point(measure, round((low + high) / 2, 4), low, high)
+    vtune, kvco, freq = lock_point(measure, start, low, high, known)
     return vtune, kvco, freq, rounds
 
 
@@ -757,6 +773,16 @@ def closed_form_test():
     edge = lambda v: F_TARGET + 100e6 * (v - 0.46)  # noqa: E731
     vtune, kvco, _ = lock_point(lambda a, b: (edge(a), edge(b)), 0.6, 0.45, 1.35)
     assert abs(vtune - 0.46) < 1e-3 and abs(kvco - 100e6) < 1e3, (vtune, kvco)
+
+    # a known point near the target needs no run, one further off takes one round more
+    calls = []
+    counted = lambda a, b: calls.append((a, b)) or (band(a), band(b))  # noqa: E731
+    vtune, kvco, _ = lock_point(counted, 0.9, 0.45, 1.35, known=(0.928, band(0.928), 140e6))
+    assert not calls and abs(vtune - 0.93) < 1e-3 and kvco == 140e6, (calls, vtune)
+    vtune, kvco, _ = lock_point(counted, 0.9, 0.45, 1.35, known=(0.9, band(0.9), 134e6))
+    assert len(calls) == 1 and abs(vtune - 0.93) < 1e-3 and abs(kvco - 140e6) < 0.5e6, (calls, vtune, kvco)
+    _expect_error(lock_point, counted, 0.9, 0.45, 1.35, (0.9, band(0.9), -140e6))
+    _expect_error(lock_point, counted, 0.9, 0.45, 1.35, (0.9, float("nan"), 140e6))
 
     # the oscillator deck still has the control source the filter replaces
     assert vco_lib.circuit("h.spice", "n.spice", "s.spice", 1.8).count(CONTROL_SOURCE) == 1
