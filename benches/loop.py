@@ -29,18 +29,23 @@ STEP_CYCLES    = 28
 LAST_CYCLES    = 20
 PERIOD         = 1 / F_REF
 REF_HALF_RISE  = 50e-12            # pulse start to mid level
+LOOP_CHARGE_POINTS = 3             # net charge at both window ends and mid control
 
 
 # ---------------------------------------------------------------------------
 # Block measurements and the logic's choice
 # ---------------------------------------------------------------------------
 def nearest_bands(work, header, netlist, vdd):
-    """Bands either side of the one nearest the target at mid control, from one short map."""
+    """Bands either side of the one nearest the target at mid control, from one
+    short map, and that map as {(band, vtune): freq_hz}."""
     _, mid, _ = model_lib.window(vdd)
     points = [{"band": band, "vtune": mid} for band in range(16)]
     freqs = vco_lib.tuning_map(str(work / "premap"), header, netlist, vdd, points)
+    if len(freqs) != len(points):
+        raise BenchError(f"{len(freqs)} frequencies for {len(points)} premap points")
     nearest = min(range(16), key=lambda band: abs(freqs[band] - F_TARGET))
-    return [band for band in (nearest - 1, nearest, nearest + 1) if 0 <= band <= 15]
+    chosen = [band for band in (nearest - 1, nearest, nearest + 1) if 0 <= band <= 15]
+    return chosen, {(band, mid): freqs[band] for band in range(16)}
 
 
 def local_tuning(records, band, vctrl):
@@ -190,12 +195,16 @@ def main():
     runs = Runs(work)
 
     # block measurements at this corner, and the logic's band and trim
-    bands = runs.run("premap", "16 bands at mid control, vco bench deck", 16 * vco_lib.T_STOP,
-                     lambda: nearest_bands(work, header, netlist, vdd))
-    # one tuning step at mid control keeps the bench short; the model bench takes three
-    params = runs.run("params", f"parameter file, bands {bands} at 50 mV steps, tuning step at mid control", 0,
+    bands, premap = runs.run("premap", "16 bands at mid control, vco bench deck", 16 * vco_lib.T_STOP,
+                             lambda: nearest_bands(work, header, netlist, vdd))
+    # The map reuses the premap's points. One tuning step at mid control and
+    # the net charge at three points keep the bench short; the model bench
+    # takes three steps and nine points.
+    params = runs.run("params", f"parameter file, bands {bands} at 50 mV steps, tuning step at mid control, "
+                      f"net charge at {LOOP_CHARGE_POINTS} points", 0,
                       lambda: model_lib.write_params(str(work / "model"), header, netlist, vdd, corner, temp,
-                                                     bands=bands, lag_points=1))
+                                                     bands=bands, lag_points=1, known=premap,
+                                                     charge_points=LOOP_CHARGE_POINTS))
     pick = runs.run("coldstart", "loopsim cold start around the logic", 0,
                     lambda: model_lib.loopsim("coldstart", params, ["band", "trim", "vctrl_v", "lock_time_us"]))
     band, trim, model_vctrl = int(pick["band"]), int(pick["trim"]), pick["vctrl_v"]

@@ -95,9 +95,11 @@ def reaching_bands(tuning, vdd, target=TARGET_HZ, neighbours=FINE_NEIGHBOURS):
     return sorted(band for band in chosen if band in BANDS)
 
 
-def pump_points(vdd):
+def pump_points(vdd, count=PUMP_POINTS):
+    if count < 3:
+        raise BenchError(f"{count} pump points, at least 3 to span the window")
     low, _, high = window(vdd)
-    return [round(low + (high - low) * k / (PUMP_POINTS - 1), 4) for k in range(PUMP_POINTS)]
+    return [round(low + (high - low) * k / (count - 1), 4) for k in range(count)]
 
 
 def nearest_band(tuning, vtune):
@@ -221,18 +223,23 @@ def map_run(run_dir, name, header, netlist, vdd, points, what):
     return {(p["band"], p["vtune"]): f for p, f in zip(points, freqs)}
 
 
-def measure_tuning(run_dir, header, netlist, vdd, bands=None):
+def measure_tuning(run_dir, header, netlist, vdd, bands=None, known=None):
     """{(band, vtune): freq_hz} over the map points.
 
     With a list of bands, one run maps those at 50 mV steps and the others at
-    both window ends and mid control. Without one, a first run maps every band
-    at the window ends, mid control and mid control +- 25 mV (the secant
-    that loopsim's bandwidth at mid control reads), and a second maps at
-    50 mV steps the bands that reach the target over the window, the only
+    both window ends and mid control, leaving out the points in known, a
+    {(band, vtune): freq_hz} of the same deck. Without one, a first run maps
+    every band at the window ends, mid control and mid control +- 25 mV (the
+    secant that loopsim's bandwidth at mid control reads), and a second maps
+    at 50 mV steps the bands that reach the target over the window, the only
     ones that loopsim judges away from mid control.
     """
     if bands is not None:
-        return map_run(run_dir, "map", header, netlist, vdd, map_points(vdd, bands), "tuning map")
+        known = dict(known or {})
+        points = [p for p in map_points(vdd, bands) if (p["band"], p["vtune"]) not in known]
+        return {**known, **map_run(run_dir, "map", header, netlist, vdd, points, "tuning map")}
+    if known:
+        raise BenchError("known map points serve a map of chosen bands only")
     coarse = map_run(run_dir, "map", header, netlist, vdd, coarse_points(vdd), "tuning map, every band")
     fine_bands = reaching_bands(coarse, vdd)
     extra = [p for p in map_points(vdd, fine_bands)
@@ -252,8 +259,11 @@ def measure_admittance(run_dir, header, netlist, vdd, band):
     return [tuple(row) for row in rows]
 
 
-def measure_pump(run_dir, header, netlist, vdd):
-    """Pump currents at every trim, net charge at the mid trim and detector timing."""
+def measure_pump(run_dir, header, netlist, vdd, charge_points=PUMP_POINTS):
+    """Pump currents at every trim, net charge at the mid trim and detector timing.
+
+    The net charge takes one transient a point, so charge_points can be fewer
+    than the current points, evenly spread over the window."""
     vctrls = pump_points(vdd)
     currents = step("pump currents",
                     lambda: pump_lib.pump_currents(subfolder(run_dir, "pump"), header, netlist, vdd,
@@ -265,8 +275,8 @@ def measure_pump(run_dir, header, netlist, vdd):
             pump[(trim, vctrl)] = lookup(row, vctrl, f"pump current at trim {trim}")
     charge_table = step("net charge",
                         lambda: pump_lib.net_charge(subfolder(run_dir, "charge"), header, netlist, vdd,
-                                                    vctrls, CHARGE_TRIM))
-    charge = {vctrl: lookup(charge_table, vctrl, "net charge") for vctrl in vctrls}
+                                                    pump_points(vdd, charge_points), CHARGE_TRIM))
+    charge = {vctrl: lookup(charge_table, vctrl, "net charge") for vctrl in pump_points(vdd, charge_points)}
     detector = step("detector timing",
                     lambda: pump_lib.detector_timing(subfolder(run_dir, "detector"), header, netlist, vdd))
     missing = [key for key in DETECTOR_KEYS if key not in detector]
@@ -426,23 +436,26 @@ def read_params(path):
     return params
 
 
-def write_params(run_dir, header, netlist, vdd, corner, temp, bands=None, lag_points=3):
+def write_params(run_dir, header, netlist, vdd, corner, temp, bands=None, lag_points=3, known=None,
+                 charge_points=PUMP_POINTS):
     """Measure every block loopsim takes at this corner and write params.txt.
 
     bands selects the bands mapped at 50 mV steps, and the others get both
     window ends and mid control only; by default the bands that reach the
     target get the steps, and every band mid control
-    +- 25 mV as well (measure_tuning). lag_points is 3 for the tuning step
-    at mid control and mid control +- 0.25 V, or 1 for mid control alone.
+    +- 25 mV as well (measure_tuning). known holds map points already
+    measured on the same deck. lag_points is 3 for the tuning step at mid
+    control and mid control +- 0.25 V, or 1 for mid control alone.
+    charge_points sets the net charge's points over the window.
     """
     run_dir = os.path.abspath(run_dir)
     os.makedirs(run_dir, exist_ok=True)
     _, mid, _ = window(vdd)
 
-    tuning = measure_tuning(run_dir, header, netlist, vdd, bands)
+    tuning = measure_tuning(run_dir, header, netlist, vdd, bands, known)
     locking = nearest_band(tuning, mid)
     admittance = measure_admittance(run_dir, header, netlist, vdd, locking)
-    pump, charge, detector = measure_pump(run_dir, header, netlist, vdd)
+    pump, charge, detector = measure_pump(run_dir, header, netlist, vdd, charge_points)
     filter_rc = measure_filter(run_dir, header, netlist, vdd)
     dynamics = measure_dynamics(run_dir, header, netlist, vdd, locking, lag_points)
 
@@ -601,6 +614,10 @@ def self_test():
     check(reaching_bands(ramp(3.95e9, 40e6), 1.8, neighbours=1) == [0, 1, 2], "edge band keeps to 0..15")
     raises(lambda: reaching_bands(ramp(3.8e9, 40e6), 1.8), "no band reaches the target")
     raises(lambda: reaching_bands({(0, 0.45): 4.0e9}, 1.8), "band without a window end")
+    check(pump_points(1.8, 3) == [0.45, 0.9, 1.35], "three charge points span the window")
+    check(len(pump_points(1.8)) == PUMP_POINTS and pump_points(1.8)[-1] == 1.35, "pump points")
+    raises(lambda: pump_points(1.8, 2), "two pump points")
+    raises(lambda: measure_tuning("unused", "h", "n", 1.8, None, {(0, 0.9): 4e9}), "known points without bands")
     raises(lambda: map_points(1.8, [16]), "band 16")
     raises(lambda: map_points(1.8, []), "no band")
 
