@@ -36,7 +36,7 @@ build/bin/meas-tests: $(MEAS_TESTS) $(MEAS_LIB) $(MEAS_HDRS)
 
 test: build/bin/meas-tests
 	build/bin/meas-tests
-	$(MAKE) --no-print-directory lint tb-reset tb-search model-test loop-test model-bench-test vco-test pump-test pfdcp-test datasheet-test flow-test crossings-test
+	$(MAKE) --no-print-directory lint tb-reset tb-search model-test loop-test model-bench-test vco-test pump-test pfdcp-test bias-test datasheet-test flow-test crossings-test
 
 # ---------------------------------------------------------------------------
 # Sizing tables
@@ -166,6 +166,15 @@ pump-test:
 
 pfdcp-test:
 	$(PYTHON) benches/pfdcp_lib.py
+
+# ---------------------------------------------------------------------------
+# Bias bench measurements
+# ---------------------------------------------------------------------------
+
+.PHONY: bias-test
+
+bias-test:
+	$(PYTHON) benches/bias_lib.py build/bias_selftest
 
 # ---------------------------------------------------------------------------
 # Development runs (not in CI)
