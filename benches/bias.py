@@ -53,7 +53,7 @@ def main():
     # Failed runs, start times and overshoot
     # ========================================================================
     rows = []
-    failures = {temp: 0 for temp in bias_lib.TEMPERATURES}
+    failures = {}
     worst = (math.inf, None)
     peak = (0.0, None)
     start_times = {name: 0.0 for name in bias_lib.STIMULI}
@@ -74,7 +74,7 @@ def main():
             end = bias_lib.stimulus(name, vdd)[2]
             t_check = end + bias_lib.T_CHECK
             failed, ratios = bias_lib.judge(wave, t_check, reference)
-            failures[temp] += failed
+            failures[(name, temp)] = int(failed)
             low = min(ratios, key=ratios.get)
             if ratios[low] < worst[0]:
                 worst = (ratios[low], f"{low} {name} {temp} C")
@@ -119,9 +119,7 @@ def main():
         out.write(f"runtime {time.monotonic() - start:.1f} s\n")
 
     figures = {
-        "start_failures": sum(failures.values()),
-        "start_failures_cold": failures[bias_lib.TEMPERATURES[0]],
-        "start_failures_hot": failures[bias_lib.TEMPERATURES[-1]],
+        "bias_start": sum(failures.values()),
         "worst_ratio": worst[0],
         "peak_ratio": peak[0],
         "start_time_en_us": start_times["en_step"] * 1e6,
@@ -129,6 +127,8 @@ def main():
         "vb_var_v": nominal["vb_var"],
         "vb_var_supply_v_per_v": sensitivity,
     }
+    for (name, temp), failed in failures.items():
+        figures[f"bias_start_{name}_{'cold' if temp < 0 else 'hot'}"] = failed
     for name in bias_lib.CURRENTS:
         figures[f"{name}_ua"] = nominal[name] * 1e6
     for name, value in figures.items():

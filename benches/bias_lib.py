@@ -23,11 +23,11 @@ BUFFER = "sky130_fd_sc_hd__buf_2"
 # ============================================================================
 T_RAMP_SHORT = 1e-6
 T_RAMP_LONG  = 20e-6
-T_EN         = 5e-6          # en step, 4 us after a 1 us supply ramp
+T_EN         = 3e-6          # en step, 2 us after a 1 us supply ramp
 T_EN_EDGE    = 100e-12       # en source edge ahead of the kit buffer
 T_CHECK      = 5e-6          # after the end of each stimulus
-T_SETTLED    = 30e-6         # after the en step
-T_MAX_STEP   = 20e-9
+T_SETTLED    = 15e-6         # after the en step
+T_MAX_STEP   = 50e-9
 T_TAIL       = 0.1e-6        # recorded past the last reading
 TEMPERATURES = (-40, 125)
 SUPPLY_STEP  = 0.05          # either side of vdd for the vb_var supply sensitivity

@@ -42,13 +42,21 @@ XMcb      nc     nc     ncs    vss    sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.4
 XRcb      ncs    vss    vss    sky130_fd_pr__res_high_po w=0.69 l=41.5   $ 20 kohm, 0.2 V for Mn1 and Mn2 drains
 
 * start-up
-* s rises through the weak pull-up while ng is low and Msu then pulls the
-* mirror gate down. Once the core runs, Msd (a quarter of Mn1 at the same
-* gate voltage) sinks about 2.5 uA and holds s near vss. Msu is kept weak,
-* because a kick of over 100 uA overshoots every output current by up to 4x.
-XMsup     s      enb    vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak pull-up, 0.5 to 1 uA
-XMsd      s      ng     vss    vss    sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ quarter of Mn1
-XMsc      s      enb    vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ clears s when en is low
+* Msd copies the mirror current into ok against a weak pull-down. While the
+* core is off, ok is low, the NOR raises s and Msu pulls the mirror gate
+* down. Msd then conducts with the core, so the kick stops once every
+* branch carries a few uA and the core's own loop gain takes it on. The
+* cascode gate nc is fed from the same mirror and is at vss in the off
+* state, so ng floats there and is never sensed. Msu is kept weak, because
+* a kick of over 100 uA overshoots every output current by up to 4x.
+XMsd      ok     pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ half a mirror unit, 5 uA at tt, 4.3 uA at -40 C
+XMspd1    ok     en     od1    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak pull-down, three in series for about 1 uA
+XMspd2    od1    en     od2    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak pull-down, 2.4 to 4.7 uA for one alone
+XMspd3    od2    en     vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak pull-down
+XMsp1     sx     enb    vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NOR of ok and enb, small
+XMsp2     s      ok     sx     vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NOR, small
+XMsn1     s      ok     vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NOR, small
+XMsn2     s      enb    vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NOR, clears s when en is low
 XMsu      pg     s      vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ start-up kick, 27 to 79 uA
 
 * ============================================================================
