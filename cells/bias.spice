@@ -42,22 +42,20 @@ XMcb      nc     nc     ncs    vss    sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.4
 XRcb      ncs    vss    vss    sky130_fd_pr__res_high_po w=0.69 l=41.5   $ 20 kohm, 0.2 V for Mn1 and Mn2 drains
 
 * start-up
-* Msd copies the mirror current into ok against a weak pull-down. While the
-* core is off, ok is low, the NOR raises s and Msu pulls the mirror gate
-* down. Msd then conducts with the core, so the kick stops once every
-* branch carries a few uA and the core's own loop gain takes it on. The
-* cascode gate nc is fed from the same mirror and is at vss in the off
-* state, so ng floats there and is never sensed. Msu is kept weak, because
-* a kick of over 100 uA overshoots every output current by up to 4x.
-XMsd      ok     pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ half a mirror unit, 5 uA at tt, 4.3 uA at -40 C
-XMspd1    ok     en     od1    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak pull-down, three in series for about 1 uA
-XMspd2    od1    en     od2    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak pull-down, 2.4 to 4.7 uA for one alone
-XMspd3    od2    en     vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak pull-down
+* The kick raises ng and nc and never touches pg, so the current in Mp4 is
+* the Mc2 and Mn2 branch's own and Msd senses the core alone. Rok turns
+* its copy into ok. While the core is off, ok is low, the NOR raises s and
+* the two followers lift both core gates until the Mn2 branch conducts.
+* The kick stops at about 4 uA, below half the final core current, and
+* the core's own loop gain takes it on from there.
+XMsd      ok     pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ mirror unit, 10 uA at tt
+XRok      ok     vss    vss    sky130_fd_pr__res_high_po w=0.69 l=317    $ 150 kohm, ok at the NOR threshold near 4 uA
 XMsp1     sx     enb    vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NOR of ok and enb, small
 XMsp2     s      ok     sx     vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NOR, small
 XMsn1     s      ok     vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NOR, small
 XMsn2     s      enb    vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NOR, clears s when en is low
-XMsu      pg     s      vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ start-up kick, 27 to 79 uA
+XMsug     vdd    s      ng     vss    sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ follower kick of the core gate, a few uA
+XMsuc     vdd    s      nc     vss    sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ follower kick of the cascode gate, a few uA
 
 * ============================================================================
 * Output mirrors
