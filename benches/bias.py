@@ -46,7 +46,7 @@ def main():
     deck = run_dir / "bias.cir"
     deck.write_text(bias_lib.circuit(header, netlist, buffer, vdd) + "\n"
                     + bias_lib.control(netlist, vdd, corner_temp, prefix))
-    text = bias_lib.run_ngspice(deck, run_dir / "bias.log")
+    bias_lib.run_ngspice(deck, run_dir / "bias.log")
     log(f"ngspice done in {time.monotonic() - start:.1f} s")
 
     # ========================================================================
@@ -57,13 +57,16 @@ def main():
     worst = (math.inf, None)
     peak = (0.0, None)
     start_times = {name: 0.0 for name in bias_lib.STIMULI}
+    park = {}
     settled_by_temp = {}
     for temp in bias_lib.TEMPERATURES:
         waves = {}
         for name in bias_lib.STIMULI:
             length = bias_lib.stimulus(name, vdd)[3]
-            waves[name] = bias_lib.read_wave(run_dir / f"{prefix}_{name}_{temp}.txt", length)
+            waves[name] = bias_lib.read_wave(run_dir / f"{prefix}_{name}_{temp}.txt", length,
+                                             gates=(name == "en_step"))
         en_wave = waves["en_step"]
+        park[temp] = bias_lib.park_time(en_wave, bias_lib.T_OFF, vdd)
         t_settled = bias_lib.T_EN + bias_lib.T_SETTLED
         settled = {output: bias_lib.value_at(en_wave["time"], en_wave[output], t_settled)
                    for output in bias_lib.OUTPUTS}
@@ -90,11 +93,11 @@ def main():
             rows.append((temp, name, failed, ratios, slowest, times[slowest], high, peaks[high]))
 
     # ========================================================================
-    # Operating point at the corner's own temperature
+    # Supply points at the corner's own temperature
     # ========================================================================
-    points = bias_lib.read_points(text, 3)
-    nominal, low_supply, high_supply = points[0], points[1], points[2]
-    sensitivity = (high_supply["vb_var"] - low_supply["vb_var"]) / (2 * bias_lib.SUPPLY_STEP)
+    length = bias_lib.stimulus("points", vdd)[3]
+    points, sensitivity = bias_lib.supply_points(bias_lib.read_wave(run_dir / f"{prefix}_points.txt", length))
+    nominal = points[0]
 
     # ========================================================================
     # Report
@@ -111,7 +114,9 @@ def main():
             out.write(f"{temp:4d}  {name:<9}  {int(failed):6d}  "
                       + " ".join(f"{ratios[n]:.3f}" for n in bias_lib.OUTPUTS)
                       + f"  {slowest} {t_start * 1e6:.3f} us  {high} {top:.3f}\n")
-        out.write(f"operating point at {corner_temp:g} C: "
+        for temp, t_park in park.items():
+            out.write(f"every gate parked {t_park * 1e9:.1f} ns after en falls at {temp} C\n")
+        out.write(f"settled at {corner_temp:g} C: "
                   + " ".join(f"{n} {nominal[n] * (1 if n == 'vb_var' else 1e6):.4g}"
                              for n in bias_lib.OUTPUTS)
                   + f", vb_var supply sensitivity {sensitivity:.4f} V/V\n")
@@ -126,6 +131,7 @@ def main():
         "start_time_ramp_us": start_times["ramp_1us"] * 1e6,
         "vb_var_v": nominal["vb_var"],
         "vb_var_supply_v_per_v": sensitivity,
+        "park_time_ns": max(park.values()) * 1e9,
     }
     for (name, temp), failed in failures.items():
         figures[f"bias_start_{name}_{'cold' if temp < 0 else 'hot'}"] = failed

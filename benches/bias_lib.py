@@ -29,11 +29,18 @@ T_CHECK      = 5e-6          # after the end of each stimulus
 T_SETTLED    = 15e-6         # after the en step
 T_MAX_STEP   = 50e-9
 T_TAIL       = 0.1e-6        # recorded past the last reading
+T_OFF        = T_EN + T_SETTLED + T_TAIL   # en falls again
+T_PARK       = 1e-6          # recorded after en falls
 TEMPERATURES = (-40, 125)
-SUPPLY_STEP  = 0.05          # either side of vdd for the vb_var supply sensitivity
+
+# supply steps for the vb_var supply sensitivity, at the corner's own temperature
+SUPPLY_STEP   = 0.05                  # either side of vdd
+T_POINTS      = (5e-6, 8e-6, 11e-6)   # readings at vdd, vdd - step, vdd + step
+T_SUPPLY_EDGE = 10e-9
 
 FAIL_RATIO   = 0.5
 START_LEVEL  = 0.9
+PARK_LEVEL   = 0.1           # of the swing from the on value to the parked one
 
 # ============================================================================
 # Outputs
@@ -54,6 +61,9 @@ DESIGN = {
 }
 CURRENTS = [name for name in DESIGN if name.startswith("ib_")]
 OUTPUTS = list(DESIGN)
+
+# Gates of the bias cell that en parks, and the rail each one parks at
+GATES = {"pg": "vdd", "ng": "vss", "nc": "vss", "nb": "vss", "vb_var": "vss"}
 
 # The vco is placed whole with its enable low, as at bias start-up, so its
 # tail diode loads ib_vco and its tap network loads vb_var. Every other
@@ -257,8 +267,15 @@ def stimulus(name, vdd):
         return supply, supply, T_RAMP_LONG, T_RAMP_LONG + T_CHECK + T_TAIL
     if name == "en_step":
         supply = [(0, 0), (T_RAMP_SHORT, vdd)]
-        enable = [(0, 0), (T_EN, 0), (T_EN + T_EN_EDGE, vdd)]
-        return supply, enable, T_EN, T_EN + T_SETTLED + T_TAIL
+        enable = [(0, 0), (T_EN, 0), (T_EN + T_EN_EDGE, vdd),
+                  (T_OFF, vdd), (T_OFF + T_EN_EDGE, 0)]
+        return supply, enable, T_EN, T_OFF + T_PARK
+    if name == "points":
+        supply = [(0, 0), (T_RAMP_SHORT, vdd), (T_POINTS[0], vdd),
+                  (T_POINTS[0] + T_SUPPLY_EDGE, vdd - SUPPLY_STEP), (T_POINTS[1], vdd - SUPPLY_STEP),
+                  (T_POINTS[1] + T_SUPPLY_EDGE, vdd + SUPPLY_STEP)]
+        enable = [(0, 0), (T_RAMP_SHORT, vdd)]
+        return supply, enable, T_POINTS[0], T_POINTS[2] + T_TAIL
     raise BenchError(f"no stimulus {name}")
 
 
@@ -328,7 +345,8 @@ def control(netlist, vdd, corner_temp, wave_prefix):
     junctions = vco_lib.junction_models(netlist)
     if not junctions:
         raise BenchError("no deep n-well junctions in the vco")
-    saves = ["v(vdd)", "v(en)", "v(vb_var)"] + [f"i(vam_{name})" for name in CURRENTS]
+    saves = (["v(vdd)", "v(en)", "v(vb_var)"] + [f"i(vam_{name})" for name in CURRENTS]
+             + [f"v(xbias.{gate})" for gate in GATES if gate != "vb_var"])
     lines = [".control",
              "set num_threads=1",
              "set wr_singlescale",
@@ -347,15 +365,15 @@ def control(netlist, vdd, corner_temp, wave_prefix):
                       f"tran 1n {length:g} 0 {T_MAX_STEP:g}",
                       f"wrdata {wave_prefix}_{name}_{temp}.txt " + " ".join(saves),
                       "destroy all"]
-    # The operating point is reached from a supply held at each level.
-    lines.append(f"option temp={corner_temp}")
-    for index, level in enumerate((vdd, vdd - SUPPLY_STEP, vdd + SUPPLY_STEP)):
-        lines += [f"alter @vvdd[pwl] = [ 0 {level:g} 1 {level:g} ]",
-                  f"alter @ven[pwl] = [ 0 {level:g} 1 {level:g} ]",
-                  "op",
-                  f"echo \"POINT {index} $&v(vb_var) "
-                  + " ".join(f"$&i(vam_{name})" for name in CURRENTS) + "\"",
-                  "destroy all"]
+    # The supply points come from one transient with supply steps, because an
+    # op from scratch can take minutes to find the started state, or not.
+    supply, enable, _, length = stimulus("points", vdd)
+    lines += [f"option temp={corner_temp}",
+              f"alter @vvdd[pwl] = [ {pwl(supply)} ]",
+              f"alter @ven[pwl] = [ {pwl(enable)} ]",
+              f"tran 1n {length:g} 0 {T_MAX_STEP:g}",
+              f"wrdata {wave_prefix}_points.txt " + " ".join(saves),
+              "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -376,31 +394,13 @@ def run_ngspice(deck, log):
     return text
 
 
-def read_points(text, count):
-    """The operating points echoed as 'POINT index vb_var currents...'."""
-    points = {}
-    for match in re.finditer(r"^POINT (.*)$", text, re.M):
-        words = match.group(1).split()
-        if len(words) != 2 + len(CURRENTS):
-            raise BenchError(f"garbled point line: {match.group(0)}")
-        try:
-            index = int(words[0])
-            values = [float(word) for word in words[1:]]
-        except ValueError:
-            raise BenchError(f"operating point failed: {match.group(0)}")
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"operating point not finite: {match.group(0)}")
-        points[index] = dict(zip(["vb_var"] + CURRENTS, values))
-    if sorted(points) != list(range(count)):
-        raise BenchError(f"{len(points)} of {count} operating points found")
-    return points
-
-
 # ============================================================================
 # Measurements
 # ============================================================================
-def read_wave(path, t_stop):
-    """Time and every output of one run, named as the outputs; it must reach t_stop."""
+def read_wave(path, t_stop, gates=False):
+    """Time and every output of one run, named as the outputs; it must reach t_stop.
+
+    With gates, the bias cell's own gates are read too."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"missing {path}")
@@ -409,6 +409,9 @@ def read_wave(path, t_stop):
         columns = {"time": "time", "vb_var": "v(vb_var)"}
         for name in CURRENTS:
             columns[name] = f"i(vam_{name})"
+        for gate in GATES:
+            if gate != "vb_var" and gates:
+                columns[gate] = f"v(xbias.{gate})"
         index = {}
         for name, vector in columns.items():
             found = [k for k, word in enumerate(heading) if word.lower() in (vector, f"vam_{name}#branch")]
@@ -501,6 +504,47 @@ def start_time(wave, name, t_from, t_to, target):
             last = previous_t + (level - previous_v) * (t - previous_t) / (v - previous_v)
         previous_t, previous_v = t, v
     return last - t_from
+
+
+def supply_points(wave):
+    """Outputs at vdd, vdd - SUPPLY_STEP and vdd + SUPPLY_STEP, and the vb_var sensitivity in V/V."""
+    points = [{name: value_at(wave["time"], wave[name], t) for name in OUTPUTS} for t in T_POINTS]
+    sensitivity = (points[2]["vb_var"] - points[1]["vb_var"]) / (2 * SUPPLY_STEP)
+    return points, sensitivity
+
+
+def park_time(wave, t_off, rail):
+    """Time after t_off until every gate stays within PARK_LEVEL of its parked value.
+
+    A gate's parked value is the rail it parks at and its swing runs from its
+    value at t_off to that rail. A gate that is still out at the end of the
+    record fails."""
+    times = wave["time"]
+    if t_off < times[0] or t_off >= times[-1]:
+        raise BenchError(f"en falls at {t_off:.4g} s, outside the record")
+    latest = 0.0
+    for gate, parked in GATES.items():
+        if gate not in wave:
+            raise BenchError(f"no record of {gate}")
+        target = rail if parked == "vdd" else 0.0
+        values = wave[gate]
+        swing = abs(value_at(times, values, t_off) - target)
+        if swing < 0.1:
+            raise BenchError(f"{gate} was not on before en fell ({swing:.3g} V from its parked value)")
+        band = PARK_LEVEL * swing
+        if abs(values[-1] - target) > band:
+            raise BenchError(f"{gate} is not parked {times[-1] - t_off:.3g} s after en fell")
+        last = t_off
+        previous_t, previous_v = t_off, value_at(times, values, t_off)
+        for t, v in zip(times, values):
+            if t <= t_off:
+                continue
+            if abs(previous_v - target) > band >= abs(v - target):
+                last = previous_t + (t - previous_t) * (abs(previous_v - target) - band) / (
+                    abs(previous_v - target) - abs(v - target))
+            previous_t, previous_v = t, v
+        latest = max(latest, last - t_off)
+    return latest
 
 
 def peak_ratio(wave, name, t_to, target):
@@ -598,12 +642,48 @@ def self_test(folder):
     _expect_error(read_wave, _wave(folder, "text.txt", garbled), 1e-6)
     _expect_error(read_wave, _wave(folder, "empty.txt", []), 1e-6)
 
-    # operating points
-    good = "\n".join(f"POINT {k} 1.2 " + " ".join("1e-5" for _ in CURRENTS) for k in range(3))
-    assert read_points(good, 3)[2]["vb_var"] == 1.2
-    _expect_error(read_points, good.replace("POINT 2 1.2", "POINT 2 vb_var"), 3)
-    _expect_error(read_points, good, 4)
-    _expect_error(read_points, good.replace("POINT 1 1.2 ", "POINT 1 "), 3)
+    # supply points: 2 mV over 0.1 V is 0.02 V/V, and a falling vb_var is negative
+    steps = [0.0, 1e-6, T_POINTS[0], T_POINTS[0] + T_SUPPLY_EDGE, T_POINTS[1],
+             T_POINTS[1] + T_SUPPLY_EDGE, T_POINTS[2] + T_TAIL]
+    levels = [0.0, 1.2, 1.2, 1.199, 1.199, 1.201, 1.201]
+    supply = [[s, 1.8, 1.8, v] + [DESIGN[n] * v / 1.2 for n in CURRENTS] for s, v in zip(steps, levels)]
+    points, sensitivity = supply_points(read_wave(_wave(folder, "points.txt", supply), T_POINTS[2]))
+    assert abs(sensitivity - 0.02) < 1e-9 and abs(points[0]["ib_cp"] - 20e-6) < 1e-12, sensitivity
+    falling = [row[:3] + [2.4 - row[3]] + row[4:] if row[0] > 1e-6 else row for row in supply]
+    assert abs(supply_points(read_wave(_wave(folder, "falling.txt", falling), T_POINTS[2]))[1] + 0.02) < 1e-9
+    _expect_error(read_wave, _wave(folder, "short.txt", supply[:-1]), T_POINTS[2])
+
+    # parking: each gate falls with a 20 ns time constant from 1 us, pg rises
+    # to vdd, and the 10 % point is 20 ns * ln(10) after en falls
+    heading = (["time", "v(vb_var)"] + [f"i(vam_{n})" for n in CURRENTS]
+               + [f"v(xbias.{g})" for g in GATES if g != "vb_var"])
+    on = {"vb_var": 1.2, "pg": 0.9, "ng": 0.5, "nc": 0.7, "nb": 0.75}
+
+    def parking(slow_gate=None, stuck_gate=None):
+        rows = []
+        for k in range(301):
+            t = k * 5e-9
+            decay = 1.0 if t < 1e-6 else math.exp(-(t - 1e-6) / 20e-9)
+            row = {}
+            for gate, value in on.items():
+                tau = 40e-9 if gate == slow_gate else 20e-9
+                fall = 1.0 if t < 1e-6 else math.exp(-(t - 1e-6) / tau)
+                if gate == stuck_gate:
+                    fall = 1.0 if t < 1e-6 else 0.5
+                row[gate] = 1.8 - (1.8 - value) * fall if gate == "pg" else value * fall
+            rows.append([t, row["vb_var"]] + [DESIGN[n] * decay for n in CURRENTS]
+                        + [row[g] for g in GATES if g != "vb_var"])
+        return read_wave(_wave(folder, "park.txt", rows, heading), 1.5e-6, gates=True)
+
+    assert abs(park_time(parking(), 1e-6, 1.8) - 20e-9 * math.log(10)) < 2e-9
+    for gate in ("pg", "nb", "vb_var"):
+        assert abs(park_time(parking(slow_gate=gate), 1e-6, 1.8) - 40e-9 * math.log(10)) < 2e-9, gate
+    _expect_error(park_time, parking(stuck_gate="ng"), 1e-6, 1.8)
+    _expect_error(park_time, parking(stuck_gate="pg"), 1e-6, 1.8)
+    _expect_error(park_time, parking(), 2e-6, 1.8)
+    _expect_error(park_time, parking(), 0.5e-6, 0.9)
+    _expect_error(park_time, read_wave(_wave(folder, "rise_gates.txt", rows), 10e-6), 1e-6, 1.8)
+    _expect_error(read_wave, _wave(folder, "no_gates.txt", rows), 10e-6, True)
 
     # the consumers' input devices
     cell = """.subckt load vdd vss ib x
