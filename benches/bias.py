@@ -66,7 +66,6 @@ def main():
             waves[name] = bias_lib.read_wave(run_dir / f"{prefix}_{name}_{temp}.txt", length,
                                              gates=(name == "en_step"))
         en_wave = waves["en_step"]
-        park[temp] = bias_lib.park_time(en_wave, bias_lib.T_OFF, vdd)
         t_settled = bias_lib.T_EN + bias_lib.T_SETTLED
         settled = {output: bias_lib.value_at(en_wave["time"], en_wave[output], t_settled)
                    for output in bias_lib.OUTPUTS}
@@ -91,6 +90,13 @@ def main():
             if peaks[high] > peak[0]:
                 peak = (peaks[high], f"{high} {name} {temp} C")
             rows.append((temp, name, failed, ratios, slowest, times[slowest], high, peaks[high]))
+
+        # A bias that never started after the en step has no park time, so it
+        # is given the whole record, the worst the figure can show.
+        if failures[("en_step", temp)]:
+            park[temp] = bias_lib.T_PARK
+        else:
+            park[temp] = bias_lib.park_time(en_wave, bias_lib.T_OFF, vdd)
 
     # ========================================================================
     # Supply points at the corner's own temperature
