@@ -2,11 +2,14 @@
 * ----------------------------------------------------------------------------
 * bias.sp  --  start-up, currents and vb_var of the bias cell
 * ----------------------------------------------------------------------------
-* The header include is swapped for header_slow.spice or header_fast.spice
-* to run the other corners. Every result is printed by meas or print.
+* The header is the header.spice that a signoff sim run of the bias bench
+* writes into its run folder, copied to build/dev/header_typical.spice with
+* MC_MM_SWITCH set to 0. The include is swapped for header_slow.spice or
+* header_fast.spice to run the other corners. Every result is printed by
+* meas or print.
 
-.include /work/main/build/dev/header_typical.spice
-.include /work/main/cells/bias.spice
+.include ../../build/dev/header_typical.spice
+.include ../../cells/bias.spice
 
 * ============================================================================
 * Supply and enable
