@@ -28,7 +28,10 @@ XMoffvb   vb_var enb    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 * supply term of an uncascoded weak-inversion core. Mn1 is diode-connected
 * through its cascode. The PMOS diode takes 1.3 V, so the cascode gate nc
 * comes from its own low-voltage branch (Mcb on Rcb) and not a diode stack.
-XMp3      ng     pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ mirror unit, 10 uA, L 2 for output resistance
+* The drain of Mp3 follows vdd while the diode's does not, so Mp3 is drawn
+* at L 4 to halve that supply term, and widened to carry the diode's
+* current at tt.
+XMp3      ng     pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=17.5 l=4 ad=5.075 as=5.075 pd=35.58 ps=35.58   $ 10 uA, L 4 for output resistance, width matches the L 2 diode at tt
 XMp4      pg     pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ mirror unit, diode
 XMc1      ng     nc     nd1    vss    sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4   $ lvt for headroom under the PMOS diode
 XMn1      nd1    ng     vss    vss    sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4   $ 0.5 uA/um, gm/ID 19, near weak inversion
@@ -74,14 +77,14 @@ XMocp     ib_cp  pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as
 * ============================================================================
 * vref = Vbe*Rb/(Ra+Rb) + I*(R2 + Ra||Rb) is 1.00 V and the buffer has a
 * gain of 1.2. The core current is somewhat less than PTAT because the pair
-* is only near weak inversion, so the base-emitter term is scaled by 0.80
+* is only near weak inversion, so the base-emitter term is scaled by 0.82
 * to flatten vb_var over temperature. Every resistor is the high-poly width
 * of R1, so the sheet corner cancels. Holding vref at 1.0 V and not 1.2 V
 * leaves Mpref 0.7 V of drain headroom at 1.71 V, which halves its share of
 * the supply sensitivity.
 XMpref    vref   pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ unit at L 4 for output resistance
-XR2       vref   vt     vss    sky130_fd_pr__res_high_po w=0.69 l=29.86  $ 14.6 kohm, sets vb_var 1.20 V at tt
-XRa       vt     ve     vss    sky130_fd_pr__res_high_po w=0.69 l=86     $ 41.1 kohm, with Rb sets the Vbe weight
+XR2       vref   vt     vss    sky130_fd_pr__res_high_po w=0.69 l=33.35  $ 16.3 kohm, sets vb_var 1.20 V at tt
+XRa       vt     ve     vss    sky130_fd_pr__res_high_po w=0.69 l=75     $ 35.9 kohm, with Rb sets the Vbe weight
 XRb       vt     vss    vss    sky130_fd_pr__res_high_po w=0.69 l=340    $ 160.9 kohm, I*Rb well above Vbe at -40 C to keep Q1 on
 XQ1       vss    vss    ve     sky130_fd_pr__pnp_05v5_W3p40L3p40   $ about 3.7 uA
 
