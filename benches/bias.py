@@ -57,6 +57,7 @@ def main():
     worst = (math.inf, None)
     peak = (0.0, None)
     start_times = {name: 0.0 for name in bias_lib.STIMULI}
+    en_starts = {"currents": 0.0, "vb_var": 0.0}
     park = {}
     settled_by_temp = {}
     for temp in bias_lib.TEMPERATURES:
@@ -84,6 +85,10 @@ def main():
                      for output in bias_lib.OUTPUTS}
             slowest = max(times, key=times.get)
             start_times[name] = max(start_times[name], times[slowest])
+            if name == "en_step":
+                en_starts["vb_var"] = max(en_starts["vb_var"], times["vb_var"])
+                en_starts["currents"] = max([en_starts["currents"]]
+                                            + [times[n] for n in bias_lib.CURRENTS])
             peaks = {output: bias_lib.peak_ratio(wave, output, t_check, reference[output])
                      for output in bias_lib.OUTPUTS}
             high = max(peaks, key=peaks.get)
@@ -135,6 +140,8 @@ def main():
         "peak_ratio": peak[0],
         "start_time_en_us": start_times["en_step"] * 1e6,
         "start_time_ramp_us": start_times["ramp_1us"] * 1e6,
+        "start_time_en_currents_us": en_starts["currents"] * 1e6,
+        "start_time_en_vb_var_us": en_starts["vb_var"] * 1e6,
         "vb_var_v": nominal["vb_var"],
         "vb_var_supply_v_per_v": sensitivity,
         "park_time_ns": max(park.values()) * 1e9,

@@ -57,7 +57,7 @@ XMsp1     sx     enb    vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.
 XMsp2     s      ok     sx     vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NOR, small
 XMsn1     s      ok     vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NOR, small
 XMsn2     s      enb    vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NOR, clears s when en is low
-XMsug     vdd    s      ng     vss    sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ follower kick of the core gate, tens of uA at first
+XMsug     vdd    s      ng     vss    sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ follower kick of the core gate, tens of uA at first, pulls pg down through Mn2
 XMsuc     vdd    s      nc     vss    sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ follower kick of the cascode gate
 
 * ============================================================================
