@@ -49,10 +49,10 @@ XRcb      ncs    vss    vss    sky130_fd_pr__res_high_po w=0.69 l=41.5   $ 20 ko
 * the Mc2 and Mn2 branch's own and Msd senses the core alone. Rok turns
 * its copy into ok. While the core is off, ok is low, the NOR raises s and
 * the two followers lift both core gates until the Mn2 branch conducts.
-* The kick stops at about 4 uA, below half the final core current, and
+* The kick stops near 5 uA, half the final core current at tt, and
 * the core's own loop gain takes it on from there.
 XMsd      ok     pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ mirror unit, 10 uA at tt
-XRok      ok     vss    vss    sky130_fd_pr__res_high_po w=0.69 l=317    $ 150 kohm, ok at the NOR threshold near 4 uA
+XRok      ok     vss    vss    sky130_fd_pr__res_high_po w=0.69 l=317    $ 150 kohm, ok at the NOR threshold of 0.7 V near 5 uA
 XMsp1     sx     enb    vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NOR of ok and enb, small
 XMsp2     s      ok     sx     vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NOR, small
 XMsn1     s      ok     vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ NOR, small
