@@ -255,3 +255,108 @@ bench or run that now covers it.
      - The settling run lasts until the loop has settled.
      - loop.drift_ps at every corner, at most 5 ps, a row of the project's
        own.
+
+4 Review of the built design
+============================
+
+The design that met every row at the three locked corners was read again as
+a design review, with short decks of its own at the crossings of process and
+temperature that the locked corners skip (ss with -40 C, ff with 125 C), and
+a second pass checked the loop, noise and lock figures by hand from the
+measured parameter file. The table below keeps each finding with its fix and
+the bench or run that now covers it. Findings 21, 22, 24 and 25 are repaired
+in the next issue, which measures the oscillator as this one leaves it;
+until then they stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 18
+     - In 3 of 40 mismatch samples at ss, 1.71 V and -40 C the bias rested
+       in its zero-current state, one of them still 60 us after a 20 us
+       supply ramp. The start-up sensed ng, which floats when the core is
+       off, and its pull-up was weakest at ss and cold. restart kept
+       en_bias high, so it could not kick the bias again.
+     - high
+     - The start-up senses the mirror current in the core branch (a mirror
+       unit into a resistor) and lifts ng and nc through two followers until
+       it flows. Restart drops en_bias for 32 clk cycles.
+     - bias_start in the bias bench: 1 us and 20 us supply ramps and an en
+       step, at -40 and 125 C, 40 mismatch samples at every corner, at most
+       0 runs with an output below half its settled value. The planted
+       fault bias_startup_kick_missing is caught by it. The bench started
+       every sample of the old cell as well (SWARQ design failures,
+       section 1.71).
+   * - 19
+     - The varactor taps were fixed fractions of vdd and vb_var, so the C-V
+       steps did not move with the pfet threshold. At ss, 1.71 V and -40 C
+       kvco_ratio was 2.045 (K_VCO down to 75 MHz/V near 0.6 V), and at ff,
+       1.71 V and 125 C the inversion margin was 0.187 V.
+     - high
+     - VCO_FIX
+     - VCO_TEST19
+   * - 20
+     - The top tap followed vdd at 0.66 V/V, which cancelled the junctions'
+       pushing at mid control only. Pushing at vdd +- 50 mV reached -77.2
+       MHz/V at 1.35 V (tt, band 0) and -75.6 MHz/V at 1.44 V (ff, band 0),
+       while the vco bench read only mid control (3.1 to 18.0 MHz/V).
+     - high
+     - No tap follows vdd (finding 19's fix).
+     - VCO_TEST20
+   * - 21
+     - lock_error_ps and start_error_ps come from the settling run, whose
+       oscillator and divider are fitted models, and the transistor deck
+       runs 10 locked cycles only.
+     - high
+     - Next issue: a transistor run of at least 30 reference cycles started
+       from the settling run's state, and the start error from the
+       transistor step run.
+     - Next issue. The lock rows stay as they are until then, labelled by
+       the run that makes them.
+   * - 22
+     - bandwidth_fit puts the transistor loop's closed-loop bandwidth 7.4,
+       9.0 and 11.5 % below the model's, because the taps follow vtune by 3
+       to 5 % through their ladders in the loop band and the model judged
+       each band with the trim of its own frequency.
+     - high
+     - Next issue: the taps' slow network in loopsim, every band judged at
+       its 4.0 GHz voltage with the logic's trim, and the detector and
+       pump's charge against phase offset from a transistor run.
+     - Next issue: bandwidth_fit tightened to +-5 %.
+   * - 23
+     - pll_ctrl left ACQUIRE only on clean phase samples, so a loop whose
+       vctrl rails waited there forever with locked and fail both low.
+     - medium
+     - An acquisition time-out (ACQUIRE_WINDOW, 2,048 clk cycles by reset)
+       searches once more and then raises fail with code 3. Restart, and
+       start raised after being low, hold en_bias low for 32 clk cycles.
+     - The logic bench's cases "pump disabled never locks and raises fail
+       code 3 within 100 us", "band whose gain collapses to a tenth rails
+       and raises fail code 3", "band railed by drift without auto_relock
+       relocks in another band after the time-out" and the two cases of a
+       bias that starts off until en_bias is dropped, and the Icarus
+       search testbench.
+   * - 24
+     - The model scales the pump's whole noise density by its on-time
+       fraction, while noise far below the reference rate reaches vctrl
+       with the square of it, so the pump's jitter is overstated about 3.6
+       times.
+     - medium
+     - Next issue: the pump's noise transfer measured with a current tone
+       in the locked detector and pump deck.
+     - Next issue. The jitter estimate stands as it is, listed under
+       jitter_scope in signoff/pending.
+   * - 25
+     - CI's bench runs added up to about 227 core-minutes, over the 200
+       that a two-core machine runs within CI's stop, and the filter fault
+       reran the 13-minute model bench at every corner.
+     - medium
+     - The filter fault now aims at the pfdcp bench's closed-form loop rows.
+       The loop bench's own block measurements are cut in the next issue.
+     - CI_TEST

@@ -799,3 +799,75 @@ threshold 0.799 V) (make crossings, 2026-12-22, schematic with extracted
 div_quad). Both rows are met at the locked corners. The varactor taps need
 moving so that the lock region stays on the steep part of the curve when
 cold, with 0.2 V kept to inversion when hot.
+
+1.71 Bias start-up sensed a node that floats when the core is off
+------------------------------------------------------------------
+
+The start-up sense device was gated by ng, which floats to about 0.66 V
+when the core is off, because Mn1 is diode-connected only through a cascode
+whose gate mirrors the core current. Its weak pull-up was weakest at ss and
+cold, and in the design review's decks 3 of 40 mismatch samples at ss,
+1.71 V and -40 C rested in the zero-current state. The start-up now copies
+the mirror current into a 150 kohm high-poly resistor (node ok), and while
+ok is low a NOR with the inverted enable drives two nfet followers that lift
+ng and nc, so the kick stops on the core branch's own current. Note that the
+bias bench, run on the old cell at slow with 40 samples (signoff sim run of
+bias, 2026-12-23), started every sample, so bias_start alone does not show
+the old fault; the planted fault that removes the kick is caught at every
+corner.
+
+1.72 Weak pull-down outside its model bin
+-----------------------------------------
+
+The first version of the new start-up pulled ok down through three
+nfet_01v8 of w=0.42 l=20 in series. That size lies in a model bin (L 8 to
+20 um, W 0.42 to 0.55 um) in which a mismatch draw at ss gave a negative
+Pclm, and ngspice stopped on its parameter check and then with 'Timestep
+too small' (signoff sim run of bias at slow, 2 samples, 2026-12-23). The
+pull-down is now the 150 kohm resistor of section 1.71, and the sense
+device a full mirror unit.
+
+1.73 An operating point from scratch hung the bias bench
+---------------------------------------------------------
+
+The bench read the supply sensitivity of vb_var from three op analyses after
+its transients. At fast, sample 8, -40 C, the first op ran past signoff's
+5-minute limit (signoff sim run of bias at fast, 40 samples, 2026-12-23),
+and a hand rerun converged only on ngspice's transient fallback. The supply
+points now come from one transient with 50 mV supply steps, which gives the
+same 0.0122 V/V as the op at typical, sample 1.
+
+1.74 Slow start-up kick
+-----------------------
+
+With a follower of w=0.42 l=1 the core currents appeared only 430 ns after
+en at ss and -40 C (signoff sim run of bias at slow, 2 samples,
+2026-12-23). The rest of the delay is the Mn2 branch pulling down the mirror
+gate line of every output, with R1 limiting its current. The ng follower is
+now w=2 l=0.15 and the nc follower w=1 l=0.5, which brings every current to
+90 % within 0.58 us with an overshoot of at most 1.17 (signoff sim runs of
+bias at every corner, 40 samples, 2026-12-23).
+
+1.75 vb_var supply sensitivity above 0.02 V/V
+---------------------------------------------
+
+3 of 40 samples reached 0.0200 to 0.0206 V/V at slow (signoff sim run of
+bias at slow, 40 samples, 2026-12-23), and the cell before the start-up
+work gave 0.0204 V/V there too. The drain of Mp3 follows vdd while that of
+the diode Mp4 does not, so the core current rose with vdd and vref carried
+most of the slope. Mp3 is now w=17.5 l=4, carrying the diode's current at
+tt, and Ra and R2 were trimmed again for 1.20 V and a flat vb_var over
+temperature. The slow maximum is now 0.0187 V/V.
+
+1.76 vb_var settles in over 1 us at slow and cold
+-------------------------------------------------
+
+The plan gives bias start-up 0.5 us of the cold-start budget. After an en
+step vb_var reaches 90 % in 1.00 to 1.19 us at ss, 1.71 V and -40 C, and
+0.72 to 0.84 us at typical cold, while the currents are there within 0.58
+us (signoff sim runs of bias, 40 samples, 2026-12-23). The vb_var buffer
+slews at about 2.4 V/us on its 7 uA tail after some 0.3 us in which the core
+pulls down the loaded mirror gate line. A wider ng follower (w=5) gained
+only 0.1 us and raised the overshoot at fast to 1.28. A faster buffer needs
+its phase margin checked again, so the figure stands under bias_temperature
+in signoff/pending.

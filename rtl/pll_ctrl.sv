@@ -292,8 +292,8 @@ module pll_ctrl (
   assign trim_scan_start = state == ST_PRESET && timer == 12'd0 && start && !restart && !manual;
 
   // A restart or a new start holds OFF for DISCHARGE_CYCLES (0.51 us) with
-  // en_bias low, over six times the 77 ns the bias's parked gates take to
-  // settle, so that a bias caught in its zero-current state starts again.
+  // en_bias low, about nine times the 57 ns the bias's gates take to park,
+  // so that a bias caught in its zero-current state starts again.
   // Reset goes straight to BIAS, because en_bias is low for the whole reset.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin

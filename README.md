@@ -70,7 +70,7 @@ The phase flag wide is sampled on clk, so every second reference cycle's flag is
 
 A loop that has not locked within ACQUIRE_WINDOW of entering ACQUIRE searches once more from PRESET, and if the second acquisition times out as well, fail is raised with code 3. This covers a loop whose vctrl rails and a slip without auto_relock, which returns to ACQUIRE. Lock clears the second attempt, so every loss of lock gets two. The reset value of 128 gives 2,048 clk cycles (32.8 us), well above the 20 us cold-start lock time, while the logic cases lock about 2 us after the pump is enabled. With a pump that never acts, fail rises 94.6 us after reset (logic cases, typical band map), after one search, two time-outs and a second search.
 
-A restart, and start raised after being low, hold the sequencer in OFF with en_bias low for 32 clk cycles (0.51 us) before BIAS, so that a bias that came up in its zero-current state is started again from its parked state. In a transient of the bias schematic with its consumer loads (ss and ff, -40 and 125 C, no mismatch), every parked gate settles within 1 % of its rail 77 ns or less after en falls (the mirror gate at ss and -40 C is the slowest), and vb_var is discharged well before the 0.51 us end. Reset goes straight to BIAS, because en_bias is low for the whole reset.
+A restart, and start raised after being low, hold the sequencer in OFF with en_bias low for 32 clk cycles (0.51 us) before BIAS, so that a bias that came up in its zero-current state is started again from its parked state. The bias bench parks every gate of the bias within 10 % of its rail at most 57 ns after en falls (park_time_ns, 40 mismatch samples at -40 and 125 C at every corner, schematic, signoff sim runs of bias on 2026-12-23; vb_var at ss and 125 C is the slowest), so the bias starts again from its parked state well before the 0.51 us end. Reset goes straight to BIAS, because en_bias is low for the whole reset.
 
 ## 4 Building and testing
 
