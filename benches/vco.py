@@ -19,12 +19,101 @@ STEP = 0.05
 LOCK_SPAN = 0.25
 PUSH_BANDS = (0, 8, 15)
 PUSH_DELTA = 0.05
+PUSH_OFFSETS = (-0.25, 0.0, 0.25)
+LOW_SUPPLY = 1.71
+TEMPS = {"cold": -40.0, "hot": 125.0}
+REACH_GUESS = 2
 STRESS_BANDS = (0, 15)
 ADMITTANCE_HZ = [m * 10 ** e for e in range(5, 8) for m in (1, 2, 5)] + [1e8]
 
 
 def log(message):
     print(message, file=sys.stderr, flush=True)
+
+
+def pushing_points(band, vtunes, vdd):
+    return [{"band": band, "vtune": v, "vdd": round(vdd + d, 4)}
+            for v in vtunes for d in (-PUSH_DELTA, PUSH_DELTA)]
+
+
+def window(supply):
+    vhi = round(supply - WINDOW_MARGIN, 4)
+    return WINDOW_MARGIN, round((WINDOW_MARGIN + vhi) / 2, 4), vhi
+
+
+def temperature_sweep(run_dir, header, netlist, vdd, temp, supplies, guess):
+    """Gain ratio and inversion margin at one temperature for each supply.
+
+    Every band is run at the top of each supply's window, and the bottom is
+    run for the bands near those that reach 4.0 GHz at the corner's own
+    point. Bottom points the reach can't be judged without are run after.
+    The bands that reach are then swept over mid control +-0.25 V.
+    """
+    folder = os.path.join(run_dir, vco_lib.temperature_tag(temp))
+    os.makedirs(folder, exist_ok=True)
+    hot_header = vco_lib.temperature_header(folder, header, temp)
+    near = {b for g in guess for b in range(g - REACH_GUESS, g + REACH_GUESS + 1) if 0 <= b < 16}
+
+    def run(name, points):
+        result = vco_lib.run_points(folder, name, hot_header, netlist, vdd, points)
+        for point, freq in zip(points, result["freq"]):
+            table[(point["vdd"], point["band"], point["vtune"])] = freq
+        return result
+
+    table = {}
+    points = []
+    for supply in supplies:
+        vlo, vmid, vhi = window(supply)
+        for band in range(16):
+            points.append({"band": band, "vtune": vhi, "vdd": supply, "inversion": True})
+            if band in near:
+                points.append({"band": band, "vtune": vlo, "vdd": supply})
+    coarse = run("coarse", points)
+
+    # Bands above the target at the top and not yet run at the bottom
+    extra = []
+    for supply in supplies:
+        vlo, vmid, vhi = window(supply)
+        extra += [{"band": band, "vtune": vlo, "vdd": supply} for band in range(16)
+                  if table[(supply, band, vhi)] >= TARGET_HZ and (supply, band, vlo) not in table]
+    if extra:
+        run("bottom", extra)
+
+    fine_points, reaching = [], {}
+    for supply in supplies:
+        vlo, vmid, vhi = window(supply)
+        ends = {(band, v): table[(supply, band, v)] for band in range(16) for v in (vlo, vhi)
+                if (supply, band, v) in table}
+        candidates = {(band, v): f for (band, v), f in ends.items()
+                      if (band, vlo) in ends and (band, vhi) in ends}
+        reaching[supply] = vco_lib.reaching_bands(candidates, (vlo, vhi), TARGET_HZ)
+        if not reaching[supply]:
+            raise vco_lib.BenchError(f"no band reaches 4.0 GHz at {temp:g} C and {supply:g} V")
+        fine_points += [{"band": band, "vtune": v, "vdd": supply} for band in reaching[supply]
+                        for v in vco_lib.lock_region(vmid, LOCK_SPAN, STEP)]
+    run("fine", fine_points)
+    vco_lib.check_temperature(folder, temp)
+
+    found = {}
+    for supply in supplies:
+        vlo, vmid, vhi = window(supply)
+        region = vco_lib.lock_region(vmid, LOCK_SPAN, STEP)
+        bands = {(band, v): f for (level, band, v), f in table.items() if level == supply}
+        ratios = {band: vco_lib.gain_ratio(vco_lib.local_gains(bands, band, region))
+                  for band in reaching[supply]}
+        keys = [(index, k) for (index, k) in coarse["gate"] if points[index]["vdd"] == supply]
+        gate = {key: coarse["gate"][key] for key in keys}
+        vth = {key: coarse["vth"][key] for key in keys}
+        margins = {key: gate[key] + abs(vth[key]) for key in keys}
+        if {points[index]["band"] for index, _ in keys} != set(range(16)):
+            raise vco_lib.BenchError(f"inversion not read in every band at {temp:g} C and {supply:g} V")
+        tightest = min(margins, key=margins.get)
+        ratio_band = max(ratios, key=ratios.get)
+        found[supply] = {"reaching": reaching[supply], "kvco_ratio": ratios[ratio_band],
+                         "ratio_band": ratio_band,
+                         "inversion_margin_v": vco_lib.inversion_margin(gate, vth),
+                         "margin_band": points[tightest[0]]["band"]}
+    return found
 
 
 def main():
@@ -52,9 +141,9 @@ def main():
             stress = band in STRESS_BANDS and vtune != vmid
             points.append({"band": band, "vtune": vtune, "stress": stress,
                            "inversion": vtune == vhi})
+    push_vtunes = sorted({vlo, vhi} | {round(vmid + d, 4) for d in PUSH_OFFSETS})
     for band in PUSH_BANDS:
-        for delta in (-PUSH_DELTA, PUSH_DELTA):
-            points.append({"band": band, "vtune": vmid, "vdd": round(vdd + delta, 4)})
+        points += pushing_points(band, push_vtunes, vdd)
 
     coarse = vco_lib.run_points(run_dir, "coarse", header, netlist, vdd, points, pairs=list(pairs))
     log(f"coarse map done in {time.time() - start:.0f} s")
@@ -63,18 +152,15 @@ def main():
     pushing_rows = []
     for point, freq in zip(points, coarse["freq"]):
         if "vdd" in point:
-            pushing_rows.append((point["band"], point["vdd"], freq))
+            pushing_rows.append((point["band"], point["vtune"], point["vdd"], freq))
         else:
             table[(point["band"], point["vtune"])] = freq
+    cold_band = vco_lib.cold_start_band({band: table[(band, vmid)] for band in range(16)})
 
     # ========================================================================
     # Fine sweep of the bands that reach the target
     # ========================================================================
-    reaching = []
-    for band in range(16):
-        freqs = [table[(band, v)] for v in (vlo, vmid, vhi)]
-        if min(freqs) <= TARGET_HZ <= max(freqs):
-            reaching.append(band)
+    reaching = vco_lib.reaching_bands(table, (vlo, vmid, vhi), TARGET_HZ)
     if not reaching:
         raise vco_lib.BenchError("no band reaches 4.0 GHz")
 
@@ -84,9 +170,14 @@ def main():
     grid = sorted({round(vmid + k * STEP, 4) for k in range(-count, count + 1)})
     fine_points = [{"band": band, "vtune": v} for band in reaching for v in grid
                    if (band, v) not in table]
+    if cold_band not in PUSH_BANDS:
+        fine_points += pushing_points(cold_band, push_vtunes, vdd)
     fine = vco_lib.run_points(run_dir, "fine", header, netlist, vdd, fine_points)
     for point, freq in zip(fine_points, fine["freq"]):
-        table[(point["band"], point["vtune"])] = freq
+        if "vdd" in point:
+            pushing_rows.append((point["band"], point["vtune"], point["vdd"], freq))
+        else:
+            table[(point["band"], point["vtune"])] = freq
     log(f"fine sweep of bands {reaching} done in {time.time() - start:.0f} s")
 
     # ========================================================================
@@ -99,14 +190,17 @@ def main():
             out.write(f"{band} {vtune:.4f} {table[(band, vtune)]:.6e}\n")
     pushing_path = os.path.join(run_dir, "pushing.txt")
     with open(pushing_path, "w") as out:
-        out.write("# band vdd_v freq_hz\n")
-        for band, supply, freq in sorted(pushing_rows):
-            out.write(f"{band} {supply:.4f} {freq:.6e}\n")
+        out.write("# band vtune_v vdd_v freq_hz\n")
+        for band, vtune, supply, freq in sorted(pushing_rows):
+            out.write(f"{band} {vtune:.4f} {supply:.4f} {freq:.6e}\n")
 
     figures = vco_lib.swarq_meas(["bandmap", "--file", bandmap_path,
                                   "--vlo", f"{vlo:g}", "--vhi", f"{vhi:g}"])
     figures.pop("kvco_flatness_pct", None)
-    figures.update(vco_lib.swarq_meas(["pushing", "--file", pushing_path]))
+    push = vco_lib.swarq_meas(["pushing", "--file", pushing_path])
+    figures["pushing_mhz_per_v"] = push["pushing_mhz_per_v"]
+    push_slopes = vco_lib.pushing_slopes(pushing_rows)
+    figures["cold_start_band"] = cold_band
     pick = vco_lib.swarq_meas(["pickband", "--file", bandmap_path, "--target", f"{TARGET_HZ:g}",
                                "--vlo", f"{vlo:g}", "--vhi", f"{vhi:g}"])
     lock_band = int(pick["band"])
@@ -117,6 +211,7 @@ def main():
               for band in reaching}
     worst_band = max(ratios, key=ratios.get)
     figures["kvco_ratio"] = ratios[worst_band]
+    own_ratio = ratios[worst_band]
     lock_gains = vco_lib.local_gains(table, lock_band, region)
     figures["kvco_mean_mhz_per_v"] = sum(lock_gains) / len(lock_gains) * 1e-6
 
@@ -128,7 +223,25 @@ def main():
 
     margins = {key: coarse["gate"][key] + abs(coarse["vth"][key]) for key in coarse["gate"]}
     figures["inversion_margin_v"] = vco_lib.inversion_margin(coarse["gate"], coarse["vth"])
+    own_margin = figures["inversion_margin_v"]
     tightest = min(margins, key=margins.get)
+
+    # ========================================================================
+    # Gain flatness and inversion at the temperature extremes
+    # ========================================================================
+    supplies = {"low": LOW_SUPPLY, "own": vdd}
+    conditions = {}
+    for heat, temp in TEMPS.items():
+        found = temperature_sweep(run_dir, header, netlist, vdd, temp, sorted(set(supplies.values())),
+                                  reaching)
+        for level, supply in supplies.items():
+            conditions[(heat, level)] = found[supply]
+        log(f"{heat} sweep at {temp:g} C done in {time.time() - start:.0f} s")
+    for (heat, level), found in conditions.items():
+        figures[f"kvco_ratio_{heat}_{level}"] = found["kvco_ratio"]
+        figures[f"inversion_margin_v_{heat}_{level}"] = found["inversion_margin_v"]
+    figures["kvco_ratio"] = max([own_ratio] + [c["kvco_ratio"] for c in conditions.values()])
+    figures["inversion_margin_v"] = min([own_margin] + [c["inversion_margin_v"] for c in conditions.values()])
 
     # ========================================================================
     # Control input admittance
@@ -176,11 +289,27 @@ def main():
             by_device[name] = max(by_device.get(name, 0.0), value)
         for name in sorted(by_device):
             out.write(f"  stress {name:<10} {by_device[name]:.3f} V\n")
+        out.write(f"cold start keeps band {cold_band} at {vmid:.3f} V\n")
+        out.write("supply pushing, MHz/V\n")
+        out.write("band  vtune_v  pushing\n")
+        for (band, vtune), value in sorted(push_slopes.items()):
+            out.write(f"{band:4d}  {vtune:7.4f}  {value * 1e-6:7.2f}\n")
+        out.write(f"worst pushing {push['pushing_signed_mhz_per_v']:.2f} MHz/V in band"
+                  f" {push['pushing_band']:.0f} at {push['pushing_vtune_v']:.3f} V\n")
+        out.write("temperature  vdd_v  reaching        kvco_ratio  worst_band  inversion_margin_v  band\n")
+        for heat, level in sorted(conditions):
+            found = conditions[(heat, level)]
+            out.write(f"{TEMPS[heat]:11g}  {supplies[level]:5.3f}  {str(found['reaching']):<14}"
+                      f"  {found['kvco_ratio']:10.3f}  {found['ratio_band']:10d}"
+                      f"  {found['inversion_margin_v']:18.3f}  {found['margin_band']:4d}\n")
         out.write(f"runtime {time.time() - start:.0f} s\n")
 
     names = ("fmin_ghz", "fmax_ghz", "overlap_min_pct", "pushing_mhz_per_v", "stress_v",
              "kvco_ratio", "inversion_margin_v", "kvco_min_mhz_per_v", "kvco_mean_mhz_per_v",
-             "kvco_4ghz_mhz_per_v", "vtune_cap_low_pf", "vtune_cap_high_pf", "vtune_cap_1mhz_pf")
+             "kvco_4ghz_mhz_per_v", "vtune_cap_low_pf", "vtune_cap_high_pf", "vtune_cap_1mhz_pf",
+             "cold_start_band")
+    names += tuple(f"{kind}_{heat}_{level}" for kind in ("kvco_ratio", "inversion_margin_v")
+                   for heat in TEMPS for level in ("low", "own"))
     for name in names:
         if name not in figures:
             raise vco_lib.BenchError("no figure " + name)

@@ -12,6 +12,7 @@ import math
 import os
 import re
 import subprocess
+import tempfile
 
 STDCELLS = ("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 STDCELL_NAMES = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkinv_8")
@@ -512,6 +513,119 @@ def inversion_margin(gate_minimum, thresholds):
 
 
 # ============================================================================
+# Band reach and the logic's cold start
+# ============================================================================
+COUNT_TARGET = 320                     # half-counts a search window at 4.0 GHz
+COUNT_HZ     = 4.0e9 / COUNT_TARGET    # 12.5 MHz a half-count
+
+
+def reaching_bands(table, vtunes, target=4.0e9):
+    """Bands whose frequencies at vtunes span the target, in code order."""
+    found = []
+    for band in sorted({band for band, _ in table}):
+        freqs = []
+        for vtune in vtunes:
+            if (band, vtune) not in table or not math.isfinite(table[(band, vtune)]):
+                raise BenchError(f"band {band} has no frequency at {vtune:g} V")
+            freqs.append(table[(band, vtune)])
+        if min(freqs) <= target <= max(freqs):
+            found.append(band)
+    return found
+
+
+def half_count(freq):
+    """Half-counts of one search window, rounded as the model bench does."""
+    return int(round(freq / COUNT_HZ))
+
+
+def cold_start_band(mid_freqs, target=COUNT_TARGET):
+    """The band that pll_ctrl's search keeps, from every band's frequency at vdd/2.
+
+    Binary from the MSB, starting at band 8, where a count above the target
+    moves to a higher code. The untried neighbour of the fourth band is
+    counted and the nearer count kept, ties to the lower code. Band 15 above
+    the target has no slower neighbour and is kept alone.
+    """
+    if sorted(mid_freqs) != list(range(16)):
+        raise BenchError("the cold start needs the mid-control frequency of bands 0 to 15")
+    for band, freq in mid_freqs.items():
+        if not (isinstance(freq, (int, float)) and math.isfinite(freq) and freq > 0):
+            raise BenchError(f"band {band} has no usable frequency: {freq!r}")
+    count = {band: half_count(freq) for band, freq in mid_freqs.items()}
+
+    band = 8
+    for bit in (4, 2, 1):
+        fast = count[band] > target
+        band = (band & ~(2 * bit)) | (2 * bit if fast else 0) | bit
+    fast = count[band] > target
+    if fast and band == 15:
+        return band
+    neighbour = band + 1 if fast else band - 1
+    first, last = abs(count[band] - target), abs(count[neighbour] - target)
+    if first < last or (first == last and band < neighbour):
+        return band
+    return neighbour
+
+
+def pushing_slopes(rows):
+    """Supply pushing in Hz/V of each (band, vtune) from rows of (band, vtune, vdd, freq)."""
+    grouped = {}
+    for band, vtune, supply, freq in rows:
+        if not all(math.isfinite(x) for x in (vtune, supply, freq)):
+            raise BenchError(f"pushing row of band {band} is not finite")
+        grouped.setdefault((band, vtune), []).append((supply, freq))
+    slopes = {}
+    for key, pair in grouped.items():
+        if len(pair) != 2 or pair[0][0] == pair[1][0]:
+            raise BenchError(f"band {key[0]} at {key[1]:g} V needs two supplies")
+        (v0, f0), (v1, f1) = sorted(pair)
+        slopes[key] = (f1 - f0) / (v1 - v0)
+    if not slopes:
+        raise BenchError("no pushing rows")
+    return slopes
+
+
+# ============================================================================
+# Temperature
+# ============================================================================
+def temperature_tag(temp):
+    """Name part for a temperature: -40 is m40c, 125 is 125c."""
+    if not math.isfinite(temp) or temp != round(temp):
+        raise BenchError(f"temperature {temp!r} is not a whole number of degrees")
+    return f"{'m' if temp < 0 else ''}{abs(int(round(temp)))}c"
+
+
+def temperature_header(run_dir, header, temp):
+    """A header that includes the corner's own and then sets another temperature.
+
+    ngspice takes the last .temp line, so every deck that includes this file
+    runs at temp with the corner's process, supply and models.
+    """
+    if not os.path.isfile(header):
+        raise BenchError(f"no header {header}")
+    os.makedirs(run_dir, exist_ok=True)
+    path = os.path.join(os.path.abspath(run_dir), f"header_{temperature_tag(temp)}.spice")
+    with open(path, "w") as out:
+        out.write(f"* corner header at {temp:g} C\n.include {os.path.abspath(header)}\n.temp {temp:g}\n")
+    return path
+
+
+def check_temperature(folder, temp):
+    """Fail unless every ngspice log under folder ran at temp, and at least one did."""
+    found = []
+    for root, _, names in os.walk(folder):
+        for name in names:
+            if name.endswith(".log"):
+                with open(os.path.join(root, name), errors="replace") as log:
+                    found += [float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", log.read())]
+    if not found:
+        raise BenchError(f"no analysis temperature in the logs under {folder}")
+    wrong = sorted({t for t in found if abs(t - temp) > 1e-6})
+    if wrong:
+        raise BenchError(f"analyses at {wrong} C under {folder}, {temp:g} C asked")
+
+
+# ============================================================================
 # Tuning step response
 # ============================================================================
 STEP_EDGE    = 100e-12
@@ -873,6 +987,97 @@ def self_test():
         failures.append("step_result accepted a missing waveform")
     except BenchError:
         pass
+
+    def refused(action, text):
+        try:
+            action()
+            failures.append(text)
+        except BenchError:
+            pass
+
+    # bands spanning the target, falling ones too, and a missing point
+    reach = {(0, 0.45): 4.10e9, (0, 1.35): 4.25e9, (1, 0.45): 3.95e9, (1, 1.35): 4.08e9,
+             (2, 0.45): 3.90e9, (2, 1.35): 4.00e9, (3, 0.45): 4.02e9, (3, 1.35): 3.90e9,
+             (4, 0.45): 3.80e9, (4, 1.35): 3.99e9}
+    expect(reaching_bands(reach, (0.45, 1.35)) == [1, 2, 3], "reaching_bands")
+    del reach[(4, 1.35)]
+    refused(lambda: reaching_bands(reach, (0.45, 1.35)), "reaching_bands without a point")
+
+    # half-counts of 12.5 MHz, rounded
+    expect([half_count(f) for f in (4.0e9, 4.006e9, 4.007e9, 2.0e9)] == [320, 320, 321, 160], "half_count")
+
+    # cold start on even maps, where the band nearest 4.0 GHz is kept
+    for wanted in range(16):
+        even = {band: 4.0e9 + 40e6 * (wanted - band) + 3e6 for band in range(16)}
+        expect(cold_start_band(even) == wanted, f"cold_start_band keeps band {wanted}")
+    fast = {band: 5.0e9 - 10e6 * band for band in range(16)}
+    slow = {band: 3.0e9 - 10e6 * band for band in range(16)}
+    expect(cold_start_band(fast) == 15 and cold_start_band(slow) == 0, "cold_start_band at the ends")
+
+    # the search ends at band 7 (3.95 GHz) and counts band 6 (4.01 GHz), which is nearer
+    step = {band: 4.30e9 - 50e6 * band for band in range(16)}
+    step[6] = 4.01e9
+    expect(cold_start_band(step) == 6, "cold_start_band keeps the nearer neighbour")
+    # with band 6 at 3.94 GHz it ends at band 5 (4.05 GHz), nearer than band 6
+    step[6] = 3.94e9
+    expect(cold_start_band(step) == 5, "cold_start_band keeps the last band")
+    # equal distances keep the lower code, whichever of the two was counted last
+    step[5], step[6] = 4.025e9, 3.975e9
+    expect(cold_start_band(step) == 5, "cold_start_band tie kept in the last band")
+    step[6], step[7] = 4.025e9, 3.975e9
+    expect(cold_start_band(step) == 6, "cold_start_band tie kept in the neighbour")
+
+    # half-count rounding: 4.020 and 3.980 GHz tie at 322 and 318, 3.990 GHz is 319
+    near = {band: 4.30e9 - 40e6 * band for band in range(16)}
+    expect(cold_start_band(near) == 7, "cold_start_band on 4.020 and 3.980 GHz")
+    near[8] = 3.990e9
+    expect(cold_start_band(near) == 8, "cold_start_band on 4.020 and 3.990 GHz")
+
+    for garbled in ({band: 4.0e9 for band in range(15)},
+                    {**{band: 4.0e9 for band in range(16)}, 3: float("nan")},
+                    {**{band: 4.0e9 for band in range(16)}, 9: -4.0e9},
+                    {**{band: 4.0e9 for band in range(16)}, 16: 4.0e9},
+                    {**{band: 4.0e9 for band in range(16)}, 2: "4e9"}):
+        refused(lambda: cold_start_band(garbled), f"cold_start_band accepted {sorted(garbled)}")
+
+    # pushing with its sign, both supply orders, and rows that do not pair
+    slopes = pushing_slopes([(0, 0.45, 1.85, 4.2955e9), (0, 0.45, 1.75, 4.3e9),
+                             (8, 0.9, 1.75, 4.0e9), (8, 0.9, 1.85, 4.006e9)])
+    expect(abs(slopes[(0, 0.45)] + 45e6) < 1 and abs(slopes[(8, 0.9)] - 60e6) < 1, "pushing_slopes")
+    refused(lambda: pushing_slopes([(0, 0.45, 1.75, 4.3e9)]), "pushing_slopes with one supply")
+    refused(lambda: pushing_slopes([(0, 0.45, 1.75, 4.3e9), (0, 0.45, 1.75, 4.31e9)]),
+            "pushing_slopes with a repeated supply")
+    refused(lambda: pushing_slopes([(0, 0.45, 1.75, 4.3e9), (0, 0.45, 1.85, float("nan"))]),
+            "pushing_slopes with a missing frequency")
+    refused(lambda: pushing_slopes([]), "pushing_slopes without rows")
+
+    # temperature names, header and the log check
+    expect(temperature_tag(-40.0) == "m40c" and temperature_tag(125) == "125c", "temperature_tag")
+    refused(lambda: temperature_tag(27.5), "temperature_tag of 27.5")
+    refused(lambda: temperature_tag(float("nan")), "temperature_tag of nan")
+    with tempfile.TemporaryDirectory() as scratch:
+        corner = os.path.join(scratch, "corner.spice")
+        with open(corner, "w") as out:
+            out.write(".temp 27\n")
+        path = temperature_header(scratch, corner, -40.0)
+        expect(open(path).read().splitlines()[-2:] == [f".include {corner}", ".temp -40"], "temperature_header")
+        refused(lambda: temperature_header(scratch, os.path.join(scratch, "absent.spice"), 125.0),
+                "temperature_header without a header")
+
+        runs = os.path.join(scratch, "runs")
+        os.makedirs(os.path.join(runs, "fine"))
+        refused(lambda: check_temperature(runs, 125.0), "check_temperature without logs")
+        for name in ("a.log", os.path.join("fine", "b.log")):
+            with open(os.path.join(runs, name), "w") as out:
+                out.write("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n")
+        try:
+            check_temperature(runs, 125.0)
+        except BenchError as error:
+            failures.append(f"check_temperature: {error}")
+        refused(lambda: check_temperature(runs, -40.0), "check_temperature at the wrong temperature")
+        with open(os.path.join(runs, "fine", "c.log"), "w") as out:
+            out.write("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+        refused(lambda: check_temperature(runs, 125.0), "check_temperature with one log at 27 C")
 
     for text in failures:
         print("FAIL " + text)

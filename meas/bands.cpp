@@ -114,33 +114,55 @@ std::vector<double> middle_slopes(int band, const std::vector<Point>& points, Wi
 }  // namespace
 
 // ----------------------------------------------------------------------------
-// Table reader
+// Table readers
 // ----------------------------------------------------------------------------
-BandTable parse_band_table(std::istream& in, const std::string& source)
+namespace {
+
+std::vector<std::vector<double>> parse_rows(std::istream& in, const std::string& source, std::size_t columns)
 {
-    BandTable table;
+    std::vector<std::vector<double>> rows;
     std::string line;
     for (int number = 1; std::getline(in, line); ++number) {
         std::string where = source + ":" + std::to_string(number);
         std::vector<double> fields = parse_fields(line, where);
         if (fields.empty())
             continue;
-        if (fields.size() != 3)
-            throw std::runtime_error(where + ": " + std::to_string(fields.size()) + " fields, 3 expected");
+        if (fields.size() != columns)
+            throw std::runtime_error(where + ": " + std::to_string(fields.size()) + " fields, "
+                                     + std::to_string(columns) + " expected");
         if (fields[0] != std::floor(fields[0]) || fields[0] < 0)
             throw std::runtime_error(where + ": band is not a whole number");
-        table[static_cast<int>(fields[0])].push_back({fields[1], fields[2]});
+        rows.push_back(fields);
     }
-    if (table.empty())
+    if (rows.empty())
         throw std::runtime_error(source + ": no rows");
+    return rows;
+}
 
-    for (auto& [band, points] : table) {
-        std::sort(points.begin(), points.end(),
-                  [](const Point& a, const Point& b) { return a.volts < b.volts; });
-        for (std::size_t i = 1; i < points.size(); ++i)
-            if (points[i].volts == points[i - 1].volts)
-                throw std::runtime_error(source + ": " + band_name(band) + " repeats a voltage");
-    }
+void sort_unique(std::vector<Point>& points, const std::string& what)
+{
+    std::sort(points.begin(), points.end(), [](const Point& a, const Point& b) { return a.volts < b.volts; });
+    for (std::size_t i = 1; i < points.size(); ++i)
+        if (points[i].volts == points[i - 1].volts)
+            throw std::runtime_error(what + " repeats a voltage");
+}
+
+std::string pushing_name(const std::pair<int, double>& key)
+{
+    std::ostringstream name;
+    name << band_name(key.first) << " at " << key.second << " V";
+    return name.str();
+}
+
+}  // namespace
+
+BandTable parse_band_table(std::istream& in, const std::string& source)
+{
+    BandTable table;
+    for (const std::vector<double>& row : parse_rows(in, source, 3))
+        table[static_cast<int>(row[0])].push_back({row[1], row[2]});
+    for (auto& [band, points] : table)
+        sort_unique(points, source + ": " + band_name(band));
     return table;
 }
 
@@ -150,6 +172,25 @@ BandTable read_band_table(const std::string& path)
     if (!file)
         throw std::runtime_error(path + ": cannot open");
     return parse_band_table(file, path);
+}
+
+// Rows are band, control voltage, supply and frequency
+PushingTable parse_pushing_table(std::istream& in, const std::string& source)
+{
+    PushingTable table;
+    for (const std::vector<double>& row : parse_rows(in, source, 4))
+        table[{static_cast<int>(row[0]), row[1]}].push_back({row[2], row[3]});
+    for (auto& [key, points] : table)
+        sort_unique(points, source + ": " + pushing_name(key));
+    return table;
+}
+
+PushingTable read_pushing_table(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error(path + ": cannot open");
+    return parse_pushing_table(file, path);
 }
 
 // ----------------------------------------------------------------------------
@@ -194,15 +235,28 @@ BandMap band_map(const BandTable& table, Window window)
 // ----------------------------------------------------------------------------
 // Supply pushing
 // ----------------------------------------------------------------------------
-double pushing(const BandTable& table)
+std::vector<Pushing> pushing_points(const PushingTable& table)
 {
-    double worst = 0.0;
-    for (const auto& [band, points] : table) {
+    std::vector<Pushing> found;
+    for (const auto& [key, points] : table) {
         if (points.size() != 2)
-            throw std::runtime_error(band_name(band) + " has " + std::to_string(points.size())
+            throw std::runtime_error(pushing_name(key) + " has " + std::to_string(points.size())
                                      + " supply values, 2 expected");
-        worst = std::max(worst, std::fabs(slope(points[0], points[1])));
+        found.push_back({key.first, key.second, slope(points[0], points[1])});
     }
+    if (found.empty())
+        throw std::runtime_error("no pushing points");
+    return found;
+}
+
+// Largest magnitude, the first of equals kept
+Pushing worst_pushing(const PushingTable& table)
+{
+    std::vector<Pushing> found = pushing_points(table);
+    Pushing worst = found.front();
+    for (const Pushing& p : found)
+        if (std::fabs(p.slope) > std::fabs(worst.slope))
+            worst = p;
     return worst;
 }
 

@@ -291,9 +291,14 @@ void bandmap_command(const Options& options, std::ostream& out)
     print_figure(out, "kvco_flatness_pct",  map.kvco_flatness_pct);
 }
 
+// The figure is a magnitude; the signed slope and its place follow it.
 void pushing_command(const Options& options, std::ostream& out)
 {
-    print_figure(out, "pushing_mhz_per_v", pushing(read_band_table(text(options, "file"))) * 1e-6);
+    Pushing worst = worst_pushing(read_pushing_table(text(options, "file")));
+    print_figure(out, "pushing_mhz_per_v", std::fabs(worst.slope) * 1e-6);
+    print_figure(out, "pushing_signed_mhz_per_v", worst.slope * 1e-6);
+    print_figure(out, "pushing_band", worst.band);
+    print_figure(out, "pushing_vtune_v", worst.vtune);
 }
 
 void pickband_command(const Options& options, std::ostream& out)

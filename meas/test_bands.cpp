@@ -38,6 +38,12 @@ BandTable parse(const std::string& text)
     return parse_band_table(in, "test");
 }
 
+PushingTable parse_pushing(const std::string& text)
+{
+    std::istringstream in(text);
+    return parse_pushing_table(in, "test");
+}
+
 const std::vector<double> flat   = {300, 100, 110, 120, 110, 100, 300};
 const std::vector<double> curved = {300, 120, 150, 180, 150, 120, 300};
 
@@ -87,13 +93,33 @@ void band_tests()
     check::fails([] { band_map({{0, line(4.0e9, 100, fine)}, {1, line(4.0e9, 100, {0.2, 0.9, 1.5})}}, window); },
                  "bandmap: missing window end fails");
 
-    // Pushing, worst band first and last
-    BandTable push_first = parse("0 1.85 4.2955e9\n0 1.75 4.300e9\n8 1.75 4.000e9\n8 1.85 4.003e9\n");
-    BandTable push_last  = parse("0 1.75 4.300e9\n0 1.85 4.303e9\n8 1.85 3.9955e9\n8 1.75 4.000e9\n");
-    check::near(pushing(push_first) * 1e-6, 45.0, 1e-6, "pushing: worst band first");
-    check::near(pushing(push_last) * 1e-6, 45.0, 1e-6, "pushing: worst band last");
-    check::fails([] { pushing(parse("0 1.75 4.3e9\n0 1.85 4.3e9\n8 1.75 4.0e9\n")); }, "pushing: one supply fails");
-    check::fails([] { pushing(parse("0 1.75 4.3e9\n0 1.8 4.3e9\n0 1.85 4.3e9\n")); }, "pushing: three supplies fail");
+    // Pushing over bands and control voltages, worst point first and last
+    PushingTable push_first = parse_pushing("0 0.45 1.85 4.2955e9\n0 0.45 1.75 4.300e9\n"
+                                            "0 0.90 1.75 4.300e9\n0 0.90 1.85 4.302e9\n"
+                                            "8 1.35 1.75 4.000e9\n8 1.35 1.85 4.003e9\n");
+    PushingTable push_last  = parse_pushing("0 0.45 1.75 4.300e9\n0 0.45 1.85 4.303e9\n"
+                                            "8 0.90 1.75 4.000e9\n8 0.90 1.85 4.002e9\n"
+                                            "8 1.35 1.85 3.9955e9\n8 1.35 1.75 4.000e9\n");
+    Pushing first_push = worst_pushing(push_first);
+    Pushing last_push  = worst_pushing(push_last);
+    check::near(first_push.slope * 1e-6, -45.0, 1e-6, "pushing: falling worst point first keeps its sign");
+    check::that(first_push.band == 0 && first_push.vtune == 0.45, "pushing: place of the worst point first");
+    check::near(last_push.slope * 1e-6, -45.0, 1e-6, "pushing: falling worst point last keeps its sign");
+    check::that(last_push.band == 8 && last_push.vtune == 1.35, "pushing: place of the worst point last");
+    std::vector<Pushing> each = pushing_points(push_first);
+    check::that(each.size() == 3, "pushing: one slope a band and control voltage");
+    check::near(each[1].slope * 1e-6, 20.0, 1e-6, "pushing: rising point");
+    PushingTable rising = parse_pushing("3 0.6 1.75 4.1e9\n3 0.6 1.85 4.106e9\n3 1.2 1.75 4.2e9\n3 1.2 1.85 4.199e9\n");
+    check::near(worst_pushing(rising).slope * 1e-6, 60.0, 1e-6, "pushing: rising worst beats a falling point");
+    check::fails([] { worst_pushing(parse_pushing("0 0.9 1.75 4.3e9\n0 0.9 1.85 4.3e9\n8 0.9 1.75 4.0e9\n")); },
+                 "pushing: one supply fails");
+    check::fails([] { worst_pushing(parse_pushing("0 0.9 1.75 4.3e9\n0 0.9 1.8 4.3e9\n0 0.9 1.85 4.3e9\n")); },
+                 "pushing: three supplies fail");
+    check::fails([] { parse_pushing("0 1.75 4.3e9\n0 1.85 4.304e9\n"); }, "pushing: rows without vtune fail");
+    check::fails([] { parse_pushing("0 0.9 1.75 4.3e9\n0 0.9 1.75 4.31e9\n"); }, "pushing: repeated supply fails");
+    check::fails([] { parse_pushing("0 0.9 1.75 4.3e9\n0 0.9 1.85 nan\n"); }, "pushing: garbled frequency fails");
+    check::fails([] { parse_pushing("# none\n"); }, "pushing: empty table fails");
+    check::fails([] { read_pushing_table("tests/cases/meas/absent.txt"); }, "pushing: missing file fails");
 
     // Band pick, nearest band first and last
     BandPick low  = pick_band({{7, line(3.950e9, 100, coarse)}, {8, line(3.860e9, 140, coarse)}}, 4.0e9, window);

@@ -204,9 +204,12 @@ void cli_tests()
     check::near(figure(pick, "vtune_v"), 0.6 + 0.02 / 0.11, 1e-9, "cli: vtune_v");
     check::near(figure(pick, "kvco_mhz_per_v"), 110.0, 1e-6, "cli: kvco_mhz_per_v");
 
-    std::string supplies = check::scratch_file("pushing.txt", "# two supplies\n0 1.75 4.3e9\n0 1.85 4.304e9\n");
-    check::near(figure(call({"pushing", "--file", supplies}), "pushing_mhz_per_v"), 40.0, 1e-6,
-                "cli: pushing_mhz_per_v");
+    std::string supplies = check::scratch_file("pushing.txt", "# two supplies\n0 0.45 1.75 4.3e9\n0 0.45 1.85 4.304e9\n"
+                                               "0 1.35 1.75 4.3e9\n0 1.35 1.85 4.295e9\n");
+    Result push = call({"pushing", "--file", supplies});
+    check::near(figure(push, "pushing_mhz_per_v"), 50.0, 1e-6, "cli: pushing_mhz_per_v");
+    check::near(figure(push, "pushing_signed_mhz_per_v"), -50.0, 1e-6, "cli: pushing_signed_mhz_per_v");
+    check::near(figure(push, "pushing_vtune_v"), 1.35, 1e-9, "cli: pushing_vtune_v");
 
     // Bad input and options
     refused({"edges", "--file", "tests/cases/meas/absent.txt", "--signal", "outp", "--level", "0.9", "--edge", "rise"},
