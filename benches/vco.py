@@ -22,7 +22,6 @@ PUSH_DELTA = 0.05
 PUSH_OFFSETS = (-0.25, 0.0, 0.25)
 LOW_SUPPLY = 1.71
 TEMPS = {"cold": -40.0, "hot": 125.0}
-REACH_GUESS = 2
 STRESS_BANDS = (0, 15)
 ADMITTANCE_HZ = [m * 10 ** e for e in range(5, 8) for m in (1, 2, 5)] + [1e8]
 
@@ -45,14 +44,14 @@ def temperature_sweep(run_dir, header, netlist, vdd, temp, supplies, guess):
     """Gain ratio and inversion margin at one temperature for each supply.
 
     Every band is run at the top of each supply's window, and the bottom is
-    run for the bands near those that reach 4.0 GHz at the corner's own
-    point. Bottom points the reach can't be judged without are run after.
-    The bands that reach are then swept over mid control +-0.25 V.
+    run from two codes below to one above the bands that reach 4.0 GHz at
+    the corner's own point. Bottom points the reach still rests on are run
+    after, and the bands that reach are swept over mid control +-0.25 V.
     """
     folder = os.path.join(run_dir, vco_lib.temperature_tag(temp))
     os.makedirs(folder, exist_ok=True)
     hot_header = vco_lib.temperature_header(folder, header, temp)
-    near = {b for g in guess for b in range(g - REACH_GUESS, g + REACH_GUESS + 1) if 0 <= b < 16}
+    near = set(range(max(min(guess) - 2, 0), min(max(guess) + 2, 16)))
 
     def run(name, points):
         result = vco_lib.run_points(folder, name, hot_header, netlist, vdd, points)
@@ -70,12 +69,14 @@ def temperature_sweep(run_dir, header, netlist, vdd, temp, supplies, guess):
                 points.append({"band": band, "vtune": vlo, "vdd": supply})
     coarse = run("coarse", points)
 
-    # Bands above the target at the top and not yet run at the bottom
+    # Bottom points the reach still rests on
     extra = []
     for supply in supplies:
         vlo, vmid, vhi = window(supply)
-        extra += [{"band": band, "vtune": vlo, "vdd": supply} for band in range(16)
-                  if table[(supply, band, vhi)] >= TARGET_HZ and (supply, band, vlo) not in table]
+        top = {band: table[(supply, band, vhi)] for band in range(16)}
+        bottom = {band: table[(supply, band, vlo)] for band in range(16) if (supply, band, vlo) in table}
+        extra += [{"band": band, "vtune": vlo, "vdd": supply}
+                  for band in vco_lib.bottoms_needed(top, bottom, TARGET_HZ)]
     if extra:
         run("bottom", extra)
 

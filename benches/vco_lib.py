@@ -533,6 +533,31 @@ def reaching_bands(table, vtunes, target=4.0e9):
     return found
 
 
+def bottoms_needed(top, bottom, target=4.0e9):
+    """Bands whose frequency at the bottom of the window is still needed to judge their reach.
+
+    top holds every band's frequency at the top of the window and bottom
+    those run at the bottom. A band whose top is below the target can't
+    reach it. When the tops fall with the code, the switched capacitance
+    rises with it and the bottoms fall too, so a band below a code whose
+    bottom is above the target can't reach it either.
+    """
+    if sorted(top) != list(range(16)) or not set(bottom) <= set(top):
+        raise BenchError("the top of the window needs bands 0 to 15")
+    for freq in list(top.values()) + list(bottom.values()):
+        if not math.isfinite(freq) or freq <= 0:
+            raise BenchError(f"unusable frequency {freq!r}")
+    falling = all(top[band] > top[band + 1] for band in range(15))
+    needed = []
+    for band in range(16):
+        if top[band] < target or band in bottom:
+            continue
+        if falling and any(other > band and bottom[other] > target for other in bottom):
+            continue
+        needed.append(band)
+    return needed
+
+
 def half_count(freq):
     """Half-counts of one search window, rounded as the model bench does."""
     return int(round(freq / COUNT_HZ))
@@ -1002,6 +1027,17 @@ def self_test():
     expect(reaching_bands(reach, (0.45, 1.35)) == [1, 2, 3], "reaching_bands")
     del reach[(4, 1.35)]
     refused(lambda: reaching_bands(reach, (0.45, 1.35)), "reaching_bands without a point")
+
+    # bottoms still needed, with the tops in code order and out of it
+    tops = {band: 4.30e9 - 40e6 * band for band in range(16)}
+    expect(bottoms_needed(tops, {5: 4.06e9, 6: 4.02e9, 7: 3.98e9}) == [], "bottoms_needed none")
+    expect(bottoms_needed(tops, {6: 3.99e9, 7: 3.95e9}) == [0, 1, 2, 3, 4, 5], "bottoms_needed below")
+    expect(bottoms_needed(tops, {2: 4.1e9, 3: 4.05e9}) == [4, 5, 6, 7], "bottoms_needed above")
+    tops[9] = 4.30e9
+    expect(bottoms_needed(tops, {5: 4.06e9, 6: 4.02e9, 7: 3.98e9}) == [0, 1, 2, 3, 4, 9],
+           "bottoms_needed when the tops are out of order")
+    refused(lambda: bottoms_needed({band: 4e9 for band in range(15)}, {}), "bottoms_needed without band 15")
+    refused(lambda: bottoms_needed(tops, {3: float("nan")}), "bottoms_needed with a garbled bottom")
 
     # half-counts of 12.5 MHz, rounded
     expect([half_count(f) for f in (4.0e9, 4.006e9, 4.007e9, 2.0e9)] == [320, 320, 321, 160], "half_count")
