@@ -123,6 +123,7 @@ def main():
     run_dir = os.path.abspath(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
+    own_temperature = float(os.environ["SIGNOFF_TEMP"])
     os.makedirs(run_dir, exist_ok=True)
     start = time.time()
 
@@ -230,14 +231,24 @@ def main():
     # ========================================================================
     # Gain flatness and inversion at the temperature extremes
     # ========================================================================
+    # A condition that is the corner's own point (slow at 125 C and 1.71 V,
+    # fast at -40 C and its own supply) takes the figures above, which come
+    # from the same circuit, temperature and sweep.
     supplies = {"low": LOW_SUPPLY, "own": vdd}
+    own_point = {"reaching": reaching, "kvco_ratio": own_ratio, "ratio_band": worst_band,
+                 "inversion_margin_v": own_margin, "margin_band": points[tightest[0]]["band"]}
     conditions = {}
     for heat, temp in TEMPS.items():
-        found = temperature_sweep(run_dir, header, netlist, vdd, temp, sorted(set(supplies.values())),
-                                  reaching)
+        own_temp = temp == own_temperature
+        needed = sorted({s for s in supplies.values() if not (own_temp and s == vdd)})
+        found = {}
+        if needed:
+            found = temperature_sweep(run_dir, header, netlist, vdd, temp, needed, reaching)
+            log(f"{heat} sweep at {temp:g} C done in {time.time() - start:.0f} s")
+        if own_temp:
+            found[vdd] = own_point
         for level, supply in supplies.items():
             conditions[(heat, level)] = found[supply]
-        log(f"{heat} sweep at {temp:g} C done in {time.time() - start:.0f} s")
     for (heat, level), found in conditions.items():
         figures[f"kvco_ratio_{heat}_{level}"] = found["kvco_ratio"]
         figures[f"inversion_margin_v_{heat}_{level}"] = found["inversion_margin_v"]
@@ -298,11 +309,14 @@ def main():
         out.write(f"worst pushing {push['pushing_signed_mhz_per_v']:.2f} MHz/V in band"
                   f" {push['pushing_band']:.0f} at {push['pushing_vtune_v']:.3f} V\n")
         out.write("temperature  vdd_v  reaching        kvco_ratio  worst_band  inversion_margin_v  band\n")
-        for heat, level in sorted(conditions):
+        for temp, supply in sorted({(TEMPS[heat], supplies[level]) for heat, level in conditions}):
+            heat = [name for name in TEMPS if TEMPS[name] == temp][0]
+            level = [name for name in supplies if supplies[name] == supply][0]
             found = conditions[(heat, level)]
-            out.write(f"{TEMPS[heat]:11g}  {supplies[level]:5.3f}  {str(found['reaching']):<14}"
+            source = "  corner's own point" if found is own_point else ""
+            out.write(f"{temp:11g}  {supply:5.3f}  {str(found['reaching']):<14}"
                       f"  {found['kvco_ratio']:10.3f}  {found['ratio_band']:10d}"
-                      f"  {found['inversion_margin_v']:18.3f}  {found['margin_band']:4d}\n")
+                      f"  {found['inversion_margin_v']:18.3f}  {found['margin_band']:4d}{source}\n")
         out.write(f"runtime {time.time() - start:.0f} s\n")
 
     names = ("fmin_ghz", "fmax_ghz", "overlap_min_pct", "pushing_mhz_per_v", "stress_v",
