@@ -50,11 +50,11 @@ def temperature_sweep(run_dir, header, netlist, vdd, temp, supplies, guess):
     """
     folder = os.path.join(run_dir, vco_lib.temperature_tag(temp))
     os.makedirs(folder, exist_ok=True)
-    hot_header = vco_lib.temperature_header(folder, header, temp)
+    temp_header = vco_lib.temperature_header(folder, header, temp)
     near = set(range(max(min(guess) - 2, 0), min(max(guess) + 2, 16)))
 
     def run(name, points):
-        result = vco_lib.run_points(folder, name, hot_header, netlist, vdd, points)
+        result = vco_lib.run_points(folder, name, temp_header, netlist, vdd, points)
         for point, freq in zip(points, result["freq"]):
             table[(point["vdd"], point["band"], point["vtune"])] = freq
         return result
