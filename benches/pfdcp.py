@@ -40,14 +40,14 @@ def closed_form(run_dir, header, netlist, vdd, temp, trim, corner, own):
     the corner's own temperature. own is true at that temperature, where
     they are reused as measured, and elsewhere they only seed the searches.
     """
-    tag = pfdcp_lib.temperature_tag(temp)
+    tag = vco_lib.temperature_tag(temp)
     folder = os.path.join(run_dir, f"loop_{tag}")
     low, mid, high = window(vdd)
     if own:
         band, freqs = corner["band"], corner["freqs"]
         known = (mid, freqs[band], corner["kvco"])
     else:
-        header = pfdcp_lib.temperature_header(folder, header, temp)
+        header = vco_lib.temperature_header(folder, header, temp)
         near = [b for b in (corner["band"] - 1, corner["band"], corner["band"] + 1) if 0 <= b <= 15]
         band, freqs = pfdcp_lib.locking_band(os.path.join(folder, "premap"), header, netlist, vdd, mid, near)
         known = None
@@ -64,7 +64,7 @@ def closed_form(run_dir, header, netlist, vdd, temp, trim, corner, own):
     icp = (up + down) / 2
     delay = pfdcp_lib.T_REF / 2 + timing["pfd_delay_s"]
     crossover, margin = pfdcp_lib.loop_figures(table, kvco, icp, delay)
-    pfdcp_lib.check_temperature(folder, temp)
+    vco_lib.check_temperature(folder, temp)
     return {"tag": tag, "band": band, "freq": freqs[band], "vtune": vtune, "kvco": kvco, "up": up, "down": down,
             "icp": icp, "delay": delay, "crossover": crossover, "margin": margin, "rounds": len(rounds)}
 

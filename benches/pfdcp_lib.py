@@ -221,43 +221,6 @@ def network_capacitance(network, freq):
 # ============================================================================
 # Closed-form loop: temperature, lock point, loaded filter and loop gain
 # ============================================================================
-def temperature_tag(temp):
-    """Figure-name part for a temperature: -40 is m40c, 125 is 125c."""
-    if not math.isfinite(temp) or temp != round(temp):
-        raise BenchError(f"temperature {temp!r} is not a whole number of degrees")
-    return f"{'m' if temp < 0 else ''}{abs(int(round(temp)))}c"
-
-
-def temperature_header(run_dir, header, temp):
-    """A header that includes the corner's own and then sets another temperature.
-
-    ngspice takes the last .temp line, so every deck that includes this file
-    runs at temp with the corner's process, supply and models.
-    """
-    if not os.path.isfile(header):
-        raise BenchError(f"no header {header}")
-    os.makedirs(run_dir, exist_ok=True)
-    path = os.path.join(os.path.abspath(run_dir), f"header_{temperature_tag(temp)}.spice")
-    with open(path, "w") as out:
-        out.write(f"* corner header at {temp:g} C\n.include {os.path.abspath(header)}\n.temp {temp:g}\n")
-    return path
-
-
-def check_temperature(folder, temp):
-    """Fail unless every ngspice log under folder ran at temp, and at least one did."""
-    found = []
-    for root, _, names in os.walk(folder):
-        for name in names:
-            if name.endswith(".log"):
-                with open(os.path.join(root, name), errors="replace") as log:
-                    found += [float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", log.read())]
-    if not found:
-        raise BenchError(f"no analysis temperature in the logs under {folder}")
-    wrong = sorted({t for t in found if abs(t - temp) > 1e-6})
-    if wrong:
-        raise BenchError(f"analyses at {wrong} C under {folder}, {temp:g} C asked")
-
-
 def lock_point(measure, start, low, high, known=None, target=F_TARGET, tolerance=LOCK_TOLERANCE,
                rounds=LOCK_ROUNDS):
     """(vtune, kvco, freq) where the band runs at the target, by secant steps.
@@ -735,31 +698,6 @@ def self_test():
 
 def closed_form_test():
     """Known answers and refusals of the closed-form loop's pieces."""
-    # temperature names, header and the log check
-    assert temperature_tag(-40.0) == "m40c" and temperature_tag(125) == "125c" and temperature_tag(27) == "27c"
-    _expect_error(temperature_tag, 27.5)
-    _expect_error(temperature_tag, float("nan"))
-    with tempfile.TemporaryDirectory() as scratch:
-        corner = os.path.join(scratch, "corner.spice")
-        with open(corner, "w") as out:
-            out.write(".temp 27\n")
-        path = temperature_header(scratch, corner, -40.0)
-        lines = open(path).read().splitlines()
-        assert lines[-2:] == [f".include {corner}", ".temp -40"], lines
-        _expect_error(temperature_header, scratch, os.path.join(scratch, "absent.spice"), 125.0)
-
-        runs = os.path.join(scratch, "runs")
-        os.makedirs(os.path.join(runs, "pump"))
-        _expect_error(check_temperature, runs, 125.0)
-        for name, temp in (("a.log", "125.000000"), ("pump/b.log", "125.000000")):
-            with open(os.path.join(runs, name), "w") as out:
-                out.write(f"Doing analysis at TEMP = {temp} and TNOM = 27.000000\n")
-        check_temperature(runs, 125.0)
-        _expect_error(check_temperature, runs, -40.0)
-        with open(os.path.join(runs, "pump", "c.log"), "w") as out:
-            out.write("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
-        _expect_error(check_temperature, runs, 125.0)
-
     # lock point on a curved band: 4.0 GHz at 0.93 V, where the slope is 140 MHz/V
     band = lambda v: F_TARGET + 140e6 * (v - 0.93) + 100e6 * (v - 0.93) ** 2  # noqa: E731
     vtune, kvco, freq = lock_point(lambda a, b: (band(a), band(b)), 0.9, 0.45, 1.35)
