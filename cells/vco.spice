@@ -79,21 +79,37 @@ Xrbp3    vb_var bp3    vss    sky130_fd_pr__res_high_po w=0.35 l=99.5   $ 100 ko
 Xrbn3    vb_var bn3    vss    sky130_fd_pr__res_high_po w=0.35 l=99.5   $ 100 kohm
 
 * ============================================================================
-* Varactor bias ladder
+* Varactor taps
 * ============================================================================
-* The C-V step of the pfet varactor moves with its threshold, about 0.15 V
-* up at slow and 0.1 V down at fast, so no tap at or below vb_var reaches
-* the top of the lock region at slow. The top tap vt1 is therefore divided
-* between vdd and vb_var (1.59 V at 1.80 V). It follows vdd at 0.66 V/V,
-* which pulls the frequency down as vdd rises and cancels part of the
-* pushing of the junctions and the amplitude. Its 4 uA flows into vb_var
-* and takes that much off what the bias buffer sources into the lower
-* ladder, which left vb_var within 1 mV.
-Xrt1     vdd    vt1    vss    sky130_fd_pr__res_high_po w=0.35 l=50.8    $ 51.4 kohm
-Xrt2     vt1    vb_var vss    sky130_fd_pr__res_high_po w=0.35 l=98.1    $ 98.6 kohm, vt1 at 0.66 of the way from vb_var to vdd
-Xrl3     vb_var vt3    vss    sky130_fd_pr__res_high_po w=0.35 l=47.8    $ 48.4 kohm
-Xrl4     vt3    vss    vss    sky130_fd_pr__res_high_po w=0.35 l=101.1   $ 101.6 kohm, vt3 at 0.68 of vb_var (0.81 V)
+* The accumulation step of the pfet varactor moves with the pfet threshold,
+* mostly with temperature, so the lower taps hang from a threshold replica.
+* The top tap is regulated at 1.3 x vb_var and follows neither vdd nor the
+* threshold, because pair 1 needs it high at 125 C and low supply. Every
+* current is a copy of ib_vco, so the network draws nothing with en low.
+
+* top tap regulator
+XMrtail   rtail  ib_vco vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ 3.5 uA, 1/28 of the tail diode
+XMria     ro     vb_var rtail  vss    sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long for offset
+XMrib     rob    rfb    rtail  vss    sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches XMria
+XMrla     ro     ro     vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ diode load keeps the loop gain near 25
+XMrlb     rob    rob    vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches XMrla
+XMrpass   vt1    ro     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8   $ 16 x the load, 12 x at its lower headroom, for 21 uA
+Xrf1     vt1    rfb    vss    sky130_fd_pr__res_high_po w=0.35 l=89.5    $ 90 kohm
+Xrf2     rfb    vss    vss    sky130_fd_pr__res_high_po w=0.35 l=299.9   $ 300 kohm, vt1 at 1.3 x vb_var (1.56 V)
+
+* threshold replica
+XMrep     rg     rg     vt1    vt1    sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ varactor finger at 10 uA, rg 0.46 V at typical
+XMrsink   rg     ib_vco vss    vss    sky130_fd_pr__nfet_01v8 w=1.7 l=0.5 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98   $ 17 uA for the replica and the tap string
+
+* tap string
+XMcn      cd     ib_vco vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ about 1.4 uA
+XMcd      cd     cd     vt1    vt1    sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long for output resistance
+XMcs      vt2    cd     vt1    vt1    sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lifts vt2 and vt3 without tying them to vt1
+Xrsa     vt1    vt2    vss    sky130_fd_pr__res_high_po w=0.35 l=69.4    $ 70 kohm, vt2 takes about half the replica's shift
+Xrsb     vt2    vt3    vss    sky130_fd_pr__res_high_po w=0.35 l=41.4    $ 42 kohm
+Xrsc     vt3    rg     vss    sky130_fd_pr__res_high_po w=0.35 l=37.4    $ 38 kohm, vt3 takes about 3/4 of the replica's shift
 Xcdt1    vt1    vss    sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=5   $ 10 pF, 20 x pair 1's varactors, holds vt1 against vtune
+Xcdt2    vt2    vss    sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=5   $ 10 pF, holds vt2 against vtune
 Xcdt3    vt3    vss    sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=20  $ 40 pF, 10 x pair 3's varactors, holds vt3 against vtune
 
 * ============================================================================
@@ -115,14 +131,14 @@ Xccn1    outn   gn1    sky130_fd_pr__cap_mim_m3_1 w=9.58 l=9.58   $ 189 fF coupl
 Cbpn1    gn1    vss    7.6f   $ bottom plate, about 4 % of the MIM
 Xrgn1    vt1    gn1    vss    sky130_fd_pr__res_high_po w=0.35 l=4.9   $ 5 kohm bias, gate settles in about 2 ns, loads the tank with about 30 kohm
 XMvn1     vtune  gn1    vtune  vtune  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16   $ matches XMvp1
-* pair 2, tap vb_var
+* pair 2, tap vt2
 Xccp2    outp   gp2    sky130_fd_pr__cap_mim_m3_1 w=13.93 l=13.93   $ 400 fF coupling, large against the varactor
 Cbpp2    gp2    vss    16f    $ bottom plate, about 4 % of the MIM
-Xrgp2    vb_var gp2    vss    sky130_fd_pr__res_high_po w=0.35 l=9.8   $ 10 kohm bias, gate settles in about 5 ns, loads the tank with about 16 kohm
+Xrgp2    vt2    gp2    vss    sky130_fd_pr__res_high_po w=0.35 l=9.8   $ 10 kohm bias, gate settles in about 5 ns, loads the tank with about 16 kohm
 XMvp2     vtune  gp2    vtune  vtune  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6   $ 24 um, nearly the whole swing at the gate for the widest step
 Xccn2    outn   gn2    sky130_fd_pr__cap_mim_m3_1 w=13.93 l=13.93   $ 400 fF coupling, large against the varactor
 Cbpn2    gn2    vss    16f    $ bottom plate, about 4 % of the MIM
-Xrgn2    vb_var gn2    vss    sky130_fd_pr__res_high_po w=0.35 l=9.8   $ 10 kohm bias, gate settles in about 5 ns, loads the tank with about 16 kohm
+Xrgn2    vt2    gn2    vss    sky130_fd_pr__res_high_po w=0.35 l=9.8   $ 10 kohm bias, gate settles in about 5 ns, loads the tank with about 16 kohm
 XMvn2     vtune  gn2    vtune  vtune  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6   $ matches XMvp2
 * pair 3, tap vt3
 Xccp3    outp   gp3    sky130_fd_pr__cap_mim_m3_1 w=10.24 l=10.24   $ 216 fF coupling
