@@ -81,10 +81,12 @@ Xrbn3    vb_var bn3    vss    sky130_fd_pr__res_high_po w=0.35 l=99.5   $ 100 ko
 * ============================================================================
 * Varactor taps
 * ============================================================================
-* The accumulation step of the pfet varactor moves with the pfet threshold,
-* mostly with temperature, so the lower taps hang from a threshold replica.
-* The top tap is regulated at 4/3 of vb_var and follows neither vdd nor the
-* threshold, because pair 1 needs it high at 125 C and low supply. Every
+* The C-V step of the pfet varactor moves with the pfet threshold, mostly
+* with temperature (about 0.25 V from -40 to 125 C), so vt2 and vt3 hang
+* from a diode-connected varactor finger below vt1. vt1 itself is regulated
+* at 4/3 of vb_var and follows neither vdd nor the threshold, because pair 1
+* needs it high at 125 C and 1.71 V. No tap follows vdd, since a tap that
+* does pushes the frequency wherever its pair carries the tuning. Every
 * current is a copy of ib_vco, so the network draws nothing with en low.
 
 * top tap regulator
@@ -94,22 +96,22 @@ XMrib     rob    rfb    rtail  vss    sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.
 XMrla     ro     rob    vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mirror load
 XMrlb     rob    rob    vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches XMrla
 XMroff    ro     en     vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ holds the pass off with en low
-XMrpass   vt1    ro     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16   $ weak inversion at 20 uA, saturated at 0.1 V headroom
-Xcrc     ro     vt1    sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5   $ 3 pF Miller, loop crossover about 2 MHz below the pole of vt1
+XMrpass   vt1    ro     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16   $ 21 uA, wide so vt1 holds down to 0.05 V headroom at ss and -40 C
+Xcrc     ro     vt1    sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5   $ 3 pF Miller, splits the poles of ro and vt1
 Xrf1     vt1    rfb    vss    sky130_fd_pr__res_high_po w=0.35 l=99.5    $ 100 kohm
 Xrf2     rfb    vss    vss    sky130_fd_pr__res_high_po w=0.35 l=299.9   $ 300 kohm, vt1 at 4/3 of vb_var (1.60 V)
 
 * threshold replica
-XMrep     rg     rg     vt1    vt1    sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ varactor finger at 10 uA, rg 0.46 V at typical
-XMrsink   rg     ib_vco vss    vss    sky130_fd_pr__nfet_01v8 w=1.7 l=0.5 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98   $ 17 uA for the replica and the tap string
+XMrep     rg     rg     vt1    vt1    sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ varactor finger at 7 uA, rg 0.49 V at typical
+XMrsink   rg     ib_vco vss    vss    sky130_fd_pr__nfet_01v8 w=1.7 l=0.5 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98   $ 14 uA for the replica and the tap string
 
 * tap string
 XMcn      cd     ib_vco vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ 2.9 uA, rises with temperature
 XMcd      cd     cd     vt1    vt1    sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ long for output resistance
 XMcs      vt3    cd     vt1    vt1    sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lifts vt3 off the replica
 Xrsa     vt1    vt2    vss    sky130_fd_pr__res_high_po w=0.35 l=100.5   $ 101 kohm
-Xrsb     vt2    vt3    vss    sky130_fd_pr__res_high_po w=0.35 l=98.5    $ 99 kohm, vt2 halfway from vt3 to vt1 takes half of vt3's shift
-Xrsc     vt3    rg     vss    sky130_fd_pr__res_high_po w=0.35 l=44.4    $ 45 kohm, vt3 takes about 3/4 of the replica's shift
+Xrsb     vt2    vt3    vss    sky130_fd_pr__res_high_po w=0.35 l=98.5    $ 99 kohm, vt2 halfway from vt3 to vt1 takes half of its shift
+Xrsc     vt3    rg     vss    sky130_fd_pr__res_high_po w=0.35 l=44.4    $ 45 kohm, vt3 0.80 V at typical, 0.72 V at ss -40 C, 0.94 V at ff 125 C
 Xcdt1    vt1    vss    sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=5   $ 10 pF, 20 x pair 1's varactors, holds vt1 against vtune
 Xcdt2    vt2    vss    sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=5   $ 10 pF, holds vt2 against vtune
 Xcdt3    vt3    vss    sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=20  $ 40 pF, 10 x pair 3's varactors, holds vt3 against vtune
