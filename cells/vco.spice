@@ -91,15 +91,17 @@ Xrbn3    vb_var bn3    vss    sky130_fd_pr__res_high_po w=0.35 l=99.5   $ 100 ko
 
 * top tap regulator
 XMrtail   rtail  ib_vco vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ 3.5 uA, 1/28 of the tail diode
-XMria     ro     vb_var rtail  vss    sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long for offset
+XMria     ro     rref   rtail  vss    sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long for offset
 XMrib     rob    rfb    rtail  vss    sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches XMria
 XMrla     ro     rob    vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mirror load
 XMrlb     rob    rob    vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches XMrla
 XMroff    ro     en     vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ holds the pass off with en low
-XMrpass   vt1    ro     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16   $ 21 uA, wide so vt1 holds down to 0.05 V headroom at ss and -40 C
+XMrpass   vt1    ro     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32   $ 21 uA, wide because ro cannot fall below about 0.45 V at ss and -40 C
 Xcrc     ro     vt1    sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5   $ 3 pF Miller, splits the poles of ro and vt1
-Xrf1     vt1    rfb    vss    sky130_fd_pr__res_high_po w=0.35 l=99.5    $ 100 kohm
-Xrf2     rfb    vss    vss    sky130_fd_pr__res_high_po w=0.35 l=299.9   $ 300 kohm, vt1 at 4/3 of vb_var (1.60 V)
+Xrf1     vt1    rfb    vss    sky130_fd_pr__res_high_po w=0.35 l=174.3   $ 175 kohm
+Xrf2     rfb    vss    vss    sky130_fd_pr__res_high_po w=0.35 l=224.3   $ 225 kohm, vt1 at 4/3 of vb_var (1.60 V)
+Xrr1     vb_var rref   vss    sky130_fd_pr__res_high_po w=0.35 l=74.3    $ 75 kohm
+Xrr2     rref   vss    vss    sky130_fd_pr__res_high_po w=0.35 l=224.3   $ 225 kohm, compares at 0.9 V, since the loads need 1.2 V at ss and -40 C
 
 * threshold replica
 XMrep     rg     rg     vt1    vt1    sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ varactor finger at 7 uA, rg 0.49 V at typical
