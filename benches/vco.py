@@ -23,6 +23,7 @@ PUSH_OFFSETS = (-0.25, 0.0, 0.25)
 LOW_SUPPLY = 1.71
 TEMPS = {"cold": -40.0, "hot": 125.0}
 STRESS_BANDS = (0, 15)
+INVERSION_BANDS = (0, 15)   # at the temperature extremes, with the bands run there
 ADMITTANCE_HZ = [m * 10 ** e for e in range(5, 8) for m in (1, 2, 5)] + [1e8]
 
 
@@ -43,77 +44,89 @@ def window(supply):
 def temperature_sweep(run_dir, header, netlist, vdd, temp, supplies, guess):
     """Gain ratio and inversion margin at one temperature for each supply.
 
-    Every band is run at the top of each supply's window, and the bottom is
-    run from two codes below to one above the bands that reach 4.0 GHz at
-    the corner's own point. Bottom points the reach still rests on are run
-    after, and the bands that reach are swept over mid control +-0.25 V.
+    The bands that reach 4.0 GHz at the corner's own point are run at both
+    ends of the lock region, and the next codes on either side until the
+    bands that reach 4.0 GHz inside the lock region are known. Those are
+    swept at 50 mV steps. Inversion is read at the top of each supply's
+    window in bands 0 and 15 and in every band run.
     """
     folder = os.path.join(run_dir, vco_lib.temperature_tag(temp))
     os.makedirs(folder, exist_ok=True)
     temp_header = vco_lib.temperature_header(folder, header, temp)
-    near = set(range(max(min(guess) - 2, 0), min(max(guess) + 2, 16)))
+    table, gate, vth, checked = {}, {}, {}, {}
 
     def run(name, points):
         result = vco_lib.run_points(folder, name, temp_header, netlist, vdd, points)
         for point, freq in zip(points, result["freq"]):
             table[(point["vdd"], point["band"], point["vtune"])] = freq
+        for (index, k), value in result["gate"].items():
+            point = points[index]
+            key = (point["vdd"], point["band"], k)
+            gate[key], vth[key] = value, result["vth"][(index, k)]
+            checked.setdefault(point["vdd"], set()).add(point["band"])
         return result
 
-    table = {}
-    points = []
-    for supply in supplies:
-        vlo, vmid, vhi = window(supply)
-        for band in range(16):
-            points.append({"band": band, "vtune": vhi, "vdd": supply, "inversion": True})
-            if band in near:
-                points.append({"band": band, "vtune": vlo, "vdd": supply})
-    coarse = run("coarse", points)
+    def ends(supply):
+        _, vmid, _ = window(supply)
+        return round(vmid - LOCK_SPAN, 4), round(vmid + LOCK_SPAN, 4)
 
-    # Bottom points the reach still rests on
-    extra = []
-    for supply in supplies:
-        vlo, vmid, vhi = window(supply)
-        top = {band: table[(supply, band, vhi)] for band in range(16)}
-        bottom = {band: table[(supply, band, vlo)] for band in range(16) if (supply, band, vlo) in table}
-        extra += [{"band": band, "vtune": vlo, "vdd": supply}
-                  for band in vco_lib.bottoms_needed(top, bottom, TARGET_HZ)]
-    if extra:
-        run("bottom", extra)
+    def region_points(supply, bands):
+        vhi = window(supply)[2]
+        points = [{"band": band, "vtune": v, "vdd": supply} for band in bands for v in ends(supply)]
+        points += [{"band": band, "vtune": vhi, "vdd": supply, "inversion": True}
+                   for band in bands if band not in checked.get(supply, set())]
+        return points
 
-    fine_points, reaching = [], {}
+    # Ends of the lock region, widened a code at a time
+    todo = {supply: sorted(set(guess)) for supply in supplies}
+    first = [{"band": band, "vtune": window(supply)[2], "vdd": supply, "inversion": True}
+             for supply in supplies for band in INVERSION_BANDS if band not in todo[supply]]
+    reaching = {}
+    for round_number in range(16):
+        points = [p for supply in supplies for p in region_points(supply, todo[supply])]
+        run(f"ends{round_number}", (first if round_number == 0 else []) + points)
+        todo = {}
+        for supply in supplies:
+            low, high = ends(supply)
+            found = {band: (freq_low, table[(supply, band, high)])
+                     for (level, band, v), freq_low in table.items() if level == supply and v == low}
+            reaching[supply], more = vco_lib.region_reach(found, TARGET_HZ)
+            if more:
+                todo[supply] = more
+        if not todo:
+            break
+    else:
+        raise vco_lib.BenchError(f"the lock region's reach at {temp:g} C did not close")
+
+    fine_points = []
     for supply in supplies:
-        vlo, vmid, vhi = window(supply)
-        ends = {(band, v): table[(supply, band, v)] for band in range(16) for v in (vlo, vhi)
-                if (supply, band, v) in table}
-        candidates = {(band, v): f for (band, v), f in ends.items()
-                      if (band, vlo) in ends and (band, vhi) in ends}
-        reaching[supply] = vco_lib.reaching_bands(candidates, (vlo, vhi), TARGET_HZ)
         if not reaching[supply]:
-            raise vco_lib.BenchError(f"no band reaches 4.0 GHz at {temp:g} C and {supply:g} V")
+            raise vco_lib.BenchError(f"no band reaches 4.0 GHz in the lock region at {temp:g} C and {supply:g} V")
+        _, vmid, _ = window(supply)
         fine_points += [{"band": band, "vtune": v, "vdd": supply} for band in reaching[supply]
-                        for v in vco_lib.lock_region(vmid, LOCK_SPAN, STEP)]
+                        for v in vco_lib.lock_region(vmid, LOCK_SPAN, STEP)
+                        if (supply, band, v) not in table]
     run("fine", fine_points)
     vco_lib.check_temperature(folder, temp)
 
     found = {}
     for supply in supplies:
-        vlo, vmid, vhi = window(supply)
+        _, vmid, _ = window(supply)
         region = vco_lib.lock_region(vmid, LOCK_SPAN, STEP)
         bands = {(band, v): f for (level, band, v), f in table.items() if level == supply}
         ratios = {band: vco_lib.gain_ratio(vco_lib.local_gains(bands, band, region))
                   for band in reaching[supply]}
-        keys = [(index, k) for (index, k) in coarse["gate"] if points[index]["vdd"] == supply]
-        gate = {key: coarse["gate"][key] for key in keys}
-        vth = {key: coarse["vth"][key] for key in keys}
+        keys = [key for key in gate if key[0] == supply]
+        if not set(INVERSION_BANDS) <= checked.get(supply, set()):
+            raise vco_lib.BenchError(f"inversion not read in bands {INVERSION_BANDS} at {temp:g} C and {supply:g} V")
         margins = {key: gate[key] + abs(vth[key]) for key in keys}
-        if {points[index]["band"] for index, _ in keys} != set(range(16)):
-            raise vco_lib.BenchError(f"inversion not read in every band at {temp:g} C and {supply:g} V")
         tightest = min(margins, key=margins.get)
         ratio_band = max(ratios, key=ratios.get)
         found[supply] = {"reaching": reaching[supply], "kvco_ratio": ratios[ratio_band],
                          "ratio_band": ratio_band,
-                         "inversion_margin_v": vco_lib.inversion_margin(gate, vth),
-                         "margin_band": points[tightest[0]]["band"]}
+                         "inversion_margin_v": vco_lib.inversion_margin({k: gate[k] for k in keys},
+                                                                         {k: vth[k] for k in keys}),
+                         "margin_band": tightest[1]}
     return found
 
 

@@ -533,29 +533,32 @@ def reaching_bands(table, vtunes, target=4.0e9):
     return found
 
 
-def bottoms_needed(top, bottom, target=4.0e9):
-    """Bands whose frequency at the bottom of the window is still needed to judge their reach.
+def region_reach(ends, target=4.0e9):
+    """Bands that reach the target inside the lock region, and the bands to run next.
 
-    top holds every band's frequency at the top of the window and bottom
-    those run at the bottom. A band whose top is below the target can't
-    reach it. When the tops fall with the code, the switched capacitance
-    rises with it and the bottoms fall too, so a band below a code whose
-    bottom is above the target can't reach it either.
+    ends maps each band run so far to its frequencies at the two ends of the
+    lock region. The frequency falls with the code at every control voltage,
+    so once a band misses the target on one side, every band further that
+    way misses it too. Returns (reaching, more): more holds the next codes
+    on each side of the run bands that can still reach.
     """
-    if sorted(top) != list(range(16)) or not set(bottom) <= set(top):
-        raise BenchError("the top of the window needs bands 0 to 15")
-    for freq in list(top.values()) + list(bottom.values()):
-        if not math.isfinite(freq) or freq <= 0:
-            raise BenchError(f"unusable frequency {freq!r}")
-    falling = all(top[band] > top[band + 1] for band in range(15))
-    needed = []
-    for band in range(16):
-        if top[band] < target or band in bottom:
-            continue
-        if falling and any(other > band and bottom[other] > target for other in bottom):
-            continue
-        needed.append(band)
-    return needed
+    if not ends:
+        raise BenchError("no band run at the ends of the lock region")
+    for band, pair in ends.items():
+        if band not in range(16) or len(pair) != 2:
+            raise BenchError(f"band {band!r} needs a frequency at both ends of the lock region")
+        for freq in pair:
+            if not (isinstance(freq, (int, float)) and math.isfinite(freq) and freq > 0):
+                raise BenchError(f"band {band} has no usable frequency: {freq!r}")
+    reaching = [band for band in sorted(ends) if min(ends[band]) <= target <= max(ends[band])]
+    lowest, highest = min(ends), max(ends)
+    more = []
+    # a faster lowest code than the target, or a reaching one, leaves the code below open
+    if lowest > 0 and (lowest in reaching or max(ends[lowest]) < target):
+        more.append(lowest - 1)
+    if highest < 15 and (highest in reaching or min(ends[highest]) > target):
+        more.append(highest + 1)
+    return reaching, more
 
 
 def half_count(freq):
@@ -1028,16 +1031,20 @@ def self_test():
     del reach[(4, 1.35)]
     refused(lambda: reaching_bands(reach, (0.45, 1.35)), "reaching_bands without a point")
 
-    # bottoms still needed, with the tops in code order and out of it
-    tops = {band: 4.30e9 - 40e6 * band for band in range(16)}
-    expect(bottoms_needed(tops, {5: 4.06e9, 6: 4.02e9, 7: 3.98e9}) == [], "bottoms_needed none")
-    expect(bottoms_needed(tops, {6: 3.99e9, 7: 3.95e9}) == [0, 1, 2, 3, 4, 5], "bottoms_needed below")
-    expect(bottoms_needed(tops, {2: 4.1e9, 3: 4.05e9}) == [4, 5, 6, 7], "bottoms_needed above")
-    tops[9] = 4.30e9
-    expect(bottoms_needed(tops, {5: 4.06e9, 6: 4.02e9, 7: 3.98e9}) == [0, 1, 2, 3, 4, 9],
-           "bottoms_needed when the tops are out of order")
-    refused(lambda: bottoms_needed({band: 4e9 for band in range(15)}, {}), "bottoms_needed without band 15")
-    refused(lambda: bottoms_needed(tops, {3: float("nan")}), "bottoms_needed with a garbled bottom")
+    # lock region reach: 40 MHz a code, 70 MHz over the region, 4.0 GHz in bands 7 and 8
+    ramp = {band: (4.30e9 - 40e6 * band - 35e6, 4.30e9 - 40e6 * band + 35e6) for band in range(16)}
+    expect(region_reach({b: ramp[b] for b in (6, 7, 8)}) == ([7, 8], [9]), "region_reach both run")
+    expect(region_reach({b: ramp[b] for b in (7, 8, 9)}) == ([7, 8], [6]), "region_reach opens below")
+    expect(region_reach({b: ramp[b] for b in (6, 7, 8, 9)}) == ([7, 8], []), "region_reach closed")
+    expect(region_reach({b: ramp[b] for b in (2, 3)}) == ([], [4]), "region_reach all fast")
+    expect(region_reach({b: ramp[b] for b in (11, 12)}) == ([], [10]), "region_reach all slow")
+    expect(region_reach({15: ramp[15]}, 3.70e9) == ([15], [14]), "region_reach at band 15")
+    expect(region_reach({0: ramp[0]}, 4.30e9) == ([0], [1]), "region_reach at band 0")
+    expect(region_reach({7: (4.035e9, 3.965e9)}) == ([7], [6, 8]), "region_reach falling gain")
+    refused(lambda: region_reach({}), "region_reach without bands")
+    refused(lambda: region_reach({7: (4.0e9,)}), "region_reach with one end")
+    refused(lambda: region_reach({7: (4.0e9, float("nan"))}), "region_reach with a garbled end")
+    refused(lambda: region_reach({16: (4.0e9, 4.1e9)}), "region_reach with band 16")
 
     # half-counts of 12.5 MHz, rounded
     expect([half_count(f) for f in (4.0e9, 4.006e9, 4.007e9, 2.0e9)] == [320, 320, 321, 160], "half_count")
