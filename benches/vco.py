@@ -83,7 +83,7 @@ def temperature_sweep(run_dir, header, netlist, vdd, temp, supplies, guess):
              for supply in supplies for band in INVERSION_BANDS if band not in todo[supply]]
     reaching = {}
     for round_number in range(16):
-        points = [p for supply in supplies for p in region_points(supply, todo[supply])]
+        points = [p for supply in supplies for p in region_points(supply, todo.get(supply, []))]
         run(f"ends{round_number}", (first if round_number == 0 else []) + points)
         todo = {}
         for supply in supplies:
