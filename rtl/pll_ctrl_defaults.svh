@@ -6,39 +6,39 @@
 // half-count at mid control minus 256.
 
 localparam logic [63:0] TRIM_TABLE_RESET = {
-  4'd14,   // band 15  K_VCO  117.3 MHz/V, I_CP 878.5 uA
-  4'd13,   // band 14  K_VCO  119.7 MHz/V, I_CP 847.7 uA
-  4'd12,   // band 13  K_VCO  122.3 MHz/V, I_CP 816.8 uA
-  4'd12,   // band 12  K_VCO  124.7 MHz/V, I_CP 816.8 uA
-  4'd11,   // band 11  K_VCO  128.4 MHz/V, I_CP 785.8 uA
-  4'd11,   // band 10  K_VCO  130.8 MHz/V, I_CP 785.8 uA
-  4'd10,   // band 9   K_VCO  134.1 MHz/V, I_CP 754.8 uA
-  4'd10,   // band 8   K_VCO  136.7 MHz/V, I_CP 754.8 uA
-  4'd9 ,   // band 7   K_VCO  143.3 MHz/V, I_CP 723.8 uA
-  4'd8 ,   // band 6   K_VCO  146.7 MHz/V, I_CP 692.7 uA
-  4'd7 ,   // band 5   K_VCO  151.7 MHz/V, I_CP 661.6 uA
-  4'd7 ,   // band 4   K_VCO  156.0 MHz/V, I_CP 661.6 uA
-  4'd6 ,   // band 3   K_VCO  164.0 MHz/V, I_CP 630.4 uA
-  4'd5 ,   // band 2   K_VCO  170.0 MHz/V, I_CP 599.2 uA
-  4'd4 ,   // band 1   K_VCO  178.0 MHz/V, I_CP 568.0 uA
-  4'd3     // band 0   K_VCO  186.0 MHz/V, I_CP 536.7 uA
+  4'd15,   // band 15  K_VCO  107.7 MHz/V, I_CP 912.0 uA
+  4'd15,   // band 14  K_VCO  110.1 MHz/V, I_CP 912.0 uA
+  4'd15,   // band 13  K_VCO  112.8 MHz/V, I_CP 912.0 uA
+  4'd14,   // band 12  K_VCO  115.2 MHz/V, I_CP 881.0 uA
+  4'd13,   // band 11  K_VCO  118.9 MHz/V, I_CP 849.9 uA
+  4'd13,   // band 10  K_VCO  121.3 MHz/V, I_CP 849.9 uA
+  4'd12,   // band 9   K_VCO  124.6 MHz/V, I_CP 818.8 uA
+  4'd10,   // band 8   K_VCO  135.6 MHz/V, I_CP 756.4 uA
+  4'd9 ,   // band 7   K_VCO  142.1 MHz/V, I_CP 725.2 uA
+  4'd8 ,   // band 6   K_VCO  145.5 MHz/V, I_CP 694.0 uA
+  4'd9 ,   // band 5   K_VCO  141.9 MHz/V, I_CP 725.2 uA
+  4'd8 ,   // band 4   K_VCO  146.1 MHz/V, I_CP 694.0 uA
+  4'd7 ,   // band 3   K_VCO  153.9 MHz/V, I_CP 662.7 uA
+  4'd6 ,   // band 2   K_VCO  159.8 MHz/V, I_CP 631.4 uA
+  4'd5 ,   // band 1   K_VCO  167.5 MHz/V, I_CP 600.1 uA
+  4'd4     // band 0   K_VCO  175.1 MHz/V, I_CP 568.8 uA
 };
 
 localparam logic [127:0] TYPICAL_COUNT_RESET = {
-  8'd37 ,  // band 15  3.6685 GHz
-  8'd40 ,  // band 14  3.7046 GHz
-  8'd43 ,  // band 13  3.7428 GHz
-  8'd46 ,  // band 12  3.7805 GHz
-  8'd50 ,  // band 11  3.8227 GHz
-  8'd53 ,  // band 10  3.8621 GHz
-  8'd56 ,  // band 9   3.9043 GHz
-  8'd60 ,  // band 8   3.9453 GHz
-  8'd64 ,  // band 7   3.9973 GHz
-  8'd67 ,  // band 6   4.0410 GHz
-  8'd71 ,  // band 5   4.0892 GHz
-  8'd75 ,  // band 4   4.1353 GHz
-  8'd79 ,  // band 3   4.1930 GHz
-  8'd83 ,  // band 2   4.2432 GHz
-  8'd88 ,  // band 1   4.3011 GHz
-  8'd93    // band 0   4.3564 GHz
+  8'd38 ,  // band 15  3.6688 GHz
+  8'd40 ,  // band 14  3.7048 GHz
+  8'd43 ,  // band 13  3.7431 GHz
+  8'd46 ,  // band 12  3.7808 GHz
+  8'd50 ,  // band 11  3.8232 GHz
+  8'd53 ,  // band 10  3.8626 GHz
+  8'd56 ,  // band 9   3.9049 GHz
+  8'd60 ,  // band 8   3.9459 GHz
+  8'd64 ,  // band 7   3.9982 GHz
+  8'd67 ,  // band 6   4.0419 GHz
+  8'd71 ,  // band 5   4.0901 GHz
+  8'd75 ,  // band 4   4.1361 GHz
+  8'd80 ,  // band 3   4.1940 GHz
+  8'd84 ,  // band 2   4.2441 GHz
+  8'd88 ,  // band 1   4.3020 GHz
+  8'd93    // band 0   4.3570 GHz
 };
