@@ -23,7 +23,7 @@ PUSH_OFFSETS = (-0.25, 0.0, 0.25)
 LOW_SUPPLY = 1.71
 TEMPS = {"cold": -40.0, "hot": 125.0}
 STRESS_BANDS = (0, 15)
-INVERSION_BANDS = (0, 15)   # at the temperature extremes, with the bands run there
+INVERSION_BANDS = (0,)      # largest swing; at the temperature extremes, with the bands run there
 ADMITTANCE_HZ = [m * 10 ** e for e in range(5, 8) for m in (1, 2, 5)] + [1e8]
 
 
@@ -48,7 +48,7 @@ def temperature_sweep(run_dir, header, netlist, vdd, temp, supplies, guess):
     ends of the lock region, and the next codes on either side until the
     bands that reach 4.0 GHz inside the lock region are known. Those are
     swept at 50 mV steps. Inversion is read at the top of each supply's
-    window in bands 0 and 15 and in every band run.
+    window in band 0, whose tank swing is the largest, and in every band run.
     """
     folder = os.path.join(run_dir, vco_lib.temperature_tag(temp))
     os.makedirs(folder, exist_ok=True)
@@ -173,16 +173,13 @@ def main():
     cold_band = vco_lib.cold_start_band({band: table[(band, vmid)] for band in range(16)})
 
     # ========================================================================
-    # Fine sweep of the bands that reach the target
+    # Lock region of the bands that reach the target
     # ========================================================================
     reaching = vco_lib.reaching_bands(table, (vlo, vmid, vhi), TARGET_HZ)
     if not reaching:
         raise vco_lib.BenchError("no band reaches 4.0 GHz")
 
-    # The grid is centred on mid control, so the lock region falls on it at
-    # every supply.
-    count = int((vmid - vlo) / STEP + 1e-6)
-    grid = sorted({round(vmid + k * STEP, 4) for k in range(-count, count + 1)})
+    grid = vco_lib.lock_region(vmid, LOCK_SPAN, STEP)
     fine_points = [{"band": band, "vtune": v} for band in reaching for v in grid
                    if (band, v) not in table]
     if cold_band not in PUSH_BANDS:
