@@ -298,3 +298,15 @@ ci: meas model test tables signoff
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Pump current during acquisition, outside CI
+# ---------------------------------------------------------------------------
+ACQUISITION_OUT ?= build/acquisition
+
+.PHONY: acquisition
+
+acquisition: meas
+	for corner in typical slow fast; do \
+	  $(SIGNOFF) sim signoff/crossings/acquisition.toml acquisition --corner $$corner --out $(ACQUISITION_OUT)/$$corner || exit 1; \
+	done

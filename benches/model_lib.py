@@ -345,7 +345,7 @@ def format_params(corner, vdd, temp, tuning, admittance, pump, charge, filter_rc
             raise BenchError(f"trim {trim} has {count} pump points")
     if len({round(v, 4) for v, *_ in admittance}) < 3:
         raise BenchError("admittance needs three control voltages")
-    if len(charge) < 7:
+    if len(charge) < 3:
         raise BenchError(f"net charge has {len(charge)} points")
     missing = [key for key in DETECTOR_KEYS if key not in detector]
     if missing:
@@ -635,6 +635,10 @@ def self_test():
     detector = {"pfd_reset_s": 2.2e-10, "pfd_delay_s": 2.7e-10, "wide_sample_s": 5e-10}
     dynamics = [(0.65, 0.72, 3.1e-8), (0.9, 0.78, 2.4e-8), (1.15, 0.85, 1.8e-8)]
     args = ("typical", 1.8, 27, tuning, admittance, pump, charge, design, detector, 8, dynamics)
+    three = {v: charge[v] for v in pump_points(1.8, 3)} if set(pump_points(1.8, 3)) <= set(charge) else None
+    check(three is not None and "pump_charge" in format_params(*args[:6], three, *args[7:]), "three charge points")
+    two = dict(list(charge.items())[:2])
+    raises(lambda: format_params(*args[:6], two, *args[7:]), "two charge points")
     with tempfile.TemporaryDirectory() as folder:
         path = os.path.join(folder, "params.txt")
         with open(path, "w") as out:

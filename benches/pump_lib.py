@@ -312,11 +312,13 @@ wrdata {path} i(vhold)
 # ============================================================================
 # Detector, pump and filter with aligned clocks
 # ============================================================================
-def clock_sources(vdd):
+def clock_sources(vdd, lead=0.0):
+    """Reference and feedback sources, the reference lead seconds ahead (negative: behind)."""
     period = T_REF
     high = period / 2 - T_EDGE
-    return (f"Vref     ref_s    0        pulse(0 {vdd} {T_FIRST} {T_EDGE} {T_EDGE} {high} {period})\n"
-            f"Vfb      fb_s     0        pulse(0 {vdd} {T_FIRST} {T_EDGE} {T_EDGE} {high} {period})\n")
+    ref_at, fb_at = T_FIRST - max(lead, 0.0), T_FIRST + min(lead, 0.0)
+    return (f"Vref     ref_s    0        pulse(0 {vdd} {ref_at:g} {T_EDGE} {T_EDGE} {high} {period})\n"
+            f"Vfb      fb_s     0        pulse(0 {vdd} {fb_at:g} {T_EDGE} {T_EDGE} {high} {period})\n")
 
 
 def locked_copy(tag, vctrl):
@@ -336,17 +338,19 @@ Rhold{tag}  hold{tag}  vctrl{tag} {R_HOLD}
 """
 
 
-def locked_run(run_dir, name, header, netlist, vdd, vctrl, trim, vectors):
-    """One transient of the locked copy. Returns (times, {vector: samples})."""
+def locked_run(run_dir, name, header, netlist, vdd, vctrl, trim, vectors, lead=0.0):
+    """One transient of the locked copy, the reference lead seconds ahead of
+    the feedback. Returns (times, {vector: samples})."""
     os.makedirs(run_dir, exist_ok=True)
     t_stop = T_FIRST + CYCLES * T_REF
-    deck = head("detector, pump and filter with aligned clocks", header, netlist, run_dir)
+    title = "aligned clocks" if lead == 0 else f"the reference {lead * 1e9:g} ns ahead"
+    deck = head(f"detector, pump and filter with {title}", header, netlist, run_dir)
     deck += f"""* supplies, the bench buffers run from vdd_tb
 Vdd      vdd      0        {vdd}
 Vtb      vdd_tb   0        {vdd}
 
 {codes(vdd, trim)}* clocks through {R_SOURCE:.0f} ohm, {T_EDGE * 1e12:.0f} ps edges
-{clock_sources(vdd)}{locked_copy(0, vctrl)}"""
+{clock_sources(vdd, lead)}{locked_copy(0, vctrl)}"""
     path = os.path.join(run_dir, name + ".txt")
     deck += f"""
 .control
@@ -366,6 +370,16 @@ wrdata {path} {' '.join(vectors)}
     if times[-1] < t_stop * (1 - 1e-6):
         raise PumpError(f"{path} ends at {times[-1]:.3e} s")
     return times, dict(zip(vectors, columns))
+
+
+def delivered_current(charge, lead):
+    """Mean pump current over a phase lead: the cycle's charge over the lead, signed like it."""
+    for name, value in (("charge", charge), ("lead", lead)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise PumpError(f"no usable {name}: {value!r}")
+    if lead == 0:
+        raise PumpError("a lead of zero delivers no mean current")
+    return charge / lead
 
 
 def net_charge(run_dir, header, netlist, vdd, vctrls, trim, report=None):
@@ -476,6 +490,20 @@ def self_test(scratch):
     assert abs(q + 1.0e-12) < 0.002e-12, q
     assert abs(integral(ts, pulse, 1.5e-9, 3.5e-9) - 0.5e-12) < 0.002e-12
     _expect_error(integral, ts, pulse, 3e-9, 5e-9)
+
+    # mean current of a lead: 0.7 pC over 1 ns is 700 uA, behind gives the sign back
+    assert abs(delivered_current(0.7e-12, 1e-9) - 700e-6) < 1e-9
+    assert abs(delivered_current(-0.35e-12, -1e-9) - 350e-6) < 1e-9
+    assert delivered_current(-0.7e-12, 1e-9) < 0
+    _expect_error(delivered_current, 0.7e-12, 0.0)
+    _expect_error(delivered_current, float("nan"), 1e-9)
+    _expect_error(delivered_current, None, 1e-9)
+
+    # sources with a lead: the leading clock starts early, the other on time
+    ahead = clock_sources(1.8, 1e-9).splitlines()
+    assert f"pulse(0 1.8 {T_FIRST - 1e-9:g} " in ahead[0] and f"pulse(0 1.8 {T_FIRST:g} " in ahead[1]
+    behind = clock_sources(1.8, -1e-9).splitlines()
+    assert f"pulse(0 1.8 {T_FIRST:g} " in behind[0] and f"pulse(0 1.8 {T_FIRST - 1e-9:g} " in behind[1]
 
     # crossings of a ramp up then down, each direction on its own
     ts = [0.0, 1.0, 2.0, 3.0]
