@@ -244,6 +244,9 @@ def main():
     # A condition that is the corner's own point (slow at 125 C and 1.71 V,
     # fast at -40 C and its own supply) takes the figures above, which come
     # from the same circuit, temperature and sweep.
+    # The sweeps start from the bands that reach 4.0 GHz inside the lock region here
+    region_bands, _ = vco_lib.region_reach({band: (table[(band, region[0])], table[(band, region[-1])])
+                                            for band in reaching}, TARGET_HZ)
     supplies = {"low": LOW_SUPPLY, "own": vdd}
     own_point = {"reaching": reaching, "kvco_ratio": own_ratio, "ratio_band": worst_band,
                  "inversion_margin_v": own_margin, "margin_band": points[tightest[0]]["band"]}
@@ -253,7 +256,7 @@ def main():
         needed = sorted({s for s in supplies.values() if not (own_temp and s == vdd)})
         found = {}
         if needed:
-            found = temperature_sweep(run_dir, header, netlist, vdd, temp, needed, reaching)
+            found = temperature_sweep(run_dir, header, netlist, vdd, temp, needed, region_bands or reaching)
             log(f"{heat} sweep at {temp:g} C done in {time.time() - start:.0f} s")
         if own_temp:
             found[vdd] = own_point

@@ -299,8 +299,15 @@ until then they stand in signoff/pending.
        kvco_ratio was 2.045 (K_VCO down to 75 MHz/V near 0.6 V), and at ff,
        1.71 V and 125 C the inversion margin was 0.187 V.
      - high
-     - VCO_FIX
-     - VCO_TEST19
+     - The taps come from a threshold replica in the vco cell: vt1 is
+       regulated at 4/3 of vb_var, a diode-connected varactor finger hangs
+       below it, and vt3 and vt2 are set from that finger, so each C-V step
+       moves with the pfet threshold. No tap follows vdd.
+     - kvco_ratio and inversion_margin in the vco bench at the corner's own
+       point and at -40 and 125 C, each at 1.71 V and at the corner's
+       supply, at every corner (the bench's own temperature sweep, every
+       condition printed). The inversion margin at 125 C with the corner's
+       supply is not met yet and stands in signoff/pending.
    * - 20
      - The top tap followed vdd at 0.66 V/V, which cancelled the junctions'
        pushing at mid control only. Pushing at vdd +- 50 mV reached -77.2
@@ -308,7 +315,10 @@ until then they stand in signoff/pending.
        while the vco bench read only mid control (3.1 to 18.0 MHz/V).
      - high
      - No tap follows vdd (finding 19's fix).
-     - VCO_TEST20
+     - The vco bench reads pushing at vdd +- 50 mV at both window ends, mid
+       control +- 0.25 V and mid control, in bands 0, 8 and 15 and the band
+       that the logic's cold start keeps, and the pushing row takes the
+       largest. The crossing runs read it at ss and -40 C as well.
    * - 21
      - lock_error_ps and start_error_ps come from the settling run, whose
        oscillator and divider are fitted models, and the transistor deck
