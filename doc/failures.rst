@@ -871,3 +871,97 @@ pulls down the loaded mirror gate line. A wider ng follower (w=5) gained
 only 0.1 us and raised the overshoot at fast to 1.28. A faster buffer needs
 its phase margin checked again, so the figure stands under bias_temperature
 in signoff/pending.
+
+1.77 Pushing read where the top tap cancelled it
+------------------------------------------------
+
+The top tap vt1 was divided between vdd and vb_var and followed vdd at
+0.66 V/V, and pair 1 carries the top of the window, so the frequency fell
+with vdd there while the junctions pushed it up at mid control. The vco
+bench read pushing at mid control only and gave 3.1 to 18.0 MHz/V. With the
+bench reading vdd +- 50 mV at both window ends, mid control +- 0.25 V and mid
+control in bands 0, 8, 15 and the cold-start band, the same cell gave
+-81.5 MHz/V at typical, -73.6 at slow and -77.1 at fast, all in band 0 at
+vdd - 0.45 V (signoff sim runs of vco, schematic, 2026-12-23), against
+60 MHz/V. With the threshold-replica taps of section 1.78, no tap follows
+vdd and the same reading gives 11.0, 13.3 and 4.6 MHz/V (signoff sim runs of
+vco, schematic, 2026-12-23).
+
+1.78 Varactor taps from a threshold replica
+-------------------------------------------
+
+The fixed-fraction taps of section 1.70 were replaced by taps derived in the
+vco cell. vt1 is regulated at 4/3 of vb_var (1.60 V) by an nfet pair with a
+mirror load and a pfet pass device, a diode-connected varactor finger hangs
+below vt1 as the threshold replica, and vt3 (0.80 V at typical) and vt2
+(halfway between vt3 and vt1) are set from it, so the lower steps move with
+|Vtp|. Every current is a copy of ib_vco. On the same bench as section 1.77,
+the old taps gave kvco_ratio 1.690, 1.857 and 1.635 at -40 C and 1.71 V
+(typical, slow and fast), and the new ones give 1.139, 1.097 and 1.216,
+against 1.22 (signoff sim runs of vco, schematic, 2026-12-23).
+
+1.79 Tap regulator with diode loads
+-----------------------------------
+
+The first vt1 regulator had diode loads on its input pair, so its accuracy
+rested on the pass device's demand and vt1 was up to 70 mV off. At ss,
+125 C and 1.66 V the pass left saturation and vt1 moved 0.24 V/V, and the
+crossing at ff, 1.71 V and 125 C showed -61.8 MHz/V of pushing (crossing
+run of vco, 2026-12-23, schematic). A mirror load with a 3 pF Miller
+capacitor holds vt1 within 1 mV from 1.66 to 1.76 V.
+
+1.80 Regulator inputs at vb_var
+-------------------------------
+
+With its inputs at vb_var (1.2 V) the regulator's pfet loads needed about
+1.2 V at ss and -40 C, which left the feedback device no drain-source
+voltage at 1.66 V, and vt1 rose 20 mV at the low supply. The pair now
+compares at 0.9 V through two dividers, with a wider pass device, and vt1
+is 1.611, 1.613 and 1.613 V at 1.66, 1.71 and 1.76 V (hand DC deck,
+2026-12-23).
+
+1.81 Taps that tracked too much
+-------------------------------
+
+With a 195 kohm string and a lift current from vdd, vt2 moved by -0.21 and
++0.16 V between -40 and 125 C, because the replica and the PTAT lift
+current through the string both added to the shift. Scratch decks with
+ideal taps gave kvco_ratio 1.27 at ff, 125 C and 1.71 V with vt2 at 1.33 V,
+against 1.14 with vt2 at 1.25 V. vt2 now sits halfway between vt3 and vt1,
+and the lift current enters at vt3.
+
+1.82 Inversion margin at 125 C and the corner's supply
+------------------------------------------------------
+
+The window's top follows vdd while the taps no longer do, and pair 2 sees
+nearly the whole swing, so its gate-to-well margin shrinks as vdd rises.
+At 125 C with the corner's supply the least margin is 0.161 V at typical and
+0.0075 V at fast, in band 0 (signoff sim runs of vco, schematic,
+2026-12-23), against 0.2 V; at 1.71 V it is 0.244 and 0.169 V. Raising vt2
+by 0.12 V gave 0.131 V at typical and 125 C but spoiled the gain flatness at
+1.71 V. A smaller share of the swing at pair 2's gate is the next attempt.
+The row stands in signoff/pending.
+
+1.83 Pushing in band 0 at ss and -40 C
+--------------------------------------
+
+With the replica taps, band 0 pushes -83.4 MHz/V at ss, 1.71 V and -40 C,
+while bands 8 and 15 give +11.5 and +5 (signoff sim run of vco at slow with
+its temperature set to -40 C, schematic, 2026-12-23). The taps hold within
+0.02 V/V there, so the amplitude following vdd through the varactors is the
+likely cause; the old vt1 cancelled that term. Band 0 is not where the loop
+locks at slow (band 3), and the locked corners' pushing row is met.
+
+1.84 The temperature sweep doubled the vco bench
+------------------------------------------------
+
+The first temperature sweep of the vco bench ran every band at the top of
+each supply's window and swept every band that reaches 4.0 GHz over the
+window, and the bench took 14 minutes at typical and 13.4 at fast against
+4.7 to 5.7 before (signoff sim runs of vco, 2026-12-23). Points at -40 C
+take 4.4 to 5.6 s against about 3 s at 27 C. The sweep now runs the ends of
+the lock region from the bands that reach 4.0 GHz there at the corner's own
+point and widens a code at a time, sweeps only the bands that reach inside
+the lock region, and reads inversion in band 0, whose tank swing is the
+largest, and the bands it runs. The corner's own map also sweeps the
+reaching bands over the lock region only.

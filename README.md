@@ -19,7 +19,7 @@ SWARQ is a 4.0 GHz integer-N charge-pump PLL on SKY130. It multiplies a 125 MHz 
 
 Every block is one hand-written SPICE subcircuit in cells/, and cells/pll.spice instantiates them. The control logic pll_ctrl (rtl/) drives the static ports of pll.spice (en_bias, en_vco, en_pfd, en_cp, preset, band[3:0], trim[3:0]) and runs on clk, the reference divided by 2.
 
-The varactor pairs are biased from taps 0.8 V apart (the top tap divided from vdd, the bottom one with the smallest share of the swing), so that K_VCO stays within about 6 % of its mean over mid control +- 0.25 V in every band that reaches 4.0 GHz, and every varactor stays at least 0.2 V out of inversion. The gates are held by 2 to 10 kohm and the taps by 10 and 40 pF, so the tuning follows vtune within about 4 ns. This puts 2 to 4 pF of vtune load across the filter, which is solved on the measured load (C1 60 pF, R1 6.5 kohm, C2 0.25 pF, R3 250 ohm) with a pump of 450 to 930 uA in 16 steps. pll_ctrl picks the band by counting both edges of fbc, and the trim entry of the band that runs at the target frequency at the typical corner, from a table generated from the model bench's typical run (rtl/make_defaults.py).
+The varactor pairs are biased from three taps made in the vco cell from a pfet threshold replica: vt1 is regulated at 4/3 of vb_var (1.60 V), a diode-connected varactor finger hangs below it, and vt3 (0.80 V at typical) and vt2 (halfway between them) are set from that finger, so the lower C-V steps move with |Vtp| over process and temperature, and no tap follows vdd. K_VCO then stays within 1.22 times its least value over mid control +- 0.25 V in every band that reaches 4.0 GHz, at the three corners and at -40 and 125 C with 1.71 V and the corner's supply (kvco_ratio at most 1.216, vco bench, schematic, signoff sim runs of 2026-12-23). The varactors stay at least 0.2 V out of inversion at the three corners and at -40 C, but not at 125 C with the corner's own supply (0.161 V at typical and 0.0075 V at fast, listed in signoff/pending). The gates are held by 2 to 10 kohm and the taps by 10 to 40 pF, so the tuning follows vtune within about 4 ns except for the taps' own slow part: a 0.1 V step of vtune moves vt1, vt2 and vt3 by 2.8, 1.8 and 2.9 mV, vt1 recovers within 0.3 us and vt3 more slowly (hand deck with the tank at rest, 2026-12-23), and the fixed taps before them took 3 to 5 % of K_VCO that relaxed over 0.3 to 1.4 us. This puts 2 to 4 pF of vtune load across the filter, which is solved on the measured load (C1 60 pF, R1 6.5 kohm, C2 0.25 pF, R3 250 ohm) with a pump of 450 to 930 uA in 16 steps. pll_ctrl picks the band by counting both edges of fbc, and the trim entry of the band that runs at the target frequency at the typical corner, from a table generated from the model bench's typical run (rtl/make_defaults.py).
 
 ## 2 Results
 
@@ -32,6 +32,8 @@ The loop bench runs the two-run form of the specification, because one whole tra
 | settling | detector, pump, filter and bias on transistors, oscillator and divider fitted to the corner's measured tuning, vtune admittance and tuning step, 1.2 us from a 0.7 ns phase error | lock_error_ps, start_error_ps, drift_ps |
 | locked | every block on transistors with the real lane cells, 10 reference cycles from the locked preset with the reference 100 ps early | count_ok, correction_ok, power_mw |
 | step | every block on transistors with the lane pins as capacitances, 28 reference cycles after a 0.7 ns phase step, and loopsim's step from the same start | model_error_pct |
+
+Three benches judge what the locked corners hide, because those corners pair ss with 125 C and ff with -40 C, where the threshold shifts of process and temperature cancel. The bias bench starts the bias cell from a 1 us and a 20 us supply ramp and from an en step, at -40 and 125 C, over 40 mismatch samples at every corner (bias_start). The vco bench reads kvco_ratio and inversion_margin at -40 and 125 C with 1.71 V and with the corner's supply as well as at the corner itself, and reads pushing over the whole control window. The pfdcp bench gives a closed-form crossover and phase margin of the locking band at -40 and 125 C from its own K_VCO, pump, detector and filter measurements (pfdcp_crossover, pfdcp_phase_margin).
 
 The band and trim of every loop run are the ones that loopsim's cold start around pll_ctrl picks at that corner, so the transistor runs test the logic's choice. The loop bench also scales the pump of loopsim's step until it fits the transistor step, and sets that closed-loop bandwidth against the model's (bandwidth_fit_error_pct). The rows of the specification that are not met or not built yet, and every part still to be built, are listed in signoff/pending, which CI prints. doc/plots holds tuning_bands.png, lock_step.png and phase_noise.png, which `make plots` draws from the run named in their titles, and div_quad_layout.png, which `make layout-plot` draws.
 
@@ -109,6 +111,7 @@ Other make targets are listed in the following table.
 | `make datasheet RUN_NAME="..."` | writes doc/datasheet_results.rst from build/signoff (SIGNOFF_OUT) and checks the datasheet's markup; fails on a figure missing from the run unless DRAFT=1 |
 | `make plots RUN_NAME="..."` | draws the tuning, phase-step and phase-noise plots in doc/plots from the same run (installs matplotlib if needed) |
 | `make crossings` | runs the shortest bench of each block at the crossing corners (signoff/crossings/crossings.toml) and writes doc/crossings.rst; not part of CI |
+| `make acquisition` | runs the detector, pump and filter with the reference 1 ns ahead and behind at trim 9 at the three corners (signoff/crossings/acquisition.toml) and prints the mean pump current over the lead against the DC current; not part of CI |
 | `make tuning-tables` | measures the oscillator's tuning at -40 C, 125 C, 1.71 V and 1.89 V for the held-band logic cases and writes them under tests/cases/logic; not part of CI |
 
 The trim table and the typical counts that pll_ctrl holds after reset are generated by `python3 rtl/make_defaults.py tests/cases/model/params_typical.txt --gain 101.5e3`, where the parameter file is the one the model bench wrote at the typical corner and the gain is K_VCO * I_CP of the filter design in Hz*A/V.
@@ -124,7 +127,7 @@ The following table gives the folders of the project.
 | tb/ | Icarus testbenches of pll_ctrl |
 | model/ | loopsim, its unit tests and the logic cases |
 | flow/ | the OpenROAD flow script of pll_ctrl, its configuration, constraints and tests |
-| benches/ | sign-off benches (vco, pump, pfdcp, quadrature, model, loop, logic, pfdwide) with their libraries, development decks (dev/, behavioural/) and the sizing table generator (sizing/) |
+| benches/ | sign-off benches (vco, pump, pfdcp, quadrature, model, loop, logic, pfdwide, bias), the acquisition bench outside CI, with their libraries, development decks (dev/, behavioural/) and the sizing table generator (sizing/) |
 | meas/ | C++ measurement code and its unit tests |
 | signoff/ | swarq.toml, div_quad.toml (the drawn divider's DRC, LVS, extraction and spacing row), the copy of the locked limits, the pending list, and crossings/ (the crossing corners, run by make and not by CI) |
 | layout/ | the layout script of div_quad and its plot script |
