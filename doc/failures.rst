@@ -949,8 +949,11 @@ With the replica taps, band 0 pushes -83.4 MHz/V at ss, 1.71 V and -40 C,
 while bands 8 and 15 give +11.5 and +5 (signoff sim run of vco at slow with
 its temperature set to -40 C, schematic, 2026-12-23). The taps hold within
 0.02 V/V there, so the amplitude following vdd through the varactors is the
-likely cause; the old vt1 cancelled that term. Band 0 is not where the loop
-locks at slow (band 3), and the locked corners' pushing row is met.
+likely cause; the old vt1 cancelled that term. With typical resistors and
+capacitors at the same process, supply and temperature (the crossing
+slow_cold) the pushing row reads 18.1 MHz/V (make crossings, schematic with
+extracted div_quad, 2026-12-23), and band 0 is not where the loop locks at
+slow (band 3).
 
 1.84 The temperature sweep doubled the vco bench
 ------------------------------------------------
