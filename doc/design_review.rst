@@ -369,4 +369,6 @@ until then they stand in signoff/pending.
      - medium
      - The filter fault now aims at the pfdcp bench's closed-form loop rows.
        The loop bench's own block measurements are cut in the next issue.
-     - CI_TEST
+     - README section 4 records the core-minutes of CI's bench runs and its
+       wall time from the clean-clone run. The bound of 160 core-minutes
+       and 40 minutes of wall time is the next issue's.
