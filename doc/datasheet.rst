@@ -16,9 +16,12 @@ frequency of the open loop) of 3 MHz. The oscillator is a tail-biased NMOS
 cross-coupled LC oscillator with a 4-bit binary MIM bank switched by
 nfet_01v8_lvt devices. Its varactor is split into three pfet_01v8 gate
 varactor pairs, which are coupled to the tank by MIM capacitors and biased
-from staggered taps of a high-poly ladder. The sum of the three C-V curves
-flattens K_VCO over mid control +-0.25 V, and no varactor enters inversion
-over the control window. A pump-current trim chosen for the
+from staggered taps derived from a pfet threshold replica, so that each C-V
+step moves with the threshold over process and temperature and no tap
+follows vdd. The sum of the three C-V curves flattens K_VCO over mid control
++-0.25 V. The varactors stay out of inversion over the control window except
+at 125 C with a high supply, where the margin falls below the 0.2 V of the
+inversion_margin row (section 4 of the results lists it). A pump-current trim chosen for the
 frequency each band runs at holds K_VCO * I_CP, and with it the bandwidth,
 over bands and corners.
 
@@ -108,26 +111,28 @@ The register block is APB with 6-bit addresses, 8-bit data and no wait
 states. After reset the sequencer starts by itself, so a cold start needs no
 access. The registers are given in the following table.
 
-==========  =============  ======  =========  ================================================================
-Address     Name           Access  Reset      Bits
-==========  =============  ======  =========  ================================================================
-0x00        CONTROL        rw      0x03       0 start, 1 auto_relock, 2 manual (MANUAL codes, no search),
-                                              3 restart (write 1, self-clearing, reads 0)
-0x01        STATUS         ro      0x00       0 locked, 1 lost (sticky, cleared by restart or a new start),
-                                              2 fail, 6:4 fail code (0 none, 1 count out of range,
-                                              2 handshake time-out)
-0x02        STATE          ro      0x01       3:0 sequencer state
-0x03        MANUAL         rw      0x88       3:0 band, 7:4 trim
-0x04        CODES          ro      0x88       3:0 band in use, 7:4 trim in use
-0x05        SEARCH_WINDOW  rw      160        clk cycles in a count window (0 gives 256)
-0x06        LOCK_WINDOW    rw      64         clean clk cycles before lock
-0x07        TARGET_LO      rw      0x40       target half-count, bits 7:0
-0x08        TARGET_HI      rw      0x01       0 target bit 8
-0x09        COUNT_LO       ro      0x00       last count, bits 7:0 (half-counts of fbc)
-0x0A        COUNT_HI       ro      0x00       0 last count bit 8
-0x10-0x17   TRIM_TABLE     rw      generated  entry 2k in 3:0 and entry 2k+1 in 7:4 of 0x10+k
-0x20-0x2F   TYPICAL_COUNT  rw      generated  typical half-count of band b minus 256, at 0x20+b
-==========  =============  ======  =========  ================================================================
+==========  ==============  ======  =========  ================================================================
+Address     Name            Access  Reset      Bits
+==========  ==============  ======  =========  ================================================================
+0x00        CONTROL         rw      0x03       0 start, 1 auto_relock, 2 manual (MANUAL codes, no search),
+                                               3 restart (write 1, self-clearing, reads 0, starts again from
+                                               OFF)
+0x01        STATUS          ro      0x00       0 locked, 1 lost (sticky, cleared by restart or a new start),
+                                               2 fail, 6:4 fail code (0 none, 1 count out of range,
+                                               2 handshake time-out, 3 acquisition time-out)
+0x02        STATE           ro      0x01       3:0 sequencer state
+0x03        MANUAL          rw      0x88       3:0 band, 7:4 trim
+0x04        CODES           ro      0x88       3:0 band in use, 7:4 trim in use
+0x05        SEARCH_WINDOW   rw      160        clk cycles in a count window (0 gives 256)
+0x06        LOCK_WINDOW     rw      64         clean clk cycles before lock
+0x07        TARGET_LO       rw      0x40       target half-count, bits 7:0
+0x08        TARGET_HI       rw      0x01       0 target bit 8
+0x09        COUNT_LO        ro      0x00       last count, bits 7:0 (half-counts of fbc)
+0x0A        COUNT_HI        ro      0x00       0 last count bit 8
+0x0B        ACQUIRE_WINDOW  rw      0x80       acquisition time-out in units of 16 clk cycles (0 gives 4,096)
+0x10-0x17   TRIM_TABLE      rw      generated  entry 2k in 3:0 and entry 2k+1 in 7:4 of 0x10+k
+0x20-0x2F   TYPICAL_COUNT   rw      generated  typical half-count of band b minus 256, at 0x20+b
+==========  ==============  ======  =========  ================================================================
 
 The reset values of TRIM_TABLE and TYPICAL_COUNT are generated from the
 model bench's parameter file of the typical corner. The target of 320
@@ -142,14 +147,14 @@ STATE reads the values given in the following table.
 =====  ===========================================
 Value  State
 =====  ===========================================
-0      OFF (start low)
+0      OFF (start low, then 32 cycles)
 1      BIAS (32 cycles)
 2      PRESET (band 8, 20 cycles)
 3      SETTLE (8 cycles)
 4      COUNT
 5      HANDSHAKE (16-cycle time-out)
 6      DECIDE
-7      ACQUIRE (pump on)
+7      ACQUIRE (pump on, ACQUIRE_WINDOW time-out)
 8      LOCKED
 9      FAIL (held until restart)
 =====  ===========================================
@@ -161,6 +166,13 @@ fail is raised with code 1. The phase flag is sampled on clk, so every second
 reference cycle's flag is seen. Lock is declared after LOCK_WINDOW clean clk
 cycles, and loss of lock after 4 flagged samples in 16 cycles, which restarts
 the sequence from PRESET when auto_relock is set.
+
+A loop that has not locked within ACQUIRE_WINDOW of entering ACQUIRE (2,048
+clk cycles, 32.8 us, after reset) searches once more from PRESET, and if the
+second acquisition times out too, fail is raised with code 3. A restart, and
+start raised after being low, hold the sequencer in OFF with en_bias low for
+32 clk cycles (0.51 us), so that a bias caught in its zero-current state
+starts again from its parked state.
 
 5 Results by corner
 ===================
@@ -208,7 +220,7 @@ estimates and are marked so.
 
    Tuning curves of the 16 bands at the three corners (vco bench, schematic
    with div_quad extracted). The bands that reach 4.0 GHz are stepped
-   finely.
+   finely over mid control +-0.25 V.
 
 7 Loop parameters
 =================
@@ -289,13 +301,14 @@ logic bench searches with the oscillator's tuning measured at -40 C (or
 125 C) and then holds while the tuning moves to that measured at the other
 extreme, over 20 us and over 80 us. The loop tracks in about 1 us, so both
 ramps are already quasi-static, and the faster one gives the larger error.
-In all four cases band 7 stays locked, the worst phase error is 2.3 ps, and
-loss of lock never fires (logic bench, model with the measured tuning
-tables and the logic bench's synthetic pump and filter).
+In all four cases band 7 stays locked, the worst phase error is 0.6 ps, and
+loss of lock never fires (logic bench, clean-clone CI run of commit 37be280,
+model with the measured tuning tables and the logic bench's synthetic pump
+and filter).
 
 The drift of the held band at its lock voltage is set against the room left
 to the ends of the control window (0.45 V and vdd - 0.45 V) in the following
-table. The tuning tables were measured on 2026-12-22 at tt with the
+table. The tuning tables were measured on 2026-12-23 at tt with the
 oscillator's schematic and div_quad extracted (make tuning-tables), and the
 table is printed by make tuning-budget. The slow and fast processes are not
 covered.
@@ -304,8 +317,8 @@ covered.
 Search   Hold     Band  Lock    K_VCO     Temperature drift   Supply drift         Total    Room left
                         (V)     (MHz/V)   (MHz and V)         1.71 to 1.89 V       (V)      (V)
 =======  =======  ====  ======  ========  ==================  ===================  =======  ==========================
--40 C    125 C    7     0.967   152.2     +11.7, -0.091       -0.1 MHz, 0.000 V    0.091    0.517 (to 0.45 V)
-125 C    -40 C    7     0.876   128.5     -13.7, +0.091       +0.3 MHz, 0.003 V    0.094    0.474 at 1.80 V, 0.384 at 1.71 V
+-40 C    125 C    7     0.912   145.6     -4.0, +0.027        +1.8 MHz, 0.012 V    0.040    0.438 at 1.80 V, 0.348 at 1.71 V
+125 C    -40 C    7     0.940   148.6     +4.0, -0.027        +1.8 MHz, 0.012 V    0.039    0.490 (to 0.45 V)
 =======  =======  ====  ======  ========  ==================  ===================  =======  ==========================
 
 9 Crossings

@@ -84,7 +84,7 @@ The test command, which CI runs through `.ci/run`, is:
 make ci
 ```
 
-It builds the measurement code and loopsim (with the Verilated pll_ctrl) from source, runs every unit test and the Icarus testbenches, generates the sizing tables, and then runs `signoff run` whole on each configuration in signoff/. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and SIGNOFF FAIL means that something failed that is not on that list. CI's wall time for commit aed4ceb was 3,456 s (58 minutes) on this 8-core machine, against the aim of 30 minutes: 1,730 s for the sign-off benches and 1,604 s for the faults, which run after them, the rest for the build, the tests and div_quad's DRC, LVS and extraction. Its bench runs add up to about 227 core-minutes (from the run folders' file times, with eight runs at once): 174 for the sign-off benches (the loop bench 17.7 to 19.6 minutes a corner, the model bench 13.6 to 16.0 with its noise runs, the flow bench 9.0 minutes on 2 cores, the quadrature bench 24 for its 60 runs, the vco bench 4.7 to 5.7, the pump bench 2.1, the pfdcp bench 2.2 to 2.8 and the pfdwide bench under 1), 40 for the filter fault's three reruns of the model bench and 13 for the pump fault's three reruns of the pfdcp bench; the logic bench and its fault are not counted, as their run folders do not show their time. The slowest benches are the loop bench, which sets the benches' wall time, and the model bench, whose three reruns under the filter fault set the faults'. The sum is over the 200 core-minutes that a 2-core machine can run within CI's 120-minute stop (ci_time in signoff/pending).
+It builds the measurement code and loopsim (with the Verilated pll_ctrl) from source, runs every unit test and the Icarus testbenches, generates the sizing tables, and then runs `signoff run` whole on each configuration in signoff/. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and SIGNOFF FAIL means that something failed that is not on that list. CI's wall time for commit 37be280 was 2,905 s (48 minutes) on this 8-core machine, against the aim of 30 minutes. Its bench runs add up to about 240 core-minutes (from the run folders' file times, with eight runs at once, and the flow bench's two cores counted), against 227 for commit aed4ceb: the loop bench 14.1 to 19.9 minutes a corner (49 in all), the model bench 48, the vco bench 34 (15.2 at fast, with its temperature sweeps), the quadrature bench 25 for its 60 runs, the flow bench 11.5 minutes on 2 cores, the pfdcp bench 12, the pump bench 6, the bias bench 5 for its 120 runs and the pfdwide bench 3, then 18 for the pump fault's three reruns of the pfdcp bench, 11 for the filter fault's and 4 for the bias fault's 120 runs. The logic bench and its fault are not counted, as their run folders do not show their time. The filter fault now aims at the pfdcp bench's closed-form loop rows and no longer reruns the model bench, but the vco bench's sweeps at -40 and 125 C and the pfdcp bench's loop check, which the pump fault reruns as well, added more than that saved. The sum is over the 200 core-minutes that a 2-core machine can run within CI's 120-minute stop (ci_time in signoff/pending).
 
 The main job, the loop bench at the typical corner with its lock and model figures, runs on a fresh machine with:
 
