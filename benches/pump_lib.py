@@ -373,7 +373,7 @@ wrdata {path} {' '.join(vectors)}
 
 
 def delivered_current(charge, lead):
-    """Mean pump current over a phase lead: the cycle's charge over the lead, signed like it."""
+    """Mean pump current over a phase offset: the cycle's charge over the offset, signed like it."""
     for name, value in (("charge", charge), ("lead", lead)):
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise PumpError(f"no usable {name}: {value!r}")

@@ -5,6 +5,7 @@
 
 #include <functional>
 #include <string>
+#include <vector>
 
 namespace check {
 
@@ -14,6 +15,16 @@ void fails(const std::function<void()>& action, const std::string& what);
 
 // Writes text to a file in the test's own scratch folder and returns its path
 std::string scratch_file(const std::string& name, const std::string& text);
+
+// One swarq-meas command run in process, and a "name = value" figure it printed
+struct Result {
+    int         status;
+    std::string out;
+    std::string err;
+};
+
+Result call(const std::vector<std::string>& args);
+double figure(const std::string& text, const std::string& name);
 
 }  // namespace check
 

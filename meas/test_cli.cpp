@@ -15,18 +15,8 @@ namespace {
 const std::string sine_file = "tests/cases/meas/sine_4ghz.txt";
 const std::string band_file = "tests/cases/meas/band_map.txt";
 
-struct Result {
-    int         status;
-    std::string out;
-    std::string err;
-};
-
-Result call(const std::vector<std::string>& args)
-{
-    std::ostringstream out, err;
-    int status = run(args, out, err);
-    return {status, out.str(), err.str()};
-}
+using check::Result;
+using check::call;
 
 std::vector<std::string> lines(const std::string& text)
 {

@@ -2,11 +2,13 @@
 // test_main.cpp  harness and runner for swarq-meas tests
 // ============================================================================
 #include "check.hpp"
+#include "cli.hpp"
 
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <sstream>
 #include <unistd.h>
 #include <utility>
 
@@ -65,6 +67,22 @@ std::string scratch_file(const std::string& name, const std::string& text)
     std::filesystem::path path = scratch_folder() / name;
     std::ofstream(path) << text;
     return path.string();
+}
+
+Result call(const std::vector<std::string>& args)
+{
+    std::ostringstream out, err;
+    int status = run(args, out, err);
+    return {status, out.str(), err.str()};
+}
+
+double figure(const std::string& text, const std::string& name)
+{
+    std::istringstream in(text);
+    for (std::string line; std::getline(in, line);)
+        if (line.compare(0, name.size() + 3, name + " = ") == 0)
+            return std::stod(line.substr(name.size() + 3));
+    return std::nan("");
 }
 
 }  // namespace check

@@ -54,27 +54,9 @@ std::string wave_text(const Record& r)
     return text;
 }
 
-struct Result {
-    int         status;
-    std::string out;
-    std::string err;
-};
-
-Result call(const std::vector<std::string>& args)
-{
-    std::ostringstream out, err;
-    int status = run(args, out, err);
-    return {status, out.str(), err.str()};
-}
-
-double figure(const std::string& text, const std::string& name)
-{
-    std::istringstream in(text);
-    for (std::string line; std::getline(in, line);)
-        if (line.compare(0, name.size() + 3, name + " = ") == 0)
-            return std::stod(line.substr(name.size() + 3));
-    return std::nan("");
-}
+using check::Result;
+using check::call;
+using check::figure;
 
 }  // namespace
 

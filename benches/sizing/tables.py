@@ -464,7 +464,7 @@ def summary(out, tables):
 def main():
     parser = argparse.ArgumentParser(description="Generate sizing tables from the kit.")
     parser.add_argument("--out", default="build/tables")
-    parser.add_argument("--work", default="build/work/sizing")
+    parser.add_argument("--work", default="build/sizing_runs")
     parser.add_argument("--only", choices=["gmid", "delay", "cml"], action="append")
     arguments = parser.parse_args()
     parts = arguments.only or ["gmid", "delay", "cml"]
