@@ -36,7 +36,7 @@ build/bin/meas-tests: $(MEAS_TESTS) $(MEAS_LIB) $(MEAS_HDRS)
 
 test: build/bin/meas-tests
 	build/bin/meas-tests
-	$(MAKE) --no-print-directory lint tb-reset tb-search model-test loop-test model-bench-test vco-test pump-test pfdcp-test bias-test datasheet-test flow-test crossings-test
+	$(MAKE) --no-print-directory lint tb-reset tb-search model-test spice-test loop-test model-bench-test vco-test pump-test pfdcp-test bias-test datasheet-test flow-test crossings-test
 
 # ---------------------------------------------------------------------------
 # Sizing tables
@@ -121,6 +121,15 @@ MODEL_PARAMS ?= tests/cases/model/synthetic.txt
 
 model-speed: build/bin/loopsim
 	build/bin/loopsim speed --params $(MODEL_PARAMS) --runs 20
+
+# ---------------------------------------------------------------------------
+# Shared ngspice runner and plain decks
+# ---------------------------------------------------------------------------
+
+.PHONY: spice-test
+
+spice-test:
+	$(PYTHON) benches/spice.py
 
 # ---------------------------------------------------------------------------
 # Loop bench fits

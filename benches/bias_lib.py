@@ -5,17 +5,15 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spice  # noqa: E402
 import vco_lib  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
-KIT_CELLS = ("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 BUFFER = "sky130_fd_sc_hd__buf_2"
 
 # ============================================================================
@@ -74,8 +72,7 @@ WHOLE_NETS = {"vss": "0", "vdd": "vdd", "en_vco": "0", "vtune": "vtune",
               "outp": "outp", "outn": "outn"}
 
 
-class BenchError(RuntimeError):
-    pass
+BenchError = spice.BenchError
 
 
 # ============================================================================
@@ -237,17 +234,8 @@ def input_devices(text, cell, port, prefix, node):
 
 def kit_buffer(folder):
     """The kit buffer that drives en, copied into the run folder."""
-    root = os.environ.get("PDK_ROOT", "")
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    library = Path(root, *KIT_CELLS)
-    if not library.is_file():
-        raise BenchError(f"missing {library}")
-    match = re.search(rf"^\.subckt {BUFFER} .*?^\.ends", library.read_text(), re.S | re.M)
-    if not match:
-        raise BenchError(f"{BUFFER} not found in {library}")
     path = Path(folder) / "kit_buffer.spice"
-    path.write_text(match.group(0) + "\n")
+    path.write_text(spice.kit_cells((BUFFER,)))
     return path
 
 
@@ -380,18 +368,7 @@ def control(netlist, vdd, corner_temp, wave_prefix):
 
 def run_ngspice(deck, log):
     """Run one deck; its standard output is returned and checked with its errors."""
-    errors = log.with_suffix(".err")
-    with open(log, "w") as out, open(errors, "w") as err:
-        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=err, cwd=deck.parent)
-    text = log.read_text(errors="replace")
-    both = text + errors.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exit {result.returncode}, see {log}")
-    for bad in ("Timestep too small", "simulation(s) aborted", "doAnalyses:", "no such vector",
-                "Error:", "ERROR", "singular matrix"):
-        if bad in both:
-            raise BenchError(f"'{bad}' in {log} or {errors}")
-    return text
+    return spice.run(deck, log)
 
 
 # ============================================================================

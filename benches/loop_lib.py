@@ -9,11 +9,11 @@ import sys
 import time
 from pathlib import Path
 
+import spice
 import vco_lib
 
 ROOT = Path(__file__).resolve().parent.parent
 MEAS = ROOT / "build" / "bin" / "swarq-meas"
-KIT_CELLS = ("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 KIT_CELL_NAMES = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkinv_8")
 
 F_REF      = 125e6
@@ -22,8 +22,7 @@ F_TARGET   = F_REF * N_DIV
 LANE_PIN   = "20.2f"               # clkinv_8 input, tt Liberty
 
 
-class BenchError(Exception):
-    pass
+BenchError = spice.BenchError
 
 
 def env(name):
@@ -65,19 +64,9 @@ class Runs:
 # Shared deck parts
 # ---------------------------------------------------------------------------
 def kit_cells(folder):
-    """Copy the two kit cells the bench needs into the run folder."""
-    source = Path(env("PDK_ROOT")).joinpath(*KIT_CELLS)
-    if not source.is_file():
-        raise BenchError(f"missing {source}")
-    text = source.read_text()
-    out = []
-    for name in KIT_CELL_NAMES:
-        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.S | re.M)
-        if not match:
-            raise BenchError(f"{name} not found in {source}")
-        out.append(match.group(0))
+    """The two kit cells the bench needs, in the run folder."""
     path = folder / "kit_cells.spice"
-    path.write_text("\n".join(out) + "\n")
+    path.write_text(spice.kit_cells(KIT_CELL_NAMES))
     return path
 
 
@@ -389,12 +378,7 @@ def write_settling_deck(folder, title, *, vdd, trim, vctrl, tuning, dynamics, lo
 # Tools
 # ---------------------------------------------------------------------------
 def ngspice(folder, output="wave.dat"):
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Timestep too small|doAnalyses:",
-                                           log, re.M):
-        raise BenchError(f"ngspice failed in {folder}")
+    log = spice.run(folder / "deck.sp", folder / "ngspice.log")
     if not (folder / output).is_file():
         raise BenchError(f"no waveform in {folder}")
     return log

@@ -12,6 +12,7 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import noise_lib  # noqa: E402
 import pump_lib  # noqa: E402
+import spice  # noqa: E402
 import vco_lib  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -39,8 +40,7 @@ GAIN_HALF_SPAN  = 0.025                # loopsim's K_VCO is the secant over 50 m
 DETECTOR_KEYS   = ("pfd_reset_s", "pfd_delay_s", "wide_sample_s")
 
 
-class BenchError(RuntimeError):
-    pass
+BenchError = spice.BenchError
 
 
 # ============================================================================

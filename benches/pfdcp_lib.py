@@ -13,6 +13,7 @@ import tempfile
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop_lib  # noqa: E402
 import pump_lib  # noqa: E402
+import spice  # noqa: E402
 import vco_lib  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -66,8 +67,7 @@ AC_START       = 1e4
 AC_STOP        = 1e9
 
 
-class BenchError(RuntimeError):
-    pass
+BenchError = spice.BenchError
 
 
 # ============================================================================

@@ -5,10 +5,10 @@
 
 import math
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spice  # noqa: E402
 import vco_lib  # noqa: E402
 
 STDCELL_NAMES = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1")
@@ -40,8 +40,7 @@ T_MAX_RAMP  = 10e-9
 SPAN_MARGIN = 0.01           # ramp beyond the outer vctrl points
 
 
-class PumpError(RuntimeError):
-    pass
+PumpError = spice.BenchError
 
 
 # ============================================================================
@@ -49,10 +48,7 @@ class PumpError(RuntimeError):
 # ============================================================================
 def stdcell_text():
     """The kit cells the decks use, cut from the library of $PDK_ROOT."""
-    try:
-        return vco_lib.stdcell_text(STDCELL_NAMES) + "\n"
-    except vco_lib.BenchError as error:
-        raise PumpError(str(error)) from None
+    return spice.kit_cells(STDCELL_NAMES) + "\n"
 
 
 def trim_bits(trim):
@@ -103,20 +99,7 @@ def bias_block(tag):
 # ============================================================================
 def run_ngspice(deck_path):
     """Run one deck in its own folder and return its log."""
-    log_path = deck_path[:-4] + ".log"
-    error_path = deck_path[:-4] + ".err"
-    with open(log_path, "w") as log, open(error_path, "w") as errors:
-        result = subprocess.run(["ngspice", "-b", os.path.abspath(deck_path)], stdout=log,
-                                stderr=errors, cwd=os.path.dirname(os.path.abspath(deck_path)))
-    text = open(log_path, errors="replace").read()
-    both = text + open(error_path, errors="replace").read()
-    if result.returncode != 0:
-        raise PumpError(f"ngspice exit {result.returncode}, see {log_path}")
-    for bad in ("Timestep too small", "simulation(s) aborted", "doAnalyses:", "no such vector",
-                "Error:", "ERROR", "singular matrix", "op failed"):
-        if bad in both:
-            raise PumpError(f"'{bad}' in {log_path} or {error_path}")
-    return text
+    return spice.run(deck_path)
 
 
 def read_columns(path, count):

@@ -14,6 +14,8 @@ import re
 import subprocess
 import tempfile
 
+import spice
+
 STDCELLS = ("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 STDCELL_NAMES = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkinv_8")
 MEAS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "bin", "swarq-meas")
@@ -31,40 +33,17 @@ T_FROM = 1.5e-9
 T_STOP = 4.5e-9
 
 
-class BenchError(RuntimeError):
-    pass
+BenchError = spice.BenchError
 
 
 # ============================================================================
 # Deck
 # ============================================================================
-def kit_file(parts):
-    root = os.environ.get("PDK_ROOT", "")
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    path = os.path.join(root, *parts)
-    if not os.path.isfile(path):
-        raise BenchError("missing " + path)
-    return path
+kit_file = spice.kit_file
 
 
 def stdcell_text(names=STDCELL_NAMES):
-    """The named standard cells, cut from the kit's library."""
-    library_path = kit_file(STDCELLS)
-    keep, out = False, []
-    with open(library_path) as library:
-        for line in library:
-            words = line.split()
-            if words[:1] == [".subckt"] and words[1] in names:
-                keep = True
-            if keep:
-                out.append(line.rstrip("\n"))
-            if keep and words[:1] == [".ends"]:
-                keep = False
-                out.append("")
-    if sum(1 for line in out if line.startswith(".subckt")) != len(names):
-        raise BenchError("standard cells missing from " + library_path)
-    return "\n".join(out)
+    return spice.kit_cells(names)
 
 
 def circuit(header, netlist, stdcells, vdd, lanes="caps"):
@@ -271,37 +250,10 @@ def voltage(net):
 # Runner
 # ============================================================================
 def run_ngspice(deck_path, log_path):
-    """Run one deck. Its standard output is returned and checked with its errors."""
-    error_path = log_path[:-4] + ".err" if log_path.endswith(".log") else log_path + ".err"
-    with open(log_path, "w") as log, open(error_path, "w") as errors:
-        result = subprocess.run(["ngspice", "-b", os.path.abspath(deck_path)], stdout=log,
-                                stderr=errors, cwd=os.path.dirname(os.path.abspath(deck_path)))
-    text = open(log_path, errors="replace").read()
-    both = text + open(error_path, errors="replace").read()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exit {result.returncode}, see {log_path}")
-    for bad in ("Timestep too small", "simulation(s) aborted", "doAnalyses:", "no such vector",
-                "Error:", "ERROR"):
-        if bad in both:
-            raise BenchError(f"'{bad}' in {log_path} or {error_path}")
-    return text
+    return spice.run(deck_path, log_path)
 
 
-def check_wave(path, t_stop):
-    """The wrdata file exists and reaches the end of the transient."""
-    if not os.path.isfile(path):
-        raise BenchError("missing " + path)
-    last = None
-    with open(path) as wave:
-        for line in wave:
-            if line.strip():
-                last = line
-    try:
-        end = float(last.split()[0])
-    except (AttributeError, ValueError, IndexError):
-        raise BenchError("garbled " + path)
-    if end < t_stop * 0.999:
-        raise BenchError(f"{path} ends at {end:.3e} s")
+check_wave = spice.check_wave
 
 
 def swarq_meas(args):

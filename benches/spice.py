@@ -1,0 +1,150 @@
+# ----------------------------------------------------------------------------
+# spice.py  --  ngspice runner, kit cells and plain decks
+# ----------------------------------------------------------------------------
+import os
+import re
+import subprocess
+from pathlib import Path
+
+KIT_LIBRARY = ("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+KIT_NAMES   = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkinv_8")
+FAILURES    = ("Timestep too small", "simulation(s) aborted", "doAnalyses:", "no such vector",
+               "Error:", "ERROR", "singular matrix", "op failed")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ============================================================================
+# Kit cells
+# ============================================================================
+def kit_file(parts=KIT_LIBRARY):
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    path = Path(root).joinpath(*parts)
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    return path
+
+
+def kit_cells(names=KIT_NAMES):
+    """The named standard cells, cut from the kit's library."""
+    path = kit_file()
+    text = path.read_text()
+    out = []
+    for name in names:
+        match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends\b.*?$", text, re.S | re.M | re.I)
+        if not match:
+            raise BenchError(f"{name} not found in {path}")
+        out.append(match.group(0))
+    return "\n\n".join(out) + "\n"
+
+
+# ============================================================================
+# Runner
+# ============================================================================
+def run(deck_path, log_path=None):
+    """Run one deck in its own folder; its log is returned and checked with its errors."""
+    deck_path = Path(deck_path).resolve()
+    log_path = Path(log_path) if log_path else deck_path.with_suffix(".log")
+    error_path = log_path.with_suffix(".err")
+    with open(log_path, "w") as log, open(error_path, "w") as errors:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=errors,
+                                cwd=deck_path.parent)
+    text = log_path.read_text(errors="replace")
+    both = text + error_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exit {result.returncode}, see {log_path}")
+    for bad in FAILURES:
+        if bad in both:
+            raise BenchError(f"'{bad}' in {log_path} or {error_path}")
+    return text
+
+
+def check_wave(path, t_stop):
+    """The wrdata file exists and reaches the end of the transient."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    last = None
+    with open(path) as wave:
+        for line in wave:
+            if line.strip():
+                last = line
+    try:
+        end = float(last.split()[0])
+    except (AttributeError, ValueError, IndexError):
+        raise BenchError(f"garbled {path}")
+    if end < t_stop * 0.999:
+        raise BenchError(f"{path} ends at {end:.3e} s")
+
+
+# ============================================================================
+# Plain decks
+# ============================================================================
+# A bench's deck is a plain .sp file beside its script. It includes
+# header.spice (models and temperature) and cells.spice from its own folder,
+# and the script sets its .param lines by name before each run.
+PARAM_LINE = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)(.*)$", re.I)
+
+
+def set_params(text, values):
+    """The deck with the named .param lines set; a name the deck lacks is an error."""
+    found, out = set(), []
+    for line in text.splitlines():
+        match = PARAM_LINE.match(line)
+        if match and match.group(1) in values:
+            name = match.group(1)
+            line = f".param {name} = {format_value(values[name])}{match.group(3)}"
+            found.add(name)
+        out.append(line)
+    missing = sorted(set(values) - found)
+    if missing:
+        raise BenchError(f"the deck has no .param line for {', '.join(missing)}")
+    return "\n".join(out) + "\n"
+
+
+def format_value(value):
+    if isinstance(value, str):
+        return value
+    return f"{value:.9g}"
+
+
+def write_deck(template, folder, values, header=None, netlist=None, name=None):
+    """Copy a plain deck into a run folder with its .params set, and the two
+    files it includes pointing at the run's models and cells."""
+    template = Path(template)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if header:
+        (folder / "header.spice").write_text(f".include {Path(header).resolve()}\n")
+    if netlist:
+        (folder / "cells.spice").write_text(f".include {Path(netlist).resolve()}\n")
+    if not template.is_file():
+        raise BenchError(f"missing {template}")
+    deck = folder / (name or template.name)
+    deck.write_text(set_params(template.read_text(), values))
+    return deck
+
+
+# ============================================================================
+# Self-test
+# ============================================================================
+def self_test():
+    text = ".title t\n.param lead = 1n  $ reference ahead\n.param vctrl = 0.9\nR1 a 0 1k\n"
+    out = set_params(text, {"lead": 2e-10, "vctrl": "1.1"})
+    assert ".param lead = 2e-10  $ reference ahead" in out, out
+    assert ".param vctrl = 1.1" in out, out
+    try:
+        set_params(text, {"band": 3})
+    except BenchError:
+        pass
+    else:
+        raise AssertionError("a missing .param passed")
+    print("spice self-test passed")
+
+
+if __name__ == "__main__":
+    self_test()
