@@ -13,9 +13,8 @@ from pathlib import Path
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop_lib  # noqa: E402
+import spice  # noqa: E402
 import vco_lib  # noqa: E402
-
-ROOT = Path(__file__).resolve().parent.parent
 
 # ============================================================================
 # Tank at 4.0 GHz
@@ -34,9 +33,8 @@ DRIVE_GAIN = 1.04           # source over node amplitude, the divider's input lo
 TANK_BANDS = range(0, 16, 3)
 
 # ============================================================================
-# Transient
+# Transient, as in quadrature.sp
 # ============================================================================
-T_STEP     = 5e-12          # 50 points a 4 GHz cycle
 T_SETTLE   = 5e-9
 CYCLES     = 21             # whole 2 GHz periods measured, 20 spacings at least
 PERIOD     = 2 / F_CLOCK
@@ -58,120 +56,39 @@ def env(name):
 # ============================================================================
 # Deck
 # ============================================================================
-def load_cells(netlist, names):
-    """Include lines for the load cells that the sign-off netlist does not hold."""
+DECK  = Path(__file__).resolve().parent / "quadrature.sp"
+CELLS = ("div_quad", "div_cml2", "div_tspc", "phase_buffer", "bias")
+
+
+def check_cells(netlist):
+    """The sign-off netlist must hold every cell the deck instantiates."""
     text = Path(netlist).read_text().lower()
-    lines = []
-    for name in names:
-        if f".subckt {name} " not in text:
-            lines.append(f".include {ROOT / 'cells' / (name + '.spice')}")
-    return lines
+    missing = [name for name in CELLS if f".subckt {name} " not in text]
+    if missing:
+        raise vco_lib.BenchError(f"{netlist} has no {', '.join(missing)}")
 
 
-def bias_lines():
-    """The bias cell with the outputs the bench does not use loaded like their consumers."""
-    return ["* bias cell, enabled through a kit buffer",
-            "Ven      en_src   0        {vdd}",
-            "Xbuf_en  en_src   0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
-            "Xbias    vdd 0 en ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var bias",
-            "XLvco    ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58",
-            "XLcp     ib_cp  ib_cp  0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-            "XLvar    vb_var 0 0 sky130_fd_pr__res_high_po w=0.35 l=150",
-            ""]
-
-
-def deck_text(title, header, netlist, kit, vdd, corner, lanes, wave):
+def simulate(run_dir, vdd, corner):
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
     tank = TANK.get(corner)
     if tank is None:
         raise vco_lib.BenchError(f"no tank swing for corner {corner!r}")
-    drive = DRIVE_GAIN * tank["amplitude"] / 2
-    common = tank["common"]
-
-    lines = [f"* {title}",
-             f".include {os.path.abspath(header)}",
-             f".include {os.path.abspath(netlist)}",
-             f".include {kit}"]
-    lines += load_cells(netlist, ["bias", "div_cml2", "div_tspc", "phase_buffer"])
-    lines += ["",
-              "* supplies, the phase buffers and lanes on their own sources for power",
-              f"Vvdd     vdd      0        {vdd}",
-              f"Vpb      vdd_pb   0        {vdd}",
-              f"Vlane    vdd_lane 0        {vdd}",
-              ""]
-    lines += [line.replace("{vdd}", f"{vdd}") for line in bias_lines()]
-    lines += ["* tank, a sine of its swing and common mode behind half its parallel resistance",
-              f"Vtank_p  tank_p   0        sin({common:.4f} {drive:.4f} {F_CLOCK:g} 0 0 0)",
-              f"Vtank_n  tank_n   0        sin({common:.4f} {-drive:.4f} {F_CLOCK:g} 0 0 0)",
-              f"Rtank_p  tank_p   outp     {R_TANK}",
-              f"Rtank_n  tank_n   outn     {R_TANK}",
-              "",
-              "* dividers and phase buffers as in pll",
-              "Xquad    vdd 0 ib_dq outp outn ip in qp qn div_quad",
-              "Xcml2    vdd 0 ib_d2 ip in div1g div_cml2",
-              "Xdummy   vdd 0 ib_d2 qp qn dummy_out div_cml2",
-              "Xtspc    vdd 0 div1g fb div_tspc",
-              "Xph0     vdd_pb 0 ib_pb0 ip in ph0 phase_buffer",
-              "Xph1     vdd_pb 0 ib_pb1 qp qn ph1 phase_buffer",
-              "Xph2     vdd_pb 0 ib_pb2 in ip ph2 phase_buffer",
-              "Xph3     vdd_pb 0 ib_pb3 qn qp ph3 phase_buffer",
-              "Cfb      fb       0        12f",
-              "",
-              "* estimated wiring of pll",
-              "Cw_tankp outp     0        15f",
-              "Cw_tankn outn     0        15f",
-              "Cw_ip    ip       0        20f",
-              "Cw_in    in       0        20f",
-              "Cw_qp    qp       0        20f",
-              "Cw_qn    qn       0        20f",
-              "Cw_div1g div1g    0        6f",
-              "Cw_vbvar vb_var   0        20f",
-              "Cw_ibvco ib_vco   0        20f",
-              "Cw_ibdq  ib_dq    0        20f",
-              "Cw_ibd2  ib_d2    0        20f",
-              "Cw_ibcp  ib_cp    0        20f",
-              "",
-              "* lane spines"]
-    for phase in range(4):
-        lines += loop_lib.spine(phase, lanes)
-    # An imbalance on I starts the divider at once in a mismatch-free run.
-    lines += ["", ".ic v(ip)=1.4 v(in)=1.6", ""]
-
-    saves = ["v(outp)", "v(outn)", "v(ip)", "v(in)", "v(qp)", "v(qn)"]
-    saves += [f"v(sp{phase}_3)" for phase in range(4)]
-    lines += [".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=7",
-              "option method=trap",
-              f"save {' '.join(saves)} i(vpb) i(vlane) i(vvdd)",
-              f"tran {T_STEP:g} {T_STOP:g} {T_SETTLE - PERIOD:g} {T_STEP:g}",
-              f"meas tran i_pb avg i(vpb) from={T_SETTLE:g} to={T_SETTLE + CYCLES * PERIOD:g}",
-              f"meas tran i_lane avg i(vlane) from={T_SETTLE:g} to={T_SETTLE + CYCLES * PERIOD:g}",
-              f"meas tran i_core avg i(vvdd) from={T_SETTLE:g} to={T_SETTLE + CYCLES * PERIOD:g}",
-              "echo \"SUPPLY 0 $&i_pb $&i_lane $&i_core\"",
-              f"wrdata {wave} {' '.join(saves)}",
-              "rusage traniter tranpoints trantime",
-              "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def simulate(run_dir, title, vdd, corner, lanes):
-    header = env("SIGNOFF_HEADER")
-    netlist = env("SIGNOFF_NETLIST")
-    folder = Path(run_dir)
+    check_cells(netlist)
+    folder = Path(run_dir) / "deck"
     folder.mkdir(parents=True, exist_ok=True)
-    kit = loop_lib.kit_cells(folder)
+    loop_lib.kit_cells(folder)
     wave = folder / "phases.txt"
     if wave.exists():
         wave.unlink()
-    deck = folder / "quadrature.cir"
-    deck.write_text(deck_text(title, header, netlist, kit, vdd, corner, lanes, wave))
+    values = {"supply": vdd, "common": round(tank["common"], 4),
+              "drive": round(DRIVE_GAIN * tank["amplitude"] / 2, 4)}
+    deck = spice.write_deck(DECK, folder, values, header, netlist)
     start = time.monotonic()
-    text = vco_lib.run_ngspice(str(deck), str(folder / "quadrature.log"))
-    log(f"transient of {T_STOP * 1e9:.1f} ns in {time.monotonic() - start:.1f} s")
+    text = spice.run(deck, folder / "quadrature.log")
+    log(f"transient of {T_STOP * 1e9:.2f} ns in {time.monotonic() - start:.1f} s")
     vco_lib.check_wave(str(wave), T_STOP)
-    supply = vco_lib.read_echo(text, "SUPPLY", 1, keys=1, fields=3)[0]
+    supply = vco_lib.read_echo(text, "SUPPLY", 1, keys=1, fields=2)[0]
     return str(wave), supply
 
 
@@ -221,7 +138,7 @@ DUTIES = ["duty_i_pct", "duty_q_pct", "duty_ib_pct", "duty_qb_pct"]
 
 
 def lanes_mode(run_dir, vdd, corner):
-    wave, (i_pb, i_lane, i_core) = simulate(run_dir, "quadrature at the lane inputs", vdd, corner, "cells")
+    wave, (i_pb, i_core) = simulate(run_dir, vdd, corner)
     lanes = [f"v(sp{phase}_3)" for phase in range(4)]
     figures = phase_figures(wave, lanes, None, vdd / 2)
     delays = buffer_delays(wave, vdd)
@@ -231,11 +148,10 @@ def lanes_mode(run_dir, vdd, corner):
     for phase, delay in enumerate(delays):
         figures[f"delay_ph{phase}_ps"] = delay
     figures["buffer_power_mw"] = -i_pb * vdd * 1e3
-    figures["lane_power_mw"] = -i_lane * vdd * 1e3
     figures["core_power_mw"] = -i_core * vdd * 1e3
     print_figures(figures, ["error_deg"] + SPACINGS + DUTIES + ["cycles", "divider_error_deg", "tank_amplitude_v"]
                   + [f"delay_ph{phase}_ps" for phase in range(4)]
-                  + ["buffer_power_mw", "lane_power_mw", "core_power_mw"])
+                  + ["buffer_power_mw", "core_power_mw"])
 
 
 def divider_figures(wave):
@@ -244,7 +160,7 @@ def divider_figures(wave):
 
 
 def divider_mode(run_dir, vdd, corner):
-    wave, _ = simulate(run_dir, "quadrature at the divider outputs", vdd, corner, "pins")
+    wave, _ = simulate(run_dir, vdd, corner)
     figures = divider_figures(wave)
     figures["tank_amplitude_v"] = tank_amplitude(wave)
     print_figures(figures, ["error_deg"] + SPACINGS + ["cycles", "tank_amplitude_v"])
@@ -289,8 +205,7 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     corner = env("SIGNOFF_CORNER")
     os.makedirs(run_dir, exist_ok=True)
-    # --divider reads the spacing at div_quad's own outputs, with the lane
-    # cells replaced by their pin capacitance to keep the run short.
+    # --divider reads the spacing at div_quad's own outputs.
     mode = sys.argv[1:]
     if mode == ["--tank"]:
         tank_mode(run_dir, vdd)

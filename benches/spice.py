@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 KIT_LIBRARY = ("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
@@ -118,6 +119,11 @@ def write_deck(template, folder, values, header=None, netlist=None, name=None):
     template = Path(template)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    # signoff keeps its own header.spice and cells.spice in the bench's folder,
+    # and a copy that includes itself crashes ngspice.
+    for source, kept in ((header, "header.spice"), (netlist, "cells.spice")):
+        if source and Path(source).resolve() == (folder / kept).resolve():
+            raise BenchError(f"{folder} holds {kept} itself; write the deck in a folder of its own")
     if header:
         (folder / "header.spice").write_text(f".include {Path(header).resolve()}\n")
     if netlist:
@@ -143,6 +149,20 @@ def self_test():
         pass
     else:
         raise AssertionError("a missing .param passed")
+    with tempfile.TemporaryDirectory() as scratch:
+        folder = Path(scratch)
+        template = folder / "bench.sp"
+        template.write_text(text)
+        (folder / "header.spice").write_text(".temp 27\n")
+        try:
+            write_deck(template, folder, {}, folder / "header.spice")
+        except BenchError:
+            pass
+        else:
+            raise AssertionError("a header that would include itself passed")
+        deck = write_deck(template, folder / "run", {"vctrl": 1.2}, folder / "header.spice")
+        assert ".param vctrl = 1.2" in deck.read_text()
+        assert (folder / "run" / "header.spice").read_text().startswith(".include ")
     print("spice self-test passed")
 
 

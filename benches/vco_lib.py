@@ -23,14 +23,15 @@ MEAS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
 # ============================================================================
 # Transient timing
 # ============================================================================
-# The kick is a 0.2 pC current pulse across the tank. The count window
-# starts once the amplitude has settled and holds about 12 cycles. Against a
-# window to 6 ns it read within 0.6 MHz in bands 0, 7 and 15 at typical
-# (0.03 MHz at mid control in band 7) and takes a quarter less time; the
-# model bench compares one point with a 200 ns run at every corner.
+# The kick is a 0.9 pC current pulse across the tank, which starts it within
+# a few percent of its final swing, so the count window of about 8 cycles can
+# start at 1 ns. In bands 0 and 7 at typical it read within 0.7 MHz of the
+# frequency from 6 to 8 ns, as near as a 0.2 pC kick with a window from 1.5
+# to 4.5 ns, in two thirds of the time. The model bench compares one point
+# with a 200 ns run at every corner.
 T_STEP = 5e-12
-T_FROM = 1.5e-9
-T_STOP = 4.5e-9
+T_FROM = 1.0e-9
+T_STOP = 3.0e-9
 
 
 BenchError = spice.BenchError
@@ -87,8 +88,8 @@ Xcoil    outp outn vdd vss coil
 * The pump's bias input stands in as a diode of the same kind.
 Xcp_diode ib_cp   ib_cp  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* start-up kick, 0.2 pC across the tank
-Ikick    outn     outp     PULSE(0 2m 20p 10p 10p 100p 1)
+* start-up kick, 0.9 pC across the tank
+Ikick    outn     outp     PULSE(0 8m 20p 10p 10p 100p 1)
 
 * ============================================================================
 * Dividers and phase buffers

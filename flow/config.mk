@@ -67,4 +67,5 @@ export PRE_GLOBAL_ROUTE_TCL             = $(FLOW_DIR)/tie_padding.tcl
 # Run
 # ---------------------------------------------------------------------------
 
-export NUM_CORES            = 2
+# signoff books one core for this bench, so the flow runs one thread
+export NUM_CORES            = 1
