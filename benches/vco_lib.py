@@ -24,14 +24,15 @@ MEAS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
 # Transient timing
 # ============================================================================
 # The kick is a 0.9 pC current pulse across the tank, which starts it within
-# a few percent of its final swing, so the count window of about 8 cycles can
-# start at 1 ns. In bands 0 and 7 at typical it read within 0.7 MHz of the
-# frequency from 6 to 8 ns, as near as a 0.2 pC kick with a window from 1.5
-# to 4.5 ns, in two thirds of the time. The model bench compares one point
-# with a 200 ns run at every corner.
+# a few percent of its final swing, so the count window of about 6 cycles can
+# start at 1 ns. In bands 0 and 7 at typical it read within 0.8 MHz of the
+# frequency from 6 to 8 ns. In band 7 at -40 C and 1.71 V the gain ratio over
+# the lock region came to 1.108 against 1.107 from 6 to 8 ns, where a 0.2 pC
+# kick with a window from 1.5 to 4.5 ns read 1.139 because the swing was still
+# growing. The model bench compares one point with a 200 ns run at every corner.
 T_STEP = 5e-12
 T_FROM = 1.0e-9
-T_STOP = 3.0e-9
+T_STOP = 2.5e-9
 
 
 BenchError = spice.BenchError
