@@ -47,9 +47,10 @@ def closed_form(run_dir, header, netlist, vdd, temp, trim, corner, own):
         band, freqs = corner["band"], corner["freqs"]
         known = (mid, freqs[band], corner["kvco"])
     else:
+        # The corner's band first, then a code at a time toward the target
         header = vco_lib.temperature_header(folder, header, temp)
-        near = [b for b in (corner["band"] - 1, corner["band"], corner["band"] + 1) if 0 <= b <= 15]
-        band, freqs = pfdcp_lib.locking_band(os.path.join(folder, "premap"), header, netlist, vdd, mid, near)
+        band, freqs = pfdcp_lib.locking_band(os.path.join(folder, "premap"), header, netlist, vdd, mid,
+                                             [corner["band"]])
         known = None
     start = mid + (pfdcp_lib.F_TARGET - freqs[band]) / corner["kvco"]
 

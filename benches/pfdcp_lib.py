@@ -639,6 +639,7 @@ def self_test():
     assert next_bands({b: line[b] for b in (0, 15)}) == [8, 9]
     assert next_bands({b: line[b] for b in (9, 10)}) == [8]
     assert next_bands({b: line[b] for b in (3, 4)}) == [5]
+    assert next_bands({8: line[8]}) == [9] and next_bands({9: line[9]}) == [8]
     _expect_error(next_bands, {0: 4.2e9, 15: 4.1e9})
     _expect_error(next_bands, {0: 3.9e9, 15: 3.6e9})
     _expect_error(next_bands, {0: 4.2e9, 8: 4.3e9, 15: 3.8e9})
