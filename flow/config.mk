@@ -69,7 +69,3 @@ export PRE_GLOBAL_ROUTE_TCL             = $(FLOW_DIR)/tie_padding.tcl
 
 # signoff books one core for this bench, so the flow runs one thread
 export NUM_CORES            = 1
-
-# On one thread the router held two violations from its 5th to its 30th
-# iteration (about 6 minutes), which the antenna pass's second routing cleared.
-export DETAILED_ROUTE_END_ITERATION = 10
