@@ -7,15 +7,21 @@
 import os
 import sys
 import time
+from pathlib import Path
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pfdcp_lib  # noqa: E402
 import pump_lib  # noqa: E402
+import spice  # noqa: E402
 
 WINDOW_MARGIN = 0.45
 POINTS        = 7
-TRIM_MID      = 8      # 471 uA at tt, the typical 4.0 GHz trim
+TRIM_MID      = 8      # 471 uA at tt
 TRIMS         = range(16)
+TRIM_DECK     = Path(__file__).resolve().parent / "pump_trim.sp"
+TRIM_STOP     = 22e-9  # three reference edges, as in pump_trim.sp
+TRIM_EDGE     = 2      # the cycle of the last edge is measured
 
 
 def log(message):
@@ -25,6 +31,25 @@ def log(message):
 def window(vdd):
     low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
     return [round(low + k * (high - low) / (POINTS - 1), 4) for k in range(POINTS)]
+
+
+def logic_trim_charge(run_dir, header, netlist, vdd, vctrl):
+    """(trim, net charge) of a locked cycle at the trim the logic applies for 4.0 GHz."""
+    with open(pfdcp_lib.DEFAULTS) as defaults, open(pfdcp_lib.REGISTERS) as registers:
+        _, trim = pfdcp_lib.logic_trim(defaults.read(), registers.read())
+    folder = Path(run_dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "kit_cells.spice").write_text(pump_lib.stdcell_text())
+    wave = folder / "trim.txt"
+    if wave.exists():
+        wave.unlink()
+    values = {"supply": vdd, "vctrl": vctrl}
+    values.update({f"bit{bit}": value for bit, value in enumerate(pump_lib.trim_bits(trim))})
+    deck = spice.write_deck(TRIM_DECK, folder, values, header, netlist)
+    spice.run(deck, folder / "pump_trim.log")
+    times, waves = pfdcp_lib.read_wave(str(wave), ["i(vm)", "v(vtune)"], TRIM_STOP)
+    pfdcp_lib.check_start([vctrl], [waves["v(vtune)"][0]])
+    return trim, pfdcp_lib.cycle_charge(times, waves["i(vm)"], TRIM_EDGE)
 
 
 def main():
@@ -65,14 +90,24 @@ def main():
             f"{dummy[vctrl]['locked_v'] * 1e3:5.1f} mV locked")
     log(f"locked cycles done in {time.time() - start:.0f} s")
 
+    # The loop runs at the reset table's entry for 4.0 GHz, so a locked cycle
+    # at mid control is run at that trim too and counts in the figure. Its
+    # vctrl is held by an initial condition, not through a resistor, so that
+    # a current that reaches vctrl at DC shows as net charge.
+    logic_trim, logic_charge = logic_trim_charge(os.path.join(run_dir, "logic_trim"), header, netlist,
+                                                 vdd, vmid)
+    log(f"trim {logic_trim} at {vmid:.3f} V  charge {logic_charge * 1e15:6.2f} fC, "
+        f"{time.time() - start:.0f} s")
+
     # ========================================================================
     # Figures
     # ========================================================================
     dummy_error = pump_lib.largest_magnitude(
         [d["static_v"] for d in dummy.values()] + [d["locked_v"] for d in dummy.values()])
-    worst_charge = pump_lib.largest_magnitude(charge.values())
+    worst_charge = pump_lib.largest_magnitude(list(charge.values()) + [logic_charge])
     print(f"dummy_error_mv = {dummy_error * 1e3:.2f}")
     print(f"net_charge_fc = {worst_charge * 1e15:.2f}")
+    print(f"net_charge_logic_trim_fc = {logic_charge * 1e15:.2f}")
     print(f"icp_mid_ua = {currents[(TRIM_MID, vmid)][0] * 1e6:.1f}")
     print(f"icp_min_ua = {currents[(TRIMS[0], vmid)][0] * 1e6:.1f}")
     print(f"icp_max_ua = {currents[(TRIMS[-1], vmid)][0] * 1e6:.1f}")
