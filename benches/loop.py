@@ -2,18 +2,18 @@
 # ---------------------------------------------------------------------------
 # loop.py   Closed loop in its two runs, and the model on a step
 # ---------------------------------------------------------------------------
-# The whole transistor loop can't settle to 5 ps within 30 minutes a corner
-# in CI, so this is the two-run form: a settling run with a fitted oscillator
-# and divider, and ten reference cycles on transistors started in lock.
+# The whole transistor loop can't settle from a phase step to 5 ps within
+# 30 minutes a corner in CI. A settling run with a fitted oscillator and
+# divider gives the settled filter and phase, and the transistor loop runs
+# from there with its lane cells; its last cycles give the lock figures.
 import sys
 from pathlib import Path
 
 import model_lib
 import vco_lib
-from loop_lib import (F_REF, F_TARGET, N_DIV, BenchError, Runs, band_row, best_gain, codes_for, compare,
-                      dynamics_at, edges, env, figures, meas, measure_log, ngspice, read_records, read_trace,
-                      rms_error_pct, scale_pump, tuning_fit, tuning_voltage, vtune_network, write_deck,
-                      write_settling_deck)
+from loop_lib import (F_REF, F_TARGET, N_DIV, BenchError, Runs, band_row, best_gain, code_values, compare,
+                      dynamics_at, edges, env, figures, meas, measure_log, offset_at, read_records, read_trace,
+                      rms_error_pct, run_deck, scale_pump, trace_rows, tuning_fit, tuning_voltage, vtune_network)
 
 # ---------------------------------------------------------------------------
 # Plan of the runs
@@ -23,8 +23,7 @@ SETTLE_STEP    = "20p"             # settling run, no oscillator in it; edges wi
 PRE_STOP       = 40e-9             # open-loop run that times fb
 START_LEAD     = 0.70e-9           # reference leads the first compared fb edge
 SETTLE         = 1.2e-6            # settling run, from the first compared edge
-LOCKED_LEAD    = 0.10e-9           # deliberate offset of the locked run
-LOCKED_CYCLES  = 10
+LOCKED_CYCLES  = 30
 STEP_CYCLES    = 28
 LAST_CYCLES    = 20
 PERIOD         = 1 / F_REF
@@ -70,13 +69,11 @@ def slope(tuning, vctrl):
 # Runs
 # ---------------------------------------------------------------------------
 def open_loop(work, vdd, band, trim, vctrl):
-    """Frequency and first fb edge with the detector held; lane pins as capacitances."""
+    """Frequency and fb edges with the detector held; lane pins as capacitances."""
     folder = work / "open_loop"
-    folder.mkdir(exist_ok=True)
-    write_deck(folder, "SWARQ open loop, detector held", vdd=vdd, codes=codes_for(band, trim), vctrl=vctrl,
-               ref_delay=2e-9, saves=["v(fb)", "v(ref)"], lanes="pins",
-               analyses=[f"tran {LOOP_STEP} {PRE_STOP:.6e} 0 {LOOP_STEP}", "wrdata wave.dat v(fb) v(ref)"])
-    ngspice(folder)
+    values = {"vdd": vdd, **code_values(band, trim), "vctrl": vctrl, "vtune": vctrl, "vzero": vctrl,
+              "ref_delay": 2e-9, "t_step": LOOP_STEP, "t_start": 0, "t_stop": PRE_STOP}
+    run_deck("loop_open.sp", folder, values)
     fb = [t for t in edges(folder, "v(fb)", vdd) if t > 12e-9]
     if len(fb) < 3:
         raise BenchError("fb does not run in the open-loop run")
@@ -84,71 +81,90 @@ def open_loop(work, vdd, band, trim, vctrl):
 
 
 def settling_run(work, vdd, trim, tuning, dynamics, load, vctrl):
-    """Fitted oscillator and divider, every other block on transistors, from the phase step."""
+    """Fitted oscillator and divider, every other block on transistors, from the phase step.
+
+    Returns its figures, the filter's state one nanosecond before its last
+    reference edge, and the offset of that edge.
+    """
     folder = work / "settling"
-    folder.mkdir(exist_ok=True)
     # the fitted divider's fb rises at every whole reference period; compare from the second
     first_ref = 2 * PERIOD - START_LEAD
     tstop = first_ref + SETTLE
-    write_settling_deck(folder, "SWARQ settling run, fitted oscillator and divider", vdd=vdd, trim=trim,
-                        vctrl=vctrl, tuning=tuning, dynamics=dynamics, load=load, ref_delay=first_ref - REF_HALF_RISE,
-                        detector_on=first_ref - 3e-9, saves=["v(fb)", "v(ref)", "v(vctrl)"],
-                        analyses=[f"tran {SETTLE_STEP} {tstop:.6e} {first_ref - 2e-9:.6e} {SETTLE_STEP}",
-                                  "wrdata wave.dat v(fb) v(ref) v(vctrl)"])
-    ngspice(folder)
-    return figures(meas("phase", "--file", str(folder / "wave.dat"), "--ref", "v(ref)", "--fb", "v(fb)",
-                        "--level", f"{vdd / 2}", "--last", f"{LAST_CYCLES}",
-                        "--trace", str(work / "settling_trace.txt")),
-                   "start_error_ps", "lock_error_ps", "drift_ps")
+    last_ref = first_ref + (round(SETTLE / PERIOD) - 1) * PERIOD
+    centre, (a0, a1, a2) = tuning
+    share, tau = dynamics
+    if not (0 < share <= 1 and tau > 0):
+        raise BenchError(f"tuning dynamics a = {share}, tau = {tau} s out of range")
+    flat = load["r_b"] is None
+    values = {"vdd": vdd, **{f"trim{bit}": (trim >> bit) & 1 for bit in range(4)}, "vctrl": vctrl,
+              "ref_delay": first_ref - REF_HALF_RISE, "t_detector": first_ref - 3e-9,
+              "f_offset": a0 - F_TARGET, "gain": a1, "curvature": a2, "centre": centre,
+              "share": share, "r_slow": tau / 1e-12, "c_a": load["c_a"],
+              "r_b": 1e3 if flat else load["r_b"], "c_b": 0 if flat else load["c_b"],
+              "t_step": SETTLE_STEP, "t_start": first_ref - 2e-9, "t_stop": tstop, "t_state": last_ref - 1e-9}
+    log = run_deck("loop_settling.sp", folder, values, whole=False)
+    trace = work / "settling_trace.txt"
+    result = figures(meas("phase", "--file", str(folder / "wave.dat"), "--ref", "v(ref)", "--fb", "v(fb)",
+                          "--level", f"{vdd / 2}", "--last", f"{LAST_CYCLES}", "--trace", str(trace)),
+                     "start_error_ps", "lock_error_ps", "drift_ps")
+    state = {"vctrl": measure_log(log, "state_vctrl"), "vtune": measure_log(log, "state_vtune"),
+             "vzero": measure_log(log, "state_zero"), "offset": offset_at(trace, last_ref, PERIOD / 4)}
+    return result, state
 
 
-def locked_run(work, vdd, band, trim, vctrl, first_fb, gain_sign):
-    """Ten reference cycles on transistors with the real lane cells, started in lock with the reference early."""
+def start_values(vdd, band, trim, state, first_ref):
+    """Deck values shared by the two transistor loop runs."""
+    return {"vdd": vdd, **code_values(band, trim), "vctrl": state["vctrl"], "vtune": state["vtune"],
+            "vzero": state["vzero"], "ref_delay": (first_ref - REF_HALF_RISE) % PERIOD,
+            "t_detector": first_ref - 3e-9, "t_step": LOOP_STEP, "t_start": first_ref - 2.5e-9}
+
+
+def paired(trace, needed, run):
+    rows = trace_rows(trace)
+    if len(rows) < needed:
+        raise BenchError(f"the {run} run paired {len(rows)} reference edges, {needed} needed")
+    return rows
+
+
+def locked_run(work, vdd, band, trim, state, first_fb):
+    """Transistor loop with the real lane cells from the settled state, its last cycles judged."""
     folder = work / "locked"
-    folder.mkdir(exist_ok=True)
-    first_ref = first_fb - LOCKED_LEAD
-    tstop = first_ref + LOCKED_CYCLES * PERIOD + 1e-9
-    saves = ["v(fb)", "v(ref)", "v(vctrl)", "v(xpll.outp)", "v(xpll.outn)"]
-    write_deck(folder, "SWARQ locked run on transistors", vdd=vdd,
-               codes=codes_for(band, trim, en_pfd=[(0, 0), (first_ref - 3e-9, 1)]), vctrl=vctrl,
-               ref_delay=(first_ref - REF_HALF_RISE) % PERIOD, saves=saves, lanes="cells",
-               analyses=[f"tran {LOOP_STEP} {tstop:.6e} {first_ref - 2.5e-9:.6e} {LOOP_STEP}",
-                         "wrdata wave.dat " + " ".join(saves),
-                         f"meas tran supply_current avg i(vvdd) from={first_ref:.6e} "
-                         f"to={first_ref + LOCKED_CYCLES * PERIOD:.6e}"])
-    log = ngspice(folder)
+    first_ref = first_fb - state["offset"]
+    end = first_ref + LOCKED_CYCLES * PERIOD
+    tstop = end + 1e-9
+    judged = end - LAST_CYCLES * PERIOD
+    values = {**start_values(vdd, band, trim, state, first_ref), "t_stop": tstop,
+              "t_from": judged, "t_to": end}
+    log = run_deck("loop_locked.sp", folder, values)
     wave = str(folder / "wave.dat")
+    trace = work / "locked_trace.txt"
+    phase = figures(meas("phase", "--file", wave, "--ref", "v(ref)", "--fb", "v(fb)", "--level", f"{vdd / 2}",
+                         "--last", f"{LAST_CYCLES}", "--trace", str(trace)),
+                    "start_error_ps", "lock_error_ps", "mean_error_ps", "drift_ps")
+    paired(trace, LOCKED_CYCLES + 1, "locked")
     count = figures(meas("count", "--file", wave, "--ref", "v(ref)", "--fb", "v(fb)", "--level", f"{vdd / 2}",
                          "--clock", "v(xpll.outp)", "--minus", "v(xpll.outn)", "--clock-level", "0",
                          "--divide", f"{N_DIV}", "--from", f"{first_ref - PERIOD / 2:.6e}", "--to", f"{tstop:.6e}"),
                     "count_ok", "ref_edges", "fb_edges", "cycles_min", "cycles_max")
+    power = -measure_log(log, "supply_current") * vdd * 1e3
+    return phase, count, power
+
+
+def step_run(work, vdd, band, trim, state, first_fb, gain_sign):
+    """Phase step on transistors from the settled state, lane pins as capacitances; per-cycle trace."""
+    folder = work / "step"
+    first_ref = first_fb - START_LEAD
+    tstop = first_ref + STEP_CYCLES * PERIOD + 1e-9
+    run_deck("loop_step.sp", folder, {**start_values(vdd, band, trim, state, first_ref), "t_stop": tstop})
+    wave = str(folder / "wave.dat")
+    trace = work / "step_trace.txt"
+    meas("phase", "--file", wave, "--ref", "v(ref)", "--fb", "v(fb)", "--level", f"{vdd / 2}", "--last", "1",
+         "--trace", str(trace))
+    rows = paired(trace, STEP_CYCLES, "step")
     correction = figures(meas("correction", "--file", wave, "--ref", "v(ref)", "--fb", "v(fb)",
                               "--level", f"{vdd / 2}", "--control", "v(vctrl)", "--gain", f"{gain_sign}"),
                          "correction_ok", "first_error_ps", "last_error_ps", "control_move_mv")
-    power = -measure_log(log, "supply_current") * vdd * 1e3
-    return count, correction, power
-
-
-def step_run(work, vdd, band, trim, vctrl, first_fb):
-    """Phase step on transistors with the lane pins as capacitances; per-cycle trace for the model."""
-    folder = work / "step"
-    folder.mkdir(exist_ok=True)
-    first_ref = first_fb - START_LEAD
-    tstop = first_ref + STEP_CYCLES * PERIOD + 1e-9
-    write_deck(folder, "SWARQ phase step on transistors", vdd=vdd,
-               codes=codes_for(band, trim, en_pfd=[(0, 0), (first_ref - 3e-9, 1)]), vctrl=vctrl,
-               ref_delay=(first_ref - REF_HALF_RISE) % PERIOD, saves=["v(fb)", "v(ref)", "v(vctrl)"],
-               lanes="pins",
-               analyses=[f"tran {LOOP_STEP} {tstop:.6e} {first_ref - 2e-9:.6e} {LOOP_STEP}",
-                         "wrdata wave.dat v(fb) v(ref) v(vctrl)"])
-    ngspice(folder)
-    trace = work / "step_trace.txt"
-    meas("phase", "--file", str(folder / "wave.dat"), "--ref", "v(ref)", "--fb", "v(fb)",
-         "--level", f"{vdd / 2}", "--last", "1", "--trace", str(trace))
-    rows = [line.split() for line in trace.read_text().splitlines()]
-    if len(rows) < STEP_CYCLES:
-        raise BenchError(f"the step run paired {len(rows)} reference edges, {STEP_CYCLES} needed")
-    return trace, float(rows[0][2]), len(rows)
+    return trace, rows[0][2], len(rows), correction
 
 
 def fitted_bandwidth(work, params, band, trim, vctrl, lead, cycles, transistor):
@@ -224,31 +240,36 @@ def main():
     (work / "pick.txt").write_text(note + "\n")
     print(f"# {note}", file=sys.stderr)
 
-    # settling run
-    settle = runs.run("settling", "fitted oscillator and divider, detector, pump, filter and bias on transistors",
-                      2 * PERIOD - START_LEAD + SETTLE,
-                      lambda: settling_run(work, vdd, trim, tuning, dynamics, load, settle_vctrl))
+    # settling run, fitted oscillator and divider
+    settle, state = runs.run("settling", "fitted oscillator and divider, detector, pump, filter and bias on "
+                             "transistors", 2 * PERIOD - START_LEAD + SETTLE,
+                             lambda: settling_run(work, vdd, trim, tuning, dynamics, load, settle_vctrl))
 
-    # transistor runs, preset trimmed on the transistor oscillator's own frequency
+    # transistor runs from the settled state, shifted for the transistor oscillator's own frequency
     f_open, fb_open = runs.run("open", "open loop with the detector held, transistors, lane pins", PRE_STOP,
                                lambda: open_loop(work, vdd, band, trim, settle_vctrl))
-    locked_vctrl = settle_vctrl + (F_TARGET - f_open) / kvco
+    shift = (F_TARGET - f_open) / kvco
+    start = {**state, **{node: state[node] + shift for node in ("vctrl", "vtune", "vzero")}}
     first_fb = fb_open * f_open / F_TARGET
-    print(f"# open loop: {f_open / 1e9:.6f} GHz at {settle_vctrl:.4f} V, preset {locked_vctrl:.4f} V",
-          file=sys.stderr)
-    count, correction, power = runs.run(
-        "locked", "ten reference cycles on transistors with the lane cells, started in lock",
-        first_fb - LOCKED_LEAD + LOCKED_CYCLES * PERIOD + 1e-9,
-        lambda: locked_run(work, vdd, band, trim, locked_vctrl, first_fb, 1 if kvco > 0 else -1))
+    print(f"# open loop: {f_open / 1e9:.6f} GHz at {settle_vctrl:.4f} V; settled state vctrl {state['vctrl']:.4f} V, "
+          f"vtune {state['vtune']:.4f} V, zero node {state['vzero']:.4f} V, offset {state['offset'] * 1e12:.2f} ps, "
+          f"shifted by {shift * 1e3:.2f} mV", file=sys.stderr)
+    phase, count, power = runs.run(
+        "locked", f"{LOCKED_CYCLES} reference cycles on transistors with the lane cells, from the settled state",
+        first_fb - state["offset"] + LOCKED_CYCLES * PERIOD + 1e-9,
+        lambda: locked_run(work, vdd, band, trim, start, first_fb))
     print(f"# locked run: {count['ref_edges']:.0f} ref and {count['fb_edges']:.0f} fb edges, "
-          f"{count['cycles_min']:.0f} to {count['cycles_max']:.0f} oscillator cycles a fb period; "
-          f"offset {correction['first_error_ps']:.1f} ps to {correction['last_error_ps']:.1f} ps, "
-          f"vctrl moved {correction['control_move_mv']:.2f} mV", file=sys.stderr)
+          f"{count['cycles_min']:.0f} to {count['cycles_max']:.0f} oscillator cycles a fb period; first offset "
+          f"{phase['start_error_ps']:.2f} ps (magnitude), mean {phase['mean_error_ps']:.2f} ps over the last "
+          f"{LAST_CYCLES}", file=sys.stderr)
 
     # phase step on transistors and in the model
-    transistor, lead, cycles = runs.run("step", "phase step on transistors, lane pins",
-                                        first_fb - START_LEAD + STEP_CYCLES * PERIOD + 1e-9,
-                                        lambda: step_run(work, vdd, band, trim, locked_vctrl, first_fb))
+    transistor, lead, cycles, correction = runs.run(
+        "step", "phase step on transistors from the settled state, lane pins",
+        first_fb - START_LEAD + STEP_CYCLES * PERIOD + 1e-9,
+        lambda: step_run(work, vdd, band, trim, start, first_fb, 1 if kvco > 0 else -1))
+    print(f"# step run: offset {correction['first_error_ps']:.1f} ps to {correction['last_error_ps']:.1f} ps, "
+          f"vctrl moved {correction['control_move_mv']:.2f} mV", file=sys.stderr)
     model = work / "model_step_trace.txt"
     model_lib.loopsim("step", params, ["first_error_ps"], "--band", f"{band}", "--trim", f"{trim}",
                       "--vctrl", f"{model_vctrl:.4f}", "--lead", f"{lead:.6e}", "--cycles", f"{cycles}",
@@ -263,16 +284,19 @@ def main():
           f"-3 dB {fitted['bw3db_mhz']:.3f} MHz against the model's {modelled['bw3db_mhz']:.3f} MHz, "
           f"open-loop {fitted['bw_mhz']:.3f} MHz against {modelled['bw_mhz']:.3f} MHz", file=sys.stderr)
 
-    runs.figures("settling", ["lock_error_ps", "start_error_ps", "drift_ps"])
-    print(f"lock_error_ps = {settle['lock_error_ps']:.2f}")
-    print(f"start_error_ps = {settle['start_error_ps']:.2f}")
-    print(f"drift_ps = {settle['drift_ps']:.2f}")
-    runs.figures("locked", ["power_mw", "count_ok", "correction_ok"])
+    runs.figures("locked", ["lock_error_ps", "drift_ps", "power_mw", "count_ok"])
+    print(f"lock_error_ps = {phase['lock_error_ps']:.2f}")
+    print(f"drift_ps = {phase['drift_ps']:.2f}")
     print(f"power_mw = {power:.3f}")
     print(f"count_ok = {count['count_ok']:.0f}")
+    runs.figures("step", ["start_error_ps", "correction_ok", "model_error_pct (against loopsim step)"])
+    print(f"start_error_ps = {abs(lead) * 1e12:.2f}")
     print(f"correction_ok = {correction['correction_ok']:.0f}")
-    runs.figures("step", ["model_error_pct (against loopsim step)"])
     print(f"model_error_pct = {agreement['model_error_pct']:.2f}")
+    runs.figures("settling", ["settling_lock_error_ps", "settling_start_error_ps", "settling_drift_ps"])
+    print(f"settling_lock_error_ps = {settle['lock_error_ps']:.2f}")
+    print(f"settling_start_error_ps = {settle['start_error_ps']:.2f}")
+    print(f"settling_drift_ps = {settle['drift_ps']:.2f}")
     runs.figures("fit", ["bw3db_fit_mhz, bw3db_model_mhz, bw_fit_mhz, bw_model_mhz, loop_gain_fit, "
                          "bandwidth_fit_error_pct (step run against loopsim)"])
     print(f"bw3db_fit_mhz = {fitted['bw3db_mhz']:.4g}")

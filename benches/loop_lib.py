@@ -13,6 +13,7 @@ import spice
 import vco_lib
 
 ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches"
 MEAS = ROOT / "build" / "bin" / "swarq-meas"
 KIT_CELL_NAMES = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkinv_8")
 
@@ -89,97 +90,46 @@ def spine(phase, lanes):
     return lines
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
-
-
-def logic_input(name, value, vdd):
-    """A static code or enable from a source through a kit buffer; value is 0, 1 or [(t, level)]."""
-    if isinstance(value, list):
-        points = []
-        for when, level in value:
-            if points:
-                points.append((when, points[-1][1]))
-            points.append((when + 50e-12 if points else when, level * vdd))
-        source = pwl(points)
-    else:
-        source = f"{value * vdd}"
-    return [f"Vset_{name} set_{name} 0 {source}",
-            f"Xbuf_{name} set_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2"]
-
-
-def reference(vdd, delay):
-    return ["* reference through 50 ohm, 100 ps edges",
-            f"Vref ref_src 0 pulse(0 {vdd} {delay:.6e} 100p 100p {0.5 / F_REF - 100e-12:.6e} {1 / F_REF:.6e})",
-            "Rref ref_src ref 50"]
-
-
-def codes_for(band, trim, **overrides):
-    codes = {"en_bias": 1, "en_vco": 1, "en_pfd": 0, "en_cp": 1, "preset": 0}
+def code_values(band, trim):
+    """Band and trim bits as the decks' .param values."""
+    values = {}
     for bit in range(4):
-        codes[f"band{bit}"] = (band >> bit) & 1
-        codes[f"trim{bit}"] = (trim >> bit) & 1
-    codes.update(overrides)
-    return codes
-
-
-def control_lines(junctions, saves, analyses, step_options):
-    lines = [".control",
-             "set num_threads=1",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             f"option {step_options}"]
-    # deep n-well junctions: a nano-ohm series resistance stalls the solver, zero drops the node
-    lines += [f"altermod {model} rs = 0" for model in junctions]
-    lines += [f"save {' '.join(saves)}"]
-    lines += list(analyses)
-    lines += ["rusage totiter traniter tranpoints trantime", "quit", ".endc", ".end", ""]
-    return lines
+        values[f"band{bit}"] = (band >> bit) & 1
+        values[f"trim{bit}"] = (trim >> bit) & 1
+    return values
 
 
 # ---------------------------------------------------------------------------
-# Whole transistor deck
+# Plain decks
 # ---------------------------------------------------------------------------
-def write_deck(folder, title, *, vdd, codes, vctrl, ref_delay, saves, analyses, lanes, drive_vctrl=False):
+ALTERMOD = re.compile(r"^altermod\s+xpll\.(\S+)\s+rs\s*=\s*0\s*$", re.M | re.I)
+
+
+def deck_junctions(text):
+    """Junction models a whole-loop deck clears the series resistance of."""
+    return sorted(match.group(1).lower() for match in ALTERMOD.finditer(text))
+
+
+def run_deck(name, folder, values, whole=True):
+    """Plain deck benches/name run in folder with its .params set; the log is returned.
+
+    cells.spice gets the kit cells and, for a whole-loop deck, the top level.
+    The deck's altermod lines must name the oscillator's own junction models,
+    so that a renamed or added junction stops the bench instead of slowing it.
+    """
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
-    kit = kit_cells(folder)
-    lines = [f"* {title}",
-             f".include {header}",
-             f".include {netlist}",
-             f".include {kit}",
-             f".include {ROOT / 'cells' / 'pll.spice'}",
-             "",
-             "* supplies",
-             f"Vvdd vdd 0 {vdd}",
-             f"Vlane vdd_lane 0 {vdd}",
-             ""]
-    lines += reference(vdd, ref_delay)
-    lines += ["", "* codes and enables"]
-    for name in ("en_bias", "en_vco", "en_pfd", "en_cp", "preset",
-                 "band0", "band1", "band2", "band3", "trim0", "trim1", "trim2", "trim3"):
-        lines += logic_input(name, codes[name], vdd)
-    lines += ["",
-              "* the IP",
-              "Xpll vdd 0 ref en_bias en_vco en_pfd en_cp preset band0 band1 band2 band3 trim0 trim1 trim2 trim3",
-              "+ ph0 ph1 ph2 ph3 fb fbc clk wide vctrl pll",
-              "",
-              "* lanes"]
-    for phase in range(4):
-        lines += spine(phase, lanes)
-    if drive_vctrl:
-        lines += ["", "* control voltage forced through 50 ohm, pump off", f"Vctrl vctrl_src 0 {vctrl:.4f}",
-                  "Rctrl vctrl_src vctrl 50", "", "* tank kicked off balance"]
-    else:
-        lines += ["", "* preset control voltage, tank kicked off balance",
-                  f".ic v(vctrl)={vctrl:.4f} v(xpll.vtune)={vctrl:.4f} v(xpll.xfilter.nz)={vctrl:.4f}"]
-    lines += [f".ic v(xpll.outp)={vdd + 0.05:.3f} v(xpll.outn)={vdd - 0.05:.3f}", ""]
-    # 1 Gohm on every node: without it the operating point fails at the fast corner
-    junctions = [f"xpll.{model}" for model in vco_lib.junction_models(netlist)]
-    lines += control_lines(junctions, list(saves) + ["i(vvdd)"], analyses, "method=trap klu rshunt=1e9")
-    deck = folder / "deck.sp"
-    deck.write_text("\n".join(lines))
-    return deck
+    folder = Path(folder)
+    deck = spice.write_deck(DECKS / name, folder, values, header, netlist, name="deck.sp")
+    parts = [(folder / "cells.spice").read_text(), spice.kit_cells(KIT_CELL_NAMES)]
+    if whole:
+        wanted = sorted(model.lower() for model in vco_lib.junction_models(netlist))
+        listed = deck_junctions(deck.read_text())
+        if listed != wanted:
+            raise BenchError(f"{name} clears the junctions {listed}, the oscillator has {wanted}")
+        parts.append(f".include {ROOT / 'cells' / 'pll.spice'}\n")
+    (folder / "cells.spice").write_text("\n".join(parts))
+    return ngspice(folder)
 
 
 # ---------------------------------------------------------------------------
@@ -290,90 +240,6 @@ def vtune_network(rows, vtune):
     raise BenchError(f"vtune network fit at {vtune:.3f} V did not converge")
 
 
-def write_settling_deck(folder, title, *, vdd, trim, vctrl, tuning, dynamics, load, ref_delay, detector_on,
-                        saves, analyses):
-    """Transistor detector, pump, filter and bias around a fitted oscillator and divider."""
-    header = env("SIGNOFF_HEADER")
-    netlist = env("SIGNOFF_NETLIST")
-    kit = kit_cells(folder)
-    centre, (a0, a1, a2) = tuning
-    share, tau = dynamics
-    if not (0 < share <= 1 and tau > 0):
-        raise BenchError(f"tuning dynamics a = {share}, tau = {tau} s out of range")
-    lines = [f"* {title}",
-             f".include {header}",
-             f".include {netlist}",
-             f".include {kit}",
-             "",
-             "* supplies",
-             f"Vvdd vdd 0 {vdd}",
-             ""]
-    lines += reference(vdd, ref_delay)
-    lines += ["", "* codes and enables"]
-    codes = codes_for(0, trim, en_pfd=[(0, 0), (detector_on, 1)])
-    for name in ("en_bias", "en_pfd", "en_cp", "preset", "trim0", "trim1", "trim2", "trim3"):
-        lines += logic_input(name, codes[name], vdd)
-    lines += ["",
-              "* transistor blocks, wired as in pll",
-              "Xbias vdd 0 en_bias ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var bias",
-              "Xpfd vdd 0 en_pfd ref fb up upb dn dnb wide pfd",
-              "Xpump vdd 0 en_cp preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl charge_pump",
-              "Xfilter vctrl vtune 0 loop_filter",
-              "Xfbc vdd 0 fb fbc clk_div2",
-              "Xclk vdd 0 ref clk clk_div2",
-              "",
-              "* wiring, as in pll",
-              "Cw_fb fb 0 12f",
-              "Cw_ref ref 0 15f",
-              "Cw_up up 0 4f",
-              "Cw_upb upb 0 4f",
-              "Cw_dn dn 0 4f",
-              "Cw_dnb dnb 0 4f",
-              "Cw_vctrl vctrl 0 10f",
-              "Cw_ibcp ib_cp 0 20f",
-              "",
-              "* bias consumers as their input diodes",
-              "XDvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16",
-              "XDdq ib_dq ib_dq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-              "XDd2 ib_d2 ib_d2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58"]
-    for buffer in range(4):
-        lines.append(f"XDpb{buffer} ib_pb{buffer} ib_pb{buffer} 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 "
-                     "ad=2.32 as=2.32 pd=16.58 ps=16.58")
-    lines += ["XRvar vb_var 0 0 sky130_fd_pr__res_high_po w=0.35 l=150",
-              "Cw_loads fbc 0 5f",
-              "Cw_clk clk 0 5f",
-              "Cw_wide wide 0 5f",
-              "",
-              "* oscillator's vtune input, fitted to its admittance",
-              f"Cvt_a vtune 0 {load['c_a']:.4e}"]
-    if load["r_b"] is not None:
-        lines += [f"Rvt_b vtune vt_b {load['r_b']:.4e}", f"Cvt_b vt_b 0 {load['c_b']:.4e}"]
-    lines += ["",
-              "* control seen by the varactors: a share at once, the rest through their bias network",
-              "Bslow slow_src 0 v=v(vtune)",
-              f"Rslow slow_src slow {tau / 1e-12:.4e}",
-              "Cslow slow 0 1p",
-              f"Beff effective 0 v={{{share:.5f}*v(vtune) + {1 - share:.5f}*v(slow)}}",
-              "",
-              "* oscillator excess phase in cycles, fitted to the band map",
-              f"Bvco 0 excess i={{1e-9*({a0 - F_TARGET:.6e} + {a1:.6e}*(v(effective)-{centre:.4f})"
-              f" + {a2:.6e}*(v(effective)-{centre:.4f})^2)}}",
-              "Cvco excess 0 1n",
-              "",
-              "* divider by 32 on the total phase, fb through 50 ohm",
-              f"Bfb fb_src 0 v={{{vdd / 2}*(1+tanh(30*sin(2*pi*({F_REF:.6e}*time + v(excess)/{N_DIV}))))}}",
-              "Rfb fb_src fb 50",
-              "",
-              f".ic v(vctrl)={vctrl:.4f} v(vtune)={vctrl:.4f} v(xfilter.nz)={vctrl:.4f} v(slow)={vctrl:.4f} v(excess)=0"]
-    if load["r_b"] is not None:
-        lines.append(f".ic v(vt_b)={vctrl:.4f}")
-    lines += [""]
-    lines += control_lines([], saves, analyses, "method=trap klu rshunt=1e9")
-    deck = folder / "deck.sp"
-    deck.write_text("\n".join(lines))
-    return deck
-
-
 # ---------------------------------------------------------------------------
 # Tools
 # ---------------------------------------------------------------------------
@@ -436,9 +302,9 @@ GAIN_GRID      = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.25, 1.4, 1.6, 1.8, 2.0)
 GAIN_REFINE    = 24                # golden-section steps about the best grid point
 
 
-def read_trace(path):
-    """Cycle and error columns of a step trace; '#' lines are comments."""
-    rows = {}
+def trace_rows(path):
+    """(cycle, reference time, error) rows of a step trace; '#' lines are comments."""
+    rows = []
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -450,15 +316,32 @@ def read_trace(path):
         try:
             if len(fields) != 3:
                 raise ValueError
-            cycle, error = int(fields[0]), float(fields[2])
+            row = int(fields[0]), float(fields[1]), float(fields[2])
         except ValueError:
             raise BenchError(f"{path}: unparsed trace line '{line}'")
-        if not math.isfinite(error):
-            raise BenchError(f"{path}: error is not finite in '{line}'")
-        rows[cycle] = error
+        if not all(math.isfinite(value) for value in row[1:]):
+            raise BenchError(f"{path}: not finite in '{line}'")
+        rows.append(row)
+    return rows
+
+
+def read_trace(path):
+    """Cycle and error columns of a step trace."""
+    rows = {cycle: error for cycle, _, error in trace_rows(path)}
     if 0 not in rows:
         raise BenchError(f"{path}: no cycle 0")
     return rows
+
+
+def offset_at(path, when, within):
+    """Error of the trace's reference edge nearest when; none within 'within' seconds fails."""
+    rows = trace_rows(path)
+    if not rows:
+        raise BenchError(f"{path}: no paired edge")
+    _, time, error = min(rows, key=lambda row: abs(row[1] - when))
+    if abs(time - when) > within:
+        raise BenchError(f"{path}: no reference edge within {within:.3e} s of {when:.6e} s")
+    return error
 
 
 def rms_error_pct(transistor, model, cycles):

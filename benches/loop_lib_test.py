@@ -8,8 +8,10 @@ import sys
 import tempfile
 from pathlib import Path
 
-from loop_lib import (BenchError, band_row, best_gain, dynamics_at, read_records, read_trace, rms_error_pct,
-                      scale_pump, tuning_fit, tuning_voltage, vtune_network)
+import vco_lib
+from loop_lib import (DECKS, ROOT, BenchError, band_row, best_gain, code_values, deck_junctions, dynamics_at,
+                      offset_at, read_records, read_trace, rms_error_pct, scale_pump, tuning_fit, tuning_voltage,
+                      vtune_network)
 
 passed = 0
 failed = 0
@@ -179,6 +181,33 @@ with tempfile.TemporaryDirectory() as folder:
     trace.write_text("1 1e-8 6e-10\n")
     fails(lambda: read_trace(trace), "trace: no cycle 0 fails")
     fails(lambda: read_trace(Path(folder) / "absent.txt"), "trace: missing file fails")
+
+    # settled offset at the last reference edge
+    trace.write_text("0 2.0e-9 4.0e-12\n1 1.0e-8 -3.0e-12\n2 1.8e-8 1.5e-12\n")
+    near(offset_at(trace, 1.03e-8, 2e-9), -3.0e-12, 1e-18, "offset: edge nearest the time")
+    near(offset_at(trace, 1.75e-8, 2e-9), 1.5e-12, 1e-18, "offset: last edge")
+    fails(lambda: offset_at(trace, 2.6e-8, 2e-9), "offset: no edge near the time fails")
+    trace.write_text("0 2.0e-9 4.0e-12\n1 1.0e-8 x\n")
+    fails(lambda: offset_at(trace, 1.0e-8, 2e-9), "offset: garbled trace fails")
+    trace.write_text("# cycle ref_time_s error_s\n")
+    fails(lambda: offset_at(trace, 1.0e-8, 2e-9), "offset: empty trace fails")
+    fails(lambda: offset_at(Path(folder) / "absent.txt", 1.0e-8, 2e-9), "offset: missing trace fails")
+
+
+# ---------------------------------------------------------------------------
+# Deck values
+# ---------------------------------------------------------------------------
+codes = code_values(9, 6)
+check([codes[f"band{bit}"] for bit in range(4)] == [1, 0, 0, 1], "codes: band 9 is bits 0 and 3")
+check([codes[f"trim{bit}"] for bit in range(4)] == [0, 1, 1, 0], "codes: trim 6 is bits 1 and 2")
+
+# every whole-loop deck clears exactly the oscillator's own junctions
+junctions = sorted(model.lower() for model in vco_lib.junction_models(ROOT / "cells" / "vco.spice"))
+check(len(junctions) == 2, "decks: the oscillator has two deep n-well junctions")
+for deck in ("loop_open.sp", "loop_locked.sp", "loop_step.sp"):
+    check(deck_junctions((DECKS / deck).read_text()) == junctions, f"decks: {deck} clears the junctions")
+check(deck_junctions("altermod xpll.xvco.xdpw:diodeint rs = 0\n") == ["xvco.xdpw:diodeint"],
+      "decks: one altermod line read")
 
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
