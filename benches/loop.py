@@ -12,8 +12,9 @@ from pathlib import Path
 import model_lib
 import vco_lib
 from loop_lib import (F_REF, F_TARGET, N_DIV, BenchError, Runs, band_row, best_gain, code_values, compare,
-                      dynamics_at, edges, env, figures, meas, measure_log, offset_at, read_records, read_trace,
-                      rms_error_pct, run_deck, scale_pump, trace_rows, tuning_fit, tuning_voltage, vtune_network)
+                      cut_wave, dynamics_at, edges, env, figures, meas, measure_log, offset_at, read_records,
+                      read_trace, rms_error_pct, run_deck, scale_pump, trace_rows, tuning_fit, tuning_voltage,
+                      vtune_network)
 
 # ---------------------------------------------------------------------------
 # Plan of the runs
@@ -21,10 +22,12 @@ from loop_lib import (F_REF, F_TARGET, N_DIV, BenchError, Runs, band_row, best_g
 LOOP_STEP      = "7p"              # transistor loop, timed at the detector inputs
 SETTLE_STEP    = "20p"             # settling run, no oscillator in it; edges within 0.4 ps of 10p
 PRE_STOP       = 40e-9             # open-loop run that times fb
+FB_SETTLED     = 10e-9             # fb periods within 0.3 ps of steady from here on
 START_LEAD     = 0.70e-9           # reference leads the first compared fb edge
 SETTLE         = 1.2e-6            # settling run, from the first compared edge
 LOCKED_CYCLES  = 30
 STEP_CYCLES    = 28
+CORRECTION_CYCLES = 5              # step run cycles that show the correcting move
 LAST_CYCLES    = 20
 PERIOD         = 1 / F_REF
 REF_HALF_RISE  = 50e-12            # pulse start to mid level
@@ -74,10 +77,10 @@ def open_loop(work, vdd, band, trim, vctrl):
     values = {"vdd": vdd, **code_values(band, trim), "vctrl": vctrl, "vtune": vctrl, "vzero": vctrl,
               "ref_delay": 2e-9, "t_step": LOOP_STEP, "t_start": 0, "t_stop": PRE_STOP}
     run_deck("loop_open.sp", folder, values)
-    fb = [t for t in edges(folder, "v(fb)", vdd) if t > 12e-9]
+    fb = [t for t in edges(folder, "v(fb)", vdd) if t > FB_SETTLED]
     if len(fb) < 3:
         raise BenchError("fb does not run in the open-loop run")
-    return N_DIV * (len(fb) - 1) / (fb[-1] - fb[0]), fb[1]
+    return N_DIV * (len(fb) - 1) / (fb[-1] - fb[0]), fb[0]
 
 
 def settling_run(work, vdd, trim, tuning, dynamics, load, vctrl):
@@ -161,7 +164,10 @@ def step_run(work, vdd, band, trim, state, first_fb, gain_sign):
     meas("phase", "--file", wave, "--ref", "v(ref)", "--fb", "v(fb)", "--level", f"{vdd / 2}", "--last", "1",
          "--trace", str(trace))
     rows = paired(trace, STEP_CYCLES, "step")
-    correction = figures(meas("correction", "--file", wave, "--ref", "v(ref)", "--fb", "v(fb)",
+    # Past its peak the control falls back to where it started, so the
+    # correcting move is read over the first cycles alone.
+    early = cut_wave(wave, folder / "early.dat", first_ref + CORRECTION_CYCLES * PERIOD + 1e-9)
+    correction = figures(meas("correction", "--file", str(early), "--ref", "v(ref)", "--fb", "v(fb)",
                               "--level", f"{vdd / 2}", "--control", "v(vctrl)", "--gain", f"{gain_sign}"),
                          "correction_ok", "first_error_ps", "last_error_ps", "control_move_mv")
     return trace, rows[0][2], len(rows), correction

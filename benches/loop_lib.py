@@ -289,6 +289,27 @@ def measure_log(log, name):
     return float(match.group(1))
 
 
+def cut_wave(source, target, end):
+    """Copy of a wrdata file up to the time end; a record that stops short fails."""
+    try:
+        lines = Path(source).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"no waveform {source}: {error}")
+    if len(lines) < 2 or not lines[0].split() or lines[0].split()[0] != "time":
+        raise BenchError(f"{source} has no wrdata header")
+    kept = [lines[0]]
+    for line in lines[1:]:
+        try:
+            time = float(line.split()[0])
+        except (IndexError, ValueError):
+            raise BenchError(f"{source}: unparsed line '{line}'")
+        if time > end:
+            Path(target).write_text("\n".join(kept) + "\n")
+            return target
+        kept.append(line)
+    raise BenchError(f"{source} ends before {end:.6e} s")
+
+
 def edges(folder, signal, vdd):
     text = meas("edges", "--file", str(folder / "wave.dat"), "--signal", signal,
                 "--level", f"{vdd / 2}", "--edge", "rise")

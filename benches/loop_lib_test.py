@@ -9,9 +9,9 @@ import tempfile
 from pathlib import Path
 
 import vco_lib
-from loop_lib import (DECKS, ROOT, BenchError, band_row, best_gain, code_values, deck_junctions, dynamics_at,
-                      offset_at, read_records, read_trace, rms_error_pct, scale_pump, tuning_fit, tuning_voltage,
-                      vtune_network)
+from loop_lib import (DECKS, ROOT, BenchError, band_row, best_gain, code_values, cut_wave, deck_junctions,
+                      dynamics_at, offset_at, read_records, read_trace, rms_error_pct, scale_pump, tuning_fit,
+                      tuning_voltage, vtune_network)
 
 passed = 0
 failed = 0
@@ -181,6 +181,19 @@ with tempfile.TemporaryDirectory() as folder:
     trace.write_text("1 1e-8 6e-10\n")
     fails(lambda: read_trace(trace), "trace: no cycle 0 fails")
     fails(lambda: read_trace(Path(folder) / "absent.txt"), "trace: missing file fails")
+
+    # waveform cut at a time
+    wave = Path(folder) / "wave.dat"
+    wave.write_text(" time v(fb)\n 1.0e-9 0.1\n 2.0e-9 0.2\n 3.0e-9 0.3\n")
+    cut = Path(folder) / "cut.dat"
+    cut_wave(wave, cut, 2.5e-9)
+    check(cut.read_text().splitlines() == [" time v(fb)", " 1.0e-9 0.1", " 2.0e-9 0.2"], "cut: rows up to the time")
+    fails(lambda: cut_wave(wave, cut, 3.5e-9), "cut: record that stops short fails")
+    wave.write_text(" time v(fb)\n 1.0e-9 0.1\n 2.0e-9x 0.2\n 3.0e-9 0.3\n")
+    fails(lambda: cut_wave(wave, cut, 2.5e-9), "cut: garbled time fails")
+    wave.write_text(" 1.0e-9 0.1\n 2.0e-9 0.2\n")
+    fails(lambda: cut_wave(wave, cut, 1.5e-9), "cut: no header fails")
+    fails(lambda: cut_wave(Path(folder) / "absent.dat", cut, 1.5e-9), "cut: missing file fails")
 
     # settled offset at the last reference edge
     trace.write_text("0 2.0e-9 4.0e-12\n1 1.0e-8 -3.0e-12\n2 1.8e-8 1.5e-12\n")
