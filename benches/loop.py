@@ -290,16 +290,19 @@ def main():
           f"-3 dB {fitted['bw3db_mhz']:.3f} MHz against the model's {modelled['bw3db_mhz']:.3f} MHz, "
           f"open-loop {fitted['bw_mhz']:.3f} MHz against {modelled['bw_mhz']:.3f} MHz", file=sys.stderr)
 
-    runs.figures("locked", ["lock_error_ps", "drift_ps", "power_mw", "count_ok"])
+    runs.figures(f"locked (transistors, lane cells, last {LAST_CYCLES} of {LOCKED_CYCLES} cycles)",
+                 ["lock_error_ps", "drift_ps", "power_mw", "count_ok"])
     print(f"lock_error_ps = {phase['lock_error_ps']:.2f}")
     print(f"drift_ps = {phase['drift_ps']:.2f}")
     print(f"power_mw = {power:.3f}")
     print(f"count_ok = {count['count_ok']:.0f}")
-    runs.figures("step", ["start_error_ps", "correction_ok", "model_error_pct (against loopsim step)"])
+    runs.figures(f"step (transistors, lane pins, correction over its first {CORRECTION_CYCLES} cycles)",
+                 ["start_error_ps", "correction_ok", "model_error_pct (against loopsim step)"])
     print(f"start_error_ps = {abs(lead) * 1e12:.2f}")
     print(f"correction_ok = {correction['correction_ok']:.0f}")
     print(f"model_error_pct = {agreement['model_error_pct']:.2f}")
-    runs.figures("settling", ["settling_lock_error_ps", "settling_start_error_ps", "settling_drift_ps"])
+    runs.figures("settling (fitted oscillator and divider)",
+                 ["settling_lock_error_ps", "settling_start_error_ps", "settling_drift_ps"])
     print(f"settling_lock_error_ps = {settle['lock_error_ps']:.2f}")
     print(f"settling_start_error_ps = {settle['start_error_ps']:.2f}")
     print(f"settling_drift_ps = {settle['drift_ps']:.2f}")
