@@ -19,16 +19,19 @@ from loop_lib import (F_REF, F_TARGET, N_DIV, BenchError, Runs, band_row, best_g
 # ---------------------------------------------------------------------------
 # Plan of the runs
 # ---------------------------------------------------------------------------
+# The transistor runs keep a 7 ps step: at 10 ps the trapezoidal tank runs
+# 0.28 % slow and the locked offsets move by 2 ps, and at 8 ps the phase
+# buffers stop the transient with timestep too small.
 LOOP_STEP      = "7p"              # transistor loop, timed at the detector inputs
 SETTLE_STEP    = "20p"             # settling run, no oscillator in it; edges within 0.4 ps of 10p
 PRE_STOP       = 40e-9             # open-loop run that times fb
-FB_SETTLED     = 10e-9             # fb periods within 0.3 ps of steady from here on
+FB_SETTLED     = 10e-9             # first compared fb edge; judged offsets within 0.11 ps of a start at 27 ns
 START_LEAD     = 0.70e-9           # reference leads the first compared fb edge
 SETTLE         = 1.2e-6            # settling run, from the first compared edge
 LOCKED_CYCLES  = 30
 STEP_CYCLES    = 28
 CORRECTION_CYCLES = 5              # step run cycles that show the correcting move
-LAST_CYCLES    = 20
+LAST_CYCLES    = 20                # judged cycles of the locked and settling runs
 PERIOD         = 1 / F_REF
 REF_HALF_RISE  = 50e-12            # pulse start to mid level
 LOOP_CHARGE_POINTS = 3             # net charge at both window ends and mid control
