@@ -26,8 +26,9 @@ LOOP_STEP      = "7p"              # transistor loop, timed at the detector inpu
 SETTLE_STEP    = "20p"             # settling run, no oscillator in it; edges within 0.4 ps of 10p
 PRE_STOP       = 40e-9             # open-loop run that times fb
 FB_SETTLED     = 10e-9             # first compared fb edge; judged offsets within 0.11 ps of a start at 27 ns
-START_LEAD     = 0.70e-9           # reference leads the first compared fb edge
-SETTLE         = 1.2e-6            # settling run, from the first compared edge
+START_LEAD     = 0.70e-9           # step run: reference leads the first compared fb edge
+SETTLE_LEAD    = 0.0               # settling run starts aligned
+SETTLE         = 0.6e-6            # settling run, from the first compared edge
 LOCKED_CYCLES  = 30
 STEP_CYCLES    = 28
 CORRECTION_CYCLES = 5              # step run cycles that show the correcting move
@@ -87,14 +88,14 @@ def open_loop(work, vdd, band, trim, vctrl):
 
 
 def settling_run(work, vdd, trim, tuning, dynamics, load, vctrl):
-    """Fitted oscillator and divider, every other block on transistors, from the phase step.
+    """Fitted oscillator and divider, every other block on transistors, started aligned at the preset.
 
     Returns its figures, the filter's state one nanosecond before its last
     reference edge, and the offset of that edge.
     """
     folder = work / "settling"
     # the fitted divider's fb rises at every whole reference period; compare from the second
-    first_ref = 2 * PERIOD - START_LEAD
+    first_ref = 2 * PERIOD - SETTLE_LEAD
     tstop = first_ref + SETTLE
     last_ref = first_ref + (round(SETTLE / PERIOD) - 1) * PERIOD
     centre, (a0, a1, a2) = tuning
@@ -251,7 +252,7 @@ def main():
 
     # settling run, fitted oscillator and divider
     settle, state = runs.run("settling", "fitted oscillator and divider, detector, pump, filter and bias on "
-                             "transistors", 2 * PERIOD - START_LEAD + SETTLE,
+                             "transistors", 2 * PERIOD - SETTLE_LEAD + SETTLE,
                              lambda: settling_run(work, vdd, trim, tuning, dynamics, load, settle_vctrl))
 
     # transistor runs from the settled state, shifted for the transistor oscillator's own frequency
