@@ -140,6 +140,26 @@ double lock_region_gain(const Oscillator& oscillator, const Params& params, int 
     return (oscillator.frequency(band, high) - oscillator.frequency(band, low)) / (high - low);
 }
 
+// Control voltage at which a band runs at the target, by bisection over
+// the window; the band must bracket the target there
+double target_voltage(const Oscillator& oscillator, int band, double low, double high)
+{
+    double below = oscillator.frequency(band, low) - target_hz;
+    if (below * (oscillator.frequency(band, high) - target_hz) > 0)
+        throw std::runtime_error("band " + std::to_string(band) + " does not reach the target");
+    for (int i = 0; i < 60; ++i) {
+        double mid = 0.5 * (low + high);
+        double miss = oscillator.frequency(band, mid) - target_hz;
+        if ((miss > 0) == (below > 0)) {
+            low = mid;
+            below = miss;
+        } else {
+            high = mid;
+        }
+    }
+    return 0.5 * (low + high);
+}
+
 // The detector acts on average half a reference period after the phase it
 // compares, and its own delay comes on top.
 double detector_delay(const Params& params)
@@ -153,7 +173,8 @@ LinearLoop linear_loop(const Params& params, int band, double vtune, int trim)
     Pump pump(params);
     PumpCurrents currents = pump.currents(trim, vtune);
     VtuneLoad load = vtune_load_at(params, vtune);
-    return {lock_region_gain(oscillator, params, band, vtune), 0.5 * (currents.up + currents.down),
+    double icp = 0.5 * (currents.up + currents.down) * pump.small_signal_ratio();
+    return {lock_region_gain(oscillator, params, band, vtune), icp,
             detector_delay(params), static_cast<double>(params.n_div), tuning_lag_at(params, vtune),
             params.filter, load, Filter(params.filter, load, 1.0, 0.0)};
 }
@@ -176,14 +197,18 @@ Analysis analyse(const Params& params, const LogicTables& tables)
     Analysis result;
     result.delay = detector_delay(params);
 
-    auto judge = [&](int band, double vtune) {
+    // Trim the logic applies after the search, the entry of the band whose
+    // typical count is nearest the target, whatever band the search keeps
+    int logic_trim = tables.trim_entry[table_band(tables, tables.target)];
+
+    auto judge = [&](int band, double vtune, int trim) {
         JudgedPoint point{};
         point.band = band;
         point.vtune = vtune;
         point.freq = oscillator.frequency(band, vtune);
         point.count = half_count(params, tables.search_window, point.freq);
         point.table_band = table_band(tables, point.count);
-        point.trim = tables.trim_entry[point.table_band];
+        point.trim = trim >= 0 ? trim : tables.trim_entry[point.table_band];
         LinearLoop loop = linear_loop(params, band, vtune, point.trim);
         point.kvco = loop.kvco;
         point.icp = loop.icp;
@@ -193,12 +218,15 @@ Analysis analyse(const Params& params, const LogicTables& tables)
 
     double mid = params.mid_control();
     for (int band = 0; band < 16; ++band) {
-        judge(band, mid);
+        judge(band, mid, -1);
         double low = oscillator.frequency(band, params.window_low);
         double high = oscillator.frequency(band, params.window_high);
         if (low <= target_hz && high >= target_hz) {
-            judge(band, mid - lock_offset_v);
-            judge(band, mid + lock_offset_v);
+            judge(band, mid - lock_offset_v, -1);
+            judge(band, mid + lock_offset_v, -1);
+            double at = target_voltage(oscillator, band, params.window_low, params.window_high);
+            if (std::abs(at - mid) <= lock_offset_v)
+                judge(band, at, logic_trim);
         }
     }
     return result;

@@ -5,6 +5,7 @@
 
 #include "filter.hpp"
 #include "logic.hpp"
+#include "oscillator.hpp"
 #include "params.hpp"
 #include "vtune_load.hpp"
 
@@ -76,7 +77,12 @@ struct Analysis {
     std::vector<JudgedPoint> points;
 };
 
+// Every band at mid control with the trim of its own frequency, and the bands
+// that reach the target also at mid control +- 0.25 V, and at their target
+// voltage with the trim the logic applies
 Analysis analyse(const Params& params, const LogicTables& tables);
+
+double target_voltage(const Oscillator& oscillator, int band, double low, double high);
 
 std::string describe(const JudgedPoint& point);
 

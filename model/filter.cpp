@@ -198,13 +198,14 @@ void Filter::set_preset(bool on)
 void Filter::set_all(double volts)
 {
     load_voltages(std::vector<double>(size_, volts));
-    lagged_ = volts;
+    lagged_.assign(lag_taus_.size(), volts);
 }
 
 void Filter::advance(double span, double current)
 {
-    if (lag_tau_ > 0)
-        lagged_ = lagged_after(span, current);
+    for (size_t k = 0; k < lag_taus_.size(); ++k)
+        if (lag_taus_[k] > 0)
+            lagged_[k] = lagged_after(k, span, current);
     std::vector<double> next(size_);
     for (size_t j = 0; j < size_; ++j)
         next[j] = modal_after(j, span, current);
@@ -223,24 +224,33 @@ double Filter::vtune_after(double span, double current) const
 // ----------------------------------------------------------------------------
 // Lag of vtune
 // ----------------------------------------------------------------------------
-void Filter::set_lag(double tau)
+void Filter::set_lags(const std::vector<double>& taus)
 {
-    lagged_ = vtune();
-    lag_tau_ = tau;
+    lag_taus_ = taus;
+    lagged_.assign(taus.size(), vtune());
+}
+
+double Filter::lagged(size_t index) const
+{
+    if (index >= lag_taus_.size())
+        return index == 0 ? vtune() : throw std::out_of_range("no such lag of vtune");
+    return lag_taus_[index] > 0 ? lagged_[index] : vtune();
 }
 
 // Each mode is a decaying exponential plus a constant (or a ramp when its rate
 // is zero) over the span, and each of those passes through the lag in closed form.
-double Filter::lagged_after(double span, double current) const
+double Filter::lagged_after(size_t index, double span, double current) const
 {
-    if (!(lag_tau_ > 0))
+    if (index >= lag_taus_.size() && index > 0)
+        throw std::out_of_range("no such lag of vtune");
+    if (index >= lag_taus_.size() || !(lag_taus_[index] > 0))
         return vtune_after(span, current);
 
     const Modes& modes = preset_ ? held_ : free_;
-    double tau = lag_tau_;
+    double tau = lag_taus_[index];
     double kept = std::exp(-span / tau);
     double rise = -std::expm1(-span / tau);
-    double volts = lagged_ * kept;
+    double volts = lagged_[index] * kept;
     for (size_t j = 0; j < size_; ++j) {
         double rate = modes.rate[j];
         double input = modes.drive[j] * (current + (preset_ ? preset_conductance_ * preset_level_ : 0.0));

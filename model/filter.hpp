@@ -34,11 +34,14 @@ public:
     double node(size_t index) const;
     double vtune_after(double span, double current) const;
 
-    // First-order lag of vtune, advanced in closed form with the network.
-    // Without a time constant it is vtune itself.
-    void   set_lag(double tau);
-    double lagged() const { return lag_tau_ > 0 ? lagged_ : vtune(); }
-    double lagged_after(double span, double current) const;
+    // First-order lags of vtune, advanced in closed form with the network.
+    // Without a time constant a lag is vtune itself. Lag 0 is set_lag's.
+    void   set_lag(double tau) { set_lags({tau}); }
+    void   set_lags(const std::vector<double>& taus);
+    size_t lags() const { return lag_taus_.size(); }
+    double lagged(size_t index = 0) const;
+    double lagged_after(double span, double current) const { return lagged_after(0, span, current); }
+    double lagged_after(size_t index, double span, double current) const;
 
     static const size_t ctrl = 1;
     static const size_t tune = 2;
@@ -65,8 +68,8 @@ private:
     Modes        held_;
     bool         preset_ = false;
     std::vector<double> modal_;
-    double       lag_tau_ = 0;
-    double       lagged_  = 0;
+    std::vector<double> lag_taus_;
+    std::vector<double> lagged_;
 };
 
 }  // namespace loopsim

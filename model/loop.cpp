@@ -27,7 +27,10 @@ Loop::Loop(const Params& params, const LoopSetup& setup)
               setup.preset_resistance, 0.5 * params.vdd),
       band_(setup.band), trim_(setup.trim), bias_on_(!setup.bias_starts_off)
 {
-    filter_.set_lag(lag_.tau);
+    std::vector<double> taus = {lag_.tau};
+    for (const auto& term : lag_.slow)
+        taus.push_back(term.tau);
+    filter_.set_lags(taus);
     schedule(ref_time(0), Event::ref);
     if (setup_.with_logic) {
         logic_ = std::make_unique<Logic>();
@@ -90,9 +93,13 @@ bool Loop::advance_to(double end)
     double current = pump_current();
 
     if (running_) {
+        std::vector<double> slow(lag_.slow.size());
         auto vtune = [&](double at) {
             double span = at - time_;
-            return effective_vtune(lag_, filter_.vtune_after(span, current), filter_.lagged_after(span, current));
+            for (size_t k = 0; k < slow.size(); ++k)
+                slow[k] = filter_.lagged_after(k + 1, span, current);
+            return effective_vtune(lag_, filter_.vtune_after(span, current), filter_.lagged_after(0, span, current),
+                                   slow);
         };
         double target = params_.n_div;
         int pieces = static_cast<int>(std::ceil(span / longest_piece));
@@ -169,12 +176,14 @@ void Loop::handle(Event event)
 
     case Event::up_rise:
         up_ = true;
+        up_at_ = time_;
         if (down_ && !is_pending(Event::reset))
             schedule(time_ + params_.pfd_reset, Event::reset);
         break;
 
     case Event::down_rise:
         down_ = true;
+        down_at_ = time_;
         if (up_ && !is_pending(Event::reset))
             schedule(time_ + params_.pfd_reset, Event::reset);
         break;
@@ -182,7 +191,8 @@ void Loop::handle(Event event)
     case Event::reset:
         up_ = down_ = false;
         if (outputs_.en_cp && bias_on_ && !pump_disabled)
-            filter_.inject(pump_.residual_charge(filter_.vctrl()));
+            filter_.inject(pump_.residual_charge(filter_.vctrl())
+                           + pump_.offset_correction(trim_, filter_.vctrl(), down_at_ - up_at_));
         break;
 
     // Two flops, one on each delayed input, hold their samples for a period

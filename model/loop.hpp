@@ -103,6 +103,8 @@ private:
     bool   ref_flag_  = false;   // up or dn, sampled after the reference edge
     bool   fb_flag_   = false;   // dn, sampled after the fb edge
     bool   fbc_       = false;
+    double up_at_     = 0;
+    double down_at_   = 0;
     int    band_;
     int    trim_;
     LogicOutputs outputs_;

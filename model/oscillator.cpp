@@ -4,6 +4,7 @@
 #include "oscillator.hpp"
 
 #include <cmath>
+#include <stdexcept>
 #include <utility>
 
 namespace loopsim {
@@ -85,14 +86,22 @@ double Oscillator::cycles(int band, const std::function<double(double)>& vtune, 
     return total;
 }
 
-double effective_vtune(const TuningLag& lag, double vtune, double lagged)
+double effective_vtune(const TuningLag& lag, double vtune, double lagged, const std::vector<double>& slow)
 {
-    return lag.a * vtune + (1 - lag.a) * lagged;
+    if (slow.size() != lag.slow.size())
+        throw std::invalid_argument("one lagged vtune is needed for each slow tap term");
+    double volts = lag.a * vtune + (1 - lag.a) * lagged;
+    for (size_t k = 0; k < slow.size(); ++k)
+        volts -= lag.slow[k].share * (vtune - slow[k]);
+    return volts;
 }
 
 std::complex<double> lag_factor(const TuningLag& lag, std::complex<double> s)
 {
-    return (1.0 + s * lag.a * lag.tau) / (1.0 + s * lag.tau);
+    std::complex<double> factor = (1.0 + s * lag.a * lag.tau) / (1.0 + s * lag.tau);
+    for (const auto& term : lag.slow)
+        factor -= term.share * s * term.tau / (1.0 + s * term.tau);
+    return factor;
 }
 
 }  // namespace loopsim

@@ -9,6 +9,7 @@
 #include <array>
 #include <complex>
 #include <functional>
+#include <vector>
 
 namespace loopsim {
 
@@ -34,10 +35,13 @@ private:
     std::function<double(double)> weight_;
 };
 
-// Control voltage the tank sees, from vtune and its lag
-double effective_vtune(const TuningLag& lag, double vtune, double lagged);
+// Control voltage the tank sees, from vtune, its fast lag and, for each slow
+// tap term, vtune lagged by that term's time constant
+double effective_vtune(const TuningLag& lag, double vtune, double lagged,
+                       const std::vector<double>& slow = {});
 
-// Tuning gain from vtune over its DC value, (1 + s a tau) / (1 + s tau)
+// Tuning gain from vtune over its DC value,
+// (1 + s a tau) / (1 + s tau) - sum of share s tau_k / (1 + s tau_k)
 std::complex<double> lag_factor(const TuningLag& lag, std::complex<double> s);
 
 }  // namespace loopsim

@@ -19,6 +19,7 @@ const int    least_points       = 3;
 const double admittance_low_hz  = 100e3;
 const double admittance_high_hz = 100e6;
 const double max_lag_share      = 1.5;
+const double max_tap_share      = 0.5;
 
 struct Line {
     std::string              source;
@@ -109,7 +110,7 @@ Params parse_params(const std::string& text, const std::string& source)
 
         const std::string& key = line.fields[0];
         bool table = key == "tuning" || key == "admittance" || key == "pump" || key == "pump_charge"
-                  || key == "tuning_dynamics";
+                  || key == "tuning_dynamics" || key == "tap_network" || key == "pump_offset";
         if (!table && seen.count(key))
             line.fail("'" + key + "' given twice");
         seen.insert(key);
@@ -151,6 +152,16 @@ Params parse_params(const std::string& text, const std::string& source)
         } else if (key == "tuning_dynamics") {
             line.expect(3);
             params.dynamics.push_back({line.number_at(1), line.number_at(2), line.number_at(3)});
+        } else if (key == "tap_network") {
+            line.expect(3);
+            params.taps.push_back({line.number_at(1), line.number_at(2), line.number_at(3)});
+        } else if (key == "pump_offset_at") {
+            line.expect(2);
+            params.offset_trim = line.integer_at(1, 0, 15);
+            params.offset_vctrl = line.number_at(2);
+        } else if (key == "pump_offset") {
+            line.expect(2);
+            params.offset_charge.push_back({line.number_at(1), line.number_at(2)});
         } else if (key == "filter") {
             line.expect(4);
             params.filter = {line.number_at(1), line.number_at(2), line.number_at(3), line.number_at(4)};
@@ -223,6 +234,32 @@ Params parse_params(const std::string& text, const std::string& source)
             throw ParamsError(source + ": tuning_dynamics repeats a control voltage");
     }
 
+    // Tap network, optional
+    for (const auto& term : params.taps) {
+        positive(term.tau, "tap_network time constant");
+        if (!(std::abs(term.share) < max_tap_share))
+            throw ParamsError(source + ": tap_network share must lie within +-" + std::to_string(max_tap_share));
+    }
+
+    // Charge against phase offset, optional, both signs
+    if (!params.offset_charge.empty() || seen.count("pump_offset_at")) {
+        if (!seen.count("pump_offset_at") || params.offset_charge.empty())
+            throw ParamsError(source + ": pump_offset needs pump_offset_at and its points");
+        std::sort(params.offset_charge.begin(), params.offset_charge.end(),
+                  [](const OffsetCharge& a, const OffsetCharge& b) { return a.lead < b.lead; });
+        int ahead = 0, behind = 0;
+        for (size_t i = 0; i < params.offset_charge.size(); ++i) {
+            const auto& point = params.offset_charge[i];
+            if (point.lead == 0 || point.charge * point.lead <= 0)
+                throw ParamsError(source + ": pump_offset charge must carry the sign of a nonzero lead");
+            if (i > 0 && point.lead - params.offset_charge[i - 1].lead < 1e-15)
+                throw ParamsError(source + ": pump_offset repeats a lead");
+            (point.lead > 0 ? ahead : behind) += 1;
+        }
+        if (ahead < 2 || behind < 2)
+            throw ParamsError(source + ": pump_offset needs at least two leads of each sign");
+    }
+
     auto sets = admittance_sets(params);
     if (sets.size() < 3)
         throw ParamsError(source + ": admittance needs 3 control voltages, found "
@@ -254,19 +291,34 @@ Params read_params(const std::string& path)
 TuningLag tuning_lag_at(const Params& params, double vtune)
 {
     const auto& points = params.dynamics;
-    if (points.empty())
-        return {};
-    if (vtune <= points.front().vtune)
-        return {points.front().a, points.front().tau};
-    if (vtune >= points.back().vtune)
-        return {points.back().a, points.back().tau};
-    size_t k = 1;
-    while (points[k].vtune < vtune)
-        ++k;
-    const auto& low = points[k - 1];
-    const auto& high = points[k];
-    double share = (vtune - low.vtune) / (high.vtune - low.vtune);
-    return {low.a + share * (high.a - low.a), low.tau + share * (high.tau - low.tau)};
+    TuningLag lag;
+    if (points.empty()) {
+    } else if (vtune <= points.front().vtune) {
+        lag = {points.front().a, points.front().tau, {}};
+    } else if (vtune >= points.back().vtune) {
+        lag = {points.back().a, points.back().tau, {}};
+    } else {
+        size_t k = 1;
+        while (points[k].vtune < vtune)
+            ++k;
+        const auto& low = points[k - 1];
+        const auto& high = points[k];
+        double share = (vtune - low.vtune) / (high.vtune - low.vtune);
+        lag = {low.a + share * (high.a - low.a), low.tau + share * (high.tau - low.tau), {}};
+    }
+
+    // Tap terms of the control voltage measured nearest
+    double nearest = 0;
+    double distance = -1;
+    for (const auto& term : params.taps)
+        if (distance < 0 || std::abs(term.vtune - vtune) < distance) {
+            distance = std::abs(term.vtune - vtune);
+            nearest = term.vtune;
+        }
+    for (const auto& term : params.taps)
+        if (std::abs(term.vtune - nearest) < voltage_tolerance)
+            lag.slow.push_back({term.share, term.tau});
+    return lag;
 }
 
 std::vector<std::vector<AdmittancePoint>> admittance_sets(const Params& params)

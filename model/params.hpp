@@ -44,9 +44,30 @@ struct DynamicsPoint {
     double tau;
 };
 
+// One high-pass term of the taps' slow networks: the tuning gain falls by
+// share once vtune has moved for longer than tau
+struct TapTerm {
+    double vtune;
+    double share;
+    double tau;
+};
+
+struct SlowTerm {
+    double share;
+    double tau;
+};
+
 struct TuningLag {
     double a   = 1;
     double tau = 0;
+    std::vector<SlowTerm> slow;
+};
+
+// Charge a transistor run of detector and pump delivers over one cycle with
+// the reference lead ahead of fb, less the charge of an aligned cycle
+struct OffsetCharge {
+    double lead;
+    double charge;
 };
 
 struct FilterValues {
@@ -74,6 +95,10 @@ struct Params {
     std::vector<AdmittancePoint>             admittance;
     std::vector<ChargePoint>                 pump_charge;
     std::vector<DynamicsPoint>               dynamics;
+    std::vector<TapTerm>                     taps;
+    std::vector<OffsetCharge>                offset_charge;
+    int                                      offset_trim  = -1;
+    double                                   offset_vctrl = 0;
 
     double ref_period() const { return 1.0 / f_ref; }
     double mid_control() const { return 0.5 * (window_low + window_high); }
@@ -82,7 +107,8 @@ struct Params {
 Params read_params(const std::string& path);
 Params parse_params(const std::string& text, const std::string& source);
 
-// Tuning dynamics at vtune, linear between the points and held at the ends
+// Tuning dynamics at vtune, linear between the points and held at the ends,
+// with the tap terms measured nearest vtune
 TuningLag tuning_lag_at(const Params& params, double vtune);
 
 // Admittance points grouped by control voltage, lowest first

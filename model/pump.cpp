@@ -11,7 +11,8 @@ namespace loopsim {
 
 namespace {
 
-const int reference_trim = 8;
+const int    reference_trim = 8;
+const double small_lead     = 100e-12;   // reach of the small-signal slope
 
 }  // namespace
 
@@ -27,6 +28,47 @@ Pump::Pump(const Params& params) : vdd_(params.vdd), overlap_(params.pfd_reset)
         charge_volts_.push_back(point.vctrl);
         charge_.push_back(point.charge);
     }
+
+    // Offset table as ratios to the table current of its own trim and vctrl
+    if (params.offset_charge.empty())
+        return;
+    PumpCurrents measured = currents(params.offset_trim, params.offset_vctrl);
+    double moment = 0;
+    double weight = 0;
+    for (const auto& point : params.offset_charge) {
+        double side = point.lead > 0 ? measured.up : measured.down;
+        offset_leads_.push_back(point.lead);
+        offset_ratios_.push_back(point.charge / (side * point.lead));
+        if (std::abs(point.lead) <= small_lead * (1 + 1e-9)) {
+            moment += point.lead * point.charge;
+            weight += point.lead * point.lead;
+        }
+    }
+    if (weight > 0)
+        small_ratio_ = moment / weight / (0.5 * (measured.up + measured.down));
+}
+
+double Pump::offset_correction(int trim, double vctrl, double lead) const
+{
+    if (offset_leads_.empty() || lead == 0)
+        return 0.0;
+
+    // Ratio held at the outer points and at the smallest lead of each sign
+    std::vector<double> leads;
+    std::vector<double> ratios;
+    for (size_t k = 0; k < offset_leads_.size(); ++k)
+        if ((offset_leads_[k] > 0) == (lead > 0)) {
+            leads.push_back(std::abs(offset_leads_[k]));
+            ratios.push_back(offset_ratios_[k]);
+        }
+    if (leads.front() > leads.back()) {
+        std::reverse(leads.begin(), leads.end());
+        std::reverse(ratios.begin(), ratios.end());
+    }
+    double ratio = linear(leads, ratios, std::clamp(std::abs(lead), leads.front(), leads.back()));
+    PumpCurrents now = currents(trim, vctrl);
+    double side = lead > 0 ? now.up : now.down;
+    return (ratio - 1) * side * lead;
 }
 
 PumpCurrents Pump::currents(int trim, double vctrl) const
