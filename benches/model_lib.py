@@ -39,6 +39,18 @@ FINE_NEIGHBOURS = 0                    # bands either side of those reaching the
 GAIN_HALF_SPAN  = 0.025                # loopsim's K_VCO is the secant over 50 mV about the judged point
 DETECTOR_KEYS   = ("pfd_reset_s", "pfd_delay_s", "wide_sample_s")
 
+TAPS_DECK       = os.path.join(os.path.dirname(os.path.abspath(__file__)), "model_taps.sp")
+TAP_COUNT       = 3
+TAP_FIT_HZ      = (10e3, 30e6)         # tap response fitted over this span; the 60 ns step covers the rest
+TAP_TERMS       = 3
+TAP_TAUS        = tuple(10 ** (-8.7 + 0.1 * k) for k in range(43))   # 2 ns to 30 us
+TAP_SUM_SPREAD  = 0.2                  # summed tap gains against the map's slope
+CHARGE_DECK     = os.path.join(os.path.dirname(os.path.abspath(__file__)), "model_charge.sp")
+OFFSET_LEADS    = (0, 0, 0, 20e-12, -20e-12, 50e-12, -50e-12, 100e-12, -100e-12, 200e-12, -200e-12,
+                   500e-12, -500e-12, 1e-9, -1e-9)
+OFFSET_ALIGNED  = 2                    # cycle of no offset, after two settling cycles
+MIM_F_PER_UM2   = 2.02e-15             # cap_mim_m3_1 area density, perimeter included at 30 um sides
+
 
 BenchError = spice.BenchError
 
@@ -303,6 +315,152 @@ def measure_dynamics(run_dir, header, netlist, vdd, band, points=3):
     return rows
 
 
+# ============================================================================
+# Slow tap network
+# ============================================================================
+def band_levels(band, vdd):
+    return {f"band{k}": vdd if (band >> k) & 1 else 0.0 for k in range(4)}
+
+
+def parse_taps(log):
+    """{case: (vt1, vt2, vt3)} of the four TAPS lines of a tap deck's log."""
+    found = vco_lib.read_echo(log, "TAPS", TAP_COUNT + 1, keys=1, fields=TAP_COUNT)
+    return {case: tuple(values) for case, values in found.items()}
+
+
+def tap_gains(taps, freqs):
+    """Pull of each tap on the frequency, Hz/V, from the operating points and
+    frequencies of the unpulled case 0 and one pull a tap (cases 1 to 3).
+
+    Each pull moves every tap a little through the ladder, so the gains solve
+    freq_j - freq_0 = -sum_i K_i (tap_ij - tap_i0) for the three pulls.
+    """
+    if sorted(taps) != list(range(TAP_COUNT + 1)) or len(freqs) != TAP_COUNT + 1:
+        raise BenchError("tap pulls need cases 0 to 3 with a frequency each")
+    moves = [[taps[j][i] - taps[0][i] for i in range(TAP_COUNT)] for j in range(1, TAP_COUNT + 1)]
+    shifts = [-(freqs[j] - freqs[0]) for j in range(1, TAP_COUNT + 1)]
+    for j, move in enumerate(moves, 1):
+        if abs(move[j - 1]) < 5e-3:
+            raise BenchError(f"pull {j} moved its tap by {move[j - 1] * 1e3:.2f} mV only")
+    return vco_lib.solve(moves, shifts)
+
+
+def tap_response(rows, gains):
+    """[(freq, deficit)]: the share of the DC tuning gain that the taps take back
+    at each frequency, sum K_i T_i(f) over sum K_i, with T_i the complex
+    transfer from vtune to tap i."""
+    total = sum(gains)
+    if not total > 0:
+        raise BenchError(f"tap gains {gains} do not add to a positive K_VCO")
+    out = []
+    for freq, *parts in rows:
+        if len(parts) != 2 * TAP_COUNT:
+            raise BenchError("tap transfer row without its three taps")
+        deficit = sum(k * complex(parts[2 * i], parts[2 * i + 1]) for i, k in enumerate(gains)) / total
+        out.append((freq, deficit))
+    return out
+
+
+def fit_taps(response, taus=TAP_TAUS, terms=TAP_TERMS):
+    """[(share, tau)] of sum share s tau / (1 + s tau) nearest the complex
+    deficit in least squares over the grid of time constants, and the rms
+    misfit over the largest |deficit|."""
+    import itertools
+    if len(response) < 2 * terms:
+        raise BenchError(f"{len(response)} tap response points for {terms} terms")
+    largest = max(abs(d) for _, d in response)
+    if not largest > 0:
+        raise BenchError("the taps do not follow vtune at all")
+    best = None
+    columns = {}
+    for tau in taus:
+        column = [2j * math.pi * f * tau / (1 + 2j * math.pi * f * tau) for f, _ in response]
+        columns[tau] = [c.real for c in column] + [c.imag for c in column]
+    target = [d.real for _, d in response] + [d.imag for _, d in response]
+    for chosen in itertools.combinations(taus, terms):
+        try:
+            shares, residual = vco_lib.least_squares([columns[tau] for tau in chosen], target)
+        except vco_lib.BenchError:
+            continue
+        if best is None or residual < best[0]:
+            best = (residual, list(zip(shares, chosen)))
+    if best is None:
+        raise BenchError("no tap fit")
+    misfit = math.sqrt(best[0] / len(response)) / largest
+    return best[1], misfit
+
+
+def measure_taps(run_dir, header, netlist, vdd, band, vtune):
+    """Tap network of one band at one control voltage: each tap's pull on the
+    frequency, the taps' .ac transfer from vtune, and the fitted terms."""
+    folder = subfolder(run_dir, f"taps_{vtune:.3f}")
+    with open(os.path.join(folder, "kit_cells.spice"), "w") as out:
+        out.write(spice.kit_cells(("sky130_fd_sc_hd__buf_2",)))
+    values = {"vdd": vdd, "vtune": round(vtune, 4), **band_levels(band, vdd)}
+    deck = spice.write_deck(TAPS_DECK, folder, values, header, netlist)
+    log = step(f"tap network, band {band} at {vtune:.3f} V", lambda: vco_lib.run_ngspice(deck, deck.with_suffix(".log")))
+    taps = parse_taps(log)
+    freqs = []
+    for case in range(TAP_COUNT + 1):
+        wave = os.path.join(folder, f"pull_{case}.txt")
+        vco_lib.check_wave(wave, vco_lib.T_STOP)
+        freqs.append(vco_lib.frequency(wave))
+    gains = tap_gains(taps, freqs)
+    columns = vco_lib.read_columns(os.path.join(folder, "taps_ac.txt"),
+                                   ["frequency"] + [f"t{i}_{p}" for i in range(1, 4) for p in ("re", "im")])
+    rows = [row for row in zip(*columns) if TAP_FIT_HZ[0] * 0.999 <= row[0] <= TAP_FIT_HZ[1] * 1.001]
+    if not rows or rows[0][0] > 16e3:
+        raise BenchError("the tap transfer does not reach down to 16 kHz")
+    terms, misfit = fit_taps(tap_response(rows, gains))
+    return {"vtune": round(vtune, 4), "gains": gains, "terms": terms, "misfit": misfit}
+
+
+# ============================================================================
+# Pump charge against phase offset
+# ============================================================================
+def mim_side(capacitance):
+    """Side of a square cap_mim_m3_1 of the given capacitance, um."""
+    if not capacitance > 0:
+        raise BenchError(f"no capacitance for the vtune load: {capacitance!r}")
+    return math.sqrt(capacitance / MIM_F_PER_UM2)
+
+
+def parse_offset_charge(log, leads=OFFSET_LEADS, aligned=OFFSET_ALIGNED):
+    """[(lead, charge less the aligned cycle's)] from the CHARGE lines."""
+    measured = range(aligned, len(leads))
+    found = vco_lib.read_echo(log, "CHARGE", len(measured), keys=1)
+    if sorted(found) != list(measured):
+        raise BenchError("charge cycles missing from the log")
+    base = found[aligned]
+    rows = [(leads[k], found[k] - base) for k in measured if leads[k] != 0]
+    for lead, charge in rows:
+        if charge * lead <= 0:
+            raise BenchError(f"a lead of {lead * 1e12:.0f} ps delivered {charge:.3e} C, the wrong way")
+    return rows
+
+
+def measure_offset_charge(run_dir, header, netlist, vdd, vctrl, trim, capacitance):
+    """Charge of detector, pump and filter for each lead of the reference, at
+    one trim and vctrl, with the oscillator's vtune capacitance as C3."""
+    folder = subfolder(run_dir, "offset_charge")
+    with open(os.path.join(folder, "kit_cells.spice"), "w") as out:
+        out.write(spice.kit_cells(("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1")))
+    values = {"vdd": vdd, "vctrl": round(vctrl, 4), "c3side": round(mim_side(capacitance), 2)}
+    values.update({f"trim{k}": vdd if (trim >> k) & 1 else 0.0 for k in range(4)})
+    values.update({f"lead{k}": f"{lead * 1e12:g}p" for k, lead in enumerate(OFFSET_LEADS)})
+    deck = spice.write_deck(CHARGE_DECK, folder, values, header, netlist)
+    log = step(f"charge against phase offset, trim {trim} at {vctrl:.3f} V",
+               lambda: vco_lib.run_ngspice(deck, deck.with_suffix(".log")))
+    match = re.search(r"^START (\S+)$", log, re.M)
+    try:
+        start = float(match.group(1))
+    except (AttributeError, ValueError):
+        raise BenchError("no vctrl at the first edge in the offset charge log")
+    if abs(start - vctrl) > pump_lib.HOLD_TOL:
+        raise BenchError(f"vctrl {start:.4f} V at the first edge, {vctrl:.4f} V set")
+    return {"trim": trim, "vctrl": round(vctrl, 4), "rows": parse_offset_charge(log)}
+
+
 def settled_difference(settled_hz, map_hz):
     """Settled minus mapped frequency, MHz."""
     if not (settled_hz > 0 and map_hz > 0):
@@ -332,7 +490,7 @@ def number(value, what):
 
 
 def format_params(corner, vdd, temp, tuning, admittance, pump, charge, filter_rc, detector,
-                  locking, dynamics):
+                  locking, dynamics, taps, offset):
     """Text of the parameter file, checked for completeness."""
     low, _, high = window(vdd)
     for band in BANDS:
@@ -397,15 +555,38 @@ def format_params(corner, vdd, temp, tuning, admittance, pump, charge, filter_rc
         if not (0 < share <= 1 and tau > 0):
             raise BenchError(f"tuning step at {vtune} V gives a = {share}, tau = {tau} s")
         lines.append(f"tuning_dynamics {vtune:.4f} {share:.6f} {tau:.6e}")
+    if not taps or not all(network.get("terms") for network in taps):
+        raise BenchError("no tap network")
+    for network in taps:
+        lines += ["", f"# vtune_v share tau_s, band {locking}, taps' slow networks, gains "
+                  + " ".join(f"{number(k, 'tap gain') / 1e6:.2f}" for k in network["gains"]) + " MHz/V, "
+                  f"fit misfit {network['misfit'] * 100:.1f} %"]
+        for share, tau in network["terms"]:
+            share, tau = number(share, "tap share"), number(tau, "tap time constant")
+            if not (abs(share) < 0.5 and tau > 0):
+                raise BenchError(f"tap term share {share}, tau {tau} s")
+            lines.append(f"tap_network   {network['vtune']:.4f} {share:.6f} {tau:.6e}")
+    rows = offset.get("rows") if offset else None
+    if not rows or sum(1 for lead, _ in rows if lead > 0) < 2 or sum(1 for lead, _ in rows if lead < 0) < 2:
+        raise BenchError("the offset charge needs two leads of each sign")
+    lines += ["", "# trim vctrl_v, then lead_s q_c less the aligned cycle's, + into vctrl",
+              f"pump_offset_at {int(offset['trim'])} {number(offset['vctrl'], 'offset vctrl'):.4f}"]
+    for lead, q in sorted(rows):
+        lead, q = number(lead, "lead"), number(q, "offset charge")
+        if lead * q <= 0:
+            raise BenchError(f"lead {lead} s delivered {q} C")
+        lines.append(f"pump_offset   {lead:.4e} {q:.6e}")
     return "\n".join(lines) + "\n"
 
 
 def read_params(path):
     """The records of a parameter file, as written by format_params."""
-    params = {"tuning": {}, "admittance": [], "pump": {}, "pump_charge": {}, "tuning_dynamics": []}
+    params = {"tuning": {}, "admittance": [], "pump": {}, "pump_charge": {}, "tuning_dynamics": [],
+              "tap_network": [], "pump_offset": []}
     sizes = {"corner": 1, "vdd": 1, "temp": 1, "f_ref": 1, "n_div": 1, "window": 2,
              "tuning": 3, "admittance": 4, "pump": 4, "pump_charge": 2, "filter": 4,
-             "pfd_reset_s": 1, "pfd_delay_s": 1, "wide_sample_s": 1, "tuning_dynamics": 3}
+             "pfd_reset_s": 1, "pfd_delay_s": 1, "wide_sample_s": 1, "tuning_dynamics": 3,
+             "tap_network": 3, "pump_offset_at": 2, "pump_offset": 2}
     if not os.path.isfile(path):
         raise BenchError(f"{path} is missing")
     with open(path) as source:
@@ -422,7 +603,7 @@ def read_params(path):
             values = [number(field, f"{path}:{count}") for field in fields]
             if key == "tuning":
                 params[key][(int(values[0]), values[1])] = values[2]
-            elif key in ("admittance", "tuning_dynamics"):
+            elif key in ("admittance", "tuning_dynamics", "tap_network", "pump_offset"):
                 params[key].append(tuple(values))
             elif key == "pump":
                 params[key][(int(values[0]), values[1])] = (values[2], values[3])
@@ -436,6 +617,55 @@ def read_params(path):
     return params
 
 
+def target_vtune(tuning, band, vdd, target=TARGET_HZ):
+    """Control voltage at which a band's map crosses the target, between the
+    two points that bracket it inside mid control +- 0.25 V, or mid control
+    when the band does not reach it there."""
+    _, mid, _ = window(vdd)
+    points = sorted((v, f) for (b, v), f in tuning.items() if b == band and abs(v - mid) <= MAP_SPAN + 1e-6)
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if min(f0, f1) <= target <= max(f0, f1) and f1 != f0:
+            return round(v0 + (target - f0) * (v1 - v0) / (f1 - f0), 4)
+    return mid
+
+
+def load_capacitance(admittance, vtune, freq=1e6):
+    """vtune capacitance at the admittance voltage nearest vtune, at freq."""
+    if not admittance:
+        raise BenchError("no admittance rows")
+    nearest = min({row[0] for row in admittance}, key=lambda v: abs(v - vtune))
+    rows = [row for row in admittance if row[0] == nearest]
+    return min(rows, key=lambda row: abs(math.log(row[1] / freq)))[3]
+
+
+def tap_check(tuning, band, vtune, gains):
+    """The taps' summed pull against the map's secant about vtune, as a ratio."""
+    points = sorted((v, f) for (b, v), f in tuning.items() if b == band)
+    below = [p for p in points if p[0] <= vtune + 1e-6]
+    above = [p for p in points if p[0] > vtune + 1e-6]
+    if not below or not above:
+        raise BenchError(f"band {band} has no map points either side of {vtune} V")
+    (v0, f0), (v1, f1) = below[-1], above[0]
+    slope = (f1 - f0) / (v1 - v0)
+    ratio = sum(gains) / slope
+    if abs(ratio - 1) > TAP_SUM_SPREAD:
+        raise BenchError(f"tap pulls add to {sum(gains) / 1e6:.1f} MHz/V against the map's {slope / 1e6:.1f} MHz/V")
+    return ratio
+
+
+def logic_trim():
+    """Trim entry the logic applies after its search, read from loopsim's Verilated logic."""
+    if not os.path.isfile(LOOPSIM):
+        raise BenchError(f"{LOOPSIM} is missing; run make model")
+    result = subprocess.run([LOOPSIM, "trim"], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("loopsim trim: " + (result.stderr.strip() or "no message"))
+    trim = parse_figures(result.stdout, ["trim"])["trim"]
+    if trim != int(trim) or not 0 <= trim <= 15:
+        raise BenchError(f"loopsim trim gave {trim}")
+    return int(trim)
+
+
 def write_params(run_dir, header, netlist, vdd, corner, temp, bands=None, lag_points=3, known=None,
                  charge_points=PUMP_POINTS):
     """Measure every block loopsim takes at this corner and write params.txt.
@@ -446,7 +676,9 @@ def write_params(run_dir, header, netlist, vdd, corner, temp, bands=None, lag_po
     +- 25 mV as well (measure_tuning). known holds map points already
     measured on the same deck. lag_points is 3 for the tuning step at mid
     control and mid control +- 0.25 V, or 1 for mid control alone.
-    charge_points sets the net charge's points over the window.
+    charge_points sets the net charge's points over the window. The tap
+    network and the charge against phase offset are taken in the locking
+    band at its target voltage, the latter at the trim the logic applies.
     """
     run_dir = os.path.abspath(run_dir)
     os.makedirs(run_dir, exist_ok=True)
@@ -454,13 +686,20 @@ def write_params(run_dir, header, netlist, vdd, corner, temp, bands=None, lag_po
 
     tuning = measure_tuning(run_dir, header, netlist, vdd, bands, known)
     locking = nearest_band(tuning, mid)
+    lock_vtune = target_vtune(tuning, locking, vdd)
     admittance = measure_admittance(run_dir, header, netlist, vdd, locking)
     pump, charge, detector = measure_pump(run_dir, header, netlist, vdd, charge_points)
     filter_rc = measure_filter(run_dir, header, netlist, vdd)
     dynamics = measure_dynamics(run_dir, header, netlist, vdd, locking, lag_points)
+    taps = measure_taps(run_dir, header, netlist, vdd, locking, lock_vtune)
+    ratio = tap_check(tuning, locking, lock_vtune, taps["gains"])
+    print(f"tap pulls add to {ratio:.3f} of the map's slope, fit misfit {taps['misfit'] * 100:.1f} %",
+          file=sys.stderr, flush=True)
+    offset = measure_offset_charge(run_dir, header, netlist, vdd, lock_vtune, logic_trim(),
+                                   load_capacitance(admittance, lock_vtune))
 
     text = format_params(corner, vdd, temp, tuning, admittance, pump, charge, filter_rc,
-                         detector, locking, dynamics)
+                         detector, locking, dynamics, [taps], offset)
     path = os.path.join(run_dir, "params.txt")
     with open(path, "w") as out:
         out.write(text)
@@ -634,7 +873,10 @@ def self_test():
     admittance = [(v, f, 1e-6 * f / 1e8, 0.8e-12) for v in window(1.8) for f in ADMITTANCE_HZ]
     detector = {"pfd_reset_s": 2.2e-10, "pfd_delay_s": 2.7e-10, "wide_sample_s": 5e-10}
     dynamics = [(0.65, 0.72, 3.1e-8), (0.9, 0.78, 2.4e-8), (1.15, 0.85, 1.8e-8)]
-    args = ("typical", 1.8, 27, tuning, admittance, pump, charge, design, detector, 8, dynamics)
+    taps = [{"vtune": 0.9, "gains": [1e7, 7e7, 6e7], "terms": [(0.02, 2e-6), (-0.01, 4e-9)], "misfit": 0.02}]
+    offset = {"trim": 9, "vctrl": 0.9, "rows": [(2e-11, 1.4e-14), (-2e-11, -1.45e-14), (1e-9, 6.5e-13),
+                                                (-1e-9, -6.3e-13)]}
+    args = ("typical", 1.8, 27, tuning, admittance, pump, charge, design, detector, 8, dynamics, taps, offset)
     three = {v: charge[v] for v in pump_points(1.8, 3)} if set(pump_points(1.8, 3)) <= set(charge) else None
     check(three is not None and "pump_charge" in format_params(*args[:6], three, *args[7:]), "three charge points")
     two = dict(list(charge.items())[:2])
@@ -676,11 +918,72 @@ def self_test():
                                  {k: v for k, v in pump.items() if k[0] != 4}, *args[6:]), "missing trim")
     raises(lambda: format_params(*args[:5], {**pump, (2, 0.45): (-1e-4, 1e-4)}, *args[6:]),
            "negative up current")
-    raises(lambda: format_params(*args[:8], {"pfd_reset_s": 2e-10, "pfd_delay_s": 3e-10}, 8, dynamics),
+    raises(lambda: format_params(*args[:8], {"pfd_reset_s": 2e-10, "pfd_delay_s": 3e-10}, 8, dynamics, taps, offset),
            "missing wide sample")
-    raises(lambda: format_params(*args[:10], []), "no tuning dynamics")
-    raises(lambda: format_params(*args[:10], [(0.9, 1.3, 2.4e-8)]), "tuning step a above 1")
-    raises(lambda: format_params(*args[:10], [(0.9, 0.78, -2.4e-8)]), "negative tuning step tau")
+    raises(lambda: format_params(*args[:10], [], *args[11:]), "no tuning dynamics")
+    raises(lambda: format_params(*args[:10], [(0.9, 1.3, 2.4e-8)], *args[11:]), "tuning step a above 1")
+    raises(lambda: format_params(*args[:10], [(0.9, 0.78, -2.4e-8)], *args[11:]), "negative tuning step tau")
+    raises(lambda: format_params(*args[:11], [], offset), "no tap network")
+    raises(lambda: format_params(*args[:12], {**offset, "rows": offset["rows"][:3]}), "one lead behind only")
+    raises(lambda: format_params(*args[:12], {**offset, "rows": [(2e-11, -1e-14)] + offset["rows"]}),
+           "charge against its lead")
+
+    # tap pulls: known gains back from moves that spill into the other taps
+    gains = [1.1e7, 7.4e7, 5.8e7]
+    taps_at = {0: (1.6, 1.2, 0.8), 1: (1.55, 1.145, 0.745), 2: (1.6, 1.26, 0.82), 3: (1.6, 1.22, 0.84)}
+    freqs = [4.0e9 - sum(k * (taps_at[j][i] - taps_at[0][i]) for i, k in enumerate(gains)) for j in range(4)]
+    for got, want in zip(tap_gains(taps_at, freqs), gains):
+        near(got, want, "tap gain", 1e-6)
+    flipped = [2 * freqs[0] - f for f in freqs]
+    check(all(g < 0 for g in tap_gains(taps_at, flipped)), "tap gains keep their sign")
+    raises(lambda: tap_gains({**taps_at, 2: (1.6, 1.2001, 0.8)}, freqs), "pull that moves nothing")
+    raises(lambda: tap_gains({k: v for k, v in taps_at.items() if k != 3}, freqs[:3]), "missing pull")
+    raises(lambda: parse_taps("TAPS 0 1.6 1.2 0.8\nTAPS 1 1.5 1.1 0.7\nTAPS 2 1.6 1.2 0.8\n"), "three TAPS lines")
+    raises(lambda: parse_taps("TAPS 0 1.6 1.2 0.8\nTAPS 1 1.5 1.1 0.7\nTAPS 2 1.6 1.2 0.8\nTAPS 3 1.6 $&tap2 0.8\n"),
+           "failed tap measure")
+    check(parse_taps("TAPS 0 1.6 1.2 0.8\nTAPS 1 1.5 1.1 0.7\nTAPS 2 1.6 1.3 0.8\nTAPS 3 1.6 1.2 0.9\n")[2][1] == 1.3,
+          "tap lines read")
+
+    # tap response: a tap that follows vtune by 3 % takes back its gain's share
+    rows = [(1e6, 0.0, 0.0, 0.0, 0.0, 0.03, 0.0)]
+    near(tap_response(rows, [1e7, 7e7, 6e7])[0][1].real, 0.03 * 6e7 / 1.4e8, "tap response share", 1e-9)
+    raises(lambda: tap_response(rows, [0.0, 0.0, 0.0]), "no tap gain")
+
+    # tap fit: two known terms back from their complex response
+    terms = [(0.025, 1.6e-6), (-0.015, 5e-9)]
+    grid = tuple(sorted({t for _, t in terms} | {1e-7, 2e-8, 3e-5}))
+    response = [(f, sum(d * 2j * math.pi * f * t / (1 + 2j * math.pi * f * t) for d, t in terms))
+                for f in (1e4 * 10 ** (k / 10) for k in range(36))]
+    fitted, misfit = fit_taps(response, grid, terms=2)
+    check(misfit < 1e-6, f"tap fit misfit {misfit}")
+    for (share, tau), (want_share, want_tau) in zip(sorted(fitted, key=lambda t: t[1]), sorted(terms, key=lambda t: t[1])):
+        near(share, want_share, "tap share", 1e-6)
+        check(tau == want_tau, "tap time constant")
+    raises(lambda: fit_taps(response[:3], grid, terms=2), "too few tap points")
+    raises(lambda: fit_taps([(f, 0j) for f, _ in response], grid, terms=2), "taps that do not move")
+
+    # charge against offset, each lead less the aligned cycle's
+    log = "".join(f"CHARGE {k} {3e-15 + 7e-4 * lead:.6e}\n" for k, lead in enumerate(OFFSET_LEADS) if k >= 2)
+    rows = dict(parse_offset_charge(log))
+    near(rows[1e-10], 7e-14, "offset charge ahead", 1e-6)
+    near(rows[-2e-11], -1.4e-14, "offset charge behind", 1e-6)
+    check(0 not in rows and len(rows) == 12, "offset rows leave out the aligned cycles")
+    raises(lambda: parse_offset_charge(log.replace("CHARGE 7 ", "CHARGE 7 -")), "charge against its lead")
+    raises(lambda: parse_offset_charge("\n".join(log.splitlines()[:-1])), "missing charge cycle")
+    raises(lambda: parse_offset_charge(log.replace("CHARGE 5 ", "CHARGE 5 $&charge5 ")), "garbled charge")
+    near(mim_side(2.02e-12), 31.62, "MIM side", 1e-3)
+    raises(lambda: mim_side(0.0), "no capacitance")
+
+    # target voltage of a rising and a falling band
+    rising = {(3, 0.85): 3.99e9, (3, 0.9): 4.01e9, (3, 0.45): 3.9e9, (3, 1.35): 4.1e9}
+    near(target_vtune(rising, 3, 1.8), 0.875, "target voltage, rising")
+    falling = {(3, 0.85): 4.01e9, (3, 0.9): 3.97e9}
+    near(target_vtune(falling, 3, 1.8), 0.8625, "target voltage, falling")
+    check(target_vtune({(3, 0.9): 3.9e9, (3, 0.85): 3.8e9}, 3, 1.8) == 0.9, "no crossing keeps mid control")
+    near(load_capacitance([(0.9, 1e5, 0, 3e-12), (0.9, 1e6, 0, 2.5e-12), (1.35, 1e6, 0, 2e-12)], 1.0), 2.5e-12,
+         "load capacitance at the nearest voltage")
+    near(tap_check(rising, 3, 0.875, [2e8, 1e8, 1e8]), 1.0, "tap sum against the map")
+    raises(lambda: tap_check(rising, 3, 0.875, [1e8, 1e8, 1e8]), "tap sum 25 % low")
     raises(lambda: format_params(*args[:3], {**tuning, (2, 0.9): float("nan")}, *args[4:]),
            "frequency not a number")
 

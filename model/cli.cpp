@@ -275,6 +275,17 @@ int jitter_command(const Options& options, std::ostream& out)
     return 0;
 }
 
+// ----------------------------------------------------------------------------
+// trim
+// ----------------------------------------------------------------------------
+int trim_command(const Options&, std::ostream& out)
+{
+    Logic logic;
+    LogicTables tables = read_tables(logic);
+    out << "trim = " << tables.trim_entry[table_band(tables, tables.target)] << "\n";
+    return 0;
+}
+
 struct Command {
     std::vector<std::string> options;
     std::function<int(const Options&, std::ostream&)> run;
@@ -289,6 +300,7 @@ const std::map<std::string, Command>& commands()
         {"compare",   {{"transistor", "model", "cycles"}, compare_command}},
         {"speed",     {{"params", "runs"}, speed_command}},
         {"jitter",    {{"params", "noise", "out"}, jitter_command}},
+        {"trim",      {{}, trim_command}},
     };
     return table;
 }
@@ -307,7 +319,7 @@ int run_command(const std::vector<std::string>& words, std::ostream& out, std::o
         return found->second.run(options, out);
     } catch (const UsageError& error) {
         err << "loopsim: " << error.what() << "\n"
-            << "usage: loopsim analyse|coldstart|step|compare|speed|jitter --option value ...\n";
+            << "usage: loopsim analyse|coldstart|step|compare|speed|jitter|trim --option value ...\n";
         return 2;
     } catch (const std::exception& error) {
         err << "loopsim: " << error.what() << "\n";

@@ -3,6 +3,7 @@
 // ============================================================================
 #include "analysis.hpp"
 #include "check.hpp"
+#include "pump.hpp"
 #include "cli.hpp"
 #include "oscillator.hpp"
 
@@ -96,7 +97,7 @@ void analysis_tests()
 
     // Lag factor: phase dip of asin((1 - a) / (1 + a)) at 1 / (2 pi tau sqrt(a))
     for (double a : {0.3, 0.7}) {
-        TuningLag lag{a, 40e-9};
+        TuningLag lag{a, 40e-9, {}};
         double deepest = 0;
         double at = 0;
         for (double f = 1e4; f < 1e9; f *= 1.0005) {
@@ -111,6 +112,39 @@ void analysis_tests()
         check::near(at, 1 / (2 * pi * lag.tau * std::sqrt(a)), 1e-3 * at, "lag factor's dip frequency" + name);
         check::near(std::abs(lag_factor(lag, std::complex<double>(0, 2 * pi * 1e3))), 1, 1e-6, "lag factor at DC" + name);
         check::near(std::abs(lag_factor(lag, std::complex<double>(0, 2 * pi * 1e11))), a, 1e-3, "lag factor at HF" + name);
+    }
+
+    // Slow tap terms: the gain falls by the share between the two time constants
+    {
+        TuningLag lag{1.0, 0.0, {{0.04, 2e-6}, {-0.01, 5e-9}}};
+        auto at = [&](double f) { return lag_factor(lag, std::complex<double>(0, 2 * pi * f)); };
+        check::near(std::abs(at(1e2)), 1, 1e-3, "tap terms leave DC alone");
+        check::near(std::abs(at(3e6)), 0.96, 3e-3, "tap terms take their share in the loop band");
+        check::near(std::abs(at(1e11)), 0.97, 1e-3, "tap terms at HF");
+        check::near(effective_vtune(lag, 1.0, 0.0, {0.9, 0.95}), 1.0 - 0.04 * 0.1 + 0.01 * 0.05, 1e-12,
+                    "effective vtune from the lagged tap states");
+        check::fails([&] { effective_vtune(lag, 1.0, 0.0, {0.9}); }, "one lagged state short fails");
+    }
+
+    // Charge against offset: a pump that delivers 90 % at 1 ns and all at 20 ps
+    {
+        Params charged = read_params(check::synthetic);
+        Pump plain(charged);
+        PumpCurrents at = plain.currents(8, 0.9);
+        charged.offset_trim = 8;
+        charged.offset_vctrl = 0.9;
+        charged.offset_charge = {{-1e-9, -0.9e-9 * at.down}, {-2e-11, -2e-11 * at.down},
+                                 {2e-11, 2e-11 * at.up}, {1e-9, 0.9e-9 * at.up}};
+        Pump pump(charged);
+        check::near(pump.offset_correction(8, 0.9, 1e-9), -0.1e-9 * at.up, 1e-20, "offset correction ahead");
+        check::near(pump.offset_correction(8, 0.9, -1e-9), 0.1e-9 * at.down, 1e-20, "offset correction behind");
+        check::near(pump.offset_correction(8, 0.9, 5e-12), 0, 1e-20, "no correction below the smallest lead");
+        check::near(pump.offset_correction(8, 0.9, 2e-9), -0.2e-9 * at.up, 1e-20, "ratio held past the last lead");
+        check::near(pump.small_signal_ratio(), 1, 1e-9, "small-signal slope from the small leads only");
+        check::near(plain.offset_correction(8, 0.9, 1e-9), 0, 0, "no correction without the table");
+        charged.offset_charge[1].charge *= 0.5;
+        charged.offset_charge[2].charge *= 0.5;
+        check::near(Pump(charged).small_signal_ratio(), 0.5, 1e-9, "halved small-lead charge halves the slope");
     }
 
     // Half-count and band pick
@@ -133,9 +167,13 @@ void analysis_tests()
     check::that(plain["bw3db_min_mhz"] > 1.4 * plain["bw_min_mhz"], "closed-loop -3 dB above the crossover");
     std::istringstream lines(check::read_file(report));
     int judged = 0;
-    for (std::string line; std::getline(lines, line);)
+    int targets = 0;
+    for (std::string line; std::getline(lines, line);) {
         judged += line.rfind("band ", 0) == 0;
-    check::that(judged == 16 + 4, "report holds 16 mid points and 4 lock-window points");
+        targets += line.find("freq_ghz 4.00000") != std::string::npos;
+    }
+    check::that(judged == 16 + 4 + 2, "report holds 16 mid points, 4 lock-window points and 2 target points");
+    check::that(targets == 2, "both reaching bands judged at 4.0 GHz");
 
     // Tuning that lags vtune lowers the crossover and the margin
     Params lagging = read_params(check::synthetic);

@@ -108,7 +108,7 @@ void filter_tests()
     small.ca = 1e-15;
     Filter stepped(quick, small, 1.0, 0.92);
     stepped.set_all(0.9);
-    TuningLag lag{0.7, 30e-9};
+    TuningLag lag{0.7, 30e-9, {}};
     stepped.set_lag(lag.tau);
     stepped.set_preset(true);
     const double gain = 140e6;

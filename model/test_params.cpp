@@ -111,4 +111,34 @@ void params_tests()
     check::near(curve.value(-1), 0, 0, "cubic held flat below its points");
     MonotoneCubic straight({0, 1, 2}, {1, 3, 5});
     check::near(straight.slope(0.7), 2, 1e-12, "cubic slope of a straight line");
+
+    // Tap network and charge against offset
+    std::string slow = "tap_network 0.9 0.03 2e-6\ntap_network 0.9 -0.01 4e-9\ntap_network 1.1 0.05 1e-6\n";
+    Params tapped = parse_params(check::read_file(check::synthetic) + slow, "taps");
+    TuningLag lag = tuning_lag_at(tapped, 0.95);
+    check::that(lag.slow.size() == 2, "tap terms of the nearest control voltage");
+    check::near(lag.slow[0].share, 0.03, 1e-12, "tap share read");
+    check::that(tuning_lag_at(tapped, 1.05).slow.size() == 1, "tap terms above taken from 1.1 V");
+    check::that(tuning_lag_at(read_params(check::synthetic), 0.9).slow.empty(), "no tap terms without the records");
+    check::fails([] { parse_params(check::read_file(check::synthetic) + "tap_network 0.9 0.03 -2e-6\n", "t"); },
+                 "negative tap time constant fails");
+    check::fails([] { parse_params(check::read_file(check::synthetic) + "tap_network 0.9 0.7 2e-6\n", "t"); },
+                 "tap share beyond 0.5 fails");
+    check::fails([] { parse_params(check::read_file(check::synthetic) + "tap_network 0.9 0.03\n", "t"); },
+                 "short tap record fails");
+
+    std::string offset = "pump_offset_at 8 0.9\npump_offset 2e-11 9e-15\npump_offset -2e-11 -9e-15\n"
+                         "pump_offset 1e-9 4e-13\npump_offset -1e-9 -4e-13\n";
+    Params charged = parse_params(check::read_file(check::synthetic) + offset, "offset");
+    check::that(charged.offset_charge.size() == 4 && charged.offset_trim == 8, "offset charge read");
+    check::near(charged.offset_charge.front().lead, -1e-9, 1e-21, "offset charge sorted by lead");
+    check::fails([&] { parse_params(check::read_file(check::synthetic) + offset.substr(offset.find('\n') + 1), "o"); },
+                 "offset charge without its trim fails");
+    check::fails([] { parse_params(check::read_file(check::synthetic)
+                                   + "pump_offset_at 8 0.9\npump_offset 2e-11 9e-15\npump_offset 1e-9 4e-13\n", "o"); },
+                 "offset charge of one sign fails");
+    check::fails([] { parse_params(check::read_file(check::synthetic)
+                                   + "pump_offset_at 8 0.9\npump_offset 2e-11 -9e-15\npump_offset -2e-11 -9e-15\n"
+                                   + "pump_offset 1e-9 4e-13\npump_offset -1e-9 -4e-13\n", "o"); },
+                 "offset charge against its lead fails");
 }
