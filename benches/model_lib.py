@@ -653,6 +653,25 @@ def tap_check(tuning, band, vtune, gains):
     return ratio
 
 
+def scale_offset(text, gain):
+    """Parameter file text with the charge against phase offset scaled by gain,
+    to go with pump currents scaled alike."""
+    if not gain > 0:
+        raise BenchError(f"offset charge scale {gain} is not positive")
+    lines, scaled = [], 0
+    for line in text.splitlines():
+        fields = line.split("#")[0].split()
+        if fields and fields[0] == "pump_offset":
+            if len(fields) != 3:
+                raise BenchError(f"unparsed pump_offset line '{line}'")
+            line = f"pump_offset   {number(fields[1], 'lead'):.4e} {number(fields[2], 'offset charge') * gain:.6e}"
+            scaled += 1
+        lines.append(line)
+    if not scaled:
+        raise BenchError("the parameter file has no pump_offset line")
+    return "\n".join(lines) + "\n"
+
+
 def logic_trim():
     """Trim entry the logic applies after its search, read from loopsim's Verilated logic."""
     if not os.path.isfile(LOOPSIM):
@@ -927,6 +946,13 @@ def self_test():
     raises(lambda: format_params(*args[:12], {**offset, "rows": offset["rows"][:3]}), "one lead behind only")
     raises(lambda: format_params(*args[:12], {**offset, "rows": [(2e-11, -1e-14)] + offset["rows"]}),
            "charge against its lead")
+
+    scaled = scale_offset(format_params(*args), 1.1)
+    check("pump_offset   1.0000e-09 7.150000e-13" in scaled, "offset charge scaled")
+    check("pump_offset   -2.0000e-11 -1.595000e-14" in scaled, "offset charge scaled behind")
+    raises(lambda: scale_offset("pump_offset 1e-9\n", 1.1), "short pump_offset line")
+    raises(lambda: scale_offset("pump 9 0.9 1e-4 1e-4\n", 1.1), "no pump_offset line")
+    raises(lambda: scale_offset(format_params(*args), 0), "zero offset scale")
 
     # tap pulls: known gains back from moves that spill into the other taps
     gains = [1.1e7, 7.4e7, 5.8e7]

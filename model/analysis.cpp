@@ -218,6 +218,8 @@ Analysis analyse(const Params& params, const LogicTables& tables)
 
     double mid = params.mid_control();
     for (int band = 0; band < 16; ++band) {
+        if (params.mid_only[band])
+            continue;
         judge(band, mid, -1);
         double low = oscillator.frequency(band, params.window_low);
         double high = oscillator.frequency(band, params.window_high);

@@ -29,6 +29,10 @@ std::array<MonotoneCubic, 16> tuning_curves(const Params& params)
             volts.push_back(point.vtune);
             freqs.push_back(point.freq);
         }
+        if (params.mid_only[band]) {
+            volts = {params.window_low, params.window_high};
+            freqs = {freqs.front(), freqs.front()};
+        }
         curves[band] = MonotoneCubic(volts, freqs);
     }
     return curves;

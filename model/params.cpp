@@ -204,10 +204,16 @@ Params parse_params(const std::string& text, const std::string& source)
           && params.window_high < params.vdd))
         throw ParamsError(source + ": window must lie inside 0 to vdd");
 
-    // Tables
+    // Tables. A band mapped at mid control alone is kept for the band
+    // search, and runs flat at that frequency.
     for (int band = 0; band < 16; ++band) {
         auto& points = params.tuning[band];
         sort_by_voltage(points, &TuningPoint::vtune);
+        if (points.size() == 1 && std::abs(points[0].vtune - params.mid_control()) < voltage_tolerance) {
+            params.mid_only[band] = true;
+            positive(points[0].freq, "tuning frequency");
+            continue;
+        }
         check_span(points, &TuningPoint::vtune, params, "tuning of band " + std::to_string(band), source);
         for (const auto& point : points)
             positive(point.freq, "tuning frequency");

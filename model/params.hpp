@@ -91,6 +91,7 @@ struct Params {
     FilterValues filter = {};
 
     std::array<std::vector<TuningPoint>, 16> tuning;
+    std::array<bool, 16>                     mid_only = {};   // mapped at mid control alone
     std::array<std::vector<PumpPoint>, 16>   pump;
     std::vector<AdmittancePoint>             admittance;
     std::vector<ChargePoint>                 pump_charge;

@@ -1,7 +1,9 @@
 // ============================================================================
 // test_params.cpp  tests of the parameter reader and command line
 // ============================================================================
+#include "analysis.hpp"
 #include "check.hpp"
+#include "logic.hpp"
 #include "cli.hpp"
 #include "interpolate.hpp"
 #include "params.hpp"
@@ -111,6 +113,23 @@ void params_tests()
     check::near(curve.value(-1), 0, 0, "cubic held flat below its points");
     MonotoneCubic straight({0, 1, 2}, {1, 3, 5});
     check::near(straight.slope(0.7), 2, 1e-12, "cubic slope of a straight line");
+
+    // A band mapped at mid control alone serves the search and is not judged
+    {
+        std::string text = std::regex_replace(check::read_file(check::synthetic),
+                                              std::regex("tuning +3 +(0\\.450|0\\.675|1\\.125|1\\.350) [^\n]*\n"), "");
+        Params partial = parse_params(text, "partial");
+        check::that(partial.mid_only[3] && partial.tuning[3].size() == 1, "band 3 mapped at mid control only");
+        check::that(!partial.mid_only[4], "band 4 keeps its map");
+        Logic logic;
+        Analysis judged = analyse(partial, read_tables(logic));
+        bool band3 = false;
+        for (const auto& point : judged.points)
+            band3 = band3 || point.band == 3;
+        check::that(!band3 && !judged.points.empty(), "band mapped at mid control alone is not judged");
+        std::string off = std::regex_replace(text, std::regex("(tuning +3 +)0\\.900"), "$010.850");
+        check::fails([&] { parse_params(off, "off"); }, "a single point away from mid control fails");
+    }
 
     // Tap network and charge against offset
     std::string slow = "tap_network 0.9 0.03 2e-6\ntap_network 0.9 -0.01 4e-9\ntap_network 1.1 0.05 1e-6\n";
