@@ -35,17 +35,23 @@ LOOP_CHARGE_POINTS = 3             # net charge at both window ends and mid cont
 # ---------------------------------------------------------------------------
 # Block measurements and the logic's choice
 # ---------------------------------------------------------------------------
-def nearest_bands(work, header, netlist, vdd):
-    """Bands either side of the one nearest the target at mid control, from one
-    short map, and that map as {(band, vtune): freq_hz}."""
+def nearest_band(work, header, netlist, vdd):
+    """Band nearest the target at mid control from one short map, and that map
+    as {(band, vtune): freq_hz}."""
     _, mid, _ = model_lib.window(vdd)
     points = [{"band": band, "vtune": mid} for band in range(16)]
     freqs = vco_lib.tuning_map(str(work / "premap"), header, netlist, vdd, points)
     if len(freqs) != len(points):
         raise BenchError(f"{len(freqs)} frequencies for {len(points)} premap points")
-    nearest = min(range(16), key=lambda band: abs(freqs[band] - F_TARGET))
-    chosen = [band for band in (nearest - 1, nearest, nearest + 1) if 0 <= band <= 15]
-    return chosen, {(band, mid): freqs[band] for band in range(16)}
+    premap = {(band, mid): freqs[band] for band in range(16)}
+    return model_lib.nearest_band(premap, mid), premap
+
+
+def locking_params(work, header, netlist, vdd, corner, temp, band, known):
+    """Parameter file with the one band mapped over the lock region and
+    measured for the step, every other band at mid control alone."""
+    return model_lib.write_params(str(work / "model"), header, netlist, vdd, corner, temp, bands=[band],
+                                  lag_points=1, known=known, charge_points=LOOP_CHARGE_POINTS, others_mid=True)
 
 
 def local_tuning(records, band, vctrl):
@@ -195,21 +201,21 @@ def main():
     runs = Runs(work)
 
     # block measurements at this corner, and the logic's band and trim
-    bands, premap = runs.run("premap", "16 bands at mid control, vco bench deck", 16 * vco_lib.T_STOP,
-                             lambda: nearest_bands(work, header, netlist, vdd))
-    # The map reuses the premap's points. One tuning step at mid control and
-    # the net charge at three points keep the bench short; the model bench
-    # takes three steps and nine points.
-    params = runs.run("params", f"parameter file, bands {bands} at 50 mV steps, tuning step at mid control, "
-                      f"net charge at {LOOP_CHARGE_POINTS} points", 0,
-                      lambda: model_lib.write_params(str(work / "model"), header, netlist, vdd, corner, temp,
-                                                     bands=bands, lag_points=1, known=premap,
-                                                     charge_points=LOOP_CHARGE_POINTS))
+    nearest, premap = runs.run("premap", "16 bands at mid control, vco bench deck", 16 * vco_lib.T_STOP,
+                               lambda: nearest_band(work, header, netlist, vdd))
+    # Only the band nearest the target is mapped over the lock region and
+    # measured for the step. The others keep their premap point, which is all
+    # that loopsim's band search reads. The net charge takes three points and
+    # the tuning step one, against nine and three in the model bench.
+    params = runs.run("params", f"parameter file, band {nearest} over the lock region, the others at mid "
+                      f"control, tuning step, tap network and offset charge at the lock point, net charge at "
+                      f"{LOOP_CHARGE_POINTS} points", 0,
+                      lambda: locking_params(work, header, netlist, vdd, corner, temp, nearest, premap))
     pick = runs.run("coldstart", "loopsim cold start around the logic", 0,
                     lambda: model_lib.loopsim("coldstart", params, ["band", "trim", "vctrl_v", "lock_time_us"]))
     band, trim, model_vctrl = int(pick["band"]), int(pick["trim"]), pick["vctrl_v"]
-    if band not in bands:
-        print(f"# band {band} is outside the finely mapped bands {bands}", file=sys.stderr)
+    if band != nearest:
+        raise BenchError(f"the logic kept band {band}, but band {nearest} was measured as the nearest")
     records = read_records(params)
     tuning = local_tuning(records, band, model_vctrl)
     load = local_load(records, model_vctrl)

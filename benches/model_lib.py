@@ -65,9 +65,10 @@ def window(vdd):
     return low, round((low + high) / 2, 4), high
 
 
-def map_points(vdd, bands=None):
+def map_points(vdd, bands=None, others_mid=False):
     """Every band at both window ends and mid control, the chosen bands also at
-    50 mV steps over mid control +- 0.25 V."""
+    50 mV steps over mid control +- 0.25 V. With others_mid the bands not
+    chosen get mid control alone."""
     low, mid, high = window(vdd)
     fine = set(BANDS if bands is None else bands)
     if not fine or not fine <= set(BANDS):
@@ -75,7 +76,7 @@ def map_points(vdd, bands=None):
     steps = int(round(MAP_SPAN / MAP_STEP))
     points = []
     for band in BANDS:
-        vtunes = {low, mid, high}
+        vtunes = {mid} if others_mid and band not in fine else {low, mid, high}
         if band in fine:
             vtunes |= {round(mid + k * MAP_STEP, 4) for k in range(-steps, steps + 1)}
         points += [{"band": band, "vtune": vtune} for vtune in sorted(vtunes)]
@@ -235,7 +236,7 @@ def map_run(run_dir, name, header, netlist, vdd, points, what):
     return {(p["band"], p["vtune"]): f for p, f in zip(points, freqs)}
 
 
-def measure_tuning(run_dir, header, netlist, vdd, bands=None, known=None):
+def measure_tuning(run_dir, header, netlist, vdd, bands=None, known=None, others_mid=False):
     """{(band, vtune): freq_hz} over the map points.
 
     With a list of bands, one run maps those at 50 mV steps and the others at
@@ -248,7 +249,7 @@ def measure_tuning(run_dir, header, netlist, vdd, bands=None, known=None):
     """
     if bands is not None:
         known = dict(known or {})
-        points = [p for p in map_points(vdd, bands) if (p["band"], p["vtune"]) not in known]
+        points = [p for p in map_points(vdd, bands, others_mid) if (p["band"], p["vtune"]) not in known]
         return {**known, **map_run(run_dir, "map", header, netlist, vdd, points, "tuning map")}
     if known:
         raise BenchError("known map points serve a map of chosen bands only")
@@ -492,10 +493,11 @@ def number(value, what):
 def format_params(corner, vdd, temp, tuning, admittance, pump, charge, filter_rc, detector,
                   locking, dynamics, taps, offset):
     """Text of the parameter file, checked for completeness."""
-    low, _, high = window(vdd)
+    low, mid, high = window(vdd)
     for band in BANDS:
         count = sum(1 for b, _ in tuning if b == band)
-        if count < 3:
+        mid_only = count == 1 and any(b == band and abs(v - mid) < 1e-4 for b, v in tuning)
+        if count < 3 and not mid_only:
             raise BenchError(f"band {band} has {count} tuning points")
     for trim in TRIMS:
         count = sum(1 for t, _ in pump if t == trim)
@@ -686,7 +688,7 @@ def logic_trim():
 
 
 def write_params(run_dir, header, netlist, vdd, corner, temp, bands=None, lag_points=3, known=None,
-                 charge_points=PUMP_POINTS):
+                 charge_points=PUMP_POINTS, others_mid=False):
     """Measure every block loopsim takes at this corner and write params.txt.
 
     bands selects the bands mapped at 50 mV steps, and the others get both
@@ -698,13 +700,17 @@ def write_params(run_dir, header, netlist, vdd, corner, temp, bands=None, lag_po
     charge_points sets the net charge's points over the window. The tap
     network and the charge against phase offset are taken in the locking
     band at its target voltage, the latter at the trim the logic applies.
+    With others_mid the bands not in bands keep their mid-control point from
+    known alone, which serves loopsim's band search and nothing else.
     """
     run_dir = os.path.abspath(run_dir)
     os.makedirs(run_dir, exist_ok=True)
     _, mid, _ = window(vdd)
 
-    tuning = measure_tuning(run_dir, header, netlist, vdd, bands, known)
+    tuning = measure_tuning(run_dir, header, netlist, vdd, bands, known, others_mid)
     locking = nearest_band(tuning, mid)
+    if others_mid and locking not in bands:
+        raise BenchError(f"band {locking} is nearest the target but was mapped at mid control only")
     lock_vtune = target_vtune(tuning, locking, vdd)
     admittance = measure_admittance(run_dir, header, netlist, vdd, locking)
     pump, charge, detector = measure_pump(run_dir, header, netlist, vdd, charge_points)
@@ -852,6 +858,9 @@ def self_test():
           {0.45, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0, 1.05, 1.1, 1.15, 1.35}, "map grid")
     points = map_points(1.71, [7])
     check(len(points) == 15 * 3 + 13, "map with one fine band")
+    points = map_points(1.8, [7], others_mid=True)
+    check(len(points) == 15 + 13 and all(p["vtune"] == 0.9 for p in points if p["band"] != 7),
+          "others at mid control only")
     check(window(1.71) == (0.45, 0.855, 1.26), "window at 1.71 V")
     points = coarse_points(1.8)
     check(len(points) == 16 * 5, f"coarse map has {len(points)} points")
@@ -933,6 +942,11 @@ def self_test():
     short = dict(tuning)
     del short[(5, 0.45)]
     raises(lambda: format_params("typical", 1.8, 27, short, *args[4:]), "band with two points")
+    lone = {k: v for k, v in tuning.items() if k[0] != 5 or k[1] == 0.9}
+    check(sum(1 for line in format_params("typical", 1.8, 27, lone, *args[4:]).splitlines()
+              if line.split()[:2] == ["tuning", "5"]) == 1, "band at mid control alone")
+    edge = {k: v for k, v in tuning.items() if k[0] != 5 or k[1] == 0.45}
+    raises(lambda: format_params("typical", 1.8, 27, edge, *args[4:]), "band at a window end alone")
     raises(lambda: format_params("typical", 1.8, 27, tuning, admittance,
                                  {k: v for k, v in pump.items() if k[0] != 4}, *args[6:]), "missing trim")
     raises(lambda: format_params(*args[:5], {**pump, (2, 0.45): (-1e-4, 1e-4)}, *args[6:]),
