@@ -15,6 +15,7 @@ COLDSTART_FIGURES = ("lock_time_us", "band", "trim", "vctrl_v")
 JITTER_FIGURES    = ("jitter_ps", "jitter_vco_ps", "jitter_pump_ps", "jitter_filter_ps", "jitter_ref_ps",
                      "jitter_loop_bw_mhz")
 MAX_US            = 40
+MODEL_CHARGE_POINTS = 3
 
 
 def log(message):
@@ -41,7 +42,10 @@ def main():
     # ========================================================================
     # Block measurements
     # ========================================================================
-    params = model_lib.write_params(run_dir, header, netlist, vdd, corner, temp)
+    # The net charge sets only the static offset of the cold start, so three
+    # points over the window serve.
+    params = model_lib.write_params(run_dir, header, netlist, vdd, corner, temp,
+                                    charge_points=MODEL_CHARGE_POINTS)
     log(f"parameter file {params} written in {time.time() - start:.0f} s")
 
     # ========================================================================
