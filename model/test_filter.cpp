@@ -120,6 +120,20 @@ void filter_tests()
     }
     check::near(stepped.lagged_after(0, 0), 0.9, 1e-12, "lag starts from the old level");
 
+    // A slow tap term takes its share back after the step and returns it over its time constant
+    Filter tapped(quick, small, 1.0, 0.92);
+    tapped.set_all(0.9);
+    TuningLag taps{1.0, 0.0, {{0.04, 1e-6}}};
+    tapped.set_lags({0.0, 1e-6});
+    tapped.set_preset(true);
+    for (double t : {20e-9, 1e-6, 5e-6}) {
+        double vtune = tapped.vtune_after(t, 0);
+        double freq = 4.0e9 + gain * (effective_vtune(taps, vtune, vtune, {tapped.lagged_after(1, t, 0)}) - 0.9);
+        double expected = 4.0e9 + gain * 0.02 * (1 - 0.04 * std::exp(-t / 1e-6));
+        check::near(freq, expected, 20.0, "tap term step response at " + std::to_string(t * 1e9) + " ns");
+    }
+    check::fails([&] { tapped.lagged_after(2, 1e-9, 0); }, "a lag the filter does not hold fails");
+
     // Small-signal view at low frequency is the total capacitance
     std::complex<double> s(0, 2 * pi * 1e3);
     double capacitance = std::abs(1.0 / (s * loaded.transimpedance(s)));

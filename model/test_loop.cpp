@@ -2,6 +2,7 @@
 // test_loop.cpp  tests of the event loop, the count and the comparison
 // ============================================================================
 #include "check.hpp"
+#include "pump.hpp"
 #include "cli.hpp"
 #include "loop.hpp"
 #include "runs.hpp"
@@ -135,6 +136,28 @@ void lagging_step()
     check::that(std::abs(lagged.at(59).error) < 0.1 * 200e-12, "lagging step settles");
 }
 
+// Taps that take 5 % of the gain back in the loop band slow the step, and a
+// pump that delivers 90 % of its table charge slows it as well
+void tapped_and_drooping_step()
+{
+    Params params = read_params(check::synthetic);
+    Trace plain = run_step(params, {7, 8, lock_vctrl, 500e-12, 40});
+    Params tapped = params;
+    tapped.taps.push_back({0.9, 0.05, 2e-6});
+    Trace slowed = run_step(tapped, {7, 8, lock_vctrl, 500e-12, 40});
+    check::that(slowed.at(4).error > plain.at(4).error + 1e-12, "tap network slows the step");
+
+    Params drooping = params;
+    PumpCurrents at = Pump(params).currents(8, lock_vctrl);
+    drooping.offset_trim = 8;
+    drooping.offset_vctrl = lock_vctrl;
+    drooping.offset_charge = {{-1e-9, -0.9e-9 * at.down}, {-2e-11, -1.8e-11 * at.down},
+                              {2e-11, 1.8e-11 * at.up}, {1e-9, 0.9e-9 * at.up}};
+    Trace drooped = run_step(drooping, {7, 8, lock_vctrl, 500e-12, 60});
+    check::that(drooped.at(1).error > plain.at(1).error + 1e-12, "weaker offset charge slows the first correction");
+    check::that(std::abs(drooped.at(59).error) < 0.1 * 500e-12, "drooping step settles");
+}
+
 void comparison()
 {
     Params params = read_params(check::synthetic);
@@ -261,6 +284,7 @@ void loop_tests()
     counts();
     step_signs();
     lagging_step();
+    tapped_and_drooping_step();
     comparison();
     monitor_worst();
     compare_orders();
