@@ -33,6 +33,7 @@ TRIMS           = tuple(range(16))
 CHARGE_TRIM     = 8
 FILTER_HZ       = 3e6                  # design crossover
 SETTLE_STOP     = 200e-9
+STEP_AFTER      = 25e-9                # tuning step kept after the edge, about 7 gate time constants
 
 BANDS           = tuple(range(16))
 FINE_NEIGHBOURS = 0                    # bands either side of those reaching the target, also mapped finely
@@ -310,8 +311,11 @@ def measure_dynamics(run_dir, header, netlist, vdd, band, points=3):
         raise BenchError(f"tuning step at {points} points: 1 or 3 only")
     rows = []
     for vtune in vtunes:
+        # The gates settle in 3 to 4 ns. Refitting the 60 ns records of
+        # typical and slow on their first 25 ns moved a by 3 % at most.
         lag = step(f"tuning step, band {band} at {vtune} V",
-                   lambda: vco_lib.tuning_step(subfolder(run_dir, "step"), header, netlist, vdd, band, vtune))
+                   lambda: vco_lib.tuning_step(subfolder(run_dir, "step"), header, netlist, vdd, band, vtune,
+                                               t_after=STEP_AFTER))
         rows.append((vtune, lag["a"], lag["tau_s"]))
     return rows
 
