@@ -205,8 +205,8 @@ def main():
                                lambda: nearest_band(work, header, netlist, vdd))
     # Only the band nearest the target is mapped over the lock region and
     # measured for the step. The others keep their premap point, which is all
-    # that loopsim's band search reads. The net charge takes three points and
-    # the tuning step one, against nine and three in the model bench.
+    # that loopsim's band search reads. The tuning step is taken at mid
+    # control alone, against three points in the model bench.
     params = runs.run("params", f"parameter file, band {nearest} over the lock region, the others at mid "
                       f"control, tuning step, tap network and offset charge at the lock point, net charge at "
                       f"{LOOP_CHARGE_POINTS} points", 0,
