@@ -9,6 +9,7 @@ import sys
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pump_lib  # noqa: E402
+import spice  # noqa: E402
 import vco_lib  # noqa: E402
 
 # ============================================================================
@@ -437,73 +438,351 @@ def oscillator_noise(summary, densities):
 
 
 # ============================================================================
-# Pump output noise with both sources on
+# Pump noise in lock
 # ============================================================================
-def pump_noise_deck(header, netlist, run_dir, vdd, trim, vctrl, out_path):
-    """Pump at the locking trim with up and dn both held on and vctrl held;
-    the current into the holding source read as a voltage for .noise."""
-    deck = wrap(lambda: pump_lib.head("pump output noise with both sources on", header, netlist, run_dir))
-    deck = deck.replace(f".option {pump_lib.SIM_OPTIONS}", ".option method=gear")
-    deck += f"""* supplies, the bench buffers run from vdd_tb
-Vdd      vdd      0        {vdd}
-Vtb      vdd_tb   0        {vdd}
-
-{wrap(lambda: pump_lib.codes(vdd, trim))}* switch drivers of the detector's output size, both on
-Vup      up_s     0        {vdd}
-Vdn      dn_s     0        {vdd}
-Xb_up    up_s  0 0 vdd_tb vdd_tb up_a  sky130_fd_sc_hd__buf_2
-Xb_dn    dn_s  0 0 vdd_tb vdd_tb dn_a  sky130_fd_sc_hd__buf_2
-Xi_up1   up_a   up_m   vdd 0 pfd_inv wn=1.68 wp=3.36
-Xi_up2   up_m   up     vdd 0 pfd_inv wn=2.0 wp=4.0
-Xi_upb   up_a   upb    vdd 0 pfd_inv wn=2.0 wp=4.0
-Xi_dn1   dn_a   dn_m   vdd 0 pfd_inv wn=1.68 wp=3.36
-Xi_dn2   dn_m   dn     vdd 0 pfd_inv wn=2.0 wp=4.0
-Xi_dnb   dn_a   dnb    vdd 0 pfd_inv wn=2.0 wp=4.0
-Xi_upd   upb    up_x   vdd 0 pfd_inv wn=2.0 wp=4.0
-Xi_dnd   dnb    dn_x   vdd 0 pfd_inv wn=2.0 wp=4.0
-
-* pump with vctrl held, its output current read as a voltage
-{pump_lib.bias_block("")}Xcp      vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl charge_pump
-Vhold    vctrl    0        dc {vctrl:.4f} ac 1
-Hsense   sense    0        Vhold 1
-
-.control
-set num_threads=1
-set wr_singlescale
-option numdgt=7
-noise v(sense) vhold dec {PUMP_PER_DECADE} {PUMP_NOISE_LOW:g} {PUMP_NOISE_HIGH:g}
-setplot previous
-wrdata {out_path} onoise_spectrum
-.endc
-.end
-"""
-    return deck
+# The pump steers its currents, so its gate lines and legs carry noise all
+# the time but reach vctrl only while a source is switched to it. Noise far
+# below the reference rate arrives as the on-time times n(t) each cycle, so
+# its power scales with the square of the on-time, and only noise wider than
+# the on-time keeps a share in proportion to it. Each noise entry is scaled by
+# its own transfer, measured with a current tone in the locked deck.
+def entry_devices(names):
+    return tuple(f"xcp.{name}" for name in names.split())
 
 
-def measure_pump_noise(run_dir, header, netlist, vdd, trim, vctrl):
-    """[(freq, A^2/Hz)] of the pump's output current with both sources on."""
-    os.makedirs(run_dir, exist_ok=True)
-    out_path = os.path.join(run_dir, "pump_noise.txt")
-    if os.path.exists(out_path):
-        os.remove(out_path)
-    deck_path = os.path.join(run_dir, "pump_noise.cir")
-    with open(deck_path, "w") as out:
-        out.write(pump_noise_deck(header, netlist, run_dir, vdd, trim, vctrl, out_path))
-    wrap(lambda: pump_lib.run_ngspice(deck_path))
-    freqs, (density,) = read_waves(out_path, 1)
-    decades = math.log10(PUMP_NOISE_HIGH / PUMP_NOISE_LOW)
-    if len(freqs) != int(round(decades * PUMP_PER_DECADE)) + 1:
-        raise NoiseError(f"{out_path} holds {len(freqs)} frequencies")
-    if min(density) <= 0:
-        raise NoiseError(f"{out_path} holds a density of zero or less")
-    return [(f, d * d) for f, d in zip(freqs, density)]
+# Each entry is the node its devices' noise enters: the up and down mirror
+# gate lines (the up line with the reference that drives it) and the common
+# drains of the up sources and down sinks. Its tone is pushed into that node.
+#                 name        tone Hz  tone A   devices
+PUMP_ENTRIES = (("up",       1e6,     100e-9,  entry_devices(
+                    "xmpd xmpds xmpo xmrp xmro xmr1 xmr2 xmr3 xmr4 xmrt xrref xrd1 xrd2 xrd3 xrd4 xmdv")),
+                ("down",     3e6,     100e-9,  entry_devices("xmnd xmnds xmno xmpc xmpcs")),
+                ("out_up",   5e6,     1e-6,    entry_devices(
+                    "xmub xmubs xmu0 xmu0s xmu1 xmu1s xmu2 xmu2s xmu3 xmu3s xmsu xmsud")),
+                ("out_down", 7e6,     1e-6,    entry_devices(
+                    "xmdb xmdbs xmd0 xmd0s xmd1 xmd1s xmd2 xmd2s xmd3 xmd3s xmsd xmsdd")))
+PUMP_GROUPS     = tuple(entry[0] for entry in PUMP_ENTRIES) + ("other",)
+WIDE_GROUPS     = ("out_up", "out_down")   # thermal noise wider than the on-time
+TONE_FIRST      = 2e-9
+TONE_PHASE      = 4e-9                     # cycles cut halfway between detector pulses
+TONE_SETTLE     = 40                       # reference cycles before the window
+TONE_CYCLES     = 125                      # 1 us, whole periods of every tone
+TONE_MAX_STEP   = 100e-12
+SUM_TOLERANCE   = 0.05                     # device sum against the .noise total
+HERE            = os.path.dirname(os.path.abspath(__file__))
+
+
+def code_params(trim):
+    return {f"code{bit}": value for bit, value in enumerate(wrap(lambda: pump_lib.trim_bits(trim)))}
+
+
+def kit_cells(folder):
+    with open(os.path.join(folder, "kit_cells.spice"), "w") as out:
+        out.write(wrap(pump_lib.stdcell_text))
+
+
+def noise_grid():
+    count = int(round(math.log10(PUMP_NOISE_HIGH / PUMP_NOISE_LOW) * PUMP_PER_DECADE)) + 1
+    return [PUMP_NOISE_LOW * 10 ** (k / PUMP_PER_DECADE) for k in range(count)]
+
+
+# ----------------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------------
+def read_raw(path):
+    """(names, columns) of an ascii rawfile of real vectors."""
+    if not os.path.isfile(path):
+        raise NoiseError("missing " + path)
+    with open(path) as raw:
+        lines = raw.read().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:")
+        values = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError):
+        raise NoiseError(f"{path} is not an ascii rawfile") from None
+    names = [line.split()[1] for line in lines[start + 1:start + 1 + count] if len(line.split()) >= 2]
+    words = " ".join(lines[values + 1:]).split()
+    if len(names) != count or len(words) != points * (count + 1):
+        raise NoiseError(f"{path}: {len(words)} values for {points} points of {count} vectors")
+    columns = [[] for _ in range(count)]
+    for point in range(points):
+        row = words[point * (count + 1):(point + 1) * (count + 1)]
+        if row[0] != str(point):
+            raise NoiseError(f"{path}: point {point} is numbered {row[0]}")
+        for k, word in enumerate(row[1:]):
+            columns[k].append(number(word, f"{path}: {names[k]}"))
+    return names, columns
+
+
+def read_transfer(path, freqs):
+    """Complex transfer at each of freqs from a wrdata file of one complex vector."""
+    if not os.path.isfile(path):
+        raise NoiseError("missing " + path)
+    found = []
+    with open(path) as data:
+        for row, line in enumerate(data, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 3:
+                raise NoiseError(f"{path}:{row}: {len(words)} columns, 3 expected")
+            freq, real, imag = (number(word, f"{path}:{row}") for word in words)
+            found.append((freq, complex(real, imag)))
+    if len(found) != len(freqs) or any(abs(f - g) > 1e-6 * g for (f, _), g in zip(found, freqs)):
+        raise NoiseError(f"{path} holds {len(found)} frequencies, {len(freqs)} expected")
+    values = [value for _, value in found]
+    if any(value == 0 for value in values):
+        raise NoiseError(f"{path} holds a transfer of zero")
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Static noise by entry
+# ----------------------------------------------------------------------------
+def device_noise(names, columns):
+    """{device: (total, flicker)} from the .noise vectors, and the total.
+    A vector is a generator of a device when its name extends another
+    vector's name by one dotted or underscored word."""
+    vectors = {name: column for name, column in zip(names, columns)
+               if name.startswith("onoise") and name != "onoise_spectrum"}
+    if "onoise_spectrum" not in names:
+        raise NoiseError("no onoise_spectrum in the noise run")
+    total = columns[names.index("onoise_spectrum")]
+    generators = set()
+    for name in vectors:
+        for mark in (".", "_"):
+            parent = name.rsplit(mark, 1)[0]
+            if parent != name and parent in vectors:
+                generators.add(name)
+    devices = {}
+    for name in vectors:
+        if name in generators:
+            continue
+        match = re.match(r"^onoise[._][a-z]\.(.+)\.[^.]+$", name)
+        if not match:
+            raise NoiseError(f"noise vector {name} names no device")
+        flicker = vectors.get(name + ".1overf", vectors.get(name + "_1overf", [0.0] * len(total)))
+        devices[match.group(1)] = (vectors[name], flicker)
+    if not devices:
+        raise NoiseError("the noise run holds no device contributions")
+    return devices, total
+
+
+def entry_noise(devices, total):
+    """{group: (white, flicker)} lists over frequency. 'other' holds what no
+    entry takes, as the total less the entries, and has no split."""
+    points = len(total)
+    groups = {name: ([0.0] * points, [0.0] * points) for name, *_ in PUMP_ENTRIES}
+    members = {device: name for name, _, _, listed in PUMP_ENTRIES for device in listed}
+    missing = sorted(set(members) - set(devices))
+    if missing:
+        raise NoiseError("no noise from " + " ".join(missing))
+    for device, (density, flicker) in devices.items():
+        if device not in members:
+            continue
+        white, flick = groups[members[device]]
+        for k in range(points):
+            if density[k] < 0 or flicker[k] < 0 or flicker[k] > density[k] * (1 + 1e-9):
+                raise NoiseError(f"noise of {device} out of range at point {k}")
+            white[k] += density[k] - flicker[k]
+            flick[k] += flicker[k]
+    summed = [sum(d[k] for d, _ in devices.values()) for k in range(points)]
+    other = []
+    for k in range(points):
+        if total[k] <= 0 or abs(summed[k] - total[k]) > SUM_TOLERANCE * total[k]:
+            raise NoiseError(f"devices sum to {summed[k]:.4g} against a total of {total[k]:.4g}")
+        rest = total[k] - sum(w[k] + f[k] for w, f in groups.values())
+        other.append(max(rest, 0.0))
+    groups["other"] = (other, [0.0] * points)
+    return groups
+
+
+def static_pump(run_dir, header, netlist, vdd, trim, vctrl):
+    """Noise by entry on the noise grid, and each entry's static transfer on
+    the grid and at its tone, with both sources on."""
+    folder = os.path.join(run_dir, "pump_noise")
+    os.makedirs(folder, exist_ok=True)
+    kit_cells(folder)
+    for name in os.listdir(folder):
+        if name.endswith(".raw") or name.startswith(("grid_", "mhz_")):
+            os.remove(os.path.join(folder, name))
+    deck = wrap(lambda: spice.write_deck(os.path.join(HERE, "pump_noise.sp"), folder,
+                                         {"vdd": vdd, "vctrl": round(vctrl, 4), **code_params(trim)},
+                                         header, netlist))
+    wrap(lambda: spice.run(deck))
+    names, columns = read_raw(os.path.join(folder, "pump_noise.raw"))
+    grid = noise_grid()
+    freqs = columns[names.index("frequency")] if "frequency" in names else []
+    if len(freqs) != len(grid) or any(abs(f - g) > 1e-6 * g for f, g in zip(freqs, grid)):
+        raise NoiseError(f"the noise run holds {len(freqs)} frequencies, {len(grid)} expected")
+    devices, total = device_noise(names, columns)
+    mhz = [k * 1e6 for k in range(1, 8)]
+    transfers = {}
+    for name, tone_hz, _, _ in PUMP_ENTRIES:
+        on_grid = read_transfer(os.path.join(folder, "grid_i" + name), grid)
+        at_mhz = read_transfer(os.path.join(folder, "mhz_i" + name), mhz)
+        transfers[name] = (on_grid, at_mhz[int(round(tone_hz / 1e6)) - 1])
+    return {"freqs": grid, "groups": entry_noise(devices, total), "total": total, "transfers": transfers}
+
+
+# ----------------------------------------------------------------------------
+# Tone transfers in lock
+# ----------------------------------------------------------------------------
+def cycle_means(times, current, first, period, phase):
+    """(centre, mean current) of every whole reference cycle, each cut at
+    first + phase + k * period."""
+    charge = [0.0]
+    for k in range(1, len(times)):
+        charge.append(charge[-1] + 0.5 * (current[k] + current[k - 1]) * (times[k] - times[k - 1]))
+    count = int((times[-1] - first - phase) / period + 1e-6)
+    edges = [min(first + phase + k * period, times[-1]) for k in range(count + 1)]
+    cut = [sample(times, charge, at) for at in edges]
+    return [(0.5 * (a + b), (q1 - q0) / period) for a, b, q0, q1 in zip(edges, edges[1:], cut, cut[1:])]
+
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for col in range(size):
+        pivot = max(range(col, size), key=lambda r: abs(rows[r][col]))
+        if abs(rows[pivot][col]) < 1e-300:
+            raise NoiseError("tone fit is singular")
+        rows[col], rows[pivot] = rows[pivot], rows[col]
+        for r in range(col + 1, size):
+            factor = rows[r][col] / rows[col][col]
+            rows[r] = [a - factor * b for a, b in zip(rows[r], rows[col])]
+    out = [0.0] * size
+    for r in reversed(range(size)):
+        out[r] = (rows[r][size] - sum(rows[r][c] * out[c] for c in range(r + 1, size))) / rows[r][r]
+    return out
+
+
+def tone_amplitudes(means, freqs, period):
+    """{freq: complex amplitude} of the cycle means, fitted with an offset and
+    a drift, in the phasor of a sine tone (a sin + b cos gives a + jb). Each
+    cycle mean is the tone averaged over one period, which the sinc undoes."""
+    if len(means) < 2 * len(freqs) + 4:
+        raise NoiseError(f"{len(means)} cycles for {len(freqs)} tones")
+    centre = sum(t for t, _ in means) / len(means)
+    span = means[-1][0] - means[0][0]
+    basis = []
+    for t, _ in means:
+        row = [1.0, (t - centre) / span]
+        for freq in freqs:
+            row += [math.sin(2 * math.pi * freq * t), math.cos(2 * math.pi * freq * t)]
+        basis.append(row)
+    size = len(basis[0])
+    normal = [[sum(row[i] * row[j] for row in basis) for j in range(size)] for i in range(size)]
+    right = [sum(row[i] * value for row, (_, value) in zip(basis, means)) for i in range(size)]
+    fit = solve(normal, right)
+    out = {}
+    for k, freq in enumerate(freqs):
+        x = math.pi * freq * period
+        out[freq] = complex(fit[2 + 2 * k], fit[3 + 2 * k]) * x / math.sin(x)
+    return out
+
+
+def zero_charge_lead(params, trim, vctrl):
+    """Reference lead that cancels the net charge of the parameter file's
+    table at vctrl, from the up current at the locking trim."""
+    charge = sorted(params["pump_charge"].items())
+    row = sorted((v, up) for (t, v), (up, _) in params["pump"].items() if t == trim)
+    if len(charge) < 2 or len(row) < 2:
+        raise NoiseError(f"no charge table or no currents at trim {trim}")
+    q = wrap(lambda: pump_lib.interpolate([v for v, _ in charge], [c for _, c in charge], vctrl))
+    current = wrap(lambda: pump_lib.interpolate([v for v, _ in row], [i for _, i in row], vctrl))
+    if current <= 0:
+        raise NoiseError(f"up current {current} at {vctrl} V")
+    return -q / current
+
+
+def locked_transfers(run_dir, header, netlist, vdd, trim, vctrl, lead, scale=1.0):
+    """{entry: complex transfer} of each tone into the held vctrl, and the
+    mean current over the window."""
+    folder = os.path.join(run_dir, "pump_tone")
+    os.makedirs(folder, exist_ok=True)
+    kit_cells(folder)
+    wave = os.path.join(folder, "pump_tone.txt")
+    if os.path.exists(wave):
+        os.remove(wave)
+    period = pump_lib.T_REF
+    stop = TONE_FIRST + TONE_PHASE + (TONE_SETTLE + TONE_CYCLES) * period
+    values = {"vdd": vdd, "vctrl": round(vctrl, 4), "lead": lead, **code_params(trim),
+              "t_first": TONE_FIRST, "t_stop": stop, "t_max": TONE_MAX_STEP}
+    for name, tone_hz, amplitude, _ in PUMP_ENTRIES:
+        values["tone_" + name] = amplitude * scale
+        values["freq_" + name] = tone_hz
+    deck = wrap(lambda: spice.write_deck(os.path.join(HERE, "pump_tone.sp"), folder, values, header, netlist))
+    wrap(lambda: spice.run(deck))
+    wrap(lambda: spice.check_wave(wave, stop))
+    times, (current,) = read_waves(wave, 1)
+    return transfers_from_wave(times, current, scale)
+
+
+def transfers_from_wave(times, current, scale=1.0):
+    period = pump_lib.T_REF
+    means = cycle_means(times, current, TONE_FIRST, period, TONE_PHASE)[TONE_SETTLE:TONE_SETTLE + TONE_CYCLES]
+    if len(means) != TONE_CYCLES:
+        raise NoiseError(f"{len(means)} whole cycles after the settling, {TONE_CYCLES} expected")
+    amplitudes = tone_amplitudes(means, [entry[1] for entry in PUMP_ENTRIES], period)
+    transfers = {name: amplitudes[tone_hz] / (amplitude * scale) for name, tone_hz, amplitude, _ in PUMP_ENTRIES}
+    return transfers, sum(value for _, value in means) / len(means)
+
+
+# ----------------------------------------------------------------------------
+# Scaling to lock
+# ----------------------------------------------------------------------------
+def locked_noise(static, transfers, duty):
+    """{group: [A^2/Hz]} in lock, on the noise grid.
+
+    Each entry's static density is divided by its static transfer squared
+    and multiplied by its locked transfer squared. The locked transfer is
+    read at the tone only. Below the tone it is held at that value, because
+    the static transfer of the up line falls to a null at DC (up and dn both
+    follow it) where the locked one does not; where the static transfer
+    rises or falls away from its value at the tone, the ratio is held so
+    that the locked share is never below the measured one. Thermal noise of
+    the output legs is wider than the on-time and is scaled by the measured
+    share once, not squared. What no entry takes is scaled by the on-time,
+    which bounds it from above."""
+    out = {}
+    for name, *_ in PUMP_ENTRIES:
+        grid, at_tone = static["transfers"][name]
+        ratio = abs(transfers[name]) / abs(at_tone)
+        white, flicker = static["groups"][name]
+        values = []
+        for k, transfer in enumerate(grid):
+            held = max(1.0, abs(at_tone) / abs(transfer)) ** 2
+            narrow = flicker[k] + (0.0 if name in WIDE_GROUPS else white[k])
+            wide = white[k] if name in WIDE_GROUPS else 0.0
+            values.append(held * (ratio ** 2 * narrow + ratio * wide))
+        out[name] = values
+    out["other"] = [duty * value for value in static["groups"]["other"][0]]
+    return out
+
+
+def measure_pump_lock(run_dir, header, netlist, vdd, trim, vctrl, lead, duty):
+    """Pump noise at vctrl in lock by entry, for format_noise, and the figures
+    of its transfers. lead is the reference lead of zero net charge."""
+    static = static_pump(run_dir, header, netlist, vdd, trim, vctrl)
+    transfers, mean = locked_transfers(run_dir, header, netlist, vdd, trim, vctrl, lead)
+    pump = {"freqs": static["freqs"], "locked": locked_noise(static, transfers, duty),
+            "transfers": {name: (transfers[name], static["transfers"][name][1]) for name, *_ in PUMP_ENTRIES}}
+    figures = pump_figures(transfers, static)
+    figures["pump_tone_mean_na"] = mean * 1e9
+    return pump, figures
 
 
 # ============================================================================
 # Noise file for loopsim jitter
 # ============================================================================
 def format_noise(band, vtune, trim, oscillator, duty, pump):
-    """The records loopsim jitter reads."""
+    """The records loopsim jitter reads. pump holds the noise grid (freqs),
+    the locked densities by group (locked) and, for each entry, its locked
+    and static transfers at its tone (transfers)."""
     values = [number(v, what) for v, what in ((vtune, "vtune"), (oscillator["white"], "oscillator white"),
                                              (oscillator["flicker"], "oscillator flicker"), (duty, "pump duty"))]
     if values[1] <= 0 or values[2] < 0 or not 0 < values[3] < 1:
@@ -515,12 +794,41 @@ def format_noise(band, vtune, trim, oscillator, duty, pump):
              "", "# free-running L(f) = vco_white / f^2 + vco_flicker / f^3",
              f"vco_white     {values[1]:.6e}",
              f"vco_flicker   {values[2]:.6e}",
-             "", "# share of the reference period with both pump sources on",
-             f"pump_duty     {values[3]:.6e}",
-             "", "# freq_hz a2_per_hz, both sources on"]
-    for freq, density in pump:
-        lines.append(f"pump_noise    {number(freq, 'pump frequency'):.6e} {number(density, 'pump density'):.6e}")
+             "",
+             "# Pump noise at vctrl in lock. The .noise run holds both sources on, and each",
+             "# device's noise is grouped by the node it enters. A current tone at that node",
+             "# in the locked detector and pump deck gives the locked transfer, and .ac in the",
+             "# static deck the static one. Each group is scaled by (locked / static)^2, the",
+             "# output legs' thermal noise by locked / static once, and the rest of the pump",
+             f"# by the on-time {values[3]:.4f}.",
+             "# entry      tone_hz      locked_re     locked_im     static_re     static_im"]
+    for name, tone_hz, _, _ in PUMP_ENTRIES:
+        locked, static = pump["transfers"][name]
+        lines.append(f"# {name:<9}  {tone_hz:.3e}  {locked.real:+.5e}  {locked.imag:+.5e}  "
+                     f"{static.real:+.5e}  {static.imag:+.5e}")
+    lines.append("# freq_hz a2_per_hz: " + " ".join(PUMP_GROUPS))
+    rows = 0
+    for k, freq in enumerate(pump["freqs"]):
+        densities = [number(pump["locked"][group][k], f"pump {group} density") for group in PUMP_GROUPS]
+        if min(densities) < 0 or sum(densities) <= 0:
+            raise NoiseError(f"pump density out of range at {freq:.4g} Hz: {densities}")
+        lines.append(f"pump_noise    {number(freq, 'pump frequency'):.6e} "
+                     + " ".join(f"{d:.6e}" for d in densities))
+        rows += 1
+    if rows < 2:
+        raise NoiseError(f"{rows} pump noise rows")
     return "\n".join(lines) + "\n"
+
+
+def pump_figures(transfers, static):
+    """Locked transfer of each entry, signed by its in-phase part, and its
+    ratio to the static transfer at the tone."""
+    out = {}
+    for name, *_ in PUMP_ENTRIES:
+        locked, at_tone = transfers[name], static["transfers"][name][1]
+        out[f"pump_transfer_{name}"] = math.copysign(abs(locked), locked.real)
+        out[f"pump_ratio_{name}"] = abs(locked) / abs(at_tone)
+    return out
 
 
 def oscillator_figures(summary, densities, oscillator):
@@ -641,13 +949,128 @@ def self_test():
         raises(lambda: read_waves(path, 3), "wave with a column missing")
         raises(lambda: read_waves(os.path.join(folder, "none.txt"), 3), "missing wave")
 
+    # tone transfers from a synthetic locked wave: the same pulses every
+    # cycle, a settling offset, a drift and the four tones
+    period = pump_lib.T_REF
+    expected = {"up": complex(-0.022, -0.027), "down": complex(-0.314, 0.031),
+                "out_up": complex(0.0314, 0.0012), "out_down": complex(0.028, -0.0012)}
+    stop = TONE_FIRST + TONE_PHASE + (TONE_SETTLE + TONE_CYCLES) * period
+    times, current = [], []
+    step = 40e-12
+    for k in range(int(stop / step) + 1):
+        t = k * step
+        phase = (t - TONE_FIRST - 20e-12) % period
+        value = 7e-4 if phase < 200e-12 else (-7.02e-4 if phase < 400e-12 else 0.0)
+        value += 3e-8 * math.exp(-t / 50e-9) + 2e-9 * t / stop
+        for name, tone_hz, amplitude, _ in PUMP_ENTRIES:
+            transfer = expected[name]
+            angle = 2 * math.pi * tone_hz * t
+            value += amplitude * (transfer.real * math.sin(angle) + transfer.imag * math.cos(angle))
+        times.append(t)
+        current.append(value)
+    found, mean = transfers_from_wave(times, current)
+    for name, value in expected.items():
+        check(abs(found[name] - value) < 5e-3 * abs(value), f"tone transfer {name}: {found[name]:.5f} against {value:.5f}")
+    doubled, _ = transfers_from_wave(times, [2 * i for i in current], 2.0)
+    check(abs(doubled["down"] - expected["down"]) < 2e-3 * abs(expected["down"]), "tone doubled with its wave")
+    flipped, _ = transfers_from_wave(times, [-i for i in current])
+    check(abs(flipped["out_up"] + expected["out_up"]) < 2e-3 * abs(expected["out_up"]), "tone sign follows the wave")
+    near(mean, (7e-4 - 7.02e-4) * 200e-12 / period, "mean current over the window", 0.05)
+    raises(lambda: transfers_from_wave(times[:len(times) // 2], current[:len(times) // 2]), "tone wave cut short")
+
+    # zero-charge lead: net charge into vctrl needs the reference behind
+    params = {"pump_charge": {0.45: 4e-15, 1.35: 2e-15},
+              "pump": {(9, 0.45): (8e-4, 8e-4), (9, 1.35): (6e-4, 6e-4), (8, 0.9): (1.0, 1.0)}}
+    near(zero_charge_lead(params, 9, 0.9), -3e-15 / 7e-4, "zero-charge lead")
+    check(zero_charge_lead(dict(params, pump_charge={0.45: -4e-15, 1.35: -2e-15}), 9, 0.9) > 0,
+          "lead ahead for a charge out of vctrl")
+    raises(lambda: zero_charge_lead(params, 3, 0.9), "lead at a trim with no currents")
+
+    # noise by device, grouped by the node it enters
+    grid = [1e4, 1e6]
+    names, columns = ["frequency"], [grid]
+    for name, _, _, listed in PUMP_ENTRIES:
+        for device in listed:
+            base = f"onoise.m.{device}.msky130_fd_pr__nfet_01v8"
+            names += [base, base + ".1overf", base + ".id"]
+            columns += [[3e-24, 1e-24], [2e-24, 0.5e-24], [1e-24, 0.5e-24]]
+    names += ["onoise_r.xcp.xrz.rbody", "onoise_r.xcp.xrz.rbody_thermal"]
+    columns += [[5e-24, 5e-24], [5e-24, 5e-24]]
+    counts = {name: len(listed) for name, _, _, listed in PUMP_ENTRIES}
+    names.append("onoise_spectrum")
+    columns.append([3e-24 * sum(counts.values()) + 5e-24, 1e-24 * sum(counts.values()) + 5e-24])
+    devices, total = device_noise(names, columns)
+    check(devices["xcp.xrz"] == ([5e-24, 5e-24], [0.0, 0.0]), "resistor noise without flicker")
+    groups = entry_noise(devices, total)
+    near(groups["down"][1][0], 2e-24 * counts["down"], "flicker of the down line")
+    near(groups["up"][0][1], 0.5e-24 * counts["up"], "white of the up line")
+    near(groups["other"][0][0], 5e-24, "the rest of the pump")
+    raises(lambda: entry_noise(*device_noise(names[:-6] + names[-3:], columns[:-6] + columns[-3:])),
+           "entry device missing")
+    short = list(columns)
+    short[-1] = [2 * v for v in columns[-1]]
+    raises(lambda: entry_noise(*device_noise(names, short)), "devices short of the total")
+
+    # scaling to lock: squared for narrow noise, once for the legs' thermal noise
+    static = {"groups": groups, "transfers": {name: ([complex(-11.0, 0.0), complex(-11.0, -1.0)], complex(-11.0, -1.0))
+                                              for name, *_ in PUMP_ENTRIES}}
+    static["transfers"]["up"] = ([complex(0.04, 0.0), complex(-0.004, -0.4)], complex(-0.004, -0.4))
+    locked = {name: 0.05 * abs(at_tone) * (1 if name != "down" else -1)
+              for name, (_, at_tone) in static["transfers"].items()}
+    scaled = locked_noise(static, locked, 0.028)
+    down_white, down_flicker = groups["down"]
+    near(scaled["down"][1], 0.05 ** 2 * (down_white[1] + down_flicker[1]), "down line scaled by the square")
+    held = (abs(complex(-11.0, -1.0)) / 11.0) ** 2
+    near(scaled["down"][0], held * 0.05 ** 2 * (down_white[0] + down_flicker[0]), "down line held below its tone")
+    out_white, out_flicker = groups["out_up"]
+    near(scaled["out_up"][1], 0.05 ** 2 * out_flicker[1] + 0.05 * out_white[1], "output thermal noise once")
+    up_white, up_flicker = groups["up"]
+    near(scaled["up"][0], (abs(complex(-0.004, -0.4)) / 0.04) ** 2 * 0.05 ** 2 * (up_white[0] + up_flicker[0]),
+         "up line held at its tone over the null at DC")
+    near(scaled["other"][0], 0.028 * 5e-24, "the rest scaled by the on-time")
+
+    # rawfile and transfer readers
+    with tempfile.TemporaryDirectory() as folder:
+        raw = os.path.join(folder, "noise.raw")
+        body = ("Title: t\nPlotname: Noise Spectral Density Curves\nFlags: real\nNo. Variables: 2\n"
+                "No. Points: 2\nVariables:\n\t0\tfrequency\tfrequency grid=3\n"
+                "\t1\tonoise_spectrum\tvoltage^2-density\nValues:\n 0\t1.0e+04\n\t2.0e-20\n"
+                " 1\t1.0e+06\n\t3.0e-22\n")
+        with open(raw, "w") as out:
+            out.write(body)
+        read_names, read_columns = read_raw(raw)
+        check(read_names == ["frequency", "onoise_spectrum"] and read_columns[1][1] == 3e-22, "rawfile read")
+        with open(raw, "w") as out:
+            out.write(body.replace("3.0e-22", "3.0e-2Z"))
+        raises(lambda: read_raw(raw), "garbled rawfile")
+        with open(raw, "w") as out:
+            out.write(body.replace(" 1\t1.0e+06\n\t3.0e-22\n", ""))
+        raises(lambda: read_raw(raw), "rawfile short of its points")
+        raises(lambda: read_raw(os.path.join(folder, "none.raw")), "missing rawfile")
+        path = os.path.join(folder, "grid_iup")
+        with open(path, "w") as out:
+            out.write(" 1.0e+04 4.5e-02 -4.1e-03\n 1.0e+06 -4.2e-03 -4.1e-01\n")
+        check(read_transfer(path, [1e4, 1e6])[1] == complex(-4.2e-3, -0.41), "transfer read")
+        raises(lambda: read_transfer(path, [1e4, 1e6, 1e8]), "transfer short of the grid")
+        with open(path, "w") as out:
+            out.write(" 1.0e+04 4.5e-02\n 1.0e+06 -4.2e-03 -4.1e-01\n")
+        raises(lambda: read_transfer(path, [1e4, 1e6]), "transfer with a column missing")
+        with open(path, "w") as out:
+            out.write(" 1.0e+04 0 0\n 1.0e+06 -4.2e-03 -4.1e-01\n")
+        raises(lambda: read_transfer(path, [1e4, 1e6]), "transfer of zero")
+
     # noise file
-    pump = [(1e4, 4e-19), (1e8, 4e-22)]
+    pump = {"freqs": [1e4, 1e8], "locked": {group: [4e-22, 4e-25] for group in PUMP_GROUPS},
+            "transfers": {name: (complex(0.03, 0.001), complex(1.0, 0.0)) for name, *_ in PUMP_ENTRIES}}
     text = format_noise(7, 0.9, 9, {"white": 2.5, "flicker": 600.0}, 0.028, pump)
-    check("vco_white     2.500000e+00" in text and text.count("pump_noise") == 2, "noise file records")
+    check("vco_white     2.500000e+00" in text and text.count("\npump_noise") == 2, "noise file records")
+    check("pump_noise    1.000000e+04 4.000000e-22 4.000000e-22 4.000000e-22 4.000000e-22 4.000000e-22" in text,
+          "pump record holds every group")
     raises(lambda: format_noise(7, 0.9, 9, {"white": 0.0, "flicker": 600.0}, 0.028, pump), "no white noise")
     raises(lambda: format_noise(7, 0.9, 9, {"white": 2.5, "flicker": 600.0}, 1.2, pump), "duty above 1")
     raises(lambda: format_noise(7, float("nan"), 9, {"white": 2.5, "flicker": 0.0}, 0.1, pump), "vtune nan")
+    negative = dict(pump, locked=dict(pump["locked"], down=[-4e-22, 4e-25]))
+    raises(lambda: format_noise(7, 0.9, 9, {"white": 2.5, "flicker": 600.0}, 0.028, negative), "negative group")
 
     for what in failures:
         print("FAIL " + what)

@@ -250,7 +250,8 @@ int jitter_command(const Options& options, std::ostream& out)
         throw std::runtime_error("cannot write " + options.text("out"));
     table << "# Estimate of the closed-loop single-sideband phase noise at the " << carrier * 1e-9
           << " GHz output, dBc/Hz, written by loopsim jitter, corner " << params.corner << ", band "
-          << inputs.band << ", vtune " << inputs.vtune << " V, trim " << inputs.trim << "\n";
+          << inputs.band << ", vtune " << inputs.vtune << " V, trim " << inputs.trim
+          << "; pump noise from the both-on .noise run, each entry scaled to lock by its tone transfer\n";
     table << "freq_hz total vco pump filter reference\n";
     int rows = static_cast<int>(std::ceil(std::log10(jitter_high_hz / jitter_low_hz) * 20));
     for (int k = 0; k <= rows; ++k) {

@@ -58,7 +58,7 @@ NoiseInputs parse_noise(const std::string& text, const std::string& source)
 {
     const std::map<std::string, size_t> sizes = {
         {"band", 1}, {"vtune", 1}, {"trim", 1}, {"vco_white", 1}, {"vco_flicker", 1},
-        {"pump_duty", 1}, {"pump_noise", 2}};
+        {"pump_noise", 1 + pump_groups.size()}};
     NoiseInputs inputs;
     std::set<std::string> seen;
     std::istringstream lines(text);
@@ -93,12 +93,16 @@ NoiseInputs parse_noise(const std::string& text, const std::string& source)
             inputs.vco_white = values[0];
         } else if (key == "vco_flicker") {
             inputs.vco_flicker = values[0];
-        } else if (key == "pump_duty") {
-            inputs.pump_duty = values[0];
         } else {
             if (!inputs.pump.empty() && values[0] <= inputs.pump.back().freq)
                 throw NoiseError(where + ": pump noise frequencies must rise");
-            inputs.pump.push_back({values[0], values[1]});
+            PumpNoisePoint point{values[0], std::vector<double>(values.begin() + 1, values.end()), 0};
+            for (double group : point.groups) {
+                if (!(group >= 0))
+                    throw NoiseError(where + ": pump noise of a group must not be negative");
+                point.density += group;
+            }
+            inputs.pump.push_back(point);
             seen.insert(key);
         }
     }
@@ -108,8 +112,6 @@ NoiseInputs parse_noise(const std::string& text, const std::string& source)
             throw NoiseError(source + " lacks " + entry.first);
     if (!(inputs.vco_white > 0) || inputs.vco_flicker < 0)
         throw NoiseError(source + ": oscillator noise must be positive");
-    if (!(inputs.pump_duty > 0 && inputs.pump_duty < 1))
-        throw NoiseError(source + ": pump duty must lie between 0 and 1");
     for (const auto& point : inputs.pump)
         if (!(point.freq > 0 && point.density > 0))
             throw NoiseError(source + ": pump noise must be positive");
@@ -161,9 +163,8 @@ NoiseShares LoopNoise::at(double freq) const
     shares.vco = (inputs_.vco_white / (freq * freq) + inputs_.vco_flicker / (freq * freq * freq)) / error;
     shares.reference = reference_noise(freq) * std::norm(loop_.n * open / (1.0 + open));
 
-    // Pump current averaged over the cycle, into vctrl
-    double pump = inputs_.pump_duty * pump_density(freq);
-    shares.pump = 0.5 * pump * std::norm(z * tune) / error;
+    // Pump current in lock, into vctrl
+    shares.pump = 0.5 * pump_density(freq) * std::norm(z * tune) / error;
 
     // R1 enters as a current into vctrl, R3 in series with the vtune load
     std::complex<double> y_zero = 1.0 / (loop_.values.r1 + 1.0 / (s * loop_.values.c1));

@@ -6,6 +6,7 @@
 #include "analysis.hpp"
 #include "params.hpp"
 
+#include <array>
 #include <functional>
 #include <string>
 #include <vector>
@@ -16,9 +17,14 @@ struct NoiseError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+// Pump noise at vctrl in lock, by the node it enters, each group already
+// scaled from the both-on .noise run by its measured tone transfer
+inline const std::array<const char*, 5> pump_groups = {"up", "down", "out_up", "out_down", "other"};
+
 struct PumpNoisePoint {
-    double freq;
-    double density;   // A^2/Hz with both sources on
+    double              freq;
+    std::vector<double> groups;    // A^2/Hz, in the order of pump_groups
+    double              density;   // their sum
 };
 
 // Noise sources measured at the locking point
@@ -28,7 +34,6 @@ struct NoiseInputs {
     int    trim        = -1;
     double vco_white   = 0;   // free-running L(f) = vco_white / f^2 + vco_flicker / f^3
     double vco_flicker = 0;
-    double pump_duty   = 0;   // share of the reference period both sources are on
     std::vector<PumpNoisePoint> pump;
 };
 

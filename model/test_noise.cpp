@@ -22,10 +22,12 @@ const char* const noise_text =
     "trim          8\n"
     "vco_white     2.5\n"
     "vco_flicker   600\n"
-    "pump_duty     0.0275\n"
-    "pump_noise    1e4 4e-19\n"
-    "pump_noise    1e6 1e-20\n"
-    "pump_noise    1e8 4e-22\n";
+    "pump_noise    1e4 1e-22 2e-22 4e-23 6e-23 2e-24\n"
+    "pump_noise    1e6 4e-24 6e-24 2e-24 3e-24 1e-25\n"
+    "pump_noise    1e8 1e-25 2e-25 3e-25 4e-25 1e-26\n";
+
+// Sum of the groups at 10 kHz
+const double pump_low = 1e-22 + 2e-22 + 4e-23 + 6e-23 + 2e-24;
 
 std::string replaced(const std::string& text, const std::string& from, const std::string& to)
 {
@@ -70,7 +72,9 @@ void noise_tests()
     // ------------------------------------------------------------------------
     NoiseInputs inputs = parse_noise(noise_text, "text");
     check::that(inputs.band == 7 && inputs.trim == 8 && inputs.pump.size() == 3, "noise file read");
-    check::near(inputs.pump_duty, 0.0275, 1e-12, "pump duty read");
+    check::near(inputs.pump[0].density, pump_low, 1e-9 * pump_low, "pump groups summed");
+    check::near(inputs.pump[1].groups[3], 3e-24, 1e-36, "pump groups kept in order");
+    check::that(inputs.pump[2].groups.size() == pump_groups.size(), "one density for every pump group");
     check::fails([] { parse_noise(replaced(noise_text, "vco_white     2.5\n", ""), "text"); },
                  "noise file without oscillator noise fails");
     check::fails([] { parse_noise(replaced(noise_text, "2.5", "2,5"), "text"); }, "garbled number fails");
@@ -81,7 +85,14 @@ void noise_tests()
                  "pump frequencies out of order fail");
     check::fails([] { parse_noise(replaced(noise_text, "1e8 4e-22", "5e7 4e-22"), "text"); },
                  "pump noise short of 62.5 MHz fails");
-    check::fails([] { parse_noise(replaced(noise_text, "0.0275", "1.5"), "text"); }, "duty above 1 fails");
+    check::fails([] { parse_noise(replaced(noise_text, " 2e-24\n", "\n"), "text"); },
+                 "pump noise row with a group missing fails");
+    check::fails([] { parse_noise(replaced(noise_text, "6e-24", "-6e-24"), "text"); },
+                 "negative pump group fails");
+    check::fails([] { parse_noise(replaced(noise_text, "2e-25 3e-25", "2e-25 3e-2S"), "text"); },
+                 "garbled pump group fails");
+    check::fails([] { parse_noise(std::string(noise_text) + "pump_duty     0.0275\n", "text"); },
+                 "the on-time record of the old format fails");
     check::fails([] { parse_noise(replaced(noise_text, "vco_white", "vco_wite"), "text"); },
                  "unknown record fails");
     check::fails([] { read_noise("no/such/noise.txt"); }, "missing noise file fails");
@@ -97,7 +108,7 @@ void noise_tests()
     NoiseShares slow = noise.at(low);
 
     check::near(slow.reference / (1024 * reference_noise(low)), 1.0, 0.01, "reference passes N^2 in band");
-    check::near(slow.pump / (0.5 * 0.0275 * 4e-19 * in_loop), 1.0, 0.01, "pump in band, scaled by its duty");
+    check::near(slow.pump / (0.5 * pump_low * in_loop), 1.0, 0.01, "pump in band, the sum of its locked groups");
     double thermal = 4 * boltzmann * (params.temp + 273.15);
     double resistors = 0.5 * thermal * (params.filter.r1 + params.filter.r3)
                      * std::pow(2 * pi * low * params.filter.c1, 2) * in_loop;
@@ -113,10 +124,11 @@ void noise_tests()
     }
     check::near(noise.at(62.5e6).vco / (2.5 / (62.5e6 * 62.5e6)), 1.0, 0.2, "oscillator free-running far out");
 
-    NoiseInputs louder = inputs;
-    louder.pump_duty *= 2;
-    check::near(LoopNoise(params, louder).at(low).pump, 2 * slow.pump, 1e-9 * slow.pump,
-                "pump noise follows its on-time");
+    NoiseInputs louder = parse_noise(replaced(noise_text, "1e4 1e-22 2e-22", "1e4 1e-22 6e-22"), "text");
+    check::near(LoopNoise(params, louder).at(low).pump, slow.pump * (pump_low + 4e-22) / pump_low,
+                1e-9 * slow.pump, "pump noise follows one group");
+    check::near(LoopNoise(params, louder).at(1e6).pump, noise.at(1e6).pump, 1e-12 * noise.at(1e6).pump,
+                "a group raised at 10 kHz leaves 1 MHz alone");
 
     // ------------------------------------------------------------------------
     // Command
@@ -141,7 +153,7 @@ void noise_tests()
     std::ostringstream quiet;
     check::that(run_command({"jitter", "--params", check::synthetic, "--out", table_path}, quiet, quiet) == 2,
                 "jitter command without --noise fails");
-    std::string bad = check::scratch_file("bad.txt", replaced(noise_text, "pump_duty     0.0275\n", ""));
+    std::string bad = check::scratch_file("bad.txt", replaced(noise_text, "pump_noise    1e6 4e-24", "pump_noise    1e6 4e-2x"));
     check::that(run_command({"jitter", "--params", check::synthetic, "--noise", bad, "--out", table_path},
                             quiet, quiet) == 1,
                 "jitter command with a broken noise file fails");
