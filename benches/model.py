@@ -91,7 +91,7 @@ def main():
                  "isf_rms", "isf_dc", "q_max_fc", "tank_white_pa2_per_hz", "vco_flicker_corner_khz",
                  "vco_l1mhz_dbc", "pump_transfer_up", "pump_ratio_up", "pump_transfer_down", "pump_ratio_down",
                  "pump_transfer_out_up", "pump_ratio_out_up", "pump_transfer_out_down", "pump_ratio_out_down",
-                 "pump_tone_mean_na"):
+                 "pump_lead_ps", "pump_lead_charge_fc", "pump_tone_mean_na"):
         if name in figures:
             print(f"{name} = {figures[name]:.4g}")
     if coldstart_error:

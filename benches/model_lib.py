@@ -472,20 +472,17 @@ def write_params(run_dir, header, netlist, vdd, corner, temp, bands=None, lag_po
 # ============================================================================
 def measure_noise(run_dir, header, netlist, vdd, band, vtune, trim, reset_s):
     """Oscillator, tank and pump noise at the point the loop locks at, written
-    to noise.txt for loopsim jitter. The pump runs at the lead that zeroes the
-    net charge of params.txt in run_dir. Returns the path, the oscillator's
-    own figures and the pump's transfers."""
+    to noise.txt for loopsim jitter. Returns its path, the oscillator's own
+    figures and the pump's transfers."""
     folder = subfolder(run_dir, "noise")
     vtune = round(vtune, 4)
     summary = step(f"oscillator kicks, band {band} at {vtune} V",
                    lambda: noise_lib.measure_isf(folder, header, netlist, vdd, band, vtune, TARGET_HZ))
     densities = step("tank noise",
                      lambda: noise_lib.measure_tank_noise(folder, header, netlist, vdd, band, vtune, summary))
-    lead = step("zero-charge lead", lambda: noise_lib.zero_charge_lead(
-        read_params(os.path.join(run_dir, "params.txt")), trim, vtune))
-    pump, pump_figures = step(f"pump noise in lock, trim {trim}, lead {lead * 1e12:+.2f} ps",
+    pump, pump_figures = step(f"pump noise in lock, trim {trim}",
                               lambda: noise_lib.measure_pump_lock(folder, header, netlist, vdd, trim, vtune,
-                                                                  lead, reset_s * F_REF))
+                                                                  reset_s * F_REF))
     oscillator = noise_lib.oscillator_noise(summary, densities)
     path = os.path.join(run_dir, "noise.txt")
     with open(path, "w") as out:

@@ -453,8 +453,10 @@ def entry_devices(names):
 # Each entry is the node its devices' noise enters: the up and down mirror
 # gate lines (the up line with the reference that drives it) and the common
 # drains of the up sources and down sinks. Its tone is pushed into that node.
+# The up line's tone is the largest, because up and dn cancel most of what
+# enters there and its answer must stand well clear of the settling tail.
 #                 name        tone Hz  tone A   devices
-PUMP_ENTRIES = (("up",       1e6,     100e-9,  entry_devices(
+PUMP_ENTRIES = (("up",       1e6,     300e-9,  entry_devices(
                     "xmpd xmpds xmpo xmrp xmro xmr1 xmr2 xmr3 xmr4 xmrt xrref xrd1 xrd2 xrd3 xrd4 xmdv")),
                 ("down",     3e6,     100e-9,  entry_devices("xmnd xmnds xmno xmpc xmpcs")),
                 ("out_up",   5e6,     1e-6,    entry_devices(
@@ -468,6 +470,9 @@ TONE_PHASE      = 4e-9                     # cycles cut halfway between detector
 TONE_SETTLE     = 40                       # reference cycles before the window
 TONE_CYCLES     = 125                      # 1 us, whole periods of every tone
 TONE_MAX_STEP   = 100e-12
+LEAD_CYCLES     = 4                        # cycles of each run that finds the lead
+LEAD_RUNS       = 5
+LEAD_PROBE      = 4e-12                    # second lead of the search, toward zero charge
 SUM_TOLERANCE   = 0.05                     # device sum against the .noise total
 HERE            = os.path.dirname(os.path.abspath(__file__))
 
@@ -661,16 +666,18 @@ def solve(matrix, vector):
 
 
 def tone_amplitudes(means, freqs, period):
-    """{freq: complex amplitude} of the cycle means, fitted with an offset and
-    a drift, in the phasor of a sine tone (a sin + b cos gives a + jb). Each
-    cycle mean is the tone averaged over one period, which the sinc undoes."""
-    if len(means) < 2 * len(freqs) + 4:
+    """{freq: complex amplitude} of the cycle means, in the phasor of a sine
+    tone (a sin + b cos gives a + jb). The fit also takes an offset and a
+    drift to second order, because the start settles with a time constant of
+    about 20 cycles and its tail would leak into the lowest tone. Each cycle
+    mean is the tone averaged over one period, which the sinc undoes."""
+    if len(means) < 2 * len(freqs) + 6:
         raise NoiseError(f"{len(means)} cycles for {len(freqs)} tones")
     centre = sum(t for t, _ in means) / len(means)
     span = means[-1][0] - means[0][0]
     basis = []
     for t, _ in means:
-        row = [1.0, (t - centre) / span]
+        row = [1.0, (t - centre) / span, ((t - centre) / span) ** 2]
         for freq in freqs:
             row += [math.sin(2 * math.pi * freq * t), math.cos(2 * math.pi * freq * t)]
         basis.append(row)
@@ -681,35 +688,19 @@ def tone_amplitudes(means, freqs, period):
     out = {}
     for k, freq in enumerate(freqs):
         x = math.pi * freq * period
-        out[freq] = complex(fit[2 + 2 * k], fit[3 + 2 * k]) * x / math.sin(x)
+        out[freq] = complex(fit[3 + 2 * k], fit[4 + 2 * k]) * x / math.sin(x)
     return out
 
 
-def zero_charge_lead(params, trim, vctrl):
-    """Reference lead that cancels the net charge of the parameter file's
-    table at vctrl, from the up current at the locking trim."""
-    charge = sorted(params["pump_charge"].items())
-    row = sorted((v, up) for (t, v), (up, _) in params["pump"].items() if t == trim)
-    if len(charge) < 2 or len(row) < 2:
-        raise NoiseError(f"no charge table or no currents at trim {trim}")
-    q = wrap(lambda: pump_lib.interpolate([v for v, _ in charge], [c for _, c in charge], vctrl))
-    current = wrap(lambda: pump_lib.interpolate([v for v, _ in row], [i for _, i in row], vctrl))
-    if current <= 0:
-        raise NoiseError(f"up current {current} at {vctrl} V")
-    return -q / current
-
-
-def locked_transfers(run_dir, header, netlist, vdd, trim, vctrl, lead, scale=1.0):
-    """{entry: complex transfer} of each tone into the held vctrl, and the
-    mean current over the window."""
-    folder = os.path.join(run_dir, "pump_tone")
+def tone_run(folder, header, netlist, vdd, trim, vctrl, lead, cycles, scale):
+    """Times and current into the held vctrl of the locked deck, with the
+    tones scaled by scale, over the given count of reference cycles."""
     os.makedirs(folder, exist_ok=True)
     kit_cells(folder)
     wave = os.path.join(folder, "pump_tone.txt")
     if os.path.exists(wave):
         os.remove(wave)
-    period = pump_lib.T_REF
-    stop = TONE_FIRST + TONE_PHASE + (TONE_SETTLE + TONE_CYCLES) * period
+    stop = TONE_FIRST + TONE_PHASE + cycles * pump_lib.T_REF
     values = {"vdd": vdd, "vctrl": round(vctrl, 4), "lead": lead, **code_params(trim),
               "t_first": TONE_FIRST, "t_stop": stop, "t_max": TONE_MAX_STEP}
     for name, tone_hz, amplitude, _ in PUMP_ENTRIES:
@@ -719,6 +710,58 @@ def locked_transfers(run_dir, header, netlist, vdd, trim, vctrl, lead, scale=1.0
     wrap(lambda: spice.run(deck))
     wrap(lambda: spice.check_wave(wave, stop))
     times, (current,) = read_waves(wave, 1)
+    return times, current
+
+
+def net_charge(folder, header, netlist, vdd, trim, vctrl, lead):
+    """Net charge into vctrl a cycle, the mean of cycles 2 to 4 with no tone."""
+    times, current = tone_run(folder, header, netlist, vdd, trim, vctrl, lead, LEAD_CYCLES, 0.0)
+    means = cycle_means(times, current, TONE_FIRST, pump_lib.T_REF, TONE_PHASE)[1:LEAD_CYCLES]
+    if len(means) != LEAD_CYCLES - 1:
+        raise NoiseError(f"{len(means)} whole cycles in the lead run")
+    return sum(value for _, value in means) / len(means) * pump_lib.T_REF
+
+
+def next_lead(points):
+    """Next lead toward zero net charge from the (lead, charge) points so far:
+    on the secant through the nearest point each side of zero once zero is
+    bracketed, or through the last two points before that."""
+    above = [p for p in points if p[1] > 0]
+    below = [p for p in points if p[1] < 0]
+    if above and below:
+        first, second = min(above, key=lambda p: p[1]), max(below, key=lambda p: p[1])
+    elif len(points) >= 2:
+        first, second = points[-2], points[-1]
+    else:
+        raise NoiseError("one point gives no secant")
+    (lead_a, charge_a), (lead_b, charge_b) = first, second
+    if lead_a == lead_b or (charge_a - charge_b) / (lead_a - lead_b) <= 0:
+        raise NoiseError(f"net charge does not rise with the lead: {first}, {second}")
+    return lead_b - charge_b * (lead_b - lead_a) / (charge_b - charge_a)
+
+
+def zero_charge_lead(run_dir, header, netlist, vdd, trim, vctrl):
+    """(lead, charge) of the run nearest zero net charge, out of LEAD_RUNS
+    short runs that start from aligned clocks and a point LEAD_PROBE toward
+    zero. The charge falls steeply within a few ps of zero, so the search
+    keeps to a bracket once it has one."""
+    folder = os.path.join(run_dir, "pump_lead")
+    points = [(0.0, net_charge(folder, header, netlist, vdd, trim, vctrl, 0.0))]
+    if points[0][1] == 0:
+        return points[0]
+    lead = -math.copysign(LEAD_PROBE, points[0][1])
+    for run in range(1, LEAD_RUNS):
+        points.append((lead, net_charge(folder, header, netlist, vdd, trim, vctrl, lead)))
+        if run < LEAD_RUNS - 1:
+            lead = next_lead(points)
+    return min(points, key=lambda p: abs(p[1]))
+
+
+def locked_transfers(run_dir, header, netlist, vdd, trim, vctrl, lead, scale=1.0):
+    """{entry: complex transfer} of each tone into the held vctrl, and the
+    mean current over the window."""
+    times, current = tone_run(os.path.join(run_dir, "pump_tone"), header, netlist, vdd, trim, vctrl, lead,
+                              TONE_SETTLE + TONE_CYCLES, scale)
     return transfers_from_wave(times, current, scale)
 
 
@@ -764,15 +807,18 @@ def locked_noise(static, transfers, duty):
     return out
 
 
-def measure_pump_lock(run_dir, header, netlist, vdd, trim, vctrl, lead, duty):
+def measure_pump_lock(run_dir, header, netlist, vdd, trim, vctrl, duty):
     """Pump noise at vctrl in lock by entry, for format_noise, and the figures
-    of its transfers. lead is the reference lead of zero net charge."""
+    of its transfers."""
     static = static_pump(run_dir, header, netlist, vdd, trim, vctrl)
+    lead, charge = zero_charge_lead(run_dir, header, netlist, vdd, trim, vctrl)
     transfers, mean = locked_transfers(run_dir, header, netlist, vdd, trim, vctrl, lead)
     pump = {"freqs": static["freqs"], "locked": locked_noise(static, transfers, duty),
             "transfers": {name: (transfers[name], static["transfers"][name][1]) for name, *_ in PUMP_ENTRIES}}
     figures = pump_figures(transfers, static)
     figures["pump_tone_mean_na"] = mean * 1e9
+    figures["pump_lead_ps"] = lead * 1e12
+    figures["pump_lead_charge_fc"] = charge * 1e15
     return pump, figures
 
 
@@ -978,13 +1024,19 @@ def self_test():
     near(mean, (7e-4 - 7.02e-4) * 200e-12 / period, "mean current over the window", 0.05)
     raises(lambda: transfers_from_wave(times[:len(times) // 2], current[:len(times) // 2]), "tone wave cut short")
 
-    # zero-charge lead: net charge into vctrl needs the reference behind
-    params = {"pump_charge": {0.45: 4e-15, 1.35: 2e-15},
-              "pump": {(9, 0.45): (8e-4, 8e-4), (9, 1.35): (6e-4, 6e-4), (8, 0.9): (1.0, 1.0)}}
-    near(zero_charge_lead(params, 9, 0.9), -3e-15 / 7e-4, "zero-charge lead")
-    check(zero_charge_lead(dict(params, pump_charge={0.45: -4e-15, 1.35: -2e-15}), 9, 0.9) > 0,
-          "lead ahead for a charge out of vctrl")
-    raises(lambda: zero_charge_lead(params, 3, 0.9), "lead at a trim with no currents")
+    # lead of zero charge on a curve that steepens near zero, as the pump's does
+    def charge(lead):
+        return 4e-15 + 0.8e-3 * lead if lead > -3.6e-12 else 4e-15 + 0.8e-3 * lead + 5e-3 * (lead + 3.6e-12)
+
+    points = [(0.0, charge(0.0)), (-4e-12, charge(-4e-12))]
+    for _ in range(LEAD_RUNS - 2):
+        points.append((next_lead(points), charge(next_lead(points))))
+    check(abs(points[-1][1]) < 0.02e-15, f"lead search ends {points[-1][1]:.3g} C from zero charge")
+    near(next_lead([(0.0, 4e-15), (-4e-12, -1e-15)]), -3.2e-12, "secant lead")
+    near(next_lead([(-4e-12, -1e-15), (0.0, 4e-15)]), -3.2e-12, "secant lead, points swapped")
+    near(next_lead([(0.0, -2e-15), (4e-12, -1e-15)]), 8e-12, "secant lead ahead, before a bracket")
+    raises(lambda: next_lead([(0.0, 4e-15), (-4e-12, 6e-15)]), "charge falling with the lead")
+    raises(lambda: next_lead([(0.0, 4e-15)]), "one point")
 
     # noise by device, grouped by the node it enters
     grid = [1e4, 1e6]

@@ -20,7 +20,7 @@
 .param code1         = 0
 .param code2         = 0
 .param code3         = 1
-.param tone_up       = 100n      $ into the up mirror gate line, A
+.param tone_up       = 300n      $ into the up mirror gate line, A
 .param tone_down     = 100n      $ into the down mirror gate line
 .param tone_out_up   = 1u        $ into the up sources' common drain
 .param tone_out_down = 1u        $ into the down sinks' common drain
