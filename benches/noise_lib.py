@@ -629,7 +629,7 @@ def static_pump(run_dir, header, netlist, vdd, trim, vctrl):
         on_grid = read_transfer(os.path.join(folder, "grid_i" + name), grid)
         at_mhz = read_transfer(os.path.join(folder, "mhz_i" + name), mhz)
         transfers[name] = (on_grid, at_mhz[int(round(tone_hz / 1e6)) - 1])
-    return {"freqs": grid, "groups": entry_noise(devices, total), "total": total, "transfers": transfers}
+    return {"freqs": grid, "groups": entry_noise(devices, total), "transfers": transfers}
 
 
 # ----------------------------------------------------------------------------
@@ -781,16 +781,15 @@ def transfers_from_wave(times, current, scale=1.0):
 def locked_noise(static, transfers, duty):
     """{group: [A^2/Hz]} in lock, on the noise grid.
 
-    Each entry's static density is divided by its static transfer squared
-    and multiplied by its locked transfer squared. The locked transfer is
-    read at the tone only. Below the tone it is held at that value, because
-    the static transfer of the up line falls to a null at DC (up and dn both
-    follow it) where the locked one does not; where the static transfer
-    rises or falls away from its value at the tone, the ratio is held so
-    that the locked share is never below the measured one. Thermal noise of
-    the output legs is wider than the on-time and is scaled by the measured
-    share once, not squared. What no entry takes is scaled by the on-time,
-    which bounds it from above."""
+    Each entry's static density is referred to its node through the static
+    transfer and brought back out through the locked one, which is read at
+    the tone only. Where the static transfer falls below its value at the
+    tone, the locked transfer is held at its measured value. The up line
+    needs this, because up and dn both follow it, so its static transfer
+    falls to a null at DC while the locked one, set by the two pulses'
+    different widths, does not. Thermal noise of the output legs is wider
+    than the on-time and is scaled by the measured share once, not squared.
+    What no entry takes is scaled by the on-time, which bounds it from above."""
     out = {}
     for name, *_ in PUMP_ENTRIES:
         grid, at_tone = static["transfers"][name]
