@@ -3,11 +3,10 @@
 * ----------------------------------------------------------------------------
 * pump_noise.sp  --  static pump noise by device and entry transfers
 * ----------------------------------------------------------------------------
-* Up and dn are held on and vctrl is held at the lock voltage. The .noise run
-* keeps every device's contribution (the summary column of .noise), and one
-* .ac run for each entry node gives the static transfer from a current pushed
-* into that node to the holding source, on the noise grid and at every whole MHz up to 7 MHz,
-* where the tones of the locked deck sit.
+* Up and dn are held on and vctrl is held at the lock voltage. One .ac run
+* for each entry node gives the static transfer from a current pushed into
+* that node to the holding source, on the noise grid and at every whole MHz
+* up to 7 MHz, where the tones of the locked deck sit.
 
 .include header.spice
 .include cells.spice
@@ -92,6 +91,8 @@ set sqrnoise
 set filetype=ascii
 
 * noise by device, A^2/Hz
+* The summary count at the end of the noise line is what makes ngspice keep
+* a vector for every device and generator.
 noise v(sense) vhold dec 5 1e4 1e8 1
 setplot noise1
 write pump_noise.raw
