@@ -846,9 +846,10 @@ def format_noise(band, vtune, trim, oscillator, duty, pump):
              "# Pump noise at vctrl in lock. The .noise run holds both sources on, and each",
              "# device's noise is grouped by the node it enters. A current tone at that node",
              "# in the locked detector and pump deck gives the locked transfer, and .ac in the",
-             "# static deck the static one. Each group is scaled by (locked / static)^2, the",
-             "# output legs' thermal noise by locked / static once, and the rest of the pump",
-             f"# by the on-time {values[3]:.4f}.",
+             "# static deck the static one. Each group is scaled by (locked / static)^2 at its",
+             "# tone, held at the tone's locked transfer where the static one falls below its",
+             "# value there, the output legs' thermal noise by locked / static once, and the",
+             f"# rest of the pump by the on-time {values[3]:.4f}.",
              "# entry      tone_hz      locked_re     locked_im     static_re     static_im"]
     for name, tone_hz, _, _ in PUMP_ENTRIES:
         locked, static = pump["transfers"][name]
