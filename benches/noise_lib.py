@@ -469,7 +469,10 @@ TONE_FIRST      = 2e-9
 TONE_PHASE      = 4e-9                     # cycles cut halfway between detector pulses
 TONE_SETTLE     = 40                       # reference cycles before the window
 TONE_CYCLES     = 125                      # 1 us, whole periods of every tone
-TONE_MAX_STEP   = 100e-12
+# At 100 ps the down line's and output legs' transfers read 6 to 10 % under
+# a 10 ps run at the fast corner; 50 ps reads within 4 % of it, at the same
+# run time.
+TONE_MAX_STEP   = 50e-12
 LEAD_CYCLES     = 4                        # cycles of each run that finds the lead
 LEAD_RUNS       = 5
 LEAD_PROBE      = 4e-12                    # second lead of the search, toward zero charge

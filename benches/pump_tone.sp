@@ -30,7 +30,7 @@
 .param freq_out_down = 7e6
 .param t_first       = 2n
 .param t_stop        = 1.326u
-.param t_max         = 100p
+.param t_max         = 50p
 
 * ============================================================================
 * Supplies and static codes
