@@ -43,8 +43,9 @@ def main():
     # Block measurements
     # ========================================================================
     # The net charge sets only the static offset of the cold start, so three
-    # points over the window serve.
-    params = model_lib.write_params(run_dir, header, netlist, vdd, corner, temp,
+    # points over the window serve. One tuning step at mid control: the
+    # gates settle within 5 ns, and the lag differs little over the window.
+    params = model_lib.write_params(run_dir, header, netlist, vdd, corner, temp, lag_points=1,
                                     charge_points=MODEL_CHARGE_POINTS)
     log(f"parameter file {params} written in {time.time() - start:.0f} s")
 
