@@ -56,16 +56,19 @@ def env(name):
 # ============================================================================
 # Deck
 # ============================================================================
-DECK  = Path(__file__).resolve().parent / "quadrature.sp"
+ROOT  = Path(__file__).resolve().parent.parent
+DECK  = ROOT / "benches" / "quadrature.sp"
 CELLS = ("div_quad", "div_cml2", "div_tspc", "phase_buffer", "bias")
 
 
-def check_cells(netlist):
-    """The sign-off netlist must hold every cell the deck instantiates."""
+def load_cells(netlist):
+    """Include lines for the load cells that the sign-off netlist does not hold;
+    div_quad's own configuration lists the divider alone."""
     text = Path(netlist).read_text().lower()
-    missing = [name for name in CELLS if f".subckt {name} " not in text]
-    if missing:
-        raise vco_lib.BenchError(f"{netlist} has no {', '.join(missing)}")
+    if ".subckt div_quad " not in text:
+        raise vco_lib.BenchError(f"{netlist} has no div_quad")
+    return "".join(f".include {ROOT / 'cells' / (name + '.spice')}\n" for name in CELLS
+                   if f".subckt {name} " not in text)
 
 
 def simulate(run_dir, vdd, corner):
@@ -74,7 +77,6 @@ def simulate(run_dir, vdd, corner):
     tank = TANK.get(corner)
     if tank is None:
         raise vco_lib.BenchError(f"no tank swing for corner {corner!r}")
-    check_cells(netlist)
     folder = Path(run_dir) / "deck"
     folder.mkdir(parents=True, exist_ok=True)
     loop_lib.kit_cells(folder)
@@ -84,6 +86,8 @@ def simulate(run_dir, vdd, corner):
     values = {"supply": vdd, "common": round(tank["common"], 4),
               "drive": round(DRIVE_GAIN * tank["amplitude"] / 2, 4)}
     deck = spice.write_deck(DECK, folder, values, header, netlist)
+    with open(folder / "cells.spice", "a") as cells:
+        cells.write(load_cells(netlist))
     start = time.monotonic()
     text = spice.run(deck, folder / "quadrature.log")
     log(f"transient of {T_STOP * 1e9:.2f} ns in {time.monotonic() - start:.1f} s")

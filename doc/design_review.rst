@@ -264,9 +264,9 @@ a design review, with short decks of its own at the crossings of process and
 temperature that the locked corners skip (ss with -40 C, ff with 125 C), and
 a second pass checked the loop, noise and lock figures by hand from the
 measured parameter file. The table below keeps each finding with its fix and
-the bench or run that now covers it. Findings 21, 22, 24 and 25 are repaired
-in the next issue, which measures the oscillator as this one leaves it;
-until then they stand in signoff/pending.
+the bench or run that now covers it. Findings 21, 22, 24 and 25 were repaired
+after the oscillator's taps, and what is still unmet stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -324,21 +324,30 @@ until then they stand in signoff/pending.
        oscillator and divider are fitted models, and the transistor deck
        runs 10 locked cycles only.
      - high
-     - Next issue: a transistor run of at least 30 reference cycles started
-       from the settling run's state, and the start error from the
-       transistor step run.
-     - Next issue. The lock rows stay as they are until then, labelled by
-       the run that makes them.
+     - A transistor run of 30 reference cycles with the real lane cells
+       starts from the fitted settling run's state (vctrl, vtune and the
+       filter's zero node, shifted for the transistor oscillator's own
+       frequency, and the settled phase), and its last 20 cycles are
+       judged. The start error comes from the transistor step run.
+     - lock_typical, lock_corners and loop_drift from the loop bench's
+       locked run, lock_start and loop_correction from its step run, at
+       every corner; the fitted run's figures are printed beside them as
+       settling_lock_error_ps and settling_drift_ps.
    * - 22
      - bandwidth_fit puts the transistor loop's closed-loop bandwidth 7.4,
        9.0 and 11.5 % below the model's, because the taps follow vtune by 3
        to 5 % through their ladders in the loop band and the model judged
        each band with the trim of its own frequency.
      - high
-     - Next issue: the taps' slow network in loopsim, every band judged at
-       its 4.0 GHz voltage with the logic's trim, and the detector and
-       pump's charge against phase offset from a transistor run.
-     - Next issue: bandwidth_fit tightened to +-5 %.
+     - loopsim holds the taps' slow network (an .ac of the taps to 10 kHz
+       and each tap's pull on the frequency), judges every band that
+       reaches 4.0 GHz at its 4.0 GHz voltage with the logic's trim, and
+       takes the detector and pump as the charge a transistor run delivers
+       against phase offset (20 ps to 1 ns, both signs).
+     - bandwidth_fit tightened to -5 to +5 % in the loop bench. It is not met:
+       the corrected model now lies below the transistor loop (SWARQ design
+       failures, section 1.85), and the row stands in signoff/pending.
+       bandwidth_low is met at every corner.
    * - 23
      - pll_ctrl left ACQUIRE only on clean phase samples, so a loop whose
        vctrl rails waited there forever with locked and fail both low.
@@ -358,17 +367,24 @@ until then they stand in signoff/pending.
        with the square of it, so the pump's jitter is overstated about 3.6
        times.
      - medium
-     - Next issue: the pump's noise transfer measured with a current tone
-       in the locked detector and pump deck.
-     - Next issue. The jitter estimate stands as it is, listed under
-       jitter_scope in signoff/pending.
+     - A current tone at each mirror gate line and at the pump's
+       outputs in the locked detector and pump deck, against a held vctrl,
+       gives each noise group's transfer in lock; the .noise groups of the
+       both-on deck are scaled by the square of the locked over the static
+       transfer.
+     - jitter_ps and jitter_pump_ps in the model bench at every corner,
+       with the transfers printed (pump_transfer_*), and the jitter by
+       source plotted again in doc/plots/phase_noise.png.
    * - 25
      - CI's bench runs added up to about 227 core-minutes, over the 200
        that a two-core machine runs within CI's stop, and the filter fault
        reran the 13-minute model bench at every corner.
      - medium
-     - The filter fault now aims at the pfdcp bench's closed-form loop rows.
-       The loop bench's own block measurements are cut in the next issue.
-     - README section 4 records the core-minutes of CI's bench runs and its
-       wall time from the clean-clone run. The bound of 160 core-minutes
-       and 40 minutes of wall time is the next issue's.
+     - The filter fault aims at the pfdcp bench's closed-form loop rows
+       and the pump fault at the pump bench's net charge. The loop bench
+       maps and measures the locking band alone, the oscillator points are
+       shorter, the quadrature bench loads the lanes with their pin
+       capacitance and the flow runs one thread.
+     - README section 4 records the core-minutes of CI's bench runs, its
+       processor time and its wall time from the clean-clone run; an
+       overrun stands in signoff/pending as ci_time.
