@@ -197,8 +197,9 @@ bench holds div_quad, its capacitance-only extraction from Magic replaces
 the schematic. A model figure comes from loopsim with every parameter
 measured by the model bench at the same corner. The loop bench's settling
 run drives the transistor detector, pump, filter and bias with the
-oscillator and divider fitted to their measurements at that corner, and its
-locked and step runs are transistors throughout. Jitter figures are
+oscillator and divider fitted to their measurements at that corner and only
+sets the starting state of its locked and step runs, which are transistors
+throughout and give every lock row. Jitter figures are
 estimates and are marked so.
 
 5.2 Results

@@ -39,12 +39,14 @@ SOURCES = {
     "model":                ("model bench, loopsim", "model"),
     "model.map_settle_mhz": ("model bench, band map", "transistors"),
     "loop":                 ("loop bench", "transistors"),
-    "loop.lock_error_ps":   ("loop bench, settling run", "fitted"),
-    "loop.start_error_ps":  ("loop bench, settling run", "fitted"),
-    "loop.drift_ps":        ("loop bench, settling run", "fitted"),
+    "loop.lock_error_ps":   ("loop bench, locked run", "transistors"),
+    "loop.drift_ps":        ("loop bench, locked run", "transistors"),
     "loop.count_ok":        ("loop bench, locked run", "transistors"),
-    "loop.correction_ok":   ("loop bench, locked run", "transistors"),
     "loop.power_mw":        ("loop bench, locked run", "transistors"),
+    "loop.start_error_ps":  ("loop bench, step run", "transistors"),
+    "loop.correction_ok":   ("loop bench, step run", "transistors"),
+    "loop.settling_lock_error_ps": ("loop bench, settling run", "fitted"),
+    "loop.settling_drift_ps":      ("loop bench, settling run", "fitted"),
     "loop.model_error_pct": ("loop bench, step run and loopsim", "transistors"),
     "loop.bandwidth_fit_error_pct": ("loop bench, step run and loopsim", "transistors"),
     "logic":                ("logic bench", "rtl"),
@@ -57,7 +59,8 @@ BENCH_TEXT = {
     "pfdcp":      "The pfdcp bench simulates the detector, pump and filter at three control voltages "
                   "and takes K_VCO and the vtune load from the oscillator.",
     "pfdwide":    "The pfdwide bench drives the detector's phase flag with fixed offsets.",
-    "quadrature": "The quadrature bench simulates the dividers and phase buffers with mismatch, and "
+    "quadrature": "The quadrature bench simulates the dividers and phase buffers with mismatch, with the "
+                  "lane spines loaded by the lane inputs' pin capacitance, and "
                   "each corner gives the worst of its samples.",
     "spacing":    "The spacing bench simulates the drawn divider alone with its next stages as loads.",
     "model":      "The model bench measures every block at the corner and runs loopsim, the "
@@ -88,9 +91,13 @@ UNJUDGED = {
         ("bw3db_max_mhz",    "Closed-loop -3 dB bandwidth, greatest over bands", "MHz"),
         ("map_settle_mhz",   "Band map against a 200 ns run", "MHz"),
         ("jitter_vco_ps",    "Integrated jitter from the oscillator, estimate", "ps"),
-        ("jitter_pump_ps",   "Integrated jitter from the pump, estimate", "ps"),
+        ("jitter_pump_ps",   "Integrated jitter from the pump, scaled by its measured transfer in lock, estimate", "ps"),
         ("jitter_filter_ps", "Integrated jitter from the filter resistors, estimate", "ps"),
         ("jitter_ref_ps",    "Integrated jitter from the reference, estimate", "ps"),
+    ],
+    "loop": [
+        ("settling_lock_error_ps", "Largest offset over the last 20 cycles of the fitted settling run", "ps"),
+        ("settling_drift_ps",      "Change of offset over the last 20 cycles of the fitted settling run", "ps"),
     ],
     "flow": [
         ("power_mw", "Power of the routed control logic", "mW"),

@@ -347,7 +347,9 @@ signoff/pending.
      - bandwidth_fit tightened to -5 to +5 % in the loop bench. It is not met:
        the corrected model now lies below the transistor loop (SWARQ design
        failures, section 1.85), and the row stands in signoff/pending.
-       bandwidth_low is met at every corner.
+       bandwidth_low is met at every corner, with 7.3 % margin at fast
+       (2.415 MHz, clean-clone CI run of commit dcabce1) against the 10 %
+       the finding asks, listed under model_aims in signoff/pending.
    * - 23
      - pll_ctrl left ACQUIRE only on clean phase samples, so a loop whose
        vctrl rails waited there forever with locked and fail both low.
