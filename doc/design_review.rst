@@ -187,7 +187,9 @@ bench or run that now covers it.
        finds the zero-charge offset and the reference sideband at 0.45 V, mid
        control and vdd - 0.45 V at every corner (reference_spur and
        static_phase_error). The planted fault that wires trim bit 0's up
-       source straight to vctrl must fail reference_spur; a first planted
+       source straight to vctrl first failed reference_spur and now fails
+       net_charge in the pump bench's cycle at the logic's trim (SWARQ
+       design failures, section 1.91); a first planted
        fault that swapped the dummy buffer's input device drove vctrl to
        ground at fast and was not caught (SWARQ design failures, section
        1.56).
