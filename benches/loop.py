@@ -192,7 +192,7 @@ def fitted_bandwidth(work, params, band, trim, vctrl, lead, cycles, transistor):
 
     def model_step(gain, name):
         scaled = folder / f"{name}_params.txt"
-        scaled.write_text(model_lib.scale_offset(scale_pump(text, gain), gain))
+        scaled.write_text(scale_pump(text, gain))
         trace = folder / f"{name}_trace.txt"
         model_lib.loopsim("step", str(scaled), ["first_error_ps"], "--band", f"{band}", "--trim", f"{trim}",
                           "--vctrl", f"{vctrl:.4f}", "--lead", f"{lead:.6e}", "--cycles", f"{cycles}",

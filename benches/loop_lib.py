@@ -378,24 +378,30 @@ def rms_error_pct(transistor, model, cycles):
 
 
 def scale_pump(text, gain):
-    """Parameter file text with every pump current scaled by gain, the loop gain with it."""
+    """Parameter file text with every pump current and the charge against
+    phase offset scaled by gain, the loop gain with them."""
     if not gain > 0:
         raise BenchError(f"pump scale {gain} is not positive")
-    lines, scaled = [], 0
+    lines, scaled = [], {"pump": 0, "pump_offset": 0}
     for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0] == "pump":
-            if len(fields) != 5:
-                raise BenchError(f"unparsed pump line '{line}'")
+        fields = line.split("#")[0].split()
+        if fields and fields[0] in scaled:
+            key = fields[0]
+            if len(fields) != {"pump": 5, "pump_offset": 3}[key]:
+                raise BenchError(f"unparsed {key} line '{line}'")
             try:
-                up, down = float(fields[3]) * gain, float(fields[4]) * gain
+                values = [float(field) for field in fields[1:]]
             except ValueError:
-                raise BenchError(f"unparsed pump line '{line}'")
-            line = f"pump {fields[1]:>11} {fields[2]} {up:.6e} {down:.6e}"
-            scaled += 1
+                raise BenchError(f"unparsed {key} line '{line}'")
+            if key == "pump":
+                line = f"pump {fields[1]:>11} {fields[2]} {values[2] * gain:.6e} {values[3] * gain:.6e}"
+            else:
+                line = f"pump_offset   {values[0]:.4e} {values[1] * gain:.6e}"
+            scaled[key] += 1
         lines.append(line)
-    if not scaled:
-        raise BenchError("the parameter file has no pump line")
+    missing = [key for key, count in scaled.items() if not count]
+    if missing:
+        raise BenchError("the parameter file has no " + " or ".join(missing) + " line")
     return "\n".join(lines) + "\n"
 
 

@@ -149,11 +149,16 @@ near(best_gain(lambda gain: (math.log(gain) - math.log(1.3)) ** 2)[0], 1.3, 1e-4
 near(best_gain(lambda gain: (math.log(gain) - math.log(0.77)) ** 2)[0], 0.77, 1e-4, "fit: minimum below one")
 fails(lambda: best_gain(lambda gain: gain), "fit: minimum at the grid end fails")
 
-PUMP = "corner typical\npump           0 0.4500 4.000000e-04 5.000000e-04\nfilter 1 2 3 4\n"
+PUMP = ("corner typical\npump           0 0.4500 4.000000e-04 5.000000e-04\nfilter 1 2 3 4\n"
+        "pump_offset   1.0000e-09 6.500000e-13\npump_offset   -2.0000e-11 -1.450000e-14\n")
 scaled = scale_pump(PUMP, 0.5).splitlines()
 check(scaled[1].split()[3:] == ["2.000000e-04", "2.500000e-04"], "pump scale: up and down halved")
 check(scaled[0] == "corner typical" and scaled[2] == "filter 1 2 3 4", "pump scale: other lines kept")
+check(scaled[3] == "pump_offset   1.0000e-09 3.250000e-13", "pump scale: offset charge halved")
+check(scaled[4] == "pump_offset   -2.0000e-11 -7.250000e-15", "pump scale: offset charge behind keeps its sign")
 fails(lambda: scale_pump("corner typical\n", 1.0), "pump scale: no pump line fails")
+fails(lambda: scale_pump(PUMP.replace("pump_offset", "pump_offsets"), 1.0), "pump scale: no offset line fails")
+fails(lambda: scale_pump(PUMP.replace("1.0000e-09 6", "1.0000e-09"), 1.0), "pump scale: short offset line fails")
 fails(lambda: scale_pump(PUMP.replace("5.000000e-04", "5.0x0e-04"), 1.0), "pump scale: garbled fails")
 fails(lambda: scale_pump(PUMP, 0.0), "pump scale: zero scale fails")
 

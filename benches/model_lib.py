@@ -29,6 +29,7 @@ MAP_STEP        = 0.05
 MAP_SPAN        = 0.25                 # either side of mid control
 ADMITTANCE_HZ   = (1e5, 2e5, 5e5, 1e6, 2e6, 5e6, 1e7, 2e7, 5e7, 1e8)
 PUMP_POINTS     = 9
+COMPLIANCE      = (0.15, 0.30)         # pump points beyond each window end, where a pulse takes vctrl
 TRIMS           = tuple(range(16))
 CHARGE_TRIM     = 8
 FILTER_HZ       = 3e6                  # design crossover
@@ -51,6 +52,8 @@ OFFSET_LEADS    = (0, 0, 0, 20e-12, -20e-12, 50e-12, -50e-12, 100e-12, -100e-12,
                    500e-12, -500e-12, 1e-9, -1e-9)
 OFFSET_ALIGNED  = 2                    # cycle of no offset, after two settling cycles
 MIM_F_PER_UM2   = 2.02e-15             # cap_mim_m3_1 area density, perimeter included at 30 um sides
+VCTRL_DECK      = os.path.join(os.path.dirname(os.path.abspath(__file__)), "model_vctrl.sp")
+VCTRL_LOAD_MAX  = 2e-12                # the pump's output is well under C2 plus the vtune load
 
 
 BenchError = spice.BenchError
@@ -114,6 +117,12 @@ def pump_points(vdd, count=PUMP_POINTS):
         raise BenchError(f"{count} pump points, at least 3 to span the window")
     low, _, high = window(vdd)
     return [round(low + (high - low) * k / (count - 1), 4) for k in range(count)]
+
+
+def compliance_points(vdd):
+    """Pump points beyond the window, where a large lead's pulse takes vctrl."""
+    low, _, high = window(vdd)
+    return ([round(low - d, 4) for d in reversed(COMPLIANCE)] + [round(high + d, 4) for d in COMPLIANCE])
 
 
 def nearest_band(tuning, vtune):
@@ -276,9 +285,12 @@ def measure_admittance(run_dir, header, netlist, vdd, band):
 def measure_pump(run_dir, header, netlist, vdd, charge_points=PUMP_POINTS):
     """Pump currents at every trim, net charge at the mid trim and detector timing.
 
+    The currents are taken over the window and beyond it, because a pulse at a
+    large lead takes vctrl past the window's ends for a few hundred
+    picoseconds, and loopsim reads the source's fall there from this table.
     The net charge takes one transient a point, so charge_points can be fewer
     than the current points, evenly spread over the window."""
-    vctrls = pump_points(vdd)
+    vctrls = sorted(pump_points(vdd) + compliance_points(vdd))
     currents = step("pump currents",
                     lambda: pump_lib.pump_currents(subfolder(run_dir, "pump"), header, netlist, vdd,
                                                    vctrls, list(TRIMS)))
@@ -466,6 +478,33 @@ def measure_offset_charge(run_dir, header, netlist, vdd, vctrl, trim, capacitanc
     return {"trim": trim, "vctrl": round(vctrl, 4), "rows": parse_offset_charge(log)}
 
 
+def parse_vctrl_load(log):
+    """Capacitance in farads from the vctrl load deck's line."""
+    match = re.search(r"^VCTRL_LOAD (\S+) (\S+)$", log, re.M)
+    if not match:
+        raise BenchError("vctrl load line missing")
+    try:
+        capacitance = float(match.group(1))
+    except ValueError:
+        raise BenchError("vctrl load not a number: " + match.group(1))
+    if not 0 < capacitance < VCTRL_LOAD_MAX:
+        raise BenchError(f"vctrl load {capacitance:.3e} F out of range")
+    return capacitance
+
+
+def measure_vctrl_load(run_dir, header, netlist, vdd, vctrl, trim):
+    """Capacitance on vctrl besides the filter, with the pump's switches open, at 1 GHz."""
+    folder = subfolder(run_dir, "vctrl_load")
+    with open(os.path.join(folder, "kit_cells.spice"), "w") as out:
+        out.write(spice.kit_cells(("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1")))
+    values = {"vdd": vdd, "vctrl": round(vctrl, 4)}
+    values.update({f"trim{k}": vdd if (trim >> k) & 1 else 0.0 for k in range(4)})
+    deck = spice.write_deck(VCTRL_DECK, folder, values, header, netlist)
+    log = step(f"vctrl load, trim {trim} at {vctrl:.3f} V",
+               lambda: vco_lib.run_ngspice(deck, deck.with_suffix(".log")))
+    return parse_vctrl_load(log)
+
+
 def settled_difference(settled_hz, map_hz):
     """Settled minus mapped frequency, MHz."""
     if not (settled_hz > 0 and map_hz > 0):
@@ -494,7 +533,7 @@ def number(value, what):
     return value
 
 
-def format_params(corner, vdd, temp, tuning, admittance, pump, charge, filter_rc, detector,
+def format_params(corner, vdd, temp, tuning, admittance, pump, charge, filter_rc, vctrl_load, detector,
                   locking, dynamics, taps, offset):
     """Text of the parameter file, checked for completeness."""
     low, mid, high = window(vdd)
@@ -507,6 +546,9 @@ def format_params(corner, vdd, temp, tuning, admittance, pump, charge, filter_rc
         count = sum(1 for t, _ in pump if t == trim)
         if count < 7:
             raise BenchError(f"trim {trim} has {count} pump points")
+    load = number(vctrl_load, "vctrl load")
+    if not 0 < load < VCTRL_LOAD_MAX:
+        raise BenchError(f"vctrl load {load:.3e} F out of range")
     if len({round(v, 4) for v, *_ in admittance}) < 3:
         raise BenchError("admittance needs three control voltages")
     if len(charge) < 3:
@@ -549,7 +591,9 @@ def format_params(corner, vdd, temp, tuning, admittance, pump, charge, filter_rc
         lines.append(f"pump_charge   {vctrl:.4f} {number(charge[vctrl], 'net charge'):.6e}")
     r1, c1, c2, r3 = (number(v, "filter value") for v in filter_rc)
     lines += ["", "# r1_ohm c1_f c2_f r3_ohm",
-              f"filter        {r1:.6e} {c1:.6e} {c2:.6e} {r3:.6e}", ""]
+              f"filter        {r1:.6e} {c1:.6e} {c2:.6e} {r3:.6e}", "",
+              "# c_f, the pump's output between pulses and its wire, beside C2 (model_vctrl.sp)",
+              f"vctrl_load    {load:.6e}", ""]
     for key in DETECTOR_KEYS:
         value = number(detector[key], key)
         if value <= 0:
@@ -590,7 +634,7 @@ def read_params(path):
     params = {"tuning": {}, "admittance": [], "pump": {}, "pump_charge": {}, "tuning_dynamics": [],
               "tap_network": [], "pump_offset": []}
     sizes = {"corner": 1, "vdd": 1, "temp": 1, "f_ref": 1, "n_div": 1, "window": 2,
-             "tuning": 3, "admittance": 4, "pump": 4, "pump_charge": 2, "filter": 4,
+             "tuning": 3, "admittance": 4, "pump": 4, "pump_charge": 2, "filter": 4, "vctrl_load": 1,
              "pfd_reset_s": 1, "pfd_delay_s": 1, "wide_sample_s": 1, "tuning_dynamics": 3,
              "tap_network": 3, "pump_offset_at": 2, "pump_offset": 2}
     if not os.path.isfile(path):
@@ -659,25 +703,6 @@ def tap_check(tuning, band, vtune, gains):
     return ratio
 
 
-def scale_offset(text, gain):
-    """Parameter file text with the charge against phase offset scaled by gain,
-    to go with pump currents scaled alike."""
-    if not gain > 0:
-        raise BenchError(f"offset charge scale {gain} is not positive")
-    lines, scaled = [], 0
-    for line in text.splitlines():
-        fields = line.split("#")[0].split()
-        if fields and fields[0] == "pump_offset":
-            if len(fields) != 3:
-                raise BenchError(f"unparsed pump_offset line '{line}'")
-            line = f"pump_offset   {number(fields[1], 'lead'):.4e} {number(fields[2], 'offset charge') * gain:.6e}"
-            scaled += 1
-        lines.append(line)
-    if not scaled:
-        raise BenchError("the parameter file has no pump_offset line")
-    return "\n".join(lines) + "\n"
-
-
 def logic_trim():
     """Trim entry the logic applies after its search, read from loopsim's Verilated logic."""
     if not os.path.isfile(LOOPSIM):
@@ -724,10 +749,12 @@ def write_params(run_dir, header, netlist, vdd, corner, temp, bands=None, lag_po
     ratio = tap_check(tuning, locking, lock_vtune, taps["gains"])
     print(f"tap pulls add to {ratio:.3f} of the map's slope, fit misfit {taps['misfit'] * 100:.1f} %",
           file=sys.stderr, flush=True)
-    offset = measure_offset_charge(run_dir, header, netlist, vdd, lock_vtune, logic_trim(),
+    trim = logic_trim()
+    offset = measure_offset_charge(run_dir, header, netlist, vdd, lock_vtune, trim,
                                    load_capacitance(admittance, lock_vtune))
+    vctrl_load = measure_vctrl_load(run_dir, header, netlist, vdd, lock_vtune, trim)
 
-    text = format_params(corner, vdd, temp, tuning, admittance, pump, charge, filter_rc,
+    text = format_params(corner, vdd, temp, tuning, admittance, pump, charge, filter_rc, vctrl_load,
                          detector, locking, dynamics, [taps], offset)
     path = os.path.join(run_dir, "params.txt")
     with open(path, "w") as out:
@@ -909,7 +936,8 @@ def self_test():
     taps = [{"vtune": 0.9, "gains": [1e7, 7e7, 6e7], "terms": [(0.02, 2e-6), (-0.01, 4e-9)], "misfit": 0.02}]
     offset = {"trim": 9, "vctrl": 0.9, "rows": [(2e-11, 1.4e-14), (-2e-11, -1.45e-14), (1e-9, 6.5e-13),
                                                 (-1e-9, -6.3e-13)]}
-    args = ("typical", 1.8, 27, tuning, admittance, pump, charge, design, detector, 8, dynamics, taps, offset)
+    args = ("typical", 1.8, 27, tuning, admittance, pump, charge, design, 0.13e-12, detector, 8, dynamics, taps,
+            offset)
     three = {v: charge[v] for v in pump_points(1.8, 3)} if set(pump_points(1.8, 3)) <= set(charge) else None
     check(three is not None and "pump_charge" in format_params(*args[:6], three, *args[7:]), "three charge points")
     two = dict(list(charge.items())[:2])
@@ -924,6 +952,7 @@ def self_test():
         near(params["tuning"][(15, 1.35)], tuning[(15, 1.35)], "tuning read back", 1e-7)
         check(params["pump"][(3, 0.45)] == (425e-6, 427e-6), "pump order up then down")
         near(params["filter"][1], 24e-12, "C1 read back", 1e-6)
+        near(params["vctrl_load"], 0.13e-12, "vctrl load read back", 1e-6)
         near(params["pump_charge"][1.35], 0.45e-15, "charge sign", 1e-6)
         check(params["tuning_dynamics"][0] == (0.65, 0.72, 3.1e-8), "dynamics order vtune, a, tau")
         with open(path, "a") as out:
@@ -956,22 +985,27 @@ def self_test():
                                  {k: v for k, v in pump.items() if k[0] != 4}, *args[6:]), "missing trim")
     raises(lambda: format_params(*args[:5], {**pump, (2, 0.45): (-1e-4, 1e-4)}, *args[6:]),
            "negative up current")
-    raises(lambda: format_params(*args[:8], {"pfd_reset_s": 2e-10, "pfd_delay_s": 3e-10}, 8, dynamics, taps, offset),
+    raises(lambda: format_params(*args[:8], 0.0, *args[9:]), "no vctrl load")
+    raises(lambda: format_params(*args[:8], 5e-12, *args[9:]), "vctrl load above C2 and the vtune load")
+
+    # vctrl load line: known answer, missing and garbled
+    near(parse_vctrl_load("x\nVCTRL_LOAD 1.325e-13 2.1e-05\n"), 1.325e-13, "vctrl load from its line", 1e-9)
+    raises(lambda: parse_vctrl_load("VCTRL_LOAD\n"), "vctrl load line without values")
+    raises(lambda: parse_vctrl_load("VCTRL_LOAD 1.3e-1x 2e-5\n"), "garbled vctrl load")
+    raises(lambda: parse_vctrl_load("VCTRL_LOAD -1.3e-13 2e-5\n"), "negative vctrl load")
+    raises(lambda: parse_vctrl_load(""), "missing vctrl load line")
+    check(compliance_points(1.8) == [0.15, 0.3, 1.5, 1.65], "pump points beyond the window at 1.8 V")
+    check(compliance_points(1.71) == [0.15, 0.3, 1.41, 1.56], "pump points beyond the window at 1.71 V")
+    raises(lambda: format_params(*args[:9], {"pfd_reset_s": 2e-10, "pfd_delay_s": 3e-10}, 8, dynamics, taps, offset),
            "missing wide sample")
-    raises(lambda: format_params(*args[:10], [], *args[11:]), "no tuning dynamics")
-    raises(lambda: format_params(*args[:10], [(0.9, 1.3, 2.4e-8)], *args[11:]), "tuning step a above 1")
-    raises(lambda: format_params(*args[:10], [(0.9, 0.78, -2.4e-8)], *args[11:]), "negative tuning step tau")
-    raises(lambda: format_params(*args[:11], [], offset), "no tap network")
-    raises(lambda: format_params(*args[:12], {**offset, "rows": offset["rows"][:3]}), "one lead behind only")
-    raises(lambda: format_params(*args[:12], {**offset, "rows": [(2e-11, -1e-14)] + offset["rows"]}),
+    raises(lambda: format_params(*args[:11], [], *args[12:]), "no tuning dynamics")
+    raises(lambda: format_params(*args[:11], [(0.9, 1.3, 2.4e-8)], *args[12:]), "tuning step a above 1")
+    raises(lambda: format_params(*args[:11], [(0.9, 0.78, -2.4e-8)], *args[12:]), "negative tuning step tau")
+    raises(lambda: format_params(*args[:12], [], offset), "no tap network")
+    raises(lambda: format_params(*args[:13], {**offset, "rows": offset["rows"][:3]}), "one lead behind only")
+    raises(lambda: format_params(*args[:13], {**offset, "rows": [(2e-11, -1e-14)] + offset["rows"]}),
            "charge against its lead")
 
-    scaled = scale_offset(format_params(*args), 1.1)
-    check("pump_offset   1.0000e-09 7.150000e-13" in scaled, "offset charge scaled")
-    check("pump_offset   -2.0000e-11 -1.595000e-14" in scaled, "offset charge scaled behind")
-    raises(lambda: scale_offset("pump_offset 1e-9\n", 1.1), "short pump_offset line")
-    raises(lambda: scale_offset("pump 9 0.9 1e-4 1e-4\n", 1.1), "no pump_offset line")
-    raises(lambda: scale_offset(format_params(*args), 0), "zero offset scale")
 
     # tap pulls: known gains back from moves that spill into the other taps
     gains = [1.1e7, 7.4e7, 5.8e7]

@@ -6,7 +6,7 @@
 .include header.spice
 .include cells.spice
 .include kit_cells.spice
-.option method=trap klu
+.option method=trap klu gminsteps=0   $ source stepping at once, as the vco bench decks
 
 .param vdd    = 1.8
 .param vtune  = 0.9

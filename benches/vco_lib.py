@@ -48,13 +48,21 @@ def stdcell_text(names=STDCELL_NAMES):
     return spice.kit_cells(names)
 
 
+# The operating point goes from Newton straight to source stepping. At ff and
+# -40 C both gmin stepping methods failed at every point before source
+# stepping found it, about 1.4 s lost a point; at tt and ss, where dynamic
+# gmin stepping found it, source stepping takes a little longer and the
+# admittances moved by 2e-4 at most (admittance deck, 2026-12-23).
+OPERATING_POINT = "gminsteps=0"
+
+
 def circuit(header, netlist, stdcells, vdd, lanes="caps"):
     """The testbench circuit, without analyses."""
     lines = f"""* vco testbench
 .include {header}
 .include {netlist}
 .include {stdcells}
-.option method=trap klu
+.option method=trap klu {OPERATING_POINT}
 
 * ============================================================================
 * Supplies

@@ -983,8 +983,8 @@ filter zero node and vtune is 0.83 to 0.93 of the table current times the
 lead, which agrees with the offset deck, and the oscillator's gain (141
 against 140 to 143 MHz/V) and the vtune load (2.08 against 2.11 pF) agree
 with the map. The transistor loop turns a given charge into phase 10 to 15 %
-faster than loopsim does, and the cause is not found. bandwidth_fit stays in
-signoff/pending.
+faster than loopsim does, and the cause was not found then; section 1.101
+gives it.
 
 1.86 The offset-charge deck follows its vtune capacitor
 -------------------------------------------------------
@@ -1130,3 +1130,48 @@ With a 100 ps maximum step the down line's and outputs' transfers at fast
 read 6 to 10 % under a 10 ps run. A 50 ps step reads within 4 % of 10 ps in
 the same run time, and at typical 50 and 100 ps agree (tone runs,
 2026-12-23).
+
+1.101 loopsim's pulse ran vctrl past the pump's table
+-----------------------------------------------------
+
+The bandwidth fit's +15 to +20 % of section 1.85 lay in loopsim's large step,
+not in its small-signal loop. The settling deck (fitted oscillator and
+divider, transistor detector, pump, filter and bias), started 0.7 ns off,
+tracked the transistor step within 10 ps over 28 cycles at typical, while
+loopsim lagged both by up to 31 ps, so the gap lay in the detector, pump and
+filter (scratch runs of the settling deck and of loopsim with its filter
+nodes printed, 2026-12-23). Two things in loopsim made it:
+
+- Its filter had nothing on vctrl besides C2 (0.257 pF). The pump's output
+  between pulses (switch drains, the dummy buffer's input pair, the preset
+  switches) and the wire to the filter add 0.133 pF at 1 GHz, so a 0.7 ns
+  pulse took loopsim's vctrl to 1.38 to 1.45 V, against 1.28 to 1.40 V in
+  the settling deck.
+- Above the pump table's top at 1.35 V it faded the source linearly to zero
+  at vdd: 546 uA at 1.45 V where the pump gives 657 uA (held-vctrl sweep at
+  trim 9, typical). Each pulse after the first therefore delivered 0.56 to
+  0.58 pC for each ns of lead, against 0.62 to 0.63 in the settling deck.
+
+The model bench now reads the pump's output at vctrl with its switches open
+(model_vctrl.sp, the vctrl_load record) and takes the pump currents 0.15 and
+0.30 V past each window end. loopsim puts the load beside C2. Without the
+taps on either side, loopsim then tracks the settling deck within 0.4 %
+rms of the step (scratch refit, typical). The loop bench reads the fit at
++4.29 % at typical (signoff sim run of loop, 2026-12-23); the rest is the
+taps' network, which slows loopsim by about 2.5 % while the transistor step
+shows none of it.
+
+1.102 Gmin stepping that failed at every point at fast
+------------------------------------------------------
+
+At ff and -40 C both of ngspice's gmin stepping methods failed at every
+operating point of the oscillator's decks, and source stepping then found
+it. About 450 points a CI run lost 1.4 s each, most of the fast corner's
+extra time in the vco, model and loop benches: the model bench's 30-point
+admittance deck took 61.8 s against 20.7 s with gmin stepping skipped, with
+the same figures (admittance deck of the clean-clone CI run of commit
+dcabce1, run again, 2026-12-23). The oscillator's decks and the taps deck now
+skip gmin stepping (gminsteps=0). At typical and slow, where dynamic gmin
+stepping found every point, source stepping takes about 10 % longer and the
+admittances move by 2e-4 at most.
+

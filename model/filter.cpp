@@ -87,7 +87,7 @@ std::complex<double> Filter::transimpedance(std::complex<double> s) const
     std::complex<double> y_load = load_.admittance(s);
     std::complex<double> y_zero = 1.0 / (values_.r1 + 1.0 / (s * values_.c1));
     std::complex<double> y_third = 1.0 / (values_.r3 + 1.0 / y_load);
-    std::complex<double> y_ctrl = s * values_.c2 + y_zero + y_third;
+    std::complex<double> y_ctrl = s * values_.at_ctrl() + y_zero + y_third;
     return 1.0 / (y_ctrl * (1.0 + values_.r3 * y_load));
 }
 
@@ -96,7 +96,7 @@ std::complex<double> Filter::transimpedance(std::complex<double> s) const
 // ----------------------------------------------------------------------------
 Filter::Modes Filter::solve(bool preset) const
 {
-    std::vector<double> cap = {values_.c1, values_.c2, load_.ca};
+    std::vector<double> cap = {values_.c1, values_.at_ctrl(), load_.ca};
     if (size_ == 4)
         cap.push_back(load_.cb);
 

@@ -168,7 +168,7 @@ NoiseShares LoopNoise::at(double freq) const
 
     // R1 enters as a current into vctrl, R3 in series with the vtune load
     std::complex<double> y_zero = 1.0 / (loop_.values.r1 + 1.0 / (s * loop_.values.c1));
-    std::complex<double> y_ctrl = s * loop_.values.c2 + y_zero;
+    std::complex<double> y_ctrl = s * loop_.values.at_ctrl() + y_zero;
     std::complex<double> y_load = loop_.load.admittance(s);
     std::complex<double> r3_share = 1.0 / (y_load / y_ctrl + loop_.values.r3 * y_load + 1.0);
     double thermal = 4 * boltzmann * kelvin_;

@@ -93,6 +93,7 @@ void check_span(const std::vector<Point>& points, double Point::*voltage, const 
 Params parse_params(const std::string& text, const std::string& source)
 {
     Params params;
+    double vctrl_load = 0;
     std::set<std::string> seen;
     std::istringstream stream(text);
     std::string raw;
@@ -165,6 +166,9 @@ Params parse_params(const std::string& text, const std::string& source)
         } else if (key == "filter") {
             line.expect(4);
             params.filter = {line.number_at(1), line.number_at(2), line.number_at(3), line.number_at(4)};
+        } else if (key == "vctrl_load") {
+            line.expect(1);
+            vctrl_load = line.number_at(1);
         } else if (key == "pfd_reset_s") {
             line.expect(1);
             params.pfd_reset = line.number_at(1);
@@ -181,7 +185,7 @@ Params parse_params(const std::string& text, const std::string& source)
 
     // Required keys
     for (const char* key : {"corner", "vdd", "temp", "f_ref", "n_div", "window", "tuning", "admittance",
-                            "pump", "pump_charge", "filter", "pfd_reset_s", "pfd_delay_s",
+                            "pump", "pump_charge", "filter", "vctrl_load", "pfd_reset_s", "pfd_delay_s",
                             "wide_sample_s", "tuning_dynamics"})
         if (!seen.count(key))
             throw ParamsError(source + ": missing '" + key + "'");
@@ -200,6 +204,9 @@ Params parse_params(const std::string& text, const std::string& source)
     positive(params.filter.c1, "C1");
     positive(params.filter.c2, "C2");
     positive(params.filter.r3, "R3");
+    if (!(vctrl_load >= 0))
+        throw ParamsError(source + ": vctrl_load must not be negative");
+    params.filter.c_ctrl = vctrl_load;
     if (!(params.window_low > 0 && params.window_high > params.window_low
           && params.window_high < params.vdd))
         throw ParamsError(source + ": window must lie inside 0 to vdd");

@@ -70,11 +70,16 @@ struct OffsetCharge {
     double charge;
 };
 
+// c_ctrl is the rest of the vctrl node: the pump's output with its switches
+// open and the wire from pump to filter, in parallel with C2
 struct FilterValues {
     double r1;
     double c1;
     double c2;
     double r3;
+    double c_ctrl = 0;
+
+    double at_ctrl() const { return c2 + c_ctrl; }
 };
 
 struct Params {

@@ -62,6 +62,20 @@ void filter_tests()
     loaded.inject(1e-15);
     check::near(loaded.vctrl() - before, 1e-15 / real.c2, 1e-9, "charge lands on C2 at once");
 
+    // The vctrl load acts as more C2, in time and in frequency
+    FilterValues split{9.5e3, 24e-12, 0.6e-12, 4e3, 0.4e-12};
+    Filter beside(split, load, 2.2e3, 0.9);
+    Filter merged(real, load, 2.2e3, 0.9);
+    beside.advance(3e-9, current);
+    merged.advance(3e-9, current);
+    check::near(beside.vtune(), merged.vtune(), 1e-9 * std::abs(merged.vtune()), "vctrl load in the step response");
+    std::complex<double> at(0, 2 * M_PI * 10e6);
+    check::near(std::abs(beside.transimpedance(at)), std::abs(merged.transimpedance(at)),
+                1e-9 * std::abs(merged.transimpedance(at)), "vctrl load in the transimpedance");
+    Filter bare(FilterValues{9.5e3, 24e-12, 0.6e-12, 4e3}, load, 2.2e3, 0.9);
+    bare.advance(3e-9, current);
+    check::that(bare.vtune() > 1.05 * beside.vtune(), "without the vctrl load vtune jumps further");
+
     // Preset pulls every node to its level through the switch
     Filter held(real, load, 2.2e3, 0.9);
     held.set_preset(true);

@@ -73,6 +73,15 @@ void params_tests()
                  "extra field fails");
     check::fails([] { parse_params("", "empty"); }, "empty file fails");
 
+    // The rest of the vctrl node sits beside C2
+    Params loaded = parse_params(edited("vctrl_load    0\n", "vctrl_load    0.1e-12\n"), "loaded");
+    check::near(loaded.filter.c_ctrl, 0.1e-12, 1e-18, "vctrl load read");
+    check::near(loaded.filter.at_ctrl(), 1.1e-12, 1e-18, "vctrl load beside C2");
+    check::near(params.filter.c_ctrl, 0, 0, "synthetic vctrl load is zero");
+    check::fails([] { parse_params(edited("vctrl_load    0\n", ""), "no load"); }, "missing vctrl load fails");
+    check::fails([] { parse_params(edited("vctrl_load    0", "vctrl_load    -0.1e-12"), "negative"); },
+                 "negative vctrl load fails");
+
     // Tuning dynamics
     std::string lag_line = "tuning_dynamics 0.675 0.6 20e-9\ntuning_dynamics 1.125 0.8 60e-9\n";
     Params lagging = parse_params(without_dynamics() + lag_line, "lagging");

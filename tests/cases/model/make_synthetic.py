@@ -41,6 +41,7 @@ def lines():
         yield f"pump_charge   {volts:.3f} 0"
     yield "tuning_dynamics 0.900 1 50e-9"
     yield "filter        9.5e3 24e-12 1.0e-12 4.0e3"
+    yield "vctrl_load    0"
     yield "pfd_reset_s   2.2e-10"
     yield "pfd_delay_s   2.7e-10"
     yield "wide_sample_s 5.0e-10"
