@@ -106,7 +106,8 @@ the part stands in signoff/pending.
        bw3db_min_mhz and bw3db_max_mhz). The loop bench scales the pump
        of loopsim's step until it fits the transistor phase step and sets
        that closed-loop bandwidth against the model's for the locking band
-       (bandwidth_fit, a row of the project's own, within 20 %).
+       (bandwidth_fit, a row of the project's own, within 20 % then and 5 %
+       since finding 22).
 
 2 Second review of the plan
 ===========================
@@ -346,12 +347,17 @@ signoff/pending.
        reaches 4.0 GHz at its 4.0 GHz voltage with the logic's trim, and
        takes the detector and pump as the charge a transistor run delivers
        against phase offset (20 ps to 1 ns, both signs).
-     - bandwidth_fit tightened to -5 to +5 % in the loop bench. It is not met:
-       the corrected model now lies below the transistor loop (SWARQ design
-       failures, section 1.85), and the row stands in signoff/pending.
-       bandwidth_low is met at every corner, with 7.3 % margin at fast
-       (2.415 MHz, clean-clone CI run of commit dcabce1) against the 10 %
-       the finding asks, listed under model_aims in signoff/pending.
+     - bandwidth_fit tightened to -5 to +5 % in the loop bench. With the
+       taps and the charge table alone the model lay 11 to 20 % below the
+       transistor loop (SWARQ design failures, section 1.85), because its
+       large pulse ran vctrl past the pump's table with nothing beside C2
+       (section 1.101); loopsim now takes the pump's currents past the
+       window and its output capacitance on vctrl, and the row is met
+       (figures in the datasheet, from the clean-clone CI run it names).
+       bandwidth_low is met at every corner, but with less than the 10 %
+       margin the finding asks at fast, and a higher trim would take the
+       least phase margin at slow below its aim; both are listed under
+       model_aims in signoff/pending.
    * - 23
      - pll_ctrl left ACQUIRE only on clean phase samples, so a loop whose
        vctrl rails waited there forever with locked and fail both low.
