@@ -1157,7 +1157,8 @@ The model bench now reads the pump's output at vctrl with its switches open
 0.30 V past each window end. loopsim puts the load beside C2. Without the
 taps on either side, loopsim then tracks the settling deck within 0.4 %
 rms of the step (scratch refit, typical). The loop bench reads the fit at
-+4.29 % at typical (signoff sim run of loop, 2026-12-23); the rest is the
++4.29, +3.71 and +2.28 % at typical, slow and fast (signoff sim runs of
+loop, 2026-12-23, schematic); the rest is the
 taps' network, which slows loopsim by about 2.5 % while the transistor step
 shows none of it.
 
