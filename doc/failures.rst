@@ -1176,3 +1176,15 @@ skip gmin stepping (gminsteps=0). At typical and slow, where dynamic gmin
 stepping found every point, source stepping takes about 10 % longer and the
 admittances move by 2e-4 at most.
 
+1.103 A step run longer than its fit needs
+------------------------------------------
+
+With the vctrl load and the pump's currents past the window in loopsim, CI's
+bench runs added up to about 161.5 core-minutes against 160. The step run
+took 28 reference cycles, while refits of the same transistor steps on their
+first 20, 24 and 28 cycles gave bandwidth_fit within 0.2 % of each other
+(4.15, 4.13 and 4.25 % typical; 3.77, 3.77 and 3.73 % slow; 2.22, 2.06 and
+2.24 % fast) and the same model_error_pct (loop bench traces of the
+clean-clone CI run of commit c9d3a7b, 2026-12-23). The step run now lasts 20
+cycles, through the zero crossing and most of the undershoot.
+

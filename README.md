@@ -31,7 +31,7 @@ The loop bench settles the loop with a fitted oscillator and divider, because on
 |---|---|---|
 | settling | detector, pump, filter and bias on transistors, oscillator and divider fitted to the corner's measured tuning, vtune admittance and tuning step, 0.6 us from an aligned start | settling_lock_error_ps, settling_drift_ps (printed, not judged), and the starting state of the two runs below |
 | locked | every block on transistors with the real lane cells, 30 reference cycles from the settled vctrl, vtune, filter zero node and phase, shifted for the transistor oscillator's own frequency; its last 20 cycles are judged | lock_error_ps, drift_ps, count_ok, power_mw |
-| step | every block on transistors with the lane pins as capacitances, 28 reference cycles after a 0.7 ns phase step from the settled state, and loopsim's step from the same start | start_error_ps, correction_ok (first 5 cycles), model_error_pct, bandwidth_fit_error_pct |
+| step | every block on transistors with the lane pins as capacitances, 20 reference cycles after a 0.7 ns phase step from the settled state, and loopsim's step from the same start | start_error_ps, correction_ok (first 5 cycles), model_error_pct, bandwidth_fit_error_pct |
 
 Three benches judge what the locked corners hide, because those corners pair ss with 125 C and ff with -40 C, where the threshold shifts of process and temperature cancel. The bias bench starts the bias cell from a 1 us and a 20 us supply ramp and from an en step, at -40 and 125 C, over 40 mismatch samples at every corner (bias_start). The vco bench reads kvco_ratio and inversion_margin at -40 and 125 C with 1.71 V and with the corner's supply as well as at the corner itself, and reads pushing over the whole control window. The pfdcp bench gives a closed-form crossover and phase margin of the locking band at -40 and 125 C from its own K_VCO, pump, detector and filter measurements (pfdcp_crossover, pfdcp_phase_margin).
 
