@@ -394,7 +394,10 @@ signoff/pending.
        and the pump fault at the pump bench's net charge. The loop bench
        maps and measures the locking band alone, the oscillator points are
        shorter, the quadrature bench loads the lanes with their pin
-       capacitance and the flow runs one thread.
+       capacitance, the flow runs one thread, the oscillator's decks skip
+       the gmin stepping that failed at every point at fast (SWARQ design
+       failures, section 1.102) and the step run lasts 20 cycles (section
+       1.103).
      - README section 4 records the core-minutes of CI's bench runs, its
        processor time and its wall time from the clean-clone run; an
        overrun stands in signoff/pending as ci_time.

@@ -84,7 +84,7 @@ The test command, which CI runs through `.ci/run`, is:
 make ci
 ```
 
-It builds the measurement code and loopsim (with the Verilated pll_ctrl) from source, runs every unit test and the Icarus testbenches, generates the sizing tables, and then runs `signoff run` whole on each configuration in signoff/. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and SIGNOFF FAIL means that something failed that is not on that list. CI's wall time for commit dcabce1 was 2,064 s (34 minutes) on this 8-core machine, under the 40 minutes that design review finding 25 sets. Its bench runs add up to about 168 core-minutes (from the run folders' file times, with eight runs at once), over the 160 that let a 2-core machine finish within CI's 120-minute stop, and CI prints the processor time of all it ran at the end (170 minutes, builds and tests included). The slowest benches are the loop bench (40.7 core-minutes, 15.9 at fast, of which the locked run of 30 reference cycles with the lane cells and the step run take 60 %), the model bench (36.4, 16.9 at fast), the vco bench (20.9) and the flow bench (17.8 on one thread); then the quadrature bench 11.0 for its 60 runs, the filter fault's three reruns of the pfdcp bench 9.7, the pfdcp bench 9.4, the pump bench and the pump fault 5.3 each, the bias bench 4.3 and its fault 3.9 for 120 runs each, the pfdwide bench 2.3 and div_quad's spacing bench 0.5. The logic bench and its fault are not counted, as their run folders do not show their time. The overrun stands in signoff/pending as ci_time.
+It builds the measurement code and loopsim (with the Verilated pll_ctrl) from source, runs every unit test and the Icarus testbenches, generates the sizing tables, and then runs `signoff run` whole on each configuration in signoff/. The last line that `signoff` prints is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, and SIGNOFF FAIL means that something failed that is not on that list. CI's wall time for commit d58aeb5 was 2,095 s (35 minutes) on this 8-core machine, under the 40 minutes that design review finding 25 sets. Its bench runs add up to about 160.5 core-minutes (from the run folders' file times, with eight runs at once), just over the 160 that let a 2-core machine finish within CI's 120-minute stop, and CI prints the processor time of all it ran at the end (162.9 minutes, of which the builds and tests take 2.2). The slowest benches are the loop bench (38.9 core-minutes, 14.2 at fast, of which the locked run of 30 reference cycles with the lane cells takes about 40 %), the model bench (33.2, 12.5 at fast), the flow bench (18.3 on one thread) and the vco bench (17.5); then the quadrature bench 11.1 for its 60 runs, the filter fault's three reruns of the pfdcp bench 10.1, the pfdcp bench 8.6, the pump fault 5.8 and the pump bench 5.3, the bias bench 4.4 and its fault 4.2 for 120 runs each, the pfdwide bench 2.3 and div_quad's spacing bench 0.5. Benches that the last commit did not change read up to 1.3 minutes apart between the last two CI runs (the filter fault 8.8 and 10.1). The logic bench and its fault are not counted, as their run folders do not show their time. The overrun stands in signoff/pending as ci_time.
 
 The main job, the loop bench at the typical corner with its lock and model figures, runs on a fresh machine with:
 
