@@ -67,7 +67,7 @@ GATES = {"pg": "vdd", "ng": "vss", "nc": "vss", "nb": "vss", "vb_var": "vss"}
 # tail diode loads ib_vco and its tap network loads vb_var. Every other
 # consumer is cut down to the devices on its bias input.
 WHOLE = {"vco", "coil"}
-WHOLE_NETS = {"vss": "0", "vdd": "vdd", "en_vco": "0", "vtune": "vtune",
+WHOLE_NETS = {"vss": "0", "vdd": "vdd", "en_vco": "0", "precharge": "0", "vtune": "vtune",
               "band0": "0", "band1": "0", "band2": "0", "band3": "vdd",
               "outp": "outp", "outn": "outn"}
 

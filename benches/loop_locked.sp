@@ -49,6 +49,7 @@ Vset_en_vco  set_en_vco  0 {vdd}
 Vset_en_pfd  set_en_pfd  0 pwl(0 0 {t_detector} 0 {t_detector + 50p} {vdd})
 Vset_en_cp   set_en_cp   0 {vdd}
 Vset_preset  set_preset  0 0
+Vset_precharge set_precharge 0 0
 Vset_band0   set_band0   0 {band0 * vdd}
 Vset_band1   set_band1   0 {band1 * vdd}
 Vset_band2   set_band2   0 {band2 * vdd}
@@ -63,6 +64,7 @@ Xbuf_en_vco  set_en_vco  0 0 vdd vdd en_vco  sky130_fd_sc_hd__buf_2
 Xbuf_en_pfd  set_en_pfd  0 0 vdd vdd en_pfd  sky130_fd_sc_hd__buf_2
 Xbuf_en_cp   set_en_cp   0 0 vdd vdd en_cp   sky130_fd_sc_hd__buf_2
 Xbuf_preset  set_preset  0 0 vdd vdd preset  sky130_fd_sc_hd__buf_2
+Xbuf_precharge set_precharge 0 0 vdd vdd precharge sky130_fd_sc_hd__buf_2
 Xbuf_band0   set_band0   0 0 vdd vdd band0   sky130_fd_sc_hd__buf_2
 Xbuf_band1   set_band1   0 0 vdd vdd band1   sky130_fd_sc_hd__buf_2
 Xbuf_band2   set_band2   0 0 vdd vdd band2   sky130_fd_sc_hd__buf_2
@@ -75,8 +77,8 @@ Xbuf_trim3   set_trim3   0 0 vdd vdd trim3   sky130_fd_sc_hd__buf_2
 * ============================================================================
 * The IP
 * ============================================================================
-Xpll vdd 0 ref en_bias en_vco en_pfd en_cp preset band0 band1 band2 band3 trim0 trim1 trim2 trim3
-+ ph0 ph1 ph2 ph3 fb fbc clk wide vctrl pll
+Xpll vdd 0 ref en_bias en_vco en_pfd en_cp preset precharge band0 band1 band2 band3 trim0 trim1 trim2 trim3
++ ph0 ph1 ph2 ph3 fb fbc clk wide rail vctrl pll
 
 * ============================================================================
 * Lanes

@@ -259,7 +259,7 @@ Xi_upd   upb    up_x   vdd 0 pfd_inv wn=2.0 wp=4.0
 Xi_dnd   dnb    dn_x   vdd 0 pfd_inv wn=2.0 wp=4.0
 
 * pump with vctrl held
-{bias_block("")}Xcp      vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl charge_pump
+{bias_block("")}Xcp      vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail charge_pump
 Vhold    vctrl    0        {pwl(hold)}
 """
     path = os.path.join(run_dir, "currents.txt")
@@ -311,7 +311,7 @@ def locked_copy(tag, vctrl):
 Rref{tag}   ref_s    ref{tag}   {R_SOURCE}
 Rfb{tag}    fb_s     fb{tag}    {R_SOURCE}
 {bias_block(tag)}Xpfd{tag}   vdd 0 en ref{tag} fb{tag} up{tag} upb{tag} dn{tag} dnb{tag} wide{tag} pfd
-Xcp{tag}    vdd 0 en preset trim0 trim1 trim2 trim3 up{tag} upb{tag} dn{tag} dnb{tag} ib_cp{tag} pump{tag} charge_pump
+Xcp{tag}    vdd 0 en preset trim0 trim1 trim2 trim3 up{tag} upb{tag} dn{tag} dnb{tag} ib_cp{tag} pump{tag} rail{tag} charge_pump
 Vm{tag}     pump{tag}  vctrl{tag}  0
 Xlf{tag}    vctrl{tag} vtune{tag} 0 loop_filter
 XC3{tag}    vtune{tag} 0 sky130_fd_pr__cap_mim_m3_1 w={C3_SIDE} l={C3_SIDE}

@@ -42,7 +42,7 @@ XMp     y   a   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16
 * and the diodes carry an always-on copy of it, so that the switch drop
 * cancels in the mirror ratio.
 
-.subckt charge_pump vdd vss en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl
+.subckt charge_pump vdd vss en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail
 
 * ----------------------------------------------------------------------------
 * Control decode

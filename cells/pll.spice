@@ -5,9 +5,9 @@
 * trim, enables, preset) are pll_ctrl's outputs, which this level takes as
 * ports. The lane spines and lane inputs are outside the IP.
 
-.subckt pll vdd vss ref en_bias en_vco en_pfd en_cp preset
+.subckt pll vdd vss ref en_bias en_vco en_pfd en_cp preset precharge
 + band0 band1 band2 band3 trim0 trim1 trim2 trim3
-+ ph0 ph1 ph2 ph3 fb fbc clk wide vctrl
++ ph0 ph1 ph2 ph3 fb fbc clk wide rail vctrl
 
 * ============================================================================
 * Bias
@@ -19,13 +19,13 @@ Xbias    vdd vss en_bias ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb
 * Detector, pump and filter
 * ============================================================================
 Xpfd     vdd vss en_pfd ref fb up upb dn dnb wide pfd
-Xpump    vdd vss en_cp preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl charge_pump
+Xpump    vdd vss en_cp preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail charge_pump
 Xfilter  vctrl vtune vss loop_filter
 
 * ============================================================================
 * Oscillator and tank
 * ============================================================================
-Xvco     vdd vss en_vco ib_vco vtune vb_var band0 band1 band2 band3 outp outn vco
+Xvco     vdd vss en_vco precharge ib_vco vtune vb_var band0 band1 band2 band3 outp outn vco
 Xcoil    outp outn vdd vss coil
 
 * ============================================================================

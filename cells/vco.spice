@@ -2,7 +2,7 @@
 * vco.spice  --  4 GHz LC oscillator core with band bank
 * ----------------------------------------------------------------------------
 
-.subckt vco vdd vss en ib_vco vtune vb_var band0 band1 band2 band3 outp outn
+.subckt vco vdd vss en precharge ib_vco vtune vb_var band0 band1 band2 band3 outp outn
 
 * ============================================================================
 * Cross-coupled pair
