@@ -270,7 +270,7 @@ datasheet-test:
 # The HTML is written only to check the markup of the whole datasheet
 datasheet:
 	$(NEED_RUN)
-	$(PYTHON) doc/datasheet_tables.py --signoff $(SIGNOFF_OUT) --run "$(RUN_NAME)" $(if $(DRAFT),--draft)
+	$(PYTHON) doc/datasheet_tables.py --signoff $(SIGNOFF_OUT) --run "$(RUN_NAME)" --readme README.md $(if $(DRAFT),--draft)
 	@$(PYTHON) -c "import docutils" 2>/dev/null || $(PIP_INSTALL) docutils
 	@mkdir -p build/doc
 	$(PYTHON) -m docutils --halt=warning doc/datasheet.rst build/doc/datasheet.html

@@ -134,6 +134,25 @@ with tempfile.TemporaryDirectory() as temporary:
     status, _, errors = generate(folder, "--draft", run_folder=run)
     check("missing values file fails", status == 1 and "missing" in errors, errors)
 
+    # README results block: the specification's rows alone, between the markers
+    readme = folder / "README.md"
+    readme.write_text("# Demo\n\nintro\n\n" + datasheet_tables.README_BEGIN + "\nold\n"
+                      + datasheet_tables.README_END + "\n\n## 2 Next\n")
+    status, _, errors = generate(folder, "--draft", "--readme", str(readme))
+    text = readme.read_text()
+    line = next((line for line in text.splitlines() if line.startswith("| `vco_fmin` |")), "")
+    fields = [field.strip() for field in line.strip("|").split("|")]
+    check("readme: row with its corners, worst and margin", fields[1:8] == ["at most 3.9 GHz", "3.70", "3.50", "3.85",
+                                                                              "3.85", "+0.05", "met"], fields)
+    line = next((line for line in text.splitlines() if line.startswith("| `vco_fmax` |")), "")
+    fields = [field.strip() for field in line.strip("|").split("|")]
+    check("readme: min row's worst is the least", fields[5:8] == ["4.05", "-0.05", "missed"], fields)
+    check("readme: old block replaced, text around kept", "\nold\n" not in text and text.startswith("# Demo")
+          and text.endswith("## 2 Next\n"), text)
+    readme.write_text("# Demo\n")
+    status, _, errors = generate(folder, "--draft", "--readme", str(readme))
+    check("readme without markers fails", status == 1 and "markers" in errors, errors)
+
     # phase noise file of the plots
     noise = ROOT / CASE / "phase_noise.txt"
     columns = plots.read_phase_noise(noise)
