@@ -66,8 +66,50 @@ def closed_form(run_dir, header, netlist, vdd, temp, trim, corner, own):
     delay = pfdcp_lib.T_REF / 2 + timing["pfd_delay_s"]
     crossover, margin = pfdcp_lib.loop_figures(table, kvco, icp, delay)
     vco_lib.check_temperature(folder, temp)
-    return {"tag": tag, "band": band, "freq": freqs[band], "vtune": vtune, "kvco": kvco, "up": up, "down": down,
-            "icp": icp, "delay": delay, "crossover": crossover, "margin": margin, "rounds": len(rounds)}
+    return {"temp": temp, "tag": tag, "header": header, "band": band, "freqs": freqs, "freq": freqs[band],
+            "vtune": vtune, "kvco": kvco, "up": up, "down": down, "icp": icp, "delay": delay,
+            "crossover": crossover, "margin": margin, "rounds": len(rounds)}
+
+
+def held_loop(run_dir, netlist, vdd, trim, start, end):
+    """Crossover and phase margin of the band found at one temperature, held to another.
+
+    start and end are closed_form's results at the two temperatures. Where
+    the end temperature finds the same band its loop is the held one, and
+    nothing runs. Otherwise the held band's 4.0 GHz point, K_VCO, loaded
+    filter and pump currents are measured at the end temperature, with the
+    detector's delay already read there. Returns reach False where the band
+    cannot reach 4.0 GHz inside the control window.
+    """
+    band = start["band"]
+    held = {"tag": pfdcp_lib.swing_tag(start["temp"], end["temp"]), "first": start["temp"],
+            "last": end["temp"], "band": band, "reach": True, "reused": band == end["band"]}
+    if held["reused"]:
+        held.update({key: end[key] for key in ("vtune", "kvco", "up", "down", "icp", "delay", "crossover",
+                                                "margin")})
+        return held
+
+    folder = os.path.join(run_dir, f"held_{held['tag']}")
+    low, mid, high = window(vdd)
+    seed = pfdcp_lib.held_seed(band, start["freqs"], end["freqs"])
+    guess = mid + (pfdcp_lib.F_TARGET - seed) / end["kvco"]
+    try:
+        vtune, kvco, _, _ = pfdcp_lib.lock_gain(os.path.join(folder, "lock"), end["header"], netlist, vdd, band,
+                                                low, high, guess)
+    except pfdcp_lib.OutOfWindow as error:
+        vco_lib.check_temperature(folder, end["temp"])
+        held.update({"reach": False, "edge": error.edge, "edge_freq": error.freq})
+        return held
+    table = pfdcp_lib.filter_impedance(os.path.join(folder, "filter"), end["header"], netlist, vdd, band, vtune)
+    currents = pfdcp_lib.pump_lib.pump_currents(os.path.join(folder, "pump"), end["header"], netlist, vdd,
+                                                [vtune], [trim])
+    up, down = currents[(trim, vtune)]
+    icp = (up + down) / 2
+    crossover, margin = pfdcp_lib.loop_figures(table, kvco, icp, end["delay"])
+    vco_lib.check_temperature(folder, end["temp"])
+    held.update({"vtune": vtune, "kvco": kvco, "up": up, "down": down, "icp": icp, "delay": end["delay"],
+                 "crossover": crossover, "margin": margin})
+    return held
 
 
 def main():
@@ -230,6 +272,30 @@ def main():
                      f"delay {loop['delay'] * 1e9:.3f} ns, crossover {loop['crossover'] / 1e6:.3f} MHz, "
                      f"phase margin {loop['margin']:.2f} deg")
         log(notes[-1] + f", {time.time() - start:.0f} s")
+
+    # ========================================================================
+    # Held band after a temperature swing
+    # ========================================================================
+    # The band found at the first temperature is held to the second with the
+    # trim applied at the first, which the logic keeps while locked.
+    by_temp = {loop["temp"]: loop for loop in loops}
+    swings = []
+    for first, last in pfdcp_lib.SWINGS:
+        held = held_loop(run_dir, netlist, vdd, trim, by_temp[first], by_temp[last])
+        swings.append(held)
+        where = f"held band {held['band']} from {first:g} to {last:g} C"
+        if not held["reach"]:
+            notes.append(f"{where}: cannot reach 4.0 GHz inside {points[0]}..{points[2]} V, "
+                         f"{held['edge_freq'] / 1e9:.4f} GHz at {held['edge']} V; the loop must relock there, "
+                         "which pll_ctrl does on loss of lock, at once with auto_relock and after the "
+                         "acquisition time-out without it, and raises fail if that search times out as well")
+        else:
+            notes.append(f"{where}: 4.0 GHz at {held['vtune']:.4f} V, K_VCO {held['kvco'] / 1e6:.1f} MHz/V, "
+                         f"I_CP {held['icp'] * 1e6:.1f} uA (up {held['up'] * 1e6:.1f}, down "
+                         f"{held['down'] * 1e6:.1f}), crossover {held['crossover'] / 1e6:.3f} MHz, phase margin "
+                         f"{held['margin']:.2f} deg" + (" (the band found there)" if held["reused"] else ""))
+        log(notes[-1] + f", {time.time() - start:.0f} s")
+    held_lines = pfdcp_lib.held_figures(swings)
     with open(os.path.join(run_dir, "summary.txt"), "w") as summary:
         summary.write("\n".join(notes) + "\n")
     log(f"done in {time.time() - start:.0f} s")
@@ -264,6 +330,10 @@ def main():
         print(f"lock_kvco_{tag}_mhz_per_v = {loop['kvco'] / 1e6:.2f}")
         print(f"lock_icp_{tag}_ua = {loop['icp'] * 1e6:.2f}")
         print(f"loop_delay_{tag}_ns = {loop['delay'] * 1e9:.4f}")
+
+    # One held crossover and margin for each swing that reaches 4.0 GHz
+    for line in held_lines:
+        print(line)
     return 0
 
 

@@ -60,8 +60,9 @@ FFT_PERIODS  = 4             # even, as the charge alternates from cycle to cycl
 # ============================================================================
 N_DIV          = 32
 LOOP_TEMPS     = (-40.0, 125.0)  # every corner, beside its own temperature
+SWINGS         = ((-40.0, 125.0), (125.0, -40.0))  # band found at the first, held to the second
 LOCK_TOLERANCE = 0.005           # V, last step of the lock-point search
-LOCK_ROUNDS    = 4
+LOCK_ROUNDS    = 5
 AC_PER_DECADE  = 40
 AC_START       = 1e4
 AC_STOP        = 1e9
@@ -221,6 +222,19 @@ def network_capacitance(network, freq):
 # ============================================================================
 # Closed-form loop: temperature, lock point, loaded filter and loop gain
 # ============================================================================
+class OutOfWindow(BenchError):
+    """The band does not reach the target anywhere in the control window.
+
+    edge is the window end nearer the target and freq the band's frequency
+    measured there.
+    """
+
+    def __init__(self, edge, freq, target=F_TARGET):
+        self.edge, self.freq = edge, freq
+        super().__init__(f"the band runs {freq / 1e9:.4f} GHz at {edge} V, the end of the control window "
+                         f"nearer {target / 1e9:.3f} GHz")
+
+
 def lock_point(measure, start, low, high, known=None, target=F_TARGET, tolerance=LOCK_TOLERANCE,
                rounds=LOCK_ROUNDS):
     """(vtune, kvco, freq) where the band runs at the target, by secant steps.
@@ -232,23 +246,20 @@ def lock_point(measure, start, low, high, known=None, target=F_TARGET, tolerance
     that last round. known is (vtune, freq, kvco) already measured at this
     temperature, which stands for the first round; without it the search
     starts at start.
-    """
-    def stepped(vtune, freq, kvco):
-        step = (target - freq) / kvco
-        if not low <= vtune + step <= high:
-            raise BenchError(f"the band reaches {target / 1e9:.3f} GHz only near {vtune + step:.3f} V, "
-                             f"outside {low}..{high} V")
-        return step
 
+    A step that leaves the window is held at the window's end, and only a
+    frequency measured at that end which still falls short of the target
+    raises OutOfWindow, because the slope can bend between.
+    """
     vtune = min(max(start, low), high)
     if known is not None:
         vtune, freq, kvco = known
         if not (math.isfinite(freq) and math.isfinite(kvco) and kvco > 0):
             raise BenchError(f"known point {known} holds no positive K_VCO")
-        step = stepped(vtune, freq, kvco)
-        if abs(step) <= tolerance:
-            return round(vtune + step, 4), kvco, freq + kvco * step
-        vtune += step
+        goal = vtune + (target - freq) / kvco
+        if abs(goal - vtune) <= tolerance and low <= goal <= high:
+            return round(goal, 4), kvco, target
+        vtune = min(max(goal, low), high)
 
     for _ in range(rounds):
         vtune = round(vtune, 4)
@@ -260,11 +271,15 @@ def lock_point(measure, start, low, high, known=None, target=F_TARGET, tolerance
         kvco = (f_high - f_low) / (v_high - v_low)
         if not kvco > 0:
             raise BenchError(f"K_VCO {kvco:.3e} Hz/V between {v_low} and {v_high} V is not positive")
+        if v_high == high and f_high < target:
+            raise OutOfWindow(high, f_high, target)
+        if v_low == low and f_low > target:
+            raise OutOfWindow(low, f_low, target)
         freq = f_low + kvco * (vtune - v_low)
-        step = stepped(vtune, freq, kvco)
-        if abs(step) <= tolerance:
-            return round(vtune + step, 4), kvco, freq + kvco * step
-        vtune += step
+        goal = vtune + (target - freq) / kvco
+        if abs(goal - vtune) <= tolerance and low <= goal <= high:
+            return round(goal, 4), kvco, target
+        vtune = min(max(goal, low), high)
     raise BenchError(f"no lock point within {tolerance * 1e3:.0f} mV after {rounds} rounds")
 
 
@@ -284,6 +299,77 @@ def lock_gain(run_dir, header, netlist, vdd, band, low, high, start, known=None)
 
     vtune, kvco, freq = lock_point(measure, start, low, high, known)
     return vtune, kvco, freq, rounds
+
+
+def swing_tag(first, last):
+    """Name part for a swing: -40 to 125 C is m40c_125c."""
+    try:
+        return f"{vco_lib.temperature_tag(first)}_{vco_lib.temperature_tag(last)}"
+    except vco_lib.BenchError as error:
+        raise BenchError(str(error)) from None
+
+
+def held_seed(band, start_freqs, end_freqs):
+    """Mid-control frequency of a held band at the end temperature, to start its lock-point search.
+
+    start_freqs and end_freqs map band to the frequency measured at mid
+    control at the start and end temperature. The end's own reading is taken
+    where there is one, else the start's reading moved by the mean shift of
+    the bands measured at both.
+    """
+    for freqs in (start_freqs, end_freqs):
+        if not all(math.isfinite(f) and f > 0 for f in freqs.values()):
+            raise BenchError(f"band map {freqs!r} holds a frequency that is not positive")
+    if band in end_freqs:
+        return end_freqs[band]
+    if band not in start_freqs:
+        raise BenchError(f"band {band} was not measured at the start temperature")
+    common = sorted(set(start_freqs) & set(end_freqs))
+    if not common:
+        raise BenchError("no band was measured at both temperatures")
+    shift = sum(end_freqs[b] - start_freqs[b] for b in common) / len(common)
+    return start_freqs[band] + shift
+
+
+def held_figures(swings):
+    """Printed lines of the held band's figures, one swing after another.
+
+    Every swing that reaches adds its value to held_crossover_mhz and
+    held_phase_margin_deg, and held_unreachable counts those that do not.
+    Each swing is a dict of held_loop's, with tag, band and reach, and then
+    crossover (Hz), margin (deg), vtune, kvco and icp, or edge and edge_freq.
+    """
+    def number(held, key):
+        value = held.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"swing {held.get('tag')!r} holds no {key}")
+        return value
+
+    swings = list(swings)
+    if not swings:
+        raise BenchError("no swing to print")
+    for held in swings:
+        if held.get("reach") not in (True, False) or not isinstance(held.get("tag"), str):
+            raise BenchError(f"swing {held!r} says neither that it reaches nor that it does not")
+    lines = []
+    for held in swings:
+        if held["reach"]:
+            lines += [f"held_crossover_mhz = {number(held, 'crossover') / 1e6:.4f}",
+                      f"held_phase_margin_deg = {number(held, 'margin'):.3f}"]
+    lines.append(f"held_unreachable = {sum(1 for held in swings if not held['reach'])}")
+    for held in swings:
+        tag = held["tag"]
+        lines.append(f"held_band_{tag} = {int(number(held, 'band'))}")
+        if held["reach"]:
+            lines += [f"held_crossover_{tag}_mhz = {number(held, 'crossover') / 1e6:.4f}",
+                      f"held_phase_margin_{tag}_deg = {number(held, 'margin'):.3f}",
+                      f"held_vtune_{tag}_v = {number(held, 'vtune'):.4f}",
+                      f"held_kvco_{tag}_mhz_per_v = {number(held, 'kvco') / 1e6:.2f}",
+                      f"held_icp_{tag}_ua = {number(held, 'icp') * 1e6:.2f}"]
+        else:
+            lines += [f"held_edge_{tag}_v = {number(held, 'edge'):.4f}",
+                      f"held_edge_{tag}_ghz = {number(held, 'edge_freq') / 1e9:.4f}"]
+    return lines
 
 
 # The oscillator's own vtune input loads the filter, so the control source
@@ -695,6 +781,7 @@ def self_test():
     assert abs(network_capacitance(network, 1e12) - 1e-12) < 1e-15
 
     closed_form_test()
+    held_test()
 
 
 def closed_form_test():
@@ -748,6 +835,74 @@ def closed_form_test():
         with open(table, "w") as out:
             out.write("\n".join(rows[:50] + [" 1.x 2 3"] + rows[50:]) + "\n")
         _expect_error(loop_figures, table, gain, icp, 4e-9)
+
+
+def _out_of_window(function, *args):
+    try:
+        function(*args)
+    except OutOfWindow as error:
+        return error
+    raise AssertionError(f"{function.__name__} did not find the target out of the window")
+
+
+def held_test():
+    """Known answers and refusals of the held band's pieces."""
+    # a band 5 MHz short at the top, and one 8 MHz over at the bottom
+    short = lambda v: F_TARGET - 50e6 + 100e6 * (v - 0.9)  # noqa: E731
+    error = _out_of_window(lock_point, lambda a, b: (short(a), short(b)), 0.9, 0.45, 1.35)
+    assert error.edge == 1.35 and abs(error.freq - (F_TARGET - 5e6)) < 1e3, (error.edge, error.freq)
+    over = lambda v: F_TARGET + 53e6 + 100e6 * (v - 0.9)  # noqa: E731
+    error = _out_of_window(lock_point, lambda a, b: (over(a), over(b)), 0.9, 0.45, 1.35)
+    assert error.edge == 0.45 and abs(error.freq - (F_TARGET + 8e6)) < 1e3, (error.edge, error.freq)
+
+    # a known point whose secant leaves the window is measured at the end first
+    calls = []
+    counted = lambda a, b: calls.append((a, b)) or (short(a), short(b))  # noqa: E731
+    error = _out_of_window(lock_point, counted, 0.9, 0.45, 1.35, (0.9, short(0.9), 100e6))
+    assert calls == [(1.325, 1.35)] and error.edge == 1.35, calls
+
+    # a secant from mid control that leaves the window, on a band that bends up and reaches near 1.25 V
+    bend = lambda v: F_TARGET - 40e6 + 60e6 * (v - 0.9) + 2e9 * max(0.0, v - 1.15) ** 2  # noqa: E731
+    root = 1.15 + (-(60e6) + math.sqrt(60e6 ** 2 + 4 * 2e9 * (40e6 - 60e6 * 0.25))) / (2 * 2e9)
+    assert abs(bend(root) - F_TARGET) < 1.0
+    vtune, kvco, _ = lock_point(lambda a, b: (bend(a), bend(b)), 0.9, 0.45, 1.35)
+    slope = 60e6 + 4e9 * (root - 1.15)
+    assert abs(vtune - root) < LOCK_TOLERANCE and abs(kvco / slope - 1) < 0.05, (vtune, root, kvco)
+
+    # swing names, either way round
+    assert swing_tag(-40.0, 125.0) == "m40c_125c" and swing_tag(125.0, -40.0) == "125c_m40c"
+    _expect_error(swing_tag, float("nan"), 125.0)
+
+    # the held band's seed: the end's own reading, else the start's moved by the mean shift
+    start = {6: 4.05e9, 7: 4.00e9, 8: 3.95e9}
+    end = {7: 4.03e9, 8: 4.00e9, 9: 3.94e9}
+    assert held_seed(7, start, end) == 4.03e9
+    assert abs(held_seed(6, start, end) - 4.09e9) < 1.0
+    assert abs(held_seed(9, end, start) - (3.94e9 - 40e6)) < 1.0
+    _expect_error(held_seed, 5, start, end)
+    _expect_error(held_seed, 6, start, {9: 3.94e9})
+    _expect_error(held_seed, 6, start, {7: float("nan"), 8: 4.0e9})
+    _expect_error(held_seed, 6, {6: -4.05e9, 7: 4.0e9}, end)
+
+    # printed figures: reached swings only, in order, and the count of the rest
+    reached = {"tag": "m40c_125c", "band": 7, "reach": True, "crossover": 2.61e6, "margin": 55.25,
+               "vtune": 1.21, "kvco": 104e6, "icp": 705e-6}
+    lost = {"tag": "125c_m40c", "band": 6, "reach": False, "edge": 0.45, "edge_freq": 4.0125e9}
+    lines = held_figures([reached, lost])
+    assert lines[:3] == ["held_crossover_mhz = 2.6100", "held_phase_margin_deg = 55.250", "held_unreachable = 1"], \
+        lines
+    assert "held_edge_125c_m40c_ghz = 4.0125" in lines and "held_vtune_m40c_125c_v = 1.2100" in lines, lines
+    other = dict(reached, tag="125c_m40c", crossover=3.02e6, margin=61.5)
+    lines = held_figures([other, reached])
+    assert lines[:5] == ["held_crossover_mhz = 3.0200", "held_phase_margin_deg = 61.500",
+                         "held_crossover_mhz = 2.6100", "held_phase_margin_deg = 55.250", "held_unreachable = 0"], lines
+    lines = held_figures([lost, dict(lost, tag="m40c_125c", edge=1.35, edge_freq=3.99e9)])
+    assert lines[0] == "held_unreachable = 2" and not any("crossover" in line for line in lines), lines
+    _expect_error(held_figures, [])
+    _expect_error(held_figures, [dict(reached, margin=float("nan"))])
+    _expect_error(held_figures, [{k: v for k, v in reached.items() if k != "crossover"}])
+    _expect_error(held_figures, [dict(lost, edge_freq=None)])
+    _expect_error(held_figures, [dict(reached, reach="yes")])
 
 
 if __name__ == "__main__":
