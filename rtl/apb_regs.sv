@@ -19,6 +19,7 @@ module apb_regs (
   input  logic             locked,
   input  logic             lost,
   input  logic             fail,
+  input  logic             rail,
   input  logic [2:0]       fail_code,
   input  logic [3:0]       state,
   input  logic [3:0]       band,
@@ -151,7 +152,7 @@ module apb_regs (
   always_comb begin
     case (paddr)
       ADDR_CONTROL:        read_data = {5'd0, manual, auto_relock, start};
-      ADDR_STATUS:         read_data = {1'b0, fail_code, 1'b0, fail, lost, locked};
+      ADDR_STATUS:         read_data = {1'b0, fail_code, rail, fail, lost, locked};
       ADDR_STATE:          read_data = {4'd0, state};
       ADDR_MANUAL:         read_data = {manual_trim, manual_band};
       ADDR_CODES:          read_data = {trim, band};

@@ -7,6 +7,7 @@ module pll_ctrl (
   input  logic       rst_n,
   input  logic       fbc,
   input  logic       wide,
+  input  logic       rail,
   input  logic       psel,
   input  logic       penable,
   input  logic       pwrite,
@@ -19,6 +20,7 @@ module pll_ctrl (
   output logic       en_pfd,
   output logic       en_cp,
   output logic       preset,
+  output logic       precharge,
   output logic [3:0] band,
   output logic [3:0] trim,
   output logic       locked,
@@ -88,6 +90,7 @@ module pll_ctrl (
   logic [3:0]       trim_q;
   logic [9:0]       count_q;
   logic [8:0]       count_reg;
+  logic             rail_sync;
 
   logic             start;
   logic             auto_relock;
@@ -119,6 +122,7 @@ module pll_ctrl (
     .locked         (locked),
     .lost           (lost_q),
     .fail           (fail_q),
+    .rail           (rail_sync),
     .fail_code      (fail_code),
     .state          (state),
     .band           (band_q),
@@ -200,11 +204,13 @@ module pll_ctrl (
     .clk         (clk),
     .rst_n       (reset_n),
     .wide        (wide),
+    .rail        (rail),
     .active      (state == ST_ACQUIRE || state == ST_LOCKED),
     .locked      (state == ST_LOCKED),
     .lock_window (lock_window),
     .clean       (clean),
-    .slip        (slip)
+    .slip        (slip),
+    .rail_sync   (rail_sync)
   );
 
   // ---------------------------------------------------------------------------
@@ -287,7 +293,13 @@ module pll_ctrl (
   // ---------------------------------------------------------------------------
 
   logic [11:0] timer;
+  logic [11:0] lock_age;
   logic        retried;
+  logic        lasting;
+  logic [11:0] acquire_cycles;
+
+  assign acquire_cycles = {acquire_window - 8'd1, 4'hF};
+  assign lasting        = lock_age == 12'd0;
 
   assign trim_scan_start = state == ST_PRESET && timer == 12'd0 && start && !restart && !manual;
 
@@ -299,6 +311,7 @@ module pll_ctrl (
     if (!reset_n) begin
       state         <= ST_BIAS;
       timer         <= BIAS_CYCLES - 12'd1;
+      lock_age      <= 12'd0;
       retried       <= 1'b0;
       step          <= 3'd0;
       band_q        <= BAND_START;
@@ -357,7 +370,7 @@ module pll_ctrl (
             timer <= timer - 12'd1;
           end else if (manual) begin
             state  <= ST_ACQUIRE;
-            timer  <= {acquire_window - 8'd1, 4'hF};
+            timer  <= acquire_cycles;
             band_q <= manual_band;
             trim_q <= manual_trim;
           end else begin
@@ -429,19 +442,23 @@ module pll_ctrl (
               fail_code <= FAIL_COUNT;
             end else begin
               state  <= ST_ACQUIRE;
-              timer  <= {acquire_window - 8'd1, 4'hF};
+              timer  <= acquire_cycles;
               trim_q <= trim_table[best_index];
             end
           end
         end
 
         // Lock, acquisition time-out and loss of lock
-        // A loop that has not locked within ACQUIRE_WINDOW searches once
-        // more from PRESET, and fails only if the second search times out too.
+        // An attempt ends well only once its lock has lasted ACQUIRE_WINDOW.
+        // A loop that has not locked within ACQUIRE_WINDOW of entering
+        // ACQUIRE searches once more from PRESET, and fails only if the
+        // second attempt times out too.
         ST_ACQUIRE: begin
           if (clean) begin
-            state   <= ST_LOCKED;
-            retried <= 1'b0;
+            state    <= ST_LOCKED;
+            lock_age <= acquire_cycles;
+            if (timer != 12'd0)
+              timer <= timer - 12'd1;
           end else if (timer != 12'd0) begin
             timer <= timer - 12'd1;
           end else if (!retried) begin
@@ -456,16 +473,37 @@ module pll_ctrl (
           end
         end
 
+        // The attempt's timer runs on through a lock shorter than the
+        // time-out, so a loop that locks between slips still reaches fail.
+        // With auto_relock the search after such a loss is the next attempt.
         ST_LOCKED: begin
+          if (timer != 12'd0)
+            timer <= timer - 12'd1;
+          if (!lasting)
+            lock_age <= lock_age - 12'd1;
+          else
+            retried <= 1'b0;
+
           if (slip) begin
             lost_q <= 1'b1;
-            if (auto_relock) begin
+            if (lasting && auto_relock) begin
               state  <= ST_PRESET;
               timer  <= OSC_START_CYCLES - 12'd1;
               band_q <= BAND_START;
-            end else begin
+            end else if (lasting) begin
               state <= ST_ACQUIRE;
-              timer <= {acquire_window - 8'd1, 4'hF};
+              timer <= acquire_cycles;
+            end else if (!auto_relock) begin
+              state <= ST_ACQUIRE;
+            end else if (!retried) begin
+              state   <= ST_PRESET;
+              timer   <= OSC_START_CYCLES - 12'd1;
+              band_q  <= BAND_START;
+              retried <= 1'b1;
+            end else begin
+              state     <= ST_FAIL;
+              fail_q    <= 1'b1;
+              fail_code <= FAIL_ACQUIRE;
             end
           end
         end
@@ -489,20 +527,22 @@ module pll_ctrl (
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      en_bias <= 1'b0;
-      en_vco  <= 1'b0;
-      en_pfd  <= 1'b0;
-      en_cp   <= 1'b0;
-      preset  <= 1'b0;
-      locked  <= 1'b0;
+      en_bias   <= 1'b0;
+      en_vco    <= 1'b0;
+      en_pfd    <= 1'b0;
+      en_cp     <= 1'b0;
+      preset    <= 1'b0;
+      precharge <= 1'b0;
+      locked    <= 1'b0;
     end else begin
-      en_bias <= state != ST_OFF;
-      en_vco  <= state != ST_OFF && state != ST_BIAS;
-      en_pfd  <= state == ST_ACQUIRE || state == ST_LOCKED;
-      en_cp   <= state == ST_ACQUIRE || state == ST_LOCKED;
-      preset  <= state != ST_OFF && state != ST_BIAS &&
-                 state != ST_ACQUIRE && state != ST_LOCKED;
-      locked  <= state == ST_LOCKED;
+      en_bias   <= state != ST_OFF;
+      en_vco    <= state != ST_OFF && state != ST_BIAS;
+      en_pfd    <= state == ST_ACQUIRE || state == ST_LOCKED;
+      en_cp     <= state == ST_ACQUIRE || state == ST_LOCKED;
+      preset    <= state != ST_OFF && state != ST_BIAS &&
+                   state != ST_ACQUIRE && state != ST_LOCKED;
+      precharge <= state == ST_PRESET;
+      locked    <= state == ST_LOCKED;
     end
   end
 

@@ -27,67 +27,71 @@ module pll_ctrl_reset_tb;
   // Outputs of each instance, packed in port order
   logic [7:0] prdata_stopped;
   logic [7:0] prdata_running;
-  logic [21:0] outputs_stopped;
-  logic [21:0] outputs_running;
+  logic [22:0] outputs_stopped;
+  logic [22:0] outputs_running;
 
   logic pready_stopped,  en_bias_stopped, en_vco_stopped, en_pfd_stopped, en_cp_stopped;
-  logic preset_stopped,  locked_stopped,  fail_stopped;
+  logic preset_stopped,  precharge_stopped, locked_stopped, fail_stopped;
   logic pready_running,  en_bias_running, en_vco_running, en_pfd_running, en_cp_running;
-  logic preset_running,  locked_running,  fail_running;
+  logic preset_running,  precharge_running, locked_running, fail_running;
   logic [3:0] band_stopped, trim_stopped, band_running, trim_running;
 
   pll_ctrl u_stopped (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .fbc     (1'b0),
-    .wide    (wide),
-    .psel    (psel),
-    .penable (penable),
-    .pwrite  (pwrite),
-    .paddr   (paddr),
-    .pwdata  (pwdata),
-    .prdata  (prdata_stopped),
-    .pready  (pready_stopped),
-    .en_bias (en_bias_stopped),
-    .en_vco  (en_vco_stopped),
-    .en_pfd  (en_pfd_stopped),
-    .en_cp   (en_cp_stopped),
-    .preset  (preset_stopped),
-    .band    (band_stopped),
-    .trim    (trim_stopped),
-    .locked  (locked_stopped),
-    .fail    (fail_stopped)
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .fbc       (1'b0),
+    .wide      (wide),
+    .rail      (1'b1),
+    .psel      (psel),
+    .penable   (penable),
+    .pwrite    (pwrite),
+    .paddr     (paddr),
+    .pwdata    (pwdata),
+    .prdata    (prdata_stopped),
+    .pready    (pready_stopped),
+    .en_bias   (en_bias_stopped),
+    .en_vco    (en_vco_stopped),
+    .en_pfd    (en_pfd_stopped),
+    .en_cp     (en_cp_stopped),
+    .preset    (preset_stopped),
+    .precharge (precharge_stopped),
+    .band      (band_stopped),
+    .trim      (trim_stopped),
+    .locked    (locked_stopped),
+    .fail      (fail_stopped)
   );
 
   pll_ctrl u_running (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .fbc     (fbc_running),
-    .wide    (wide),
-    .psel    (psel),
-    .penable (penable),
-    .pwrite  (pwrite),
-    .paddr   (paddr),
-    .pwdata  (pwdata),
-    .prdata  (prdata_running),
-    .pready  (pready_running),
-    .en_bias (en_bias_running),
-    .en_vco  (en_vco_running),
-    .en_pfd  (en_pfd_running),
-    .en_cp   (en_cp_running),
-    .preset  (preset_running),
-    .band    (band_running),
-    .trim    (trim_running),
-    .locked  (locked_running),
-    .fail    (fail_running)
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .fbc       (fbc_running),
+    .wide      (wide),
+    .rail      (1'b0),
+    .psel      (psel),
+    .penable   (penable),
+    .pwrite    (pwrite),
+    .paddr     (paddr),
+    .pwdata    (pwdata),
+    .prdata    (prdata_running),
+    .pready    (pready_running),
+    .en_bias   (en_bias_running),
+    .en_vco    (en_vco_running),
+    .en_pfd    (en_pfd_running),
+    .en_cp     (en_cp_running),
+    .preset    (preset_running),
+    .precharge (precharge_running),
+    .band      (band_running),
+    .trim      (trim_running),
+    .locked    (locked_running),
+    .fail      (fail_running)
   );
 
   assign outputs_stopped = {prdata_stopped, pready_stopped, en_bias_stopped, en_vco_stopped,
-                            en_pfd_stopped, en_cp_stopped, preset_stopped, band_stopped,
-                            trim_stopped, locked_stopped, fail_stopped};
+                            en_pfd_stopped, en_cp_stopped, preset_stopped, precharge_stopped,
+                            band_stopped, trim_stopped, locked_stopped, fail_stopped};
   assign outputs_running = {prdata_running, pready_running, en_bias_running, en_vco_running,
-                            en_pfd_running, en_cp_running, preset_running, band_running,
-                            trim_running, locked_running, fail_running};
+                            en_pfd_running, en_cp_running, preset_running, precharge_running,
+                            band_running, trim_running, locked_running, fail_running};
 
   // ---------------------------------------------------------------------------
   // Clocks
@@ -226,6 +230,8 @@ module pll_ctrl_reset_tb;
     read_register(6'h01, "STATUS", 1'b0, 8'h00);
     expect_equal("STATUS fail code, fbc stopped", {5'd0, prdata_stopped[6:4]}, 8'd2);
     expect_equal("STATUS fail code, fbc running", {5'd0, prdata_running[6:4]}, 8'd0);
+    expect_equal("STATUS rail, rail held high", {7'd0, prdata_stopped[3]}, 8'd1);
+    expect_equal("STATUS rail, rail held low", {7'd0, prdata_running[3]}, 8'd0);
     expect_equal("fail, fbc running", {7'd0, fail_running}, 8'd0);
 
     // A second reset in the middle of a count window

@@ -22,6 +22,7 @@ module pll_ctrl_search_tb;
   logic       rst_n;
   logic       fbc;
   logic       wide;
+  logic       rail;
   logic       psel;
   logic       penable;
   logic       pwrite;
@@ -34,32 +35,35 @@ module pll_ctrl_search_tb;
   logic       en_pfd;
   logic       en_cp;
   logic       preset;
+  logic       precharge;
   logic [3:0] band;
   logic [3:0] trim;
   logic       locked;
   logic       fail;
 
   pll_ctrl u_dut (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .fbc     (fbc),
-    .wide    (wide),
-    .psel    (psel),
-    .penable (penable),
-    .pwrite  (pwrite),
-    .paddr   (paddr),
-    .pwdata  (pwdata),
-    .prdata  (prdata),
-    .pready  (pready),
-    .en_bias (en_bias),
-    .en_vco  (en_vco),
-    .en_pfd  (en_pfd),
-    .en_cp   (en_cp),
-    .preset  (preset),
-    .band    (band),
-    .trim    (trim),
-    .locked  (locked),
-    .fail    (fail)
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .fbc       (fbc),
+    .wide      (wide),
+    .rail      (rail),
+    .psel      (psel),
+    .penable   (penable),
+    .pwrite    (pwrite),
+    .paddr     (paddr),
+    .pwdata    (pwdata),
+    .prdata    (prdata),
+    .pready    (pready),
+    .en_bias   (en_bias),
+    .en_vco    (en_vco),
+    .en_pfd    (en_pfd),
+    .en_cp     (en_cp),
+    .preset    (preset),
+    .precharge (precharge),
+    .band      (band),
+    .trim      (trim),
+    .locked    (locked),
+    .fail      (fail)
   );
 
   initial begin
@@ -130,6 +134,7 @@ module pll_ctrl_search_tb;
     frequency_scale = scale;
     fbc_enable      = 1'b1;
     wide            = 1'b0;
+    rail            = 1'b0;
     rst_n           = 1'b0;
     #(100.0);
     rst_n = 1'b1;
@@ -140,6 +145,16 @@ module pll_ctrl_search_tb;
     int count;
     count = 0;
     while (!locked && !fail && count < cycles) begin
+      @(posedge clk);
+      count++;
+    end
+  endtask
+
+  // Waits for fail, at most the given clk cycles
+  task automatic wait_for_fail(input int cycles);
+    int count;
+    count = 0;
+    while (!fail && count < cycles) begin
       @(posedge clk);
       count++;
     end
@@ -158,6 +173,8 @@ module pll_ctrl_search_tb;
   // ---------------------------------------------------------------------------
 
   logic [7:0] data;
+  int         earlier;
+  int         searches;
   int         count;
   int         odd_totals;
   time        lock_time;
@@ -188,6 +205,42 @@ module pll_ctrl_search_tb;
   always @(negedge en_cp)   cp_fall_last     = $time;
   always @(negedge locked)  locked_fall_last = $time;
 
+  // precharge follows the PRESET state one cycle late, as the other
+  // registered outputs do, and every whole pulse lasts 20 cycles
+  logic was_preset;
+  int   precharge_cycles = 0;
+  int   precharge_pulses = 0;
+  int   precharge_odd    = 0;
+  int   precharge_wrong  = 0;
+  int   precharge_rises  = 0;
+  int   locked_rises     = 0;
+  time  precharge_rise;
+  time  fail_rise_last;
+
+  always @(posedge clk or negedge u_dut.reset_n) begin
+    if (!u_dut.reset_n) begin
+      was_preset       <= 1'b0;
+      precharge_cycles = 0;
+    end else begin
+      was_preset <= u_dut.state == 4'd2;
+      if (precharge) begin
+        precharge_cycles++;
+      end else if (precharge_cycles != 0) begin
+        precharge_pulses++;
+        if (precharge_cycles != 20 && u_dut.state != 4'd0)
+          precharge_odd++;
+        precharge_cycles = 0;
+      end
+    end
+  end
+
+  always @(negedge clk) if (precharge !== was_preset) precharge_wrong++;
+  always @(posedge precharge) precharge_rises++;
+  always @(posedge locked)    locked_rises++;
+  always @(posedge fail)      fail_rise_last = $time;
+
+  initial @(posedge precharge) precharge_rise = $time;
+
   function automatic int cycles_between(input time first, input time last);
     return int'((last - first) / time'(clk_period_ns));
   endfunction
@@ -203,6 +256,7 @@ module pll_ctrl_search_tb;
     fbc_enable      = 1'b1;
     fbc_phase_ns    = 0.0;
     wide            = 1'b0;
+    rail            = 1'b0;
 
     // Cold start at 4.0 GHz, trim entry k holds k
     start_from_reset(16.0, 1.0);
@@ -215,6 +269,9 @@ module pll_ctrl_search_tb;
     expect_equal("cold start trim", trim, 7);
     expect_equal("cold start en_pfd", en_pfd, 1);
     expect_equal("cold start preset", preset, 0);
+    expect_equal("cold start precharge", precharge, 0);
+    expect_equal("precharge rises with en_vco at a cold start", precharge_rise == vco_rise, 1);
+    expect_equal("cold start precharges once", precharge_rises, 1);
     read_count(count);
     expect_equal("last count, band 8, within 2 of 317", (count >= 315 && count <= 319), 1);
     $display("cold start lock at %0.2f us", (lock_time - 100) / 1000.0);
@@ -224,7 +281,8 @@ module pll_ctrl_search_tb;
     // The enable pins are registered and follow the state by one cycle
     expect_equal("en_vco to first window, cycles", int'((window_rise - vco_rise) / 16), 27);
 
-    // Loss of lock and relock
+    // Loss of lock soon after lock, and relock in a second search
+    earlier = precharge_rises;
     repeat (4) begin
       @(negedge clk) wide = 1'b1;
       @(negedge clk) wide = 1'b0;
@@ -236,6 +294,7 @@ module pll_ctrl_search_tb;
     expect_equal("STATUS lost", data[1], 1);
     wait_for_end(3000);
     expect_equal("relocked", locked, 1);
+    expect_equal("relock precharges once", precharge_rises - earlier, 1);
     apb_read(6'h01, data);
     expect_equal("lost stays set", data[1], 1);
     apb_write(6'h00, 8'h0B);
@@ -359,19 +418,93 @@ module pll_ctrl_search_tb;
     apb_read(6'h01, data);
     expect_equal("lock in the second search leaves STATUS without fail", data[6:2], 0);
 
-    // Lock clears the retry, so a later loss without auto_relock gets two searches
+    // A lock that lasts ACQUIRE_WINDOW clears the retry, so a later loss
+    // without auto_relock gets two searches
     apb_write(6'h00, 8'h01);
+    repeat (2100) @(negedge clk);
+    expect_equal("lock in the second search held over the time-out", locked, 1);
     wide = 1'b1;
     @(negedge en_cp) #1;
     expect_equal("loss without auto_relock times out after 2048 cycles in ACQUIRE",
                  cycles_between(locked_fall_last, cp_fall_last), 2048);
     @(negedge clk);
-    expect_equal("time-out after a lock searches again before failing", fail, 0);
+    expect_equal("time-out after a lasting lock searches again before failing", fail, 0);
     wait_for_end(4000);
     expect_equal("second search after the loss fails", fail, 1);
     apb_read(6'h01, data);
     expect_equal("second search after the loss fail code", data[6:4], 3);
     wide = 1'b0;
+
+    // A short lock in the second attempt keeps the retry. Without
+    // auto_relock the attempt's time-out runs on through the lock.
+    start_from_reset(16.0, 1.0);
+    wide = 1'b1;
+    @(negedge en_cp) #1;
+    wide = 1'b0;
+    wait_for_end(4000);
+    expect_equal("lock in the second search before a short loss", locked, 1);
+    apb_write(6'h00, 8'h01);
+    earlier = precharge_rises;
+    wide = 1'b1;
+    wait_for_fail(2100);
+    expect_equal("short lock in the second attempt without auto_relock fails", fail, 1);
+    apb_read(6'h01, data);
+    expect_equal("short lock in the second attempt fail code", data[6:4], 3);
+    expect_equal("short lock's attempt lasts 2048 cycles from the pump's enable",
+                 cycles_between(cp_rise_last, cp_fall_last), 2048);
+    expect_equal("short lock without auto_relock searches no more", precharge_rises - earlier, 0);
+    wide = 1'b0;
+
+    // With auto_relock the search after a short lock is the next attempt
+    start_from_reset(16.0, 1.0);
+    wide = 1'b1;
+    @(negedge en_cp) #1;
+    wide = 1'b0;
+    wait_for_end(4000);
+    expect_equal("lock in the second search before a short loss, auto_relock", locked, 1);
+    earlier = precharge_rises;
+    wide = 1'b1;
+    repeat (20) @(negedge clk);
+    expect_equal("short lock in the second attempt with auto_relock fails", fail, 1);
+    apb_read(6'h01, data);
+    expect_equal("short lock in the second attempt with auto_relock fail code", data[6:4], 3);
+    expect_equal("short lock with auto_relock searches no more", precharge_rises - earlier, 0);
+    wide = 1'b0;
+
+    // rail blocks lock, and both attempts time out
+    start_from_reset(16.0, 1.0);
+    rail = 1'b1;
+    earlier   = locked_rises;
+    searches = precharge_rises;
+    wait_for_end(6000);
+    expect_equal("rail held high fails", fail, 1);
+    apb_read(6'h01, data);
+    expect_equal("rail held high fail code", data[6:4], 3);
+    expect_equal("STATUS rail with rail high", data[3], 1);
+    expect_equal("rail held high never locks", locked_rises - earlier, 0);
+    expect_equal("rail held high searches twice", precharge_rises - searches, 2);
+    rail = 1'b0;
+
+    // rail in LOCKED counts as wide: two samples keep lock, a held rail drops it
+    start_from_reset(16.0, 1.0);
+    wait_for_end(3000);
+    expect_equal("locked before rail rises", locked, 1);
+    @(negedge clk) rail = 1'b1;
+    repeat (2) @(negedge clk);
+    rail = 1'b0;
+    repeat (20) @(negedge clk);
+    expect_equal("two rail samples keep lock", locked, 1);
+    rail = 1'b1;
+    repeat (8) @(negedge clk);
+    expect_equal("rail held in LOCKED drops locked within 8 cycles", locked, 0);
+    apb_read(6'h01, data);
+    expect_equal("rail in LOCKED sets lost", data[1], 1);
+    expect_equal("STATUS rail after the loss", data[3], 1);
+    rail = 1'b0;
+    wait_for_end(3000);
+    expect_equal("relocked once rail falls", locked, 1);
+    apb_read(6'h01, data);
+    expect_equal("STATUS rail low again", data[3], 0);
 
     // ACQUIRE_WINDOW sets the time-out in units of 16 cycles
     start_from_reset(16.0, 1.0);
@@ -390,13 +523,19 @@ module pll_ctrl_search_tb;
     start_from_reset(16.0, 1.0);
     apb_write(6'h03, 8'h80);
     apb_write(6'h00, 8'h07);
+    earlier = precharge_rises;
     wide = 1'b1;
     wait_for_end(6000);
     expect_equal("manual codes with wide high fail", fail, 1);
+    expect_equal("manual codes precharge in both attempts", precharge_rises - earlier, 2);
     apb_read(6'h01, data);
     expect_equal("manual codes with wide high fail code", data[6:4], 3);
     expect_equal("manual band kept through the second attempt", band, 0);
     wide = 1'b0;
+
+    expect_equal("precharge follows PRESET one cycle late, every cycle", precharge_wrong, 0);
+    expect_equal("precharge pulses of other than 20 cycles", precharge_odd, 0);
+    $display("%0d whole precharge pulses", precharge_pulses);
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)
