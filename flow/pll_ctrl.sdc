@@ -13,9 +13,9 @@ set apb_min      0.5
 set control_max  4.0
 
 set apb_inputs   [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
-set async_inputs [get_ports {rst_n wide}]
+set async_inputs [get_ports {rst_n wide rail}]
 set apb_outputs  [get_ports {prdata[*] pready}]
-set controls     [get_ports {en_bias en_vco en_pfd en_cp preset band[*] trim[*] locked fail}]
+set controls     [get_ports {en_bias en_vco en_pfd en_cp preset precharge band[*] trim[*] locked fail}]
 
 # ---------------------------------------------------------------------------
 # Clocks
@@ -58,11 +58,12 @@ set_output_delay {*}$outside -min 0.0          $controls
 # Asynchronous inputs and crossings
 # ---------------------------------------------------------------------------
 
-# rst_n and the detector's wide flag have no clock. Each is bounded to one clk
-# period from the port and has no hold check, because rst_n enters the
-# registers through reset synchronisers or while they are idle, and wide
-# enters through a two-flop synchroniser. The zero input delay only ties them
-# to clk, and the bound replaces its setup check.
+# rst_n, the detector's wide flag and the pump's rail flag have no clock.
+# Each is bounded to one clk period from the port and has no hold check,
+# because rst_n enters the registers through reset synchronisers or while
+# they are idle, and wide and rail enter through two-flop synchronisers.
+# The zero input delay only ties them to clk, and the bound replaces its
+# setup check.
 set_input_delay 0.0 -clock clk $async_inputs
 set_max_delay $clk_period -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
