@@ -139,12 +139,33 @@ int analyse_command(const Options& options, std::ostream& out)
 // ----------------------------------------------------------------------------
 // coldstart
 // ----------------------------------------------------------------------------
+// A run that failed, did not lock or locked with a phase error above the
+// limit gives no figure
+void judge_coldstart(const ColdStart& run, double max_us, const std::string& where)
+{
+    if (run.failed)
+        throw std::runtime_error(where + "fail rose at band " + std::to_string(run.band) + ", no lock");
+    if (!run.locked)
+        throw std::runtime_error(where + "no lock within " + std::to_string(max_us) + " us");
+    if (!(run.worst <= lock_error_limit))
+        throw std::runtime_error(where + "locked rose at " + std::to_string(run.lock_time * 1e6)
+                                 + " us but the phase error reached "
+                                 + std::to_string(run.worst * 1e12) + " ps in the "
+                                 + std::to_string(lock_clean_cycles) + " cycles before");
+}
+
+// With --phases the divider starts at that many equal steps of its period,
+// phase 0 being the plain cold start, which gives the trace, band, trim and
+// vctrl_v; lock_time_us is then the latest lock of all phases.
 int coldstart_command(const Options& options, std::ostream& out)
 {
     Params params = read_params(options.text("params"));
     double max_us = options.number("max-us", 40);
     if (!(max_us > 0))
         throw UsageError("--max-us must be positive");
+    int phases = options.has("phases") ? options.integer("phases") : 1;
+    if (options.has("phases") && phases < 2)
+        throw UsageError("--phases must be at least 2");
 
     std::ofstream trace;
     if (options.has("trace")) {
@@ -152,22 +173,30 @@ int coldstart_command(const Options& options, std::ostream& out)
         if (!trace)
             throw std::runtime_error("cannot write " + options.text("trace"));
     }
-    ColdStart run = run_coldstart(params, max_us * 1e-6, options.has("trace") ? &trace : nullptr);
+    std::vector<ColdStart> runs = {run_coldstart(params, max_us * 1e-6, options.has("trace") ? &trace : nullptr)};
+    for (int k = 1; k < phases; ++k)
+        runs.push_back(run_coldstart(params, max_us * 1e-6, nullptr, static_cast<double>(params.n_div) * k / phases));
 
-    if (run.failed)
-        throw std::runtime_error("fail rose at band " + std::to_string(run.band) + ", no lock");
-    if (!run.locked)
-        throw std::runtime_error("no lock within " + std::to_string(max_us) + " us");
-    if (!(run.worst <= lock_error_limit))
-        throw std::runtime_error("locked rose at " + std::to_string(run.lock_time * 1e6)
-                                 + " us but the phase error reached "
-                                 + std::to_string(run.worst * 1e12) + " ps in the "
-                                 + std::to_string(lock_clean_cycles) + " cycles before");
+    size_t worst = 0;
+    for (size_t k = 0; k < runs.size(); ++k) {
+        judge_coldstart(runs[k], max_us, phases > 1 ? "phase " + std::to_string(k) + ": " : "");
+        if (runs[k].lock_time > runs[worst].lock_time)
+            worst = k;
+    }
 
-    figure(out, "lock_time_us", run.lock_time * 1e6, 3);
-    out << "band = " << run.band << "\n";
-    out << "trim = " << run.trim << "\n";
-    figure(out, "vctrl_v", run.vctrl, 4);
+    figure(out, "lock_time_us", runs[worst].lock_time * 1e6, 3);
+    out << "band = " << runs[0].band << "\n";
+    out << "trim = " << runs[0].trim << "\n";
+    figure(out, "vctrl_v", runs[0].vctrl, 4);
+    if (phases > 1) {
+        out << "worst_phase = " << worst << "\n";
+        for (size_t k = 0; k < runs.size(); ++k) {
+            std::string suffix = "_phase_" + std::to_string(k);
+            figure(out, "lock_time_us" + suffix, runs[k].lock_time * 1e6, 3);
+            out << "band" << suffix << " = " << runs[k].band << "\n";
+            figure(out, "start_error_ps" + suffix, runs[k].start_error * 1e12, 1);
+        }
+    }
     return 0;
 }
 
@@ -296,7 +325,7 @@ const std::map<std::string, Command>& commands()
 {
     static const std::map<std::string, Command> table = {
         {"analyse",   {{"params", "report"}, analyse_command}},
-        {"coldstart", {{"params", "trace", "max-us"}, coldstart_command}},
+        {"coldstart", {{"params", "trace", "max-us", "phases"}, coldstart_command}},
         {"step",      {{"params", "band", "trim", "vctrl", "lead", "cycles", "out"}, step_command}},
         {"compare",   {{"transistor", "model", "cycles"}, compare_command}},
         {"speed",     {{"params", "runs"}, speed_command}},

@@ -28,6 +28,7 @@ Logic::Logic() : model_(std::make_unique<Model>())
     top.rst_n = 0;
     top.fbc = 0;
     top.wide = 0;
+    top.rail = 0;
     top.psel = 0;
     top.penable = 0;
     top.pwrite = 0;
@@ -56,6 +57,12 @@ void Logic::set_fbc(bool level)
 void Logic::set_wide(bool level)
 {
     model_->top.wide = level;
+    model_->top.eval();
+}
+
+void Logic::set_rail(bool level)
+{
+    model_->top.rail = level;
     model_->top.eval();
 }
 
@@ -110,15 +117,16 @@ LogicOutputs Logic::outputs() const
 {
     const Vpll_ctrl& top = model_->top;
     LogicOutputs out;
-    out.en_bias = top.en_bias;
-    out.en_vco  = top.en_vco;
-    out.en_pfd  = top.en_pfd;
-    out.en_cp   = top.en_cp;
-    out.preset  = top.preset;
-    out.locked  = top.locked;
-    out.fail    = top.fail;
-    out.band    = top.band;
-    out.trim    = top.trim;
+    out.en_bias   = top.en_bias;
+    out.en_vco    = top.en_vco;
+    out.en_pfd    = top.en_pfd;
+    out.en_cp     = top.en_cp;
+    out.preset    = top.preset;
+    out.precharge = top.precharge;
+    out.locked    = top.locked;
+    out.fail      = top.fail;
+    out.band      = top.band;
+    out.trim      = top.trim;
     return out;
 }
 

@@ -11,15 +11,16 @@
 namespace loopsim {
 
 struct LogicOutputs {
-    bool en_bias = false;
-    bool en_vco  = false;
-    bool en_pfd  = false;
-    bool en_cp   = false;
-    bool preset  = false;
-    bool locked  = false;
-    bool fail    = false;
-    int  band    = 0;
-    int  trim    = 0;
+    bool en_bias   = false;
+    bool en_vco    = false;
+    bool en_pfd    = false;
+    bool en_cp     = false;
+    bool preset    = false;
+    bool precharge = false;
+    bool locked    = false;
+    bool fail      = false;
+    int  band      = 0;
+    int  trim      = 0;
 };
 
 // Register addresses
@@ -50,6 +51,7 @@ public:
     void set_reset(bool asserted);
     void set_fbc(bool level);
     void set_wide(bool level);
+    void set_rail(bool level);
 
     // Drives clk; APB transfers advance on rising edges
     void set_clk(bool level);

@@ -3,6 +3,7 @@
 // ============================================================================
 #include "loop.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <limits>
 #include <stdexcept>
@@ -231,7 +232,15 @@ void Loop::reference_edge()
     if (on_ref)
         on_ref(index, time_);
 
+    // Rail comparators in the pump, judged on vctrl between pulses and seen
+    // by the logic rail_delay reference edges later, because they are slow
     if (logic_) {
+        rail_line_.push_back(filter_.vctrl() < params_.window_low || filter_.vctrl() > params_.window_high);
+        while (static_cast<int>(rail_line_.size()) > std::max(setup_.rail_delay, 0)) {
+            rail_ = rail_line_.front();
+            rail_line_.pop_front();
+        }
+        logic_->set_rail(rail_);
         logic_->set_clk(!logic_->clk());
         apply_outputs();
     }
@@ -275,8 +284,10 @@ void Loop::apply_outputs()
     if (outputs_.en_bias && !previous.en_bias && !bias_on_ && bias_fell_at_ >= 0)
         bias_on_ = time_ - bias_fell_at_ >= setup_.bias_discharge;
 
-    if (outputs_.en_vco && !previous.en_vco)
+    if (outputs_.en_vco && !previous.en_vco) {
         schedule(time_ + setup_.start_delay, Event::oscillator_start);
+        oscillator_.restart_record(time_);
+    }
     if (!outputs_.en_vco && previous.en_vco) {
         cancel(Event::oscillator_start);
         running_ = false;

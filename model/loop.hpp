@@ -9,6 +9,7 @@
 #include "params.hpp"
 #include "pump.hpp"
 
+#include <deque>
 #include <functional>
 #include <map>
 #include <memory>
@@ -25,6 +26,7 @@ struct LoopSetup {
     double start_delay       = 0.25e-6;  // oscillator output after en_vco
     double start_cycles      = 0;        // divider state when the oscillator starts, in its cycles
     double preset_resistance = 2.2e3;    // preset switch and divider tap to vdd/2
+    int    rail_delay        = 1;        // reference edges from a rail decision to the logic's pin
 
     // A bias caught in its zero-current state gives no oscillator, divider or
     // pump current until en_bias has been low for bias_discharge and rises again
@@ -50,6 +52,7 @@ public:
     double vctrl() const { return filter_.vctrl(); }
     double vtune() const { return filter_.vtune(); }
     bool   wide() const { return wide_; }
+    bool   rail() const { return rail_; }
     bool   running() const { return running_; }
     bool   bias_on() const { return bias_on_; }
     LogicOutputs outputs() const { return outputs_; }
@@ -103,6 +106,8 @@ private:
     bool   ref_flag_  = false;   // up or dn, sampled after the reference edge
     bool   fb_flag_   = false;   // dn, sampled after the fb edge
     bool   fbc_       = false;
+    bool   rail_      = false;   // comparator output at the logic's pin
+    std::deque<bool> rail_line_;
     double up_at_     = 0;
     double down_at_   = 0;
     int    band_;

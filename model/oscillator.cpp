@@ -42,6 +42,23 @@ std::array<MonotoneCubic, 16> tuning_curves(const Params& params)
 
 Oscillator::Oscillator(const Params& params) : curves_(tuning_curves(params))
 {
+    for (const auto& point : params.startup_error) {
+        record_times_.push_back(point.time);
+        record_errors_.push_back(point.error);
+    }
+}
+
+void Oscillator::restart_record(double enabled_at)
+{
+    if (record_times_.empty())
+        throw std::logic_error("the oscillator has no start-up record");
+    recording_ = true;
+    enabled_at_ = enabled_at;
+}
+
+double Oscillator::startup_error(double time) const
+{
+    return recording_ ? linear(record_times_, record_errors_, time - enabled_at_) : 0.0;
 }
 
 void Oscillator::drift_toward(const Params& other, std::function<double(double)> weight)
@@ -53,10 +70,12 @@ void Oscillator::drift_toward(const Params& other, std::function<double(double)>
 double Oscillator::frequency_at(int band, double vtune, double time) const
 {
     double freq = frequency(band, vtune);
-    if (!weight_)
-        return freq;
-    double share = weight_(time);
-    return share <= 0 ? freq : freq + share * (drifted_.at(band).value(vtune) - freq);
+    if (weight_) {
+        double share = weight_(time);
+        if (share > 0)
+            freq += share * (drifted_.at(band).value(vtune) - freq);
+    }
+    return recording_ ? freq * (1 + linear(record_times_, record_errors_, time - enabled_at_)) : freq;
 }
 
 double Oscillator::frequency(int band, double vtune) const

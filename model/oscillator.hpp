@@ -29,10 +29,19 @@ public:
     void drift_toward(const Params& other, std::function<double(double)> weight);
     double frequency_at(int band, double vtune, double time) const;
 
+    // The taps' start-up record runs from the latest rise of en_vco. Before
+    // the first rise the taps are taken as settled, as in the step runs.
+    void   restart_record(double enabled_at);
+    double startup_error(double time) const;
+
 private:
     std::array<MonotoneCubic, 16> curves_;
     std::array<MonotoneCubic, 16> drifted_;
     std::function<double(double)> weight_;
+    std::vector<double>           record_times_;
+    std::vector<double>           record_errors_;
+    bool                          recording_  = false;
+    double                        enabled_at_ = 0;
 };
 
 // Control voltage the tank sees, from vtune, its fast lag and, for each slow

@@ -20,6 +20,7 @@ const double admittance_low_hz  = 100e3;
 const double admittance_high_hz = 100e6;
 const double max_lag_share      = 1.5;
 const double max_tap_share      = 0.5;
+const double max_startup_error  = 0.5;
 
 struct Line {
     std::string              source;
@@ -111,7 +112,8 @@ Params parse_params(const std::string& text, const std::string& source)
 
         const std::string& key = line.fields[0];
         bool table = key == "tuning" || key == "admittance" || key == "pump" || key == "pump_charge"
-                  || key == "tuning_dynamics" || key == "tap_network" || key == "pump_offset";
+                  || key == "tuning_dynamics" || key == "tap_network" || key == "pump_offset"
+                  || key == "startup_error";
         if (!table && seen.count(key))
             line.fail("'" + key + "' given twice");
         seen.insert(key);
@@ -163,6 +165,12 @@ Params parse_params(const std::string& text, const std::string& source)
         } else if (key == "pump_offset") {
             line.expect(2);
             params.offset_charge.push_back({line.number_at(1), line.number_at(2)});
+        } else if (key == "startup_error") {
+            line.expect(2);
+            params.startup_error.push_back({line.number_at(1), line.number_at(2)});
+            size_t count = params.startup_error.size();
+            if (count > 1 && !(params.startup_error[count - 1].time > params.startup_error[count - 2].time))
+                line.fail("startup_error times must rise from line to line");
         } else if (key == "filter") {
             line.expect(4);
             params.filter = {line.number_at(1), line.number_at(2), line.number_at(3), line.number_at(4)};
@@ -186,7 +194,7 @@ Params parse_params(const std::string& text, const std::string& source)
     // Required keys
     for (const char* key : {"corner", "vdd", "temp", "f_ref", "n_div", "window", "tuning", "admittance",
                             "pump", "pump_charge", "filter", "vctrl_load", "pfd_reset_s", "pfd_delay_s",
-                            "wide_sample_s", "tuning_dynamics"})
+                            "wide_sample_s", "tuning_dynamics", "startup_error"})
         if (!seen.count(key))
             throw ParamsError(source + ": missing '" + key + "'");
 
@@ -246,6 +254,16 @@ Params parse_params(const std::string& text, const std::string& source)
         if (i > 0 && point.vtune - params.dynamics[i - 1].vtune < 1e-6)
             throw ParamsError(source + ": tuning_dynamics repeats a control voltage");
     }
+
+    // Start-up record of the taps, at least two points from en_vco on
+    if (params.startup_error.size() < 2)
+        throw ParamsError(source + ": startup_error needs at least two points, found "
+                          + std::to_string(params.startup_error.size()));
+    if (params.startup_error.front().time < 0)
+        throw ParamsError(source + ": startup_error times start at en_vco, so none may be negative");
+    for (const auto& point : params.startup_error)
+        if (!(std::abs(point.error) < max_startup_error))
+            throw ParamsError(source + ": startup_error must lie within +-" + std::to_string(max_startup_error));
 
     // Tap network, optional
     for (const auto& term : params.taps) {

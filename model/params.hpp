@@ -70,6 +70,13 @@ struct OffsetCharge {
     double charge;
 };
 
+// Relative frequency error (f - f_settled) / f_settled of the oscillator at
+// a time after en_vco rises, while its taps settle, the same for every band
+struct StartupPoint {
+    double time;
+    double error;
+};
+
 // c_ctrl is the rest of the vctrl node: the pump's output with its switches
 // open and the wire from pump to filter, in parallel with C2
 struct FilterValues {
@@ -103,6 +110,7 @@ struct Params {
     std::vector<DynamicsPoint>               dynamics;
     std::vector<TapTerm>                     taps;
     std::vector<OffsetCharge>                offset_charge;
+    std::vector<StartupPoint>                startup_error;
     int                                      offset_trim  = -1;
     double                                   offset_vctrl = 0;
 

@@ -15,10 +15,16 @@ namespace loopsim {
 // ----------------------------------------------------------------------------
 // Cold start
 // ----------------------------------------------------------------------------
-ColdStart run_coldstart(const Params& params, double max_time, std::ostream* trace)
+ColdStart run_coldstart(const Params& params, double max_time, std::ostream* trace, double start_cycles)
 {
     LoopSetup setup;
+    setup.start_cycles = start_cycles;
     Loop loop(params, setup);
+    double start_error = NAN;
+    loop.on_feedback = [&](double at) {
+        if (std::isnan(start_error) && loop.outputs().en_pfd)
+            start_error = at - loop.ref_time(loop.ref_index(at));
+    };
     PhaseMonitor monitor(loop);
 
     if (trace) {
@@ -41,6 +47,7 @@ ColdStart run_coldstart(const Params& params, double max_time, std::ostream* tra
     result.vctrl = loop.vctrl();
     result.simulated = loop.time();
     result.failed = loop.failed_at() >= 0;
+    result.start_error = start_error;
     if (loop.locked_at() >= 0) {
         result.locked = true;
         result.lock_time = loop.locked_at();
@@ -48,6 +55,16 @@ ColdStart run_coldstart(const Params& params, double max_time, std::ostream* tra
         result.worst = monitor.worst(last - lock_clean_cycles + 1, last);
     }
     return result;
+}
+
+std::vector<ColdStart> run_coldstart_phases(const Params& params, double max_time, int phases)
+{
+    if (phases < 1)
+        throw std::invalid_argument("a phase sweep needs at least one phase");
+    std::vector<ColdStart> runs;
+    for (int k = 0; k < phases; ++k)
+        runs.push_back(run_coldstart(params, max_time, nullptr, static_cast<double>(params.n_div) * k / phases));
+    return runs;
 }
 
 // ----------------------------------------------------------------------------

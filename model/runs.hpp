@@ -6,8 +6,10 @@
 #include "params.hpp"
 #include "trace.hpp"
 
+#include <cmath>
 #include <ostream>
 #include <string>
+#include <vector>
 
 namespace loopsim {
 
@@ -23,9 +25,16 @@ struct ColdStart {
     int    trim      = 0;
     double vctrl     = 0;
     double simulated = 0;
+    double start_error = NAN;   // first fb edge after en_pfd less the nearest reference edge
 };
 
-ColdStart run_coldstart(const Params& params, double max_time, std::ostream* trace);
+// start_cycles is the divider's state when the oscillator starts, in
+// oscillator cycles, which moves every fb edge against the reference
+ColdStart run_coldstart(const Params& params, double max_time, std::ostream* trace, double start_cycles = 0);
+
+// Cold starts with the divider's start state in equal steps over its period,
+// so the reference meets fb at as many phases when the pump is enabled
+std::vector<ColdStart> run_coldstart_phases(const Params& params, double max_time, int phases);
 
 struct StepRun {
     int    band;

@@ -7,7 +7,8 @@ figures can be worked by hand: straight tuning lines of 140 MHz/V, a pump of
 470 uA at every trim with no mismatch, and a pure 0.5 pF vtune load. The pump
 does not follow the trim, so the figures do not hang on the trim table that
 the logic holds after reset.
-The tuning follows vtune at once (a = 1), so the time constant has no effect."""
+The tuning follows vtune at once (a = 1), so the time constant has no effect,
+and the oscillator runs at its settled frequency from en_vco on."""
 
 import sys
 from pathlib import Path
@@ -45,6 +46,9 @@ def lines():
     yield "pfd_reset_s   2.2e-10"
     yield "pfd_delay_s   2.7e-10"
     yield "wide_sample_s 5.0e-10"
+    yield "# Flat start-up record: a synthetic corner's taps are settled when en_vco rises"
+    yield "startup_error 0 0"
+    yield "startup_error 20e-6 0"
 
 
 def main():
