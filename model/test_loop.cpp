@@ -8,8 +8,12 @@
 #include "runs.hpp"
 #include "trace.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <sstream>
+#include <string>
+#include <vector>
 
 using namespace loopsim;
 
@@ -101,6 +105,73 @@ void counts()
         point.freq *= 0.875;
     count = first_count(params);
     check::near(count, expected * 0.875, 1.0, "count of band 8 moved to 3.48 GHz");
+}
+
+// A record 1 % high or low over the whole search moves the first count by
+// the same fraction, at the logic's own timing
+void startup_counts()
+{
+    Params params = read_params(check::synthetic);
+    double freq = 4.0e9 * (1 + 0.0107 * (7.5 - 8));
+    double expected = freq / 32 * 160 * 2 / params.f_ref;
+    for (double error : {0.01, -0.01}) {
+        params.startup_error = {{0, error}, {20e-6, error}};
+        check::near(first_count(params), expected * (1 + error), 1.0,
+                    std::string("count of band 8 with a ") + (error > 0 ? "+1 %" : "-1 %") + " start-up record");
+    }
+}
+
+// A restart drops en_vco, and its next rise starts the record again
+void startup_restart()
+{
+    Params params = read_params(check::synthetic);
+    params.startup_error = {{0, 0.01}, {2e-6, 0.01}, {2.1e-6, 0}, {1e-3, 0}};
+    Loop loop(params, LoopSetup{});
+    loop.run_until(5e-6);
+    check::near(loop.oscillator().startup_error(loop.time()), 0, 1e-15, "record settled 5 us after en_vco");
+
+    loop.logic().write(reg::control, 0x0B);
+    loop.run_until(7e-6, [&]() { return !loop.outputs().en_vco; });
+    double fell = loop.time();
+    loop.run_until(9e-6, [&]() { return loop.outputs().en_vco; });
+    check::that(!loop.outputs().en_vco || loop.time() - fell > 1e-6, "restart holds en_vco low for OFF and BIAS");
+    check::near(loop.oscillator().startup_error(loop.time() + 1e-6), 0.01, 1e-15,
+                "record starts again at the second en_vco edge");
+    check::near(loop.oscillator().frequency_at(7, 0.9, loop.time() + 1e-6), 1.01 * loop.oscillator().frequency(7, 0.9),
+                1, "second en_vco edge moves the oscillator by the record");
+}
+
+// The logic's rail pin follows vctrl against the window one reference
+// edge after the comparators' decision. The filter starts from 0 V, which
+// lies below the window until preset.
+void rail_pin()
+{
+    Params params = read_params(check::synthetic);
+    double period = params.ref_period();
+    Loop loop(params, LoopSetup{});
+    loop.run_until(4.5 * period);
+    check::that(loop.rail(), "rail high with vctrl at 0 V before preset");
+    loop.filter().set_all(params.mid_control());
+    loop.run_until(12.5 * period);
+    check::that(!loop.rail(), "rail low at mid control");
+
+    for (double volts : {params.window_high + 0.05, params.window_low - 0.05}) {
+        std::string where = " at " + std::to_string(volts) + " V";
+        double set = loop.time();
+        loop.filter().set_all(volts);
+        loop.run_until(set + 1.0 * period);
+        check::that(!loop.rail(), "rail still low one reference edge after vctrl left the window" + where);
+        loop.run_until(set + 2.0 * period);
+        check::that(loop.rail(), "rail high two reference edges after vctrl left the window" + where);
+        int status = -1;
+        loop.logic().read(reg::status, [&status](int data) { status = data; });
+        loop.run_until(loop.time() + 20 * period, [&status]() { return status >= 0; });
+        check::that(status >= 0 && (status & 0x08), "STATUS rail bit set" + where);
+
+        loop.filter().set_all(params.mid_control());
+        loop.run_until(loop.time() + 4 * period);
+        check::that(!loop.rail(), "rail low again inside the window" + where);
+    }
 }
 
 void step_signs()
@@ -248,6 +319,47 @@ void cold_start()
     check::that(trace.str().size() > 1000, "cold start writes its trace");
 }
 
+// Eight divider phases put the first fb edge after en_pfd around the whole
+// reference period, and every phase locks
+void coldstart_phases()
+{
+    Params params = read_params(check::synthetic);
+    std::vector<ColdStart> runs = run_coldstart_phases(params, 40e-6, 8);
+    std::vector<double> leads;
+    bool locked = true;
+    for (const auto& run : runs) {
+        locked = locked && run.locked && run.worst <= lock_error_limit;
+        double wrapped = std::fmod(run.start_error + params.ref_period(), params.ref_period());
+        leads.push_back(wrapped);
+    }
+    check::that(runs.size() == 8 && locked, "every one of 8 divider phases locks");
+    std::sort(leads.begin(), leads.end());
+    double widest = leads.front() + params.ref_period() - leads.back();
+    for (size_t k = 1; k < leads.size(); ++k)
+        widest = std::max(widest, leads[k] - leads[k - 1]);
+    check::that(widest < 1.5 * params.ref_period() / 8, "8 phases leave no gap over 1.5 eighths of a period ("
+                                                            + std::to_string(widest * 1e12) + " ps)");
+    check::near(runs[0].lock_time, run_coldstart(params, 40e-6, nullptr).lock_time, 0, "phase 0 is the plain cold start");
+
+    std::ostringstream out, err;
+    check::that(run_command({"coldstart", "--params", check::synthetic, "--phases", "8"}, out, err) == 0,
+                "coldstart --phases 8 runs");
+    std::string text = out.str();
+    double worst = 0;
+    for (const auto& run : runs)
+        worst = std::max(worst, run.lock_time);
+    char line[64];
+    std::snprintf(line, sizeof line, "lock_time_us = %.3f\n", worst * 1e6);
+    check::that(text.find(line) == 0, "coldstart --phases prints the latest lock first");
+    check::that(text.find("lock_time_us_phase_7 = ") != std::string::npos
+                    && text.find("lock_time_us_phase_8 = ") == std::string::npos,
+                "coldstart --phases 8 prints 8 phases");
+    check::that(run_command({"coldstart", "--params", check::synthetic, "--phases", "1"}, out, err) != 0,
+                "coldstart --phases 1 fails");
+    check::that(run_command({"coldstart", "--params", check::synthetic, "--phases", "eight"}, out, err) != 0,
+                "coldstart --phases takes a number");
+}
+
 // A bias that starts off runs nothing until en_bias has been low for its
 // discharge time; a restart holds en_bias low for 32 clk cycles (0.512 us)
 bool bias_after_restart(const Params& params, const LoopSetup& setup)
@@ -289,5 +401,9 @@ void loop_tests()
     monitor_worst();
     compare_orders();
     cold_start();
+    coldstart_phases();
+    startup_counts();
+    startup_restart();
+    rail_pin();
     bias_kick();
 }

@@ -6,6 +6,7 @@
 #include "params.hpp"
 
 #include <algorithm>
+#include <string>
 
 using namespace loopsim;
 
@@ -37,9 +38,46 @@ void drift_over_a_ramp()
     check::near(plain.frequency_at(3, 0.9, 5e-6), 4.0e9, 1, "no drift without a second table");
 }
 
+// A +1 % step in the record 1 us after en_vco, which rose at 0.5 us
+Params stepped(double error)
+{
+    Params params = flat_band(4.0e9);
+    params.startup_error = {{0.2e-6, 0.002}, {1e-6, 0}, {1.001e-6, error}, {3e-6, error}};
+    return params;
+}
+
+void startup_record()
+{
+    auto held = [](double) { return 0.9; };
+    for (double error : {0.01, -0.01}) {
+        std::string sign = error > 0 ? " (+1 % step)" : " (-1 % step)";
+        Oscillator oscillator(stepped(error));
+        check::near(oscillator.frequency_at(3, 0.9, 2e-6), 4.0e9, 1, "no record before en_vco rises" + sign);
+        oscillator.restart_record(0.5e-6);
+        check::near(oscillator.frequency_at(3, 0.9, 0.6e-6), 4.0e9 * 1.002, 1, "first point held before it" + sign);
+        check::near(oscillator.frequency_at(3, 0.9, 1.1e-6), 4.0e9 * 1.001, 1, "linear between points" + sign);
+        check::near(oscillator.frequency_at(3, 0.9, 2.5e-6), 4.0e9 * (1 + error), 1, "step applied" + sign);
+        check::near(oscillator.frequency_at(3, 0.9, 9e-6), 4.0e9 * (1 + error), 1, "last point held after it" + sign);
+        check::near(oscillator.cycles(3, held, 2e-6, 1e-6), 4000 * (1 + error), 1e-6,
+                    "cycles over a microsecond after the step" + sign);
+        check::near(oscillator.frequency(3, 0.9), 4.0e9, 1, "static tuning without the record" + sign);
+
+        // A second en_vco edge starts the record again
+        oscillator.restart_record(8e-6);
+        check::near(oscillator.startup_error(8.1e-6), 0.002, 1e-12, "record restarts at a second en_vco edge" + sign);
+        check::near(oscillator.startup_error(10e-6), error, 1e-12, "restarted record reaches its step" + sign);
+    }
+
+    Params bare = flat_band(4.0e9);
+    bare.startup_error.clear();
+    Oscillator without(bare);
+    check::fails([&] { without.restart_record(0); }, "restart without a record fails");
+}
+
 }  // namespace
 
 void oscillator_tests()
 {
     drift_over_a_ramp();
+    startup_record();
 }

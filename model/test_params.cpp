@@ -31,6 +31,12 @@ std::string without_dynamics()
     return std::regex_replace(check::read_file(check::synthetic), std::regex("tuning_dynamics[^\n]*\n"), "");
 }
 
+// The synthetic file without its start-up record
+std::string without_startup()
+{
+    return std::regex_replace(check::read_file(check::synthetic), std::regex("startup_error[^\n]*\n"), "");
+}
+
 // The synthetic file with one line changed
 std::string edited(const std::string& pattern, const std::string& replacement)
 {
@@ -154,6 +160,31 @@ void params_tests()
                  "tap share beyond 0.5 fails");
     check::fails([] { parse_params(check::read_file(check::synthetic) + "tap_network 0.9 0.03\n", "t"); },
                  "short tap record fails");
+
+    // Start-up record of the taps
+    {
+        std::string record = "startup_error 0 0.01\nstartup_error 1e-6 0.004\nstartup_error 5e-6 0\n";
+        Params started = parse_params(without_startup() + record, "record");
+        check::that(started.startup_error.size() == 3, "startup_error points read");
+        check::near(started.startup_error[1].time, 1e-6, 1e-18, "startup_error time read");
+        check::near(started.startup_error[1].error, 0.004, 1e-15, "startup_error error read");
+        check::that(params.startup_error.size() == 2 && params.startup_error[0].error == 0
+                        && params.startup_error[1].error == 0,
+                    "synthetic startup_error record is flat zero");
+        check::fails([] { parse_params(without_startup(), "no record"); }, "missing startup_error fails");
+        for (const char* bad : {"startup_error 0 0.01\n",
+                                "startup_error 0 0.01\nstartup_error 2e-6 0\nstartup_error 1e-6 0.004\n",
+                                "startup_error 0 0.01\nstartup_error 0 0.004\n",
+                                "startup_error 0 0.01\nstartup_error 1e-6 4e-3x\n",
+                                "startup_error 0 0.01\nstartup_error 1e-6\n",
+                                "startup_error 0 0.01\nstartup_error 1e-6 0 0\n",
+                                "startup_error -1e-6 0.01\nstartup_error 1e-6 0\n",
+                                "startup_error 0 0.01\nstartup_error 1e-6 0.6\n"})
+            check::fails([&] { parse_params(without_startup() + bad, "bad record"); },
+                         std::string("bad startup_error record fails: ") + bad);
+        std::string bare = check::scratch_file("no-record.txt", without_startup());
+        check::that(run({"coldstart", "--params", bare}) != 0, "coldstart exits non-zero without startup_error");
+    }
 
     std::string offset = "pump_offset_at 8 0.9\npump_offset 2e-11 9e-15\npump_offset -2e-11 -9e-15\n"
                          "pump_offset 1e-9 4e-13\npump_offset -1e-9 -4e-13\n";
