@@ -264,6 +264,38 @@ Outcome lock_at(const std::string& name)
             detail + format(", locked at %.2f us, worst error %.1f ps", run.lock_time * 1e6, run.worst * 1e12)};
 }
 
+// Cold starts with the divider's start state in 8 equal steps of its period,
+// so the reference meets fb at 8 phases over a period when the pump starts
+const double coldstart_limit = 20e-6;
+
+Outcome coldstart_phases(const std::string& name)
+{
+    Params params = corner(name);
+    std::vector<ColdStart> runs = run_coldstart_phases(params, run_limit, 8);
+    bool passed = true;
+    double earliest = 1, latest = 0;
+    int worst = 0;
+    std::string misses;
+    for (std::size_t k = 0; k < runs.size(); ++k) {
+        const ColdStart& run = runs[k];
+        bool good = run.locked && run.worst <= lock_error_limit && run.lock_time <= coldstart_limit;
+        passed = passed && good;
+        if (!good)
+            misses += format("; phase %.0f ", k) + (run.locked ? format("locked at %.2f us with %.1f ps", run.lock_time * 1e6,
+                                                                        run.worst * 1e12)
+                                                               : std::string(run.failed ? "failed" : "no lock"));
+        if (run.locked) {
+            earliest = std::min(earliest, run.lock_time);
+            if (run.lock_time > latest) {
+                latest = run.lock_time;
+                worst = static_cast<int>(k);
+            }
+        }
+    }
+    return {passed, format("locked from %.2f to %.2f us", earliest * 1e6, latest * 1e6)
+                        + format(", latest at phase %.0f, against %.0f us", worst, coldstart_limit * 1e6) + misses};
+}
+
 // Band kept by the search, read when the pump is enabled
 int searched_band(const Params& params)
 {
@@ -504,7 +536,7 @@ Outcome railed_band()
 
 // After lock the tuning moves 3 % down in 5 us, further than the held band
 // can follow. Without auto_relock a slip returns to ACQUIRE, where vctrl
-// rails until the time-out searches again and finds a faster band.
+// rails until the attempt's time-out searches again and finds a faster band.
 Outcome railed_by_drift()
 {
     Params start = typical();
@@ -544,6 +576,101 @@ Outcome railed_by_drift()
     return {loop.band() != held && railed,
             detail + format("; relocked on band %.0f at %.3f V", loop.band(), loop.vctrl())
                    + format(", %.2f us after the loss", (loop.time() - lost) * 1e6)};
+}
+
+// Tuning carried on past both ends of the window to 0.1 V from the rails
+// with the slope of each band's end segment, as the varactors go on tuning
+// there, and the pump's table held flat as far, so that the loop could lock
+// outside the window and only the rail flag tells that it has left it
+Params tuning_beyond(const Params& map)
+{
+    Params params = map;
+    const double reach = 0.1;
+    for (auto& points : params.pump) {
+        PumpPoint low = points.front(), high = points.back();
+        low.vctrl = reach;
+        high.vctrl = params.vdd - reach;
+        points.insert(points.begin(), low);
+        points.push_back(high);
+    }
+    for (auto& points : params.tuning) {
+        if (points.size() < 2)
+            continue;
+        TuningPoint low = points[0], next = points[1];
+        TuningPoint high = points.back(), before = points[points.size() - 2];
+        double low_slope = (next.freq - low.freq) / (next.vtune - low.vtune);
+        double high_slope = (high.freq - before.freq) / (high.vtune - before.vtune);
+        points.insert(points.begin(), {reach, low.freq - low_slope * (low.vtune - reach)});
+        points.push_back({params.vdd - reach, high.freq + high_slope * (params.vdd - reach - high.vtune)});
+    }
+    return params;
+}
+
+// The kept band's tuning is squeezed toward its mid-control frequency, which
+// lies one half-count from the target (1.5 when the tuning goes on past the
+// window, for a gain the loop can lock with), until it stops short of 4.0 GHz by
+// the given amount at the window's end, and vctrl rails on that side. Where
+// the tuning ends there, the phase slips; where it goes on past the window
+// (beyond), the loop would lock outside it. Either way the rail flag must
+// keep lock off, and both attempts time out. The bound is on the pump's
+// time, twice the time-out, because the second search between the attempts
+// runs without the pump.
+Outcome railed_short(double short_hz, bool top, bool auto_relock, bool beyond = false)
+{
+    Params map = typical();
+    int band = nearest_bands(map)[0];
+    double offset = beyond ? 1.5 : 1.0;
+    Params scaled = target_at(map, mid_count(map, band) + (top ? offset : -offset));
+    Oscillator oscillator(scaled);
+    double target_hz = scaled.n_div * scaled.f_ref;
+    double middle = oscillator.frequency(band, scaled.mid_control());
+    double end = top ? oscillator.high(band) : oscillator.low(band);
+    double reach = top ? target_hz - short_hz : target_hz + short_hz;
+    Params params = collapsed_band(scaled, band, (reach - middle) / (oscillator.frequency(band, end) - middle));
+    double reached = Oscillator(params).frequency(band, end);
+    if (beyond)
+        params = tuning_beyond(params);
+
+    Loop loop(params, LoopSetup{});
+    loop.run_until(0.1e-6);
+    if (!auto_relock)
+        loop.logic().write(reg::control, 0x01);
+    AcquireWatch watch;
+    watch.attach(loop);
+    bool ever_locked = false;
+    long rail_edges = 0, clean = 0, longest = 0;
+    auto chained = loop.on_ref;
+    loop.on_ref = [&](long index, double at) {
+        chained(index, at);
+        ever_locked = ever_locked || loop.outputs().locked;
+        rail_edges += loop.rail();
+        clean = loop.outputs().en_cp && !loop.wide() ? clean + 1 : 0;
+        longest = std::max(longest, clean);
+    };
+    loop.run_until(pump_disabled_fail, [&]() { return loop.failed_at() >= 0; });
+
+    std::string detail = format("band %.0f reaches %.2f MHz ", band, std::abs(reached - target_hz) * 1e-6)
+                       + (top ? "below" : "above") + " 4.0 GHz at the window's end"
+                       + (beyond ? " and 4.0 GHz past it; " : "; ");
+    if (loop.failed_at() < 0)
+        return {false, detail + watch.acquisitions() + (ever_locked ? "; locked rose" : "") + "; no fail"};
+    int status = read_register(loop, reg::status);
+    detail += watch.acquisitions();
+
+    double timeout = acquire_cycles * 2 * params.ref_period();
+    double pumped = 0;
+    bool railed = watch.end_vctrl.size() == 2;
+    for (std::size_t k = 0; k < watch.pump_off.size(); ++k)
+        pumped += watch.pump_off[k] - watch.pump_on[k];
+    for (double vctrl : watch.end_vctrl)
+        railed = railed && (top ? vctrl > params.window_high : vctrl < params.window_low);
+    bool timed = pumped <= 2 * timeout + 3 * params.ref_period();
+    return {fail_code(status) == 3 && !ever_locked && railed && timed,
+            detail + format("; fail at %.2f us with code %.0f, ", loop.failed_at() * 1e6, fail_code(status))
+                + format("%.2f us after the first pump enable, %.2f us of it with the pump on",
+                         (loop.failed_at() - watch.pump_on.front()) * 1e6, pumped * 1e6)
+                + format(", rail on %.0f reference edges, longest clean run %.0f reference cycles", rail_edges, longest)
+                + (ever_locked ? ", locked rose" : ", locked never rose")};
 }
 
 // The bias stays in its zero-current state from the first start, so the
@@ -673,6 +800,89 @@ Outcome held_band(const std::string& searched, const std::string& held, double r
     return {lasting && inside && worst <= lock_error_limit, detail};
 }
 
+// The 125 C table lowered until the held band's top stops 2 MHz short of
+// 4.0 GHz, a swing larger than the measured one, so the band cannot hold
+// inside the window. Where the tuning goes on past the window (beyond), the
+// loop follows out of it with a clean phase and only the rail flag can end
+// the lock. Lock must be lost once vctrl leaves the window, and the loop must relock
+// on another band for hold_after or raise fail. locked may stay high only
+// for the rail's own latency after vctrl leaves the window: one reference
+// edge of comparator, two clk cycles of synchroniser, four flagged samples
+// and the registered output, which hold_latency bounds.
+const long hold_latency = 24;   // reference edges
+
+Outcome held_band_unreachable(bool auto_relock, double ramp, bool beyond = false)
+{
+    Params start = beyond ? tuning_beyond(tuning_table("cold")) : tuning_table("cold");
+    Params end = tuning_table("hot");
+    Loop loop(start, LoopSetup{});
+    loop.run_until(0.1e-6);
+    if (!auto_relock)
+        loop.logic().write(reg::control, 0x01);
+    loop.run_until(run_limit, [&]() { return loop.locked_at() >= 0 || loop.failed_at() >= 0; });
+    if (loop.locked_at() < 0)
+        return {false, "no lock on the cold table"};
+    int band = loop.band();
+
+    Oscillator hot(end);
+    double target_hz = end.n_div * end.f_ref;
+    double lowered = (target_hz - 2e6) / hot.frequency(band, hot.high(band));
+    for (auto& table : end.tuning)
+        for (auto& point : table)
+            point.freq *= lowered;
+    if (beyond)
+        end = tuning_beyond(end);
+
+    double begin = loop.time() + hold_settle;
+    loop.oscillator().drift_toward(end, [begin, ramp](double at) {
+        return std::clamp((at - begin) / ramp, 0.0, 1.0);
+    });
+    AcquireWatch watch;
+    watch.attach(loop);
+    HoldWatch hold;
+    bool was_locked = true;
+    long outside = 0, longest = 0;
+    auto chained = loop.on_ref;
+    loop.on_ref = [&](long index, double at) {
+        chained(index, at);
+        bool locked = loop.outputs().locked;
+        bool out = loop.vctrl() < start.window_low || loop.vctrl() > start.window_high;
+        outside = locked && out ? outside + 1 : 0;
+        longest = std::max(longest, outside);
+        if (was_locked && !locked) {
+            ++hold.losses;
+            if (hold.lost_at < 0)
+                hold.lost_at = at;
+        }
+        if (!was_locked && locked)
+            hold.relocked = at;
+        was_locked = locked;
+    };
+
+    double finish = begin + ramp + pump_disabled_fail;
+    loop.run_until(finish, [&]() {
+        return loop.failed_at() >= 0
+            || (loop.outputs().locked && hold.relocked >= 0 && loop.time() - hold.relocked >= hold_after);
+    });
+    std::string detail = format("band %.0f held, hot table lowered by %.2f %%", band, (1 - lowered) * 100)
+                       + format(", longest lock outside the window %.0f reference edges", longest);
+    if (hold.losses == 0)
+        return {false, detail + ", lock never lost"};
+    detail += format(", lost %.2f us into the ramp; ", (hold.lost_at - begin) * 1e6) + watch.acquisitions();
+    bool quick = longest <= hold_latency;
+    if (loop.failed_at() >= 0) {
+        int status = read_register(loop, reg::status);
+        return {quick && fail_code(status) == 3,
+                detail + format("; fail at %.2f us with code %.0f", loop.failed_at() * 1e6, fail_code(status))};
+    }
+    bool relocked = loop.outputs().locked && hold.relocked >= 0 && loop.time() - hold.relocked >= hold_after - 1e-9;
+    if (!relocked)
+        return {false, detail + "; no lasting relock and no fail"};
+    return {quick && loop.band() != band,
+            detail + format("; relocked on band %.0f at %.3f V", loop.band(), loop.vctrl())
+                + format(", %.2f us after the loss", (hold.relocked - hold.lost_at) * 1e6)};
+}
+
 Outcome registers()
 {
     Logic logic;
@@ -739,6 +949,9 @@ int main()
         {"lock on the typical band map", [] { return lock_at("typical"); }},
         {"lock on the slow band map", [] { return lock_at("slow"); }},
         {"lock on the fast band map", [] { return lock_at("fast"); }},
+        {"cold start over 8 divider phases on the typical band map locks within 20 us", [] { return coldstart_phases("typical"); }},
+        {"cold start over 8 divider phases on the slow band map locks within 20 us", [] { return coldstart_phases("slow"); }},
+        {"cold start over 8 divider phases on the fast band map locks within 20 us", [] { return coldstart_phases("fast"); }},
         {"target 0.2 of a step below band 7 keeps band 7", [] { return step_fraction(typical(), 7, 0.2); }},
         {"target 0.8 of a step below band 7 keeps band 8", [] { return step_fraction(typical(), 7, 0.8); }},
         {"target 0.2 of a step below band 8 keeps band 8", [] { return step_fraction(typical(), 8, 0.2); }},
@@ -760,12 +973,36 @@ int main()
         {"APB registers read back, read-only ones ignore writes", registers},
         {"band whose gain collapses to a tenth rails and raises fail code 3", railed_band},
         {"band railed by drift without auto_relock relocks in another band after the time-out", railed_by_drift},
+        {"vctrl railed high 2 MHz short, auto_relock: fail code 3, never locked", [] { return railed_short(2e6, true, true); }},
+        {"vctrl railed high 2 MHz short, no auto_relock: fail code 3, never locked", [] { return railed_short(2e6, true, false); }},
+        {"vctrl railed high 4.7 MHz short, auto_relock: fail code 3, never locked", [] { return railed_short(4.7e6, true, true); }},
+        {"vctrl railed high 4.7 MHz short, no auto_relock: fail code 3, never locked", [] { return railed_short(4.7e6, true, false); }},
+        {"vctrl railed low 2 MHz short, auto_relock: fail code 3, never locked", [] { return railed_short(2e6, false, true); }},
+        {"vctrl railed low 2 MHz short, no auto_relock: fail code 3, never locked", [] { return railed_short(2e6, false, false); }},
+        {"vctrl railed low 4.7 MHz short, auto_relock: fail code 3, never locked", [] { return railed_short(4.7e6, false, true); }},
+        {"vctrl railed low 4.7 MHz short, no auto_relock: fail code 3, never locked", [] { return railed_short(4.7e6, false, false); }},
+        {"band reaching 4.0 GHz 2 MHz past the window's top, auto_relock: rail keeps lock off, fail code 3",
+         [] { return railed_short(2e6, true, true, true); }},
+        {"band reaching 4.0 GHz 2 MHz past the window's top, no auto_relock: rail keeps lock off, fail code 3",
+         [] { return railed_short(2e6, true, false, true); }},
+        {"band reaching 4.0 GHz 4.7 MHz past the window's bottom, auto_relock: rail keeps lock off, fail code 3",
+         [] { return railed_short(4.7e6, false, true, true); }},
+        {"band reaching 4.0 GHz 4.7 MHz past the window's bottom, no auto_relock: rail keeps lock off, fail code 3",
+         [] { return railed_short(4.7e6, false, false, true); }},
         {"bias that starts off is kicked by a restart and locks", [] { return bias_starts_off(true); }},
         {"bias that starts off is kicked by start dropped and raised and locks", [] { return bias_starts_off(false); }},
         {"band searched at -40 C held or relocked as the tuning moves to 125 C in 20 us", [] { return held_band("cold", "hot", 20e-6); }},
         {"band searched at -40 C held or relocked as the tuning moves to 125 C in 80 us", [] { return held_band("cold", "hot", 80e-6); }},
         {"band searched at 125 C held or relocked as the tuning moves to -40 C in 20 us", [] { return held_band("hot", "cold", 20e-6); }},
         {"band searched at 125 C held or relocked as the tuning moves to -40 C in 80 us", [] { return held_band("hot", "cold", 80e-6); }},
+        {"band searched at -40 C that cannot reach 4.0 GHz on a lowered 125 C table, auto_relock: relock or fail",
+         [] { return held_band_unreachable(true, 20e-6); }},
+        {"band searched at -40 C that cannot reach 4.0 GHz on a lowered 125 C table, no auto_relock: relock or fail",
+         [] { return held_band_unreachable(false, 20e-6); }},
+        {"band searched at -40 C that reaches 4.0 GHz on a lowered 125 C table only past the window, auto_relock: rail ends the lock",
+         [] { return held_band_unreachable(true, 80e-6, true); }},
+        {"band searched at -40 C that reaches 4.0 GHz on a lowered 125 C table only past the window, no auto_relock: rail ends the lock",
+         [] { return held_band_unreachable(false, 80e-6, true); }},
     };
 
     int failures = 0;
