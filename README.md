@@ -44,7 +44,7 @@ The register block of pll_ctrl is APB with 6-bit addresses, 8-bit data and no wa
 | Addr | Name | Access | Reset | Bits |
 |---|---|---|---|---|
 | 0x00 | CONTROL | rw | 0x03 | 0 start, 1 auto_relock, 2 manual (MANUAL codes, no search), 3 restart (write 1, self-clearing, reads 0, starts again from OFF) |
-| 0x01 | STATUS | ro | 0x00 | 0 locked, 1 lost (sticky, cleared by restart or a new start), 2 fail, 6:4 fail code (0 none, 1 count out of range, 2 handshake time-out, 3 acquisition time-out) |
+| 0x01 | STATUS | ro | 0x00 | 0 locked, 1 lost (sticky, cleared by restart or a new start), 2 fail, 3 rail (vctrl outside the control window, synchronised, not sticky), 6:4 fail code (0 none, 1 count out of range, 2 handshake time-out, 3 acquisition time-out) |
 | 0x02 | STATE | ro | 0x01 | 3:0 sequencer state |
 | 0x03 | MANUAL | rw | 0x88 | 3:0 band, 7:4 trim |
 | 0x04 | CODES | ro | 0x88 | 3:0 band in use, 7:4 trim in use |
@@ -64,13 +64,15 @@ The STATE register reads the following values.
 |---|---|---|---|
 | 0 | OFF (start low, then 32 cycles) | 5 | HANDSHAKE (16-cycle time-out) |
 | 1 | BIAS (32 cycles) | 6 | DECIDE |
-| 2 | PRESET (band 8, 20 cycles) | 7 | ACQUIRE (pump on, ACQUIRE_WINDOW time-out) |
-| 3 | SETTLE (8 cycles) | 8 | LOCKED |
+| 2 | PRESET (band 8, vctrl preset, precharge, 20 cycles) | 7 | ACQUIRE (pump on, ACQUIRE_WINDOW time-out) |
+| 3 | SETTLE (8 cycles) | 8 | LOCKED (lasting after ACQUIRE_WINDOW) |
 | 4 | COUNT | 9 | FAIL (held until restart) |
 
-The phase flag wide is sampled on clk, so every second reference cycle's flag is seen. Lock is declared after LOCK_WINDOW clean clk cycles, and loss of lock after 4 wide samples in 16 cycles, which restarts the sequence from PRESET when auto_relock is set.
+The phase flag wide and the rail flag of the charge pump, whose two comparators flag vctrl below 0.45 V or above vdd - 0.45 V, each enter clk through a two-flop synchroniser, and every second reference cycle's wide flag is seen. A clk sample is flagged when either is high. Lock is declared after LOCK_WINDOW clk cycles without a flagged sample, so a loop held at a rail never locks, however slowly its phase slips between samples. Loss of lock is 4 flagged samples in 16 cycles, so a locked loop whose vctrl leaves the window loses lock within about 8 clk cycles. A rail sample is counted as a wide sample and not as a loss of lock at once, because vctrl carries every pump pulse on C2 and a lock near the edge of the window can show a single rail sample. A loss of lock restarts the sequence from PRESET when auto_relock is set.
 
-A loop that has not locked within ACQUIRE_WINDOW of entering ACQUIRE searches once more from PRESET, and if the second acquisition times out as well, fail is raised with code 3. This covers a loop whose vctrl rails and a slip without auto_relock, which returns to ACQUIRE. Lock clears the second attempt, so every loss of lock gets two. The reset value of 128 gives 2,048 clk cycles (32.8 us), well above the 20 us cold-start lock time, while the logic cases lock about 2 us after the pump is enabled. With a pump that never acts, fail rises 94.6 us after reset (logic cases, typical band map), after one search, two time-outs and a second search.
+An attempt succeeds once its lock has lasted ACQUIRE_WINDOW, which clears the second-attempt flag. It fails when the loop has not locked within ACQUIRE_WINDOW of entering ACQUIRE, and that time-out runs on through any shorter lock. Without auto_relock a loss of such a lock returns to ACQUIRE with the time that is left, and with auto_relock the search that follows it is the next attempt. The first failed attempt searches once more from PRESET, and the second raises fail with code 3. A loss after a lasting lock returns to ACQUIRE with a fresh time-out (or to PRESET with auto_relock), so it gets two attempts again. The reset value of 128 gives 2,048 clk cycles (32.8 us), well above the 20 us cold-start lock time, while the logic cases lock about 2 us after the pump is enabled. With a pump that never acts, or with vctrl held at a rail, fail rises 94.6 us after reset, after one search, two time-outs and a second search, with the pump on for 65.5 us of it (logic cases on the typical band map, model, 2026-12-23).
+
+PRESET holds vctrl at vdd/2 and raises precharge, which precharges the varactor taps vt2 and vt3 of the oscillator, for its 20 clk cycles (320 ns) on every path into a search or a manual lock: cold start, restart, the second attempt, manual codes and auto_relock. precharge is registered like the enable pins, and at a cold start it rises on the clk edge that raises en_vco.
 
 A restart, and start raised after being low, hold the sequencer in OFF with en_bias low for 32 clk cycles (0.51 us) before BIAS, so that a bias that came up in its zero-current state is started again from its parked state. The bias bench parks every gate of the bias within 10 % of its rail at most 57 ns after en falls (park_time_ns, 40 mismatch samples at -40 and 125 C at every corner, schematic, signoff sim runs of bias on 2026-12-23; vb_var at ss and 125 C is the slowest), so the bias starts again from its parked state well before the 0.51 us end. Reset goes straight to BIAS, because en_bias is low for the whole reset.
 
