@@ -36,7 +36,7 @@ build/bin/meas-tests: $(MEAS_TESTS) $(MEAS_LIB) $(MEAS_HDRS)
 
 test: build/bin/meas-tests
 	build/bin/meas-tests
-	$(MAKE) --no-print-directory lint tb-reset tb-search model-test spice-test loop-test model-bench-test vco-test pump-test pfdcp-test bias-test datasheet-test flow-test crossings-test
+	$(MAKE) --no-print-directory lint tb-reset tb-search model-test spice-test loop-test model-bench-test vco-test startup-test pump-test pfdcp-test bias-test datasheet-test flow-test crossings-test
 
 # ---------------------------------------------------------------------------
 # Sizing tables
@@ -157,6 +157,15 @@ model-bench-test:
 
 vco-test: meas
 	$(PYTHON) benches/vco_lib.py
+
+# ---------------------------------------------------------------------------
+# Start-up bench measurements
+# ---------------------------------------------------------------------------
+
+.PHONY: startup-test
+
+startup-test:
+	$(PYTHON) benches/startup_lib.py
 
 # ---------------------------------------------------------------------------
 # Pump bench measurements
