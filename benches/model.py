@@ -11,7 +11,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model_lib  # noqa: E402
 
 ANALYSE_FIGURES   = ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "bw3db_min_mhz", "bw3db_max_mhz")
-COLDSTART_FIGURES = ("lock_time_us", "band", "trim", "vctrl_v")
+COLDSTART_FIGURES = ("lock_time_us", "band", "trim", "vctrl_v", "worst_phase")
+PHASES            = 8        # divider start phases of the cold start, lock_time_us the latest
 JITTER_FIGURES    = ("jitter_ps", "jitter_vco_ps", "jitter_pump_ps", "jitter_filter_ps", "jitter_ref_ps",
                      "jitter_loop_bw_mhz")
 MAX_US            = 40
@@ -69,9 +70,10 @@ def main():
 
     coldstart_error = None
     try:
-        figures.update(model_lib.loopsim("coldstart", params, COLDSTART_FIGURES,
+        phase_figures = tuple(f"lock_time_us_phase_{k}" for k in range(PHASES))
+        figures.update(model_lib.loopsim("coldstart", params, COLDSTART_FIGURES + phase_figures,
                                          "--trace", os.path.join(run_dir, "coldstart.txt"),
-                                         "--max-us", str(MAX_US)))
+                                         "--max-us", str(MAX_US), "--phases", str(PHASES)))
     except model_lib.BenchError as error:
         coldstart_error = error
     log(f"loopsim done in {time.time() - start:.0f} s")
@@ -91,7 +93,8 @@ def main():
     # ========================================================================
     # Figures
     # ========================================================================
-    for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_time_us",
+    for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_time_us", "worst_phase") + tuple(
+                 f"lock_time_us_phase_{k}" for k in range(PHASES)) + (
                  "bw3db_min_mhz", "bw3db_max_mhz", "map_settle_mhz") + JITTER_FIGURES + (
                  "isf_rms", "isf_dc", "q_max_fc", "tank_white_pa2_per_hz", "vco_flicker_corner_khz",
                  "vco_l1mhz_dbc", "pump_transfer_up", "pump_ratio_up", "pump_transfer_down", "pump_ratio_down",

@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import noise_lib  # noqa: E402
 import pump_lib  # noqa: E402
 import spice  # noqa: E402
+import startup_lib  # noqa: E402
 import vco_lib  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -534,7 +535,7 @@ def number(value, what):
 
 
 def format_params(corner, vdd, temp, tuning, admittance, pump, charge, filter_rc, vctrl_load, detector,
-                  locking, dynamics, taps, offset):
+                  locking, dynamics, taps, offset, startup):
     """Text of the parameter file, checked for completeness."""
     low, mid, high = window(vdd)
     for band in BANDS:
@@ -626,17 +627,27 @@ def format_params(corner, vdd, temp, tuning, admittance, pump, charge, filter_rc
         if lead * q <= 0:
             raise BenchError(f"lead {lead} s delivered {q} C")
         lines.append(f"pump_offset   {lead:.4e} {q:.6e}")
+    if len(startup) < 2:
+        raise BenchError(f"the start-up record has {len(startup)} points")
+    lines += ["", "# s after en_vco, (f - f_settled) / f_settled of band 8 at mid control while the taps settle"]
+    last = None
+    for time_s, error in startup:
+        time_s, error = number(time_s, "start-up time"), number(error, "start-up error")
+        if time_s < 0 or (last is not None and time_s <= last) or not abs(error) < 0.5:
+            raise BenchError(f"start-up record point {time_s} s, {error} out of order or range")
+        last = time_s
+        lines.append(f"startup_error {time_s:.4e} {error:.6e}")
     return "\n".join(lines) + "\n"
 
 
 def read_params(path):
     """The records of a parameter file, as written by format_params."""
     params = {"tuning": {}, "admittance": [], "pump": {}, "pump_charge": {}, "tuning_dynamics": [],
-              "tap_network": [], "pump_offset": []}
+              "tap_network": [], "pump_offset": [], "startup_error": []}
     sizes = {"corner": 1, "vdd": 1, "temp": 1, "f_ref": 1, "n_div": 1, "window": 2,
              "tuning": 3, "admittance": 4, "pump": 4, "pump_charge": 2, "filter": 4, "vctrl_load": 1,
              "pfd_reset_s": 1, "pfd_delay_s": 1, "wide_sample_s": 1, "tuning_dynamics": 3,
-             "tap_network": 3, "pump_offset_at": 2, "pump_offset": 2}
+             "tap_network": 3, "pump_offset_at": 2, "pump_offset": 2, "startup_error": 2}
     if not os.path.isfile(path):
         raise BenchError(f"{path} is missing")
     with open(path) as source:
@@ -653,7 +664,7 @@ def read_params(path):
             values = [number(field, f"{path}:{count}") for field in fields]
             if key == "tuning":
                 params[key][(int(values[0]), values[1])] = values[2]
-            elif key in ("admittance", "tuning_dynamics", "tap_network", "pump_offset"):
+            elif key in ("admittance", "tuning_dynamics", "tap_network", "pump_offset", "startup_error"):
                 params[key].append(tuple(values))
             elif key == "pump":
                 params[key][(int(values[0]), values[1])] = (values[2], values[3])
@@ -729,6 +740,7 @@ def write_params(run_dir, header, netlist, vdd, corner, temp, bands=None, lag_po
     charge_points sets the net charge's points over the window. The tap
     network and the charge against phase offset are taken in the locking
     band at its target voltage, the latter at the trim the logic applies.
+    The start-up record is taken at the sequencer's timing in band 8.
     With others_mid the bands not in bands keep their mid-control point from
     known alone, which serves loopsim's band search and nothing else.
     """
@@ -753,9 +765,10 @@ def write_params(run_dir, header, netlist, vdd, corner, temp, bands=None, lag_po
     offset = measure_offset_charge(run_dir, header, netlist, vdd, lock_vtune, trim,
                                    load_capacitance(admittance, lock_vtune))
     vctrl_load = measure_vctrl_load(run_dir, header, netlist, vdd, lock_vtune, trim)
+    startup = startup_lib.error_record(subfolder(run_dir, "startup"), header, netlist, vdd)
 
     text = format_params(corner, vdd, temp, tuning, admittance, pump, charge, filter_rc, vctrl_load,
-                         detector, locking, dynamics, [taps], offset)
+                         detector, locking, dynamics, [taps], offset, startup)
     path = os.path.join(run_dir, "params.txt")
     with open(path, "w") as out:
         out.write(text)
@@ -936,8 +949,9 @@ def self_test():
     taps = [{"vtune": 0.9, "gains": [1e7, 7e7, 6e7], "terms": [(0.02, 2e-6), (-0.01, 4e-9)], "misfit": 0.02}]
     offset = {"trim": 9, "vctrl": 0.9, "rows": [(2e-11, 1.4e-14), (-2e-11, -1.45e-14), (1e-9, 6.5e-13),
                                                 (-1e-9, -6.3e-13)]}
+    startup = [(0.0, 2e-3), (0.45e-6, -4e-4), (14e-6, 1e-5)]
     args = ("typical", 1.8, 27, tuning, admittance, pump, charge, design, 0.13e-12, detector, 8, dynamics, taps,
-            offset)
+            offset, startup)
     three = {v: charge[v] for v in pump_points(1.8, 3)} if set(pump_points(1.8, 3)) <= set(charge) else None
     check(three is not None and "pump_charge" in format_params(*args[:6], three, *args[7:]), "three charge points")
     two = dict(list(charge.items())[:2])
@@ -955,6 +969,11 @@ def self_test():
         near(params["vctrl_load"], 0.13e-12, "vctrl load read back", 1e-6)
         near(params["pump_charge"][1.35], 0.45e-15, "charge sign", 1e-6)
         check(params["tuning_dynamics"][0] == (0.65, 0.72, 3.1e-8), "dynamics order vtune, a, tau")
+        check(params["startup_error"] == startup, "start-up record read back in order with its sign")
+        with open(path, "w") as out:
+            out.write("\n".join(line for line in format_params(*args).splitlines()
+                                if not line.startswith("startup_error")))
+        raises(lambda: read_params(path), "file without a start-up record")
         with open(path, "a") as out:
             out.write("tuning 3 0.9\n")
         raises(lambda: read_params(path), "short tuning record")
@@ -996,15 +1015,21 @@ def self_test():
     raises(lambda: parse_vctrl_load(""), "missing vctrl load line")
     check(compliance_points(1.8) == [0.15, 0.3, 1.5, 1.65], "pump points beyond the window at 1.8 V")
     check(compliance_points(1.71) == [0.15, 0.3, 1.41, 1.56], "pump points beyond the window at 1.71 V")
-    raises(lambda: format_params(*args[:9], {"pfd_reset_s": 2e-10, "pfd_delay_s": 3e-10}, 8, dynamics, taps, offset),
+    raises(lambda: format_params(*args[:9], {"pfd_reset_s": 2e-10, "pfd_delay_s": 3e-10}, 8, dynamics, taps, offset,
+                                 startup),
            "missing wide sample")
     raises(lambda: format_params(*args[:11], [], *args[12:]), "no tuning dynamics")
     raises(lambda: format_params(*args[:11], [(0.9, 1.3, 2.4e-8)], *args[12:]), "tuning step a above 1")
     raises(lambda: format_params(*args[:11], [(0.9, 0.78, -2.4e-8)], *args[12:]), "negative tuning step tau")
-    raises(lambda: format_params(*args[:12], [], offset), "no tap network")
-    raises(lambda: format_params(*args[:13], {**offset, "rows": offset["rows"][:3]}), "one lead behind only")
-    raises(lambda: format_params(*args[:13], {**offset, "rows": [(2e-11, -1e-14)] + offset["rows"]}),
+    raises(lambda: format_params(*args[:12], [], offset, startup), "no tap network")
+    raises(lambda: format_params(*args[:13], {**offset, "rows": offset["rows"][:3]}, startup), "one lead behind only")
+    raises(lambda: format_params(*args[:13], {**offset, "rows": [(2e-11, -1e-14)] + offset["rows"]}, startup),
            "charge against its lead")
+    raises(lambda: format_params(*args[:14], startup[:1]), "start-up record of one point")
+    raises(lambda: format_params(*args[:14], [startup[1], startup[0]]), "start-up record out of order")
+    raises(lambda: format_params(*args[:14], [(-1e-9, 0.0), (1e-6, 0.0)]), "start-up record before en_vco")
+    raises(lambda: format_params(*args[:14], [(0.0, 0.7), (1e-6, 0.0)]), "start-up error of 70 %")
+    raises(lambda: format_params(*args[:14], [(0.0, float("nan")), (1e-6, 0.0)]), "start-up error not a number")
 
 
     # tap pulls: known gains back from moves that spill into the other taps
