@@ -24,6 +24,7 @@ LOW_SUPPLY = 1.71
 TEMPS = {"cold": -40.0, "hot": 125.0}
 STRESS_BANDS = (0, 15)
 INVERSION_BANDS = (0,)      # largest swing; at the temperature extremes, with the bands run there
+TAP_SEEDS = tuple(range(1, 21))
 ADMITTANCE_HZ = [m * 10 ** e for e in range(5, 8) for m in (1, 2, 5)] + [1e8]
 
 
@@ -41,30 +42,39 @@ def window(supply):
     return WINDOW_MARGIN, round((WINDOW_MARGIN + vhi) / 2, 4), vhi
 
 
-def temperature_sweep(run_dir, header, netlist, vdd, temp, supplies, guess):
-    """Gain ratio and inversion margin at one temperature for each supply.
+def temperature_sweep(run_dir, header, netlist, vdd, temp, supplies, guess, push_vtunes=()):
+    """Gain ratio, inversion margin and pushing at one temperature for each supply.
 
     The bands that reach 4.0 GHz at the corner's own point are run at both
     ends of the lock region, and the next codes on either side until the
     bands that reach 4.0 GHz inside the lock region are known. Those are
     swept at 50 mV steps. Inversion is read at the top of each supply's
     window in band 0, whose tank swing is the largest, and in every band run.
+    With push_vtunes, band 0 and the bands reaching 4.0 GHz at the corner's
+    supply are also run at vdd +- 50 mV at those control voltages, in the
+    same process as the fine sweep.
     """
     folder = os.path.join(run_dir, vco_lib.temperature_tag(temp))
     os.makedirs(folder, exist_ok=True)
     temp_header = vco_lib.temperature_header(folder, header, temp)
     table, gate, vth, checked = {}, {}, {}, {}
+    pushing_rows = []
 
     def run(name, points):
         result = vco_lib.run_points(folder, name, temp_header, netlist, vdd, points)
         for point, freq in zip(points, result["freq"]):
-            table[(point["vdd"], point["band"], point["vtune"])] = freq
+            if point.get("push"):
+                pushing_rows.append((point["band"], point["vtune"], point["vdd"], freq))
+            else:
+                table[(point["vdd"], point["band"], point["vtune"])] = freq
         for (index, k), value in result["gate"].items():
             point = points[index]
             key = (point["vdd"], point["band"], k)
             gate[key], vth[key] = value, result["vth"][(index, k)]
             checked.setdefault(point["vdd"], set()).add(point["band"])
         return result
+
+    names = [device["name"] for device in vco_lib.varactors(netlist)]
 
     def ends(supply):
         _, vmid, _ = window(supply)
@@ -106,6 +116,13 @@ def temperature_sweep(run_dir, header, netlist, vdd, temp, supplies, guess):
         fine_points += [{"band": band, "vtune": v, "vdd": supply} for band in reaching[supply]
                         for v in vco_lib.lock_region(vmid, LOCK_SPAN, STEP)
                         if (supply, band, v) not in table]
+    push_bands = []
+    if push_vtunes:
+        if vdd not in supplies:
+            raise vco_lib.BenchError(f"pushing at {temp:g} C needs the sweep at {vdd:g} V")
+        push_bands = sorted({0} | set(reaching[vdd]))
+        fine_points += [dict(point, push=True) for band in push_bands
+                        for point in pushing_points(band, push_vtunes, vdd)]
     run("fine", fine_points)
     vco_lib.check_temperature(folder, temp)
 
@@ -126,8 +143,10 @@ def temperature_sweep(run_dir, header, netlist, vdd, temp, supplies, guess):
                          "ratio_band": ratio_band,
                          "inversion_margin_v": vco_lib.inversion_margin({k: gate[k] for k in keys},
                                                                          {k: vth[k] for k in keys}),
-                         "margin_band": tightest[1]}
-    return found
+                         "margin_band": tightest[1],
+                         "device_margins": vco_lib.device_margins({k: gate[k] for k in keys},
+                                                                  {k: vth[k] for k in keys}, names)}
+    return found, pushing_rows, push_bands
 
 
 def main():
@@ -239,34 +258,97 @@ def main():
     tightest = min(margins, key=margins.get)
 
     # ========================================================================
-    # Gain flatness and inversion at the temperature extremes
+    # Gain flatness, inversion and pushing at the temperature extremes
     # ========================================================================
     # A condition that is the corner's own point (slow at 125 C and 1.71 V,
     # fast at -40 C and its own supply) takes the figures above, which come
     # from the same circuit, temperature and sweep.
+    # Pushing at vdd +- 50 mV shares no point with the sweeps, which run at
+    # 1.71 V and vdd, so its points are run in the fine sweep's process.
     # The sweeps start from the bands that reach 4.0 GHz inside the lock region here
     region_bands, _ = vco_lib.region_reach({band: (table[(band, region[0])], table[(band, region[-1])])
                                             for band in reaching}, TARGET_HZ)
     supplies = {"low": LOW_SUPPLY, "own": vdd}
+    varactor_names = [device["name"] for device in coarse["varactors"]]
     own_point = {"reaching": reaching, "kvco_ratio": own_ratio, "ratio_band": worst_band,
-                 "inversion_margin_v": own_margin, "margin_band": points[tightest[0]]["band"]}
+                 "inversion_margin_v": own_margin, "margin_band": points[tightest[0]]["band"],
+                 "device_margins": vco_lib.device_margins(coarse["gate"], coarse["vth"], varactor_names)}
+    own_push = {"figure": push["pushing_mhz_per_v"], "signed": push["pushing_signed_mhz_per_v"],
+                "band": int(push["pushing_band"]), "vtune": push["pushing_vtune_v"],
+                "bands": sorted({row[0] for row in pushing_rows})}
     conditions = {}
+    pushing = {"corner": own_push}
     for heat, temp in TEMPS.items():
         own_temp = temp == own_temperature
         needed = sorted({s for s in supplies.values() if not (own_temp and s == vdd)})
         found = {}
         if needed:
-            found = temperature_sweep(run_dir, header, netlist, vdd, temp, needed, region_bands or reaching)
+            found, rows, push_bands = temperature_sweep(run_dir, header, netlist, vdd, temp, needed,
+                                                        region_bands or reaching,
+                                                        () if own_temp else push_vtunes)
             log(f"{heat} sweep at {temp:g} C done in {time.time() - start:.0f} s")
         if own_temp:
             found[vdd] = own_point
+            pushing[heat] = own_push
+        else:
+            path = os.path.join(run_dir, f"pushing_{vco_lib.temperature_tag(temp)}.txt")
+            with open(path, "w") as out:
+                out.write(f"# band vtune_v vdd_v freq_hz at {temp:g} C\n")
+                for band, vtune, supply, freq in sorted(rows):
+                    out.write(f"{band} {vtune:.4f} {supply:.4f} {freq:.6e}\n")
+            worst_push = vco_lib.swarq_meas(["pushing", "--file", path])
+            pushing[heat] = {"figure": worst_push["pushing_mhz_per_v"],
+                             "signed": worst_push["pushing_signed_mhz_per_v"],
+                             "band": int(worst_push["pushing_band"]), "vtune": worst_push["pushing_vtune_v"],
+                             "bands": push_bands}
         for level, supply in supplies.items():
             conditions[(heat, level)] = found[supply]
     for (heat, level), found in conditions.items():
         figures[f"kvco_ratio_{heat}_{level}"] = found["kvco_ratio"]
-        figures[f"inversion_margin_v_{heat}_{level}"] = found["inversion_margin_v"]
     figures["kvco_ratio"] = max([own_ratio] + [c["kvco_ratio"] for c in conditions.values()])
-    figures["inversion_margin_v"] = min([own_margin] + [c["inversion_margin_v"] for c in conditions.values()])
+    for heat, found in pushing.items():
+        figures[f"pushing_mhz_per_v_{heat}"] = found["figure"]
+    push_worst, figures["pushing_mhz_per_v"] = vco_lib.largest({heat: c["figure"] for heat, c in pushing.items()})
+
+    # ========================================================================
+    # Tap operating points under mismatch
+    # ========================================================================
+    # Each condition's least inversion margin is taken again with every
+    # varactor gate moved by its shift in each sample, and the sample that
+    # leaves the least margin is the condition's figure.
+    taps_dir = os.path.join(run_dir, "taps")
+    tap_conditions = sorted({(own_temperature, vdd)} | {(TEMPS[heat], supplies[level])
+                                                         for heat, level in conditions})
+    nominal = vco_lib.tap_operating_points(taps_dir, "nominal", header, netlist, vdd, tap_conditions)
+    sampled = {}
+    for seed in TAP_SEEDS:
+        seeded = vco_lib.mismatch_header(taps_dir, header, seed)
+        sampled[seed] = vco_lib.tap_operating_points(taps_dir, f"seed{seed:02d}", seeded, netlist, vdd,
+                                                     tap_conditions)
+    log(f"tap operating points of {len(TAP_SEEDS)} samples done in {time.time() - start:.0f} s")
+
+    spreads = {}
+    for index, condition in enumerate(tap_conditions):
+        spreads[condition] = vco_lib.tap_spread(nominal[index], {seed: sampled[seed][index] for seed in TAP_SEEDS})
+    for tap in vco_lib.TAPS:
+        figures[f"tap_spread_{tap}_mv"] = max(s[tap]["largest"] for s in spreads.values()) * 1e3
+        figures[f"tap_sigma_{tap}_mv"] = max(s[tap]["sigma"] for s in spreads.values()) * 1e3
+    figures["tap_spread_mv"] = max(figures[f"tap_spread_{tap}_mv"] for tap in vco_lib.TAPS)
+
+    def sampled_margin(found, temp, supply):
+        index = tap_conditions.index((temp, supply))
+        return vco_lib.worst_sample_margin(found["device_margins"], nominal[index],
+                                           {seed: sampled[seed][index] for seed in TAP_SEEDS})
+
+    own_point["sampled"] = sampled_margin(own_point, own_temperature, vdd)
+    for (heat, level), found in conditions.items():
+        if "sampled" not in found:
+            found["sampled"] = sampled_margin(found, TEMPS[heat], supplies[level])
+        figures[f"inversion_margin_v_{heat}_{level}"] = found["sampled"][0]
+    figures["inversion_margin_v_corner"] = own_point["sampled"][0]
+    figures["inversion_margin_v_nominal"] = min([own_margin] + [c["inversion_margin_v"] for c in conditions.values()])
+    figures["inversion_margin_v"] = min([own_point["sampled"][0]]
+                                        + [c["sampled"][0] for c in conditions.values()])
 
     # ========================================================================
     # Control input admittance
@@ -321,23 +403,42 @@ def main():
             out.write(f"{band:4d}  {vtune:7.4f}  {value * 1e-6:7.2f}\n")
         out.write(f"worst pushing {push['pushing_signed_mhz_per_v']:.2f} MHz/V in band"
                   f" {push['pushing_band']:.0f} at {push['pushing_vtune_v']:.3f} V\n")
-        out.write("temperature  vdd_v  reaching        kvco_ratio  worst_band  inversion_margin_v  band\n")
-        for temp, supply in sorted({(TEMPS[heat], supplies[level]) for heat, level in conditions}):
-            heat = [name for name in TEMPS if TEMPS[name] == temp][0]
-            level = [name for name in supplies if supplies[name] == supply][0]
-            found = conditions[(heat, level)]
+        out.write("pushing by temperature at the corner's supply, MHz/V\n")
+        out.write("condition  bands           worst_mhz_per_v  band  vtune_v\n")
+        for heat, found in pushing.items():
+            out.write(f"{heat:<9}  {str(found['bands']):<14}  {found['signed']:15.2f}  {found['band']:4d}"
+                      f"  {found['vtune']:7.3f}\n")
+        out.write(f"largest pushing {figures['pushing_mhz_per_v']:.2f} MHz/V, {push_worst} condition\n")
+        out.write(f"tap operating points, tank at rest, {len(TAP_SEEDS)} mismatch samples against none, mV\n")
+        out.write("temperature  vdd_v  " + "  ".join(f"{tap}_v  {tap}_largest  {tap}_sigma" for tap in vco_lib.TAPS)
+                  + "\n")
+        for index, condition in enumerate(tap_conditions):
+            temp, supply = condition
+            out.write(f"{temp:11g}  {supply:5.3f}  " + "  ".join(
+                f"{nominal[index][tap]:5.3f}  {spreads[condition][tap]['largest'] * 1e3:11.2f}"
+                f"  {spreads[condition][tap]['sigma'] * 1e3:9.2f}" for tap in vco_lib.TAPS) + "\n")
+        out.write("temperature  vdd_v  reaching        kvco_ratio  worst_band  inversion_margin_v  band"
+                  "  sampled_margin_v  seed  varactor\n")
+        rows = {(own_temperature, vdd): own_point}
+        rows.update({(TEMPS[heat], supplies[level]): found for (heat, level), found in conditions.items()})
+        for (temp, supply), found in sorted(rows.items()):
             source = "  corner's own point" if found is own_point else ""
+            margin, seed, device = found["sampled"]
             out.write(f"{temp:11g}  {supply:5.3f}  {str(found['reaching']):<14}"
                       f"  {found['kvco_ratio']:10.3f}  {found['ratio_band']:10d}"
-                      f"  {found['inversion_margin_v']:18.3f}  {found['margin_band']:4d}{source}\n")
+                      f"  {found['inversion_margin_v']:18.3f}  {found['margin_band']:4d}"
+                      f"  {margin:16.3f}  {seed:4d}  {device}{source}\n")
         out.write(f"runtime {time.time() - start:.0f} s\n")
 
     names = ("fmin_ghz", "fmax_ghz", "overlap_min_pct", "pushing_mhz_per_v", "stress_v",
              "kvco_ratio", "inversion_margin_v", "kvco_min_mhz_per_v", "kvco_mean_mhz_per_v",
              "kvco_4ghz_mhz_per_v", "vtune_cap_low_pf", "vtune_cap_high_pf", "vtune_cap_1mhz_pf",
-             "cold_start_band")
+             "cold_start_band", "inversion_margin_v_corner", "inversion_margin_v_nominal",
+             "pushing_mhz_per_v_corner", "tap_spread_mv")
     names += tuple(f"{kind}_{heat}_{level}" for kind in ("kvco_ratio", "inversion_margin_v")
                    for heat in TEMPS for level in ("low", "own"))
+    names += tuple(f"pushing_mhz_per_v_{heat}" for heat in TEMPS)
+    names += tuple(f"tap_{kind}_{tap}_mv" for kind in ("spread", "sigma") for tap in vco_lib.TAPS)
     for name in names:
         if name not in figures:
             raise vco_lib.BenchError("no figure " + name)

@@ -56,8 +56,8 @@ def stdcell_text(names=STDCELL_NAMES):
 OPERATING_POINT = "gminsteps=0"
 
 
-def circuit(header, netlist, stdcells, vdd, lanes="caps"):
-    """The testbench circuit, without analyses."""
+def circuit(header, netlist, stdcells, vdd, lanes="caps", blocks="all"):
+    """The testbench circuit, without analyses; blocks "taps" leaves out the dividers and buffers."""
     lines = f"""* vco testbench
 .include {header}
 .include {netlist}
@@ -99,7 +99,12 @@ Xcp_diode ib_cp   ib_cp  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 
 
 * start-up kick, 0.9 pC across the tank
 Ikick    outn     outp     PULSE(0 8m 20p 10p 10p 100p 1)
-
+"""
+    if blocks == "taps":
+        return lines + TAP_LOADS
+    if blocks != "all":
+        raise BenchError(f"no testbench blocks {blocks!r}")
+    lines += f"""
 * ============================================================================
 * Dividers and phase buffers
 * ============================================================================
@@ -153,6 +158,33 @@ Cw_ibd2  ib_d2    vss      20f
 Cw_ibcp  ib_cp    vss      20f
 """
     return lines
+
+
+# The tap deck is for operating points alone. The dividers and buffers reach
+# the oscillator only through capacitors, so their bias inputs stand in as
+# diodes of their input devices' size.
+TAP_LOADS = """
+* ============================================================================
+* Bias inputs of the dividers and buffers
+* ============================================================================
+Xdq_diode ib_dq   ib_dq  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+Xd2_diode ib_d2   ib_d2  vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+Xpb0_diode ib_pb0 ib_pb0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xpb1_diode ib_pb1 ib_pb1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xpb2_diode ib_pb2 ib_pb2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xpb3_diode ib_pb3 ib_pb3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ============================================================================
+* Estimated wiring
+* ============================================================================
+Cw_tankp outp     vss      15f
+Cw_tankn outn     vss      15f
+Cw_vbvar vb_var   vss      20f
+Cw_ibvco ib_vco   vss      20f
+Cw_ibdq  ib_dq    vss      20f
+Cw_ibd2  ib_d2    vss      20f
+Cw_ibcp  ib_cp    vss      20f
+"""
 
 
 def set_point(point, vdd_nominal):
@@ -286,7 +318,7 @@ def frequency(wave, t_from=T_FROM, t_stop=T_STOP):
     return figures["frequency_hz"]
 
 
-def write_deck(run_dir, name, header, netlist, vdd, control, lanes="caps"):
+def write_deck(run_dir, name, header, netlist, vdd, control, lanes="caps", blocks="all"):
     """Testbench circuit plus control lines in run_dir/name.cir; ngspice is run on it."""
     run_dir = os.path.abspath(run_dir)
     os.makedirs(run_dir, exist_ok=True)
@@ -294,7 +326,7 @@ def write_deck(run_dir, name, header, netlist, vdd, control, lanes="caps"):
     if not os.path.exists(stdcells):
         with open(stdcells, "w") as out:
             out.write(stdcell_text())
-    deck = circuit(os.path.abspath(header), os.path.abspath(netlist), stdcells, vdd, lanes)
+    deck = circuit(os.path.abspath(header), os.path.abspath(netlist), stdcells, vdd, lanes, blocks)
 
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=7"]
@@ -600,6 +632,11 @@ def temperature_header(run_dir, header, temp):
     return path
 
 
+def analysis_temperatures(log):
+    """Temperatures of the analyses in one ngspice log, in their order."""
+    return [float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
+
+
 def check_temperature(folder, temp):
     """Fail unless every ngspice log under folder ran at temp, and at least one did."""
     found = []
@@ -613,6 +650,139 @@ def check_temperature(folder, temp):
     wrong = sorted({t for t in found if abs(t - temp) > 1e-6})
     if wrong:
         raise BenchError(f"analyses at {wrong} C under {folder}, {temp:g} C asked")
+
+
+# ============================================================================
+# Tap operating points under mismatch
+# ============================================================================
+TAPS = ("vt1", "vt2", "vt3")
+
+
+def mismatch_header(run_dir, header, seed):
+    """The corner's header with the kit's mismatch switched on and its own seed.
+
+    ngspice draws every mismatch value once, when it reads the circuit, and
+    keeps it across reset, so each sample needs a process of its own.
+    """
+    if not os.path.isfile(header):
+        raise BenchError(f"no header {header}")
+    if not (isinstance(seed, int) and seed > 0):
+        raise BenchError(f"seed {seed!r} is not a positive whole number")
+    text = open(header).read()
+    text, switched = re.subn(r"(?im)^(\.param\s+mc_mm_switch\s*=\s*)0(\s*)$", r"\g<1>1\g<2>", text)
+    if switched != 1:
+        raise BenchError(f"{header} does not switch the kit's mismatch off exactly once")
+    text, seeded = re.subn(r"(?im)^(\.options?\s.*?\bseed\s*=\s*)\d+\b", rf"\g<1>{seed}", text)
+    if seeded != 1:
+        raise BenchError(f"{header} does not set the seed exactly once")
+    os.makedirs(run_dir, exist_ok=True)
+    path = os.path.join(os.path.abspath(run_dir), f"header_seed{seed}.spice")
+    with open(path, "w") as out:
+        out.write(f"* corner header with mismatch, seed {seed}\n" + text)
+    return path
+
+
+def tap_operating_points(run_dir, name, header, netlist, vdd, conditions):
+    """Taps and varactor gates at the operating point, tank at rest, one process.
+
+    conditions is a list of (temperature, supply); each is run at the top of
+    that supply's window in band 0. Returns one dict a condition of every tap
+    and every varactor gate (by device name) in volts.
+    """
+    gates = varactors(netlist)
+    if not gates:
+        raise BenchError("no varactors found in " + netlist)
+    nets = [("xvco." + tap, tap) for tap in TAPS] + [(g["gate"], g["name"]) for g in gates]
+    control = []
+    for index, (temp, supply) in enumerate(conditions):
+        point = {"band": 0, "vtune": round(supply - 0.45, 4), "vdd": supply}
+        control += [f"* condition {index}: {temp:g} C, {supply:.3f} V", f"option temp={temp:g}"]
+        control += set_point(point, vdd)
+        control += ["op"]
+        for k, (net, _) in enumerate(nets):
+            control += [f"let node_{k} = {voltage(net)}", f"echo \"NODE {index} {k} $&node_{k}\""]
+        control += ["destroy all"]
+    log = write_deck(run_dir, name, header, netlist, vdd, control, blocks="taps")
+    ran = analysis_temperatures(log)
+    asked = [temp for temp, _ in conditions]
+    if len(ran) != len(asked) or any(abs(a - b) > 1e-6 for a, b in zip(ran, asked)):
+        raise BenchError(f"{name}: analyses at {ran} C, {asked} C asked")
+    found = read_echo(log, "NODE", len(conditions) * len(nets))
+    return [{label: found[(index, k)] for k, (_, label) in enumerate(nets)}
+            for index in range(len(conditions))]
+
+
+def tap_spread(nominal, samples, names=TAPS):
+    """Largest |sample - nominal| and the sigma over samples of each named node.
+
+    nominal maps names to volts, samples maps seeds to such dicts. The sigma
+    is taken about the samples' own mean, with n - 1.
+    """
+    if len(samples) < 2:
+        raise BenchError("a spread needs at least two samples")
+    spread = {}
+    for node in names:
+        if node not in nominal or not math.isfinite(nominal[node]):
+            raise BenchError(f"no nominal value of {node}")
+        values = []
+        for seed, sample in samples.items():
+            if node not in sample or not math.isfinite(sample[node]):
+                raise BenchError(f"sample {seed} has no value of {node}")
+            values.append(sample[node])
+        mean = sum(values) / len(values)
+        sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+        spread[node] = {"largest": max(abs(v - nominal[node]) for v in values), "sigma": sigma}
+    return spread
+
+
+def worst_sample_margin(margins, nominal, samples):
+    """Least inversion margin with each gate shifted to a sample, and that sample.
+
+    margins maps each varactor to its least margin without mismatch (swing
+    included), nominal its gate's operating point without mismatch, and
+    samples maps seeds to the same gates' operating points in each sample.
+    A gate that sits higher is further from inversion, so its shift adds.
+    Returns (margin, seed, varactor).
+    """
+    if not margins or not samples:
+        raise BenchError("no margins or no samples")
+    worst = None
+    for seed in sorted(samples):
+        sample = samples[seed]
+        for device, margin in margins.items():
+            if device not in nominal or device not in sample:
+                raise BenchError(f"no operating point of {device} in sample {seed}")
+            value = margin + sample[device] - nominal[device]
+            if not math.isfinite(value):
+                raise BenchError(f"margin of {device} in sample {seed} is not finite")
+            if worst is None or value < worst[0]:
+                worst = (value, seed, device)
+    return worst
+
+
+def device_margins(gate_minimum, thresholds, names):
+    """Least margin of each varactor over the points, from dicts keyed (point, device index)."""
+    if not gate_minimum or set(gate_minimum) != set(thresholds):
+        raise BenchError("gate minima and thresholds do not match")
+    found = {}
+    for key in gate_minimum:
+        k = key[-1]
+        if not 0 <= k < len(names):
+            raise BenchError(f"no varactor {k}")
+        margin = gate_minimum[key] + abs(thresholds[key])
+        found[names[k]] = min(found.get(names[k], margin), margin)
+    return found
+
+
+def largest(values):
+    """The key and value of the largest finite figure in a dict."""
+    if not values:
+        raise BenchError("no figures to compare")
+    for key, value in values.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise BenchError(f"figure of {key} is not a number: {value!r}")
+    key = max(values, key=values.get)
+    return key, values[key]
 
 
 # ============================================================================
@@ -1083,6 +1253,86 @@ def self_test():
         with open(os.path.join(runs, "fine", "c.log"), "w") as out:
             out.write("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
         refused(lambda: check_temperature(runs, 125.0), "check_temperature with one log at 27 C")
+
+    # analysis temperatures in their order, and none in a log without analyses
+    text = ("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+            "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n")
+    expect(analysis_temperatures(text) == [-40.0, 125.0], "analysis_temperatures")
+    expect(analysis_temperatures("no analysis\n") == [], "analysis_temperatures of no analysis")
+
+    # mismatch header: switch and seed set once, a header without them refused
+    with tempfile.TemporaryDirectory() as scratch:
+        corner = os.path.join(scratch, "corner.spice")
+        with open(corner, "w") as out:
+            out.write("* typical\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n"
+                      ".option seed=1 reltol=1e-4\n.temp 27\n")
+        lines = open(mismatch_header(scratch, corner, 17)).read().splitlines()
+        expect(".param MC_MM_SWITCH=1" in lines and ".param MC_PR_SWITCH=0" in lines
+               and ".option seed=17 reltol=1e-4" in lines and ".param MC_MM_SWITCH=0" not in lines,
+               "mismatch_header switches the mismatch on with the seed")
+        for text in ("* no switch\n.option seed=1\n", "* no seed\n.param MC_MM_SWITCH=0\n",
+                     "* twice\n.param MC_MM_SWITCH=0\n.param mc_mm_switch=0\n.option seed=1\n",
+                     "* on already\n.param MC_MM_SWITCH=1\n.option seed=1\n"):
+            with open(corner, "w") as out:
+                out.write(text)
+            refused(lambda: mismatch_header(scratch, corner, 3), "mismatch_header accepted " + text.splitlines()[0])
+        refused(lambda: mismatch_header(scratch, corner + ".none", 3), "mismatch_header without a header")
+        refused(lambda: mismatch_header(scratch, corner, 0), "mismatch_header with seed 0")
+
+    # tap spread: largest shift either side of nominal, sigma about the samples' mean
+    nominal = {"vt1": 1.60, "vt2": 1.20, "vt3": 0.80}
+    samples = {1: {"vt1": 1.601, "vt2": 1.21, "vt3": 0.788},
+               2: {"vt1": 1.603, "vt2": 1.19, "vt3": 0.806},
+               3: {"vt1": 1.602, "vt2": 1.20, "vt3": 0.806}}
+    spread = tap_spread(nominal, samples)
+    expect(abs(spread["vt1"]["largest"] - 0.003) < 1e-9 and abs(spread["vt1"]["sigma"] - 0.001) < 1e-9,
+           "tap_spread of vt1")
+    expect(abs(spread["vt2"]["largest"] - 0.01) < 1e-9 and abs(spread["vt2"]["sigma"] - 0.01) < 1e-9,
+           "tap_spread of vt2")
+    expect(abs(spread["vt3"]["largest"] - 0.012) < 1e-9 and abs(spread["vt3"]["sigma"] - math.sqrt(108e-6)) < 1e-9,
+           "tap_spread of vt3, largest below nominal")
+    reversed_samples = {seed: samples[4 - seed] for seed in samples}
+    expect(tap_spread(nominal, reversed_samples) == spread, "tap_spread in the other order")
+    refused(lambda: tap_spread(nominal, {1: samples[1]}), "tap_spread of one sample")
+    refused(lambda: tap_spread({"vt1": 1.6, "vt2": 1.2}, samples), "tap_spread without a nominal tap")
+    refused(lambda: tap_spread(nominal, {**samples, 4: {"vt1": 1.6, "vt2": 1.2}}), "tap_spread with a missing tap")
+    refused(lambda: tap_spread(nominal, {**samples, 4: {**samples[1], "vt3": float("nan")}}),
+            "tap_spread with a garbled tap")
+
+    # worst sample: a gate that falls loses margin, one that rises gains it
+    margins = {"XMvp2": 0.30, "XMvp3": 0.25}
+    nominal = {"XMvp2": 1.20, "XMvp3": 0.80}
+    samples = {1: {"XMvp2": 1.18, "XMvp3": 0.81}, 2: {"XMvp2": 1.21, "XMvp3": 0.78}}
+    margin, seed, device = worst_sample_margin(margins, nominal, samples)
+    expect(abs(margin - 0.23) < 1e-9 and seed == 2 and device == "XMvp3", "worst_sample_margin")
+    margin, seed, device = worst_sample_margin(margins, nominal, {1: samples[2], 2: samples[1]})
+    expect(abs(margin - 0.23) < 1e-9 and seed == 1 and device == "XMvp3", "worst_sample_margin in the other order")
+    margin, _, device = worst_sample_margin({"XMvp2": 0.25, "XMvp3": 0.30}, nominal, samples)
+    expect(abs(margin - 0.23) < 1e-9 and device == "XMvp2", "worst_sample_margin with the devices swapped")
+    margin, _, _ = worst_sample_margin({"XMvp3": 0.25}, nominal, {1: {"XMvp3": 0.85}})
+    expect(abs(margin - 0.30) < 1e-9, "worst_sample_margin of a rising gate")
+    refused(lambda: worst_sample_margin(margins, nominal, {}), "worst_sample_margin without samples")
+    refused(lambda: worst_sample_margin(margins, nominal, {1: {"XMvp2": 1.2}}),
+            "worst_sample_margin with a missing gate")
+    refused(lambda: worst_sample_margin(margins, nominal, {1: {"XMvp2": 1.2, "XMvp3": float("nan")}}),
+            "worst_sample_margin with a garbled gate")
+
+    # least margin of each varactor over the points
+    found = device_margins({(0, 0): -0.5, (1, 0): -0.6, (0, 1): -0.7}, {(0, 0): 0.9, (1, 0): -0.9, (0, 1): 0.9},
+                           ["XMvp1", "XMvp2"])
+    expect(abs(found["XMvp1"] - 0.3) < 1e-9 and abs(found["XMvp2"] - 0.2) < 1e-9 and len(found) == 2,
+           "device_margins")
+    found = device_margins({(4.0, 8, 0): -0.6, (4.0, 0, 0): -0.5}, {(4.0, 8, 0): 0.9, (4.0, 0, 0): 0.9}, ["XMvp1"])
+    expect(abs(found["XMvp1"] - 0.3) < 1e-9, "device_margins in the other order with longer keys")
+    refused(lambda: device_margins({(0, 2): -0.5}, {(0, 2): 0.9}, ["XMvp1", "XMvp2"]), "device_margins off the list")
+    refused(lambda: device_margins({(0, 0): -0.5}, {(0, 1): 0.9}, ["XMvp1", "XMvp2"]),
+            "device_margins with unmatched keys")
+
+    # largest figure over conditions
+    expect(largest({"corner": 12.0, "cold": 31.5, "hot": 20.0}) == ("cold", 31.5), "largest")
+    expect(largest({"hot": 20.0, "cold": 31.5, "corner": 12.0}) == ("cold", 31.5), "largest in the other order")
+    refused(lambda: largest({}), "largest of nothing")
+    refused(lambda: largest({"cold": float("nan"), "hot": 1.0}), "largest with a garbled figure")
 
     for text in failures:
         print("FAIL " + text)
