@@ -329,11 +329,14 @@ def main():
 
     spreads = {}
     for index, condition in enumerate(tap_conditions):
-        spreads[condition] = vco_lib.tap_spread(nominal[index], {seed: sampled[seed][index] for seed in TAP_SEEDS})
+        spreads[condition] = vco_lib.tap_spread(nominal[index], {seed: sampled[seed][index] for seed in TAP_SEEDS},
+                                                vco_lib.TAPS + ("vb_var",))
     for tap in vco_lib.TAPS:
         figures[f"tap_spread_{tap}_mv"] = max(s[tap]["largest"] for s in spreads.values()) * 1e3
         figures[f"tap_sigma_{tap}_mv"] = max(s[tap]["sigma"] for s in spreads.values()) * 1e3
     figures["tap_spread_mv"] = max(figures[f"tap_spread_{tap}_mv"] for tap in vco_lib.TAPS)
+    figures["vb_var_spread_mv"] = max(s["vb_var"]["largest"] for s in spreads.values()) * 1e3
+    figures["vb_var_sigma_mv"] = max(s["vb_var"]["sigma"] for s in spreads.values()) * 1e3
 
     def sampled_margin(found, temp, supply):
         index = tap_conditions.index((temp, supply))
@@ -410,13 +413,14 @@ def main():
                       f"  {found['vtune']:7.3f}\n")
         out.write(f"largest pushing {figures['pushing_mhz_per_v']:.2f} MHz/V, {push_worst} condition\n")
         out.write(f"tap operating points, tank at rest, {len(TAP_SEEDS)} mismatch samples against none, mV\n")
-        out.write("temperature  vdd_v  " + "  ".join(f"{tap}_v  {tap}_largest  {tap}_sigma" for tap in vco_lib.TAPS)
+        nodes = vco_lib.TAPS + ("vb_var",)
+        out.write("temperature  vdd_v  " + "  ".join(f"{node}_v  {node}_largest  {node}_sigma" for node in nodes)
                   + "\n")
         for index, condition in enumerate(tap_conditions):
             temp, supply = condition
             out.write(f"{temp:11g}  {supply:5.3f}  " + "  ".join(
-                f"{nominal[index][tap]:5.3f}  {spreads[condition][tap]['largest'] * 1e3:11.2f}"
-                f"  {spreads[condition][tap]['sigma'] * 1e3:9.2f}" for tap in vco_lib.TAPS) + "\n")
+                f"{nominal[index][node]:5.3f}  {spreads[condition][node]['largest'] * 1e3:11.2f}"
+                f"  {spreads[condition][node]['sigma'] * 1e3:9.2f}" for node in nodes) + "\n")
         out.write("temperature  vdd_v  reaching        kvco_ratio  worst_band  inversion_margin_v  band"
                   "  sampled_margin_v  seed  varactor\n")
         rows = {(own_temperature, vdd): own_point}
@@ -434,7 +438,7 @@ def main():
              "kvco_ratio", "inversion_margin_v", "kvco_min_mhz_per_v", "kvco_mean_mhz_per_v",
              "kvco_4ghz_mhz_per_v", "vtune_cap_low_pf", "vtune_cap_high_pf", "vtune_cap_1mhz_pf",
              "cold_start_band", "inversion_margin_v_corner", "inversion_margin_v_nominal",
-             "pushing_mhz_per_v_corner", "tap_spread_mv")
+             "pushing_mhz_per_v_corner", "tap_spread_mv", "vb_var_spread_mv", "vb_var_sigma_mv")
     names += tuple(f"{kind}_{heat}_{level}" for kind in ("kvco_ratio", "inversion_margin_v")
                    for heat in TEMPS for level in ("low", "own"))
     names += tuple(f"pushing_mhz_per_v_{heat}" for heat in TEMPS)

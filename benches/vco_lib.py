@@ -686,13 +686,14 @@ def tap_operating_points(run_dir, name, header, netlist, vdd, conditions):
     """Taps and varactor gates at the operating point, tank at rest, one process.
 
     conditions is a list of (temperature, supply); each is run at the top of
-    that supply's window in band 0. Returns one dict a condition of every tap
-    and every varactor gate (by device name) in volts.
+    that supply's window in band 0. Returns one dict a condition of every tap,
+    vb_var and every varactor gate (by device name) in volts.
     """
     gates = varactors(netlist)
     if not gates:
         raise BenchError("no varactors found in " + netlist)
-    nets = [("xvco." + tap, tap) for tap in TAPS] + [(g["gate"], g["name"]) for g in gates]
+    nets = [("xvco." + tap, tap) for tap in TAPS] + [("vb_var", "vb_var")]
+    nets += [(g["gate"], g["name"]) for g in gates]
     control = []
     for index, (temp, supply) in enumerate(conditions):
         point = {"band": 0, "vtune": round(supply - 0.45, 4), "vdd": supply}
