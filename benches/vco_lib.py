@@ -637,6 +637,13 @@ def analysis_temperatures(log):
     return [float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
 
 
+def check_analysis_order(log, asked, name="log"):
+    """Fail unless the log holds exactly one analysis at each asked temperature, in order."""
+    ran = analysis_temperatures(log)
+    if len(ran) != len(asked) or any(abs(a - b) > 1e-6 for a, b in zip(ran, asked)):
+        raise BenchError(f"{name}: analyses at {ran} C, {asked} C asked")
+
+
 def check_temperature(folder, temp):
     """Fail unless every ngspice log under folder ran at temp, and at least one did."""
     found = []
@@ -704,10 +711,7 @@ def tap_operating_points(run_dir, name, header, netlist, vdd, conditions):
             control += [f"let node_{k} = {voltage(net)}", f"echo \"NODE {index} {k} $&node_{k}\""]
         control += ["destroy all"]
     log = write_deck(run_dir, name, header, netlist, vdd, control, blocks="taps")
-    ran = analysis_temperatures(log)
-    asked = [temp for temp, _ in conditions]
-    if len(ran) != len(asked) or any(abs(a - b) > 1e-6 for a, b in zip(ran, asked)):
-        raise BenchError(f"{name}: analyses at {ran} C, {asked} C asked")
+    check_analysis_order(log, [temp for temp, _ in conditions], name)
     found = read_echo(log, "NODE", len(conditions) * len(nets))
     return [{label: found[(index, k)] for k, (_, label) in enumerate(nets)}
             for index in range(len(conditions))]
@@ -1260,6 +1264,13 @@ def self_test():
             "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n")
     expect(analysis_temperatures(text) == [-40.0, 125.0], "analysis_temperatures")
     expect(analysis_temperatures("no analysis\n") == [], "analysis_temperatures of no analysis")
+    try:
+        check_analysis_order(text, [-40.0, 125.0])
+    except BenchError as error:
+        failures.append(f"check_analysis_order: {error}")
+    refused(lambda: check_analysis_order(text, [125.0, -40.0]), "check_analysis_order in the wrong order")
+    refused(lambda: check_analysis_order(text, [-40.0]), "check_analysis_order with an analysis too many")
+    refused(lambda: check_analysis_order("", [27.0]), "check_analysis_order without analyses")
 
     # mismatch header: switch and seed set once, a header without them refused
     with tempfile.TemporaryDirectory() as scratch:
