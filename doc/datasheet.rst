@@ -202,7 +202,68 @@ sets the starting state of its locked and step runs, which are transistors
 throughout and give every lock row. Jitter figures are
 estimates and are marked so.
 
-5.2 Results
+5.2 Runs behind the figures
+---------------------------
+
+The oscillator's tuning follows vtune within about 4 ns, because the
+varactor gates are held by 2 to 10 kohm, except for the taps' own slow part,
+which loopsim carries (the taps' transfer from vtune by .ac down to 10 kHz
+and each tap's pull on the frequency). This puts 2 to 4 pF of vtune load
+across the filter, which is solved on the measured load (C1 60 pF, R1
+6.5 kohm, C2 0.25 pF, R3 250 ohm) with a pump of 450 to 930 uA in 16 steps.
+loopsim takes the detector and pump as the charge that a transistor run
+delivers against phase offset (20 ps to 1 ns, both signs), with the pump's
+currents measured 0.3 V past each end of the control window and its output
+capacitance at vctrl between pulses beside C2, and judges every band that
+reaches 4.0 GHz also at its 4.0 GHz voltage with the trim the logic applies
+there. Its cold start takes the oscillator's frequency error while the taps
+settle from the start-up record that the model bench measures at the
+sequencer's timing, and the lock_time row is the latest of eight cold starts
+whose divider starts at eight equal steps of its period. The pump's noise is
+grouped by the node where it enters, and each group is scaled by the
+transfer that a current tone at that node shows in the locked detector and
+pump deck against a held vctrl.
+
+The loop bench settles the loop with a fitted oscillator and divider,
+because one whole transistor run that settles to 5 ps would take about 1 us
+of simulated time, and then runs every block on transistors from that state.
+The band and trim of every run are the ones that loopsim's cold start around
+pll_ctrl picks at that corner. The following table gives its three runs.
+
+========  =============================================================  ==========================================
+Run       What runs                                                      Figures
+========  =============================================================  ==========================================
+settling  detector, pump, filter and bias on transistors, oscillator     settling_lock_error_ps and
+          and divider fitted to the corner's measured tuning, vtune      settling_drift_ps (printed, not judged),
+          admittance and tuning step, 0.6 us from an aligned start       and the starting state of the runs below
+locked    every block on transistors with the real lane cells, 30        lock_error_ps, drift_ps, count_ok,
+          reference cycles from the settled vctrl, vtune, filter zero    power_mw
+          node and phase, shifted for the transistor oscillator's own
+          frequency, so it starts on frequency by construction; its
+          last 20 cycles are judged
+step      every block on transistors with the lane pins as               start_error_ps, correction_ok,
+          capacitances, 20 reference cycles after a 0.7 ns phase step    model_error_pct, bandwidth_fit_error_pct
+          from the settled state, and loopsim's step from the same
+          start
+========  =============================================================  ==========================================
+
+Several benches judge what the locked corners hide, because those corners
+pair ss with 125 C and ff with -40 C, where the threshold shifts of process
+and temperature cancel. The bias bench starts the bias cell from a 1 us and a
+20 us supply ramp and from an en step, at -40 and 125 C, over 40 mismatch
+samples at every corner. The vco bench reads kvco_ratio, inversion_margin and
+pushing at -40 and 125 C with 1.71 V and with the corner's supply as well as
+at the corner itself, and judges the inversion margin with the taps of the
+worst of 20 mismatch samples. The start-up bench starts bias and oscillator
+at the sequencer's timing at the corner and at -40 and 125 C and gives the
+frequency error in each of the five count windows. The pfdcp bench gives a
+closed-form crossover and phase margin of the locking band at -40 and 125 C
+from its own K_VCO, pump, detector and filter measurements, and of the band
+held after a swing from -40 to 125 C and back. The pump bench reads the rail
+flag's thresholds at the corner and at -40 and 125 C, and the quadrature
+bench runs its 20 mismatch samples at -40 C at the slow corner as well.
+
+5.3 Results
 -----------
 
 .. include:: datasheet_results.rst
@@ -236,7 +297,7 @@ R1       6.5 kohm      res_high_po, as wide as the pump's reference resistor
 C1       60 pF         30 x cap_mim_m3_1 of 2.0 pF
 C2       0.25 pF       cap_mim_m3_1
 R3       250 ohm       res_high_po
-C3       measured      the oscillator's vtune input (section 5.2)
+C3       measured      the oscillator's vtune input (section 5.3)
 =======  ============  =============================================
 
 The pump current is a base plus 16 binary trim steps, and its reference is a

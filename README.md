@@ -1,14 +1,14 @@
 # SWARQ
 
-SWARQ is a 4.0 GHz integer-N charge-pump PLL on SKY130. It multiplies a 125 MHz reference by 32 and hands four quadrature phases at 2.0 GHz (I, Q, Ibar, Qbar) to the four lanes of an on-chip serial link. It runs from 1.8 V +-5 % over a junction range of -40 to 125 C. The oscillator is a tail-biased NMOS cross-coupled LC oscillator with a 4-bit MIM bank and three staggered pfet_01v8 gate-varactor pairs, which are coupled to the tank by MIM capacitors and biased from a high-poly ladder. The loop is type II and third order, with a 3 MHz bandwidth.
+SWARQ is a 4.0 GHz integer-N charge-pump PLL on SKY130. It multiplies a 125 MHz reference by 32 and hands four quadrature phases at 2.0 GHz (I, Q, Ibar, Qbar) to the four lanes of an on-chip serial link, from 1.8 V +-5 % over a junction range of -40 to 125 C. The loop is type II and third order with a 3 MHz bandwidth. Its oscillator is a tail-biased NMOS cross-coupled LC oscillator with a 4-bit MIM bank and three staggered pfet_01v8 gate-varactor pairs, coupled to the tank by MIM capacitors and biased from taps that follow a pfet threshold replica, so K_VCO stays flat wherever the loop can lock. The control logic pll_ctrl searches the band by counting the feedback clock, trims the pump current for the frequency the band runs at, and detects lock from the phase flag and the pump's rail flag. The SWARQ datasheet (doc/datasheet.rst) describes the design, its pins, the runs behind every figure, the band map, the loop and the budgets.
 
 ## 1 Block diagram
 
 ```
  ref 125M ──►┌─────┐ up,dn ┌─────────────┐ vctrl ┌─────────────┐ vtune ┌─────┐ outp,outn ┌──────┐
              │ pfd ├──────►│ charge_pump ├──────►│ loop_filter ├──────►│ vco ├═══════════╡ coil │
-      ┌─────►└─────┘       └──────▲──────┘       └─────────────┘       └──▲──┘           └──────┘
-      │ fb 125M            trim[3:0], preset                           band[3:0]   ║ 4 GHz
+      ┌─────►└──┬──┘       └──▲───────┬──┘       └─────────────┘       └──▲──┘           └──────┘
+      │ fb 125M │ wide  trim, preset  │ rail                    band, precharge  ║ 4 GHz
  ┌────┴─────┐ 1G ┌──────────┐ I 2G ┌──────────┐◄═══════════════════════════════════╝
  │ div_tspc │◄───┤ div_cml2 │◄─────┤ div_quad │── I,Q 2G ──► phase_buffer ×4 ──► 4 lanes each
  └────┬─────┘    └──────────┘      └──────────┘   (Q carries a dummy div_cml2 input)
@@ -17,25 +17,14 @@ SWARQ is a 4.0 GHz integer-N charge-pump PLL on SKY130. It multiplies a 125 MHz 
                                             bias ──► every block (currents, vb_var)
 ```
 
-Every block is one hand-written SPICE subcircuit in cells/, and cells/pll.spice instantiates them. The control logic pll_ctrl (rtl/) drives the static ports of pll.spice (en_bias, en_vco, en_pfd, en_cp, preset, band[3:0], trim[3:0]) and runs on clk, the reference divided by 2.
-
-The varactor pairs are biased from three taps made in the vco cell from a pfet threshold replica: vt1 is regulated at 4/3 of vb_var (1.60 V), a diode-connected varactor finger hangs below it, and vt3 (0.80 V at typical) and vt2 (halfway between them) are set from that finger, so the lower C-V steps move with |Vtp| over process and temperature, and no tap follows vdd. K_VCO then stays within 1.22 times its least value over mid control +- 0.25 V in every band that reaches 4.0 GHz, at the three corners and at -40 and 125 C with 1.71 V and the corner's supply (kvco_ratio at most 1.216, vco bench, schematic, signoff sim runs of 2026-12-23). The varactors stay at least 0.2 V out of inversion at the three corners and at -40 C, but not at 125 C with the corner's own supply (0.161 V at typical and 0.0075 V at fast, listed in signoff/pending). The gates are held by 2 to 10 kohm and the taps by 10 to 40 pF, so the tuning follows vtune within about 4 ns except for the taps' own slow part: a 0.1 V step of vtune moves vt1, vt2 and vt3 by 2.8, 1.8 and 2.9 mV, vt1 recovers within 0.3 us and vt3 more slowly (hand deck with the tank at rest, 2026-12-23), and the fixed taps before them took 3 to 5 % of K_VCO that relaxed over 0.3 to 1.4 us. This puts 2 to 4 pF of vtune load across the filter, which is solved on the measured load (C1 60 pF, R1 6.5 kohm, C2 0.25 pF, R3 250 ohm) with a pump of 450 to 930 uA in 16 steps. pll_ctrl picks the band by counting both edges of fbc, and the trim entry of the band that runs at the target frequency at the typical corner, from a table generated from the model bench's typical run (rtl/make_defaults.py).
+Every block is one hand-written SPICE subcircuit in cells/, and cells/pll.spice instantiates them. pll_ctrl (rtl/) runs on clk, the reference divided by 2, drives the static ports of pll.spice (en_bias, en_vco, en_pfd, en_cp, preset, precharge, band[3:0], trim[3:0]) and reads wide and rail.
 
 ## 2 Results
 
-The per-corner figures of every row, with limit, margin and source (model, schematic, schematic with div_quad extracted, or extracted layout), the band map, the loop parameters, the budgets of the plan against the results, the crossings and the open items are in the SWARQ datasheet (doc/datasheet.rst). Its tables are generated by `make datasheet` from the `signoff run` that CI made on a clean clone, and they name that run. The corners are those of the locked limits (typical: tt, 1.80 V, 27 C; slow: ss, 1.71 V, 125 C, high R and C; fast: ff, 1.89 V, -40 C, low R and C). div_quad is drawn by layout/div_quad.py, and every bench that holds it simulates its capacitance-only extraction from Magic. Model figures come from loopsim, the event-driven loop model around the Verilated pll_ctrl, with every parameter measured by the model bench at that corner. loopsim holds the taps' slow network (their transfer from vtune by .ac down to 10 kHz and each tap's pull on the frequency), takes the detector and pump as the charge that a transistor run delivers against phase offset (20 ps to 1 ns, both signs), with the pump's currents measured 0.3 V past each end of the control window and its output capacitance at vctrl between pulses (model_vctrl.sp) beside C2, because a large lead's pulse takes vctrl there, and judges every band that reaches 4.0 GHz also at its 4.0 GHz voltage with the trim the logic applies there. Jitter is an estimate from .noise and the oscillator's impulse sensitivity function, because ngspice has no periodic noise analysis; the pump's noise is grouped by the node where it enters, and each group is scaled by the transfer that a current tone at that node shows in the locked detector and pump deck against a held vctrl (pump_tone.sp).
+<!-- begin results: generated by doc/datasheet_tables.py --readme; do not edit -->
+<!-- end results -->
 
-The loop bench settles the loop with a fitted oscillator and divider, because one whole transistor run that settles to 5 ps would take about 1 us of simulated time, and then runs every block on transistors from that state. Each of its figures names its run:
-
-| Run | What runs | Figures |
-|---|---|---|
-| settling | detector, pump, filter and bias on transistors, oscillator and divider fitted to the corner's measured tuning, vtune admittance and tuning step, 0.6 us from an aligned start | settling_lock_error_ps, settling_drift_ps (printed, not judged), and the starting state of the two runs below |
-| locked | every block on transistors with the real lane cells, 30 reference cycles from the settled vctrl, vtune, filter zero node and phase, shifted for the transistor oscillator's own frequency; its last 20 cycles are judged | lock_error_ps, drift_ps, count_ok, power_mw |
-| step | every block on transistors with the lane pins as capacitances, 20 reference cycles after a 0.7 ns phase step from the settled state, and loopsim's step from the same start | start_error_ps, correction_ok (first 5 cycles), model_error_pct, bandwidth_fit_error_pct |
-
-Three benches judge what the locked corners hide, because those corners pair ss with 125 C and ff with -40 C, where the threshold shifts of process and temperature cancel. The bias bench starts the bias cell from a 1 us and a 20 us supply ramp and from an en step, at -40 and 125 C, over 40 mismatch samples at every corner (bias_start). The vco bench reads kvco_ratio and inversion_margin at -40 and 125 C with 1.71 V and with the corner's supply as well as at the corner itself, and reads pushing over the whole control window. The pfdcp bench gives a closed-form crossover and phase margin of the locking band at -40 and 125 C from its own K_VCO, pump, detector and filter measurements (pfdcp_crossover, pfdcp_phase_margin).
-
-The band and trim of every loop run are the ones that loopsim's cold start around pll_ctrl picks at that corner from the 16-band map at mid control, so the transistor runs test the logic's choice; only that band is then mapped over the lock region and measured. The loop bench also scales the pump of loopsim's step until it fits the transistor step, and sets that closed-loop bandwidth against the model's (bandwidth_fit_error_pct). The rows of the specification that are not met or not built yet, and every part still to be built, are listed in signoff/pending, which CI prints. doc/plots holds tuning_bands.png, lock_step.png and phase_noise.png, which `make plots` draws from the run named in their titles, and div_quad_layout.png, which `make layout-plot` draws.
+The corners are those of the locked limits (typical: tt, 1.80 V, 27 C; slow: ss, 1.71 V, 125 C, high R and C; fast: ff, 1.89 V, -40 C, low R and C). A schematic figure comes from the hand-written netlists with junction areas and estimated wire loads, and every bench that holds div_quad simulates its capacitance-only extraction from Magic. A model figure comes from loopsim, the event-driven loop model around the Verilated pll_ctrl, with every parameter measured by the model bench at that corner. The loop bench's lock rows come from transistor runs that start from a fitted settling run's state, so they start on frequency by construction. Jitter is an estimate from .noise and the oscillator's impulse sensitivity function, because ngspice has no periodic noise analysis. The rows of the project's own (the start-up count-window error, the held-band loop after a temperature swing, the rail flag's thresholds, the quadrature at slow and cold, and others), the runs behind each figure and the crossings are in the datasheet. The rows not met or not built yet, and every part still to be built, are listed in signoff/pending, which CI prints.
 
 ## 3 Register map
 
