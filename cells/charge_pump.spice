@@ -200,6 +200,55 @@ XMtn    vctrl   preset  pmid    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 a
 XMtp    vctrl   prb     pmid    vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58            $ 2x the NMOS
 
 * ----------------------------------------------------------------------------
+* Rail flag
+* ----------------------------------------------------------------------------
+* rail is high while vctrl is below vlow (0.45 V) or above d3 (3/4 of vdd,
+* which is vdd - 0.45 V at 1.8 V), and low while en is low. vlow is a share
+* of Vbe plus a copy of the bias current across resistors of the bias core's
+* width, so it holds over process, supply and temperature and does not follow
+* vdd. Each comparator is a pair in weak inversion with cross-coupled loads
+* 1.25 times the diodes, which gives 10 to 25 mV of hysteresis, then a
+* common-source stage to a CMOS level. vctrl sees one small gate in each and
+* no DC path. The flag takes about 0.4 us near its threshold, which the
+* two-flop synchroniser at 62.5 MHz does not mind.
+
+* vlow, 0.45 V
+XMlr1   ve      pbias   vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ 1.1 uA into Q1 and Rla, L 4 keeps the copy ratio flat over temperature
+XQlr    vss     vss     ve      sky130_fd_pr__pnp_05v5_W3p40L3p40                                                   $ about 0.6 uA at 27 C
+XMlr2   vlow    pbias   vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ 1.1 uA, matches Mlr1
+XRla    ve      vlow    vss     sky130_fd_pr__res_high_po w=0.69 l=960                                              $ 454 kohm, with Rlb weighs Vbe by 0.38 against the rising current
+XRlb    vlow    vss     vss     sky130_fd_pr__res_high_po w=0.69 l=600                                              $ 284 kohm, width of the bias core resistor so the sheet cancels
+XClow   vlow    vss     sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                                                    $ 0.5 pF, holds vlow against kick-back
+
+* below 0.45 V, PMOS pair in its own well
+XMlt    ls      pbias   vdd     vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ about 0.5 uA tail, slow is fine
+XMl1    la      vctrl   ls      ls  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ lvt in its own well for tail headroom at 0.45 V, small gate on vctrl
+XMl2    lb      vlow    ls      ls  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ matches Ml1
+XMl3    la      la      vss     vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ diode, weak inversion
+XMl4    la      lb      vss     vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.72 as=0.72 pd=5.58 ps=5.58               $ 1.25x the diode, hysteresis
+XMl5    lb      la      vss     vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.72 as=0.72 pd=5.58 ps=5.58               $ matches Ml4
+XMl6    lb      lb      vss     vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ matches Ml3
+XMl7    below_b la      vss     vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58               $ 4x Ml3, holds below_b low until the pair flips
+XMl8    below_b pbias   vdd     vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ load, matches Mlt
+
+* above 3/4 of vdd, NMOS pair
+XMht    hs      ib_cp   vss     vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.14 as=0.14 pd=1.58 ps=1.58               $ about 0.5 uA tail from the ib_cp line
+XMh1    ha      vctrl   hs      vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ small gate on vctrl, weak inversion
+XMh2    hb      d3      hs      vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ matches Mh1
+XMh3    ha      ha      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ diode, lvt leaves the pair drain headroom at 1.26 V
+XMh4    ha      hb      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.72 as=0.72 pd=5.58 ps=5.58           $ 1.25x the diode, hysteresis
+XMh5    hb      ha      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.72 as=0.72 pd=5.58 ps=5.58           $ matches Mh4
+XMh6    hb      hb      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ matches Mh3
+XMh7    above   ha      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58           $ 4x Mh3, holds above low until the pair flips
+XMh8    above   ib_cp   vss     vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.14 as=0.14 pd=1.58 ps=1.58               $ load, matches Mht
+
+* flag, low while en is low
+Xi_ab   above   above_b vdd vss cp_inv
+Xn_out  below_b above_b outside vdd vss cp_nand2
+Xn_rl   en      outside rail_b  vdd vss cp_nand2
+Xi_rl   rail_b  rail    vdd vss cp_inv
+
+* ----------------------------------------------------------------------------
 * Wiring
 * ----------------------------------------------------------------------------
 Cw_vc   vctrl           vss     20f     $ estimated 100 um met2 to the filter
@@ -213,5 +262,12 @@ Cw_gu   up_gate         vss     4f      $ estimated 20 um met1, driver to switch
 Cw_gud  up_dummy_gate   vss     4f      $ estimated 20 um met1, driver to switch
 Cw_gd   down_gate       vss     4f      $ estimated 20 um met1, driver to switch
 Cw_gdd  down_dummy_gate vss     4f      $ estimated 20 um met1, driver to switch
+Cw_vlow vlow            vss     5f      $ estimated 30 um met1 to the comparator
+Cw_la   la              vss     2f      $ estimated 10 um met1
+Cw_lb   lb              vss     2f      $ estimated 10 um met1
+Cw_ha   ha              vss     2f      $ estimated 10 um met1
+Cw_hb   hb              vss     2f      $ estimated 10 um met1
+Cw_d3   d3              vss     5f      $ estimated 30 um met1, divider tap to the comparator
+Cw_rl   rail            vss     10f     $ estimated 50 um met2 to the cell edge
 
 .ends charge_pump
