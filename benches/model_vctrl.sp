@@ -58,6 +58,7 @@ Rfb      fb       0        50
 Xpfd     vdd 0 en ref fb up upb dn dnb wide pfd
 Xwl      wide     0 0 vdd_tb vdd_tb wide_l sky130_fd_sc_hd__inv_1
 Xcp      vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail charge_pump
+Crail    rail     0        2f    $ synchroniser input in pll_ctrl with its wire
 Cw_vctrl vctrl    0        10f   $ the pll cell's pump-to-filter wire, as estimated there
 Vhold    vctrl    0        dc {vctrl} ac 1
 

@@ -57,6 +57,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     run_dir = os.path.abspath(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
     os.makedirs(run_dir, exist_ok=True)
     start = time.time()
 
@@ -100,6 +101,18 @@ def main():
         f"{time.time() - start:.0f} s")
 
     # ========================================================================
+    # Rail flag, both temperature ends and the corner's own
+    # ========================================================================
+    temps = sorted(set(pump_lib.RAIL_TEMPS) | {corner_temp})
+    rail = pump_lib.rail_thresholds(os.path.join(run_dir, "rail"), header, netlist, vdd, temps, TRIM_MID)
+    for temp in temps:
+        points = rail[temp]
+        log(f"rail at {temp:g} C: bottom {points['low_falling']:.4f} / {points['low_rising']:.4f} V, "
+            f"top {points['high_falling']:.4f} / {points['high_rising']:.4f} V falling / rising, "
+            f"supply {points['supply'] * 1e6:.2f} uA")
+    log(f"rail flag done in {time.time() - start:.0f} s")
+
+    # ========================================================================
     # Figures
     # ========================================================================
     dummy_error = pump_lib.largest_magnitude(
@@ -111,6 +124,9 @@ def main():
     print(f"icp_mid_ua = {currents[(TRIM_MID, vmid)][0] * 1e6:.1f}")
     print(f"icp_min_ua = {currents[(TRIMS[0], vmid)][0] * 1e6:.1f}")
     print(f"icp_max_ua = {currents[(TRIMS[-1], vmid)][0] * 1e6:.1f}")
+
+    for name, value in pump_lib.rail_figures(vdd, rail):
+        print(f"{name} = {value:.4f}")
     return 0
 
 

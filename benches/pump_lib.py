@@ -5,13 +5,14 @@
 
 import math
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
 import vco_lib  # noqa: E402
 
-STDCELL_NAMES = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1")
+STDCELL_NAMES = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfrtp_1")
 SIM_OPTIONS = "method=gear"
 
 # ============================================================================
@@ -38,6 +39,22 @@ T_RAMP      = 4e-6           # vctrl ramp each way, 1 us reads 1 % low at the to
 T_SEGMENT   = T_SETTLE + 2 * T_RAMP
 T_MAX_RAMP  = 10e-9
 SPAN_MARGIN = 0.01           # ramp beyond the outer vctrl points
+
+# ============================================================================
+# Rail flag ramp
+# ============================================================================
+RAIL_TEMPS  = (-40.0, 125.0)  # with the corner's own
+RAIL_EDGE   = 0.45           # nominal thresholds, vdd - this at the top
+RAIL_SPAN   = 0.09           # slow ramp either side of a nominal threshold
+RAIL_RATE   = 5e3            # V/s, the flag's 0.4 us near threshold reads 2 mV late
+RAIL_MOVE   = 0.2e-6         # fast moves between the slow parts
+RAIL_START  = 2e-6           # held below the window first
+RAIL_OFF    = 0.5e-6         # en falls this long before the end
+RAIL_R      = 1e4            # ramp source impedance
+RAIL_T_MAX  = 50e-9
+RAIL_SUPPLY = (("xmlr1", "pfet_01v8"), ("xmlr2", "pfet_01v8"), ("xmlt", "pfet_01v8"),
+               ("xml8", "pfet_01v8"), ("xmh3", "pfet_01v8_lvt"), ("xmh4", "pfet_01v8_lvt"),
+               ("xmh5", "pfet_01v8_lvt"), ("xmh6", "pfet_01v8_lvt"), ("xmh7", "pfet_01v8_lvt"))
 
 
 PumpError = spice.BenchError
@@ -92,6 +109,12 @@ def bias_block(tag):
                       f"ad=1.45 as=1.45 pd=10.58 ps=10.58\n" for k in range(4))
             + f"XLr{tag} vb_var{tag} 0 0 sky130_fd_pr__res_high_po w=0.35 l=150\n"
             f"Cw_ib{tag} ib_cp{tag} 0 20f\n")
+
+
+def rail_load(tag):
+    """rail's load where only the pump is judged: the synchroniser's D input
+    (about 1 fF with its clock held) and its wire."""
+    return f"Crail{tag}   rail{tag}  0 2f\n"
 
 
 # ============================================================================
@@ -260,7 +283,7 @@ Xi_dnd   dnb    dn_x   vdd 0 pfd_inv wn=2.0 wp=4.0
 
 * pump with vctrl held
 {bias_block("")}Xcp      vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail charge_pump
-Vhold    vctrl    0        {pwl(hold)}
+{rail_load("")}Vhold    vctrl    0        {pwl(hold)}
 """
     path = os.path.join(run_dir, "currents.txt")
     deck += f"""
@@ -316,7 +339,7 @@ Vm{tag}     pump{tag}  vctrl{tag}  0
 Xlf{tag}    vctrl{tag} vtune{tag} 0 loop_filter
 XC3{tag}    vtune{tag} 0 sky130_fd_pr__cap_mim_m3_1 w={C3_SIDE} l={C3_SIDE}
 Xwl{tag}    wide{tag} 0 0 vdd_tb vdd_tb wide_l{tag} sky130_fd_sc_hd__inv_1
-Vhold{tag}  hold{tag}  0 {vctrl}
+{rail_load(tag)}Vhold{tag}  hold{tag}  0 {vctrl}
 Rhold{tag}  hold{tag}  vctrl{tag} {R_HOLD}
 """
 
@@ -450,6 +473,182 @@ def detector_timing(run_dir, header, netlist, vdd, trim=8):
 
 
 # ============================================================================
+# Rail flag thresholds
+# ============================================================================
+def rail_ramp(vdd):
+    """vctrl's ramp as (time, volts) points, slow across each nominal threshold:
+    up across the bottom and the top of the window, down across both."""
+    low, high = RAIL_EDGE, round(vdd - RAIL_EDGE, 4)
+    if high - low < 4 * RAIL_SPAN:
+        raise PumpError(f"window {low}..{high} V too narrow for the ramp at vdd {vdd}")
+    points = [(0.0, low - RAIL_SPAN), (RAIL_START, low - RAIL_SPAN)]
+    legs = [(low + RAIL_SPAN, True), (high - RAIL_SPAN, False), (high + RAIL_SPAN, True),
+            (high - RAIL_SPAN, True), (low + RAIL_SPAN, False), (low - RAIL_SPAN, True)]
+    for volts, slow in legs:
+        t, v = points[-1]
+        points.append((t + (abs(volts - v) / RAIL_RATE if slow else RAIL_MOVE), volts))
+    return points
+
+
+def rail_switching(times, vctrl, rail, vdd):
+    """vctrl at each switch of rail over one ramp, absolute volts.
+
+    rail must start and end high (vctrl below the window) and switch exactly
+    four times: down as vctrl rises past the bottom ("low_rising"), up at the
+    top ("high_rising"), down as vctrl falls past the top ("high_falling")
+    and up at the bottom ("low_falling"). Any other count is chatter or a
+    missing switch and fails.
+    """
+    if not (len(times) == len(vctrl) == len(rail)) or len(times) < 3:
+        raise PumpError("rail ramp vectors of unequal or too short length")
+    level = vdd / 2
+    if rail[0] < level or rail[-1] < level:
+        raise PumpError(f"rail {rail[0]:.3f} V at the start and {rail[-1]:.3f} V at the end, high expected")
+    edges = sorted([(t, "fall") for t in crossings(times, rail, level, False)]
+                   + [(t, "rise") for t in crossings(times, rail, level, True)])
+    kinds = [kind for _, kind in edges]
+    if kinds != ["fall", "rise", "fall", "rise"]:
+        raise PumpError(f"rail switched {kinds} over the ramp, fall rise fall rise expected")
+    names = ("low_rising", "high_rising", "high_falling", "low_falling")
+    return {name: interpolate(times, vctrl, t) for name, (t, _) in zip(names, edges)}
+
+
+def read_rail_supply(path):
+    """The rail flag's supply current from its one-value file, in amperes."""
+    if not os.path.isfile(path):
+        raise PumpError("missing " + path)
+    with open(path) as data:
+        words = data.read().split()
+    try:
+        value = float(words[-1])
+    except (IndexError, ValueError):
+        raise PumpError(f"{path}: no supply value") from None
+    if not math.isfinite(value) or not 0 < value < 1e-3:
+        raise PumpError(f"{path}: supply {value!r} A out of range")
+    return value
+
+
+def rail_thresholds(run_dir, header, netlist, vdd, temps, trim=8):
+    """Switching points of the rail flag and its supply at each temperature.
+
+    One ngspice process holds every temperature. vctrl is ramped through
+    10 kohm with the pump enabled and its switches off, and rail drives the
+    synchroniser's first flop and 1 fF of wire. At each temperature an
+    operating point with vctrl at mid control gives the supply current of
+    the reference and the comparators, and en falls after the ramp, which
+    must take rail low.
+    Returns {temp: {"low_rising", "low_falling", "high_rising",
+    "high_falling": volts, "supply": amperes}}.
+    """
+    os.makedirs(run_dir, exist_ok=True)
+    temps = [float(t) for t in temps]
+    if not temps or len(set(temps)) != len(temps):
+        raise PumpError(f"temperatures {temps!r} empty or repeated")
+    points = rail_ramp(vdd)
+    t_stop = points[-1][0] + 2 * RAIL_OFF
+    t_off = t_stop - RAIL_OFF
+    mid = round(vdd / 2, 4)
+    tags = [vco_lib.temperature_tag(t) for t in temps]
+
+    deck = head("rail flag thresholds on a slow vctrl ramp", header, netlist, run_dir)
+    deck += f"""* supplies, the bench buffers run from vdd_tb
+Vdd      vdd      0        {vdd}
+Vtb      vdd_tb   0        {vdd}
+
+* codes through kit buffers, en falls at the end, switches off
+Ven      en_s     0        pwl(0 {vdd} {t_off:.6e} {vdd} {t_off + T_CODE:.6e} 0)
+Xb_en    en_s  0 0 vdd_tb vdd_tb en     sky130_fd_sc_hd__buf_2
+Vlow     low_s    0        0
+Vhigh    high_s   0        {vdd}
+Xb_pr    low_s  0 0 vdd_tb vdd_tb preset sky130_fd_sc_hd__buf_2
+"""
+    for bit, value in enumerate(trim_bits(trim)):
+        deck += f"Xb_t{bit}    {'high_s' if value else 'low_s'} 0 0 vdd_tb vdd_tb trim{bit} sky130_fd_sc_hd__buf_2\n"
+    deck += f"""Xb_up    low_s  0 0 vdd_tb vdd_tb up     sky130_fd_sc_hd__buf_2
+Xb_upb   high_s 0 0 vdd_tb vdd_tb upb    sky130_fd_sc_hd__buf_2
+Xb_dn    low_s  0 0 vdd_tb vdd_tb dn     sky130_fd_sc_hd__buf_2
+Xb_dnb   high_s 0 0 vdd_tb vdd_tb dnb    sky130_fd_sc_hd__buf_2
+
+* pump, vctrl ramped through {RAIL_R / 1e3:g} kohm
+{bias_block("")}Xcp      vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail charge_pump
+Xsync    0 rail vdd_tb 0 0 vdd_tb vdd_tb sync sky130_fd_sc_hd__dfrtp_1
+Cw_rail  rail     0        1f
+Vramp    ramp_s   0        dc {mid} {pwl(points)}
+Rramp    ramp_s   vctrl    {RAIL_R:g}
+"""
+    supply = " + ".join(f"abs(@m.xcp.{name}.msky130_fd_pr__{model}[id])" for name, model in RAIL_SUPPLY)
+    paths = {}
+    deck += ".control\nset num_threads=1\n"
+    for temp, tag in zip(temps, tags):
+        wave = os.path.join(run_dir, f"rail_{tag}.txt")
+        current = os.path.join(run_dir, f"rail_supply_{tag}.txt")
+        paths[temp] = (wave, current)
+        deck += f"""option temp={temp:g}
+op
+let supply = {supply}
+wrdata {current} supply
+tran {T_CODE} {t_stop:.6e} 0 {RAIL_T_MAX}
+wrdata {wave} v(vctrl) v(rail)
+"""
+    deck += ".endc\n.end\n"
+    deck_path = os.path.join(run_dir, "rail.cir")
+    with open(deck_path, "w") as out:
+        out.write(deck)
+    for wave, current in paths.values():
+        for path in (wave, current):
+            if os.path.exists(path):
+                os.remove(path)
+    log = run_ngspice(deck_path)
+
+    ran = [float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
+    if sorted(set(ran)) != sorted(temps):
+        raise PumpError(f"analyses at {sorted(set(ran))} C, {temps} asked")
+    result = {}
+    for temp in temps:
+        wave, current = paths[temp]
+        times, (vctrl, rail) = read_columns(wave, 2)
+        if times[-1] < t_stop * (1 - 1e-6):
+            raise PumpError(f"{wave} ends at {times[-1]:.3e} s")
+        ramp = [k for k, t in enumerate(times) if t <= t_off]
+        found = rail_switching([times[k] for k in ramp], [vctrl[k] for k in ramp], [rail[k] for k in ramp], vdd)
+        if rail[-1] > 0.1 * vdd:
+            raise PumpError(f"rail {rail[-1]:.3f} V with en low at {temp:g} C")
+        found["supply"] = read_rail_supply(current)
+        result[temp] = found
+    return result
+
+
+def rail_figures(vdd, rail):
+    """The bench's figures of rail_thresholds' result, in printing order.
+
+    rail_low_v and rail_high_v are printed once for each switching point,
+    every temperature in order, and are judged; the top of the window is
+    given as its distance below vdd. The tagged copies, the hysteresis and
+    the supply follow for the record.
+    """
+    temps = sorted(rail)
+    if not temps:
+        raise PumpError("no rail thresholds")
+    figures = []
+    for temp in temps:
+        for edge in ("rising", "falling"):
+            figures.append(("rail_low_v", rail[temp]["low_" + edge]))
+            figures.append(("rail_high_v", vdd - rail[temp]["high_" + edge]))
+    for temp in temps:
+        tag = vco_lib.temperature_tag(temp)
+        points = rail[temp]
+        for edge in ("rising", "falling"):
+            figures.append((f"rail_low_{edge}_{tag}_v", points["low_" + edge]))
+            figures.append((f"rail_high_{edge}_{tag}_v", vdd - points["high_" + edge]))
+        figures.append((f"rail_low_hysteresis_{tag}_mv", (points["low_rising"] - points["low_falling"]) * 1e3))
+        figures.append((f"rail_high_hysteresis_{tag}_mv", (points["high_rising"] - points["high_falling"]) * 1e3))
+        figures.append((f"rail_supply_{tag}_ua", points["supply"] * 1e6))
+    if not all(math.isfinite(value) for _, value in figures):
+        raise PumpError(f"rail figures not all numbers: {figures!r}")
+    return figures
+
+
+# ============================================================================
 # Self-tests
 # ============================================================================
 def _expect_error(function, *args):
@@ -537,6 +736,69 @@ def self_test(scratch):
     assert abs(rising - (2 * T_SEGMENT + T_SETTLE + 0.25 * T_RAMP)) < 1e-15
     assert abs(falling - (3 * T_SEGMENT - 0.25 * T_RAMP)) < 1e-15
     assert pwl([(0.0, 0.0), (1e-9, 1.8)]) == "pwl(0.000000e+00 0.0000  1.000000e-09 1.8000)"
+
+    # rail ramp: slow legs of 0.18 V at 5 mV/us, two fast moves, back to the start
+    ramp = rail_ramp(1.8)
+    assert ramp[0] == (0.0, 0.36) and ramp[1] == (RAIL_START, 0.36)
+    assert [round(v, 4) for _, v in ramp[2:]] == [0.54, 1.26, 1.44, 1.26, 0.54, 0.36]
+    assert abs(ramp[-1][0] - (RAIL_START + 4 * 36e-6 + 2 * RAIL_MOVE)) < 1e-12, ramp[-1]
+    _expect_error(rail_ramp, 1.2)
+
+    # rail switching on a triangle: rail high below 0.44 / 0.46 and above 1.34 / 1.36
+    def flag(vctrls, low_fall, low_rise, high_rise, high_fall):
+        state, out = True, []
+        for k, v in enumerate(vctrls):
+            rising = k == 0 or v >= vctrls[k - 1]
+            if state and ((rising and low_rise <= v <= 1.0) or (not rising and v <= high_fall and v > 1.0)):
+                state = False
+            elif not state and ((rising and v >= high_rise) or (not rising and v <= low_fall)):
+                state = True
+            out.append(1.8 if state else 0.0)
+        return out
+    ts = [k * 1e-3 for k in range(2001)]
+    vs = [0.3 + 1.2 * min(t, 2.0 - t) for t in ts]
+    found = rail_switching(ts, vs, flag(vs, 0.44, 0.46, 1.36, 1.34), 1.8)
+    expected = {"low_rising": 0.46, "high_rising": 1.36, "high_falling": 1.34, "low_falling": 0.44}
+    assert set(found) == set(expected), found
+    assert all(abs(found[key] - value) < 2e-3 for key, value in expected.items()), found
+    found = rail_switching(ts, vs, flag(vs, 0.42, 0.47, 1.39, 1.31), 1.8)
+    assert abs(found["low_rising"] - 0.47) < 2e-3 and abs(found["low_falling"] - 0.42) < 2e-3, found
+    assert abs(found["high_rising"] - 1.39) < 2e-3 and abs(found["high_falling"] - 1.31) < 2e-3, found
+    good = flag(vs, 0.44, 0.46, 1.36, 1.34)
+    chatter = list(good)
+    middle = vs.index(max(v for v in vs if v < 1.0))
+    chatter[middle] = 1.8
+    _expect_error(rail_switching, ts, vs, chatter, 1.8)
+    stuck = [1.8 if v < 0.45 and t < 1.0 else 0.0 for t, v in zip(ts, vs)]
+    _expect_error(rail_switching, ts, vs, stuck, 1.8)
+    _expect_error(rail_switching, ts, vs, [1.8 - y for y in good], 1.8)
+    _expect_error(rail_switching, ts, vs[:-1], good, 1.8)
+
+    # rail figures: both ends at every temperature, the top below vdd
+    points = {"low_rising": 0.46, "low_falling": 0.44, "high_rising": 1.36, "high_falling": 1.34,
+              "supply": 3.5e-6}
+    figures = rail_figures(1.8, {125.0: dict(points, low_rising=0.47), -40.0: points})
+    judged = [(name, round(value, 6)) for name, value in figures if name in ("rail_low_v", "rail_high_v")]
+    assert judged == [("rail_low_v", 0.46), ("rail_high_v", 0.44), ("rail_low_v", 0.44), ("rail_high_v", 0.46),
+                      ("rail_low_v", 0.47), ("rail_high_v", 0.44), ("rail_low_v", 0.44),
+                      ("rail_high_v", 0.46)], judged
+    named = dict(figures)
+    assert abs(named["rail_low_hysteresis_125c_mv"] - 30.0) < 1e-9
+    assert abs(named["rail_high_hysteresis_m40c_mv"] - 20.0) < 1e-9
+    assert abs(named["rail_supply_m40c_ua"] - 3.5) < 1e-9
+    _expect_error(rail_figures, 1.8, {})
+    _expect_error(rail_figures, 1.8, {27.0: dict(points, supply=float("nan"))})
+
+    # supply file: good, garbled, empty, out of range, missing
+    supply = os.path.join(scratch, "supply.txt")
+    with open(supply, "w") as out:
+        out.write(" 0.00000000e+00  3.25e-06\n")
+    assert abs(read_rail_supply(supply) - 3.25e-6) < 1e-15
+    for text in (" 0 x\n", "", " 0 -3e-06\n", " 0 0.2\n"):
+        with open(supply, "w") as out:
+            out.write(text)
+        _expect_error(read_rail_supply, supply)
+    _expect_error(read_rail_supply, os.path.join(scratch, "absent_supply.txt"))
 
     # codes
     assert trim_bits(5) == [1, 0, 1, 0] and trim_bits(8) == [0, 0, 0, 1]

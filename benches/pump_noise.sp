@@ -72,6 +72,7 @@ Cw_ib    ib_cp    0        20f
 * Pump with vctrl held, its output current read as a voltage
 * ============================================================================
 Xcp      vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail charge_pump
+Crail    rail     0        2f   $ synchroniser input in pll_ctrl with its wire
 Vhold    vctrl    0        dc {vctrl} ac 1
 Hsense   sense    0        Vhold 1
 

@@ -78,6 +78,7 @@ Cw_ib    ib_cp    0        20f
 * ============================================================================
 Xpfd     vdd 0 en ref fb up upb dn dnb wide pfd
 Xcp      vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail charge_pump
+Crail    rail     0        2f   $ synchroniser input in pll_ctrl with its wire
 Xwl      wide 0 0 vdd_tb vdd_tb wide_l sky130_fd_sc_hd__inv_1
 Vhold    vctrl    0        {vctrl}
 

@@ -68,6 +68,7 @@ Cw_ib    ib_cp    0        20f
 * ============================================================================
 Xpfd     vdd 0 en_pfd ref fb up upb dn dnb wide pfd
 Xcp      vdd 0 en_cp preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp pump rail charge_pump
+Crail    rail     0        2f   $ synchroniser input in pll_ctrl with its wire
 Vm       pump     vctrl    0
 Xlf      vctrl    vtune    0 loop_filter
 XC3      vtune    0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14

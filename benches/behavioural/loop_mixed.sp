@@ -33,6 +33,7 @@ Vt3    trim3   0 0
 Xbias  vdd 0 en_bias ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var bias
 Xpfd   vdd 0 en_pfd ref fb up upb dn dnb wide pfd
 Xpump  vdd 0 en_cp preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail charge_pump
+Crail  rail 0 2f   $ synchroniser input in pll_ctrl with its wire
 Xlf    vctrl vtune 0 loop_filter
 Cvt    vtune 0 {c3}
 Xd1    ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
