@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* charge_pump.spice  --  current-steering charge pump with trimmed reference
+* charge_pump.spice  --  current-steering charge pump, trimmed reference, rail flag
 * ----------------------------------------------------------------------------
 
 * ============================================================================
@@ -207,10 +207,11 @@ XMtp    vctrl   prb     pmid    vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 a
 * of Vbe plus a copy of the bias current across resistors of the bias core's
 * width, so it holds over process, supply and temperature and does not follow
 * vdd. Each comparator is a pair in weak inversion with cross-coupled loads
-* 1.25 times the diodes, which gives 10 to 25 mV of hysteresis, then a
-* common-source stage to a CMOS level. vctrl sees one small gate in each and
-* no DC path. The flag takes about 0.4 us near its threshold, which the
-* two-flop synchroniser at 62.5 MHz does not mind.
+* 1.25 times the diodes, then a common-source stage to a CMOS level. The
+* hysteresis is 7 to 27 mV and the flag takes about 0.4 us near its threshold
+* (pump bench and hand decks, schematic, 2026-12-23), which a railed loop
+* outlasts by far. vctrl sees one small gate in each comparator, 2 to 4 fF in
+* all, and no DC path.
 
 * vlow, 0.45 V
 XMlr1   ve      pbias   vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ 1.1 uA into Q1 and Rla, L 4 keeps the copy ratio flat over temperature
@@ -224,11 +225,11 @@ XClow   vlow    vss     sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                
 XMlt    ls      pbias   vdd     vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ about 0.5 uA tail, slow is fine
 XMl1    la      vctrl   ls      ls  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ lvt in its own well for tail headroom at 0.45 V, small gate on vctrl
 XMl2    lb      vlow    ls      ls  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ matches Ml1
-XMl3    la      la      vss     vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ diode, weak inversion
-XMl4    la      lb      vss     vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.72 as=0.72 pd=5.58 ps=5.58               $ 1.25x the diode, hysteresis
-XMl5    lb      la      vss     vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.72 as=0.72 pd=5.58 ps=5.58               $ matches Ml4
-XMl6    lb      lb      vss     vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ matches Ml3
-XMl7    below_b la      vss     vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58               $ 4x Ml3, holds below_b low until the pair flips
+XMl3    la      la      vss     vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ diode, lvt keeps la under the pair's source at ff and 125 C
+XMl4    la      lb      vss     vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 ad=0.72 as=0.72 pd=5.58 ps=5.58           $ 1.25x the diode, hysteresis
+XMl5    lb      la      vss     vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 ad=0.72 as=0.72 pd=5.58 ps=5.58           $ matches Ml4
+XMl6    lb      lb      vss     vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ matches Ml3
+XMl7    below_b la      vss     vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58           $ 4x Ml3, holds below_b low until the pair flips
 XMl8    below_b pbias   vdd     vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ load, matches Mlt
 
 * above 3/4 of vdd, NMOS pair
