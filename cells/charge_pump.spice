@@ -208,10 +208,11 @@ XMtp    vctrl   prb     pmid    vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 a
 * width, so it holds over process, supply and temperature and does not follow
 * vdd. Each comparator is a pair in weak inversion with cross-coupled loads
 * 1.25 times the diodes, then a common-source stage to a CMOS level. The
-* hysteresis is 7 to 27 mV and the flag takes about 0.4 us near its threshold
-* (pump bench and hand decks, schematic, 2026-12-23), which a railed loop
-* outlasts by far. vctrl sees one small gate in each comparator, 2 to 4 fF in
-* all, and no DC path.
+* hysteresis is 7 to 26 mV (pump bench, schematic, signoff sim runs of
+* 2026-12-23) and the flag takes about 0.4 us near its threshold (hand deck,
+* schematic, 2026-12-23), which a railed loop outlasts by far. vctrl sees one
+* small gate in each comparator, 1.6 to 3.8 fF in all over the window (hand
+* deck, .ac at 1 MHz, schematic, 2026-12-23), and no DC path.
 
 * vlow, 0.45 V
 XMlr1   ve      pbias   vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ 1.1 uA into Q1 and Rla, L 4 keeps the copy ratio flat over temperature
