@@ -207,11 +207,11 @@ XMtp    vctrl   prb     pmid    vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 a
 * of Vbe plus a copy of the bias current across resistors of the bias core's
 * width, so it holds over process, supply and temperature and does not follow
 * vdd. Each comparator is a pair in weak inversion with cross-coupled loads
-* 1.25 times the diodes, then a common-source stage to a CMOS level. The
-* hysteresis is 7 to 26 mV (pump bench, schematic, signoff sim runs of
+* 1.1 times the diodes, then a common-source stage to a CMOS level. The
+* hysteresis is 10 to 40 mV (pump bench, schematic, signoff sim runs of
 * 2026-12-23) and the flag takes about 0.4 us near its threshold (hand deck,
 * schematic, 2026-12-23), which a railed loop outlasts by far. vctrl sees one
-* small gate in each comparator, 1.6 to 3.8 fF in all over the window (hand
+* small gate in each comparator, 2.5 to 6.1 fF in all over the window (hand
 * deck, .ac at 1 MHz, schematic, 2026-12-23), and no DC path.
 
 * vlow, 0.45 V
@@ -224,24 +224,24 @@ XClow   vlow    vss     sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                
 
 * below 0.45 V, PMOS pair in its own well
 XMlt    ls      pbias   vdd     vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ about 0.5 uA tail, slow is fine
-XMl1    la      vctrl   ls      ls  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ lvt in its own well for tail headroom at 0.45 V, small gate on vctrl
-XMl2    lb      vlow    ls      ls  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ matches Ml1
-XMl3    la      la      vss     vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ diode, lvt keeps la under the pair's source at ff and 125 C
-XMl4    la      lb      vss     vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 ad=0.72 as=0.72 pd=5.58 ps=5.58           $ 1.25x the diode, hysteresis
-XMl5    lb      la      vss     vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 ad=0.72 as=0.72 pd=5.58 ps=5.58           $ matches Ml4
-XMl6    lb      lb      vss     vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ matches Ml3
-XMl7    below_b la      vss     vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58           $ 4x Ml3, holds below_b low until the pair flips
+XMl1    la      vctrl   ls      ls  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ own well keeps the body effect off for tail headroom at 0.45 V, L 1 for offset
+XMl2    lb      vlow    ls      ls  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ matches Ml1
+XMl3    la      la      vss     vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ diode, lvt keeps la under the pair's source at ff and 125 C, 16 um2 for offset
+XMl4    la      lb      vss     vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=4 ad=1.28 as=1.28 pd=9.38 ps=9.38           $ 1.1x the diode, hysteresis
+XMl5    lb      la      vss     vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=4 ad=1.28 as=1.28 pd=9.38 ps=9.38           $ matches Ml4
+XMl6    lb      lb      vss     vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ matches Ml3
+XMl7    below_b la      vss     vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58           $ 4x Ml3 in W/L, holds below_b low until the pair flips
 XMl8    below_b pbias   vdd     vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ load, matches Mlt
 
 * above 3/4 of vdd, NMOS pair
 XMht    hs      ib_cp   vss     vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.14 as=0.14 pd=1.58 ps=1.58               $ about 0.5 uA tail from the ib_cp line
-XMh1    ha      vctrl   hs      vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ small gate on vctrl, weak inversion
-XMh2    hb      d3      hs      vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ matches Mh1
-XMh3    ha      ha      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ diode, lvt leaves the pair drain headroom at 1.26 V
-XMh4    ha      hb      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.72 as=0.72 pd=5.58 ps=5.58           $ 1.25x the diode, hysteresis
-XMh5    hb      ha      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.72 as=0.72 pd=5.58 ps=5.58           $ matches Mh4
-XMh6    hb      hb      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ matches Mh3
-XMh7    above   ha      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58           $ 4x Mh3, holds above low until the pair flips
+XMh1    ha      vctrl   hs      vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ small gate on vctrl, weak inversion, L 1 for offset
+XMh2    hb      d3      hs      vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ matches Mh1
+XMh3    ha      ha      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ diode, lvt leaves the pair drain headroom at 1.26 V, 16 um2 for offset
+XMh4    ha      hb      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=4 ad=1.28 as=1.28 pd=9.38 ps=9.38           $ 1.1x the diode, hysteresis
+XMh5    hb      ha      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=4 ad=1.28 as=1.28 pd=9.38 ps=9.38           $ matches Mh4
+XMh6    hb      hb      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ matches Mh3
+XMh7    above   ha      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58           $ 4x Mh3 in W/L, holds above low until the pair flips
 XMh8    above   ib_cp   vss     vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.14 as=0.14 pd=1.58 ps=1.58               $ load, matches Mht
 
 * flag, low while en is low
