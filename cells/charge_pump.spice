@@ -208,7 +208,7 @@ XMtp    vctrl   prb     pmid    vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 a
 * width, so it holds over process, supply and temperature and does not follow
 * vdd. Each comparator is a pair in weak inversion with cross-coupled loads
 * 1.1 times the diodes, then a common-source stage to a CMOS level. The
-* hysteresis is 10 to 40 mV (pump bench, schematic, signoff sim runs of
+* hysteresis is 11 to 38 mV (pump bench, schematic, signoff sim runs of
 * 2026-12-23) and the flag takes about 0.4 us near its threshold (hand deck,
 * schematic, 2026-12-23), which a railed loop outlasts by far. vctrl sees one
 * small gate in each comparator, 2.5 to 6.1 fF in all over the window (hand
