@@ -401,3 +401,94 @@ signoff/pending.
      - README section 4 records the core-minutes of CI's bench runs, its
        processor time and its wall time from the clean-clone run; an
        overrun stands in signoff/pending as ci_time.
+
+5 Review of the calibration
+===========================
+
+The repaired design was read again with the loop's self-calibration in view:
+the band search, the taps that the search counts against, and the lock
+detector that ends it. The table below keeps each finding with its fix and
+the bench, case or run that now covers it. The figures are in the datasheet,
+from the clean-clone CI run it names, and what is still unmet stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 26
+     - The varactor taps started from 0 V at en_vco and settled through all
+       five count windows (+34, +38, +12, +3 and +1 MHz at typical against
+       a 12.5 MHz half-count), so the search judged bands on a tuning map
+       the chip does not have yet, and every restart repeated it.
+     - high
+     - pll_ctrl raises precharge for the 20 clk cycles of PRESET on every
+       path into a search or a manual lock. While it is high, vt2 and vt3 are
+       driven from replica-matched followers of the tap string, the string's
+       own nodes carry no capacitor, and the tap regulator gets a start-up
+       input pair and tail. The followers let go at the end of PRESET, so
+       their offsets do not hold the taps through the search.
+     - startup.window_error_mhz, a row of the project's own (at most 3 MHz):
+       the start-up bench starts bias and oscillator at the sequencer's
+       timing at every corner and at -40 and 125 C, records the taps with
+       the tank at rest and counts the oscillator with the taps held at each
+       window's mean. The model bench measures the frequency error against
+       time after en_vco at its corner, and loopsim's cold start (lock_time)
+       runs with it. On the cell without precharge the same record made
+       loopsim's cold start raise fail at band 8 at typical (SWARQ design
+       failures, section 1.106).
+   * - 27
+     - vt2 was taken halfway between vt3 and vt1 and followed the pfet
+       threshold by only 38 %, so pair 2 took nearly the whole swing and its
+       varactors came within 8 mV of inversion at the top of the window at
+       ff, 1.89 V and 125 C.
+     - high
+     - See the inversion_margin row in signoff/pending for the attempt made
+       here and its figures.
+     - inversion_margin at every corner and at -40 and 125 C with 1.71 V and
+       the corner's supply, judged with the taps of the worst of 20
+       mismatch samples of the tap network (vco bench). The pfdcp bench's
+       held_crossover and held_phase_margin (rows of the project's own with
+       the specification's limits) judge the band picked at -40 C after a
+       swing to 125 C and back, and held_reach counts swings whose band
+       cannot reach 4.0 GHz. The logic case of a held band that loses 4.0
+       GHz shows the relock. Pushing is judged at -40 and 125 C as well.
+   * - 28
+     - A loop railed a few MHz short of the target gave clean runs between
+       slips, so it was declared locked, the second-attempt flag was
+       cleared, and fail never rose.
+     - medium
+     - Two comparators in the charge pump flag vctrl below 0.45 V or above
+       vdd - 0.45 V (rail, synchronised into clk). A rail sample blocks the
+       clean run and counts as a wide sample in LOCKED. An attempt counts as
+       successful only once its lock has lasted ACQUIRE_WINDOW, so the
+       second-attempt flag survives any shorter lock.
+     - rail_low and rail_high in the pump bench (0.40 to 0.50 V at the
+       corner and at -40 and 125 C). Logic cases with vctrl railed 2 and
+       4.7 MHz short of the target and with bands that reach 4.0 GHz only
+       past the window, with and without auto_relock: fail code 3 within
+       twice the time-out and locked never asserted. The search testbench
+       checks the attempt rule and the rail bit of STATUS.
+   * - 29
+     - Quadrature reached 5.91 deg at ss, 1.71 V and -40 C, outside CI,
+       and 3 of 20 samples at ff, 1.89 V, -40 C with high R and C gave no
+       value.
+     - high
+     - See SWARQ design failures, sections 1.104 and 1.105.
+     - quadrature_cold, a row of the project's own with the specification's
+       3 deg: the quadrature bench runs its 20 samples at -40 C as well at
+       the slow corner, in CI.
+   * - 32
+     - A count check in the lock rule cannot see a loop railed 2 MHz short
+       (a half-count is 12.5 MHz), and a fresh window would take the worst
+       cold start past 20 us.
+     - medium
+     - No count in the lock rule; the rail flag of finding 28 instead.
+     - The logic cases of finding 28, and lock_time as the latest of eight
+       loopsim cold starts whose divider starts at eight equal steps of its
+       period, at every corner.
