@@ -93,8 +93,8 @@ Xrbn3    vb_var bn3    vss    sky130_fd_pr__res_high_po w=0.35 l=99.5   $ 100 ko
 XMrtail   rtail  ib_vco vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ 3.5 uA, 1/28 of the tail diode
 XMria     ro     rref   rtail  vss    sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long for offset
 XMrib     rob    rfb    rtail  vss    sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches XMria
-XMrla     ro     rob    vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mirror load
-XMrlb     rob    rob    vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches XMrla
+XMrla     ro     rob    vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2   $ mirror load, wide for the 56 uA start-up tail
+XMrlb     rob    rob    vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2   $ matches XMrla
 XMroff    ro     en     vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ holds the pass off with en low
 XMrpass   vt1    ro     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32   $ 21 uA, wide because ro cannot fall below about 0.45 V at ss and -40 C
 Xcrc     ro     vt1    sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5   $ 3 pF Miller, splits the poles of ro and vt1
@@ -110,13 +110,70 @@ XMrsink   rg     ib_vco vss    vss    sky130_fd_pr__nfet_01v8 w=1.7 l=0.5 nf=1 a
 * tap string
 XMcn      cd     ib_vco vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ 2.9 uA, rises with temperature
 XMcd      cd     cd     vt1    vt1    sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ long for output resistance
-XMcs      vt3    cd     vt1    vt1    sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lifts vt3 off the replica
-Xrsa     vt1    vt2    vss    sky130_fd_pr__res_high_po w=0.35 l=100.5   $ 101 kohm
-Xrsb     vt2    vt3    vss    sky130_fd_pr__res_high_po w=0.35 l=98.5    $ 99 kohm, vt2 halfway from vt3 to vt1 takes half of its shift
-Xrsc     vt3    rg     vss    sky130_fd_pr__res_high_po w=0.35 l=44.4    $ 45 kohm, vt3 0.80 V at typical, 0.72 V at ss -40 C, 0.94 V at ff 125 C
+XMcs      vt3s   cd     vt1    vt1    sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lifts vt3 off the replica
+Xrsa     vt1    vt2s   vss    sky130_fd_pr__res_high_po w=0.35 l=100.5   $ 101 kohm
+Xrsb     vt2s   vt3s   vss    sky130_fd_pr__res_high_po w=0.35 l=98.5    $ 99 kohm, vt2 halfway from vt3 to vt1 takes half of its shift
+Xrsc     vt3s   rg     vss    sky130_fd_pr__res_high_po w=0.35 l=44.4    $ 45 kohm, vt3 0.80 V at typical, 0.72 V at ss -40 C, 0.94 V at ff 125 C
 Xcdt1    vt1    vss    sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=5   $ 10 pF, 20 x pair 1's varactors, holds vt1 against vtune
 Xcdt2    vt2    vss    sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=5   $ 10 pF, holds vt2 against vtune
 Xcdt3    vt3    vss    sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=20  $ 40 pF, 10 x pair 3's varactors, holds vt3 against vtune
+
+* string to taps
+* The string's nodes vt2s and vt3s carry no capacitor, so they settle within
+* nanoseconds of vt1. Outside PRESET they join the taps through these gates,
+* which carry no DC current.
+XMt2n     vt2s   prb    vt2    vss    sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ a few kohm beside the string's 50 kohm
+XMt2p     vt2s   precharge vt2 vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ carries the gate at 1.1 to 1.5 V
+XMt3n     vt3s   prb    vt3    vss    sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ carries the gate at 0.7 to 1.0 V
+XMt3p     vt3s   precharge vt3 vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches XMt2p
+
+* ============================================================================
+* Tap precharge
+* ============================================================================
+* In PRESET alone (320 ns) vt2 and vt3 are driven from copies of vt2s and
+* vt3s, and the regulator gets a start-up tail, so every tap is within a few
+* millivolts before the first count window. Each follower's gate comes from
+* a diode of its own kind at its own current density, sitting on the string
+* node, so the two gate-source voltages cancel. The diode's current is taken
+* back out of the string node (or put back in) by a matched copy. With
+* precharge low every part of this is off and draws nothing.
+XMpinvp   prb    precharge vdd  vdd    sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum inverter
+XMpinvn   prb    precharge vss  vss    sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ minimum inverter
+
+* regulator start-up tail
+* A second, wider input pair with its own tail joins the regulator in PRESET,
+* because the pair of 2 um cannot carry more current at a 0.9 V input.
+XMra2     ro     rref   rt2    vss    sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2   $ lvt, so it conducts while vb_var is still rising
+XMrb2     rob    rfb    rt2    vss    sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2   $ matches XMra2
+XMrbs     rt2    precharge rbt vss    sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ switch
+XMrbt     rbt    ib_vco vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16   $ 56 uA, 17 times the tail for a 19 V/us Miller slew of vt1
+
+* pfet bias from vdd, 3.5 uA a unit
+XMpbn     pbs    ib_vco vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ 3.5 uA, as XMrtail
+XMpbs     pp     precharge pbs  vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch
+XMpbd     pp     pp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ diode of the unit
+XMpbu     pp     precharge vdd  vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ parks pp at vdd, all units off
+
+* vt3, nfet follower from vdd
+XMx3p     x3     pp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ one unit into the diode
+XMd3      x3     x3     d3s    vss    sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 1.75 uA/um like XMf3, lvt for gate headroom at ss -40 C and 1.71 V
+XMd3s     d3s    precharge vt3s vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ parts the lvt diode from vt3s, whose leakage at Vgs 0 lifted the taps when off
+XMc3n     c3s    ib_vco vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ takes the diode's 3.5 uA back out of vt3s
+XMc3s     vt3s   precharge c3s  vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch
+XMf3      vdd    x3     vt3    vss    sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=29   $ 100 uA, about 1.5 mS, 27 ns on vt3's 44 pF
+XMb3n     b3s    ib_vco vss    vss    sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2   $ 100 uA, the tail diode's copy
+XMb3s     vt3    precharge b3s  vss    sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ switch
+XMx3off   x3     prb    vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ holds the follower off
+
+* vt2, pfet follower to vss
+XMd2      g2     g2     d2s    d2s    sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 1.75 uA/um like XMf2, lvt for sink headroom at ss -40 C
+XMd2s     d2s    prb    vt2s   vdd    sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ parts the lvt diode from vt2s, as XMd3s
+XMg2n     g2s    ib_vco vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ 3.5 uA through the diode
+XMg2s     g2     precharge g2s  vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch
+XMc2p     vt2s   pp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ puts the diode's 3.5 uA back into vt2s
+XMf2      vss    g2     vt2    vt2    sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=14   $ 49 uA, about 0.8 mS, 15 ns on vt2's 12 pF
+XMb2p     vt2    pp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14   $ 49 uA pull-up, slews vt2 at 4 V/us
+XMg2off   g2     precharge vdd  vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ holds the follower off
 
 * ============================================================================
 * Varactor pairs
