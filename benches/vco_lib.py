@@ -207,7 +207,7 @@ def vco_ports_and_devices(netlist):
 def top_net(net, ports):
     """A vco net as the testbench names it."""
     if net in ports:
-        return "0" if net == "vss" else net
+        return "0" if net in ("vss", "precharge") else net   # the bench ties precharge low
     return "xvco." + net
 
 
