@@ -122,58 +122,83 @@ Xcdt3    vt3    vss    sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=20  $ 40 pF,
 * The string's nodes vt2s and vt3s carry no capacitor, so they settle within
 * nanoseconds of vt1. Outside PRESET they join the taps through these gates,
 * which carry no DC current.
-XMt2n     vt2s   prb    vt2    vss    sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ a few kohm beside the string's 50 kohm
-XMt2p     vt2s   precharge vt2 vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ carries the gate at 1.1 to 1.5 V
-XMt3n     vt3s   prb    vt3    vss    sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ carries the gate at 0.7 to 1.0 V
-XMt3p     vt3s   precharge vt3 vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches XMt2p
+XMt2n     vt2s   pcb    vt2    vss    sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ a few kohm beside the string's 50 kohm
+XMt2p     vt2s   pc     vt2    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ carries the gate at 1.1 to 1.5 V
+XMt3n     vt3s   pcb    vt3    vss    sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ carries the gate at 0.7 to 1.0 V
+XMt3p     vt3s   pc     vt3    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches XMt2p
 
 * ============================================================================
 * Tap precharge
 * ============================================================================
-* In PRESET alone (320 ns) vt2 and vt3 are driven from copies of vt2s and
-* vt3s, and the regulator gets a start-up tail, so every tap is within a few
-* millivolts before the first count window. Each follower's gate comes from
+* In PRESET and while the start-up timer runs, vt2 and vt3 are driven from
+* copies of vt2s and vt3s and the regulator gets a start-up tail, so every
+* tap is within a few millivolts early in the first count window. Each follower's gate comes from
 * a diode of its own kind at its own current density, sitting on the string
 * node, so the two gate-source voltages cancel. The diode's current is taken
 * back out of the string node (or put back in) by a matched copy. With
 * precharge low every part of this is off and draws nothing.
-XMpinvp   prb    precharge vdd  vdd    sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum inverter
-XMpinvn   prb    precharge vss  vss    sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ minimum inverter
+XMpinvp   pc     pcb    vdd    vdd    sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum inverter
+XMpinvn   pc     pcb    vss    vss    sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ minimum inverter
+
+* start-up timer
+* vb_var reaches its value 0.2 to 0.6 us after en_vco, later than PRESET's
+* end at cold and at slow, and vt1 follows it. The timer holds the precharge
+* on from en for about 0.8 us at typical and longer at slow, so the taps
+* are released inside the first count window from values a few millivolts
+* off. precharge alone still runs it on a restart with en held high.
+XMsu      sr     enb    vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ feeds the timer with en high only
+Xrst      sr     st     vss    sky130_fd_pr__res_high_po w=0.35 l=392    $ 400 kohm, with Xcst 1.2 us
+Xcst      st     vss    sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5   $ 3 pF
+XMsr      st     enb    vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ empties the timer with en low
+XMslp     sl     st     vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ long, little crowbar current on the slow input
+XMsln     sl     st     vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ matches XMslp
+
+* pcb = not (precharge or (en and sl))
+XMap1     pa     precharge vdd  vdd    sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum gate
+XMap2     pcb    en     pa     vdd    sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum gate
+XMap3     pcb    sl     pa     vdd    sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum gate
+XMan1     pcb    precharge vss  vss    sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ minimum gate
+XMan2     pcb    en     an     vss    sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ minimum gate
+XMan3     an     sl     vss    vss    sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ minimum gate
 
 * regulator start-up tail
 * A second, wider input pair with its own tail joins the regulator in PRESET,
-* because the pair of 2 um cannot carry more current at a 0.9 V input.
-XMra2     ro     rref   rt2    vss    sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2   $ lvt, so it conducts while vb_var is still rising
-XMrb2     rob    rfb    rt2    vss    sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2   $ matches XMra2
-XMrbs     rt2    precharge rbt vss    sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ switch
+* because the pair of 2 um cannot carry more current at a 0.9 V input. Its
+* sources are degenerated, so it adds slew current with less gain and the
+* loop's crossover stays further below the pole at vt1.
+XMra2     ro     rref   ra2s   vss    sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2   $ lvt, so it conducts while vb_var is still rising
+XMrb2     rob    rfb    rb2s   vss    sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2   $ matches XMra2
+Xrda     ra2s   rt2    vss    sky130_fd_pr__res_high_po w=0.35 l=1.96  $ 2 kohm, half of the pair's gm, 0.06 V at 28 uA
+Xrdb     rb2s   rt2    vss    sky130_fd_pr__res_high_po w=0.35 l=1.96  $ matches Xrda
+XMrbs     rt2    pc     rbt    vss    sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ switch
 XMrbt     rbt    ib_vco vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16   $ 56 uA, 17 times the tail for a 19 V/us Miller slew of vt1
 
 * pfet bias from vdd, 3.5 uA a unit
 XMpbn     pbs    ib_vco vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ 3.5 uA, as XMrtail
-XMpbs     pp     precharge pbs  vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch
+XMpbs     pp     pc     pbs    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch
 XMpbd     pp     pp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ diode of the unit
-XMpbu     pp     precharge vdd  vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ parks pp at vdd, all units off
+XMpbu     pp     pc     vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ parks pp at vdd, all units off
 
 * vt3, nfet follower from vdd
 XMx3p     x3     pp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ one unit into the diode
 XMd3      x3     x3     d3s    vss    sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 1.75 uA/um like XMf3, lvt for gate headroom at ss -40 C and 1.71 V
-XMd3s     d3s    precharge vt3s vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ parts the lvt diode from vt3s, whose leakage at Vgs 0 lifted the taps when off
+XMd3s     d3s    pc     vt3s   vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ parts the lvt diode from vt3s, whose leakage at Vgs 0 lifted the taps when off
 XMc3n     c3s    ib_vco vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ takes the diode's 3.5 uA back out of vt3s
-XMc3s     vt3s   precharge c3s  vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch
+XMc3s     vt3s   pc     c3s    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch
 XMf3      vdd    x3     vt3    vss    sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=29   $ 100 uA, about 1.5 mS, 27 ns on vt3's 44 pF
 XMb3n     b3s    ib_vco vss    vss    sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2   $ 100 uA, the tail diode's copy
-XMb3s     vt3    precharge b3s  vss    sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ switch
-XMx3off   x3     prb    vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ holds the follower off
+XMb3s     vt3    pc     b3s    vss    sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ switch
+XMx3off   x3     pcb    vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ holds the follower off
 
 * vt2, pfet follower to vss
-XMd2      g2     g2     d2s    d2s    sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 1.75 uA/um like XMf2, lvt for sink headroom at ss -40 C
-XMd2s     d2s    prb    vt2s   vdd    sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ parts the lvt diode from vt2s, as XMd3s
+XMd2      g2     g2     d2s    d2s    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 1.75 uA/um like XMf2, lvt for sink headroom at ss -40 C, long against the drain voltage it does not share with XMf2
+XMd2s     d2s    pcb    vt2s   vdd    sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ parts the lvt diode from vt2s, as XMd3s
 XMg2n     g2s    ib_vco vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ 3.5 uA through the diode
-XMg2s     g2     precharge g2s  vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch
+XMg2s     g2     pc     g2s    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch
 XMc2p     vt2s   pp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ puts the diode's 3.5 uA back into vt2s
-XMf2      vss    g2     vt2    vt2    sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=14   $ 49 uA, about 0.8 mS, 15 ns on vt2's 12 pF
+XMf2      vss    g2     vt2    vt2    sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=14   $ 49 uA, about 0.8 mS, 15 ns on vt2's 12 pF
 XMb2p     vt2    pp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14   $ 49 uA pull-up, slews vt2 at 4 V/us
-XMg2off   g2     precharge vdd  vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ holds the follower off
+XMg2off   g2     pc     vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ holds the follower off
 
 * ============================================================================
 * Varactor pairs
