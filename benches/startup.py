@@ -18,9 +18,11 @@ TEMPS = (-40.0, 125.0)
 TAPS  = ("vt1", "vt2", "vt3")
 
 # The taps' run keeps the tank at rest, since a 15 us oscillating run would
-# take hours. The varactor gates draw no DC current and their bias resistors
-# carry none, so the swing moves the taps only through the varactors'
-# nonlinear charge, which averages out at the gate and not at the tap.
+# take hours. This is faithful because the swing reaches the taps only
+# through the coupling capacitors and the varactor gates, which pass no DC
+# current, so the 2 to 10 kohm gate resistors carry none and each tap's DC
+# is the same with the tank at rest or swinging. The regulator, replica and
+# string see the tank only through vdd, which the deck holds.
 
 
 def log(message):

@@ -120,8 +120,8 @@ Xcdt3    vt3    vss    sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=20  $ 40 pF,
 
 * string to taps
 * The string's nodes vt2s and vt3s carry no capacitor, so they settle within
-* nanoseconds of vt1. Outside PRESET they join the taps through these gates,
-* which carry no DC current.
+* nanoseconds of vt1. Outside the precharge they join the taps through these
+* gates, which carry no DC current.
 XMt2n     vt2s   pcb    vt2    vss    sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ a few kohm beside the string's 50 kohm
 XMt2p     vt2s   pc     vt2    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ carries the gate at 1.1 to 1.5 V
 XMt3n     vt3s   pcb    vt3    vss    sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ carries the gate at 0.7 to 1.0 V
@@ -130,13 +130,13 @@ XMt3p     vt3s   pc     vt3    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad
 * ============================================================================
 * Tap precharge
 * ============================================================================
-* In PRESET and while the start-up timer runs, vt2 and vt3 are driven from
-* copies of vt2s and vt3s and the regulator gets a start-up tail, so every
-* tap is within a few millivolts early in the first count window. Each follower's gate comes from
-* a diode of its own kind at its own current density, sitting on the string
-* node, so the two gate-source voltages cancel. The diode's current is taken
-* back out of the string node (or put back in) by a matched copy. With
-* precharge low every part of this is off and draws nothing.
+* In PRESET and while the start-up timer runs (pc high), vt2 and vt3 are
+* driven from copies of vt2s and vt3s and the regulator gets a start-up tail.
+* Each follower's gate comes from a diode of its own kind at its own current
+* density, sitting on the string node, so the two gate-source voltages
+* cancel. The diode's current is taken back out of the string node (or put
+* back in) by a matched copy. With pc low every part of this is off and
+* draws nothing.
 XMpinvp   pc     pcb    vdd    vdd    sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum inverter
 XMpinvn   pc     pcb    vss    vss    sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ minimum inverter
 
