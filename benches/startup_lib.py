@@ -23,14 +23,16 @@ BenchError = spice.BenchError
 # Sequencer timing
 # ============================================================================
 # From an Icarus trace of rtl/pll_ctrl.sv with fbc at 62.5 MHz: en_vco rises
-# 32 clk cycles after en_bias, precharge is high for the 20 cycles of PRESET,
+# BIAS_CYCLES clk cycles after en_bias, precharge is high for the 20 cycles of PRESET,
 # and the rising counter's enable, two fbc flops behind window_en, is high
 # from 451 ns to 3,011 ns after en_vco. The handshake returned 5 cycles after
 # each window, so the next window opens 174 cycles (2.784 us) later.
 CLK          = 16e-9
 T_BIAS       = 100e-9                  # en_bias rises in the deck
-T_VCO        = T_BIAS + 32 * CLK       # en_vco and precharge
-T_RELEASE    = T_VCO + 20 * CLK        # precharge falls
+BIAS_CYCLES  = 96                      # pll_ctrl's BIAS state, checked by the self-test
+PRESET_CYCLES = 20                     # pll_ctrl's OSC_START_CYCLES
+T_VCO        = T_BIAS + BIAS_CYCLES * CLK     # en_vco and precharge
+T_RELEASE    = T_VCO + PRESET_CYCLES * CLK    # precharge falls
 WINDOW_OPEN  = 451e-9                  # first window, after en_vco
 WINDOW_SPAN  = 160 * CLK
 WINDOW_PITCH = 174 * CLK
@@ -202,7 +204,7 @@ def error_record(run_dir, header, netlist, vdd):
     """Relative frequency error of band 8 against time after en_vco, at mid control.
 
     The bias and oscillator start at the sequencer's timing (en_bias, then
-    en_vco and precharge 32 clk cycles later, precharge for 20 cycles), with
+    en_vco and precharge BIAS_CYCLES clk cycles later, precharge for 20 cycles), with
     the tank at rest, and the taps and vb_var are recorded from en_vco to the
     end of the fifth count window. The error is the sum of each net's
     deviation from its settled value times its pull on the frequency, from
@@ -242,6 +244,12 @@ def self_test():
             failures.append(text)
         except BenchError:
             pass
+
+    # the sequencer's state lengths, as the RTL sets them
+    with open(os.path.join(HERE, "..", "rtl", "pll_ctrl.sv")) as source:
+        rtl = source.read()
+    for name, cycles in (("BIAS_CYCLES", BIAS_CYCLES), ("OSC_START_CYCLES", PRESET_CYCLES)):
+        expect(f"{name} = 12'd{cycles};" in " ".join(rtl.split()), f"{name} of pll_ctrl is {cycles}")
 
     # window times against the sequencer's cycle counts
     spans = windows()

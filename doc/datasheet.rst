@@ -148,7 +148,7 @@ STATE reads the values given in the following table.
 Value  State
 =====  ===========================================
 0      OFF (start low, then 32 cycles)
-1      BIAS (32 cycles)
+1      BIAS (96 cycles)
 2      PRESET (band 8, 20 cycles)
 3      SETTLE (8 cycles)
 4      COUNT

@@ -361,14 +361,15 @@ void coldstart_phases()
 }
 
 // A bias that starts off runs nothing until en_bias has been low for its
-// discharge time; a restart holds en_bias low for 32 clk cycles (0.512 us)
+// discharge time; a restart holds en_bias low for 32 clk cycles (0.512 us),
+// and BIAS lasts 96 cycles (1.536 us) before the oscillator runs
 bool bias_after_restart(const Params& params, const LoopSetup& setup)
 {
     Loop loop(params, setup);
     loop.run_until(1e-6);
     check::that(!loop.running(), "no oscillator before the restart");
     loop.logic().write(reg::control, 0x0B);
-    loop.run_until(2.5e-6);
+    loop.run_until(3.5e-6);
     return loop.bias_on() && loop.running();
 }
 
@@ -377,8 +378,8 @@ void bias_kick()
     Params params = read_params(check::synthetic);
     LoopSetup healthy;
     Loop loop(params, healthy);
-    loop.run_until(1e-6);
-    check::that(loop.bias_on() && loop.running(), "a healthy bias runs the oscillator 1 us after reset");
+    loop.run_until(2e-6);
+    check::that(loop.bias_on() && loop.running(), "a healthy bias runs the oscillator 2 us after reset");
 
     LoopSetup stuck;
     stuck.bias_starts_off = true;

@@ -45,7 +45,7 @@ module pll_ctrl (
   } state_t;
 
   localparam logic [11:0] DISCHARGE_CYCLES = 12'd32;
-  localparam logic [11:0] BIAS_CYCLES      = 12'd32;
+  localparam logic [11:0] BIAS_CYCLES      = 12'd96;   // vb_var at ss and -40 C needs 1.0 to 1.2 us
   localparam logic [11:0] OSC_START_CYCLES = 12'd20;
   localparam logic [11:0] SETTLE_CYCLES    = 12'd8;
   localparam logic [11:0] HANDSHAKE_CYCLES = 12'd16;

@@ -275,9 +275,10 @@ module pll_ctrl_search_tb;
     read_count(count);
     expect_equal("last count, band 8, within 2 of 317", (count >= 315 && count <= 319), 1);
     $display("cold start lock at %0.2f us", (lock_time - 100) / 1000.0);
-    expect_equal("cold start lock within 16 us", lock_time < 16100, 1);
+    // 16 us before BIAS grew from 32 to 96 cycles (1.024 us more)
+    expect_equal("cold start lock within 17.1 us", lock_time < 17124, 1);
 
-    expect_equal("en_bias to en_vco, cycles", int'((vco_rise - bias_rise) / 16), 32);
+    expect_equal("en_bias to en_vco, cycles", int'((vco_rise - bias_rise) / 16), 96);
     // The enable pins are registered and follow the state by one cycle
     expect_equal("en_vco to first window, cycles", int'((window_rise - vco_rise) / 16), 27);
 
@@ -370,7 +371,7 @@ module pll_ctrl_search_tb;
     apb_write(6'h00, 8'h0B);
     @(posedge en_vco) #1;
     expect_equal("restart holds en_bias low, cycles", cycles_between(bias_fall_last, bias_rise_last), 32);
-    expect_equal("en_bias to en_vco after restart, cycles", cycles_between(bias_rise_last, vco_rise_last), 32);
+    expect_equal("en_bias to en_vco after restart, cycles", cycles_between(bias_rise_last, vco_rise_last), 96);
     wait_for_end(3000);
     expect_equal("locked after the bias restart", locked, 1);
 

@@ -52,7 +52,7 @@ The STATE register reads the following values.
 | Value | State | Value | State |
 |---|---|---|---|
 | 0 | OFF (start low, then 32 cycles) | 5 | HANDSHAKE (16-cycle time-out) |
-| 1 | BIAS (32 cycles) | 6 | DECIDE |
+| 1 | BIAS (96 cycles, 1.54 us, for vb_var at ss and -40 C) | 6 | DECIDE |
 | 2 | PRESET (band 8, vctrl preset, precharge, 20 cycles) | 7 | ACQUIRE (pump on, ACQUIRE_WINDOW time-out) |
 | 3 | SETTLE (8 cycles) | 8 | LOCKED (lasting after ACQUIRE_WINDOW) |
 | 4 | COUNT | 9 | FAIL (held until restart) |
