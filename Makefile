@@ -36,7 +36,7 @@ build/bin/meas-tests: $(MEAS_TESTS) $(MEAS_LIB) $(MEAS_HDRS)
 
 test: build/bin/meas-tests
 	build/bin/meas-tests
-	$(MAKE) --no-print-directory lint tb-reset tb-search model-test spice-test loop-test model-bench-test vco-test pump-test pfdcp-test bias-test datasheet-test flow-test crossings-test
+	$(MAKE) --no-print-directory lint tb-reset tb-search model-test spice-test loop-test model-bench-test vco-test pump-test pfdcp-test bias-test datasheet-test flow-test crossings-test quadrature-test
 
 # ---------------------------------------------------------------------------
 # Sizing tables
@@ -126,10 +126,13 @@ model-speed: build/bin/loopsim
 # Shared ngspice runner and plain decks
 # ---------------------------------------------------------------------------
 
-.PHONY: spice-test
+.PHONY: spice-test quadrature-test
 
 spice-test:
 	$(PYTHON) benches/spice.py
+
+quadrature-test:
+	$(PYTHON) benches/quadrature.py --self-test
 
 # ---------------------------------------------------------------------------
 # Loop bench fits

@@ -21,11 +21,24 @@ import vco_lib  # noqa: E402
 # ============================================================================
 # Differential peak amplitude and common mode at the tank nodes, div_quad and
 # its loads attached, interpolated to 4.0 GHz between the nearest bands at
-# mid control. Made by 'quadrature.py --tank' at each corner (schematic).
+# mid control. Made by 'quadrature.py --tank' at each corner: the locked
+# corners from the schematic, the crossings (signoff/crossings) and the slow
+# corner at -40 C with div_quad extracted.
 TANK = {
-    "typical": {"amplitude": 0.909, "common": 1.796},
-    "slow":    {"amplitude": 0.933, "common": 1.707},
-    "fast":    {"amplitude": 0.906, "common": 1.887},
+    "typical":      {"amplitude": 0.909,  "common": 1.796},
+    "slow":         {"amplitude": 0.933,  "common": 1.707},
+    "fast":         {"amplitude": 0.906,  "common": 1.887},
+    "slow_cold":    {"amplitude": 0.8609, "common": 1.7074},
+    "fast_hot_low": {"amplitude": 0.9485, "common": 1.7060},
+    "slow_low_rc":  {"amplitude": 1.1264, "common": 1.7059},
+    "fast_high_rc": {"amplitude": 0.7005, "common": 1.8871},
+}
+
+# The slow corner runs its samples once more at -40 C with its own process,
+# supply and passives, where slow devices meet the cold (error_cold_deg).
+COLD_TEMP = -40.0
+COLD_TANK = {
+    "slow": {"amplitude": 0.7530, "common": 1.7075},
 }
 F_CLOCK    = 4.0e9
 R_TANK     = 251.5          # half of R_p = Q w L = 503 ohm across the tank
@@ -71,12 +84,17 @@ def load_cells(netlist):
                    if f".subckt {name} " not in text)
 
 
-def simulate(run_dir, vdd, corner):
-    header = env("SIGNOFF_HEADER")
-    netlist = env("SIGNOFF_NETLIST")
-    tank = TANK.get(corner)
+def tank_swing(corner, table=TANK):
+    tank = table.get(corner)
     if tank is None:
         raise vco_lib.BenchError(f"no tank swing for corner {corner!r}")
+    if not all(tank.get(key, 0) > 0 for key in ("amplitude", "common")):
+        raise vco_lib.BenchError(f"garbled tank swing for corner {corner!r}: {tank}")
+    return tank
+
+
+def simulate(run_dir, vdd, tank, header):
+    netlist = env("SIGNOFF_NETLIST")
     folder = Path(run_dir) / "deck"
     folder.mkdir(parents=True, exist_ok=True)
     loop_lib.kit_cells(folder)
@@ -142,20 +160,39 @@ DUTIES = ["duty_i_pct", "duty_q_pct", "duty_ib_pct", "duty_qb_pct"]
 
 
 def lanes_mode(run_dir, vdd, corner):
-    wave, (i_pb, i_core) = simulate(run_dir, vdd, corner)
-    lanes = [f"v(sp{phase}_3)" for phase in range(4)]
-    figures = phase_figures(wave, lanes, None, vdd / 2)
-    delays = buffer_delays(wave, vdd)
-    divider = divider_figures(wave)
-    figures["divider_error_deg"] = divider["error_deg"]
+    header = env("SIGNOFF_HEADER")
+    wave, (i_pb, i_core) = simulate(run_dir, vdd, tank_swing(corner), header)
+    figures = lane_figures(wave, vdd)
     figures["tank_amplitude_v"] = tank_amplitude(wave)
-    for phase, delay in enumerate(delays):
-        figures[f"delay_ph{phase}_ps"] = delay
     figures["buffer_power_mw"] = -i_pb * vdd * 1e3
     figures["core_power_mw"] = -i_core * vdd * 1e3
     print_figures(figures, ["error_deg"] + SPACINGS + DUTIES + ["cycles", "divider_error_deg", "tank_amplitude_v"]
                   + [f"delay_ph{phase}_ps" for phase in range(4)]
                   + ["buffer_power_mw", "core_power_mw"])
+    if corner in COLD_TANK:
+        cold_mode(run_dir, vdd, corner, header)
+
+
+def lane_figures(wave, vdd):
+    lanes = [f"v(sp{phase}_3)" for phase in range(4)]
+    figures = phase_figures(wave, lanes, None, vdd / 2)
+    figures["divider_error_deg"] = divider_figures(wave)["error_deg"]
+    for phase, delay in enumerate(buffer_delays(wave, vdd)):
+        figures[f"delay_ph{phase}_ps"] = delay
+    return figures
+
+
+def cold_mode(run_dir, vdd, corner, header):
+    """The same sample at -40 C, its figures printed with _cold in their names."""
+    folder = Path(run_dir) / vco_lib.temperature_tag(COLD_TEMP)
+    cold_header = vco_lib.temperature_header(str(folder), header, COLD_TEMP)
+    wave, _ = simulate(folder, vdd, tank_swing(corner, COLD_TANK), cold_header)
+    vco_lib.check_temperature(str(folder), COLD_TEMP)
+    figures = lane_figures(wave, vdd)
+    cold = {"error_cold_deg": figures["error_deg"], "divider_error_cold_deg": figures["divider_error_deg"],
+            "duty_cold_min_pct": min(figures[name] for name in DUTIES),
+            "duty_cold_max_pct": max(figures[name] for name in DUTIES)}
+    print_figures(cold, list(cold))
 
 
 def divider_figures(wave):
@@ -164,7 +201,7 @@ def divider_figures(wave):
 
 
 def divider_mode(run_dir, vdd, corner):
-    wave, _ = simulate(run_dir, vdd, corner)
+    wave, _ = simulate(run_dir, vdd, tank_swing(corner), env("SIGNOFF_HEADER"))
     figures = divider_figures(wave)
     figures["tank_amplitude_v"] = tank_amplitude(wave)
     print_figures(figures, ["error_deg"] + SPACINGS + ["cycles", "tank_amplitude_v"])
@@ -204,7 +241,46 @@ def tank_mode(run_dir, vdd):
     raise vco_lib.BenchError("no pair of bands spans 4.0 GHz")
 
 
+# ============================================================================
+# Self-test
+# ============================================================================
+def self_test():
+    import tomllib
+    failures = []
+
+    def refused(call, what):
+        try:
+            call()
+        except vco_lib.BenchError:
+            return
+        failures.append(f"{what} passed")
+
+    tank = tank_swing("slow_cold")
+    if (tank["amplitude"], tank["common"]) != (0.8609, 1.7074):
+        failures.append(f"tank_swing slow_cold gave {tank}")
+    refused(lambda: tank_swing("nokit_corner"), "a corner without a tank swing")
+    refused(lambda: tank_swing("slow", {"slow": {"amplitude": 0.9}}), "a tank swing without a common mode")
+    refused(lambda: tank_swing("slow", {"slow": {"amplitude": -0.9, "common": 1.7}}), "a negative tank swing")
+    for config in ("signoff/swarq.toml", "signoff/crossings/crossings.toml", "signoff/swarq.limits.toml"):
+        path = ROOT / config
+        if not path.is_file():
+            continue
+        for corner in tomllib.loads(path.read_text()).get("corner", []):
+            if corner["name"] not in TANK:
+                failures.append(f"no tank swing for {corner['name']} of {config}")
+    for corner in COLD_TANK:
+        if corner not in TANK:
+            failures.append(f"cold run at {corner}, which has no tank swing of its own")
+        tank_swing(corner, COLD_TANK)
+    if failures:
+        raise SystemExit("quadrature self-test failed: " + "; ".join(failures))
+    print("quadrature self-test passed")
+
+
 def main():
+    if sys.argv[1:] == ["--self-test"]:
+        self_test()
+        return 0
     run_dir = os.path.abspath(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     corner = env("SIGNOFF_CORNER")
