@@ -1188,3 +1188,54 @@ first 20, 24 and 28 cycles gave bandwidth_fit within 0.2 % of each other
 clean-clone CI run of commit c9d3a7b, 2026-12-23). The step run now lasts 20
 cycles, through the zero crossing and most of the undershoot.
 
+1.104 Phase buffer delay spread at ss and -40 C
+-----------------------------------------------
+
+At ss, 1.71 V and -40 C the quadrature bench gave a worst pair of 5.79 deg
+over 20 samples, 17 of them above 3 deg, while div_quad's own spacing stayed
+within 1.95 deg (signoff sim of the crossings' quadrature bench at
+slow_cold, div_quad extracted, 2026-12-23). The buffers are settled: sample
+2 gave 5.94 deg with 15 ns of settling in place of 5 ns. The bias cell's
+output mirrors are not the cause either: with mult on them, samples 2 and 9
+gave 5.89 and 5.03 deg against 5.79 and 5.74.
+
+The cause is the standard devices of the self-biased inverters. At ss and
+-40 C the pfet's threshold is about 0.92 V and the nfet's 0.78 V, whose sum
+is the supply, so each first inverter sits nearly off at its trip point. a1
+swings only from 0.11 to 1.41 V at 8.7 V/ns (0.05 to 1.75 V at 17.6 V/ns at
+typical), and the second inverter takes 111 ps against 65 ps, its delay
+following a1's slope. Every current and threshold ahead of it then moves
+the lane edge. Gate steps of 10 mV on one buffer without mismatch gave
+1.53 ps/mV on the tail mirror (0.24 at typical), 1.27 on the bias diode
+(0.22), 0.37 on the first nfet (0.11), 0.21 on the first pfet (0.02) and
+0.14 on the second pfet (0.06). A tail current 8 % lower delayed a2 by 10
+to 13 ps while a1 moved by 2 to 3 ps (hand runs of the quadrature deck at
+ss, 1.71 V, -40 C, 2026-12-23).
+
+Two repairs were tried and not kept. Low-threshold inverters in both stages
+(pfet_01v8_lvt 8 um at L = 0.35, nfet_01v8_lvt 4 um) cut the tail mirror's
+term to 0.50 ps/mV and gave a worst pair of 4.31 deg, 9 samples above 3
+deg, with the buffers at 14.0 mW and a lane duty cycle of 48.5 % at typical
+without mismatch, because the kit's threshold mismatch of the lvt devices is
+1.6 to 1.9 times the standard ones' for the same area. Standard nfets with
+the lvt pfets and a 24 um output pfet reached 6.33 deg within 16 samples at
+14.05 mW. The remaining spread is shared among the first nfet, the output
+pfet and both pfets of the B side, about 1.4 ps a buffer against the 0.85 ps
+that the 3 deg row needs, so a repair needs about twice the area of every
+device on the edge's path. The cell is unchanged, and the row stands open.
+
+1.105 Operating point of the quadrature deck
+--------------------------------------------
+
+The quadrature deck's operating point needed about 180 Newton iterations at
+ss and -40 C, so at ngspice's limit of 100 it fell to gmin and source
+stepping, about 6 s of a 20 s sample. With a limit of 300 the iteration
+converges at once and gives the same figures (5.7943 and 1.2860 deg for
+sample 2, hand runs, 2026-12-23). At ff, 1.89 V and -40 C with high R and
+C, plain iteration failed even at 2,000 iterations, and sample 11 failed
+source stepping as well, so it now stops within 30 s with no value instead
+of running out its time. The same deck with and without the blocks after
+the bias cell failed alike, and starting levels for every latch or for the
+bias cell's nodes did not help. Hand runs must read signoff's .spiceinit
+(ngbehavior hsa): without it ngspice draws other mismatch values from the
+same seed, which may be why that deck once converged by hand.
