@@ -1228,14 +1228,17 @@ device on the edge's path. The cell is unchanged, and the row stands open.
 --------------------------------------------
 
 The quadrature deck's operating point needed about 180 Newton iterations at
-ss and -40 C, so at ngspice's limit of 100 it fell to gmin and source
-stepping, about 6 s of a 20 s sample. With a limit of 300 the iteration
-converges at once and gives the same figures (5.7943 and 1.2860 deg for
-sample 2, hand runs, 2026-12-23). At ff, 1.89 V and -40 C with high R and
-C, plain iteration failed even at 2,000 iterations, and sample 11 failed
-source stepping as well, so it now stops within 30 s with no value instead
-of running out its time. The same deck with and without the blocks after
-the bias cell failed alike, and starting levels for every latch or for the
-bias cell's nodes did not help. Hand runs must read signoff's .spiceinit
-(ngbehavior hsa): without it ngspice draws other mismatch values from the
-same seed, which may be why that deck once converged by hand.
+ss and -40 C with typical R and C, so at ngspice's limit of 100 it fell to
+gmin and source stepping, about 6 s of a 20 s sample. With a limit of 300
+the iteration converges at once and gives the same figures (5.7943 and
+1.2860 deg for sample 2, hand runs, 2026-12-23). The limit does not help
+everywhere: at the slow corner every sample still took dynamic gmin
+stepping, and at -40 C with its high R and C 18 of 20 samples took source
+stepping (signoff sim of the quadrature bench at slow, 2026-12-23). At ff,
+1.89 V and -40 C with high R and C, plain iteration failed even at 2,000
+iterations, and in hand runs sample 11 failed source stepping within 30 s.
+The same deck with and without the blocks after the bias cell failed alike,
+and starting levels for every latch or for the bias cell's nodes did not
+help, so that crossing stays open. Hand runs must read signoff's
+.spiceinit (ngbehavior hsa): without it ngspice draws other mismatch values
+from the same seed, which may be why that deck once converged by hand.
