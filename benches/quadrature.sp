@@ -120,9 +120,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 option method=trap
-* The operating point at ss and -40 C takes about 180 Newton iterations.
-* At the default limit of 100 it fell to gmin and source stepping, which
-* took about 6 s a sample for the same figures.
+* The operating point at ss and -40 C with typical R and C takes about 180
+* Newton iterations. At the default limit of 100 it fell to gmin and source
+* stepping, which took about 6 s a sample for the same figures.
 option itl1=300
 save v(outp) v(outn) v(ip) v(in) v(qp) v(qn) v(sp0_3) v(sp1_3) v(sp2_3) v(sp3_3) i(vpb) i(vvdd)
 tran 5e-12 15.75e-9 4.5e-9 5e-12
