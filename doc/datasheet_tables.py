@@ -32,6 +32,7 @@ class InputError(Exception):
 SOURCES = {
     "vco":                  ("vco bench", "transistors"),
     "pump":                 ("pump bench", "transistors"),
+    "startup":              ("start-up bench", "transistors"),
     "pfdcp":                ("pfdcp bench", "transistors"),
     "pfdwide":              ("pfdwide bench", "transistors"),
     "quadrature":           ("quadrature bench, worst of the samples", "transistors"),
@@ -59,9 +60,13 @@ BENCH_TEXT = {
     "pfdcp":      "The pfdcp bench simulates the detector, pump and filter at three control voltages "
                   "and takes K_VCO and the vtune load from the oscillator.",
     "pfdwide":    "The pfdwide bench drives the detector's phase flag with fixed offsets.",
+    "startup":    "The start-up bench starts bias and oscillator at the sequencer's timing, records the taps "
+                  "with the tank at rest and counts the oscillator with the taps held at each count window's "
+                  "mean, at the corner and at -40 and 125 C.",
     "quadrature": "The quadrature bench simulates the dividers and phase buffers with mismatch, with the "
                   "lane spines loaded by the lane inputs' pin capacitance, and "
-                  "each corner gives the worst of its samples.",
+                  "each corner gives the worst of its samples. The slow corner's samples run again at -40 C "
+                  "for quadrature_cold.",
     "spacing":    "The spacing bench simulates the drawn divider alone with its next stages as loads.",
     "model":      "The model bench measures every block at the corner and runs loopsim, the "
                   "event-driven loop model around the Verilated control logic, on those measurements.",
@@ -73,7 +78,7 @@ BENCH_TEXT = {
                   "and fast corners in one run.",
 }
 
-BENCH_ORDER = ["vco", "pump", "pfdcp", "pfdwide", "quadrature", "spacing", "model", "loop", "logic", "flow"]
+BENCH_ORDER = ["vco", "startup", "pump", "pfdcp", "pfdwide", "quadrature", "spacing", "model", "loop", "logic", "flow"]
 
 # Figures printed beside the rows, shown with no limit
 UNJUDGED = {
