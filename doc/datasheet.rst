@@ -19,17 +19,22 @@ varactor pairs, which are coupled to the tank by MIM capacitors and biased
 from staggered taps derived from a pfet threshold replica, so that each C-V
 step moves with the threshold over process and temperature and no tap
 follows vdd. The sum of the three C-V curves flattens K_VCO over mid control
-+-0.25 V. The varactors stay out of inversion over the control window except
-at 125 C with a high supply, where the margin falls below the 0.2 V of the
-inversion_margin row (section 4 of the results lists it). A pump-current trim chosen for the
-frequency each band runs at holds K_VCO * I_CP, and with it the bandwidth,
-over bands and corners.
++-0.25 V. vt1 is regulated at 4/3 of vb_var, and vt3 and vt2 hang from a
+diode-connected varactor finger below it. While the sequencer is in PRESET,
+vt2 and vt3 are driven from followers matched to their string nodes and the
+regulator gets a start-up input pair, so the taps are close to their final
+values when the first count window opens. The varactors stay out of
+inversion over the control window except at 125 C with a high supply, where
+the margin falls below the 0.2 V of the inversion_margin row (section 11
+lists it). A pump-current trim chosen for the frequency each band runs at
+holds K_VCO * I_CP, and with it the bandwidth, over bands and corners.
 
 The control logic pll_ctrl is SystemVerilog and runs on clk, the reference
 divided by 2 (62.5 MHz). After reset it enables the bias, presets vctrl to
-vdd/2 with band 8, searches the band by counting both edges of fbc against
-the reference, picks the pump trim, and releases the loop. Lock is declared
-from the detector's phase flag wide. The analog blocks are hand-written SPICE
+vdd/2 with band 8 and precharges the taps, searches the band by counting
+both edges of fbc against the reference, picks the pump trim, and releases
+the loop. Lock is declared from the detector's phase flag wide and the
+pump's rail flag, which marks vctrl outside 0.45 V to vdd - 0.45 V. The analog blocks are hand-written SPICE
 subcircuits, and the quadrature divider div_quad is drawn, so every bench
 that holds it simulates its extraction.
 
@@ -71,6 +76,7 @@ en_vco                  in         enables the oscillator
 en_pfd                  in         enables the phase-frequency detector
 en_cp                   in         enables the charge pump
 preset                  in         ties vctrl to vdd/2 through a transmission gate
+precharge               in         drives the varactor taps vt2 and vt3 from their followers
 band0 to band3          in         MIM bank code, band 0 has the least capacitance
 trim0 to trim3          in         pump current trim, 16 steps
 ph0, ph1, ph2, ph3      out        I, Q, Ibar and Qbar at 2.0 GHz, each to four lane inputs
@@ -78,6 +84,7 @@ fb                      out        feedback clock, the oscillator divided by 32
 fbc                     out        fb divided by 2, counted by the band search
 clk                     out        ref divided by 2, the clock of pll_ctrl
 wide                    out        phase flag of the detector, for lock detection
+rail                    out        high while vctrl is below 0.45 V or above vdd - 0.45 V
 vctrl                   analog     pump output and filter node, for observation
 ======================  =========  ==========================================================
 
@@ -90,6 +97,7 @@ clk                     in         62.5 MHz from the macro
 rst_n                   in         asynchronous reset, active low
 fbc                     in         counted clock from the macro
 wide                    in         phase flag from the macro
+rail                    in         rail flag from the macro, synchronised into clk
 psel, penable, pwrite   in         APB control
 paddr[5:0]              in         APB address
 pwdata[7:0]             in         APB write data
@@ -97,6 +105,7 @@ prdata[7:0]             out        APB read data
 pready                  out        always high, no wait states
 en_bias to en_cp        out        enables of the macro
 preset                  out        vctrl preset
+precharge               out        tap precharge, high in PRESET
 band[3:0], trim[3:0]    out        band and pump trim in use
 locked, fail            out        status, also in STATUS
 ======================  =========  ==========================================================
@@ -118,8 +127,9 @@ Address     Name            Access  Reset      Bits
                                                3 restart (write 1, self-clearing, reads 0, starts again from
                                                OFF)
 0x01        STATUS          ro      0x00       0 locked, 1 lost (sticky, cleared by restart or a new start),
-                                               2 fail, 6:4 fail code (0 none, 1 count out of range,
-                                               2 handshake time-out, 3 acquisition time-out)
+                                               2 fail, 3 rail (synchronised, not sticky), 6:4 fail code
+                                               (0 none, 1 count out of range, 2 handshake time-out,
+                                               3 acquisition time-out)
 0x02        STATE           ro      0x01       3:0 sequencer state
 0x03        MANUAL          rw      0x88       3:0 band, 7:4 trim
 0x04        CODES           ro      0x88       3:0 band in use, 7:4 trim in use
@@ -149,27 +159,32 @@ Value  State
 =====  ===========================================
 0      OFF (start low, then 32 cycles)
 1      BIAS (96 cycles)
-2      PRESET (band 8, 20 cycles)
+2      PRESET (band 8, vctrl preset, precharge, 20 cycles)
 3      SETTLE (8 cycles)
 4      COUNT
 5      HANDSHAKE (16-cycle time-out)
 6      DECIDE
 7      ACQUIRE (pump on, ACQUIRE_WINDOW time-out)
-8      LOCKED
+8      LOCKED (lasting after ACQUIRE_WINDOW)
 9      FAIL (held until restart)
 =====  ===========================================
 
 The band search is binary from the MSB, and a fifth window counts the
 unmeasured neighbour of the last band, so the band whose count is nearer the
 target is kept. If that count misses the target by more than 4 half-counts,
-fail is raised with code 1. The phase flag is sampled on clk, so every second
-reference cycle's flag is seen. Lock is declared after LOCK_WINDOW clean clk
-cycles, and loss of lock after 4 flagged samples in 16 cycles, which restarts
-the sequence from PRESET when auto_relock is set.
+fail is raised with code 1. The phase flag and the rail flag are each
+sampled on clk through a two-flop synchroniser, so every second reference
+cycle's phase flag is seen, and a sample is flagged when either is high.
+Lock is declared after LOCK_WINDOW clk cycles with no flagged sample, so a
+loop held at a rail never locks, and loss of lock after 4 flagged samples in
+16 cycles, which restarts the sequence from PRESET when auto_relock is set.
 
 A loop that has not locked within ACQUIRE_WINDOW of entering ACQUIRE (2,048
 clk cycles, 32.8 us, after reset) searches once more from PRESET, and if the
-second acquisition times out too, fail is raised with code 3. A restart, and
+second acquisition times out too, fail is raised with code 3. The time-out
+runs on through any lock shorter than ACQUIRE_WINDOW, so a loop that slips
+back repeatedly still reaches fail. PRESET raises precharge for its 20 clk
+cycles on every path into a search or a manual lock. A restart, and
 start raised after being low, hold the sequencer in OFF with en_bias low for
 32 clk cycles (0.51 us), so that a bias caught in its zero-current state
 starts again from its parked state.
