@@ -39,6 +39,7 @@ SOURCES = {
     "spacing":              ("spacing bench", "transistors"),
     "model":                ("model bench, loopsim", "model"),
     "model.map_settle_mhz": ("model bench, band map", "transistors"),
+    "model.jitter_ps":      ("model bench, loopsim, estimate from .noise and the ISF", "model"),
     "loop":                 ("loop bench", "transistors"),
     "loop.lock_error_ps":   ("loop bench, locked run", "transistors"),
     "loop.drift_ps":        ("loop bench, locked run", "transistors"),
