@@ -432,7 +432,8 @@ signoff/pending.
        driven from replica-matched followers of the tap string, the string's
        own nodes carry no capacitor, and the tap regulator gets a start-up
        input pair and tail. The followers let go at the end of PRESET, so
-       their offsets do not hold the taps through the search.
+       their offsets do not hold the taps through the search. BIAS lasts 96
+       clk cycles, because vb_var at ss and -40 C needs 1.0 to 1.2 us.
      - startup.window_error_mhz, a row of the project's own (at most 3 MHz):
        the start-up bench starts bias and oscillator at the sequencer's
        timing at every corner and at -40 and 125 C, records the taps with
@@ -441,15 +442,20 @@ signoff/pending.
        time after en_vco at its corner, and loopsim's cold start (lock_time)
        runs with it. On the cell without precharge the same record made
        loopsim's cold start raise fail at band 8 at typical (SWARQ design
-       failures, section 1.106).
+       failures, section 1.106). The row is met at -40 C and 27 C and at
+       fast, and missed at 125 C at typical and slow (3.31 and 4.18 MHz),
+       where vt2's follower lags; it stands in signoff/pending.
    * - 27
      - vt2 was taken halfway between vt3 and vt1 and followed the pfet
        threshold by only 38 %, so pair 2 took nearly the whole swing and its
        varactors came within 8 mV of inversion at the top of the window at
        ff, 1.89 V and 125 C.
      - high
-     - See the inversion_margin row in signoff/pending for the attempt made
-       here and its figures.
+     - Not mended. vt2 fed from a current source 0.40 V above vt3, so that
+       it follows the threshold as vt3 does, raised the margin at ff and
+       125 C to 0.162 V but took kvco_ratio to 1.47 at 125 C and 1.71 V, and
+       was not kept. It was the row's third recorded attempt, and the row
+       stands in signoff/pending with its figures.
      - inversion_margin at every corner and at -40 and 125 C with 1.71 V and
        the corner's supply, judged with the taps of the worst of 20
        mismatch samples of the tap network (vco bench). The pfdcp bench's
@@ -479,7 +485,14 @@ signoff/pending.
        and 3 of 20 samples at ff, 1.89 V, -40 C with high R and C gave no
        value.
      - high
-     - See SWARQ design failures, sections 1.104 and 1.105.
+     - Cause found, not mended: at ss, 1.71 V and -40 C the standard pfet
+       and nfet thresholds add up to the supply, so each buffer's first
+       inverter sits nearly off at its trip point and every current and
+       threshold ahead of the second stage moves the lane edge (SWARQ design
+       failures, section 1.104). Two repairs with low-threshold devices gave
+       4.31 and 6.33 deg and were not kept. The deck's operating point gets
+       300 Newton iterations; 2 of 20 samples at ff, 1.89 V, -40 C with high
+       R and C still give no value (section 1.105).
      - quadrature_cold, a row of the project's own with the specification's
        3 deg: the quadrature bench runs its 20 samples at -40 C as well at
        the slow corner, in CI.
