@@ -505,3 +505,56 @@ signoff/pending.
      - The logic cases of finding 28, and lock_time as the latest of eight
        loopsim cold starts whose divider starts at eight equal steps of its
        period, at every corner.
+
+6 Review of the spread-spectrum plan
+====================================
+
+The plan of the spread-spectrum mode was reviewed by reading, before any of
+it was built. The table below keeps each finding with the fix taken into the
+plan. None of its tests can run yet, because the mode stands in
+signoff/pending as spread_spectrum_mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 30
+     - A second-order modulator in steps of 125 ps leaves about 2.6 ps rms
+       of timing error through the 3 MHz loop, and 6.9 ps if clocked by fbc,
+       against the 1.5 ps of the jitter row.
+     - high
+     - The modulator runs on fb, the spread mode lowers I_CP to about a
+       third (crossover near 1.1 MHz), and the selector's mismatch enters the
+       budget.
+     - Not built: a spread-mode jitter row by source at every corner with
+       the Verilated modulator's residue, and a unit check of the noise
+       routine against the closed form.
+   * - 31
+     - A 4:1 selector switched at a fixed delay leaves runt pulses at
+       div_cml2's clock input somewhere between ss cold and ff hot.
+     - high
+     - A make-before-break CML selector gated by latches clocked from the
+       phases; single steps retimed in the 1 GHz domain.
+     - Not built: a transistor bench of div_quad, the selector, div_cml2 and
+       div_tspc at every corner and at -40 and 125 C, counting edges.
+   * - 33
+     - Without the down-spread in the band search the profile leaves the
+       band's flat tuning at slow and rails vctrl every triangle.
+     - medium
+     - The search aims at the profile's centre with its last window
+       doubled, and the modulator is held at zero outside LOCKED.
+     - Not built: loopsim in the spread mode at slow, 1.71 V, -40 and
+       125 C with the band half a step and a half-count above the target.
+   * - 34
+     - Switching the mode off mid-profile is a 20 MHz step that trips loss
+       of lock.
+     - medium
+     - The triangle starts and stops only at its top, the selection stays,
+       and I_CP switches at that moment.
+     - Not built: logic and loopsim cases switching the mode at the
+       triangle's bottom, mid-ramp and top, with auto_relock on and off.
