@@ -141,11 +141,12 @@ XMpinvp   pc     pcb    vdd    vdd    sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad
 XMpinvn   pc     pcb    vss    vss    sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ minimum inverter
 
 * start-up timer
-* vb_var reaches its value 0.2 to 0.6 us after en_vco, later than PRESET's
-* end at cold and at slow, and vt1 follows it. The timer holds the precharge
-* on from en for about 0.8 us at typical and longer at slow, so the taps
-* are released inside the first count window from values a few millivolts
-* off. precharge alone still runs it on a restart with en held high.
+* PRESET's 320 ns is too short for the taps at ss and -40 C, even with vb_var
+* up at en_vco. The timer holds the precharge on from en for about 0.8 us at
+* typical and longer at slow, so the taps are released inside the first
+* count window from values a few millivolts off; without it that window read
+* 36.5 MHz high there. precharge alone still runs it on a restart with en
+* held high.
 XMsu      sr     enb    vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ feeds the timer with en high only
 Xrst      sr     st     vss    sky130_fd_pr__res_high_po w=0.35 l=392    $ 400 kohm, with Xcst 1.2 us
 Xcst      st     vss    sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5   $ 3 pF

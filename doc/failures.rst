@@ -1366,3 +1366,16 @@ never locked at all, because the pump's compliance past the window left a
 static offset wider than the flag's window, and a short lock's attempt
 lasted 2,049 cycles until the ACQUIRE to LOCKED cycle counted the timer down
 as well.
+
+1.116 A precharge that ends with PRESET
+---------------------------------------
+
+With BIAS at 96 clk cycles, so that vb_var is up at en_vco, the vco's
+start-up timer was taken out to see whether PRESET's 320 ns of precharge
+alone would serve. The first count window then read 36.5 MHz high at ss, 1.71
+V and -40 C (vt2 and vt3 still 493 and 420 mV short at its opening), 5.3 MHz
+at slow and 125 C and 4.8 MHz at fast and 125 C, against 1.6, 4.2 and 2.7
+MHz with the timer (start-up bench, schematic, signoff sim run of
+2026-12-24, cell with the timer's input tied off). The timer stays, so the
+followers let go about 0.8 us after en, inside the first count window, and
+not at the end of PRESET as the plan has it.
