@@ -431,8 +431,11 @@ signoff/pending.
        path into a search or a manual lock. While it is high, vt2 and vt3 are
        driven from replica-matched followers of the tap string, the string's
        own nodes carry no capacitor, and the tap regulator gets a start-up
-       input pair and tail. The followers let go at the end of PRESET, so
-       their offsets do not hold the taps through the search. BIAS lasts 96
+       input pair and tail. A timer in the vco holds the precharge about
+       0.8 us from en, so the followers let go inside the first count
+       window rather than at the end of PRESET (SWARQ design failures,
+       section 1.116), and their offsets do not hold the taps through the
+       search. BIAS lasts 96
        clk cycles, because vb_var at ss and -40 C needs 1.0 to 1.2 us.
      - startup.window_error_mhz, a row of the project's own (at most 3 MHz):
        the start-up bench starts bias and oscillator at the sequencer's
