@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# plot_layout.py   PNG view of the drawn div_quad
+# plot_layout.py   PNG view of a drawn cell
 # ---------------------------------------------------------------------------
 
-# Generates doc/plots/div_quad_layout.png (make layout-plot).
+# Generates doc/plots/CELL_layout.png (make layout-plot).
 
 import sys
 
@@ -16,6 +16,7 @@ import klayout.lay as lay
 
 STYLE = [
     # name     layer       fill       dither
+    ("dnwell", (64, 18),   0xdfd0a0,  2),
     ("nwell",  (64, 20),   0x9fbfdf,  2),
     ("diff",   (65, 20),   0x3fa03f,  0),
     ("tap",    (65, 44),   0x7fdf7f,  0),
@@ -44,10 +45,14 @@ def main():
     box = top.dbbox()
     width_um, height_um = box.width(), box.height()
     note = layout.layer(250, 0)
-    bar_left, bar_bottom = box.left, box.bottom - 3.0
-    top.shapes(note).insert(db.DBox(bar_left, bar_bottom, bar_left + 10.0, bar_bottom + 0.6))
-    caption = f"div_quad  {width_um:.1f} x {height_um:.1f} um   (bar 10 um)"
-    top.shapes(note).insert(db.DText(caption, db.DTrans(bar_left + 12.0, bar_bottom)))
+    # Large cells get a longer bar and fewer pixels, so the image stays small.
+    bar = 10.0 if max(width_um, height_um) < 200 else 50.0
+    pixels_per_um = min(14, 1600 / max(width_um, height_um))
+    margin = 5.0 * 14 / pixels_per_um
+    bar_left, bar_bottom = box.left, box.bottom - 0.6 * margin
+    top.shapes(note).insert(db.DBox(bar_left, bar_bottom, bar_left + bar, bar_bottom + 0.12 * margin))
+    caption = f"{top.name}  {width_um:.1f} x {height_um:.1f} um   (bar {bar:g} um)"
+    top.shapes(note).insert(db.DText(caption, db.DTrans(bar_left + 1.2 * bar, bar_bottom)))
 
     for name, (number, kind), color, dither in STYLE:
         node = lay.LayerPropertiesNode()
@@ -67,8 +72,7 @@ def main():
     view.max_hier()
     view.zoom_fit()
 
-    pixels_per_um = 14
-    view.save_image_with_options(png, int(width_um * pixels_per_um), int((height_um + 5.0) * pixels_per_um),
+    view.save_image_with_options(png, int(width_um * pixels_per_um), int((height_um + margin) * pixels_per_um),
                                  1, 2, 0, db.DBox(), False)
     print(f"{png}: {width_um:.1f} x {height_um:.1f} um")
 
