@@ -36,7 +36,7 @@ build/bin/meas-tests: $(MEAS_TESTS) $(MEAS_LIB) $(MEAS_HDRS)
 
 test: build/bin/meas-tests
 	build/bin/meas-tests
-	$(MAKE) --no-print-directory lint tb-reset tb-search model-test spice-test loop-test model-bench-test vco-test startup-test pump-test pfdcp-test bias-test datasheet-test flow-test crossings-test quadrature-test
+	$(MAKE) --no-print-directory lint tb-reset tb-search model-test spice-test loop-test model-bench-test vco-test startup-test pump-test pfdcp-test bias-test datasheet-test flow-test crossings-test quadrature-test lef-test
 
 # ---------------------------------------------------------------------------
 # Sizing tables
@@ -216,16 +216,32 @@ loop-typical: meas model layout
 # Layout
 # ---------------------------------------------------------------------------
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot lef lef-test
 
-layout: build/gds/div_quad.gds
+DRAWN_CELLS := div_quad vco charge_pump
 
-build/gds/div_quad.gds: layout/div_quad.py
+layout: $(DRAWN_CELLS:%=build/gds/%.gds)
+
+build/gds/div_quad.gds: layout/div_quad.py layout/shapes.py
 	$(PYTHON) layout/div_quad.py $@
 
+build/gds/vco.gds: layout/vco.py layout/shapes.py
+	$(PYTHON) layout/vco.py $@
+
+build/gds/charge_pump.gds: layout/charge_pump.py layout/shapes.py
+	$(PYTHON) layout/charge_pump.py $@
+
 # Needs the klayout module of $(PYTHON_EXE)
-layout-plot: build/gds/div_quad.gds
-	$(PYTHON_EXE) layout/plot_layout.py $< doc/plots/div_quad_layout.png
+layout-plot: $(DRAWN_CELLS:%=build/gds/%.gds)
+	$(foreach cell,$(DRAWN_CELLS),$(PYTHON_EXE) layout/plot_layout.py build/gds/$(cell).gds doc/plots/$(cell)_layout.png &&) true
+
+# LEF abstracts by Magic, pins read back against the cells' ports
+lef: layout
+	$(PYTHON) layout/lef.py write $(DRAWN_CELLS)
+
+lef-test: lef
+	$(PYTHON) layout/lef.py test
+	$(PYTHON) layout/lef.py check $(DRAWN_CELLS)
 
 # ---------------------------------------------------------------------------
 # Crossing corners (not in CI)
@@ -327,7 +343,7 @@ ACQUISITION_OUT ?= build/acquisition
 
 .PHONY: acquisition
 
-acquisition: meas
+acquisition: meas layout
 	for corner in typical slow fast; do \
 	  $(SIGNOFF) sim signoff/crossings/acquisition.toml acquisition --corner $$corner --out $(ACQUISITION_OUT)/$$corner || exit 1; \
 	done

@@ -10,7 +10,6 @@ from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
-import vco_lib  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -330,9 +329,6 @@ def circuit(header, netlist, buffer, vdd):
 
 def control(netlist, vdd, corner_temp, wave_prefix):
     """Every stimulus at every temperature, then the corner's operating point."""
-    junctions = vco_lib.junction_models(netlist)
-    if not junctions:
-        raise BenchError("no deep n-well junctions in the vco")
     saves = (["v(vdd)", "v(en)", "v(vb_var)"] + [f"i(vam_{name})" for name in CURRENTS]
              + [f"v(xbias.{gate})" for gate in GATES if gate != "vb_var"])
     lines = [".control",
@@ -340,9 +336,6 @@ def control(netlist, vdd, corner_temp, wave_prefix):
              "set wr_singlescale",
              "set wr_vecnames",
              "option numdgt=7 method=trap"]
-    # The deep n-well junctions' nano-ohm series resistance held the step
-    # near 20 ps for microseconds after a ramp; zero drops the node.
-    lines += [f"altermod {model} rs = 0" for model in junctions]
     lines += ["save " + " ".join(saves)]
     for temp in TEMPERATURES:
         lines.append(f"option temp={temp}")

@@ -22,6 +22,18 @@ from loop_lib import (F_REF, F_TARGET, N_DIV, BenchError, Runs, band_row, best_g
 # The transistor runs keep a 7 ps step: at 10 ps the trapezoidal tank runs
 # 0.28 % slow and the locked offsets move by 2 ps, and at 8 ps the phase
 # buffers stop the transient with timestep too small.
+#
+# A shorter run follows the same path up to its end, so the run lengths were
+# judged on full runs' traces cut short, and each is kept (signoff sim of the
+# loop bench at the three corners, schematic with div_quad extracted,
+# 2026-12-24). At 28 locked cycles drift_ps is 1.84 ps against 1.48 ps at
+# typical and 2.45 ps against 1.98 ps at fast, because the transistor loop is
+# still moving toward its own offset. An 18-cycle step run refits to a
+# bandwidth_fit_error_pct of 5.03 % against 4.97 % at typical and 2.77 %
+# against 2.59 % at fast. A 0.5 us settling run gives a settling_lock_error_ps
+# of 7.31 ps against 7.18 ps at typical, and a 32 ns open-loop run times one
+# fb period fewer and reads the oscillator 131 kHz higher, 0.9 mV of start
+# state.
 LOOP_STEP      = "7p"              # transistor loop, timed at the detector inputs
 SETTLE_STEP    = "20p"             # settling run, no oscillator in it; edges within 0.4 ps of 10p
 PRE_STOP       = 40e-9             # open-loop run that times fb

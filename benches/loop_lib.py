@@ -10,7 +10,6 @@ import time
 from pathlib import Path
 
 import spice
-import vco_lib
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches"
@@ -102,20 +101,10 @@ def code_values(band, trim):
 # ---------------------------------------------------------------------------
 # Plain decks
 # ---------------------------------------------------------------------------
-ALTERMOD = re.compile(r"^altermod\s+xpll\.(\S+)\s+rs\s*=\s*0\s*$", re.M | re.I)
-
-
-def deck_junctions(text):
-    """Junction models a whole-loop deck clears the series resistance of."""
-    return sorted(match.group(1).lower() for match in ALTERMOD.finditer(text))
-
-
 def run_deck(name, folder, values, whole=True):
     """Plain deck benches/name run in folder with its .params set; the log is returned.
 
     cells.spice gets the kit cells and, for a whole-loop deck, the top level.
-    The deck's altermod lines must name the oscillator's own junction models,
-    so that a renamed or added junction stops the bench instead of slowing it.
     """
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
@@ -123,10 +112,6 @@ def run_deck(name, folder, values, whole=True):
     deck = spice.write_deck(DECKS / name, folder, values, header, netlist, name="deck.sp")
     parts = [(folder / "cells.spice").read_text(), spice.kit_cells(KIT_CELL_NAMES)]
     if whole:
-        wanted = sorted(model.lower() for model in vco_lib.junction_models(netlist))
-        listed = deck_junctions(deck.read_text())
-        if listed != wanted:
-            raise BenchError(f"{name} clears the junctions {listed}, the oscillator has {wanted}")
         parts.append(f".include {ROOT / 'cells' / 'pll.spice'}\n")
     (folder / "cells.spice").write_text("\n".join(parts))
     return ngspice(folder)

@@ -8,8 +8,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-import vco_lib
-from loop_lib import (DECKS, ROOT, BenchError, band_row, best_gain, code_values, cut_wave, deck_junctions,
+from loop_lib import (BenchError, band_row, best_gain, code_values, cut_wave,
                       dynamics_at, offset_at, read_records, read_trace, rms_error_pct, scale_pump, tuning_fit,
                       tuning_voltage, vtune_network)
 
@@ -218,14 +217,6 @@ with tempfile.TemporaryDirectory() as folder:
 codes = code_values(9, 6)
 check([codes[f"band{bit}"] for bit in range(4)] == [1, 0, 0, 1], "codes: band 9 is bits 0 and 3")
 check([codes[f"trim{bit}"] for bit in range(4)] == [0, 1, 1, 0], "codes: trim 6 is bits 1 and 2")
-
-# every whole-loop deck clears exactly the oscillator's own junctions
-junctions = sorted(model.lower() for model in vco_lib.junction_models(ROOT / "cells" / "vco.spice"))
-check(len(junctions) == 2, "decks: the oscillator has two deep n-well junctions")
-for deck in ("loop_open.sp", "loop_locked.sp", "loop_step.sp"):
-    check(deck_junctions((DECKS / deck).read_text()) == junctions, f"decks: {deck} clears the junctions")
-check(deck_junctions("altermod xpll.xvco.xdpw:diodeint rs = 0\n") == ["xvco.xdpw:diodeint"],
-      "decks: one altermod line read")
 
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)

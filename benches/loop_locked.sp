@@ -164,9 +164,6 @@ set wr_singlescale
 set wr_vecnames
 * 1 Gohm on every node: without it the operating point fails at the fast corner
 option method=trap klu rshunt=1e9
-* deep n-well junctions: a nano-ohm series resistance stalls the solver, zero drops the node
-altermod xpll.xvco.xdpw:diodeint rs = 0
-altermod xpll.xvco.xddn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs = 0
 save v(fb) v(ref) v(vctrl) v(xpll.outp) v(xpll.outn) i(vvdd)
 tran $&t_step $&t_stop $&t_start $&t_step
 wrdata wave.dat v(fb) v(ref) v(vctrl) v(xpll.outp) v(xpll.outn)

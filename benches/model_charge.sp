@@ -106,7 +106,7 @@ Rhold    hold     vctrl    10k   $ sets vctrl at DC, 0.6 us with C1
 * ============================================================================
 .control
 set num_threads=1
-tran 5p 122n 0 10p
+tran 5p 118n 0 10p
 meas tran charge2 integ i(vm) from=14n to=22n
 meas tran charge3 integ i(vm) from=22n to=30n
 meas tran charge4 integ i(vm) from=30n to=38n

@@ -414,7 +414,7 @@ def measure_taps(run_dir, header, netlist, vdd, band, vtune):
     folder = subfolder(run_dir, f"taps_{vtune:.3f}")
     with open(os.path.join(folder, "kit_cells.spice"), "w") as out:
         out.write(spice.kit_cells(("sky130_fd_sc_hd__buf_2",)))
-    values = {"vdd": vdd, "vtune": round(vtune, 4), **band_levels(band, vdd)}
+    values = {"vdd": vdd, "vtune": round(vtune, 4), "t_stop": vco_lib.T_STOP, **band_levels(band, vdd)}
     deck = spice.write_deck(TAPS_DECK, folder, values, header, netlist)
     log = step(f"tap network, band {band} at {vtune:.3f} V", lambda: vco_lib.run_ngspice(deck, deck.with_suffix(".log")))
     taps = parse_taps(log)

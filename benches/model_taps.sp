@@ -17,9 +17,11 @@
 .param pull1  = 0.3u      $ into rfb, moves vt1 through the regulator's feedback resistor
 .param pull2  = 1u        $ into vt2
 .param pull3  = 1u        $ into vt3
+.param t_stop = 2.5n      $ end of the frequency count
 .csparam pull1 = {pull1}
 .csparam pull2 = {pull2}
 .csparam pull3 = {pull3}
+.csparam t_stop = {t_stop}
 
 * ============================================================================
 * Supplies and codes
@@ -139,13 +141,13 @@ Cw_ibcp  ib_cp    vss      20f
 * The .ac is taken with the tank at rest, which serves for the taps because
 * their networks are far slower than the swing. Each transient starts from
 * its operating point, so the taps sit where that case's pull holds them.
+* The frequency is counted up to t_stop, which the bench sets to the end of
+* the map's count, so the transients stop there.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-altermod xvco.xdpw:diodeint rs = 0
-altermod xvco.xddn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs = 0
 
 * taps against vtune
 ac dec 20 10k 100meg
@@ -165,7 +167,7 @@ let tap2 = v(xvco.vt2)
 let tap3 = v(xvco.vt3)
 echo "TAPS 0 $&tap1 $&tap2 $&tap3"
 destroy all
-tran 5p 4.5n 1.4n 5p
+tran 5p $&t_stop 1.4n 5p
 wrdata pull_0.txt v(outp) v(outn)
 destroy all
 
@@ -176,7 +178,7 @@ let tap2 = v(xvco.vt2)
 let tap3 = v(xvco.vt3)
 echo "TAPS 1 $&tap1 $&tap2 $&tap3"
 destroy all
-tran 5p 4.5n 1.4n 5p
+tran 5p $&t_stop 1.4n 5p
 wrdata pull_1.txt v(outp) v(outn)
 destroy all
 
@@ -188,7 +190,7 @@ let tap2 = v(xvco.vt2)
 let tap3 = v(xvco.vt3)
 echo "TAPS 2 $&tap1 $&tap2 $&tap3"
 destroy all
-tran 5p 4.5n 1.4n 5p
+tran 5p $&t_stop 1.4n 5p
 wrdata pull_2.txt v(outp) v(outn)
 destroy all
 
@@ -200,7 +202,7 @@ let tap2 = v(xvco.vt2)
 let tap3 = v(xvco.vt3)
 echo "TAPS 3 $&tap1 $&tap2 $&tap3"
 destroy all
-tran 5p 4.5n 1.4n 5p
+tran 5p $&t_stop 1.4n 5p
 wrdata pull_3.txt v(outp) v(outn)
 destroy all
 

@@ -267,8 +267,6 @@ Ckickn   kickn    outn     {KICK_CAP:g}
     step = period / STEPS_PER_CYCLE
     stop = kicks[-1] + (KICK_SPACING + 1) * period
     lines = [".control", "set num_threads=1", "set wr_singlescale", "option numdgt=9"]
-    for model in vco_lib.junction_models(netlist):
-        lines.append(f"altermod {model} rs = 0")
     lines += vco_lib.set_point({"band": band, "vtune": vtune}, vdd)
     for name, on in (("reference", 0), ("kicked", 1)):
         lines += [f"alter vscale dc = {on}",
@@ -362,8 +360,6 @@ Hsensep  sense    sense_m  Vholdp 0.5
 Hsensen  sense_m  0        Vholdn -0.5
 """
     lines = [".control", "set num_threads=1"]
-    for model in vco_lib.junction_models(netlist):
-        lines.append(f"altermod {model} rs = 0")
     lines += vco_lib.set_point({"band": band, "vtune": vtune}, vdd)
     for j, (_, outp, outn) in enumerate(points):
         lines += [f"alter vholdp dc = {outp:.5f}", f"alter vholdn dc = {outn:.5f}"]
@@ -446,23 +442,77 @@ def oscillator_noise(summary, densities):
 # its power scales with the square of the on-time, and only noise wider than
 # the on-time keeps a share in proportion to it. Each noise entry is scaled by
 # its own transfer, measured with a current tone in the locked deck.
-def entry_devices(names):
-    return tuple(f"xcp.{name}" for name in names.split())
+def entry_members(text, entries=None):
+    """{device: entry} of charge_pump's noisy devices whose drain, source or
+    resistor end lies on an entry's nets, read from a netlist's text. The
+    devices are found by their nets, because the extracted pump renames
+    them."""
+    entries = PUMP_ENTRIES if entries is None else entries
+    lines = spice.joined_lines(text)
+    inside, members, resistors, uses = False, {}, {}, {}
+    for line in lines:
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "charge_pump"
+            continue
+        if words[0] == ".ends":
+            inside = False
+            continue
+        if not inside or not words[0].startswith("x"):
+            continue
+        pins = [word for word in words[1:] if "=" not in word][:-1]
+        for net in pins:
+            uses[net] = uses.get(net, 0) + 1
+        models = [k for k, word in enumerate(words) if word.startswith("sky130_fd_pr__")]
+        if not models:
+            continue
+        model = words[models[0]]
+        if "fet" in model and models[0] >= 5:
+            ends = {words[1], words[3]}
+        elif "res_" in model and models[0] >= 3:
+            ends = {words[1], words[2]}
+            resistors["xcp." + words[0]] = ends
+        else:
+            continue
+        found = [name for name, _, _, nets in entries if ends & set(nets)]
+        if len(found) > 1:
+            raise NoiseError(f"{words[0]} lies on the nets of {' and '.join(found)}")
+        if found:
+            members["xcp." + words[0]] = found[0]
+
+    # A resistor drawn in segments joins its entry through the nodes between
+    # them, which carry two resistor ends and nothing else.
+    grown = True
+    while grown:
+        grown = False
+        for device, ends in resistors.items():
+            if device in members:
+                continue
+            for other, other_ends in resistors.items():
+                shared = ends & other_ends
+                if other in members and any(uses.get(net) == 2 for net in shared):
+                    members[device] = members[other]
+                    grown = True
+                    break
+    empty = [name for name, *_ in entries if name not in members.values()]
+    if empty:
+        raise NoiseError(f"no charge_pump device on the nets of {' '.join(empty)}")
+    return members
 
 
 # Each entry is the node its devices' noise enters: the up and down mirror
-# gate lines (the up line with the reference that drives it) and the common
-# drains of the up sources and down sinks. Its tone is pushed into that node.
-# The up line's tone is the largest, because up and dn cancel most of what
-# enters there and its answer must stand well clear of the settling tail.
-#                 name        tone Hz  tone A   devices
-PUMP_ENTRIES = (("up",       1e6,     300e-9,  entry_devices(
-                    "xmpd xmpds xmpo xmrp xmro xmr1 xmr2 xmr3 xmr4 xmrt xrref xrd1 xrd2 xrd3 xrd4 xmdv")),
-                ("down",     3e6,     100e-9,  entry_devices("xmnd xmnds xmno xmpc xmpcs")),
-                ("out_up",   5e6,     1e-6,    entry_devices(
-                    "xmub xmubs xmu0 xmu0s xmu1 xmu1s xmu2 xmu2s xmu3 xmu3s xmsu xmsud")),
-                ("out_down", 7e6,     1e-6,    entry_devices(
-                    "xmdb xmdbs xmd0 xmd0s xmd1 xmd1s xmd2 xmd2s xmd3 xmd3s xmsd xmsdd")))
+# gate lines (the up line with the reference and divider that drive it) and
+# the common drains of the up sources and down sinks, each named by the nets
+# that its devices' channels touch. Its tone is pushed into that node. The up
+# line's tone is the largest, because up and dn cancel most of what enters
+# there and its answer must stand well clear of the settling tail.
+#                 name        tone Hz  tone A   nets
+PUMP_ENTRIES = (("up",       1e6,     300e-9,  ("pd", "pdx", "rg", "ra", "rs", "vr", "dtop", "d3", "d2", "d1")),
+                ("down",     3e6,     100e-9,  ("nd", "ndx", "pcx")),
+                ("out_up",   5e6,     1e-6,    ("xp", "ubx", "u0x", "u1x", "u2x", "u3x")),
+                ("out_down", 7e6,     1e-6,    ("xn", "dbx", "d0x", "d1x", "d2x", "d3x")))
 PUMP_GROUPS     = tuple(entry[0] for entry in PUMP_ENTRIES) + ("other",)
 WIDE_GROUPS     = ("out_up", "out_down")   # thermal noise wider than the on-time
 TONE_FIRST      = 2e-9
@@ -555,7 +605,8 @@ def read_transfer(path, freqs):
 def device_noise(names, columns):
     """{device: (total, flicker)} from the .noise vectors, and the total.
     A vector is a generator of a device when its name extends another
-    vector's name by one dotted or underscored word."""
+    vector's name by one dotted or underscored word. Vectors of one device,
+    such as a resistor's body and heads, add up."""
     vectors = {name: column for name, column in zip(names, columns)
                if name.startswith("onoise") and name != "onoise_spectrum"}
     if "onoise_spectrum" not in names:
@@ -575,25 +626,38 @@ def device_noise(names, columns):
         if not match:
             raise NoiseError(f"noise vector {name} names no device")
         flicker = vectors.get(name + ".1overf", vectors.get(name + "_1overf", [0.0] * len(total)))
-        devices[match.group(1)] = (vectors[name], flicker)
+        density, known = vectors[name], devices.get(match.group(1))
+        if known:
+            density = [a + b for a, b in zip(known[0], density)]
+            flicker = [a + b for a, b in zip(known[1], flicker)]
+        devices[match.group(1)] = (density, flicker)
     if not devices:
         raise NoiseError("the noise run holds no device contributions")
     return devices, total
 
 
-def entry_noise(devices, total):
-    """{group: (white, flicker)} lists over frequency. 'other' holds what no
-    entry takes, as the total less the entries, and has no split."""
+def entry_noise(devices, total, members):
+    """{group: (white, flicker)} lists over frequency, members from
+    entry_members. 'other' holds what no entry takes, as the total less the
+    entries, and has no split."""
     points = len(total)
     groups = {name: ([0.0] * points, [0.0] * points) for name, *_ in PUMP_ENTRIES}
-    members = {device: name for name, _, _, listed in PUMP_ENTRIES for device in listed}
-    missing = sorted(set(members) - set(devices))
+
+    # A kit resistor of fixed width wraps the generic one, so its noise is
+    # named one level below the instance.
+    def member(device):
+        while device and device not in members:
+            device = device.rsplit(".", 1)[0] if "." in device else ""
+        return device
+
+    owners = {device: member(device) for device in devices}
+    missing = sorted(set(members) - set(owners.values()))
     if missing:
         raise NoiseError("no noise from " + " ".join(missing))
     for device, (density, flicker) in devices.items():
-        if device not in members:
+        if not owners[device]:
             continue
-        white, flick = groups[members[device]]
+        white, flick = groups[members[owners[device]]]
         for k in range(points):
             if density[k] < 0 or flicker[k] < 0 or flicker[k] > density[k] * (1 + 1e-9):
                 raise NoiseError(f"noise of {device} out of range at point {k}")
@@ -629,13 +693,15 @@ def static_pump(run_dir, header, netlist, vdd, trim, vctrl):
     if len(freqs) != len(grid) or any(abs(f - g) > 1e-6 * g for f, g in zip(freqs, grid)):
         raise NoiseError(f"the noise run holds {len(freqs)} frequencies, {len(grid)} expected")
     devices, total = device_noise(names, columns)
+    with open(netlist) as text:
+        members = entry_members(text.read())
     mhz = [k * 1e6 for k in range(1, 8)]
     transfers = {}
     for name, tone_hz, _, _ in PUMP_ENTRIES:
         on_grid = read_transfer(os.path.join(folder, "grid_i" + name), grid)
         at_mhz = read_transfer(os.path.join(folder, "mhz_i" + name), mhz)
         transfers[name] = (on_grid, at_mhz[int(round(tone_hz / 1e6)) - 1])
-    return {"freqs": grid, "groups": entry_noise(devices, total), "transfers": transfers}
+    return {"freqs": grid, "groups": entry_noise(devices, total, members), "transfers": transfers}
 
 
 # ----------------------------------------------------------------------------
@@ -1044,30 +1110,77 @@ def self_test():
     raises(lambda: next_lead([(0.0, 4e-15), (-4e-12, 6e-15)]), "charge falling with the lead")
     raises(lambda: next_lead([(0.0, 4e-15)]), "one point")
 
+    # pump devices by the nets of their channels, from schematic lines and
+    # from extracted ones that rename them and swap drain and source
+    schematic = """* pump
+.subckt charge_pump vdd vss
+XMpd    pd      pd      pdx     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=2
+XRref   vr      vss     vss     sky130_fd_pr__res_high_po w=1.41 l=28.57
+XMnd    nd      nd      ndx     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=2
+XMpc    nd      pd      pcx     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=2
+XMub    xp      pd      ubx     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=14
+XMsu    vctrl   up_gate xp      vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 m=2
+XMdb    xn      nd      dbx     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=14
+XMbpd   pbias   pbias   vdd     vdd sky130_fd_pr__pfet_01v8 w=16 l=1
+XCpd    pd      vdd     sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+Xi_en   en      enb     vdd vss cp_inv
+XRz     x       xz      vss     sky130_fd_pr__res_high_po w=1.41 l=3.1
+.ends charge_pump
+.subckt other vdd
+XMz     xp      pd      ubx     vdd sky130_fd_pr__pfet_01v8 w=16 l=1
+.ends other
+"""
+    members = entry_members(schematic)
+    check(members == {"xcp.xmpd": "up", "xcp.xrref": "up", "xcp.xmnd": "down", "xcp.xmpc": "down",
+                      "xcp.xmub": "out_up", "xcp.xmsu": "out_up", "xcp.xmdb": "out_down"}, f"members {members}")
+    extracted = schematic.replace("XMdb    xn      nd      dbx", "X41 dbx nd\n+ xn").replace("XMpd", "X7")
+    check(entry_members(extracted).get("xcp.x41") == "out_down", "renamed device, drain and source swapped")
+    check(entry_members(extracted).get("xcp.x7") == "up", "renamed diode")
+    raises(lambda: entry_members(schematic.replace("XMpc    nd      pd      pcx", "XMpc    nd      pd      xp")),
+           "device on two entries' nets")
+    raises(lambda: entry_members(schematic.replace("XMnd    nd      nd      ndx",
+                                                   "XMnd    nx      nd      vss").replace(
+                                                   "XMpc    nd      pd      pcx", "XMpc    nx      pd      vdd")),
+           "entry with no device")
+    raises(lambda: entry_members(""), "no charge_pump")
+    segmented = schematic.replace("XRref   vr      vss", "XR1 vr n1").replace(
+        ".ends charge_pump", "XR2 n1 n2 vss sky130_fd_pr__res_high_po_1p41 l=10\n"
+        "XR3 n2 vss vss sky130_fd_pr__res_high_po_1p41 l=10\n.ends charge_pump")
+    grown = entry_members(segmented)
+    check(grown.get("xcp.xr2") == "up" and grown.get("xcp.xr3") == "up", "segments of a resistor joined")
+    check("xcp.xrz" not in grown, "a resistor on a capacitor's node stays out")
+
     # noise by device, grouped by the node it enters
     grid = [1e4, 1e6]
     names, columns = ["frequency"], [grid]
-    for name, _, _, listed in PUMP_ENTRIES:
-        for device in listed:
-            base = f"onoise.m.{device}.msky130_fd_pr__nfet_01v8"
-            names += [base, base + ".1overf", base + ".id"]
-            columns += [[3e-24, 1e-24], [2e-24, 0.5e-24], [1e-24, 0.5e-24]]
+    for device in members:
+        base = f"onoise.m.{device}.msky130_fd_pr__nfet_01v8"
+        names += [base, base + ".1overf", base + ".id"]
+        columns += [[3e-24, 1e-24], [2e-24, 0.5e-24], [1e-24, 0.5e-24]]
     names += ["onoise_r.xcp.xrz.rbody", "onoise_r.xcp.xrz.rbody_thermal"]
     columns += [[5e-24, 5e-24], [5e-24, 5e-24]]
-    counts = {name: len(listed) for name, _, _, listed in PUMP_ENTRIES}
+    names += ["onoise_r.xcp.xrref.x0.rhead", "onoise_r.xcp.xrref.x0.rhead_thermal"]
+    columns += [[1e-24, 1e-24], [1e-24, 1e-24]]
+    counts = {name: list(members.values()).count(name) for name, *_ in PUMP_ENTRIES}
     names.append("onoise_spectrum")
-    columns.append([3e-24 * sum(counts.values()) + 5e-24, 1e-24 * sum(counts.values()) + 5e-24])
+    columns.append([3e-24 * sum(counts.values()) + 6e-24, 1e-24 * sum(counts.values()) + 6e-24])
     devices, total = device_noise(names, columns)
     check(devices["xcp.xrz"] == ([5e-24, 5e-24], [0.0, 0.0]), "resistor noise without flicker")
-    groups = entry_noise(devices, total)
+    body = ["onoise_r.xcp.xrz.rhead", "onoise_r.xcp.xrz.rhead_thermal"]
+    both, _ = device_noise(names + body, columns + [[2e-24, 1e-24], [2e-24, 1e-24]])
+    near(both["xcp.xrz"][0][0], 7e-24, "a resistor's body and heads add up")
+    groups = entry_noise(devices, total, members)
     near(groups["down"][1][0], 2e-24 * counts["down"], "flicker of the down line")
-    near(groups["up"][0][1], 0.5e-24 * counts["up"], "white of the up line")
+    near(groups["up"][0][1], 0.5e-24 * counts["up"] + 1e-24, "white of the up line with a wrapped resistor")
     near(groups["other"][0][0], 5e-24, "the rest of the pump")
-    raises(lambda: entry_noise(*device_noise(names[:-6] + names[-3:], columns[:-6] + columns[-3:])),
-           "entry device missing")
+    kept = [k for k, name in enumerate(names) if ".xcp.xmdb." not in name]
+    less = 3e-24, 1e-24
+    short_names = [names[k] for k in kept]
+    short_columns = [columns[k] for k in kept[:-1]] + [[t - d for t, d in zip(columns[-1], less)]]
+    raises(lambda: entry_noise(*device_noise(short_names, short_columns), members), "entry device missing")
     short = list(columns)
     short[-1] = [2 * v for v in columns[-1]]
-    raises(lambda: entry_noise(*device_noise(names, short)), "devices short of the total")
+    raises(lambda: entry_noise(*device_noise(names, short), members), "devices short of the total")
 
     # scaling to lock: squared for narrow noise, once for the legs' thermal noise
     static = {"groups": groups, "transfers": {name: ([complex(-11.0, 0.0), complex(-11.0, -1.0)], complex(-11.0, -1.0))

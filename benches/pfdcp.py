@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # pfdcp.py  --  detector and pump testbench, offset, spur and loop
 # ----------------------------------------------------------------------------
-"""Sign-off testbench of the detector and pump (command bench pfdcp)."""
+"""Sign-off testbench of the detector and pump (command bench pfdcp, and pfdloop with loop)."""
 
 import os
 import sys
@@ -23,6 +23,20 @@ Q_SHARE       = 0.01         # or this share of the charge with aligned edges, i
 MAX_STEADY    = 4
 RAIL_MARGIN   = 0.1          # V, vtune this near a rail is not held
 
+# The detector's delay run is shorter and coarser than pump_lib's default of
+# five cycles at a 10 ps limit. The last three of four cycles read the delay
+# within 0.002 ps of the last three of five, and a 40 ps limit moved it by at
+# most 2.3 ps of the 4.27 ns loop delay, under 0.003 deg of phase margin, at
+# -40, 27 and 125 C (pfdcp and pfdloop benches at typical, schematic with
+# div_quad extracted, 2026-12-24).
+DETECTOR_CYCLES   = 4
+DETECTOR_MAX_STEP = 40e-12
+
+# The pump's current ramps run at a 100 ns step limit, not pump_lib's 10 ns,
+# which moved every current of every trim by less than 0.03 % (pump bench at
+# typical and fast, schematic, 2026-12-24).
+CURRENT_STEP      = 100e-9
+
 
 def log(message):
     print(message, file=sys.stderr, flush=True)
@@ -33,8 +47,8 @@ def window(vdd):
     return [low, round((low + high) / 2, 4), high]
 
 
-def closed_form(run_dir, header, netlist, vdd, temp, trim, corner, own):
-    """Crossover and phase margin of the locking band at its 4.0 GHz point, at one temperature.
+def lock_search(run_dir, header, netlist, vdd, temp, corner, own):
+    """Locking band and its 4.0 GHz point and K_VCO at one temperature.
 
     corner holds the band, band frequencies and mid-control K_VCO found at
     the corner's own temperature. own is true at that temperature, where
@@ -56,37 +70,24 @@ def closed_form(run_dir, header, netlist, vdd, temp, trim, corner, own):
 
     vtune, kvco, _, rounds = pfdcp_lib.lock_gain(os.path.join(folder, "lock"), header, netlist, vdd, band,
                                                  low, high, start, known)
-    table = pfdcp_lib.filter_impedance(os.path.join(folder, "filter"), header, netlist, vdd, band, vtune)
-    currents = pfdcp_lib.pump_lib.pump_currents(os.path.join(folder, "pump"), header, netlist, vdd, [vtune], [trim])
-    up, down = currents[(trim, vtune)]
-    timing = pfdcp_lib.pump_lib.detector_timing(os.path.join(folder, "detector"), header, netlist, vdd, trim)
-
-    # Detector delay as loopsim takes it: half a period of sampling and the pins to the pump
-    icp = (up + down) / 2
-    delay = pfdcp_lib.T_REF / 2 + timing["pfd_delay_s"]
-    crossover, margin = pfdcp_lib.loop_figures(table, kvco, icp, delay)
     vco_lib.check_temperature(folder, temp)
     return {"temp": temp, "tag": tag, "header": header, "band": band, "freqs": freqs, "freq": freqs[band],
-            "vtune": vtune, "kvco": kvco, "up": up, "down": down, "icp": icp, "delay": delay,
-            "crossover": crossover, "margin": margin, "rounds": len(rounds)}
+            "vtune": vtune, "kvco": kvco, "rounds": len(rounds)}
 
 
-def held_loop(run_dir, netlist, vdd, trim, start, end):
-    """Crossover and phase margin of the band found at one temperature, held to another.
+def held_search(run_dir, netlist, vdd, start, end):
+    """4.0 GHz point of the band found at one temperature, held to another.
 
-    start and end are closed_form's results at the two temperatures. Where
+    start and end are lock_search's results at the two temperatures. Where
     the end temperature finds the same band its loop is the held one, and
-    nothing runs. Otherwise the held band's 4.0 GHz point, K_VCO, loaded
-    filter and pump currents are measured at the end temperature, with the
-    detector's delay already read there. Returns reach False where the band
+    nothing runs. Otherwise the held band's 4.0 GHz point and K_VCO are
+    measured at the end temperature. Returns reach False where the band
     cannot reach 4.0 GHz inside the control window.
     """
     band = start["band"]
     held = {"tag": pfdcp_lib.swing_tag(start["temp"], end["temp"]), "first": start["temp"],
             "last": end["temp"], "band": band, "reach": True, "reused": band == end["band"]}
     if held["reused"]:
-        held.update({key: end[key] for key in ("vtune", "kvco", "up", "down", "icp", "delay", "crossover",
-                                                "margin")})
         return held
 
     folder = os.path.join(run_dir, f"held_{held['tag']}")
@@ -94,25 +95,129 @@ def held_loop(run_dir, netlist, vdd, trim, start, end):
     seed = pfdcp_lib.held_seed(band, start["freqs"], end["freqs"])
     guess = mid + (pfdcp_lib.F_TARGET - seed) / end["kvco"]
     try:
-        vtune, kvco, _, _ = pfdcp_lib.lock_gain(os.path.join(folder, "lock"), end["header"], netlist, vdd, band,
-                                                low, high, guess)
+        held["vtune"], held["kvco"], _, _ = pfdcp_lib.lock_gain(os.path.join(folder, "lock"), end["header"],
+                                                                netlist, vdd, band, low, high, guess)
     except pfdcp_lib.OutOfWindow as error:
-        vco_lib.check_temperature(folder, end["temp"])
         held.update({"reach": False, "edge": error.edge, "edge_freq": error.freq})
-        return held
-    table = pfdcp_lib.filter_impedance(os.path.join(folder, "filter"), end["header"], netlist, vdd, band, vtune)
-    currents = pfdcp_lib.pump_lib.pump_currents(os.path.join(folder, "pump"), end["header"], netlist, vdd,
-                                                [vtune], [trim])
-    up, down = currents[(trim, vtune)]
-    icp = (up + down) / 2
-    crossover, margin = pfdcp_lib.loop_figures(table, kvco, icp, end["delay"])
     vco_lib.check_temperature(folder, end["temp"])
-    held.update({"vtune": vtune, "kvco": kvco, "up": up, "down": down, "icp": icp, "delay": end["delay"],
-                 "crossover": crossover, "margin": margin})
     return held
 
 
-def main():
+def loop_runs(run_dir, header, netlist, vdd, trim, loops, swings):
+    """Loaded filter, pump currents and detector delay of every loop and held band.
+
+    Each kind of run takes one process over every temperature, and loops and
+    swings gain crossover, margin, currents and delay in place.
+    """
+    measured = [held for held in swings if held["reach"] and not held["reused"]]
+    cases = ([(loop["temp"], loop["band"], loop["vtune"]) for loop in loops]
+             + [(held["last"], held["band"], held["vtune"]) for held in measured])
+    tables = pfdcp_lib.filter_impedances(os.path.join(run_dir, "filter"), header, netlist, vdd, cases)
+    currents = pfdcp_lib.pump_lib.pump_currents_at(os.path.join(run_dir, "pump"), header, netlist, vdd,
+                                                   [(temp, [vtune]) for temp, _, vtune in cases], [trim],
+                                                   CURRENT_STEP)
+    timing = pfdcp_lib.pump_lib.detector_timings(os.path.join(run_dir, "detector"), header, netlist, vdd, trim,
+                                                 [loop["temp"] for loop in loops], DETECTOR_CYCLES,
+                                                 DETECTOR_MAX_STEP)
+    by_temp = {loop["temp"]: loop for loop in loops}
+    for entry, table, current, (temp, _, vtune) in zip(loops + measured, tables, currents, cases):
+        up, down = current[(trim, vtune)]
+        # Detector delay as loopsim takes it: half a period of sampling and the pins to the pump
+        delay = pfdcp_lib.T_REF / 2 + timing[temp]["pfd_delay_s"]
+        icp = (up + down) / 2
+        crossover, margin = pfdcp_lib.loop_figures(table, entry["kvco"], icp, delay)
+        entry.update({"up": up, "down": down, "icp": icp, "delay": delay, "crossover": crossover,
+                      "margin": margin})
+    for held in swings:
+        if held["reused"]:
+            end = by_temp[held["last"]]
+            held.update({key: end[key] for key in ("vtune", "kvco", "up", "down", "icp", "delay", "crossover",
+                                                    "margin")})
+
+
+def loop_part(run_dir, header, netlist, vdd, corner_temp, band, freqs, trim, notes, start):
+    """Closed-form loops and held bands, the bench's second part (pfdloop)."""
+    points = window(vdd)
+
+    # Mid-control K_VCO read as the first part reads it, which seeds the
+    # corner's own lock point
+    gains, _, _ = pfdcp_lib.gain_and_load(os.path.join(run_dir, "oscillator"), header, netlist, vdd, band,
+                                          [points[1]])
+    notes.append(f"mid {points[1]} V: K_VCO {gains[points[1]] / 1e6:.1f} MHz/V")
+    log(notes[-1] + f", {time.time() - start:.0f} s")
+    if gains[points[1]] <= 0:
+        raise pfdcp_lib.BenchError(f"K_VCO {gains[points[1]]:.3e} Hz/V at {points[1]} V")
+
+    # ========================================================================
+    # Closed-form loop at both temperature ends and the corner's own
+    # ========================================================================
+    # Every temperature finds its own locking band and 4.0 GHz point, K_VCO
+    # there, the pump's DC current at the logic's trim, the detector's delay
+    # and the filter's transimpedance loaded by the oscillator's vtune input.
+    corner = {"band": band, "freqs": freqs, "kvco": gains[points[1]]}
+    loops = [lock_search(run_dir, header, netlist, vdd, temp, corner, temp == corner_temp)
+             for temp in sorted(set(pfdcp_lib.LOOP_TEMPS) | {corner_temp})]
+    by_temp = {loop["temp"]: loop for loop in loops}
+    swings = [held_search(run_dir, netlist, vdd, by_temp[first], by_temp[last])
+              for first, last in pfdcp_lib.SWINGS]
+    log(f"lock points done in {time.time() - start:.0f} s")
+    loop_runs(run_dir, header, netlist, vdd, trim, loops, swings)
+    for loop in loops:
+        temp = loop["temp"]
+        notes.append(f"loop at {temp:g} C: band {loop['band']} ({loop['freq'] / 1e9:.4f} GHz at {points[1]} V), "
+                     f"4.0 GHz at {loop['vtune']:.4f} V, K_VCO {loop['kvco'] / 1e6:.1f} MHz/V, I_CP "
+                     f"{loop['icp'] * 1e6:.1f} uA (up {loop['up'] * 1e6:.1f}, down {loop['down'] * 1e6:.1f}), "
+                     f"delay {loop['delay'] * 1e9:.3f} ns, crossover {loop['crossover'] / 1e6:.3f} MHz, "
+                     f"phase margin {loop['margin']:.2f} deg")
+        log(notes[-1] + f", {time.time() - start:.0f} s")
+
+    # ========================================================================
+    # Held band after a temperature swing
+    # ========================================================================
+    # The band found at the first temperature is held to the second with the
+    # trim applied at the first, which the logic keeps while locked.
+    for held in swings:
+        first, last = held["first"], held["last"]
+        where = f"held band {held['band']} from {first:g} to {last:g} C"
+        if not held["reach"]:
+            notes.append(f"{where}: cannot reach 4.0 GHz inside {points[0]}..{points[2]} V, "
+                         f"{held['edge_freq'] / 1e9:.4f} GHz at {held['edge']} V; the loop must relock there, "
+                         "which pll_ctrl does on loss of lock, at once with auto_relock and after the "
+                         "acquisition time-out without it, and raises fail if that search times out as well")
+        else:
+            notes.append(f"{where}: 4.0 GHz at {held['vtune']:.4f} V, K_VCO {held['kvco'] / 1e6:.1f} MHz/V, "
+                         f"I_CP {held['icp'] * 1e6:.1f} uA (up {held['up'] * 1e6:.1f}, down "
+                         f"{held['down'] * 1e6:.1f}), crossover {held['crossover'] / 1e6:.3f} MHz, phase margin "
+                         f"{held['margin']:.2f} deg" + (" (the band found there)" if held["reused"] else ""))
+        log(notes[-1] + f", {time.time() - start:.0f} s")
+    held_lines = pfdcp_lib.held_figures(swings)
+    with open(os.path.join(run_dir, "summary.txt"), "w") as summary:
+        summary.write("\n".join(notes) + "\n")
+    log(f"done in {time.time() - start:.0f} s")
+
+    print(f"band = {band}")
+    print(f"trim = {trim}")
+    # One crossover and one margin for each temperature, every one judged
+    for loop in loops:
+        print(f"crossover_mhz = {loop['crossover'] / 1e6:.4f}")
+        print(f"phase_margin_deg = {loop['margin']:.3f}")
+    for loop in loops:
+        tag = loop["tag"]
+        print(f"crossover_{tag}_mhz = {loop['crossover'] / 1e6:.4f}")
+        print(f"phase_margin_{tag}_deg = {loop['margin']:.3f}")
+        print(f"loop_band_{tag} = {loop['band']}")
+        print(f"lock_vtune_{tag}_v = {loop['vtune']:.4f}")
+        print(f"lock_kvco_{tag}_mhz_per_v = {loop['kvco'] / 1e6:.2f}")
+        print(f"lock_icp_{tag}_ua = {loop['icp'] * 1e6:.2f}")
+        print(f"loop_delay_{tag}_ns = {loop['delay'] * 1e9:.4f}")
+
+    # One held crossover and margin for each swing that reaches 4.0 GHz
+    for line in held_lines:
+        print(line)
+    return 0
+
+
+def main(part):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     run_dir = os.path.abspath(os.environ["SIGNOFF_DIR"])
@@ -138,6 +243,8 @@ def main():
                  "of the reset table); bands at mid control " + ", ".join(
                      f"{b} {f / 1e9:.4f}" for b, f in sorted(freqs.items())) + " GHz")
     log(notes[-1] + f", {time.time() - start:.0f} s")
+    if part == "loop":
+        return loop_part(run_dir, header, netlist, vdd, corner_temp, band, freqs, trim, notes, start)
 
     gains, networks, rows = pfdcp_lib.gain_and_load(os.path.join(run_dir, "oscillator"), header, netlist,
                                                     vdd, band, points)
@@ -255,47 +362,6 @@ def main():
                      f"(about {floor * 1e6:.2f} uV of it from the residual charge), sideband {level:.1f} dBc")
         log(notes[-1])
 
-    # ========================================================================
-    # Closed-form loop at both temperature ends and the corner's own
-    # ========================================================================
-    # Every temperature finds its own locking band and 4.0 GHz point, K_VCO
-    # there, the pump's DC current at the logic's trim, the detector's delay
-    # and the filter's transimpedance loaded by the oscillator's vtune input.
-    loops = []
-    corner = {"band": band, "freqs": freqs, "kvco": gains[points[1]]}
-    for temp in sorted(set(pfdcp_lib.LOOP_TEMPS) | {corner_temp}):
-        loop = closed_form(run_dir, header, netlist, vdd, temp, trim, corner, temp == corner_temp)
-        loops.append(loop)
-        notes.append(f"loop at {temp:g} C: band {loop['band']} ({loop['freq'] / 1e9:.4f} GHz at {points[1]} V), "
-                     f"4.0 GHz at {loop['vtune']:.4f} V, K_VCO {loop['kvco'] / 1e6:.1f} MHz/V, I_CP "
-                     f"{loop['icp'] * 1e6:.1f} uA (up {loop['up'] * 1e6:.1f}, down {loop['down'] * 1e6:.1f}), "
-                     f"delay {loop['delay'] * 1e9:.3f} ns, crossover {loop['crossover'] / 1e6:.3f} MHz, "
-                     f"phase margin {loop['margin']:.2f} deg")
-        log(notes[-1] + f", {time.time() - start:.0f} s")
-
-    # ========================================================================
-    # Held band after a temperature swing
-    # ========================================================================
-    # The band found at the first temperature is held to the second with the
-    # trim applied at the first, which the logic keeps while locked.
-    by_temp = {loop["temp"]: loop for loop in loops}
-    swings = []
-    for first, last in pfdcp_lib.SWINGS:
-        held = held_loop(run_dir, netlist, vdd, trim, by_temp[first], by_temp[last])
-        swings.append(held)
-        where = f"held band {held['band']} from {first:g} to {last:g} C"
-        if not held["reach"]:
-            notes.append(f"{where}: cannot reach 4.0 GHz inside {points[0]}..{points[2]} V, "
-                         f"{held['edge_freq'] / 1e9:.4f} GHz at {held['edge']} V; the loop must relock there, "
-                         "which pll_ctrl does on loss of lock, at once with auto_relock and after the "
-                         "acquisition time-out without it, and raises fail if that search times out as well")
-        else:
-            notes.append(f"{where}: 4.0 GHz at {held['vtune']:.4f} V, K_VCO {held['kvco'] / 1e6:.1f} MHz/V, "
-                         f"I_CP {held['icp'] * 1e6:.1f} uA (up {held['up'] * 1e6:.1f}, down "
-                         f"{held['down'] * 1e6:.1f}), crossover {held['crossover'] / 1e6:.3f} MHz, phase margin "
-                         f"{held['margin']:.2f} deg" + (" (the band found there)" if held["reused"] else ""))
-        log(notes[-1] + f", {time.time() - start:.0f} s")
-    held_lines = pfdcp_lib.held_figures(swings)
     with open(os.path.join(run_dir, "summary.txt"), "w") as summary:
         summary.write("\n".join(notes) + "\n")
     log(f"done in {time.time() - start:.0f} s")
@@ -316,30 +382,14 @@ def main():
         print(f"kvco_{name}_mhz_per_v = {f['kvco'] / 1e6:.2f}")
     print(f"band = {band}")
     print(f"trim = {trim}")
-
-    # One crossover and one margin for each temperature, every one judged
-    for loop in loops:
-        print(f"crossover_mhz = {loop['crossover'] / 1e6:.4f}")
-        print(f"phase_margin_deg = {loop['margin']:.3f}")
-    for loop in loops:
-        tag = loop["tag"]
-        print(f"crossover_{tag}_mhz = {loop['crossover'] / 1e6:.4f}")
-        print(f"phase_margin_{tag}_deg = {loop['margin']:.3f}")
-        print(f"loop_band_{tag} = {loop['band']}")
-        print(f"lock_vtune_{tag}_v = {loop['vtune']:.4f}")
-        print(f"lock_kvco_{tag}_mhz_per_v = {loop['kvco'] / 1e6:.2f}")
-        print(f"lock_icp_{tag}_ua = {loop['icp'] * 1e6:.2f}")
-        print(f"loop_delay_{tag}_ns = {loop['delay'] * 1e9:.4f}")
-
-    # One held crossover and margin for each swing that reaches 4.0 GHz
-    for line in held_lines:
-        print(line)
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        if sys.argv[1:] not in ([], ["loop"]):
+            raise pfdcp_lib.BenchError(f"unknown part {' '.join(sys.argv[1:])}, none or loop expected")
+        sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "pump"))
     except (pfdcp_lib.BenchError, pfdcp_lib.pump_lib.PumpError, vco_lib.BenchError, AssertionError, KeyError,
             ValueError, OSError) as error:
         print(f"pfdcp bench failed: {error}", file=sys.stderr)

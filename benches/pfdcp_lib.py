@@ -383,42 +383,63 @@ def filter_impedance(run_dir, header, netlist, vdd, band, vtune):
 
     Returns the path of a wrdata file with frequency, zr and zi.
     """
+    return filter_impedances(run_dir, header, netlist, vdd, [(None, band, vtune)])[0]
+
+
+def filter_impedances(run_dir, header, netlist, vdd, cases):
+    """filter_impedance for each case of (temperature, band, vtune), one process.
+
+    A temperature of None keeps the header's. Returns the tables' paths.
+    """
     run_dir = os.path.abspath(run_dir)
     os.makedirs(run_dir, exist_ok=True)
+    cases = list(cases)
+    if not cases:
+        raise BenchError("no filter case to run")
+    temps = [temp for temp, _, _ in cases]
+    if None in temps and len(cases) > 1:
+        raise BenchError("a case at the header's temperature must run alone")
     try:
         stdcells = os.path.join(run_dir, "stdcells.spice")
         with open(stdcells, "w") as out:
             out.write(vco_lib.stdcell_text())
         circuit = vco_lib.circuit(os.path.abspath(header), os.path.abspath(netlist), stdcells, vdd)
-        junctions = vco_lib.junction_models(netlist)
     except vco_lib.BenchError as error:
         raise BenchError(str(error)) from None
     if circuit.count(CONTROL_SOURCE) != 1:
         raise BenchError("the oscillator deck's control source is not where it was")
     circuit = circuit.replace(CONTROL_SOURCE, FILTER_DRIVE)
 
-    table = os.path.join(run_dir, "impedance.txt")
+    names = ["impedance"] if len(cases) == 1 else [f"impedance_{k}" for k in range(len(cases))]
+    tables = [os.path.join(run_dir, name + ".txt") for name in names]
     points = round(AC_PER_DECADE * math.log10(AC_STOP / AC_START)) + 1
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
-    lines += [f"altermod {model} rs = 0" for model in junctions]
-    lines += vco_lib.set_point({"band": band, "vtune": vtune}, vdd)
-    lines += [f"ac dec {AC_PER_DECADE} {AC_START:g} {AC_STOP:g}",
-              "let zr = real(v(vtune) / (-i(vtune)))",
-              "let zi = imag(v(vtune) / (-i(vtune)))",
-              f"wrdata {table} zr zi", "quit", ".endc", ".end"]
+    for (temp, band, vtune), table in zip(cases, tables):
+        if temp is not None:
+            lines.append(f"option temp={temp:g}")
+        lines += vco_lib.set_point({"band": band, "vtune": vtune}, vdd)
+        lines += [f"ac dec {AC_PER_DECADE} {AC_START:g} {AC_STOP:g}",
+                  "let zr = real(v(vtune) / (-i(vtune)))",
+                  "let zi = imag(v(vtune) / (-i(vtune)))",
+                  f"wrdata {table} zr zi", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
     deck = os.path.join(run_dir, "impedance.cir")
     with open(deck, "w") as out:
         out.write(circuit + "\n" + "\n".join(lines) + "\n")
-    if os.path.exists(table):
-        os.remove(table)
+    for table in tables:
+        if os.path.exists(table):
+            os.remove(table)
     try:
-        vco_lib.run_ngspice(deck, os.path.join(run_dir, "impedance.log"))
-        columns = vco_lib.read_columns(table, ["frequency", "zr", "zi"])
+        log = vco_lib.run_ngspice(deck, os.path.join(run_dir, "impedance.log"))
+        if None not in temps:
+            vco_lib.check_analysis_order(log, temps, deck)
+        for table in tables:
+            columns = vco_lib.read_columns(table, ["frequency", "zr", "zi"])
+            if len(columns[0]) != points:
+                raise BenchError(f"{table} holds {len(columns[0])} frequencies, {points} asked")
     except vco_lib.BenchError as error:
         raise BenchError(str(error)) from None
-    if len(columns[0]) != points:
-        raise BenchError(f"{table} holds {len(columns[0])} frequencies, {points} asked")
-    return table
+    return tables
 
 
 def loop_figures(table, kvco, icp, delay, divide=N_DIV):
@@ -563,8 +584,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+save {' '.join(vectors)}
 tran {T_STEP} {t_stop + 1e-12:.6e} 0 {T_MAX}
 wrdata {wave} {' '.join(vectors)}
+rusage totiter traniter tranpoints trantime
 .endc
 .end
 """
@@ -775,6 +798,11 @@ def self_test():
     _expect_error(check_start, [0.45, 0.9], [0.45])
     _expect_error(check_start, [0.45], [float("nan")])
     _expect_error(check_start, [], [])
+
+    # filter batches refused before any deck is written
+    with tempfile.TemporaryDirectory() as scratch:
+        _expect_error(filter_impedances, scratch, "h", "n", 1.8, [])
+        _expect_error(filter_impedances, scratch, "h", "n", 1.8, [(None, 7, 0.9), (125.0, 7, 0.9)])
 
     # network capacitance at both ends
     network = {"c_a": 1e-12, "r_b": 1e4, "c_b": 2e-12}

@@ -112,7 +112,8 @@ Xrl vb_var 0 0 sky130_fd_pr__res_high_po w=0.35 l=150
 .control
 set num_threads=1
 option method=trap
-tran 5p 1.24e-07
+save v(wide) v(vdd)
+tran 5p 1.195e-07
 meas tran wide_early_v find v(wide) at=3.9e-08
 meas tran wide_aligned_v find v(wide) at=7.9e-08
 meas tran wide_late_v find v(wide) at=1.19e-07

@@ -52,9 +52,10 @@ RAIL_START  = 2e-6           # held below the window first
 RAIL_OFF    = 0.5e-6         # en falls this long before the end
 RAIL_R      = 1e4            # ramp source impedance
 RAIL_T_MAX  = 50e-9
-RAIL_SUPPLY = (("xmlr1", "pfet_01v8"), ("xmlr2", "pfet_01v8"), ("xmlt", "pfet_01v8"),
-               ("xml8", "pfet_01v8"), ("xmh3", "pfet_01v8_lvt"), ("xmh4", "pfet_01v8_lvt"),
-               ("xmh5", "pfet_01v8_lvt"), ("xmh6", "pfet_01v8_lvt"), ("xmh7", "pfet_01v8_lvt"))
+# The rail flag's supply is the sum of the PMOS currents from vdd into these
+# nets. The devices are found by their nets, because the extracted pump
+# renames them.
+RAIL_DRAINS = ("ve", "vlow", "ls", "below_b", "ha", "hb", "above")
 
 
 PumpError = spice.BenchError
@@ -199,6 +200,27 @@ def largest_magnitude(values):
     return max(abs(v) for v in values)
 
 
+def current_mismatch(currents, trim, vctrls):
+    """(largest |i_up - i_dn|, its vctrl) of one trim over the given points.
+
+    currents is pump_currents' result; both currents must be positive.
+    """
+    vctrls = list(vctrls)
+    if not vctrls:
+        raise PumpError("no vctrl to judge the mismatch at")
+    worst = None
+    for vctrl in vctrls:
+        pair = currents.get((trim, vctrl))
+        if pair is None or len(pair) != 2 or None in pair:
+            raise PumpError(f"no up and down current at trim {trim}, {vctrl} V")
+        i_up, i_dn = pair
+        if not (math.isfinite(i_up) and math.isfinite(i_dn)) or i_up <= 0 or i_dn <= 0:
+            raise PumpError(f"unusable currents {pair!r} at trim {trim}, {vctrl} V")
+        if worst is None or abs(i_up - i_dn) > worst[0]:
+            worst = (abs(i_up - i_dn), vctrl)
+    return worst
+
+
 # ============================================================================
 # Pump currents with the outputs held
 # ============================================================================
@@ -216,7 +238,7 @@ def ramp_times(k, fraction):
             t0 + T_SETTLE + (2.0 - fraction) * T_RAMP)
 
 
-def pump_currents(run_dir, header, netlist, vdd, vctrls, trims):
+def pump_currents(run_dir, header, netlist, vdd, vctrls, trims, max_step=T_MAX_RAMP):
     """Up and down current at every trim and held vctrl, both positive.
 
     The pump is enabled with preset low and its switches are driven by
@@ -226,31 +248,54 @@ def pump_currents(run_dir, header, netlist, vdd, vctrls, trims):
     vctrl are averaged, which cancels the ramp's capacitive current.
     Returns {(trim, vctrl): (i_up_a, i_dn_a)}.
     """
-    # A .dc sweep is not used. Under ngbehavior=hsa the bias cell needs gmin
-    # stepping at every sweep point, and one sweep took about a minute.
-    os.makedirs(run_dir, exist_ok=True)
-    vctrls, trims = list(vctrls), list(trims)
-    if not vctrls or not trims:
-        raise PumpError("no vctrl or no trim to sweep")
+    return pump_currents_at(run_dir, header, netlist, vdd, [(None, vctrls)], trims, max_step)[0]
+
+
+def hold_ramp(vdd, vctrls, segments):
+    """Span and PWL points of vctrl's ramp over every segment."""
+    vctrls = list(vctrls)
+    if not vctrls:
+        raise PumpError("no vctrl to sweep")
     low, high = min(vctrls) - SPAN_MARGIN, max(vctrls) + SPAN_MARGIN
     if low < 0 or high > vdd:
         raise PumpError(f"vctrl {min(vctrls)}..{max(vctrls)} outside the supply")
+    hold = []
+    for k in range(segments):
+        t0 = k * T_SEGMENT
+        hold += [(t0, low), (t0 + T_SETTLE, low), (t0 + T_SETTLE + T_RAMP, high),
+                 (t0 + T_SEGMENT, low)]
+    return low, high, hold
+
+
+def pump_currents_at(run_dir, header, netlist, vdd, cases, trims, max_step=T_MAX_RAMP):
+    """pump_currents for each case of (temperature, vctrls), one process.
+
+    A temperature of None keeps the header's. Each case is a transient of
+    its own with its own ramp. Returns one pump_currents result a case.
+    """
+    # A .dc sweep is not used. Under ngbehavior=hsa the bias cell needs gmin
+    # stepping at every sweep point, and one sweep took about a minute.
+    os.makedirs(run_dir, exist_ok=True)
+    cases = [(temp, list(vctrls)) for temp, vctrls in cases]
+    trims = list(trims)
+    if not cases or not trims:
+        raise PumpError("no case or no trim to sweep")
+    if (None in [temp for temp, _ in cases]) and len(cases) > 1:
+        raise PumpError("a case at the header's temperature must run alone")
     segments = [(trim, side) for trim in trims for side in ("up", "dn")]
     t_stop = len(segments) * T_SEGMENT
+    ramps = [hold_ramp(vdd, vctrls, len(segments)) for _, vctrls in cases]
 
     # sources, one segment after another
     bits = [[(0.0, vdd * trim_bits(trims[0])[bit])] for bit in range(4)]
     drive = {"up": [(0.0, vdd if segments[0][1] == "up" else 0.0)],
              "dn": [(0.0, vdd if segments[0][1] == "dn" else 0.0)]}
-    hold = []
     for k, (trim, side) in enumerate(segments):
         t0 = k * T_SEGMENT
         for bit, value in enumerate(trim_bits(trim)):
             bits[bit] += [(t0, bits[bit][-1][1]), (t0 + T_CODE, vdd * value)]
         for name in drive:
             drive[name] += [(t0, drive[name][-1][1]), (t0 + T_CODE, vdd if side == name else 0.0)]
-        hold += [(t0, low), (t0 + T_SETTLE, low), (t0 + T_SETTLE + T_RAMP, high),
-                 (t0 + T_SEGMENT, low)]
 
     deck = head("pump currents with the outputs held", header, netlist, run_dir)
     deck += f"""* supplies, the bench buffers run from vdd_tb
@@ -283,36 +328,47 @@ Xi_dnd   dnb    dn_x   vdd 0 pfd_inv wn=2.0 wp=4.0
 
 * pump with vctrl held
 {bias_block("")}Xcp      vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail charge_pump
-{rail_load("")}Vhold    vctrl    0        {pwl(hold)}
+{rail_load("")}Vhold    vctrl    0        {pwl(ramps[0][2])}
 """
-    path = os.path.join(run_dir, "currents.txt")
-    deck += f"""
-.control
-set num_threads=1
-tran {T_CODE} {t_stop} 0 {T_MAX_RAMP}
-wrdata {path} i(vhold)
-.endc
-.end
-"""
+    names = ["currents"] if len(cases) == 1 else [f"currents_{k}" for k in range(len(cases))]
+    paths = [os.path.join(run_dir, name + ".txt") for name in names]
+    deck += "\n.control\nset num_threads=1\nsave i(vhold)\n"
+    for k, ((temp, _), path) in enumerate(zip(cases, paths)):
+        if temp is not None:
+            deck += f"option temp={temp:g}\n"
+        if k:
+            points = " ".join(f"{t:.6e} {v:.4f}" for t, v in ramps[k][2])
+            deck += f"alter @vhold[pwl] = [ {points} ]\n"
+        deck += (f"tran {T_CODE} {t_stop} 0 {max_step}\n"
+                 f"wrdata {path} i(vhold)\n"
+                 "destroy all\n")
+    deck += "rusage totiter traniter tranpoints trantime\n.endc\n.end\n"
     deck_path = os.path.join(run_dir, "currents.cir")
     with open(deck_path, "w") as out:
         out.write(deck)
-    if os.path.exists(path):
-        os.remove(path)
-    run_ngspice(deck_path)
-    times, (current,) = read_columns(path, 1)
-    if times[-1] < t_stop * (1 - 1e-6):
-        raise PumpError(f"{path} ends at {times[-1]:.3e} s")
+    for path in paths:
+        if os.path.exists(path):
+            os.remove(path)
+    log = run_ngspice(deck_path)
+    asked = [temp for temp, _ in cases]
+    if None not in asked:
+        vco_lib.check_analysis_order(log, asked, deck_path)
 
-    result = {}
-    for k, (trim, side) in enumerate(segments):
-        sign = 1.0 if side == "up" else -1.0
-        for vctrl in vctrls:
-            rising, falling = ramp_times(k, (vctrl - low) / (high - low))
-            value = sign * (interpolate(times, current, rising) + interpolate(times, current, falling)) / 2
-            up, down = result.get((trim, vctrl), (None, None))
-            result[(trim, vctrl)] = (value, down) if side == "up" else (up, value)
-    return result
+    results = []
+    for (_, vctrls), (low, high, _), path in zip(cases, ramps, paths):
+        times, (current,) = read_columns(path, 1)
+        if times[-1] < t_stop * (1 - 1e-6):
+            raise PumpError(f"{path} ends at {times[-1]:.3e} s")
+        result = {}
+        for k, (trim, side) in enumerate(segments):
+            sign = 1.0 if side == "up" else -1.0
+            for vctrl in vctrls:
+                rising, falling = ramp_times(k, (vctrl - low) / (high - low))
+                value = sign * (interpolate(times, current, rising) + interpolate(times, current, falling)) / 2
+                up, down = result.get((trim, vctrl), (None, None))
+                result[(trim, vctrl)] = (value, down) if side == "up" else (up, value)
+        results.append(result)
+    return results
 
 
 # ============================================================================
@@ -344,12 +400,8 @@ Rhold{tag}  hold{tag}  vctrl{tag} {R_HOLD}
 """
 
 
-def locked_run(run_dir, name, header, netlist, vdd, vctrl, trim, vectors, lead=0.0):
-    """One transient of the locked copy, the reference lead seconds ahead of
-    the feedback. Returns (times, {vector: samples})."""
-    os.makedirs(run_dir, exist_ok=True)
-    t_stop = T_FIRST + CYCLES * T_REF
-    title = "aligned clocks" if lead == 0 else f"the reference {lead * 1e9:g} ns ahead"
+def locked_deck(title, header, netlist, vdd, vctrl, trim, lead, run_dir):
+    """Deck text of the locked copy up to its control block."""
     deck = head(f"detector, pump and filter with {title}", header, netlist, run_dir)
     deck += f"""* supplies, the bench buffers run from vdd_tb
 Vdd      vdd      0        {vdd}
@@ -357,12 +409,24 @@ Vtb      vdd_tb   0        {vdd}
 
 {codes(vdd, trim)}* clocks through {R_SOURCE:.0f} ohm, {T_EDGE * 1e12:.0f} ps edges
 {clock_sources(vdd, lead)}{locked_copy(0, vctrl)}"""
+    return deck
+
+
+def locked_run(run_dir, name, header, netlist, vdd, vctrl, trim, vectors, lead=0.0, cycles=CYCLES):
+    """One transient of the locked copy, the reference lead seconds ahead of
+    the feedback. Returns (times, {vector: samples})."""
+    os.makedirs(run_dir, exist_ok=True)
+    t_stop = T_FIRST + cycles * T_REF
+    title = "aligned clocks" if lead == 0 else f"the reference {lead * 1e9:g} ns ahead"
+    deck = locked_deck(title, header, netlist, vdd, vctrl, trim, lead, run_dir)
     path = os.path.join(run_dir, name + ".txt")
     deck += f"""
 .control
 set num_threads=1
+save {' '.join(vectors)}
 tran {T_STEP} {t_stop} 0 {T_MAX}
 wrdata {path} {' '.join(vectors)}
+rusage totiter traniter tranpoints trantime
 .endc
 .end
 """
@@ -378,6 +442,49 @@ wrdata {path} {' '.join(vectors)}
     return times, dict(zip(vectors, columns))
 
 
+def locked_runs(run_dir, name, header, netlist, vdd, vctrls, trim, vectors, cycles=CYCLES):
+    """Transients of the locked copy with aligned clocks at each held vctrl, in one process.
+
+    The hold source is altered between runs, and each transient computes
+    its own operating point.
+    Returns [(times, {vector: samples})] in the order of vctrls.
+    """
+    vctrls = list(vctrls)
+    if not vctrls:
+        raise PumpError("no vctrl to run")
+    if not isinstance(cycles, int) or cycles < 2:
+        raise PumpError(f"{cycles!r} cycles, at least two needed")
+    os.makedirs(run_dir, exist_ok=True)
+    t_stop = T_FIRST + cycles * T_REF
+    deck = locked_deck("aligned clocks", header, netlist, vdd, vctrls[0], trim, 0.0, run_dir)
+    paths = [os.path.join(run_dir, f"{name}_{k}.txt") for k in range(len(vctrls))]
+    deck += f"\n.control\nset num_threads=1\nsave {' '.join(vectors)}\n"
+    for k, (vctrl, path) in enumerate(zip(vctrls, paths)):
+        if k:
+            deck += f"alter vhold0 dc = {vctrl}\n"
+        deck += (f"tran {T_STEP} {t_stop} 0 {T_MAX}\n"
+                 f"wrdata {path} {' '.join(vectors)}\n"
+                 "destroy all\n")
+    deck += "rusage totiter traniter tranpoints trantime\n.endc\n.end\n"
+    deck_path = os.path.join(run_dir, name + ".cir")
+    with open(deck_path, "w") as out:
+        out.write(deck)
+    for path in paths:
+        if os.path.exists(path):
+            os.remove(path)
+    log = run_ngspice(deck_path)
+    ran = len(re.findall(r"Doing analysis at TEMP", log))
+    if ran != len(vctrls):
+        raise PumpError(f"{ran} analyses in {deck_path}, {len(vctrls)} asked")
+    runs = []
+    for path in paths:
+        times, columns = read_columns(path, len(vectors))
+        if times[-1] < t_stop * (1 - 1e-6):
+            raise PumpError(f"{path} ends at {times[-1]:.3e} s")
+        runs.append((times, dict(zip(vectors, columns))))
+    return runs
+
+
 def delivered_current(charge, lead):
     """Mean pump current over a phase offset: the cycle's charge over the offset, signed like it."""
     for name, value in (("charge", charge), ("lead", lead)):
@@ -388,11 +495,12 @@ def delivered_current(charge, lead):
     return charge / lead
 
 
-def net_charge(run_dir, header, netlist, vdd, vctrls, trim, report=None):
+def net_charge(run_dir, header, netlist, vdd, vctrls, trim, report=None, cycles=CYCLES, batch=False):
     """Net pump charge into vctrl over the last reference cycle, signed.
 
     Each vctrl is one transient of detector, pump, filter and bias, held by
-    C1 and set at DC through 10 kohm. Returns {vctrl: q_c}.
+    C1 and set at DC through 10 kohm, a process each or, with batch, all in
+    one process. Returns {vctrl: q_c}.
     When report is a dict it also gets, for every vctrl, the largest
     |dummy - vctrl| before the first edge ("static_v") and over the last
     cycle ("locked_v").
@@ -403,11 +511,15 @@ def net_charge(run_dir, header, netlist, vdd, vctrls, trim, report=None):
     vectors = ["i(vm0)", "v(xcp0.dummy)", "v(vctrl0)"]
 
     # last cycle, opened half a period after the previous edge
-    start = T_FIRST + (CYCLES - 1.5) * T_REF
+    start = T_FIRST + (cycles - 1.5) * T_REF
     stop = start + T_REF
     result = {}
-    for k, vctrl in enumerate(vctrls):
-        times, waves = locked_run(run_dir, f"charge_{k}", header, netlist, vdd, vctrl, trim, vectors)
+    if batch:
+        runs = locked_runs(run_dir, "charge", header, netlist, vdd, vctrls, trim, vectors, cycles)
+    else:
+        runs = [locked_run(run_dir, f"charge_{k}", header, netlist, vdd, vctrl, trim, vectors, cycles=cycles)
+                for k, vctrl in enumerate(vctrls)]
+    for vctrl, (times, waves) in zip(vctrls, runs):
         held = interpolate(times, waves["v(vctrl0)"], T_FIRST)
         if abs(held - vctrl) > HOLD_TOL:
             raise PumpError(f"vctrl {held:.4f} V at the first edge, {vctrl:.4f} V set")
@@ -425,18 +537,67 @@ def net_charge(run_dir, header, netlist, vdd, vctrls, trim, report=None):
 # ============================================================================
 # Detector timing
 # ============================================================================
-def detector_timing(run_dir, header, netlist, vdd, trim=8):
+def detector_timing(run_dir, header, netlist, vdd, trim=8, cycles=CYCLES):
     """Reset pulse, pin-to-output delay and flag sampling delay of pfd.
 
     pfd_reset_s is the overlap of up and dn with aligned inputs.
     pfd_delay_s is the mean of ref pin to up and fb pin to dn, rising.
     wide_sample_s is the flag flop's sampling edge (its master gate closing)
     after the up edge, the mean of the reference and feedback sides.
-    All at vdd/2 crossings, averaged over the last three cycles.
+    All at vdd/2 crossings, averaged over the last three of cycles.
     """
+    if not isinstance(cycles, int) or cycles < 4:
+        raise PumpError(f"{cycles!r} cycles, at least four needed")
     vctrl = round(vdd / 2, 4)
     vectors = ["v(ref0)", "v(fb0)", "v(up0)", "v(dn0)", "v(xpfd0.xwr.ckb)", "v(xpfd0.xwf.ckb)"]
-    times, waves = locked_run(run_dir, "timing", header, netlist, vdd, vctrl, trim, vectors)
+    times, waves = locked_run(run_dir, "timing", header, netlist, vdd, vctrl, trim, vectors, cycles=cycles)
+    return edge_timing(times, waves, vdd, cycles)
+
+
+def detector_timings(run_dir, header, netlist, vdd, trim, temps, cycles=CYCLES, max_step=T_MAX):
+    """detector_timing at each temperature, one process: {temp: timing}."""
+    temps = [float(t) for t in temps]
+    if not temps or len(set(temps)) != len(temps):
+        raise PumpError(f"temperatures {temps!r} empty or repeated")
+    if not isinstance(cycles, int) or cycles < 4:
+        raise PumpError(f"{cycles!r} cycles, at least four needed")
+    os.makedirs(run_dir, exist_ok=True)
+    vectors = ["v(ref0)", "v(fb0)", "v(up0)", "v(dn0)", "v(xpfd0.xwr.ckb)", "v(xpfd0.xwf.ckb)"]
+    t_stop = T_FIRST + cycles * T_REF
+    deck = locked_deck("aligned clocks", header, netlist, vdd, round(vdd / 2, 4), trim, 0.0, run_dir)
+    paths = [os.path.join(run_dir, f"timing_{vco_lib.temperature_tag(temp)}.txt") for temp in temps]
+
+    # The flop outputs bu and bd have no DC path with both clocks low, and are
+    # held at the reset state for the operating point, as in the pfdcp deck.
+    # That took 45 % fewer operating-point iterations and moved every delay by
+    # under 0.02 ps (pfdloop bench at typical, schematic, 2026-12-24).
+    deck += f"\n.ic v(xpfd0.bu)={vdd:.4f} v(xpfd0.bd)={vdd:.4f}\n"
+    deck += f"\n.control\nset num_threads=1\nsave {' '.join(vectors)}\n"
+    for temp, path in zip(temps, paths):
+        deck += (f"option temp={temp:g}\n"
+                 f"tran {T_STEP} {t_stop} 0 {max_step}\n"
+                 f"wrdata {path} {' '.join(vectors)}\n"
+                 "destroy all\n")
+    deck += "rusage totiter traniter tranpoints trantime\n.endc\n.end\n"
+    deck_path = os.path.join(run_dir, "timing.cir")
+    with open(deck_path, "w") as out:
+        out.write(deck)
+    for path in paths:
+        if os.path.exists(path):
+            os.remove(path)
+    log = run_ngspice(deck_path)
+    vco_lib.check_analysis_order(log, temps, deck_path)
+    result = {}
+    for temp, path in zip(temps, paths):
+        times, columns = read_columns(path, len(vectors))
+        if times[-1] < t_stop * (1 - 1e-6):
+            raise PumpError(f"{path} ends at {times[-1]:.3e} s")
+        result[temp] = edge_timing(times, dict(zip(vectors, columns)), vdd, cycles)
+    return result
+
+
+def edge_timing(times, waves, vdd, cycles):
+    """detector_timing's figures from a locked run of that many cycles."""
     level = vdd / 2
 
     def edges(vector, rising):
@@ -449,7 +610,7 @@ def detector_timing(run_dir, header, netlist, vdd, trim=8):
     fb_sample = edges("v(xpfd0.xwf.ckb)", False)
 
     resets, delays, samples = [], [], []
-    for cycle in range(CYCLES - 3, CYCLES):
+    for cycle in range(cycles - 3, cycles):
         edge = T_FIRST + cycle * T_REF - T_EDGE
         t_ref = first_after(ref_up, edge, "ref")
         t_fb = first_after(fb_up, edge, "fb")
@@ -511,6 +672,33 @@ def rail_switching(times, vctrl, rail, vdd):
         raise PumpError(f"rail switched {kinds} over the ramp, fall rise fall rise expected")
     names = ("low_rising", "high_rising", "high_falling", "low_falling")
     return {name: interpolate(times, vctrl, t) for name, (t, _) in zip(names, edges)}
+
+
+def rail_supply_devices(text):
+    """(instance, model) of every PMOS of charge_pump between vdd and a rail
+    comparator net, read from a netlist's text."""
+    lines = spice.joined_lines(text)
+    inside, found, reached = False, [], set()
+    for line in lines:
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "charge_pump"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x") and len(words) >= 6:
+            model = words[5]
+            if model not in ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"):
+                continue
+            ends = {words[1], words[3]}
+            if "vdd" in ends and ends & set(RAIL_DRAINS):
+                found.append((words[0], model))
+                reached |= ends & set(RAIL_DRAINS)
+    missing = sorted(set(RAIL_DRAINS) - reached)
+    if missing:
+        raise PumpError(f"no rail comparator PMOS from vdd into {' '.join(missing)} in charge_pump")
+    return found
 
 
 def read_rail_supply(path):
@@ -576,7 +764,9 @@ Cw_rail  rail     0        1f
 Vramp    ramp_s   0        dc {mid} {pwl(points)}
 Rramp    ramp_s   vctrl    {RAIL_R:g}
 """
-    supply = " + ".join(f"abs(@m.xcp.{name}.msky130_fd_pr__{model}[id])" for name, model in RAIL_SUPPLY)
+    with open(netlist) as text:
+        devices = rail_supply_devices(text.read())
+    supply = " + ".join(f"abs(@m.xcp.{name}.m{model}[id])" for name, model in devices)
     paths = {}
     deck += ".control\nset num_threads=1\n"
     for temp, tag in zip(temps, tags):
@@ -789,6 +979,32 @@ def self_test(scratch):
     _expect_error(rail_figures, 1.8, {})
     _expect_error(rail_figures, 1.8, {27.0: dict(points, supply=float("nan"))})
 
+    # rail supply devices by their nets, from the schematic's own lines and
+    # from an extraction that renames them and swaps drain and source
+    schematic = """.subckt charge_pump vdd vss
+XMlr1   ve      pbias   vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=4
+XMlr2   vlow    pbias   vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=4
+XMlt    ls      pbias   vdd     vdd sky130_fd_pr__pfet_01v8 w=1 l=4
+XMl1    la      vctrl   ls      ls  sky130_fd_pr__pfet_01v8 w=1 l=1
+XMl8    below_b pbias   vdd     vdd sky130_fd_pr__pfet_01v8 w=1 l=4
+XMh3    ha      ha      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+XMh5    hb      ha      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=4
+XMh7    above   ha      vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XMh8    above   ib_cp   vss     vss sky130_fd_pr__nfet_01v8 w=0.5 l=4
+Xi_ab   above   above_b vdd vss cp_inv
+.ends charge_pump
+.subckt other vdd
+XMz     ve      pbias   vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=4
+.ends other
+"""
+    names = [name for name, _ in rail_supply_devices(schematic)]
+    assert names == ["xmlr1", "xmlr2", "xmlt", "xml8", "xmh3", "xmh5", "xmh7"], names
+    extracted = schematic.replace("XMh7    above   ha      vdd", "X17 vdd ha\n+ above")
+    assert ("x17", "sky130_fd_pr__pfet_01v8_lvt") in rail_supply_devices(extracted)
+    _expect_error(rail_supply_devices, schematic.replace("XMh7    above", "XMh7    other"))
+    _expect_error(rail_supply_devices, schematic.replace(".subckt charge_pump", ".subckt charge_pump2"))
+    _expect_error(rail_supply_devices, "")
+
     # supply file: good, garbled, empty, out of range, missing
     supply = os.path.join(scratch, "supply.txt")
     with open(supply, "w") as out:
@@ -803,6 +1019,65 @@ def self_test(scratch):
     # codes
     assert trim_bits(5) == [1, 0, 1, 0] and trim_bits(8) == [0, 0, 0, 1]
     _expect_error(trim_bits, 16)
+
+    # hold ramp of two points over two segments, and a span past the supply
+    low, high, hold = hold_ramp(1.8, [0.9, 0.45], 2)
+    assert (round(low, 6), round(high, 6)) == (0.44, 0.91) and len(hold) == 8, (low, high, hold)
+    assert hold[2] == (T_SETTLE + T_RAMP, high) and hold[-1] == (2 * T_SEGMENT, low), hold
+    _expect_error(hold_ramp, 1.8, [], 2)
+    _expect_error(hold_ramp, 1.8, [0.45, 1.8], 2)
+
+    # refused batches, before any deck is written
+    _expect_error(pump_currents_at, scratch, "h", "n", 1.8, [], [8])
+    _expect_error(pump_currents_at, scratch, "h", "n", 1.8, [(None, [0.9]), (125.0, [0.9])], [8])
+    _expect_error(pump_currents_at, scratch, "h", "n", 1.8, [(27.0, [0.9])], [])
+    _expect_error(detector_timings, scratch, "h", "n", 1.8, 8, [27.0, 27.0])
+    _expect_error(detector_timings, scratch, "h", "n", 1.8, 8, [27.0], 3)
+    _expect_error(detector_timings, scratch, "h", "n", 1.8, 8, [])
+    _expect_error(locked_runs, scratch, "x", "h", "n", 1.8, [], 8, ["v(vctrl0)"])
+    _expect_error(locked_runs, scratch, "x", "h", "n", 1.8, [0.9], 8, ["v(vctrl0)"], 1)
+
+    # detector timing on made-up edges: up 250 ps and dn 260 ps after their
+    # pins, both ending 500 ps after them, the flag flops sampling 300 and
+    # 320 ps after up and dn; reset 240 ps, delay 255 ps, sample 310 ps
+    def square(edges, t):
+        level = 0.0
+        for rise, fall in edges:
+            for at, high in ((rise, True), (fall, False)):
+                share = min(max((t - at) / 20e-12 + 0.5, 0.0), 1.0)
+                if t >= at - 10e-12:
+                    level = 1.8 * (share if high else 1.0 - share)
+        return level
+    marks = [T_FIRST + k * T_REF for k in range(4)]
+    shapes = {"v(ref0)": [(m, m + T_REF / 2) for m in marks], "v(fb0)": [(m, m + T_REF / 2) for m in marks],
+              "v(up0)": [(m + 250e-12, m + 500e-12) for m in marks],
+              "v(dn0)": [(m + 260e-12, m + 500e-12) for m in marks],
+              "v(xpfd0.xwr.ckb)": [(m - 1e-9, m + 550e-12) for m in marks],
+              "v(xpfd0.xwf.ckb)": [(m - 1e-9, m + 580e-12) for m in marks]}
+    times = [k * 2e-12 for k in range(int((T_FIRST + 4 * T_REF) / 2e-12) + 1)]
+    waves = {name: [square(edges, t) for t in times] for name, edges in shapes.items()}
+    timing = edge_timing(times, waves, 1.8, 4)
+    expected = {"pfd_reset_s": 240e-12, "pfd_delay_s": 255e-12, "wide_sample_s": 310e-12}
+    assert all(abs(timing[key] - value) < 0.5e-12 for key, value in expected.items()), timing
+    late = dict(waves, **{"v(up0)": waves["v(dn0)"], "v(dn0)": waves["v(up0)"]})
+    assert abs(edge_timing(times, late, 1.8, 4)["pfd_delay_s"] - 255e-12) < 0.5e-12
+    _expect_error(edge_timing, times, dict(waves, **{"v(dn0)": [0.0] * len(times)}), 1.8, 4)
+
+    # up-down mismatch: 15 uA at 0.9 V wins in either order and either sign
+    held = {(9, 0.45): (700e-6, 690e-6), (9, 0.9): (700e-6, 715e-6), (9, 1.35): (680e-6, 684e-6)}
+    worst = current_mismatch(held, 9, [0.45, 0.9, 1.35])
+    assert abs(worst[0] - 15e-6) < 1e-12 and worst[1] == 0.9, worst
+    assert current_mismatch(held, 9, [1.35, 0.9, 0.45]) == worst
+    swapped = {key: (dn, up) for key, (up, dn) in held.items()}
+    assert abs(current_mismatch(swapped, 9, [0.45, 0.9, 1.35])[0] - 15e-6) < 1e-12
+    first = {**held, (9, 0.45): (700e-6, 730e-6)}
+    assert current_mismatch(first, 9, [0.45, 0.9, 1.35])[1] == 0.45
+    _expect_error(current_mismatch, held, 9, [0.45, 0.9, 1.2])
+    _expect_error(current_mismatch, held, 8, [0.45])
+    _expect_error(current_mismatch, held, 9, [])
+    _expect_error(current_mismatch, {**held, (9, 0.9): (700e-6, -715e-6)}, 9, [0.9])
+    _expect_error(current_mismatch, {**held, (9, 0.9): (float("nan"), 715e-6)}, 9, [0.9])
+    _expect_error(current_mismatch, {**held, (9, 0.9): (700e-6,)}, 9, [0.9])
 
     # a deck that fails to simulate
     bad = os.path.join(scratch, "bad.cir")

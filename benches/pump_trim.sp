@@ -97,8 +97,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+save i(vm) v(vtune)
 tran 5p 22n 0 20p
 wrdata trim.txt i(vm) v(vtune)
+rusage totiter traniter tranpoints trantime
 quit
 .endc
 .end

@@ -53,6 +53,9 @@ CYCLES     = 21             # whole 2 GHz periods measured, 20 spacings at least
 PERIOD     = 2 / F_CLOCK
 T_STOP     = T_SETTLE + (CYCLES + 0.5) * PERIOD
 MIN_CYCLES = 20
+TRAN       = "tran 5e-12 15.75e-9 4.5e-9 5e-12"
+WAVES      = ["v(outp)", "v(outn)", "v(ip)", "v(in)", "v(qp)", "v(qn)",
+              "v(sp0_3)", "v(sp1_3)", "v(sp2_3)", "v(sp3_3)"]
 
 
 def log(message):
@@ -93,25 +96,68 @@ def tank_swing(corner, table=TANK):
     return tank
 
 
-def simulate(run_dir, vdd, tank, header):
+def drive_values(tank):
+    return round(tank["common"], 4), round(DRIVE_GAIN * tank["amplitude"] / 2, 4)
+
+
+def cold_control(tank, corner_temp, corner_tank, wave):
+    """Control lines that run the deck at COLD_TEMP and then set the corner back.
+
+    They go ahead of the corner's own transient. In that order the corner's
+    waveform matched a run of its own byte for byte, while a cold run after it
+    started its operating point from the end of the corner's transient."""
+    lines = []
+    for temp, swing, last in ((COLD_TEMP, tank, False), (corner_temp, corner_tank, True)):
+        common, drive = drive_values(swing)
+        lines += [f"option temp={temp:g}",
+                  f"alter @vtank_p[sin] = [ {common:g} {drive:g} {F_CLOCK:g} 0 0 0 ]",
+                  f"alter @vtank_n[sin] = [ {common:g} {-drive:g} {F_CLOCK:g} 0 0 0 ]"]
+        if not last:
+            lines += [TRAN, f"wrdata {wave} {' '.join(WAVES)}", "destroy all"]
+    return lines
+
+
+def add_cold_run(text, lines):
+    """The deck with the cold run's lines after its save line."""
+    marks = [k for k, line in enumerate(text.splitlines()) if line.startswith("save ")]
+    if len(marks) != 1:
+        raise vco_lib.BenchError(f"the deck has {len(marks)} save lines, one needed for the cold run")
+    if sum(line == TRAN for line in text.splitlines()) != 1:
+        raise vco_lib.BenchError(f"the deck has no single '{TRAN}' line")
+    deck = text.splitlines()
+    return "\n".join(deck[:marks[0] + 1] + lines + deck[marks[0] + 1:]) + "\n"
+
+
+def simulate(run_dir, vdd, tank, header, cold=None):
+    """The deck at the corner, and first at COLD_TEMP with the cold tank swing
+    in the same ngspice process where cold is given."""
     netlist = env("SIGNOFF_NETLIST")
+    corner_temp = float(env("SIGNOFF_TEMP"))
     folder = Path(run_dir) / "deck"
     folder.mkdir(parents=True, exist_ok=True)
     loop_lib.kit_cells(folder)
     wave = folder / "phases.txt"
-    if wave.exists():
-        wave.unlink()
-    values = {"supply": vdd, "common": round(tank["common"], 4),
-              "drive": round(DRIVE_GAIN * tank["amplitude"] / 2, 4)}
-    deck = spice.write_deck(DECK, folder, values, header, netlist)
+    cold_wave = folder / f"phases_{vco_lib.temperature_tag(COLD_TEMP)}.txt"
+    for old in (wave, cold_wave):
+        if old.exists():
+            old.unlink()
+    common, drive = drive_values(tank)
+    deck = spice.write_deck(DECK, folder, {"supply": vdd, "common": common, "drive": drive}, header, netlist)
+    if cold:
+        deck.write_text(add_cold_run(deck.read_text(), cold_control(cold, corner_temp, tank, cold_wave.name)))
     with open(folder / "cells.spice", "a") as cells:
         cells.write(load_cells(netlist))
     start = time.monotonic()
     text = spice.run(deck, folder / "quadrature.log")
-    log(f"transient of {T_STOP * 1e9:.2f} ns in {time.monotonic() - start:.1f} s")
+    runs = f"transients at {COLD_TEMP:g} C and at the corner" if cold else "transient"
+    log(f"{runs} of {T_STOP * 1e9:.2f} ns in {time.monotonic() - start:.1f} s")
+    vco_lib.check_analysis_order(text, [COLD_TEMP, corner_temp] if cold else [corner_temp], str(deck))
     vco_lib.check_wave(str(wave), T_STOP)
     supply = vco_lib.read_echo(text, "SUPPLY", 1, keys=1, fields=2)[0]
-    return str(wave), supply
+    if not cold:
+        return str(wave), supply, None
+    vco_lib.check_wave(str(cold_wave), T_STOP)
+    return str(wave), supply, str(cold_wave)
 
 
 # ============================================================================
@@ -160,8 +206,8 @@ DUTIES = ["duty_i_pct", "duty_q_pct", "duty_ib_pct", "duty_qb_pct"]
 
 
 def lanes_mode(run_dir, vdd, corner):
-    header = env("SIGNOFF_HEADER")
-    wave, (i_pb, i_core) = simulate(run_dir, vdd, tank_swing(corner), header)
+    cold = tank_swing(corner, COLD_TANK) if corner in COLD_TANK else None
+    wave, (i_pb, i_core), cold_wave = simulate(run_dir, vdd, tank_swing(corner), env("SIGNOFF_HEADER"), cold)
     figures = lane_figures(wave, vdd)
     figures["tank_amplitude_v"] = tank_amplitude(wave)
     figures["buffer_power_mw"] = -i_pb * vdd * 1e3
@@ -169,8 +215,8 @@ def lanes_mode(run_dir, vdd, corner):
     print_figures(figures, ["error_deg"] + SPACINGS + DUTIES + ["cycles", "divider_error_deg", "tank_amplitude_v"]
                   + [f"delay_ph{phase}_ps" for phase in range(4)]
                   + ["buffer_power_mw", "core_power_mw"])
-    if corner in COLD_TANK:
-        cold_mode(run_dir, vdd, corner, header)
+    if cold_wave:
+        cold_figures(cold_wave, vdd)
 
 
 def lane_figures(wave, vdd):
@@ -182,12 +228,8 @@ def lane_figures(wave, vdd):
     return figures
 
 
-def cold_mode(run_dir, vdd, corner, header):
-    """The same sample at -40 C, its figures printed with _cold in their names."""
-    folder = Path(run_dir) / vco_lib.temperature_tag(COLD_TEMP)
-    cold_header = vco_lib.temperature_header(str(folder), header, COLD_TEMP)
-    wave, _ = simulate(folder, vdd, tank_swing(corner, COLD_TANK), cold_header)
-    vco_lib.check_temperature(str(folder), COLD_TEMP)
+def cold_figures(wave, vdd):
+    """The sample's figures at COLD_TEMP, printed with _cold in their names."""
     figures = lane_figures(wave, vdd)
     cold = {"error_cold_deg": figures["error_deg"], "divider_error_cold_deg": figures["divider_error_deg"],
             "duty_cold_min_pct": min(figures[name] for name in DUTIES),
@@ -201,7 +243,7 @@ def divider_figures(wave):
 
 
 def divider_mode(run_dir, vdd, corner):
-    wave, _ = simulate(run_dir, vdd, tank_swing(corner), env("SIGNOFF_HEADER"))
+    wave, _, _ = simulate(run_dir, vdd, tank_swing(corner), env("SIGNOFF_HEADER"))
     figures = divider_figures(wave)
     figures["tank_amplitude_v"] = tank_amplitude(wave)
     print_figures(figures, ["error_deg"] + SPACINGS + ["cycles", "tank_amplitude_v"])
@@ -272,6 +314,22 @@ def self_test():
         if corner not in TANK:
             failures.append(f"cold run at {corner}, which has no tank swing of its own")
         tank_swing(corner, COLD_TANK)
+
+    lines = cold_control(COLD_TANK["slow"], 125.0, TANK["slow"], "cold.txt")
+    expected = ["option temp=-40", "alter @vtank_p[sin] = [ 1.7075 0.3916 4e+09 0 0 0 ]",
+                "alter @vtank_n[sin] = [ 1.7075 -0.3916 4e+09 0 0 0 ]", TRAN,
+                "wrdata cold.txt " + " ".join(WAVES), "destroy all", "option temp=125",
+                "alter @vtank_p[sin] = [ 1.707 0.4852 4e+09 0 0 0 ]",
+                "alter @vtank_n[sin] = [ 1.707 -0.4852 4e+09 0 0 0 ]"]
+    if lines != expected:
+        failures.append(f"cold_control gave {lines}")
+    deck = add_cold_run(DECK.read_text(), lines).splitlines()
+    saves = [k for k, line in enumerate(deck) if line.startswith("save ")]
+    trans = [k for k, line in enumerate(deck) if line == TRAN]
+    if len(saves) != 1 or len(trans) != 2 or trans[0] != saves[0] + 4 or deck[saves[0] + 1] != lines[0]:
+        failures.append("add_cold_run did not put the cold run between the save line and the corner's transient")
+    refused(lambda: add_cold_run("save v(a)\nsave v(b)\n" + TRAN + "\n", lines), "a deck with two save lines")
+    refused(lambda: add_cold_run("save v(a)\n", lines), "a deck without its transient")
     if failures:
         raise SystemExit("quadrature self-test failed: " + "; ".join(failures))
     print("quadrature self-test passed")

@@ -120,17 +120,27 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 option method=trap
-* The operating point at ss and -40 C with typical R and C takes about 180
-* Newton iterations. At the default limit of 100 it fell to gmin and source
-* stepping, which took about 6 s a sample for the same figures.
+* KLU gave the same figures as the default solver in every sample at typical,
+* slow and fast, with transient seconds over the 20 samples of 275 to 220
+* typical, 529 to 399 slow and 317 to 192 fast (signoff sim runs one at a
+* time, schematic with div_quad extracted, 2026-12-24).
+option klu
+* Newton from zero failed at every corner, and at fast and at slow and -40 C
+* dynamic and true gmin stepping failed as well before source stepping found
+* the point, about 5,800 iterations and 7 s a run at fast. Source stepping
+* from the start takes 1,000 to 1,300 iterations and gave the same figures in
+* every sample at typical, slow and fast (signoff sim runs, 2026-12-24), with
+* itl1 at 300 as before.
 option itl1=300
+option noopiter gminsteps=0
+* quadrature.py puts the slow corner's run at -40 C after the save line.
 save v(outp) v(outn) v(ip) v(in) v(qp) v(qn) v(sp0_3) v(sp1_3) v(sp2_3) v(sp3_3) i(vpb) i(vvdd)
 tran 5e-12 15.75e-9 4.5e-9 5e-12
 meas tran i_pb avg i(vpb) from=5e-9 to=15.5e-9
 meas tran i_core avg i(vvdd) from=5e-9 to=15.5e-9
 echo "SUPPLY 0 $&i_pb $&i_core"
 wrdata phases.txt v(outp) v(outn) v(ip) v(in) v(qp) v(qn) v(sp0_3) v(sp1_3) v(sp2_3) v(sp3_3)
-rusage traniter tranpoints trantime
+rusage totiter traniter tranpoints trantime
 quit
 .endc
 .end

@@ -31,7 +31,7 @@ def kit_file(parts=KIT_LIBRARY):
 
 
 def kit_cells(names=KIT_NAMES):
-    """The named standard cells, cut from the kit's library."""
+    """The named standard cells, cut from the kit's library, parallel fingers merged."""
     path = kit_file()
     text = path.read_text()
     out = []
@@ -39,8 +39,39 @@ def kit_cells(names=KIT_NAMES):
         match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends\b.*?$", text, re.S | re.M | re.I)
         if not match:
             raise BenchError(f"{name} not found in {path}")
-        out.append(match.group(0))
+        out.append(merge_fingers(match.group(0)))
     return "\n\n".join(out) + "\n"
+
+
+# A clkinv_8 is 20 transistors in two groups on the same nets. Each group
+# becomes one instance with m (its current) and mult (the kit's mismatch
+# scales with the square root of mult), exact without mismatch and the same
+# spread with it, and the lane loads simulate about a third faster.
+DEVICE_LINE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\w*[np]fet\w*)\s+(.*)$", re.I)
+
+
+def merge_fingers(cell):
+    """A kit cell's subcircuit with transistors on the same four nets and sizes made one instance."""
+    lines = cell.splitlines()
+    groups, order, kept = {}, [], []
+    for line in lines[1:-1]:
+        match = DEVICE_LINE.match(line.strip())
+        if not match:
+            if line.strip().startswith("+") or re.search(r"\b(m|mult)\s*=", line, re.I):
+                raise BenchError(f"kit cell line not merged: {line.strip()}")
+            kept.append(line)
+            continue
+        device, drain, gate, source, bulk, model, sizes = match.groups()
+        if re.search(r"\b(m|mult)\s*=", sizes, re.I):
+            raise BenchError(f"kit cell device already repeated: {line.strip()}")
+        key = (frozenset((drain, source)), gate, bulk, model.lower(), " ".join(sizes.split()))
+        if key not in groups:
+            groups[key] = [line.rstrip(), 0]
+            order.append(key)
+        groups[key][1] += 1
+    merged = [groups[key][0] + (f" mult={groups[key][1]} m={groups[key][1]}" if groups[key][1] > 1 else "")
+              for key in order]
+    return "\n".join([lines[0], *kept, *merged, lines[-1]])
 
 
 # ============================================================================
@@ -89,6 +120,17 @@ def check_wave(path, t_stop):
 # header.spice (models and temperature) and cells.spice from its own folder,
 # and the script sets its .param lines by name before each run.
 PARAM_LINE = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)(.*)$", re.I)
+
+
+def joined_lines(text):
+    """A netlist's lines with continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
 
 
 def set_params(text, values):
@@ -163,6 +205,31 @@ def self_test():
         deck = write_deck(template, folder / "run", {"vctrl": 1.2}, folder / "header.spice")
         assert ".param vctrl = 1.2" in deck.read_text()
         assert (folder / "run" / "header.spice").read_text().startswith(".include ")
+    assert joined_lines("X1 a b\n+ c\n+ d\nR2 a 0 1k\n") == ["X1 a b  c  d", "R2 a 0 1k"]
+    assert joined_lines("+ c\nX1 a\n") == ["+ c", "X1 a"]
+    cell = (".subckt inv8 A VGND VNB VPB VPWR Y\n"
+            "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n"
+            "X1 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n"
+            "X2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n"
+            "X3 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n"
+            "X4 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+            "X5 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n"
+            ".ends\n")
+    merged = merge_fingers(cell).splitlines()
+    assert len(merged) == 6, merged
+    assert merged[1].endswith("mult=2 m=2") and "pfet" in merged[1], merged
+    assert merged[2].endswith("mult=2 m=2") and "w=420000u" in merged[2], merged
+    assert merged[3].endswith("w=650000u l=150000u") and merged[4].split()[2] == "B", merged
+    for bad in ("X9 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2\n",
+                "X9 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1\n+ l=0.15\n"):
+        try:
+            merge_fingers(cell.replace(".ends\n", bad + ".ends\n"))
+        except BenchError:
+            pass
+        else:
+            raise AssertionError(f"a line that can't be merged passed: {bad!r}")
+    inverter = kit_cells(("sky130_fd_sc_hd__clkinv_8",))
+    assert inverter.count("sky130_fd_pr__") == 2 and "mult=12 m=12" in inverter and "mult=8 m=8" in inverter, inverter
     print("spice self-test passed")
 
 

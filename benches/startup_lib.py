@@ -5,6 +5,7 @@
 
 import math
 import os
+import re
 import sys
 
 sys.dont_write_bytecode = True
@@ -66,6 +67,16 @@ def prepare(folder, template, values, header, netlist):
     return spice.write_deck(template, folder, values, header, netlist)
 
 
+def drop_points(text, count):
+    """The oscillator deck without the transients of points count and above."""
+    for k in range(count, OSC_POINTS):
+        block = re.compile(rf"^\* point {k}\n(?:(?!\* point |quit\n).*\n)*?destroy all\n", re.M)
+        text, found = block.subn("", text)
+        if found != 1:
+            raise BenchError(f"the oscillator deck has {found} blocks for point {k}")
+    return text
+
+
 def parse_settled(log):
     """Settled vt1, vt2, vt3 and vb_var from the SETTLED line."""
     found = vco_lib.read_echo(log, "SETTLED", 1, keys=1, fields=len(NETS))
@@ -113,6 +124,7 @@ def run_points(folder, header, netlist, vdd, points):
                 raise BenchError(f"forced {net} of point {k} is not a number")
             values[f"p{k}_{key}"] = round(point[net], 6)
     deck = prepare(folder, OSC_DECK, values, header, netlist)
+    deck.write_text(drop_points(deck.read_text(), len(points)))
     spice.run(deck)
     freqs = []
     for k in range(len(points)):
@@ -296,6 +308,18 @@ def self_test():
     short = dict(record, time=[-1e-7, 0.0, 1e-6, 2e-6])
     refused(lambda: relative_record(short, gains, 4.0e9), "relative_record of a short record")
     refused(lambda: relative_record(record, gains, 0.0), "relative_record without a frequency")
+
+    # unused points left out of the oscillator deck
+    with open(OSC_DECK) as source:
+        template = source.read()
+    kept = drop_points(template, 5)
+    expect("wrdata osc_4.txt" in kept and "osc_5" not in kept and "* point 5" not in kept,
+           "drop_points keeps points 0 to 4 only")
+    expect(kept.count("tran ") == 5 and kept.rstrip().endswith(".end") and "quit" in kept,
+           "drop_points leaves the other lines")
+    expect(drop_points(template, OSC_POINTS) == template, "drop_points with every point used")
+    refused(lambda: drop_points(template.replace("* point 3\n", "* point three\n"), 2),
+            "drop_points of a deck without a point's block")
 
     # echoed lines
     expect(parse_settled("SETTLED 0 1.6 1.2 0.8 1.2\n") == {"vt1": 1.6, "vt2": 1.2, "vt3": 0.8, "vb_var": 1.2},

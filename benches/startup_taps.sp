@@ -107,8 +107,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-altermod xvco.xdpw:diodeint rs = 0
-altermod xvco.xddn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs = 0
 
 tran 1n $&t_stop 0 $&t_max
 let swing = abs(v(outp) - v(outn))

@@ -27,6 +27,15 @@ INVERSION_BANDS = (0,)      # largest swing; at the temperature extremes, with t
 TAP_SEEDS = tuple(range(1, 21))
 ADMITTANCE_HZ = [m * 10 ** e for e in range(5, 8) for m in (1, 2, 5)] + [1e8]
 
+# Every point of this bench is read from 1.0 to 2.0 ns, four cycles, where
+# the tuning map's decks run to 2.5 ns. Against 2.5 ns every figure moved by
+# under 1 % of its value or under 4 % of its margin to its row's limit, at
+# typical and fast. The least inversion margins rose by up to 3.2 mV (fast at
+# 125 C and 1.89 V, -0.0275 to -0.0243 V) and pushing at fast's own point fell
+# from 4.11 to 3.96 MHz/V (signoff sim runs, 2026-12-24, schematic with
+# div_quad extracted).
+T_STOP = 2.0e-9
+
 
 def log(message):
     print(message, file=sys.stderr, flush=True)
@@ -61,7 +70,7 @@ def temperature_sweep(run_dir, header, netlist, vdd, temp, supplies, guess, push
     pushing_rows = []
 
     def run(name, points):
-        result = vco_lib.run_points(folder, name, temp_header, netlist, vdd, points)
+        result = vco_lib.run_points(folder, name, temp_header, netlist, vdd, points, t_stop=T_STOP)
         for point, freq in zip(points, result["freq"]):
             if point.get("push"):
                 pushing_rows.append((point["band"], point["vtune"], point["vdd"], freq))
@@ -149,7 +158,53 @@ def temperature_sweep(run_dir, header, netlist, vdd, temp, supplies, guess, push
     return found, pushing_rows, push_bands
 
 
+# ============================================================================
+# Core alone
+# ============================================================================
+# The lowest and highest frequencies come from the largest and smallest
+# bank at the ends of the control window. The deck holds the oscillator's
+# own netlist, with the bias, coil and divider taken from their schematics
+# where that netlist lacks them.
+CORE_CELLS = ("bias", "coil", "div_quad")
+
+
+def core_mode():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    run_dir = os.path.abspath(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    os.makedirs(run_dir, exist_ok=True)
+    start = time.time()
+
+    text = open(netlist).read().lower()
+    if ".subckt vco " not in text:
+        raise vco_lib.BenchError(f"{netlist} has no vco")
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    combined = os.path.join(run_dir, "core_cells.spice")
+    with open(combined, "w") as out:
+        out.write(f".include {os.path.abspath(netlist)}\n")
+        for name in CORE_CELLS:
+            if f".subckt {name} " not in text:
+                out.write(f".include {os.path.join(root, 'cells', name + '.spice')}\n")
+
+    vlo, _, vhi = window(vdd)
+    points = [{"band": band, "vtune": v} for band in (0, 15) for v in (vlo, vhi)]
+    result = vco_lib.run_points(run_dir, "core", header, combined, vdd, points, t_stop=T_STOP, blocks="core")
+    margin, fmin, fmax = vco_lib.range_margin(result["freq"])
+    figures = {"range_margin_pct": margin, "fmin_ghz": fmin * 1e-9, "fmax_ghz": fmax * 1e-9}
+    for point, freq in zip(points, result["freq"]):
+        log(f"band {point['band']:2d} vtune {point['vtune']:.3f} V: {freq * 1e-9:.4f} GHz")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    log(f"runtime {time.time() - start:.0f} s")
+    return 0
+
+
 def main():
+    if sys.argv[1:] == ["--core"]:
+        return core_mode()
+    if sys.argv[1:]:
+        raise vco_lib.BenchError(f"unknown arguments {sys.argv[1:]}")
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     run_dir = os.path.abspath(os.environ["SIGNOFF_DIR"])
@@ -179,7 +234,7 @@ def main():
     for band in PUSH_BANDS:
         points += pushing_points(band, push_vtunes, vdd)
 
-    coarse = vco_lib.run_points(run_dir, "coarse", header, netlist, vdd, points, pairs=list(pairs))
+    coarse = vco_lib.run_points(run_dir, "coarse", header, netlist, vdd, points, pairs=list(pairs), t_stop=T_STOP)
     log(f"coarse map done in {time.time() - start:.0f} s")
 
     table = {}
@@ -203,7 +258,7 @@ def main():
                    if (band, v) not in table]
     if cold_band not in PUSH_BANDS:
         fine_points += pushing_points(cold_band, push_vtunes, vdd)
-    fine = vco_lib.run_points(run_dir, "fine", header, netlist, vdd, fine_points)
+    fine = vco_lib.run_points(run_dir, "fine", header, netlist, vdd, fine_points, t_stop=T_STOP)
     for point, freq in zip(fine_points, fine["freq"]):
         if "vdd" in point:
             pushing_rows.append((point["band"], point["vtune"], point["vdd"], freq))
@@ -316,15 +371,20 @@ def main():
     # Each condition's least inversion margin is taken again with every
     # varactor gate moved by its shift in each sample, and the sample that
     # leaves the least margin is the condition's figure.
+    # Every deck starts from the nominal operating point. On the extracted
+    # oscillator, source stepping failed once in a sample (seed 20 at
+    # typical), and the transient operating point that ngspice then ran had
+    # not finished after 15 minutes.
     taps_dir = os.path.join(run_dir, "taps")
     tap_conditions = sorted({(own_temperature, vdd)} | {(TEMPS[heat], supplies[level])
                                                          for heat, level in conditions})
-    nominal = vco_lib.tap_operating_points(taps_dir, "nominal", header, netlist, vdd, tap_conditions)
+    tap_seed = vco_lib.operating_seed(taps_dir, header, netlist, vdd, {"band": 0, "vtune": vhi}, blocks="taps")
+    nominal = vco_lib.tap_operating_points(taps_dir, "nominal", header, netlist, vdd, tap_conditions, tap_seed)
     sampled = {}
     for seed in TAP_SEEDS:
         seeded = vco_lib.mismatch_header(taps_dir, header, seed)
         sampled[seed] = vco_lib.tap_operating_points(taps_dir, f"seed{seed:02d}", seeded, netlist, vdd,
-                                                     tap_conditions)
+                                                     tap_conditions, tap_seed)
     log(f"tap operating points of {len(TAP_SEEDS)} samples done in {time.time() - start:.0f} s")
 
     spreads = {}

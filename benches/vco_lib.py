@@ -8,6 +8,7 @@ div_quad with its real loads. Every operating point is one transient in a
 single ngspice process, so the PDK is parsed once per run.
 """
 
+import hashlib
 import math
 import os
 import re
@@ -57,7 +58,11 @@ OPERATING_POINT = "gminsteps=0"
 
 
 def circuit(header, netlist, stdcells, vdd, lanes="caps", blocks="all"):
-    """The testbench circuit, without analyses; blocks "taps" leaves out the dividers and buffers."""
+    """The testbench circuit, without analyses.
+
+    blocks "taps" leaves out the dividers and buffers, and "core" keeps
+    div_quad alone as the oscillator's load.
+    """
     lines = f"""* vco testbench
 .include {header}
 .include {netlist}
@@ -102,6 +107,8 @@ Ikick    outn     outp     PULSE(0 8m 20p 10p 10p 100p 1)
 """
     if blocks == "taps":
         return lines + TAP_LOADS
+    if blocks == "core":
+        return lines + CORE_LOADS
     if blocks != "all":
         raise BenchError(f"no testbench blocks {blocks!r}")
     lines += f"""
@@ -187,6 +194,32 @@ Cw_ibcp  ib_cp    vss      20f
 """
 
 
+# The core deck keeps the divider that the tank drives, with the estimated
+# wiring of its outputs as its load, and the other bias outputs as diodes.
+CORE_LOADS = """
+* ============================================================================
+* Divider on the tank
+* ============================================================================
+Xquad    vdd vss ib_dq outp outn ip in qp qn div_quad
+Cw_ip    ip       vss      20f
+Cw_in    in       vss      20f
+Cw_qp    qp       vss      20f
+Cw_qn    qn       vss      20f
+""" + TAP_LOADS.replace(
+    "Xdq_diode ib_dq   ib_dq  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2\n", "")
+
+
+def range_margin(freqs, low=3.90e9, high=4.10e9):
+    """Least margin in % of the lowest frequency below low and the highest above high."""
+    freqs = list(freqs)
+    if not freqs or not all(isinstance(f, (int, float)) and math.isfinite(f) and f > 0 for f in freqs):
+        raise BenchError(f"garbled frequencies for the range margin: {freqs}")
+    fmin, fmax = min(freqs), max(freqs)
+    below = (low - fmin) / low * 100
+    above = (fmax - high) / high * 100
+    return min(below, above), fmin, fmax
+
+
 def set_point(point, vdd_nominal):
     """Control lines that move the sources to one operating point."""
     vdd = point.get("vdd", vdd_nominal)
@@ -269,21 +302,6 @@ def varactors(netlist):
     return found
 
 
-def junction_models(netlist):
-    """Kit models of the deep n-well junction diodes inside the vco."""
-    text = open(netlist).read()
-    match = re.search(r"^\.subckt\s+vco\s.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
-    models = []
-    for line in match.group(1).splitlines():
-        words = line.split()
-        if len(words) > 3 and words[0].lower().startswith("x"):
-            if words[3] == "sky130_fd_pr__model__parasitic__diode_pw2dn":
-                models.append(f"xvco.{words[0].lower()}:diodeint")
-            elif words[3] == "sky130_fd_pr__model__parasitic__diode_ps2dn":
-                models.append(f"xvco.{words[0].lower()}:sky130_fd_pr__model__parasitic__diode_ps2dn_diode")
-    return models
-
-
 def voltage(net):
     return "0" if net == "0" else f"v({net})"
 
@@ -318,7 +336,7 @@ def frequency(wave, t_from=T_FROM, t_stop=T_STOP):
     return figures["frequency_hz"]
 
 
-def write_deck(run_dir, name, header, netlist, vdd, control, lanes="caps", blocks="all"):
+def write_deck(run_dir, name, header, netlist, vdd, control, lanes="caps", blocks="all", nodesets=()):
     """Testbench circuit plus control lines in run_dir/name.cir; ngspice is run on it."""
     run_dir = os.path.abspath(run_dir)
     os.makedirs(run_dir, exist_ok=True)
@@ -327,20 +345,133 @@ def write_deck(run_dir, name, header, netlist, vdd, control, lanes="caps", block
         with open(stdcells, "w") as out:
             out.write(stdcell_text())
     deck = circuit(os.path.abspath(header), os.path.abspath(netlist), stdcells, vdd, lanes, blocks)
+    if nodesets:
+        deck += "\n* operating point seed\n" + "\n".join(nodesets) + "\n"
 
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=7"]
-    # The deep n-well junction models carry a series resistance of 9e-10 ohm
-    # per unit area, which leaves the matrix near singular and stops the
-    # transient at random steps. Zero removes the internal node and nothing else.
-    for model in junction_models(netlist):
-        lines.append(f"altermod {model} rs = 0")
     lines += control + ["quit", ".endc", ".end"]
 
     deck_path = os.path.join(run_dir, name + ".cir")
     with open(deck_path, "w") as out:
         out.write(deck + "\n" + "\n".join(lines) + "\n")
     return run_ngspice(deck_path, os.path.join(run_dir, name + ".log"))
+
+
+# ============================================================================
+# Operating point seed
+# ============================================================================
+# Source stepping from the junction start took 500 to 1,200 iterations a
+# point, a quarter of each point's time. Decks of many points start instead
+# from nodesets taken from one point of the same folder, header and supply,
+# solved the usual way in a process of its own, and Newton then converges in
+# about 10 iterations. At 27 and 125 C every figure of the vco bench came out
+# the same (signoff sim at typical, 2026-12-24). Nodes that only leakage
+# defines, such as the stack node of two gates that are off, settle up to
+# 25 mV apart, as they do between points solved by source stepping.
+#
+# At -40 C source stepping alone stops short of the solution: vt3 and the
+# varactor gates behind it sat 11 mV low, with 0.8 mV across gate resistors
+# that carry no current. A seeded start finds the solution, which holds at a
+# relative tolerance of 1e-6, and moves every cold frequency by about -1 MHz
+# (band 0 at 1.26 V and 1.71 V, typical, 2026-12-24), so the cold figures are
+# taken from it as well (SWARQ design failures, section 1.121). At fast,
+# Newton from the seed fails at every cold point and source stepping takes over.
+SEED_ANALYSES = 4
+SEED_FROM_C   = -40.0
+
+
+def read_operating_point(path):
+    """Node voltages by node name from an ASCII raw file of one operating point."""
+    if not os.path.isfile(path):
+        raise BenchError("missing " + path)
+    lines = open(path, errors="replace").read().splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path} is not an ASCII raw file")
+    if points != 1:
+        raise BenchError(f"{path} holds {points} points, not one operating point")
+    variables = [l.split() for l in lines[first:first + count]]
+    words = " ".join(lines[values_at:]).split()
+    if len(variables) != count or any(len(v) != 3 for v in variables) or len(words) != count + 1:
+        raise BenchError(f"{path} is truncated or garbled")
+    found = {}
+    for (_, name, kind), word in zip(variables, words[1:]):
+        try:
+            value = float(word)
+        except ValueError:
+            raise BenchError(f"{path}: {name} is not a number")
+        if not math.isfinite(value):
+            raise BenchError(f"{path}: {name} is not finite")
+        if kind == "voltage" and name.startswith("v(") and name.endswith(")"):
+            found[name[2:-1]] = value
+    if not found:
+        raise BenchError(f"{path} holds no node voltage")
+    return found
+
+
+def source_nodes(deck):
+    """Nodes of the deck's own voltage sources, which take no nodeset under KLU."""
+    nodes = set()
+    for line in deck.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0][0] in "Vv":
+            nodes.update(words[1:3])
+    return nodes
+
+
+def nodeset_lines(voltages, held):
+    """.nodeset lines of every node but device-internal ones and those held by sources."""
+    lines = [f".nodeset v({node})={value:.9g}" for node, value in sorted(voltages.items())
+             if "#" not in node and node not in held]
+    if not lines:
+        raise BenchError("no node left to seed")
+    return lines
+
+
+def seed_path(run_dir, header, netlist, vdd, lanes="caps", blocks="all"):
+    """Seed file of one folder, keyed by the header's and netlist's text, the supply and the deck."""
+    text = "\n".join([open(header).read(), open(netlist).read(), repr(vdd), lanes, blocks])
+    key = hashlib.sha1(text.encode()).hexdigest()[:10]
+    return os.path.join(os.path.abspath(run_dir), f"seed_{key}")
+
+
+def operating_seed(run_dir, header, netlist, vdd, point, lanes="caps", blocks="all"):
+    """Nodesets for the decks of one folder, header and supply, solved once at point."""
+    path = seed_path(run_dir, header, netlist, vdd, lanes, blocks)
+    if os.path.isfile(path + ".spice"):
+        return open(path + ".spice").read().splitlines()
+    control = set_point(point, vdd) + ["op", "set filetype=ascii", f"write {path}.raw all"]
+    write_deck(run_dir, os.path.basename(path), header, netlist, vdd, control, lanes, blocks)
+    held = source_nodes(circuit(header, netlist, "stdcells", vdd, lanes, blocks))
+    lines = nodeset_lines(read_operating_point(path + ".raw"), held)
+    with open(path + ".spice", "w") as out:
+        out.write("\n".join(lines) + "\n")
+    return lines
+
+
+def header_temperature(header):
+    """Temperature of the last .temp line in the header itself, None without one."""
+    found = re.findall(r"(?im)^\.temp\s+(\S+)\s*$", open(header).read())
+    try:
+        return float(found[-1]) if found else None
+    except ValueError:
+        raise BenchError(f"garbled .temp line in {header}")
+
+
+def deck_seed(run_dir, header, netlist, vdd, point, analyses, lanes="caps"):
+    """Nodesets of a deck; one too small to pay for a seed run takes a seed already there or none."""
+    temp = header_temperature(header)
+    if temp is None or temp < SEED_FROM_C:
+        return []
+    if analyses >= SEED_ANALYSES:
+        return operating_seed(run_dir, header, netlist, vdd, point, lanes)
+    path = seed_path(run_dir, header, netlist, vdd, lanes) + ".spice"
+    return open(path).read().splitlines() if os.path.isfile(path) else []
 
 
 def read_echo(log, tag, count, keys=2, fields=1):
@@ -362,7 +493,7 @@ def read_echo(log, tag, count, keys=2, fields=1):
 
 
 def run_points(run_dir, name, header, netlist, vdd, points, pairs=None, cap_points=(), lanes="caps",
-               t_from=T_FROM, t_stop=T_STOP):
+               t_from=T_FROM, t_stop=T_STOP, blocks="all"):
     """Run every point in one ngspice process and return their results.
 
     Each point is a dict with band, vtune and optionally vdd, stress and
@@ -408,7 +539,11 @@ def run_points(run_dir, name, header, netlist, vdd, points, pairs=None, cap_poin
         control += ["ac lin 1 10meg 10meg",
                     "let vtune_cap = imag(-i(vtune) / v(vtune)) / (2 * 3.14159265 * 1e7)",
                     f"echo \"VTUNECAP {index} $&vtune_cap\"", "destroy all"]
-    log = write_deck(run_dir, name, header, netlist, vdd, control, lanes)
+    control += ["rusage totiter traniter tranpoints trantime"]
+    first = (list(points) + list(cap_points))[0]
+    nodesets = deck_seed(run_dir, header, netlist, vdd, first, len(points) + len(cap_points), lanes) \
+        if blocks == "all" else []
+    log = write_deck(run_dir, name, header, netlist, vdd, control, lanes, blocks, nodesets=nodesets)
 
     result = {"freq": [], "stress": {}, "cap": {}, "gate": {}, "vth": {}, "varactors": gates}
     for wave in waves:
@@ -448,7 +583,9 @@ def vtune_admittance(run_dir, header, netlist, vdd, vtunes, freqs, band=8):
                         "let conductance = real(admittance)",
                         f"let capacitance = imag(admittance) / (2 * 3.14159265358979 * {freq:g})",
                         f"echo \"ADMITTANCE {i} {j} $&conductance $&capacitance\"", "destroy all"]
-    log = write_deck(run_dir, "admittance", header, netlist, vdd, control)
+    nodesets = deck_seed(run_dir, header, netlist, vdd, {"band": band, "vtune": vtunes[0]},
+                         len(vtunes) * len(freqs))
+    log = write_deck(run_dir, "admittance", header, netlist, vdd, control, nodesets=nodesets)
     found = read_echo(log, "ADMITTANCE", len(vtunes) * len(freqs), fields=2)
     rows = []
     for i, vtune in enumerate(vtunes):
@@ -689,7 +826,7 @@ def mismatch_header(run_dir, header, seed):
     return path
 
 
-def tap_operating_points(run_dir, name, header, netlist, vdd, conditions):
+def tap_operating_points(run_dir, name, header, netlist, vdd, conditions, nodesets=()):
     """Taps and varactor gates at the operating point, tank at rest, one process.
 
     conditions is a list of (temperature, supply); each is run at the top of
@@ -710,7 +847,7 @@ def tap_operating_points(run_dir, name, header, netlist, vdd, conditions):
         for k, (net, _) in enumerate(nets):
             control += [f"let node_{k} = {voltage(net)}", f"echo \"NODE {index} {k} $&node_{k}\""]
         control += ["destroy all"]
-    log = write_deck(run_dir, name, header, netlist, vdd, control, blocks="taps")
+    log = write_deck(run_dir, name, header, netlist, vdd, control, blocks="taps", nodesets=nodesets)
     check_analysis_order(log, [temp for temp, _ in conditions], name)
     found = read_echo(log, "NODE", len(conditions) * len(nets))
     return [{label: found[(index, k)] for k, (_, label) in enumerate(nets)}
@@ -973,8 +1110,6 @@ def tuning_step(run_dir, header, netlist, vdd, band, vtune, step=0.02, t_settle=
     t_stop = t_settle + t_after
     wave = os.path.join(run_dir, name + ".txt")
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
-    for model in junction_models(netlist):
-        lines.append(f"altermod {model} rs = 0")
     lines += [line for line in set_point({"band": band, "vtune": vtune}, vdd) if "vtune" not in line]
     lines += [f"tran {T_STEP:g} {t_stop:g} {STEP_FROM:g} {T_STEP:g}",
               f"wrdata {wave} v(outp) v(outn) v(vtune)", "quit", ".endc", ".end"]
@@ -1231,6 +1366,47 @@ def self_test():
             "pushing_slopes with a missing frequency")
     refused(lambda: pushing_slopes([]), "pushing_slopes without rows")
 
+    # operating point seed: voltages by node, and nodesets without forced or internal nodes
+    raw = ("Title: * seed\nPlotname: Operating Point\nFlags: real\nNo. Variables: 6\nNo. Points: 1\n"
+           "Variables:\n\t0\tv(vdd)\tvoltage\n\t1\tv(xvco.tg)\tvoltage\n\t2\tv(outp)\tvoltage\n"
+           "\t3\tv(m.xvco.xm1.msky130_fd_pr__nfet_01v8#body)\tvoltage\n\t4\ti(vsupply)\tcurrent\n"
+           "\t5\tv(vtune_src)\tvoltage\nValues:\n 0\t1.8e+00\n\t6.25e-01\n\t1.2e+00\n\t-1e-3\n"
+           "\t-2.5e-02\n\t9.0e-01\n")
+    with tempfile.TemporaryDirectory() as scratch:
+        path = os.path.join(scratch, "op.raw")
+        with open(path, "w") as out:
+            out.write(raw)
+        found = read_operating_point(path)
+        expect(found == {"vdd": 1.8, "xvco.tg": 0.625, "outp": 1.2, "m.xvco.xm1.msky130_fd_pr__nfet_01v8#body": -1e-3,
+                         "vtune_src": 0.9}, f"read_operating_point: {found}")
+        held = source_nodes("* deck\nVsupply  vdd      0        1.8\nVtune    vtune_src 0  dc 0.9 ac 1\n"
+                            "Rtune    vtune_src vtune   4k\n")
+        expect(held == {"vdd", "0", "vtune_src"}, f"source_nodes: {held}")
+        expect(nodeset_lines(found, held) == [".nodeset v(outp)=1.2", ".nodeset v(xvco.tg)=0.625"],
+               f"nodeset_lines: {nodeset_lines(found, held)}")
+        refused(lambda: nodeset_lines({"vdd": 1.8}, held), "nodeset_lines with every node held")
+        for name, text in (("truncated", raw.rsplit("\n", 3)[0] + "\n"),
+                           ("garbled", raw.replace("1.2e+00", "1.2x+00")),
+                           ("two points", raw.replace("No. Points: 1", "No. Points: 2")),
+                           ("no values", raw.split("Values:")[0]),
+                           ("not finite", raw.replace("6.25e-01", "nan")),
+                           ("empty", "")):
+            with open(path, "w") as out:
+                out.write(text)
+            refused(lambda: read_operating_point(path), f"read_operating_point accepted a {name} file")
+        refused(lambda: read_operating_point(os.path.join(scratch, "absent.raw")),
+                "read_operating_point without a file")
+
+        # the header's own last .temp line decides whether a deck is seeded
+        for text, temp in ((".include corner.spice\n.temp 27\n.temp -40\n", -40.0), (".TEMP 125\n", 125.0),
+                           ("* none\n.include x.spice\n", None)):
+            with open(path, "w") as out:
+                out.write(text)
+            expect(header_temperature(path) == temp, f"header_temperature of {text!r}")
+        with open(path, "w") as out:
+            out.write(".temp cold\n")
+        refused(lambda: header_temperature(path), "header_temperature of a garbled line")
+
     # temperature names, header and the log check
     expect(temperature_tag(-40.0) == "m40c" and temperature_tag(125) == "125c", "temperature_tag")
     refused(lambda: temperature_tag(27.5), "temperature_tag of 27.5")
@@ -1345,6 +1521,17 @@ def self_test():
     expect(largest({"hot": 20.0, "cold": 31.5, "corner": 12.0}) == ("cold", 31.5), "largest in the other order")
     refused(lambda: largest({}), "largest of nothing")
     refused(lambda: largest({"cold": float("nan"), "hot": 1.0}), "largest with a garbled figure")
+
+    # range margin
+    margin, fmin, fmax = range_margin([3.80e9, 4.0e9, 4.20e9])
+    expect(abs(margin - 100 * 0.1 / 4.1) < 1e-9 and fmin == 3.80e9 and fmax == 4.20e9, "range_margin")
+    margin, _, _ = range_margin([4.30e9, 3.85e9])
+    expect(abs(margin - 100 * 0.05 / 3.9) < 1e-9, "range_margin with fmin the worse, in the other order")
+    margin, _, _ = range_margin([3.95e9, 4.05e9])
+    expect(margin < 0, "range_margin of a range inside the limits")
+    refused(lambda: range_margin([]), "range_margin of nothing")
+    refused(lambda: range_margin([3.8e9, float("nan")]), "range_margin with a garbled frequency")
+    refused(lambda: range_margin([3.8e9, "4.2e9"]), "range_margin with a string")
 
     for text in failures:
         print("FAIL " + text)

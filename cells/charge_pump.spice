@@ -149,8 +149,8 @@ Xg_su   up      up_gate         vdd vss cp_pmos_driver
 Xg_sud  upb     up_dummy_gate   vdd vss cp_pmos_driver
 Xg_sd   dnb     down_gate       vdd vss cp_nmos_driver
 Xg_sdd  dn      down_dummy_gate vdd vss cp_nmos_driver
-XMsu    vctrl   up_gate         xp      vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.80 as=5.80 pd=40.58 ps=40.58    $ 20 um, less drop for the up current at the top of the window
-XMsud   dummy   up_dummy_gate   xp      vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.80 as=5.80 pd=40.58 ps=40.58    $ matches Msu
+XMsu    vctrl   up_gate         xp      vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 m=2 ad=3.63 as=3.63 pd=25.58 ps=25.58 $ 25 um, holds the up sources near saturation at the top of the window
+XMsud   dummy   up_dummy_gate   xp      vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 m=2 ad=3.63 as=3.63 pd=25.58 ps=25.58 $ matches Msu
 XMsd    vctrl   down_gate       xn      vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ 78 uA/um at 932 uA, cascodes the sink at high vctrl
 XMsdd   dummy   down_dummy_gate xn      vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matches Msd
 
@@ -209,10 +209,12 @@ XMtp    vctrl   prb     pmid    vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 a
 * vdd. Each comparator is a pair in weak inversion with cross-coupled loads
 * 1.1 times the diodes, then a common-source stage to a CMOS level. The
 * hysteresis is 11 to 38 mV (pump bench, schematic, signoff sim runs of
-* 2026-12-23) and the flag takes about 0.4 us near its threshold (hand deck,
-* schematic, 2026-12-23), which a railed loop outlasts by far. vctrl sees one
-* small gate in each comparator, 2.5 to 6.1 fF in all over the window (hand
-* deck, .ac at 1 MHz, schematic, 2026-12-23), and no DC path.
+* 2026-12-23), and 21 to 47 mV with the extracted pump at typical from -40
+* to 125 C (pump bench, signoff sim run of 2026-12-24). The flag takes about
+* 0.4 us near its threshold (hand deck, schematic, 2026-12-23), which a
+* railed loop outlasts by far. vctrl sees one small gate in each comparator,
+* 2.5 to 6.1 fF in all over the window (hand deck, .ac at 1 MHz, schematic,
+* 2026-12-23), and no DC path.
 
 * vlow, 0.45 V
 XMlr1   ve      pbias   vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ 1.1 uA into Q1 and Rla, L 4 keeps the copy ratio flat over temperature
@@ -251,25 +253,20 @@ Xn_rl   en      outside rail_b  vdd vss cp_nand2
 Xi_rl   rail_b  rail    vdd vss cp_inv
 
 * ----------------------------------------------------------------------------
-* Wiring
+* Array end dummies
 * ----------------------------------------------------------------------------
-Cw_vc   vctrl           vss     20f     $ estimated 100 um met2 to the filter
-Cw_dm   dummy           vss     10f     $ estimated 50 um met1
-Cw_x    x               vss     5f      $ estimated 30 um met1 in the buffer
-Cw_xp   xp              vss     15f     $ estimated 80 um met1 across the source array
-Cw_xn   xn              vss     10f     $ estimated 50 um met1 across the sink array
-Cw_pd   pd              vss     15f     $ estimated 80 um met1 gate line
-Cw_nd   nd              vss     10f     $ estimated 50 um met1 gate line
-Cw_gu   up_gate         vss     4f      $ estimated 20 um met1, driver to switch
-Cw_gud  up_dummy_gate   vss     4f      $ estimated 20 um met1, driver to switch
-Cw_gd   down_gate       vss     4f      $ estimated 20 um met1, driver to switch
-Cw_gdd  down_dummy_gate vss     4f      $ estimated 20 um met1, driver to switch
-Cw_vlow vlow            vss     5f      $ estimated 30 um met1 to the comparator
-Cw_la   la              vss     2f      $ estimated 10 um met1
-Cw_lb   lb              vss     2f      $ estimated 10 um met1
-Cw_ha   ha              vss     2f      $ estimated 10 um met1
-Cw_hb   hb              vss     2f      $ estimated 10 um met1
-Cw_d3   d3              vss     5f      $ estimated 30 um met1, divider tap to the comparator
-Cw_rl   rail            vss     10f     $ estimated 50 um met2 to the cell edge
+* Each unit array is drawn with one off device at either end, so that every
+* unit sees the same neighbours. They are listed so that the schematic holds
+* what is drawn.
+XMud1   vdd     vdd     vdd     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58             $ source array end
+XMud2   vdd     vdd     vdd     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58             $ source array end
+XMud3   vdd     vdd     vdd     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58             $ bias mirror end
+XMud4   vdd     vdd     vdd     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58             $ bias mirror end
+XMus1   vdd     vdd     vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ source switch array end
+XMus2   vdd     vdd     vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ source switch array end
+XMdd1   vss     vss     vss     vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ sink array end
+XMdd2   vss     vss     vss     vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ sink array end
+XMds1   vss     vss     vss     vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58           $ sink switch array end
+XMds2   vss     vss     vss     vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58           $ sink switch array end
 
 .ends charge_pump
