@@ -224,8 +224,8 @@ The oscillator's tuning follows vtune within about 4 ns, because the
 varactor gates are held by 2 to 10 kohm, except for the taps' own slow part,
 which loopsim carries (the taps' transfer from vtune by .ac down to 10 kHz
 and each tap's pull on the frequency). This puts 2 to 4 pF of vtune load
-across the filter, which is solved on the measured load (C1 60 pF, R1
-6.5 kohm, C2 0.25 pF, R3 250 ohm) with a pump of 450 to 930 uA in 16 steps.
+across the filter, which is solved on the measured load (C1 84 pF, R1
+6.3 kohm, C2 0.09 pF, R3 128 ohm) with a pump of 450 to 930 uA in 16 steps.
 loopsim takes the detector and pump as the charge that a transistor run
 delivers against phase offset (20 ps to 1 ns, both signs), with the pump's
 currents measured 0.3 V past each end of the control window and its output
@@ -271,7 +271,7 @@ pushing at -40 and 125 C with 1.71 V and with the corner's supply as well as
 at the corner itself, and judges the inversion margin with the taps of the
 worst of 20 mismatch samples. The start-up bench starts bias and oscillator
 at the sequencer's timing at the corner and at -40 and 125 C and gives the
-frequency error in each of the five count windows. The pfdcp bench gives a
+frequency error in each of the five count windows. The pfdloop bench gives a
 closed-form crossover and phase margin of the locking band at -40 and 125 C
 from its own K_VCO, pump, detector and filter measurements, and of the band
 held after a swing from -40 to 125 C and back. The pump bench reads the rail
@@ -308,10 +308,10 @@ measured vtune admittance of the oscillator, which takes the place of C3.
 =======  ============  =============================================
 Element  Value         Device
 =======  ============  =============================================
-R1       6.5 kohm      res_high_po, as wide as the pump's reference resistor
-C1       60 pF         30 x cap_mim_m3_1 of 2.0 pF
-C2       0.25 pF       cap_mim_m3_1
-R3       250 ohm       res_high_po
+R1       6.3 kohm      res_high_po, as wide as the pump's reference resistor
+C1       84 pF         42 x cap_mim_m3_1 of 2.0 pF
+C2       0.09 pF       cap_mim_m3_1
+R3       128 ohm       res_high_po
 C3       measured      the oscillator's vtune input (section 5.3)
 =======  ============  =============================================
 
@@ -410,11 +410,16 @@ bench of each block.
    :start-after: .. begin crossings
    :end-before: .. end crossings
 
-10 Layout
-=========
+10 Layout and views
+===================
 
-div_quad is drawn by a gdstk script and measures 38.4 x 64.8 um. It is
-checked by Magic for DRC and extraction and by netgen for LVS.
+Three blocks are drawn, each by a short gdstk script: div_quad (38.4 x 64.8
+um), the oscillator core vco (272.9 x 628.4 um, the coil outside it) and the
+charge_pump (190.2 x 411.1 um). Each is checked by Magic for DRC and
+extraction and by netgen for LVS, and every bench that holds a drawn block
+simulates its capacitance-only extraction. The vco's tank is drawn as two
+mirrored halves, and the pump's sources and sinks sit in common-centroid
+arrays with dummies at their ends.
 
 .. include:: datasheet_results.rst
    :start-after: .. begin layout
@@ -424,6 +429,20 @@ checked by Magic for DRC and extraction and by netgen for LVS.
    :width: 60%
 
    div_quad as drawn, from the GDS that the layout script writes.
+
+.. figure:: plots/vco_layout.png
+   :width: 40%
+
+   vco as drawn, from the GDS that its layout script writes.
+
+.. figure:: plots/charge_pump_layout.png
+   :width: 50%
+
+   charge_pump as drawn, from the GDS that its layout script writes.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin views
+   :end-before: .. end views
 
 11 Open items
 =============

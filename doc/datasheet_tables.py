@@ -33,7 +33,9 @@ SOURCES = {
     "vco":                  ("vco bench", "transistors"),
     "pump":                 ("pump bench", "transistors"),
     "startup":              ("start-up bench", "transistors"),
+    "pumpcharge":           ("pumpcharge bench", "transistors"),
     "pfdcp":                ("pfdcp bench", "transistors"),
+    "pfdloop":              ("pfdloop bench, closed form on transistor measurements", "transistors"),
     "pfdwide":              ("pfdwide bench", "transistors"),
     "quadrature":           ("quadrature bench, worst of the samples", "transistors"),
     "spacing":              ("spacing bench", "transistors"),
@@ -58,8 +60,14 @@ SOURCES = {
 BENCH_TEXT = {
     "vco":        "The vco bench simulates the oscillator, coil and bias with the divider inputs as load.",
     "pump":       "The pump bench simulates the detector, pump, filter and bias.",
+    "pumpcharge": "The pumpcharge bench runs locked cycles of the detector, pump, filter and bias at "
+                  "fixed offsets and reads the net charge and the dummy node.",
     "pfdcp":      "The pfdcp bench simulates the detector, pump and filter at three control voltages "
                   "and takes K_VCO and the vtune load from the oscillator.",
+    "pfdloop":    "The pfdloop bench finds the locking band at the corner and at -40 and 125 C, and gives "
+                  "the closed-form crossover and phase margin from K_VCO, the loaded filter, the pump "
+                  "current and the detector delay measured there, also for a band held through a "
+                  "temperature swing.",
     "pfdwide":    "The pfdwide bench drives the detector's phase flag with fixed offsets.",
     "startup":    "The start-up bench starts bias and oscillator at the sequencer's timing, records the taps "
                   "with the tank at rest and counts the oscillator with the taps held at each count window's "
@@ -79,7 +87,7 @@ BENCH_TEXT = {
                   "and fast corners in one run.",
 }
 
-BENCH_ORDER = ["vco", "startup", "pump", "pfdcp", "pfdwide", "quadrature", "spacing", "model", "loop", "logic", "flow"]
+BENCH_ORDER = ["vco", "startup", "pump", "pumpcharge", "pfdcp", "pfdloop", "pfdwide", "quadrature", "spacing", "model", "loop", "logic", "flow"]
 
 # Figures printed beside the rows, shown with no limit
 UNJUDGED = {
@@ -675,6 +683,38 @@ def layout_block(run, signoff, names, name):
     return text + "\n\n" + grid(["Check", "Cell", "Status", "Result"], rows, [10, 10, 6, 60])
 
 
+def views_block(configs, root):
+    main = configs[0]
+    cells = list(main.get("library", {}).get("cells", []))
+    drawn = {cell["name"] for cell in main.get("cell", []) if cell.get("layout")}
+    for config in configs[1:]:
+        if config.get("library", {}).get("layout"):
+            drawn |= set(config["library"].get("cells", []))
+    benches = {}
+    for bench in main.get("bench", []):
+        held = bench.get("cell", [])
+        for cell in [held] if isinstance(held, str) else held:
+            benches.setdefault(cell, []).append(bench["name"])
+    rows = []
+    for cell in cells:
+        schematic = f"cells/{cell}.spice"
+        if not (root / schematic).is_file():
+            raise InputError(f"{schematic}: missing")
+        if cell in drawn:
+            script = f"layout/{cell}.py"
+            if not (root / script).is_file():
+                raise InputError(f"{script}: missing for drawn cell {cell}")
+            views = [script, "Magic, capacitance only", f"build/lef/{cell}.lef", "extraction"]
+        else:
+            views = ["not drawn", "-", "-", "schematic"]
+        rows.append([cell, schematic] + views[:3] + [" ".join(benches.get(cell, [])) or "none", views[3]])
+    text = ("The views of every block are given in the following table, with the benches that hold it and "
+            "the view those benches simulate. A drawn block's GDS comes from its script (make layout), its "
+            "extraction from signoff, and its abstract from Magic (make lef).")
+    return text + "\n\n" + grid(["Block", "Schematic", "Layout", "Extraction", "Abstract", "Benches", "Simulated"],
+                                  rows, [12, 24, 20, 12, 24, 36, 10])
+
+
 def phase_noise_block(run):
     if all((run.spec / "model" / corner / "phase_noise.txt").is_file() for corner in run.corners):
         return (".. figure:: plots/phase_noise.png\n   :width: 100%\n\n"
@@ -786,6 +826,7 @@ def generate(args):
         block("phase-noise", phase_noise_block(run)),
         block("lock-budget", lock),
         block("layout", layout_block(run, signoff, names, name)),
+        block("views", views_block([read_config(path, root) for path in configs], root)),
         block("crossings", crossings_block(root / args.crossings, args.crossings_section)),
         block("unmet", pending_block(run, read_pending(root / args.pending))),
     ]

@@ -181,7 +181,7 @@ bench or run that now covers it.
      - high
      - A two-stage buffer with low-threshold input pairs and loads on both
        halves, Miller compensated, and 10 um up switches.
-     - The pump bench at every corner sweeps the window and holds
+     - The pumpcharge bench at every corner sweeps the window and holds
        dummy_error_mv (at most 20 mV) and net_charge_fc (at most 7 fC), rows
        of the project's own. The model bench takes the pump's up and down
        currents at every trim from the same kind of sweep. The pfdcp bench
@@ -189,7 +189,7 @@ bench or run that now covers it.
        control and vdd - 0.45 V at every corner (reference_spur and
        static_phase_error). The planted fault that wires trim bit 0's up
        source straight to vctrl first failed reference_spur and now fails
-       net_charge in the pump bench's cycle at the logic's trim (SWARQ
+       net_charge in the pumpcharge bench's cycle at the logic's trim (SWARQ
        design failures, section 1.91); a first planted
        fault that swapped the dummy buffer's input device drove vctrl to
        ground at fast and was not caught (SWARQ design failures, section
@@ -390,14 +390,17 @@ signoff/pending.
        that a two-core machine runs within CI's stop, and the filter fault
        reran the 13-minute model bench at every corner.
      - medium
-     - The filter fault aims at the pfdcp bench's closed-form loop rows
-       and the pump fault at the pump bench's net charge. The loop bench
+     - The filter fault aims at the pfdloop bench's closed-form loop rows
+       and the pump fault at the pumpcharge bench's net charge. The loop bench
        maps and measures the locking band alone, the oscillator points are
        shorter, the quadrature bench loads the lanes with their pin
        capacitance, the flow runs one thread, the oscillator's decks skip
        the gmin stepping that failed at every point at fast (SWARQ design
        failures, section 1.102) and the step run lasts 20 cycles (section
-       1.103).
+       1.103). A standard cell's fingers are merged into one instance, the
+       pfdcp and pump benches are split so that their halves run side by
+       side, and the cold quadrature run shares the sample's process
+       (section 1.123).
      - README section 4 records the core-minutes of CI's bench runs, its
        processor time and its wall time from the clean-clone run; an
        overrun stands in signoff/pending as ci_time.
@@ -445,9 +448,12 @@ signoff/pending.
        time after en_vco at its corner, and loopsim's cold start (lock_time)
        runs with it. On the cell without precharge the same record made
        loopsim's cold start raise fail at band 8 at typical (SWARQ design
-       failures, section 1.106). The row is met at -40 C and 27 C and at
-       fast, and missed at 125 C at typical and slow (3.31 and 4.18 MHz),
-       where vt2's follower lags; it stands in signoff/pending.
+       failures, section 1.106). The row is met at every corner, at most
+       0.56 MHz at fast (clean-clone CI run of commit 82faccc,
+       schematic), since the followers' currents come from matched units
+       and the taps are released after vt1 has settled (sections 1.117 to
+       1.119). The precharge under mismatch stands in signoff/pending as
+       startup_precharge_mismatch (section 1.120).
    * - 27
      - vt2 was taken halfway between vt3 and vt1 and followed the pfet
        threshold by only 38 %, so pair 2 took nearly the whole swing and its
@@ -461,7 +467,7 @@ signoff/pending.
        stands in signoff/pending with its figures.
      - inversion_margin at every corner and at -40 and 125 C with 1.71 V and
        the corner's supply, judged with the taps of the worst of 20
-       mismatch samples of the tap network (vco bench). The pfdcp bench's
+       mismatch samples of the tap network (vco bench). The pfdloop bench's
        held_crossover and held_phase_margin (rows of the project's own with
        the specification's limits) judge the band picked at -40 C after a
        swing to 125 C and back, and held_reach counts swings whose band
@@ -498,7 +504,9 @@ signoff/pending.
        R and C still give no value (section 1.105).
      - quadrature_cold, a row of the project's own with the specification's
        3 deg: the quadrature bench runs its 20 samples at -40 C as well at
-       the slow corner, in CI.
+       the slow corner, in CI. It gave 10.28 deg, 16 of 20 samples above
+       3 deg, in the clean-clone CI run of commit 82faccc (schematic with
+       div_quad extracted), and stands in signoff/pending.
    * - 32
      - A count check in the lock rule cannot see a loop railed 2 MHz short
        (a half-count is 12.5 MHz), and a fresh window would take the worst

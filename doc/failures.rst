@@ -1379,3 +1379,435 @@ MHz with the timer (start-up bench, schematic, signoff sim run of
 2026-12-24, cell with the timer's input tied off). The timer stays, so the
 followers let go about 0.8 us after en, inside the first count window, and
 not at the end of PRESET as the plan has it.
+
+1.117 Follower offsets that held vt2 and vt3 low at 125 C
+---------------------------------------------------------
+
+The taps did not lag at 125 C. The followers held them off their settled
+values for the whole precharge and let them go from there, so the string
+brought them back with time constants of 1.5 to 3.5 us through the first two
+windows. At slow and 125 C, 0.8 us after en_vco, vt2 sat 72 mV and vt3
+39 mV low. The vt3 diode's pfet unit had 0.15 V across it, against a
+V_DSAT of 0.35 V, and gave 2.04 uA while its copy took 3.38 uA out of vt3s,
+so vt3s sat 64 mV low and vt2s, halfway up the string, 34 mV low (3.57
+against 4.68 uA at typical). The diodes' source switches dropped 56 mV (vt3,
+an nfet of 1 um with its source at 0.84 V) and 26 mV (vt2) inside the level
+shift, and the vt2 follower's larger source-drain voltage took 10 mV more.
+Widening both switches and every pfet unit to 4 um left vt2 25 mV and vt3
+23 mV low at the release, because the unit still ran in triode. A wide pfet
+reference of its own for the vt3 diode, with the diode at a quarter of the
+density, then left vt3 18 mV high, since a 4 um nfet switch still dropped 31
+mV at that source voltage. The switches now sit on the diodes' drain side,
+where their drop does not enter the gate-source voltage, and each diode's
+drain is parked when off so that it is cut off. Figures are from hand runs
+of the start-up bench's taps deck (schematic, 2026-12-24).
+
+1.118 Follower currents from a copy of another size
+---------------------------------------------------
+
+With the precharge held on past 2 us, the taps sat steadily up to 11 mV
+(vt2) and 21 mV (vt3) off at the corners. The vt3 follower's sink, a copy of
+w = 5 um from the tail diode, ran 11.3 times the diode's 0.42 um unit at
+fast and 125 C and 16.9 times at slow and 125 C, so vt3 sat 21 mV high at
+fast. The sink is now 16 of the same units. Giving the vt2 follower 11
+fingers against its pull-up's 14, to take back the 3 to 13 mV of its larger
+source-drain voltage, put vt2 24 to 42 mV high, because both pfets run in
+strong inversion (V_DSAT about 0.3 V). 13 fingers are used. The 0.42 um
+units themselves differed by up to 21 % in mismatch samples, so every unit
+of the precharge is now 0.9 by 2 um, about 3.1 uA, and the repeated devices
+carry mult. Figures are from hand runs of the start-up bench's taps deck
+(schematic, 2026-12-24).
+
+1.119 Taps released while vt1 rang
+----------------------------------
+
+With the followers mended, the first window at typical and 27 C still
+read about 1.8 MHz low from the taps' mean (an estimate from pulls of about
+66 MHz/V on vt2 and 50 MHz/V on vt3, fitted to the first two windows of the
+slow corner at 125 C). The start-up pair with 2 kohm of degeneration made
+vt1 ring by 70 to 110 mV at about 5 MHz, and the timer let the taps go at
+0.59 us at typical (0.43 us at fast and -40 C), in the middle of the ringing,
+with vt2 24 mV and vt3 37 mV high. Degeneration of 4 kohm damps the ringing
+within about 0.8 us, and the timer's resistor is now 800 kohm, which
+releases the taps 0.85 to 1.6 us after en over the corners at -40 and
+125 C. At the release every tap is within 7 mV of its settled value (hand
+runs of the start-up bench's taps deck, schematic, 2026-12-24).
+
+Sections 1.117 to 1.119 are the third recorded attempt at
+startup_window_error. The largest window error is now 0.118 MHz at slow
+(second window, 125 C), 0.447 MHz at typical and 0.556 MHz at fast (first
+window, -40 C), against 4.184, 3.311 and 2.682 MHz before (start-up bench,
+schematic, signoff sim runs of 2026-12-24, and the clean-clone CI run of
+commit d7c7ad3 before). The settled taps moved by at most 0.5 mV, vt2 at
+fast and 125 C, where 8.6 nA no longer leaks into vt2s through the parked
+diode and its off switch. The settled supply current of bias, oscillator and
+coil rose by at most 0.31 uA (0.6 uW at fast and 125 C), which leaks from
+the parked vt3 diode's drain through its off switch. On a relock with en
+held high, where the precharge lasts PRESET's 320 ns alone, the taps dip by
+up to 167 mV in the first 100 ns, while the sinks act before the followers'
+gates are up, and are let go within 16 mV, against up to 77 mV for the cell
+before (hand runs of the taps deck with the precharge pulsed 8 us after
+en_vco, schematic, 2026-12-24, at typical and 27 C, slow and 125 C, fast and
+-40 C).
+
+1.120 Tap precharge under mismatch
+----------------------------------
+
+In 8 mismatch samples at typical and 27 C the taps are released up to 55 mV
+(vt2) and 26 mV (vt3) off their own settled values, and the first window's
+error is estimated at 0.3 to 3.2 MHz, against 0.8 to 5.2 MHz for the cell
+before section 1.117 (same seeds, estimated from the pulls of section 1.119,
+hand runs of the start-up bench's taps deck, schematic, 2026-12-24). The
+largest sample's vt2 rose from the pull-up unit against the diode's sink unit
+(0.34 uA into vt2s) and the follower's own density error. The start-up bench
+runs without mismatch, so startup_window_error does not see it.
+
+1.121 Oscillator operating points at -40 C
+------------------------------------------
+
+Source stepping from the junction start took 500 to 1,200 iterations for
+each operating point of the oscillator's decks, about a quarter of each
+point's time. Those decks now start from nodesets taken from one point of
+the same folder, header and supply, solved the usual way in a process of its
+own, and Newton then converges in about 10 iterations (vco bench at
+typical, 935 s before and 590 s after, one run at a time, signoff sim,
+schematic, 2026-12-24). The seed was first used at 27 and 125 C only, where
+every vco figure came out the same. At -40 C source stepping alone stops
+short of the solution: vt3 and the varactor gates behind it sat 11 mV low,
+with 0.8 mV across gate resistors that carry no current. From the seed the
+solution is found and holds at a relative tolerance of 1e-6; every cold
+frequency moves by about -1 MHz (band 0 at 1.26 and 1.71 V, typical), so
+the cold figures are now taken from the seeded start as well. At slow every
+vco row came out as before (signoff sim of the vco bench at slow, schematic,
+2026-12-24). At fast, Newton from the seed fails at every cold point and
+source stepping takes over as before.
+
+1.122 Mismatch samples drawn again by merged fingers
+----------------------------------------------------
+
+The kit's standard cells list each finger of a wide device as a transistor
+of its own. The benches' kit-cell reader now merges fingers on the same nets
+and sizes into one instance with mult and m, which cut the loop bench's
+locked deck over its first 50 ns from 125.7 to 87.1 s with the same supply
+current (hand run, schematic, 2026-12-24). The kit draws one mismatch for
+each instance and divides it by the square root of mult, so the merged cell
+has the spread of its fingers, but each sample now draws other values, and
+every draw after the first merged cell moves. With the new draws the
+quadrature bench's worst pair is 2.595 deg typical, 3.573 deg slow (sample 8)
+and 1.679 deg fast, against 2.066, 2.725 and 1.836 deg before, and
+div_quad's own spacing 1.60, 2.22 and 1.44 deg (signoff sim runs of the
+quadrature bench, schematic with div_quad extracted, 2026-12-24, and the
+clean-clone CI run of commit d7c7ad3 before). The row quadrature of 3 deg
+is not met at slow. The cells are the same and the spread is the same, so
+the row's margin was thinner than 20 samples had shown: 0.28 deg at slow
+before, and no sample set shows the tail. The row stands in signoff/pending
+with its figure; a repair of the phase buffers' spread is not built yet.
+
+1.123 CI time, fourth round
+---------------------------
+
+The start-up bench, the pfdloop bench's held bands and the cold quadrature
+samples took CI past its budget again. This round cut the decks without
+shortening any reading. A standard cell's fingers are merged into one
+instance (section 1.122). The oscillator decks start every operating point
+from a point solved at 27 C (section 1.121). The pfdcp bench's loop and held
+band runs moved to the pfdloop bench and the pump bench's locked cycles to
+the pumpcharge bench, so that their halves run side by side, with the
+detector's runs batched over temperature. The slow corner's cold quadrature
+run shares each sample's ngspice process and uses KLU, and the model bench's
+tap and net-charge runs stop where their last reading ends. The loop bench's
+run lengths were judged from full runs' traces cut short and kept, and the
+flow's density and utilisation settings gave no gain and were left as they
+were.
+
+The clean-clone CI run of commit 82faccc passed with SIGNOFF OPEN (38 of 42
+rows, the four open ones in signoff/pending) in 2,661 s with a processor
+time of 193 minutes, against 3,000 s and 243 minutes for commit d7c7ad3. Two
+other runs used up to four of the eight cores beside it, so its wall time is
+not an idle machine's. The processor time is still over the 160 core-minutes
+of the bench runs, and the loop and model benches, which hold every block,
+take about half of the run folders' time. The overrun stands in
+signoff/pending as ci_time.
+
+1.124 Drawn tank below its range
+--------------------------------
+
+With the schematic's sizes, the extracted oscillator ran 4 to 6 % lower than
+its schematic. On the core bench the highest frequency at slow was 3.983 GHz
+(range margin -2.84 %) and the lowest at fast 3.693 GHz (5.31 %), with 4.165
+and 3.491 GHz at typical (signoff sim runs of the core bench, extraction,
+2026-12-24). Each tank node carries about 140 fF of wiring. About 80 fF of it
+couples into the bottom plates of the bank and coupling capacitors at the
+capacitor edges, where Magic extracts a fringe beside the kit model's own
+perimeter term, so part of it is likely counted twice. Lanes at twice the
+pitch left that coupling unchanged (outp to bp3 20.1 fF at either pitch).
+The fixed capacitor was split into two mirrored halves and made smaller, and
+the bank units larger. Halves of 7.70 um with 4.66 um units gave 3.37 % at
+slow and 2.39 % at fast. After the wide fingers and narrower bank arrays
+(sections 1.127 and 1.125) it stood at 3.63 and 2.24 %, and halves of 7.86 um
+gave 2.76 and 2.77 % (7.12 % typical). With the re-weighted bank of section 1.125
+the core bench gives 2.67 % at slow, 3.32 % at fast and 7.01 % typical
+(signoff sim runs of the core bench, extraction, 2026-12-24). The vco bench,
+which adds the divider's own loads, gives 4.192 GHz at slow (2.24 % above
+4.10 GHz) and 3.756 GHz at fast (3.69 % below 3.90 GHz), with 3.550 to 4.367
+GHz at typical (signoff sim runs of the vco bench, extraction, 2026-12-24).
+
+1.125 Band overlap lost at the binary steps
+-------------------------------------------
+
+With equal bank units the band overlap at slow fell to 24.28 % at the step
+from band 7 to band 8 (75.7 MHz, against 31 to 47 MHz for the steps of bit
+0), and 35.2 % from band 3 to band 4 (vco bench at slow, extraction,
+2026-12-24). The bits' weights in tank capacitance were 1 : 2.4 : 5.0 : 9.9.
+A bit that is off leaves its capacitor in series with about 15 fF of its
+own wiring and switch, which does not scale with the bit and takes a larger
+share of a small one. The units are now 5.10, 4.865, 4.725 and 4.66 um from
+bit 0 to bit 3, and the least overlap is 46.04 % at slow, 49.90 % typical
+and 53.29 % fast (signoff sim runs of the vco bench, extraction, 2026-12-24).
+
+1.126 High-poly resistors extracted with another model
+------------------------------------------------------
+
+Magic names a drawn 0.35 um high-poly resistor sky130_fd_pr__res_high_po_0p35,
+whose model gives 14 % more than the generic res_high_po of the same length
+that the schematic used (111.2 against 97.6 kohm at l = 99.5 um, ngspice
+operating point at 27 C, 2026-12-24). With the schematic's lengths vt3 sat
+at 0.8047 V at 27 C (start-up bench at typical, extraction, 2026-12-24). The
+schematic now names the same device as the layout, with lengths that give
+the resistances of before, and vt3 is 0.7905 V in the same bench.
+
+1.127 Extracted oscillator slows every deck that holds it
+---------------------------------------------------------
+
+The first drawing gave 757 devices, one for every finger, and one transient
+of the bias bench's deck took 10.9 s against 1.07 s with the schematic (hand
+runs of a bias bench deck at typical, -40 C, 6.1 us, 2026-12-24); the vco
+bench's coarse map took 712 s. The varactors, bank switches and the
+regulator's pass device now use wide fingers (495 devices), which brought
+the same deck to 3.7 s and the coarse map to 197 s. The extracted deck is
+still about three times slower, so the time-outs of the benches that hold
+the whole oscillator were raised (vco from 30 to 45 minutes, model from 30
+to 45, loop from 45 to 70) to keep a slow run from failing as a time-out in
+CI; no figure or row depends on them.
+
+1.128 Tap operating point stalled under mismatch
+------------------------------------------------
+
+In the vco bench at typical, source stepping failed in the taps deck of
+sample 20 on the extracted oscillator, and the transient operating point
+that ngspice then ran had not finished when the bench stopped at 30 minutes
+(signoff sim, 2026-12-24). The same deck run alone converged in 4 s six
+times. The taps' decks now start from the nominal operating point.
+
+1.129 Deep n-well junctions
+---------------------------
+
+Magic extracts no well diodes, and LVS refuses the schematic's pw2dn and
+ps2dn junction devices, which the layout cannot carry. They left the
+schematic, with the altermod lines of the decks that set their series
+resistance to zero. The extraction holds the p-well junction as a fixed
+capacitance from cs to vdd (26 fF at 0.12 fF/um^2), against about 0.39
+fF/um^2 at zero bias in the kit's diode.
+
+1.130 Drawing rule failures
+---------------------------
+
+The shared finger row draws its local interconnect shorter than its contact
+column when a finger is 4 um wide, which broke ct.4 on 680 contacts; the vco
+script draws the whole column in local interconnect. Fingers of 16 and 20 um
+left p-diffusion more than 15 um from the n-tap under them (LU.3), so
+fingers over 12 um get a second tap above the gate bar. Risers beside a
+capacitor's bottom plate broke capm.11 and capm.2b until the spine moved 2
+um away from the rows.
+
+1.131 Mismatch drawn for every extracted finger
+-----------------------------------------------
+
+The schematic repeats a kit device with m, which draws one mismatch for all
+its copies, while the extraction lists every finger as a device with a draw
+of its own, so the samples of the vco bench's taps are drawn again and the
+figures that rest on them move. With the extraction the largest tap shift
+over 20 samples is 66 to 69 mV (vt3, sigma 31 to 32 mV), and the least
+inversion margin falls from its nominal value by 0.039 to 0.049 V: 0.2262 to
+0.1869 V at typical and 0.0779 to 0.0387 V at fast, both at 125 C with the
+corner's own supply, and 0.3337 to 0.2878 V at slow (signoff sim runs of the
+vco bench, extraction, 2026-12-24). On the schematic the row read 0.1148 V
+at typical and -0.0363 V at fast, from nominal margins of 0.1577 and 0.0063 V
+(vco bench, schematic, clean-clone CI run of commit d7c7ad3). The fall under
+mismatch is about what it was, and the rise comes with the nominal margins,
+which the drawn cell's wider varactor fingers and resistor model moved;
+which part each takes is not measured.
+
+1.132 First rule check of the drawn charge pump
+-----------------------------------------------
+
+The first GDS of the charge pump failed 16 rule groups in Magic and KLayout.
+The landing pads of the MIM top plates sat 0.6 um above the bottom plates,
+inside the 1.2 and 1.34 um that capm.2b and capm.11 ask. The met3 pads where
+the tracks meet their columns were 0.3 um squares, under the minimum area and
+the via enclosures. On devices wider than 4 um the contact column's mcon
+array ran past its li, and the p-diffusion of the 16 and 20 um fingers lay
+more than 15 um from the n-tap above the row (LU.3). The pads were moved
+1.8 um above the plates and made 0.7 by 0.4 um, the mcon array is now held
+inside the li, and every row has a second tap strip under its straps.
+
+1.133 Switch gate lines of the first pump layout
+------------------------------------------------
+
+In the first pump layout each driver's PMOS and NMOS sat in different rows,
+and the steering switches in a third, so each switch gate ran through a met4
+column and two channels. The gate lines came out at 26 to 31 fF against the
+4 fF the schematic had estimated, and the locked cycles at typical gave a
+net charge of 15.12 fC (against 7) and a dummy error of 49.1 mV (pumpcharge
+bench, schematic with the pump extracted, signoff sim run of 2026-12-24).
+Hand runs of that bench's locked deck at 0.45 V, with the parasitic
+capacitors of chosen nets taken out of the extracted pump, pointed at the
+gate lines: without them the cycle gave -3.10 fC and 29.6 mV, without those
+of xp and xn -4.20 fC and 61.4 mV, and without those of the buffer's inner
+nodes no change (extracted, 2026-12-24). Each steering pair is now drawn
+between its two drivers, with the drivers' other halves in the same row, so
+every switch gate is one short track of 12 to 15 fF. The same bench then gave
+4.05 fC and 26.75 mV at typical (extracted, signoff sim run of 2026-12-24).
+
+1.134 Rail supply read by device names
+--------------------------------------
+
+The pump bench read the rail comparators' supply as the drain currents of
+named devices (xmlr1, xmh3 and so on). The extracted pump renames every
+device, so the first pump bench on the extraction stopped with 'no such
+vector'. The bench now finds those PMOS by their nets, from vdd into ve,
+vlow, ls, below_b, ha, hb and above, in whichever netlist it is given.
+
+1.135 Up current at the top of the window
+-----------------------------------------
+
+The pump's own row asks that the up and down currents differ by at most
+28 uA at the trim the logic applies, anywhere in the control window. With
+the 20 um up switches it read 29.11 uA typical, 22.1 uA slow and 42.2 uA
+fast, each at the top of the window (match bench, extracted, signoff sim runs
+of 2026-12-24; 29.17 uA typical on the schematic). At 1.35 V the up switch
+dropped 176 mV at 701 uA and left the up sources 0.25 V, at the edge of
+saturation (hand run of the match deck, schematic, 2026-12-24). The switch
+pair was widened, each width drawn as two fingers because one finger over
+15 um wide lies too far from its taps (LU.3):
+
+* 30 um: 19.33, 14.53 and 30.56 uA, but the locked cycle at slow reached
+  7.00 fC against the net_charge limit of 7 fC (pumpcharge bench).
+* 40 um: 17.62, 15.51 and 27.11 uA, but 7.92 fC at typical and a dummy
+  error of 37.5 mV.
+* 25 um, kept: 22.34, 16.77 and 33.95 uA, with 2.81 fC typical, 4.30 fC
+  slow and 5.77 fC fast.
+
+The rest at fast is the output conductance of the sources and sinks: over
+the window the down current rises from 893 to 923 uA while the up current
+falls (match bench, fast, extracted). Meeting 28 uA there needs cascoded or
+longer units, which are not built. The row stands as pending with its
+figure.
+
+1.136 Pump noise grouped by device names
+----------------------------------------
+
+The model bench groups the pump's noise by the node it enters, and named the
+devices of each group (xmpd, xmub and so on). On the extracted pump the first
+model bench at typical stopped after 677 s with 'no noise from xcp.xmd0 ...'
+(signoff sim run of 2026-12-24). The groups are now named by the nets that
+their devices' channels touch, and a resistor drawn in segments joins its
+group through the nodes between its segments. On the schematic the groups
+hold exactly the devices they named before. The second run stopped on the
+extracted resistors, whose kit model of fixed width wraps the generic one,
+so their noise is named one level below the instance. That reading also
+showed that a resistor's body and head vectors both named one device, and
+the later one replaced the earlier, so every resistor's body noise had been
+left out of its group and of the device sum. Vectors of one device now add
+up, and a device's noise counts for the instance that holds it.
+
+1.137 A layout fault that no longer applied
+-------------------------------------------
+
+The pump's layout fault was written as a patch before the script's comments
+on the unit keys were added, so its hunk no longer matched, and the first
+clean-clone CI run with the drawn pump stopped its fault with 'patch exited
+with 1' (SIGNOFF FAIL for charge_pump). The patch was made again against the
+script as it stands, and signoff caught it by LVS (signoff run of the pump's
+configuration, faults alone, 2026-12-24). Every fault patch was checked
+with git apply --check before the next CI run.
+
+1.138 CI time-outs after the oscillator and pump were extracted
+----------------------------------------------------------------
+
+The first clean-clone CI run with every bench on the extracted oscillator
+and pump (commit 566a0f0, 2026-12-24) ended in SIGNOFF FAIL for swarq. Its
+processor time was 447 minutes against 193 for the run of commit 82faccc,
+and its run folders show the model bench at 38 to 41 core-minutes a corner
+and the loop bench at 40 to 45. The model bench at fast passed its 45-minute
+time-out and the pfdcp bench at fast its 10 minutes, so the rows they feed
+gave no value there. The time-outs are now 90 minutes for the model and
+loop benches and 20 minutes for the pfdcp bench, and the overrun stands in
+signoff/pending as ci_time. No clean-clone run has tried them yet.
+
+The same run printed two other misses. The fitted bandwidth of the loop
+bench's step run came out 5.23 % above loopsim's at fast, against 5 %, and
+no run has yet split that between the extracted loop and the fit. The pump
+fault, a patch to the pump's schematic, no longer reaches any deck, because
+every bench simulates the pump's extraction; in the fault copy the
+extraction named the pump's internal nets by position, and the pumpcharge
+bench stopped on its probe of the dummy node. Both stand in signoff/pending
+until a run repairs them, and the pump fault must move to the layout script.
+
+1.139 Phase margin at slow on the extracted loop
+------------------------------------------------
+
+The project's CI of commit 30e5f8f (2026-12-24) failed phase_margin with
+49.27 degrees at slow against 50, a row met before the extraction (52.05
+degrees in the clean-clone CI run of commit 82faccc). The least point is
+band 3 at the bottom of the lock region (0.605 V), where the varactors put
+about 3.7 pF of vtune load on the filter against 2.2 pF at mid control, and
+the pole that R1 makes with C2 and that load falls to about 6 MHz against a
+3.3 MHz crossover. The clean-clone CI run of commit 566a0f0 had shown the
+same 49.27 degrees, but its model bench at fast timed out, so the row gave
+an error there and not a miss.
+
+loopsim analyse and coldstart on that run's three parameter files, with the
+filter line scaled, gave the figures below (model). Raising that pole needs
+a smaller R1 or less load on vctrl. A larger R3 cost margin
+(R3 x 4: 47.36 degrees at slow), because it isolates the load without
+removing it. C1 x 1.4 alone gave 50.23 degrees at slow, and C2 x 0.35 with
+R3 x 0.5 added 1.3 degrees (51.55 predicted). The model bench at slow on
+that filter (C1 84 pF, C2 0.09 pF, R3 128 ohm, R1 still 6.5 kohm; signoff
+sim run, extracted oscillator and pump, 2026-12-24) gave 50.87 degrees and
+2.662 to 3.660 MHz, because each pulse's charge now also reaches the vtune
+load, vctrl moves less during the pulse, and the small-signal charge against
+phase offset rose by about 3 % (1.228e-14 against 1.188e-14 C at 20 ps).
+That gain was taken back in R1. With R1 x 0.97, loopsim on the slow run's
+parameter file and on the other two corners' files with the new filter and
+the new offset charge (measured at fast by the loop bench, scaled by 1.03 at
+typical) gave 56.34, 51.90 and 61.15 degrees (typical, slow, fast) and 2.421
+to 3.582 MHz (model). The filter is now R1 6.3 kohm, C1 84 pF (42 units), C2
+0.09 pF and R3 128 ohm.
+
+The same change repaired bandwidth_fit at fast (section 1.138). The loop
+bench at fast on C1 84 pF, C2 0.09 pF, R3 128 ohm and R1 6.5 kohm fitted a
+loop gain of 1.023 of loopsim's, a closed-loop bandwidth 2.58 % above the
+model's against 5.23 % before, and a model_error_pct of 3.01 (signoff sim
+run of the loop bench, oscillator, pump and div_quad extracted,
+2026-12-24). The likely cause is the pulse's charge on the small node at
+vctrl, which the smaller R3 now shares with the vtune load within the
+pulse; no run has split the gap further.
+
+The clean-clone CI run of commit 40dfb52 (2026-12-24), with R1 at 6.3 kohm,
+gave phase_margin 56.46, 51.90 and 61.15 degrees and 2.422 to 3.582 MHz
+(typical, slow, fast; model) as predicted, and bandwidth_fit -2.01, -4.76
+and +2.60 %, so the fit now has its least room at slow (0.24 %).
+
+1.140 Pump fault drawn in the layout script
+-------------------------------------------
+
+The pump's circuit fault (a trim unit's drain on vctrl) now patches the
+pump's layout script, and the fault's run builds the layout before its
+extraction. Its extraction has no LVS to carry the schematic's net names, so
+the layout script puts a text label, with no pin shape, on each internal net
+that a bench probes (dummy, xp, xn, pd, nd, vr and rg); Magic then names
+these nets in the extraction and the LEF keeps its 15 pins. On a patched
+copy the pumpcharge bench read 240.52 fC of net charge at trim 9 and
+typical against 7 fC (signoff sim run, extraction of the patched layout,
+2026-12-24).
