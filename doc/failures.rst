@@ -1794,7 +1794,7 @@ run of the loop bench, oscillator, pump and div_quad extracted,
 vctrl, which the smaller R3 now shares with the vtune load within the
 pulse; no run has split the gap further.
 
-The clean-clone CI run of commit 40dfb52 (2026-12-24), with R1 at 6.3 kohm,
+The clean-clone CI run of commit 9466b91 (2026-12-24), with R1 at 6.3 kohm,
 gave phase_margin 56.46, 51.90 and 61.15 degrees and 2.422 to 3.582 MHz
 (typical, slow, fast; model) as predicted, and bandwidth_fit -2.01, -4.76
 and +2.60 %, so the fit now has its least room at slow (0.24 %).
