@@ -15,7 +15,7 @@ set control_max  4.0
 set apb_inputs   [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set async_inputs [get_ports {rst_n wide rail}]
 set apb_outputs  [get_ports {prdata[*] pready}]
-set controls     [get_ports {en_bias en_vco en_pfd en_cp preset precharge band[*] trim[*] locked fail}]
+set controls     [get_ports {en_bias en_vco en_pfd en_cp preset precharge band[*] trim[*] locked fail en_div m100 m250}]
 
 # ---------------------------------------------------------------------------
 # Clocks

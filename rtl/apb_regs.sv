@@ -38,7 +38,9 @@ module apb_regs (
   output logic [7:0]       acquire_window,
   output logic [8:0]       target,
   output logic [15:0][3:0] trim_table,
-  output logic [15:0][7:0] typical_count
+  output logic [15:0][7:0] typical_count,
+  output logic [1:0]       ref_mode,
+  output logic             standby
 );
 
   `include "pll_ctrl_defaults.svh"
@@ -59,6 +61,7 @@ module apb_regs (
   localparam logic [5:0] ADDR_COUNT_LO       = 6'h09;
   localparam logic [5:0] ADDR_COUNT_HI       = 6'h0A;
   localparam logic [5:0] ADDR_ACQUIRE_WINDOW = 6'h0B;
+  localparam logic [5:0] ADDR_MODE           = 6'h0C;
 
   localparam logic [7:0] SEARCH_WINDOW_RESET  = 8'd160;
   localparam logic [7:0] LOCK_WINDOW_RESET    = 8'd64;
@@ -91,6 +94,8 @@ module apb_regs (
       target         <= TARGET_RESET;
       trim_table     <= TRIM_TABLE_RESET;
       typical_count  <= TYPICAL_COUNT_RESET;
+      ref_mode       <= 2'd0;
+      standby        <= 1'b0;
     end else begin
       restart <= 1'b0;
 
@@ -111,6 +116,12 @@ module apb_regs (
           ADDR_ACQUIRE_WINDOW: acquire_window <= pwdata;
           ADDR_TARGET_LO:      target[7:0]    <= pwdata;
           ADDR_TARGET_HI:      target[8]      <= pwdata[0];
+          // Mode 3 names no divider ratio, so it leaves the mode as it was
+          ADDR_MODE: begin
+            if (pwdata[1:0] != 2'd3)
+              ref_mode <= pwdata[1:0];
+            standby <= pwdata[2];
+          end
           default: begin
             if (paddr[5:3] == 3'b010) begin
               trim_table[{paddr[2:0], 1'b0}] <= pwdata[3:0];
@@ -163,6 +174,7 @@ module apb_regs (
       ADDR_COUNT_LO:       read_data = count_lo;
       ADDR_COUNT_HI:       read_data = count_hi;
       ADDR_ACQUIRE_WINDOW: read_data = acquire_window;
+      ADDR_MODE:           read_data = {5'd0, standby, ref_mode};
       default: begin
         if (trim_table_addr)
           read_data = trim_pair;

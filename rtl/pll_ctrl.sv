@@ -24,7 +24,10 @@ module pll_ctrl (
   output logic [3:0] band,
   output logic [3:0] trim,
   output logic       locked,
-  output logic       fail
+  output logic       fail,
+  output logic       en_div,
+  output logic       m100,
+  output logic       m250
 );
 
   // ---------------------------------------------------------------------------
@@ -41,7 +44,8 @@ module pll_ctrl (
     ST_DECIDE    = 4'd6,
     ST_ACQUIRE   = 4'd7,
     ST_LOCKED    = 4'd8,
-    ST_FAIL      = 4'd9
+    ST_FAIL      = 4'd9,
+    ST_STANDBY   = 4'd10
   } state_t;
 
   localparam logic [11:0] DISCHARGE_CYCLES = 12'd32;
@@ -49,6 +53,17 @@ module pll_ctrl (
   localparam logic [11:0] OSC_START_CYCLES = 12'd20;
   localparam logic [11:0] SETTLE_CYCLES    = 12'd8;
   localparam logic [11:0] HANDSHAKE_CYCLES = 12'd16;
+
+  // The same times at the 50 MHz clk of the 100 MHz mode
+  localparam logic [11:0] DISCHARGE_CYCLES_100 = 12'd26;
+  localparam logic [11:0] BIAS_CYCLES_100      = 12'd77;
+  localparam logic [11:0] OSC_START_CYCLES_100 = 12'd16;
+  localparam logic [11:0] SETTLE_CYCLES_100    = 12'd7;
+
+  localparam logic [1:0]  MODE_125         = 2'd0;
+  localparam logic [1:0]  MODE_100         = 2'd1;
+  localparam logic [1:0]  MODE_250         = 2'd2;
+
   localparam logic [3:0]  BAND_START       = 4'd8;
   localparam logic [3:0]  TRIM_START       = 4'd8;
   localparam logic [9:0]  COUNT_MARGIN     = 10'd4;
@@ -59,6 +74,10 @@ module pll_ctrl (
 
   function automatic logic [9:0] distance(input logic [9:0] a, input logic [9:0] b);
     return (a > b) ? a - b : b - a;
+  endfunction
+
+  function automatic logic [11:0] bias_cycles(input logic [1:0] mode);
+    return (mode == MODE_100) ? BIAS_CYCLES_100 : BIAS_CYCLES;
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -104,6 +123,8 @@ module pll_ctrl (
   logic [8:0]       target;
   logic [15:0][3:0] trim_table;
   logic [15:0][7:0] typical_count;
+  logic [1:0]       ref_mode;
+  logic             standby;
 
   assign count_reg = count_q[9] ? 9'h1FF : count_q[8:0];
 
@@ -139,8 +160,30 @@ module pll_ctrl (
     .acquire_window (acquire_window),
     .target         (target),
     .trim_table     (trim_table),
-    .typical_count  (typical_count)
+    .typical_count  (typical_count),
+    .ref_mode       (ref_mode),
+    .standby        (standby)
   );
+
+  // ---------------------------------------------------------------------------
+  // Mode in use
+  // ---------------------------------------------------------------------------
+
+  // clk and fbc are prescaled alike in every mode, so a window of clk cycles
+  // holds the same half-counts at 4.0 GHz. Only the 100 MHz mode has a
+  // slower clk (50 MHz), and its fixed-time states take fewer cycles.
+  logic [1:0]  mode_q;
+  logic        slow_clk;
+  logic        mode_change;
+  logic [11:0] discharge_cycles;
+  logic [11:0] osc_start_cycles;
+  logic [11:0] settle_cycles;
+
+  assign slow_clk         = mode_q == MODE_100;
+  assign mode_change      = ref_mode != mode_q;
+  assign discharge_cycles = slow_clk ? DISCHARGE_CYCLES_100 : DISCHARGE_CYCLES;
+  assign osc_start_cycles = slow_clk ? OSC_START_CYCLES_100 : OSC_START_CYCLES;
+  assign settle_cycles    = slow_clk ? SETTLE_CYCLES_100    : SETTLE_CYCLES;
 
   // ---------------------------------------------------------------------------
   // Half-counts of fbc
@@ -157,6 +200,9 @@ module pll_ctrl (
   logic       seen_fall;
   logic       returned;
   logic [9:0] count_sum;
+  logic [12:0] count_five;
+  logic [10:0] count_scaled;
+  logic [9:0] count_mode;
 
   fbc_counter #(.FALLING(1'b0)) u_count_rise (
     .fbc       (fbc),
@@ -192,6 +238,14 @@ module pll_ctrl (
   // counter stopped at least one fbc edge before its toggle moved.
   assign returned  = (toggle_rise_sync != seen_rise) && (toggle_fall_sync != seen_fall);
   assign count_sum = {1'b0, count_rise} + {1'b0, count_fall};
+
+  // The 100 MHz mode counts over 4/5 of SEARCH_WINDOW, 2.56 us at the reset
+  // value, and scales the count by 5/4, so that counts, TARGET and
+  // TYPICAL_COUNT keep the same meaning in every mode.
+  assign count_five   = {1'b0, count_sum, 2'b00} + {3'd0, count_sum};
+  assign count_scaled = 11'((count_five + 13'd2) >> 2);
+  assign count_mode   = !slow_clk        ? count_sum :
+                        count_scaled[10] ? 10'h3FF   : count_scaled[9:0];
 
   // ---------------------------------------------------------------------------
   // Lock detect
@@ -297,6 +351,22 @@ module pll_ctrl (
   logic        retried;
   logic        lasting;
   logic [11:0] acquire_cycles;
+  logic [11:0] window_load;
+  logic [11:0] window_step;
+  logic        window_done;
+  logic        waking;
+  logic        kept;
+  logic        may_sleep;
+
+  // The 100 MHz window is timed in steps of 5 from 4 * SEARCH_WINDOW - 1
+  assign window_load = slow_clk ? {2'd0, search_window - 8'd1, 2'b11} : {4'd0, search_window - 8'd1};
+  assign window_step = slow_clk ? 12'd5 : 12'd1;
+  assign window_done = slow_clk ? timer < 12'd5 : timer == 12'd0;
+
+  // Standby waits out an open count window, because the counters hold their
+  // enable while fbc is stopped and would flush it into the next window.
+  assign may_sleep = state == ST_PRESET || state == ST_SETTLE || state == ST_DECIDE ||
+                     state == ST_ACQUIRE || state == ST_LOCKED;
 
   assign acquire_cycles = {acquire_window - 8'd1, 4'hF};
   assign lasting        = lock_age == 12'd0;
@@ -307,8 +377,13 @@ module pll_ctrl (
   // en_bias low, about nine times the 57 ns the bias's gates take to park,
   // so that a bias caught in its zero-current state starts again.
   // Reset goes straight to BIAS, because en_bias is low for the whole reset.
+  // A new mode is taken in OFF or BIAS only, with the oscillator off, so the
+  // dividers never see a short cycle.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
+      mode_q        <= MODE_125;
+      waking        <= 1'b0;
+      kept          <= 1'b0;
       state         <= ST_BIAS;
       timer         <= BIAS_CYCLES - 12'd1;
       lock_age      <= 12'd0;
@@ -327,21 +402,33 @@ module pll_ctrl (
       fail_code     <= FAIL_NONE;
     end else if (!start || restart) begin
       state     <= ST_OFF;
-      timer     <= DISCHARGE_CYCLES - 12'd1;
+      timer     <= discharge_cycles - 12'd1;
       window_en <= 1'b0;
       if (restart) begin
         lost_q    <= 1'b0;
         fail_q    <= 1'b0;
         fail_code <= FAIL_NONE;
       end
+    end else if (mode_change && state != ST_OFF && state != ST_BIAS) begin
+      state     <= ST_OFF;
+      timer     <= discharge_cycles - 12'd1;
+      window_en <= 1'b0;
+    end else if (standby && may_sleep) begin
+      state     <= ST_STANDBY;
+      window_en <= 1'b0;
+      kept      <= state == ST_ACQUIRE || state == ST_LOCKED || waking;
+      waking    <= 1'b0;
     end else begin
       case (state)
 
         // Bias discharge before a start
         ST_OFF: begin
           if (timer == 12'd0) begin
+            mode_q    <= ref_mode;
             state     <= ST_BIAS;
-            timer     <= BIAS_CYCLES - 12'd1;
+            timer     <= bias_cycles(ref_mode) - 12'd1;
+            waking    <= 1'b0;
+            kept      <= 1'b0;
             retried   <= 1'b0;
             band_q    <= BAND_START;
             trim_q    <= TRIM_START;
@@ -353,11 +440,17 @@ module pll_ctrl (
           end
         end
 
-        // Bias start-up
+        // Bias start-up, timed again from a new mode, whose clk may differ
         ST_BIAS: begin
-          if (timer == 12'd0) begin
+          if (mode_change) begin
+            mode_q <= ref_mode;
+            timer  <= bias_cycles(ref_mode) - 12'd1;
+          end else if (timer == 12'd0 && standby) begin
+            state <= ST_STANDBY;
+            kept  <= 1'b0;
+          end else if (timer == 12'd0) begin
             state  <= ST_PRESET;
-            timer  <= OSC_START_CYCLES - 12'd1;
+            timer  <= osc_start_cycles - 12'd1;
             band_q <= BAND_START;
           end else begin
             timer <= timer - 12'd1;
@@ -373,9 +466,13 @@ module pll_ctrl (
             timer  <= acquire_cycles;
             band_q <= manual_band;
             trim_q <= manual_trim;
+            waking <= 1'b0;
+          end else if (waking) begin
+            state <= ST_SETTLE;
+            timer <= settle_cycles - 12'd1;
           end else begin
             state  <= ST_SETTLE;
-            timer  <= SETTLE_CYCLES - 12'd1;
+            timer  <= settle_cycles - 12'd1;
             step   <= 3'd0;
             band_q <= BAND_START;
           end
@@ -385,7 +482,7 @@ module pll_ctrl (
         ST_SETTLE: begin
           if (timer == 12'd0) begin
             state     <= ST_COUNT;
-            timer     <= {4'd0, search_window - 8'd1};
+            timer     <= window_load;
             window_en <= 1'b1;
             seen_rise <= toggle_rise_sync;
             seen_fall <= toggle_fall_sync;
@@ -395,19 +492,19 @@ module pll_ctrl (
         end
 
         ST_COUNT: begin
-          if (timer == 12'd0) begin
+          if (window_done) begin
             state     <= ST_HANDSHAKE;
             timer     <= HANDSHAKE_CYCLES - 12'd1;
             window_en <= 1'b0;
           end else begin
-            timer <= timer - 12'd1;
+            timer <= timer - window_step;
           end
         end
 
         ST_HANDSHAKE: begin
           if (returned) begin
             state     <= ST_DECIDE;
-            count_q   <= count_sum;
+            count_q   <= count_mode;
             seen_rise <= toggle_rise_sync;
             seen_fall <= toggle_fall_sync;
           end else if (timer == 12'd0) begin
@@ -422,10 +519,23 @@ module pll_ctrl (
         // Search step, neighbour window and verdict
         // Band 15 above the target has no slower neighbour, so it is judged
         // on its own count without a fifth window.
+        // A wake keeps its band when the one count lies inside the margin,
+        // and searches from band 8 when it does not.
         ST_DECIDE: begin
-          if (step < 3'd3 || (step == 3'd3 && !(fast && band_q == 4'd15))) begin
+          if (waking) begin
+            waking <= 1'b0;
+            if (distance(count_q, target_count) <= COUNT_MARGIN) begin
+              state <= ST_ACQUIRE;
+              timer <= acquire_cycles;
+            end else begin
+              state  <= ST_SETTLE;
+              timer  <= settle_cycles - 12'd1;
+              step   <= 3'd0;
+              band_q <= BAND_START;
+            end
+          end else if (step < 3'd3 || (step == 3'd3 && !(fast && band_q == 4'd15))) begin
             state  <= ST_SETTLE;
-            timer  <= SETTLE_CYCLES - 12'd1;
+            timer  <= settle_cycles - 12'd1;
             step   <= step + 3'd1;
             band_q <= next_band;
             if (step == 3'd3) begin
@@ -463,7 +573,7 @@ module pll_ctrl (
             timer <= timer - 12'd1;
           end else if (!retried) begin
             state   <= ST_PRESET;
-            timer   <= OSC_START_CYCLES - 12'd1;
+            timer   <= osc_start_cycles - 12'd1;
             band_q  <= BAND_START;
             retried <= 1'b1;
           end else begin
@@ -488,7 +598,7 @@ module pll_ctrl (
             lost_q <= 1'b1;
             if (lasting && auto_relock) begin
               state  <= ST_PRESET;
-              timer  <= OSC_START_CYCLES - 12'd1;
+              timer  <= osc_start_cycles - 12'd1;
               band_q <= BAND_START;
             end else if (lasting) begin
               state <= ST_ACQUIRE;
@@ -497,7 +607,7 @@ module pll_ctrl (
               state <= ST_ACQUIRE;
             end else if (!retried) begin
               state   <= ST_PRESET;
-              timer   <= OSC_START_CYCLES - 12'd1;
+              timer   <= osc_start_cycles - 12'd1;
               band_q  <= BAND_START;
               retried <= 1'b1;
             end else begin
@@ -508,13 +618,25 @@ module pll_ctrl (
           end
         end
 
-        // Held until restart
+        // Held until restart, standby included
         ST_FAIL: begin
+        end
+
+        // Bias on, band and trim kept
+        ST_STANDBY: begin
+          if (!standby) begin
+            state   <= ST_PRESET;
+            timer   <= osc_start_cycles - 12'd1;
+            retried <= 1'b0;
+            waking  <= kept;
+            if (!kept)
+              band_q <= BAND_START;
+          end
         end
 
         default: begin
           state <= ST_OFF;
-          timer <= DISCHARGE_CYCLES - 12'd1;
+          timer <= discharge_cycles - 12'd1;
         end
 
       endcase
@@ -534,15 +656,21 @@ module pll_ctrl (
       preset    <= 1'b0;
       precharge <= 1'b0;
       locked    <= 1'b0;
+      en_div    <= 1'b0;
+      m100      <= 1'b0;
+      m250      <= 1'b0;
     end else begin
       en_bias   <= state != ST_OFF;
-      en_vco    <= state != ST_OFF && state != ST_BIAS;
+      en_vco    <= state != ST_OFF && state != ST_BIAS && state != ST_STANDBY;
       en_pfd    <= state == ST_ACQUIRE || state == ST_LOCKED;
       en_cp     <= state == ST_ACQUIRE || state == ST_LOCKED;
-      preset    <= state != ST_OFF && state != ST_BIAS &&
+      preset    <= state != ST_OFF && state != ST_BIAS && state != ST_STANDBY &&
                    state != ST_ACQUIRE && state != ST_LOCKED;
       precharge <= state == ST_PRESET;
       locked    <= state == ST_LOCKED;
+      en_div    <= state != ST_OFF && state != ST_STANDBY;
+      m100      <= mode_q == MODE_100;
+      m250      <= mode_q == MODE_250;
     end
   end
 

@@ -27,14 +27,16 @@ module pll_ctrl_reset_tb;
   // Outputs of each instance, packed in port order
   logic [7:0] prdata_stopped;
   logic [7:0] prdata_running;
-  logic [22:0] outputs_stopped;
-  logic [22:0] outputs_running;
+  logic [25:0] outputs_stopped;
+  logic [25:0] outputs_running;
 
   logic pready_stopped,  en_bias_stopped, en_vco_stopped, en_pfd_stopped, en_cp_stopped;
   logic preset_stopped,  precharge_stopped, locked_stopped, fail_stopped;
   logic pready_running,  en_bias_running, en_vco_running, en_pfd_running, en_cp_running;
   logic preset_running,  precharge_running, locked_running, fail_running;
   logic [3:0] band_stopped, trim_stopped, band_running, trim_running;
+  logic en_div_stopped, m100_stopped, m250_stopped;
+  logic en_div_running, m100_running, m250_running;
 
   pll_ctrl u_stopped (
     .clk       (clk),
@@ -58,7 +60,10 @@ module pll_ctrl_reset_tb;
     .band      (band_stopped),
     .trim      (trim_stopped),
     .locked    (locked_stopped),
-    .fail      (fail_stopped)
+    .fail      (fail_stopped),
+    .en_div    (en_div_stopped),
+    .m100      (m100_stopped),
+    .m250      (m250_stopped)
   );
 
   pll_ctrl u_running (
@@ -83,15 +88,20 @@ module pll_ctrl_reset_tb;
     .band      (band_running),
     .trim      (trim_running),
     .locked    (locked_running),
-    .fail      (fail_running)
+    .fail      (fail_running),
+    .en_div    (en_div_running),
+    .m100      (m100_running),
+    .m250      (m250_running)
   );
 
   assign outputs_stopped = {prdata_stopped, pready_stopped, en_bias_stopped, en_vco_stopped,
                             en_pfd_stopped, en_cp_stopped, preset_stopped, precharge_stopped,
-                            band_stopped, trim_stopped, locked_stopped, fail_stopped};
+                            band_stopped, trim_stopped, locked_stopped, fail_stopped,
+                            en_div_stopped, m100_stopped, m250_stopped};
   assign outputs_running = {prdata_running, pready_running, en_bias_running, en_vco_running,
                             en_pfd_running, en_cp_running, preset_running, precharge_running,
-                            band_running, trim_running, locked_running, fail_running};
+                            band_running, trim_running, locked_running, fail_running,
+                            en_div_running, m100_running, m250_running};
 
   // ---------------------------------------------------------------------------
   // Clocks
@@ -216,6 +226,7 @@ module pll_ctrl_reset_tb;
     read_register(6'h06, "LOCK_WINDOW",      1'b1, 8'd64);
     read_register(6'h07, "TARGET_LO",        1'b1, 8'h40);
     read_register(6'h08, "TARGET_HI",        1'b1, 8'h01);
+    read_register(6'h0C, "MODE",             1'b1, 8'h00);
     read_register(6'h01, "STATUS",           1'b0, 8'h00);
     read_register(6'h02, "STATE",            1'b0, 8'h00);
     read_register(6'h04, "CODES",            1'b0, 8'h00);
