@@ -26,3 +26,4 @@ void analysis_tests();
 void loop_tests();
 void noise_tests();
 void oscillator_tests();
+void modes_tests();

@@ -5,6 +5,7 @@
 
 #include "analysis.hpp"
 #include "logic.hpp"
+#include "modes.hpp"
 #include "noise.hpp"
 #include "params.hpp"
 #include "runs.hpp"
@@ -82,6 +83,21 @@ Options parse_options(const std::vector<std::string>& words, const std::vector<s
 
 namespace {
 
+// The parameter file with the mode of --mode, 125 MHz when not given
+Params read_mode_params(const Options& options)
+{
+    Params params = read_params(options.text("params"));
+    if (!options.has("mode"))
+        return params;
+    RefMode mode;
+    try {
+        mode = parse_mode(options.text("mode"));
+    } catch (const std::invalid_argument& error) {
+        throw UsageError(std::string("--mode: ") + error.what());
+    }
+    return in_mode(params, mode);
+}
+
 void figure(std::ostream& out, const std::string& name, double value, int digits)
 {
     out << name << " = " << std::fixed << std::setprecision(digits) << value << "\n";
@@ -93,7 +109,7 @@ void figure(std::ostream& out, const std::string& name, double value, int digits
 // ----------------------------------------------------------------------------
 int analyse_command(const Options& options, std::ostream& out)
 {
-    Params params = read_params(options.text("params"));
+    Params params = read_mode_params(options);
     Logic logic;
     LogicTables tables = read_tables(logic);
     Analysis analysis = analyse(params, tables);
@@ -159,7 +175,7 @@ void judge_coldstart(const ColdStart& run, double max_us, const std::string& whe
 // vctrl_v; lock_time_us is then the latest lock of all phases.
 int coldstart_command(const Options& options, std::ostream& out)
 {
-    Params params = read_params(options.text("params"));
+    Params params = read_mode_params(options);
     double max_us = options.number("max-us", 40);
     if (!(max_us > 0))
         throw UsageError("--max-us must be positive");
@@ -197,6 +213,39 @@ int coldstart_command(const Options& options, std::ostream& out)
             figure(out, "start_error_ps" + suffix, runs[k].start_error * 1e12, 1);
         }
     }
+    return 0;
+}
+
+// ----------------------------------------------------------------------------
+// relock
+// ----------------------------------------------------------------------------
+// relock_time_us runs from the wake to locked; searched is 1 when the kept
+// band's count missed and the wake searched again
+int relock_command(const Options& options, std::ostream& out)
+{
+    Params params = read_mode_params(options);
+    double max_us = options.number("max-us", 40);
+    double standby_us = options.number("standby-us");
+    if (!(max_us > 0) || !(standby_us > 0))
+        throw UsageError("--max-us and --standby-us must be positive");
+
+    Relock run = run_relock(params, standby_us * 1e-6, max_us * 1e-6);
+    judge_coldstart(run.first, max_us, "cold start: ");
+    if (!run.slept)
+        throw std::runtime_error("standby did not turn the oscillator and dividers off");
+    ColdStart again;
+    again.locked = run.locked;
+    again.failed = run.failed;
+    again.band = run.band;
+    again.lock_time = run.relock_time;
+    again.worst = run.worst;
+    judge_coldstart(again, max_us, "wake: ");
+
+    figure(out, "coldstart_lock_us", run.first.lock_time * 1e6, 3);
+    figure(out, "relock_time_us", run.relock_time * 1e6, 3);
+    out << "searched = " << (run.searched ? 1 : 0) << "\n";
+    out << "kept_band = " << run.kept_band << "\n";
+    out << "band = " << run.band << "\n";
     return 0;
 }
 
@@ -324,8 +373,9 @@ struct Command {
 const std::map<std::string, Command>& commands()
 {
     static const std::map<std::string, Command> table = {
-        {"analyse",   {{"params", "report"}, analyse_command}},
-        {"coldstart", {{"params", "trace", "max-us", "phases"}, coldstart_command}},
+        {"analyse",   {{"params", "report", "mode"}, analyse_command}},
+        {"coldstart", {{"params", "trace", "max-us", "phases", "mode"}, coldstart_command}},
+        {"relock",    {{"params", "standby-us", "max-us", "mode"}, relock_command}},
         {"step",      {{"params", "band", "trim", "vctrl", "lead", "cycles", "out"}, step_command}},
         {"compare",   {{"transistor", "model", "cycles"}, compare_command}},
         {"speed",     {{"params", "runs"}, speed_command}},
@@ -349,7 +399,7 @@ int run_command(const std::vector<std::string>& words, std::ostream& out, std::o
         return found->second.run(options, out);
     } catch (const UsageError& error) {
         err << "loopsim: " << error.what() << "\n"
-            << "usage: loopsim analyse|coldstart|step|compare|speed|jitter|trim --option value ...\n";
+            << "usage: loopsim analyse|coldstart|relock|step|compare|speed|jitter|trim --option value ...\n";
         return 2;
     } catch (const std::exception& error) {
         err << "loopsim: " << error.what() << "\n";

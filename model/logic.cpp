@@ -127,12 +127,15 @@ LogicOutputs Logic::outputs() const
     out.fail      = top.fail;
     out.band      = top.band;
     out.trim      = top.trim;
+    out.en_div    = top.en_div;
+    out.m100      = top.m100;
+    out.m250      = top.m250;
     return out;
 }
 
-void Logic::write(int address, int data)
+void Logic::write(int address, int data, std::function<void(int)> done)
 {
-    transfers_.push_back({true, address, data, nullptr});
+    transfers_.push_back({true, address, data, std::move(done)});
 }
 
 void Logic::read(int address, std::function<void(int)> done)

@@ -21,6 +21,9 @@ struct LogicOutputs {
     bool fail      = false;
     int  band      = 0;
     int  trim      = 0;
+    bool en_div    = false;
+    bool m100      = false;
+    bool m250      = false;
 };
 
 // Register addresses
@@ -37,6 +40,7 @@ const int target_high    = 0x08;
 const int count_low      = 0x09;
 const int count_high     = 0x0A;
 const int acquire_window = 0x0B;
+const int mode           = 0x0C;
 const int trim_table     = 0x10;
 const int typical_count  = 0x20;
 }  // namespace reg
@@ -60,7 +64,7 @@ public:
     LogicOutputs outputs() const;
 
     // Queued APB transfers, run on the following rising edges of clk
-    void write(int address, int data);
+    void write(int address, int data, std::function<void(int)> done = nullptr);
     void read(int address, std::function<void(int)> done);
     bool bus_idle() const { return transfers_.empty() && phase_ == Phase::idle; }
 

@@ -3,6 +3,8 @@
 // ============================================================================
 #include "loop.hpp"
 
+#include "modes.hpp"
+
 #include <algorithm>
 #include <cmath>
 #include <limits>
@@ -26,7 +28,8 @@ Loop::Loop(const Params& params, const LoopSetup& setup)
       oscillator_(params), pump_(params),
       filter_(params.filter, vtune_load_at(params, load_voltage(params, setup)),
               setup.preset_resistance, 0.5 * params.vdd),
-      band_(setup.band), trim_(setup.trim), bias_on_(!setup.bias_starts_off)
+      band_(setup.band), trim_(setup.trim), bias_on_(!setup.bias_starts_off), divider_(params.n_div),
+      prescale_(prescale_ratio(params.mode == RefMode::mhz250))
 {
     std::vector<double> taus = {lag_.tau};
     for (const auto& term : lag_.slow)
@@ -102,7 +105,7 @@ bool Loop::advance_to(double end)
             return effective_vtune(lag_, filter_.vtune_after(span, current), filter_.lagged_after(0, span, current),
                                    slow);
         };
-        double target = params_.n_div;
+        double target = divider_;
         int pieces = static_cast<int>(std::ceil(span / longest_piece));
         double width = span / pieces;
         double phase = phase_;
@@ -218,8 +221,11 @@ void Loop::handle(Event event)
         }
         break;
 
+    // Software writes the mode as soon as reset is released
     case Event::reset_release:
         logic_->set_reset(false);
+        if (params_.mode != RefMode::mhz125)
+            logic_->write(reg::mode, mode_settings(params_.mode).code);
         apply_outputs();
         break;
     }
@@ -241,7 +247,10 @@ void Loop::reference_edge()
             rail_line_.pop_front();
         }
         logic_->set_rail(rail_);
-        logic_->set_clk(!logic_->clk());
+        if (++ref_edges_ >= prescale_ / 2) {
+            ref_edges_ = 0;
+            logic_->set_clk(!logic_->clk());
+        }
         apply_outputs();
     }
     if (outputs_.en_pfd) {
@@ -256,7 +265,8 @@ void Loop::feedback_edge()
     if (on_feedback)
         on_feedback(time_);
 
-    if (logic_ && !fbc_stopped) {
+    if (logic_ && !fbc_stopped && ++fb_edges_ >= prescale_ / 2) {
+        fb_edges_ = 0;
         fbc_ = !fbc_;
         logic_->set_fbc(fbc_);
         apply_outputs();
@@ -277,6 +287,11 @@ void Loop::apply_outputs()
     band_ = outputs_.band;
     trim_ = outputs_.trim;
     filter_.set_preset(outputs_.preset);
+
+    // Divider, prescalers and pump follow the mode pins
+    divider_ = divider_ratio(outputs_.m100, outputs_.m250);
+    prescale_ = prescale_ratio(outputs_.m250);
+    pump_.set_mode_ratio(pump_ratio(params_, outputs_.m100, outputs_.m250));
 
     // The first rise after reset is the start that left the bias off
     if (!outputs_.en_bias && previous.en_bias)

@@ -51,6 +51,7 @@ public:
     int    trim() const { return trim_; }
     double vctrl() const { return filter_.vctrl(); }
     double vtune() const { return filter_.vtune(); }
+    int    divider() const { return divider_; }
     bool   wide() const { return wide_; }
     bool   rail() const { return rail_; }
     bool   running() const { return running_; }
@@ -117,6 +118,10 @@ private:
     double failed_at_ = -1;
     bool   bias_on_;
     double bias_fell_at_ = -1;
+    int    divider_;
+    int    prescale_;
+    int    ref_edges_ = 0;   // since the last clk edge
+    int    fb_edges_  = 0;   // since the last fbc edge
 };
 
 // Phase error of every reference cycle from the nearest fb edge

@@ -171,6 +171,11 @@ Params parse_params(const std::string& text, const std::string& source)
             size_t count = params.startup_error.size();
             if (count > 1 && !(params.startup_error[count - 1].time > params.startup_error[count - 2].time))
                 line.fail("startup_error times must rise from line to line");
+        } else if (key == "pump_mode_ratio") {
+            line.expect(2);
+            params.mode_ratio = {true, line.number_at(1), line.number_at(2)};
+            if (!(params.mode_ratio.m100 > 0 && params.mode_ratio.m250 > 0))
+                line.fail("pump_mode_ratio values must be positive");
         } else if (key == "filter") {
             line.expect(4);
             params.filter = {line.number_at(1), line.number_at(2), line.number_at(3), line.number_at(4)};

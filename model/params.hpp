@@ -89,8 +89,19 @@ struct FilterValues {
     double at_ctrl() const { return c2 + c_ctrl; }
 };
 
+// Reference modes of the MODE register
+enum class RefMode { mhz125, mhz100, mhz250 };
+
+// Pump current with m100 and with m250 over that with neither
+struct PumpModeRatio {
+    bool   given = false;
+    double m100  = 0;
+    double m250  = 0;
+};
+
 struct Params {
     std::string corner;
+    RefMode     mode        = RefMode::mhz125;
     double vdd          = 0;
     double temp         = 0;
     double f_ref        = 0;
@@ -113,6 +124,7 @@ struct Params {
     std::vector<StartupPoint>                startup_error;
     int                                      offset_trim  = -1;
     double                                   offset_vctrl = 0;
+    PumpModeRatio                            mode_ratio;
 
     double ref_period() const { return 1.0 / f_ref; }
     double mid_control() const { return 0.5 * (window_low + window_high); }

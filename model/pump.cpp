@@ -4,6 +4,7 @@
 #include "pump.hpp"
 
 #include "interpolate.hpp"
+#include "modes.hpp"
 
 #include <algorithm>
 
@@ -29,9 +30,16 @@ Pump::Pump(const Params& params) : vdd_(params.vdd), overlap_(params.pfd_reset)
         charge_.push_back(point.charge);
     }
 
-    // Offset table as ratios to the table current of its own trim and vctrl
-    if (params.offset_charge.empty())
-        return;
+    // The offset table is read at the current of the 125 MHz mode, so the
+    // mode's ratio is applied after it
+    if (!params.offset_charge.empty())
+        read_offsets(params);
+    mode_ratio_ = pump_ratio(params);
+}
+
+// Offset table as ratios to the table current of its own trim and vctrl
+void Pump::read_offsets(const Params& params)
+{
     PumpCurrents measured = currents(params.offset_trim, params.offset_vctrl);
     double moment = 0;
     double weight = 0;
@@ -84,15 +92,15 @@ PumpCurrents Pump::currents(int trim, double vctrl) const
     if (vctrl < bottom)
         result.down *= std::clamp(vctrl / bottom, 0.0, 1.0);
 
-    result.up *= scale_;
-    result.down *= scale_;
+    result.up *= scale_ * mode_ratio_;
+    result.down *= scale_ * mode_ratio_;
     return result;
 }
 
 double Pump::residual_charge(double vctrl) const
 {
     PumpCurrents overlap = currents(reference_trim, vctrl);
-    double measured = linear(charge_volts_, charge_, vctrl) * scale_;
+    double measured = linear(charge_volts_, charge_, vctrl) * scale_ * mode_ratio_;
     return measured - (overlap.up - overlap.down) * overlap_;
 }
 

@@ -34,12 +34,17 @@ public:
     // Scales every current, for tests of the comparison
     void scale(double factor) { scale_ = factor; }
 
+    // Base current of the mode the pins select, over that of the 125 MHz mode
+    void set_mode_ratio(double ratio) { mode_ratio_ = ratio; }
+
 private:
     struct Table {
         std::vector<double> volts;
         std::vector<double> up;
         std::vector<double> down;
     };
+
+    void read_offsets(const Params& params);
 
     double vdd_;
     double overlap_;
@@ -50,6 +55,7 @@ private:
     std::vector<double>   offset_ratios_;   // delivered over table charge, lead by lead
     double small_ratio_ = 1.0;
     double scale_ = 1.0;
+    double mode_ratio_ = 1.0;
 };
 
 }  // namespace loopsim

@@ -4,6 +4,7 @@
 #include "runs.hpp"
 
 #include "loop.hpp"
+#include "modes.hpp"
 
 #include <cmath>
 #include <iomanip>
@@ -65,6 +66,67 @@ std::vector<ColdStart> run_coldstart_phases(const Params& params, double max_tim
     for (int k = 0; k < phases; ++k)
         runs.push_back(run_coldstart(params, max_time, nullptr, static_cast<double>(params.n_div) * k / phases));
     return runs;
+}
+
+// ----------------------------------------------------------------------------
+// Standby and wake
+// ----------------------------------------------------------------------------
+// The MODE writes keep the mode in use, as software would. The wake is the
+// clk edge on which the write that clears standby completes.
+Relock run_relock(const Params& params, double standby_time, double max_time, const Params* asleep)
+{
+    if (!(standby_time > 0))
+        throw std::invalid_argument("the standby time must be positive");
+
+    Loop loop(params, LoopSetup{});
+    PhaseMonitor monitor(loop);
+    Relock result;
+    loop.run_until(max_time, [&]() { return loop.locked_at() >= 0 || loop.failed_at() >= 0; });
+    result.first.locked = loop.locked_at() >= 0;
+    result.first.failed = loop.failed_at() >= 0;
+    result.first.lock_time = loop.locked_at();
+    result.first.band = loop.band();
+    result.first.trim = loop.trim();
+    result.first.vctrl = loop.vctrl();
+    if (!result.first.locked)
+        return result;
+    result.kept_band = loop.band();
+
+    // Standby
+    int code = mode_settings(params.mode).code;
+    loop.logic().write(reg::mode, code | 4);
+    loop.run_until(loop.time() + 2e-6, [&]() { return !loop.outputs().en_vco; });
+    result.slept = !loop.outputs().en_vco && !loop.outputs().en_div && loop.outputs().en_bias;
+    if (!result.slept)
+        return result;
+    double slept_at = loop.time();
+    if (asleep)
+        loop.oscillator().drift_toward(*asleep, [](double) { return 1.0; });
+    loop.run_until(slept_at + standby_time);
+
+    // Wake
+    double woke_at = -1;
+    loop.logic().write(reg::mode, code, [&](int) { woke_at = loop.time(); });
+    loop.run_until(loop.time() + 2e-6, [&]() { return woke_at >= 0; });
+    if (woke_at < 0)
+        throw std::runtime_error("the write that clears standby did not complete");
+    auto chained = loop.on_ref;
+    loop.on_ref = [&](long index, double at) {
+        if (chained)
+            chained(index, at);
+        result.searched = result.searched || loop.band() != result.kept_band;
+    };
+    loop.run_until(woke_at + max_time, [&]() { return loop.outputs().locked || loop.outputs().fail; });
+
+    result.band = loop.band();
+    result.failed = loop.outputs().fail;
+    result.locked = loop.outputs().locked;
+    if (result.locked) {
+        result.relock_time = loop.time() - woke_at;
+        long last = monitor.last_complete(loop.time());
+        result.worst = monitor.worst(last - lock_clean_cycles + 1, last);
+    }
+    return result;
 }
 
 // ----------------------------------------------------------------------------

@@ -36,6 +36,22 @@ ColdStart run_coldstart(const Params& params, double max_time, std::ostream* tra
 // so the reference meets fb at as many phases when the pump is enabled
 std::vector<ColdStart> run_coldstart_phases(const Params& params, double max_time, int phases);
 
+struct Relock {
+    ColdStart first;               // the cold start before standby
+    bool   slept       = false;    // en_vco fell after the standby write
+    bool   locked      = false;
+    bool   failed      = false;
+    bool   searched    = false;    // the band left the kept one after the wake
+    double relock_time = 0;        // wake to locked
+    double worst       = 0;        // largest |phase error| over the clean cycles before the relock
+    int    kept_band   = 0;
+    int    band        = 0;
+};
+
+// Cold start to lock, standby for standby_time, wake, and on to lock again.
+// The oscillator takes the tuning of asleep, when given, while in standby.
+Relock run_relock(const Params& params, double standby_time, double max_time, const Params* asleep = nullptr);
+
 struct StepRun {
     int    band;
     int    trim;

@@ -85,7 +85,8 @@ int main()
 {
     const std::pair<const char*, void (*)()> groups[] = {
         {"params", params_tests}, {"filter", filter_tests}, {"analysis", analysis_tests}, {"loop", loop_tests},
-        {"oscillator", oscillator_tests}, {"noise", noise_tests}};
+        {"oscillator", oscillator_tests}, {"noise", noise_tests},
+        {"modes", modes_tests}};
 
     // A group that throws stops there and counts as one failure
     for (const auto& [name, group] : groups) {
