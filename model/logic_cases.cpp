@@ -3,6 +3,7 @@
 // ============================================================================
 #include "analysis.hpp"
 #include "loop.hpp"
+#include "modes.hpp"
 #include "params.hpp"
 #include "runs.hpp"
 
@@ -140,6 +141,15 @@ Params typical()
     return corner("typical");
 }
 
+// The synthetic pump is switched by exactly N's ratio, because the cases
+// judge the logic
+Params in_case_mode(const Params& params, RefMode mode)
+{
+    Params switched = params;
+    switched.mode_ratio = {true, 40.0 / 32, 16.0 / 32};
+    return in_mode(switched, mode);
+}
+
 double mid_count(const Params& params, int band)
 {
     Oscillator oscillator(params);
@@ -245,9 +255,9 @@ Outcome unreachable_reference()
             format("fail rose at %.2f us with code %.0f", loop.failed_at() * 1e6, fail_code(status))};
 }
 
-Outcome lock_at(const std::string& name)
+Outcome lock_at(const std::string& name, RefMode mode = RefMode::mhz125)
 {
-    Params params = corner(name);
+    Params params = in_case_mode(corner(name), mode);
     Logic logic;
     LogicTables tables = read_tables(logic);
     int entry = tables.trim_entry[table_band(tables, tables.target)];
@@ -268,9 +278,9 @@ Outcome lock_at(const std::string& name)
 // so the reference meets fb at 8 phases over a period when the pump starts
 const double coldstart_limit = 20e-6;
 
-Outcome coldstart_phases(const std::string& name)
+Outcome coldstart_phases(const std::string& name, RefMode mode = RefMode::mhz125)
 {
-    Params params = corner(name);
+    Params params = in_case_mode(corner(name), mode);
     std::vector<ColdStart> runs = run_coldstart_phases(params, run_limit, 8);
     bool passed = true;
     double earliest = 1, latest = 0;
@@ -883,6 +893,151 @@ Outcome held_band_unreachable(bool auto_relock, double ramp, bool beyond = false
                 + format(", %.2f us after the loss", (hold.relocked - hold.lost_at) * 1e6)};
 }
 
+// ----------------------------------------------------------------------------
+// Modes, standby and wake
+// ----------------------------------------------------------------------------
+const double standby_time = 10e-6;
+
+std::string relock_detail(const Relock& run)
+{
+    std::string detail = format("cold start locked at %.2f us on band %.0f", run.first.lock_time * 1e6, run.kept_band);
+    if (!run.slept)
+        return detail + ", standby left the oscillator or dividers on";
+    detail += run.searched ? ", the wake searched" : ", the wake kept its band";
+    if (!run.locked)
+        return detail + (run.failed ? ", fail rose" : ", no relock");
+    return detail + format(", relocked on band %.0f %.2f us after the wake", run.band, run.relock_time * 1e6)
+         + format(", worst error %.1f ps", run.worst * 1e12);
+}
+
+// Wake on the map it slept on: the kept band's one count lies inside the
+// margin, so there is no search and the relock takes well under half a cold start
+Outcome wake_same(RefMode mode)
+{
+    Relock run = run_relock(in_case_mode(typical(), mode), standby_time, run_limit);
+    if (!run.first.locked)
+        return {false, "no first lock"};
+    bool passed = run.slept && run.locked && !run.searched && run.band == run.kept_band
+               && run.worst <= lock_error_limit && run.relock_time < 0.5 * run.first.lock_time;
+    return {passed, relock_detail(run)};
+}
+
+// Asleep on another temperature's tuning, the wake either keeps its band and
+// relocks or searches and locks
+Outcome wake_moved(const std::string& searched, const std::string& asleep, double scale = 1.0)
+{
+    Params start = tuning_table(searched);
+    Params end = tuning_table(asleep);
+    for (auto& table : end.tuning)
+        for (auto& point : table)
+            point.freq *= scale;
+    Relock run = run_relock(start, standby_time, run_limit, &end);
+    if (!run.first.locked)
+        return {false, "no first lock on the " + searched + " table"};
+    bool relocked = run.slept && run.locked && run.worst <= lock_error_limit
+                 && (run.searched || run.band == run.kept_band);
+    if (scale != 1.0)
+        relocked = relocked && run.searched && run.band != run.kept_band;
+    return {relocked, relock_detail(run)};
+}
+
+// Standby written while the first count window is open waits for its end,
+// and the wake searches again without a handshake fail
+Outcome standby_in_search()
+{
+    Params params = typical();
+    Loop loop(params, LoopSetup{});
+    loop.run_until(4.0e-6);
+    int state = read_register(loop, reg::state);
+    double written = loop.time();
+    loop.logic().write(reg::mode, 4);
+    loop.run_until(written + 4e-6, [&]() { return !loop.outputs().en_vco; });
+    LogicOutputs asleep = loop.outputs();
+    bool slept = !asleep.en_vco && !asleep.en_div && asleep.en_bias && !asleep.preset;
+    double slept_at = loop.time();
+    int count = read_register(loop, reg::count_low) + 256 * (read_register(loop, reg::count_high) & 1);
+    loop.run_until(slept_at + standby_time);
+    loop.logic().write(reg::mode, 0);
+    double woke = loop.time();
+    loop.run_until(woke + run_limit, [&]() { return loop.outputs().locked || loop.outputs().fail; });
+
+    std::string detail = format("standby written in state %.0f at %.2f us, ", state, written * 1e6)
+                       + format("oscillator off %.2f us later, count %.0f", (slept_at - written) * 1e6, count);
+    if (!slept)
+        return {false, detail + ", standby left the oscillator or dividers on"};
+    if (!loop.outputs().locked)
+        return {false, detail + (loop.outputs().fail ? ", fail rose after the wake" : ", no lock after the wake")};
+    return {state == 4 && count > 0, detail + format(", locked %.2f us after the wake on band %.0f",
+                                                     (loop.time() - woke) * 1e6, loop.band())};
+}
+
+// Software writes the mode while the loop is locked and switches the
+// reference once the sequencer is back in BIAS. The mode pins may move only
+// while the oscillator is off, and the loop must lock in the new mode.
+Outcome mode_change_locked(RefMode to)
+{
+    Loop loop(in_case_mode(typical(), RefMode::mhz125), LoopSetup{});
+    loop.run_until(run_limit, [&]() { return loop.locked_at() >= 0 || loop.failed_at() >= 0; });
+    if (loop.locked_at() < 0)
+        return {false, "no first lock"};
+    int first_band = loop.band();
+
+    ModeSettings settings = mode_settings(to);
+    LogicOutputs last = loop.outputs();
+    bool moved_running = false, bias_dropped = false, switched = false;
+    loop.on_ref = [&](long, double) {
+        LogicOutputs now = loop.outputs();
+        if ((now.m100 != last.m100 || now.m250 != last.m250) && (now.en_vco || last.en_vco))
+            moved_running = true;
+        bias_dropped = bias_dropped || !now.en_bias;
+        if (!switched && (now.m100 || now.m250)) {
+            loop.set_reference(settings.f_ref);
+            switched = true;
+        }
+        last = now;
+    };
+    double written = loop.time();
+    loop.logic().write(reg::mode, settings.code);
+    loop.run_until(written + 2e-6, [&]() { return !loop.outputs().locked; });
+    loop.run_until(written + run_limit, [&]() { return loop.outputs().locked || loop.outputs().fail; });
+
+    LogicOutputs out = loop.outputs();
+    bool pins = out.m100 == (to == RefMode::mhz100) && out.m250 == (to == RefMode::mhz250);
+    std::string detail = format("band %.0f locked in the 125 MHz mode, ", first_band)
+                       + (bias_dropped ? "through OFF, " : "never through OFF, ")
+                       + (moved_running ? "mode pins moved with the oscillator on, " : "pins moved with it off, ")
+                       + format("N %.0f", loop.divider());
+    if (!out.locked)
+        return {false, detail + (out.fail ? ", fail rose" : ", no lock")};
+    return {bias_dropped && !moved_running && pins && loop.divider() == settings.n_div,
+            detail + format(", locked on band %.0f %.2f us after the write", loop.band(), (loop.time() - written) * 1e6)};
+}
+
+Outcome mode_register()
+{
+    Logic logic;
+    logic.reset_cycles(4);
+    std::vector<std::string> wrong;
+    auto expect = [&](int wrote, int expected) {
+        logic.write_now(reg::mode, wrote);
+        int value = logic.read_now(reg::mode);
+        if (value != expected)
+            wrong.push_back(format("wrote 0x%02.0f read 0x%02.0f, expected 0x%02.0f", wrote, value, expected));
+    };
+    int reset = logic.read_now(reg::mode);
+    if (reset != 0)
+        wrong.push_back(format("reset value 0x%02.0f", reset));
+    expect(0x01, 0x01);
+    expect(0x03, 0x01);
+    expect(0x02, 0x02);
+    expect(0x07, 0x06);
+    expect(0xF8, 0x00);
+    std::string detail = "6 accesses";
+    for (const auto& item : wrong)
+        detail += "; " + item;
+    return {wrong.empty(), detail};
+}
+
 Outcome registers()
 {
     Logic logic;
@@ -1003,6 +1158,40 @@ int main()
          [] { return held_band_unreachable(true, 80e-6, true); }},
         {"band searched at -40 C that reaches 4.0 GHz on a lowered 125 C table only past the window, no auto_relock: rail ends the lock",
          [] { return held_band_unreachable(false, 80e-6, true); }},
+        {"lock on the typical band map in the 100 MHz mode", [] { return lock_at("typical", RefMode::mhz100); }},
+        {"lock on the slow band map in the 100 MHz mode", [] { return lock_at("slow", RefMode::mhz100); }},
+        {"lock on the fast band map in the 100 MHz mode", [] { return lock_at("fast", RefMode::mhz100); }},
+        {"lock on the typical band map in the 250 MHz mode", [] { return lock_at("typical", RefMode::mhz250); }},
+        {"lock on the slow band map in the 250 MHz mode", [] { return lock_at("slow", RefMode::mhz250); }},
+        {"lock on the fast band map in the 250 MHz mode", [] { return lock_at("fast", RefMode::mhz250); }},
+        {"100 MHz mode cold start over 8 divider phases on the typical band map locks within 20 us",
+         [] { return coldstart_phases("typical", RefMode::mhz100); }},
+        {"100 MHz mode cold start over 8 divider phases on the slow band map locks within 20 us",
+         [] { return coldstart_phases("slow", RefMode::mhz100); }},
+        {"100 MHz mode cold start over 8 divider phases on the fast band map locks within 20 us",
+         [] { return coldstart_phases("fast", RefMode::mhz100); }},
+        {"250 MHz mode cold start over 8 divider phases on the typical band map locks within 20 us",
+         [] { return coldstart_phases("typical", RefMode::mhz250); }},
+        {"250 MHz mode cold start over 8 divider phases on the slow band map locks within 20 us",
+         [] { return coldstart_phases("slow", RefMode::mhz250); }},
+        {"250 MHz mode cold start over 8 divider phases on the fast band map locks within 20 us",
+         [] { return coldstart_phases("fast", RefMode::mhz250); }},
+        {"MODE register reads back, mode 3 refused", mode_register},
+        {"standby and wake on the same band map, 125 MHz mode: band kept, no search",
+         [] { return wake_same(RefMode::mhz125); }},
+        {"standby and wake on the same band map, 100 MHz mode: band kept, no search",
+         [] { return wake_same(RefMode::mhz100); }},
+        {"standby and wake on the same band map, 250 MHz mode: band kept, no search",
+         [] { return wake_same(RefMode::mhz250); }},
+        {"searched at -40 C, wakes on the 125 C tuning: relocks or searches", [] { return wake_moved("cold", "hot"); }},
+        {"searched at 125 C, wakes on the -40 C tuning: relocks or searches", [] { return wake_moved("hot", "cold"); }},
+        {"searched at -40 C, wakes on the 125 C tuning lowered by 3 %: searches and locks on another band",
+         [] { return wake_moved("cold", "hot", 0.97); }},
+        {"standby written in a count window waits for its end; the wake searches and locks", standby_in_search},
+        {"mode change from 125 to 100 MHz while locked goes through OFF and locks in the new mode",
+         [] { return mode_change_locked(RefMode::mhz100); }},
+        {"mode change from 125 to 250 MHz while locked goes through OFF and locks in the new mode",
+         [] { return mode_change_locked(RefMode::mhz250); }},
     };
 
     int failures = 0;

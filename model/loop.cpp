@@ -28,7 +28,8 @@ Loop::Loop(const Params& params, const LoopSetup& setup)
       oscillator_(params), pump_(params),
       filter_(params.filter, vtune_load_at(params, load_voltage(params, setup)),
               setup.preset_resistance, 0.5 * params.vdd),
-      band_(setup.band), trim_(setup.trim), bias_on_(!setup.bias_starts_off), divider_(params.n_div),
+      band_(setup.band), trim_(setup.trim), bias_on_(!setup.bias_starts_off),
+      ref_period_(params.ref_period()), ref_origin_(setup.first_ref), divider_(params.n_div),
       prescale_(prescale_ratio(params.mode == RefMode::mhz250))
 {
     std::vector<double> taus = {lag_.tau};
@@ -64,7 +65,16 @@ void Loop::start_open(double vctrl, double divider_cycles)
 
 long Loop::ref_index(double at) const
 {
-    return std::lround((at - setup_.first_ref) / params_.ref_period());
+    return ref_origin_index_ + std::lround((at - ref_origin_) / ref_period_);
+}
+
+void Loop::set_reference(double f_ref)
+{
+    if (!(f_ref > 0))
+        throw std::invalid_argument("the reference frequency must be positive");
+    ref_origin_ = ref_time(next_ref_);
+    ref_origin_index_ = next_ref_;
+    ref_period_ = 1.0 / f_ref;
 }
 
 // ----------------------------------------------------------------------------
@@ -337,7 +347,12 @@ PhaseMonitor::PhaseMonitor(Loop& loop) : loop_(loop)
 long PhaseMonitor::last_complete(double at) const
 {
     // A cycle is complete once half a period has passed after its reference edge
-    return static_cast<long>(std::floor((at - loop_.ref_time(0)) / loop_.params().ref_period() - 0.5));
+    long index = loop_.ref_index(at);
+    while (loop_.ref_time(index) + 0.5 * loop_.ref_period() > at)
+        --index;
+    while (loop_.ref_time(index + 1) + 0.5 * loop_.ref_period() <= at)
+        ++index;
+    return index;
 }
 
 double PhaseMonitor::worst(long first, long last) const

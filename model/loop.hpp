@@ -45,8 +45,13 @@ public:
     void run_until(double end, const std::function<bool()>& stop = nullptr);
 
     double time() const { return time_; }
-    double ref_time(long index) const { return setup_.first_ref + index * params_.ref_period(); }
+    double ref_time(long index) const { return ref_origin_ + (index - ref_origin_index_) * ref_period_; }
     long   ref_index(double at) const;
+    double ref_period() const { return ref_period_; }
+
+    // A new reference frequency from the edge after the one already due,
+    // as when the board switches its reference for another mode
+    void set_reference(double f_ref);
     int    band() const { return band_; }
     int    trim() const { return trim_; }
     double vctrl() const { return filter_.vctrl(); }
@@ -118,6 +123,9 @@ private:
     double failed_at_ = -1;
     bool   bias_on_;
     double bias_fell_at_ = -1;
+    double ref_period_;
+    double ref_origin_;              // time of reference edge ref_origin_index_
+    long   ref_origin_index_ = 0;
     int    divider_;
     int    prescale_;
     int    ref_edges_ = 0;   // since the last clk edge
