@@ -1811,3 +1811,47 @@ these nets in the extraction and the LEF keeps its 15 pins. On a patched
 copy the pumpcharge bench read 240.52 fC of net charge at trim 9 and
 typical against 7 fC (signoff sim run, extraction of the patched layout,
 2026-12-24).
+
+1.141 The 100 MHz mode's cold start with the 125 MHz mode's cycle counts
+--------------------------------------------------------------------------
+
+clk and fbc are prescaled alike in every mode, so the count windows, TARGET
+and TYPICAL_COUNT hold as they are, but clk runs at 50 MHz in the 100 MHz
+mode. With every state timed in the cycles of the 125 MHz mode, the cold
+start over 8 divider phases locked 21.22 to 22.32 us after reset at the
+typical, slow and fast band maps against 20 us (logic cases with the mode
+held to the 125 MHz timing on a scratch copy of pll_ctrl, model,
+2026-12-24). The five count windows alone took 16 us. The 100 MHz mode now
+counts over 4/5 of SEARCH_WINDOW (2.56 us at the reset value) and scales
+the count by 5/4, and OFF, BIAS, PRESET and SETTLE take 26, 77, 16 and 7
+cycles, the same times as in the 125 MHz mode. The same cases then locked
+17.80 to 19.06 us after reset (signoff sim run of the logic bench,
+2026-12-24). A half-count stands for 15.6 MHz in that mode against
+12.5 MHz, which the band-edge cases of the 125 MHz mode do not cover.
+
+1.142 A 250 MHz reference clocks pll_ctrl at 125 MHz until the mode is written
+-------------------------------------------------------------------------------
+
+MODE resets to the 125 MHz mode, so m250 is low and the prescaler of clk
+divides by 2. With a 250 MHz reference, clk then runs at 125 MHz from
+reset until software writes the 250 MHz mode and BIAS raises m250, and
+again from a reference switch to the write when software switches the
+reference first. The flow times clk at 16 ns only. pll_ctrl applies a mode
+written in BIAS at once and times BIAS again from the write, so the bias
+still gets its 1.54 us, and the README asks software to write the mode
+before it switches the reference. Nothing yet bounds the APB write itself
+at 125 MHz; a reset value of the mode taken from a pin, or a prescaler that
+divides by 4 until the first write, would.
+
+1.143 Relock after standby above the 5 us aim
+---------------------------------------------
+
+A wake keeps band and trim and counts the kept band once, and then runs
+PRESET (0.32 us), SETTLE (0.13 us), a count window of 2.56 us, the
+handshake and LOCK_WINDOW (1.02 us) before the loop's own settling. It
+relocked 5.25 to 5.26 us after the write that cleared standby on the
+typical band map in the three modes, and 5.62 us when it woke on the 125 C
+tuning after a search on the -40 C tuning (logic cases, model, signoff sim
+run of the logic bench, 2026-12-24), against the aim of 5 us. A half-length
+window on the wake would save 1.28 us but would judge the kept band to
+25 MHz, where the verdict's margin is 50 MHz, so it was not built.

@@ -72,6 +72,7 @@ The register block of pll_ctrl is APB with 6-bit addresses, 8-bit data and no wa
 | 0x09 | COUNT_LO | ro | 0x00 | last count, bits 7:0 (half-counts of fbc) |
 | 0x0A | COUNT_HI | ro | 0x00 | 0 last count bit 8 |
 | 0x0B | ACQUIRE_WINDOW | rw | 0x80 | acquisition time-out in units of 16 clk cycles, 0x80 for 2,048 cycles (32.8 us), 0 for 4,096 |
+| 0x0C | MODE | rw | 0x00 | 1:0 reference mode (0 125 MHz, 1 100 MHz, 2 250 MHz; a write of 3 leaves the field as it was), 2 standby |
 | 0x10-0x17 | TRIM_TABLE | rw | generated | entry 2k in 3:0, entry 2k+1 in 7:4 of 0x10+k |
 | 0x20-0x2F | TYPICAL_COUNT | rw | generated | typical half-count of band b minus 256, at 0x20+b |
 
@@ -79,11 +80,12 @@ The STATE register reads the following values.
 
 | Value | State | Value | State |
 |---|---|---|---|
-| 0 | OFF (start low, then 32 cycles) | 5 | HANDSHAKE (16-cycle time-out) |
-| 1 | BIAS (96 cycles, 1.54 us, for vb_var at ss and -40 C) | 6 | DECIDE |
-| 2 | PRESET (band 8, vctrl preset, precharge, 20 cycles) | 7 | ACQUIRE (pump on, ACQUIRE_WINDOW time-out) |
-| 3 | SETTLE (8 cycles) | 8 | LOCKED (lasting after ACQUIRE_WINDOW) |
-| 4 | COUNT | 9 | FAIL (held until restart) |
+| 0 | OFF (start low, then 32 cycles, 26 in the 100 MHz mode) | 6 | DECIDE |
+| 1 | BIAS (96 cycles, 77 in the 100 MHz mode, 1.54 us, for vb_var at ss and -40 C) | 7 | ACQUIRE (pump on, ACQUIRE_WINDOW time-out) |
+| 2 | PRESET (band 8, or the kept band on a wake, vctrl preset, precharge, 20 cycles, 16 in the 100 MHz mode) | 8 | LOCKED (lasting after ACQUIRE_WINDOW) |
+| 3 | SETTLE (8 cycles, 7 in the 100 MHz mode) | 9 | FAIL (held until restart, standby included) |
+| 4 | COUNT (SEARCH_WINDOW cycles, 4/5 of them in the 100 MHz mode) | 10 | STANDBY (en_bias alone high, band and trim kept) |
+| 5 | HANDSHAKE (16-cycle time-out) | | |
 
 The phase flag wide and the rail flag of the charge pump, whose two comparators flag vctrl below 0.45 V or above vdd - 0.45 V, each enter clk through a two-flop synchroniser, and every second reference cycle's wide flag is seen. A clk sample is flagged when either is high. Lock is declared after LOCK_WINDOW clk cycles without a flagged sample, so a loop held at a rail never locks, however slowly its phase slips between samples. Loss of lock is 4 flagged samples in 16 cycles, so a locked loop whose vctrl leaves the window loses lock within about 8 clk cycles. A rail sample is counted as a wide sample and not as a loss of lock at once, because vctrl carries every pump pulse on C2 and a lock near the edge of the window can show a single rail sample. A loss of lock restarts the sequence from PRESET when auto_relock is set.
 
@@ -92,6 +94,18 @@ An attempt succeeds once its lock has lasted ACQUIRE_WINDOW, which clears the se
 PRESET holds vctrl at vdd/2 and raises precharge, which precharges the varactor taps vt2 and vt3 of the oscillator, for its 20 clk cycles (320 ns) on every path into a search or a manual lock: cold start, restart, the second attempt, manual codes and auto_relock. precharge is registered like the enable pins, and at a cold start it rises on the clk edge that raises en_vco.
 
 A restart, and start raised after being low, hold the sequencer in OFF with en_bias low for 32 clk cycles (0.51 us) before BIAS, so that a bias that came up in its zero-current state is started again from its parked state. The bias bench parks every gate of the bias within 10 % of its rail at most 57 ns after en falls (park_time_ns, 40 mismatch samples at -40 and 125 C at every corner, schematic, signoff sim runs of bias on 2026-12-23; vb_var at ss and 125 C is the slowest), so the bias starts again from its parked state well before the 0.51 us end. Reset goes straight to BIAS, because en_bias is low for the whole reset.
+
+The reference modes share the oscillator and the four phases. The mode pins m100 and m250 select div_tspc's ratio, the prescalers of clk and fbc and the pump's base current, as the following table shows.
+
+| Mode | Reference | N | m100 | m250 | clk and fbc prescale | clk |
+|---|---|---|---|---|---|---|
+| 0 | 125 MHz | 32 | 0 | 0 | /2 | 62.5 MHz |
+| 1 | 100 MHz | 40 | 1 | 0 | /2 | 50 MHz |
+| 2 | 250 MHz | 16 | 0 | 1 | /4 | 62.5 MHz |
+
+Because clk and fbc are prescaled alike, a count window of clk cycles holds the same half-counts at 4.0 GHz in every mode, and TARGET and TYPICAL_COUNT serve all three. In the 100 MHz mode the logic counts over 4/5 of SEARCH_WINDOW (128 cycles, 2.56 us at the reset value) and scales the count by 5/4 before it is compared or read, so a half-count stands for 15.6 MHz there against 12.5 MHz in the other modes; its fixed-time states take the cycle counts of the table above, so the cold start keeps the times of the 125 MHz mode. The mode register is applied in OFF and BIAS only, with the oscillator off, so no divider sees a short cycle. A write in BIAS is applied at once and times BIAS again from the write, and a write in any later state takes the sequencer through OFF to a cold start in the new mode. Software should write the mode before it switches the reference, because the prescaler divides by 2 until m250 rises, and a 250 MHz reference then clocks pll_ctrl at 125 MHz.
+
+Standby turns off the oscillator, the dividers and phase buffers (en_div), the detector and the pump, and keeps the bias, band and trim. It is taken in PRESET, SETTLE, DECIDE, ACQUIRE and LOCKED, so a count window in progress ends first, and it is ignored in FAIL. Clearing it after a lock (a wake) runs PRESET and SETTLE on the kept band and counts it once, and the loop acquires with the kept trim if that count lies within 4 half-counts of TARGET, the margin of the search's own verdict. A count outside that margin starts the normal search from band 8. A standby taken before a lock wakes into the normal search. With the reset values the wake relocks 5.25 to 5.26 us after the write that clears standby on the typical band map in the three modes, against 17.7 to 18.7 us for the cold start, and 5.62 us when the oscillator wakes on the 125 C tuning after a search on the -40 C tuning (logic cases, model, signoff sim run of the logic bench, 2026-12-24). The cold start over 8 divider phases locks within 17.10 to 17.97 us in the 250 MHz mode and 17.80 to 19.06 us in the 100 MHz mode at the typical, slow and fast band maps (same run).
 
 ## 4 Building and testing
 
@@ -116,7 +130,7 @@ Other make targets are listed in the following table.
 | Target | What it does |
 |---|---|
 | `make meas` | builds build/bin/swarq-meas (edges, frequency, phase error and its per-cycle trace, count, correction, band map, pushing, band pick, quadrature spacing, buffer delay, reference sideband) |
-| `make model` | builds build/bin/loopsim and build/bin/logic-cases from source around the Verilated pll_ctrl |
+| `make model` | builds build/bin/loopsim and build/bin/logic-cases from source around the Verilated pll_ctrl; loopsim analyse, coldstart and relock take `--mode 125\|100\|250`, and a mode other than 125 needs the line `pump_mode_ratio R100 R250` in the parameter file |
 | `make test` | runs the unit tests of the measurement code and of loopsim, the lint, the Icarus reset and search testbenches, and the self-tests of the bench libraries |
 | `make tb-reset` | the Icarus reset test of pll_ctrl, which fails on any unknown output, with fbc stopped and running |
 | `make model-speed` | prints loopsim's simulated microseconds per wall second (500 to 1100 on this machine, against about 0.0015 for the whole transistor deck in the loop bench's step run) |
