@@ -76,8 +76,10 @@ module pll_ctrl (
     return (a > b) ? a - b : b - a;
   endfunction
 
-  function automatic logic [11:0] bias_cycles(input logic [1:0] mode);
-    return (mode == MODE_100) ? BIAS_CYCLES_100 : BIAS_CYCLES;
+  // Timer loads are constants chosen by the mode, so that no subtractor
+  // follows the sequencer's decisions
+  function automatic logic [11:0] bias_load(input logic [1:0] mode);
+    return (mode == MODE_100) ? BIAS_CYCLES_100 - 12'd1 : BIAS_CYCLES - 12'd1;
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -175,15 +177,15 @@ module pll_ctrl (
   logic [1:0]  mode_q;
   logic        slow_clk;
   logic        mode_change;
-  logic [11:0] discharge_cycles;
-  logic [11:0] osc_start_cycles;
-  logic [11:0] settle_cycles;
+  logic [11:0] discharge_load;
+  logic [11:0] osc_start_load;
+  logic [11:0] settle_load;
 
-  assign slow_clk         = mode_q == MODE_100;
-  assign mode_change      = ref_mode != mode_q;
-  assign discharge_cycles = slow_clk ? DISCHARGE_CYCLES_100 : DISCHARGE_CYCLES;
-  assign osc_start_cycles = slow_clk ? OSC_START_CYCLES_100 : OSC_START_CYCLES;
-  assign settle_cycles    = slow_clk ? SETTLE_CYCLES_100    : SETTLE_CYCLES;
+  assign slow_clk       = mode_q == MODE_100;
+  assign mode_change    = ref_mode != mode_q;
+  assign discharge_load = slow_clk ? DISCHARGE_CYCLES_100 - 12'd1 : DISCHARGE_CYCLES - 12'd1;
+  assign osc_start_load = slow_clk ? OSC_START_CYCLES_100 - 12'd1 : OSC_START_CYCLES - 12'd1;
+  assign settle_load    = slow_clk ? SETTLE_CYCLES_100 - 12'd1    : SETTLE_CYCLES - 12'd1;
 
   // ---------------------------------------------------------------------------
   // Half-counts of fbc
@@ -352,16 +354,20 @@ module pll_ctrl (
   logic        lasting;
   logic [11:0] acquire_cycles;
   logic [11:0] window_load;
-  logic [11:0] window_step;
+  logic [11:0] window_next;
   logic        window_done;
+  logic        count_far;
   logic        waking;
   logic        kept;
   logic        may_sleep;
 
   // The 100 MHz window is timed in steps of 5 from 4 * SEARCH_WINDOW - 1
   assign window_load = slow_clk ? {2'd0, search_window - 8'd1, 2'b11} : {4'd0, search_window - 8'd1};
-  assign window_step = slow_clk ? 12'd5 : 12'd1;
+  assign window_next = slow_clk ? timer - 12'd5 : timer - 12'd1;
   assign window_done = slow_clk ? timer < 12'd5 : timer == 12'd0;
+
+  // Verdict on the search's last count, or on a wake's one count
+  assign count_far = distance((step == 3'd4 && !waking) ? kept_count : count_q, target_count) > COUNT_MARGIN;
 
   // Standby waits out an open count window, because the counters hold their
   // enable while fbc is stopped and would flush it into the next window.
@@ -402,7 +408,7 @@ module pll_ctrl (
       fail_code     <= FAIL_NONE;
     end else if (!start || restart) begin
       state     <= ST_OFF;
-      timer     <= discharge_cycles - 12'd1;
+      timer     <= discharge_load;
       window_en <= 1'b0;
       if (restart) begin
         lost_q    <= 1'b0;
@@ -411,7 +417,7 @@ module pll_ctrl (
       end
     end else if (mode_change && state != ST_OFF && state != ST_BIAS) begin
       state     <= ST_OFF;
-      timer     <= discharge_cycles - 12'd1;
+      timer     <= discharge_load;
       window_en <= 1'b0;
     end else if (standby && may_sleep) begin
       state     <= ST_STANDBY;
@@ -426,7 +432,7 @@ module pll_ctrl (
           if (timer == 12'd0) begin
             mode_q    <= ref_mode;
             state     <= ST_BIAS;
-            timer     <= bias_cycles(ref_mode) - 12'd1;
+            timer     <= bias_load(ref_mode);
             waking    <= 1'b0;
             kept      <= 1'b0;
             retried   <= 1'b0;
@@ -444,13 +450,13 @@ module pll_ctrl (
         ST_BIAS: begin
           if (mode_change) begin
             mode_q <= ref_mode;
-            timer  <= bias_cycles(ref_mode) - 12'd1;
+            timer  <= bias_load(ref_mode);
           end else if (timer == 12'd0 && standby) begin
             state <= ST_STANDBY;
             kept  <= 1'b0;
           end else if (timer == 12'd0) begin
             state  <= ST_PRESET;
-            timer  <= osc_start_cycles - 12'd1;
+            timer  <= osc_start_load;
             band_q <= BAND_START;
           end else begin
             timer <= timer - 12'd1;
@@ -469,10 +475,10 @@ module pll_ctrl (
             waking <= 1'b0;
           end else if (waking) begin
             state <= ST_SETTLE;
-            timer <= settle_cycles - 12'd1;
+            timer <= settle_load;
           end else begin
             state  <= ST_SETTLE;
-            timer  <= settle_cycles - 12'd1;
+            timer  <= settle_load;
             step   <= 3'd0;
             band_q <= BAND_START;
           end
@@ -497,7 +503,7 @@ module pll_ctrl (
             timer     <= HANDSHAKE_CYCLES - 12'd1;
             window_en <= 1'b0;
           end else begin
-            timer <= timer - window_step;
+            timer <= window_next;
           end
         end
 
@@ -524,18 +530,18 @@ module pll_ctrl (
         ST_DECIDE: begin
           if (waking) begin
             waking <= 1'b0;
-            if (distance(count_q, target_count) <= COUNT_MARGIN) begin
+            if (!count_far) begin
               state <= ST_ACQUIRE;
               timer <= acquire_cycles;
             end else begin
               state  <= ST_SETTLE;
-              timer  <= settle_cycles - 12'd1;
+              timer  <= settle_load;
               step   <= 3'd0;
               band_q <= BAND_START;
             end
           end else if (step < 3'd3 || (step == 3'd3 && !(fast && band_q == 4'd15))) begin
             state  <= ST_SETTLE;
-            timer  <= settle_cycles - 12'd1;
+            timer  <= settle_load;
             step   <= step + 3'd1;
             band_q <= next_band;
             if (step == 3'd3) begin
@@ -546,7 +552,7 @@ module pll_ctrl (
             if (step == 3'd4 && keep_first)
               band_q <= first_band;
 
-            if (distance(step == 3'd4 ? kept_count : count_q, target_count) > COUNT_MARGIN) begin
+            if (count_far) begin
               state     <= ST_FAIL;
               fail_q    <= 1'b1;
               fail_code <= FAIL_COUNT;
@@ -573,7 +579,7 @@ module pll_ctrl (
             timer <= timer - 12'd1;
           end else if (!retried) begin
             state   <= ST_PRESET;
-            timer   <= osc_start_cycles - 12'd1;
+            timer   <= osc_start_load;
             band_q  <= BAND_START;
             retried <= 1'b1;
           end else begin
@@ -598,7 +604,7 @@ module pll_ctrl (
             lost_q <= 1'b1;
             if (lasting && auto_relock) begin
               state  <= ST_PRESET;
-              timer  <= osc_start_cycles - 12'd1;
+              timer  <= osc_start_load;
               band_q <= BAND_START;
             end else if (lasting) begin
               state <= ST_ACQUIRE;
@@ -607,7 +613,7 @@ module pll_ctrl (
               state <= ST_ACQUIRE;
             end else if (!retried) begin
               state   <= ST_PRESET;
-              timer   <= osc_start_cycles - 12'd1;
+              timer   <= osc_start_load;
               band_q  <= BAND_START;
               retried <= 1'b1;
             end else begin
@@ -626,7 +632,7 @@ module pll_ctrl (
         ST_STANDBY: begin
           if (!standby) begin
             state   <= ST_PRESET;
-            timer   <= osc_start_cycles - 12'd1;
+            timer   <= osc_start_load;
             retried <= 1'b0;
             waking  <= kept;
             if (!kept)
@@ -636,7 +642,7 @@ module pll_ctrl (
 
         default: begin
           state <= ST_OFF;
-          timer <= discharge_cycles - 12'd1;
+          timer <= discharge_load;
         end
 
       endcase
