@@ -105,7 +105,7 @@ The reference modes share the oscillator and the four phases. The mode pins m100
 
 Because clk and fbc are prescaled alike, a count window of clk cycles holds the same half-counts at 4.0 GHz in every mode, and TARGET and TYPICAL_COUNT serve all three. In the 100 MHz mode the logic counts over 4/5 of SEARCH_WINDOW (128 cycles, 2.56 us at the reset value) and scales the count by 5/4 before it is compared or read, so a half-count stands for 15.6 MHz there against 12.5 MHz in the other modes; its fixed-time states take the cycle counts of the table above, so the cold start keeps the times of the 125 MHz mode. The mode register is applied in OFF and BIAS only, with the oscillator off, so no divider sees a short cycle. A write in BIAS is applied at once and times BIAS again from the write, and a write in any later state takes the sequencer through OFF to a cold start in the new mode. Software should write the mode before it switches the reference, because the prescaler divides by 2 until m250 rises, and a 250 MHz reference then clocks pll_ctrl at 125 MHz.
 
-Standby turns off the oscillator, the dividers and phase buffers (en_div), the detector and the pump, and keeps the bias, band and trim. It is taken in PRESET, SETTLE, DECIDE, ACQUIRE and LOCKED, so a count window in progress ends first, and it is ignored in FAIL. Clearing it after a lock (a wake) runs PRESET and SETTLE on the kept band and counts it once, and the loop acquires with the kept trim if that count lies within 4 half-counts of TARGET, the margin of the search's own verdict. A count outside that margin starts the normal search from band 8. A standby taken before a lock wakes into the normal search. With the reset values the wake relocks 5.25 to 5.26 us after the write that clears standby on the typical band map in the three modes, against 17.7 to 18.7 us for the cold start, and 5.62 us when the oscillator wakes on the 125 C tuning after a search on the -40 C tuning (logic cases, model, signoff sim run of the logic bench, 2026-12-24). The cold start over 8 divider phases locks within 17.10 to 17.97 us in the 250 MHz mode and 17.80 to 19.06 us in the 100 MHz mode at the typical, slow and fast band maps (same run).
+Standby turns off the oscillator, the dividers and phase buffers (en_div), the detector and the pump, and keeps the bias, band and trim. It is taken in PRESET, SETTLE, DECIDE, ACQUIRE and LOCKED, so a count window in progress ends first, and it is ignored in FAIL. When standby was taken after the search had chosen a band (in ACQUIRE or LOCKED), clearing it runs PRESET and SETTLE on the kept band and counts it once, and the loop acquires with the kept trim if that count lies within 4 half-counts of TARGET, the margin of the search's own verdict. A count outside that margin starts the normal search from band 8. A standby taken before that wakes into the normal search. With the reset values the wake relocks 5.25 to 5.26 us after the write that clears standby on the typical band map in the three modes, against 17.7 to 18.7 us for the cold start, and 5.62 us when the oscillator wakes on the 125 C tuning after a search on the -40 C tuning (logic cases, model, signoff sim run of the logic bench, 2026-12-24). The cold start over 8 divider phases locks within 17.10 to 17.97 us in the 250 MHz mode and 17.80 to 19.06 us in the 100 MHz mode at the typical, slow and fast band maps (same run).
 
 ## 4 Building and testing
 
