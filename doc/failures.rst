@@ -1855,3 +1855,18 @@ tuning after a search on the -40 C tuning (logic cases, model, signoff sim
 run of the logic bench, 2026-12-24), against the aim of 5 us. A half-length
 window on the wake would save 1.28 us but would judge the kept band to
 25 MHz, where the verdict's margin is 50 MHz, so it was not built.
+
+1.144 Setup slack lost to the mode's timer loads
+-------------------------------------------------
+
+With the modes and standby first built, the routed pll_ctrl missed setup by
+0.974 ns at the slow corner (flow bench, signoff sim run of 2026-12-24),
+from TARGET through the search's verdict to the sequencer's timer. The
+per-mode cycle counts were written as a mode-selected value minus one, so
+the synthesis shared one subtractor among the timer's loads and put it
+after the verdict. The loads are now constants chosen by the mode, and the
+search and the wake share one verdict distance. The flow bench then gave a
+setup slack of 0.684 ns, a hold slack of 0.133 ns, no router violation and
+2.41 mW (signoff sim run of 2026-12-24, commit 05945b3), against 0.575 ns,
+0.109 ns and 2.38 mW before the modes (clean-clone CI runs of commits
+40dfb52 and 82faccc).
