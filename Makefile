@@ -36,7 +36,7 @@ build/bin/meas-tests: $(MEAS_TESTS) $(MEAS_LIB) $(MEAS_HDRS)
 
 test: build/bin/meas-tests
 	build/bin/meas-tests
-	$(MAKE) --no-print-directory lint tb-reset tb-search model-test spice-test loop-test model-bench-test vco-test startup-test pump-test pfdcp-test bias-test datasheet-test flow-test crossings-test quadrature-test lef-test
+	$(MAKE) --no-print-directory lint tb-reset tb-search tb-ipmodel ipmodel-timing-test model-test spice-test loop-test model-bench-test vco-test startup-test pump-test pfdcp-test bias-test datasheet-test flow-test crossings-test quadrature-test lef-test
 
 # ---------------------------------------------------------------------------
 # Sizing tables
@@ -66,6 +66,41 @@ tb-reset tb-search: tb-%: build/tb/pll_ctrl_%_tb.vvp
 	@vvp -n $< > build/tb/pll_ctrl_$*_tb.log; status=$$?; \
 	  cat build/tb/pll_ctrl_$*_tb.log; \
 	  test $$status -eq 0 && grep -q '^[0-9]* passed, 0 failed$$' build/tb/pll_ctrl_$*_tb.log
+
+# ---------------------------------------------------------------------------
+# Behavioural model of the IP
+# ---------------------------------------------------------------------------
+
+IPMODEL_SRC    := rtl/behavioural/swarq_ip.sv
+IPMODEL_INC    := rtl/behavioural/swarq_ip_timing.svh
+IPMODEL_PARAMS ?= tests/cases/model/ipmodel
+IPMODEL_FLAGS  ?=
+
+.PHONY: tb-ipmodel ipmodel-timing ipmodel-timing-test
+
+# -Wno-timescale because pll_ctrl's files have none and take the model's
+build/tb/swarq_ip_tb_%.vvp: tb/swarq_ip_tb.sv $(IPMODEL_SRC) $(IPMODEL_INC) $(PLL_CTRL_RTL) $(PLL_CTRL_INC)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -Irtl -Irtl/behavioural -P swarq_ip_tb.CORNER=$* -o $@ $< $(IPMODEL_SRC) $(PLL_CTRL_RTL)
+
+# Corners 0 to 2 (typical, slow, fast). Misses are listed and do not fail,
+# but a run that stops before its closing line does.
+tb-ipmodel: build/tb/swarq_ip_tb_0.vvp build/tb/swarq_ip_tb_1.vvp build/tb/swarq_ip_tb_2.vvp
+	@for corner in 0 1 2; do \
+	  vvp -n build/tb/swarq_ip_tb_$$corner.vvp > build/tb/swarq_ip_tb_$$corner.log; status=$$?; \
+	  cat build/tb/swarq_ip_tb_$$corner.log; \
+	  test $$status -eq 0 && grep -q '^swarq_ip_tb done$$' build/tb/swarq_ip_tb_$$corner.log || exit 1; \
+	done
+
+# IPMODEL_PARAMS holds CORNER/params.txt of the model bench at each corner,
+# as build/signoff/swarq/spec/model does after a sign-off run
+ipmodel-timing: build/bin/loopsim
+	$(NEED_RUN)
+	$(PYTHON) rtl/behavioural/make_timing.py --run "$(RUN_NAME)" $(IPMODEL_FLAGS) \
+	  $(foreach corner,typical slow fast,$(corner)=$(IPMODEL_PARAMS)/$(corner)/params.txt)
+
+ipmodel-timing-test:
+	$(PYTHON) rtl/behavioural/make_timing_test.py
 
 # ---------------------------------------------------------------------------
 # Loop model and logic cases

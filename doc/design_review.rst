@@ -401,7 +401,7 @@ signoff/pending.
        pfdcp and pump benches are split so that their halves run side by
        side, and the cold quadrature run shares the sample's process
        (section 1.123).
-     - README section 4 records the core-minutes of CI's bench runs, its
+     - README section 5 records the core-minutes of CI's bench runs, its
        processor time and its wall time from the clean-clone run; an
        overrun stands in signoff/pending as ci_time.
 

@@ -29,7 +29,7 @@ STANDBY_US    = 2
 DESIGN_RATIO  = (1.25, 0.5)
 UNREACHABLE   = 100e6
 VOLT_MATCH    = 1e-6
-TRACE_COLUMNS = ("time_us", "band", "en_cp", "preset", "wide")
+TRACE_COLUMNS = ("time_us", "en_cp", "preset", "wide")
 
 
 class TimingError(RuntimeError):
@@ -151,21 +151,21 @@ def last_time(rows, column, what):
     raise TimingError(f"{what}: {column} never rose in the trace")
 
 
-def acquisition(figures, rows, lock_name, what):
-    """Pump-on time and the time the model holds wide after it.
+def acquisition(figures, rows, what):
+    """Pump-on time, the time the model holds wide after it, and the lock
+    detector's delay from the last wide sample to locked.
 
-    The trace is that of the run whose lock is lock_name_phase_0 (or
-    lock_name without phases). Its last wide sample ends the acquisition,
-    and the lock detector's own delay after it is left to pll_ctrl, so the
-    model's wide falls that much ahead of the figure it must reach."""
+    The trace is that of divider phase 0. The detector's delay is left to
+    pll_ctrl, so the model's wide falls that much ahead of the latest lock
+    over the phases, which is the figure it must reach."""
     pump = first_time(rows, "en_cp", what)
     last_wide = last_time(rows, "wide", what)
-    traced = figures.get(f"{lock_name}_phase_0", figures[lock_name])
+    traced = figures["lock_time_us_phase_0"]
     detect = traced - last_wide
     if not 0 < detect < traced - pump:
         raise TimingError(f"{what}: last wide sample at {last_wide:.3f} us does not lie between "
                           f"the pump's start at {pump:.3f} us and lock at {traced:.3f} us")
-    return pump, figures[lock_name] - detect - pump
+    return pump, figures["lock_time_us"] - detect - pump, detect
 
 
 # ---------------------------------------------------------------------------
@@ -204,23 +204,19 @@ def coldstart(loopsim, path, mode, folder):
     figures = parse_figures(out, names, what)
     with open(trace) as source:
         rows = read_trace(source.read(), what)
-    pump, settle = acquisition(figures, rows, "lock_time_us", what)
+    pump, settle, detect = acquisition(figures, rows, what)
     return {"lock": figures["lock_time_us"], "preset": first_time(rows, "preset", what),
-            "pump": pump, "settle": settle}
+            "settle": settle, "detect": detect}
 
 
-def relock(loopsim, path, mode, folder):
+def relock(loopsim, path, mode):
     what = f"relock {path} --mode {mode}"
-    trace = os.path.join(folder, f"relock_{mode}.txt")
-    names = ["relock_time_us", "searched"]
     out = run_loopsim(loopsim, ["relock", "--params", path, "--mode", str(mode), "--max-us", str(MAX_US),
-                                "--standby-us", str(STANDBY_US), "--trace", trace], what)
-    figures = parse_figures(out, names, what)
-    with open(trace) as source:
-        rows = read_trace(source.read(), what)
-    pump, settle = acquisition(figures, rows, "relock_time_us", what)
-    return {"relock": figures["relock_time_us"], "searched": int(figures["searched"]),
-            "wake_pump": pump, "wake_settle": settle}
+                                "--standby-us", str(STANDBY_US)], what)
+    figures = parse_figures(out, ["relock_time_us", "searched"], what)
+    if figures["searched"] not in (0, 1):
+        raise TimingError(f"{what}: searched = {figures['searched']}, not 0 or 1")
+    return {"relock": figures["relock_time_us"], "searched": int(figures["searched"])}
 
 
 def unreachable(loopsim, path, params, folder):
@@ -250,7 +246,7 @@ def corner_timing(loopsim, path, design_ratio):
         for mode in MODES:
             run = mode_params(path, params, mode, design_ratio, folder)
             timing["modes"][mode] = coldstart(loopsim, run, mode, folder)
-            timing["modes"][mode].update(relock(loopsim, run, mode, folder))
+            timing["modes"][mode].update(relock(loopsim, run, mode))
         timing["fail"] = unreachable(loopsim, path, params, folder)
     return timing
 
@@ -291,7 +287,7 @@ def format_include(timings, run, design_ratio_corners):
     out += ["// " + "=" * 75, "// Supply and control window, V", "// " + "=" * 75, "",
             "function automatic real corner_vdd(input int corner);", "  case (corner)"]
     for index, corner in enumerate(CORNERS):
-        out.append(f"    {index}:       return {timings[corner]['params']['vdd']:.4f};")
+        out.append(f"    {index}:       return {timings[corner]['params']['vdd']:.4f};   // {corner}")
     out += ["    default: return 0.0000;", "  endcase", "endfunction", "",
             "function automatic real window_v(input int corner, input int top);", "  case (corner * 2 + top)"]
     for index, corner in enumerate(CORNERS):
@@ -316,8 +312,8 @@ def format_include(timings, run, design_ratio_corners):
             ("lock_us", "Cold start to locked", "lock"),
             ("preset_us", "Cold start to preset, where a search after a loss of lock starts", "preset"),
             ("settle_us", "Pump on to the last wide sample of a cold start, ahead of lock", "settle"),
-            ("relock_us", "Wake to locked", "relock"),
-            ("wake_settle_us", "Pump on to the last wide sample after a wake", "wake_settle"),
+            ("detect_us", "Last wide sample to locked", "detect"),
+            ("relock_us", "Wake (the write that clears standby) to locked", "relock"),
             ("searched", "Whether the wake searched (1) or kept its band (0)", "searched")):
         out += mode_function(name, about, timings, key, "int" if key == "searched" else "real")
     out += ["// Reset release to fail with an unreachable reference",

@@ -97,12 +97,11 @@ module swarq_ip #(
     .band      (band),
     .trim      (trim),
     .locked    (locked),
-    .fail      (fail)
+    .fail      (fail),
+    .en_div    (en_div),
+    .m100      (m100),
+    .m250      (m250)
   );
-
-  assign en_div = en_vco;
-  assign m100   = 1'b0;
-  assign m250   = 1'b0;
 
   // ---------------------------------------------------------------------------
   // Mode
@@ -130,6 +129,28 @@ module swarq_ip #(
   end
 
   assign clk = clk_q;
+
+  // ---------------------------------------------------------------------------
+  // Wake
+  // ---------------------------------------------------------------------------
+
+  // The relock is timed from the APB write that clears standby, as loopsim
+  // times it, so the model watches its own APB port for that write.
+  localparam logic [5:0] ADDR_MODE = 6'h0C;
+
+  logic    asleep;
+  realtime wake_at;
+
+  always @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      asleep  = 1'b0;
+      wake_at = 0;
+    end else if (psel && penable && pwrite && paddr == ADDR_MODE) begin
+      if (asleep && !pwdata[2])
+        wake_at = $realtime;
+      asleep = pwdata[2];
+    end
+  end
 
   // ---------------------------------------------------------------------------
   // Loop
@@ -170,8 +191,9 @@ module swarq_ip #(
     reachable = target_hz >= bottom_hz && !above;
   end
 
-  // A wake is the oscillator started again while the bias stayed on. Its
-  // acquisition takes the relock's settling when the count kept the band.
+  // A wake is the oscillator started again while the bias stayed on. When
+  // its count kept the band, wide falls so that pll_ctrl's lock detector
+  // declares lock at loopsim's relock time after the wake.
   always @(posedge ref_clk or negedge reset_n) begin
     if (!reset_n) begin
       last_ref     = 0;
@@ -208,7 +230,10 @@ module swarq_ip #(
         acquiring    = 1'b1;
         settled      = 1'b0;
         acquire_from = $realtime;
-        settle       = (woke ? wake_settle_us(CORNER, mode) : settle_us(CORNER, mode)) * 1e3;
+        if (woke)
+          settle = wake_at + (relock_us(CORNER, mode) - detect_us(CORNER, mode)) * 1e3 - $realtime;
+        else
+          settle = settle_us(CORNER, mode) * 1e3;
       end else if (!settled && reachable && $realtime - acquire_from >= settle) begin
         settled = 1'b1;
       end

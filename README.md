@@ -107,7 +107,30 @@ Because clk and fbc are prescaled alike, a count window of clk cycles holds the 
 
 Standby turns off the oscillator, the dividers and phase buffers (en_div), the detector and the pump, and keeps the bias, band and trim. It is taken in PRESET, SETTLE, DECIDE, ACQUIRE and LOCKED, so a count window in progress ends first, and it is ignored in FAIL. Clearing it after a lock (a wake) runs PRESET and SETTLE on the kept band and counts it once, and the loop acquires with the kept trim if that count lies within 4 half-counts of TARGET, the margin of the search's own verdict. A count outside that margin starts the normal search from band 8. A standby taken before a lock wakes into the normal search. With the reset values the wake relocks 5.25 to 5.26 us after the write that clears standby on the typical band map in the three modes, against 17.7 to 18.7 us for the cold start, and 5.62 us when the oscillator wakes on the 125 C tuning after a search on the -40 C tuning (logic cases, model, signoff sim run of the logic bench, 2026-12-24). The cold start over 8 divider phases locks within 17.10 to 17.97 us in the 250 MHz mode and 17.80 to 19.06 us in the 100 MHz mode at the typical, slow and fast band maps (same run).
 
-## 4 Building and testing
+## 4 Behavioural model
+
+The view for the link's simulation is rtl/behavioural/swarq_ip.sv, a behavioural SystemVerilog model of the whole IP. It holds pll_ctrl's own RTL, so the registers, the sequencer and the band search behave as on silicon, and it replaces the analog blocks by an oscillator at each band's measured frequency and by the dividers and prescalers of pll.spice, which give clk and fbc in every mode. The four phases run at 2.0 GHz once the loop has settled (I, Q, Ibar, Qbar, each a quarter period behind the one before), at the band's own frequency from the start of a search or a wake until then, and are held low while the oscillator is off (reset, standby). The model raises wide until the acquisition has lasted as long as in loopsim's run of the same kind, so pll_ctrl's lock detector raises locked at loopsim's cold-start time for the mode and corner, and at its relock time after the write that clears standby. A reference that no band reaches raises fail, as on silicon. The parameter CORNER selects typical (0), slow (1) or fast (2), and the model compiles in Icarus Verilog with `iverilog -g2012 -Irtl -Irtl/behavioural rtl/behavioural/swarq_ip.sv rtl/*.sv` and the testbench.
+
+The times and band frequencies come from rtl/behavioural/swarq_ip_timing.svh, which rtl/behavioural/make_timing.py generates by running loopsim on the model bench's parameter file of each corner (`make ipmodel-timing RUN_NAME="..."`, where IPMODEL_PARAMS names a folder that holds typical/params.txt, slow/params.txt and fast/params.txt, such as build/signoff/swarq/spec/model). The parameter files behind the committed include are kept in tests/cases/model/ipmodel, and the include names their run. `make tb-ipmodel` drives the model at each corner through a cold start in each mode, standby and wake, a loss of lock and its relock, and a 100 MHz reference in the 125 MHz mode, and compares each time with loopsim's figure for the same case within 10 %. A case outside that is listed as a miss and does not fail the test.
+
+The model's ports are those of pll.spice with the APB port, the reset and the status of pll_ctrl, as the following table gives. en_div, m100 and m250 stay inside, where pll_ctrl drives them.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | in | supplies (the model is held in reset unless vdd is 1 and vss is 0) |
+| ref_clk | in | reference of 100, 125 or 250 MHz (ref in pll.spice, renamed because ref is a SystemVerilog keyword) |
+| rst_n | in | reset of pll_ctrl, active low |
+| psel, penable, pwrite, paddr[5:0], pwdata[7:0] | in | APB |
+| prdata[7:0], pready | out | APB |
+| ph0, ph1, ph2, ph3 | out | I, Q, Ibar and Qbar at 2.0 GHz |
+| locked, fail | out | lock and fail of pll_ctrl |
+| en_bias, en_vco, en_pfd, en_cp, preset, precharge | out | enables and preset of pll_ctrl |
+| band[3:0], trim[3:0] | out | band and pump trim in use |
+| fb, fbc, clk | out | feedback clock, its prescaled copy and the prescaled reference |
+| wide, rail | out | phase and rail flags that the lock detector reads |
+| vctrl | out (real) | control voltage in V, mid control until the loop settles and then where the band meets the target |
+
+## 5 Building and testing
 
 The project needs the tools of this machine image: ngspice 45, g++, GNU make, Python 3 with gdstk (installed from PyPI by .ci/run), Verilator 5, Icarus Verilog 13, Magic, netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts ($FLOW_HOME, by default /opt/orfs/flow) and `signoff`, the project's sign-off command (see `signoff help`). The kit is read from `$PDK_ROOT/sky130A`.
 
@@ -131,8 +154,10 @@ Other make targets are listed in the following table.
 |---|---|
 | `make meas` | builds build/bin/swarq-meas (edges, frequency, phase error and its per-cycle trace, count, correction, band map, pushing, band pick, quadrature spacing, buffer delay, reference sideband) |
 | `make model` | builds build/bin/loopsim and build/bin/logic-cases from source around the Verilated pll_ctrl; loopsim analyse, coldstart and relock take `--mode 125\|100\|250`, and a mode other than 125 needs the line `pump_mode_ratio R100 R250` in the parameter file |
-| `make test` | runs the unit tests of the measurement code and of loopsim, the lint, the Icarus reset and search testbenches, and the self-tests of the bench libraries |
+| `make test` | runs the unit tests of the measurement code, of loopsim and of the model's timing generator, the lint, the Icarus reset and search testbenches and the behavioural model's test, and the self-tests of the bench libraries |
 | `make tb-reset` | the Icarus reset test of pll_ctrl, which fails on any unknown output, with fbc stopped and running |
+| `make tb-ipmodel` | the Icarus test of the behavioural model against loopsim's times at each corner |
+| `make ipmodel-timing RUN_NAME="..."` | writes the behavioural model's timing include from the model bench's parameter files (IPMODEL_PARAMS) by running loopsim |
 | `make model-speed` | prints loopsim's simulated microseconds per wall second (500 to 1100 on this machine, against about 0.0015 for the whole transistor deck in the loop bench's step run) |
 | `make tables` | writes the gm/ID, inverter delay and CML tables of the kit to build/tables |
 | `make behavioural` | runs the behavioural loop, then the loop with transistor detector, pump and filter (development decks) |
@@ -151,15 +176,15 @@ Other make targets are listed in the following table.
 
 The trim table and the typical counts that pll_ctrl holds after reset are generated by `python3 rtl/make_defaults.py tests/cases/model/params_typical.txt --gain 101.5e3`, where the parameter file is the one the model bench wrote at the typical corner and the gain is K_VCO * I_CP of the filter design in Hz*A/V.
 
-## 5 Tree
+## 6 Tree
 
 The following table gives the folders of the project.
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a block, and pll.spice on top |
-| rtl/ | pll_ctrl and its modules, the generated reset tables and their generator |
-| tb/ | Icarus testbenches of pll_ctrl |
+| rtl/ | pll_ctrl and its modules, the generated reset tables and their generator, and behavioural/ (the behavioural model of the IP, its generated timing and their generator) |
+| tb/ | Icarus testbenches of pll_ctrl and of the behavioural model |
 | model/ | loopsim, its unit tests and the logic cases |
 | flow/ | the OpenROAD flow script of pll_ctrl, its configuration, constraints and tests |
 | benches/ | sign-off benches (vco, startup, pump, pfdcp, quadrature, model, loop, logic, pfdwide, bias), the acquisition bench outside CI, with their libraries, the plain decks (*.sp) whose .param lines the scripts set, spice.py (the one ngspice runner and kit-cell reader), development decks (dev/, behavioural/) and the sizing table generator (sizing/) |
