@@ -262,12 +262,14 @@ module swarq_ip #(
       vctrl = middle_v;
     else if (!reachable)
       vctrl = above ? corner_vdd(CORNER) : 0.0;
-    else if (!settled)
+    else if (!settled || top_hz == bottom_hz)
       vctrl = middle_v;
     else if (target_hz < middle_hz)
       vctrl = bottom_v + (middle_v - bottom_v) * (target_hz - bottom_hz) / (middle_hz - bottom_hz);
-    else
+    else if (top_hz > middle_hz)
       vctrl = middle_v + (top_v - middle_v) * (target_hz - middle_hz) / (top_hz - middle_hz);
+    else
+      vctrl = middle_v;
   end
 
   // ---------------------------------------------------------------------------
