@@ -1855,3 +1855,17 @@ tuning after a search on the -40 C tuning (logic cases, model, signoff sim
 run of the logic bench, 2026-12-24), against the aim of 5 us. A half-length
 window on the wake would save 1.28 us but would judge the kept band to
 25 MHz, where the verdict's margin is 50 MHz, so it was not built.
+
+1.144 The behavioural model stuck at unknown values under a reset held from time zero
+---------------------------------------------------------------------------------------
+
+The first build of the behavioural model reset its prescalers and dividers
+with rst_n, and a testbench that held rst_n low from time zero gave the
+asynchronous resets of pll_ctrl and of the model no falling edge. clk never
+left its unknown value, so the register block's reset values never loaded,
+SEARCH_WINDOW read unknown and the sequencer hung in COUNT (Icarus run of
+the model's test on the synthetic parameter file, 2026-12-24). The
+prescalers and the TSPC divider now have no reset, as on silicon, and start
+from zero, so clk runs through reset, and the model's reset starts high and
+follows rst_n from 1 fs on, so a reset held from time zero has its edge.
+The model's test holds rst_n low from time zero in every case.
