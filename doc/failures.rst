@@ -1868,4 +1868,4 @@ the model's test on the synthetic parameter file, 2026-12-24). The
 prescalers and the TSPC divider now have no reset, as on silicon, and start
 from zero, so clk runs through reset, and the model's reset starts high and
 follows rst_n from 1 fs on, so a reset held from time zero has its edge.
-The model's test holds rst_n low from time zero in every case.
+The model's test holds rst_n low from time zero before its first case.
