@@ -49,7 +49,7 @@ module swarq_ip #(
   `include "swarq_ip_timing.svh"
 
   if (CORNER < CORNER_TYPICAL || CORNER > CORNER_FAST) begin : g_corner
-    $error("swarq_ip: CORNER %0d is not 0 (typical), 1 (slow) or 2 (fast)", CORNER);
+    $error("swarq_ip: CORNER must be 0 (typical), 1 (slow) or 2 (fast)");
   end
 
   // ---------------------------------------------------------------------------
@@ -298,7 +298,6 @@ module swarq_ip #(
   end
 
   initial begin
-    osc = 1'b0;
     forever begin
       osc = 1'b0;
       wait (running);
@@ -357,7 +356,8 @@ module swarq_ip #(
       div1g <= !div1g;
   end
 
-  // div_tspc: /8, /10 with m100, /4 with m250
+  // div_tspc: /8, /10 with m100, /4 with m250, without reset like the
+  // prescalers
   logic [3:0] tspc_count = 4'd0;
   logic [3:0] tspc_next;
   logic       fb_q       = 1'b0;
