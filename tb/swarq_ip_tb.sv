@@ -286,6 +286,9 @@ module swarq_ip_tb #(
            $sformatf("ph0 period %.4f ps", period * 1e3));
     phase_spacing(period, good, detail);
     report(good, {name, ": phase order I, Q, Ibar, Qbar"}, detail);
+    report(vctrl > window_v(CORNER, 0) && vctrl < window_v(CORNER, 1) && !rail, {name, ": vctrl inside the window"},
+           $sformatf("vctrl %.3f V, window %.3f to %.3f V, rail %b", vctrl, window_v(CORNER, 0), window_v(CORNER, 1),
+                     rail));
 
     // Standby keeps band and trim and stops the phases
     kept = band;
