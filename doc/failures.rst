@@ -1870,3 +1870,17 @@ setup slack of 0.684 ns, a hold slack of 0.133 ns, no router violation and
 2.41 mW (signoff sim run of 2026-12-24, commit 05945b3), against 0.575 ns,
 0.109 ns and 2.38 mW before the modes (clean-clone CI runs of commits
 40dfb52 and 82faccc).
+
+1.145 The behavioural model stuck at unknown values under a reset held from time zero
+---------------------------------------------------------------------------------------
+
+The first build of the behavioural model reset its prescalers and dividers
+with rst_n, and a testbench that held rst_n low from time zero gave the
+asynchronous resets of pll_ctrl and of the model no falling edge. clk never
+left its unknown value, so the register block's reset values never loaded,
+SEARCH_WINDOW read unknown and the sequencer hung in COUNT (Icarus run of
+the model's test on the synthetic parameter file, 2026-12-24). The
+prescalers and the TSPC divider now have no reset, as on silicon, and start
+from zero, so clk runs through reset, and the model's reset starts high and
+follows rst_n from 1 fs on, so a reset held from time zero has its edge.
+The model's test holds rst_n low from time zero before its first case.
