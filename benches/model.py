@@ -16,6 +16,9 @@ PHASES            = 8        # divider start phases of the cold start, lock_time
 JITTER_FIGURES    = ("jitter_ps", "jitter_vco_ps", "jitter_pump_ps", "jitter_filter_ps", "jitter_ref_ps",
                      "jitter_loop_bw_mhz")
 MAX_US            = 40
+MODES             = ("100", "250")
+RELOCK_FIGURES    = ("relock_time_us", "searched")
+STANDBY_US        = 2
 MODEL_CHARGE_POINTS = 3
 
 
@@ -79,6 +82,26 @@ def main():
     log(f"loopsim done in {time.time() - start:.0f} s")
 
     # ========================================================================
+    # Other reference modes and the wake from standby
+    # ========================================================================
+    # Every mode is judged from the one set of block measurements above,
+    # with the pump's measured current ratio of that mode.
+    if coldstart_error is None:
+        for mode in MODES:
+            analysed = model_lib.loopsim("analyse", params, ANALYSE_FIGURES[:3], "--mode", mode)
+            started = model_lib.loopsim("coldstart", params, ("lock_time_us",), "--mode", mode,
+                                        "--max-us", str(MAX_US), "--phases", str(PHASES))
+            for name, value in list(analysed.items()) + list(started.items()):
+                figures[f"{name}_{mode}"] = value
+        for mode in ("125",) + MODES:
+            woken = model_lib.loopsim("relock", params, RELOCK_FIGURES, "--mode", mode,
+                                      "--standby-us", str(STANDBY_US), "--max-us", str(MAX_US))
+            figures[f"relock_us_{mode}"] = woken["relock_time_us"]
+            figures[f"relock_searched_{mode}"] = woken["searched"]
+        figures["relock_us"] = max(figures[f"relock_us_{mode}"] for mode in ("125",) + MODES)
+        log(f"modes done in {time.time() - start:.0f} s")
+
+    # ========================================================================
     # Noise at the locking point and integrated jitter
     # ========================================================================
     if coldstart_error is None:
@@ -99,7 +122,11 @@ def main():
                  "isf_rms", "isf_dc", "q_max_fc", "tank_white_pa2_per_hz", "vco_flicker_corner_khz",
                  "vco_l1mhz_dbc", "pump_transfer_up", "pump_ratio_up", "pump_transfer_down", "pump_ratio_down",
                  "pump_transfer_out_up", "pump_ratio_out_up", "pump_transfer_out_down", "pump_ratio_out_down",
-                 "pump_lead_ps", "pump_lead_charge_fc", "pump_tone_mean_na"):
+                 "pump_lead_ps", "pump_lead_charge_fc", "pump_tone_mean_na") + tuple(
+                 f"{name}_{mode}" for mode in MODES
+                 for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_time_us")) + tuple(
+                 f"relock_{name}_{mode}" for mode in ("125",) + MODES for name in ("us", "searched")) + (
+                 "relock_us",):
         if name in figures:
             print(f"{name} = {figures[name]:.4g}")
     if coldstart_error:
