@@ -70,8 +70,8 @@ Xpfd    vdd 0 en_pfd ref fb up upb dn dnb wide pfd
 Xpump   vdd 0 en_cp preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail charge_pump
 Crail   rail 0 2f   $ synchroniser input in pll_ctrl with its wire
 Xfilter vctrl vtune 0 loop_filter
-Xfbc    vdd 0 fb fbc clk_div2
-Xclk    vdd 0 ref clk clk_div2
+Xfbc    vdd 0 fb fbc 0 clk_pre
+Xclk    vdd 0 ref clk 0 clk_pre
 
 * wiring, as in pll
 Cw_fb    fb    0 12f

@@ -514,8 +514,8 @@ Xcp{tag}     vdd 0 en_cp{tag} preset{tag} {trims} up{tag} upb{tag} dn{tag} dnb{t
 Crail{tag}   rail{tag}   0            2f
 Vm{tag}      pump{tag}   vctrl{tag}   0
 Xlf{tag}     vctrl{tag}  vtune{tag}   0 loop_filter
-Xclk{tag}    vdd 0 ref{tag} clk{tag} clk_div2
-Xfbc{tag}    vdd 0 fb{tag} fbc{tag} clk_div2
+Xclk{tag}    vdd 0 ref{tag} clk{tag} 0 clk_pre
+Xfbc{tag}    vdd 0 fb{tag} fbc{tag} 0 clk_pre
 Xwl{tag}     wide{tag} 0 0 vdd_tb vdd_tb wide_l{tag} sky130_fd_sc_hd__inv_1
 Cw_ref{tag}  ref{tag}    0 15f
 Cw_fb{tag}   fb{tag}     0 12f

@@ -72,8 +72,8 @@ Crail    rail     0        2f   $ synchroniser input in pll_ctrl with its wire
 Vm       pump     vctrl    0
 Xlf      vctrl    vtune    0 loop_filter
 XC3      vtune    0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-Xclk     vdd 0 ref clk clk_div2
-Xfbc     vdd 0 fb fbc clk_div2
+Xclk     vdd 0 ref clk 0 clk_pre
+Xfbc     vdd 0 fb fbc 0 clk_pre
 Xwl      wide 0 0 vdd_tb vdd_tb wide_l sky130_fd_sc_hd__inv_1
 Cw_ref   ref      0        15f
 Cw_fb    fb       0        12f

@@ -7,7 +7,7 @@
 
 .subckt pll vdd vss ref en_bias en_vco en_pfd en_cp preset precharge
 + band0 band1 band2 band3 trim0 trim1 trim2 trim3
-+ ph0 ph1 ph2 ph3 fb fbc clk wide rail vctrl
++ ph0 ph1 ph2 ph3 fb fbc clk wide rail vctrl en_div m100 m250
 
 * ============================================================================
 * Bias
@@ -34,9 +34,9 @@ Xcoil    outp outn vdd vss coil
 Xquad    vdd vss ib_dq outp outn ip in qp qn div_quad
 Xcml2    vdd vss ib_d2 ip in div1g div_cml2
 Xdummy   vdd vss ib_d2 qp qn dummy_out div_cml2
-Xtspc    vdd vss div1g fb div_tspc
-Xfbc     vdd vss fb fbc clk_div2
-Xclk     vdd vss ref clk clk_div2
+Xtspc    vdd vss div1g fb m100 m250 div_tspc
+Xfbc     vdd vss fb fbc m250 clk_pre
+Xclk     vdd vss ref clk m250 clk_pre
 
 * ============================================================================
 * Phase buffers (I, Q, Ibar, Qbar)
@@ -56,7 +56,7 @@ Cw_in     in     vss  20f
 Cw_qp     qp     vss  20f
 Cw_qn     qn     vss  20f
 Cw_div1g  div1g  vss   6f   $ 30 um met2
-Cw_fb     fb     vss  12f   $ 60 um met2 to pfd and clk_div2
+Cw_fb     fb     vss  12f   $ 60 um met2 to pfd and clk_pre
 Cw_ref    ref    vss  15f   $ 80 um met3 from the pin
 Cw_up     up     vss   4f   $ 20 um met1 per pump line
 Cw_upb    upb    vss   4f

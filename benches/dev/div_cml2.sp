@@ -42,7 +42,7 @@ Rckn    srcn   clkn   500
 Vmeas   vdd    vdd_dut 0
 XDUT    vdd_dut vss   ib_d2  clkp   clkn   out    div_cml2
 
-XLOAD   vdd    vss    out    fb     div_tspc
+XLOAD   vdd    vss    out    fb     vss    vss    div_tspc
 
 * ============================================================================
 * Measurement

@@ -1,13 +1,13 @@
 * ----------------------------------------------------------------------------
 * div_tspc.sp  --  div_tspc ratio, delay, edges and current
 * ----------------------------------------------------------------------------
-* Runs at the typical corner as written. Replace the header include with
-* header_slow.spice or header_fast.spice for the other corners.
+* Runs at the typical corner and divides by 8 as written. Replace the header
+* include with header_slow.spice or header_fast.spice for the other corners.
 
 .include ../../build/dev/header_typical.spice
 .include ../../build/dev/stdcells.spice
 .include ../../cells/div_tspc.spice
-.include ../../cells/clk_div2.spice
+.include ../../cells/clk_pre.spice
 .include ../../cells/pfd.spice
 .options method=trap
 
@@ -19,6 +19,8 @@
 * ============================================================================
 Vdut      vdd_dut  0  {vdd}
 Vaux      vdd_aux  0  {vdd}
+Vm100     m100     0  0
+Vm250     m250     0  0
 
 * ============================================================================
 * Clock sources
@@ -36,11 +38,11 @@ Rref      ref_src  ref      50
 * ============================================================================
 * Device under test and loads
 * ============================================================================
-Xdut      vdd_dut  0  in  fb  div_tspc
+Xdut      vdd_dut  0  in  fb  m100  m250  div_tspc
 
 Xpfd      vdd_aux  0  vdd_aux  ref  fb  up  upb  dn  dnb  wide  pfd
-Xfbc      vdd_aux  0  fb  fbc  clk_div2
-Cw_fb     fb       0        12f     $ 60 um met2 to pfd and clk_div2, as at the top level
+Xfbc      vdd_aux  0  fb  fbc  m250  clk_pre
+Cw_fb     fb       0        12f     $ 60 um met2 to pfd and clk_pre, as at the top level
 Cfbc      fbc      0        10f     $ logic input
 
 .control
@@ -66,15 +68,15 @@ foreach fghz 0.9 1.0 1.1 1.2
   meas tran tr90 when v(fb)=$&vhi rise=1 from=$&tpre
   meas tran tf90 when v(fb)=$&vhi fall=1 from=$&t4
   meas tran tf10 when v(fb)=$&vlo fall=1 from=$&t4
-  meas tran tq3  when v(xdut.q3)=$&vh rise=2
-  meas tran tinq when v(in)=$&vh  rise=last to=$&tq3
+  meas tran tan  when v(xdut.an)=$&vh rise=2
+  meas tran tinq when v(in)=$&vh  rise=last to=$&tan
   meas tran idut avg i(Vdut) from=$&t3 to=$&t5
   let ipos = i(Vsense)*(i(Vsense) gt 0)
   meas tran qin integ ipos from=$&t3 to=$&t5
   let ratio = (t5-t3)/(2*period)
   let duty  = (tf3-t3)/(t4-t3)
   let delay = t4-tin
-  let ripple = tq3-tinq
+  let ripple = tan-tinq
   let trise = tr90-tr10
   let tfall = tf10-tf90
   let cin   = qin/(16*@Vdut[dc])

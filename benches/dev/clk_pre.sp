@@ -1,11 +1,11 @@
 * ----------------------------------------------------------------------------
-* clk_div2.sp  --  clk_div2 ratio, delay, edges and current
+* clk_pre.sp  --  clk_pre ratio, delay, edges and current
 * ----------------------------------------------------------------------------
-* Runs at the typical corner as written. Replace the header include with
-* header_slow.spice or header_fast.spice for the other corners.
+* Runs at the typical corner and divides by 2 as written. Replace the header
+* include with header_slow.spice or header_fast.spice for the other corners.
 
 .include ../../build/dev/header_typical.spice
-.include ../../cells/clk_div2.spice
+.include ../../cells/clk_pre.spice
 .options method=trap
 
 .param fin   = 125e6
@@ -15,11 +15,12 @@
 * Supplies
 * ============================================================================
 Vdut      vdd_dut  0  {vdd}
+Vm250     m250     0  0
 
 * ============================================================================
 * Clock source
 * ============================================================================
-* The reference pin drives clk_div2 through 50 ohm, the worse of its two
+* The reference pin drives clk_pre through 50 ohm, the worse of its two
 * uses (fb edges are about 60 ps).
 Vclk      src      0        pulse(0 {vdd} 0.2n {tedge} {tedge} {0.5/fin-tedge} {1/fin})
 Rsrc      src      in_src   50
@@ -29,7 +30,7 @@ Vsense    in_src   in       0
 * Device under test and load
 * ============================================================================
 * The logic input is not drawn yet, so an estimate stands in for it.
-Xdut      vdd_dut  0  in  out  clk_div2
+Xdut      vdd_dut  0  in  out  m250  clk_pre
 Clogic    out      0        10f     $ logic clock input
 Cw_out    out      0        5f      $ 30 um met1 to the logic
 
