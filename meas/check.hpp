@@ -35,3 +35,4 @@ void cli_tests();
 void phase_tests();
 void spur_tests();
 void loopgain_tests();
+void edgecount_tests();

@@ -5,6 +5,7 @@
 
 #include "bands.hpp"
 #include "crossing.hpp"
+#include "edgecount.hpp"
 #include "loopgain.hpp"
 #include "phases.hpp"
 #include "spur.hpp"
@@ -224,6 +225,30 @@ void count_command(const Options& options, std::ostream& out)
     print_figure(out, "count_ok",   ok ? 1 : 0);
 }
 
+// The window must hold --cycles whole output periods' worth of input edges,
+// so a record cut short fails rather than passing on fewer periods.
+void edgecount_command(const Options& options, std::ostream& out)
+{
+    int    divide = count(options, "divide");
+    int    cycles = count(options, "cycles");
+    double from   = number(options, "from");
+    double to     = number(options, "to");
+    Waveform wave = read_waveform(text(options, "file"), {text(options, "clock"), text(options, "output")});
+    if (wave.time.empty() || from < wave.time.front() || to > wave.time.back())
+        throw std::runtime_error("counting window outside the record");
+
+    std::vector<double> clock  = crossings(wave.time, wave.columns[0], number(options, "clock-level"), Edge::rise);
+    std::vector<double> output = crossings(wave.time, wave.columns[1], number(options, "level"), Edge::rise);
+    EdgeCount edges = count_edges(clock, output, divide, from, to);
+    if (edges.clocks < cycles * divide)
+        throw std::runtime_error(std::to_string(edges.clocks) + " input edges in the window, "
+                                 + std::to_string(cycles * divide) + " needed");
+    print_figure(out, "input_edges",   edges.clocks);
+    print_figure(out, "periods",       edges.periods);
+    print_figure(out, "missing_edges", edges.missing);
+    print_figure(out, "extra_edges",   edges.extra);
+}
+
 // The control is read before the first compared edge and over the last whole
 // reference period. A lagging feedback edge must move it the way that raises
 // the oscillator frequency (--gain is the sign of df/dV), and the offset must
@@ -429,6 +454,8 @@ const std::map<std::string, Command> commands = {
     {"count",    {{"file", "ref", "fb", "level", "clock", "minus", "clock-level", "divide", "from", "to"},
                   count_command}},
     {"correction", {{"file", "ref", "fb", "level", "control", "gain"},        correction_command}},
+    {"edgecount", {{"file", "clock", "clock-level", "output", "level", "divide", "from", "to", "cycles"},
+                   edgecount_command}},
     {"spur",     {{"file", "signal", "fref", "from", "periods", "points", "kvco"}, spur_command}},
     {"bandmap",  {{"file", "vlo", "vhi"},                                     bandmap_command}},
     {"pushing",  {{"file"},                                                   pushing_command}},
@@ -449,7 +476,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
     try {
         auto command = args.empty() ? commands.end() : commands.find(args[0]);
         if (command == commands.end())
-            throw UsageError("usage: swarq-meas edges|freq|phase|count|correction|bandmap|pushing|pickband|phases|delay|spur|loopgain --option value ...");
+            throw UsageError("usage: swarq-meas edges|freq|phase|count|edgecount|correction|bandmap|pushing|pickband|phases|delay|spur|loopgain --option value ...");
         command->second.action(parse_options(args, command->second.options), out);
         return 0;
     } catch (const UsageError& error) {

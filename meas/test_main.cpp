@@ -91,7 +91,7 @@ int main()
 {
     const std::pair<const char*, void (*)()> groups[] = {
         {"wave", wave_tests}, {"crossing", crossing_tests}, {"bands", band_tests}, {"cli", cli_tests}, {"phases", phase_tests}, {"spur", spur_tests},
-        {"loopgain", loopgain_tests}};
+        {"loopgain", loopgain_tests}, {"edgecount", edgecount_tests}};
 
     // A group that throws stops there and counts as one failure
     for (const auto& [name, group] : groups) {
