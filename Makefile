@@ -36,7 +36,7 @@ build/bin/meas-tests: $(MEAS_TESTS) $(MEAS_LIB) $(MEAS_HDRS)
 
 test: build/bin/meas-tests
 	build/bin/meas-tests
-	$(MAKE) --no-print-directory lint tb-reset tb-search model-test spice-test loop-test model-bench-test vco-test startup-test pump-test pfdcp-test bias-test datasheet-test flow-test crossings-test quadrature-test lef-test
+	$(MAKE) --no-print-directory lint tb-reset tb-search model-test spice-test loop-test model-bench-test vco-test startup-test pump-test pfdcp-test bias-test datasheet-test flow-test crossings-test quadrature-test divider-test lef-test
 
 # ---------------------------------------------------------------------------
 # Sizing tables
@@ -126,13 +126,16 @@ model-speed: build/bin/loopsim
 # Shared ngspice runner and plain decks
 # ---------------------------------------------------------------------------
 
-.PHONY: spice-test quadrature-test
+.PHONY: spice-test quadrature-test divider-test
 
 spice-test:
 	$(PYTHON) benches/spice.py
 
 quadrature-test:
 	$(PYTHON) benches/quadrature.py --self-test
+
+divider-test:
+	$(PYTHON) benches/divider.py --self-test
 
 # ---------------------------------------------------------------------------
 # Loop bench fits

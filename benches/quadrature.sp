@@ -43,7 +43,7 @@ Rtank_n  tank_n   outn     251.5
 Xquad    vdd 0 ib_dq outp outn ip in qp qn div_quad
 Xcml2    vdd 0 ib_d2 ip in div1g div_cml2
 Xdummy   vdd 0 ib_d2 qp qn dummy_out div_cml2
-Xtspc    vdd 0 div1g fb div_tspc
+Xtspc    vdd 0 div1g fb 0 0 div_tspc
 Xph0     vdd_pb 0 ib_pb0 ip in ph0 phase_buffer
 Xph1     vdd_pb 0 ib_pb1 qp qn ph1 phase_buffer
 Xph2     vdd_pb 0 ib_pb2 in ip ph2 phase_buffer

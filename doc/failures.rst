@@ -1811,3 +1811,59 @@ these nets in the extraction and the LEF keeps its 15 pins. On a patched
 copy the pumpcharge bench read 240.52 fC of net charge at trim 9 and
 typical against 7 fC (signoff sim run, extraction of the patched layout,
 2026-12-24).
+
+1.141 Divider bench over its time on the whole detector
+-------------------------------------------------------
+
+The first divider bench loaded fb with the whole pfd, ran the reference's
+clk_pre in the same transient and limited the step to 10 ps. At typical it
+simulated about 3.4 ns of circuit time a second, and signoff stopped it after
+10 minutes with only the three -40 C runs written (signoff sim run,
+2026-12-24). fb sees only the gate of pfd's first buffer inverter, so the
+bench now loads fb with pfd's two buffer inverters and a capacitance for what
+follows them, and runs the reference's clk_pre in a deck of its own. In a
+60 ns run at typical the cut detector took 10.3 s of transient time against
+17.7 s, and a 40 ps step limit, without the reference's clk_pre, took 3.5 s.
+The 40 ps limit moved the fb edge by 8 ps against 10 ps (178.0 against
+170.6 ps after div1g).
+
+1.142 div_cml2 stayed balanced without mismatch
+-----------------------------------------------
+
+In the second divider bench at typical, div_cml2 divided at -40 C but at
+125 C its output stayed low for the whole 528 ns run, and the count stopped
+on 9 input edges in the window (signoff sim run, 2026-12-24). Both latches
+sat at their balanced point, which a symmetric circuit with a symmetric clock
+never leaves in a simulation. The .ic that was meant to unbalance the master
+latch was dropped, because ngspice discards .ic when the operating point
+falls back from gmin and source stepping to its transient method. The chain
+now runs with the kit's mismatch and a fixed seed, which unbalances the
+latches as noise and mismatch do on silicon.
+
+1.143 Quadrature at typical moved with the new divider's draws
+--------------------------------------------------------------
+
+With the programmable div_tspc the quadrature bench at typical gave a worst
+pair of 3.098 degrees in sample 9 against 3, where the same sample had given
+2.380 degrees with the divider by 8 (signoff sim run, schematic with div_quad
+extracted, and a hand run of that sample's deck, 2026-12-24). The kit draws
+mismatch in the order of the devices, and div_tspc comes ahead of the phase
+buffers, so its new devices moved every later draw. With div_tspc moved to
+the end of the deck, sample 9 gave 1.516 degrees with either divider, so the
+new divider's load on div_cml2 did not move the spacing. The row stays
+pending with its new figure.
+
+1.144 div_cml2 followed a sine clock at 125 C
+---------------------------------------------
+
+The divider bench first drove div_cml2 with a 2 GHz sine of 0.47 V a side
+behind div_quad's 520 ohm loads. With the latches unbalanced by mismatch,
+div_cml2 at typical and 125 C toggled on every clock edge, its output ran at
+2 GHz, and div_tspc counted 37 missing and 10 extra edges in the mode by 8
+(signoff sim run, 2026-12-24). div_quad's outputs in the quadrature bench at
+typical swing 0.51 V a side with 65 ps edges (20 to 80 %), and a trapezoid of
+that swing and those edges behind the same loads made div_cml2 divide at
+typical and 125 C (hand run of the bench's deck). The bench now uses that
+trapezoid. The sine's failure shows that div_cml2 has little margin on its
+clock at 125 C, and no run of the whole chain from the tank at 125 C is
+recorded.
