@@ -1812,7 +1812,7 @@ copy the pumpcharge bench read 240.52 fC of net charge at trim 9 and
 typical against 7 fC (signoff sim run, extraction of the patched layout,
 2026-12-24).
 
-1.141 Divider bench over its time on the whole detector
+1.146 Divider bench over its time on the whole detector
 -------------------------------------------------------
 
 The first divider bench loaded fb with the whole pfd, ran the reference's
@@ -1827,7 +1827,7 @@ follows them, and runs the reference's clk_pre in a deck of its own. In a
 The 40 ps limit moved the fb edge by 8 ps against 10 ps (178.0 against
 170.6 ps after div1g).
 
-1.142 div_cml2 stayed balanced without mismatch
+1.147 div_cml2 stayed balanced without mismatch
 -----------------------------------------------
 
 In the second divider bench at typical, div_cml2 divided at -40 C but at
@@ -1840,7 +1840,7 @@ falls back from gmin and source stepping to its transient method. The chain
 now runs with the kit's mismatch and a fixed seed, which unbalances the
 latches as noise and mismatch do on silicon.
 
-1.143 Quadrature at typical moved with the new divider's draws
+1.148 Quadrature at typical moved with the new divider's draws
 --------------------------------------------------------------
 
 With the programmable div_tspc the quadrature bench at typical gave a worst
@@ -1853,7 +1853,7 @@ the end of the deck, sample 9 gave 1.516 degrees with either divider, so the
 new divider's load on div_cml2 did not move the spacing. The row stays
 pending with its new figure.
 
-1.144 div_cml2 followed a sine clock at 125 C
+1.149 div_cml2 followed a sine clock at 125 C
 ---------------------------------------------
 
 The divider bench first drove div_cml2 with a 2 GHz sine of 0.47 V a side
