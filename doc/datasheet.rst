@@ -52,8 +52,8 @@ The following diagram shows the blocks and the signals between them.
     ┌────┴─────┐ 1G ┌──────────┐ I 2G ┌──────────┐◄═══════════════════════════════════╝
     │ div_tspc │◄───┤ div_cml2 │◄─────┤ div_quad │── I,Q 2G ──► phase_buffer x4 ──► 4 lanes each
     └────┬─────┘    └──────────┘      └──────────┘   (Q carries a dummy div_cml2 input)
-         │ fb ──► clk_div2 ──► fbc 62.5M ─┐
-    ref ─┴──────► clk_div2 ──► clk 62.5M ─┴──► pll_ctrl (sequencer, band search, trim, lock detect, registers)
+         │ fb ──► clk_pre ───► fbc 62.5M ─┐
+    ref ─┴──────► clk_pre ───► clk 62.5M ─┴──► pll_ctrl (sequencer, band search, trim, lock detect, registers)
                                                bias ──► every block (currents, vb_var)
 
 The coil is a pi model of 2.0 nH differential with a Q of 10 at 4 GHz and

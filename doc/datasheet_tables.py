@@ -128,7 +128,7 @@ JITTER_BUDGET = [
 
 POWER_BUDGET = [
     ("vco core", "4.5"),
-    ("div_quad, div_cml2 and its dummy, div_tspc, clk_div2", "6.2"),
+    ("div_quad, div_cml2 and its dummy, div_tspc, clk_pre", "6.2"),
     ("phase_buffer x4 with lane loads", "9.0"),
     ("pfd, charge_pump, bias", "3.2"),
 ]
