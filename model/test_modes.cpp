@@ -206,15 +206,15 @@ void mode_coldstarts()
     }
 }
 
-// The wake takes PRESET, SETTLE, a 2.56 us window and the lock window of
-// 64 clk cycles at least, 4.0 us, and no search
+// The wake takes PRESET, SETTLE and a 2.56 us window at least, 3.0 us, with
+// the lock window run during the count, and no search
 void standby_and_wake()
 {
     Params base = with_ratio();
     Relock kept = run_relock(base, 5e-6, 40e-6);
     check::that(kept.first.locked && kept.slept, "cold start and standby");
     check::that(kept.locked && !kept.searched && kept.band == kept.kept_band, "wake keeps its band");
-    check::that(kept.relock_time > 4.0e-6 && kept.relock_time < 8e-6, "wake relocks within 4 to 8 us");
+    check::that(kept.relock_time > 3.0e-6 && kept.relock_time < 5e-6, "wake relocks within 3 to 5 us");
     check::that(kept.relock_time < 0.5 * kept.first.lock_time, "wake relocks in under half the cold start");
 
     // The whole map 3 % slower while asleep: the kept band misses by far

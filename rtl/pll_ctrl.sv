@@ -255,13 +255,14 @@ module pll_ctrl (
 
   logic clean;
   logic slip;
+  logic wake_loop;
 
   lock_detect u_lock (
     .clk         (clk),
     .rst_n       (reset_n),
     .wide        (wide),
     .rail        (rail),
-    .active      (state == ST_ACQUIRE || state == ST_LOCKED),
+    .active      (state == ST_ACQUIRE || state == ST_LOCKED || wake_loop),
     .locked      (state == ST_LOCKED),
     .lock_window (lock_window),
     .clean       (clean),
@@ -358,6 +359,7 @@ module pll_ctrl (
   logic        window_done;
   logic        count_far;
   logic        waking;
+  logic        railed_at_end;
   logic        kept;
   logic        may_sleep;
 
@@ -374,6 +376,12 @@ module pll_ctrl (
   assign may_sleep = state == ST_PRESET || state == ST_SETTLE || state == ST_DECIDE ||
                      state == ST_ACQUIRE || state == ST_LOCKED;
 
+  // A wake closes the loop from SETTLE on, so that lock detection runs
+  // during the kept band's one count. LOCKED is still reached only through
+  // the count's verdict in DECIDE.
+  assign wake_loop = waking && (state == ST_SETTLE || state == ST_COUNT ||
+                                state == ST_HANDSHAKE || state == ST_DECIDE);
+
   assign acquire_cycles = {acquire_window - 8'd1, 4'hF};
   assign lasting        = lock_age == 12'd0;
 
@@ -389,6 +397,7 @@ module pll_ctrl (
     if (!reset_n) begin
       mode_q        <= MODE_125;
       waking        <= 1'b0;
+      railed_at_end <= 1'b0;
       kept          <= 1'b0;
       state         <= ST_BIAS;
       timer         <= BIAS_CYCLES - 12'd1;
@@ -499,9 +508,10 @@ module pll_ctrl (
 
         ST_COUNT: begin
           if (window_done) begin
-            state     <= ST_HANDSHAKE;
-            timer     <= HANDSHAKE_CYCLES - 12'd1;
-            window_en <= 1'b0;
+            state         <= ST_HANDSHAKE;
+            timer         <= HANDSHAKE_CYCLES - 12'd1;
+            window_en     <= 1'b0;
+            railed_at_end <= rail_sync;
           end else begin
             timer <= window_next;
           end
@@ -525,18 +535,19 @@ module pll_ctrl (
         // Search step, neighbour window and verdict
         // Band 15 above the target has no slower neighbour, so it is judged
         // on its own count without a fifth window.
-        // A wake keeps its band when the one count lies inside the margin,
-        // and searches from band 8 when it does not.
+        // A wake keeps its band when the one count lies inside the margin
+        // and vctrl was inside the window at the count's end. Otherwise it
+        // searches from band 8, through PRESET because the closed loop may
+        // have left vctrl at a rail.
         ST_DECIDE: begin
           if (waking) begin
             waking <= 1'b0;
-            if (!count_far) begin
+            if (!count_far && !railed_at_end) begin
               state <= ST_ACQUIRE;
               timer <= acquire_cycles;
             end else begin
-              state  <= ST_SETTLE;
-              timer  <= settle_load;
-              step   <= 3'd0;
+              state  <= ST_PRESET;
+              timer  <= osc_start_load;
               band_q <= BAND_START;
             end
           end else if (step < 3'd3 || (step == 3'd3 && !(fast && band_q == 4'd15))) begin
@@ -668,10 +679,10 @@ module pll_ctrl (
     end else begin
       en_bias   <= state != ST_OFF;
       en_vco    <= state != ST_OFF && state != ST_BIAS && state != ST_STANDBY;
-      en_pfd    <= state == ST_ACQUIRE || state == ST_LOCKED;
-      en_cp     <= state == ST_ACQUIRE || state == ST_LOCKED;
+      en_pfd    <= state == ST_ACQUIRE || state == ST_LOCKED || wake_loop;
+      en_cp     <= state == ST_ACQUIRE || state == ST_LOCKED || wake_loop;
       preset    <= state != ST_OFF && state != ST_BIAS && state != ST_STANDBY &&
-                   state != ST_ACQUIRE && state != ST_LOCKED;
+                   state != ST_ACQUIRE && state != ST_LOCKED && !wake_loop;
       precharge <= state == ST_PRESET;
       locked    <= state == ST_LOCKED;
       en_div    <= state != ST_OFF && state != ST_STANDBY;
