@@ -911,14 +911,19 @@ std::string relock_detail(const Relock& run)
 }
 
 // Wake on the map it slept on: the kept band's one count lies inside the
-// margin, so there is no search and the relock takes well under half a cold start
+// margin, so there is no search and the relock takes well under half a cold
+// start. The loop locks during the count, but locked must wait for its verdict,
+// which comes after PRESET, SETTLE and the 2.56 us window, 3.0 us in every mode.
+const double wake_verdict = 3.0e-6;
+
 Outcome wake_same(RefMode mode)
 {
     Relock run = run_relock(in_case_mode(typical(), mode), standby_time, run_limit);
     if (!run.first.locked)
         return {false, "no first lock"};
     bool passed = run.slept && run.locked && !run.searched && run.band == run.kept_band
-               && run.worst <= lock_error_limit && run.relock_time < 0.5 * run.first.lock_time;
+               && run.worst <= lock_error_limit && run.relock_time < 0.5 * run.first.lock_time
+               && run.relock_time > wake_verdict;
     return {passed, relock_detail(run)};
 }
 
@@ -939,6 +944,34 @@ Outcome wake_moved(const std::string& searched, const std::string& asleep, doubl
     if (scale != 1.0)
         relocked = relocked && run.searched && run.band != run.kept_band;
     return {relocked, relock_detail(run)};
+}
+
+// The kept band reaches 4.0 GHz only 2 MHz past the window's edge on the
+// tuning it wakes on, carried on past the window. The loop is closed during
+// the wake's count and pulls the count toward the target, so only the rail
+// flag at the count's end tells the band is wrong. The wake must search at
+// once, well within the acquisition time-out of 32.8 us.
+Outcome wake_beyond(bool top)
+{
+    Params start = tuning_beyond(typical());
+    Params end = typical();
+    Relock probe = run_relock(start, standby_time, run_limit);
+    if (!probe.first.locked)
+        return {false, "no first lock"};
+    int band = probe.kept_band;
+    Oscillator oscillator(end);
+    double target_hz = end.n_div * end.f_ref;
+    double edge = top ? oscillator.high(band) : oscillator.low(band);
+    double scale = (top ? target_hz - 2e6 : target_hz + 2e6) / oscillator.frequency(band, edge);
+    for (auto& table : end.tuning)
+        for (auto& point : table)
+            point.freq *= scale;
+    end = tuning_beyond(end);
+
+    Relock run = run_relock(start, standby_time, 2 * run_limit, &end);
+    std::string detail = format("tuning scaled by %.4f, ", scale) + relock_detail(run);
+    return {run.slept && run.locked && run.searched && run.band != run.kept_band && run.relock_time < 25e-6,
+            detail};
 }
 
 // Standby written while the first count window is open waits for its end,
@@ -1187,6 +1220,10 @@ int main()
         {"searched at 125 C, wakes on the -40 C tuning: relocks or searches", [] { return wake_moved("hot", "cold"); }},
         {"searched at -40 C, wakes on the 125 C tuning lowered by 3 %: searches and locks on another band",
          [] { return wake_moved("cold", "hot", 0.97); }},
+        {"wake on a tuning where the kept band reaches 4.0 GHz 2 MHz past the window's top: searches at once",
+         [] { return wake_beyond(true); }},
+        {"wake on a tuning where the kept band reaches 4.0 GHz 2 MHz past the window's bottom: searches at once",
+         [] { return wake_beyond(false); }},
         {"standby written in a count window waits for its end; the wake searches and locks", standby_in_search},
         {"mode change from 125 to 100 MHz while locked goes through OFF and locks in the new mode",
          [] { return mode_change_locked(RefMode::mhz100); }},
