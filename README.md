@@ -84,14 +84,14 @@ The STATE register reads the following values.
 | 1 | BIAS (96 cycles, 77 in the 100 MHz mode, 1.54 us, for vb_var at ss and -40 C) | 7 | ACQUIRE (pump on, ACQUIRE_WINDOW time-out) |
 | 2 | PRESET (band 8, or the kept band on a wake, vctrl preset, precharge, 20 cycles, 16 in the 100 MHz mode) | 8 | LOCKED (lasting after ACQUIRE_WINDOW) |
 | 3 | SETTLE (8 cycles, 7 in the 100 MHz mode) | 9 | FAIL (held until restart, standby included) |
-| 4 | COUNT (SEARCH_WINDOW cycles, 4/5 of them in the 100 MHz mode) | 10 | STANDBY (en_bias alone high, band and trim kept) |
+| 4 | COUNT (SEARCH_WINDOW cycles, 4/5 of them in the 100 MHz mode, loop closed on a wake) | 10 | STANDBY (en_bias alone high, band and trim kept) |
 | 5 | HANDSHAKE (16-cycle time-out) | | |
 
 The phase flag wide and the rail flag of the charge pump, whose two comparators flag vctrl below 0.45 V or above vdd - 0.45 V, each enter clk through a two-flop synchroniser, and every second reference cycle's wide flag is seen. A clk sample is flagged when either is high. Lock is declared after LOCK_WINDOW clk cycles without a flagged sample, so a loop held at a rail never locks, however slowly its phase slips between samples. Loss of lock is 4 flagged samples in 16 cycles, so a locked loop whose vctrl leaves the window loses lock within about 8 clk cycles. A rail sample is counted as a wide sample and not as a loss of lock at once, because vctrl carries every pump pulse on C2 and a lock near the edge of the window can show a single rail sample. A loss of lock restarts the sequence from PRESET when auto_relock is set.
 
 An attempt succeeds once its lock has lasted ACQUIRE_WINDOW, which clears the second-attempt flag. It fails when the loop has not locked within ACQUIRE_WINDOW of entering ACQUIRE, and that time-out runs on through any shorter lock. Without auto_relock a loss of such a lock returns to ACQUIRE with the time that is left, and with auto_relock the search that follows it is the next attempt. The first failed attempt searches once more from PRESET, and the second raises fail with code 3. A loss after a lasting lock returns to ACQUIRE with a fresh time-out (or to PRESET with auto_relock), so it gets two attempts again. The reset value of 128 gives 2,048 clk cycles (32.8 us), well above the 20 us cold-start lock time, while the logic cases lock about 2 us after the pump is enabled. With a pump that never acts, or with vctrl held at a rail, fail rises 94.6 us after reset, after one search, two time-outs and a second search, with the pump on for 65.5 us of it (logic cases on the typical band map, model, 2026-12-23).
 
-PRESET holds vctrl at vdd/2 and raises precharge, which precharges the varactor taps vt2 and vt3 of the oscillator, for its 20 clk cycles (320 ns) on every path into a search or a manual lock: cold start, restart, the second attempt, manual codes and auto_relock. precharge is registered like the enable pins, and at a cold start it rises on the clk edge that raises en_vco.
+PRESET holds vctrl at vdd/2 and raises precharge, which precharges the varactor taps vt2 and vt3 of the oscillator, for its 20 clk cycles (320 ns) on every path into a search or a manual lock: cold start, restart, the second attempt, manual codes, auto_relock and the wake. precharge is registered like the enable pins, and at a cold start it rises on the clk edge that raises en_vco.
 
 A restart, and start raised after being low, hold the sequencer in OFF with en_bias low for 32 clk cycles (0.51 us) before BIAS, so that a bias that came up in its zero-current state is started again from its parked state. The bias bench parks every gate of the bias within 10 % of its rail at most 57 ns after en falls (park_time_ns, 40 mismatch samples at -40 and 125 C at every corner, schematic, signoff sim runs of bias on 2026-12-23; vb_var at ss and 125 C is the slowest), so the bias starts again from its parked state well before the 0.51 us end. Reset goes straight to BIAS, because en_bias is low for the whole reset.
 
@@ -105,7 +105,7 @@ The reference modes share the oscillator and the four phases. The mode pins m100
 
 Because clk and fbc are prescaled alike, a count window of clk cycles holds the same half-counts at 4.0 GHz in every mode, and TARGET and TYPICAL_COUNT serve all three. In the 100 MHz mode the logic counts over 4/5 of SEARCH_WINDOW (128 cycles, 2.56 us at the reset value) and scales the count by 5/4 before it is compared or read, so a half-count stands for 15.6 MHz there against 12.5 MHz in the other modes; its fixed-time states take the cycle counts of the table above, so the cold start keeps the times of the 125 MHz mode. The mode register is applied in OFF and BIAS only, with the oscillator off, so no divider sees a short cycle. A write in BIAS is applied at once and times BIAS again from the write, and a write in any later state takes the sequencer through OFF to a cold start in the new mode. Software should write the mode before it switches the reference, because the prescaler divides by 2 until m250 rises, and a 250 MHz reference then clocks pll_ctrl at 125 MHz.
 
-Standby turns off the oscillator, the dividers and phase buffers (en_div), the detector and the pump, and keeps the bias, band and trim. It is taken in PRESET, SETTLE, DECIDE, ACQUIRE and LOCKED, so a count window in progress ends first, and it is ignored in FAIL. When standby was taken after the search had chosen a band (in ACQUIRE or LOCKED), clearing it runs PRESET and SETTLE on the kept band and counts it once, and the loop acquires with the kept trim if that count lies within 4 half-counts of TARGET, the margin of the search's own verdict. A count outside that margin starts the normal search from band 8. A standby taken before that wakes into the normal search. With the reset values the wake relocks 5.25 to 5.26 us after the write that clears standby on the typical band map in the three modes, against 17.7 to 18.7 us for the cold start, and 5.62 us when the oscillator wakes on the 125 C tuning after a search on the -40 C tuning (logic cases, model, signoff sim run of the logic bench, 2026-12-24). The cold start over 8 divider phases locks within 17.10 to 17.97 us in the 250 MHz mode and 17.80 to 19.06 us in the 100 MHz mode at the typical, slow and fast band maps (same run).
+Standby turns off the oscillator, the dividers and phase buffers (en_div), the detector and the pump, and keeps the bias, band and trim. It is taken in PRESET, SETTLE, DECIDE, ACQUIRE and LOCKED, so a count window in progress ends first, and it is ignored in FAIL. When standby was taken after the search had chosen a band (in ACQUIRE or LOCKED), clearing it runs PRESET on the kept band with the kept trim and then closes the loop: the detector and pump are enabled and preset is released from SETTLE on, while the kept band is counted once. Lock detection runs through that count, but LOCKED is entered only through ACQUIRE after the count's verdict in DECIDE. The band is kept if the count lies within 4 half-counts of TARGET, the margin of the search's own verdict, and the rail flag was low at the window's last clk cycle. Otherwise the wake starts the normal search from band 8 through PRESET, because the loop may have left vctrl at a rail. The rail test is needed because the closed loop pulls the count toward TARGET, so a band that reaches 4.0 GHz only outside the window would pass on its count and then wait out the acquisition time-out. A standby taken before a band was chosen wakes into the normal search. With the reset values the wake relocks 3.15 to 3.20 us after the write that clears standby on the typical band map in the three modes, against 17.7 to 18.7 us for the cold start, and 3.15 us when the oscillator wakes on the 125 C tuning after a search on the -40 C tuning. A kept band that reaches 4.0 GHz only 2 MHz past either edge of the window searches at once and relocks on a neighbour 19.5 to 19.6 us after the wake (logic cases, model, signoff sim run of the logic bench, 2026-12-25). The cold start over 8 divider phases locks within 17.10 to 17.97 us in the 250 MHz mode and 17.80 to 19.06 us in the 100 MHz mode at the typical, slow and fast band maps (same run).
 
 ## 4 Building and testing
 
