@@ -1870,3 +1870,46 @@ setup slack of 0.684 ns, a hold slack of 0.133 ns, no router violation and
 2.41 mW (signoff sim run of 2026-12-24, commit 05945b3), against 0.575 ns,
 0.109 ns and 2.38 mW before the modes (clean-clone CI runs of commits
 40dfb52 and 82faccc).
+
+1.145 Relock after standby with the loop closed during the count
+-----------------------------------------------------------------
+
+The wake of section 1.143 held vctrl at vdd/2 through its count and began
+the lock window only after the verdict, so the wake took 5.25 to 5.26 us
+against 5 us. The wake now closes the loop from SETTLE on: the detector and
+pump run and preset is released while the kept band is counted once, so
+the lock window runs during the count. LOCKED is still entered only through
+ACQUIRE after the verdict in DECIDE, and the count keeps its full window and
+its margin of 4 half-counts. The wake then relocked 3.15 to 3.20 us after
+the write that clears standby in the three modes, and 3.15 us on another
+temperature's tuning (signoff sim run of the logic bench, model,
+2026-12-25).
+
+The closed loop pulls the frequency during the window. When the band is
+right the pull is toward 4.0 GHz, so the count lands nearer TARGET than it
+would at vdd/2. When the band cannot reach 4.0 GHz at any vctrl the loop
+rails and the count misses as before. The hazard is a band that reaches
+4.0 GHz only past the window's edge, because the loop follows it out of the
+window and pulls the count onto TARGET. The count alone then keeps the band,
+the rail flag keeps lock off and the relock waits out the acquisition
+time-out. With the kept band reaching 4.0 GHz 2 MHz past either edge of the
+window, and the verdict on the count alone, the wake relocked on a
+neighbour 52.26 to 52.40 us after the wake (logic cases on a scratch copy
+with that verdict, model, 2026-12-25). The wake's verdict therefore also
+needs the rail flag low at the window's last clk cycle. The same cases then
+searched at once and relocked 19.49 to 19.63 us after the wake (same run as
+above), and the fault logic_wake_rail_ignored plants the verdict on the
+count alone.
+
+A band whose vctrl settles inside the window but shows a single rail sample
+on that cycle is searched again, which costs a search. A count outside its
+margin, or a rail at the window's end, now starts the search through PRESET
+instead of SETTLE, because the loop may have left vctrl at a rail. A kept
+band more than 4 half-counts from TARGET at vdd/2 that still reaches
+4.0 GHz inside the window can now be kept, because the count sees the
+loop's frequency rather than the frequency at vdd/2. The COUNT register
+after a wake reads that closed-loop count.
+
+With this wake the flow bench gave a setup slack of 0.894 ns, a hold slack
+of 0.128 ns, no router violation and 2.44 mW (signoff sim run of
+2026-12-25, commit f3556e7).
