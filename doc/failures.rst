@@ -1871,7 +1871,7 @@ setup slack of 0.684 ns, a hold slack of 0.133 ns, no router violation and
 0.109 ns and 2.38 mW before the modes (clean-clone CI runs of commits
 40dfb52 and 82faccc).
 
-1.145 Relock after standby with the loop closed during the count
+1.150 Relock after standby with the loop closed during the count
 -----------------------------------------------------------------
 
 The wake of section 1.143 held vctrl at vdd/2 through its count and began
