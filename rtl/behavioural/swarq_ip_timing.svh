@@ -175,15 +175,15 @@ endfunction
 // Wake (the write that clears standby) to locked
 function automatic real relock_us(input int corner, input int mode);
   case (corner * 3 + mode)
-    0:       return    5.264;   // typical 125 MHz
-    1:       return    4.940;   // typical 100 MHz
-    2:       return    4.304;   // typical 250 MHz
-    3:       return    4.352;   // slow 125 MHz
-    4:       return    6.080;   // slow 100 MHz
-    5:       return    4.336;   // slow 250 MHz
-    6:       return    5.008;   // fast 125 MHz
-    7:       return    5.320;   // fast 100 MHz
-    8:       return    5.008;   // fast 250 MHz
+    0:       return    3.152;   // typical 125 MHz
+    1:       return    3.600;   // typical 100 MHz
+    2:       return    3.152;   // typical 250 MHz
+    3:       return    3.152;   // slow 125 MHz
+    4:       return    3.560;   // slow 100 MHz
+    5:       return    3.152;   // slow 250 MHz
+    6:       return    3.152;   // fast 125 MHz
+    7:       return    3.400;   // fast 100 MHz
+    8:       return    3.152;   // fast 250 MHz
     default: return   -1.000;
   endcase
 endfunction
