@@ -1867,3 +1867,16 @@ typical and 125 C (hand run of the bench's deck). The bench now uses that
 trapezoid. The sine's failure shows that div_cml2 has little margin on its
 clock at 125 C, and no run of the whole chain from the tank at 125 C is
 recorded.
+
+1.145 div_cml2 stops at fast and 125 C in the divider bench
+-----------------------------------------------------------
+
+At fast (ff, 1.89 V) and 125 C the divider bench's div_cml2 divided for about
+4 ns after the operating point and then stopped with its output low in every
+mode, so div_tspc saw no input edge and the bench gave no value of
+divider_edges or prescaler_edges at fast (signoff sim run, 2026-12-24). The
+same corner at -40 C counted no missing or extra edge in any mode, and so did
+typical and slow at every temperature. div_tspc itself divides at ss, 1.71 V
+and 125 C and at ff, 1.89 V and -40 C. The cause inside div_cml2 is not
+found yet. A hand run at that point spent more than 10 minutes in its
+transient operating point and was stopped. Both rows stand in pending.
