@@ -1868,7 +1868,7 @@ trapezoid. The sine's failure shows that div_cml2 has little margin on its
 clock at 125 C, and no run of the whole chain from the tank at 125 C is
 recorded.
 
-1.145 div_cml2 stops at fast and 125 C in the divider bench
+1.151 div_cml2 stops at fast and 125 C in the divider bench
 -----------------------------------------------------------
 
 At fast (ff, 1.89 V) and 125 C the divider bench's div_cml2 divided for about
