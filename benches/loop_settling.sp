@@ -65,7 +65,7 @@ Xbuf_trim3   set_trim3   0 0 vdd vdd trim3   sky130_fd_sc_hd__buf_2
 * ============================================================================
 * Transistor blocks, wired as in pll
 * ============================================================================
-Xbias   vdd 0 en_bias ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var bias
+Xbias   vdd 0 en_bias ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en_bias 0 0 bias
 Xpfd    vdd 0 en_pfd ref fb up upb dn dnb wide pfd
 Xpump   vdd 0 en_cp preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail charge_pump
 Crail   rail 0 2f   $ synchroniser input in pll_ctrl with its wire

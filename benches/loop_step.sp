@@ -74,7 +74,7 @@ Xbuf_trim3   set_trim3   0 0 vdd vdd trim3   sky130_fd_sc_hd__buf_2
 * The IP
 * ============================================================================
 Xpll vdd 0 ref en_bias en_vco en_pfd en_cp preset precharge band0 band1 band2 band3 trim0 trim1 trim2 trim3
-+ ph0 ph1 ph2 ph3 fb fbc clk wide rail vctrl pll
++ ph0 ph1 ph2 ph3 fb fbc clk wide rail vctrl vdd 0 0 pll
 Crail rail 0 2f   $ synchroniser input in pll_ctrl with its wire
 
 * ============================================================================

@@ -496,10 +496,7 @@ def code_sources(vdd, trim):
 
 def copy_text(tag, vdd, vctrl, offsets, network):
     """Detector, pump, filter and bias of one window point, loaded as in pll."""
-    bias = pump_lib.bias_block(tag)
-    if bias.count(f"Xbias{tag} vdd 0 en ") != 1:
-        raise BenchError("the bias block's enable is not where it was")
-    bias = bias.replace(f"Xbias{tag} vdd 0 en ", f"Xbias{tag} vdd 0 en_bias{tag} ")
+    bias = pump_lib.bias_block(tag, enable=f"en_bias{tag}")
     codes = "".join(f"Xb_{net}{tag} {source} 0 0 vdd_tb vdd_tb {net}{tag} sky130_fd_sc_hd__buf_2\n"
                     for net, source in CODE_NETS)
     trims = " ".join(f"trim{bit}{tag}" for bit in range(4))

@@ -99,10 +99,12 @@ def codes(vdd, trim):
     return text + "\n"
 
 
-def bias_block(tag):
-    """The bias cell with its other outputs loaded like their consumers."""
-    return (f"Xbias{tag} vdd 0 en ib_vco{tag} ib_dq{tag} ib_d2{tag} ib_pb0{tag} ib_pb1{tag} "
-            f"ib_pb2{tag} ib_pb3{tag} ib_cp{tag} vb_var{tag} bias\n"
+def bias_block(tag, enable="en", m100="0", m250="0"):
+    """The bias cell with its other outputs loaded like their consumers.
+
+    enable drives en and en_div, and m100 and m250 are the mode nets."""
+    return (f"Xbias{tag} vdd 0 {enable} ib_vco{tag} ib_dq{tag} ib_d2{tag} ib_pb0{tag} ib_pb1{tag} "
+            f"ib_pb2{tag} ib_pb3{tag} ib_cp{tag} vb_var{tag} {enable} {m100} {m250} bias\n"
             f"XLv{tag} ib_vco{tag} ib_vco{tag} 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58\n"
             f"XLq{tag} ib_dq{tag} ib_dq{tag} 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58\n"
             f"XLd{tag} ib_d2{tag} ib_d2{tag} 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58\n"

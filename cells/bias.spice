@@ -3,6 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt bias vdd vss en ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var
++ en_div m100 m250
 
 * ============================================================================
 * Enable
@@ -64,13 +65,65 @@ XMsuc     vdd    s      nc     vss    sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 
 * Output mirrors
 * ============================================================================
 XMovco    ib_vco pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10   $ 10 units, 100 uA
-XModq     ib_dq  pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5    $ 5 units, 50 uA
-XMod2     ib_d2  pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10   $ 10 units, 100 uA for div_cml2 and its dummy in parallel
-XMopb0    ib_pb0 pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5    $ 5 units, 50 uA
-XMopb1    ib_pb1 pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5    $ 5 units, 50 uA
-XMopb2    ib_pb2 pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5    $ 5 units, 50 uA
-XMopb3    ib_pb3 pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5    $ 5 units, 50 uA
-XMocp     ib_cp  pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2    $ 2 units, 20 uA
+XModq     dqx    pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5    $ 5 units, 50 uA
+XMod2     d2x    pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10   $ 10 units, 100 uA for div_cml2 and its dummy in parallel
+XMopb0    pb0x   pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5    $ 5 units, 50 uA
+XMopb1    pb1x   pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5    $ 5 units, 50 uA
+XMopb2    pb2x   pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5    $ 5 units, 50 uA
+XMopb3    pb3x   pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5    $ 5 units, 50 uA
+
+* divider and phase buffer enable
+* The outputs are cut at the drain by transmission gates, so pg and its
+* load stay as they are and the other outputs do not move. Either device of
+* a gate carries the current where the other runs out of V_GS: the nfet at
+* a low consumer diode, the pfet at ss and -40 C, where div_cml2's diode
+* sits near 1 V. The gate's drop shifts only the mirror's V_DS, which costs
+* well under 0.1 % at L 2. When en_div rises, the charge on a cut drain
+* reaches its consumer as a spike of some tens of fC.
+XMinvdp   en_divb en_div vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ minimum inverter
+XMinvdn   en_divb en_div vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum inverter
+XMsndq    dqx    en_div ib_dq  vss    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ tens of mV at 50 uA wherever the pfet is off
+XMspdq    dqx    en_divb ib_dq  vdd    sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ tens of mV at 50 uA and ss, -40 C
+XMsnd2    d2x    en_div ib_d2  vss    sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ twice XMsndq for twice the current
+XMspd2    d2x    en_divb ib_d2  vdd    sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ twice XMspdq
+XMsnpb0   pb0x   en_div ib_pb0 vss    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ as XMsndq
+XMsppb0   pb0x   en_divb ib_pb0 vdd    sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ as XMspdq
+XMsnpb1   pb1x   en_div ib_pb1 vss    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ as XMsndq
+XMsppb1   pb1x   en_divb ib_pb1 vdd    sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ as XMspdq
+XMsnpb2   pb2x   en_div ib_pb2 vss    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ as XMsndq
+XMsppb2   pb2x   en_divb ib_pb2 vdd    sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ as XMspdq
+XMsnpb3   pb3x   en_div ib_pb3 vss    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ as XMsndq
+XMsppb3   pb3x   en_divb ib_pb3 vdd    sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ as XMspdq
+
+* A cut output would leave its consumer's diode to drift down through its
+* own leakage, so each is grounded.
+XMgdq     ib_dq  en_divb vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum switch
+XMgd2     ib_d2  en_divb vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum switch
+XMgpb0    ib_pb0 en_divb vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum switch
+XMgpb1    ib_pb1 en_divb vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum switch
+XMgpb2    ib_pb2 en_divb vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum switch
+XMgpb3    ib_pb3 en_divb vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum switch
+
+* pump current by mode
+* ib_cp follows N (2 units at 125 MHz, 2.5 at 100 MHz, 1 at 250 MHz). Each
+* unit is the diode's own device, and the half unit is two of them in
+* series, so every share stays in the diode's width bin. Every unit has a
+* transmission gate at its drain, the fixed one an always-on copy, so the
+* ratios see the same V_DS.
+XMinvmp   m250b  m250   vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ minimum inverter
+XMinvmn   m250b  m250   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum inverter
+XMinvhp   m100b  m100   vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ minimum inverter
+XMinvhn   m100b  m100   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum inverter
+XMocp     cpx    pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 1 unit, 10 uA in every mode
+XMsncp    cpx    vdd    ib_cp  vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ always on, copy of XMsncpb
+XMspcp    cpx    vss    ib_cp  vdd    sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ always on, copy of XMspcpb
+XMocpb    cpbx   pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 1 unit, 10 uA, off at 250 MHz
+XMsncpb   cpbx   m250b  ib_cp  vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ tens of mV at 10 uA wherever the pfet is off
+XMspcpb   cpbx   m250   ib_cp  vdd    sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ tens of mV at 10 uA and ss, -40 C
+XMocph1   cphm   pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ half unit, upper device
+XMocph2   cphx   pg     cphm   vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ half unit, lower device, 5 uA
+XMsncph   cphx   m100   ib_cp  vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ on at 100 MHz, as XMsncpb
+XMspcph   cphx   m100b  ib_cp  vdd    sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ on at 100 MHz, as XMspcpb
 
 * ============================================================================
 * Varactor reference

@@ -8,12 +8,13 @@
 .subckt pll vdd vss ref en_bias en_vco en_pfd en_cp preset precharge
 + band0 band1 band2 band3 trim0 trim1 trim2 trim3
 + ph0 ph1 ph2 ph3 fb fbc clk wide rail vctrl
++ en_div m100 m250
 
 * ============================================================================
 * Bias
 * ============================================================================
 * ib_d2 feeds the divider and its dummy, two equal diodes in parallel.
-Xbias    vdd vss en_bias ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var bias
+Xbias    vdd vss en_bias ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en_div m100 m250 bias
 
 * ============================================================================
 * Detector, pump and filter
