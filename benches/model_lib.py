@@ -55,6 +55,7 @@ OFFSET_ALIGNED  = 2                    # cycle of no offset, after two settling 
 MIM_F_PER_UM2   = 2.02e-15             # cap_mim_m3_1 area density, perimeter included at 30 um sides
 VCTRL_DECK      = os.path.join(os.path.dirname(os.path.abspath(__file__)), "model_vctrl.sp")
 VCTRL_LOAD_MAX  = 2e-12                # the pump's output is well under C2 plus the vtune load
+MODE_LEVELS     = {"125": (0, 0), "100": (1, 0), "250": (0, 1)}   # m100 and m250
 
 
 BenchError = spice.BenchError
@@ -312,6 +313,29 @@ def measure_pump(run_dir, header, netlist, vdd, charge_points=PUMP_POINTS):
     return pump, charge, {key: detector[key] for key in DETECTOR_KEYS}
 
 
+def mode_ratio(means):
+    """(R100, R250): the pump's mean current with m100 and with m250 over that with neither."""
+    for mode in ("125", "100", "250"):
+        value = number(means.get(mode), f"pump mean current of mode {mode}")
+        if value <= 0:
+            raise BenchError(f"pump mean current of mode {mode} is {value}")
+    return means["100"] / means["125"], means["250"] / means["125"]
+
+
+def measure_mode_ratio(run_dir, header, netlist, vdd, trim):
+    """The pump's mode ratio at one trim and mid control, from its up and down currents."""
+    _, mid, _ = window(vdd)
+    means = {}
+    for mode, levels in MODE_LEVELS.items():
+        currents = step(f"pump currents of mode {mode}, trim {trim}",
+                        lambda: pump_lib.pump_currents(subfolder(run_dir, f"pump_mode_{mode}"), header, netlist,
+                                                       vdd, [mid], [trim], modes=levels))
+        up, down = lookup({v: c for (t, v), c in currents.items() if t == trim}, mid,
+                          f"pump current of mode {mode}")
+        means[mode] = (up + down) / 2
+    return mode_ratio(means)
+
+
 def measure_dynamics(run_dir, header, netlist, vdd, band, points=3):
     """[(vtune, a, tau_s)] of the tuning gain after a small vtune step, at mid
     control and mid control +- 0.25 V, or at mid control alone."""
@@ -535,7 +559,7 @@ def number(value, what):
 
 
 def format_params(corner, vdd, temp, tuning, admittance, pump, charge, filter_rc, vctrl_load, detector,
-                  locking, dynamics, taps, offset, startup):
+                  locking, dynamics, taps, offset, startup, modes):
     """Text of the parameter file, checked for completeness."""
     low, mid, high = window(vdd)
     for band in BANDS:
@@ -587,6 +611,13 @@ def format_params(corner, vdd, temp, tuning, admittance, pump, charge, filter_rc
         if up <= 0 or down <= 0:
             raise BenchError(f"pump current not positive at trim {trim}, {vctrl} V: {up} {down}")
         lines.append(f"pump          {trim:2d} {vctrl:.4f} {up:.6e} {down:.6e}")
+    if len(modes) != 2:
+        raise BenchError(f"the pump mode ratio has {len(modes)} values")
+    r100, r250 = (number(value, "pump mode ratio") for value in modes)
+    if r100 <= 0 or r250 <= 0:
+        raise BenchError(f"pump mode ratio {r100} {r250} not positive")
+    lines += ["", "# mean of up and down with m100 (N 40) and m250 (N 16) over neither, at the logic's trim, mid control",
+              f"pump_mode_ratio {r100:.6f} {r250:.6f}"]
     lines += ["", f"# vctrl_v q_c, trim {CHARGE_TRIM}, + into vctrl"]
     for vctrl in sorted(charge):
         lines.append(f"pump_charge   {vctrl:.4f} {number(charge[vctrl], 'net charge'):.6e}")
@@ -647,7 +678,8 @@ def read_params(path):
     sizes = {"corner": 1, "vdd": 1, "temp": 1, "f_ref": 1, "n_div": 1, "window": 2,
              "tuning": 3, "admittance": 4, "pump": 4, "pump_charge": 2, "filter": 4, "vctrl_load": 1,
              "pfd_reset_s": 1, "pfd_delay_s": 1, "wide_sample_s": 1, "tuning_dynamics": 3,
-             "tap_network": 3, "pump_offset_at": 2, "pump_offset": 2, "startup_error": 2}
+             "tap_network": 3, "pump_offset_at": 2, "pump_offset": 2, "startup_error": 2,
+             "pump_mode_ratio": 2}
     if not os.path.isfile(path):
         raise BenchError(f"{path} is missing")
     with open(path) as source:
@@ -765,10 +797,11 @@ def write_params(run_dir, header, netlist, vdd, corner, temp, bands=None, lag_po
     offset = measure_offset_charge(run_dir, header, netlist, vdd, lock_vtune, trim,
                                    load_capacitance(admittance, lock_vtune))
     vctrl_load = measure_vctrl_load(run_dir, header, netlist, vdd, lock_vtune, trim)
+    modes = measure_mode_ratio(run_dir, header, netlist, vdd, trim)
     startup = startup_lib.error_record(subfolder(run_dir, "startup"), header, netlist, vdd)
 
     text = format_params(corner, vdd, temp, tuning, admittance, pump, charge, filter_rc, vctrl_load,
-                         detector, locking, dynamics, [taps], offset, startup)
+                         detector, locking, dynamics, [taps], offset, startup, modes)
     path = os.path.join(run_dir, "params.txt")
     with open(path, "w") as out:
         out.write(text)
@@ -951,7 +984,7 @@ def self_test():
                                                 (-1e-9, -6.3e-13)]}
     startup = [(0.0, 2e-3), (0.45e-6, -4e-4), (14e-6, 1e-5)]
     args = ("typical", 1.8, 27, tuning, admittance, pump, charge, design, 0.13e-12, detector, 8, dynamics, taps,
-            offset, startup)
+            offset, startup, (1.25, 0.5))
     three = {v: charge[v] for v in pump_points(1.8, 3)} if set(pump_points(1.8, 3)) <= set(charge) else None
     check(three is not None and "pump_charge" in format_params(*args[:6], three, *args[7:]), "three charge points")
     two = dict(list(charge.items())[:2])
@@ -970,6 +1003,14 @@ def self_test():
         near(params["pump_charge"][1.35], 0.45e-15, "charge sign", 1e-6)
         check(params["tuning_dynamics"][0] == (0.65, 0.72, 3.1e-8), "dynamics order vtune, a, tau")
         check(params["startup_error"] == startup, "start-up record read back in order with its sign")
+        check(params["pump_mode_ratio"] == (1.25, 0.5), "mode ratio read back, 100 MHz first")
+        with open(path, "w") as out:
+            out.write("\n".join(line for line in format_params(*args).splitlines()
+                                if not line.startswith("pump_mode_ratio")))
+        raises(lambda: read_params(path), "file without a mode ratio")
+        with open(path, "w") as out:
+            out.write(format_params(*args).replace("pump_mode_ratio 1.250000 0.500000", "pump_mode_ratio 1.25"))
+        raises(lambda: read_params(path), "mode ratio with one value")
         with open(path, "w") as out:
             out.write("\n".join(line for line in format_params(*args).splitlines()
                                 if not line.startswith("startup_error")))
@@ -992,6 +1033,19 @@ def self_test():
                                 if not line.startswith("tuning_dynamics")))
         raises(lambda: read_params(path), "file without tuning dynamics")
         raises(lambda: read_params(os.path.join(folder, "none.txt")), "missing file")
+    raises(lambda: format_params(*args[:15], (1.25,)), "one mode ratio")
+    raises(lambda: format_params(*args[:15], (1.25, -0.5)), "negative mode ratio")
+
+    # mode ratio: known answer, each mode in its place, missing or dead modes fail
+    r100, r250 = mode_ratio({"125": 700e-6, "100": 875e-6, "250": 350e-6})
+    near(r100, 1.25, "R100 of an exact pump")
+    near(r250, 0.5, "R250 of an exact pump")
+    r100, r250 = mode_ratio({"125": 700e-6, "100": 350e-6, "250": 875e-6})
+    check(r100 < 1 < r250, "swapped modes stay swapped")
+    raises(lambda: mode_ratio({"125": 700e-6, "100": 875e-6}), "no 250 MHz mode")
+    raises(lambda: mode_ratio({"125": 0.0, "100": 875e-6, "250": 350e-6}), "no current with neither mode")
+    raises(lambda: mode_ratio({"125": 700e-6, "100": float("nan"), "250": 350e-6}), "garbled current")
+
     short = dict(tuning)
     del short[(5, 0.45)]
     raises(lambda: format_params("typical", 1.8, 27, short, *args[4:]), "band with two points")
@@ -1016,20 +1070,21 @@ def self_test():
     check(compliance_points(1.8) == [0.15, 0.3, 1.5, 1.65], "pump points beyond the window at 1.8 V")
     check(compliance_points(1.71) == [0.15, 0.3, 1.41, 1.56], "pump points beyond the window at 1.71 V")
     raises(lambda: format_params(*args[:9], {"pfd_reset_s": 2e-10, "pfd_delay_s": 3e-10}, 8, dynamics, taps, offset,
-                                 startup),
+                                 startup, args[15]),
            "missing wide sample")
     raises(lambda: format_params(*args[:11], [], *args[12:]), "no tuning dynamics")
     raises(lambda: format_params(*args[:11], [(0.9, 1.3, 2.4e-8)], *args[12:]), "tuning step a above 1")
     raises(lambda: format_params(*args[:11], [(0.9, 0.78, -2.4e-8)], *args[12:]), "negative tuning step tau")
-    raises(lambda: format_params(*args[:12], [], offset, startup), "no tap network")
-    raises(lambda: format_params(*args[:13], {**offset, "rows": offset["rows"][:3]}, startup), "one lead behind only")
-    raises(lambda: format_params(*args[:13], {**offset, "rows": [(2e-11, -1e-14)] + offset["rows"]}, startup),
+    raises(lambda: format_params(*args[:12], [], offset, startup, args[15]), "no tap network")
+    raises(lambda: format_params(*args[:13], {**offset, "rows": offset["rows"][:3]}, startup, args[15]), "one lead behind only")
+    raises(lambda: format_params(*args[:13], {**offset, "rows": [(2e-11, -1e-14)] + offset["rows"]}, startup,
+                                 args[15]),
            "charge against its lead")
-    raises(lambda: format_params(*args[:14], startup[:1]), "start-up record of one point")
-    raises(lambda: format_params(*args[:14], [startup[1], startup[0]]), "start-up record out of order")
-    raises(lambda: format_params(*args[:14], [(-1e-9, 0.0), (1e-6, 0.0)]), "start-up record before en_vco")
-    raises(lambda: format_params(*args[:14], [(0.0, 0.7), (1e-6, 0.0)]), "start-up error of 70 %")
-    raises(lambda: format_params(*args[:14], [(0.0, float("nan")), (1e-6, 0.0)]), "start-up error not a number")
+    raises(lambda: format_params(*args[:14], startup[:1], args[15]), "start-up record of one point")
+    raises(lambda: format_params(*args[:14], [startup[1], startup[0]], args[15]), "start-up record out of order")
+    raises(lambda: format_params(*args[:14], [(-1e-9, 0.0), (1e-6, 0.0)], args[15]), "start-up record before en_vco")
+    raises(lambda: format_params(*args[:14], [(0.0, 0.7), (1e-6, 0.0)], args[15]), "start-up error of 70 %")
+    raises(lambda: format_params(*args[:14], [(0.0, float("nan")), (1e-6, 0.0)], args[15]), "start-up error not a number")
 
 
     # tap pulls: known gains back from moves that spill into the other taps

@@ -240,7 +240,7 @@ def ramp_times(k, fraction):
             t0 + T_SETTLE + (2.0 - fraction) * T_RAMP)
 
 
-def pump_currents(run_dir, header, netlist, vdd, vctrls, trims, max_step=T_MAX_RAMP):
+def pump_currents(run_dir, header, netlist, vdd, vctrls, trims, max_step=T_MAX_RAMP, modes=None):
     """Up and down current at every trim and held vctrl, both positive.
 
     The pump is enabled with preset low and its switches are driven by
@@ -248,9 +248,11 @@ def pump_currents(run_dir, header, netlist, vdd, vctrls, trims, max_step=T_MAX_R
     with up on, then with dn on, for one segment each. In each segment vctrl
     ramps up across the span and back, and the two currents at the same
     vctrl are averaged, which cancels the ramp's capacitive current.
+    With modes, a pair of levels (0 or 1) of m100 and m250, the bias cell's
+    mode lines are driven through kit buffers; without, they are tied low.
     Returns {(trim, vctrl): (i_up_a, i_dn_a)}.
     """
-    return pump_currents_at(run_dir, header, netlist, vdd, [(None, vctrls)], trims, max_step)[0]
+    return pump_currents_at(run_dir, header, netlist, vdd, [(None, vctrls)], trims, max_step, modes)[0]
 
 
 def hold_ramp(vdd, vctrls, segments):
@@ -269,7 +271,7 @@ def hold_ramp(vdd, vctrls, segments):
     return low, high, hold
 
 
-def pump_currents_at(run_dir, header, netlist, vdd, cases, trims, max_step=T_MAX_RAMP):
+def pump_currents_at(run_dir, header, netlist, vdd, cases, trims, max_step=T_MAX_RAMP, modes=None):
     """pump_currents for each case of (temperature, vctrls), one process.
 
     A temperature of None keeps the header's. Each case is a transient of
@@ -284,6 +286,8 @@ def pump_currents_at(run_dir, header, netlist, vdd, cases, trims, max_step=T_MAX
         raise PumpError("no case or no trim to sweep")
     if (None in [temp for temp, _ in cases]) and len(cases) > 1:
         raise PumpError("a case at the header's temperature must run alone")
+    if modes is not None and (len(modes) != 2 or any(level not in (0, 1) for level in modes) or sum(modes) > 1):
+        raise PumpError(f"mode levels {modes!r} are not one of (0, 0), (1, 0) and (0, 1)")
     segments = [(trim, side) for trim in trims for side in ("up", "dn")]
     t_stop = len(segments) * T_SEGMENT
     ramps = [hold_ramp(vdd, vctrls, len(segments)) for _, vctrls in cases]
@@ -310,6 +314,12 @@ Vpr      pr_s     0        0
 Xb_en    en_s  0 0 vdd_tb vdd_tb en     sky130_fd_sc_hd__buf_2
 Xb_pr    pr_s  0 0 vdd_tb vdd_tb preset sky130_fd_sc_hd__buf_2
 """
+    bias = bias_block("")
+    if modes is not None:
+        bias = bias_block("", m100="m100", m250="m250")
+        for net, level in zip(("m100", "m250"), modes):
+            deck += (f"V{net}    {net}_s   0        {vdd * level}\n"
+                     f"Xb_{net}  {net}_s 0 0 vdd_tb vdd_tb {net}   sky130_fd_sc_hd__buf_2\n")
     for bit in range(4):
         deck += (f"Vt{bit}      t{bit}_s     0        {pwl(bits[bit])}\n"
                  f"Xb_t{bit}    t{bit}_s  0 0 vdd_tb vdd_tb trim{bit}  sky130_fd_sc_hd__buf_2\n")
@@ -329,7 +339,7 @@ Xi_upd   upb    up_x   vdd 0 pfd_inv wn=2.0 wp=4.0
 Xi_dnd   dnb    dn_x   vdd 0 pfd_inv wn=2.0 wp=4.0
 
 * pump with vctrl held
-{bias_block("")}Xcp      vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail charge_pump
+{bias}Xcp      vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail charge_pump
 {rail_load("")}Vhold    vctrl    0        {pwl(ramps[0][2])}
 """
     names = ["currents"] if len(cases) == 1 else [f"currents_{k}" for k in range(len(cases))]
