@@ -36,7 +36,7 @@ build/bin/meas-tests: $(MEAS_TESTS) $(MEAS_LIB) $(MEAS_HDRS)
 
 test: build/bin/meas-tests
 	build/bin/meas-tests
-	$(MAKE) --no-print-directory lint tb-reset tb-search model-test spice-test loop-test model-bench-test vco-test startup-test pump-test pfdcp-test bias-test datasheet-test flow-test crossings-test quadrature-test lef-test
+	$(MAKE) --no-print-directory lint tb-reset tb-search model-test spice-test loop-test model-bench-test vco-test startup-test pump-test pfdcp-test bias-test standby-test datasheet-test flow-test crossings-test quadrature-test lef-test
 
 # ---------------------------------------------------------------------------
 # Sizing tables
@@ -196,6 +196,15 @@ pfdcp-test: meas
 
 bias-test:
 	$(PYTHON) benches/bias_lib.py build/bias_selftest
+
+# ---------------------------------------------------------------------------
+# Standby bench measurements
+# ---------------------------------------------------------------------------
+
+.PHONY: standby-test
+
+standby-test:
+	$(PYTHON) benches/standby.py --self-test
 
 # ---------------------------------------------------------------------------
 # Development runs (not in CI)

@@ -41,8 +41,12 @@ XMC5    ctail  ib     vss    vss    sky130_fd_pr__nfet_01v8     w=10    l=2    a
 * came out 2.5 ps later than phases 0 and 1.
 XCA     co     ga            sky130_fd_pr__cap_mim_m3_1  w=7    l=7                                                              $ 98 fF, about twice the inverter gate with its Miller part
 XCB     cm     gb            sky130_fd_pr__cap_mim_m3_1  w=7    l=7      $ matches XCA
-XRA     a1     ga     vss    sky130_fd_pr__res_high_po   w=0.69 l=40                                                             $ 19 kohm, wide for 0.4 % sigma
-XRB     b1     gb     vss    sky130_fd_pr__res_high_po   w=0.69 l=40     $ matches XRA
+XRA     a1     ra     vss    sky130_fd_pr__res_high_po   w=0.69 l=40                                                             $ 19 kohm, wide for 0.4 % sigma
+XRB     b1     rb     vss    sky130_fd_pr__res_high_po   w=0.69 l=40     $ matches XRA
+XMTAN   ra     on     ga     vss    sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58                 $ feedback switch, about 1 kohm against the 19 kohm
+XMTAP   ra     onb    ga     vdd    sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58                 $ passes the mid-rail level with XMTAN
+XMTBN   rb     on     gb     vss    sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ matches XMTAN
+XMTBP   rb     onb    gb     vdd    sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ matches XMTAP
 XMAP    a1     ga     vdd    vdd    sky130_fd_pr__pfet_01v8     w=5.5   l=0.15 ad=1.59  as=1.59  pd=11.58 ps=11.58 m=2 mult=2   $ 11 um, 4.6 mV sigma
 XMAN    a1     ga     vss    vss    sky130_fd_pr__nfet_01v8     w=5.5   l=0.15 ad=1.59  as=1.59  pd=11.58 ps=11.58              $ half the pfet, trip near vdd/2, 5.7 mV sigma
 XMBP    b1     gb     vdd    vdd    sky130_fd_pr__pfet_01v8     w=5.5   l=0.15 ad=1.59  as=1.59  pd=11.58 ps=11.58 m=2 mult=2   $ matches XMAP
@@ -69,6 +73,21 @@ XM3P    a3     a2     vdd    vdd    sky130_fd_pr__pfet_01v8     w=2.5   l=0.15 a
 XM3N    a3     a2     vss    vss    sky130_fd_pr__nfet_01v8     w=1.6   l=0.15 ad=0.46  as=0.46  pd=3.78  ps=3.78  m=6 mult=6   $ above half the pfet, sets the lane duty cycle with XM4N, 5.5 mV sigma
 XM4P    out    a3     vdd    vdd    sky130_fd_pr__pfet_01v8     w=4     l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=4 mult=4   $ 16 um, fan-out 5 into the 0.19 pF spine and lanes, 3.8 mV sigma
 XM4N    out    a3     vss    vss    sky130_fd_pr__nfet_01v8     w=1.8   l=0.15 ad=0.52  as=0.52  pd=4.18  ps=4.18  m=4 mult=4   $ below half the pfet, sets the lane duty cycle with XM3N
+
+* ============================================================================
+* Park
+* ============================================================================
+* A self-biased inverter sits at its trip point and draws about 0.4 mA
+* whatever the bias, so with ib off the buffer would keep about 0.8 mA.
+* A copy of the bias diode senses ib. While it carries no current the
+* feedback switches open, ga is pulled low and gb high, so both sides rest
+* at opposite rails, the cross-coupled pair agrees with them and out is low.
+XMSN    onb    ib     vss    vss    sky130_fd_pr__nfet_01v8     w=3.2   l=2    ad=0.93  as=0.93  pd=7.98  ps=7.98                 $ a fifth of XMB, 10 uA of pull against the load
+XMSP    onb    vss    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42                 $ about 1 uA load, raises onb with ib off
+XMIP    on     onb    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26                 $ minimum inverter
+XMIN    on     onb    vss    vss    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42                 $ minimum inverter
+XMPA    ga     onb    vss    vss    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42                 $ minimum, about 1 fF on ga
+XMPB    gb     on     vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42                 $ minimum, about 1 fF on gb
 
 * ============================================================================
 * Wiring

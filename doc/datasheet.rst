@@ -86,6 +86,8 @@ clk                     out        ref divided by 2, the clock of pll_ctrl
 wide                    out        phase flag of the detector, for lock detection
 rail                    out        high while vctrl is below 0.45 V or above vdd - 0.45 V
 vctrl                   analog     pump output and filter node, for observation
+en_div                  in         enables the bias of the dividers and phase buffers, low in standby
+m100, m250              in         reference mode, ib_cp x1.25 with m100 and x0.5 with m250
 ======================  =========  ==========================================================
 
 pll_ctrl has the pins given in the following table.
@@ -397,6 +399,46 @@ Search   Hold     Band  Lock    K_VCO     Temperature drift   Supply drift      
 -40 C    125 C    7     0.912   145.6     -4.0, +0.027        +1.8 MHz, 0.012 V    0.040    0.438 at 1.80 V, 0.348 at 1.71 V
 125 C    -40 C    7     0.940   148.6     +4.0, -0.027        +1.8 MHz, 0.012 V    0.039    0.490 (to 0.45 V)
 =======  =======  ====  ======  ========  ==================  ===================  =======  ==========================
+
+8.5 Standby
+-----------
+
+In standby pll_ctrl keeps en_bias high and drives en_vco, en_pfd, en_cp and
+en_div low. The bias generator runs on, with its varactor reference vb_var
+and its buffer, ib_vco into the oscillator's idle tail diode and ib_cp into
+the pump's bias diode. From ib_cp the pump keeps its reference amplifier,
+dummy buffer and rail comparators biased. en_div cuts the bias lines of
+div_quad, div_cml2 and its dummy and the four phase buffers, each phase
+buffer then parks with its output low, and the oscillator, detector and
+pump switches are off. The reference prescaler that makes clk runs on with
+the reference.
+
+The supply current of the macro in each state is given in the following
+table. Each figure is an operating point of the whole macro with the
+reference held low and vctrl held at mid control, so the running column
+leaves out the switching current (the locked transistor loop drew 25.8 mW
+at typical with lane loads in the loop bench of the clean-clone CI run of
+commit 82faccc). The bench puts a 1 Gohm shunt on every node so that the
+operating points converge, and that shunt is most of the en_bias low
+column at typical and fast. The figures come from the standby bench
+(signoff sim runs of 2026-12-24, oscillator, pump and div_quad extracted,
+the other blocks schematic).
+
+=========  =============  =============  ==========  ==============
+Corner     Running (mA)   Standby (mA)   Fraction    en_bias low
+=========  =============  =============  ==========  ==============
+typical    11.74          0.713          6.07 %      4.6 uA
+slow       11.73          0.800          6.82 %      46.8 uA
+fast       13.10          0.718          5.48 %      5.5 uA
+=========  =============  =============  ==========  ==============
+
+At typical the standby current is the pump's bias at 470 uA and the bias
+generator's 237 uA, which includes ib_vco and ib_cp. Every other block
+draws under 4 uA. The pump's share follows vctrl, from 320 uA at 0.45 V
+to 470 uA at mid control, so it falls as the held vctrl leaks down. At the
+slow corner the held TSPC stages of div_tspc and clk_div2 add 42 uA through
+dynamic nodes that drift to mid-rail. The standby_supply row aims at 5 %
+and is open (section 11).
 
 9 Crossings
 ===========

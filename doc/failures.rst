@@ -1811,3 +1811,74 @@ these nets in the extraction and the LEF keeps its 15 pins. On a patched
 copy the pumpcharge bench read 240.52 fC of net charge at trim 9 and
 typical against 7 fC (signoff sim run, extraction of the patched layout,
 2026-12-24).
+
+1.141 Drain switches of the bias outputs starved at ss and -40 C
+----------------------------------------------------------------
+
+The mode units of ib_cp were first cut at the drain by single nfets, gated
+by m250, m100 or an always-on copy. At ss, 1.71 V and -40 C the pump's bias
+diode sits near 0.85 V, which leaves such a switch too little V_GS with its
+body effect, so it starved both units of the 125 MHz current: ib_cp read
+0.608 of that current with m250 against 0.5, and 1.143 with m100 against
+1.25 (bias bench, schematic, hand run on the kit's ff, tt and ss headers
+without mismatch, 2026-12-24). Every switch at a bias output is now a
+transmission gate, whose pfet carries the current where the nfet runs out
+of V_GS. At that point the gate still drops about 0.3 V, so the mirror's
+V_DS shrinks and the cut outputs read up to 0.5 % less than before at slow
+and -40 C (ib_d2 74.27 against 74.64 uA), and at most 0.2 % less at each
+corner's own temperature.
+
+1.142 Trapezoid ringing in the bias bench after the output switches
+-------------------------------------------------------------------
+
+With the transmission gates between the mirrors and the consumers' diodes,
+the trapezoid rule rang from one 50 ns step to the next after every sharp
+edge: ib_pb0 swung by +-300 uA after the en step, and the settled values of
+the cut outputs came out up to 75 % off. xmu = 0.49 damped it too slowly.
+The bias bench now integrates with gear. On the old cell the change moved
+the start times by at most 0.04 us and the settled currents by at most
+0.8 % (ib_vco at fast and -40 C, where the trapezoid record of the old cell
+rang as well; hand runs of the old cell with both methods, typical, slow
+and fast, 2026-12-24). The modes run reads each mode as a mean over 0.5 us.
+
+1.143 Phase buffers drew 0.84 mA each with their bias off
+---------------------------------------------------------
+
+The macro drew 3.41 mA with en_bias low and 4.11 mA with only the bias on
+(standby bench's operating points, typical, schematic, hand run of
+2026-12-24). Each phase_buffer's self-biased inverters hold their inputs at
+their own trip point through the feedback resistor, with or without a
+bias current, and drew 0.84 mA a buffer. A fifth-size copy of the bias
+diode now senses ib. While ib carries no current, the feedback switches
+open and ga and gb are pulled to opposite rails, so each side rests with
+no crowbar current, the cross-coupled pair agrees with both, and out is
+low. The same run then gave 0.02 uA a buffer in standby and 0.55 uA for the
+whole macro with en_bias low. The edge path is untouched, and the feedback
+resistor gains a transmission gate of about 1 kohm against its 19 kohm.
+
+1.144 The pump's current does not follow ib_cp
+-----------------------------------------------
+
+The modes scale ib_cp by 1.25 (m100) and 0.5 (m250) so that K_VCO*I_CP/N
+would hold, and the bias does so within 1.6 % at every corner. The pump's
+own current does not follow: I_CP is a fraction of vdd across Rref, and
+ib_cp only biases the pump's reference amplifier, dummy buffer and rail
+comparators. The pump's mean current at trim 9 and mid control was 1.0004
+of the 125 MHz mode's with m100 and 0.9984 with m250 (measure_mode_ratio of
+the model bench, schematic pump, hand run at typical, 2026-12-24). Halving
+ib_cp also halves the pump's internal bias and the copy of it that sets the
+rail flag's 0.45 V threshold, which no run has checked yet. Not repaired:
+the pump itself must switch its current, for example by its reference
+resistor or its mirror ratio, and its ports do not carry the mode.
+
+1.145 Standby operating points without convergence at ff and -40 C
+------------------------------------------------------------------
+
+At the fast corner, gmin and source stepping found no operating point of
+the whole macro with every block on or in standby, and ngspice's pseudo
+transient fallback gave block currents of either sign near 100 uA (the
+phase buffers at +80 uA in one run and -80 uA in the next, 2026-12-24), or
+ran for over 10 minutes. The held dynamic nodes of div_tspc and the held
+latches have no DC path of their own. A 1 Gohm shunt on every node
+(option rshunt) lets source stepping converge, and the bench rejects a
+block that returns current to vdd.
