@@ -41,15 +41,11 @@ XMC5    ctail  ib     vss    vss    sky130_fd_pr__nfet_01v8     w=10    l=2    a
 * came out 2.5 ps later than phases 0 and 1.
 XCA     co     ga            sky130_fd_pr__cap_mim_m3_1  w=7    l=7                                                              $ 98 fF, about twice the inverter gate with its Miller part
 XCB     cm     gb            sky130_fd_pr__cap_mim_m3_1  w=7    l=7      $ matches XCA
-XRA     a1     ra     vss    sky130_fd_pr__res_high_po   w=0.69 l=40                                                             $ 19 kohm, wide for 0.4 % sigma
-XRB     b1     rb     vss    sky130_fd_pr__res_high_po   w=0.69 l=40     $ matches XRA
-XMTAN   ra     on     ga     vss    sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58                 $ feedback switch, about 1 kohm against the 19 kohm
-XMTAP   ra     onb    ga     vdd    sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58                 $ passes the mid-rail level with XMTAN
-XMTBN   rb     on     gb     vss    sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ matches XMTAN
-XMTBP   rb     onb    gb     vdd    sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ matches XMTAP
+XRA     a1     ga     vss    sky130_fd_pr__res_high_po   w=0.69 l=40                                                             $ 19 kohm, wide for 0.4 % sigma
+XRB     b1     gb     vss    sky130_fd_pr__res_high_po   w=0.69 l=40     $ matches XRA
 XMAP    a1     ga     vdd    vdd    sky130_fd_pr__pfet_01v8     w=5.5   l=0.15 ad=1.59  as=1.59  pd=11.58 ps=11.58 m=2 mult=2   $ 11 um, 4.6 mV sigma
-XMAN    a1     ga     vss    vss    sky130_fd_pr__nfet_01v8     w=5.5   l=0.15 ad=1.59  as=1.59  pd=11.58 ps=11.58              $ half the pfet, trip near vdd/2, 5.7 mV sigma
-XMBP    b1     gb     vdd    vdd    sky130_fd_pr__pfet_01v8     w=5.5   l=0.15 ad=1.59  as=1.59  pd=11.58 ps=11.58 m=2 mult=2   $ matches XMAP
+XMAN    a1     ga     fa     vss    sky130_fd_pr__nfet_01v8     w=5.5   l=0.15 ad=1.59  as=1.59  pd=11.58 ps=11.58              $ half the pfet, trip near vdd/2, 5.7 mV sigma
+XMBP    b1     gb     hb     vdd    sky130_fd_pr__pfet_01v8     w=5.5   l=0.15 ad=1.59  as=1.59  pd=11.58 ps=11.58 m=2 mult=2   $ matches XMAP
 XMBN    b1     gb     vss    vss    sky130_fd_pr__nfet_01v8     w=5.5   l=0.15 ad=1.59  as=1.59  pd=11.58 ps=11.58              $ matches XMAN
 
 * ============================================================================
@@ -79,15 +75,21 @@ XM4N    out    a3     vss    vss    sky130_fd_pr__nfet_01v8     w=1.8   l=0.15 a
 * ============================================================================
 * A self-biased inverter sits at its trip point and draws about 0.4 mA
 * whatever the bias, so with ib off the buffer would keep about 0.8 mA.
-* A copy of the bias diode senses ib. While it carries no current the
-* feedback switches open, ga is pulled low and gb high, so both sides rest
-* at opposite rails, the cross-coupled pair agrees with them and out is low.
+* A copy of the bias diode senses ib. While it carries no current, a footer
+* cuts XMAN, so a1 rises to vdd, and a header cuts XMBP, so b1 falls to
+* vss. The sides then rest at opposite rails with no crowbar current, the
+* cross-coupled pair agrees with them and out is low. The cuts are 4x the
+* inverters' devices, and they moved the lane delay by about 2 ps and the
+* duty cycle by -0.4 % at typical. A switch in series with the feedback
+* resistor was tried and not kept: its resistance follows the swing on ga,
+* which moved the duty cycle by up to 2.7 %, and its capacitance on ga
+* added up to 20 ps.
+XMFA    fa     on     vss    vss    sky130_fd_pr__nfet_01v8     w=4     l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=12 mult=12   $ 48 um footer of XMAN, about 10 ohm
+XMHB    hb     onb    vdd    vdd    sky130_fd_pr__pfet_01v8     w=4     l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  m=12 mult=12   $ 48 um header of XMBP, about 40 ohm
 XMSN    onb    ib     vss    vss    sky130_fd_pr__nfet_01v8     w=3.2   l=2    ad=0.93  as=0.93  pd=7.98  ps=7.98                 $ a fifth of XMB, 10 uA of pull against the load
 XMSP    onb    vss    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42                 $ about 1 uA load, raises onb with ib off
 XMIP    on     onb    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26                 $ minimum inverter
 XMIN    on     onb    vss    vss    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42                 $ minimum inverter
-XMPA    ga     onb    vss    vss    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42                 $ minimum, about 1 fF on ga
-XMPB    gb     on     vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42                 $ minimum, about 1 fF on gb
 
 * ============================================================================
 * Wiring

@@ -427,14 +427,18 @@ the other blocks schematic).
 =========  =============  =============  ==========  ==============
 Corner     Running (mA)   Standby (mA)   Fraction    en_bias low
 =========  =============  =============  ==========  ==============
-typical    11.74          0.713          6.07 %      4.6 uA
-slow       11.73          0.800          6.82 %      46.8 uA
-fast       13.10          0.718          5.48 %      5.5 uA
+typical    10.92          0.714          6.54 %      4.9 uA
+slow       10.84          0.801          7.39 %      47.4 uA
+fast       13.94          0.721          5.17 %      8.3 uA
 =========  =============  =============  ==========  ==============
+
+The running column is uncertain by several hundred uA, because each phase
+buffer's cross-coupled stage comes out of the operating point either
+latched or balanced (0.81 to 1.54 mA a buffer over the three runs).
 
 At typical the standby current is the pump's bias at 470 uA and the bias
 generator's 237 uA, which includes ib_vco and ib_cp. Every other block
-draws under 4 uA. The pump's share follows vctrl, from 320 uA at 0.45 V
+draws under 4 uA, each phase buffer 0.25 uA. The pump's share follows vctrl, from 320 uA at 0.45 V
 to 470 uA at mid control, so it falls as the held vctrl leaks down. At the
 slow corner the held TSPC stages of div_tspc and clk_div2 add 42 uA through
 dynamic nodes that drift to mid-rail. The standby_supply row aims at 5 %

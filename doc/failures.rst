@@ -1849,12 +1849,17 @@ The macro drew 3.41 mA with en_bias low and 4.11 mA with only the bias on
 2026-12-24). Each phase_buffer's self-biased inverters hold their inputs at
 their own trip point through the feedback resistor, with or without a
 bias current, and drew 0.84 mA a buffer. A fifth-size copy of the bias
-diode now senses ib. While ib carries no current, the feedback switches
-open and ga and gb are pulled to opposite rails, so each side rests with
-no crowbar current, the cross-coupled pair agrees with both, and out is
-low. The same run then gave 0.02 uA a buffer in standby and 0.55 uA for the
-whole macro with en_bias low. The edge path is untouched, and the feedback
-resistor gains a transmission gate of about 1 kohm against its 19 kohm.
+diode now senses ib. While ib carries no current, a footer cuts the a
+side's nfet and a header the b side's pfet, so the sides rest at opposite
+rails with no crowbar current, the cross-coupled pair agrees with both, and
+out is low. The standby bench then read 0.25 uA a buffer in standby at
+typical. A transmission gate in series with each feedback resistor, which
+parks the inputs instead, was tried first and not kept: at typical it
+moved the duty cycle by +0.6 % (1 um devices at ga) to -2.7 % (at a1, or
+between two halves of the resistor) and the lane delay by +8 to +20 ps,
+against +2 ps and -0.4 % for the footer and header of 48 um (quadrature
+bench, 2 mismatch samples each, typical, signoff sim runs of 2026-12-24;
+the new devices change the mismatch draws, so error_deg was not compared).
 
 1.144 The pump's current does not follow ib_cp
 -----------------------------------------------
