@@ -111,13 +111,13 @@ def main():
     nominal = points[0]
 
     # ========================================================================
-    # Reference modes and divider enable, both extremes and the corner's own
+    # Divider enable, both extremes and the corner's own
     # ========================================================================
-    length = bias_lib.stimulus("modes", vdd)[3]
-    modes = {}
-    for label in bias_lib.MODE_TEMPERATURES:
-        wave = bias_lib.read_wave(run_dir / f"{prefix}_modes_{label}.txt", length)
-        modes[label] = bias_lib.mode_figures(bias_lib.mode_readings(wave))
+    length = bias_lib.stimulus("gating", vdd)[3]
+    gating = {}
+    for label in bias_lib.GATE_TEMPERATURES:
+        wave = bias_lib.read_wave(run_dir / f"{prefix}_gating_{label}.txt", length)
+        gating[label] = bias_lib.gate_figures(bias_lib.gate_readings(wave))
 
     # ========================================================================
     # Report
@@ -141,11 +141,9 @@ def main():
                              for n in bias_lib.OUTPUTS)
                   + f", vb_var supply sensitivity {sensitivity:.4f} V/V\n")
         out.write(f"lowest ratio {worst[0]:.3f} ({worst[1]}), highest {peak[0]:.3f} ({peak[1]})\n")
-        for label, result in modes.items():
-            out.write(f"modes {label}: ib_cp ratio " + " ".join(
-                f"{mode} {ratio:.4f}" for mode, ratio in result["ratios"].items())
-                + f", error {result['error'] * 100:.3f} %, gated {result['gated'] * 1e6:.4f} uA,"
-                f" largest move of the held outputs {result['moved'] * 100:.3f} %\n")
+        for label, result in gating.items():
+            out.write(f"en_div low {label}: gated {result['gated'] * 1e6:.4f} uA,"
+                      f" largest move of the held outputs {result['moved'] * 100:.3f} %\n")
         out.write(f"runtime {time.monotonic() - start:.1f} s\n")
 
     figures = {
@@ -159,13 +157,9 @@ def main():
         "vb_var_v": nominal["vb_var"],
         "vb_var_supply_v_per_v": sensitivity,
         "park_time_ns": max(park.values()) * 1e9,
-        "cp_ratio_error_pct": max(result["error"] for result in modes.values()) * 100,
-        "gated_current_ua": max(result["gated"] for result in modes.values()) * 1e6,
-        "mode_held_move_pct": max(result["moved"] for result in modes.values()) * 100,
+        "gated_current_ua": max(result["gated"] for result in gating.values()) * 1e6,
+        "gate_held_move_pct": max(result["moved"] for result in gating.values()) * 100,
     }
-    for label, result in modes.items():
-        for mode, ratio in result["ratios"].items():
-            figures[f"cp_ratio_{mode[1:]}_{label}"] = ratio
     for (name, temp), failed in failures.items():
         figures[f"bias_start_{name}_{'cold' if temp < 0 else 'hot'}"] = failed
     for name in bias_lib.CURRENTS:

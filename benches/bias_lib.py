@@ -35,13 +35,12 @@ SUPPLY_STEP   = 0.05                  # either side of vdd
 T_POINTS      = (5e-6, 8e-6, 11e-6)   # readings at vdd, vdd - step, vdd + step
 T_SUPPLY_EDGE = 10e-9
 
-# reference modes and the divider enable, at the corner's own temperature and both extremes
-MODE_TEMPERATURES = ("cold", "hot", "own")
-T_MODE_BASE  = 6e-6          # 5 us after the 1 us supply ramp, as T_CHECK
-T_MODE_STEP  = 2e-6          # between the readings of one mode and the next
-T_MODE_EDGE  = 50e-9         # after a reading, where the next mode's edges start
-T_MODE_MEAN  = 0.5e-6        # each reading is the mean over this span before it
-MODE_RATIOS  = {"m100": 1.25, "m250": 0.5}   # N / 32
+# divider enable, at the corner's own temperature and both extremes
+GATE_TEMPERATURES = ("cold", "hot", "own")
+T_GATE_BASE  = 6e-6          # 5 us after the 1 us supply ramp, as T_CHECK
+T_GATE_STEP  = 2e-6          # between the two readings
+T_GATE_EDGE  = 50e-9         # after the first reading, where en_div falls
+T_GATE_MEAN  = 0.5e-6        # each reading is the mean over this span before it
 GATED        = ("ib_dq", "ib_d2", "ib_pb0", "ib_pb1", "ib_pb2", "ib_pb3")
 
 FAIL_RATIO   = 0.5
@@ -251,7 +250,7 @@ def kit_buffer(folder):
 # Deck
 # ============================================================================
 STIMULI = ("ramp_1us", "ramp_20us", "en_step")
-MODE_NETS = ("en_div", "m100", "m250")
+GATE_NETS = ("en_div",)
 
 
 def stimulus(name, vdd):
@@ -267,9 +266,9 @@ def stimulus(name, vdd):
         enable = [(0, 0), (T_EN, 0), (T_EN + T_EN_EDGE, vdd),
                   (T_OFF, vdd), (T_OFF + T_EN_EDGE, 0)]
         return supply, enable, T_EN, T_OFF + T_PARK
-    if name == "modes":
+    if name == "gating":
         supply = [(0, 0), (T_RAMP_SHORT, vdd)]
-        return supply, supply, T_MODE_BASE, mode_times()[-1] + T_TAIL
+        return supply, supply, T_GATE_BASE, gate_times()[-1] + T_TAIL
     if name == "points":
         supply = [(0, 0), (T_RAMP_SHORT, vdd), (T_POINTS[0], vdd),
                   (T_POINTS[0] + T_SUPPLY_EDGE, vdd - SUPPLY_STEP), (T_POINTS[1], vdd - SUPPLY_STEP),
@@ -279,26 +278,21 @@ def stimulus(name, vdd):
     raise BenchError(f"no stimulus {name}")
 
 
-def mode_times():
-    """Readings with neither mode, with m100, with m250, and with en_div low."""
-    return [T_MODE_BASE + k * T_MODE_STEP for k in range(4)]
+def gate_times():
+    """Readings with en_div high and with en_div low."""
+    return [T_GATE_BASE + k * T_GATE_STEP for k in range(2)]
 
 
-def mode_lines(name, vdd):
-    """PWL points of en_div, m100 and m250 for one stimulus.
+def gate_lines(name, vdd):
+    """PWL points of en_div for one stimulus.
 
-    en_div follows en and both mode lines stay low, except in the modes run,
-    which steps m100, then m250, then en_div low, one after another."""
+    en_div follows en, except in the gating run, where it falls after the
+    first reading."""
     supply, enable, _, _ = stimulus(name, vdd)
-    if name != "modes":
-        return {"en_div": enable, "m100": [(0, 0)], "m250": [(0, 0)]}
-    base, m100, m250, _ = [t + T_MODE_EDGE for t in mode_times()]
-
-    def pulse(start, stop):
-        return [(0, 0), (start, 0), (start + T_EN_EDGE, vdd), (stop, vdd), (stop + T_EN_EDGE, 0)]
-
-    return {"en_div": enable + [(m250, vdd), (m250 + T_EN_EDGE, 0)],
-            "m100": pulse(base, m100), "m250": pulse(m100, m250)}
+    if name != "gating":
+        return {"en_div": enable}
+    fall = gate_times()[0] + T_GATE_EDGE
+    return {"en_div": enable + [(fall, vdd), (fall + T_EN_EDGE, 0)]}
 
 
 def pwl(points):
@@ -311,12 +305,12 @@ def circuit(header, netlist, buffer, vdd):
     consumers, wiring = bias_consumers(pll_text, bias_ports)
     _, pll_body = subckt(pll_text, "pll")
 
-    missing = [port for port in ("en",) + MODE_NETS if port not in bias_ports]
+    missing = [port for port in ("en",) + GATE_NETS if port not in bias_ports]
     if missing:
         raise BenchError("bias has no port " + " ".join(missing))
 
     supply, enable, _, _ = stimulus(STIMULI[0], vdd)
-    modes = mode_lines(STIMULI[0], vdd)
+    gates = gate_lines(STIMULI[0], vdd)
     lines = ["* bias start-up testbench",
              f".include {os.path.abspath(header)}",
              f".include {os.path.abspath(netlist)}",
@@ -327,9 +321,9 @@ def circuit(header, netlist, buffer, vdd):
              f"Ven      en_src   0        pwl({pwl(enable)})",
              f"Xbuf_en  en_src   0 0 vdd vdd en {BUFFER}",
              "",
-             "* divider enable and mode lines, each through a kit buffer"]
-    for net in MODE_NETS:
-        lines += [f"V{net:<7} {net}_src 0 pwl({pwl(modes[net])})",
+             "* divider enable through a kit buffer"]
+    for net in GATE_NETS:
+        lines += [f"V{net:<7} {net}_src 0 pwl({pwl(gates[net])})",
                   f"Xbuf_{net} {net}_src 0 0 vdd vdd {net} {BUFFER}"]
     lines += ["",
               "Xbias    " + " ".join({"vdd": "vdd", "vss": "0"}.get(p, p) for p in bias_ports)
@@ -385,24 +379,24 @@ def control(netlist, vdd, corner_temp, wave_prefix):
 
     def run(name, wave):
         supply, enable, _, length = stimulus(name, vdd)
-        modes = mode_lines(name, vdd)
+        gates = gate_lines(name, vdd)
         return ([f"alter @vvdd[pwl] = [ {pwl(supply)} ]",
                  f"alter @ven[pwl] = [ {pwl(enable)} ]"]
-                + [f"alter @v{net}[pwl] = [ {pwl(modes[net])} ]" for net in MODE_NETS]
+                + [f"alter @v{net}[pwl] = [ {pwl(gates[net])} ]" for net in GATE_NETS]
                 + [f"tran 1n {length:g} 0 {T_MAX_STEP:g}",
                    f"wrdata {wave} " + " ".join(saves),
                    "destroy all"])
 
-    for temp, label in zip(TEMPERATURES, MODE_TEMPERATURES):
+    for temp, label in zip(TEMPERATURES, GATE_TEMPERATURES):
         lines.append(f"option temp={temp}")
         for name in STIMULI:
             lines += run(name, f"{wave_prefix}_{name}_{temp}.txt")
-        lines += run("modes", f"{wave_prefix}_modes_{label}.txt")
+        lines += run("gating", f"{wave_prefix}_gating_{label}.txt")
     # The supply points come from one transient with supply steps, because an
     # op from scratch can take minutes to find the started state, or not.
     lines += [f"option temp={corner_temp}"]
     lines += run("points", f"{wave_prefix}_points.txt")
-    lines += run("modes", f"{wave_prefix}_modes_{MODE_TEMPERATURES[-1]}.txt")
+    lines += run("gating", f"{wave_prefix}_gating_{GATE_TEMPERATURES[-1]}.txt")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -542,33 +536,28 @@ def mean_between(times, values, start, stop):
     return area / (stop - start)
 
 
-def mode_readings(wave):
-    """Every output at the four readings of the modes run: base, m100, m250 and gated.
+def gate_readings(wave):
+    """Every output at the two readings of the gating run: base and gated.
 
     Each reading is a mean, because the trapezoid rule rings from point to
-    point after an edge, by more than a mode's step in ib_cp's current."""
-    labels = ("base", "m100", "m250", "gated")
-    return {label: {name: mean_between(wave["time"], wave[name], t - T_MODE_MEAN, t) for name in OUTPUTS}
-            for label, t in zip(labels, mode_times())}
+    point after an edge."""
+    labels = ("base", "gated")
+    return {label: {name: mean_between(wave["time"], wave[name], t - T_GATE_MEAN, t) for name in OUTPUTS}
+            for label, t in zip(labels, gate_times())}
 
 
-def mode_figures(readings):
-    """ib_cp ratio of each mode, its worst error against N / 32, the largest
-    gated current, and the largest move of any output that must hold.
-
-    With m100 or m250 every output but ib_cp must hold, and with en_div low
-    every output but the gated ones."""
+def gate_figures(readings):
+    """The largest gated current and the largest move of any output that
+    must hold with en_div low."""
+    if set(readings) != {"base", "gated"}:
+        raise BenchError(f"gating readings {sorted(readings)}, base and gated expected")
     base = readings["base"]
     for name in OUTPUTS:
         if not base[name] > 0:
-            raise BenchError(f"{name} is {base[name]:.3g} with neither mode, so no ratio")
-    ratios = {mode: readings[mode]["ib_cp"] / base["ib_cp"] for mode in MODE_RATIOS}
-    error = max(abs(ratios[mode] / MODE_RATIOS[mode] - 1) for mode in MODE_RATIOS)
+            raise BenchError(f"{name} is {base[name]:.3g} with en_div high")
     gated = max(abs(readings["gated"][name]) for name in GATED)
-    held = [(mode, name) for mode in MODE_RATIOS for name in OUTPUTS if name != "ib_cp"]
-    held += [("gated", name) for name in OUTPUTS if name not in GATED]
-    moved = max(abs(readings[mode][name] / base[name] - 1) for mode, name in held)
-    return {"ratios": ratios, "error": error, "gated": gated, "moved": moved}
+    moved = max(abs(readings["gated"][name] / base[name] - 1) for name in OUTPUTS if name not in GATED)
+    return {"gated": gated, "moved": moved}
 
 
 def park_time(wave, t_off, rail):
@@ -750,45 +739,39 @@ def self_test(folder):
     _expect_error(mean_between, ringing, [0.0] * 11, 3e-6, 3e-6)
     _expect_error(mean_between, ringing, [0.0] * 11, 9e-6, 11e-6)
 
-    # mode figures: exact ratios give no error, and the worst mode is picked either way
-    def readings(cp100, cp250, gated=0.0, moved=1.0):
+    # gating figures: the largest gated current, the largest move either way
+    def readings(gated=0.0, moved=1.0):
         base = dict(DESIGN)
         return {"base": base,
-                "m100": dict(base, ib_cp=cp100 * base["ib_cp"]),
-                "m250": dict(base, ib_cp=cp250 * base["ib_cp"], ib_vco=moved * base["ib_vco"]),
-                "gated": dict(base, **{name: gated for name in GATED})}
+                "gated": dict(base, ib_vco=moved * base["ib_vco"], **{name: gated for name in GATED})}
 
-    exact = mode_figures(readings(1.25, 0.5))
-    assert exact["error"] < 1e-12 and exact["gated"] == 0 and exact["moved"] < 1e-12, exact
-    assert abs(exact["ratios"]["m100"] - 1.25) < 1e-12 and abs(exact["ratios"]["m250"] - 0.5) < 1e-12
-    assert abs(mode_figures(readings(1.2, 0.51))["error"] - 0.04) < 1e-9
-    assert abs(mode_figures(readings(1.26, 0.45))["error"] - 0.1) < 1e-9
-    assert abs(mode_figures(readings(1.0, 1.0))["error"] - 1.0) < 1e-9
-    assert mode_figures(readings(1.25, -0.5))["error"] > 1.9
-    assert abs(mode_figures(readings(1.25, 0.5, gated=-2e-6))["gated"] - 2e-6) < 1e-15
-    assert abs(mode_figures(readings(1.25, 0.5, moved=0.97))["moved"] - 0.03) < 1e-9
-    swapped = readings(1.25, 0.5)
-    swapped["gated"]["ib_vco"] = 0.0
-    assert abs(mode_figures(swapped)["moved"] - 1.0) < 1e-9
-    dead = readings(1.25, 0.5)
+    exact = gate_figures(readings())
+    assert exact["gated"] == 0 and exact["moved"] < 1e-12, exact
+    assert abs(gate_figures(readings(gated=-2e-6))["gated"] - 2e-6) < 1e-15
+    assert abs(gate_figures(readings(gated=3e-9))["gated"] - 3e-9) < 1e-18
+    assert abs(gate_figures(readings(moved=0.97))["moved"] - 0.03) < 1e-9
+    assert abs(gate_figures(readings(moved=1.05))["moved"] - 0.05) < 1e-9
+    dropped = readings()
+    dropped["gated"]["ib_cp"] = 0.0
+    assert abs(gate_figures(dropped)["moved"] - 1.0) < 1e-9
+    dead = readings()
     dead["base"] = dict(dead["base"], ib_cp=0.0)
-    _expect_error(mode_figures, dead)
+    _expect_error(gate_figures, dead)
+    _expect_error(gate_figures, {"base": dict(DESIGN)})
 
-    # the modes run's lines: m100, then m250, then en_div low, each between two readings
-    lines = mode_lines("modes", 1.8)
-    base_t, m100_t, m250_t, gated_t = mode_times()
+    # the gating run's en_div: high at the first reading, low at the second
+    lines = gate_lines("gating", 1.8)
+    base_t, gated_t = gate_times()
 
     def level(points, t):
         if t >= points[-1][0]:
             return points[-1][1]
         return value_at([p[0] for p in points], [p[1] for p in points], t)
 
-    for t_read, expect in ((base_t, (1.8, 0, 0)), (m100_t, (1.8, 1.8, 0)), (m250_t, (1.8, 0, 1.8)),
-                           (gated_t, (0, 0, 0))):
-        for span in (0, T_MODE_MEAN):
-            got = tuple(level(lines[net], t_read - span) for net in MODE_NETS)
-            assert got == expect, (t_read, span, got)
-    assert mode_lines("en_step", 1.8)["en_div"] == stimulus("en_step", 1.8)[1]
+    for t_read, expect in ((base_t, 1.8), (gated_t, 0)):
+        for span in (0, T_GATE_MEAN):
+            assert level(lines["en_div"], t_read - span) == expect, (t_read, span)
+    assert gate_lines("en_step", 1.8)["en_div"] == stimulus("en_step", 1.8)[1]
 
     # the consumers' input devices
     cell = """.subckt load vdd vss ib x

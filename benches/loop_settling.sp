@@ -65,9 +65,9 @@ Xbuf_trim3   set_trim3   0 0 vdd vdd trim3   sky130_fd_sc_hd__buf_2
 * ============================================================================
 * Transistor blocks, wired as in pll
 * ============================================================================
-Xbias   vdd 0 en_bias ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en_bias 0 0 bias
+Xbias   vdd 0 en_bias ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en_bias bias
 Xpfd    vdd 0 en_pfd ref fb up upb dn dnb wide pfd
-Xpump   vdd 0 en_cp preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail charge_pump
+Xpump   vdd 0 en_cp preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail 0 0 charge_pump
 Crail   rail 0 2f   $ synchroniser input in pll_ctrl with its wire
 Xfilter vctrl vtune 0 loop_filter
 Xfbc    vdd 0 fb fbc clk_div2

@@ -80,7 +80,7 @@ Rfb      fb_s     fb       50
 * ============================================================================
 * Bias, detector, pump and filter
 * ============================================================================
-Xbias    vdd 0 en ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en 0 0 bias
+Xbias    vdd 0 en ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en bias
 XLv      ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ oscillator mirror
 XLq      ib_dq ib_dq 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ div_quad mirror
 XLd      ib_d2 ib_d2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ div_cml2 mirrors
@@ -92,7 +92,7 @@ XLr      vb_var 0 0 sky130_fd_pr__res_high_po w=0.35 l=150   $ varactor bias loa
 Cw_ib    ib_cp 0 20f
 
 Xpfd     vdd 0 en ref fb up upb dn dnb wide pfd
-Xcp      vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp pump rail charge_pump
+Xcp      vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp pump rail 0 0 charge_pump
 Crail    rail     0        2f   $ synchroniser input in pll_ctrl with its wire
 Vm       pump     vctrl    0
 Xlf      vctrl    vtune    0        loop_filter

@@ -48,7 +48,7 @@ Rtune    vtune_src vtune   4k
 * ============================================================================
 * Bias, oscillator and coil
 * ============================================================================
-Xbias    vdd vss en ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en vss vss bias
+Xbias    vdd vss en ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en bias
 Xvco     vdd vss en 0 ib_vco vtune vb_var band0 band1 band2 band3 outp outn vco
 Xcoil    outp outn vdd vss coil
 Xcp_diode ib_cp   ib_cp  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ the pump's bias input

@@ -42,7 +42,7 @@ Xb_t3    t3_s  0 0 vdd_tb vdd_tb trim3  sky130_fd_sc_hd__buf_2
 * ============================================================================
 * Bias, detector at rest and pump
 * ============================================================================
-Xbias    vdd 0 en ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en 0 0 bias
+Xbias    vdd 0 en ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en bias
 XLv      ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ oscillator mirror
 XLq      ib_dq ib_dq 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ div_quad mirror
 XLd      ib_d2 ib_d2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ div_cml2 mirrors
@@ -57,7 +57,7 @@ Rref     ref      0        50
 Rfb      fb       0        50
 Xpfd     vdd 0 en ref fb up upb dn dnb wide pfd
 Xwl      wide     0 0 vdd_tb vdd_tb wide_l sky130_fd_sc_hd__inv_1
-Xcp      vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail charge_pump
+Xcp      vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail 0 0 charge_pump
 Crail    rail     0        2f    $ synchroniser input in pll_ctrl with its wire
 Cw_vctrl vctrl    0        10f   $ the pll cell's pump-to-filter wire, as estimated there
 Vhold    vctrl    0        dc {vctrl} ac 1

@@ -507,7 +507,7 @@ def copy_text(tag, vdd, vctrl, offsets, network):
 {codes}Rref{tag}    ref_s       ref{tag}     {R_SOURCE}
 {edge_source(f"Vfb{tag}", f"fb_s{tag}", vdd, offsets)}Rfb{tag}     fb_s{tag}   fb{tag}      {R_SOURCE}
 {bias}Xpfd{tag}    vdd 0 en_pfd{tag} ref{tag} fb{tag} up{tag} upb{tag} dn{tag} dnb{tag} wide{tag} pfd
-Xcp{tag}     vdd 0 en_cp{tag} preset{tag} {trims} up{tag} upb{tag} dn{tag} dnb{tag} ib_cp{tag} pump{tag} rail{tag} charge_pump
+Xcp{tag}     vdd 0 en_cp{tag} preset{tag} {trims} up{tag} upb{tag} dn{tag} dnb{tag} ib_cp{tag} pump{tag} rail{tag} 0 0 charge_pump
 Crail{tag}   rail{tag}   0            2f
 Vm{tag}      pump{tag}   vctrl{tag}   0
 Xlf{tag}     vctrl{tag}  vtune{tag}   0 loop_filter

@@ -87,9 +87,9 @@ Vt2     trim2   0       {vdd}
 Vt3     trim3   0       0
 
 * detector loaded by the pump and filter
-Xbias   vdd 0 en ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en 0 0 bias
+Xbias   vdd 0 en ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en bias
 Xpfd    vdd 0 en ref fb up upb dn dnb wide pfd
-Xpump   vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail charge_pump
+Xpump   vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail 0 0 charge_pump
 Crail   rail  0 2f   $ synchroniser input in pll_ctrl with its wire
 Xlf     vctrl vtune 0 loop_filter
 Cvtune  vtune 0 0.4p

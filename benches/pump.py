@@ -178,6 +178,24 @@ def main(part):
     log(f"rail flag done in {time.time() - start:.0f} s")
 
     # ========================================================================
+    # Reference modes at the logic's trim and mid control
+    # ========================================================================
+    with open(pfdcp_lib.DEFAULTS) as defaults, open(pfdcp_lib.REGISTERS) as registers:
+        _, logic_trim = pfdcp_lib.logic_trim(defaults.read(), registers.read())
+    means = {temp: {} for temp in temps}
+    for mode, levels in pump_lib.MODE_LEVELS.items():
+        results = pump_lib.pump_currents_at(os.path.join(run_dir, f"mode_{mode}"), header, netlist, vdd,
+                                            [(temp, [vmid]) for temp in temps], [logic_trim],
+                                            CURRENT_STEP, levels)
+        for temp, result in zip(temps, results):
+            means[temp][mode] = sum(result[(logic_trim, vmid)]) / 2
+    modes = {temp: pump_lib.mode_ratio_error(means[temp]) for temp in temps}
+    for temp, (ratios, error) in modes.items():
+        log(f"modes at {temp:g} C, trim {logic_trim}: I_CP {means[temp]['125'] * 1e6:.1f} uA, ratio "
+            + " ".join(f"{mode} {ratio:.4f}" for mode, ratio in ratios.items()) + f", error {error * 100:.3f} %")
+    log(f"modes done in {time.time() - start:.0f} s")
+
+    # ========================================================================
     # Figures
     # ========================================================================
     print(f"icp_mid_ua = {currents[(TRIM_MID, vmid)][0] * 1e6:.1f}")
@@ -185,6 +203,10 @@ def main(part):
     print(f"icp_max_ua = {currents[(TRIMS[-1], vmid)][0] * 1e6:.1f}")
     for name, value in pump_lib.rail_figures(vdd, rail):
         print(f"{name} = {value:.4f}")
+    print(f"cp_ratio_error_pct = {max(error for _, error in modes.values()) * 100:.3f}")
+    for temp, (ratios, _) in modes.items():
+        for mode, ratio in ratios.items():
+            print(f"cp_ratio_{mode}_{pump_lib.vco_lib.temperature_tag(temp)} = {ratio:.5f}")
     return 0
 
 

@@ -52,6 +52,12 @@ RAIL_START  = 2e-6           # held below the window first
 RAIL_OFF    = 0.5e-6         # en falls this long before the end
 RAIL_R      = 1e4            # ramp source impedance
 RAIL_T_MAX  = 50e-9
+# ============================================================================
+# Reference modes, levels of m100 and m250 and I_CP against the 125 MHz mode
+# ============================================================================
+MODE_LEVELS = {"125": (0, 0), "100": (1, 0), "250": (0, 1)}
+MODE_DESIGN = {"100": 1.25, "250": 0.5}      # N / 32
+
 # The rail flag's supply is the sum of the PMOS currents from vdd into these
 # nets. The devices are found by their nets, because the extracted pump
 # renames them.
@@ -99,12 +105,12 @@ def codes(vdd, trim):
     return text + "\n"
 
 
-def bias_block(tag, enable="en", m100="0", m250="0"):
+def bias_block(tag, enable="en"):
     """The bias cell with its other outputs loaded like their consumers.
 
-    enable drives en and en_div, and m100 and m250 are the mode nets."""
+    enable drives en and en_div."""
     return (f"Xbias{tag} vdd 0 {enable} ib_vco{tag} ib_dq{tag} ib_d2{tag} ib_pb0{tag} ib_pb1{tag} "
-            f"ib_pb2{tag} ib_pb3{tag} ib_cp{tag} vb_var{tag} {enable} {m100} {m250} bias\n"
+            f"ib_pb2{tag} ib_pb3{tag} ib_cp{tag} vb_var{tag} {enable} bias\n"
             f"XLv{tag} ib_vco{tag} ib_vco{tag} 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58\n"
             f"XLq{tag} ib_dq{tag} ib_dq{tag} 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58\n"
             f"XLd{tag} ib_d2{tag} ib_d2{tag} 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58\n"
@@ -223,6 +229,16 @@ def current_mismatch(currents, trim, vctrls):
     return worst
 
 
+def mode_ratio_error(means):
+    """({mode: ratio}, largest |ratio / design - 1|) from the mean current of each mode."""
+    for mode in MODE_LEVELS:
+        value = means.get(mode)
+        if not isinstance(value, float) or not math.isfinite(value) or value <= 0:
+            raise PumpError(f"mean pump current of mode {mode} is {value!r}")
+    ratios = {mode: means[mode] / means["125"] for mode in MODE_DESIGN}
+    return ratios, max(abs(ratios[mode] / MODE_DESIGN[mode] - 1) for mode in MODE_DESIGN)
+
+
 # ============================================================================
 # Pump currents with the outputs held
 # ============================================================================
@@ -248,8 +264,8 @@ def pump_currents(run_dir, header, netlist, vdd, vctrls, trims, max_step=T_MAX_R
     with up on, then with dn on, for one segment each. In each segment vctrl
     ramps up across the span and back, and the two currents at the same
     vctrl are averaged, which cancels the ramp's capacitive current.
-    With modes, a pair of levels (0 or 1) of m100 and m250, the bias cell's
-    mode lines are driven through kit buffers; without, they are tied low.
+    With modes, a pair of levels (0 or 1) of m100 and m250, the pump's mode
+    lines are driven through kit buffers; without, they are tied low.
     Returns {(trim, vctrl): (i_up_a, i_dn_a)}.
     """
     return pump_currents_at(run_dir, header, netlist, vdd, [(None, vctrls)], trims, max_step, modes)[0]
@@ -314,9 +330,9 @@ Vpr      pr_s     0        0
 Xb_en    en_s  0 0 vdd_tb vdd_tb en     sky130_fd_sc_hd__buf_2
 Xb_pr    pr_s  0 0 vdd_tb vdd_tb preset sky130_fd_sc_hd__buf_2
 """
-    bias = bias_block("")
+    mode_nets = "0 0"
     if modes is not None:
-        bias = bias_block("", m100="m100", m250="m250")
+        mode_nets = "m100 m250"
         for net, level in zip(("m100", "m250"), modes):
             deck += (f"V{net}    {net}_s   0        {vdd * level}\n"
                      f"Xb_{net}  {net}_s 0 0 vdd_tb vdd_tb {net}   sky130_fd_sc_hd__buf_2\n")
@@ -339,7 +355,7 @@ Xi_upd   upb    up_x   vdd 0 pfd_inv wn=2.0 wp=4.0
 Xi_dnd   dnb    dn_x   vdd 0 pfd_inv wn=2.0 wp=4.0
 
 * pump with vctrl held
-{bias}Xcp      vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail charge_pump
+{bias_block("")}Xcp      vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail {mode_nets} charge_pump
 {rail_load("")}Vhold    vctrl    0        {pwl(ramps[0][2])}
 """
     names = ["currents"] if len(cases) == 1 else [f"currents_{k}" for k in range(len(cases))]
@@ -402,7 +418,7 @@ def locked_copy(tag, vctrl):
 Rref{tag}   ref_s    ref{tag}   {R_SOURCE}
 Rfb{tag}    fb_s     fb{tag}    {R_SOURCE}
 {bias_block(tag)}Xpfd{tag}   vdd 0 en ref{tag} fb{tag} up{tag} upb{tag} dn{tag} dnb{tag} wide{tag} pfd
-Xcp{tag}    vdd 0 en preset trim0 trim1 trim2 trim3 up{tag} upb{tag} dn{tag} dnb{tag} ib_cp{tag} pump{tag} rail{tag} charge_pump
+Xcp{tag}    vdd 0 en preset trim0 trim1 trim2 trim3 up{tag} upb{tag} dn{tag} dnb{tag} ib_cp{tag} pump{tag} rail{tag} 0 0 charge_pump
 Vm{tag}     pump{tag}  vctrl{tag}  0
 Xlf{tag}    vctrl{tag} vtune{tag} 0 loop_filter
 XC3{tag}    vtune{tag} 0 sky130_fd_pr__cap_mim_m3_1 w={C3_SIDE} l={C3_SIDE}
@@ -770,7 +786,7 @@ Xb_dn    low_s  0 0 vdd_tb vdd_tb dn     sky130_fd_sc_hd__buf_2
 Xb_dnb   high_s 0 0 vdd_tb vdd_tb dnb    sky130_fd_sc_hd__buf_2
 
 * pump, vctrl ramped through {RAIL_R / 1e3:g} kohm
-{bias_block("")}Xcp      vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail charge_pump
+{bias_block("")}Xcp      vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail 0 0 charge_pump
 Xsync    0 rail vdd_tb 0 0 vdd_tb vdd_tb sync sky130_fd_sc_hd__dfrtp_1
 Cw_rail  rail     0        1f
 Vramp    ramp_s   0        dc {mid} {pwl(points)}
@@ -1090,6 +1106,18 @@ XMz     ve      pbias   vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=4
     _expect_error(current_mismatch, {**held, (9, 0.9): (700e-6, -715e-6)}, 9, [0.9])
     _expect_error(current_mismatch, {**held, (9, 0.9): (float("nan"), 715e-6)}, 9, [0.9])
     _expect_error(current_mismatch, {**held, (9, 0.9): (700e-6,)}, 9, [0.9])
+
+    # mode ratios: an exact pump, the worst mode either way, swapped modes, missing ones
+    ratios, error = mode_ratio_error({"125": 700e-6, "100": 875e-6, "250": 350e-6})
+    assert abs(ratios["100"] - 1.25) < 1e-12 and abs(ratios["250"] - 0.5) < 1e-12 and error < 1e-12
+    assert abs(mode_ratio_error({"125": 700e-6, "100": 840e-6, "250": 357e-6})[1] - 0.04) < 1e-9
+    assert abs(mode_ratio_error({"125": 700e-6, "100": 882e-6, "250": 315e-6})[1] - 0.1) < 1e-9
+    assert abs(mode_ratio_error({"125": 700e-6, "100": 700e-6, "250": 700e-6})[1] - 1.0) < 1e-9
+    assert mode_ratio_error({"125": 700e-6, "100": 350e-6, "250": 875e-6})[1] > 1.4
+    _expect_error(mode_ratio_error, {"125": 700e-6, "100": 875e-6})
+    _expect_error(mode_ratio_error, {"125": 0.0, "100": 875e-6, "250": 350e-6})
+    _expect_error(mode_ratio_error, {"125": 700e-6, "100": float("nan"), "250": 350e-6})
+    _expect_error(pump_currents_at, scratch, "h", "n", 1.8, [(27.0, [0.9])], [8], T_MAX_RAMP, (1, 1))
 
     # a deck that fails to simulate
     bad = os.path.join(scratch, "bad.cir")

@@ -57,7 +57,7 @@ Xi_dnd   dnb    dn_x   vdd 0 pfd_inv wn=2.0 wp=4.0
 * ============================================================================
 * Bias, with its other outputs loaded like their consumers
 * ============================================================================
-Xbias    vdd 0 en ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en 0 0 bias
+Xbias    vdd 0 en ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en bias
 XLv      ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XLq      ib_dq  ib_dq  0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XLd      ib_d2  ib_d2  0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -71,7 +71,7 @@ Cw_ib    ib_cp    0        20f
 * ============================================================================
 * Pump with vctrl held, its output current read as a voltage
 * ============================================================================
-Xcp      vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail charge_pump
+Xcp      vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail 0 0 charge_pump
 Crail    rail     0        2f   $ synchroniser input in pll_ctrl with its wire
 Vhold    vctrl    0        dc {vctrl} ac 1
 Hsense   sense    0        Vhold 1

@@ -52,7 +52,7 @@ Rfb      fb_s     fb       50
 * ============================================================================
 * Bias, its other outputs loaded like their consumers
 * ============================================================================
-Xbias    vdd 0 en_bias ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en_bias 0 0 bias
+Xbias    vdd 0 en_bias ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en_bias bias
 XLv      ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XLq      ib_dq  ib_dq  0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XLd      ib_d2  ib_d2  0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -67,7 +67,7 @@ Cw_ib    ib_cp    0        20f
 * Detector, pump and filter as in pll, vtune loaded by 0.4 pF of MIM
 * ============================================================================
 Xpfd     vdd 0 en_pfd ref fb up upb dn dnb wide pfd
-Xcp      vdd 0 en_cp preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp pump rail charge_pump
+Xcp      vdd 0 en_cp preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp pump rail 0 0 charge_pump
 Crail    rail     0        2f   $ synchroniser input in pll_ctrl with its wire
 Vm       pump     vctrl    0
 Xlf      vctrl    vtune    0 loop_filter

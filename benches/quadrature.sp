@@ -24,7 +24,7 @@ Vpb      vdd_pb   0        {supply}
 * ============================================================================
 Ven      en_src   0        {supply}
 Xbuf_en  en_src   0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-Xbias    vdd 0 en ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en 0 0 bias
+Xbias    vdd 0 en ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en bias
 XLvco    ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XLcp     ib_cp  ib_cp  0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLvar    vb_var 0 0 sky130_fd_pr__res_high_po w=0.35 l=150

@@ -59,7 +59,7 @@ Rtune    vtune_src vtune    4k
 * ============================================================================
 * Bias, oscillator and coil
 * ============================================================================
-Xbias    vdd vss en_bias ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en_bias vss vss bias
+Xbias    vdd vss en_bias ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en_bias bias
 Xvco     vdd vss en_vco precharge ib_vco vtune vb_var band0 band1 band2 band3 outp outn vco
 Xcoil    outp outn vdd vss coil
 

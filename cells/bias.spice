@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt bias vdd vss en ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var
-+ en_div m100 m250
++ en_div
 
 * ============================================================================
 * Enable
@@ -71,6 +71,7 @@ XMopb0    pb0x   pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as
 XMopb1    pb1x   pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5    $ 5 units, 50 uA
 XMopb2    pb2x   pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5    $ 5 units, 50 uA
 XMopb3    pb3x   pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5    $ 5 units, 50 uA
+XMocp     ib_cp  pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2    $ 2 units, 20 uA
 
 * divider and phase buffer enable
 * The outputs are cut at the drain by transmission gates, so pg and its
@@ -103,27 +104,6 @@ XMgpb0    ib_pb0 en_divb vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 XMgpb1    ib_pb1 en_divb vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum switch
 XMgpb2    ib_pb2 en_divb vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum switch
 XMgpb3    ib_pb3 en_divb vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum switch
-
-* pump current by mode
-* ib_cp follows N (2 units at 125 MHz, 2.5 at 100 MHz, 1 at 250 MHz). Each
-* unit is the diode's own device, and the half unit is two of them in
-* series, so every share stays in the diode's width bin. Every unit has a
-* transmission gate at its drain, the fixed one an always-on copy, so the
-* ratios see the same V_DS.
-XMinvmp   m250b  m250   vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ minimum inverter
-XMinvmn   m250b  m250   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum inverter
-XMinvhp   m100b  m100   vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ minimum inverter
-XMinvhn   m100b  m100   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum inverter
-XMocp     cpx    pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 1 unit, 10 uA in every mode
-XMsncp    cpx    vdd    ib_cp  vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ always on, copy of XMsncpb
-XMspcp    cpx    vss    ib_cp  vdd    sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ always on, copy of XMspcpb
-XMocpb    cpbx   pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 1 unit, 10 uA, off at 250 MHz
-XMsncpb   cpbx   m250b  ib_cp  vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ tens of mV at 10 uA wherever the pfet is off
-XMspcpb   cpbx   m250   ib_cp  vdd    sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ tens of mV at 10 uA and ss, -40 C
-XMocph1   cphm   pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ half unit, upper device
-XMocph2   cphx   pg     cphm   vdd    sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ half unit, lower device, 5 uA
-XMsncph   cphx   m100   ib_cp  vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ on at 100 MHz, as XMsncpb
-XMspcph   cphx   m100b  ib_cp  vdd    sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ on at 100 MHz, as XMspcpb
 
 * ============================================================================
 * Varactor reference

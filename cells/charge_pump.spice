@@ -41,8 +41,14 @@ XMp     y   a   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16
 * floor. Every current source carries its own series switch at the source,
 * and the diodes carry an always-on copy of it, so that the switch drop
 * cancels in the mirror ratio.
+*
+* I_CP follows N in the other reference modes. With m100 (N = 40) a branch
+* of four Rref segments in parallel with Rref raises the unit by 1.25, and
+* with m250 (N = 16) two more diode units take half of the reference
+* current, so every leg carries half. Both are off in the 125 MHz mode.
 
 .subckt charge_pump vdd vss en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail
++ m100 m250
 
 * ----------------------------------------------------------------------------
 * Control decode
@@ -61,6 +67,7 @@ Xi_t2   selb2   sel2    vdd vss cp_inv
 Xi_t3   selb3   sel3    vdd vss cp_inv
 Xn_dv   enb     prb     divon   vdd vss cp_nand2
 Xi_dv   divon   divonb  vdd vss cp_inv
+Xi_m25  m250    m250b   vdd vss cp_inv
 
 * ----------------------------------------------------------------------------
 * Bias from ib_cp
@@ -94,6 +101,11 @@ XMr4    rg      ra      vss     vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0
 XCrc    rg      vss     sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                                                    $ 0.5 pF, sets the loop's dominant pole
 XMrp    pd      rg      vr      vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.90 as=2.90 pd=20.58 ps=20.58        $ LVT gm/ID 12, keeps rg within the OTA output range
 XRref   vr      vss     vss     sky130_fd_pr__res_high_po w=1.41 l=28.57                                            $ 6.86 kohm at tt, same width as R1, sets the 32.1 uA unit
+XRm1    vr      vm1     vss     sky130_fd_pr__res_high_po w=1.41 l=28.57                                            $ Rref segment, four in series give 0.25 of its current
+XRm2    vm1     vm2     vss     sky130_fd_pr__res_high_po w=1.41 l=28.57                                            $ matches Rm1
+XRm3    vm2     vm3     vss     sky130_fd_pr__res_high_po w=1.41 l=28.57                                            $ matches Rm1
+XRm4    vm3     vmx     vss     sky130_fd_pr__res_high_po w=1.41 l=28.57                                            $ matches Rm1
+XMms    vmx     m100    vss     vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58            $ about 0.1 kohm, under 0.1 % of the 1.25 ratio
 XMro    rg      divonb  vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42           $ reference runs while en or preset is high
 
 * ----------------------------------------------------------------------------
@@ -101,6 +113,8 @@ XMro    rg      divonb  vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 * ----------------------------------------------------------------------------
 XMpd    pd      pd      pdx     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ 2 units, gm/ID 7.5 at L 1 and 32 uA a unit
 XMpds   pdx     vss     vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ copy of the leg switch
+XMph    pd      pd      phx     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ 2 more diode units with m250, half the current a unit
+XMphs   phx     m250b   vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ copy of the leg switch, on with m250
 XMpc    nd      pd      pcx     vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ 2 units to the NMOS diode
 XMpcs   pcx     vss     vdd     vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ copy of the leg switch
 XMnd    nd      nd      ndx     vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ 2 units, gm/ID 7.5 at L 1 and 32 uA a unit

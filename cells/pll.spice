@@ -14,13 +14,13 @@
 * Bias
 * ============================================================================
 * ib_d2 feeds the divider and its dummy, two equal diodes in parallel.
-Xbias    vdd vss en_bias ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en_div m100 m250 bias
+Xbias    vdd vss en_bias ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en_div bias
 
 * ============================================================================
 * Detector, pump and filter
 * ============================================================================
 Xpfd     vdd vss en_pfd ref fb up upb dn dnb wide pfd
-Xpump    vdd vss en_cp preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail charge_pump
+Xpump    vdd vss en_cp preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail m100 m250 charge_pump
 Xfilter  vctrl vtune vss loop_filter
 
 * ============================================================================

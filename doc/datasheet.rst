@@ -87,7 +87,7 @@ wide                    out        phase flag of the detector, for lock detectio
 rail                    out        high while vctrl is below 0.45 V or above vdd - 0.45 V
 vctrl                   analog     pump output and filter node, for observation
 en_div                  in         enables the bias of the dividers and phase buffers, low in standby
-m100, m250              in         reference mode, ib_cp x1.25 with m100 and x0.5 with m250
+m100, m250              in         reference mode, I_CP x1.25 with m100 and x0.5 with m250
 ======================  =========  ==========================================================
 
 pll_ctrl has the pins given in the following table.

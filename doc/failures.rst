@@ -1887,3 +1887,48 @@ ran for over 10 minutes. The held dynamic nodes of div_tspc and the held
 latches have no DC path of their own. A 1 Gohm shunt on every node
 (option rshunt) lets source stepping converge, and the bench rejects a
 block that returns current to vdd.
+
+1.146 The pump switches its own current with the mode
+-----------------------------------------------------
+
+ib_cp did not set I_CP (section 1.144), so the bias no longer switches it:
+ib_cp keeps its 125 MHz value in every mode, and the bias bench no longer
+judges an ib_cp ratio. The pump takes m100 and m250 instead. With m100 a
+branch of four Rref segments in series, grounded by an 8 um nfet, is placed
+in parallel with Rref, so the reference current rises by 1.25. With m250
+two more diode units, each behind a copy of the leg switch, share the
+reference current with the diode's own two, so every leg carries half.
+Both are off in the 125 MHz mode, whose devices are as before. The extracted
+pump's pump_match reads 22.32, 16.74 and 33.92 uA (typical, slow, fast)
+against 22.34, 16.77 and 33.95 uA before, and the rail flag switches at
+0.4769 V and vdd - 0.4684 V at worst at typical against 0.4767 and 0.4682 V
+in the clean-clone CI run of commit 40dfb52 (signoff run of the pump's own
+configuration and signoff sim run of the pump bench, extraction,
+2026-12-25). The pump bench measures the ratio in the row cp_ratio_error,
+and the model bench's pump_mode_ratio now reads the pump's own switch.
+
+1.147 The pump's reference runs out of headroom with m100 and at -40 C
+----------------------------------------------------------------------
+
+The reference follower Mrp sits between the diode line pd and vr (0.45 V),
+so its V_DS is what the diode's V_SG leaves of vdd - vr. At typical it is
+0.08 V at 27 C and 0.02 V at -40 C in the 125 MHz mode, where vr settles at
+0.4405 and 0.4236 V against the divider's 0.448 V (operating points of the
+pump bench's current deck at trim 9 and mid control, schematic, hand runs
+of 2026-12-25). With m100 the diode needs more V_SG and vr falls to 0.4352
+and 0.3983 V, and with m250 it needs less and vr returns towards the
+divider. The ratios are therefore 1.2297 and 0.5055 at 27 C, 1.2372 and
+0.5057 at 125 C, and 1.1721 and 0.5255 at -40 C, a cp_ratio_error of
+6.233 % against 2 %, with 15.657 % at slow and 2.560 % at fast, each at
+-40 C (pump bench, extraction, signoff sim runs, 2026-12-25). The 125 MHz mode's own current at -40 C carries the same
+error, about 5 % below the divider's value.
+
+A divider tap at vdd/8 (the middle of Rd4's two segments) with Rref halved
+(two segments in parallel) and a mode branch of two segments was tried in
+hand runs of that deck at trim 9: it gives Mrp about 0.2 V more and kept
+the ratio error within 0.55 % at typical and -40 C and 0.90 % at ss, 1.71 V
+and 125 C (0.81 % at ss and -40 C, where the present pump reads 15.46 %).
+It is not kept, because it raises the 125 MHz mode's I_CP by the present
+regulation error, 1.3 % at typical and 27 C, 1.4 % at slow, 5.5 % at
+typical and -40 C and 18 % at ss and -40 C, which the loop rows and the
+model bench have not seen.

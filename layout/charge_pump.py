@@ -99,7 +99,7 @@ def decode():
              nand("en", "prb", "runb", "n_run"), inverter("runb", "run")]
     for bit in range(4):
         gates += [nand("run", f"trim{bit}", f"selb{bit}", f"n_t{bit}"), inverter(f"selb{bit}", f"sel{bit}")]
-    gates += [nand("enb", "prb", "divon", "n_dv"), inverter("divon", "divonb"),
+    gates += [nand("enb", "prb", "divon", "n_dv"), inverter("divon", "divonb"), inverter("m250", "m250b"),
               inverter("above", "above_b"), nand("below_b", "above_b", "outside", "n_out"),
               nand("en", "outside", "rail_b", "n_rl"), inverter("rail_b", "rail")]
     return [d for n, _ in gates for d in n], [d for _, p in gates for d in p]
@@ -127,7 +127,7 @@ def rows():
         pmos(8, 0.15, "dn", "down_dummy_gate", "vdd"),
     ]
 
-    # bias mirror, preset and divider
+    # bias mirror, preset, divider and the m250 diode units
     analog_p = [
         pmos(16, 1, "vdd", "vdd", "vdd"),
         pmos(16, 1, "pbias", "pbias", "vdd"),
@@ -139,6 +139,10 @@ def rows():
         pmos(8, 0.15, "prb", "vctrl", "pmid"),
         pmos(4, 0.15, "divonb", "dtop", "vdd"),
         pmos(0.42, 0.15, "divon", "pd", "vdd"),
+        pmos(4, 0.15, "m250b", "phx", "vdd"),
+        pmos(16, 1, "pd", "pd", "phx"),
+        pmos(16, 1, "pd", "pd", "phx"),
+        pmos(4, 0.15, "m250b", "phx", "vdd"),
         pmos(20, 0.5, "dummy", "ba", "bs", fingers=2, body="bs", lvt=True),
         pmos(20, 0.5, "vctrl", "x", "bs", fingers=2, body="bs", lvt=True),
         pmos(1, 1, "vctrl", "la", "ls", body="ls"),
@@ -180,6 +184,7 @@ def rows():
         nmos(10, 0.5, "rg", "pd", "vr", lvt=True),
         nmos(0.42, 0.15, "divonb", "rg", "vss"),
         nmos(0.42, 0.15, "divonb", "nd", "vss"),
+        nmos(8, 0.15, "m100", "vmx", "vss"),
         nmos(3, 0.15, "preset", "pbot", "vss"),
         nmos(4, 0.15, "preset", "vctrl", "pmid"),
         nmos(1, 1, "vctrl", "ha", "hs"),
@@ -211,6 +216,7 @@ RESISTORS = [
     ("ve", "vlow", 0.69, 40.0, 24),
     ("vlow", "vss", 0.69, 40.0, 15),
     ("vr", "vss", 1.41, 28.57, 1),
+    ("vr", "vmx", 1.41, 28.57, 4),
     ("ptop", "pmid", 1.41, 16.16, 1),
     ("pmid", "pbot", 1.41, 16.16, 1),
     ("x", "xz", 1.41, 3.1, 1),
@@ -221,7 +227,7 @@ MIMS = [[("pd", "vdd", 31.47), ("nd", "vss", 31.47), ("xz", "dummy", 31.47)],
         [("dummy", "vss", 31.47), ("rg", "vss", 15.7), ("vlow", "vss", 15.7)]]
 
 PORTS = ["vdd", "vss", "en", "preset", "trim0", "trim1", "trim2", "trim3",
-         "up", "upb", "dn", "dnb", "ib_cp", "vctrl", "rail"]
+         "up", "upb", "dn", "dnb", "ib_cp", "vctrl", "rail", "m100", "m250"]
 
 # nets whose columns sit next to the rows, to keep their tracks short
 NEAR = ["xp", "xn", "vctrl", "up_gate", "up_dummy_gate", "down_gate", "down_dummy_gate"]

@@ -31,7 +31,7 @@ Cw_en     en     0      10f    $ estimated 100 um met1 from the sequencer
 * Device under test with consumer loads
 * ============================================================================
 Vmdd      vdd    vdd1   0
-X1 vdd1 0 en ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en 0 0 bias
+X1 vdd1 0 en ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en bias
 
 * Zero-volt ammeters sit between each port and its consumer diode.
 Vmvco     ib_vco lvco   0

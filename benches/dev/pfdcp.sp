@@ -79,7 +79,7 @@ Rfb     fb_s    fb      50
 * Cells
 * ============================================================================
 Xpfd    vdd 0 en ref fb up upb dn dnb wide pfd
-Xcp     vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vpump rail charge_pump
+Xcp     vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vpump rail 0 0 charge_pump
 Crail   rail    0       2f                  $ synchroniser input in pll_ctrl with its wire
 Vmeas   vpump   vctrl   0                   $ ammeter for the pump charge
 Xlf     vctrl   vtune   0 loop_filter

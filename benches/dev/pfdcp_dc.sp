@@ -38,7 +38,7 @@ Xidn    dn    0 0 vdd vdd dnb    sky130_fd_sc_hd__inv_2
 * ============================================================================
 * Pump with vctrl held
 * ============================================================================
-Xcp     vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail charge_pump
+Xcp     vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail 0 0 charge_pump
 Crail   rail    0       2f      $ synchroniser input in pll_ctrl with its wire
 Vhold   vctrl   0       0.9
 

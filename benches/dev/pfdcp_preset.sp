@@ -35,7 +35,7 @@ Rfb     0       fb      50
 * Cells, vctrl starting at the bottom of the window
 * ============================================================================
 Xpfd    vdd 0 en ref fb up upb dn dnb wide pfd
-Xcp     vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail charge_pump
+Xcp     vdd 0 en preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail 0 0 charge_pump
 Crail   rail    0       2f      $ synchroniser input in pll_ctrl with its wire
 Xlf     vctrl   vtune   0 loop_filter
 XC3     vtune   0       sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ 0.4 pF, estimate of the oscillator's vtune input
