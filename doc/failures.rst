@@ -1812,14 +1812,14 @@ copy the pumpcharge bench read 240.52 fC of net charge at trim 9 and
 typical against 7 fC (signoff sim run, extraction of the patched layout,
 2026-12-24).
 
-1.141 Drain switches of the bias outputs starved at ss and -40 C
+1.152 Drain switches of the bias outputs starved at ss and -40 C
 ----------------------------------------------------------------
 
 The mode units of ib_cp were first cut at the drain by single nfets, gated
 by m250, m100 or an always-on copy. At ss, 1.71 V and -40 C the pump's bias
 diode sits near 0.85 V, which leaves such a switch too little V_GS with its
 body effect, so it starved both units of the 125 MHz current: ib_cp read
-0.608 of that current with m250 against 0.5, and 1.143 with m100 against
+0.608 of that current with m250 against 0.5, and 1.154 with m100 against
 1.25 (bias bench, schematic, hand run on the kit's ff, tt and ss headers
 without mismatch, 2026-12-24). Every switch at a bias output is now a
 transmission gate, whose pfet carries the current where the nfet runs out
@@ -1828,7 +1828,7 @@ V_DS shrinks and the cut outputs read up to 0.5 % less than before at slow
 and -40 C (ib_d2 74.27 against 74.64 uA), and at most 0.2 % less at each
 corner's own temperature.
 
-1.142 Trapezoid ringing in the bias bench after the output switches
+1.153 Trapezoid ringing in the bias bench after the output switches
 -------------------------------------------------------------------
 
 With the transmission gates between the mirrors and the consumers' diodes,
@@ -1841,7 +1841,7 @@ the start times by at most 0.04 us and the settled currents by at most
 rang as well; hand runs of the old cell with both methods, typical, slow
 and fast, 2026-12-24). The modes run reads each mode as a mean over 0.5 us.
 
-1.143 Phase buffers drew 0.84 mA each with their bias off
+1.154 Phase buffers drew 0.84 mA each with their bias off
 ---------------------------------------------------------
 
 The macro drew 3.41 mA with en_bias low and 4.11 mA with only the bias on
@@ -1861,7 +1861,7 @@ against +2 ps and -0.4 % for the footer and header of 48 um (quadrature
 bench, 2 mismatch samples each, typical, signoff sim runs of 2026-12-24;
 the new devices change the mismatch draws, so error_deg was not compared).
 
-1.144 The pump's current does not follow ib_cp
+1.155 The pump's current does not follow ib_cp
 -----------------------------------------------
 
 The modes scale ib_cp by 1.25 (m100) and 0.5 (m250) so that K_VCO*I_CP/N
@@ -1876,7 +1876,7 @@ rail flag's 0.45 V threshold, which no run has checked yet. Not repaired:
 the pump itself must switch its current, for example by its reference
 resistor or its mirror ratio, and its ports do not carry the mode.
 
-1.145 Standby operating points without convergence at ff and -40 C
+1.156 Standby operating points without convergence at ff and -40 C
 ------------------------------------------------------------------
 
 At the fast corner, gmin and source stepping found no operating point of
@@ -1888,10 +1888,10 @@ latches have no DC path of their own. A 1 Gohm shunt on every node
 (option rshunt) lets source stepping converge, and the bench rejects a
 block that returns current to vdd.
 
-1.146 The pump switches its own current with the mode
+1.157 The pump switches its own current with the mode
 -----------------------------------------------------
 
-ib_cp did not set I_CP (section 1.144), so the bias no longer switches it:
+ib_cp did not set I_CP (section 1.155), so the bias no longer switches it:
 ib_cp keeps its 125 MHz value in every mode, and the bias bench no longer
 judges an ib_cp ratio. The pump takes m100 and m250 instead. With m100 a
 branch of four Rref segments in series, grounded by an 8 um nfet, is placed
@@ -1907,7 +1907,7 @@ configuration and signoff sim run of the pump bench, extraction,
 2026-12-25). The pump bench measures the ratio in the row cp_ratio_error,
 and the model bench's pump_mode_ratio now reads the pump's own switch.
 
-1.147 The pump's reference runs out of headroom with m100 and at -40 C
+1.158 The pump's reference runs out of headroom with m100 and at -40 C
 ----------------------------------------------------------------------
 
 The reference follower Mrp sits between the diode line pd and vr (0.45 V),
