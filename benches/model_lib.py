@@ -1089,7 +1089,7 @@ def self_test():
 
     # tap pulls: known gains back from moves that spill into the other taps
     gains = [1.1e7, 7.4e7, 5.8e7]
-    taps_at = {0: (1.6, 1.2, 0.8), 1: (1.55, 1.156, 0.745), 2: (1.6, 1.26, 0.82), 3: (1.6, 1.22, 0.84)}
+    taps_at = {0: (1.6, 1.2, 0.8), 1: (1.55, 1.145, 0.745), 2: (1.6, 1.26, 0.82), 3: (1.6, 1.22, 0.84)}
     freqs = [4.0e9 - sum(k * (taps_at[j][i] - taps_at[0][i]) for i, k in enumerate(gains)) for j in range(4)]
     for got, want in zip(tap_gains(taps_at, freqs), gains):
         near(got, want, "tap gain", 1e-6)

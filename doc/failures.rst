@@ -1819,7 +1819,7 @@ The mode units of ib_cp were first cut at the drain by single nfets, gated
 by m250, m100 or an always-on copy. At ss, 1.71 V and -40 C the pump's bias
 diode sits near 0.85 V, which leaves such a switch too little V_GS with its
 body effect, so it starved both units of the 125 MHz current: ib_cp read
-0.608 of that current with m250 against 0.5, and 1.154 with m100 against
+0.608 of that current with m250 against 0.5, and 1.143 with m100 against
 1.25 (bias bench, schematic, hand run on the kit's ff, tt and ss headers
 without mismatch, 2026-12-24). Every switch at a bias output is now a
 transmission gate, whose pfet carries the current where the nfet runs out
