@@ -35,6 +35,14 @@ SUPPLY_STEP   = 0.05                  # either side of vdd
 T_POINTS      = (5e-6, 8e-6, 11e-6)   # readings at vdd, vdd - step, vdd + step
 T_SUPPLY_EDGE = 10e-9
 
+# divider enable, at the corner's own temperature and both extremes
+GATE_TEMPERATURES = ("cold", "hot", "own")
+T_GATE_BASE  = 6e-6          # 5 us after the 1 us supply ramp, as T_CHECK
+T_GATE_STEP  = 2e-6          # between the two readings
+T_GATE_EDGE  = 50e-9         # after the first reading, where en_div falls
+T_GATE_MEAN  = 0.5e-6        # each reading is the mean over this span before it
+GATED        = ("ib_dq", "ib_d2", "ib_pb0", "ib_pb1", "ib_pb2", "ib_pb3")
+
 FAIL_RATIO   = 0.5
 START_LEVEL  = 0.9
 PARK_LEVEL   = 0.1           # of the swing from the on value to the parked one
@@ -242,6 +250,7 @@ def kit_buffer(folder):
 # Deck
 # ============================================================================
 STIMULI = ("ramp_1us", "ramp_20us", "en_step")
+GATE_NETS = ("en_div",)
 
 
 def stimulus(name, vdd):
@@ -257,6 +266,9 @@ def stimulus(name, vdd):
         enable = [(0, 0), (T_EN, 0), (T_EN + T_EN_EDGE, vdd),
                   (T_OFF, vdd), (T_OFF + T_EN_EDGE, 0)]
         return supply, enable, T_EN, T_OFF + T_PARK
+    if name == "gating":
+        supply = [(0, 0), (T_RAMP_SHORT, vdd)]
+        return supply, supply, T_GATE_BASE, gate_times()[-1] + T_TAIL
     if name == "points":
         supply = [(0, 0), (T_RAMP_SHORT, vdd), (T_POINTS[0], vdd),
                   (T_POINTS[0] + T_SUPPLY_EDGE, vdd - SUPPLY_STEP), (T_POINTS[1], vdd - SUPPLY_STEP),
@@ -264,6 +276,23 @@ def stimulus(name, vdd):
         enable = [(0, 0), (T_RAMP_SHORT, vdd)]
         return supply, enable, T_POINTS[0], T_POINTS[2] + T_TAIL
     raise BenchError(f"no stimulus {name}")
+
+
+def gate_times():
+    """Readings with en_div high and with en_div low."""
+    return [T_GATE_BASE + k * T_GATE_STEP for k in range(2)]
+
+
+def gate_lines(name, vdd):
+    """PWL points of en_div for one stimulus.
+
+    en_div follows en, except in the gating run, where it falls after the
+    first reading."""
+    supply, enable, _, _ = stimulus(name, vdd)
+    if name != "gating":
+        return {"en_div": enable}
+    fall = gate_times()[0] + T_GATE_EDGE
+    return {"en_div": enable + [(fall, vdd), (fall + T_EN_EDGE, 0)]}
 
 
 def pwl(points):
@@ -276,7 +305,12 @@ def circuit(header, netlist, buffer, vdd):
     consumers, wiring = bias_consumers(pll_text, bias_ports)
     _, pll_body = subckt(pll_text, "pll")
 
+    missing = [port for port in ("en",) + GATE_NETS if port not in bias_ports]
+    if missing:
+        raise BenchError("bias has no port " + " ".join(missing))
+
     supply, enable, _, _ = stimulus(STIMULI[0], vdd)
+    gates = gate_lines(STIMULI[0], vdd)
     lines = ["* bias start-up testbench",
              f".include {os.path.abspath(header)}",
              f".include {os.path.abspath(netlist)}",
@@ -287,8 +321,13 @@ def circuit(header, netlist, buffer, vdd):
              f"Ven      en_src   0        pwl({pwl(enable)})",
              f"Xbuf_en  en_src   0 0 vdd vdd en {BUFFER}",
              "",
-             "Xbias    " + " ".join({"vdd": "vdd", "vss": "0", "en": "en"}.get(p, p) for p in bias_ports)
-             + " bias",
+             "* divider enable through a kit buffer"]
+    for net in GATE_NETS:
+        lines += [f"V{net:<7} {net}_src 0 pwl({pwl(gates[net])})",
+                  f"Xbuf_{net} {net}_src 0 0 vdd vdd {net} {BUFFER}"]
+    lines += ["",
+              "Xbias    " + " ".join({"vdd": "vdd", "vss": "0"}.get(p, p) for p in bias_ports)
+              + " bias",
              "",
              "* a zero-volt source on each current output measures it"]
     for name in CURRENTS:
@@ -335,26 +374,29 @@ def control(netlist, vdd, corner_temp, wave_prefix):
              "set num_threads=1",
              "set wr_singlescale",
              "set wr_vecnames",
-             "option numdgt=7 method=trap"]
+             "option numdgt=7 method=gear"]
     lines += ["save " + " ".join(saves)]
-    for temp in TEMPERATURES:
+
+    def run(name, wave):
+        supply, enable, _, length = stimulus(name, vdd)
+        gates = gate_lines(name, vdd)
+        return ([f"alter @vvdd[pwl] = [ {pwl(supply)} ]",
+                 f"alter @ven[pwl] = [ {pwl(enable)} ]"]
+                + [f"alter @v{net}[pwl] = [ {pwl(gates[net])} ]" for net in GATE_NETS]
+                + [f"tran 1n {length:g} 0 {T_MAX_STEP:g}",
+                   f"wrdata {wave} " + " ".join(saves),
+                   "destroy all"])
+
+    for temp, label in zip(TEMPERATURES, GATE_TEMPERATURES):
         lines.append(f"option temp={temp}")
         for name in STIMULI:
-            supply, enable, _, length = stimulus(name, vdd)
-            lines += [f"alter @vvdd[pwl] = [ {pwl(supply)} ]",
-                      f"alter @ven[pwl] = [ {pwl(enable)} ]",
-                      f"tran 1n {length:g} 0 {T_MAX_STEP:g}",
-                      f"wrdata {wave_prefix}_{name}_{temp}.txt " + " ".join(saves),
-                      "destroy all"]
+            lines += run(name, f"{wave_prefix}_{name}_{temp}.txt")
+        lines += run("gating", f"{wave_prefix}_gating_{label}.txt")
     # The supply points come from one transient with supply steps, because an
     # op from scratch can take minutes to find the started state, or not.
-    supply, enable, _, length = stimulus("points", vdd)
-    lines += [f"option temp={corner_temp}",
-              f"alter @vvdd[pwl] = [ {pwl(supply)} ]",
-              f"alter @ven[pwl] = [ {pwl(enable)} ]",
-              f"tran 1n {length:g} 0 {T_MAX_STEP:g}",
-              f"wrdata {wave_prefix}_points.txt " + " ".join(saves),
-              "destroy all"]
+    lines += [f"option temp={corner_temp}"]
+    lines += run("points", f"{wave_prefix}_points.txt")
+    lines += run("gating", f"{wave_prefix}_gating_{GATE_TEMPERATURES[-1]}.txt")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -481,6 +523,41 @@ def supply_points(wave):
     points = [{name: value_at(wave["time"], wave[name], t) for name in OUTPUTS} for t in T_POINTS]
     sensitivity = (points[2]["vb_var"] - points[1]["vb_var"]) / (2 * SUPPLY_STEP)
     return points, sensitivity
+
+
+def mean_between(times, values, start, stop):
+    """Mean of a record from start to stop, by the trapezoid rule over its points."""
+    if stop <= start:
+        raise BenchError(f"empty span {start:.4g} to {stop:.4g} s")
+    points = [(start, value_at(times, values, start))]
+    points += [(t, v) for t, v in zip(times, values) if start < t < stop]
+    points.append((stop, value_at(times, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def gate_readings(wave):
+    """Every output at the two readings of the gating run: base and gated.
+
+    Each reading is a mean, because the trapezoid rule rings from point to
+    point after an edge."""
+    labels = ("base", "gated")
+    return {label: {name: mean_between(wave["time"], wave[name], t - T_GATE_MEAN, t) for name in OUTPUTS}
+            for label, t in zip(labels, gate_times())}
+
+
+def gate_figures(readings):
+    """The largest gated current and the largest move of any output that
+    must hold with en_div low."""
+    if set(readings) != {"base", "gated"}:
+        raise BenchError(f"gating readings {sorted(readings)}, base and gated expected")
+    base = readings["base"]
+    for name in OUTPUTS:
+        if not base[name] > 0:
+            raise BenchError(f"{name} is {base[name]:.3g} with en_div high")
+    gated = max(abs(readings["gated"][name]) for name in GATED)
+    moved = max(abs(readings["gated"][name] / base[name] - 1) for name in OUTPUTS if name not in GATED)
+    return {"gated": gated, "moved": moved}
 
 
 def park_time(wave, t_off, rail):
@@ -654,6 +731,47 @@ def self_test(folder):
     _expect_error(park_time, parking(), 0.5e-6, 0.9)
     _expect_error(park_time, read_wave(_wave(folder, "rise_gates.txt", rows), 10e-6), 1e-6, 1.8)
     _expect_error(read_wave, _wave(folder, "no_gates.txt", rows), 10e-6, True)
+
+    # means: an alternating record averages to its middle, a ramp to its midpoint
+    ringing = [1e-6 * k for k in range(11)]
+    assert abs(mean_between(ringing, [10 + (-1) ** k for k in range(11)], 1e-6, 9e-6) - 10) < 1e-9
+    assert abs(mean_between(ringing, [2.0 * k for k in range(11)], 2.5e-6, 4.5e-6) - 7.0) < 1e-9
+    _expect_error(mean_between, ringing, [0.0] * 11, 3e-6, 3e-6)
+    _expect_error(mean_between, ringing, [0.0] * 11, 9e-6, 11e-6)
+
+    # gating figures: the largest gated current, the largest move either way
+    def readings(gated=0.0, moved=1.0):
+        base = dict(DESIGN)
+        return {"base": base,
+                "gated": dict(base, ib_vco=moved * base["ib_vco"], **{name: gated for name in GATED})}
+
+    exact = gate_figures(readings())
+    assert exact["gated"] == 0 and exact["moved"] < 1e-12, exact
+    assert abs(gate_figures(readings(gated=-2e-6))["gated"] - 2e-6) < 1e-15
+    assert abs(gate_figures(readings(gated=3e-9))["gated"] - 3e-9) < 1e-18
+    assert abs(gate_figures(readings(moved=0.97))["moved"] - 0.03) < 1e-9
+    assert abs(gate_figures(readings(moved=1.05))["moved"] - 0.05) < 1e-9
+    dropped = readings()
+    dropped["gated"]["ib_cp"] = 0.0
+    assert abs(gate_figures(dropped)["moved"] - 1.0) < 1e-9
+    dead = readings()
+    dead["base"] = dict(dead["base"], ib_cp=0.0)
+    _expect_error(gate_figures, dead)
+    _expect_error(gate_figures, {"base": dict(DESIGN)})
+
+    # the gating run's en_div: high at the first reading, low at the second
+    lines = gate_lines("gating", 1.8)
+    base_t, gated_t = gate_times()
+
+    def level(points, t):
+        if t >= points[-1][0]:
+            return points[-1][1]
+        return value_at([p[0] for p in points], [p[1] for p in points], t)
+
+    for t_read, expect in ((base_t, 1.8), (gated_t, 0)):
+        for span in (0, T_GATE_MEAN):
+            assert level(lines["en_div"], t_read - span) == expect, (t_read, span)
+    assert gate_lines("en_step", 1.8)["en_div"] == stimulus("en_step", 1.8)[1]
 
     # the consumers' input devices
     cell = """.subckt load vdd vss ib x

@@ -1996,3 +1996,124 @@ typical and slow at every temperature. div_tspc itself divides at ss, 1.71 V
 and 125 C and at ff, 1.89 V and -40 C. The cause inside div_cml2 is not
 found yet. A hand run at that point spent more than 10 minutes in its
 transient operating point and was stopped. Both rows stand in pending.
+
+1.152 Drain switches of the bias outputs starved at ss and -40 C
+----------------------------------------------------------------
+
+The mode units of ib_cp were first cut at the drain by single nfets, gated
+by m250, m100 or an always-on copy. At ss, 1.71 V and -40 C the pump's bias
+diode sits near 0.85 V, which leaves such a switch too little V_GS with its
+body effect, so it starved both units of the 125 MHz current: ib_cp read
+0.608 of that current with m250 against 0.5, and 1.143 with m100 against
+1.25 (bias bench, schematic, hand run on the kit's ff, tt and ss headers
+without mismatch, 2026-12-24). Every switch at a bias output is now a
+transmission gate, whose pfet carries the current where the nfet runs out
+of V_GS. At that point the gate still drops about 0.3 V, so the mirror's
+V_DS shrinks and the cut outputs read up to 0.5 % less than before at slow
+and -40 C (ib_d2 74.27 against 74.64 uA), and at most 0.2 % less at each
+corner's own temperature.
+
+1.153 Trapezoid ringing in the bias bench after the output switches
+-------------------------------------------------------------------
+
+With the transmission gates between the mirrors and the consumers' diodes,
+the trapezoid rule rang from one 50 ns step to the next after every sharp
+edge: ib_pb0 swung by +-300 uA after the en step, and the settled values of
+the cut outputs came out up to 75 % off. xmu = 0.49 damped it too slowly.
+The bias bench now integrates with gear. On the old cell the change moved
+the start times by at most 0.04 us and the settled currents by at most
+0.8 % (ib_vco at fast and -40 C, where the trapezoid record of the old cell
+rang as well; hand runs of the old cell with both methods, typical, slow
+and fast, 2026-12-24). The modes run reads each mode as a mean over 0.5 us.
+
+1.154 Phase buffers drew 0.84 mA each with their bias off
+---------------------------------------------------------
+
+The macro drew 3.41 mA with en_bias low and 4.11 mA with only the bias on
+(standby bench's operating points, typical, schematic, hand run of
+2026-12-24). Each phase_buffer's self-biased inverters hold their inputs at
+their own trip point through the feedback resistor, with or without a
+bias current, and drew 0.84 mA a buffer. A fifth-size copy of the bias
+diode now senses ib. While ib carries no current, a footer cuts the a
+side's nfet and a header the b side's pfet, so the sides rest at opposite
+rails with no crowbar current, the cross-coupled pair agrees with both, and
+out is low. The standby bench then read 0.25 uA a buffer in standby at
+typical. A transmission gate in series with each feedback resistor, which
+parks the inputs instead, was tried first and not kept: at typical it
+moved the duty cycle by +0.6 % (1 um devices at ga) to -2.7 % (at a1, or
+between two halves of the resistor) and the lane delay by +8 to +20 ps,
+against +2 ps and -0.4 % for the footer and header of 48 um (quadrature
+bench, 2 mismatch samples each, typical, signoff sim runs of 2026-12-24;
+the new devices change the mismatch draws, so error_deg was not compared).
+
+1.155 The pump's current does not follow ib_cp
+-----------------------------------------------
+
+The modes scale ib_cp by 1.25 (m100) and 0.5 (m250) so that K_VCO*I_CP/N
+would hold, and the bias does so within 1.6 % at every corner. The pump's
+own current does not follow: I_CP is a fraction of vdd across Rref, and
+ib_cp only biases the pump's reference amplifier, dummy buffer and rail
+comparators. The pump's mean current at trim 9 and mid control was 1.0004
+of the 125 MHz mode's with m100 and 0.9984 with m250 (measure_mode_ratio of
+the model bench, schematic pump, hand run at typical, 2026-12-24). Halving
+ib_cp also halves the pump's internal bias and the copy of it that sets the
+rail flag's 0.45 V threshold, which no run has checked yet. Not repaired:
+the pump itself must switch its current, for example by its reference
+resistor or its mirror ratio, and its ports do not carry the mode.
+
+1.156 Standby operating points without convergence at ff and -40 C
+------------------------------------------------------------------
+
+At the fast corner, gmin and source stepping found no operating point of
+the whole macro with every block on or in standby, and ngspice's pseudo
+transient fallback gave block currents of either sign near 100 uA (the
+phase buffers at +80 uA in one run and -80 uA in the next, 2026-12-24), or
+ran for over 10 minutes. The held dynamic nodes of div_tspc and the held
+latches have no DC path of their own. A 1 Gohm shunt on every node
+(option rshunt) lets source stepping converge, and the bench rejects a
+block that returns current to vdd.
+
+1.157 The pump switches its own current with the mode
+-----------------------------------------------------
+
+ib_cp did not set I_CP (section 1.155), so the bias no longer switches it:
+ib_cp keeps its 125 MHz value in every mode, and the bias bench no longer
+judges an ib_cp ratio. The pump takes m100 and m250 instead. With m100 a
+branch of four Rref segments in series, grounded by an 8 um nfet, is placed
+in parallel with Rref, so the reference current rises by 1.25. With m250
+two more diode units, each behind a copy of the leg switch, share the
+reference current with the diode's own two, so every leg carries half.
+Both are off in the 125 MHz mode, whose devices are as before. The extracted
+pump's pump_match reads 22.32, 16.74 and 33.92 uA (typical, slow, fast)
+against 22.34, 16.77 and 33.95 uA before, and the rail flag switches at
+0.4769 V and vdd - 0.4684 V at worst at typical against 0.4767 and 0.4682 V
+in the clean-clone CI run of commit 40dfb52 (signoff run of the pump's own
+configuration and signoff sim run of the pump bench, extraction,
+2026-12-25). The pump bench measures the ratio in the row cp_ratio_error,
+and the model bench's pump_mode_ratio now reads the pump's own switch.
+
+1.158 The pump's reference runs out of headroom with m100 and at -40 C
+----------------------------------------------------------------------
+
+The reference follower Mrp sits between the diode line pd and vr (0.45 V),
+so its V_DS is what the diode's V_SG leaves of vdd - vr. At typical it is
+0.08 V at 27 C and 0.02 V at -40 C in the 125 MHz mode, where vr settles at
+0.4405 and 0.4236 V against the divider's 0.448 V (operating points of the
+pump bench's current deck at trim 9 and mid control, schematic, hand runs
+of 2026-12-25). With m100 the diode needs more V_SG and vr falls to 0.4352
+and 0.3983 V, and with m250 it needs less and vr returns towards the
+divider. The ratios are therefore 1.2297 and 0.5055 at 27 C, 1.2372 and
+0.5057 at 125 C, and 1.1721 and 0.5255 at -40 C, a cp_ratio_error of
+6.233 % against 2 %, with 15.657 % at slow and 2.560 % at fast, each at
+-40 C (pump bench, extraction, signoff sim runs, 2026-12-25). The 125 MHz mode's own current at -40 C carries the same
+error, about 5 % below the divider's value.
+
+A divider tap at vdd/8 (the middle of Rd4's two segments) with Rref halved
+(two segments in parallel) and a mode branch of two segments was tried in
+hand runs of that deck at trim 9: it gives Mrp about 0.2 V more and kept
+the ratio error within 0.55 % at typical and -40 C and 0.90 % at ss, 1.71 V
+and 125 C (0.81 % at ss and -40 C, where the present pump reads 15.46 %).
+It is not kept, because it raises the 125 MHz mode's I_CP by the present
+regulation error, 1.3 % at typical and 27 C, 1.4 % at slow, 5.5 % at
+typical and -40 C and 18 % at ss and -40 C, which the loop rows and the
+model bench have not seen.
