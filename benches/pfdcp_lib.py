@@ -496,10 +496,7 @@ def code_sources(vdd, trim):
 
 def copy_text(tag, vdd, vctrl, offsets, network):
     """Detector, pump, filter and bias of one window point, loaded as in pll."""
-    bias = pump_lib.bias_block(tag)
-    if bias.count(f"Xbias{tag} vdd 0 en ") != 1:
-        raise BenchError("the bias block's enable is not where it was")
-    bias = bias.replace(f"Xbias{tag} vdd 0 en ", f"Xbias{tag} vdd 0 en_bias{tag} ")
+    bias = pump_lib.bias_block(tag, enable=f"en_bias{tag}")
     codes = "".join(f"Xb_{net}{tag} {source} 0 0 vdd_tb vdd_tb {net}{tag} sky130_fd_sc_hd__buf_2\n"
                     for net, source in CODE_NETS)
     trims = " ".join(f"trim{bit}{tag}" for bit in range(4))
@@ -510,12 +507,12 @@ def copy_text(tag, vdd, vctrl, offsets, network):
 {codes}Rref{tag}    ref_s       ref{tag}     {R_SOURCE}
 {edge_source(f"Vfb{tag}", f"fb_s{tag}", vdd, offsets)}Rfb{tag}     fb_s{tag}   fb{tag}      {R_SOURCE}
 {bias}Xpfd{tag}    vdd 0 en_pfd{tag} ref{tag} fb{tag} up{tag} upb{tag} dn{tag} dnb{tag} wide{tag} pfd
-Xcp{tag}     vdd 0 en_cp{tag} preset{tag} {trims} up{tag} upb{tag} dn{tag} dnb{tag} ib_cp{tag} pump{tag} rail{tag} charge_pump
+Xcp{tag}     vdd 0 en_cp{tag} preset{tag} {trims} up{tag} upb{tag} dn{tag} dnb{tag} ib_cp{tag} pump{tag} rail{tag} 0 0 charge_pump
 Crail{tag}   rail{tag}   0            2f
 Vm{tag}      pump{tag}   vctrl{tag}   0
 Xlf{tag}     vctrl{tag}  vtune{tag}   0 loop_filter
-Xclk{tag}    vdd 0 ref{tag} clk{tag} clk_div2
-Xfbc{tag}    vdd 0 fb{tag} fbc{tag} clk_div2
+Xclk{tag}    vdd 0 ref{tag} clk{tag} 0 clk_pre
+Xfbc{tag}    vdd 0 fb{tag} fbc{tag} 0 clk_pre
 Xwl{tag}     wide{tag} 0 0 vdd_tb vdd_tb wide_l{tag} sky130_fd_sc_hd__inv_1
 Cw_ref{tag}  ref{tag}    0 15f
 Cw_fb{tag}   fb{tag}     0 12f

@@ -8,18 +8,19 @@
 .subckt pll vdd vss ref en_bias en_vco en_pfd en_cp preset precharge
 + band0 band1 band2 band3 trim0 trim1 trim2 trim3
 + ph0 ph1 ph2 ph3 fb fbc clk wide rail vctrl
++ en_div m100 m250
 
 * ============================================================================
 * Bias
 * ============================================================================
 * ib_d2 feeds the divider and its dummy, two equal diodes in parallel.
-Xbias    vdd vss en_bias ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var bias
+Xbias    vdd vss en_bias ib_vco ib_dq ib_d2 ib_pb0 ib_pb1 ib_pb2 ib_pb3 ib_cp vb_var en_div bias
 
 * ============================================================================
 * Detector, pump and filter
 * ============================================================================
 Xpfd     vdd vss en_pfd ref fb up upb dn dnb wide pfd
-Xpump    vdd vss en_cp preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail charge_pump
+Xpump    vdd vss en_cp preset trim0 trim1 trim2 trim3 up upb dn dnb ib_cp vctrl rail m100 m250 charge_pump
 Xfilter  vctrl vtune vss loop_filter
 
 * ============================================================================
@@ -34,9 +35,9 @@ Xcoil    outp outn vdd vss coil
 Xquad    vdd vss ib_dq outp outn ip in qp qn div_quad
 Xcml2    vdd vss ib_d2 ip in div1g div_cml2
 Xdummy   vdd vss ib_d2 qp qn dummy_out div_cml2
-Xtspc    vdd vss div1g fb div_tspc
-Xfbc     vdd vss fb fbc clk_div2
-Xclk     vdd vss ref clk clk_div2
+Xtspc    vdd vss div1g fb m100 m250 div_tspc
+Xfbc     vdd vss fb fbc m250 clk_pre
+Xclk     vdd vss ref clk m250 clk_pre
 
 * ============================================================================
 * Phase buffers (I, Q, Ibar, Qbar)
@@ -56,7 +57,7 @@ Cw_in     in     vss  20f
 Cw_qp     qp     vss  20f
 Cw_qn     qn     vss  20f
 Cw_div1g  div1g  vss   6f   $ 30 um met2
-Cw_fb     fb     vss  12f   $ 60 um met2 to pfd and clk_div2
+Cw_fb     fb     vss  12f   $ 60 um met2 to pfd and clk_pre
 Cw_ref    ref    vss  15f   $ 80 um met3 from the pin
 Cw_up     up     vss   4f   $ 20 um met1 per pump line
 Cw_upb    upb    vss   4f

@@ -1811,3 +1811,309 @@ these nets in the extraction and the LEF keeps its 15 pins. On a patched
 copy the pumpcharge bench read 240.52 fC of net charge at trim 9 and
 typical against 7 fC (signoff sim run, extraction of the patched layout,
 2026-12-24).
+
+1.141 The 100 MHz mode's cold start with the 125 MHz mode's cycle counts
+--------------------------------------------------------------------------
+
+clk and fbc are prescaled alike in every mode, so the count windows, TARGET
+and TYPICAL_COUNT hold as they are, but clk runs at 50 MHz in the 100 MHz
+mode. With every state timed in the cycles of the 125 MHz mode, the cold
+start over 8 divider phases locked 21.22 to 22.32 us after reset at the
+typical, slow and fast band maps against 20 us (logic cases with the mode
+held to the 125 MHz timing on a scratch copy of pll_ctrl, model,
+2026-12-24). The five count windows alone took 16 us. The 100 MHz mode now
+counts over 4/5 of SEARCH_WINDOW (2.56 us at the reset value) and scales
+the count by 5/4, and OFF, BIAS, PRESET and SETTLE take 26, 77, 16 and 7
+cycles, the same times as in the 125 MHz mode. The same cases then locked
+17.80 to 19.06 us after reset (signoff sim run of the logic bench,
+2026-12-24). A half-count stands for 15.6 MHz in that mode against
+12.5 MHz, which the band-edge cases of the 125 MHz mode do not cover.
+
+1.142 A 250 MHz reference clocks pll_ctrl at 125 MHz until the mode is written
+-------------------------------------------------------------------------------
+
+MODE resets to the 125 MHz mode, so m250 is low and the prescaler of clk
+divides by 2. With a 250 MHz reference, clk then runs at 125 MHz from
+reset until software writes the 250 MHz mode and BIAS raises m250, and
+again from a reference switch to the write when software switches the
+reference first. The flow times clk at 16 ns only. pll_ctrl applies a mode
+written in BIAS at once and times BIAS again from the write, so the bias
+still gets its 1.54 us, and the README asks software to write the mode
+before it switches the reference. Nothing yet bounds the APB write itself
+at 125 MHz; a reset value of the mode taken from a pin, or a prescaler that
+divides by 4 until the first write, would.
+
+1.143 Relock after standby above the 5 us aim
+---------------------------------------------
+
+A wake keeps band and trim and counts the kept band once, and then runs
+PRESET (0.32 us), SETTLE (0.13 us), a count window of 2.56 us, the
+handshake and LOCK_WINDOW (1.02 us) before the loop's own settling. It
+relocked 5.25 to 5.26 us after the write that cleared standby on the
+typical band map in the three modes, and 5.62 us when it woke on the 125 C
+tuning after a search on the -40 C tuning (logic cases, model, signoff sim
+run of the logic bench, 2026-12-24), against the aim of 5 us. A half-length
+window on the wake would save 1.28 us but would judge the kept band to
+25 MHz, where the verdict's margin is 50 MHz, so it was not built.
+
+1.144 Setup slack lost to the mode's timer loads
+-------------------------------------------------
+
+With the modes and standby first built, the routed pll_ctrl missed setup by
+0.974 ns at the slow corner (flow bench, signoff sim run of 2026-12-24),
+from TARGET through the search's verdict to the sequencer's timer. The
+per-mode cycle counts were written as a mode-selected value minus one, so
+the synthesis shared one subtractor among the timer's loads and put it
+after the verdict. The loads are now constants chosen by the mode, and the
+search and the wake share one verdict distance. The flow bench then gave a
+setup slack of 0.684 ns, a hold slack of 0.133 ns, no router violation and
+2.41 mW (signoff sim run of 2026-12-24, commit 05945b3), against 0.575 ns,
+0.109 ns and 2.38 mW before the modes (clean-clone CI runs of commits
+40dfb52 and 82faccc).
+
+1.145 The behavioural model stuck at unknown values under a reset held from time zero
+---------------------------------------------------------------------------------------
+
+The first build of the behavioural model reset its prescalers and dividers
+with rst_n, and a testbench that held rst_n low from time zero gave the
+asynchronous resets of pll_ctrl and of the model no falling edge. clk never
+left its unknown value, so the register block's reset values never loaded,
+SEARCH_WINDOW read unknown and the sequencer hung in COUNT (Icarus run of
+the model's test on the synthetic parameter file, 2026-12-24). The
+prescalers and the TSPC divider now have no reset, as on silicon, and start
+from zero, so clk runs through reset, and the model's reset starts high and
+follows rst_n from 1 fs on, so a reset held from time zero has its edge.
+The model's test holds rst_n low from time zero before its first case.
+
+1.146 Divider bench over its time on the whole detector
+-------------------------------------------------------
+
+The first divider bench loaded fb with the whole pfd, ran the reference's
+clk_pre in the same transient and limited the step to 10 ps. At typical it
+simulated about 3.4 ns of circuit time a second, and signoff stopped it after
+10 minutes with only the three -40 C runs written (signoff sim run,
+2026-12-24). fb sees only the gate of pfd's first buffer inverter, so the
+bench now loads fb with pfd's two buffer inverters and a capacitance for what
+follows them, and runs the reference's clk_pre in a deck of its own. In a
+60 ns run at typical the cut detector took 10.3 s of transient time against
+17.7 s, and a 40 ps step limit, without the reference's clk_pre, took 3.5 s.
+The 40 ps limit moved the fb edge by 8 ps against 10 ps (178.0 against
+170.6 ps after div1g).
+
+1.147 div_cml2 stayed balanced without mismatch
+-----------------------------------------------
+
+In the second divider bench at typical, div_cml2 divided at -40 C but at
+125 C its output stayed low for the whole 528 ns run, and the count stopped
+on 9 input edges in the window (signoff sim run, 2026-12-24). Both latches
+sat at their balanced point, which a symmetric circuit with a symmetric clock
+never leaves in a simulation. The .ic that was meant to unbalance the master
+latch was dropped, because ngspice discards .ic when the operating point
+falls back from gmin and source stepping to its transient method. The chain
+now runs with the kit's mismatch and a fixed seed, which unbalances the
+latches as noise and mismatch do on silicon.
+
+1.148 Quadrature at typical moved with the new divider's draws
+--------------------------------------------------------------
+
+With the programmable div_tspc the quadrature bench at typical gave a worst
+pair of 3.098 degrees in sample 9 against 3, where the same sample had given
+2.380 degrees with the divider by 8 (signoff sim run, schematic with div_quad
+extracted, and a hand run of that sample's deck, 2026-12-24). The kit draws
+mismatch in the order of the devices, and div_tspc comes ahead of the phase
+buffers, so its new devices moved every later draw. With div_tspc moved to
+the end of the deck, sample 9 gave 1.516 degrees with either divider, so the
+new divider's load on div_cml2 did not move the spacing. The row stays
+pending with its new figure.
+
+1.149 div_cml2 followed a sine clock at 125 C
+---------------------------------------------
+
+The divider bench first drove div_cml2 with a 2 GHz sine of 0.47 V a side
+behind div_quad's 520 ohm loads. With the latches unbalanced by mismatch,
+div_cml2 at typical and 125 C toggled on every clock edge, its output ran at
+2 GHz, and div_tspc counted 37 missing and 10 extra edges in the mode by 8
+(signoff sim run, 2026-12-24). div_quad's outputs in the quadrature bench at
+typical swing 0.51 V a side with 65 ps edges (20 to 80 %), and a trapezoid of
+that swing and those edges behind the same loads made div_cml2 divide at
+typical and 125 C (hand run of the bench's deck). The bench now uses that
+trapezoid. The sine's failure shows that div_cml2 has little margin on its
+clock at 125 C, and no run of the whole chain from the tank at 125 C is
+recorded.
+
+1.150 Relock after standby with the loop closed during the count
+-----------------------------------------------------------------
+
+The wake of section 1.143 held vctrl at vdd/2 through its count and began
+the lock window only after the verdict, so the wake took 5.25 to 5.26 us
+against 5 us. The wake now closes the loop from SETTLE on: the detector and
+pump run and preset is released while the kept band is counted once, so
+the lock window runs during the count. LOCKED is still entered only through
+ACQUIRE after the verdict in DECIDE, and the count keeps its full window and
+its margin of 4 half-counts. The wake then relocked 3.15 to 3.20 us after
+the write that clears standby in the three modes, and 3.15 us on another
+temperature's tuning (signoff sim run of the logic bench, model,
+2026-12-25).
+
+The closed loop pulls the frequency during the window. When the band is
+right the pull is toward 4.0 GHz, so the count lands nearer TARGET than it
+would at vdd/2. When the band cannot reach 4.0 GHz at any vctrl the loop
+rails and the count misses as before. The hazard is a band that reaches
+4.0 GHz only past the window's edge, because the loop follows it out of the
+window and pulls the count onto TARGET. The count alone then keeps the band,
+the rail flag keeps lock off and the relock waits out the acquisition
+time-out. With the kept band reaching 4.0 GHz 2 MHz past either edge of the
+window, and the verdict on the count alone, the wake relocked on a
+neighbour 52.26 to 52.40 us after the wake (logic cases on a scratch copy
+with that verdict, model, 2026-12-25). The wake's verdict therefore also
+needs the rail flag low at the window's last clk cycle. The same cases then
+searched at once and relocked 19.49 to 19.63 us after the wake (same run as
+above), and the fault logic_wake_rail_ignored plants the verdict on the
+count alone.
+
+A band whose vctrl settles inside the window but shows a single rail sample
+on that cycle is searched again, which costs a search. A count outside its
+margin, or a rail at the window's end, now starts the search through PRESET
+instead of SETTLE, because the loop may have left vctrl at a rail. A kept
+band more than 4 half-counts from TARGET at vdd/2 that still reaches
+4.0 GHz inside the window can now be kept, because the count sees the
+loop's frequency rather than the frequency at vdd/2. The COUNT register
+after a wake reads that closed-loop count.
+
+With this wake the flow bench gave a setup slack of 0.894 ns, a hold slack
+of 0.128 ns, no router violation and 2.44 mW (signoff sim run of
+2026-12-25, commit f3556e7).
+
+1.151 div_cml2 stops at fast and 125 C in the divider bench
+-----------------------------------------------------------
+
+At fast (ff, 1.89 V) and 125 C the divider bench's div_cml2 divided for about
+4 ns after the operating point and then stopped with its output low in every
+mode, so div_tspc saw no input edge and the bench gave no value of
+divider_edges or prescaler_edges at fast (signoff sim run, 2026-12-24). The
+same corner at -40 C counted no missing or extra edge in any mode, and so did
+typical and slow at every temperature. div_tspc itself divides at ss, 1.71 V
+and 125 C and at ff, 1.89 V and -40 C. The cause inside div_cml2 is not
+found yet. A hand run at that point spent more than 10 minutes in its
+transient operating point and was stopped. Both rows stand in pending.
+
+1.152 Drain switches of the bias outputs starved at ss and -40 C
+----------------------------------------------------------------
+
+The mode units of ib_cp were first cut at the drain by single nfets, gated
+by m250, m100 or an always-on copy. At ss, 1.71 V and -40 C the pump's bias
+diode sits near 0.85 V, which leaves such a switch too little V_GS with its
+body effect, so it starved both units of the 125 MHz current: ib_cp read
+0.608 of that current with m250 against 0.5, and 1.143 with m100 against
+1.25 (bias bench, schematic, hand run on the kit's ff, tt and ss headers
+without mismatch, 2026-12-24). Every switch at a bias output is now a
+transmission gate, whose pfet carries the current where the nfet runs out
+of V_GS. At that point the gate still drops about 0.3 V, so the mirror's
+V_DS shrinks and the cut outputs read up to 0.5 % less than before at slow
+and -40 C (ib_d2 74.27 against 74.64 uA), and at most 0.2 % less at each
+corner's own temperature.
+
+1.153 Trapezoid ringing in the bias bench after the output switches
+-------------------------------------------------------------------
+
+With the transmission gates between the mirrors and the consumers' diodes,
+the trapezoid rule rang from one 50 ns step to the next after every sharp
+edge: ib_pb0 swung by +-300 uA after the en step, and the settled values of
+the cut outputs came out up to 75 % off. xmu = 0.49 damped it too slowly.
+The bias bench now integrates with gear. On the old cell the change moved
+the start times by at most 0.04 us and the settled currents by at most
+0.8 % (ib_vco at fast and -40 C, where the trapezoid record of the old cell
+rang as well; hand runs of the old cell with both methods, typical, slow
+and fast, 2026-12-24). The modes run reads each mode as a mean over 0.5 us.
+
+1.154 Phase buffers drew 0.84 mA each with their bias off
+---------------------------------------------------------
+
+The macro drew 3.41 mA with en_bias low and 4.11 mA with only the bias on
+(standby bench's operating points, typical, schematic, hand run of
+2026-12-24). Each phase_buffer's self-biased inverters hold their inputs at
+their own trip point through the feedback resistor, with or without a
+bias current, and drew 0.84 mA a buffer. A fifth-size copy of the bias
+diode now senses ib. While ib carries no current, a footer cuts the a
+side's nfet and a header the b side's pfet, so the sides rest at opposite
+rails with no crowbar current, the cross-coupled pair agrees with both, and
+out is low. The standby bench then read 0.25 uA a buffer in standby at
+typical. A transmission gate in series with each feedback resistor, which
+parks the inputs instead, was tried first and not kept: at typical it
+moved the duty cycle by +0.6 % (1 um devices at ga) to -2.7 % (at a1, or
+between two halves of the resistor) and the lane delay by +8 to +20 ps,
+against +2 ps and -0.4 % for the footer and header of 48 um (quadrature
+bench, 2 mismatch samples each, typical, signoff sim runs of 2026-12-24;
+the new devices change the mismatch draws, so error_deg was not compared).
+
+1.155 The pump's current does not follow ib_cp
+-----------------------------------------------
+
+The modes scale ib_cp by 1.25 (m100) and 0.5 (m250) so that K_VCO*I_CP/N
+would hold, and the bias does so within 1.6 % at every corner. The pump's
+own current does not follow: I_CP is a fraction of vdd across Rref, and
+ib_cp only biases the pump's reference amplifier, dummy buffer and rail
+comparators. The pump's mean current at trim 9 and mid control was 1.0004
+of the 125 MHz mode's with m100 and 0.9984 with m250 (measure_mode_ratio of
+the model bench, schematic pump, hand run at typical, 2026-12-24). Halving
+ib_cp also halves the pump's internal bias and the copy of it that sets the
+rail flag's 0.45 V threshold, which no run has checked yet. Not repaired:
+the pump itself must switch its current, for example by its reference
+resistor or its mirror ratio, and its ports do not carry the mode.
+
+1.156 Standby operating points without convergence at ff and -40 C
+------------------------------------------------------------------
+
+At the fast corner, gmin and source stepping found no operating point of
+the whole macro with every block on or in standby, and ngspice's pseudo
+transient fallback gave block currents of either sign near 100 uA (the
+phase buffers at +80 uA in one run and -80 uA in the next, 2026-12-24), or
+ran for over 10 minutes. The held dynamic nodes of div_tspc and the held
+latches have no DC path of their own. A 1 Gohm shunt on every node
+(option rshunt) lets source stepping converge, and the bench rejects a
+block that returns current to vdd.
+
+1.157 The pump switches its own current with the mode
+-----------------------------------------------------
+
+ib_cp did not set I_CP (section 1.155), so the bias no longer switches it:
+ib_cp keeps its 125 MHz value in every mode, and the bias bench no longer
+judges an ib_cp ratio. The pump takes m100 and m250 instead. With m100 a
+branch of four Rref segments in series, grounded by an 8 um nfet, is placed
+in parallel with Rref, so the reference current rises by 1.25. With m250
+two more diode units, each behind a copy of the leg switch, share the
+reference current with the diode's own two, so every leg carries half.
+Both are off in the 125 MHz mode, whose devices are as before. The extracted
+pump's pump_match reads 22.32, 16.74 and 33.92 uA (typical, slow, fast)
+against 22.34, 16.77 and 33.95 uA before, and the rail flag switches at
+0.4769 V and vdd - 0.4684 V at worst at typical against 0.4767 and 0.4682 V
+in the clean-clone CI run of commit 40dfb52 (signoff run of the pump's own
+configuration and signoff sim run of the pump bench, extraction,
+2026-12-25). The pump bench measures the ratio in the row cp_ratio_error,
+and the model bench's pump_mode_ratio now reads the pump's own switch.
+
+1.158 The pump's reference runs out of headroom with m100 and at -40 C
+----------------------------------------------------------------------
+
+The reference follower Mrp sits between the diode line pd and vr (0.45 V),
+so its V_DS is what the diode's V_SG leaves of vdd - vr. At typical it is
+0.08 V at 27 C and 0.02 V at -40 C in the 125 MHz mode, where vr settles at
+0.4405 and 0.4236 V against the divider's 0.448 V (operating points of the
+pump bench's current deck at trim 9 and mid control, schematic, hand runs
+of 2026-12-25). With m100 the diode needs more V_SG and vr falls to 0.4352
+and 0.3983 V, and with m250 it needs less and vr returns towards the
+divider. The ratios are therefore 1.2297 and 0.5055 at 27 C, 1.2372 and
+0.5057 at 125 C, and 1.1721 and 0.5255 at -40 C, a cp_ratio_error of
+6.233 % against 2 %, with 15.657 % at slow and 2.560 % at fast, each at
+-40 C (pump bench, extraction, signoff sim runs, 2026-12-25). The 125 MHz mode's own current at -40 C carries the same
+error, about 5 % below the divider's value.
+
+A divider tap at vdd/8 (the middle of Rd4's two segments) with Rref halved
+(two segments in parallel) and a mode branch of two segments was tried in
+hand runs of that deck at trim 9: it gives Mrp about 0.2 V more and kept
+the ratio error within 0.55 % at typical and -40 C and 0.90 % at ss, 1.71 V
+and 125 C (0.81 % at ss and -40 C, where the present pump reads 15.46 %).
+It is not kept, because it raises the 125 MHz mode's I_CP by the present
+regulation error, 1.3 % at typical and 27 C, 1.4 % at slow, 5.5 % at
+typical and -40 C and 18 % at ss and -40 C, which the loop rows and the
+model bench have not seen.

@@ -72,6 +72,7 @@ The register block of pll_ctrl is APB with 6-bit addresses, 8-bit data and no wa
 | 0x09 | COUNT_LO | ro | 0x00 | last count, bits 7:0 (half-counts of fbc) |
 | 0x0A | COUNT_HI | ro | 0x00 | 0 last count bit 8 |
 | 0x0B | ACQUIRE_WINDOW | rw | 0x80 | acquisition time-out in units of 16 clk cycles, 0x80 for 2,048 cycles (32.8 us), 0 for 4,096 |
+| 0x0C | MODE | rw | 0x00 | 1:0 reference mode (0 125 MHz, 1 100 MHz, 2 250 MHz; a write of 3 leaves the field as it was), 2 standby |
 | 0x10-0x17 | TRIM_TABLE | rw | generated | entry 2k in 3:0, entry 2k+1 in 7:4 of 0x10+k |
 | 0x20-0x2F | TYPICAL_COUNT | rw | generated | typical half-count of band b minus 256, at 0x20+b |
 
@@ -79,21 +80,57 @@ The STATE register reads the following values.
 
 | Value | State | Value | State |
 |---|---|---|---|
-| 0 | OFF (start low, then 32 cycles) | 5 | HANDSHAKE (16-cycle time-out) |
-| 1 | BIAS (96 cycles, 1.54 us, for vb_var at ss and -40 C) | 6 | DECIDE |
-| 2 | PRESET (band 8, vctrl preset, precharge, 20 cycles) | 7 | ACQUIRE (pump on, ACQUIRE_WINDOW time-out) |
-| 3 | SETTLE (8 cycles) | 8 | LOCKED (lasting after ACQUIRE_WINDOW) |
-| 4 | COUNT | 9 | FAIL (held until restart) |
+| 0 | OFF (start low, then 32 cycles, 26 in the 100 MHz mode) | 6 | DECIDE |
+| 1 | BIAS (96 cycles, 77 in the 100 MHz mode, 1.54 us, for vb_var at ss and -40 C) | 7 | ACQUIRE (pump on, ACQUIRE_WINDOW time-out) |
+| 2 | PRESET (band 8, or the kept band on a wake, vctrl preset, precharge, 20 cycles, 16 in the 100 MHz mode) | 8 | LOCKED (lasting after ACQUIRE_WINDOW) |
+| 3 | SETTLE (8 cycles, 7 in the 100 MHz mode) | 9 | FAIL (held until restart, standby included) |
+| 4 | COUNT (SEARCH_WINDOW cycles, 4/5 of them in the 100 MHz mode, loop closed on a wake) | 10 | STANDBY (en_bias alone high, band and trim kept) |
+| 5 | HANDSHAKE (16-cycle time-out) | | |
 
 The phase flag wide and the rail flag of the charge pump, whose two comparators flag vctrl below 0.45 V or above vdd - 0.45 V, each enter clk through a two-flop synchroniser, and every second reference cycle's wide flag is seen. A clk sample is flagged when either is high. Lock is declared after LOCK_WINDOW clk cycles without a flagged sample, so a loop held at a rail never locks, however slowly its phase slips between samples. Loss of lock is 4 flagged samples in 16 cycles, so a locked loop whose vctrl leaves the window loses lock within about 8 clk cycles. A rail sample is counted as a wide sample and not as a loss of lock at once, because vctrl carries every pump pulse on C2 and a lock near the edge of the window can show a single rail sample. A loss of lock restarts the sequence from PRESET when auto_relock is set.
 
 An attempt succeeds once its lock has lasted ACQUIRE_WINDOW, which clears the second-attempt flag. It fails when the loop has not locked within ACQUIRE_WINDOW of entering ACQUIRE, and that time-out runs on through any shorter lock. Without auto_relock a loss of such a lock returns to ACQUIRE with the time that is left, and with auto_relock the search that follows it is the next attempt. The first failed attempt searches once more from PRESET, and the second raises fail with code 3. A loss after a lasting lock returns to ACQUIRE with a fresh time-out (or to PRESET with auto_relock), so it gets two attempts again. The reset value of 128 gives 2,048 clk cycles (32.8 us), well above the 20 us cold-start lock time, while the logic cases lock about 2 us after the pump is enabled. With a pump that never acts, or with vctrl held at a rail, fail rises 94.6 us after reset, after one search, two time-outs and a second search, with the pump on for 65.5 us of it (logic cases on the typical band map, model, 2026-12-23).
 
-PRESET holds vctrl at vdd/2 and raises precharge, which precharges the varactor taps vt2 and vt3 of the oscillator, for its 20 clk cycles (320 ns) on every path into a search or a manual lock: cold start, restart, the second attempt, manual codes and auto_relock. precharge is registered like the enable pins, and at a cold start it rises on the clk edge that raises en_vco.
+PRESET holds vctrl at vdd/2 and raises precharge, which precharges the varactor taps vt2 and vt3 of the oscillator, for its 20 clk cycles (320 ns) on every path into a search or a manual lock: cold start, restart, the second attempt, manual codes, auto_relock and the wake. precharge is registered like the enable pins, and at a cold start it rises on the clk edge that raises en_vco.
 
 A restart, and start raised after being low, hold the sequencer in OFF with en_bias low for 32 clk cycles (0.51 us) before BIAS, so that a bias that came up in its zero-current state is started again from its parked state. The bias bench parks every gate of the bias within 10 % of its rail at most 57 ns after en falls (park_time_ns, 40 mismatch samples at -40 and 125 C at every corner, schematic, signoff sim runs of bias on 2026-12-23; vb_var at ss and 125 C is the slowest), so the bias starts again from its parked state well before the 0.51 us end. Reset goes straight to BIAS, because en_bias is low for the whole reset.
 
-## 4 Building and testing
+The reference modes share the oscillator and the four phases. The mode pins m100 and m250 select div_tspc's ratio, the prescalers of clk and fbc and the pump's base current, as the following table shows.
+
+| Mode | Reference | N | m100 | m250 | clk and fbc prescale | clk |
+|---|---|---|---|---|---|---|
+| 0 | 125 MHz | 32 | 0 | 0 | /2 | 62.5 MHz |
+| 1 | 100 MHz | 40 | 1 | 0 | /2 | 50 MHz |
+| 2 | 250 MHz | 16 | 0 | 1 | /4 | 62.5 MHz |
+
+Because clk and fbc are prescaled alike, a count window of clk cycles holds the same half-counts at 4.0 GHz in every mode, and TARGET and TYPICAL_COUNT serve all three. In the 100 MHz mode the logic counts over 4/5 of SEARCH_WINDOW (128 cycles, 2.56 us at the reset value) and scales the count by 5/4 before it is compared or read, so a half-count stands for 15.6 MHz there against 12.5 MHz in the other modes; its fixed-time states take the cycle counts of the table above, so the cold start keeps the times of the 125 MHz mode. The mode register is applied in OFF and BIAS only, with the oscillator off, so no divider sees a short cycle. A write in BIAS is applied at once and times BIAS again from the write, and a write in any later state takes the sequencer through OFF to a cold start in the new mode. Software should write the mode before it switches the reference, because the prescaler divides by 2 until m250 rises, and a 250 MHz reference then clocks pll_ctrl at 125 MHz.
+
+Standby turns off the oscillator, the dividers and phase buffers (en_div), the detector and the pump, and keeps the bias, band and trim. It is taken in PRESET, SETTLE, DECIDE, ACQUIRE and LOCKED, so a count window in progress ends first, and it is ignored in FAIL. When standby was taken after the search had chosen a band (in ACQUIRE or LOCKED), clearing it runs PRESET on the kept band with the kept trim and then closes the loop: the detector and pump are enabled and preset is released from SETTLE on, while the kept band is counted once. Lock detection runs through that count, but LOCKED is entered only through ACQUIRE after the count's verdict in DECIDE. The band is kept if the count lies within 4 half-counts of TARGET, the margin of the search's own verdict, and the rail flag was low at the window's last clk cycle. Otherwise the wake starts the normal search from band 8 through PRESET, because the loop may have left vctrl at a rail. The rail test is needed because the closed loop pulls the count toward TARGET, so a band that reaches 4.0 GHz only outside the window would pass on its count and then wait out the acquisition time-out. A standby taken before a band was chosen wakes into the normal search. With the reset values the wake relocks 3.15 to 3.20 us after the write that clears standby on the typical band map in the three modes, against 17.7 to 18.7 us for the cold start, and 3.15 us when the oscillator wakes on the 125 C tuning after a search on the -40 C tuning. A kept band that reaches 4.0 GHz only 2 MHz past either edge of the window searches at once and relocks on a neighbour 19.5 to 19.6 us after the wake (logic cases, model, signoff sim run of the logic bench, 2026-12-25). The cold start over 8 divider phases locks within 17.10 to 17.97 us in the 250 MHz mode and 17.80 to 19.06 us in the 100 MHz mode at the typical, slow and fast band maps (same run).
+
+## 4 Behavioural model
+
+The view for the link's simulation is rtl/behavioural/swarq_ip.sv, a behavioural SystemVerilog model of the whole IP. It holds pll_ctrl's own RTL, so the registers, the sequencer and the band search behave as on silicon, and it replaces the analog blocks by an oscillator at each band's measured frequency and by the dividers and prescalers of pll.spice, which give clk and fbc in every mode. The four phases run at 2.0 GHz once the loop has settled (I, Q, Ibar, Qbar, each a quarter period behind the one before), at the band's own frequency from the start of a search or a wake until then, and are held low while the oscillator is off (reset, standby). The model raises wide until the acquisition has lasted as long as in loopsim's run of the same kind, so pll_ctrl's lock detector raises locked at loopsim's cold-start time for the mode and corner, and at its relock time after the write that clears standby. A reference that no band reaches raises fail, as on silicon. The parameter CORNER selects typical (0), slow (1) or fast (2), and the model compiles in Icarus Verilog with `iverilog -g2012 -Irtl -Irtl/behavioural rtl/behavioural/swarq_ip.sv rtl/*.sv` and the testbench.
+
+The times and band frequencies come from rtl/behavioural/swarq_ip_timing.svh, which rtl/behavioural/make_timing.py generates by running loopsim on the model bench's parameter file of each corner (`make ipmodel-timing RUN_NAME="..."`, where IPMODEL_PARAMS names a folder that holds typical/params.txt, slow/params.txt and fast/params.txt, such as build/signoff/swarq/spec/model). The parameter files behind the committed include are kept in tests/cases/model/ipmodel, and the include names their run. `make tb-ipmodel` drives the model at each corner through a cold start in each mode, standby and wake, a loss of lock and its relock, and a 100 MHz reference in the 125 MHz mode, and compares each time with loopsim's figure for the same case within 10 %. A case outside that is listed as a miss and does not fail the test.
+
+The model's ports are those of pll.spice with the APB port, the reset and the status of pll_ctrl, as the following table gives. en_div, m100 and m250 stay inside, where pll_ctrl drives them.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | in | supplies (the model is held in reset unless vdd is 1 and vss is 0) |
+| ref_clk | in | reference of 100, 125 or 250 MHz (ref in pll.spice, renamed because ref is a SystemVerilog keyword) |
+| rst_n | in | reset of pll_ctrl, active low |
+| psel, penable, pwrite, paddr[5:0], pwdata[7:0] | in | APB |
+| prdata[7:0], pready | out | APB |
+| ph0, ph1, ph2, ph3 | out | I, Q, Ibar and Qbar at 2.0 GHz |
+| locked, fail | out | lock and fail of pll_ctrl |
+| en_bias, en_vco, en_pfd, en_cp, preset, precharge | out | enables and preset of pll_ctrl |
+| band[3:0], trim[3:0] | out | band and pump trim in use |
+| fb, fbc, clk | out | feedback clock, its prescaled copy and the prescaled reference |
+| wide, rail | out | phase and rail flags that the lock detector reads |
+| vctrl | out (real) | control voltage in V, mid control until the loop settles and then where the band meets the target |
+
+## 5 Building and testing
 
 The project needs the tools of this machine image: ngspice 45, g++, GNU make, Python 3 with gdstk (installed from PyPI by .ci/run), Verilator 5, Icarus Verilog 13, Magic, netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts ($FLOW_HOME, by default /opt/orfs/flow) and `signoff`, the project's sign-off command (see `signoff help`). The kit is read from `$PDK_ROOT/sky130A`.
 
@@ -116,9 +153,11 @@ Other make targets are listed in the following table.
 | Target | What it does |
 |---|---|
 | `make meas` | builds build/bin/swarq-meas (edges, frequency, phase error and its per-cycle trace, count, correction, band map, pushing, band pick, quadrature spacing, buffer delay, reference sideband) |
-| `make model` | builds build/bin/loopsim and build/bin/logic-cases from source around the Verilated pll_ctrl |
-| `make test` | runs the unit tests of the measurement code and of loopsim, the lint, the Icarus reset and search testbenches, and the self-tests of the bench libraries |
+| `make model` | builds build/bin/loopsim and build/bin/logic-cases from source around the Verilated pll_ctrl; loopsim analyse, coldstart and relock take `--mode 125\|100\|250`, and a mode other than 125 needs the line `pump_mode_ratio R100 R250` in the parameter file |
+| `make test` | runs the unit tests of the measurement code, of loopsim and of the model's timing generator, the lint, the Icarus reset and search testbenches and the behavioural model's test, and the self-tests of the bench libraries |
 | `make tb-reset` | the Icarus reset test of pll_ctrl, which fails on any unknown output, with fbc stopped and running |
+| `make tb-ipmodel` | the Icarus test of the behavioural model against loopsim's times at each corner |
+| `make ipmodel-timing RUN_NAME="..."` | writes the behavioural model's timing include from the model bench's parameter files (IPMODEL_PARAMS) by running loopsim |
 | `make model-speed` | prints loopsim's simulated microseconds per wall second (500 to 1100 on this machine, against about 0.0015 for the whole transistor deck in the loop bench's step run) |
 | `make tables` | writes the gm/ID, inverter delay and CML tables of the kit to build/tables |
 | `make behavioural` | runs the behavioural loop, then the loop with transistor detector, pump and filter (development decks) |
@@ -137,15 +176,15 @@ Other make targets are listed in the following table.
 
 The trim table and the typical counts that pll_ctrl holds after reset are generated by `python3 rtl/make_defaults.py tests/cases/model/params_typical.txt --gain 101.5e3`, where the parameter file is the one the model bench wrote at the typical corner and the gain is K_VCO * I_CP of the filter design in Hz*A/V.
 
-## 5 Tree
+## 6 Tree
 
 The following table gives the folders of the project.
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a block, and pll.spice on top |
-| rtl/ | pll_ctrl and its modules, the generated reset tables and their generator |
-| tb/ | Icarus testbenches of pll_ctrl |
+| rtl/ | pll_ctrl and its modules, the generated reset tables and their generator, and behavioural/ (the behavioural model of the IP, its generated timing and their generator) |
+| tb/ | Icarus testbenches of pll_ctrl and of the behavioural model |
 | model/ | loopsim, its unit tests and the logic cases |
 | flow/ | the OpenROAD flow script of pll_ctrl, its configuration, constraints and tests |
 | benches/ | sign-off benches (vco, startup, pump, pfdcp, quadrature, model, loop, logic, pfdwide, bias), the acquisition bench outside CI, with their libraries, the plain decks (*.sp) whose .param lines the scripts set, spice.py (the one ngspice runner and kit-cell reader), development decks (dev/, behavioural/) and the sizing table generator (sizing/) |
