@@ -2087,7 +2087,7 @@ Both are off in the 125 MHz mode, whose devices are as before. The extracted
 pump's pump_match reads 22.32, 16.74 and 33.92 uA (typical, slow, fast)
 against 22.34, 16.77 and 33.95 uA before, and the rail flag switches at
 0.4769 V and vdd - 0.4684 V at worst at typical against 0.4767 and 0.4682 V
-in the clean-clone CI run of commit 40dfb52 (signoff run of the pump's own
+in the clean-clone CI run of commit 9466b91 (signoff run of the pump's own
 configuration and signoff sim run of the pump bench, extraction,
 2026-12-25). The pump bench measures the ratio in the row cp_ratio_error,
 and the model bench's pump_mode_ratio now reads the pump's own switch.
