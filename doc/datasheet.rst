@@ -6,7 +6,8 @@ SWARQ datasheet
 =============
 
 SWARQ is a 4.0 GHz integer-N charge-pump PLL on SKY130. It multiplies a
-125 MHz reference by 32 and divides the oscillator by 2 in quadrature, so
+125 MHz reference by 32 (or a 100 or 250 MHz reference by 40 or 16, section
+4.3) and divides the oscillator by 2 in quadrature, so
 four phases at 2.0 GHz (I, Q, Ibar and Qbar) reach the clock inputs of the
 four lanes of an on-chip serial link. The supply is 1.8 V +-5 % and the
 junction temperature range is -40 to 125 C.
@@ -70,7 +71,7 @@ table. The static codes are driven by pll_ctrl.
 Pin                     Direction  Function
 ======================  =========  ==========================================================
 vdd, vss                supply     1.8 V +-5 % and ground
-ref                     in         125 MHz reference
+ref                     in         100, 125 or 250 MHz reference, as the mode selects
 en_bias                 in         enables the bias generator
 en_vco                  in         enables the oscillator
 en_pfd                  in         enables the phase-frequency detector
@@ -80,14 +81,15 @@ precharge               in         drives the varactor taps vt2 and vt3 from the
 band0 to band3          in         MIM bank code, band 0 has the least capacitance
 trim0 to trim3          in         pump current trim, 16 steps
 ph0, ph1, ph2, ph3      out        I, Q, Ibar and Qbar at 2.0 GHz, each to four lane inputs
-fb                      out        feedback clock, the oscillator divided by 32
-fbc                     out        fb divided by 2, counted by the band search
-clk                     out        ref divided by 2, the clock of pll_ctrl
+fb                      out        feedback clock, the oscillator divided by N (40, 32 or 16)
+fbc                     out        fb divided by 2 (by 4 with m250), counted by the band search
+clk                     out        ref divided by 2 (by 4 with m250), the clock of pll_ctrl
 wide                    out        phase flag of the detector, for lock detection
 rail                    out        high while vctrl is below 0.45 V or above vdd - 0.45 V
 vctrl                   analog     pump output and filter node, for observation
 en_div                  in         enables the bias of the dividers and phase buffers, low in standby
-m100, m250              in         reference mode, I_CP x1.25 with m100 and x0.5 with m250
+m100, m250              in         reference mode: div_tspc by 10 with m100 and by 4 with m250,
+                                   clk_pre by 4 with m250, I_CP x1.25 with m100 and x0.5 with m250
 ======================  =========  ==========================================================
 
 pll_ctrl has the pins given in the following table.
@@ -95,7 +97,7 @@ pll_ctrl has the pins given in the following table.
 ======================  =========  ==========================================================
 Pin                     Direction  Function
 ======================  =========  ==========================================================
-clk                     in         62.5 MHz from the macro
+clk                     in         62.5 MHz from the macro (50 MHz in the 100 MHz mode)
 rst_n                   in         asynchronous reset, active low
 fbc                     in         counted clock from the macro
 wide                    in         phase flag from the macro
@@ -106,6 +108,8 @@ pwdata[7:0]             in         APB write data
 prdata[7:0]             out        APB read data
 pready                  out        always high, no wait states
 en_bias to en_cp        out        enables of the macro
+en_div                  out        divider and phase buffer enable, low in OFF and standby
+m100, m250              out        mode pins, changed only while the oscillator is off
 preset                  out        vctrl preset
 precharge               out        tap precharge, high in PRESET
 band[3:0], trim[3:0]    out        band and pump trim in use
@@ -142,6 +146,8 @@ Address     Name            Access  Reset      Bits
 0x09        COUNT_LO        ro      0x00       last count, bits 7:0 (half-counts of fbc)
 0x0A        COUNT_HI        ro      0x00       0 last count bit 8
 0x0B        ACQUIRE_WINDOW  rw      0x80       acquisition time-out in units of 16 clk cycles (0 gives 4,096)
+0x0C        MODE            rw      0x00       1:0 reference mode (0 125 MHz, 1 100 MHz, 2 250 MHz; a write of
+                                               3 leaves the field as it was), 2 standby
 0x10-0x17   TRIM_TABLE      rw      generated  entry 2k in 3:0 and entry 2k+1 in 7:4 of 0x10+k
 0x20-0x2F   TYPICAL_COUNT   rw      generated  typical half-count of band b minus 256, at 0x20+b
 ==========  ==============  ======  =========  ================================================================
@@ -156,20 +162,21 @@ half-counts is 4.0 GHz in a window of 160 clk cycles, and one half-count is
 
 STATE reads the values given in the following table.
 
-=====  ===========================================
+=====  ==============================================================================
 Value  State
-=====  ===========================================
+=====  ==============================================================================
 0      OFF (start low, then 32 cycles)
-1      BIAS (96 cycles)
-2      PRESET (band 8, vctrl preset, precharge, 20 cycles)
-3      SETTLE (8 cycles)
-4      COUNT
+1      BIAS (96 cycles, 77 in the 100 MHz mode)
+2      PRESET (band 8 or the kept band, vctrl preset, precharge, 20 cycles, 16 in the 100 MHz mode)
+3      SETTLE (8 cycles, 7 in the 100 MHz mode)
+4      COUNT (SEARCH_WINDOW cycles, 4/5 of them in the 100 MHz mode)
 5      HANDSHAKE (16-cycle time-out)
 6      DECIDE
 7      ACQUIRE (pump on, ACQUIRE_WINDOW time-out)
 8      LOCKED (lasting after ACQUIRE_WINDOW)
 9      FAIL (held until restart)
-=====  ===========================================
+10     STANDBY (en_bias alone high, band and trim kept)
+=====  ==============================================================================
 
 The band search is binary from the MSB, and a fifth window counts the
 unmeasured neighbour of the last band, so the band whose count is nearer the
@@ -190,6 +197,43 @@ cycles on every path into a search or a manual lock. A restart, and
 start raised after being low, hold the sequencer in OFF with en_bias low for
 32 clk cycles (0.51 us), so that a bias caught in its zero-current state
 starts again from its parked state.
+
+4.3 Reference modes and standby
+-------------------------------
+
+The reference may be 100, 125 or 250 MHz. MODE selects it, and the
+oscillator and the four phases are the same in every mode. The mode pins set
+the blocks as the following table gives.
+
+====  =========  ==  ====  ====  ====================  ========
+Mode  Reference  N   m100  m250  clk and fbc prescale  clk
+====  =========  ==  ====  ====  ====================  ========
+0     125 MHz    32  0     0     by 2                  62.5 MHz
+1     100 MHz    40  1     0     by 2                  50 MHz
+2     250 MHz    16  0     1     by 4                  62.5 MHz
+====  =========  ==  ====  ====  ====================  ========
+
+The pump's reference current follows N (x1.25 with m100 through a branch in
+parallel with Rref, x0.5 with m250 through two more diode units), so that
+K_VCO * I_CP / N, and with it the bandwidth and the phase margin, hold in
+every mode. clk and fbc are prescaled alike, so TARGET and TYPICAL_COUNT
+serve every mode. In the 100 MHz mode the logic counts over 4/5 of
+SEARCH_WINDOW and scales the count by 5/4, so a half-count stands for
+15.6 MHz there. The mode pins change only in OFF and BIAS, with the
+oscillator off, so no divider sees a short cycle, and a mode written in a
+later state takes the sequencer through OFF to a cold start in the new mode.
+MODE resets to the 125 MHz mode, so software must write the mode before it
+switches the reference to 250 MHz, since until then pll_ctrl would run at
+125 MHz.
+
+Standby turns off the oscillator, the dividers and phase buffers, the
+detector and the pump, and keeps the bias, band and trim (section 8.5).
+Clearing it after a band was chosen runs PRESET on the kept band and closes
+the loop while the kept band is counted once. The band is kept if the count
+lies within 4 half-counts of TARGET and the rail flag is low at the window's
+end, and the wake otherwise searches from band 8. The rows of the modes and
+the wake are given in section 5.3 under the names mode100, mode250 and
+relock_time.
 
 5 Results by corner
 ===================

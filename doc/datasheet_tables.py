@@ -39,6 +39,9 @@ SOURCES = {
     "pfdwide":              ("pfdwide bench", "transistors"),
     "quadrature":           ("quadrature bench, worst of the samples", "transistors"),
     "spacing":              ("spacing bench", "transistors"),
+    "bias":                 ("bias bench", "transistors"),
+    "divider":              ("divider bench", "transistors"),
+    "standby":              ("standby bench, operating points", "transistors"),
     "model":                ("model bench, loopsim", "model"),
     "model.map_settle_mhz": ("model bench, band map", "transistors"),
     "model.jitter_ps":      ("model bench, loopsim, estimate from .noise and the ISF", "model"),
@@ -77,6 +80,12 @@ BENCH_TEXT = {
                   "each corner gives the worst of its samples. The slow corner's samples run again at -40 C "
                   "for quadrature_cold.",
     "spacing":    "The spacing bench simulates the drawn divider alone with its next stages as loads.",
+    "bias":       "The bias bench starts the bias from supply ramps and en steps with mismatch, and checks "
+                  "the divider lines with en_div low.",
+    "divider":    "The divider bench runs div_cml2, div_tspc and both clk_pre in each mode at the corner "
+                  "and at -40 and 125 C, and counts missing and extra output edges.",
+    "standby":    "The standby bench takes the supply current of the whole macro in standby against that "
+                  "with every block on, from operating points.",
     "model":      "The model bench measures every block at the corner and runs loopsim, the "
                   "event-driven loop model around the Verilated control logic, on those measurements.",
     "loop":       "The loop bench runs the closed loop in three runs (settling, locked and step), and "
@@ -87,7 +96,7 @@ BENCH_TEXT = {
                   "and fast corners in one run.",
 }
 
-BENCH_ORDER = ["vco", "startup", "pump", "pumpcharge", "pfdcp", "pfdloop", "pfdwide", "quadrature", "spacing", "model", "loop", "logic", "flow"]
+BENCH_ORDER = ["vco", "startup", "pump", "pumpcharge", "pfdcp", "pfdloop", "pfdwide", "quadrature", "spacing", "divider", "bias", "standby", "model", "loop", "logic", "flow"]
 
 # Figures printed beside the rows, shown with no limit
 UNJUDGED = {

@@ -569,3 +569,73 @@ signoff/pending as spread_spectrum_mode.
        and I_CP switches at that moment.
      - Not built: logic and loopsim cases switching the mode at the
        triangle's bottom, mid-ramp and top, with auto_relock on and off.
+
+7 Faults found while building the reference modes
+=================================================
+
+No independent review of the reference modes, standby and the wake has been
+run yet. The faults below were found while the modes were built and run,
+each in the run named, and are kept here with their fixes and the rows that
+cover them, so that such a review can start from them. The numbers are the
+sections of SWARQ design failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Section
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1.155
+     - The bias switched ib_cp with the mode, but the pump's current is set
+       by vdd/4 across Rref and ib_cp only biases its amplifiers, so I_CP
+       moved by less than 0.2 % and the 250 MHz mode would run at twice the
+       loop gain.
+     - high
+     - The pump switches its own reference: a branch in parallel with Rref
+       with m100 and two more diode units with m250.
+     - cp_ratio_error on the pump bench at -40 and 125 C and the corner's
+       own (open, section 1.158), and the model bench's mode rows with the
+       measured ratio.
+   * - 1.142
+     - MODE resets to the 125 MHz mode, so a 250 MHz reference clocks
+       pll_ctrl at 125 MHz until software writes the mode, against the
+       flow's 62.5 MHz.
+     - medium
+     - None yet: software writes the mode before it switches the
+       reference; a mode taken from a pin at reset is not built.
+     - Pending clk_before_mode_write.
+   * - 1.150
+     - A wake with the loop closed during its count pulls a band that
+       reaches 4.0 GHz only past the window onto the target, so the count
+       passes and the rail flag then holds lock off for the whole
+       acquisition time-out (52 us).
+     - medium
+     - The wake keeps its band only if the rail flag is low at the count
+       window's last cycle.
+     - Logic cases waking on a band 2 MHz past either window edge; the fault
+       logic_wake_rail_ignored.
+   * - 1.141
+     - The 100 MHz mode with the 125 MHz mode's cycle counts runs its fixed
+       times and count windows at a 50 MHz clk, and the cold start took
+       21.2 to 22.3 us against 20 us.
+     - medium
+     - Cycle counts of the mode for the fixed-time states, and a count over
+       4/5 of the window scaled by 5/4.
+     - mode100_lock_time on the model bench; the fault
+       logic_count_unscaled_at_100mhz.
+   * - 1.154
+     - With their bias off the phase buffers' self-biased inverters sit at
+       their trip point and drew 0.84 mA each in standby.
+     - medium
+     - Each buffer senses its bias line and parks both sides at opposite
+       rails.
+     - standby_supply on the standby bench (open at 6.5 % against 5 %).
+   * - 1.151
+     - div_cml2 stops after about 4 ns at ff, 1.89 V and 125 C when driven
+       as div_quad drives it.
+     - medium
+     - Not found yet.
+     - divider_edges and prescaler_edges at fast (open).

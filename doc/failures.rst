@@ -1869,7 +1869,7 @@ search and the wake share one verdict distance. The flow bench then gave a
 setup slack of 0.684 ns, a hold slack of 0.133 ns, no router violation and
 2.41 mW (signoff sim run of 2026-12-24, commit 05945b3), against 0.575 ns,
 0.109 ns and 2.38 mW before the modes (clean-clone CI runs of commits
-40dfb52 and 82faccc).
+9466b91 and 82faccc).
 
 1.145 The behavioural model stuck at unknown values under a reset held from time zero
 ---------------------------------------------------------------------------------------
