@@ -2117,3 +2117,15 @@ It is not kept, because it raises the 125 MHz mode's I_CP by the present
 regulation error, 1.3 % at typical and 27 C, 1.4 % at slow, 5.5 % at
 typical and -40 C and 18 % at ss and -40 C, which the loop rows and the
 model bench have not seen.
+
+1.159 Quadrature samples at fast that did not finish
+----------------------------------------------------
+
+In the clean-clone CI run of commit de983d7 (2026-12-25), five of the twenty
+mismatch samples of the quadrature bench at fast (samples 1, 7, 8, 10 and
+18) had not finished after the bench's 3 minutes, so the quadrature row has
+no value at fast. The other fifteen gave at most 1.809 deg. The same bench
+finished every fast sample before the park devices of the phase buffers and
+the programmable div_tspc were added (clean-clone CI run of commit 9466b91).
+The cause is not found: no run of those samples alone is recorded, and the
+row stays open in signoff/pending.
