@@ -15,6 +15,7 @@ from pathlib import Path
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice  # noqa: E402
+from bias_lib import logical_lines  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "standby.sp"
@@ -53,22 +54,6 @@ def env(name):
 # ============================================================================
 # Deck
 # ============================================================================
-def logical_lines(text):
-    """Lines with continuations joined and comments dropped, lower case."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise BenchError("continuation with no line before it")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return [line.lower() for line in lines]
-
-
 def split_supplies(pll_text):
     """pll as pll_split, each block's vdd through a zero-volt source, and the block instances."""
     ports, body, inside = None, [], False
