@@ -465,27 +465,29 @@ at typical with lane loads in the loop bench of the clean-clone CI run of
 commit 82faccc). The bench puts a 1 Gohm shunt on every node so that the
 operating points converge, and that shunt is most of the en_bias low
 column at typical and fast. The figures come from the standby bench
-(signoff sim runs of 2026-12-24, oscillator, pump and div_quad extracted,
-the other blocks schematic).
+(clean-clone CI run of commit de983d7, 2026-12-25, oscillator, pump and
+div_quad extracted, the other blocks schematic).
 
 =========  =============  =============  ==========  ==============
 Corner     Running (mA)   Standby (mA)   Fraction    en_bias low
 =========  =============  =============  ==========  ==============
-typical    10.92          0.714          6.54 %      4.9 uA
-slow       10.84          0.801          7.39 %      47.4 uA
-fast       13.94          0.721          5.17 %      8.3 uA
+typical    10.92          0.715          6.55 %      5.3 uA
+slow       10.86          0.786          7.24 %      30.5 uA
+fast       13.94          0.722          5.18 %      8.7 uA
 =========  =============  =============  ==========  ==============
 
 The running column is uncertain by several hundred uA, because each phase
 buffer's cross-coupled stage comes out of the operating point either
-latched or balanced (0.81 to 1.54 mA a buffer over the three runs).
+latched or balanced (0.81 to 1.54 mA a buffer over three signoff sim runs
+of 2026-12-24).
 
 At typical the standby current is the pump's bias at 470 uA and the bias
 generator's 237 uA, which includes ib_vco and ib_cp. Every other block
-draws under 4 uA, each phase buffer 0.25 uA. The pump's share follows vctrl, from 320 uA at 0.45 V
-to 470 uA at mid control, so it falls as the held vctrl leaks down. At the
-slow corner the held TSPC stages of div_tspc and clk_div2 add 42 uA through
-dynamic nodes that drift to mid-rail. The standby_supply row aims at 5 %
+draws under 4 uA, each phase buffer 0.25 uA (same run). The pump's share follows vctrl, from
+320 uA at 0.45 V to 470 uA at mid control, so it falls as the held vctrl leaks down. At the
+slow corner the held TSPC stages of div_tspc and the clock prescalers add
+about 42 uA through dynamic nodes that drift to mid-rail (signoff sim run of
+2026-12-24, before clk_pre replaced clk_div2). The standby_supply row aims at 5 %
 and is open (section 11).
 
 9 Crossings

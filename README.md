@@ -12,12 +12,12 @@ SWARQ is a 4.0 GHz integer-N charge-pump PLL on SKY130. It multiplies a 125 MHz 
  ┌────┴─────┐ 1G ┌──────────┐ I 2G ┌──────────┐◄═══════════════════════════════════╝
  │ div_tspc │◄───┤ div_cml2 │◄─────┤ div_quad │── I,Q 2G ──► phase_buffer ×4 ──► 4 lanes each
  └────┬─────┘    └──────────┘      └──────────┘   (Q carries a dummy div_cml2 input)
-      │ fb ──► clk_div2 ──► fbc 62.5M ─┐
- ref ─┴──────► clk_div2 ──► clk 62.5M ─┴──► pll_ctrl (sequencer, band search, trim, lock detect, registers)
+      │ fb ──► clk_pre ───► fbc 62.5M ─┐
+ ref ─┴──────► clk_pre ───► clk 62.5M ─┴──► pll_ctrl (sequencer, band search, trim, lock detect, registers)
                                             bias ──► every block (currents, vb_var)
 ```
 
-Every block is one hand-written SPICE subcircuit in cells/, and cells/pll.spice instantiates them. pll_ctrl (rtl/) runs on clk, the reference divided by 2, drives the static ports of pll.spice (en_bias, en_vco, en_pfd, en_cp, preset, precharge, band[3:0], trim[3:0]) and reads wide and rail. div_quad, the oscillator core vco and the charge_pump are drawn by short gdstk scripts in layout/, and every bench that holds one simulates its capacitance-only extraction; the other blocks are simulated from their schematics with estimated wire loads, and the coil stays a pi model outside every drawn block.
+Every block is one hand-written SPICE subcircuit in cells/, and cells/pll.spice instantiates them. pll_ctrl (rtl/) runs on clk, the reference divided by 2 (by 4 in the 250 MHz mode), drives the static ports of pll.spice (en_bias, en_vco, en_pfd, en_cp, en_div, preset, precharge, band[3:0], trim[3:0], m100, m250) and reads wide and rail. div_quad, the oscillator core vco and the charge_pump are drawn by short gdstk scripts in layout/, and every bench that holds one simulates its capacitance-only extraction; the other blocks are simulated from their schematics with estimated wire loads, and the coil stays a pi model outside every drawn block.
 
 ## 2 Results
 
