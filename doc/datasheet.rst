@@ -322,7 +322,10 @@ closed-form crossover and phase margin of the locking band at -40 and 125 C
 from its own K_VCO, pump, detector and filter measurements, and of the band
 held after a swing from -40 to 125 C and back. The pump bench reads the rail
 flag's thresholds at the corner and at -40 and 125 C, and the quadrature
-bench runs its 20 mismatch samples at -40 C at the slow corner as well.
+bench runs its 20 mismatch samples at -40 C at the slow corner as well. The
+divider bench runs div_quad, div_cml2 with its dummy and div_tspc as pll
+connects them from a sine of the tank's swing at -40 C at slow and at 125 C
+at fast (chain_edges), and every mode's chain at -40 and 125 C.
 
 5.3 Results
 -----------

@@ -82,8 +82,10 @@ BENCH_TEXT = {
     "spacing":    "The spacing bench simulates the drawn divider alone with its next stages as loads.",
     "bias":       "The bias bench starts the bias from supply ramps and en steps with mismatch, and checks "
                   "the divider lines with en_div low.",
-    "divider":    "The divider bench runs div_cml2, div_tspc and both clk_pre in each mode at the corner "
-                  "and at -40 and 125 C, and counts missing and extra output edges.",
+    "divider":    "The divider bench runs div_quad, div_cml2 with its dummy and div_tspc from a sine of "
+                  "the tank's swing once at the corner (at -40 C at slow and 125 C at fast), then div_cml2 "
+                  "with its dummy, div_tspc and both clk_pre in each mode at the corner and at -40 and "
+                  "125 C, and counts missing and extra output edges.",
     "standby":    "The standby bench takes the supply current of the whole macro in standby against that "
                   "with every block on, from operating points.",
     "model":      "The model bench measures every block at the corner and runs loopsim, the "
