@@ -633,9 +633,9 @@ sections of SWARQ design failures.
      - Each buffer senses its bias line and parks both sides at opposite
        rails.
      - standby_supply on the standby bench (open at 6.5 % against 5 %).
-   * - 1.151
-     - div_cml2 stops after about 4 ns at ff, 1.89 V and 125 C when driven
-       as div_quad drives it.
-     - medium
-     - Not found yet.
-     - divider_edges and prescaler_edges at fast (open).
+   * - 1.160
+     - As pll connects it, div_cml2 gave no fb at ss and -40 C (converter
+       pair in triode) and stayed balanced at ff and 125 C.
+     - high
+     - Clock and converter AC-coupled to a lifted rebias, wider hold pairs.
+     - chain_edges on the divider bench.

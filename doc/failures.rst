@@ -2129,3 +2129,51 @@ finished every fast sample before the park devices of the phase buffers and
 the programmable div_tspc were added (clean-clone CI run of commit 9466b91).
 The cause is not found: no run of those samples alone is recorded, and the
 row stays open in signoff/pending.
+
+1.160 div_cml2 gave no feedback clock as pll connects it
+--------------------------------------------------------
+
+In pll, ib_d2 feeds div_cml2 and its dummy, two equal diodes, and div_quad
+gives 0.38 V a side at ss, 1.71 V and -40 C with high R and C. There the
+whole macro (oscillator and div_quad extracted, the other blocks schematic,
+band 2, preset, no mismatch, 80 ns from the operating point) ran at
+3.989 GHz while div_cml2's slave latch swung 1.37 to 1.73 V, its converter
+output co only 0.44 to 1.06 V, and div1g and fb never toggled (hand run,
+2026-12-25). At ff, 1.89 V and 125 C with low R and C, a chain from a sine
+of the tank's swing through the extracted div_quad left both latches of
+div_cml2 at balance (slave 1.59 to 1.66 V, co 0.98 to 0.99 V) for 40 ns
+(hand run, 2026-12-25), the stop of section 1.151.
+
+There were three causes. The converter's low-threshold pair took its gates
+from the slave latch, one resistor drop below vdd, while its drains sat one
+pfet V_SG (1.2 V at ss and -40 C) below vdd, so it ran in triode with about
+0.1 V across it. The clock was rebiased one lvt V_GS below vdd, which left
+the tail mirrors 0.12 to 0.20 V at ss and -40 C, below their saturation
+voltage, and cut the latch swing. The hold pairs' gm R at balance was 1.45
+at ff and 125 C (an ideal 200 uA tail), too little to leave the balanced
+state under a running clock. The divider bench did not see any of it: it fed
+div_cml2 alone from ib_d2, at twice its current in pll, with a 0.5 V
+trapezoid.
+
+The clock and the slave latch's outputs are now AC-coupled and rebiased to
+vbck, one lvt V_GS (a replica at 25 uA/um) above a 0.35 V lift, so the tails
+keep about 0.3 V and the converter pair has about 0.3 V across it at ss and
+-40 C. The converter pair and its pfet mirror are 4 um and the hold pairs
+4 um (gm R 2.1 at ff and 125 C). The input coupling, and so the load on I
+and Q, is unchanged. Both cells draw 1.06 mA at typical at their operating
+point against 0.99 mA before, and under 1 uA with en_div low. The same
+whole-macro run now divides from 0.9 ns, with co 0.15 to 1.72 V, and so does
+one at ff, 1.89 V and 125 C with low R and C (band 10, 3.957 GHz), where the
+former cell's run had not left its transient operating point after 30
+minutes. A chain from the tank (tank 0.70 V, dividers enabled 0.2 ns in,
+150 ns, hand runs, 2026-12-25) divided at every crossing of tt, ss and ff,
+1.71 and 1.89 V and -40 and 125 C, with both pairings of passives at ss and
+ff, and div1g's duty cycle was 49 to 55 %. The divider bench now shares
+ib_d2 with the dummy and clocks both at 0.38 V in its mode runs, and runs the
+chain from the tank at each corner, counting fb against div_quad's I output
+(chain_edges). With the former cell that run counted 41 missing fb edges
+at slow, where div_cml2 stopped about 270 ns after en_div. With this one
+chain_edges is 0 at typical, slow and fast, and divider_edges and
+prescaler_edges are 0 in every mode at -40 and 125 C and at each corner's
+own temperature (signoff sim runs of the divider bench, 2026-12-25, div_quad
+extracted).
