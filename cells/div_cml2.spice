@@ -59,20 +59,25 @@ XMS7    stail  ib_d2  vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad
 * ============================================================================
 * CML to CMOS
 * ============================================================================
-* The bottom plates face the latch, the low-impedance side.
+* The bottom plates face the latch, the low-impedance side. At DC the
+* coupled converter is exactly balanced, and with a 1:1 mirror co rested at
+* the first inverter's trip point and held div1g and div_tspc at mid-rail,
+* where the operating point failed source stepping at ff and -40 C. The
+* mirror gives co two thirds of the diode's current, so co and div1g rest low
+* until the divider runs.
 XCCP    gcp    sp            sky130_fd_pr__cap_mim_m3_1  w=5.5  l=5.5                                                  $ 60 fF, 20x the converter gate
 XCCN    gcn    sn            sky130_fd_pr__cap_mim_m3_1  w=5.5  l=5.5   $ matches XCCP
 XRCP    vbck   gcp    vss    sky130_fd_pr__res_high_po   w=0.35 l=80                                                   $ 81 kohm, 9 % droop over a 500 ps half period
 XRCN    vbck   gcn    vss    sky130_fd_pr__res_high_po   w=0.35 l=80   $ matches XRCP
 XMC1    cm     gcp    ctail  vss    sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58        $ low V_GS, keeps ctail near the lift at 50 uA a side
 XMC2    co     gcn    ctail  vss    sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ matches XMC1
-XMC3    cm     cm     vdd    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58        $ mirror load, V_SG 1.12 V at 50 uA at ss and -40 C
-XMC4    co     cm     vdd    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ matches XMC3
+XMC3    cm     cm     vdd    vdd    sky130_fd_pr__pfet_01v8     w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58        $ mirror diode, V_SG 1.07 V at 50 uA at ss and -40 C
+XMC4    co     cm     vdd    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58        $ 2/3 of XMC3, so balanced inputs pull co low
 XMC5    ctail  ib_d2  vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2   $ 2x mirror, 100 uA
 
 * output inverters
 XMI1P   ob     co     vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ trip point near the middle of co's swing
-XMI1N   ob     co     vss    vss    sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88   $ narrow, sets the trip with XMI1P for 49 to 54 % duty at div1g
+XMI1N   ob     co     vss    vss    sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0.19  as=0.19  pd=1.88  ps=1.88   $ narrow, sets the trip with XMI1P for 48 to 52 % duty at div1g
 XMI2P   out    ob     vdd    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58        $ 2x, drives about 10 fF
 XMI2N   out    ob     vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ half the pfet, balanced edges into 10 fF
 

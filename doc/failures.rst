@@ -2158,17 +2158,19 @@ trapezoid.
 The clock and the slave latch's outputs are now AC-coupled and rebiased to
 vbck, one lvt V_GS (a replica at 25 uA/um) above a 0.35 V lift, so the tails
 keep about 0.3 V and the converter pair has about 0.3 V across it at ss and
--40 C. The converter pair and its pfet mirror are 4 um and the hold pairs
-4 um (gm R 2.1 at ff and 125 C). The input coupling, and so the load on I
-and Q, is unchanged. Both cells draw 1.06 mA at typical at their operating
-point against 0.99 mA before, and under 1 uA with en_div low. The same
-whole-macro run now divides from 0.9 ns, with co 0.15 to 1.72 V, and so does
-one at ff, 1.89 V and 125 C with low R and C (band 10, 3.957 GHz), where the
+-40 C. The converter pair is 4 um, its pfet mirror 6 um to 4 um (section
+1.161), and the hold pairs 4 um (gm R 2.1 at ff and 125 C). The input
+coupling, and so the load on I and Q, is unchanged. Both cells draw 1.02 mA
+at typical at their operating point against 0.99 mA before, and under 1 uA
+with en_div low. With a 1:1 mirror, before section 1.161, the same
+whole-macro run divided from 0.9 ns, with co 0.15 to 1.72 V, and so did one
+at ff, 1.89 V and 125 C with low R and C (band 10, 3.957 GHz), where the
 former cell's run had not left its transient operating point after 30
 minutes. A chain from the tank (tank 0.70 V, dividers enabled 0.2 ns in,
 150 ns, hand runs, 2026-12-25) divided at every crossing of tt, ss and ff,
 1.71 and 1.89 V and -40 and 125 C, with both pairings of passives at ss and
-ff, and div1g's duty cycle was 49 to 55 %. The divider bench now shares
+ff, with co 0.15 to 1.72 V at ss and -40 C and div1g's duty cycle 48 to
+52 %. The divider bench now shares
 ib_d2 with the dummy and clocks both at 0.38 V in its mode runs, and runs the
 chain from the tank at each corner, counting fb against div_quad's I output
 (chain_edges). With the former cell that run counted 41 missing fb edges
@@ -2177,3 +2179,21 @@ chain_edges is 0 at typical, slow and fast, and divider_edges and
 prescaler_edges are 0 in every mode at -40 and 125 C and at each corner's
 own temperature (signoff sim runs of the divider bench, 2026-12-25, div_quad
 extracted).
+
+1.161 The coupled converter rested at the inverter's trip point
+---------------------------------------------------------------
+
+With its inputs AC-coupled, div_cml2's converter is exactly balanced at DC.
+With a 1:1 pfet mirror co then rested at cm, one pfet V_SG below vdd, which
+lies at the first inverter's trip point at ff and -40 C, so the operating
+point held div1g and div_tspc's clock near mid-rail. Source stepping failed
+there in the deck of div_quad's spacing bench, and its transient operating
+point, with both divide-by-2 stages running free, had not finished after
+the bench's 10 minutes (clean-clone CI run of commit f1661b4, stopped). The
+mirror's diode was widened to 6 um against the output side's 4 um, so
+balanced inputs pull co low (0.71 V at typical) and div1g rests low until
+the divider runs. Source stepping then found the point in 600 to 1,251
+iterations at typical, slow and fast, and the fast transient ran in 15 s
+(hand runs of that deck, 2026-12-25). The chain from the tank still divided
+at every crossing of section 1.160, and div1g's duty cycle moved from 49 to
+55 % to 48 to 52 %.
